@@ -1,0 +1,1 @@
+"""Purse: orchestration and analysis for the purse_* blocks."""

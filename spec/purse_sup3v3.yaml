@@ -1,0 +1,317 @@
+# Specification table of purse_sup3v3 — the one file every check reads.
+#
+# Each row: unit, min/typ/max (null = no limit on that side), conditions,
+# required corners (must be measured), optional corners (accepted when measured),
+# the hand-analysis section it comes from (docs/hand_analysis.md, anchor Hn),
+# the brief's aim and the paper's figure where one exists (for comparison, not
+# pass marks), and `revised:` (null, or the written engineering reason of the one
+# revision allowed at milestone 1).
+#
+# corner_limits overrides a limit at one corner only, with its reason beside it.
+
+block: purse_sup3v3
+version: 1
+hand_analysis: docs/hand_analysis.md
+
+units: [V, mV, uA, us, ms, "%", bit, frac]
+
+# Corners are named exactly as the kit names the MOS section; each binds the
+# HBT, resistor and capacitor sections and the nominal temperature. Rows that
+# sweep temperature say so in their conditions.
+corners:
+  mos_tt: {mos: mos_tt, hbt: hbt_typ, res: res_typ, cap: cap_typ, temp_C: 27,  role: typical}
+  mos_ss: {mos: mos_ss, hbt: hbt_wcs, res: res_wcs, cap: cap_wcs, temp_C: -40, role: extreme}
+  mos_ff: {mos: mos_ff, hbt: hbt_bcs, res: res_bcs, cap: cap_bcs, temp_C: 125, role: extreme}
+  mos_sf: {mos: mos_sf, hbt: hbt_typ, res: res_typ, cap: cap_typ, temp_C: 27,  role: cross}
+  mos_fs: {mos: mos_fs, hbt: hbt_typ, res: res_typ, cap: cap_typ, temp_C: 27,  role: cross}
+  # One Monte Carlo die: the project's own library section purse_die, which
+  # includes the kit's global (mos_tt_stat and the HBT/RES/CAP stat files) and
+  # local (mismatch) variation together; die k seeded from a base seed and k.
+  mc_die: {mos: purse_die, hbt: purse_die, res: purse_die, cap: purse_die, temp_C: 27, role: montecarlo}
+
+rows:
+  trip_fall:
+    brief: "falling trip voltage (brown-out threshold) after trim"
+    unit: V
+    min: 2.9775
+    typ: 3.000
+    max: 3.0225
+    conditions: "trimmed at 27 C, 3.000 V on each corner/die; VDD falling 1 mV/us-equivalent DC sweep; T = -40, 27, 125 C"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs, mc_die]
+    derivation: H3, H6
+    aim: "3.000 V +/-0.5 %"
+    paper: null
+    revised: null
+
+  trip_rise:
+    brief: "rising trip voltage after trim (falling trip + hysteresis)"
+    unit: V
+    min: 3.0575
+    typ: 3.090
+    max: 3.1225
+    conditions: "as trip_fall, VDD rising"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs, mc_die]
+    derivation: H3, H7
+    aim: null
+    paper: null
+    revised: null
+
+  trip_accuracy:
+    brief: "trip accuracy after trim over process, VDD, temperature (-40..125 C) and mismatch"
+    unit: "%"
+    min: -0.75
+    typ: 0.0
+    max: 0.75
+    conditions: "100*(V_trip_fall - 3.000 V)/3.000 V; trim found at 27 C; every temperature -40, 27, 125 C; every die of the Monte Carlo"
+    corners: [mos_tt, mos_ss, mos_ff, mc_die]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H6
+    aim: "+/-0.5 % (commercial supervisors +/-1 % max)"
+    paper: null
+    revised: null
+
+  trip_fall_untrimmed:
+    brief: "falling trip voltage at the mid trim code (spread the trim must cover)"
+    unit: V
+    min: 2.64
+    typ: 3.000
+    max: 3.36
+    conditions: "trim code mid (T=8, F=32), 27 C"
+    corners: [mos_tt, mos_ss, mos_ff, mc_die]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H4
+    aim: null
+    paper: null
+    revised: null
+
+  trim_span:
+    brief: "trip span from trim code 0 to the full-scale code, relative to 3.000 V"
+    unit: "%"
+    min: 22.0
+    typ: 28.8
+    max: 36.0
+    conditions: "100*(V_trip(code max) - V_trip(code 0))/3.000 V, 27 C"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs, mc_die]
+    derivation: H5
+    aim: null
+    paper: null
+    revised: null
+
+  hysteresis:
+    brief: "hysteresis, rising minus falling trip"
+    unit: mV
+    min: 80
+    typ: 90
+    max: 100
+    conditions: "after trim; T = -40, 27, 125 C"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs, mc_die]
+    derivation: H7
+    aim: "about 3 % of the trip (90 mV)"
+    paper: null
+    revised: null
+
+  iq_3v3:
+    brief: "quiescent current at 3.3 V, static (oscillator stopped, reset released)"
+    unit: uA
+    min: null
+    typ: 1.0
+    max: 1.5
+    corner_limits:
+      mos_ff: {max: 4.0, reason: "at 125 C the controller's standard-cell leakage grows about 14x (liberty: dfrbp_1 0.47 nA at 25 C, 2.4 nA slow/125 C); H8 estimates 1.4 uA of logic leakage plus 1.3 uA analog"}
+    conditions: "VDD = 3.3 V DC, rst_n released, ID valid, nominal temperature of the corner"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H8
+    aim: "<= 2 uA (open sky130 bandgap POR 4.7 uA; best commercial 0.15-0.35 uA)"
+    paper: null
+    revised: null
+
+  iq_3v6:
+    brief: "quiescent current at 3.6 V, static"
+    unit: uA
+    min: null
+    typ: 1.1
+    max: 1.7
+    corner_limits:
+      mos_ff: {max: 4.3, reason: "standard-cell leakage at 125 C, as iq_3v3 (H8)"}
+    conditions: "VDD = 3.6 V DC, rst_n released"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H8
+    aim: null
+    paper: null
+    revised: null
+
+  iq_run_3v3:
+    brief: "supply current averaged over the reset stretch (oscillator and controller running)"
+    unit: uA
+    min: null
+    typ: 1.4
+    max: 2.0
+    corner_limits:
+      mos_ff: {max: 5.0, reason: "standard-cell leakage at 125 C, as iq_3v3 (H8)"}
+    conditions: "VDD = 3.3 V, averaged over >= 100 oscillator periods during the stretch"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H8
+    aim: "<= 2 uA"
+    paper: null
+    revised: null
+
+  ramp_rise_fast:
+    brief: "fastest VDD rise time (0 -> 3.3 V) with correct reset behaviour"
+    unit: us
+    min: null
+    typ: 3
+    max: 10
+    conditions: "linear ramp 0 -> 3.3 V; correct = rst_n low until VDD > trip_rise min, one release after the stretch, no glitch > 0.3 V on rst_n before it; value = fastest tested rise time that is correct"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H10
+    aim: "10 us to 100 ms rise times"
+    paper: null
+    revised: null
+
+  ramp_rise_slow:
+    brief: "slowest VDD rise time (0 -> 3.3 V) with correct reset behaviour"
+    unit: ms
+    min: 100
+    typ: null
+    max: null
+    conditions: "as ramp_rise_fast; value = slowest tested rise time that is correct"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H10
+    aim: "10 us to 100 ms rise times"
+    paper: null
+    revised: null
+
+  glitch_filter_time:
+    brief: "glitch immunity: dip width at which a brown-out is first caught"
+    unit: us
+    min: 2
+    typ: 8
+    max: 20
+    conditions: "rectangular dip from 3.3 V to 5 % below trip_fall (2.85 V), 100 ns edges; bisection on width; dips narrower than the value are ignored, wider ones assert rst_n"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H11
+    aim: "< ~2 us ignored, > ~20 us always caught"
+    paper: null
+    revised: null
+
+  vce_max:
+    brief: "largest HBT collector-emitter voltage in any bench (BV_CEO 1.6 V)"
+    unit: V
+    min: null
+    typ: 0.8
+    max: 1.2
+    conditions: "every npn13G2 instance, every DC sweep 0..3.6 V and every transient including 10 us ramps and dips"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs, mc_die]
+    derivation: H9
+    aim: "every HBT V_CE <= 1.2 V"
+    paper: null
+    revised: null
+
+  vdd_rst_hold:
+    brief: "lowest VDD from which rst_n is held asserted"
+    unit: V
+    min: null
+    typ: 0.6
+    max: 0.8
+    conditions: "VDD slow ramp 0 -> 2.5 V, rst_n with 1 MOhm to VDD (open-load worst case for a pull-down); value = lowest VDD above which rst_n <= 0.3 V or <= 0.2*VDD up to the trip"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H12
+    aim: "<= 0.8 V"
+    paper: null
+    revised: null
+
+  reset_stretch:
+    brief: "reset stretch: VDD crossing trip_rise to rst_n release (ID already valid)"
+    unit: ms
+    min: 140
+    typ: 200
+    max: 280
+    conditions: "after a brown-out; 8000 clock periods of the timebase"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H13
+    aim: null
+    paper: null
+    revised: null
+
+  enrol_time:
+    brief: "calibration (enrolment) time: measure all 16 unit cells, encode, store"
+    unit: ms
+    min: null
+    typ: 42
+    max: 100
+    conditions: "runs inside the first reset stretch after power-up; 104 comparator decisions, 16 clock periods each"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H14
+    aim: null
+    paper: null
+    revised: null
+
+  fingerprint_bits:
+    brief: "fingerprint length"
+    unit: bit
+    min: 80
+    typ: 80
+    max: null
+    conditions: "16 unit cells x 5-bit modified Gray code"
+    corners: [mc_die]
+    optional_corners: []
+    derivation: H15
+    aim: ">= 80 bits"
+    paper: "80 bits"
+    revised: null
+
+  hd_inter:
+    brief: "inter-die Hamming distance, mean over all die pairs"
+    unit: "%"
+    min: 47.0
+    typ: 50.0
+    max: 53.0
+    conditions: ">= 20 Monte Carlo dies, reference reads at 27 C, 3.3 V"
+    corners: [mc_die]
+    optional_corners: []
+    derivation: H16
+    aim: "50 +/- 3 %"
+    paper: "50.42 % (modified Gray, 20 devices)"
+    revised: null
+
+  hd_repeat:
+    brief: "repeat-read (intra-die) Hamming distance, mean over dies and reads"
+    unit: "%"
+    min: 0.0
+    typ: 1.5
+    max: 2.0
+    conditions: "same die, M reads with trnoise sized from .noise, 27 C, 3.3 V"
+    corners: [mc_die]
+    optional_corners: []
+    derivation: H16
+    aim: "<= 2 %"
+    paper: "1.91 % (modified Gray)"
+    revised: null
+
+  bit_bias:
+    brief: "per-bit bias: fraction of dies with a one, every bit held"
+    unit: frac
+    min: 0.05
+    typ: 0.50
+    max: 0.95
+    conditions: "every one of the 80 bits over >= 20 dies; the band is the 99 % binomial band for 20 dies around the code's design bias (H16)"
+    corners: [mc_die]
+    optional_corners: []
+    derivation: H16
+    aim: null
+    paper: "0.48-0.56 per bit (modified Gray, fitted Gaussian)"
+    revised: null

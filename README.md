@@ -1,0 +1,74 @@
+# Purse
+
+Purse is one hard block for the open IHP SG13G2 process: **`purse_sup3v3`**, a
+supervisor for a 3.3 V rail — power-on reset, brown-out detection with
+hysteresis, and a trim DAC that sets the trip point — which also gives each chip
+its own identity. A calibration loop measures the mismatch of every unit cell of
+the trim DAC; the digitised mismatch, encoded with a modified Gray code, is the
+chip's 80-bit fingerprint (the weak-PUF method of
+`docs/references/000_1f00ab4cb188a3a9.txt`). Next release: `purse_mon1v2`, a
+1.2 V core-rail monitor.
+
+## The two commands
+
+```sh
+make          # characterise purse_sup3v3 and write docs/purse_sup3v3_datasheet.md
+make test     # run the test suite (what CI runs: .ci/run calls `make test`)
+```
+
+Both set themselves up on a fresh machine: the Python packages the project
+imports (`requirements.txt`: PyYAML, NumPy, Matplotlib, pytest) go into a
+virtual environment under `build/venv`, created on first use from PyPI. `make
+help` lists every documented target. Everything generated lands in `build/`
+(the datasheet, a committed view, in `docs/`).
+
+## What must be on PATH (from the machine, not installed by the project)
+
+| tool | used for |
+|---|---|
+| `ngspice` (45, with OSDI and XSPICE `d_cosim`) | every bench, kit facts |
+| `verilator` | controller co-simulation through `d_cosim` (`vlnggen`) |
+| `iverilog` / `vvp` | stand-alone RTL tests |
+| `klayout` (and `/usr/bin/python3` with the `klayout` module) | layout generators, kit DRC/LVS |
+| `magic` | extraction and LEF |
+| `python3` (≥ 3.10) | orchestration; creates `build/venv` |
+| `$PDK_ROOT/ihp-sg13g2` | the IHP SG13G2 kit (models, PCells, DRC/LVS decks) |
+
+`make tools` fails with a one-line message naming whatever is missing. The
+Makefile exports `PDK=ihp-sg13g2` (the machine presets `sky130A`).
+
+## Packages not served
+
+None so far: every package the project imports is served by PyPI. (Issue 5
+names `pypuf` for a cross-check; its availability is noted there when that
+work lands.)
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `spec/purse_sup3v3.yaml` | the specification table: every check reads it |
+| `docs/architecture.md` | block diagram, signal flow, choices and rejected alternatives |
+| `docs/hand_analysis.md` | hand analysis; sections H1…H16 are the derivations the spec rows cite |
+| `analysis/hand_calc.py` | computes every number in the hand analysis (`make hand`) |
+| `analysis/kit_facts/` | ngspice decks that measure the kit facts the analysis quotes (`make kit-facts`) |
+| `docs/references/` | the reference documents, copied by `make refs` from `../shared/references` |
+| `py/purse/` | Python: spec loader and checker, results merge, datasheet writer |
+| `purse` | command line: `./purse check RESULTS.json`, `./purse spec` |
+| `tests/` | pytest suite; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+
+## Checking results against the spec
+
+```sh
+./purse check build/purse_sup3v3/results.json [--rows trip_fall,hysteresis]
+```
+
+prints one table — row | brief or paper figure | limit | corner | n | measured
+(min..max over every sample) | margin | result — and exits 0 only if every row
+is measured at every required corner and every sample is inside its limit; 1
+if any fails or is missing; 2 with a one-line message for an unknown row, unit
+or corner or a malformed file. Results format: `{"block": "purse_sup3v3",
+"measurements": [{"row", "corner", "value", "unit", "bench"?, "conditions"?}]}`.
+Corners are named as the kit's MOS sections (`mos_tt`, `mos_ss`, `mos_ff`,
+`mos_sf`, `mos_fs`) and bind the HBT/RES/CAP sections and temperature in the
+spec; `mc_die` is one Monte Carlo die of the project's own `purse_die` section.

@@ -1,0 +1,145 @@
+# purse_sup3v3 — architecture
+
+purse_sup3v3 supervises a 3.3 V rail (power-on reset, brown-out, trimmed trip
+point) and gives each chip an identity: the mismatch of the 16 unit cells of its
+own trim DAC, measured by the block's calibration loop, encoded with a modified
+Gray code (the method of `docs/references/000_1f00ab4cb188a3a9.txt`). Numbers
+quoted here come from `docs/hand_analysis.md` (sections H1…H16) and
+`analysis/hand_calc.py`; limits are in `spec/purse_sup3v3.yaml`.
+
+## Pins
+
+| pin | dir | domain | function |
+|---|---|---|---|
+| `vdd` | supply | 3.3 V | the monitored rail; also the block's only supply |
+| `vss` | ground | | |
+| `rst_n` | out | vdd | reset, active low, push-pull; held low from VDD ≈ 0.6 V |
+| `tm_trim` | in | vdd | production test: run the trim search at VDD = 3.000 V |
+| `sclk`, `sdi` | in | vdd | serial port: shift in a stored trim code, shift out trim code and ID |
+| `sdo` | out | vdd | serial data out |
+| `id_valid` | out | vdd | the 80-bit ID has been enrolled since power-up |
+
+The 11-bit trim code (4+1-bit thermometer count 0…16, 6-bit fine) lives in the
+controller's trim store; the host chip keeps it in its own non-volatile memory
+and writes it after power-up (or the block runs on the code found by
+`tm_trim`). The block needs no clock and no second supply.
+
+## Block diagram and signal flow
+
+```
+ vdd ──┬───────────────┬──────────────────┬───────────────┬───────────────────┐
+       │               │                  │               │                   │
+      RT 6.0M      PTAT bias gen     vddl regulator   HV output stage     level shifters
+       │          (Q3:1, Q4:8x1,     (hv nmos follower   (rst_n push-pull,   (vdd <-> vddl)
+      RH 276k      Rgen, hv mirrors,  from HBT-diode     hold NMOS with
+   hyst switch     start-up)          stack, ~1.2 V)     gate pulled to vdd)
+       │  vs             │ Ibias (PTAT)     │ vddl              ▲ rst_rel
+       ├──────────┐      ├──────────────────┼─────────┐         │
+      RB 4.1M     │      │                  │         │   ┌─────┴──────────────────┐
+       │          │   ┌──┴───────────┐      │         │   │ controller (Verilog,   │
+      vss         │   │ trim DAC:    │      │         └──▶│ kit std cells, vddl):  │
+                  ├───┤ 16 unit sinks│◀─────┼─────────────┤ reset stretch, seq.,   │
+                  │   │ (thermometer)│  T[15:0], F[5:0]   │ trim store, mod. Gray, │
+                  │   │ + 6-bit fine │      │             │ ID readout             │
+                  │   │ + dummies    │      │             └─▲────────▲─────────────┘
+                  │   └──────────────┘      │               │ good_f │ clk 40 kHz
+            ┌─────┴───────────────┐   ┌─────┴──────┐   ┌────┴────┐  │
+            │ bandgap comparator  │──▶│ 2nd stage  │──▶│ glitch  │  │
+            │ Q1:1, Q2:8x1 (HBT), │   │ (vddl)     │   │ filter  │  │
+            │ R1, R2, hv cascodes │   └────────────┘   │ ~8 us   │  │
+            │ hv pmos mirror      │                    └─────────┘  │
+            └─────────────────────┘                      RC timebase (rppd, cmim) ┘
+```
+
+1. **Rail sensing.** A resistor divider of `rhigh` (RT = 6.0 MΩ, RB = 4.1 MΩ,
+   RH = 276 kΩ in series with RT) maps VDD to the sense node `vs` (1.04 V at the
+   falling trip of 3.000 V). All divider and reference resistors are the same
+   material, so only ratios enter the trip point (rhigh's −2200 ppm/K cancels).
+2. **Trip reference: a bandgap comparator** (Brokaw cell): npn13G2 Q1 (one
+   unit) and Q2 (eight separate unit HBTs in parallel, the classic 3×3 centroid
+   with Q1 in the middle and dummies around), bases on `vs`, R1 = 550 kΩ in Q2's
+   emitter, R2 = 2.19 MΩ from the joined emitters to ground. An sg13_hv PMOS
+   mirror compares the collector currents; they are equal exactly when
+   `vs` = V_BG ≈ 1.04 V (H2). The comparator *is* the reference: no separate
+   reference voltage, op-amp or buffer is needed, which is what makes a sub-2 µA
+   budget possible. sg13_hv NMOS cascodes sit between the HBT collectors and the
+   mirror; their gates are held one V_GS above `vs`, so each HBT collector sits
+   near its base and V_CE ≈ V_BE + ΔV_BE ≤ 0.8 V at any VDD up to 3.6 V and during
+   ramps (H9). The HBTs never see the rail.
+3. **Hysteresis.** The filtered comparator output closes an hv NMOS switch
+   across RH while the rail is good: the divider ratio is larger while the rail
+   is low, so the rising trip is 90 mV (3 %) above the falling one (H7). The
+   controller can force the switch (hysteresis off) during calibration.
+4. **Trim DAC.** Sixteen identical unit current sinks (sg13_hv NMOS,
+   W/L = 0.5/1.5 µm, I_u = 8 nA, weak inversion) plus a 6-bit binary fine DAC
+   (LSB I_u/32) pull current out of `vs`. Each unit moves the trip by 1.6 %
+   (48 mV), each fine LSB by 0.05 % (1.5 mV); the full span (0…18 units) is
+   28.8 % (H5). The units are mirrored from the PTAT bias generator whose
+   current is ΔV_BE/R_gen with R_gen of rhigh: the trip shift I·RT is then a PTAT
+   voltage set by a resistor ratio — the same shape as the dominant error it
+   corrects (an HBT I_S or ΔV_BE error is PTAT), so a trim at one temperature
+   holds over −40…125 °C (H6). Thermometer (not binary) coding of the 16 units
+   keeps every unit equal, which the fingerprint needs, and makes the trim
+   monotonic whatever the unit mismatch. The 16 units, four spare units used as
+   dummies and the fine DAC sit in a common-centroid array with a ring of
+   dummies and a guard ring; each unit's switch is an sg13_hv NMOS driven
+   directly from the controller's 1.2 V logic (V_GS = 1.2 V − V_D, enough at nA).
+5. **Calibration loop (fingerprint).** It reuses the trip comparator as the null
+   detector and the fine trim DAC as the fine reference, at whatever VDD the
+   chip runs (> rising trip). The 16 units form two groups of eight. To measure
+   group A, the sequencer first finds a pedestal of j units *from group B*
+   (binary search, 4 decisions) that brings `vs` near V_BG with the fine DAC at
+   mid-scale; then, for each unit k of group A, it switches on pedestal + unit k
+   and finds by 6-bit SAR the fine code f_k at which the comparator flips. The
+   pedestal, VDD and V_BG are common to the eight measurements, so
+   c_k = f̄_A − f_k (halved and rounded to the LSB I_u/16, saturated to ±15)
+   is unit k's current error relative to its group mean, independent of VDD to
+   first order. Group B is measured against a pedestal from group A. 104
+   decisions in all; 16 clock periods each (400 µs, 20 comparator time
+   constants) → 42 ms (H14). The glitch filter and hysteresis are bypassed
+   during the measurement, and reset is held asserted throughout, so the block
+   never runs unsupervised.
+6. **Encoding and ID.** Each 5-bit signed code c_k ∈ [−15, 15] is mapped by a
+   modified Gray code: Gray codewords permuted so that each bit is one in about
+   half of the dies under the predicted Gaussian of the codes (σ ≈ 3.2 LSB,
+   H15), neighbours differing in one bit except a few in two (the paper's
+   construction). 16 × 5 = 80 bits. The table is generated by a script and
+   included in the RTL.
+7. **Timebase.** A relaxation oscillator in the vddl domain: a current
+   I = V_x/R_osc (rppd, TC +150…+200 ppm/K) charges a cmim capacitor to a
+   threshold proportional to the same V_x, so f ≈ 1/(k·R·C) is independent of the
+   supply and of V_x; 40 kHz typical. It runs only while the stretch or the
+   enrolment runs (H13).
+8. **Power-on path.** The `rst_n` pull-down is a wide sg13_hv NMOS whose gate is
+   pulled to VDD by an always-on long PMOS and released only by the
+   controller's level-shifted `rst_rel`. Below the point where any logic works,
+   that gate follows VDD and the NMOS holds `rst_n` low from VDD ≈ V_TN ≈ 0.6 V
+   (H12). A vddl power-good detector keeps the controller in reset until vddl is
+   valid.
+9. **Controller and its supply.** Synthesizable Verilog, hardened with the
+   kit's 1.2 V standard cells, powered from `vddl`, an internal ≈1.2 V rail made
+   by an sg13_hv NMOS source follower whose gate sits on a stack of HBT/MOS
+   diodes biased from the PTAT generator. It does: asynchronous reset assertion
+   on the filtered brown-out, the 8000-period reset stretch (200 ms), the
+   calibration sequencer, the trim store (serial load or trim search), the
+   modified Gray encoder and the serial ID readout. Clock-less when idle.
+10. **Readout.** `sclk`/`sdi`/`sdo`: a 91-bit shift register (11 trim bits +
+    80 ID bits) clocked by the host; `id_valid` tells when the ID is enrolled.
+
+## Choices and the alternatives rejected
+
+| choice | rejected alternative | why |
+|---|---|---|
+| bandgap comparator (Brokaw) on the divided rail | bandgap reference + separate comparator | a reference needs an amplifier and a buffer, each with its own offset and current; the comparator cell is one branch pair at 100 nA each and has a single offset (ΔV_BE) to trim |
+| 1:8 ratio, 8 separate unit HBTs in a 3×3 centroid | one Nx=8 device; ratio 24 | 3×3 gives the centroid; separate units average gradients; the kit's npn13G2 mismatch is a fixed 10 % area σ *per instance, independent of Nx*, so 8 instances (σ/√8) model better than Nx=8 (H4) |
+| sg13_hv NMOS cascodes with gate at vs + V_GS | collectors straight to the mirror | without them V_CE ≈ VDD − V_SG ≈ 2.8 V at 3.6 V, above BV_CEO = 1.6 V |
+| rhigh everywhere | rppd | 1360 Ω/sq keeps 15 MΩ of resistors in ~0.02 mm²; ratios cancel its TC |
+| current-sink trim DAC at vs (PTAT units) | tapped divider with a resistor mux | the brief fixes unit current cells; a PTAT unit current corrects the PTAT error over temperature, which a constant step would not |
+| 16 unit thermometer + 6-bit binary fine | 8-bit binary | equal units are the PUF cells; thermometer is monotonic whatever the mismatch |
+| unit cell hv NMOS 0.5/1.5 µm in weak inversion (σ ≈ 20 %) | large, well-matched cells | the units must differ measurably (PUF); the trim is closed-loop, so unit mismatch only adds DNL (≤ 0.3 % of trip per unit, covered by the fine DAC) |
+| reuse of the trip comparator and the fine DAC for calibration | a separate current comparator and reference | no added offset or area; the pedestal makes the measurement differential, so VDD and V_BG cancel |
+| two groups of eight, codes relative to the group mean | codes relative to one reference cell | a reference cell's own error would bias all 16 codes alike (correlated bits); a group mean averages it |
+| analog glitch filter (current-starved integrator, ≈8 µs) | digital filter in the controller | the 40 kHz clock (25 µs) cannot resolve a 2…20 µs window; a fast clock costs current |
+| controller on internal vddl from standard cells | hand-drawn 3.3 V hv logic; a second 1.2 V supply pin | ~150 flip-flops are impractical by hand; a second supply would make the reset depend on another rail; vddl costs ~50 nA |
+| calibration at every power-up, inside the first stretch | once at test, stored | a weak PUF regenerates its key from the silicon; storing it would make it a stored secret |
+| RC timebase with rppd and cmim | PTAT current into a cap with a V_BE threshold | that frequency moves ×0.6…×2.3 over temperature (rhigh TC and V_BE(T)); rppd·cmim moves ±2 % |

@@ -1,0 +1,261 @@
+# purse_sup3v3 — hand analysis
+
+Every number below is computed by `analysis/hand_calc.py` (run it; it prints
+them in this order) from the design choices at its top and from kit facts
+measured by `analysis/kit_facts/kit_facts.py` (`make kit-facts`, about 5 s:
+ngspice 45 on the IHP SG13G2 models, sections `hbt_typ|bcs|wcs`,
+`res_typ|bcs|wcs`, `mos_tt|ss|ff`, `*_mismatch`, 40 seeded Monte Carlo samples).
+Each section carries an anchor (H1…H16) that the spec rows
+(`spec/purse_sup3v3.yaml`, field `derivation`) point to. The architecture is in
+`docs/architecture.md`.
+
+<a id="H1"></a>
+## H1 Kit facts used
+
+| fact | value | source name in kit_facts.json |
+|---|---|---|
+| npn13G2 V_BE at 100 nA, −40 / 27 / 125 °C | 0.7101 / 0.6044 / 0.4399 V | `npn_vbe_Nx1_100nA_*` |
+| ΔV_BE Nx=1 vs Nx=8 at 100 nA, −40 / 27 / 125 °C | 42.28 / 55.04 / 74.32 mV (V_T ln 8 = 53.8 mV at 27 °C) | `npn_dVBE_Nx1_Nx8_100nA_*` |
+| V_BE at 100 nA, hbt_typ / bcs / wcs | 0.6044 / 0.5983 / 0.6124 V | `npn_vbe_Nx1_100nA_27C_hbt_*` |
+| β at 100 nA | 588 (505 at 20 nA, 678 at 1 µA) | `npn_beta_*` |
+| σ ΔV_BE of two Nx=1 at 100 nA | 3.86 mV (qarea 10 % per instance, independent of Nx) | `npn_mc_sigma_dVBE_Nx1_Nx1_100nA_mV` |
+| rhigh sheet | 1360 Ω/sq on (w − 0.04 µm); TC −2440/−2090 ppm/K | `rhigh_Rsh_*`, `rhigh_TC_*` |
+| rppd sheet | 260 Ω/sq; TC +137/+203 ppm/K | `rppd_Rsh_*`, `rppd_TC_*` |
+| σ ratio of two rhigh 1×50 µm | 1.06 % | `rhigh_w1u_l50u_ratio_sigma_pct` |
+| sg13_hv pmos / nmos A_VT (kit mismatch files) | 4.5 / 7 mV·µm | kit `sg13g2_moshv_mismatch.lib`; pmos pair σ in `pmos_pair_*_sigma_dI_over_I_pct` |
+| hv MOS gm/I_D at a few nA | ≈ 25 /V (weak inversion) | `*_gmId_*_VGS0.5_per_V` |
+| hv MOS leakage 1/10 µm at 125 °C, V_DS 3.3 V | nmos 1.9 pA, pmos 10.5 pA | `*_leak_W1u_L10u_VDS3.3_125C_A` |
+| standard-cell leakage (kit liberty) | dfrbp_1 0.47 nA (typ 25 °C), 2.4 nA (slow 125 °C) | `sg13g2_stdcell_*.lib` |
+
+<a id="H2"></a>
+## H2 Bandgap comparator (trip reference)
+
+Q1 (1 unit) and Q2 (N = 8 units) share their base at `vs`; R1 sits in Q2's
+emitter, R2 carries both emitter currents. The PMOS mirror forces
+I_C1 = I_C2 = I at balance, so
+
+- ΔV_BE = V_T ln N = I·R1 → **R1 = ΔV_BE / I0 = 55.0 mV / 100 nA = 550 kΩ**
+- V_S(trip) = V_BE1 + 2·I·R2 = V_BE1 + (2R2/R1)·ΔV_BE.
+
+Zero temperature coefficient: at a PTAT collector current, dV_BE/dT = −1.548 mV/K
+(from the kit's V_BE(T) at 100 nA, corrected by V_T ln(T/T0)); dΔV_BE/dT =
++0.194 mV/K (kit, slightly above k/q·ln 8 = 0.179 mV/K). Hence
+**2R2/R1 = 7.97, R2 = 2.19 MΩ**, and **V_BG = 0.604 + 7.97 × 55.0 mV = 1.043 V**.
+V_BG is below the textbook 1.2 V because the kit HBT's V_BE(T) extrapolates to a
+lower effective gap at these currents. The gain from a ΔV_BE error to V_S is G ≈ 7.97.
+
+<a id="H3"></a>
+## H3 Divider, trip equation, resistor values
+
+With the trim DAC sinking I_trim from `vs`:
+
+V_fall = V_BG·(1 + RT/RB) + I_trim·RT.
+
+Choices: RT = 6.0 MΩ; one unit cell moves the trip by 1.6 % (48 mV) → **I_u = 48 mV / 6 MΩ = 8 nA**;
+mid code (T = 8 units, F = 32/32) → I_trim = 9 I_u = 72 nA. For V_fall = 3.000 V:
+**RB = V_BG / ((V_fall − V_BG)/RT − I_trim) = 4.10 MΩ**; R_th = RT‖RB = 2.44 MΩ.
+Brokaw base currents 2·100 nA/588 = 0.34 nA give 0.83 mV at `vs` (0.08 %), trimmed out;
+their drift with β is H6's "base current" term. At 3.3 V, V_S = 1.165 V.
+
+<a id="H4"></a>
+## H4 Spread of the trip point before trim
+
+Pelgrom / kit mismatch, referred to V_S:
+
+| source | σ at source | gain to V_S | σ V_S |
+|---|---|---|---|
+| ΔV_BE, Q1 vs 8 separate units: 3.86/√2·√(1+1/8) | 2.90 mV | G = 7.97 | 23.1 mV |
+| PMOS mirror 2/20 µm, A_VT 4.5 mV·µm, gm/I 20: √2·1.0 mV·20 (conservative: the kit Monte Carlo gives 1.1 % at 50 nA) | 2.0 % | G·V_T | 4.2 mV |
+| R2/R1 (rhigh w = 1 µm, 1610 and 400 µm²) | 0.30 % | G·ΔV_BE | 1.3 mV |
+| **total** | | | **23.5 mV** |
+
+σ(V_trip)/V_trip = √((23.5/1043)² + divider²) = **2.25 % (68 mV)**. The kit's
+fixed 10 % area σ per HBT instance (independent of Nx) dominates; real silicon
+with larger emitters would match better, so this is a pessimistic, kit-faithful
+figure. Process: the HBT corners move V_BE by ≤ 8 mV (0.77 %); MOS and resistor
+corners enter only through ratios. Trim half-range needed: 4.5σ + process =
+**10.9 %**. Spec `trip_fall_untrimmed`: 3.000 V ± 12 % (±5.3σ incl. process).
+
+<a id="H5"></a>
+## H5 Trim range and LSB
+
+Thermometer T = 0…16 units + fine F = 0…63 LSB of I_u/32: I_trim = (T + F/32)·I_u,
+0…18 I_u. Span = 18 × 1.6 % = **28.8 %** (±14.4 % around mid code). Fine LSB =
+**1.5 mV = 0.05 %** at the trip. I_u comes from a second 1:8 ΔV_BE/R_gen
+generator whose own ΔV_BE mismatch (σ 5.3 %) scales the whole span: at −4σ the
+half-range is 11.4 % ≥ 10.9 % needed. Spec `trim_span`: min 22 % (−4σ: 28.8 ×
+(1 − 4 × 0.053) = 22.7 %), max 36 % (+4σ: 34.9 %). Unit-cell mismatch (σ 20 %,
+H15) gives thermometer DNL of 0.32 % of trip per unit, always inside the fine
+DAC's 2-unit range, and monotonicity is kept by thermometer coding.
+
+<a id="H6"></a>
+## H6 Trip accuracy after trim
+
+The trim is found on each die at 27 °C and VDD = 3.000 V (production
+`tm_trim`, or the Monte Carlo bench). The dominant errors (ΔV_BE mismatch, HBT
+I_S process) are PTAT, and the trim current I_u·RT is a PTAT voltage set by a
+resistor ratio, so the correction tracks over temperature. Remaining terms,
+worst case over −40…125 °C:
+
+| term | % |
+|---|---|
+| quantisation, LSB/2 | 0.025 |
+| bandgap curvature (first-order compensation over 165 K) | 0.25 |
+| trim correction vs non-ideal ΔV_BE(T): up to 11 % correction × 1.7 % TC mismatch (kit ΔV_BE is 2.3 % above V_T ln 8 at 27 °C, 4 % at 125 °C) | 0.19 |
+| base current drift (β 505…678) | 0.03 |
+| **linear sum** | **0.49** |
+| root-sum-square | 0.31 |
+
+Spec `trip_accuracy`: **±0.75 %** — the linear sum 0.49 % plus 0.25 % for
+second-order terms the hand analysis does not model (cascode Early effect,
+second-stage offset, hysteresis-switch resistance, divider voltage coefficient).
+The brief's aim ±0.5 % is expected at typical corners; commercial parts reach
+±1 %. `trip_fall` = 3.000 V ± 0.75 % = 2.9775…3.0225 V.
+
+<a id="H7"></a>
+## H7 Hysteresis
+
+At both trips V_S = V_BG, so the current in RT is the same, I_top =
+(V_fall − V_BG)/RT; adding RH raises the trip by **V_hyst = RH·(V_fall − V_BG)/RT**.
+For 3 % (90 mV): **RH = 276 kΩ**. A die whose V_BG is off by δ is trimmed back to
+3.000 V, so V_hyst moves by δ/(V_fall − V_BG): σ = 1.2 %, 4.5σ = 4.9 mV; RH/RT
+matching (same material, RH 200 µm²) ≈ 0.5 %; switch on-resistance
+(< 5 kΩ vs 276 kΩ) < 2 %. Spec `hysteresis`: **80…100 mV** (±11 %), `trip_rise` =
+trip_fall + hysteresis: 3.0575…3.1225 V.
+
+<a id="H8"></a>
+## H8 Current budget (3.3 V, 27 °C)
+
+| branch | nA |
+|---|---|
+| divider incl. trim sink at mid code ((3.3 − 1.165)/6 MΩ) | 356 |
+| bandgap comparator ((V_S − V_BE)/R2) | 256 |
+| PTAT bias generator, 2 × 50 nA | 100 |
+| second stage + glitch filter | 50 |
+| cascode gate bias and distribution | 50 |
+| power-on / rst_n hold path | 50 |
+| vddl follower bias | 50 |
+| controller leakage (~150 flip-flops × 0.47 nA + gates) | 100 |
+| **static total** | **1010** |
+| oscillator (only during stretch and enrolment) | 100 |
+| logic switching (50 pF·1.2 V·40 kHz·0.1, drawn from 3.3 V) | 240 |
+
+Spec `iq_3v3`: typ 1.0, **max 1.5 µA** (50 % allowance on the analog estimate);
+`iq_3v6`: the divider and comparator grow with VDD (+10 %) → max 1.7 µA;
+`iq_run_3v3`: 1.0 + 0.1 + 0.24 = 1.35 µA → max 2.0 µA (the brief's aim). At
+mos_ff/125 °C rhigh falls 20 % (+25 % analog current) and standard-cell
+leakage rises ~14× (liberty slow/125 °C is 5×; fast at 125 °C is not
+characterised, estimated 3× more) → 1.3 µA analog + 1.4 µA logic ≈ 2.7 µA;
+limits 4.0 / 4.3 / 5.0 µA at mos_ff (written in the spec beside the row).
+
+<a id="H9"></a>
+## H9 Worst-case HBT V_CE
+
+The cascode gates are held at V_S + V_GS(diode), so the collectors sit at
+≈ V_S and V_CE = V_BE + I·R1 ≤ 0.71 + 0.055 = **0.75 V** at −40 °C, independent of
+VDD up to 3.6 V (the cascodes and mirror take the rest). The PTAT generator's
+HBTs are diode-connected or cascoded the same way. During a 10 µs ramp the
+cascode gate node (≈ 0.2 pF) is driven through the diode from the PTAT
+generator, and `vs` follows VDD through R_th·C_vs ≈ 2.4 MΩ × 0.5 pF = 1.2 µs:
+the collector can lag the base by at most the ramp's V/µs × the node time
+constant difference, ≈ 0.36 V/µs × 1 µs ≈ 0.35 V → worst ≈ 1.1 V. Spec
+`vce_max`: typ 0.8, **max 1.2 V** (the brief's limit, 0.4 V below BV_CEO).
+
+<a id="H10"></a>
+## H10 Ramp-rate limits
+
+Fast: on a 10 µs rise the reference must start (PTAT generator start-up
+≈ 1 µs at 50 nA into 0.5 pF… plus mirror settling) and `rst_n` must stay low.
+The hold NMOS's gate follows VDD through the always-on PMOS; `rst_n` is released
+only by the controller after its 200 ms stretch, which cannot have elapsed, so
+fast ramps cannot release early: the risk is V_CE (H9) and a mis-started
+comparator reporting "good" while vddl and the controller are still in reset —
+harmless since release needs the stretch. Bound: ramps faster than
+~3 µs stress V_CE beyond H9's margin → spec `ramp_rise_fast` max 10 µs (typ 3).
+Slow: a 100 ms ramp is quasi-static (all node time constants < 10 µs); the
+only risk is chatter at the trip, removed by the 90 mV hysteresis and the
+stretch restart → spec `ramp_rise_slow` min 100 ms (the brief's range).
+
+<a id="H11"></a>
+## H11 Glitch filter
+
+A dip to 5 % below the falling trip (2.85 V) overdrives `vs` by 52 mV; the
+comparator answers in ≈ 1 µs (2nd-stage slewing at 25 nA into 50 fF). The
+filter is a current-starved integrator: a 60 nA PTAT current charges C_F = 1 pF
+(cmim) through ΔV = 0.5 V before the brown-out reaches the controller:
+**t_F = C·ΔV/I = 8.3 µs**. Spread: PTAT/rhigh current ±30 % over temperature
+and corners, cmim ±10 %, threshold ±15 % → 4…16 µs. Spec
+`glitch_filter_time`: **2…20 µs** (the brief's window), typ 8 µs.
+
+<a id="H12"></a>
+## H12 Lowest VDD with reset held
+
+`rst_n` is pulled down by a wide sg13_hv NMOS (W/L = 20/1 µm) whose gate follows
+VDD through an always-on long PMOS while nothing is released. With a 1 MΩ
+pull-up load the NMOS must sink (VDD − 0.2·VDD)/1 MΩ ≈ 0.5 µA at VDD = 0.6 V:
+at V_GS = V_DD ≈ V_TN (0.56 V tt, 0.61 V ss at 27 °C, ≈ +0.1 V at −40 °C) a 20/1
+device gives ≈ 1 µA in moderate inversion. Spec `vdd_rst_hold`: typ 0.6 V,
+**max 0.8 V** (ss at −40 °C: V_TN ≈ 0.7 V plus the overdrive for 0.5 µA).
+
+<a id="H13"></a>
+## H13 Timebase and reset stretch
+
+f = 1/(k·R_osc·C_osc) with rppd (±10 % res_bcs/wcs, +2 % over −40…125 °C)
+and cmim (≈ ±5 % cap_bcs/wcs), comparator delays ~5 % of the period: ±20 %
+worst case. 40 kHz nominal; 8000 periods → **200 ms**. Spec `reset_stretch`:
+140…280 ms (±30 %, the usual 140/200/280 ms supervisor window; covers ±20 %).
+
+<a id="H14"></a>
+## H14 Calibration (enrolment) time
+
+Two groups × (4 pedestal decisions + 8 units × 6 SAR decisions) = 104
+decisions. Each decision waits 16 clock periods (400 µs): `vs` settles with
+R_th·C_vs = 1.2 µs, and the comparator's high-impedance node resolves a half-LSB
+(0.3 mV at `vs`, ≈ 0.06 nA of differential current) into 100 fF in ≈ 0.5 V·100 fF /
+0.06 nA... ≈ 0.8 ms in the worst case at the first stage alone; the second stage's
+gain (×20) brings it to ≈ 40 µs. 104 × 400 µs = **41.6 ms**; with the slow
+clock (−30 %) 60 ms. Spec `enrol_time`: typ 42, **max 100 ms** (must fit the
+140 ms minimum stretch it runs inside).
+
+<a id="H15"></a>
+## H15 Fingerprint length and code distribution
+
+16 units × 5-bit code = **80 bits**, as the paper (16 × 5). Unit cell: sg13_hv
+NMOS 0.5/1.5 µm in weak inversion: σ(I)/I = A_VT/√(WL)·gm/I = 7 mV·µm/0.87 µm ×
+25 = **20 %**. Code LSB = I_u/16 → σ_code = **3.2 LSB** (the paper's codes: P(0) =
+10.8 % → σ ≈ 3.7 LSB). ±15 saturation = ±4.6σ. The modified Gray table is
+designed for this Gaussian (σ = 3.2 LSB, after the group-mean subtraction
+σ·√(7/8) = 3.0 LSB).
+
+<a id="H16"></a>
+## H16 Noise, repeat-read error and Hamming distances
+
+White noise density at `vs` (27 °C): divider R_th 201, HBT shot noise through
+G 522, R1 thermal through G 762, R2 190, PMOS mirror 595 nV/√Hz → **1.13 µV/√Hz**.
+The comparator's dominant pole is set to 2 kHz in calibration mode; noise
+bandwidth π/2 × 2 kHz → **63.5 µV rms at `vs`**. This is the figure from which
+the repeat-read benches size `trnoise`: the `.noise` analysis of the comparison
+node (issue: analog core) replaces it, and the `trnoise` source sits on `vs`
+with rms = the integrated `.noise` output and tstep ≤ 1/(2·f_noise bandwidth).
+
+Code LSB at `vs` = I_u/16 · R_th = 1.22 mV → σ_n/LSB = 0.052. For a quantiser
+whose thresholds fall uniformly relative to the true value, the probability
+that two reads differ is ≈ 4·(σ_n/LSB)·∫Q(1−Q) = 1.13·σ_n/LSB = **5.9 %** per
+code; one Gray step flips one of 5 bits (a few modified-Gray neighbours flip 2,
++10 %) → **repeat-read HD ≈ 1.3 %**. Spec `hd_repeat`: typ 1.5, **max 2.0 %**
+(paper 1.91 %). Plain binary flips up to 5 bits across 0 ↔ −1, ≈ 3× worse: it
+must fail this row.
+
+Inter-die: with unbiased independent bits, the mean pairwise HD is an unbiased
+estimate of 50 %; over 20 dies and 80 bits its standard deviation is
+0.707/(N·√80) = 0.40 %. The modified Gray code's residual bias (per-bit
+probabilities 0.45…0.55) lowers it by 2·Σ(p − 0.5)²/80 < 0.5 %. Spec `hd_inter`:
+**47…53 %** (the brief's 50 ± 3 %; paper 50.42 %). Plain Gray codes put middle
+bits at 0.97/0.30 (paper: 39.5 %), so they fail this row.
+
+Per-bit bias over N = 20 dies: binomial σ = √(0.25/20) = 0.112; the largest of
+80 bits at 99 % confidence lies within 3.84σ = ±0.43 of the design bias (≤ 0.05):
+spec `bit_bias` **0.05…0.95**. It catches a stuck bit (a shorted or open unit
+cell saturates its code at ±15 on every die: its 5 bits are constant), not the
+fine structure, which the entropy metrics (Ĥd,c, Ĥp,c) and the 60-die run in
+`make` report beside the paper's 0.48…0.56.
