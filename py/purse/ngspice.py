@@ -1,0 +1,105 @@
+"""Run ngspice decks on the IHP SG13G2 kit and collect named measurements.
+
+A bench deck is a template: `{MODELS}` is replaced by the model-library lines of
+a corner, `{TEMP}` by its temperature, and `{NETLIST}` by `.include` lines of the
+block's subcircuits. Its .control block prints one line per measurement:
+
+    echo "MEAS name=$&value"
+
+and Python collects them by name (never by column position).
+"""
+import os
+import re
+import shutil
+import subprocess
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
+MODELS = os.path.join(KIT, "models")
+OSDI = ["psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+_MEAS = re.compile(r"^MEAS\s+([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+
+
+class SimError(Exception):
+    """ngspice failed, or a bench printed no (or a malformed) measurement."""
+
+
+def require_tools():
+    if shutil.which("ngspice") is None:
+        raise SimError("ngspice not found on PATH (see README: tools from the machine)")
+    for f in OSDI:
+        if not os.path.isfile(os.path.join(KIT, "osdi", f)):
+            raise SimError(f"kit model {f} not found under {KIT}/osdi: is PDK_ROOT set to the kit folder?")
+
+
+def model_lines(corner):
+    """`.lib` lines for one corner of the spec (a dict with mos/hbt/res/cap)."""
+    mos = corner["mos"]
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib {mos}",
+        f".lib {MODELS}/cornerMOShv.lib {mos}",
+        f".lib {MODELS}/cornerHBT.lib {corner['hbt']}",
+        f".lib {MODELS}/cornerRES.lib {corner['res']}",
+        f".lib {MODELS}/cornerCAP.lib {corner['cap']}",
+    ])
+
+
+def osdi_control():
+    """A .control block that loads the kit's compiled models before parsing."""
+    lines = "\n".join(f"pre_osdi {os.path.join(KIT, 'osdi', f)}" for f in OSDI)
+    return f".control\n{lines}\n.endc\n"
+
+
+def render(template, corner, temp=None, includes=(), extra=None):
+    """Fill a bench template for a corner; extra maps {KEY} to text."""
+    text = template.replace("{MODELS}", model_lines(corner))
+    text = text.replace("{TEMP}", str(corner["temp_C"] if temp is None else temp))
+    text = text.replace("{NETLIST}", "\n".join(f".include {os.path.abspath(p)}" for p in includes))
+    for k, v in (extra or {}).items():
+        text = text.replace("{" + k + "}", str(v))
+    left = re.findall(r"\{[A-Z_]+\}", text)
+    if left:
+        raise SimError(f"template placeholders not filled: {sorted(set(left))}")
+    if "pre_osdi" in text:
+        return text
+    title, _, body = text.partition("\n")        # line 1 of a deck is its title
+    return f"{title}\n{osdi_control()}{body}"
+
+
+def run(deck_text, workdir, name="bench", timeout=1800):
+    """Run one deck in workdir; return {name: float} of its MEAS lines."""
+    require_tools()
+    os.makedirs(workdir, exist_ok=True)
+    deck = os.path.join(workdir, name + ".cir")
+    log = os.path.join(workdir, name + ".log")
+    with open(deck, "w") as f:
+        f.write(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    try:
+        p = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env,
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{deck}: ngspice timed out after {timeout} s") from None
+    with open(log, "w") as f:
+        f.write(p.stdout + p.stderr)
+    meas = parse(p.stdout)
+    if p.returncode != 0 or not meas:
+        tail = "\n".join((p.stdout + p.stderr).splitlines()[-15:])
+        raise SimError(f"{deck}: ngspice exit {p.returncode}, {len(meas)} measurements; log {log}\n{tail}")
+    return meas
+
+
+def parse(stdout):
+    """MEAS lines to a dict; a value ngspice could not compute raises SimError."""
+    out = {}
+    for line in stdout.splitlines():
+        m = _MEAS.match(line.strip())
+        if not m:
+            continue
+        name, val = m.groups()
+        try:
+            out[name] = float(val)
+        except ValueError:
+            raise SimError(f"measurement {name} has no value ({val!r}): a .meas failed") from None
+    return out
