@@ -63,3 +63,6 @@ test: venv tools refs ## run the test suite (what CI runs)
 
 clean: ## remove build/
 	rm -rf $(BUILD)
+
+rtl-test: venv ## run the controller RTL tests (Icarus, Verilator lint)
+	$(PY) -m pytest -q tests/test_rtl.py

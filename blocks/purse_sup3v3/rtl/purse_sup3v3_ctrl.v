@@ -1,0 +1,430 @@
+// purse_sup3v3_ctrl -- digital controller of the purse_sup3v3 supervisor + PUF.
+// (docs/architecture.md items 5, 6, 9, 10; docs/hand_analysis.md H13-H16.)
+// Verilog-2005, synthesizable, no delays, Verilator 2-state friendly.
+//
+// Clocks/resets
+//   clk    40 kHz RC timebase, enabled by osc_en (may stop while idle).
+//   por_n  async active-low reset (vddl power-good): all state reset, trim
+//          store = mid code 288, id_valid = 0, rst_rel = 0.
+//   sclk   serial-port clock, asynchronous to clk (see "Serial port").
+//
+// Trim store: 11-bit v in 0..575; tcount = min(v>>5, 16) thermometer cells
+//   (cells 0..tcount-1) and fine = v - 32*tcount.  Outside a sequence the DAC
+//   outputs are decode(trim) (combinational from the store).
+//
+// Reset stretch: `good` is synchronised by one flop cleared asynchronously by
+//   good = 0 (g_s1); the stretch counter, also cleared asynchronously by
+//   good = 0, counts while g_s1 = 1.  cnt_done rises on the STRETCH_CYCLES-th
+//   clk rising edge after good rises (edge 1 sets g_s1; +-1 period when the
+//   rise is close to an edge).  rst_rel = good & cnt_done & id_valid &
+//   ~tm_trim: good = 0 drops it combinationally (no clock needed) and
+//   restarts the count.  During enrolment the comparator is the null
+//   detector, so `good` toggles with the measurement: the counter's clear is
+//   masked while enrolling (reset is held asserted all the while by
+//   id_valid = 0); a brown-out inside the ~44 ms enrolment is seen only when
+//   it ends.
+//   osc_en = 0 only when idle: good = 1, tm_trim = 0, no sequence, id_valid,
+//   cnt_done and no serial write pending; it is combinational, so good = 0
+//   (or tm_trim = 1, or a serial write) restarts the oscillator without a
+//   clock edge.
+//
+// Sequencer (one SAR engine): each comparator decision applies a DAC state at
+//   edge e0, waits DEC_CYCLES periods, samples cmp at e0+DEC_CYCLES (cmp_q,
+//   which also resynchronises the async comparator) and decides at
+//   e0+DEC_CYCLES+1, the same edge that applies the next state: DEC_CYCLES+1
+//   periods per decision.  A trial above the search limit is rejected in one
+//   period without a comparator decision (pedestal trials 9..15 after j = 8;
+//   trim trials > 575).
+//   Enrolment (IDLE, id_valid = 0, good synchronised, tm_trim = 0):
+//   hyst_dis = 1.  For group g = 0 (cells 0..7, pedestal from cells 8..15)
+//   then g = 1 (cells 8..15, pedestal from cells 0..7):
+//     (a) pedestal: 4-bit SAR, largest j in 0..8 with cmp = 1 for j pedestal
+//         cells (thermometer inside the other group), fine = 48;
+//     (b) per cell k = 0..7: 6-bit SAR, largest f in 0..63 with cmp = 1 for
+//         the j pedestal cells + cell k, fine = f -> f_k;
+//     (c) 8 cycles: code_k = sat15(floor((sum_f - 8*f_k + 8) / 16)) (round
+//         half up), encoded (purse_sup3v3_enc, ENCODING) and shifted into
+//         id from the top: id[5k+4:5k] = enc(code of cell k).
+//   Then the DAC goes back to the trim store and hyst_dis to 0, `good` stays
+//   masked for DEC_CYCLES more periods (comparator and glitch filter settle
+//   from the last measurement state), then id_valid = 1.  104 decisions
+//   (2 x (4 + 8 x 6)), 1768 + 33 periods at DEC_CYCLES = 16
+//   (45 ms at 40 kHz; spec enrol_time max 100 ms).
+//   Trim search (tm_trim = 1, synchronised; aborts an enrolment; ignores
+//   good): 10-bit SAR for the largest v in 0..575 with cmp = 1 (tester holds
+//   VDD = 3.000 V), stored in the trim store; then waits for tm_trim = 0.
+//   rst_rel = 0 while tm_trim = 1.  hyst_dis stays 0 (falling trip).
+//
+// Serial port (SPI-like, mode 0 framing, MSB first, no clk needed to read):
+//   frame[91:0] = {id_valid, trim[10:0], id[79:0]} (id bit 0 = cell 0 bit 0).
+//   scs_n low selects.  Before the first sclk rising edge sdo = frame[91];
+//   each sclk rising edge shifts the frame (the first edge loads
+//   frame[90:0] and sdi) and shifts sdi in at the bottom, so after edge n sdo
+//   shows frame bit 91-n.  The host samples sdo before each rising edge
+//   (e.g. on the falling edge) and changes sdi after it.  sdo = 0 while
+//   scs_n = 1.  Read: 92 clocks.  Write: exactly 12 clocks with bits
+//   1, v[10], ..., v[0]; on scs_n rising the 11-bit v (clamped to 575) is
+//   handed to the clk domain (toggle + 2-flop synchroniser; osc_en = 1 while
+//   pending) and written to the trim store a few clk periods later.  Any
+//   other count, or a first bit 0, writes nothing.  The frame is read from
+//   the live registers: read it only while no sequence runs (id_valid = 1,
+//   tm_trim = 0), and leave >= 4 clk periods between writes.
+//   The scs_n-rising capture reads the sclk bit counter that the same edge
+//   clears asynchronously: a normal flop-to-flop hold path (clear-to-Q >
+//   hold), race-free in simulation through non-blocking assignments.
+module purse_sup3v3_ctrl #(
+    parameter        STRETCH_CYCLES = 8000,    // 2 .. 65535
+    parameter        DEC_CYCLES     = 16,      // 1 .. 255
+    parameter [63:0] ENCODING       = "MGRAY"  // "MGRAY" | "GRAY" | "BINARY"
+) (
+    input  wire        clk,
+    input  wire        por_n,
+    input  wire        good,
+    input  wire        cmp,
+    input  wire        tm_trim,
+    input  wire        scs_n,
+    input  wire        sclk,
+    input  wire        sdi,
+    output wire        rst_rel,
+    output wire        osc_en,
+    output wire        hyst_dis,
+    output wire [15:0] cell_en,
+    output wire [5:0]  fine,
+    output wire        sdo,
+    output reg         id_valid
+);
+  localparam [10:0] TRIM_MID = 11'd288;
+  localparam [10:0] TRIM_MAX = 11'd575;
+  localparam [15:0] STRETCH_M2 = STRETCH_CYCLES - 2;
+  localparam [7:0]  DEC_N = DEC_CYCLES;
+
+  localparam [1:0] S_IDLE = 2'd0, S_ENROL = 2'd1, S_TRIM = 2'd2, S_TDONE = 2'd3;
+  localparam [1:0] PH_PED = 2'd0, PH_CELL = 2'd1, PH_POST = 2'd2, PH_END = 2'd3;
+
+  // ---------------------------------------------------------------- helpers
+  function [15:0] therm16;  // n ones from bit 0, n = 0..16
+    input [4:0] n;
+    integer i;
+    begin
+      for (i = 0; i < 16; i = i + 1) therm16[i] = (i < n);
+    end
+  endfunction
+
+  function [7:0] therm8;  // n = 0..8
+    input [3:0] n;
+    integer i;
+    begin
+      for (i = 0; i < 8; i = i + 1) therm8[i] = (i < n);
+    end
+  endfunction
+
+  function [4:0] tcount;  // min(v >> 5, 16), argument v[10:5]
+    input [5:0] vh;
+    begin
+      tcount = (vh > 6'd16) ? 5'd16 : vh[4:0];
+    end
+  endfunction
+
+  function [21:0] decode;  // {cells, fine} of trim value v (v <= 575)
+    input [10:0] v;
+    reg [4:0] t;
+    begin
+      t = tcount(v[10:5]);
+      // fine = v - 32*t, exact modulo 64 since it lies in 0..63
+      decode = {therm16(t), v[5:0] - {t[0], 5'd0}};
+    end
+  endfunction
+
+  // ------------------------------------------------------- reset stretch
+  reg  [1:0] state;
+  wire       enrolling = (state == S_ENROL);
+  wire       good_rst_n = por_n & (good | enrolling);
+  reg        g_s1;
+  reg [15:0] scnt;
+  reg        cnt_done;
+
+  always @(posedge clk or negedge good_rst_n)
+    if (!good_rst_n) g_s1 <= 1'b0;
+    else g_s1 <= 1'b1;
+
+  always @(posedge clk or negedge good_rst_n)
+    if (!good_rst_n) begin
+      scnt <= 16'd0;
+      cnt_done <= 1'b0;
+    end else if (g_s1 && !cnt_done) begin
+      scnt <= scnt + 16'd1;
+      if (scnt == STRETCH_M2) cnt_done <= 1'b1;
+    end
+
+  // ------------------------------------------------------- synchronisers
+  reg t_s1, t_s2;  // tm_trim
+  always @(posedge clk or negedge por_n)
+    if (!por_n) {t_s2, t_s1} <= 2'b00;
+    else {t_s2, t_s1} <= {t_s1, tm_trim};
+
+  // serial write handshake (wr_tgl lives in the scs_n domain)
+  reg        wr_tgl;
+  reg [10:0] wr_data;
+  reg w_s1, w_s2, wr_ack;
+  always @(posedge clk or negedge por_n)
+    if (!por_n) {w_s2, w_s1} <= 2'b00;
+    else {w_s2, w_s1} <= {w_s1, wr_tgl};
+
+  // --------------------------------------------------------- sequencer
+  reg  [10:0] trim;
+  reg  [79:0] id;
+  reg  [1:0]  ph;
+  reg         grp;
+  reg  [2:0]  k;
+  reg  [3:0]  j;
+  reg  [9:0]  acc;
+  reg  [3:0]  bitn;
+  reg  [7:0]  wcnt;
+  reg         skip;
+  reg         cmp_q;
+  reg  [47:0] fs;      // f_k of the group, k = 0 at [5:0] after the 8th
+  reg  [8:0]  sum_f;
+  reg  [15:0] dac_cells;
+  reg  [5:0]  dac_fine;
+
+  // settling after enrolment: DAC back at the trim store, hysteresis on,
+  // `good` still masked for DEC_CYCLES periods (comparator + glitch filter)
+  wire settling = enrolling && (ph == PH_END);
+  // sampling edge of a comparator decision (wcnt runs in a search / settle)
+  wire dec_smp = (wcnt == 8'd1) && !settling;
+
+  // code of the cell at fs[5:0]
+  wire signed [10:0] cx = $signed({2'b00, sum_f}) - $signed({2'b00, fs[5:0], 3'b000});
+  wire signed [10:0] cy = (cx + 11'sd8) >>> 4;
+  wire        [4:0]  code5 = (cy > 11'sd15) ? 5'd15 : (cy < -11'sd15) ? 5'b10001 : cy[4:0];
+  wire        [4:0]  word;
+
+  purse_sup3v3_enc #(.ENCODING(ENCODING)) u_enc (.code(code5), .word(word));
+
+  // DAC state of a search context
+  function [21:0] dac_of;
+    input [1:0] st;
+    input [1:0] p;
+    input       g;
+    input [2:0] kk;
+    input [3:0] jj;
+    input [9:0] t;
+    reg   [15:0] ped;
+    begin
+      ped = g ? {8'h00, therm8(jj)} : {therm8(jj), 8'h00};
+      if (st == S_TRIM) dac_of = decode({1'b0, t});
+      else if (p == PH_PED)
+        dac_of = {(g ? {8'h00, therm8(t[3:0])} : {therm8(t[3:0]), 8'h00}), 6'd48};
+      else dac_of = {ped | (16'd1 << {g, kk}), t[5:0]};
+    end
+  endfunction
+
+  function [9:0] limit_of;
+    input [1:0] st;
+    input [1:0] p;
+    begin
+      if (st == S_TRIM) limit_of = TRIM_MAX[9:0];
+      else if (p == PH_PED) limit_of = 10'd8;
+      else limit_of = 10'd63;
+    end
+  endfunction
+
+  wire [21:0] dac_trim = decode(trim);
+
+  // next-state logic (combinational) + register bank
+  reg [1:0]  n_st, n_ph;
+  reg        n_grp, n_skip, n_cmp_q, n_id_valid, n_wr_ack;
+  reg [2:0]  n_k;
+  reg [3:0]  n_j, n_bitn;
+  reg [9:0]  n_acc, trial, n_trial, res_acc;
+  reg [7:0]  n_wcnt;
+  reg [47:0] n_fs;
+  reg [8:0]  n_sum_f;
+  reg [15:0] n_dac_cells;
+  reg [5:0]  n_dac_fine;
+  reg [10:0] n_trim;
+  reg [79:0] n_id;
+  reg        apply;
+  reg        hyst_q;  // registered hyst_dis (glitch-free)
+  reg [21:0] dac_n;
+
+  always @(*) begin
+    n_st = state;
+    n_ph = ph;
+    n_grp = grp;
+    n_k = k;
+    n_j = j;
+    n_acc = acc;
+    n_bitn = bitn;
+    n_wcnt = (wcnt != 8'd0) ? wcnt - 8'd1 : 8'd0;
+    n_skip = skip;
+    n_cmp_q = dec_smp ? cmp : cmp_q;
+    n_fs = fs;
+    n_sum_f = sum_f;
+    n_dac_cells = dac_cells;
+    n_dac_fine = dac_fine;
+    n_trim = trim;
+    n_id = id;
+    n_id_valid = id_valid;
+    n_wr_ack = wr_ack;
+    apply = 1'b0;
+    trial = acc | (10'd1 << bitn);
+    res_acc = (cmp_q && !skip) ? trial : acc;
+
+    // serial trim write (clk side of the handshake)
+    if (w_s2 != wr_ack) begin
+      n_wr_ack = w_s2;
+      n_trim = (wr_data > TRIM_MAX) ? TRIM_MAX : wr_data;
+    end
+
+    case (state)
+      S_IDLE: begin
+        if (t_s2) begin
+          n_st = S_TRIM; n_acc = 10'd0; n_bitn = 4'd9; apply = 1'b1;
+        end else if (g_s1 && !id_valid) begin
+          n_st = S_ENROL; n_ph = PH_PED; n_grp = 1'b0;
+          n_acc = 10'd0; n_bitn = 4'd3; apply = 1'b1;
+          n_sum_f = 9'd0;
+        end
+      end
+      S_TDONE: if (!t_s2) n_st = S_IDLE;
+      S_TRIM: if (wcnt == 8'd0) begin
+        if (bitn == 4'd0) begin
+          n_trim = {1'b0, res_acc};
+          n_st = S_TDONE;
+        end else begin
+          n_acc = res_acc; n_bitn = bitn - 4'd1; apply = 1'b1;
+        end
+      end
+      default: begin  // S_ENROL
+        if (t_s2) begin
+          n_st = S_TRIM; n_acc = 10'd0; n_bitn = 4'd9; apply = 1'b1;
+        end else if (ph == PH_POST) begin
+          n_id = {word, id[79:5]};
+          n_fs = {fs[5:0], fs[47:6]};
+          n_k = k + 3'd1;
+          if (k == 3'd7) begin
+            if (!grp) begin
+              n_grp = 1'b1; n_ph = PH_PED;
+              n_acc = 10'd0; n_bitn = 4'd3; apply = 1'b1;
+              n_sum_f = 9'd0;
+            end else begin
+              n_ph = PH_END; n_wcnt = DEC_N;
+              n_dac_cells = dac_trim[21:6]; n_dac_fine = dac_trim[5:0];
+            end
+          end
+        end else if (ph == PH_END) begin
+          if (wcnt == 8'd0) begin
+            n_st = S_IDLE; n_id_valid = 1'b1;
+          end
+        end else if (wcnt == 8'd0) begin
+          if (bitn != 4'd0) begin
+            n_acc = res_acc; n_bitn = bitn - 4'd1; apply = 1'b1;
+          end else if (ph == PH_PED) begin
+            n_j = res_acc[3:0]; n_ph = PH_CELL; n_k = 3'd0;
+            n_acc = 10'd0; n_bitn = 4'd5; apply = 1'b1;
+          end else begin  // PH_CELL: f_k found
+            n_fs = {res_acc[5:0], fs[47:6]};
+            n_sum_f = sum_f + {3'b000, res_acc[5:0]};
+            if (k == 3'd7) begin
+              n_ph = PH_POST; n_k = 3'd0;
+            end else begin
+              n_k = k + 3'd1; n_acc = 10'd0; n_bitn = 4'd5; apply = 1'b1;
+            end
+          end
+        end
+      end
+    endcase
+
+    n_trial = n_acc | (10'd1 << n_bitn);
+    dac_n = dac_of(n_st, n_ph, n_grp, n_k, n_j, n_trial);
+    if (apply) begin
+      if (n_trial > limit_of(n_st, n_ph)) begin
+        n_skip = 1'b1;
+        n_wcnt = 8'd0;
+      end else begin
+        n_dac_cells = dac_n[21:6];
+        n_dac_fine = dac_n[5:0];
+        n_skip = 1'b0;
+        n_wcnt = DEC_N;
+      end
+    end
+  end
+
+  always @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      state <= S_IDLE;
+      ph <= PH_PED;
+      grp <= 1'b0;
+      k <= 3'd0;
+      j <= 4'd0;
+      acc <= 10'd0;
+      bitn <= 4'd0;
+      wcnt <= 8'd0;
+      skip <= 1'b0;
+      cmp_q <= 1'b0;
+      fs <= 48'd0;
+      sum_f <= 9'd0;
+      dac_cells <= 16'd0;
+      dac_fine <= 6'd0;
+      trim <= TRIM_MID;
+      id <= 80'd0;
+      id_valid <= 1'b0;
+      wr_ack <= 1'b0;
+      hyst_q <= 1'b0;
+    end else begin
+      state <= n_st;
+      ph <= n_ph;
+      grp <= n_grp;
+      k <= n_k;
+      j <= n_j;
+      acc <= n_acc;
+      bitn <= n_bitn;
+      wcnt <= n_wcnt;
+      skip <= n_skip;
+      cmp_q <= n_cmp_q;
+      fs <= n_fs;
+      sum_f <= n_sum_f;
+      dac_cells <= n_dac_cells;
+      dac_fine <= n_dac_fine;
+      trim <= n_trim;
+      id <= n_id;
+      id_valid <= n_id_valid;
+      wr_ack <= n_wr_ack;
+      hyst_q <= (n_st == S_ENROL) && (n_ph != PH_END);
+    end
+  end
+
+  // ------------------------------------------------------------ outputs
+  wire        seq = (state == S_ENROL) || (state == S_TRIM);
+  assign cell_en  = seq ? dac_cells : dac_trim[21:6];
+  assign fine     = seq ? dac_fine : dac_trim[5:0];
+  assign hyst_dis = hyst_q;
+  assign rst_rel  = good & por_n & cnt_done & id_valid & ~tm_trim;
+  assign osc_en   = ~(good & por_n & ~tm_trim & (state == S_IDLE) & id_valid & cnt_done
+                      & (wr_tgl == wr_ack));
+
+  // -------------------------------------------------------- serial port
+  wire        sp_rst = scs_n | ~por_n;
+  wire [91:0] frame = {id_valid, trim, id};
+  reg  [6:0]  bcnt;
+  reg  [91:0] sr;
+
+  always @(posedge sclk or posedge sp_rst)
+    if (sp_rst) bcnt <= 7'd0;
+    else if (bcnt != 7'd127) bcnt <= bcnt + 7'd1;
+
+  always @(posedge sclk)
+    sr <= (bcnt == 7'd0) ? {frame[90:0], sdi} : {sr[90:0], sdi};
+
+  always @(posedge scs_n or negedge por_n)
+    if (!por_n) begin
+      wr_tgl <= 1'b0;
+      wr_data <= 11'd0;
+    end else if (bcnt == 7'd12 && sr[11]) begin
+      wr_tgl <= ~wr_tgl;
+      wr_data <= sr[10:0];
+    end
+
+  assign sdo = ~scs_n & ((bcnt == 7'd0) ? frame[91] : sr[91]);
+endmodule

@@ -1,0 +1,190 @@
+// tb_common.svh -- shared behavioural model for the purse_sup3v3_ctrl testbenches
+// (included inside a TB module after the DUT wires are declared).
+//
+// Analog side: 16 unit cells with currents icell[k] (unit I_u = 1.0, seeded
+// Gaussian mismatch), fine DAC LSB = 1/32 unit; the comparator trips at the
+// balance current istar: cmp = (sink current < istar).  The filtered
+// comparator `good` = rail_ok while the hysteresis is on, and follows the
+// comparator (cmp) while the controller disables it for enrolment -- the
+// controller must tolerate that.  The clock is an RC oscillator gated by
+// osc_en (25 us period, 40 kHz).
+real    icell[16];
+real    istar;
+reg     rail_ok;
+integer model_upd;   // bump after changing icell/istar
+integer nfail;
+integer nedge;       // clk rising edges since time 0
+
+initial begin
+  nfail = 0;
+  nedge = 0;
+  model_upd = 0;
+  istar = 6.5;
+  rail_ok = 0;
+end
+
+function real isink(input [15:0] c, input [5:0] f);
+  integer i;
+  real s;
+  begin
+    s = f / 32.0;
+    for (i = 0; i < 16; i = i + 1) if (c[i]) s = s + icell[i];
+    isink = s;
+  end
+endfunction
+
+always @(cell_en or fine or model_upd) cmp = (isink(cell_en, fine) < istar);
+always @(*) good = rail_ok & (~hyst_dis | cmp);
+
+// gated oscillator
+initial clk = 0;
+always begin
+  if (osc_en === 1'b1) begin
+    #12500 clk = 1;
+    #12500 clk = 0;
+  end else
+    @(osc_en);
+end
+always @(posedge clk) nedge = nedge + 1;
+
+task set_cells(input integer sd, input real sigma);
+  integer i, s;
+  begin
+    s = sd;
+    for (i = 0; i < 16; i = i + 1) icell[i] = 1.0 + sigma * ($dist_normal(s, 0, 100000) / 100000.0);
+    model_upd = model_upd + 1;
+  end
+endtask
+
+task check(input bit ok, input [8*64-1:0] what);
+  begin
+    if (ok) $display("PASS %0s", what);
+    else begin
+      $display("FAIL %0s (t=%0t)", what, $time);
+      nfail = nfail + 1;
+    end
+  end
+endtask
+
+task finish_tb;
+  begin
+    if (nfail == 0) $display("PASS all (%m)");
+    else $display("FAIL %0d check(s)", nfail);
+    if (nfail != 0) $fatal(1, "testbench failed");
+    $finish;
+  end
+endtask
+
+// wait for n clk rising edges
+task edges(input integer n);
+  integer i;
+  begin
+    for (i = 0; i < n; i = i + 1) @(posedge clk);
+  end
+endtask
+
+// ---- reference model of the controller's algorithms (ideal, noiseless)
+reg [4:0] mgray_tab [0:30];
+initial $readmemb("mgray_table.memb", mgray_tab);
+
+function [15:0] therm(input integer n);
+  integer i;
+  begin
+    therm = 0;
+    for (i = 0; i < 16; i = i + 1) if (i < n) therm[i] = 1'b1;
+  end
+endfunction
+
+function [15:0] ped_cells(input integer g, input integer jj);
+  ped_cells = g ? therm(jj) : (therm(jj) << 8);
+endfunction
+
+function [21:0] trim_decode(input integer v);
+  integer t;
+  begin
+    t = v >> 5;
+    if (t > 16) t = 16;
+    trim_decode = {therm(t), 6'(v - 32 * t)};
+  end
+endfunction
+
+function [4:0] enc_ref(input integer code, input integer which);  // 0 MGRAY 1 GRAY 2 BINARY
+  reg [4:0] o;
+  begin
+    o = 5'(code + 16);
+    case (which)
+      1: enc_ref = o ^ (o >> 1);
+      2: enc_ref = 5'(code);
+      default: enc_ref = mgray_tab[code + 15];
+    endcase
+  end
+endfunction
+
+// expected enrolment: decision log (cells, fine) and id
+reg [21:0] exp_log [0:255];
+integer    exp_extra [0:255];   // extra periods before decision n beyond DEC_CYCLES+1
+integer    exp_n;
+reg [79:0] exp_id;
+integer    exp_code [0:15];
+
+task ref_enrol;
+  integer g, b, t, jj, kk, f, sum, x, y, fk[0:7], extra;
+  begin
+    exp_n = 0;
+    extra = 0;
+    for (g = 0; g < 2; g = g + 1) begin
+      jj = 0;
+      for (b = 3; b >= 0; b = b - 1) begin
+        t = jj | (1 << b);
+        if (t <= 8) begin
+          exp_log[exp_n] = {ped_cells(g, t), 6'd48};
+          exp_extra[exp_n] = extra;
+          extra = 0;
+          exp_n = exp_n + 1;
+          if (isink(ped_cells(g, t), 6'd48) < istar) jj = t;
+        end else
+          extra = extra + 1;   // rejected trial: one period, no decision
+      end
+      sum = 0;
+      for (kk = 0; kk < 8; kk = kk + 1) begin
+        f = 0;
+        for (b = 5; b >= 0; b = b - 1) begin
+          t = f | (1 << b);
+          exp_log[exp_n] = {ped_cells(g, jj) | (16'd1 << (8 * g + kk)), 6'(t)};
+          exp_extra[exp_n] = extra;
+          extra = 0;
+          exp_n = exp_n + 1;
+          if (isink(ped_cells(g, jj) | (16'd1 << (8 * g + kk)), 6'(t)) < istar) f = t;
+        end
+        fk[kk] = f;
+        sum = sum + f;
+      end
+      for (kk = 0; kk < 8; kk = kk + 1) begin
+        x = sum - 8 * fk[kk];
+        y = (x + 8) >>> 4;
+        if (y > 15) y = 15;
+        if (y < -15) y = -15;
+        exp_code[8 * g + kk] = y;
+        exp_id[5 * (8 * g + kk) +: 5] = enc_ref(y, 0);
+      end
+      extra = 8;   // 8 encoding periods before the next group's pedestal
+    end
+  end
+endtask
+
+// expected trim search result (same SAR, ideal comparator)
+function integer ref_trim;
+  integer v, b, t;
+  reg [21:0] d;
+  begin
+    v = 0;
+    for (b = 9; b >= 0; b = b - 1) begin
+      t = v | (1 << b);
+      if (t <= 575) begin
+        d = trim_decode(t);
+        if (isink(d[21:6], d[5:0]) < istar) v = t;
+      end
+    end
+    ref_trim = v;
+  end
+endfunction

@@ -1,0 +1,82 @@
+// tb_enrol -- enrolment sequencer of purse_sup3v3_ctrl against a reference.
+// For NDIE seeded dies (cell mismatch sigma 0.2, H15; balance istar varied,
+// one die with a full pedestal j = 8 to exercise rejected trials): power up,
+// log every comparator decision (DAC state at the sampling edge, cmp) and
+// compare it, in order, with the reference sequence of tb_common.svh; check
+// the decision spacing (DEC_CYCLES + 1 periods), the count (104 without
+// rejected trials), hyst_dis/rst_rel/osc_en during the run, the final ID
+// against the reference codes encoded with mgray_table.memb, and the DAC back
+// at the trim store (mid code 288: 9 cells, fine 0).  Prints "CUR"/"ID" lines
+// that tests/test_rtl.py recomputes with an independent Python reference.
+// Compile with -Ptb_enrol.ENC=\"BINARY\" to plant the encoding fault.
+`timescale 1ns/1ps
+module tb_enrol;
+  parameter [63:0] ENC = "MGRAY";
+  parameter integer DEC = 16;
+  parameter integer NDIE = 4;
+  reg clk, por_n, good, cmp, tm_trim, scs_n, sclk, sdi;
+  wire rst_rel, osc_en, hyst_dis, sdo, id_valid;
+  wire [15:0] cell_en;
+  wire [5:0] fine;
+
+  purse_sup3v3_ctrl #(.STRETCH_CYCLES(3000), .DEC_CYCLES(DEC), .ENCODING(ENC)) dut (
+      .clk(clk), .por_n(por_n), .good(good), .cmp(cmp), .tm_trim(tm_trim),
+      .scs_n(scs_n), .sclk(sclk), .sdi(sdi), .rst_rel(rst_rel), .osc_en(osc_en),
+      .hyst_dis(hyst_dis), .cell_en(cell_en), .fine(fine), .sdo(sdo), .id_valid(id_valid));
+
+  `include "tb_common.svh"
+
+  integer ndec, nseq_bad, nspace_bad, nside_bad, logging;
+  time last_t;
+  always @(posedge clk) if (logging) begin
+    if (dut.dec_smp) begin
+      if (ndec >= exp_n || {cell_en, fine} !== exp_log[ndec]) begin
+        if (nseq_bad < 5)
+          $display("  decision %0d: got cells=%h fine=%0d want %h/%0d", ndec, cell_en, fine,
+                   exp_log[ndec][21:6], exp_log[ndec][5:0]);
+        nseq_bad = nseq_bad + 1;
+      end
+      if (ndec > 0 && ndec < exp_n && ($time - last_t) / 25000 != DEC + 1 + exp_extra[ndec])
+        begin nspace_bad = nspace_bad + 1; if (nspace_bad < 4) $display("  gap before decision %0d: %0d periods, want %0d", ndec, ($time - last_t) / 25000, DEC + 1 + exp_extra[ndec]); end
+      last_t = $time;
+      ndec = ndec + 1;
+    end
+    if ((!hyst_dis && !dut.settling) || rst_rel || !osc_en) nside_bad = nside_bad + 1;
+  end
+
+  integer die, i, t0;
+  real istars [0:3];
+  initial begin
+    istars[0] = 6.3; istars[1] = 6.9; istars[2] = 10.6; istars[3] = 5.55;
+    tm_trim = 0; scs_n = 1; sclk = 0; sdi = 0; por_n = 0; logging = 0;
+    for (die = 0; die < NDIE; die = die + 1) begin
+      por_n = 0; rail_ok = 0;
+      set_cells(1000 + 17 * die, 0.2);
+      istar = istars[die % 4];
+      model_upd = model_upd + 1;
+      ref_enrol;
+      $write("CUR die %0d istar %.17g cells", die, istar);
+      for (i = 0; i < 16; i = i + 1) $write(" %.17g", icell[i]);
+      $write("\n");
+      #100000;
+      ndec = 0; nseq_bad = 0; nspace_bad = 0; nside_bad = 0;
+      por_n = 1;
+      #50000 rail_ok = 1;
+      wait (hyst_dis === 1'b1);
+      t0 = nedge;
+      logging = 1;
+      wait (id_valid === 1'b1);
+      logging = 0;
+      $display("ID die %0d %h (expected %h) decisions %0d/%0d, %0d periods", die, dut.id, exp_id,
+               ndec, exp_n, nedge - t0);
+      check(nseq_bad == 0 && ndec == exp_n, "decision sequence matches reference (order and DAC states)");
+      check(nspace_bad == 0, "decisions spaced DEC_CYCLES+1 periods");
+      check(die == 2 || ndec == 104, "104 comparator decisions (die 2: j = 8, rejected trials)");
+      check(nside_bad == 0, "hyst_dis=1 (until the final settle), rst_rel=0, osc_en=1 throughout enrolment");
+      check(dut.id === exp_id, "ID equals reference codes, encoded with the table");
+      @(negedge clk);
+      check(cell_en === 16'h01ff && fine === 6'd0 && !hyst_dis, "DAC restored to trim store (288), hysteresis on");
+    end
+    finish_tb;
+  end
+endmodule

@@ -1,0 +1,132 @@
+// tb_trim_spi -- trim search and serial port of purse_sup3v3_ctrl.
+// Trim search (tm_trim = 1, rail below trip so good = 0): ideal cells with
+// the balance at 9.40 / 17.9 / 20 / 0.01 units (expected v = 300 / 572 / 575
+// clamp / 0) and a mismatched die (reference SAR of tb_common.svh); checks the
+// stored value (serial readout), the DAC state and rst_rel = 0 throughout.
+// Serial port: full 92-bit read {id_valid, trim, id} after enrolment (id
+// against the reference), writes (12 bits, first 1) with the clock stopped,
+// a clamped write (1000 -> 575), ignored writes (13 bits; first bit 0),
+// sdo = 0 while deselected, and tm_trim dropping rst_rel at once.
+`timescale 1ns/1ps
+module tb_trim_spi;
+  parameter integer DEC = 16;
+  reg clk, por_n, good, cmp, tm_trim, scs_n, sclk, sdi;
+  wire rst_rel, osc_en, hyst_dis, sdo, id_valid;
+  wire [15:0] cell_en;
+  wire [5:0] fine;
+
+  purse_sup3v3_ctrl #(.STRETCH_CYCLES(2500), .DEC_CYCLES(DEC)) dut (
+      .clk(clk), .por_n(por_n), .good(good), .cmp(cmp), .tm_trim(tm_trim),
+      .scs_n(scs_n), .sclk(sclk), .sdi(sdi), .rst_rel(rst_rel), .osc_en(osc_en),
+      .hyst_dis(hyst_dis), .cell_en(cell_en), .fine(fine), .sdo(sdo), .id_valid(id_valid));
+
+  `include "tb_common.svh"
+
+  reg [127:0] rx;
+  // host side: sdi changes after the rising edge, sdo sampled before it (1 MHz)
+  task spi(input integer nbits, input [127:0] tx);
+    integer i;
+    begin
+      rx = 0;
+      scs_n = 0;
+      #700;
+      for (i = 0; i < nbits; i = i + 1) begin
+        sdi = tx[nbits - 1 - i];
+        #300 rx = {rx[126:0], sdo};
+        #200 sclk = 1;
+        #500 sclk = 0;
+      end
+      #700 scs_n = 1;
+      #3000;
+    end
+  endtask
+
+  function [10:0] rd_trim(input [127:0] r);
+    rd_trim = r[90:80];
+  endfunction
+
+  integer rel_in_tm;
+  always @(posedge clk) if (tm_trim && rst_rel) rel_in_tm = rel_in_tm + 1;
+
+  task trim_case(input real ist, input integer sd, input real sig, input integer want);
+    integer expv;
+    reg [21:0] d;
+    begin
+      set_cells(sd, sig);
+      istar = ist;
+      model_upd = model_upd + 1;
+      expv = ref_trim();
+      if (want >= 0 && want != expv) $display("  reference %0d differs from the stated %0d", expv, want);
+      tm_trim = 1;
+      #100000;
+      wait (dut.state === 2'd3);  // S_TDONE
+      #100000;
+      spi(92, 0);
+      d = trim_decode(expv);
+      $display("  trim search istar=%.2f: stored %0d, expected %0d", ist, rd_trim(rx), expv);
+      check(rd_trim(rx) == expv && (want < 0 || expv == want), "trim search result (serial readout)");
+      check({cell_en, fine} === d, "DAC driven from the trimmed store");
+      check(!rst_rel && !hyst_dis, "rst_rel=0, hyst_dis=0 in trim mode");
+      tm_trim = 0;
+      #200000;
+    end
+  endtask
+
+  reg [21:0] d;
+  integer n0;
+  initial begin
+    tm_trim = 0; scs_n = 1; sclk = 0; sdi = 0; por_n = 0; rel_in_tm = 0;
+    #100000 por_n = 1;
+    #50000;
+    spi(92, 0);
+    check(rx[91:0] === {1'b0, 11'd288, 80'd0}, "readout after por: id_valid=0, trim=288, id=0");
+    check(sdo === 1'b0, "sdo=0 while scs_n=1");
+
+    trim_case(9.40, 1, 0.0, 300);
+    trim_case(17.9, 1, 0.0, 572);
+    trim_case(20.0, 1, 0.0, 575);
+    trim_case(0.01, 1, 0.0, 0);
+    trim_case(9.37, 42, 0.2, -1);
+    check(rel_in_tm == 0, "rst_rel never 1 while tm_trim=1");
+
+    // enrolment and release, then full readout
+    set_cells(99, 0.2);
+    istar = 6.6;
+    model_upd = model_upd + 1;
+    ref_enrol;
+    rail_ok = 1;
+    wait (rst_rel === 1'b1);
+    #300000;
+    check(!osc_en, "idle, clock stopped");
+    spi(92, 0);
+    check(rx[91:0] === {1'b1, dut.trim, exp_id}, "92-bit readout {id_valid, trim, id} = reference");
+    $display("  readout %h", rx[91:0]);
+
+    // write with the clock stopped
+    n0 = nedge;
+    spi(12, {1'b1, 11'd421});
+    check(osc_en || dut.trim == 11'd421, "serial write restarts the clock");
+    #400000;
+    d = trim_decode(421);
+    check({cell_en, fine} === d && nedge > n0, "write 421 applied to the DAC (13 cells, fine 5)");
+    check(!osc_en, "clock stops again after the write");
+    spi(92, 0);
+    check(rd_trim(rx) == 421, "readout shows written trim 421");
+    spi(12, {1'b1, 11'd1000});
+    #400000;
+    spi(92, 0);
+    check(rd_trim(rx) == 575, "write 1000 clamped to 575");
+    spi(13, {1'b1, 11'd100, 1'b0});
+    #400000;
+    spi(12, {1'b0, 11'd100});
+    #400000;
+    spi(92, 0);
+    check(rd_trim(rx) == 575, "13-bit write and write with first bit 0 ignored");
+    check(rst_rel, "rst_rel still released");
+    tm_trim = 1;
+    #1;
+    check(!rst_rel && osc_en, "tm_trim drops rst_rel at once");
+    tm_trim = 0;
+    finish_tb;
+  end
+endmodule

@@ -1,0 +1,152 @@
+"""Controller RTL of purse_sup3v3 (blocks/purse_sup3v3/rtl): the modified Gray
+table is reproduced byte for byte by gen_mgray.py and has the required
+properties; the RTL is Verilator -Wall lint clean; the Icarus testbenches
+pass (stretch with STRETCH_CYCLES 100 and 8000, encoder, enrolment, trim
+search + serial port); the enrolment IDs agree with an independent Python
+reference; and a planted fault (ENCODING = "BINARY") is caught.
+Run: build/venv/bin/python -m pytest tests/test_rtl.py  (about 10 s)."""
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+RTL = os.path.join(ROOT, "blocks", "purse_sup3v3", "rtl")
+TB = os.path.join(RTL, "tb")
+SRC = [os.path.join(RTL, "purse_sup3v3_ctrl.v"), os.path.join(RTL, "purse_sup3v3_enc.v")]
+GEN = ["mgray_table.vh", "mgray_table.json", "mgray_table.memb"]
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        pytest.skip(tool + " not on PATH")
+
+
+@pytest.fixture(scope="module")
+def table():
+    return json.load(open(os.path.join(RTL, "mgray_table.json")))
+
+
+def words_of(table):
+    return [int(table["table"][str(c)], 2) for c in range(-15, 16)]
+
+
+def code_probs(sigma):
+    phi = lambda x: 0.5 * (1 + math.erf(x / (sigma * math.sqrt(2))))
+    return [(1.0 if c == 15 else phi(c + 0.5)) - (0.0 if c == -15 else phi(c - 0.5)) for c in range(-15, 16)]
+
+
+def bit_probs(words, p):
+    return [sum(pi for pi, w in zip(p, words) if (w >> b) & 1) for b in range(4, -1, -1)]
+
+
+def test_table_regenerates_identically(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(RTL, "gen_mgray.py"), "--outdir", str(tmp_path)],
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stderr
+    for f in GEN:
+        assert (tmp_path / f).read_bytes() == open(os.path.join(RTL, f), "rb").read(), f + " differs"
+
+
+def test_table_properties(table):
+    w = words_of(table)
+    assert table["sigma"] == 3.0
+    assert len(w) == 31 and len(set(w)) == 31
+    hd = [bin(w[i] ^ w[i + 1]).count("1") for i in range(30)]
+    assert max(hd) <= 2 and hd.count(2) <= 4
+    assert [[i - 15, i - 14] for i, h in enumerate(hd) if h == 2] == table["hd2_pairs"]
+    p = code_probs(3.0)
+    bp = bit_probs(w, p)
+    assert all(0.40 <= x <= 0.60 for x in bp), bp
+    assert [round(x, 6) for x in bp] == table["bit_prob"]
+    gray = [(c + 16) ^ ((c + 16) >> 1) for c in range(-15, 16)]
+    worst = lambda q: max(abs(x - 0.5) for x in q)
+    assert worst(bit_probs(gray, p)) > 0.3 > worst(bp)   # plain Gray: a bit near 0.99
+    memb = open(os.path.join(RTL, "mgray_table.memb")).read().split()
+    assert memb == [table["table"][str(c)] for c in range(-15, 16)]
+
+
+def test_verilator_lint():
+    need("verilator")
+    r = subprocess.run(["verilator", "--lint-only", "-Wall", "-I" + RTL, "--top-module", "purse_sup3v3_ctrl"] + SRC,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0 and "%Warning" not in r.stderr, r.stderr
+
+
+def run_tb(tmp_path, top, params=()):
+    need("iverilog")
+    exe = str(tmp_path / (top + "".join(p.split("=")[-1].strip('"') for p in params) + ".vvp"))
+    cmd = ["iverilog", "-g2012", "-o", exe, "-I" + RTL, "-I" + TB, "-s", top]
+    cmd += ["-P%s.%s" % (top, p) for p in params]
+    cmd += [os.path.join(TB, top + ".sv")] + SRC
+    c = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+    assert c.returncode == 0, c.stdout + c.stderr
+    r = subprocess.run(["vvp", "-n", exe], cwd=RTL, capture_output=True, text=True, timeout=60)
+    return r
+
+
+def assert_pass(r):
+    assert r.returncode == 0 and "FAIL" not in r.stdout and "PASS all" in r.stdout, r.stdout[-3000:] + r.stderr
+
+
+@pytest.mark.parametrize("stretch", [100, 8000])
+def test_tb_stretch(tmp_path, stretch):
+    assert_pass(run_tb(tmp_path, "tb_stretch", ["STRETCH=%d" % stretch]))
+
+
+def test_tb_enc(tmp_path):
+    assert_pass(run_tb(tmp_path, "tb_enc"))
+
+
+def test_tb_trim_spi(tmp_path):
+    assert_pass(run_tb(tmp_path, "tb_trim_spi"))
+
+
+def py_enrol(cells, istar, table):
+    """Independent reference of the enrolment algorithm (ideal comparator)."""
+    cmp = lambda on, f: sum(cells[i] for i in on) + f / 32.0 < istar
+    ids = 0
+    for g in range(2):
+        other = range(8, 16) if g == 0 else range(0, 8)
+        ped = lambda n: list(other)[:n]
+        j = 0
+        for b in (3, 2, 1, 0):
+            t = j | (1 << b)
+            if t <= 8 and cmp(ped(t), 48):
+                j = t
+        fk = []
+        for k in range(8):
+            f = 0
+            for b in range(5, -1, -1):
+                if cmp(ped(j) + [8 * g + k], f | (1 << b)):
+                    f |= 1 << b
+            fk.append(f)
+        s = sum(fk)
+        for k in range(8):
+            code = max(-15, min(15, math.floor((s - 8 * fk[k]) / 16 + 0.5)))
+            ids |= int(table["table"][str(code)], 2) << (5 * (8 * g + k))
+    return ids
+
+
+def test_tb_enrol_and_python_reference(tmp_path, table):
+    r = run_tb(tmp_path, "tb_enrol")
+    assert_pass(r)
+    cur = re.findall(r"CUR die (\d+) istar (\S+) cells((?: \S+){16})", r.stdout)
+    ids = dict(re.findall(r"ID die (\d+) ([0-9a-f]{20})", r.stdout))
+    assert len(cur) == 4 and len(ids) == 4
+    for die, istar, cells in cur:
+        want = py_enrol([float(x) for x in cells.split()], float(istar), table)
+        assert int(ids[die], 16) == want, "die %s: RTL %s, Python %020x" % (die, ids[die], want)
+
+
+def test_planted_fault_binary_encoding_caught(tmp_path):
+    r = run_tb(tmp_path, "tb_enc", ['DUT_ENC="BINARY"'])
+    assert r.returncode != 0 and "FAIL encoder MGRAY" in r.stdout
+    r = run_tb(tmp_path, "tb_enrol", ['ENC="BINARY"', "NDIE=1"])
+    assert r.returncode != 0 and "FAIL ID equals reference" in r.stdout
