@@ -47,6 +47,21 @@ FBITS = 6             # fine trim DAC, LSB = Iu/32
 RT = 6.0e6            # divider top
 I_GEN = 50e-9         # PTAT bias generator branch current
 
+def bits_per_flip(sigma):
+    """Mean Hamming distance between neighbouring codewords of the modified Gray
+    table, weighted by how often noise moves a read across each step."""
+    import json, os
+    path = os.path.join(os.path.dirname(__file__), "..", "blocks", "purse_sup3v3", "rtl", "mgray_table.json")
+    tab = json.load(open(path))["table"]
+    w = lambda c: math.exp(-c * c / (2 * sigma * sigma))
+    num = den = 0.0
+    for c in range(-15, 15):
+        h = sum(x != y for x, y in zip(tab[str(c)], tab[str(c + 1)]))
+        num += (w(c) + w(c + 1)) * h
+        den += w(c) + w(c + 1)
+    return num / den
+
+
 RESULTS = {}   # every printed figure by name, for tests
 
 
@@ -173,7 +188,7 @@ def main():
     print("# H14 enrolment")
     dec = 2 * (4 + 8 * 6)
     out("decisions", dec)
-    out("time at 16 periods/decision", dec * 16 / f * 1e3, "ms")
+    out("time at 17 periods/decision", dec * 17 / f * 1e3, "ms")   # 16 settle + 1 synchroniser
 
     print("# H15/H16 fingerprint")
     sig_u = AVT_HVN / math.sqrt(0.5e-6 * 1.5e-6) * GMID_WEAK
@@ -200,7 +215,8 @@ def main():
     out("sigma_n / LSB", s)
     pflip = 4 * s * 0.2821
     out("P(code differs between reads)", pflip * 100, "%")
-    out("repeat-read HD ~ P/5 * 1.1 (2-bit neighbours)", pflip / 5 * 1.1 * 100, "%")
+    bpf = out("bits per code step (generated table)", bits_per_flip(3.0))
+    out("repeat-read HD = P/5 * bits per step", pflip / 5 * bpf * 100, "%")
     out("sd of mean inter-HD, 20 dies, 80 bits", 0.707 / 20 / math.sqrt(80) * 100, "%")
     out("binomial sd of one bit's bias, 20 dies", math.sqrt(0.25 / 20), "")
     out("99 % band for the max of 80 bits (z=3.84)", 3.84 * math.sqrt(0.25 / 20), "")

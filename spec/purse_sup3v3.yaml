@@ -250,9 +250,9 @@ rows:
     brief: "calibration (enrolment) time: measure all 16 unit cells, encode, store"
     unit: ms
     min: null
-    typ: 42
+    typ: 44
     max: 100
-    conditions: "runs inside the first reset stretch after power-up; 104 comparator decisions, 16 clock periods each"
+    conditions: "runs inside the first reset stretch after power-up; 104 comparator decisions, 17 clock periods each"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H14

@@ -50,7 +50,7 @@ def test_hand_calc_gives_the_spec_numbers():
     assert r["trip_accuracy"]["max"] >= v["linear sum"]
     assert v["static total"] <= r["iq_3v3"]["max"]
     assert v["stretch 8000 periods"] == pytest.approx(r["reset_stretch"]["typ"])
-    assert v["time at 16 periods/decision"] <= r["enrol_time"]["max"]
+    assert v["time at 17 periods/decision"] <= r["enrol_time"]["max"]
     assert r["glitch_filter_time"]["min"] < v["t = C dV / I"] < r["glitch_filter_time"]["max"]
-    assert v["repeat-read HD ~ P/5 * 1.1 (2-bit neighbours)"] <= r["hd_repeat"]["max"]
+    assert v["repeat-read HD = P/5 * bits per step"] <= r["hd_repeat"]["max"]
     assert 16 * 5 >= r["fingerprint_bits"]["min"]

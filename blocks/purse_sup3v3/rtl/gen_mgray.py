@@ -37,6 +37,7 @@ import random
 
 NCODE = 31
 MAX_HD2 = 4
+W_FLIP2 = 0.01   # cost of an HD-2 step per unit probability of crossing it
 
 
 def code_probs(sigma):
@@ -73,12 +74,15 @@ def cost(words, p, w_pen=0.01):
     """Soft-constrained cost: path violations (HD > 2, more than MAX_HD2 HD-2
     steps) are penalised by w_pen per excess so the annealer can cross them;
     only valid assignments are kept as results.  Bit balance: sum of squared
-    deviations from 0.5 plus the worst one squared; HD-2 steps cost a little."""
+    deviations from 0.5 plus the worst one squared; each HD-2 step costs in
+    proportion to how often noise moves a read across it (the probability of
+    its two codes), since that is what it adds to the repeat-read HD."""
     hds, bp = cost_terms(words, p)
     nbad = sum(h - 2 for h in hds if h > 2)
     n2 = sum(1 for h in hds if h == 2)
+    flip2 = sum(p[i] + p[i + 1] for i, h in enumerate(hds) if h == 2)
     dev = [x - 0.5 for x in bp]
-    return (w_pen * (nbad + max(0, n2 - MAX_HD2)) + 1e-4 * n2
+    return (w_pen * (nbad + max(0, n2 - MAX_HD2)) + W_FLIP2 * flip2
             + sum(d * d for d in dev) + max(abs(d) for d in dev) ** 2)
 
 

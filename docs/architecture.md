@@ -15,7 +15,7 @@ quoted here come from `docs/hand_analysis.md` (sections H1…H16) and
 | `vss` | ground | | |
 | `rst_n` | out | vdd | reset, active low, push-pull; held low from VDD ≈ 0.6 V |
 | `tm_trim` | in | vdd | production test: run the trim search at VDD = 3.000 V |
-| `sclk`, `sdi` | in | vdd | serial port: shift in a stored trim code, shift out trim code and ID |
+| `scs_n`, `sclk`, `sdi` | in | vdd | serial port (select, clock, data): shift in a stored trim code, shift out trim code and ID |
 | `sdo` | out | vdd | serial data out |
 | `id_valid` | out | vdd | the 80-bit ID has been enrolled since power-up |
 
@@ -96,7 +96,7 @@ and writes it after power-up (or the block runs on the code found by
    is unit k's current error relative to its group mean, independent of VDD to
    first order. Group B is measured against a pedestal from group A. 104
    decisions in all; 16 clock periods each (400 µs, 20 comparator time
-   constants) → 42 ms (H14). The glitch filter and hysteresis are bypassed
+   constants, plus one synchroniser period) → 44 ms (H14). The glitch filter and hysteresis are bypassed
    during the measurement, and reset is held asserted throughout, so the block
    never runs unsupervised.
 6. **Encoding and ID.** Each 5-bit signed code c_k ∈ [−15, 15] is mapped by a
@@ -123,8 +123,11 @@ and writes it after power-up (or the block runs on the code found by
    on the filtered brown-out, the 8000-period reset stretch (200 ms), the
    calibration sequencer, the trim store (serial load or trim search), the
    modified Gray encoder and the serial ID readout. Clock-less when idle.
-10. **Readout.** `sclk`/`sdi`/`sdo`: a 91-bit shift register (11 trim bits +
-    80 ID bits) clocked by the host; `id_valid` tells when the ID is enrolled.
+10. **Readout.** `scs_n`/`sclk`/`sdi`/`sdo`: a 92-bit frame {id_valid, 11 trim
+    bits, 80 ID bits} shifted out MSB first, clocked by the host; a 12-bit write
+    (command bit 1 + 11 trim bits) stores a trim code. The protocol is in the
+    header of `blocks/purse_sup3v3/rtl/purse_sup3v3_ctrl.v`; `id_valid` tells
+    when the ID is enrolled.
 
 ## Choices and the alternatives rejected
 

@@ -209,12 +209,13 @@ worst case. 40 kHz nominal; 8000 periods → **200 ms**. Spec `reset_stretch`:
 ## H14 Calibration (enrolment) time
 
 Two groups × (4 pedestal decisions + 8 units × 6 SAR decisions) = 104
-decisions. Each decision waits 16 clock periods (400 µs): `vs` settles with
+decisions. Each decision waits 16 clock periods (400 µs) plus one period for
+the synchroniser that samples the comparator: `vs` settles with
 R_th·C_vs = 1.2 µs, and the comparator's high-impedance node resolves a half-LSB
 (0.3 mV at `vs`, ≈ 0.06 nA of differential current) into 100 fF in ≈ 0.5 V·100 fF /
 0.06 nA... ≈ 0.8 ms in the worst case at the first stage alone; the second stage's
-gain (×20) brings it to ≈ 40 µs. 104 × 400 µs = **41.6 ms**; with the slow
-clock (−30 %) 60 ms. Spec `enrol_time`: typ 42, **max 100 ms** (must fit the
+gain (×20) brings it to ≈ 40 µs. 104 × 17 × 25 µs = **44.2 ms**; with the slow
+clock (−30 %) 63 ms. Spec `enrol_time`: typ 42, **max 100 ms** (must fit the
 140 ms minimum stretch it runs inside).
 
 <a id="H15"></a>
@@ -241,8 +242,10 @@ with rms = the integrated `.noise` output and tstep ≤ 1/(2·f_noise bandwidth)
 Code LSB at `vs` = I_u/16 · R_th = 1.22 mV → σ_n/LSB = 0.052. For a quantiser
 whose thresholds fall uniformly relative to the true value, the probability
 that two reads differ is ≈ 4·(σ_n/LSB)·∫Q(1−Q) = 1.13·σ_n/LSB = **5.9 %** per
-code; one Gray step flips one of 5 bits (a few modified-Gray neighbours flip 2,
-+10 %) → **repeat-read HD ≈ 1.3 %**. Spec `hd_repeat`: typ 1.5, **max 2.0 %**
+code; a step of the generated modified Gray table (`blocks/purse_sup3v3/rtl/mgray_table.json`)
+flips 1.25 bits on average, weighted by how often noise crosses each step (its
+two HD-2 steps, (−1,0) and (1,2), sit where the codes are densest; the generator
+trades them against bit balance) → **repeat-read HD ≈ 5.9 % × 1.25 / 5 = 1.5 %**. Spec `hd_repeat`: typ 1.5, **max 2.0 %**
 (paper 1.91 %). Plain binary flips up to 5 bits across 0 ↔ −1, ≈ 3× worse: it
 must fail this row.
 
