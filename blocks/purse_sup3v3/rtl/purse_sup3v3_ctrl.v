@@ -53,7 +53,8 @@
 //   Trim search (tm_trim = 1, synchronised; aborts an enrolment; ignores
 //   good): 10-bit SAR for the largest v in 0..575 with cmp = 1 (tester holds
 //   VDD = 3.000 V), stored in the trim store; then waits for tm_trim = 0.
-//   rst_rel = 0 while tm_trim = 1.  hyst_dis stays 0 (falling trip).
+//   rst_rel = 0 while tm_trim = 1.  hyst_dis = 1 during the search, so the
+//   hysteresis switch stays in its rail-good state: the trim sets the falling trip.
 //
 // Serial port (SPI-like, mode 0 framing, MSB first, no clk needed to read):
 //   frame[91:0] = {id_valid, trim[10:0], id[79:0]} (id bit 0 = cell 0 bit 0).
@@ -391,7 +392,7 @@ module purse_sup3v3_ctrl #(
       id <= n_id;
       id_valid <= n_id_valid;
       wr_ack <= n_wr_ack;
-      hyst_q <= (n_st == S_ENROL) && (n_ph != PH_END);
+      hyst_q <= ((n_st == S_ENROL) && (n_ph != PH_END)) || (n_st == S_TRIM);
     end
   end
 

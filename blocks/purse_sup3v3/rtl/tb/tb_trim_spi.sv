@@ -47,6 +47,8 @@ module tb_trim_spi;
 
   integer rel_in_tm;
   always @(posedge clk) if (tm_trim && rst_rel) rel_in_tm = rel_in_tm + 1;
+  integer hyst_off_in_search = 0;
+  always @(negedge clk) if (dut.state == 2'd2 && !hyst_dis) hyst_off_in_search = hyst_off_in_search + 1;
 
   task trim_case(input real ist, input integer sd, input real sig, input integer want);
     integer expv;
@@ -88,6 +90,7 @@ module tb_trim_spi;
     trim_case(0.01, 1, 0.0, 0);
     trim_case(9.37, 42, 0.2, -1);
     check(rel_in_tm == 0, "rst_rel never 1 while tm_trim=1");
+    check(hyst_off_in_search == 0, "hyst_dis=1 throughout the trim search (falling-trip divider)");
 
     // enrolment and release, then full readout
     set_cells(99, 0.2);
