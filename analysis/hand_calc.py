@@ -82,22 +82,31 @@ def main():
     slope_dvbe = (DVBE8[125] - DVBE8[-40]) / 165
     out("dVBE/dT at PTAT current", slope_vbe * 1e3, "mV/K")
     out("d(dVBE)/dT", slope_dvbe * 1e3, "mV/K")
-    G = -slope_vbe / slope_dvbe
-    out("2 R2/R1 for zero TC", G)
-    R2 = out("R2", G * R1 / 2 / 1e6, "MOhm") * 1e6
-    VBG = out("V_BG = VBE1 + 2 R2/R1 dVBE", VBE_100n[27] + G * dvbe, "V")
 
     print("# H3 divider, trim and trip")
-    Iu = None
+    # The trim DAC's sink current is PTAT (I_u = dVBE_gen/R_gen mirrored) and
+    # flows through RT: at mid code it adds N_mid*I_u*RT = 14.4 % of the trip as
+    # a PTAT voltage.  The zero-TC condition is therefore set on the whole trip
+    #   V_fall = a*(VBE + G*dVBE) + N_mid*I_u*RT,   a = 1 + RT/RB
+    #   dV_fall/dT = a*(sVBE + G*sdVBE) + N_mid*I_u*RT*sdVBE/dVBE = 0
     UNIT_STEP = 0.016 * V_FALL       # one unit cell moves the trip 1.6 %
     Iu = out("Iu = unit step / RT", UNIT_STEP / RT * 1e9, "nA") * 1e-9
     mid = NU / 2 + (2 ** FBITS / 2) / 32
     I_trim_mid = out("I_trim at mid code (T=8, F=32)", mid * Iu * 1e9, "nA") * 1e-9
-    I_top = (V_FALL - VBG) / RT
-    RB = out("RB = VBG / (I_top - I_trim_mid)", VBG / (I_top - I_trim_mid) / 1e6, "MOhm") * 1e6
+    Nu = out("PTAT trim term at mid code N*Iu*RT", mid * UNIT_STEP, "V")
+    VBE27 = VBE_100n[27]
+    G = ((-(V_FALL - Nu) * slope_vbe - Nu * slope_dvbe * VBE27 / dvbe)
+         / (slope_dvbe * V_FALL))
+    out("2 R2/R1 for zero TC of the trip", G)
+    R2 = out("R2", G * R1 / 2 / 1e6, "MOhm") * 1e6
+    VBG = out("V_S at trip = VBE1 + G dVBE", VBE27 + G * dvbe, "V")
+    A = out("a = 1 + RT/RB = (V_fall - N Iu RT)/V_S", (V_FALL - Nu) / VBG)
+    tc = A * (slope_vbe + G * slope_dvbe) + Nu * slope_dvbe / dvbe
+    out("check: dV_fall/dT", tc * 1e6, "uV/K")
+    RB = out("RB = RT/(a-1)", RT / (A - 1) / 1e6, "MOhm") * 1e6
     RTH = RT * RB / (RT + RB)
     out("Rth = RT || RB", RTH / 1e6, "MOhm")
-    RH = out("RH = hyst * (RT) / (V_FALL - VBG)", HYST_FRAC * V_FALL * RT / (V_FALL - VBG) / 1e3, "kOhm") * 1e3
+    RH = out("RH = hyst * RT / (V_FALL - V_S)", HYST_FRAC * V_FALL * RT / (V_FALL - VBG) / 1e3, "kOhm") * 1e3
     out("fine LSB at trip (Iu/32 * RT)", Iu / 32 * RT * 1e3, "mV")
     out("fine LSB relative", Iu / 32 * RT / V_FALL * 100, "%")
     out("trim span (0..18 units)", 18 * Iu * RT / V_FALL * 100, "%")
@@ -128,15 +137,22 @@ def main():
     sig_div = math.hypot(sig_r(RT), sig_r(RB))
     sig_vs = math.sqrt(sig_hbt**2 + sig_mir_vs**2 + sig_res_vs**2)
     out("sigma VS total", sig_vs * 1e3, "mV")
-    sig_trip = math.hypot(sig_vs / VBG, sig_div * (1 - VBG / V_FALL))
+    sig_gen = sig_dvbe / DVBE8[27]                 # generator's own 1:8 pair scales I_u
+    sig_units = math.sqrt(NU / 2) * 0.20 / mid     # 8 unit cells of sigma 20 % at mid code
+    parts = {"V_S (x a)": A * sig_vs / V_FALL, "trim term: generator dVBE": Nu * sig_gen / V_FALL,
+             "trim term: 8 unit cells at mid code": Nu * sig_units / V_FALL,
+             "divider RT/RB": sig_div * (1 - Nu / V_FALL) * (A - 1) / A}
+    for n_, v_ in parts.items():
+        out("  sigma trip from " + n_, v_ * 100, "%")
+    sig_trip = math.sqrt(sum(v_ * v_ for v_ in parts.values()))
     out("sigma trip relative", sig_trip * 100, "%")
     out("sigma trip", sig_trip * V_FALL * 1e3, "mV")
-    proc = max(abs(v - VBE_corner["hbt_typ"]) for v in VBE_corner.values()) / VBG
-    out("process (HBT corner VBE) relative", proc * 100, "%")
+    proc = A * max(abs(v - VBE_corner["hbt_typ"]) for v in VBE_corner.values()) / V_FALL
+    out("process (HBT corner VBE x a) relative", proc * 100, "%")
     need = 4.5 * sig_trip + proc
     out("needed trim half-range 4.5 sigma + process", need * 100, "%")
     out("available half-range (9 units)", 9 * 1.6, "%")
-    sig_span = sig_dvbe / DVBE8[27]   # generator has the same 1:8 pair
+    sig_span = sig_gen                # the generator's pair scales every unit
     out("sigma of unit step (generator dVBE)", sig_span * 100, "%")
     out("half-range at -4 sigma step", 9 * 1.6 * (1 - 4 * sig_span), "%")
     out("untrimmed limits 3.0 V *(1 +/- 12 %)", V_FALL * 0.12, "V")

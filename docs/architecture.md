@@ -31,11 +31,11 @@ and writes it after power-up (or the block runs on the code found by
        │               │                  │               │                   │
       RT 6.0M      PTAT bias gen     vddl regulator   HV output stage     level shifters
        │          (Q3:1, Q4:8x1,     (hv nmos follower   (rst_n push-pull,   (vdd <-> vddl)
-      RH 276k      Rgen, hv mirrors,  from HBT-diode     hold NMOS with
+      RH 256k      Rgen, hv mirrors,  from HBT-diode     hold NMOS with
    hyst switch     start-up)          stack, ~1.2 V)     gate pulled to vdd)
        │  vs             │ Ibias (PTAT)     │ vddl              ▲ rst_rel
        ├──────────┐      ├──────────────────┼─────────┐         │
-      RB 4.1M     │      │                  │         │   ┌─────┴──────────────────┐
+      RB 3.2M     │      │                  │         │   ┌─────┴──────────────────┐
        │          │   ┌──┴───────────┐      │         │   │ controller (Verilog,   │
       vss         │   │ trim DAC:    │      │         └──▶│ kit std cells, vddl):  │
                   ├───┤ 16 unit sinks│◀─────┼─────────────┤ reset stretch, seq.,   │
@@ -51,16 +51,18 @@ and writes it after power-up (or the block runs on the code found by
             └─────────────────────┘                      RC timebase (rppd, cmim) ┘
 ```
 
-1. **Rail sensing.** A resistor divider of `rhigh` (RT = 6.0 MΩ, RB = 4.1 MΩ,
-   RH = 276 kΩ in series with RT) maps VDD to the sense node `vs` (1.04 V at the
-   falling trip of 3.000 V). All divider and reference resistors are the same
+1. **Rail sensing.** A resistor divider of `rhigh` (RT = 6.0 MΩ,
+   RH = 256 kΩ in series with RT, RB = 3.2 MΩ) maps VDD to the sense node `vs`
+   (0.89 V at the falling trip of 3.000 V). All divider and reference resistors are the same
    material, so only ratios enter the trip point (rhigh's −2200 ppm/K cancels).
 2. **Trip reference: a bandgap comparator** (Brokaw cell): npn13G2 Q1 (one
    unit) and Q2 (eight separate unit HBTs in parallel, the classic 3×3 centroid
    with Q1 in the middle and dummies around), bases on `vs`, R1 = 550 kΩ in Q2's
-   emitter, R2 = 2.19 MΩ from the joined emitters to ground. An sg13_hv PMOS
+   emitter, R2 = 1.44 MΩ from the joined emitters to ground. An sg13_hv PMOS
    mirror compares the collector currents; they are equal exactly when
-   `vs` = V_BG ≈ 1.04 V (H2). The comparator *is* the reference: no separate
+   `vs` = V_S(trip) = V_BE1 + (2R2/R1)·ΔV_BE ≈ 0.89 V (H2): the ΔV_BE/R2 loop
+   supplies part of the PTAT voltage and the trim DAC's PTAT current in RT the
+   rest, so that the *trip* has zero temperature coefficient at mid code (H3). The comparator *is* the reference: no separate
    reference voltage, op-amp or buffer is needed, which is what makes a sub-2 µA
    budget possible. sg13_hv NMOS cascodes sit between the HBT collectors and the
    mirror; their gates are held one V_GS above `vs`, so each HBT collector sits
@@ -82,16 +84,20 @@ and writes it after power-up (or the block runs on the code found by
    keeps every unit equal, which the fingerprint needs, and makes the trim
    monotonic whatever the unit mismatch. The 16 units, four spare units used as
    dummies and the fine DAC sit in a common-centroid array with a ring of
-   dummies and a guard ring; each unit's switch is an sg13_hv NMOS driven
-   directly from the controller's 1.2 V logic (V_GS = 1.2 V − V_D, enough at nA).
+   dummies and a guard ring. Each unit's switch is an sg13_hv NMOS in the
+   unit's *source*, driven directly from the controller's 1.2 V logic: on, it
+   drops well under 1 mV, so the unit current does not depend on vddl (a
+   switch in the drain path would set the unit's drain voltage from vddl and
+   move the PTAT trim term by ~1.4 % per 100 mV of vddl). The reference diodes
+   carry an always-on copy of the switch.
 5. **Calibration loop (fingerprint).** It reuses the trip comparator as the null
    detector and the fine trim DAC as the fine reference, at whatever VDD the
    chip runs (> rising trip). The 16 units form two groups of eight. To measure
    group A, the sequencer first finds a pedestal of j units *from group B*
-   (binary search, 4 decisions) that brings `vs` near V_BG with the fine DAC at
+   (binary search, 4 decisions) that brings `vs` near its trip value with the fine DAC at
    mid-scale; then, for each unit k of group A, it switches on pedestal + unit k
    and finds by 6-bit SAR the fine code f_k at which the comparator flips. The
-   pedestal, VDD and V_BG are common to the eight measurements, so
+   pedestal, VDD and the comparator's threshold are common to the eight measurements, so
    c_k = f̄_A − f_k (halved and rounded to the LSB I_u/16, saturated to ±15)
    is unit k's current error relative to its group mean, independent of VDD to
    first order. Group B is measured against a pedestal from group A. 104
@@ -140,7 +146,7 @@ and writes it after power-up (or the block runs on the code found by
 | current-sink trim DAC at vs (PTAT units) | tapped divider with a resistor mux | the brief fixes unit current cells; a PTAT unit current corrects the PTAT error over temperature, which a constant step would not |
 | 16 unit thermometer + 6-bit binary fine | 8-bit binary | equal units are the PUF cells; thermometer is monotonic whatever the mismatch |
 | unit cell hv NMOS 0.5/1.5 µm in weak inversion (σ ≈ 20 %) | large, well-matched cells | the units must differ measurably (PUF); the trim is closed-loop, so unit mismatch only adds DNL (≤ 0.3 % of trip per unit, covered by the fine DAC) |
-| reuse of the trip comparator and the fine DAC for calibration | a separate current comparator and reference | no added offset or area; the pedestal makes the measurement differential, so VDD and V_BG cancel |
+| reuse of the trip comparator and the fine DAC for calibration | a separate current comparator and reference | no added offset or area; the pedestal makes the measurement differential, so VDD and the threshold cancel |
 | two groups of eight, codes relative to the group mean | codes relative to one reference cell | a reference cell's own error would bias all 16 codes alike (correlated bits); a group mean averages it |
 | analog glitch filter (current-starved integrator, ≈8 µs) | digital filter in the controller | the 40 kHz clock (25 µs) cannot resolve a 2…20 µs window; a fast clock costs current |
 | controller on internal vddl from standard cells | hand-drawn 3.3 V hv logic; a second 1.2 V supply pin | ~150 flip-flops are impractical by hand; a second supply would make the reset depend on another rail; vddl costs ~50 nA |

@@ -35,46 +35,57 @@ emitter, R2 carries both emitter currents. The PMOS mirror forces
 I_C1 = I_C2 = I at balance, so
 
 - ΔV_BE = V_T ln N = I·R1 → **R1 = ΔV_BE / I0 = 55.0 mV / 100 nA = 550 kΩ**
-- V_S(trip) = V_BE1 + 2·I·R2 = V_BE1 + (2R2/R1)·ΔV_BE.
+- V_S(trip) = V_BE1 + 2·I·R2 = V_BE1 + G·ΔV_BE, G = 2R2/R1.
 
-Zero temperature coefficient: at a PTAT collector current, dV_BE/dT = −1.548 mV/K
-(from the kit's V_BE(T) at 100 nA, corrected by V_T ln(T/T0)); dΔV_BE/dT =
-+0.194 mV/K (kit, slightly above k/q·ln 8 = 0.179 mV/K). Hence
-**2R2/R1 = 7.97, R2 = 2.19 MΩ**, and **V_BG = 0.604 + 7.97 × 55.0 mV = 1.043 V**.
-V_BG is below the textbook 1.2 V because the kit HBT's V_BE(T) extrapolates to a
-lower effective gap at these currents. The gain from a ΔV_BE error to V_S is G ≈ 7.97.
+Temperature slopes from the kit: dV_BE/dT = −1.548 mV/K at a PTAT collector
+current (V_BE(T) at 100 nA corrected by V_T ln(T/T0)); dΔV_BE/dT = +0.194 mV/K
+(slightly above k/q·ln 8 = 0.179 mV/K). G is not chosen for a zero-TC V_S on
+its own: the trim DAC adds a PTAT term to the trip (H3), so G is set for a
+zero-TC *trip*: **G = 5.24, R2 = 1.44 MΩ, V_S(trip) = 0.604 + 5.24 × 55.0 mV =
+0.893 V** at 27 °C.
 
 <a id="H3"></a>
-## H3 Divider, trip equation, resistor values
+## H3 Divider, trim term and trip equation
 
-With the trim DAC sinking I_trim from `vs`:
+With a = 1 + RT/RB and the trim DAC sinking I_trim from `vs` (every sink
+current is PTAT: mirrored from ΔV_BE,gen/R_gen, same rhigh as RT):
 
-V_fall = V_BG·(1 + RT/RB) + I_trim·RT.
+V_fall = a·(V_BE1 + G·ΔV_BE) + I_trim·RT.
 
-Choices: RT = 6.0 MΩ; one unit cell moves the trip by 1.6 % (48 mV) → **I_u = 48 mV / 6 MΩ = 8 nA**;
-mid code (T = 8 units, F = 32/32) → I_trim = 9 I_u = 72 nA. For V_fall = 3.000 V:
-**RB = V_BG / ((V_fall − V_BG)/RT − I_trim) = 4.10 MΩ**; R_th = RT‖RB = 2.44 MΩ.
-Brokaw base currents 2·100 nA/588 = 0.34 nA give 0.83 mV at `vs` (0.08 %), trimmed out;
-their drift with β is H6's "base current" term. At 3.3 V, V_S = 1.165 V.
+Choices: RT = 6.0 MΩ; one unit cell moves the trip by 1.6 % (48 mV) → **I_u =
+48 mV / 6 MΩ = 8 nA**; mid code (T = 8 units, F = 32/32) → I_trim = 9 I_u =
+72 nA, a PTAT term N·I_u·RT = **0.432 V** (14.4 % of the trip). Zero TC of the
+whole trip,
+
+a·(dV_BE/dT + G·dΔV_BE/dT) + N·I_u·RT·(dΔV_BE/dT)/ΔV_BE = 0,
+
+together with V_fall = 3.000 V gives **G = 5.24** (H2), **a = 2.876**,
+**RB = RT/(a − 1) = 3.20 MΩ**, R_th = RT‖RB = 2.09 MΩ. The trim therefore
+changes the PTAT content of the trip — which is the shape of the errors it
+corrects (H6). Brokaw base currents 2·100 nA/588 = 0.34 nA give 0.71 mV at `vs`
+(0.08 %), trimmed out. At 3.3 V, V_S = 0.997 V.
 
 <a id="H4"></a>
 ## H4 Spread of the trip point before trim
 
-Pelgrom / kit mismatch, referred to V_S:
+Pelgrom / kit mismatch, referred to V_S (mid trim code):
 
 | source | σ at source | gain to V_S | σ V_S |
 |---|---|---|---|
-| ΔV_BE, Q1 vs 8 separate units: 3.86/√2·√(1+1/8) | 2.90 mV | G = 7.97 | 23.1 mV |
-| PMOS mirror 2/20 µm, A_VT 4.5 mV·µm, gm/I 20: √2·1.0 mV·20 (conservative: the kit Monte Carlo gives 1.1 % at 50 nA) | 2.0 % | G·V_T | 4.2 mV |
-| R2/R1 (rhigh w = 1 µm, 1610 and 400 µm²) | 0.30 % | G·ΔV_BE | 1.3 mV |
-| **total** | | | **23.5 mV** |
+| ΔV_BE, Q1 vs 8 separate units: 3.86/√2·√(1+1/8) | 2.90 mV | G = 5.24 | 15.2 mV |
+| PMOS mirror 2/20 µm, A_VT 4.5 mV·µm, gm/I 20: √2·1.0 mV·20 (conservative: the kit Monte Carlo gives 1.1 % at 50 nA) | 2.0 % | G·V_T | 2.7 mV |
+| R2/R1 (rhigh w = 1 µm) | 0.32 % | G·ΔV_BE | 0.9 mV |
+| **total** | | | **15.5 mV** |
 
-σ(V_trip)/V_trip = √((23.5/1043)² + divider²) = **2.25 % (68 mV)**. The kit's
-fixed 10 % area σ per HBT instance (independent of Nx) dominates; real silicon
-with larger emitters would match better, so this is a pessimistic, kit-faithful
-figure. Process: the HBT corners move V_BE by ≤ 8 mV (0.77 %); MOS and resistor
-corners enter only through ratios. Trim half-range needed: 4.5σ + process =
-**10.9 %**. Spec `trip_fall_untrimmed`: 3.000 V ± 12 % (±5.3σ incl. process).
+Relative to the trip: V_S × a: **1.48 %**; the trim term's generator pair
+(ΔV_BE,gen σ 5.3 % of 0.432 V): 0.76 %; the 8 unit cells on at mid code
+(σ 20 % each, H15): 0.91 %; divider ratio: 0.08 % → **σ = 1.90 % (57 mV)**. The
+kit's fixed 10 % area σ per HBT instance (independent of Nx) dominates; real
+silicon with larger emitters would match better, so this is a pessimistic,
+kit-faithful figure. Process: the HBT corners move V_BE by ≤ 8 mV, ×a = 0.77 %
+of the trip; MOS and resistor corners enter only through ratios. Trim
+half-range needed: 4.5σ + process = **9.3 %**. Spec `trip_fall_untrimmed`:
+3.000 V ± 12 %.
 
 <a id="H5"></a>
 ## H5 Trim range and LSB
@@ -83,7 +94,7 @@ Thermometer T = 0…16 units + fine F = 0…63 LSB of I_u/32: I_trim = (T + F/32
 0…18 I_u. Span = 18 × 1.6 % = **28.8 %** (±14.4 % around mid code). Fine LSB =
 **1.5 mV = 0.05 %** at the trip. I_u comes from a second 1:8 ΔV_BE/R_gen
 generator whose own ΔV_BE mismatch (σ 5.3 %) scales the whole span: at −4σ the
-half-range is 11.4 % ≥ 10.9 % needed. Spec `trim_span`: min 22 % (−4σ: 28.8 ×
+half-range is 11.4 % ≥ 9.3 % needed. Spec `trim_span`: min 22 % (−4σ: 28.8 ×
 (1 − 4 × 0.053) = 22.7 %), max 36 % (+4σ: 34.9 %). Unit-cell mismatch (σ 20 %,
 H15) gives thermometer DNL of 0.32 % of trip per unit, always inside the fine
 DAC's 2-unit range, and monotonicity is kept by thermometer coding.
@@ -115,12 +126,12 @@ The brief's aim ±0.5 % is expected at typical corners; commercial parts reach
 <a id="H7"></a>
 ## H7 Hysteresis
 
-At both trips V_S = V_BG, so the current in RT is the same, I_top =
-(V_fall − V_BG)/RT; adding RH raises the trip by **V_hyst = RH·(V_fall − V_BG)/RT**.
-For 3 % (90 mV): **RH = 276 kΩ**. A die whose V_BG is off by δ is trimmed back to
-3.000 V, so V_hyst moves by δ/(V_fall − V_BG): σ = 1.2 %, 4.5σ = 4.9 mV; RH/RT
+At both trips `vs` = V_S(trip), so the current in RT is the same, I_top =
+(V_fall − V_S)/RT; adding RH raises the trip by **V_hyst = RH·(V_fall − V_S)/RT**.
+For 3 % (90 mV): **RH = 256 kΩ**. A die whose V_S is off by δ is trimmed back to
+3.000 V, so V_hyst moves by δ/(V_fall − V_S): σ = 0.73 %, 4.5σ = 3.0 mV; RH/RT
 matching (same material, RH 200 µm²) ≈ 0.5 %; switch on-resistance
-(< 5 kΩ vs 276 kΩ) < 2 %. Spec `hysteresis`: **80…100 mV** (±11 %), `trip_rise` =
+(< 5 kΩ vs 256 kΩ) < 2 %. Spec `hysteresis`: **80…100 mV** (±11 %), `trip_rise` =
 trip_fall + hysteresis: 3.0575…3.1225 V.
 
 <a id="H8"></a>
@@ -128,21 +139,21 @@ trip_fall + hysteresis: 3.0575…3.1225 V.
 
 | branch | nA |
 |---|---|
-| divider incl. trim sink at mid code ((3.3 − 1.165)/6 MΩ) | 356 |
-| bandgap comparator ((V_S − V_BE)/R2) | 256 |
+| divider incl. trim sink at mid code ((3.3 − 0.997)/6 MΩ) | 384 |
+| bandgap comparator ((V_S − V_BE)/R2) | 272 |
 | PTAT bias generator, 2 × 50 nA | 100 |
 | second stage + glitch filter | 50 |
 | cascode gate bias and distribution | 50 |
 | power-on / rst_n hold path | 50 |
 | vddl follower bias | 50 |
 | controller leakage (~150 flip-flops × 0.47 nA + gates) | 100 |
-| **static total** | **1010** |
+| **static total** | **1056** |
 | oscillator (only during stretch and enrolment) | 100 |
 | logic switching (50 pF·1.2 V·40 kHz·0.1, drawn from 3.3 V) | 240 |
 
 Spec `iq_3v3`: typ 1.0, **max 1.5 µA** (50 % allowance on the analog estimate);
 `iq_3v6`: the divider and comparator grow with VDD (+10 %) → max 1.7 µA;
-`iq_run_3v3`: 1.0 + 0.1 + 0.24 = 1.35 µA → max 2.0 µA (the brief's aim). At
+`iq_run_3v3`: 1.06 + 0.1 + 0.24 = 1.4 µA → max 2.0 µA (the brief's aim). At
 mos_ff/125 °C rhigh falls 20 % (+25 % analog current) and standard-cell
 leakage rises ~14× (liberty slow/125 °C is 5×; fast at 125 °C is not
 characterised, estimated 3× more) → 1.3 µA analog + 1.4 µA logic ≈ 2.7 µA;
@@ -231,21 +242,22 @@ designed for this Gaussian (σ = 3.2 LSB, after the group-mean subtraction
 <a id="H16"></a>
 ## H16 Noise, repeat-read error and Hamming distances
 
-White noise density at `vs` (27 °C): divider R_th 201, HBT shot noise through
-G 522, R1 thermal through G 762, R2 190, PMOS mirror 595 nV/√Hz → **1.13 µV/√Hz**.
+White noise density at `vs` (27 °C): divider R_th 186, HBT shot noise through
+G 343, R1 thermal through G 501, R2 155, PMOS mirror 391 nV/√Hz → **0.76 µV/√Hz**.
 The comparator's dominant pole is set to 2 kHz in calibration mode; noise
-bandwidth π/2 × 2 kHz → **63.5 µV rms at `vs`**. This is the figure from which
+bandwidth π/2 × 2 kHz → **43 µV rms at `vs`**. This is the figure from which
 the repeat-read benches size `trnoise`: the `.noise` analysis of the comparison
 node (issue: analog core) replaces it, and the `trnoise` source sits on `vs`
 with rms = the integrated `.noise` output and tstep ≤ 1/(2·f_noise bandwidth).
 
-Code LSB at `vs` = I_u/16 · R_th = 1.22 mV → σ_n/LSB = 0.052. For a quantiser
+Code LSB at `vs` = I_u/16 · R_th = 1.04 mV → σ_n/LSB = 0.041. For a quantiser
 whose thresholds fall uniformly relative to the true value, the probability
-that two reads differ is ≈ 4·(σ_n/LSB)·∫Q(1−Q) = 1.13·σ_n/LSB = **5.9 %** per
+that two reads differ is ≈ 4·(σ_n/LSB)·∫Q(1−Q) = 1.13·σ_n/LSB = **4.6 %** per
 code; a step of the generated modified Gray table (`blocks/purse_sup3v3/rtl/mgray_table.json`)
 flips 1.25 bits on average, weighted by how often noise crosses each step (its
 two HD-2 steps, (−1,0) and (1,2), sit where the codes are densest; the generator
-trades them against bit balance) → **repeat-read HD ≈ 5.9 % × 1.25 / 5 = 1.5 %**. Spec `hd_repeat`: typ 1.5, **max 2.0 %**
+trades them against bit balance) → **repeat-read HD ≈ 4.6 % × 1.25 / 5 = 1.15 %** (1/f noise, which this
+white-noise figure leaves out, is what the `.noise` bench must add). Spec `hd_repeat`: typ 1.5, **max 2.0 %**
 (paper 1.91 %). Plain binary flips up to 5 bits across 0 ↔ −1, ≈ 3× worse: it
 must fail this row.
 
