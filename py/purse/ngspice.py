@@ -16,7 +16,7 @@ import subprocess
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
 MODELS = os.path.join(KIT, "models")
-OSDI = ["psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 _MEAS = re.compile(r"^MEAS\s+([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
@@ -71,6 +71,7 @@ def run(deck_text, workdir, name="bench", timeout=1800):
     """Run one deck in workdir; return {name: float} of its MEAS lines."""
     require_tools()
     os.makedirs(workdir, exist_ok=True)
+    workdir = os.path.abspath(workdir)
     deck = os.path.join(workdir, name + ".cir")
     log = os.path.join(workdir, name + ".log")
     with open(deck, "w") as f:
