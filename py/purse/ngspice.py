@@ -34,8 +34,17 @@ def require_tools():
 
 
 def model_lines(corner):
-    """`.lib` lines for one corner of the spec (a dict with mos/hbt/res/cap)."""
+    """`.lib` lines for one corner of the spec (a dict with mos/hbt/res/cap).
+
+    mos == "purse_die": one Monte Carlo die (purse.die), seeded by corner["seed"].
+    """
     mos = corner["mos"]
+    if mos == "purse_die":
+        from purse.die import die_model_lines
+        if corner.get("seed") is None:
+            raise SimError("corner purse_die (mc_die) needs a 'seed' in the corner dict "
+                           "(a copy per die, seed = purse.die.die_seed(base, k))")
+        return die_model_lines(corner["seed"])
     return "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib {mos}",
         f".lib {MODELS}/cornerMOShv.lib {mos}",
