@@ -42,6 +42,7 @@ def hbts(subs, top, inst, nets):
 
 def vce_lets(hbt_list, prefix="vce"):
     """ngspice `let` lines for every V_CE and their maximum vector name."""
-    lines = [f"let {prefix}{i} = v({c}) - v({e})" for i, (_, c, e) in enumerate(hbt_list)]
+    node = lambda n: "0" if n in ("0", "vss", "gnd") else f"v({n})"
+    lines = [f"let {prefix}{i} = {node(c)} - {node(e)}" for i, (_, c, e) in enumerate(hbt_list)]
     expr = " ".join(f"{prefix}{i}" for i in range(len(hbt_list)))
     return lines, expr
