@@ -53,7 +53,10 @@ work lands.)
 | `analysis/hand_calc.py` | computes every number in the hand analysis (`make hand`) |
 | `analysis/kit_facts/` | ngspice decks that measure the kit facts the analysis quotes (`make kit-facts`) |
 | `docs/references/` | the reference documents, copied by `make refs` from `../shared/references` |
-| `py/purse/` | Python: spec loader and checker, results merge, datasheet writer |
+| `blocks/purse_sup3v3/netlist/` | the block's subcircuits (kit devices only; `purse_sup3v3_ana` is the analog top, `purse_sup3v3_core` its trip-setting core); `gen_*.py` write the generated ones |
+| `blocks/purse_sup3v3/rtl/` | the controller (`purse_sup3v3_ctrl.v`), the modified Gray table generator, Icarus testbenches (`make rtl-test`) |
+| `blocks/purse_sup3v3/bench/` | benches: `unit/` per-subcircuit drivers, `cosim/` controller in ngspice (d_cosim), `proto/` the comparator prototype |
+| `py/purse/` | Python: spec loader and checker, results merge, datasheet writer, ngspice runner, Monte Carlo die models (`die.py`), co-simulation build (`cosim.py`), netlist rules |
 | `purse` | command line: `./purse check RESULTS.json`, `./purse spec` |
 | `tests/` | pytest suite; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 
