@@ -40,7 +40,7 @@ Architecture: `docs/architecture.md`.
 | largest HBT collector-emitter voltage in any bench (BV_CEO 1.6 V) (`vce_max`) | V | – | 0.8 | 1.2 | every npn13G2 instance, every DC sweep 0..3.6 V and every transient including 10 us ramps and dips | mos_tt: not measured<br>mos_ss: not measured<br>mos_ff: not measured | MISSING | every HBT V_CE <= 1.2 V |
 | lowest VDD from which rst_n is held asserted (`vdd_rst_hold`) | V | – | 0.6 | 0.8 | VDD slow ramp 0 -> 2.5 V, rst_n with 1 MOhm to VDD (open-load worst case for a pull-down); value = lowest VDD above which rst_n <= 0.3 V or <= 0.2*VDD up to the trip | mos_tt: not measured<br>mos_ss: not measured<br>mos_ff: not measured | MISSING | <= 0.8 V |
 | reset stretch: VDD crossing trip_rise to rst_n release (ID already valid) (`reset_stretch`) | ms | 140 | 200 | 280 | after a brown-out; 8000 clock periods of the timebase | mos_tt: not measured<br>mos_ss: not measured<br>mos_ff: not measured | MISSING |  |
-| calibration (enrolment) time: measure all 16 unit cells, encode, store (`enrol_time`) | ms | – | 42 | 100 | runs inside the first reset stretch after power-up; 104 comparator decisions, 16 clock periods each | mos_tt: not measured<br>mos_ss: not measured<br>mos_ff: not measured | MISSING |  |
+| calibration (enrolment) time: measure all 16 unit cells, encode, store (`enrol_time`) | ms | – | 44 | 100 | runs inside the first reset stretch after power-up; 104 comparator decisions, 17 clock periods each | mos_tt: not measured<br>mos_ss: not measured<br>mos_ff: not measured | MISSING |  |
 | fingerprint length (`fingerprint_bits`) | bit | 80 | 80 | – | 16 unit cells x 5-bit modified Gray code | mc_die: not measured | MISSING | >= 80 bits; 80 bits |
 | inter-die Hamming distance, mean over all die pairs (`hd_inter`) | % | 47 | 50 | 53 | >= 20 Monte Carlo dies, reference reads at 27 C, 3.3 V | mc_die: not measured | MISSING | 50 +/- 3 %; 50.42 % (modified Gray, 20 devices) |
 | repeat-read (intra-die) Hamming distance, mean over dies and reads (`hd_repeat`) | % | 0 | 1.5 | 2 | same die, M reads with trnoise sized from .noise, 27 C, 3.3 V | mc_die: not measured | MISSING | <= 2 %; 1.91 % (modified Gray) |
