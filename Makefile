@@ -23,6 +23,8 @@ $(VENV)/.stamp: requirements.txt
 	@command -v python3 >/dev/null || { echo "error: python3 not on PATH" >&2; exit 1; }
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	# pypuf (PUF-metrics cross-check) pins tensorflow~=2.4, not installable here: its metrics need only numpy + scipy
+	$(VENV)/bin/pip install -q --disable-pip-version-check --no-deps pypuf==3.2.1 scipy
 	touch $@
 
 tools: ## fail with a clear message if an EDA tool is missing from PATH
@@ -66,3 +68,26 @@ clean: ## remove build/
 
 rtl-test: venv ## run the controller RTL tests (Icarus, Verilator lint)
 	$(PY) -m pytest -q tests/test_rtl.py
+
+# ---- layout (issue 7): KLayout generators, kit DRC (full deck) and LVS ---------------
+LAYOUT_CELLS ?= bgcomp trimdac divider bias filt osc out core ana
+LAYDIR  := $(BUILD)/layout
+LAYSRC  := $(wildcard blocks/$(BLOCK)/layout/*.py) py/purse/cdl.py py/purse/layout_checks.py \
+           $(wildcard blocks/$(BLOCK)/netlist/*.spice)
+LAYGDS  := $(LAYOUT_CELLS:%=$(LAYDIR)/$(BLOCK)_%.gds)
+
+.PHONY: layout drc lvs
+.PRECIOUS: $(LAYDIR)/%.gds $(LAYDIR)/%.cdl
+layout: $(LAYGDS) ## generate the analog layouts (GDS + CDL) under build/layout
+drc: $(LAYGDS:.gds=.drc.ok) ## kit DRC (full deck, no density) on every generated cell
+lvs: $(LAYGDS:.gds=.lvs.ok) ## kit LVS of every generated cell against the netlist-derived CDL
+
+$(LAYDIR)/%.gds $(LAYDIR)/%.cdl: $(LAYSRC) | venv
+	$(PY) -m purse.layout_checks gen $* --out $(LAYDIR)
+
+$(LAYDIR)/%.drc.ok: $(LAYDIR)/%.gds
+	$(PY) -m purse.layout_checks drc $< $* && touch $@
+
+$(LAYDIR)/%.lvs.ok: $(LAYDIR)/%.gds $(LAYDIR)/%.cdl
+	$(PY) -m purse.layout_checks lvs $< $* $(LAYDIR)/$*.cdl && touch $@
+# ---- end layout -----------------------------------------------------------------------

@@ -86,6 +86,7 @@ def run(deck_text, workdir, name="bench", timeout=1800):
     with open(deck, "w") as f:
         f.write(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    env.setdefault("OMP_NUM_THREADS", "1")     # parallel over processes, not threads
     try:
         p = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env,
                            capture_output=True, text=True, timeout=timeout)

@@ -5,7 +5,7 @@
 // Clocks/resets
 //   clk    40 kHz RC timebase, enabled by osc_en (may stop while idle).
 //   por_n  async active-low reset (vddl power-good): all state reset, trim
-//          store = mid code 288, id_valid = 0, rst_rel = 0.
+//          store = TRIM_INIT (default mid code 288), id_valid = 0, rst_rel = 0.
 //   sclk   serial-port clock, asynchronous to clk (see "Serial port").
 //
 // Trim store: 11-bit v in 0..575; tcount = min(v>>5, 16) thermometer cells
@@ -76,6 +76,7 @@
 module purse_sup3v3_ctrl #(
     parameter        STRETCH_CYCLES = 8000,    // 2 .. 65535
     parameter        DEC_CYCLES     = 16,      // 1 .. 255
+    parameter [10:0] TRIM_INIT      = 11'd288, // trim store after por_n, 0 .. 575
     parameter [63:0] ENCODING       = "MGRAY"  // "MGRAY" | "GRAY" | "BINARY"
 ) (
     input  wire        clk,
@@ -94,7 +95,7 @@ module purse_sup3v3_ctrl #(
     output wire        sdo,
     output reg         id_valid
 );
-  localparam [10:0] TRIM_MID = 11'd288;
+  localparam [10:0] TRIM_MID = TRIM_INIT;  // reset value of the trim store (default mid code 288)
   localparam [10:0] TRIM_MAX = 11'd575;
   localparam [15:0] STRETCH_M2 = STRETCH_CYCLES - 2;
   localparam [7:0]  DEC_N = DEC_CYCLES;

@@ -1,0 +1,214 @@
+"""Layout generation, DRC and LVS of the Purse analog cells with the IHP kit decks.
+
+  python -m purse.layout_checks gen  CELL [--out build/layout] [--fault KIND]
+  python -m purse.layout_checks drc  GDS CELL
+  python -m purse.layout_checks lvs  GDS CELL CDL
+Each exits 1 (with a one-line reason per violation/mismatch) unless clean.
+DRC: kit run_drc.py, full deck, --no_density; any lyrdb item fails.
+LVS: kit run_lvs.py (exits 0 even on mismatch): we require "Netlists match" in
+its log and no mismatch/property error in the lvsdb cross-reference.
+The kit scripts need /usr/bin/python3 (it has the klayout module).
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+GEN = ROOT / "blocks" / "purse_sup3v3" / "layout" / "gen_layout.py"
+KPY = "/usr/bin/python3"
+
+
+class ToolError(RuntimeError):
+    """A tool or input is missing."""
+
+
+def kit_dir() -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kd = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not kd.is_dir():
+        raise ToolError(f"IHP kit not found at {kd} (set PDK_ROOT)")
+    return kd
+
+
+def tools_present() -> bool:
+    try:
+        kit_dir()
+    except ToolError:
+        return False
+    return bool(shutil.which("klayout")) and Path(KPY).is_file()
+
+
+@dataclass
+class Result:
+    ok: bool
+    seconds: float
+    errors: list = field(default_factory=list)   # one line each
+    run_dir: str = ""
+
+    def summary(self) -> str:
+        head = "clean" if self.ok else f"{len(self.errors)} problem(s)"
+        return "\n".join([f"{head} ({self.seconds:.1f} s, {self.run_dir})"] + self.errors[:40])
+
+
+def generate(cell: str, out: Path, fault: str | None = None) -> Path:
+    if not shutil.which("klayout"):
+        raise ToolError("klayout not on PATH")
+    out = Path(out)
+    cmd = ["klayout", "-zz", "-r", str(GEN), "-rd", f"cell={cell}", "-rd", f"out={out}"]
+    if fault:
+        cmd += ["-rd", f"fault={fault}"]
+    env = dict(os.environ, KLAYOUT_PATH=str(kit_dir()))
+    p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=ROOT)
+    gds = out / f"{cell}.gds"
+    if p.returncode != 0 or "error:" in p.stderr or not gds.is_file():
+        raise ToolError(f"layout generation of {cell} failed: {p.stderr.strip()[-400:]}")
+    return gds
+
+
+def make_fault(cell: str, kind: str, base: Path | None = None) -> Path:
+    """Faulted COPY of `cell` under build/layout/faults/<tag>/ (sources untouched).
+    kind: 'size:INST' | 'open:INST:PIN' | 'short:NETA:NETB' | 'spacing'."""
+    tag = re.sub(r"[^A-Za-z0-9]+", "_", kind)
+    out = Path(base or ROOT / "build" / "layout" / "faults") / tag
+    return generate(cell, out, kind)
+
+
+def _drc_items(lyrdb: Path):
+    tree = ET.parse(lyrdb)
+    for item in tree.getroot().iter("item"):
+        cat = (item.findtext("category") or "").strip("'")
+        cell = (item.findtext("cell") or "").strip("'")
+        values = item.find("values")
+        where = ""
+        if values is not None:
+            v = values.find("value")
+            if v is not None and v.text:
+                where = v.text.strip()
+                m = re.search(r"\(([-\d.]+),([-\d.]+)", where)
+                where = f"at ({m.group(1)}, {m.group(2)})" if m else where[:60]
+        yield cat, f"{where} in {cell}" 
+
+
+def run_drc(gds, cell: str, run_dir=None, threads: int = 4) -> Result:
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise ToolError(f"GDS not found: {gds}")
+    script = kit_dir() / "tech" / "drc" / "run_drc.py"
+    run_dir = Path(run_dir or gds.parent / f"drc_{cell}").resolve()
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    t0 = time.time()
+    cmd = [KPY, str(script), f"--path={gds}", f"--topcell={cell}", f"--run_dir={run_dir}",
+           f"--mp={threads}", "--no_density"]
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
+    dt = time.time() - t0
+    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        tail = (p.stdout + p.stderr).strip().splitlines()[-3:]
+        return Result(False, dt, [f"DRC did not produce a lyrdb: {' | '.join(tail)}"], str(run_dir))
+    errors = []
+    for db in dbs:
+        errors += [f"DRC {cat} {where}" for cat, where in _drc_items(db)]
+    if p.returncode not in (0, 1) and not errors:
+        errors.append(f"run_drc.py exit {p.returncode}")
+    return Result(not errors, dt, errors, str(run_dir))
+
+
+def run_lvs(gds, cell: str, cdl, run_dir=None) -> Result:
+    gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
+    for f in (gds, cdl):
+        if not f.is_file():
+            raise ToolError(f"input not found: {f}")
+    script = kit_dir() / "tech" / "lvs" / "run_lvs.py"
+    run_dir = Path(run_dir or gds.parent / f"lvs_{cell}").resolve()
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    t0 = time.time()
+    cmd = [KPY, str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={cell}",
+           f"--run_dir={run_dir}", "--run_mode=deep"]
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
+    dt = time.time() - t0
+    log = p.stdout + p.stderr + "".join(f.read_text(errors="replace") for f in run_dir.glob("*.log"))
+    errors = []
+    if "Netlists match" not in log or "Netlists don't match" in log:
+        errors.append("LVS: netlists don't match")
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        errors.append("LVS: no lvsdb written")
+    else:
+        errors += _lvsdb_problems(dbs[0])
+    return Result(not errors, dt, errors, str(run_dir))
+
+
+_XREF = r"""
+import sys, pya
+l = pya.LayoutVsSchematic()
+l.read(sys.argv[1])
+x = l.xref()
+ok = {pya.NetlistCrossReference.Match}
+for c in x.each_circuit_pair():
+    nm = (c.first().name if c.first() else "-") + "/" + (c.second().name if c.second() else "-")
+    if c.status() not in ok:
+        print(f"circuit {nm}: {c.status()}")
+    for kind, it in (("net", x.each_net_pair), ("device", x.each_device_pair), ("pin", x.each_pin_pair)):
+        for p in it(c):
+            if p.status() not in ok:
+                a, b = p.first(), p.second()
+                def nm(o):
+                    if o is None: return "-"
+                    return getattr(o, "expanded_name", lambda: o.name)()
+                print(f"{kind} {nm(a)} vs {nm(b)}: {p.status()}")
+"""
+
+
+def _lvsdb_problems(db: Path):
+    """Non-matching circuit/net/device/pin pairs of the lvsdb cross-reference
+    (read with KLayout's own reader), plus the comparer's error messages."""
+    out = []
+    text = db.read_text(errors="replace")
+    out += [f"LVS {m}" for m in re.findall(r"M\(E B\('([^']*)'", text)]
+    p = subprocess.run([KPY, "-c", _XREF, str(db)], capture_output=True, text=True)
+    if p.returncode != 0:
+        out.append(f"LVS: cannot read lvsdb: {p.stderr.strip().splitlines()[-1:]}")
+    out += [f"LVS {line}" for line in p.stdout.splitlines() if line.strip()]
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="purse.layout_checks")
+    sp = ap.add_subparsers(dest="cmd", required=True)
+    g = sp.add_parser("gen")
+    g.add_argument("cell")
+    g.add_argument("--out", default=str(ROOT / "build" / "layout"))
+    g.add_argument("--fault")
+    d = sp.add_parser("drc")
+    d.add_argument("gds")
+    d.add_argument("cell")
+    v = sp.add_parser("lvs")
+    v.add_argument("gds")
+    v.add_argument("cell")
+    v.add_argument("cdl")
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "gen":
+            print(generate(a.cell, Path(a.out), a.fault))
+            return 0
+        r = run_drc(a.gds, a.cell) if a.cmd == "drc" else run_lvs(a.gds, a.cell, a.cdl)
+    except ToolError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(f"{a.cmd.upper()} {a.cell}: {r.summary()}")
+    return 0 if r.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

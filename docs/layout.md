@@ -1,0 +1,53 @@
+# purse_sup3v3 analog layout (issue 7, first part)
+
+![purse_sup3v3_ana](purse_sup3v3_layout.png)
+
+`purse_sup3v3_ana` as generated (637 × 1066 µm, first cut, not area-optimised).
+Everything is generated from the netlists in `blocks/purse_sup3v3/netlist/`:
+sizes, device counts and instance parameter overrides (e.g. `Xbg ... lr2=30.5u`
+in the core) are read, never hard-coded. GDS and CDL go to `build/layout/`.
+
+## How it is built
+
+| file | role |
+|---|---|
+| `py/purse/cdl.py` | parses the subckt files (parameters, `{expr}`, `+` lines), writes the LVS reference CDL (kit forms: `M… W= L= ng=`, `Q… c b e s npn13G2 Nx le we`, `R… p m sub rhigh w l b`, `C… cap_cmim w l`); `m=k` → k lines; layout views: `split_ng` (ng fingers → parallel devices), `split_long_res` (> 100 µm → series segments; the kit LVS merges series/parallel parts back) |
+| `blocks/purse_sup3v3/layout/pl_devices.py` | one wrapper per kit PCell (`nmosHV`, `pmosHV`, `nmos`, `pmos`, `npn13G2`, `rhigh`/`rppd`, `cmim`): gate contact, body tie (L-shaped, along the device for latch-up), all terminals brought to Metal2 pins reachable straight up |
+| `…/pl_route.py` | rows of devices; every pin rises on Metal2 into the channel above its row, one Metal3 track per net (left-edge packing); nets in several channels and all ports get a Metal2 spine on the left; p+ guard ring tied to vss; Metal3 labels on ports; ports end on top of the cell so the cell can be a child |
+| `…/pl_plans.py` | floorplans (below) and the default row packing |
+| `…/gen_layout.py` | builds children first (hierarchical cells named after the subckt, `_<param><value>` for overridden variants), writes GDS + CDL (+ a small json of facts) |
+| `…/png_layout.py` | PNG rendering |
+| `py/purse/layout_checks.py` | `generate`, `make_fault`, `run_drc`, `run_lvs` (structured `Result`) and a CLI |
+
+## Floorplans
+
+* **bgcomp** (218 × 177 µm): 5 × 5 npn13G2 array — Q1 in the centre, the eight
+  Q2 units around it, 16 dummy HBTs (C = B = E = vss) outside. One row of
+  rhigh segments: R2 R2 R1 R2 … with the four R1 segments at positions 2, 7,
+  12, 17 of 20 (same centroid as R2), one dummy segment (vss) at each end.
+  Then NMOS, PMOS and the two MIM caps.
+* **trimdac** (246 × 325 µm): the 16 unit sinks XU0…XU15 in a 4 × 4 array, cell
+  k and cell 15−k point-symmetric about the centre (nearest pairs first); a
+  ring of 20 dummy sinks (the netlist's 4 XUD at the corners + 16 layout
+  dummies). All 16 drains share one `vs` track per channel. Switches, pull-ups,
+  reference diodes and the fine DAC follow in rows.
+* **divider, bias, osc, filt, out, lsup, lsdn, or2**: default packing (HBTs,
+  resistors, NMOS, PMOS, caps; rows ≤ 160 µm).
+* **core** (599 × 536 µm) and **ana** (637 × 1066 µm): child cells in rows (tallest first).
+
+Layout-only dummies are declared by the plan and listed at the end of the CDL
+under "layout dummies". The bgcomp netlist has no HBT/resistor dummies; if the
+lead adds them to the netlist the plan should take them from there instead.
+
+## Checks
+
+`make layout drc lvs` (incremental; `LAYOUT_CELLS=` selects cells). DRC =
+kit `run_drc.py`, full deck, `--no_density`; any lyrdb item fails and is printed
+as `DRC <rule> at (x, y) in <cell>`. LVS = kit `run_lvs.py --run_mode=deep`,
+requires "Netlists match" and no non-`Match` pair in the lvsdb cross reference
+(read with KLayout's own reader), so a `MatchWithWarning` (size mismatch) fails.
+
+Faults (`make_fault(cell, kind)`, written to `build/layout/faults/<kind>/`, the
+CDL stays the true netlist): `size:INST` (W × 1.5), `open:INST:PIN` (one pin
+stub left out), `short:NETA:NETB` (Metal3 bridge between spines), `spacing`
+(Metal2 shape 0.1 µm from the vss spine, M2.b).
