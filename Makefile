@@ -9,7 +9,7 @@ SPEC   := spec/$(BLOCK).yaml
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/py
 
-.PHONY: all help venv refs test check-spec datasheet tools clean kit-facts hand
+.PHONY: all help venv refs test check-spec datasheet tools clean kit-facts hand benches-short faults
 
 all: datasheet ## characterise the block and write its datasheet (main job)
 
@@ -51,9 +51,14 @@ hand: ## print the hand-analysis figures (docs/hand_analysis.md)
 check-spec: venv ## check the spec table for self-consistency
 	$(PY) -m purse.cli spec --check $(SPEC)
 
-$(BUILD)/$(BLOCK)/results.json: venv $(SPEC) $(wildcard py/purse/*.py)
-	mkdir -p $(dir $@)
-	$(PY) -m purse.characterise --spec $(SPEC) --out $@
+$(BUILD)/$(BLOCK)/results.json: $(VENV)/.stamp $(SPEC) $(wildcard py/purse/*.py) $(wildcard blocks/$(BLOCK)/netlist/*.spice)
+	$(PY) -m purse.campaign --full
+
+faults: venv ## planted-fault campaign: every fault must be caught, the clean design must pass
+	$(PY) -m purse.faults
+
+benches-short: venv ## run the short benches (3 corners, 20 dies) into build/purse_sup3v3/short
+	$(PY) -m purse.campaign
 
 datasheet: docs/$(BLOCK)_datasheet.md ## write the datasheet from the spec and the results
 
@@ -91,3 +96,55 @@ $(LAYDIR)/%.drc.ok: $(LAYDIR)/%.gds
 $(LAYDIR)/%.lvs.ok: $(LAYDIR)/%.gds $(LAYDIR)/%.cdl
 	$(PY) -m purse.layout_checks lvs $< $* $(LAYDIR)/$*.cdl && touch $@
 # ---- end layout -----------------------------------------------------------------------
+
+# ---- hard block (issue 7, second part): ORFS controller, top cell, LEF view -----------
+# ctrl-flow: OpenROAD-flow-scripts ($FLOW_HOME, default /opt/orfs/flow) into build/ctrl_flow
+# (NUM_CORES=2; ~10 min); top-layout/top-drc/top-lvs: purse_sup3v3 = ana + controller;
+# lef: blocks/purse_sup3v3/views/purse_sup3v3.lef (committed) from the top GDS; lef-check.
+CTRLFLOW := blocks/$(BLOCK)/ctrl_flow
+CTRLOUT  := $(BUILD)/ctrl_flow/out
+CTRLSRC  := $(wildcard $(CTRLFLOW)/*) $(wildcard blocks/$(BLOCK)/rtl/*.v blocks/$(BLOCK)/rtl/*.vh)
+TOPGDS   := $(LAYDIR)/$(BLOCK).gds
+LEFVIEW  := blocks/$(BLOCK)/views/$(BLOCK).lef
+
+.PHONY: ctrl-flow top-layout top-drc top-lvs lef lef-check
+ctrl-flow: $(CTRLOUT)/purse_sup3v3_ctrl.gds ## harden the controller with ORFS (build/ctrl_flow)
+top-layout: $(TOPGDS) ## top cell purse_sup3v3 (ana + hardened controller), LVS CDL, facts json
+top-drc: $(LAYDIR)/$(BLOCK).drc.ok ## kit DRC (full deck, no density) of purse_sup3v3
+top-lvs: $(LAYDIR)/$(BLOCK).lvs.ok ## kit LVS of purse_sup3v3 (ana CDL + controller gate netlist)
+lef: $(LEFVIEW) ## write the LEF view of purse_sup3v3 from its GDS
+lef-check: $(LEFVIEW) $(TOPGDS) ## read the LEF in OpenROAD and compare it with the GDS
+	PYTHONPATH=py python3 -m purse.lef_view check $(TOPGDS) $(BLOCK) $(LEFVIEW)
+
+$(CTRLOUT)/purse_sup3v3_ctrl.gds: $(CTRLSRC)
+	NUM_CORES=$${NUM_CORES:-2} $(CTRLFLOW)/run_flow.sh
+
+$(TOPGDS): $(LAYSRC) $(CTRLOUT)/purse_sup3v3_ctrl.gds | venv
+	$(PY) -m purse.layout_checks gen-top --out $(LAYDIR) --ctrl $(CTRLOUT)
+$(LAYDIR)/$(BLOCK).cdl: $(TOPGDS) ;
+
+$(LEFVIEW): $(TOPGDS) py/purse/lef_view.py
+	@test -x /usr/bin/python3 || { echo "error: /usr/bin/python3 (with klayout module) not found" >&2; exit 1; }
+	PYTHONPATH=py /usr/bin/python3 -m purse.lef_view write $(TOPGDS) $(BLOCK) $@
+# ---- end hard block -------------------------------------------------------------------
+
+# ---- parasitic extraction (issue 8): klayout-pex 2.5D, C only (docs/pex.md) ----------
+PEXDIR    := $(BUILD)/pex
+PEX_CELLS ?= core
+VENV312   := $(BUILD)/venv312
+PY312     ?= $(shell command -v python3.12 2>/dev/null || echo /root/.pyenv/versions/3.12.1/bin/python)
+KPEX_VER  := 0.6.12
+
+.PHONY: pex venv312
+pex: $(PEX_CELLS:%=$(PEXDIR)/$(BLOCK)_%_pex.spice) ## parasitic-C extraction (kpex) -> build/pex/<cell>_pex.spice, drop-in subckt
+venv312: $(VENV312)/.stamp ## create build/venv312 (Python 3.12) with klayout-pex
+
+$(VENV312)/.stamp:
+	@test -x "$(PY312)" || { echo "error: Python 3.12 not found (set PY312=/path/to/python3.12)" >&2; exit 1; }
+	$(PY312) -m venv $(VENV312)
+	$(VENV312)/bin/pip install -q --disable-pip-version-check klayout-pex==$(KPEX_VER)
+	touch $@
+
+$(PEXDIR)/$(BLOCK)_%_pex.spice: $(LAYDIR)/$(BLOCK)_%.gds $(LAYDIR)/$(BLOCK)_%.cdl py/purse/pex.py | venv $(VENV312)/.stamp
+	$(PY) -m purse.pex extract $(BLOCK)_$* --out $(PEXDIR)
+# ---- end pex --------------------------------------------------------------------------

@@ -116,3 +116,15 @@ def test_bad_results_rejected_clearly(case, msg):
 def test_missing_file_rejected():
     p = purse("check", "/nonexistent/results.json")
     assert p.returncode == 2 and "not found" in p.stderr
+
+
+def test_nan_sample_fails(full):
+    """A measurement that could not be made (NaN, e.g. no trip crossing in a
+    sweep) fails its row instead of passing silently."""
+    spec = specmod.load(SPEC)
+    data = copy.deepcopy(full)
+    data["measurements"].append({"row": "trip_fall", "corner": "mos_tt",
+                                 "value": float("nan"), "unit": "V"})
+    recs = check.evaluate(spec, data, ["trip_fall"])
+    assert [r["status"] for r in recs if r["corner"] == "mos_tt"] == ["FAIL"]
+    assert all(r["status"] == "PASS" for r in check.evaluate(spec, full, ["trip_fall"]))

@@ -1,20 +1,20 @@
-"""DC trip bench of purse_sup3v3 (the trip-setting core, purse_sup3v3_core).
+"""DC trip bench of purse_sup3v3 on its trip-setting core (purse_sup3v3_core).
 
-WORK IN PROGRESS — not yet run to completion, not called by `make` or the
-tests: on this machine the op-point bisection below took > 20 min for one
-corner (large VDD/hysteresis steps trigger gmin stepping at every point).
-Next step: coarse DC sweep + fine DC sweep around the crossing, interpolated
-on the comparator's high-gain node (see the note on issue 3).
+One ngspice process per corner (or Monte Carlo die). The hysteresis switch is
+forced by a bench source (hyst_on = 1: RH shorted, falling-trip divider; 0:
+rising-trip divider), so the comparator is monostable and each trip is the
+VDD at which v(cmp) crosses vddl/2 in a DC sweep. Every sweep starts at 3.6 V
+(where the operating point converges) and steps down: a fresh `op` close to
+the trip does not converge (the comparator's gain), a continuation does.
 
-One ngspice process per corner (or die):
-  1. trim search as the production loop does it: VDD = 3.000 V, 27 C, hysteresis
-     switch in its rail-good state, 10-bit SAR on the trim code v (0..575), a
-     comparator decision (op, v(cmp)) per bit;
-  2. falling trip at the mid code (untrimmed) and at codes 0 and 575 (span);
-  3. falling and rising trips at the trimmed code at -40, 27, 125 C;
-  4. V_CE of every npn13G2 over a DC sweep of VDD 0..3.6 V at each temperature.
-Writes the spec rows trip_fall, trip_rise, trip_accuracy, hysteresis,
-trip_fall_untrimmed, trim_span, vce_max for the corner.
+  1. trim search as the controller does it (rtl: 10-bit SAR for the largest
+     code v in 0..575 with cmp = 1 at VDD = 3.000 V, hyst_dis = 1), at 27 C:
+     each decision is v(cmp) at the end of a sweep 3.6 -> 3.0 V;
+  2. falling trip at the mid code 288 (untrimmed) and at codes 0 and 575
+     (trim span), 27 C;
+  3. falling and rising trip at the trimmed code at each temperature;
+  4. V_CE of every npn13G2 in every sweep, and over a sweep 3.6 -> 0 V.
+The trip is interpolated linearly between sweep points (step STEP_FINE).
 """
 import argparse
 import glob
@@ -28,22 +28,25 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 BLOCK = "purse_sup3v3"
 NETDIR = os.path.join(ROOT, "blocks", BLOCK, "netlist")
 SPEC = os.path.join(ROOT, "spec", BLOCK + ".yaml")
-V_TARGET = 3.000      # trip target (spec trip_fall typ)
+BENCHES = os.path.join(ROOT, "build", BLOCK, "benches")
+V_TARGET = 3.000      # trim target, tester VDD (spec trip_fall typ)
 CODE_MID, CODE_MAX = 288, 575
-VL = 1.2              # controller logic level driving the DAC switches
-TEMPS = (-40, 27, 125)
+VL = 1.2              # controller logic level on the DAC switches and hyst_on
+V_TOP = 3.6           # every sweep starts here
+STEP_FINE = 2e-3      # trip sweeps near the target (crossing interpolated: < 1 mV)
+STEP_WIDE = 5e-3      # code 0 / 575 sweeps
+T_TRIM = 27
 
-CELLS = [f"cell_en{k}" for k in range(15, -1, -1)]
-FINES = [f"fine{b}" for b in range(5, -1, -1)]
-PORTS = ["vdd", "0", "vddl", "pbias", "por_n", "cmp", "hyst_on"] + CELLS + FINES
+PORTS = (["vdd", "0", "vddl", "pbias", "por_n", "cmp", "hyst_on"]
+         + [f"cell_en{k}" for k in range(15, -1, -1)] + [f"fine{b}" for b in range(5, -1, -1)])
 
 
-def netlists():
-    return sorted(glob.glob(os.path.join(NETDIR, BLOCK + "_*.spice")))
+def netlists(netdir=NETDIR):
+    return sorted(glob.glob(os.path.join(netdir, BLOCK + "_*.spice")))
 
 
 def set_code(var):
-    """Control-language lines that drive the DAC sources from code variable `var`."""
+    """Control lines driving the DAC sources from code variable `var` (rtl decode)."""
     lines = [f"let tc = floor({var} / 32)", "if tc > 16", "let tc = 16", "end",
              f"let ff = {var} - 32 * tc"]
     for k in range(16):
@@ -54,160 +57,269 @@ def set_code(var):
     return "\n".join(lines)
 
 
-def trip_bisect(name, lo, hi, steps=13):
-    """Falling trip (hysteresis switch on) and rising trip (switch off), each by
-    bisection on VDD with an operating point per step (the comparator is
-    monostable with the switch state forced): resolution (hi-lo)/2^steps."""
+def vce_update(n):
+    """Lines that fold the V_CE maximum of the last sweep into `vcemax`."""
     out = []
-    for edge, hy in (("fall", VL), ("rise", 0)):
-        out.append(f"""alter Vhy dc = {hy}
-setplot const
-let lo = {lo}
-let hi = {hi}
-let n = 0
-while n < {steps}
-  let mid = (lo + hi) / 2
-  alter VDD dc = $&mid
-  op
-  if v(cmp) > {VL / 2}
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let n = n + 1
-end
-setplot const
-let {name}_{edge} = (lo + hi) / 2""")
-    out.append(f"alter Vhy dc = {VL}")
+    for i in range(n):
+        out += [f"let mm = vecmax(vce{i})", "if mm > vcemax", "let vcemax = mm", "end"]
     return "\n".join(out)
 
 
-def deck(corner_temp_nominal, hbts):
-    lets, names = hier.vce_lets(hbts)
-    sources = "\n".join([f"Vce{k} cell_en{k} 0 0" for k in range(16)] + [f"Vf{b} fine{b} 0 0" for b in range(6)])
-    temps = " ".join(str(t) for t in TEMPS)
-    vce_max_lines = "\n".join(["  let vmx = vecmax(vce0)"] + [
-        f"  let mm = vecmax(vce{i})\n  if mm > vmx\n    let vmx = mm\n  end" for i in range(1, len(hbts))])
-    pre = "\n".join(f"let {n}_{e} = 0" for n in ("mid", "c0", "cmax", "tr") for e in ("fall", "rise"))
-    return f"""* {BLOCK} DC trip bench (core)
+def trip(name, hy, lo, step, vce_lines, n_hbt, top=V_TOP):
+    """Sweep VDD from top down to lo with hyst_on = hy; MEAS the crossing
+    (-1 when the comparator never switches in the range)."""
+    return f"""alter Vhy dc = {hy}
+dc VDD {top} {lo} -{step}
+meas dc mt when v(cmp)={VL / 2} fall=1
+let {name} = mt
+echo "MEAS {name}=$&{name}"
+{vce_lines}
+{vce_update(n_hbt)}
+setplot const
+destroy all"""
+
+
+def noise_deck(code, v_trip, temp=T_TRIM, loop_gain=0.01):
+    """.noise of the whole core at its falling trip, VDD-referred.
+
+    An op right at the trip does not converge in open loop (the comparator's
+    gain), so the bench closes a loop around the core: VDD = vb + k*v(n1)
+    (k = loop_gain; VDD up -> vs up -> n1 down: negative feedback) through a
+    1 GH inductor (DC only), while a 1 F capacitor ties VDD to the AC source
+    Vac (the loop is open for AC). The op then sits at the balance point, and
+    `noise v(xbg.n1) Vac` gives the noise of divider, trim DAC, bias and
+    comparator referred to VDD; `ac` gives the open-loop gain VDD -> n1 and
+    its bandwidth. The E element, L and C are bench parts, not block parts."""
+    tc = min(code // 32, 16)
+    ff = code - 32 * tc
+    src = "\n".join([f"Vce{k} cell_en{k} 0 {VL if k < tc else 0}" for k in range(16)]
+                    + [f"Vf{b} fine{b} 0 {VL * ((ff >> b) & 1)}" for b in range(6)])
+    return f"""* {BLOCK} noise at the trip (core, loop closed at DC only)
 {{MODELS}}
 {{NETLIST}}
-VDD vdd 0 {V_TARGET}
+.option rshunt=1e12
+Vbase vb 0 {v_trip - 1.5 * loop_gain:.6f}
+Eloop vx vb xcore.xbg.n1 0 {loop_gain}
+Lbrk vx vdd 1e9
+Cin vdd vac 1
+Vac vac 0 dc 0 ac 1
+Vhy hyst_on 0 {VL}
+{src}
+XCORE {' '.join(PORTS)} {BLOCK}_core
+.control
+set noaskquit
+option temp={temp}
+op
+let vop = v(vdd)
+let vn1 = v(xcore.xbg.n1)
+echo "MEAS noise_vdd=$&vop"
+echo "MEAS noise_vn1=$&vn1"
+ac dec 20 0.1 1e5
+let gmag = mag(v(xcore.xbg.n1))
+wrdata noise_ac.dat gmag
+noise v(xcore.xbg.n1) Vac dec 20 0.1 1e5
+setplot noise1
+wrdata noise_spec.dat inoise_spectrum
+echo "MEAS noise_done=1"
+.endc
+.end
+"""
+
+
+def deck(temps, hbts, light=False):
+    """light (Monte Carlo dies): no code-0/575 span sweeps and no 3.6 -> 0 V
+    V_CE sweeps (those are corner figures); V_CE is still held over every
+    sweep the die runs."""
+    lets, _ = hier.vce_lets(hbts)
+    vl = "\n".join(lets)
+    n = len(hbts)
+    sources = "\n".join([f"Vce{k} cell_en{k} 0 0" for k in range(16)]
+                        + [f"Vf{b} fine{b} 0 0" for b in range(6)])
+    body = [f"option temp={T_TRIM}", f"* --- 1. trim search at {T_TRIM} C, VDD = {V_TARGET} V",
+            "let v = 0", "let bit = 512", "while bit >= 1", "let t = v + bit", f"if t <= {CODE_MAX}",
+            set_code("t"), f"dc VDD {V_TOP} {V_TARGET} -20m",
+            "let d = v(cmp)[length(v(cmp)) - 1]", vl, vce_update(n), "setplot const", "destroy all",
+            f"if d > {VL / 2}", "let v = t", "end", "end", "let bit = floor(bit / 2)", "end",
+            'echo "MEAS code_trim=$&v"',
+            "* --- 2. untrimmed (mid code) and span", f"let c = {CODE_MID}", set_code("c"),
+            trip("mid_fall", VL, 2.4, STEP_FINE, vl, n)]
+    for c, nm in ((0, "c0_fall"), (CODE_MAX, "cmax_fall")) if not light else ():
+        body += [f"let c = {c}", set_code("c"), trip(nm, VL, 2.0, STEP_WIDE, vl, n)]
+    body += ["* --- 3. trimmed code over temperature; 4. V_CE down to 0 V", set_code("v")]
+    for t in temps:
+        tn = str(t).replace("-", "m")
+        body += [f"option temp={t}", trip(f"fall_T{tn}", VL, 2.75, STEP_FINE, vl, n, top=3.35),
+                 trip(f"rise_T{tn}", 0, 2.85, STEP_FINE, vl, n, top=3.4)]
+        if light:
+            continue
+        body += [f"alter Vhy dc = {VL}", f"dc VDD {V_TOP} 0 -50m", vl, "let vcemax_keep = vcemax", "let vcemax = 0", vce_update(n),
+                 f'echo "MEAS vce_sweep_T{tn}=$&vcemax"',
+                 "if vcemax_keep > vcemax", "let vcemax = vcemax_keep", "end",
+                 "setplot const", "destroy all"]
+    body.append('echo "MEAS vce_max=$&vcemax"')
+
+    results = ["mid_fall", "c0_fall", "cmax_fall"] + [
+        f"{e}_T{str(t).replace('-', 'm')}" for t in temps for e in ("fall", "rise")]
+    init = "\n".join([f"let {v} = 0" for v in
+                      "v bit t d tc ff fb fv c mm vcemax vcemax_keep".split()]
+                      + [f"let {r} = -1" for r in results])
+    return f"""* {BLOCK} DC trip bench (core, hysteresis switch forced)
+{{MODELS}}
+{{NETLIST}}
+* 1 TOhm from every node to ground (<= 3.6 pA, < 0.1 % of a unit cell): the
+* operating point then converges at every code and VDD (without it, op fails
+* at some codes even at 3.6 V)
+.option rshunt=1e12
+VDD vdd 0 {V_TOP} ac 1
 Vhy hyst_on 0 {VL}
 {sources}
 XCORE {' '.join(PORTS)} {BLOCK}_core
 .control
 set noaskquit
 setplot const
-let v = 0
-let bit = 0
-let t = 0
-let tc = 0
-let ff = 0
-let fb = 0
-let fv = 0
-let c = 0
-let lo = 0
-let hi = 0
-let n = 0
-let mid = 0
-let vmax = 0
-let m = 0
-{pre}
-* --- 1. trim search at 27 C, VDD = {V_TARGET} V, falling-trip divider
-option temp=27
-alter VDD dc = {V_TARGET}
-let v = 0
-let bit = 512
-while bit >= 1
-  let t = v + bit
-  if t <= {CODE_MAX}
-{set_code('t')}
-    op
-    if v(cmp) > {VL / 2}
-      let v = t
-    end
-  end
-  let bit = floor(bit / 2)
-end
-echo "MEAS code_trim=$&v"
-* --- 2. untrimmed (mid code) and span at 27 C
-let c = {CODE_MID}
-{set_code('c')}
-{trip_bisect('mid', 2.3, 3.8)}
-echo "MEAS mid_fall=$&mid_fall"
-let c = 0
-{set_code('c')}
-{trip_bisect('c0', 2.3, 3.8)}
-echo "MEAS c0_fall=$&c0_fall"
-let c = {CODE_MAX}
-{set_code('c')}
-{trip_bisect('cmax', 2.3, 3.8)}
-echo "MEAS cmax_fall=$&cmax_fall"
-* --- 3. trimmed code over temperature; 4. V_CE over VDD 0..3.6 V
-{set_code('v')}
-foreach tt {temps}
-  option temp=$tt
-{trip_bisect('tr', 2.7, 3.3)}
-  echo "MEAS fall_T$tt=$&tr_fall"
-  echo "MEAS rise_T$tt=$&tr_rise"
-  dc VDD 0 3.6 50m
-{chr(10).join('  ' + l for l in lets)}
-{vce_max_lines}
-  echo "MEAS vce_T$tt=$&vmx"
-end
+{init}
+{chr(10).join(body)}
 .endc
 .end
 """
 
 
-def measure(corner_name, corner, workdir):
-    subs = hier.parse_subckts([open(p).read() for p in netlists()])
+def core_netlists(override=None, netdir=NETDIR):
+    """The schematic netlist files, with the core's file replaced by `override`
+    (e.g. the extracted build/pex/purse_sup3v3_core_pex.spice) when given."""
+    files = netlists(netdir)
+    if override:
+        if not os.path.isfile(override):
+            raise ValueError(f"netlist override not found: {override}")
+        core = os.path.join(netdir, BLOCK + "_core.spice")
+        files = [os.path.abspath(override) if f == core else f for f in files]
+    return files
+
+
+def measure(corner, temps, workdir, name, noise=False, netlist_override=None, netdir=NETDIR,
+            light=False):
+    """netdir: the folder of the block's netlists (a faulted copy in build/
+    for the fault campaign); netlist_override: a replacement core file."""
+    files = core_netlists(netlist_override, netdir)
+    subs = hier.parse_subckts([open(p).read() for p in files])
     hbts = hier.hbts(subs, BLOCK + "_core", "xcore", PORTS)
-    text = ngspice.render(deck(corner["temp_C"], hbts), corner, includes=netlists())
-    return ngspice.run(text, workdir, f"dc_{corner_name}")
+    text = ngspice.render(deck(temps, hbts, light), corner, temp=T_TRIM, includes=files)
+    m = ngspice.run(text, workdir, name, timeout=3600)
+    if noise and m.get("fall_T27", -1) > 0.5:
+        text = ngspice.render(noise_deck(int(m["code_trim"]), m["fall_T27"]), corner,
+                              temp=T_TRIM, includes=files)
+        m.update(ngspice.run(text, workdir, name + "_noise", timeout=1800))
+        m.update(noise_figures(workdir))
+    return m
 
 
-def rows(corner_name, m):
-    """Spec measurements from the named results of one run."""
+def _wrdata(path):
+    """(x, y) of a one-vector wrdata file (real: 2 columns; complex: 3)."""
+    import numpy as np
+    d = np.loadtxt(path, ndmin=2)
+    return d[:, 0], d[:, 1]
+
+
+def noise_figures(workdir, f_low=1.0):
+    """Comparator bandwidth and VDD-referred rms noise integrated from f_low
+    (1 Hz: repeat reads about a second apart see the 1/f noise above it) to
+    the noise bandwidth f3dB * pi/2 (single pole), from the files of
+    noise_deck(). This rms is the trnoise amplitude on VDD for repeat reads."""
+    import math
+    import numpy as np
+    f, g = _wrdata(os.path.join(workdir, "noise_ac.dat"))
+    fn, vin = _wrdata(os.path.join(workdir, "noise_spec.dat"))
+    g0 = g[0]
+    below = np.nonzero(g < g0 / math.sqrt(2))[0]
+    f3 = float(f[-1])
+    if len(below) and below[0] > 0:
+        i = below[0]          # log-log interpolation of the -3 dB point
+        x0, x1, y0, y1 = map(math.log, (f[i - 1], f[i], g[i - 1], g[i]))
+        f3 = math.exp(x0 + (math.log(g0 / math.sqrt(2)) - y0) * (x1 - x0) / (y1 - y0))
+    fbw = f3 * math.pi / 2
+    sel = (fn >= f_low) & (fn <= fbw)
+    lg = lambda fq: float(np.exp(np.interp(math.log(fq), np.log(fn), np.log(vin ** 2))))
+    ff = np.concatenate([[f_low], fn[sel], [fbw]])
+    pp = np.concatenate([[lg(f_low)], vin[sel] ** 2, [lg(fbw)]])
+    rms = math.sqrt(float(np.trapezoid(pp, ff)))
+    at = lambda fq: float(np.exp(np.interp(math.log(fq), np.log(fn), np.log(vin))))
+    return {"noise_gain_dc": float(g0), "noise_f3db_Hz": f3, "noise_bw_Hz": fbw, "noise_f_low_Hz": f_low,
+            "noise_vin_10Hz": at(10.0), "noise_vin_1kHz": at(1e3), "noise_vin_rms": rms}
+
+
+def rows(corner_name, m, temps, bench="dc_trip"):
+    """Spec measurements from the named results of one run (a missing trip,
+    -1, is reported as NaN and fails the check)."""
+    def val(k):          # no crossing in the sweep (or a failed sweep) -> NaN
+        x = m[k]
+        return float("nan") if x < 0.5 else x
+
     def rec(row, value, unit, cond):
         return {"row": row, "corner": corner_name, "value": value, "unit": unit,
-                "bench": "dc_trip", "conditions": cond}
-    out = [rec("trip_fall_untrimmed", m["mid_fall"], "V", "code 288, 27 C"),
-           rec("trim_span", 100 * (m["cmax_fall"] - m["c0_fall"]) / V_TARGET, "%", "code 575 vs 0, 27 C")]
-    for t in TEMPS:
-        f, r = m[f"fall_T{t}"], m[f"rise_T{t}"]
-        cond = f"trim code {int(m['code_trim'])}, {t} C"
+                "bench": bench, "conditions": cond}
+    code = int(m["code_trim"])
+    out = [rec("trip_fall_untrimmed", val("mid_fall"), "V", f"code {CODE_MID}, {T_TRIM} C")]
+    if "c0_fall" in m:
+        out.append(rec("trim_span", 100 * (val("cmax_fall") - val("c0_fall")) / V_TARGET, "%",
+                       f"code {CODE_MAX} vs 0, {T_TRIM} C"))
+    for t in temps:
+        tn = str(t).replace("-", "m")
+        f, r = val(f"fall_T{tn}"), val(f"rise_T{tn}")
+        cond = f"trim code {code} (SAR at {V_TARGET} V, {T_TRIM} C), {t} C, DC sweep {STEP_FINE*1e3:g} mV"
         out += [rec("trip_fall", f, "V", cond), rec("trip_rise", r, "V", cond),
                 rec("trip_accuracy", 100 * (f - V_TARGET) / V_TARGET, "%", cond),
-                rec("hysteresis", 1000 * (r - f), "mV", cond),
-                rec("vce_max", m[f"vce_T{t}"], "V", f"DC sweep VDD 0..3.6 V, {t} C")]
+                rec("hysteresis", 1000 * (r - f), "mV", cond)]
+        if f"vce_sweep_T{tn}" in m:
+            out.append(rec("vce_max", m[f"vce_sweep_T{tn}"], "V", f"DC sweep VDD 3.6..0 V, {t} C, every npn13G2"))
+    out.append(rec("vce_max", m["vce_max"], "V", "every DC sweep of this bench, every npn13G2"))
     return out
 
 
-def main(argv=None):
-    p = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    p.add_argument("--corner", required=True)
-    p.add_argument("--out", default=os.path.join(ROOT, "build", BLOCK, "benches"))
-    a = p.parse_args(argv)
+def temps_for(corner, full):
+    t = corner["temp_C"]
+    return (-40, 27, 125) if full else tuple(sorted({T_TRIM, t}))
+
+
+def run_corner(corner_name, full=False, out_dir=BENCHES, corner=None, tag=None,
+               netlist_override=None):
+    """Run the bench at a spec corner (or a given corner dict, e.g. a die) and
+    write <out_dir>/dc_<tag>.json. Returns the path."""
     spec = specmod.load(SPEC)
-    if a.corner not in spec["corners"] or a.corner == "mc_die":
-        print(f"bench_dc: unknown corner {a.corner!r} (one of: "
-              f"{', '.join(c for c in spec['corners'] if c != 'mc_die')})", file=sys.stderr)
-        return 2
-    work = os.path.join(ROOT, "build", BLOCK, "work", "dc_" + a.corner)
+    if corner is None:
+        if corner_name not in spec["corners"] or corner_name == "mc_die":
+            raise ValueError(f"unknown corner {corner_name!r} (one of: "
+                             f"{', '.join(c for c in spec['corners'] if c != 'mc_die')})")
+        corner = spec["corners"][corner_name]
+    tag = tag or corner_name + ("_pex" if netlist_override else "")
+    temps = (-40, 27, 125) if (full or corner_name == "mc_die") else temps_for(corner, False)
+    work = os.path.join(ROOT, "build", BLOCK, "work", "dc_" + tag)
+    m = measure(corner, temps, work, "dc_" + tag, noise=True, netlist_override=netlist_override)
+    os.makedirs(out_dir, exist_ok=True)
+    res = {"block": BLOCK, "measurements": rows(corner_name, m, temps), "raw": m}
+    path = os.path.join(out_dir, f"dc_{tag}.json")
+    with open(path, "w") as f:
+        json.dump(res, f, indent=1)
+    return path
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p.add_argument("--corner", required=True, help="spec corner, e.g. mos_tt")
+    p.add_argument("--full", action="store_true", help="all three temperatures (-40, 27, 125 C)")
+    p.add_argument("--out", default=BENCHES)
+    p.add_argument("--netlist-override", metavar="SPICE",
+                   help="core subckt file replacing the schematic one (e.g. build/pex/purse_sup3v3_core_pex.spice)")
+    a = p.parse_args(argv)
     try:
-        m = measure(a.corner, spec["corners"][a.corner], work)
+        path = run_corner(a.corner, a.full, a.out, netlist_override=a.netlist_override)
+    except ValueError as e:
+        print(f"bench_dc: {e}", file=sys.stderr)
+        return 2
     except ngspice.SimError as e:
         print(f"bench_dc: {e}", file=sys.stderr)
         return 1
-    os.makedirs(a.out, exist_ok=True)
-    res = {"block": BLOCK, "measurements": rows(a.corner, m), "raw": m}
-    path = os.path.join(a.out, f"dc_{a.corner}.json")
-    with open(path, "w") as f:
-        json.dump(res, f, indent=1)
-    print(f"{path}: trim code {int(m['code_trim'])}, " + ", ".join(
-        f"{k}={v:.4g}" for k, v in m.items() if k != "code_trim"))
+    m = json.load(open(path))["raw"]
+    print(f"{path}: " + ", ".join(f"{k}={v:.5g}" for k, v in m.items()))
     return 0
 
 

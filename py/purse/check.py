@@ -48,7 +48,10 @@ def load_results(path, spec):
 
 
 def margin(v, lo, hi):
-    """Distance to the nearest limit; negative when outside."""
+    """Distance to the nearest limit; negative when outside (-inf for NaN: a
+    measurement that could not be made fails)."""
+    if v is None or math.isnan(v):
+        return float("-inf")
     ms = [v - lo] if lo is not None else []
     ms += [hi - v] if hi is not None else []
     return min(ms)

@@ -31,7 +31,43 @@ def spec_table(spec, recs):
     return "\n".join(out)
 
 
-def render(spec, results):
+def bench_sections(bench_dir):
+    """Figures that are not spec rows: comparator noise (sizes the repeat-read
+    trnoise), trim codes, Monte Carlo spread of the trip."""
+    import glob
+    import json
+    import os
+    import statistics as st
+    out = []
+    rows = []
+    for p in sorted(glob.glob(os.path.join(bench_dir, "dc_*.json"))):
+        raw = json.load(open(p)).get("raw", {})
+        if "noise_vin_rms" in raw:
+            rows.append(f"| {os.path.basename(p)[3:-5]} | {int(raw['code_trim'])} | {raw['noise_gain_dc']:.0f} | "
+                        f"{raw['noise_f3db_Hz']:.1f} | {raw['noise_vin_10Hz'] * 1e6:.1f} | "
+                        f"{raw['noise_vin_1kHz'] * 1e6:.2f} | {raw['noise_vin_rms'] * 1e6:.0f} |")
+    if rows:
+        out += ["## Comparator noise (VDD-referred, 27 °C, trimmed code)", "",
+                "Measured by the noise deck of `bench_dc` (see `docs/benches.md`); the rms is the "
+                "`trnoise` amplitude of the repeat reads.", "",
+                "| corner | trim code | gain VDD→n1 (V/V) | f3dB (Hz) | 10 Hz (µV/√Hz) | 1 kHz (µV/√Hz) | rms 1 Hz…π/2·f3dB (µV) |",
+                "|---|---|---|---|---|---|---|"] + rows + [""]
+    mc = os.path.join(bench_dir, "mc_trip.json")
+    if os.path.isfile(mc):
+        d = json.load(open(mc))
+        ms = d["measurements"]
+        un = [m["value"] for m in ms if m["row"] == "trip_fall_untrimmed"]
+        acc = [m["value"] for m in ms if m["row"] == "trip_accuracy"]
+        if len(un) > 1 and acc:
+            out += [f"## Monte Carlo of the trip ({d['dies']} dies, base seed {d['base_seed']})", "",
+                    f"Untrimmed falling trip (code 288, 27 °C): mean {st.mean(un):.4f} V, "
+                    f"σ {st.stdev(un) * 1e3:.1f} mV ({100 * st.stdev(un) / st.mean(un):.2f} %). "
+                    f"After each die's own trim, trip accuracy over −40/27/125 °C: "
+                    f"{min(acc):+.3f} … {max(acc):+.3f} % (every die, every temperature; none dropped).", ""]
+    return "\n".join(out)
+
+
+def render(spec, results, bench_dir=None):
     recs = check.evaluate(spec, results)
     n_meas = len(results["measurements"])
     corners = "\n".join(
@@ -59,6 +95,8 @@ Architecture: `docs/architecture.md`.
 ## Specification and measured figures
 
 {spec_table(spec, recs)}
+
+{bench_sections(bench_dir) if bench_dir else ""}
 """
 
 
@@ -71,7 +109,8 @@ def main(argv=None):
     spec = specmod.load(a.spec)
     results = check.load_results(a.results, spec)
     with open(a.out, "w") as f:
-        f.write(render(spec, results))
+        import os
+        f.write(render(spec, results, os.path.join(os.path.dirname(a.results), "benches")))
     print(f"wrote {a.out}")
     return 0
 

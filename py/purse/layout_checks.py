@@ -3,6 +3,7 @@
   python -m purse.layout_checks gen  CELL [--out build/layout] [--fault KIND]
   python -m purse.layout_checks drc  GDS CELL
   python -m purse.layout_checks lvs  GDS CELL CDL
+  python -m purse.layout_checks gen-top [--out build/layout] [--ctrl build/ctrl_flow/out] [--fault KIND]
 Each exits 1 (with a one-line reason per violation/mismatch) unless clean.
 DRC: kit run_drc.py, full deck, --no_density; any lyrdb item fails.
 LVS: kit run_lvs.py (exits 0 even on mismatch): we require "Netlists match" in
@@ -24,6 +25,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 GEN = ROOT / "blocks" / "purse_sup3v3" / "layout" / "gen_layout.py"
+GEN_TOP = ROOT / "blocks" / "purse_sup3v3" / "layout" / "gen_top.py"
+CTRL_OUT = ROOT / "build" / "ctrl_flow" / "out"       # written by ctrl_flow/run_flow.sh
+TOP = "purse_sup3v3"
 KPY = "/usr/bin/python3"
 
 
@@ -80,6 +84,32 @@ def make_fault(cell: str, kind: str, base: Path | None = None) -> Path:
     tag = re.sub(r"[^A-Za-z0-9]+", "_", kind)
     out = Path(base or ROOT / "build" / "layout" / "faults") / tag
     return generate(cell, out, kind)
+
+
+def ctrl_present(ctrl_dir: Path | None = None) -> bool:
+    """True if the hardened controller (ORFS output) is there."""
+    d = Path(ctrl_dir or CTRL_OUT)
+    return all((d / f"purse_sup3v3_ctrl.{e}").is_file() for e in ("gds", "cdl", "pins.json"))
+
+
+def generate_top(out: Path, ctrl_dir: Path | None = None, fault: str | None = None) -> Path:
+    """Top cell purse_sup3v3 (ana + hardened controller): OUT/purse_sup3v3.{gds,cdl}
+    and OUT/purse_sup3v3_facts.json.  fault: 'open:NET' | 'short:NETA:NETB'."""
+    if not shutil.which("klayout"):
+        raise ToolError("klayout not on PATH")
+    ctrl_dir = Path(ctrl_dir or CTRL_OUT)
+    if not ctrl_present(ctrl_dir):
+        raise ToolError(f"hardened controller not found in {ctrl_dir} (run `make ctrl-flow`)")
+    out = Path(out)
+    cmd = ["klayout", "-zz", "-r", str(GEN_TOP), "-rd", f"out={out}", "-rd", f"ctrl={ctrl_dir}"]
+    if fault:
+        cmd += ["-rd", f"fault={fault}"]
+    env = dict(os.environ, KLAYOUT_PATH=str(kit_dir()))
+    p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=ROOT)
+    gds = out / f"{TOP}.gds"
+    if p.returncode != 0 or "error:" in p.stderr or not gds.is_file():
+        raise ToolError(f"layout generation of {TOP} failed: {p.stderr.strip()[-400:]}")
+    return gds
 
 
 def _drc_items(lyrdb: Path):
@@ -190,6 +220,10 @@ def main(argv=None) -> int:
     g.add_argument("cell")
     g.add_argument("--out", default=str(ROOT / "build" / "layout"))
     g.add_argument("--fault")
+    t = sp.add_parser("gen-top")
+    t.add_argument("--out", default=str(ROOT / "build" / "layout"))
+    t.add_argument("--ctrl", default=str(CTRL_OUT))
+    t.add_argument("--fault")
     d = sp.add_parser("drc")
     d.add_argument("gds")
     d.add_argument("cell")
@@ -201,6 +235,9 @@ def main(argv=None) -> int:
     try:
         if a.cmd == "gen":
             print(generate(a.cell, Path(a.out), a.fault))
+            return 0
+        if a.cmd == "gen-top":
+            print(generate_top(Path(a.out), Path(a.ctrl), a.fault))
             return 0
         r = run_drc(a.gds, a.cell) if a.cmd == "drc" else run_lvs(a.gds, a.cell, a.cdl)
     except ToolError as e:

@@ -4,17 +4,20 @@
 * Params: lr1 = length of each of 4 R1 segments, lr2 = length of each of 16 R2 segments (tuned 44.4u for min drift) (rhigh w=0.5u)
 .subckt purse_sup3v3_bgcomp vdd vss vs out lr1=46.5u lr2=44.4u lb=100u
 * ---- Brokaw core ----
+* HBTs carry selft=0 (the kit's self-heating switch), as in the bias: at <= 100 nA and V_CE < 1 V
+* the dissipation is < 0.1 uW (< 1 mK with the kit's rth); with self-heating on, VBIC aborted a
+* 10 ms supply ramp ("timestep too small" in Q1 at VDD ~ 1 V) in every solver setting tried.
 * Q1: 1x, emitter to e
-XQ1 c1 vs e vss npn13G2 Nx=1
+XQ1 c1 vs e vss npn13G2 Nx=1 selft=0
 * Q2: 8 x Nx=1 in parallel, emitter to e2
-XQ2a c2 vs e2 vss npn13G2 Nx=1
-XQ2b c2 vs e2 vss npn13G2 Nx=1
-XQ2c c2 vs e2 vss npn13G2 Nx=1
-XQ2d c2 vs e2 vss npn13G2 Nx=1
-XQ2e c2 vs e2 vss npn13G2 Nx=1
-XQ2f c2 vs e2 vss npn13G2 Nx=1
-XQ2g c2 vs e2 vss npn13G2 Nx=1
-XQ2h c2 vs e2 vss npn13G2 Nx=1
+XQ2a c2 vs e2 vss npn13G2 Nx=1 selft=0
+XQ2b c2 vs e2 vss npn13G2 Nx=1 selft=0
+XQ2c c2 vs e2 vss npn13G2 Nx=1 selft=0
+XQ2d c2 vs e2 vss npn13G2 Nx=1 selft=0
+XQ2e c2 vs e2 vss npn13G2 Nx=1 selft=0
+XQ2f c2 vs e2 vss npn13G2 Nx=1 selft=0
+XQ2g c2 vs e2 vss npn13G2 Nx=1 selft=0
+XQ2h c2 vs e2 vss npn13G2 Nx=1 selft=0
 * R1 = 4 x unit (e2 -> e)
 XR1a e2  r1a vss rhigh w=0.5e-6 l={lr1} m=1 b=0
 XR1b r1a r1b vss rhigh w=0.5e-6 l={lr1} m=1 b=0

@@ -1,0 +1,27 @@
+# OpenROAD-flow-scripts design config of the purse_sup3v3 controller (IHP SG13G2).
+# Run through ./run_flow.sh (or `make ctrl-flow` at the repo top); all output goes to
+# $(WORK_HOME) = build/ctrl_flow, never into the ORFS tree.
+CTRL_FLOW_DIR := $(dir $(lastword $(MAKEFILE_LIST)))
+CTRL_RTL      := $(abspath $(CTRL_FLOW_DIR)/../rtl)
+
+export DESIGN_NAME     = purse_sup3v3_ctrl
+export DESIGN_NICKNAME = purse_sup3v3_ctrl
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES        = $(CTRL_RTL)/purse_sup3v3_ctrl.v $(CTRL_RTL)/purse_sup3v3_enc.v
+export VERILOG_INCLUDE_DIRS = $(CTRL_RTL)
+export SDC_FILE             = $(abspath $(CTRL_FLOW_DIR))/constraint.sdc
+
+# Floorplan: small die, all signal pins on the south edge (Metal2), facing the
+# analog top's port spines; power ring on Metal4/Metal5 (own pdn.tcl, no TopMetal).
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 0.6
+export CORE_MARGIN       = 8
+export PLACE_DENSITY     = 0.65
+export PDN_TCL           = $(abspath $(CTRL_FLOW_DIR))/pdn.tcl
+export IO_CONSTRAINTS    = $(abspath $(CTRL_FLOW_DIR))/io.tcl
+export MAX_ROUTING_LAYER = Metal5
+
+# no metal fill (the block is checked with --no_density), no TopMetal
+export USE_FILL = 0
+export TNS_END_PERCENT = 100

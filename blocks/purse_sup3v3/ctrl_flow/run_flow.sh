@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# Harden purse_sup3v3_ctrl with OpenROAD-flow-scripts; everything lands in
+# build/ctrl_flow (WORK_HOME), then export.tcl writes the deliverables to
+# build/ctrl_flow/out: GDS, powered Verilog, CDL (kit std-cell masters), pins json.
+#   blocks/purse_sup3v3/ctrl_flow/run_flow.sh [ORFS targets...]   (default: finish)
+set -euo pipefail
+HERE=$(cd "$(dirname "$0")" && pwd)
+ROOT=$(cd "$HERE/../../.." && pwd)
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+WORK=${CTRL_WORK:-$ROOT/build/ctrl_flow}
+NUM_CORES=${NUM_CORES:-2}
+for t in openroad yosys klayout make; do
+  command -v $t >/dev/null || { echo "error: $t not on PATH (needed by OpenROAD-flow-scripts)" >&2; exit 2; }
+done
+[ -f "$FLOW_HOME/Makefile" ] || { echo "error: ORFS not found at FLOW_HOME=$FLOW_HOME" >&2; exit 2; }
+KITCDL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+[ -f "$KITCDL" ] || { echo "error: kit std-cell CDL not found: $KITCDL (set PDK_ROOT)" >&2; exit 2; }
+mkdir -p "$WORK"
+ORFS=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$HERE/config.mk"
+      WORK_HOME="$WORK" FLOW_VARIANT=base NUM_CORES="$NUM_CORES")
+"${ORFS[@]}" "${@:-finish}" 2>&1 | tee "$WORK/flow.log" | grep -E "^(Error|\[ERROR|Elapsed|Log)" || true
+[ "${PIPESTATUS[0]}" = 0 ] || { echo "error: ORFS failed, see $WORK/flow.log" >&2; exit 1; }
+RES=$WORK/results/ihp-sg13g2/purse_sup3v3_ctrl/base
+[ -f "$RES/6_final.odb" ] || exit 0
+mkdir -p "$WORK/out"
+cp "$RES/6_final.gds" "$WORK/out/purse_sup3v3_ctrl.gds"
+RES=$RES OUT=$WORK/out KITCDL=$KITCDL openroad -exit -no_init -no_splash "$HERE/export.tcl" \
+  > "$WORK/out/export.log" 2>&1 || { echo "error: export failed, see $WORK/out/export.log" >&2; exit 1; }
+echo "controller hardened: $WORK/out"

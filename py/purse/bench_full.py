@@ -1,0 +1,274 @@
+"""Full-block benches of purse_sup3v3_ana at one spec corner (nominal temperature,
+trim code mid = 288: cell_en0..7 and fine5 at 1.2 V, the rest 0; controller pins
+are ideal bench sources; vddl is made by the block).
+
+Rows written: iq_3v3, iq_3v6 (uA), vdd_rst_hold (V), vce_max (V, one per bench)
+and an "info" record (start-up per ramp). Comparator noise: bench_dc.
+
+DC-analysis note: `op` / `dc` of the full purse_sup3v3_ana do not converge from
+scratch here (gmin and source stepping fail; VBIC self-heating NaN in
+xcore.xbias.xq1 near VDD 0.8 V), so the "DC" results are quasi-static
+transients (slow ramps / long holds, gear), started from the t=0 operating
+point at VDD = 0 (which converges without options).  `.option rshunt=1e12`
+makes that op and the DC sweep go further (to VDD ~0.8 V) but then makes the
+transients abort at the bias start-up (VDD ~1.24 V, 'timestep too small' in a
+VBIC instance), so it is not used.  The
+trip and noise benches (bench_dc) use purse_sup3v3_core alone.
+
+    python -m purse.bench_full --corner mos_tt [--out DIR] [--short]
+"""
+import argparse
+import glob
+import json
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import yaml
+
+from . import hier
+from . import ngspice as ng
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+BLOCK = "purse_sup3v3"
+NET = os.path.join(ROOT, "blocks", BLOCK, "netlist")
+BENCH = os.path.join(ROOT, "blocks", BLOCK, "bench", "full")
+SPEC = os.path.join(ROOT, "spec", BLOCK + ".yaml")
+PARTS = ["core", "bias", "divider", "bgcomp", "io", "filt", "logic", "trimdac", "osc", "out", "ana"]
+CORE_PARTS = ["core", "bias", "divider", "bgcomp", "io", "trimdac"]
+ANA_NETS = ("vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid vddl clk por_n good cmp tm_trim_l "
+            "scs_n_l sclk_l sdi_l rst_rel osc_en hyst_dis "
+            + " ".join(f"cell_en{i}" for i in range(15, -1, -1)) + " "
+            + " ".join(f"fine{i}" for i in range(5, -1, -1)) + " sdo_l id_valid_l").split()
+VL = 1.2
+# solver-option sets tried in order until the transient completes (see the DC note)
+OPTION_SETS = [".option method=gear reltol=1e-4",
+               ".option method=gear reltol=1e-4 rshunt=1e12",
+               ".option method=gear reltol=1e-4 rshunt=1e11",
+               ".option method=trap reltol=1e-4 rshunt=1e12"]
+
+
+def code_sources():
+    on = {f"cell_en{i}" for i in range(8)} | {"fine5"}
+    names = [f"cell_en{i}" for i in range(16)] + [f"fine{i}" for i in range(6)]
+    return "\n".join(f"V{n} {n} 0 {VL if n in on else 0}" for n in names)
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def scenarios(short=False):
+    """name -> dict(pwl, tstop, tstep, tmax, rel, load, purpose)."""
+    s = {}
+    s["iq"] = dict(pwl=[(0, 0), (100e-6, 3.3), (1.5e-3, 3.3), (1.51e-3, 3.6), (3e-3, 3.6)],
+                   tstop=3e-3, tstep=1e-6, tmax=5e-6, rel=VL, load="")
+    s["hold"] = dict(pwl=[(0, 0), (1e-3, 2.5), (1.01e-3, 2.5)], tstop=1.01e-3, tstep=0.5e-6,
+                     tmax=1e-6, rel=0, load="Rpu rst_n vdd 1e6")
+    s["qs"] = dict(pwl=[(0, 0), (10e-3, 3.6)], tstop=10e-3, tstep=5e-6, tmax=10e-6, rel=0, load="")
+    s["ramp10u"] = dict(pwl=[(0, 0), (10e-6, 3.6), (60e-6, 3.6)], tstop=60e-6, tstep=20e-9,
+                        tmax=50e-9, rel=0, load="")
+    s["ramp1m"] = dict(pwl=[(0, 0), (1e-3, 3.6), (1.05e-3, 3.6)], tstop=1.05e-3, tstep=0.5e-6,
+                       tmax=1e-6, rel=0, load="")
+    s["dip"] = dict(pwl=[(0, 0), (100e-6, 3.3), (400e-6, 3.3), (410e-6, 0), (420e-6, 0),
+                         (430e-6, 3.3), (600e-6, 3.3)], tstop=600e-6, tstep=50e-9, tmax=0.2e-6,
+                    rel=0, load="")
+    return s
+
+
+def _subs():
+    return hier.parse_subckts([open(f).read() for f in sorted(glob.glob(os.path.join(NET, "*.spice")))])
+
+
+def hbt_list():
+    subs = _subs()
+    return [(p, c, "0" if e == "vss" else e) for p, c, e in
+            hier.hbts(subs, "purse_sup3v3_ana", "xdut", ANA_NETS)]
+
+
+def read_dat(path):
+    with open(path) as f:
+        head = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {h: data[:, i] for i, h in enumerate(head)}
+
+
+def run_tran(name, sc, corner, work, hb):
+    """Run one scenario, trying OPTION_SETS in turn; returns the waveforms or
+    {"_error": text} when every set aborts."""
+    lets, _ = hier.vce_lets(hb)
+    vecs = " ".join(f"vce{i}" for i in range(len(hb)))
+    tpl = open(os.path.join(BENCH, "tran.cir")).read()
+    t0 = time.time()
+    errs = []
+    for k, opts in enumerate(OPTION_SETS):
+        deck = ng.render(tpl, corner, includes=[os.path.join(NET, f"{BLOCK}_{p}.spice") for p in PARTS],
+                         extra={"OPTIONS": opts, "VDD_PWL": pwl(sc["pwl"]), "REL": sc["rel"], "HD": 0,
+                                "CODE_SOURCES": code_sources(), "LOAD": sc["load"], "TSTEP": sc["tstep"],
+                                "TSTOP": sc["tstop"], "TMAX": sc["tmax"], "VCE_LETS": "\n".join(lets),
+                                "VCE_VECS": vecs, "NAME": name})
+        try:
+            ng.run(deck, work, name=name, timeout=600)
+        except ng.SimError as e:
+            log = open(os.path.join(work, name + ".log")).read()
+            why = [l for l in log.splitlines() if "too small" in l]
+            errs.append(f"{opts}: {why[-1].split('doAnalyses:')[-1].strip() if why else str(e)[-200:]}")
+            continue
+        d = read_dat(os.path.join(work, name + ".dat"))
+        d["_runtime"] = time.time() - t0
+        d["_options"] = opts
+        d["_failed_options"] = errs
+        return d
+    return {"_error": errs, "_runtime": time.time() - t0}
+
+
+def settle_time(t, v, final, tol=0.05):
+    """First time after which v stays within tol*|final| of final (None if never)."""
+    bad = np.nonzero(np.abs(v - final) > tol * abs(final))[0]
+    if len(bad) == 0:
+        return float(t[0])
+    if bad[-1] == len(t) - 1:
+        return None
+    return float(t[bad[-1] + 1])
+
+
+def avg(t, y, t0, t1):
+    s = (t >= t0) & (t <= t1)
+    return float(np.trapezoid(y[s], t[s]) / (t[s][-1] - t[s][0]))
+
+
+def measure(corner_name, out_dir, short=False, workers=4):
+    spec = yaml.safe_load(open(SPEC))
+    corner = spec["corners"][corner_name]
+    work = os.path.join(ROOT, "build", BLOCK, "benches", f"full_{corner_name}_work")
+    os.makedirs(work, exist_ok=True)
+    hb = hbt_list()
+    scs = scenarios(short)
+    t_start = time.time()
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {n: ex.submit(run_tran, n, sc, corner, work, hb) for n, sc in scs.items()}
+        res = {n: f.result() for n, f in futs.items()}
+    T = corner["temp_C"]
+    base = {"corner": corner_name}
+    meas = []
+    vce_cols = [f"vce{i}" for i in range(len(hb))]
+
+    # ---- iq: settled transient holds at 3.3 V and 3.6 V
+    failed = {n: res[n]["_error"] for n in res if "_error" in res[n]}
+    d = res["iq"]
+    if "_error" in d:
+        raise ng.SimError(f"iq transient aborted with every option set: {d['_error']}")
+    t, idd = d["time"], d["idd"]
+    i33 = avg(t, idd, 1.4e-3, 1.5e-3)
+    i33b = avg(t, idd, 1.3e-3, 1.4e-3)
+    i36 = avg(t, idd, 2.9e-3, 3.0e-3)
+    i36b = avg(t, idd, 2.8e-3, 2.9e-3)
+    cond = (f"T={T} C, trim mid 288, rst_rel=1.2 V, osc_en=0, hyst_dis=0, rst_n open; quasi-DC: "
+            f"VDD ramp 0->3.3 V in 100 us, average 1.4-1.5 ms (3.6 V: step at 1.5 ms, average 2.9-3.0 ms); {d['_options']}"
+            + (" (rshunt adds <= nodes*VDD/rshunt, about 1-3 nA)" if "rshunt" in d["_options"] else ""))
+    meas.append(dict(base, row="iq_3v3", value=round(i33 * 1e6, 5), unit="uA", bench="full/tran.cir:iq",
+                     conditions=cond + f"; previous 100 us avg {i33b*1e6:.4f} uA"))
+    meas.append(dict(base, row="iq_3v6", value=round(i36 * 1e6, 5), unit="uA", bench="full/tran.cir:iq",
+                     conditions=cond + f"; previous 100 us avg {i36b*1e6:.4f} uA"))
+
+    # ---- vdd_rst_hold
+    d = res["hold"]
+    if "_error" in d:
+        raise ng.SimError(f"hold transient aborted with every option set: {d['_error']}")
+    v, r = d["v(vdd)"], d["v(rst_n)"]
+    ok = r <= 0.2 * v
+    ok03 = (r <= 0.3) | ok
+    def lowest(okv):
+        if not okv[-1]:
+            return float("nan")
+        bad = np.nonzero(~okv)[0]
+        return float(v[bad[-1] + 1]) if len(bad) else float(v[0])
+    vh = lowest(ok)
+    vh03 = lowest(ok03)
+    meas.append(dict(base, row="vdd_rst_hold", value=round(vh, 4), unit="V", bench="full/tran.cir:hold",
+                     conditions=f"T={T} C, rst_rel=0, 1 MOhm rst_n->vdd, VDD 0->2.5 V in 1 ms (gear); "
+                                f"lowest VDD above which rst_n <= 0.2*VDD up to 2.5 V "
+                                f"(with 'or rst_n <= 0.3 V' of the spec text: {vh03:.4f} V); {d['_options']}"))
+
+    # ---- vce_max per bench
+    info_ramps = {}
+    vce_desc = {"qs": "quasi-static VDD 0->3.6 V in 10 ms (stands for the DC sweep)",
+                "ramp10u": "VDD 0->3.6 V in 10 us, hold 50 us", "ramp1m": "VDD 0->3.6 V in 1 ms, hold 50 us",
+                "dip": "VDD 0->3.3 V in 100 us, hold, dip 3.3->0->3.3 V (10 us edges, 10 us at 0), hold 170 us",
+                "iq": "VDD 0->3.3 V in 100 us, hold, step to 3.6 V (rst_rel=1.2)",
+                "hold": "VDD 0->2.5 V in 1 ms (rst_rel=0, 1 MOhm pull-up)"}
+    for n in ["qs", "ramp10u", "ramp1m", "dip", "iq", "hold"]:
+        d = res[n]
+        if "_error" in d:
+            continue
+        allv = np.vstack([d[c] for c in vce_cols])
+        k = np.unravel_index(np.argmax(allv), allv.shape)
+        vmax = float(allv[k])
+        meas.append(dict(base, row="vce_max", value=round(vmax, 4), unit="V", bench=f"full/tran.cir:{n}",
+                         conditions=f"T={T} C, {vce_desc[n]}; every npn13G2 ({len(hb)}); worst "
+                                    f"{hb[k[0]][0]} at t={d['time'][k[1]]*1e6:.2f} us, "
+                                    f"VDD={d['v(vdd)'][k[1]]:.3f} V; {d['_options']}"))
+
+    # ---- start-up info per ramp
+    pb_dc = float(res["iq"]["v(xdut.pbias)"][np.argmin(np.abs(res["iq"]["time"] - 3.0e-3))])  # 3.6 V settled
+    for n in ["ramp10u", "ramp1m", "qs", "dip"]:
+        d = res[n]
+        if "_error" in d:
+            info_ramps[n] = {"description": vce_desc[n], "aborted": d["_error"]}
+            continue
+        t = d["time"]
+        vdd_end = float(d["v(vdd)"][-1])
+        ref = pb_dc if abs(vdd_end - 3.6) < 1e-3 else float(_pb33(res))
+        ts = settle_time(t, d["v(xdut.pbias)"], ref)
+        vsg = d["v(vdd)"] - d["v(xdut.pbias)"]
+        ts_vsg = settle_time(t, vsg, vdd_end - ref)
+        info_ramps[n] = {"description": vce_desc[n], "pbias_dc_V": round(ref, 4),
+                         "t_pbias_settle_s": ts, "t_vsg_settle_s": ts_vsg,
+                         "cmp_final_V": round(float(d["v(cmp)"][-1]), 4),
+                         "cmp_final": int(d["v(cmp)"][-1] > 0.6),
+                         "good_final_V": round(float(d["v(good)"][-1]), 4),
+                         "vddl_final_V": round(float(d["v(vddl)"][-1]), 4),
+                         "options": d["_options"], "runtime_s": round(d["_runtime"], 1)}
+    info = {"startup": info_ramps, "aborted_benches": failed,
+            "options_used": {n: res[n].get("_options") for n in res},
+            "options_failed_first": {n: res[n].get("_failed_options") for n in res if res[n].get("_failed_options")},
+            "startup_note": "t from the start of the VDD ramp (dip: from t=0, dip starts at 400 us); "
+                            "settle = v(pbias) stays within 5 % of its settled value at the final VDD "
+                            "(t_vsg_settle_s: the same on vdd - v(pbias), a stricter test)",
+            "vdd_rst_hold_0v3_or_0v2vdd_V": vh03,
+            "iq_settling_uA": {"3v3_prev": i33b * 1e6, "3v6_prev": i36b * 1e6},
+            "dc_note": __doc__.split("DC-analysis note:")[1].split("python -m")[0].strip(),
+            "runtimes_s": {n: round(res[n]["_runtime"], 1) for n in res},
+            "total_runtime_s": round(time.time() - t_start, 1)}
+    out = {"block": BLOCK, "measurements": meas, "info": info}
+    os.makedirs(out_dir, exist_ok=True)
+    path = os.path.join(out_dir, f"full_{corner_name}.json")
+    with open(path, "w") as f:
+        json.dump(out, f, indent=1)
+    return path, out
+
+
+def _pb33(res):
+    d = res["iq"]
+    return d["v(xdut.pbias)"][np.argmin(np.abs(d["time"] - 1.5e-3))]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", BLOCK, "benches"))
+    ap.add_argument("--short", action="store_true", help="(same benches; kept for the test)")
+    ap.add_argument("--workers", type=int, default=4)
+    a = ap.parse_args(argv)
+    path, out = measure(a.corner, a.out, a.short, a.workers)
+    for m in out["measurements"]:
+        print(f"{m['row']:14} {m['corner']:7} {m['value']:10.4f} {m['unit']:3} {m['bench']}")
+    print("info:", json.dumps({k: out["info"][k] for k in ("total_runtime_s",)}))
+    print("wrote", path)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

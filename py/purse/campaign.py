@@ -1,0 +1,121 @@
+"""Run the benches of purse_sup3v3 in one process pool and merge their results.
+
+Short form (CI, `make test`): DC trip and noise bench and the full-block
+transient bench at mos_tt, mos_ss, mos_ff (each at its spec temperature and
+27 C), and a 20-die fixed-seed Monte Carlo of the trip. Full form (`make`):
+all five MOS corners at -40, 27 and 125 C and 60 dies.
+
+A bench whose result file is newer than every input it depends on (netlists,
+Python modules, spec) is not run again, so reruns are incremental; every
+result file is complete or absent (written by rename).
+
+    python -m purse.campaign [--full] [--jobs N] [--out DIR]
+"""
+import argparse
+import glob
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+
+from . import bench_dc, bench_full, bench_mc, characterise, check, ngspice, spec as specmod
+
+ROOT = bench_dc.ROOT
+BLOCK = bench_dc.BLOCK
+SHORT_CORNERS = ("mos_tt", "mos_ss", "mos_ff")
+FULL_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+MC_SEED = 1
+MC_DIES = {"short": 20, "full": 60}
+
+
+def out_dir(full):
+    return os.path.join(ROOT, "build", BLOCK, "benches" if full else "short")
+
+
+def inputs_mtime():
+    files = (glob.glob(os.path.join(bench_dc.NETDIR, "*.spice"))
+             + glob.glob(os.path.join(ROOT, "py", "purse", "*.py"))
+             + glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "full", "*")) + [bench_dc.SPEC])
+    return max(os.path.getmtime(f) for f in files)
+
+
+def fresh(path):
+    return os.path.isfile(path) and os.path.getmtime(path) > inputs_mtime()
+
+
+def _dc(corner, full, od):
+    return bench_dc.run_corner(corner, full, od)
+
+
+def _tran(corner, od):
+    return bench_full.measure(corner, od, short=True, workers=2)[0]
+
+
+def _die(k):
+    return bench_mc.run_die(MC_SEED, k)
+
+
+def tasks(full):
+    od = out_dir(full)
+    corners = FULL_CORNERS if full else SHORT_CORNERS
+    t = []
+    for c in corners:
+        t.append((os.path.join(od, f"dc_{c}.json"), _dc, (c, full, od)))
+        t.append((os.path.join(od, f"full_{c}.json"), _tran, (c, od)))
+    mc = os.path.join(od, "mc_trip.json")
+    if not fresh(mc):
+        dd = bench_mc.die_dir(MC_SEED)
+        for k in range(MC_DIES["full" if full else "short"]):
+            p = os.path.join(dd, f"die{k:03d}.json")
+            if os.path.isfile(p) and not fresh(p):
+                os.remove(p)               # simulated with older inputs
+            t.append((p, _die, (k,)))
+    return t
+
+
+def run(full=False, jobs=None, log=print):
+    """Run what is not fresh; merge into <out>/../results*.json; return its path
+    and the list of benches that failed to run."""
+    od = out_dir(full)
+    os.makedirs(od, exist_ok=True)
+    jobs = jobs or os.cpu_count() or 2
+    todo = [(p, fn, a) for p, fn, a in tasks(full) if not fresh(p)]
+    failed = []
+    t0 = time.time()
+    if todo:
+        log(f"campaign: {len(todo)} benches to run ({'full' if full else 'short'} form, {jobs} jobs)")
+        with ProcessPoolExecutor(max_workers=jobs) as ex:
+            futs = {ex.submit(fn, *a): p for p, fn, a in todo}
+            for f in as_completed(futs):
+                p = futs[f]
+                try:
+                    f.result()
+                    log(f"campaign: {os.path.basename(p)} done at {time.time() - t0:.0f} s")
+                except (ngspice.SimError, ValueError, OSError) as e:
+                    failed.append(os.path.basename(p))
+                    log(f"campaign: {os.path.basename(p)} FAILED: {str(e).splitlines()[0]}")
+    mc = os.path.join(od, "mc_trip.json")
+    if not fresh(mc):            # every die is done (or failed): collect them
+        _, _, err = bench_mc.run(MC_DIES["full" if full else "short"], MC_SEED, 1, od, log=lambda s: None)
+        failed += [f"die {k}" for k in err]
+    spec = specmod.load(bench_dc.SPEC)
+    res = characterise.merge(spec, od)
+    path = os.path.join(os.path.dirname(od), "results_short.json" if not full else "results.json")
+    with open(path, "w") as f:
+        json.dump(res, f, indent=1)
+    return path, failed
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p.add_argument("--full", action="store_true")
+    p.add_argument("--jobs", type=int, default=None)
+    a = p.parse_args(argv)
+    path, failed = run(a.full, a.jobs)
+    print(f"campaign: wrote {path}" + (f"; benches that failed to run: {failed}" if failed else ""))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

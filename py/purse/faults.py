@@ -1,0 +1,157 @@
+"""Planted-fault campaign: every fault is a small, named change applied to a
+COPY of the design under build/faults/ (never to the sources), and the
+campaign fails unless the named check catches it -- and also if the unfaulted
+design fails the same check (a broken design must not pass by making every
+fault "caught").
+
+Circuit faults run the DC trip bench (bench_dc) at mos_tt, -40/27/125 C, and
+hold its rows against the spec; layout faults run the kit LVS / DRC on a
+faulted copy of a generated cell (py/purse/layout_checks.py).
+
+    python -m purse.faults [--only NAME,...] [--list]
+"""
+import argparse
+import json
+import os
+import re
+import shutil
+import sys
+from concurrent.futures import ProcessPoolExecutor
+
+from . import bench_dc, check, ngspice, spec as specmod
+
+ROOT = bench_dc.ROOT
+OUT = os.path.join(ROOT, "build", "faults")
+TEMPS = (-40, 27, 125)
+TRIP_ROWS = ["trip_fall", "trip_rise", "trip_accuracy", "hysteresis", "trip_fall_untrimmed", "trim_span"]
+
+
+class FaultSetupError(Exception):
+    """The fault could not be planted (the netlist no longer has what it edits)."""
+
+
+def _edit(text, pattern, repl, count=1, name=""):
+    new, n = re.subn(pattern, repl, text, count=count, flags=re.M)
+    if n != count:
+        raise FaultSetupError(f"fault {name}: pattern {pattern!r} matched {n} times, expected {count}")
+    return new
+
+
+def bg_ratio(text):
+    """Bandgap ratio device mis-sized: the 8x HBT Q2 drawn as 6x (two units removed)."""
+    return _edit(text, r"^XQ2[gh] .*\n", "", count=2, name="bg_ratio")
+
+
+def dac_short_cell(text):
+    """Trim-DAC unit cell 0 shorted drain to source (sink XU0 bypassed: vs straight onto its switch)."""
+    text = _edit(text, r"^(XU0 vs \S+ )s0 ", r"\1vs ", name="dac_short_cell")
+    return _edit(text, r"^(X[SP]0 )s0 ", r"\1vs ", count=2, name="dac_short_cell")   # merge s0 into vs
+
+
+CIRCUIT = {
+    # name: (file edited, edit, rows that must fail)
+    "bg_ratio": ("purse_sup3v3_bgcomp.spice", bg_ratio, ["trip_fall", "trip_accuracy"]),
+    "dac_short_cell": ("purse_sup3v3_trimdac.spice", dac_short_cell, ["trip_fall", "trip_accuracy"]),
+}
+LAYOUT = {
+    # name: (cell, fault kind of layout_checks.make_fault, check)
+    "lay_size": ("purse_sup3v3_bgcomp", "size:MC1", "lvs"),
+    "lay_open": ("purse_sup3v3_bgcomp", "open:Q1:1", "lvs"),
+    "lay_short": ("purse_sup3v3_bgcomp", "short:vdd:vss", "lvs"),
+    "lay_spacing": ("purse_sup3v3_lsdn", "spacing", "drc"),
+}
+
+
+def faulted_netdir(name):
+    fname, edit, _ = CIRCUIT[name]
+    d = os.path.join(OUT, name, "netlist")
+    if os.path.isdir(d):
+        shutil.rmtree(d)
+    shutil.copytree(bench_dc.NETDIR, d)
+    p = os.path.join(d, fname)
+    with open(p) as f:
+        text = f.read()
+    with open(p, "w") as f:
+        f.write(edit(text))
+    return d
+
+
+def dc_rows(netdir, tag):
+    spec = specmod.load(bench_dc.SPEC)
+    corner = spec["corners"]["mos_tt"]
+    m = bench_dc.measure(corner, TEMPS, os.path.join(OUT, tag, "work"), "dc", netdir=netdir)
+    data = {"block": bench_dc.BLOCK, "measurements": bench_dc.rows("mos_tt", m, TEMPS, bench=tag)}
+    with open(os.path.join(OUT, tag, "results.json"), "w") as f:
+        json.dump(data, f, indent=1)
+    recs = check.evaluate(spec, data, TRIP_ROWS)
+    return {r["row"]: r for r in recs if r["corner"] == "mos_tt"}
+
+
+def run_circuit(name):
+    """(caught, text) for one circuit fault; the clean design's result is
+    computed once (tag 'clean')."""
+    _, _, must = CIRCUIT[name]
+    recs = dc_rows(faulted_netdir(name), name)
+    failing = [r for r in must if recs[r]["status"] != "PASS"]
+    detail = ", ".join(f"{r} {recs[r]['status']} (worst margin {recs[r]['margin']:.4g} {recs[r]['unit']},"
+                       f" {recs[r]['lo_val']:.5g}..{recs[r]['hi_val']:.5g})" for r in must)
+    return bool(failing), f"DC trip bench at mos_tt -40/27/125 C: {detail}"
+
+
+def run_clean():
+    recs = dc_rows(bench_dc.NETDIR, "clean")
+    bad = [r for r in TRIP_ROWS if recs[r]["status"] != "PASS"]
+    return not bad, "clean design: " + (f"rows fail: {bad}" if bad else "every trip row passes")
+
+
+def run_layout(name):
+    from . import layout_checks as lc
+    cell, kind, chk = LAYOUT[name]
+    from pathlib import Path
+    gds = lc.make_fault(cell, kind, base=Path(OUT) / name)
+    if chk == "drc":
+        r = lc.run_drc(gds, cell)
+    else:
+        ref = lc.generate(cell, Path(OUT) / name / "clean")
+        r = lc.run_lvs(gds, cell, ref.with_suffix(".cdl"))
+    return (not r.ok), f"kit {chk.upper()} on {cell} ({kind}): " + (
+        r.errors[0] if r.errors else "no error reported")
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p.add_argument("--only", help="comma-separated fault names")
+    p.add_argument("--list", action="store_true")
+    a = p.parse_args(argv)
+    names = list(CIRCUIT) + list(LAYOUT)
+    if a.list:
+        for n in CIRCUIT:
+            print(f"{n:16} {CIRCUIT[n][1].__doc__.strip()}")
+        for n, (c, k, chk) in LAYOUT.items():
+            print(f"{n:16} layout {c}: {k} (caught by {chk})")
+        return 0
+    sel = a.only.split(",") if a.only else names
+    unknown = [n for n in sel if n not in names]
+    if unknown:
+        print(f"faults: unknown fault(s) {unknown}; --list shows them", file=sys.stderr)
+        return 2
+    os.makedirs(OUT, exist_ok=True)
+    jobs = [("clean", run_clean, ())] if any(n in CIRCUIT for n in sel) else []
+    jobs += [(n, run_circuit if n in CIRCUIT else run_layout, (n,)) for n in sel]
+    ok = True
+    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 2)) as ex:
+        futs = [(n, ex.submit(fn, *args)) for n, fn, args in jobs]
+        for n, f in futs:
+            try:
+                good, text = f.result()
+            except (FaultSetupError, ngspice.SimError, RuntimeError) as e:
+                good, text = False, f"could not run: {str(e).splitlines()[0]}"
+            word = ("PASS" if good else "FAIL") if n == "clean" else ("CAUGHT" if good else "MISSED")
+            print(f"{n:16} {word:6}  {text}", flush=True)
+            ok &= good
+    print("faults: every fault caught, clean design passes" if ok else "faults: FAILED")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+"""Top cell purse_sup3v3 = purse_sup3v3_ana + the ORFS-hardened controller.
+
+LVS (kit deck, ~1 min each) of the generated top against the composed reference
+(ana CDL + controller gate-level CDL + kit std-cell CDL) must pass, and must fail
+when one controller connection is left open.  The full-deck DRC of the top takes
+~10 min on a loaded machine: run with PURSE_SLOW_TESTS=1 (or `make top-drc`).
+Needs klayout, the IHP kit and build/ctrl_flow/out (`make ctrl-flow`).
+"""
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from purse import layout_checks as lc
+
+TOP = "purse_sup3v3"
+pytestmark = [
+    pytest.mark.skipif(not lc.tools_present(), reason="klayout / IHP kit not available"),
+    pytest.mark.skipif(not lc.ctrl_present(), reason="hardened controller missing (make ctrl-flow)"),
+]
+
+
+@pytest.fixture(scope="module")
+def top(tmp_path_factory):
+    out = tmp_path_factory.mktemp("top")
+    gds = lc.generate_top(out)
+    return gds, out / f"{TOP}.cdl", out
+
+
+def test_top_facts(top):
+    f = json.loads((top[2] / f"{TOP}_facts.json").read_text())
+    assert {p["name"] for p in f["pins"]} == {"vdd", "vss", "rst_n", "tm_trim", "scs_n",
+                                              "sclk", "sdi", "sdo", "id_valid"}
+    assert abs(f["width_um"] * f["height_um"] * 1e-6 - f["area_mm2"]) < 1e-3
+    # the reference references the kit std cells, it does not copy them
+    assert '.INCLUDE "' in top[1].read_text() and "sg13g2_stdcell.cdl" in top[1].read_text()
+
+
+def test_top_lvs_clean(top):
+    r = lc.run_lvs(top[0], TOP, top[1])
+    assert r.ok, r.summary()
+
+
+def test_top_lvs_catches_open_controller_pin(top, tmp_path):
+    gds = lc.generate_top(tmp_path, fault="open:clk")
+    r = lc.run_lvs(gds, TOP, top[1])
+    assert not r.ok
+
+
+@pytest.mark.skipif(not os.environ.get("PURSE_SLOW_TESTS"), reason="slow (set PURSE_SLOW_TESTS=1)")
+def test_top_drc_clean(top):
+    r = lc.run_drc(top[0], TOP)
+    assert r.ok, r.summary()

@@ -39,9 +39,11 @@ Makefile exports `PDK=ihp-sg13g2` (the machine presets `sky130A`).
 
 ## Packages not served
 
-None so far: every package the project imports is served by PyPI. (Issue 5
-names `pypuf` for a cross-check; its availability is noted there when that
-work lands.)
+Every package the project imports is served by PyPI. One caveat: `pypuf`
+(3.2.1, used only by the PUF-metrics cross-check test) declares
+`tensorflow~=2.4`, which has no build for this Python; its metrics module needs
+only NumPy and SciPy, so `make venv` installs `pypuf` and `scipy` with
+`--no-deps`.
 
 ## Layout of the repository
 
@@ -59,6 +61,21 @@ work lands.)
 | `py/purse/` | Python: spec loader and checker, results merge, datasheet writer, ngspice runner, Monte Carlo die models (`die.py`), co-simulation build (`cosim.py`), netlist rules |
 | `purse` | command line: `./purse check RESULTS.json`, `./purse spec` |
 | `tests/` | pytest suite; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+
+## Benches, faults, layout
+
+```sh
+make benches-short   # DC trip + noise, full-block transients at mos_tt/ss/ff, 20-die Monte Carlo
+make                 # the same at all five MOS corners, -40/27/125 C, 60 dies; then the datasheet
+make faults          # planted faults: each must be caught, the clean design must pass
+make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) and LVS
+./purse ramp --pwl tests/cases/ramp_fast_10us.csv --json out.json [--plot out.png]
+./purse puf RESPONSES.json --out DIR
+```
+
+What each bench measures, and how the comparator noise that sizes the
+repeat-read `trnoise` is obtained: `docs/benches.md`. Layout floorplan:
+`docs/layout.md`.
 
 ## Checking results against the spec
 

@@ -1,0 +1,66 @@
+# purse_sup3v3 hard block: controller, top cell, LEF view (issue 7, second part)
+
+## Controller (OpenROAD-flow-scripts)
+
+`blocks/purse_sup3v3/ctrl_flow/`: `config.mk` (platform ihp-sg13g2, RTL from
+`rtl/`, 45 % utilisation, aspect 0.6, margin 8 µm), `constraint.sdc` (clk
+25 µs = 40 kHz, sclk 1 µs, asynchronous groups), `pdn.tcl` (Metal1 follow-pins,
+Metal4 straps every 30 µm, Metal4/Metal5 core ring exported as VDD/VSS pins; no
+TopMetal), `io.tcl` (all signal pins on the south edge, Metal2), `run_flow.sh`
+(runs `make -C $FLOW_HOME` with `WORK_HOME=build/ctrl_flow`, `NUM_CORES=2`,
+no metal fill) and `export.tcl` (from `6_final.odb`).
+
+`make ctrl-flow` (≈ 9 min with 2 threads on a loaded machine) writes
+`build/ctrl_flow/out/`:
+
+| file | content |
+|---|---|
+| `purse_sup3v3_ctrl.gds` | final layout (ORFS `6_final.gds`, std cells merged) |
+| `purse_sup3v3_ctrl.pwr.v` / `.v` | gate-level Verilog with / without VDD/VSS |
+| `purse_sup3v3_ctrl.cdl` | gate-level CDL (masters: the kit's `sg13g2_stdcell.cdl`, referenced) |
+| `purse_sup3v3_ctrl.pins.json` | die box, pin boxes/layers, instance count |
+
+Result: 1701 cells after synthesis (346 `dfrbpq_1`), 31 982 µm² of cells, die
+360.17 × 222.5 µm, 0 routing DRC, timing met (worst slack 799 ns at 40 kHz).
+Kit DRC (full deck, no density) of the controller alone: clean (275 s); kit LVS
+against the CDL + kit std-cell CDL: clean (79 s).
+
+## Top cell purse_sup3v3
+
+`blocks/purse_sup3v3/layout/gen_top.py` (KLayout): builds `purse_sup3v3_ana`
+in-process (its port spines end on its top edge), adds a routing channel above
+it (one Metal3 track per controller net, Metal2 drops on both sides), places the
+controller above the channel, right aligned, and brings vddl/vss up to the
+controller's Metal4 ring by 2 µm Metal4 drops (3 stacked Via3 each). The nine
+block pins are the ana pad-side spines extended on Metal2 to the block's top
+edge (pin shape 10/2, label 10/25). Controller ↔ ana names: `cell_en[k]` ↔
+`cell_enk`, `fine[k]` ↔ `finek`, `tm_trim/scs_n/sclk/sdi/sdo/id_valid` ↔
+`…_l`, VDD ↔ vddl, VSS ↔ vss.
+
+The LVS reference `build/layout/purse_sup3v3.cdl` is build output: `.INCLUDE` of
+the kit std-cell CDL, the ana CDL (from the netlists), the controller CDL and a
+two-instance top subckt. `blocks/purse_sup3v3/netlist/` is untouched.
+
+`make top-layout top-drc top-lvs`; facts in `build/layout/purse_sup3v3_facts.json`
+(size, area, aspect, pin boxes absolute and relative to the lower-left corner).
+
+## LEF view
+
+`py/purse/lef_view.py write GDS CELL LEF` (under `/usr/bin/python3`, which has
+the klayout module) → `blocks/purse_sup3v3/views/purse_sup3v3.lef` (`make lef`):
+CLASS BLOCK, SIZE = GDS bounding box, FOREIGN offset, pins from the top-cell
+labels (USE POWER vdd, GROUND vss, SIGNAL others; directions from the block's
+pin list), one OBS rectangle per used metal (Metal1–5, TopMetal1), on Metal2
+stopping 1.5 µm short of the top edge so that the pins stay reachable.
+`lef_view check` (`make lef-check`, `tests/test_lef.py`) reads the LEF in
+OpenROAD with the kit's `sg13g2_tech.lef` and compares size, pins (layer, box,
+USE) and OBS layers with the GDS.
+
+## Tests
+
+* `tests/test_lef.py` (~15 s): committed LEF vs freshly generated GDS; planted
+  wrong LEFs (pin removed, size +2 µm, vdd USE SIGNAL) fail.
+* `tests/test_top_layout.py` (~2 min): facts, top LVS clean, top LVS with the
+  `clk` drop left open fails; full-deck DRC of the top only with
+  `PURSE_SLOW_TESTS=1` (≈ 6 min).
+Both skip when klayout/openroad/the kit or `build/ctrl_flow/out` are missing.
