@@ -46,6 +46,8 @@ ANA_NETS = ("vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid vddl clk por_n good
 VL = 1.2
 # solver-option sets tried in order until the transient completes (see the DC note)
 OPTION_SETS = [".option method=gear reltol=1e-4",
+               ".option method=gear reltol=1e-4 chgtol=1e-15",
+               ".option method=gear reltol=1e-4 chgtol=1e-16 rshunt=1e12",
                ".option method=gear reltol=1e-4 rshunt=1e12",
                ".option method=gear reltol=1e-4 rshunt=1e11",
                ".option method=trap reltol=1e-4 rshunt=1e12"]

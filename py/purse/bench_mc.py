@@ -35,7 +35,9 @@ def run_die(base, k):
     m = bench_dc.measure(corner, TEMPS, work, "dc", light=True)
     rows = bench_dc.rows("mc_die", m, TEMPS, bench="mc_trip")
     for r in rows:
-        r["conditions"] = f"die {k} (seed {corner['seed']}); " + r["conditions"]
+        r["conditions"] = (f"die {k} (seed {corner['seed']}); "
+                           + r["conditions"].replace(f"DC sweep {bench_dc.STEP_FINE*1e3:g} mV",
+                                                     f"DC sweep {bench_dc.STEP_MC*1e3:g} mV"))
     res = {"die": k, "seed": corner["seed"], "raw": m, "measurements": rows}
     tmp = out + ".tmp"
     with open(tmp, "w") as f:

@@ -33,15 +33,24 @@ def out_dir(full):
     return os.path.join(ROOT, "build", BLOCK, "benches" if full else "short")
 
 
-def inputs_mtime():
+COMMON = ["ngspice.py", "hier.py", "die.py", "spec.py"]
+DEPS = {"dc": ["bench_dc.py"], "full": ["bench_full.py"], "die": ["bench_dc.py", "bench_mc.py"],
+        "mc": ["bench_dc.py", "bench_mc.py"]}
+
+
+def inputs_mtime(kind):
     files = (glob.glob(os.path.join(bench_dc.NETDIR, "*.spice"))
-             + glob.glob(os.path.join(ROOT, "py", "purse", "*.py"))
-             + glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "full", "*")) + [bench_dc.SPEC])
+             + [os.path.join(ROOT, "py", "purse", f) for f in COMMON + DEPS[kind]] + [bench_dc.SPEC])
+    if kind == "full":
+        files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "full", "*"))
     return max(os.path.getmtime(f) for f in files)
 
 
 def fresh(path):
-    return os.path.isfile(path) and os.path.getmtime(path) > inputs_mtime()
+    """A result newer than every input of its bench (kind from its file name)."""
+    b = os.path.basename(path)
+    kind = "die" if b.startswith("die") else "mc" if b.startswith("mc") else b.split("_")[0]
+    return os.path.isfile(path) and os.path.getmtime(path) > inputs_mtime(kind)
 
 
 def _dc(corner, full, od):

@@ -23,7 +23,7 @@ from . import bench_dc, check, ngspice, spec as specmod
 ROOT = bench_dc.ROOT
 OUT = os.path.join(ROOT, "build", "faults")
 TEMPS = (-40, 27, 125)
-TRIP_ROWS = ["trip_fall", "trip_rise", "trip_accuracy", "hysteresis", "trip_fall_untrimmed", "trim_span"]
+TRIP_ROWS = ["trip_fall", "trip_rise", "trip_accuracy", "hysteresis", "trip_fall_untrimmed"]
 
 
 class FaultSetupError(Exception):
@@ -79,7 +79,7 @@ def faulted_netdir(name):
 def dc_rows(netdir, tag):
     spec = specmod.load(bench_dc.SPEC)
     corner = spec["corners"]["mos_tt"]
-    m = bench_dc.measure(corner, TEMPS, os.path.join(OUT, tag, "work"), "dc", netdir=netdir)
+    m = bench_dc.measure(corner, TEMPS, os.path.join(OUT, tag, "work"), "dc", netdir=netdir, light=True)
     data = {"block": bench_dc.BLOCK, "measurements": bench_dc.rows("mos_tt", m, TEMPS, bench=tag)}
     with open(os.path.join(OUT, tag, "results.json"), "w") as f:
         json.dump(data, f, indent=1)

@@ -57,7 +57,9 @@ def model_lines(corner):
 def osdi_control():
     """A .control block that loads the kit's compiled models before parsing."""
     lines = "\n".join(f"pre_osdi {os.path.join(KIT, 'osdi', f)}" for f in OSDI)
-    return f".control\n{lines}\n.endc\n"
+    # one thread per ngspice (benches run in parallel processes): OMP_NUM_THREADS
+    # alone does not stop the OSDI models from running two threads that spin
+    return f".control\nset num_threads=1\n{lines}\n.endc\n"
 
 
 def render(template, corner, temp=None, includes=(), extra=None):

@@ -1,0 +1,510 @@
+"""./purse ramp: purse_sup3v3_ana (transistor level) + the controller RTL
+(Verilator .so in XSPICE d_cosim) on a supply profile.
+
+    ./purse ramp --pwl FILE.csv [--corner tt|ss|ff|sf|fs|mos_tt...] [--temp C]
+                 [--trim CODE] [--stretch-cycles N] [--dec-cycles N]
+                 --json OUT.json [--plot OUT.png]
+
+FILE.csv: lines `time_s,vdd_v` (an optional header line, `#` comments and blank
+lines allowed); time strictly increasing from >= 0, 0 <= vdd <= 5 V.  The
+transient runs from the first to the last time; VDD before the first point is
+the first value (a profile should start at 0 V: the block has no DC operating
+point above ~0.8 V, see bench_full.py).
+
+The trim code (0..575) reaches the DAC as the controller's trim-store reset
+value (RTL parameter TRIM_INIT, a Verilator -G override, one cached build per
+parameter set under build/cosim/ramp_*).  --stretch-cycles (STRETCH_CYCLES,
+default 8000 = ~200 ms) and --dec-cycles (DEC_CYCLES, default 16: the
+enrolment takes ~1800 periods = 45 ms; rst_n is held until the ID is valid)
+shorten the controller's timing for short demos; both are stated in the JSON.
+
+JSON: {"events": [{"t", "signal", "value", "vdd"}...] for rst_n, rst_rel,
+good, cmp, por_n, id_valid (in time order), "vce_max" (V, every npn13G2 of
+the hierarchy over the whole run, with the worst instance), the corner,
+temperature, parameters, runtime and the peak of rst_n before its first
+release ("rst_n_max_before_release_V").
+
+Signals are read from the waveforms: the vddl-domain ones (good, cmp, rst_rel,
+por_n, id_valid) with the controller's adc_bridge threshold (0.6 V), rst_n as
+a vdd-domain output with hysteresis (high when above 0.3 V and 0.6*VDD, low
+again below 0.3 V or 0.4*VDD).
+
+Bench-level elements (ideal, outside the block): the VDD source, pad-side
+sources at 0, 1 pF on rst_n, the controller's bridges (outputs 0 / 1.2 V
+whatever vddl is), and a 2 ns pulse OR-ed into the controller's por_n input
+so that its edge-triggered async reset fires (see DECK).  The solver options
+are tried in turn (OPTION_SETS; the set used is in the JSON).
+
+Exit status: 0 ok, 2 bad usage or input, 1 simulation / tool failure; errors
+are one line on stderr.  Progress lines go to stderr.
+"""
+import argparse
+import json
+import math
+import os
+import re
+import select
+import subprocess
+import sys
+import time
+
+import numpy as np
+import yaml
+
+from . import cosim, hier
+from . import ngspice as ng
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+BLOCK = "purse_sup3v3"
+NET = os.path.join(ROOT, "blocks", BLOCK, "netlist")
+SPEC = os.path.join(ROOT, "spec", BLOCK + ".yaml")
+PARTS = ["core", "bias", "divider", "bgcomp", "io", "filt", "logic", "trimdac", "osc", "out", "ana"]
+ANA_NETS = ("vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid vddl clk por_n good cmp tm_trim_l "
+            "scs_n_l sclk_l sdi_l rst_rel osc_en hyst_dis "
+            + " ".join(f"cell_en{i}" for i in range(15, -1, -1)) + " "
+            + " ".join(f"fine{i}" for i in range(5, -1, -1)) + " sdo_l id_valid_l").split()
+VL = 1.2
+VMAX = 5.0
+TRIM_MAX = 575
+DEFAULTS = {"STRETCH_CYCLES": 8000, "DEC_CYCLES": 16, "TRIM_INIT": 288}
+CORNER_ALIASES = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+# Solver options tried in turn until the transient completes.  With the
+# default charge tolerance the full block aborts deterministically ("timestep
+# too small", 1.25e-18 s, in a VBIC instance: xbg.xq1, xbg.xq2h, xbias.xq1,
+# xbias.xq2a) while VDD passes ~1.3 .. 1.7 V on a 1 ms ramp, and sometimes at
+# a controller clock edge; no gmin / abstol / rshunt / trap variant helped,
+# chgtol=1e-15 / 1e-16 (default 1e-14) did (~10x more time points, but it completes).
+OPTION_SETS = [".option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15",
+               ".option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16",
+               ".option method=gear reltol=1e-4 chgtol=1e-16",
+               ".option method=gear reltol=1e-4 rshunt=1e11 chgtol=1e-17",
+               ".option method=gear reltol=1e-4 rshunt=1e12"]
+OPTIONS = OPTION_SETS[0]
+LOGIC = ["por_n", "good", "cmp", "rst_rel", "id_valid_l", "hyst_dis", "osc_en"]
+EVENT_SIGNALS = ["rst_n", "rst_rel", "good", "cmp", "por_n", "id_valid"]
+
+
+class InputError(Exception):
+    """Bad usage or input (exit 2)."""
+
+
+class RunError(Exception):
+    """Tool missing or simulation failure (exit 1)."""
+
+
+# ------------------------------------------------------------------ input
+def read_profile(path):
+    """[(t, v)] from a `time_s,vdd_v` CSV; InputError on anything malformed."""
+    if not os.path.isfile(path):
+        raise InputError(f"{path}: no such file")
+    pts = []
+    try:
+        lines = open(path, encoding="utf-8").read().splitlines()
+    except (OSError, UnicodeDecodeError) as e:
+        raise InputError(f"{path}: cannot read ({e.__class__.__name__})") from None
+    first = True
+    for n, raw in enumerate(lines, 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        cells = [c.strip() for c in line.split(",")]
+        if len(cells) != 2:
+            raise InputError(f"{path}:{n}: expected 2 comma-separated values, got {len(cells)}: {raw.strip()!r}")
+        try:
+            t, v = float(cells[0]), float(cells[1])
+        except ValueError:
+            if first and not any(re.fullmatch(r"[-+0-9.eE]+", c) for c in cells):
+                first = False
+                continue                                  # header line
+            raise InputError(f"{path}:{n}: not a number: {raw.strip()!r}") from None
+        first = False
+        if not (math.isfinite(t) and math.isfinite(v)):
+            raise InputError(f"{path}:{n}: non-finite value: {raw.strip()!r}")
+        if t < 0:
+            raise InputError(f"{path}:{n}: negative time {t:g} s")
+        if v < 0 or v > VMAX:
+            raise InputError(f"{path}:{n}: VDD {v:g} V outside 0 .. {VMAX:g} V")
+        if pts and t <= pts[-1][0]:
+            raise InputError(f"{path}:{n}: time {t:g} s not after the previous {pts[-1][0]:g} s "
+                             "(time must increase strictly)")
+        pts.append((t, v))
+    if len(pts) < 2:
+        raise InputError(f"{path}: needs at least 2 points, has {len(pts)}")
+    return pts
+
+
+def load_corner(name, spec_path=SPEC):
+    full = CORNER_ALIASES.get(name, name)
+    corners = yaml.safe_load(open(spec_path))["corners"]
+    if full not in corners or full == "mc_die":
+        ok = ", ".join(list(CORNER_ALIASES) + [c for c in corners if c != "mc_die"])
+        raise InputError(f"unknown corner {name!r} (one of {ok})")
+    return full, dict(corners[full])
+
+
+def check_params(trim, stretch, dec):
+    if not 0 <= trim <= TRIM_MAX:
+        raise InputError(f"trim code {trim} out of range 0..{TRIM_MAX}")
+    if not 2 <= stretch <= 65535:
+        raise InputError(f"--stretch-cycles {stretch} out of range 2..65535")
+    if not 1 <= dec <= 255:
+        raise InputError(f"--dec-cycles {dec} out of range 1..255")
+
+
+def trim_decode(code):
+    """(cells on, fine) of a trim code, as the RTL decodes it."""
+    t = min(code >> 5, 16)
+    return t, code - 32 * t
+
+
+# ---------------------------------------------------------------- building
+def build(trim=288, stretch=8000, dec=16):
+    """Controller .so with only the non-default parameters overridden."""
+    params = {k: v for k, v in (("STRETCH_CYCLES", stretch), ("DEC_CYCLES", dec), ("TRIM_INIT", trim))
+              if v != DEFAULTS[k]}
+    tag = "_".join(f"{k[0].lower()}{v}" for k, v in sorted(params.items())) or "default"
+    try:
+        return cosim.build_ctrl(os.path.join(ROOT, "build", "cosim", "ramp_" + tag), params)
+    except cosim.CosimError as e:
+        raise RunError(str(e).splitlines()[0]) from None
+
+
+def hbt_list():
+    import glob
+    subs = hier.parse_subckts([open(f).read() for f in sorted(glob.glob(os.path.join(NET, "*.spice")))])
+    return [(p, c, "0" if e == "vss" else e) for p, c, e in
+            hier.hbts(subs, "purse_sup3v3_ana", "xdut", ANA_NETS)]
+
+
+DECK = """* purse ramp: purse_sup3v3_ana + controller (d_cosim) on a supply profile
+{MODELS}
+{NETLIST}
+.temp {TEMP}
+{OPTIONS}
+* bench-only: ideal supply and pad-side sources
+VDD vdd 0 PWL({VDD_PWL})
+Vtm tm_trim 0 0
+Vcs scs_n 0 0
+Vck sclk 0 0
+Vdi sdi 0 0
+Cload rst_n 0 {CLOAD}
+* bench-only: the controller's async reset is edge-triggered in simulation
+* (always @(negedge por_n)); por_n is low from t = 0, so without a falling edge
+* the flops keep Verilator's initial zeros (trim store 0, not TRIM_INIT).  A
+* 2 ns high pulse at t = 0 OR-ed into por_n gives the edge (a real chip resets
+* on the level).
+Vpinit pinit 0 PWL(0 {VL} 1n {VL} 2n 0)
+Bpor por_ctl 0 V = max(v(por_n), v(pinit))
+XDUT vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid
++ vddl clk por_n good cmp tm_trim_l scs_n_l sclk_l sdi_l
++ rst_rel osc_en hyst_dis
++ cell_en15 cell_en14 cell_en13 cell_en12 cell_en11 cell_en10 cell_en9 cell_en8
++ cell_en7 cell_en6 cell_en5 cell_en4 cell_en3 cell_en2 cell_en1 cell_en0
++ fine5 fine4 fine3 fine2 fine1 fine0 sdo_l id_valid_l purse_sup3v3_ana
+{CTRL}
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save {SAVES}
+tran {TSTEP} {TSTOP} 0 {TMAX}
+{VCE_LETS}
+{VCE_MEAS}
+wrdata {NAME}.dat v(vdd) v(rst_n) {LOGIC_VECS} v(vddl) v(clk)
+let npts = length(time)
+echo "MEAS npts=$&npts"
+.endc
+.end
+"""
+
+
+def deck_text(so, profile, corner, temp, hb, name="ramp", tmax=None, cload="1p", options=OPTIONS,
+               ctrl_good="good"):
+    """Deck text.  ctrl_good: the net on the controller's `good` input (a bench
+    may tie it to `0` to keep the controller out of its enrolment)."""
+    nets = {"clk": "clk", "por_n": "por_ctl", "good": ctrl_good, "cmp": "cmp", "tm_trim": "tm_trim_l",
+            "scs_n": "scs_n_l", "sclk": "sclk_l", "sdi": "sdi_l", "rst_rel": "rst_rel",
+            "osc_en": "osc_en", "hyst_dis": "hyst_dis", "sdo": "sdo_l", "id_valid": "id_valid_l"}
+    nets.update({f"cell_en{i}": f"cell_en{i}" for i in range(16)})
+    nets.update({f"fine{i}": f"fine{i}" for i in range(6)})
+    t0, t1 = profile[0][0], profile[-1][0]
+    span = t1 - t0
+    if tmax is None:
+        # resolve the clock pulse (~1-2 us) and the profile's own edges
+        seg = min(b[0] - a[0] for a, b in zip(profile, profile[1:]))
+        tmax = min(1e-6, max(20e-9, seg / 4), span / 200)
+    lets, _ = hier.vce_lets(hb)
+    meas = []
+    for i in range(len(hb)):
+        meas.append(f"let vm{i} = vecmax(vce{i})")
+        meas.append(f'echo "MEAS vce{i}=$&vm{i}"')
+    node = lambda n: None if n in ("0", "vss") else f"v({n})"
+    saves = {"v(vdd)", "v(rst_n)", "v(vddl)", "v(clk)"} | {f"v({s})" for s in LOGIC}
+    for _, c, e in hb:
+        saves |= {x for x in (node(c), node(e)) if x}
+    pwl = " ".join(f"{t - t0:.9g} {v:.6g}" for t, v in profile)
+    text = DECK
+    fill = {"VL": VL, "OPTIONS": options, "VDD_PWL": pwl, "CLOAD": cload,
+            "CTRL": cosim.ctrl_instance(so, nets, VL), "SAVES": " ".join(sorted(saves)),
+            "TSTEP": f"{min(tmax, span / 1000):.6g}", "TSTOP": f"{span:.9g}", "TMAX": f"{tmax:.6g}",
+            "VCE_LETS": "\n".join(lets), "VCE_MEAS": "\n".join(meas),
+            "LOGIC_VECS": " ".join(f"v({s})" for s in LOGIC), "NAME": name}
+    for k, v in fill.items():
+        text = text.replace("{" + k + "}", str(v))
+    inc = [os.path.join(NET, f"{BLOCK}_{p}.spice") for p in PARTS]
+    text = ng.render(text, corner, temp=temp, includes=inc)
+    # ngspice runs its device loads on 2 OpenMP threads by default (num_threads,
+    # read at circuit load; OMP_NUM_THREADS does not change it): measured here,
+    # 1 thread takes ~7x less CPU and ~4x less wall time on a loaded machine.
+    return text.replace(".control\n", ".control\nset num_threads=1\n", 1)
+
+
+# ----------------------------------------------------------------- running
+_REF = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def run_deck(text, workdir, name, tstop, progress=True, timeout=None, every=10.0):
+    """Run ngspice on a deck, printing a progress line every `every` s."""
+    ng.require_tools()
+    os.makedirs(workdir, exist_ok=True)
+    deck = os.path.join(workdir, name + ".cir")
+    log = os.path.join(workdir, name + ".log")
+    open(deck, "w").write(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=ng.PDK_ROOT)
+    env.setdefault("OMP_NUM_THREADS", "1")
+    t0 = time.time()
+    out, err = [], []
+    last = t0
+    simt = 0.0
+    with subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, env=env, stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE) as p:
+        streams = {p.stdout.fileno(): (p.stdout, out), p.stderr.fileno(): (p.stderr, err)}
+        bufs = {k: b"" for k in streams}
+        while streams:
+            r, _, _ = select.select(list(streams), [], [], 1.0)
+            for fd in r:
+                chunk = os.read(fd, 65536)
+                if not chunk:
+                    streams.pop(fd)
+                    continue
+                data = bufs[fd] + chunk
+                parts = re.split(rb"[\r\n]", data)
+                bufs[fd] = parts[-1]
+                for part in parts[:-1]:
+                    s = part.decode(errors="replace")
+                    m = _REF.search(s)
+                    if m:
+                        try:
+                            simt = float(m.group(1))
+                        except ValueError:
+                            pass
+                        continue
+                    streams_list = out if fd == p.stdout.fileno() else err
+                    streams_list.append(s)
+            now = time.time()
+            if progress and now - last >= every:
+                last = now
+                print(f"ramp: {name}: simulated {simt * 1e3:.4g} of {tstop * 1e3:.4g} ms "
+                      f"({100 * simt / tstop:.0f} %), {now - t0:.0f} s", file=sys.stderr, flush=True)
+            if timeout and now - t0 > timeout:
+                p.kill()
+                raise RunError(f"{deck}: ngspice timed out after {timeout:.0f} s")
+        rc = p.wait()
+    stdout, stderr = "\n".join(out), "\n".join(err)
+    open(log, "w").write(stdout + "\n" + stderr)
+    try:
+        meas = ng.parse(stdout)
+    except ng.SimError as e:
+        raise RunError(f"{deck}: {e}") from None
+    if rc != 0 or "npts" not in meas:
+        why = ([l for l in (stdout + "\n" + stderr).splitlines() if "too small" in l]
+               or [l for l in (stdout + "\n" + stderr).splitlines() if "rror" in l])
+        raise RunError(f"{deck}: ngspice exit {rc}, simulation incomplete"
+                       + (f": {why[-1].strip()}" if why else "") + f" (log {log})")
+    return meas, time.time() - t0
+
+
+def read_dat(path):
+    with open(path) as f:
+        head = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {h: data[:, i] for i, h in enumerate(head)}
+
+
+def logic_events(t, v, vdd, signal, thr=VL / 2):
+    hi = v > thr
+    return _edges(t, hi, vdd, signal)
+
+
+def rst_n_state(v, vdd):
+    """Schmitt decision of rst_n (vdd domain)."""
+    st = np.zeros(len(v), dtype=bool)
+    cur = bool(v[0] > max(0.3, 0.6 * vdd[0]))
+    for i in range(len(v)):
+        if cur and (v[i] < 0.3 or v[i] < 0.4 * vdd[i]):
+            cur = False
+        elif not cur and v[i] > 0.3 and v[i] > 0.6 * vdd[i]:
+            cur = True
+        st[i] = cur
+    return st
+
+
+def _edges(t, hi, vdd, signal):
+    ev = [{"t": float(t[0]), "signal": signal, "value": int(hi[0]), "vdd": round(float(vdd[0]), 5)}]
+    idx = np.nonzero(hi[1:] != hi[:-1])[0] + 1
+    for i in idx:
+        ev.append({"t": float(t[i]), "signal": signal, "value": int(hi[i]), "vdd": round(float(vdd[i]), 5)})
+    return ev
+
+
+def analyse(d, t_offset=0.0):
+    """Events and figures from the waveforms of one run."""
+    t = d["time"] + t_offset
+    vdd = d["v(vdd)"]
+    ev = []
+    st = rst_n_state(d["v(rst_n)"], vdd)
+    ev += _edges(t, st, vdd, "rst_n")
+    names = {"rst_rel": "v(rst_rel)", "good": "v(good)", "cmp": "v(cmp)", "por_n": "v(por_n)",
+             "id_valid": "v(id_valid_l)"}
+    for s, col in names.items():
+        ev += logic_events(t, d[col], vdd, s)
+    ev.sort(key=lambda e: (e["t"], EVENT_SIGNALS.index(e["signal"])))
+    rel = np.nonzero(st)[0]
+    upto = rel[0] if len(rel) else len(t)
+    return ev, {"rst_n_max_before_release_V": round(float(np.max(d["v(rst_n)"][:max(upto, 1)])), 5),
+                "vdd_max_V": round(float(np.max(vdd)), 5)}
+
+
+def simulate(profile, corner_name="mos_tt", temp=None, trim=288, stretch=8000, dec=16,
+             workdir=None, name="ramp", progress=True, timeout=None, tmax=None, ctrl_good="good",
+             options=OPTION_SETS):
+    """Run one profile; returns the result dict (the JSON of ./purse ramp)."""
+    full, corner = load_corner(corner_name)
+    check_params(trim, stretch, dec)
+    temp = corner["temp_C"] if temp is None else temp
+    so = build(trim, stretch, dec)
+    hb = hbt_list()
+    workdir = workdir or os.path.join(ROOT, "build", BLOCK, "ramp")
+    span = profile[-1][0] - profile[0][0]
+    sets = [options] if isinstance(options, str) else list(options)
+    failed = []
+    runtime = 0.0
+    for k, opts in enumerate(sets):
+        text = deck_text(so, profile, corner, temp, hb, name=name, tmax=tmax, options=opts,
+                         ctrl_good=ctrl_good)
+        try:
+            meas, rt = run_deck(text, workdir, name, span, progress=progress, timeout=timeout)
+            runtime += rt
+            break
+        except RunError as e:
+            msg = str(e)
+            failed.append(f"{opts}: {msg.split('incomplete: ')[-1].split(' (log')[0]}")
+            if progress and k + 1 < len(sets):
+                print(f"ramp: {name}: aborted ({failed[-1][-150:]}); retrying with {sets[k + 1]}",
+                      file=sys.stderr, flush=True)
+    else:
+        raise RunError(f"every solver option set aborted; last: {failed[-1]}")
+    d = read_dat(os.path.join(workdir, name + ".dat"))
+    ev, fig = analyse(d, profile[0][0])
+    vces = [meas.get(f"vce{i}", float("nan")) for i in range(len(hb))]
+    k = int(np.nanargmax(vces))
+    cells, fine = trim_decode(trim)
+    return {"events": ev, "vce_max": round(float(vces[k]), 5), "vce_max_device": hb[k][0],
+            "corner": full, "temp": temp, "trim": trim, "trim_cells": cells, "trim_fine": fine,
+            "stretch_cycles": stretch, "dec_cycles": dec,
+            "t_start": profile[0][0], "t_stop": profile[-1][0], **fig,
+            "npts": int(meas["npts"]), "hbts": len(hb), "options": opts, "options_failed": failed,
+            "runtime_s": round(runtime, 1), "log": os.path.join(workdir, name + ".log"),
+            "_wave": d}
+
+
+def plot(res, path, title=""):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    d = res["_wave"]
+    t = (d["time"] + res["t_start"]) * 1e3
+    fig, ax = plt.subplots(2, 1, sharex=True, figsize=(9, 5.5))
+    ax[0].plot(t, d["v(vdd)"], label="VDD")
+    ax[0].plot(t, d["v(rst_n)"], label="rst_n")
+    ax[0].set_ylabel("V")
+    ax[0].legend(loc="best")
+    ax[0].grid(alpha=0.3)
+    for k, (s, col) in enumerate([("good", "v(good)"), ("cmp", "v(cmp)"), ("rst_rel", "v(rst_rel)"),
+                                   ("id_valid", "v(id_valid_l)")]):
+        ax[1].plot(t, (d[col] > VL / 2) * 0.8 + 1.2 * k, label=s)
+    ax[1].set_yticks([1.2 * k + 0.4 for k in range(4)], ["good", "cmp", "rst_rel", "id_valid"])
+    ax[1].set_xlabel("t (ms)")
+    ax[1].grid(alpha=0.3)
+    fig.suptitle(title or f"purse ramp {res['corner']} {res['temp']} C, trim {res['trim']}")
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+# --------------------------------------------------------------------- CLI
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise InputError(message)
+
+
+def parser():
+    p = _Parser(prog="purse ramp", description="purse_sup3v3_ana + controller co-simulation on a supply profile")
+    p.add_argument("--pwl", required=True, help="supply profile CSV: time_s,vdd_v")
+    p.add_argument("--corner", default="tt", help="tt|ss|ff|sf|fs (or mos_tt ...), default tt")
+    p.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    p.add_argument("--trim", type=int, default=DEFAULTS["TRIM_INIT"], help="trim code 0..575 (default 288)")
+    p.add_argument("--stretch-cycles", type=int, default=DEFAULTS["STRETCH_CYCLES"],
+                   help="reset stretch in clock periods (default 8000)")
+    p.add_argument("--dec-cycles", type=int, default=DEFAULTS["DEC_CYCLES"],
+                   help="comparator wait per enrolment decision (default 16)")
+    p.add_argument("--json", required=True, help="output JSON")
+    p.add_argument("--plot", help="output PNG of VDD and rst_n")
+    p.add_argument("--timeout", type=float, help="abort ngspice after this many seconds")
+    p.add_argument("--quiet", action="store_true", help="no progress lines")
+    return p
+
+
+def main(argv=None):
+    try:
+        a = parser().parse_args(argv)
+        if a.temp is not None and not -60 <= a.temp <= 200:
+            raise InputError(f"--temp {a.temp:g} C out of range -60 .. 200")
+        profile = read_profile(a.pwl)
+        full, _ = load_corner(a.corner)
+        check_params(a.trim, a.stretch_cycles, a.dec_cycles)
+        for out in (a.json, a.plot):
+            if out and not os.path.isdir(os.path.dirname(os.path.abspath(out))):
+                raise InputError(f"{out}: folder does not exist")
+        for tool in ("ngspice", "verilator", "g++"):
+            import shutil
+            if shutil.which(tool) is None:
+                raise RunError(f"{tool} not found on PATH")
+        res = simulate(profile, full, a.temp, a.trim, a.stretch_cycles, a.dec_cycles,
+                       name="ramp_" + re.sub(r"\W", "_", os.path.splitext(os.path.basename(a.pwl))[0]),
+                       progress=not a.quiet, timeout=a.timeout)
+        if a.plot:
+            plot(res, a.plot)
+        res.pop("_wave")
+        res["profile"] = os.path.abspath(a.pwl)
+        with open(a.json, "w") as f:
+            json.dump(res, f, indent=1)
+        rel = [e for e in res["events"] if e["signal"] == "rst_n" and e["value"] == 1]
+        print(f"ramp: {len(res['events'])} events, rst_n released "
+              + (f"at {rel[0]['t'] * 1e3:.4g} ms" if rel else "never")
+              + f", vce_max {res['vce_max']:.4f} V, {res['runtime_s']} s -> {a.json}", file=sys.stderr)
+        return 0
+    except InputError as e:
+        print(f"purse ramp: error: {e}", file=sys.stderr)
+        return 2
+    except (RunError, ng.SimError, cosim.CosimError) as e:
+        print(f"purse ramp: error: {str(e).splitlines()[0]}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print("purse ramp: interrupted", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())
