@@ -35,6 +35,7 @@ VL = 1.2              # controller logic level on the DAC switches and hyst_on
 V_TOP = 3.6           # every sweep starts here
 STEP_FINE = 2e-3      # trip sweeps near the target (crossing interpolated: < 1 mV)
 STEP_WIDE = 5e-3      # code 0 / 575 sweeps
+STEP_MC = 4e-3        # Monte Carlo dies (error < 2 mV = 0.07 %, a tenth of the trip-accuracy limit)
 T_TRIM = 27
 
 PORTS = (["vdd", "0", "vddl", "pbias", "por_n", "cmp", "hyst_on"]
@@ -142,14 +143,15 @@ def deck(temps, hbts, light=False):
             f"if d > {VL / 2}", "let v = t", "end", "end", "let bit = floor(bit / 2)", "end",
             'echo "MEAS code_trim=$&v"',
             "* --- 2. untrimmed (mid code) and span", f"let c = {CODE_MID}", set_code("c"),
-            trip("mid_fall", VL, 2.4, STEP_FINE, vl, n)]
+            trip("mid_fall", VL, 2.4, STEP_MC if light else STEP_FINE, vl, n)]
     for c, nm in ((0, "c0_fall"), (CODE_MAX, "cmax_fall")) if not light else ():
         body += [f"let c = {c}", set_code("c"), trip(nm, VL, 2.0, STEP_WIDE, vl, n)]
     body += ["* --- 3. trimmed code over temperature; 4. V_CE down to 0 V", set_code("v")]
     for t in temps:
         tn = str(t).replace("-", "m")
-        body += [f"option temp={t}", trip(f"fall_T{tn}", VL, 2.75, STEP_FINE, vl, n, top=3.35),
-                 trip(f"rise_T{tn}", 0, 2.85, STEP_FINE, vl, n, top=3.4)]
+        st = STEP_MC if light else STEP_FINE
+        body += [f"option temp={t}", trip(f"fall_T{tn}", VL, 2.75, st, vl, n, top=3.35),
+                 trip(f"rise_T{tn}", 0, 2.85, st, vl, n, top=3.4)]
         if light:
             continue
         body += [f"alter Vhy dc = {VL}", f"dc VDD {V_TOP} 0 -50m", vl, "let vcemax_keep = vcemax", "let vcemax = 0", vce_update(n),
