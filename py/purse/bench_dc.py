@@ -127,6 +127,89 @@ echo "MEAS noise_done=1"
 """
 
 
+def _sub_deck(hbts, lines, temp):
+    """One short ngspice session (fresh state): code/hysteresis set in lines."""
+    sources = "\n".join([f"Vce{k} cell_en{k} 0 0" for k in range(16)]
+                        + [f"Vf{b} fine{b} 0 0" for b in range(6)])
+    init = "\n".join(f"let {v} = 0" for v in "c tc ff fb fv mm vcemax d mt0".split())
+    return f"""* {BLOCK} DC trip bench, one sweep (core, hysteresis switch forced)
+{{MODELS}}
+{{NETLIST}}
+.option rshunt=1e12
+VDD vdd 0 {V_TOP} ac 1
+Vhy hyst_on 0 {VL}
+{sources}
+XCORE {' '.join(PORTS)} {BLOCK}_core
+.control
+set noaskquit
+setplot const
+{init}
+option temp={temp}
+{lines}
+echo "MEAS vcemax=$&vcemax"
+.endc
+.end
+"""
+
+
+def measure_split(corner, temps, workdir, name, files, hbts, light=False):
+    """As deck(), but every sweep in its own ngspice process: a failed
+    operating point then cannot spoil the sweeps after it."""
+    lets, _ = hier.vce_lets(hbts)
+    vl = "\n".join(lets)
+    n = len(hbts)
+    m = {"vce_max": 0.0}
+    k = [0]
+
+    def run(lines, temp, key=None):
+        k[0] += 1
+        text = ngspice.render(_sub_deck(hbts, lines, temp), corner, temp=temp, includes=files)
+        try:
+            r = ngspice.run(text, workdir, f"{name}_{k[0]:02d}", timeout=900)
+        except ngspice.SimError:
+            return None
+        m["vce_max"] = max(m["vce_max"], r.get("vcemax", 0.0))
+        return r
+
+    def code_lines(code, hy):
+        return f"let c = {code}\n{set_code('c')}\nalter Vhy dc = {hy}"
+
+    v = 0
+    bit = 512
+    while bit >= 1:                       # the controller's SAR at V_TARGET
+        t = v + bit
+        if t <= CODE_MAX:
+            r = run(code_lines(t, VL) + f"""
+dc VDD {V_TOP} {V_TARGET} -20m
+let d = v(cmp)[length(v(cmp)) - 1]
+echo "MEAS d=$&d"
+{vl}
+{vce_update(n)}""", T_TRIM)
+            if r is not None and r.get("d", 0) > VL / 2:
+                v = t
+        bit //= 2
+    m["code_trim"] = float(v)
+
+    def trip_at(code, hy, nm, lo, step, temp, top=V_TOP):
+        r = run(code_lines(code, hy) + "\n" + trip(nm, hy, lo, step, vl, n, top).replace(
+            f"let {nm} = mt", f"let mt0 = mt").replace(f"$&{nm}", "$&mt0"), temp)
+        m[nm] = r.get(nm, -1.0) if r else -1.0
+
+    trip_at(CODE_MID, VL, "mid_fall", 2.4, STEP_MC if light else STEP_FINE, T_TRIM)
+    if not light:
+        trip_at(0, VL, "c0_fall", 2.0, STEP_WIDE, T_TRIM)
+        trip_at(CODE_MAX, VL, "cmax_fall", 2.0, STEP_WIDE, T_TRIM)
+    st = STEP_MC if light else STEP_FINE
+    for t in temps:
+        tn = str(t).replace("-", "m")
+        trip_at(v, VL, f"fall_T{tn}", 2.75, st, t, top=3.35)
+        trip_at(v, 0, f"rise_T{tn}", 2.85, st, t, top=3.4)
+        if not light:
+            r = run(code_lines(v, VL) + f"\ndc VDD {V_TOP} 0 -50m\n{vl}\n{vce_update(n)}", t)
+            m[f"vce_sweep_T{tn}"] = r["vcemax"] if r else float("nan")
+    return m
+
+
 def deck(temps, hbts, light=False):
     """light (Monte Carlo dies): no code-0/575 span sweeps and no 3.6 -> 0 V
     V_CE sweeps (those are corner figures); V_CE is still held over every
@@ -205,8 +288,7 @@ def measure(corner, temps, workdir, name, noise=False, netlist_override=None, ne
     files = core_netlists(netlist_override, netdir)
     subs = hier.parse_subckts([open(p).read() for p in files])
     hbts = hier.hbts(subs, BLOCK + "_core", "xcore", PORTS)
-    text = ngspice.render(deck(temps, hbts, light), corner, temp=T_TRIM, includes=files)
-    m = ngspice.run(text, workdir, name, timeout=3600)
+    m = measure_split(corner, temps, workdir, name, files, hbts, light)
     if noise and m.get("fall_T27", -1) > 0.5:
         text = ngspice.render(noise_deck(int(m["code_trim"]), m["fall_T27"]), corner,
                               temp=T_TRIM, includes=files)
