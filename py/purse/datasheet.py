@@ -67,6 +67,22 @@ def bench_sections(bench_dir):
     return "\n".join(out)
 
 
+def layout_section(facts_path):
+    """Area, aspect ratio and pin positions of the generated top cell
+    (build/layout/purse_sup3v3_facts.json, written by the layout generator)."""
+    import json
+    import os
+    if not os.path.isfile(facts_path):
+        return "## Layout\n\nNot generated in this build (`make top-layout`).\n"
+    f = json.load(open(facts_path))
+    pins = "\n".join(f"| {p['name']} | {p['layer']} | {p['box_rel'][0]:.3f} | {p['box_rel'][1]:.3f} |"
+                     for p in sorted(f["pins"], key=lambda p: p["box_rel"][0]))
+    return (f"## Layout\n\n{f['cell']}: {f['width_um']:.2f} x {f['height_um']:.2f} um = "
+            f"{f['area_mm2']:.4f} mm2, aspect (w/h) {f['aspect_w_over_h']:.3f}. Floorplan: "
+            f"`docs/layout.md`, `docs/hard_block.md`.\n\n| pin | layer | x (um, from lower left) | y (um) |\n"
+            f"|---|---|---|---|\n{pins}\n")
+
+
 def render(spec, results, bench_dir=None):
     recs = check.evaluate(spec, results)
     n_meas = len(results["measurements"])
@@ -97,6 +113,8 @@ Architecture: `docs/architecture.md`.
 {spec_table(spec, recs)}
 
 {bench_sections(bench_dir) if bench_dir else ""}
+
+{layout_section(bench_dir.replace("/" + spec["block"] + "/benches", "/layout/" + spec["block"] + "_facts.json")) if bench_dir else ""}
 """
 
 
