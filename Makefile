@@ -65,8 +65,8 @@ datasheet: docs/$(BLOCK)_datasheet.md ## write the datasheet from the spec and t
 docs/$(BLOCK)_datasheet.md: $(BUILD)/$(BLOCK)/results.json $(SPEC) py/purse/datasheet.py
 	$(PY) -m purse.datasheet --spec $(SPEC) --results $< --out $@
 
-test: venv tools refs ## run the test suite (what CI runs)
-	$(PY) -m pytest -q tests
+test: venv tools refs $(BUILD)/ctrl_flow/out/purse_sup3v3_ctrl.gds ## run the test suite (what CI runs; hardens the controller first)
+	PURSE_SLOW_TESTS=1 $(PY) -m pytest -q tests
 
 clean: ## remove build/
 	rm -rf $(BUILD)
