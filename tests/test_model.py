@@ -468,7 +468,8 @@ def test_serial_frame_seeds(gen):
 def test_trim_search_and_clamp(gen):
     p = gen["params"]
     _, code, _ = run_serial(gen, 1, trim=700, vsearch_mv=3030)
-    assert code == p["TRIM_CAL"] + int(0.030 / p["TRIM_LSB_V"])
+    # the search resolves one LSB: +30 mV is 30 mV / LSB codes, to within one code
+    assert abs(code - (p["TRIM_CAL"] + 0.030 / p["TRIM_LSB_V"])) <= 1, code
     (_, fw), _, _ = run_serial(gen, 1, trim=700)
     assert fields(fw)[1] == TRIM_MAX                       # write clamped to 575
 
