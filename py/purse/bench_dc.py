@@ -1,6 +1,6 @@
 """DC trip bench of purse_sup3v3 on its trip-setting core (purse_sup3v3_core).
 
-One ngspice process per corner (or Monte Carlo die). The hysteresis switch is
+One short ngspice process per sweep, per corner (or Monte Carlo die). The hysteresis switch is
 forced by a bench source (hyst_on = 1: RH shorted, falling-trip divider; 0:
 rising-trip divider), so the comparator is monostable and each trip is the
 VDD at which v(cmp) crosses vddl/2 in a DC sweep. Every sweep starts at 3.6 V
@@ -68,12 +68,12 @@ def vce_update(n):
 
 def trip(name, hy, lo, step, vce_lines, n_hbt, top=V_TOP):
     """Sweep VDD from top down to lo with hyst_on = hy; MEAS the crossing
-    (-1 when the comparator never switches in the range)."""
+    (0, read as NaN, when the comparator never switches in the range)."""
     return f"""alter Vhy dc = {hy}
 dc VDD {top} {lo} -{step}
 meas dc mt when v(cmp)={VL / 2} fall=1
-let {name} = mt
-echo "MEAS {name}=$&{name}"
+let mt0 = mt
+echo "MEAS {name}=$&mt0"
 {vce_lines}
 {vce_update(n_hbt)}
 setplot const
@@ -153,8 +153,9 @@ echo "MEAS vcemax=$&vcemax"
 
 
 def measure_split(corner, temps, workdir, name, files, hbts, light=False):
-    """As deck(), but every sweep in its own ngspice process: a failed
-    operating point then cannot spoil the sweeps after it."""
+    """Every sweep in its own ngspice process: a failed operating point then
+    cannot spoil the sweeps after it. light (Monte Carlo dies, faults): no
+    code-0/575 span sweeps and no 3.6 -> 0 V V_CE sweeps, 4 mV steps."""
     lets, _ = hier.vce_lets(hbts)
     vl = "\n".join(lets)
     n = len(hbts)
@@ -191,8 +192,7 @@ echo "MEAS d=$&d"
     m["code_trim"] = float(v)
 
     def trip_at(code, hy, nm, lo, step, temp, top=V_TOP):
-        r = run(code_lines(code, hy) + "\n" + trip(nm, hy, lo, step, vl, n, top).replace(
-            f"let {nm} = mt", f"let mt0 = mt").replace(f"$&{nm}", "$&mt0"), temp)
+        r = run(code_lines(code, hy) + "\n" + trip(nm, hy, lo, step, vl, n, top), temp)
         m[nm] = r.get(nm, -1.0) if r else -1.0
 
     trip_at(CODE_MID, VL, "mid_fall", 2.4, STEP_MC if light else STEP_FINE, T_TRIM)
@@ -208,65 +208,6 @@ echo "MEAS d=$&d"
             r = run(code_lines(v, VL) + f"\ndc VDD {V_TOP} 0 -50m\n{vl}\n{vce_update(n)}", t)
             m[f"vce_sweep_T{tn}"] = r["vcemax"] if r else float("nan")
     return m
-
-
-def deck(temps, hbts, light=False):
-    """light (Monte Carlo dies): no code-0/575 span sweeps and no 3.6 -> 0 V
-    V_CE sweeps (those are corner figures); V_CE is still held over every
-    sweep the die runs."""
-    lets, _ = hier.vce_lets(hbts)
-    vl = "\n".join(lets)
-    n = len(hbts)
-    sources = "\n".join([f"Vce{k} cell_en{k} 0 0" for k in range(16)]
-                        + [f"Vf{b} fine{b} 0 0" for b in range(6)])
-    body = [f"option temp={T_TRIM}", f"* --- 1. trim search at {T_TRIM} C, VDD = {V_TARGET} V",
-            "let v = 0", "let bit = 512", "while bit >= 1", "let t = v + bit", f"if t <= {CODE_MAX}",
-            set_code("t"), f"dc VDD {V_TOP} {V_TARGET} -20m",
-            "let d = v(cmp)[length(v(cmp)) - 1]", vl, vce_update(n), "setplot const", "destroy all",
-            f"if d > {VL / 2}", "let v = t", "end", "end", "let bit = floor(bit / 2)", "end",
-            'echo "MEAS code_trim=$&v"',
-            "* --- 2. untrimmed (mid code) and span", f"let c = {CODE_MID}", set_code("c"),
-            trip("mid_fall", VL, 2.4, STEP_MC if light else STEP_FINE, vl, n)]
-    for c, nm in ((0, "c0_fall"), (CODE_MAX, "cmax_fall")) if not light else ():
-        body += [f"let c = {c}", set_code("c"), trip(nm, VL, 2.0, STEP_WIDE, vl, n)]
-    body += ["* --- 3. trimmed code over temperature; 4. V_CE down to 0 V", set_code("v")]
-    for t in temps:
-        tn = str(t).replace("-", "m")
-        st = STEP_MC if light else STEP_FINE
-        body += [f"option temp={t}", trip(f"fall_T{tn}", VL, 2.75, st, vl, n, top=3.35),
-                 trip(f"rise_T{tn}", 0, 2.85, st, vl, n, top=3.4)]
-        if light:
-            continue
-        body += [f"alter Vhy dc = {VL}", f"dc VDD {V_TOP} 0 -50m", vl, "let vcemax_keep = vcemax", "let vcemax = 0", vce_update(n),
-                 f'echo "MEAS vce_sweep_T{tn}=$&vcemax"',
-                 "if vcemax_keep > vcemax", "let vcemax = vcemax_keep", "end",
-                 "setplot const", "destroy all"]
-    body.append('echo "MEAS vce_max=$&vcemax"')
-
-    results = ["mid_fall", "c0_fall", "cmax_fall"] + [
-        f"{e}_T{str(t).replace('-', 'm')}" for t in temps for e in ("fall", "rise")]
-    init = "\n".join([f"let {v} = 0" for v in
-                      "v bit t d tc ff fb fv c mm vcemax vcemax_keep".split()]
-                      + [f"let {r} = -1" for r in results])
-    return f"""* {BLOCK} DC trip bench (core, hysteresis switch forced)
-{{MODELS}}
-{{NETLIST}}
-* 1 TOhm from every node to ground (<= 3.6 pA, < 0.1 % of a unit cell): the
-* operating point then converges at every code and VDD (without it, op fails
-* at some codes even at 3.6 V)
-.option rshunt=1e12
-VDD vdd 0 {V_TOP} ac 1
-Vhy hyst_on 0 {VL}
-{sources}
-XCORE {' '.join(PORTS)} {BLOCK}_core
-.control
-set noaskquit
-setplot const
-{init}
-{chr(10).join(body)}
-.endc
-.end
-"""
 
 
 def core_netlists(override=None, netdir=NETDIR):
