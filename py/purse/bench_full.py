@@ -45,7 +45,11 @@ ANA_NETS = ("vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid vddl clk por_n good
             + " ".join(f"fine{i}" for i in range(5, -1, -1)) + " sdo_l id_valid_l").split()
 VL = 1.2
 # solver-option sets tried in order until the transient completes (see the DC note)
-OPTION_SETS = [".option method=gear reltol=1e-4",
+# A set ending in " uic" starts the transient from all nodes at 0 V (VDD = 0 at t = 0, so that
+# is the operating point) instead of an op that fails at mos_ss, -40 C. The first set is the
+# one that completes every scenario at mos_ss, -40 C (VBIC 'timestep too small' otherwise).
+OPTION_SETS = [".option method=gear reltol=1e-4 trtol=1 pivrel=1e-2 uic",
+               ".option method=gear reltol=1e-4",
                ".option method=gear reltol=1e-4 chgtol=1e-15",
                ".option method=gear reltol=1e-4 chgtol=1e-16 rshunt=1e12",
                ".option method=gear reltol=1e-4 rshunt=1e12",
@@ -107,8 +111,9 @@ def run_tran(name, sc, corner, work, hb):
     t0 = time.time()
     errs = []
     for k, opts in enumerate(OPTION_SETS):
+        uic = opts.endswith(" uic")
         deck = ng.render(tpl, corner, includes=[os.path.join(NET, f"{BLOCK}_{p}.spice") for p in PARTS],
-                         extra={"OPTIONS": opts, "VDD_PWL": pwl(sc["pwl"]), "REL": sc["rel"], "HD": 0,
+                         extra={"OPTIONS": opts[:-4] if uic else opts, "UIC": "uic" if uic else "", "VDD_PWL": pwl(sc["pwl"]), "REL": sc["rel"], "HD": 0,
                                 "CODE_SOURCES": code_sources(), "LOAD": sc["load"], "TSTEP": sc["tstep"],
                                 "TSTOP": sc["tstop"], "TMAX": sc["tmax"], "VCE_LETS": "\n".join(lets),
                                 "VCE_VECS": vecs, "NAME": name})

@@ -26,7 +26,7 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran {TSTEP} {TSTOP} 0 {TMAX}
+tran {TSTEP} {TSTOP} 0 {TMAX} {UIC}
 let idd = -i(VDD)
 {VCE_LETS}
 wrdata {NAME}.dat v(vdd) idd v(xdut.pbias) v(cmp) v(good) v(vddl) v(rst_n) {VCE_VECS}
