@@ -180,7 +180,7 @@ def main():
     i_div = (3.3 - vs33) / RT
     i_brok = (vs33 - VBE_100n[27]) / R2
     budget = {"divider incl. trim sink": i_div * 1e9, "bandgap comparator": i_brok * 1e9,
-              "PTAT generator (2 branches)": 2 * I_GEN * 1e9, "2nd stage + glitch filter": 50,
+              "PTAT generator (2 branches)": 2 * I_GEN * 1e9, "2nd stage + glitch filter": 120,
               "cascode/bias distribution": 50, "power-on / rst_n hold path": 50,
               "vddl follower bias": 50, "controller leakage (27 C)": 100}
     for n, v in budget.items():
@@ -194,8 +194,12 @@ def main():
     out("Q2 V_CE = VBE + I0*R1 (collector at base) at -40 C", VBE_100n[-40] + 0.043, "V")
 
     print("# H11 glitch filter")
-    C_F, I_F, DV_F = 1.0e-12, 60e-9, 0.5
-    out("t = C dV / I", C_F * DV_F / I_F * 1e6, "us")
+    C_F, I_F, DV_F = 0.45e-12, 60e-9, 0.5          # cmim 13 x 23 um (revised, session 3)
+    t_f = out("t = C dV / I", C_F * DV_F / I_F * 1e6, "us")
+    # brown-out delay of the comparator: n1 slewed by the Brokaw imbalance (~40 nA at 45 mV
+    # below the trip at vs) into ~0.1 pF through ~1.2 V, then the 2nd stage (~4 us measured)
+    t_c = out("comparator delay (n1 slew + 2nd stage)", 0.1e-12 * 1.2 / 40e-9 * 1e6 + 4, "us")
+    out("caught dip width = t_F + comparator delay", t_f + t_c, "us")
 
     print("# H13 timebase")
     f = out("f_osc", 40e3, "Hz")

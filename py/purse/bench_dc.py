@@ -37,6 +37,11 @@ STEP_FINE = 2e-3      # trip sweeps near the target (crossing interpolated: < 1 
 STEP_WIDE = 5e-3      # code 0 / 575 sweeps
 STEP_MC = 4e-3        # Monte Carlo dies (error < 2 mV = 0.07 %, a tenth of the trip-accuracy limit)
 T_TRIM = 27
+# Newton iterations per DC-sweep point (ngspice default 50). With the default, a point that
+# does not converge from the previous one falls back to gmin/source stepping from scratch and
+# can land on another branch of the circuit (at mos_ss -40 C the bias jumped to a low-current
+# state between 3.35 and 3.3 V: a 'trip' of 3.28 V that a slow transient ramp does not show).
+ITL2 = 500
 
 PORTS = (["vdd", "0", "vddl", "pbias", "por_n", "cmp", "hyst_on"]
          + [f"cell_en{k}" for k in range(15, -1, -1)] + [f"fine{b}" for b in range(5, -1, -1)])
@@ -135,7 +140,7 @@ def _sub_deck(hbts, lines, temp):
     return f"""* {BLOCK} DC trip bench, one sweep (core, hysteresis switch forced)
 {{MODELS}}
 {{NETLIST}}
-.option rshunt=1e12
+.option rshunt=1e12 itl2={ITL2}
 VDD vdd 0 {V_TOP} ac 1
 Vhy hyst_on 0 {VL}
 {sources}
@@ -202,8 +207,8 @@ echo "MEAS d=$&d"
     st = STEP_MC if light else STEP_FINE
     for t in temps:
         tn = str(t).replace("-", "m")
-        trip_at(v, VL, f"fall_T{tn}", 2.75, st, t, top=3.35)
-        trip_at(v, 0, f"rise_T{tn}", 2.85, st, t, top=3.4)
+        trip_at(v, VL, f"fall_T{tn}", 2.75, st, t)
+        trip_at(v, 0, f"rise_T{tn}", 2.85, st, t)
         if not light:
             r = run(code_lines(v, VL) + f"\ndc VDD {V_TOP} 0 -50m\n{vl}\n{vce_update(n)}", t)
             m[f"vce_sweep_T{tn}"] = r["vcemax"] if r else float("nan")

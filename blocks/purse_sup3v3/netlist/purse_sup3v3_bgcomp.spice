@@ -2,7 +2,7 @@
 * out = high when vs > trip (~1.022 V sim, tt). Kit devices only.
 * Pins: vdd vss vs out
 * Params: lr1 = length of each of 4 R1 segments, lr2 = length of each of 16 R2 segments (tuned 44.4u for min drift) (rhigh w=0.5u)
-.subckt purse_sup3v3_bgcomp vdd vss vs out lr1=46.5u lr2=44.4u lb=100u
+.subckt purse_sup3v3_bgcomp vdd vss vs out lr1=46.5u lr2=44.4u lb=100u ls=25u
 * ---- Brokaw core ----
 * HBTs carry selft=0 (the kit's self-heating switch), as in the bias: at <= 100 nA and V_CE < 1 V
 * the dissipation is < 0.1 uW (< 1 mK with the kit's rth); with self-heating on, VBIC aborted a
@@ -55,17 +55,21 @@ XMPD pd pd vdd vdd sg13_hv_pmos w=1u l=20u ng=1 m=1
 XMP2 n2 n2 vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
 XMP1 n1 n2 vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
 * n1 hold-up cap to vdd: absorbs the charge drawn when the Q1 collector/cascode wakes up
-* during a VDD ramp (otherwise n1 dips -> false 'good' glitch)
-XCN1 vdd n1 cap_cmim w=5e-6 l=5e-6
+* during a VDD ramp (otherwise n1 dips -> false 'good' glitch). Speed (session 3): n1 is
+* slewed by the ~20-100 nA imbalance of the Brokaw pair, so its capacitance sets the
+* brown-out delay: CN1 9 um2 (was 25), M4 1u/2u (was 2u/20u, 40 um2 of gate on n1 plus its
+* Miller capacitance), MNS l=ls=25u (4x the o1 sink, +70 nA), XCO1 25 um2, XMI1p l=2u:
+* delay for a 45 mV step below the trip at vs 6.5 us tt / 10.8 us ss -40 C (was 68 / 111 us).
+XCN1 vdd n1 cap_cmim w=3e-6 l=3e-6
 * ---- second stage: PMOS CS, NMOS sink (gate vs, copy of bias) ----
-XMNS o1 vs vss vss sg13_hv_nmos w=0.5u l={lb} ng=1 m=1
-XM4  o1 n1 vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMNS o1 vs vss vss sg13_hv_nmos w=0.5u l={ls} ng=1 m=1
+XM4  o1 n1 vdd vdd sg13_hv_pmos w=1u l=2u ng=1 m=1
 * ---- output buffer (two inverters) ----
 * o1 hold-down cap against VDD-ramp coupling (M4 off, MNS not yet biased)
-XCO1 o1 vss cap_cmim w=10e-6 l=10e-6
+XCO1 o1 vss cap_cmim w=5e-6 l=5e-6
 * first inverter skewed low-threshold (strong N, weak P)
 XMI1n o2 o1 vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
-XMI1p o2 o1 vdd vdd sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XMI1p o2 o1 vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 m=1
 XMI2n out o2 vss vss sg13_hv_nmos w=0.5u l=2u ng=1 m=1
 XMI2p out o2 vdd vdd sg13_hv_pmos w=1u l=2u ng=1 m=1
 .ends purse_sup3v3_bgcomp

@@ -1,15 +1,16 @@
 * purse_sup3v3_filt : glitch filter (current-starved integrator + threshold stage)
 * cmp (vddl logic, 1 = rail good). While cmp = 0 a PTAT current (~60 nA at 27 C,
-* hv pmos 2.4u/20u from pbias) charges C_F (cmim 26u x 23u, ~0.9 pF) from 0; an hv
+* hv pmos 2.4u/20u from pbias) charges C_F (cmim 13u x 23u, ~0.45 pF) from 0; an hv
 * NMOS (gate vf) with a 12.5 nA PTAT load flips when vf reaches about its
-* threshold (~0.5 V) -> good falls after t_F = C*Vth/I (~8 us).
+* threshold (~0.5 V) -> good falls after t_F = C*Vth/I (~4 us; with the comparator's
+* 5-11 us brown-out delay the caught dip width is ~10-20 us, spec 2..20 us).
 * cmp = 1 resets C_F at once (hv NMOS, gate cmp) and opens the source (hv PMOS
 * switch whose gate is cmp level-shifted to vdd): dips do not accumulate; good
 * RISES FAST (~1 us after cmp rises).
 * Static current (cmp = 1, good = 1): leakage only (source switched off, threshold
 * NMOS off, level shifter static-free).
 * Pins: vdd vss vddl pbias cmp good
-.subckt purse_sup3v3_filt vdd vss vddl pbias cmp good cw=26u
+.subckt purse_sup3v3_filt vdd vss vddl pbias cmp good cw=13u
 * ---- cmp -> vdd level (cmph = vdd when cmp = 1)
 XLS vdd vss vddl cmp cmph purse_sup3v3_lsup
 * ---- integrator

@@ -22,11 +22,28 @@ The hysteresis switch is driven by a bench source (`hyst_on` = 1: RH shorted,
 falling-trip divider; 0: rising-trip divider), so the comparator is
 monostable and a trip is the VDD at which `cmp` crosses vddl/2 in a DC sweep
 (2 mV steps, linear interpolation: error < 1 mV = 0.03 %). Every sweep
-starts well above the trip and steps down: a fresh operating point close to
+starts at 3.6 V and steps down: a fresh operating point close to
 the trip does not converge (comparator gain ~1000 from VDD to its first
 stage), a continuation does. `.option rshunt=1e12` (≤ 3.6 pA per node, below
 0.1 % of a unit cell) lets the operating point at 3.6 V converge at every trim
-code.
+code. `.option itl2=500` (Newton iterations per sweep point; default 50):
+with the default, a point that does not converge from the previous one falls
+back to gmin/source stepping from scratch and can land on another branch of
+the circuit. At mos_ss, −40 °C the bias jumped to a low-current state
+between 3.35 and 3.3 V and the "trip" read 3.28 V, while a slow transient ramp
+of the same deck stayed on the started branch; with itl2 = 500 the sweep
+gives 2.993 V. The op at 3.4 V with the rising-trip divider does not converge
+at mos_ss −40 °C, so the rising sweeps start at 3.6 V too.
+
+## Full-block transients: solver options
+
+The first option set is `.option method=gear reltol=1e-4 trtol=1
+pivrel=1e-2` with `tran … uic` (every node at 0 V at t = 0, which is the
+operating point at VDD = 0). At mos_ss, −40 °C the t = 0 op failed (gmin and
+source stepping) and every earlier set aborted with VBIC "timestep too small"
+in the bias HBTs at the start-up kick (VDD ≈ 1.14 V) or when the comparator
+switched; this set completes every scenario at mos_ss, −40 °C. The older sets
+remain as fall-backs; the set used is in each record's conditions.
 
 Trim is found as the controller finds it (RTL: 10-bit SAR for the largest
 code with `cmp` = 1 at VDD = 3.000 V, `hyst_dis` = 1, 27 °C): each decision
@@ -66,7 +83,11 @@ step set by the noise bandwidth (trnoise NT = 1/(2·π/2·f3)).
 
 ## Findings the benches exposed (see the issue notes)
 
-- The comparator's open-loop bandwidth is ~72 Hz (time constant ≈ 2.2 ms),
+- The comparator's open-loop bandwidth was ~72 Hz (time constant ≈ 2.2 ms),
   while the controller gives each enrolment decision DEC_CYCLES = 16 clocks
-  ≈ 400 µs: a decision close to balance does not settle. This matters for
-  the fingerprint (issue 5), not for the DC trip.
+  ≈ 400 µs: a decision close to balance did not settle. Its brown-out delay
+  (45 mV step below the trip at `vs`) was 68 µs tt and 111 µs mos_ss −40 °C,
+  so `glitch_filter_time` read 35–115 µs against 2–20 µs. Session 3 cut the
+  capacitance on n1 and sped up the second stage (hand analysis H11): 6.5 µs
+  tt, 10.8 µs mos_ss −40 °C; the glitch filter's C_F went from 1 pF to
+  0.45 pF.

@@ -142,18 +142,18 @@ trip_fall + hysteresis: 3.0575…3.1225 V.
 | divider incl. trim sink at mid code ((3.3 − 0.997)/6 MΩ) | 384 |
 | bandgap comparator ((V_S − V_BE)/R2) | 272 |
 | PTAT bias generator, 2 × 50 nA | 100 |
-| second stage + glitch filter | 50 |
+| second stage (MNS 0.5/25 µm, revised from 0.5/100 µm for speed, H11) + glitch filter | 120 |
 | cascode gate bias and distribution | 50 |
 | power-on / rst_n hold path | 50 |
 | vddl follower bias | 50 |
 | controller leakage (~150 flip-flops × 0.47 nA + gates) | 100 |
-| **static total** | **1056** |
+| **static total** | **1126** |
 | oscillator (only during stretch and enrolment) | 100 |
 | logic switching (50 pF·1.2 V·40 kHz·0.1, drawn from 3.3 V) | 240 |
 
 Spec `iq_3v3`: typ 1.0, **max 1.5 µA** (50 % allowance on the analog estimate);
 `iq_3v6`: the divider and comparator grow with VDD (+10 %) → max 1.7 µA;
-`iq_run_3v3`: 1.06 + 0.1 + 0.24 = 1.4 µA → max 2.0 µA (the brief's aim). At
+`iq_run_3v3`: 1.13 + 0.1 + 0.24 = 1.47 µA → max 2.0 µA (the brief's aim). At
 mos_ff/125 °C rhigh falls 20 % (+25 % analog current) and standard-cell
 leakage rises ~14× (liberty slow/125 °C is 5×; fast at 125 °C is not
 characterised, estimated 3× more) → 1.3 µA analog + 1.4 µA logic ≈ 2.7 µA;
@@ -190,13 +190,28 @@ stretch restart → spec `ramp_rise_slow` min 100 ms (the brief's range).
 <a id="H11"></a>
 ## H11 Glitch filter
 
-A dip to 5 % below the falling trip (2.85 V) overdrives `vs` by 52 mV; the
-comparator answers in ≈ 1 µs (2nd-stage slewing at 25 nA into 50 fF). The
-filter is a current-starved integrator: a 60 nA PTAT current charges C_F = 1 pF
-(cmim) through ΔV = 0.5 V before the brown-out reaches the controller:
-**t_F = C·ΔV/I = 8.3 µs**. Spread: PTAT/rhigh current ±30 % over temperature
-and corners, cmim ±10 %, threshold ±15 % → 4…16 µs. Spec
+A dip to 5 % below the falling trip (2.85 V) overdrives `vs` by 45 mV. The
+brown-out delay of the comparator is set by how fast the first-stage node n1 is
+slewed by the Brokaw pair's current imbalance (≈ 40 nA at 45 mV) into its
+capacitance (≈ 0.1 pF: mirror drain, cascode, CN1 9 µm², the 1/2 µm M4 gate)
+through ≈ 1.2 V, **≈ 3 µs**, plus the second stage (MNS sink 0.5/25 µm into
+o1 and the inverter), ≈ 4 µs measured: **≈ 7 µs**. The filter is a
+current-starved integrator: a 60 nA PTAT current charges C_F = 0.45 pF (cmim
+13 × 23 µm) through ΔV = 0.5 V before the brown-out reaches the controller:
+**t_F = C·ΔV/I = 3.75 µs**. Caught dip width ≈ t_F + delay ≈ **11 µs**.
+Spread: PTAT/rhigh current ±30 % over temperature and corners, cmim ±10 %,
+threshold ±15 %, comparator delay ×1.6 at mos_ss −40 °C → 6…20 µs. Spec
 `glitch_filter_time`: **2…20 µs** (the brief's window), typ 8 µs.
+
+Revision (session 3, design, not a spec change): the first design assumed the
+comparator answers in ≈ 1 µs; the benches measured a brown-out delay of 68 µs
+(tt) and 111 µs (mos_ss, −40 °C) for a 45 mV step at `vs`, because M4 was a
+2/20 µm PMOS (40 µm² of gate plus its Miller capacitance on n1), CN1 was
+25 µm², and the second stage sank only a few nA (MNS 0.5/100 µm) into a
+100 µm² hold-down cap. M4 is now 1/2 µm, CN1 9 µm², MNS 0.5/25 µm (+70 nA
+static), XCO1 25 µm², the first buffer PMOS 0.5/2 µm: 6.5 µs tt, 10.8 µs
+mos_ss −40 °C, 5.7 µs mos_ff 125 °C (`vs` step on the comparator alone). C_F
+went from 1 pF to 0.45 pF so that delay + filter stays inside 20 µs at mos_ss.
 
 <a id="H12"></a>
 ## H12 Lowest VDD with reset held
