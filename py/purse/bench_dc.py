@@ -42,6 +42,9 @@ T_TRIM = 27
 # can land on another branch of the circuit (at mos_ss -40 C the bias jumped to a low-current
 # state between 3.35 and 3.3 V: a 'trip' of 3.28 V that a slow transient ramp does not show).
 ITL2 = 500
+# Newton iterations of the first operating point (default 100): at -40 C a Monte Carlo die's
+# op at 3.6 V failed gmin and source stepping with the default and converges with 500.
+ITL1 = 500
 
 PORTS = (["vdd", "0", "vddl", "pbias", "por_n", "cmp", "hyst_on"]
          + [f"cell_en{k}" for k in range(15, -1, -1)] + [f"fine{b}" for b in range(5, -1, -1)])
@@ -140,7 +143,7 @@ def _sub_deck(hbts, lines, temp):
     return f"""* {BLOCK} DC trip bench, one sweep (core, hysteresis switch forced)
 {{MODELS}}
 {{NETLIST}}
-.option rshunt=1e12 itl2={ITL2}
+.option rshunt=1e12 itl1={ITL1} itl2={ITL2}
 VDD vdd 0 {V_TOP} ac 1
 Vhy hyst_on 0 {VL}
 {sources}
