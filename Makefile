@@ -9,7 +9,7 @@ SPEC   := spec/$(BLOCK).yaml
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/py
 
-.PHONY: all help venv refs test check-spec datasheet tools clean kit-facts hand benches-short faults
+.PHONY: all help venv refs test bench-test check-spec datasheet tools clean kit-facts hand benches-short faults
 
 all: datasheet ## characterise the block and write its datasheet (main job)
 
@@ -67,6 +67,9 @@ docs/$(BLOCK)_datasheet.md: $(BUILD)/$(BLOCK)/results.json $(SPEC) py/purse/data
 
 test: venv tools refs $(BUILD)/ctrl_flow/out/purse_sup3v3_ctrl.gds ## run the test suite (what CI runs; hardens the controller first)
 	PURSE_SLOW_TESTS=1 $(PY) -m pytest -q tests
+
+bench-test: venv ## short benches, 20-die Monte Carlo and circuit faults against the spec (slow; not in CI yet)
+	PURSE_BENCH_TESTS=1 $(PY) -m pytest -q tests/test_benches.py tests/test_faults.py
 
 clean: ## remove build/
 	rm -rf $(BUILD)

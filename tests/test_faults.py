@@ -1,0 +1,46 @@
+"""Planted-fault campaign (purse.faults), short form: the circuit faults
+(bandgap ratio device mis-sized, shorted trim-DAC unit cell) must fail the
+trip rows of the DC bench while the clean design passes them; the layout
+faults are run by tests/test_layout.py on the same functions. Slow (minutes)."""
+import shutil
+
+import pytest
+
+from purse import faults
+
+import os
+
+# Not yet in CI (issue 3 open): the 20-die campaign takes ~30 min on 8 loaded cores and, at the
+# last run, Monte Carlo dies still failed their -40 C operating point and one die read +1.4 %
+# trip accuracy at 125 C. Run with PURSE_BENCH_TESTS=1 (make bench-test).
+pytestmark = [pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed"),
+              pytest.mark.skipif(os.environ.get("PURSE_BENCH_TESTS") != "1",
+                                 reason="opt-in: PURSE_BENCH_TESTS=1 (not in CI until issue 3 passes)")]
+
+
+def test_circuit_faults_caught(capsys):
+    rc = faults.main(["--only", ",".join(faults.CIRCUIT)])
+    out = capsys.readouterr().out
+    print(out)
+    assert "clean            PASS" in out
+    for n in faults.CIRCUIT:
+        assert f"{n:16} CAUGHT" in out, out
+    assert rc == 0
+
+
+def test_fault_is_planted_in_a_copy_only():
+    before = open(f"{faults.bench_dc.NETDIR}/purse_sup3v3_bgcomp.spice").read()
+    d = faults.faulted_netdir("bg_ratio")
+    assert d.startswith(faults.OUT)
+    after = open(f"{d}/purse_sup3v3_bgcomp.spice").read()
+    assert after.count("npn13G2") == before.count("npn13G2") - 2
+    assert open(f"{faults.bench_dc.NETDIR}/purse_sup3v3_bgcomp.spice").read() == before
+
+
+def test_unplantable_fault_is_an_error():
+    with pytest.raises(faults.FaultSetupError):
+        faults.bg_ratio("* a netlist without the 8x device\n")
+
+
+def test_unknown_fault_name_exits_2():
+    assert faults.main(["--only", "no_such_fault"]) == 2

@@ -68,6 +68,7 @@ only NumPy and SciPy, so `make venv` installs `pypuf` and `scipy` with
 make benches-short   # DC trip + noise, full-block transients at mos_tt/ss/ff, 20-die Monte Carlo
 make                 # the same at all five MOS corners, -40/27/125 C, 60 dies; then the datasheet
 make faults          # planted faults: each must be caught, the clean design must pass
+make bench-test      # the short benches + 20-die Monte Carlo + circuit faults as pytest (slow; not in CI yet, issue 3)
 make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) and LVS
 ./purse ramp --pwl tests/cases/ramp_fast_10us.csv --json out.json [--plot out.png]
 ./purse puf RESPONSES.json --out DIR
