@@ -42,8 +42,9 @@ T_TRIM = 27
 # can land on another branch of the circuit (at mos_ss -40 C the bias jumped to a low-current
 # state between 3.35 and 3.3 V: a 'trip' of 3.28 V that a slow transient ramp does not show).
 ITL2 = 500
-# Newton iterations of the first operating point (default 100): at -40 C a Monte Carlo die's
-# op at 3.6 V failed gmin and source stepping with the default and converges with 500.
+# Newton iterations of the first operating point (default 100): at -40 C the op at 3.6 V of
+# Monte Carlo die 1 (seed 1002) failed gmin and source stepping with the default and converges
+# with 500; die 2 (seed 1003) still does not (open: issue 3 notes).
 ITL1 = 500
 
 PORTS = (["vdd", "0", "vddl", "pbias", "por_n", "cmp", "hyst_on"]
