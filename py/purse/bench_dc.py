@@ -136,7 +136,7 @@ echo "MEAS noise_done=1"
 """
 
 
-def _sub_deck(hbts, lines, temp):
+def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2)):
     """One short ngspice session (fresh state): code/hysteresis set in lines."""
     sources = "\n".join([f"Vce{k} cell_en{k} 0 0" for k in range(16)]
                         + [f"Vf{b} fine{b} 0 0" for b in range(6)])
@@ -144,7 +144,7 @@ def _sub_deck(hbts, lines, temp):
     return f"""* {BLOCK} DC trip bench, one sweep (core, hysteresis switch forced)
 {{MODELS}}
 {{NETLIST}}
-.option rshunt=1e12 itl1={ITL1} itl2={ITL2}
+.option rshunt=1e12 itl1={itl[0]} itl2={itl[1]}
 VDD vdd 0 {V_TOP} ac 1
 Vhy hyst_on 0 {VL}
 {sources}
@@ -171,9 +171,9 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False):
     m = {"vce_max": 0.0}
     k = [0]
 
-    def run(lines, temp, key=None):
+    def run(lines, temp, key=None, itl=(ITL1, ITL2)):
         k[0] += 1
-        text = ngspice.render(_sub_deck(hbts, lines, temp), corner, temp=temp, includes=files)
+        text = ngspice.render(_sub_deck(hbts, lines, temp, itl), corner, temp=temp, includes=files)
         try:
             r = ngspice.run(text, workdir, f"{name}_{k[0]:02d}", timeout=900)
         except ngspice.SimError:
@@ -200,9 +200,16 @@ echo "MEAS d=$&d"
         bit //= 2
     m["code_trim"] = float(v)
 
-    def trip_at(code, hy, nm, lo, step, temp, top=V_TOP):
-        r = run(code_lines(code, hy) + "\n" + trip(nm, hy, lo, step, vl, n, top), temp)
-        m[nm] = r.get(nm, -1.0) if r else -1.0
+    def trip_at(code, hy, nm, lo, step, temp):
+        """First (start voltage, Newton limits) that gives a crossing: 3.6 V with itl 500
+        (mos_ss -40 C needs both), else 3.4 V with ngspice's defaults (at mos_ff some sweeps
+        abort at the comparator's switching point with itl2 = 500 and pass without)."""
+        m[nm] = -1.0
+        for top, itl in ((V_TOP, (ITL1, ITL2)), (3.4, (100, 50)), (V_TOP, (100, 50))):
+            r = run(code_lines(code, hy) + "\n" + trip(nm, hy, lo, step, vl, n, top), temp, itl=itl)
+            if r and r.get(nm, 0.0) > 0.5:
+                m[nm] = r[nm]
+                return
 
     trip_at(CODE_MID, VL, "mid_fall", 2.4, STEP_MC if light else STEP_FINE, T_TRIM)
     if not light:
