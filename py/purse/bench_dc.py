@@ -4,7 +4,8 @@ One short ngspice process per sweep, per corner (or Monte Carlo die). The hyster
 forced by a bench source (hyst_on = 1: RH shorted, falling-trip divider; 0:
 rising-trip divider), so the comparator is monostable and each trip is the
 VDD at which v(cmp) crosses vddl/2 in a DC sweep. Every sweep starts at 3.6 V
-(where the operating point converges) and steps down: a fresh `op` close to
+(where the operating point converges; a trip sweep without a crossing is retried,
+see trip_at) and steps down: a fresh `op` close to
 the trip does not converge (the comparator's gain), a continuation does.
 
   1. trim search as the controller does it (rtl: 10-bit SAR for the largest

@@ -33,7 +33,11 @@ the circuit. At mos_ss, −40 °C the bias jumped to a low-current state
 between 3.35 and 3.3 V and the "trip" read 3.28 V, while a slow transient ramp
 of the same deck stayed on the started branch; with itl2 = 500 the sweep
 gives 2.993 V. The op at 3.4 V with the rising-trip divider does not converge
-at mos_ss −40 °C, so the rising sweeps start at 3.6 V too.
+at mos_ss −40 °C, so the rising sweeps start at 3.6 V too. A trip sweep that
+finds no crossing is run again from 3.4 V with ngspice's default Newton limits,
+then from 3.6 V with the defaults (at mos_ff, 27 °C some sweeps abort at the
+comparator's switching point with itl2 = 500; two still fail every try, see
+the issue 3 notes).
 
 ## Full-block transients: solver options
 
