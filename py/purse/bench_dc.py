@@ -1,21 +1,19 @@
 """DC trip bench of purse_sup3v3 on its trip-setting core (purse_sup3v3_core).
 
-One short ngspice process per sweep, per corner (or Monte Carlo die). The hysteresis switch is
-forced by a bench source (hyst_on = 1: RH shorted, falling-trip divider; 0:
-rising-trip divider), so the comparator is monostable and each trip is the
-VDD at which v(cmp) crosses vddl/2 in a DC sweep. Every sweep starts at 3.6 V
-(where the operating point converges; a trip sweep without a crossing is retried,
-see trip_at) and steps down: a fresh `op` close to
-the trip does not converge (the comparator's gain), a continuation does.
+The hysteresis switch is forced by a bench source (hyst_on = 1: RH shorted,
+falling-trip divider; 0: rising-trip divider), so the comparator is monostable.
+The trip is measured in closed loop (see O1 below): a bench VCVS servoes VDD so
+that the comparator sits on its threshold, and v(vdd) of that operating point is
+the trip. Two ngspice sessions per corner (or Monte Carlo die):
 
-  1. trim search as the controller does it (rtl: 10-bit SAR for the largest
-     code v in 0..575 with cmp = 1 at VDD = 3.000 V, hyst_dis = 1), at 27 C:
-     each decision is v(cmp) at the end of a sweep 3.6 -> 3.0 V;
-  2. falling trip at the mid code 288 (untrimmed) and at codes 0 and 575
-     (trim span), 27 C;
-  3. falling and rising trip at the trimmed code at each temperature;
-  4. V_CE of every npn13G2 in every sweep, and over a sweep 3.6 -> 0 V.
-The trip is interpolated linearly between sweep points (step STEP_FINE).
+  1. at 27 C: the trim search as the controller does it (rtl: 10-bit SAR for the
+     largest code in 0..575 with cmp = 1 at VDD = 3.000 V, hyst_dis = 1), one
+     closed-loop op per decision; the falling trip at the mid code 288
+     (untrimmed) and at codes 0 and 575 (trim span);
+  2. falling and rising trip at the trimmed code over temperature: `dc temp`
+     sweeps from 27 C to each other temperature (trip vs T curve, ~7 K steps);
+  3. V_CE of every npn13G2 in every analysis, and over an open-loop sweep
+     VDD 3.6 -> 0 V at each temperature (corners; not for Monte Carlo dies).
 """
 import argparse
 import glob
@@ -33,20 +31,22 @@ BENCHES = os.path.join(ROOT, "build", BLOCK, "benches")
 V_TARGET = 3.000      # trim target, tester VDD (spec trip_fall typ)
 CODE_MID, CODE_MAX = 288, 575
 VL = 1.2              # controller logic level on the DAC switches and hyst_on
-V_TOP = 3.6           # every sweep starts here
-STEP_FINE = 2e-3      # trip sweeps near the target (crossing interpolated: < 1 mV)
-STEP_WIDE = 5e-3      # code 0 / 575 sweeps
-STEP_MC = 4e-3        # Monte Carlo dies (error < 2 mV = 0.07 %, a tenth of the trip-accuracy limit)
+V_TOP = 3.6           # top of the V_CE sweeps (3.6 -> 0 V)
 T_TRIM = 27
-# Newton iterations per DC-sweep point (ngspice default 50). With the default, a point that
-# does not converge from the previous one falls back to gmin/source stepping from scratch and
-# can land on another branch of the circuit (at mos_ss -40 C the bias jumped to a low-current
-# state between 3.35 and 3.3 V: a 'trip' of 3.28 V that a slow transient ramp does not show).
-ITL2 = 500
-# Newton iterations of the first operating point (default 100): at -40 C the op at 3.6 V of
-# Monte Carlo die 1 (seed 1002) failed gmin and source stepping with the default and converges
-# with 500; die 2 (seed 1003) still does not (open: issue 3 notes).
-ITL1 = 500
+# The trip is measured in closed loop: a bench VCVS servoes VDD = VB - v(o1), where o1 is
+# the comparator's second-stage output (gain VDD -> o1 about 1e5, rising with VDD), so
+# the operating point sits on the comparator's threshold and v(vdd) there is the trip;
+# o1 anywhere in its linear range moves the servoed VDD by < 40 uV (o1 swing / gain).
+# VB = 4.5 V puts o1 at 1.5 V for a 3.0 V trip; the VDD window is VB - 3.6 .. VB.
+# An op near the trip in open loop does not converge (the comparator's gain) and at
+# -40 C the open-loop op at 3.6 V of some Monte Carlo dies failed every stepping method;
+# the closed loop converges from scratch, and temperature is reached by `dc temp`
+# continuation from the 27 C point.
+O1 = "xcore.xbg.o1"
+VB = 4.5
+O1_MIN = 0.1          # o1 closer than this to a rail: the loop ran out of range (no trip)
+# Newton iterations per DC-sweep point and of the first op (ngspice defaults 50/100).
+ITL1 = ITL2 = 500
 
 PORTS = (["vdd", "0", "vddl", "pbias", "por_n", "cmp", "hyst_on"]
          + [f"cell_en{k}" for k in range(15, -1, -1)] + [f"fine{b}" for b in range(5, -1, -1)])
@@ -69,25 +69,61 @@ def set_code(var):
 
 
 def vce_update(n):
-    """Lines that fold the V_CE maximum of the last sweep into `vcemax`."""
+    """Lines that fold the V_CE maximum of the last analysis into `vcemax`."""
     out = []
     for i in range(n):
         out += [f"let mm = vecmax(vce{i})", "if mm > vcemax", "let vcemax = mm", "end"]
     return "\n".join(out)
 
 
-def trip(name, hy, lo, step, vce_lines, n_hbt, top=V_TOP):
-    """Sweep VDD from top down to lo with hyst_on = hy; MEAS the crossing
-    (0, read as NaN, when the comparator never switches in the range)."""
-    return f"""alter Vhy dc = {hy}
-dc VDD {top} {lo} -{step}
-meas dc mt when v(cmp)={VL / 2} fall=1
-let mt0 = mt
-echo "MEAS {name}=$&mt0"
-{vce_lines}
-{vce_update(n_hbt)}
-setplot const
-destroy all"""
+# cleared in the const plot before each analysis: a failed analysis leaves no stale value
+RESET = "setplot const\n" + "\n".join(f"let {v} = 0" for v in ("tv", "ov", "ok", "tt", "np", "mt0"))
+# A closed-loop op from scratch sometimes fails (gmin, source stepping and the transient op
+# all give up; which ones fail changes with any perturbation of the Newton path, even an
+# `alter` to the same value): each analysis is retried with VB moved, which shifts o1 by
+# the same amount and the trip by < 10 uV.
+VB_RETRY = (4.35, 4.65)
+
+
+def _with_retries(analysis, vce_lines, n_hbt):
+    """analysis: lines that run one analysis and set tt (trips) from it."""
+    out = [RESET, analysis]
+    for vb in VB_RETRY:
+        out += ["let good = vecmax(tt)", "if good lt 0.5", RESET, f"alter Vb dc = {vb}", analysis,
+                f"alter Vb dc = {VB}", "end"]
+    return "\n".join(out + [vce_lines, vce_update(n_hbt)])
+
+
+def _trips():
+    """tt = v(vdd) where o1 is inside its linear range, else 0 (no trip)."""
+    return "\n".join(["let tv = v(vdd)", f"let ov = v({O1})",
+                      f"let ok = (ov gt {O1_MIN}) and (ov lt tv - {O1_MIN})", "let tt = tv * ok"])
+
+
+def loop_op(name, vce_lines, n_hbt):
+    """Closed-loop op: MEAS name = the servoed VDD, or 0 (read as NaN) when no attempt
+    converged or o1 is outside its linear range (the loop's VDD window misses the trip)."""
+    return "\n".join([_with_retries("op\n" + _trips(), vce_lines, n_hbt),
+                      "let mt0 = vecmax(tt)", f'echo "MEAS {name}=$&mt0"', "setplot const", "destroy all"])
+
+
+def temp_points(t_end):
+    """Temperatures of a DC temperature sweep from T_TRIM to t_end (the continuation
+    from the 27 C operating point; about 7 K steps)."""
+    n = max(1, round(abs(t_end - T_TRIM) / 7))
+    return [T_TRIM + (t_end - T_TRIM) * i / n for i in range(n + 1)]
+
+
+def temp_sweep(pre, t_end, vce_lines, n_hbt):
+    """Closed-loop `dc temp` T_TRIM -> t_end: MEAS <pre>_<i> = trip at temp_points()[i]
+    (points the sweep did not reach, or where o1 left its range, are absent/0)."""
+    pts = temp_points(t_end)
+    step = (t_end - T_TRIM) / (len(pts) - 1)
+    out = [_with_retries(f"dc temp {T_TRIM} {t_end} {step:.6g}\n" + _trips(), vce_lines, n_hbt),
+           "let np = length(tt)"]
+    for i in range(len(pts)):
+        out += [f"if np gt {i}", f"let mt0 = tt[{i}]", f'echo "MEAS {pre}_{i}=$&mt0"', "end"]
+    return "\n".join(out + ["setplot const", "destroy all"])
 
 
 def noise_deck(code, v_trip, temp=T_TRIM, loop_gain=0.01):
@@ -137,16 +173,18 @@ echo "MEAS noise_done=1"
 """
 
 
-def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2)):
-    """One short ngspice session (fresh state): code/hysteresis set in lines."""
+def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2), loop=True):
+    """One short ngspice session (fresh state): code/hysteresis set in lines.
+    loop: VDD servoed to the trip (bench VCVS on o1), else a plain VDD source."""
+    supply = (f"Vb vb 0 {VB}\nEloop vdd vb {O1} 0 -1" if loop else f"VDD vdd 0 {V_TOP}")
     sources = "\n".join([f"Vce{k} cell_en{k} 0 0" for k in range(16)]
                         + [f"Vf{b} fine{b} 0 0" for b in range(6)])
-    init = "\n".join(f"let {v} = 0" for v in "c tc ff fb fv mm vcemax d mt0".split())
+    init = "\n".join(f"let {v} = 0" for v in "c tc ff fb fv mm vcemax code bit good".split())
     return f"""* {BLOCK} DC trip bench, one sweep (core, hysteresis switch forced)
 {{MODELS}}
 {{NETLIST}}
 .option rshunt=1e12 itl1={itl[0]} itl2={itl[1]}
-VDD vdd 0 {V_TOP} ac 1
+{supply}
 Vhy hyst_on 0 {VL}
 {sources}
 XCORE {' '.join(PORTS)} {BLOCK}_core
@@ -162,68 +200,99 @@ echo "MEAS vcemax=$&vcemax"
 """
 
 
+def sar_lines(vl, n):
+    """The controller's trim search (rtl: 10-bit SAR for the largest code in 0..CODE_MAX
+    whose falling trip is below V_TARGET, i.e. cmp = 1 at VDD = V_TARGET, hyst_dis = 1),
+    one closed-loop op per decision, in ngspice's control language."""
+    return f"""let code = 0
+let bit = 512
+while bit gt 0.5
+let c = code + bit
+if c lt {CODE_MAX + 0.5}
+{set_code('c')}
+{loop_op('sar_trip', vl, n)}
+if mt0 gt 0.5
+if mt0 lt {V_TARGET}
+let code = c
+end
+end
+end
+let bit = floor(bit / 2)
+end
+echo "MEAS code_trim=$&code"
+"""
+
+
 def measure_split(corner, temps, workdir, name, files, hbts, light=False):
-    """Every sweep in its own ngspice process: a failed operating point then
-    cannot spoil the sweeps after it. light (Monte Carlo dies, faults): no
-    code-0/575 span sweeps and no 3.6 -> 0 V V_CE sweeps, 4 mV steps."""
+    """Session 1 (27 C): SAR trim, untrimmed trip at CODE_MID, trim span (not light).
+    Session 2: falling and rising trip at the trimmed code, `dc temp` from 27 C to
+    each other temperature; a temperature the sweep did not reach is retried with a
+    closed-loop op started at that temperature. Not light: V_CE over an open-loop
+    sweep 3.6 -> 0 V at each temperature. light: Monte Carlo dies and faults."""
     lets, _ = hier.vce_lets(hbts)
     vl = "\n".join(lets)
     n = len(hbts)
     m = {"vce_max": 0.0}
     k = [0]
 
-    def run(lines, temp, key=None, itl=(ITL1, ITL2)):
+    def run(lines, temp, loop=True):
         k[0] += 1
-        text = ngspice.render(_sub_deck(hbts, lines, temp, itl), corner, temp=temp, includes=files)
+        text = ngspice.render(_sub_deck(hbts, lines, temp, loop=loop), corner, temp=temp,
+                              includes=files)
         try:
             r = ngspice.run(text, workdir, f"{name}_{k[0]:02d}", timeout=900)
         except ngspice.SimError:
-            return None
+            return {}
         m["vce_max"] = max(m["vce_max"], r.get("vcemax", 0.0))
         return r
 
     def code_lines(code, hy):
         return f"let c = {code}\n{set_code('c')}\nalter Vhy dc = {hy}"
 
-    v = 0
-    bit = 512
-    while bit >= 1:                       # the controller's SAR at V_TARGET
-        t = v + bit
-        if t <= CODE_MAX:
-            r = run(code_lines(t, VL) + f"""
-dc VDD {V_TOP} {V_TARGET} -20m
-let d = v(cmp)[length(v(cmp)) - 1]
-echo "MEAS d=$&d"
-{vl}
-{vce_update(n)}""", T_TRIM)
-            if r is not None and r.get("d", 0) > VL / 2:
-                v = t
-        bit //= 2
+    def trip(r, key):
+        x = r.get(key, 0.0)
+        return x if x > 0.5 else -1.0
+
+    spans = [] if light else [("c0_fall", 0), ("cmax_fall", CODE_MAX)]
+    lines = [sar_lines(vl, n)]          # Vhy is VL in the deck (no alter before the first op)
+    for nm, code in [("mid_fall", CODE_MID)] + spans:
+        lines += [code_lines(code, VL), loop_op(nm, vl, n)]
+    r = run("\n".join(lines), T_TRIM)
+    if "code_trim" not in r:
+        raise ngspice.SimError(f"{name}: the trim search did not complete (log in {workdir})")
+    v = int(r["code_trim"])
     m["code_trim"] = float(v)
+    for nm, _ in [("mid_fall", CODE_MID)] + spans:
+        m[nm] = trip(r, nm)
 
-    def trip_at(code, hy, nm, lo, step, temp):
-        """First (start voltage, Newton limits) that gives a crossing: 3.6 V with itl 500
-        (mos_ss -40 C needs both), else 3.4 V with ngspice's defaults (at mos_ff some sweeps
-        abort at the comparator's switching point with itl2 = 500 and pass without)."""
-        m[nm] = -1.0
-        for top, itl in ((V_TOP, (ITL1, ITL2)), (3.4, (100, 50)), (V_TOP, (100, 50))):
-            r = run(code_lines(code, hy) + "\n" + trip(nm, hy, lo, step, vl, n, top), temp, itl=itl)
-            if r and r.get(nm, 0.0) > 0.5:
-                m[nm] = r[nm]
-                return
-
-    trip_at(CODE_MID, VL, "mid_fall", 2.4, STEP_MC if light else STEP_FINE, T_TRIM)
+    others = [t for t in temps if t != T_TRIM]
+    lines = []
+    for hy, kind in ((VL, "fall"), (0, "rise")):
+        lines.append(code_lines(v, hy))
+        lines += [temp_sweep(f"{kind}_to{str(t).replace('-', 'm')}", t, vl, n) for t in others]
+        if not others:
+            lines.append(loop_op(f"{kind}_T{T_TRIM}", vl, n))
+    r = run("\n".join(lines), T_TRIM)
+    for hy, kind in ((VL, "fall"), (0, "rise")):
+        for t in others:
+            tn = str(t).replace("-", "m")
+            pts = temp_points(t)
+            for i, tp in enumerate(pts):
+                x = trip(r, f"{kind}_to{tn}_{i}")
+                if x > 0:
+                    m[f"{kind}_curve_{tp:g}"] = x
+            m[f"{kind}_T{T_TRIM}"] = max(m.get(f"{kind}_T{T_TRIM}", -1.0), trip(r, f"{kind}_to{tn}_0"))
+            m[f"{kind}_T{tn}"] = trip(r, f"{kind}_to{tn}_{len(pts) - 1}")
+        if not others:
+            m[f"{kind}_T{T_TRIM}"] = trip(r, f"{kind}_T{T_TRIM}")
+        for t in temps:
+            tn = str(t).replace("-", "m")
+            if m[f"{kind}_T{tn}"] < 0:        # not reached by continuation: a fresh op there
+                m[f"{kind}_T{tn}"] = trip(run(code_lines(v, hy) + "\n" + loop_op("x", vl, n), t), "x")
     if not light:
-        trip_at(0, VL, "c0_fall", 2.0, STEP_WIDE, T_TRIM)
-        trip_at(CODE_MAX, VL, "cmax_fall", 2.0, STEP_WIDE, T_TRIM)
-    st = STEP_MC if light else STEP_FINE
-    for t in temps:
-        tn = str(t).replace("-", "m")
-        trip_at(v, VL, f"fall_T{tn}", 2.75, st, t)
-        trip_at(v, 0, f"rise_T{tn}", 2.85, st, t)
-        if not light:
-            r = run(code_lines(v, VL) + f"\ndc VDD {V_TOP} 0 -50m\n{vl}\n{vce_update(n)}", t)
-            m[f"vce_sweep_T{tn}"] = r["vcemax"] if r else float("nan")
+        for t in temps:
+            r = run(code_lines(v, VL) + f"\ndc VDD {V_TOP} 0 -50m\n{vl}\n{vce_update(n)}", t, loop=False)
+            m[f"vce_sweep_T{str(t).replace('-', 'm')}"] = r.get("vcemax", float("nan"))
     return m
 
 
@@ -307,7 +376,7 @@ def rows(corner_name, m, temps, bench="dc_trip"):
     for t in temps:
         tn = str(t).replace("-", "m")
         f, r = val(f"fall_T{tn}"), val(f"rise_T{tn}")
-        cond = f"trim code {code} (SAR at {V_TARGET} V, {T_TRIM} C), {t} C, DC sweep {STEP_FINE*1e3:g} mV"
+        cond = f"trim code {code} (SAR at {V_TARGET} V, {T_TRIM} C), {t} C, closed-loop op (VDD servoed to the threshold)"
         out += [rec("trip_fall", f, "V", cond), rec("trip_rise", r, "V", cond),
                 rec("trip_accuracy", 100 * (f - V_TARGET) / V_TARGET, "%", cond),
                 rec("hysteresis", 1000 * (r - f), "mV", cond)]

@@ -35,9 +35,7 @@ def run_die(base, k):
     m = bench_dc.measure(corner, TEMPS, work, "dc", light=True)
     rows = bench_dc.rows("mc_die", m, TEMPS, bench="mc_trip")
     for r in rows:
-        r["conditions"] = (f"die {k} (seed {corner['seed']}); "
-                           + r["conditions"].replace(f"DC sweep {bench_dc.STEP_FINE*1e3:g} mV",
-                                                     f"DC sweep {bench_dc.STEP_MC*1e3:g} mV"))
+        r["conditions"] = f"die {k} (seed {corner['seed']}); " + r["conditions"]
     res = {"die": k, "seed": corner["seed"], "raw": m, "measurements": rows}
     tmp = out + ".tmp"
     with open(tmp, "w") as f:

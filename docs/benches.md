@@ -20,24 +20,38 @@ are not rerun.
 
 The hysteresis switch is driven by a bench source (`hyst_on` = 1: RH shorted,
 falling-trip divider; 0: rising-trip divider), so the comparator is
-monostable and a trip is the VDD at which `cmp` crosses vddl/2 in a DC sweep
-(2 mV steps, linear interpolation: error < 1 mV = 0.03 %). Every sweep
-starts at 3.6 V and steps down: a fresh operating point close to
-the trip does not converge (comparator gain ~1000 from VDD to its first
-stage), a continuation does. `.option rshunt=1e12` (≤ 3.6 pA per node, below
-0.1 % of a unit cell) lets the operating point at 3.6 V converge at every trim
-code. `.option itl2=500` (Newton iterations per sweep point; default 50):
-with the default, a point that does not converge from the previous one falls
-back to gmin/source stepping from scratch and can land on another branch of
-the circuit. At mos_ss, −40 °C the bias jumped to a low-current state
-between 3.35 and 3.3 V and the "trip" read 3.28 V, while a slow transient ramp
-of the same deck stayed on the started branch; with itl2 = 500 the sweep
-gives 2.993 V. The op at 3.4 V with the rising-trip divider does not converge
-at mos_ss −40 °C, so the rising sweeps start at 3.6 V too. A trip sweep that
-finds no crossing is run again from 3.4 V with ngspice's default Newton limits,
-then from 3.6 V with the defaults (at mos_ff, 27 °C some sweeps abort at the
-comparator's switching point with itl2 = 500; two still fail every try, see
-the issue 3 notes).
+monostable. The trip is measured in **closed loop** (session 4): a bench VCVS
+sets VDD = 4.5 V − v(o1), where o1 is the comparator's second-stage output
+(gain VDD → o1 about 10^5, rising with VDD). The operating point then sits on
+the comparator's threshold and v(vdd) there is the trip; o1 anywhere in its
+linear range (0.1 V … VDD − 0.1 V, checked, else the trip reads NaN) moves the
+servoed VDD by less than 40 µV. The E element is a bench part only.
+
+Why: in open loop an operating point near the trip does not converge (the
+comparator's gain), so session 1–3 swept VDD down from 3.6 V, and at −40 °C
+the 3.6 V operating point of several Monte Carlo dies failed every stepping
+method; at mos_ff two sweeps aborted at the switching point. The closed loop
+converges from scratch at 27 °C, and other temperatures are reached by
+continuation: `dc temp` from 27 °C to −40 °C and to 125 °C in ~7 K steps,
+which also gives the trip-vs-temperature curve (`fall_curve_*`, `rise_curve_*`
+in each result's `raw`). On the same deck (mos_tt, code 275) the closed loop
+gives 2.99996 / 3.09005 V where the old 2 mV sweep gave 2.999 / 3.091 V.
+
+A fresh op of this 3600-equation deck needs 2000–8000 Newton iterations
+(direct Newton fails, dynamic gmin stepping succeeds; ~10–20 s) and whether it
+converges is chaotic (an `alter` of a source to the value it already has
+turned a converging op into a failing one). Every closed-loop analysis is
+therefore retried with the loop's base moved to 4.35 V, then 4.65 V (shifts
+o1, not the trip, by < 10 µV). `.option rshunt=1e12` (≤ 3.6 pA per node, below
+0.1 % of a unit cell), `itl1 = itl2 = 500`.
+
+Trim is found as the controller finds it (RTL: 10-bit SAR for the largest
+code with `cmp` = 1 at VDD = 3.000 V, `hyst_dis` = 1, 27 °C): each decision
+is one closed-loop op at that code (cmp = 1 at 3.000 V ⇔ falling trip below
+3.000 V), run as a `while` loop in ngspice's control language. The trimmed
+code is then held at every temperature (the trim store does not change with
+temperature). Cost: one corner or die is two ngspice sessions, about 3 min
+on one core (20 dies + 3 corners: 9 min on 8 cores).
 
 ## Full-block transients: solver options
 
@@ -48,12 +62,6 @@ source stepping) and every earlier set aborted with VBIC "timestep too small"
 in the bias HBTs at the start-up kick (VDD ≈ 1.14 V) or when the comparator
 switched; this set completes every scenario at mos_ss, −40 °C. The older sets
 remain as fall-backs; the set used is in each record's conditions.
-
-Trim is found as the controller finds it (RTL: 10-bit SAR for the largest
-code with `cmp` = 1 at VDD = 3.000 V, `hyst_dis` = 1, 27 °C): each decision
-is the comparator state at the end of a sweep 3.6 → 3.0 V at that code. The
-trimmed code is then held at every temperature (the trim store does not
-change with temperature).
 
 ## Noise at the comparison point (for the repeat reads)
 
