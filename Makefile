@@ -9,7 +9,7 @@ SPEC   := spec/$(BLOCK).yaml
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/py
 
-.PHONY: all help venv refs test bench-test check-spec datasheet tools clean kit-facts hand benches-short faults
+.PHONY: all help venv refs test bench-test benches-short-quiet check-spec datasheet tools clean kit-facts hand benches-short faults
 
 all: datasheet ## characterise the block and write its datasheet (main job)
 
@@ -60,16 +60,23 @@ faults: venv ## planted-fault campaign: every fault must be caught, the clean de
 benches-short: venv ## run the short benches (3 corners, 20 dies) into build/purse_sup3v3/short
 	$(PY) -m purse.campaign
 
+benches-short-quiet: venv
+	-$(PY) -m purse.campaign
+
 datasheet: docs/$(BLOCK)_datasheet.md ## write the datasheet from the spec and the results
 
 docs/$(BLOCK)_datasheet.md: $(BUILD)/$(BLOCK)/results.json $(SPEC) py/purse/datasheet.py
 	$(PY) -m purse.datasheet --spec $(SPEC) --results $< --out $@
 
-test: venv tools refs $(BUILD)/ctrl_flow/out/purse_sup3v3_ctrl.gds ## run the test suite (what CI runs; hardens the controller first)
+# The controller's ORFS run (mostly one core) and the short analog benches (a process pool)
+# run side by side; tests/test_benches.py then reuses the fresh bench results (a bench that
+# failed here is run again there, and its failure is reported by the test).
+test: venv tools refs ## run the test suite (what CI runs; hardens the controller and runs the short benches first)
+	$(MAKE) -j2 $(BUILD)/ctrl_flow/out/purse_sup3v3_ctrl.gds benches-short-quiet
 	PURSE_SLOW_TESTS=1 $(PY) -m pytest -q tests
 
-bench-test: venv ## short benches, 20-die Monte Carlo and circuit faults against the spec (slow; not in CI yet)
-	PURSE_BENCH_TESTS=1 $(PY) -m pytest -q tests/test_benches.py tests/test_faults.py
+bench-test: venv ## only the short benches, 20-die Monte Carlo and circuit faults (part of make test)
+	$(PY) -m pytest -q tests/test_benches.py tests/test_faults.py
 
 clean: ## remove build/
 	rm -rf $(BUILD)

@@ -86,6 +86,20 @@ rows:
     paper: null
     revised: null
 
+  trip_fall_untrimmed_process:
+    brief: "falling trip at the mid trim code at the process corners (no mismatch): design centring"
+    unit: V
+    min: 2.94
+    typ: 3.000
+    max: 3.06
+    conditions: "trim code mid (T=8, F=32), 27 C, corner models only (no mismatch)"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H4
+    aim: null
+    paper: null
+    revised: null
+
   trim_span:
     brief: "trip span from trim code 0 to the full-scale code, relative to 3.000 V"
     unit: "%"

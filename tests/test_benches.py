@@ -10,18 +10,19 @@ import pytest
 
 from purse import campaign, check, spec as specmod
 
-import os
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
-# Not yet in CI (issue 3 open): the 20-die campaign takes ~30 min on 8 loaded cores and, at the
-# last run, Monte Carlo dies still failed their -40 C operating point and one die read +1.4 %
-# trip accuracy at 125 C. Run with PURSE_BENCH_TESTS=1 (make bench-test).
-pytestmark = [pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed"),
-              pytest.mark.skipif(os.environ.get("PURSE_BENCH_TESTS") != "1",
-                                 reason="opt-in: PURSE_BENCH_TESTS=1 (not in CI until issue 3 passes)")]
-
-DC_ROWS = ["trip_fall", "trip_rise", "trip_accuracy", "hysteresis", "trip_fall_untrimmed",
+DC_ROWS = ["trip_fall", "trip_rise", "trip_accuracy", "hysteresis", "trip_fall_untrimmed", "trip_fall_untrimmed_process",
            "trim_span", "vce_max"]
 TRAN_ROWS = ["iq_3v3", "iq_3v6", "vdd_rst_hold"]
+# Known open (issue 3): after the single 27 C trim, the trip of Monte Carlo dies drifts over
+# temperature by more than the +/-0.75 % limit (base seed 1, 20 dies, session 4: -1.05 ..
+# +1.39 % at -40/125 C; every die is within -0.47 .. -0.00 % at 27 C). Dies with kit MOS
+# mismatch only reproduce the drift, dies with HBT or resistor mismatch only do not: the
+# weak-inversion unit cells' error current is constant over temperature while the trim
+# correction is PTAT. These three rows at corner mc_die are held in their own xfail(strict)
+# test: it fails as soon as they pass, so the marker cannot outlive the defect.
+MC_OPEN = {"trip_fall", "trip_rise", "trip_accuracy"}
 
 
 @pytest.fixture(scope="module")
@@ -37,11 +38,35 @@ def spec():
 
 
 def test_short_benches_pass_spec(results, spec):
+    """Every DC and transient row at mos_tt, mos_ss, mos_ff, and every Monte Carlo row
+    except the known-open ones, against the spec (every die, every temperature)."""
     rows = DC_ROWS + TRAN_ROWS
     recs = check.evaluate(spec, results, rows)
     print(check.table(recs))
-    bad = [f"{r['row']}@{r['corner']}" for r in recs if r["status"] != "PASS"]
+    bad = [f"{r['row']}@{r['corner']}" for r in recs if r["status"] != "PASS"
+           and not (r["corner"] == "mc_die" and r["row"] in MC_OPEN)]
     assert not bad, "spec rows fail: " + ", ".join(bad)
+
+
+@pytest.mark.xfail(strict=True, reason="issue 3 open: Monte Carlo trip drift over temperature after the 27 C trim")
+def test_mc_trip_over_temperature_after_trim(results, spec):
+    recs = [r for r in check.evaluate(spec, results, sorted(MC_OPEN)) if r["corner"] == "mc_die"]
+    print(check.table(recs))
+    assert recs and all(r["status"] == "PASS" for r in recs)
+
+
+def test_trim_covers_every_die_at_27c(results, spec):
+    """The trim range covers the untrimmed spread: every die's SAR code lies inside the DAC
+    range (not at a rail) and its falling trip at the trim temperature is within the
+    trip-accuracy limit."""
+    lo, hi = spec["rows"]["trip_accuracy"]["min"], spec["rows"]["trip_accuracy"]["max"]
+    ms = [m for m in results["measurements"] if m["corner"] == "mc_die" and m["row"] == "trip_accuracy"
+          and ", 27 C," in m["conditions"]]
+    assert len(ms) == campaign.MC_DIES["short"]
+    for m in ms:
+        code = int(m["conditions"].split("trim code ")[1].split()[0])
+        assert 0 < code < campaign.bench_dc.CODE_MAX, m["conditions"]
+        assert lo <= m["value"] <= hi, (m["value"], m["conditions"])
 
 
 def test_every_corner_and_die_is_present(results):

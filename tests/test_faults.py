@@ -8,14 +8,7 @@ import pytest
 
 from purse import faults
 
-import os
-
-# Not yet in CI (issue 3 open): the 20-die campaign takes ~30 min on 8 loaded cores and, at the
-# last run, Monte Carlo dies still failed their -40 C operating point and one die read +1.4 %
-# trip accuracy at 125 C. Run with PURSE_BENCH_TESTS=1 (make bench-test).
-pytestmark = [pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed"),
-              pytest.mark.skipif(os.environ.get("PURSE_BENCH_TESTS") != "1",
-                                 reason="opt-in: PURSE_BENCH_TESTS=1 (not in CI until issue 3 passes)")]
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 
 def test_circuit_faults_caught(capsys):

@@ -76,6 +76,6 @@ def test_lvs_catches_fault(kind, bg_clean, tmp_path):
 def test_drc_catches_spacing_fault(tmp_path):
     cell = "purse_sup3v3_lsdn"                  # small cell: keeps the DRC run short
     gds = lc.make_fault(cell, "spacing", base=tmp_path)
-    r = lc.run_drc(gds, cell)
+    r = lc.run_drc(gds, cell, threads=1)        # one thread: 26 s (a threaded run once spun 21 min)
     assert not r.ok
     assert any(e.startswith("DRC M2.b") for e in r.errors), r.summary()

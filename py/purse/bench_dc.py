@@ -37,13 +37,17 @@ T_TRIM = 27
 # the comparator's second-stage output (gain VDD -> o1 about 1e5, rising with VDD), so
 # the operating point sits on the comparator's threshold and v(vdd) there is the trip;
 # o1 anywhere in its linear range moves the servoed VDD by < 40 uV (o1 swing / gain).
-# VB = 4.5 V puts o1 at 1.5 V for a 3.0 V trip; the VDD window is VB - 3.6 .. VB.
-# An op near the trip in open loop does not converge (the comparator's gain) and at
-# -40 C the open-loop op at 3.6 V of some Monte Carlo dies failed every stepping method;
-# the closed loop converges from scratch, and temperature is reached by `dc temp`
-# continuation from the 27 C point.
+# VB_OP = 3.9 V (ops: the SAR, the untrimmed and span trips) puts o1 at 0.9 V for a 3.0 V trip,
+# VB_SWEEP = 4.5 V (dc temp sweeps) at 1.5 V; the VDD window is VB - 3.6 .. VB. An op whose
+# comparator never switches in the window sits at VDD = VB: at 4.5 V such an op (shorted-cell
+# fault, code 32) failed after minutes of stepping, at 3.9 V it converged in 7 s; but with
+# o1 at 0.9 V the dc temp continuation ran 10x slower (o1 near the edge of its range).
+# Why closed loop (docs/benches.md): in open loop an op near the trip does not converge, and
+# at -40 C the 3.6 V op of some Monte Carlo dies failed every stepping method; the closed
+# loop converges at 27 C and reaches other temperatures by `dc temp` continuation.
 O1 = "xcore.xbg.o1"
-VB = 4.5
+VB_OP = 3.9
+VB_SWEEP = 4.5
 O1_MIN = 0.1          # o1 closer than this to a rail: the loop ran out of range (no trip)
 # Newton iterations per DC-sweep point and of the first op (ngspice defaults 50/100).
 ITL1 = ITL2 = 500
@@ -80,17 +84,19 @@ def vce_update(n):
 RESET = "setplot const\n" + "\n".join(f"let {v} = 0" for v in ("tv", "ov", "ok", "tt", "np", "mt0"))
 # A closed-loop op from scratch sometimes fails (gmin, source stepping and the transient op
 # all give up; which ones fail changes with any perturbation of the Newton path, even an
-# `alter` to the same value): each analysis is retried with VB moved, which shifts o1 by
-# the same amount and the trip by < 10 uV.
-VB_RETRY = (4.35, 4.65)
+# `alter` to the same value): an analysis that did not converge is retried with VB moved,
+# which shifts o1 by the same amount and the trip by < 10 uV.
+RETRY = {VB_OP: (4.5, 4.2), VB_SWEEP: (4.35, 4.65)}
 
 
-def _with_retries(analysis, vce_lines, n_hbt):
-    """analysis: lines that run one analysis and set tt (trips) from it."""
+def _with_retries(analysis, vce_lines, n_hbt, vb0):
+    """analysis: lines that run one analysis at loop base vb0 and set tv, tt from it."""
     out = [RESET, analysis]
-    for vb in VB_RETRY:
-        out += ["let good = vecmax(tt)", "if good lt 0.5", RESET, f"alter Vb dc = {vb}", analysis,
-                f"alter Vb dc = {VB}", "end"]
+    for vb in RETRY[vb0]:
+        # retried only when the analysis did not converge (tv stays 0); a converged op whose o1
+        # is out of range (no trip in the window: a fault, or a SAR trial far off) is final
+        out += ["let good = vecmax(tv)", "if good lt 0.1", RESET, f"alter Vb dc = {vb}", analysis,
+                f"alter Vb dc = {vb0}", "end"]
     return "\n".join(out + [vce_lines, vce_update(n_hbt)])
 
 
@@ -103,7 +109,7 @@ def _trips():
 def loop_op(name, vce_lines, n_hbt):
     """Closed-loop op: MEAS name = the servoed VDD, or 0 (read as NaN) when no attempt
     converged or o1 is outside its linear range (the loop's VDD window misses the trip)."""
-    return "\n".join([_with_retries("op\n" + _trips(), vce_lines, n_hbt),
+    return "\n".join([_with_retries("op\n" + _trips(), vce_lines, n_hbt, VB_OP),
                       "let mt0 = vecmax(tt)", f'echo "MEAS {name}=$&mt0"', "setplot const", "destroy all"])
 
 
@@ -119,7 +125,8 @@ def temp_sweep(pre, t_end, vce_lines, n_hbt):
     (points the sweep did not reach, or where o1 left its range, are absent/0)."""
     pts = temp_points(t_end)
     step = (t_end - T_TRIM) / (len(pts) - 1)
-    out = [_with_retries(f"dc temp {T_TRIM} {t_end} {step:.6g}\n" + _trips(), vce_lines, n_hbt),
+    out = [f"alter Vb dc = {VB_SWEEP}",
+           _with_retries(f"dc temp {T_TRIM} {t_end} {step:.6g}\n" + _trips(), vce_lines, n_hbt, VB_SWEEP),
            "let np = length(tt)"]
     for i in range(len(pts)):
         out += [f"if np gt {i}", f"let mt0 = tt[{i}]", f'echo "MEAS {pre}_{i}=$&mt0"', "end"]
@@ -176,7 +183,7 @@ echo "MEAS noise_done=1"
 def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2), loop=True):
     """One short ngspice session (fresh state): code/hysteresis set in lines.
     loop: VDD servoed to the trip (bench VCVS on o1), else a plain VDD source."""
-    supply = (f"Vb vb 0 {VB}\nEloop vdd vb {O1} 0 -1" if loop else f"VDD vdd 0 {V_TOP}")
+    supply = (f"Vb vb 0 {VB_OP}\nEloop vdd vb {O1} 0 -1" if loop else f"VDD vdd 0 {V_TOP}")
     sources = "\n".join([f"Vce{k} cell_en{k} 0 0" for k in range(16)]
                         + [f"Vf{b} fine{b} 0 0" for b in range(6)])
     init = "\n".join(f"let {v} = 0" for v in "c tc ff fb fv mm vcemax code bit good".split())
@@ -285,9 +292,9 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False):
             m[f"{kind}_T{tn}"] = trip(r, f"{kind}_to{tn}_{len(pts) - 1}")
         if not others:
             m[f"{kind}_T{T_TRIM}"] = trip(r, f"{kind}_T{T_TRIM}")
-        for t in temps:
+        for t in others:
             tn = str(t).replace("-", "m")
-            if m[f"{kind}_T{tn}"] < 0:        # not reached by continuation: a fresh op there
+            if f"{kind}_to{tn}_{len(temp_points(t)) - 1}" not in r:   # sweep stopped short: a fresh op
                 m[f"{kind}_T{tn}"] = trip(run(code_lines(v, hy) + "\n" + loop_op("x", vl, n), t), "x")
     if not light:
         for t in temps:
@@ -370,6 +377,8 @@ def rows(corner_name, m, temps, bench="dc_trip"):
                 "bench": bench, "conditions": cond}
     code = int(m["code_trim"])
     out = [rec("trip_fall_untrimmed", val("mid_fall"), "V", f"code {CODE_MID}, {T_TRIM} C")]
+    if corner_name != "mc_die":         # corner models only: the design's centring (H4)
+        out.append(rec("trip_fall_untrimmed_process", val("mid_fall"), "V", f"code {CODE_MID}, {T_TRIM} C"))
     if "c0_fall" in m:
         out.append(rec("trim_span", 100 * (val("cmax_fall") - val("c0_fall")) / V_TARGET, "%",
                        f"code {CODE_MAX} vs 0, {T_TRIM} C"))

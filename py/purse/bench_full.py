@@ -74,7 +74,10 @@ def scenarios(short=False):
                    tstop=3e-3, tstep=1e-6, tmax=5e-6, rel=VL, load="")
     s["hold"] = dict(pwl=[(0, 0), (1e-3, 2.5), (1.01e-3, 2.5)], tstop=1.01e-3, tstep=0.5e-6,
                      tmax=1e-6, rel=0, load="Rpu rst_n vdd 1e6")
-    s["qs"] = dict(pwl=[(0, 0), (10e-3, 3.6)], tstop=10e-3, tstep=5e-6, tmax=10e-6, rel=0, load="")
+    # tmax 2 us (was 10 us): with 10 us every option set aborted at mos_tt and mos_ss ("timestep
+    # too small" in the bias HBTs at VDD ~0.97 V, or at the trip); 2 us completes at mos_tt and
+    # mos_ff, 1 us at mos_ss (run_tran halves tmax before it changes the options; session 4)
+    s["qs"] = dict(pwl=[(0, 0), (10e-3, 3.6)], tstop=10e-3, tstep=5e-6, tmax=2e-6, rel=0, load="")
     s["ramp10u"] = dict(pwl=[(0, 0), (10e-6, 3.6), (60e-6, 3.6)], tstop=60e-6, tstep=20e-9,
                         tmax=50e-9, rel=0, load="")
     s["ramp1m"] = dict(pwl=[(0, 0), (1e-3, 3.6), (1.05e-3, 3.6)], tstop=1.05e-3, tstep=0.5e-6,
@@ -110,23 +113,28 @@ def run_tran(name, sc, corner, work, hb):
     tpl = open(os.path.join(BENCH, "tran.cir")).read()
     t0 = time.time()
     errs = []
-    for k, opts in enumerate(OPTION_SETS):
+    # the first set at the scenario's tmax, then at tmax/2 and tmax/4 (at mos_ss -40 C the
+    # 10 ms quasi-static ramp aborted at tmax 2 us with every set and completes at 1 us), then
+    # the other sets
+    tries = ([(OPTION_SETS[0], sc["tmax"] / d) for d in (1, 2, 4)]
+             + [(o, sc["tmax"]) for o in OPTION_SETS[1:]])
+    for opts, tmax in tries:
         uic = opts.endswith(" uic")
         deck = ng.render(tpl, corner, includes=[os.path.join(NET, f"{BLOCK}_{p}.spice") for p in PARTS],
                          extra={"OPTIONS": opts[:-4] if uic else opts, "UIC": "uic" if uic else "", "VDD_PWL": pwl(sc["pwl"]), "REL": sc["rel"], "HD": 0,
                                 "CODE_SOURCES": code_sources(), "LOAD": sc["load"], "TSTEP": sc["tstep"],
-                                "TSTOP": sc["tstop"], "TMAX": sc["tmax"], "VCE_LETS": "\n".join(lets),
+                                "TSTOP": sc["tstop"], "TMAX": tmax, "VCE_LETS": "\n".join(lets),
                                 "VCE_VECS": vecs, "NAME": name})
         try:
             ng.run(deck, work, name=name, timeout=600)
         except ng.SimError as e:
             log = open(os.path.join(work, name + ".log")).read()
             why = [l for l in log.splitlines() if "too small" in l]
-            errs.append(f"{opts}: {why[-1].split('doAnalyses:')[-1].strip() if why else str(e)[-200:]}")
+            errs.append(f"{opts}, tmax {tmax:g}: {why[-1].split('doAnalyses:')[-1].strip() if why else str(e)[-200:]}")
             continue
         d = read_dat(os.path.join(work, name + ".dat"))
         d["_runtime"] = time.time() - t0
-        d["_options"] = opts
+        d["_options"] = opts + ("" if tmax == sc["tmax"] else f", tmax {tmax:g}")
         d["_failed_options"] = errs
         return d
     return {"_error": errs, "_runtime": time.time() - t0}

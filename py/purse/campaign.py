@@ -2,7 +2,8 @@
 
 Short form (CI, `make test`): DC trip and noise bench and the full-block
 transient bench at mos_tt, mos_ss, mos_ff (each at its spec temperature and
-27 C), and a 20-die fixed-seed Monte Carlo of the trip. Full form (`make`):
+27 C), a 20-die fixed-seed Monte Carlo of the trip, and the circuit faults'
+DC runs (purse.faults; tests/test_faults.py reuses them). Full form (`make`):
 all five MOS corners at -40, 27 and 125 C and 60 dies.
 
 A bench whose result file is newer than every input it depends on (netlists,
@@ -48,6 +49,9 @@ def inputs_mtime(kind):
 
 def fresh(path):
     """A result newer than every input of its bench (kind from its file name)."""
+    if os.path.basename(path) == "results.json":        # a circuit fault's (faults.dc_rows)
+        from . import faults
+        return os.path.isfile(path) and os.path.getmtime(path) > faults.inputs_mtime()
     b = os.path.basename(path)
     kind = "die" if b.startswith("die") else "mc" if b.startswith("mc") else b.split("_")[0]
     return os.path.isfile(path) and os.path.getmtime(path) > inputs_mtime(kind)
@@ -65,10 +69,19 @@ def _die(k):
     return bench_mc.run_die(MC_SEED, k)
 
 
+def _fault(name):
+    from . import faults
+    return faults.run_clean() if name == "clean" else faults.run_circuit(name)
+
+
 def tasks(full):
     od = out_dir(full)
     corners = FULL_CORNERS if full else SHORT_CORNERS
     t = []
+    if not full:                 # the circuit faults' DC runs share the pool (tests/test_faults.py reuses them)
+        from . import faults
+        for n in ["clean"] + list(faults.CIRCUIT):
+            t.append((os.path.join(faults.OUT, n, "results.json"), _fault, (n,)))
     for c in corners:
         t.append((os.path.join(od, f"dc_{c}.json"), _dc, (c, full, od)))
         t.append((os.path.join(od, f"full_{c}.json"), _tran, (c, od)))
@@ -81,6 +94,11 @@ def tasks(full):
                 os.remove(p)               # simulated with older inputs
             t.append((p, _die, (k,)))
     return t
+
+
+def _label(path):
+    b = os.path.basename(path)
+    return f"fault {os.path.basename(os.path.dirname(path))}" if b == "results.json" else b
 
 
 def run(full=False, jobs=None, log=print):
@@ -100,10 +118,10 @@ def run(full=False, jobs=None, log=print):
                 p = futs[f]
                 try:
                     f.result()
-                    log(f"campaign: {os.path.basename(p)} done at {time.time() - t0:.0f} s")
-                except (ngspice.SimError, ValueError, OSError) as e:
-                    failed.append(os.path.basename(p))
-                    log(f"campaign: {os.path.basename(p)} FAILED: {str(e).splitlines()[0]}")
+                    log(f"campaign: {_label(p)} done at {time.time() - t0:.0f} s")
+                except (ngspice.SimError, ValueError, OSError, RuntimeError) as e:
+                    failed.append(_label(p))
+                    log(f"campaign: {_label(p)} FAILED: {str(e).splitlines()[0]}")
     mc = os.path.join(od, "mc_trip.json")
     if not fresh(mc):            # every die is done (or failed): collect them
         _, _, err = bench_mc.run(MC_DIES["full" if full else "short"], MC_SEED, 1, od, log=lambda s: None)

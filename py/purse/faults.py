@@ -4,7 +4,7 @@ campaign fails unless the named check catches it -- and also if the unfaulted
 design fails the same check (a broken design must not pass by making every
 fault "caught").
 
-Circuit faults run the DC trip bench (bench_dc) at mos_tt, -40/27/125 C, and
+Circuit faults run the DC trip bench (bench_dc) at mos_tt, 27 C, and
 hold its rows against the spec; layout faults run the kit LVS / DRC on a
 faulted copy of a generated cell (py/purse/layout_checks.py).
 
@@ -22,11 +22,14 @@ from . import bench_dc, check, ngspice, spec as specmod
 
 ROOT = bench_dc.ROOT
 OUT = os.path.join(ROOT, "build", "faults")
-TEMPS = (-40, 27, 125)
-TRIP_ROWS = ["trip_fall", "trip_rise", "trip_accuracy", "hysteresis", "trip_fall_untrimmed"]
+# 27 C only: every circuit fault here fails its rows at 27 C, and the clean design is held
+# against the same rows at the same temperature (the temperature rows are the campaign's)
+TEMPS = (27,)
+TRIP_ROWS = ["trip_fall", "trip_rise", "trip_accuracy", "hysteresis", "trip_fall_untrimmed",
+             "trip_fall_untrimmed_process"]
 
 
-class FaultSetupError(Exception):
+class FaultSetupError(ValueError):
     """The fault could not be planted (the netlist no longer has what it edits)."""
 
 
@@ -50,7 +53,9 @@ def dac_short_cell(text):
 
 CIRCUIT = {
     # name: (file edited, edit, rows that must fail)
-    "bg_ratio": ("purse_sup3v3_bgcomp.spice", bg_ratio, ["trip_fall", "trip_accuracy"]),
+    # the trim corrects a wrong bandgap ratio on every die (PTAT error: trip rows pass after trim,
+    # session 4); the design-centring row (untrimmed trip at the process corner) catches it
+    "bg_ratio": ("purse_sup3v3_bgcomp.spice", bg_ratio, ["trip_fall_untrimmed_process"]),
     "dac_short_cell": ("purse_sup3v3_trimdac.spice", dac_short_cell, ["trip_fall", "trip_accuracy"]),
 }
 LAYOUT = {
@@ -76,13 +81,30 @@ def faulted_netdir(name):
     return d
 
 
+def inputs_mtime():
+    """Newest input of a circuit-fault result: the block's netlists (the faulted copy is
+    made from them), the bench and fault code, the spec."""
+    py = os.path.join(ROOT, "py", "purse")
+    files = (bench_dc.netlists() + [bench_dc.SPEC]
+             + [os.path.join(py, f) for f in ("bench_dc.py", "faults.py", "ngspice.py", "hier.py")])
+    return max(os.path.getmtime(f) for f in files)
+
+
 def dc_rows(netdir, tag):
+    """The trip rows of one circuit (clean or faulted) at mos_tt; a result newer than every
+    input is reused (the short campaign runs the faults beside its benches)."""
     spec = specmod.load(bench_dc.SPEC)
-    corner = spec["corners"]["mos_tt"]
-    m = bench_dc.measure(corner, TEMPS, os.path.join(OUT, tag, "work"), "dc", netdir=netdir, light=True)
-    data = {"block": bench_dc.BLOCK, "measurements": bench_dc.rows("mos_tt", m, TEMPS, bench=tag)}
-    with open(os.path.join(OUT, tag, "results.json"), "w") as f:
-        json.dump(data, f, indent=1)
+    path = os.path.join(OUT, tag, "results.json")
+    if os.path.isfile(path) and os.path.getmtime(path) > inputs_mtime():
+        data = json.load(open(path))
+    else:
+        corner = spec["corners"]["mos_tt"]
+        m = bench_dc.measure(corner, TEMPS, os.path.join(OUT, tag, "work"), "dc", netdir=netdir, light=True)
+        data = {"block": bench_dc.BLOCK, "measurements": bench_dc.rows("mos_tt", m, TEMPS, bench=tag)}
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        with open(path + ".tmp", "w") as f:
+            json.dump(data, f, indent=1)
+        os.replace(path + ".tmp", path)         # complete or absent
     recs = check.evaluate(spec, data, TRIP_ROWS)
     return {r["row"]: r for r in recs if r["corner"] == "mos_tt"}
 
@@ -95,7 +117,7 @@ def run_circuit(name):
     failing = [r for r in must if recs[r]["status"] != "PASS"]
     detail = ", ".join(f"{r} {recs[r]['status']} (worst margin {recs[r]['margin']:.4g} {recs[r]['unit']},"
                        f" {recs[r]['lo_val']:.5g}..{recs[r]['hi_val']:.5g})" for r in must)
-    return bool(failing), f"DC trip bench at mos_tt -40/27/125 C: {detail}"
+    return bool(failing), f"DC trip bench at mos_tt 27 C: {detail}"
 
 
 def run_clean():
@@ -110,7 +132,7 @@ def run_layout(name):
     from pathlib import Path
     gds = lc.make_fault(cell, kind, base=Path(OUT) / name)
     if chk == "drc":
-        r = lc.run_drc(gds, cell)
+        r = lc.run_drc(gds, cell, threads=1)        # small cell: one thread (see layout_checks.run_drc)
     else:
         ref = lc.generate(cell, Path(OUT) / name / "clean")
         r = lc.run_lvs(gds, cell, ref.with_suffix(".cdl"))

@@ -128,6 +128,9 @@ def _drc_items(lyrdb: Path):
         yield cat, f"{where} in {cell}" 
 
 
+DRC_TIMEOUT = 900      # s; far above the largest cell's run (the top)
+
+
 def run_drc(gds, cell: str, run_dir=None, threads: int = 4) -> Result:
     gds = Path(gds).resolve()
     if not gds.is_file():
@@ -139,7 +142,14 @@ def run_drc(gds, cell: str, run_dir=None, threads: int = 4) -> Result:
     t0 = time.time()
     cmd = [KPY, str(script), f"--path={gds}", f"--topcell={cell}", f"--run_dir={run_dir}",
            f"--mp={threads}", "--no_density"]
-    p = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir, timeout=DRC_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        if threads == 1:
+            raise ToolError(f"kit DRC of {cell} did not finish in {DRC_TIMEOUT} s") from None
+        # session 4: the multi-threaded deep-mode run of the 30 um lsdn cell spun for 21 min at
+        # 400 % CPU (no rule finished) where --mp=1 takes 26 s; run it again on one thread
+        return run_drc(gds, cell, run_dir, threads=1)
     dt = time.time() - t0
     dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     if not dbs:

@@ -68,11 +68,20 @@ only NumPy and SciPy, so `make venv` installs `pypuf` and `scipy` with
 make benches-short   # DC trip + noise, full-block transients at mos_tt/ss/ff, 20-die Monte Carlo
 make                 # the same at all five MOS corners, -40/27/125 C, 60 dies; then the datasheet
 make faults          # planted faults: each must be caught, the clean design must pass
-make bench-test      # the short benches + 20-die Monte Carlo + circuit faults as pytest (slow; not in CI yet, issue 3)
+make bench-test      # only the short benches + 20-die Monte Carlo + circuit faults (part of make test)
 make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) and LVS
 ./purse ramp --pwl tests/cases/ramp_fast_10us.csv --json out.json [--plot out.png]
 ./purse puf RESPONSES.json --out DIR
 ```
+
+`make test` runs the controller's hardening (ORFS) and `make benches-short`
+side by side, then the test suite, which holds every short-bench row at
+mos_tt/ss/ff and the 20-die Monte Carlo against the spec and runs the circuit
+faults. On this 8-core machine the short benches take about 13 min. The
+Monte Carlo trip over temperature after the 27 °C trim is a known open
+defect (issue 3): those three rows at corner `mc_die` sit in a strict-xfail
+test (`tests/test_benches.py`, with the measured figures), which fails as
+soon as they pass.
 
 What each bench measures, and how the comparator noise that sizes the
 repeat-read `trnoise` is obtained: `docs/benches.md`. Layout floorplan:

@@ -21,11 +21,17 @@ are not rerun.
 The hysteresis switch is driven by a bench source (`hyst_on` = 1: RH shorted,
 falling-trip divider; 0: rising-trip divider), so the comparator is
 monostable. The trip is measured in **closed loop** (session 4): a bench VCVS
-sets VDD = 4.5 V − v(o1), where o1 is the comparator's second-stage output
+sets VDD = V_B − v(o1), where o1 is the comparator's second-stage output
 (gain VDD → o1 about 10^5, rising with VDD). The operating point then sits on
 the comparator's threshold and v(vdd) there is the trip; o1 anywhere in its
 linear range (0.1 V … VDD − 0.1 V, checked, else the trip reads NaN) moves the
-servoed VDD by less than 40 µV. The E element is a bench part only.
+servoed VDD by less than 40 µV. V_B = 3.9 V for single operating points (the
+SAR decisions, untrimmed and span trips: o1 at 0.9 V for a 3.0 V trip) and
+4.5 V for the temperature sweeps (o1 at 1.5 V). A circuit whose comparator
+never switches in the window (a fault, or a SAR trial far off) sits at VDD =
+V_B: at 4.5 V such an op took minutes of stepping and failed, at 3.9 V it
+converges in seconds; with o1 at 0.9 V, though, the temperature continuation
+ran ten times slower. The E element is a bench part only.
 
 Why: in open loop an operating point near the trip does not converge (the
 comparator's gain), so session 1–3 swept VDD down from 3.6 V, and at −40 °C
@@ -41,8 +47,9 @@ A fresh op of this 3600-equation deck needs 2000–8000 Newton iterations
 (direct Newton fails, dynamic gmin stepping succeeds; ~10–20 s) and whether it
 converges is chaotic (an `alter` of a source to the value it already has
 turned a converging op into a failing one). Every closed-loop analysis is
-therefore retried with the loop's base moved to 4.35 V, then 4.65 V (shifts
-o1, not the trip, by < 10 µV). `.option rshunt=1e12` (≤ 3.6 pA per node, below
+therefore retried, when it did not converge, with the loop's base moved
+(ops: 4.5 V, then 4.2 V; sweeps: 4.35 V, then 4.65 V), which shifts o1, not
+the trip (< 10 µV). `.option rshunt=1e12` (≤ 3.6 pA per node, below
 0.1 % of a unit cell), `itl1 = itl2 = 500`.
 
 Trim is found as the controller finds it (RTL: 10-bit SAR for the largest

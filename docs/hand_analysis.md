@@ -87,6 +87,16 @@ of the trip; MOS and resistor corners enter only through ratios. Trim
 half-range needed: 4.5σ + process = **9.3 %**. Spec `trip_fall_untrimmed`:
 3.000 V ± 12 %.
 
+Without mismatch (the process corners) the mid-code trip moves only by
+the process terms: the HBT corners 0.77 % (above), and the kit's ΔV_BE, 2.3 %
+above V_T ln 8 at 27 °C (H6), on the PTAT part of the trip (G·ΔV_BE/V_S =
+5.24 × 53.8 mV / 1.02 V = 28 %, plus the mid-code trim term 14 %: 42 %):
+0.97 %; MOS and resistor corners enter through ratios only. Spec
+`trip_fall_untrimmed_process`: **3.000 V ± 2.0 %** (0.77 + 0.97 = 1.74 %,
+rounded up). It checks the design's centring, which the per-die trim hides: a
+designed ratio drawn wrong (the 8:1 bandgap pair as 6:1, ΔV_BE −13.8 %, trip
+about −4 %) is trimmed out on every die but falls outside this window.
+
 <a id="H5"></a>
 ## H5 Trim range and LSB
 
@@ -122,6 +132,30 @@ second-order terms the hand analysis does not model (cascode Early effect,
 second-stage offset, hysteresis-switch resistance, divider voltage coefficient).
 The brief's aim ±0.5 % is expected at typical corners; commercial parts reach
 ±1 %. `trip_fall` = 3.000 V ± 0.75 % = 2.9775…3.0225 V.
+
+**Open (issue 3, measured in session 4; the limit is not changed).** The
+premise "the dominant errors are PTAT, so the trim tracks" holds for the
+HBT and resistor mismatch but not for the MOS mismatch. The 20-die Monte
+Carlo (base seed 1, closed-loop DC bench) gives after trim −1.05 … +1.39 %
+at −40/125 °C (every die within −0.47 … 0 % at 27 °C); the residual at 125 °C
+has mean +0.52 % and σ 0.62 %. The same die (seed 1006: −1.05 % at 125 °C,
++1.16 % at −40 °C) re-run with one family's mismatch at a time: MOS only
++0.06 / +0.32 %, HBT only +0.70 / −0.29 %, resistors only +0.69 / −0.28 %
+(125 / −40 °C), so the HBT and resistor errors (the latter moving the
+untrimmed trip by +4.8 %) are trimmed out over temperature and the drift
+comes from MOS mismatch. The term this budget lacks: the unit cells run in
+weak inversion, where a V_T offset gives a current error ε = ΔV_T/(n·V_T) ∝
+1/T on a PTAT current, i.e. an error current that is constant over
+temperature, while the trim corrects it with a PTAT current. A constant error
+e trimmed at T0 leaves e·(1 − T/T0): −0.33·e at 125 °C, +0.22·e at −40 °C; with
+H4's 0.91 % σ of the mid-code cells, that is 0.30 % σ at 125 °C. The cells'
+σ 20 % is what the fingerprint needs (H15), so this is a trade between the
+PUF and the trip accuracy, for the planners: a larger limit with this term
+in the budget, or unit cells whose error tracks the trim. Second, the
+residual grows with the trim code (+0.0073 %/code at 125 °C, correlation
+0.61): the trim current I_u·RT rises faster than the errors it corrects;
+mos_tt trimmed reads −0.22 / +0.75 % at −40 / 125 °C (the +0.75 % mostly
+above 105 °C, where the PTAT generator's I·R rises 1.3 % above PTAT).
 
 <a id="H7"></a>
 ## H7 Hysteresis
