@@ -58,7 +58,9 @@ is one closed-loop op at that code (cmp = 1 at 3.000 V ⇔ falling trip below
 3.000 V), run as a `while` loop in ngspice's control language. The trimmed
 code is then held at every temperature (the trim store does not change with
 temperature). Cost: one corner or die is two ngspice sessions, about 3 min
-on one core (20 dies + 3 corners: 9 min on 8 cores).
+on one core. The short campaign (20 dies, 3 corners DC and transient, the
+circuit faults' DC runs, one pool) takes about 15 min on this 8-core machine;
+one die in 20 takes about twice as long when some of its SAR ops need retries.
 
 ## Full-block transients: solver options
 
