@@ -128,3 +128,16 @@ def test_nan_sample_fails(full):
     recs = check.evaluate(spec, data, ["trip_fall"])
     assert [r["status"] for r in recs if r["corner"] == "mos_tt"] == ["FAIL"]
     assert all(r["status"] == "PASS" for r in check.evaluate(spec, full, ["trip_fall"]))
+
+
+def test_nan_sample_in_a_file_fails_not_malformed(full, tmp_path):
+    """A results file with a NaN sample (written by a bench whose analysis did not
+    converge) is checked: the row fails (exit 1), the file is not rejected (exit 2)."""
+    data = copy.deepcopy(full)
+    data["measurements"].append({"row": "trip_fall", "corner": "mos_tt",
+                                 "value": float("nan"), "unit": "V"})
+    p = tmp_path / "r.json"
+    p.write_text(json.dumps(data))
+    r = purse("check", str(p), "--rows", "trip_fall")
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert "FAIL" in r.stdout

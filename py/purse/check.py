@@ -42,7 +42,8 @@ def load_results(path, spec):
         if m["unit"] != r["unit"]:
             raise ResultsError(f"{where}: row {m['row']} is in {r['unit']!r}, got unit {m['unit']!r}")
         v = m["value"]
-        if not isinstance(v, (int, float)) or isinstance(v, bool) or math.isnan(v):
+        # NaN is allowed: a measurement that could not be made (evaluate() fails its row)
+        if not isinstance(v, (int, float)) or isinstance(v, bool):
             raise ResultsError(f"{where}: value {v!r} is not a number")
     return data
 
