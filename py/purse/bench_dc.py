@@ -207,6 +207,11 @@ echo "MEAS vcemax=$&vcemax"
 """
 
 
+def _tn(t):
+    """Temperature as it appears in measurement names (-40 -> m40)."""
+    return str(t).replace("-", "m")
+
+
 def sar_lines(vl, n):
     """The controller's trim search (rtl: 10-bit SAR for the largest code in 0..CODE_MAX
     whose falling trip is below V_TARGET, i.e. cmp = 1 at VDD = V_TARGET, hyst_dis = 1),
@@ -276,30 +281,28 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False):
     lines = []
     for hy, kind in ((VL, "fall"), (0, "rise")):
         lines.append(code_lines(v, hy))
-        lines += [temp_sweep(f"{kind}_to{str(t).replace('-', 'm')}", t, vl, n) for t in others]
+        lines += [temp_sweep(f"{kind}_to{_tn(t)}", t, vl, n) for t in others]
         if not others:
             lines.append(loop_op(f"{kind}_T{T_TRIM}", vl, n))
     r = run("\n".join(lines), T_TRIM)
     for hy, kind in ((VL, "fall"), (0, "rise")):
-        for t in others:
-            tn = str(t).replace("-", "m")
-            pts = temp_points(t)
-            for i, tp in enumerate(pts):
-                x = trip(r, f"{kind}_to{tn}_{i}")
-                if x > 0:
-                    m[f"{kind}_curve_{tp:g}"] = x
-            m[f"{kind}_T{T_TRIM}"] = max(m.get(f"{kind}_T{T_TRIM}", -1.0), trip(r, f"{kind}_to{tn}_0"))
-            m[f"{kind}_T{tn}"] = trip(r, f"{kind}_to{tn}_{len(pts) - 1}")
         if not others:
             m[f"{kind}_T{T_TRIM}"] = trip(r, f"{kind}_T{T_TRIM}")
         for t in others:
-            tn = str(t).replace("-", "m")
-            if f"{kind}_to{tn}_{len(temp_points(t)) - 1}" not in r:   # sweep stopped short: a fresh op
-                m[f"{kind}_T{tn}"] = trip(run(code_lines(v, hy) + "\n" + loop_op("x", vl, n), t), "x")
+            pre, pts = f"{kind}_to{_tn(t)}", temp_points(t)
+            for i, tp in enumerate(pts):
+                x = trip(r, f"{pre}_{i}")
+                if x > 0:
+                    m[f"{kind}_curve_{tp:g}"] = x
+            m[f"{kind}_T{T_TRIM}"] = max(m.get(f"{kind}_T{T_TRIM}", -1.0), trip(r, f"{pre}_0"))
+            if f"{pre}_{len(pts) - 1}" in r:
+                m[f"{kind}_T{_tn(t)}"] = trip(r, f"{pre}_{len(pts) - 1}")
+            else:                          # sweep stopped short: a fresh op at that temperature
+                m[f"{kind}_T{_tn(t)}"] = trip(run(code_lines(v, hy) + "\n" + loop_op("x", vl, n), t), "x")
     if not light:
         for t in temps:
             r = run(code_lines(v, VL) + f"\ndc VDD {V_TOP} 0 -50m\n{vl}\n{vce_update(n)}", t, loop=False)
-            m[f"vce_sweep_T{str(t).replace('-', 'm')}"] = r.get("vcemax", float("nan"))
+            m[f"vce_sweep_T{_tn(t)}"] = r.get("vcemax", float("nan"))
     return m
 
 
@@ -383,7 +386,7 @@ def rows(corner_name, m, temps, bench="dc_trip"):
         out.append(rec("trim_span", 100 * (val("cmax_fall") - val("c0_fall")) / V_TARGET, "%",
                        f"code {CODE_MAX} vs 0, {T_TRIM} C"))
     for t in temps:
-        tn = str(t).replace("-", "m")
+        tn = _tn(t)
         f, r = val(f"fall_T{tn}"), val(f"rise_T{tn}")
         cond = f"trim code {code} (SAR at {V_TARGET} V, {T_TRIM} C), {t} C, closed-loop op (VDD servoed to the threshold)"
         out += [rec("trip_fall", f, "V", cond), rec("trip_rise", r, "V", cond),

@@ -36,7 +36,7 @@ def out_dir(full):
 
 COMMON = ["ngspice.py", "hier.py", "die.py", "spec.py"]
 DEPS = {"dc": ["bench_dc.py"], "full": ["bench_full.py"], "die": ["bench_dc.py", "bench_mc.py"],
-        "mc": ["bench_dc.py", "bench_mc.py"]}
+        "mc": ["bench_dc.py", "bench_mc.py"], "fault": ["bench_dc.py", "faults.py"]}
 
 
 def inputs_mtime(kind):
@@ -49,11 +49,9 @@ def inputs_mtime(kind):
 
 def fresh(path):
     """A result newer than every input of its bench (kind from its file name)."""
-    if os.path.basename(path) == "results.json":        # a circuit fault's (faults.dc_rows)
-        from . import faults
-        return os.path.isfile(path) and os.path.getmtime(path) > faults.inputs_mtime()
     b = os.path.basename(path)
-    kind = "die" if b.startswith("die") else "mc" if b.startswith("mc") else b.split("_")[0]
+    kind = ("fault" if b == "results.json"          # a circuit fault's (faults.dc_rows)
+            else "die" if b.startswith("die") else "mc" if b.startswith("mc") else b.split("_")[0])
     return os.path.isfile(path) and os.path.getmtime(path) > inputs_mtime(kind)
 
 

@@ -81,21 +81,13 @@ def faulted_netdir(name):
     return d
 
 
-def inputs_mtime():
-    """Newest input of a circuit-fault result: the block's netlists (the faulted copy is
-    made from them), the bench and fault code, the spec."""
-    py = os.path.join(ROOT, "py", "purse")
-    files = (bench_dc.netlists() + [bench_dc.SPEC]
-             + [os.path.join(py, f) for f in ("bench_dc.py", "faults.py", "ngspice.py", "hier.py")])
-    return max(os.path.getmtime(f) for f in files)
-
-
 def dc_rows(netdir, tag):
     """The trip rows of one circuit (clean or faulted) at mos_tt; a result newer than every
     input is reused (the short campaign runs the faults beside its benches)."""
     spec = specmod.load(bench_dc.SPEC)
     path = os.path.join(OUT, tag, "results.json")
-    if os.path.isfile(path) and os.path.getmtime(path) > inputs_mtime():
+    from .campaign import fresh          # campaign imports this module lazily
+    if fresh(path):
         data = json.load(open(path))
     else:
         corner = spec["corners"]["mos_tt"]
