@@ -9,7 +9,7 @@ SPEC   := spec/$(BLOCK).yaml
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/py
 
-.PHONY: all help venv refs test bench-test benches-short-quiet check-spec datasheet tools clean kit-facts hand benches-short faults
+.PHONY: all help venv refs test bench-test benches-short-quiet check-spec datasheet tools clean kit-facts hand drift-families benches-short faults
 
 all: datasheet ## characterise the block and write its datasheet (main job)
 
@@ -47,6 +47,9 @@ $(BUILD)/kit_facts/kit_facts.json: analysis/kit_facts/kit_facts.py $(wildcard an
 
 hand: ## print the hand-analysis figures (docs/hand_analysis.md)
 	python3 analysis/hand_calc.py
+
+drift-families: venv ## trim mismatch-only dies, one device family at a time (H6 evidence; ~30 min on 8 cores)
+	$(PY) analysis/drift_families.py
 
 check-spec: venv ## check the spec table for self-consistency
 	$(PY) -m purse.cli spec --check $(SPEC)

@@ -159,7 +159,7 @@ def main():
 
     print("# H6 accuracy after trim (worst-case terms, %)")
     terms = {
-        "quantisation LSB/2": Iu / 64 * RT / V_FALL * 100,
+        "quantisation: one fine LSB below": Iu / 32 * RT / V_FALL * 100,
         "bandgap curvature": 0.25,
         "PTAT trim vs non-ideal dVBE(T) (11 % x 1.7 %)": 11 * 0.017,
         "base current over T": 0.03,
@@ -168,6 +168,27 @@ def main():
         out("  " + n, v, "%")
     lin = out("linear sum", sum(terms.values()), "%")
     out("rss", math.sqrt(sum(v * v for v in terms.values())), "%")
+    # Revision (session 5): mismatch whose error does not scale with the PTAT trim.
+    # In weak inversion a V_T offset gives eps = dVT/(n V_T) on a PTAT current: an error
+    # current constant over T. The 27 C trim cancels it with PTAT current, leaving
+    # e*(1 - T/T0); worst at 125 C.
+    resid = abs(1 - (125 + 273.15) / T0)
+    out("residual factor |1 - T/T0| at 125 C", resid)
+    n_on = NU / 2                                     # cells on at the mid code
+    sig_u = AVT_HVN / math.sqrt(0.5e-6 * 1.5e-6) * GMID_WEAK
+    rand = {
+        # the 8 unit cells on at mid code, sigma 20 % each, 1.6 % of the trip per unit
+        "unit cells on at mid code": math.sqrt(n_on) * sig_u * 1.6,
+        # DAC reference diode: 64 unit devices (16 strings of 4) at 32 nA, weak inversion;
+        # its offset scales every unit on (mid code: 9 units = 14.4 % of the trip)
+        "DAC reference diode (64 units)": AVT_HVN / math.sqrt(64 * 0.5e-6 * 1.5e-6) * GMID_WEAK * 9 * 1.6,
+        # comparator's PMOS mirror (H4: 0.26 % of the trip), taken as wholly constant-type
+        "comparator mirror (upper bound)": A * sig_mir_vs / V_FALL * 100,
+    }
+    for n, v in rand.items():
+        out("  sigma at 27 C, " + n, v, "%")
+    sig_t = out("sigma of e(1 - T/T0) at 125 C (rss)", resid * math.sqrt(sum(v * v for v in rand.values())), "%")
+    out("trip accuracy budget: linear sum + 3 sigma", lin + 3 * sig_t, "%")
 
     print("# H7 hysteresis")
     out("hysteresis nominal", RH * (V_FALL - VBG) / RT * 1e3, "mV")

@@ -33,44 +33,53 @@ rows:
   trip_fall:
     brief: "falling trip voltage (brown-out threshold) after trim"
     unit: V
-    min: 2.9775
+    min: 2.9535
     typ: 3.000
-    max: 3.0225
+    max: 3.0465
     conditions: "trimmed at 27 C, 3.000 V on each corner/die; VDD falling 1 mV/us-equivalent DC sweep; T = -40, 27, 125 C"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs, mc_die]
     derivation: H3, H6
     aim: "3.000 V +/-0.5 %"
     paper: null
-    revised: null
+    revised: "session 5: 3.000 V +/-1.55 % (was +/-0.75 %), follows trip_accuracy (H6)"
 
   trip_rise:
     brief: "rising trip voltage after trim (falling trip + hysteresis)"
     unit: V
-    min: 3.0575
+    min: 3.0335
     typ: 3.090
-    max: 3.1225
+    max: 3.1465
     conditions: "as trip_fall, VDD rising"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs, mc_die]
     derivation: H3, H7
     aim: null
     paper: null
-    revised: null
+    revised: "session 5: trip_fall limits + hysteresis limits (trip_fall revised with trip_accuracy, H6)"
 
   trip_accuracy:
     brief: "trip accuracy after trim over process, VDD, temperature (-40..125 C) and mismatch"
     unit: "%"
-    min: -0.75
+    min: -1.55
     typ: 0.0
-    max: 0.75
+    max: 1.55
     conditions: "100*(V_trip_fall - 3.000 V)/3.000 V; trim found at 27 C; every temperature -40, 27, 125 C; every die of the Monte Carlo"
     corners: [mos_tt, mos_ss, mos_ff, mc_die]
     optional_corners: [mos_sf, mos_fs]
     derivation: H6
     aim: "+/-0.5 % (commercial supervisors +/-1 % max)"
     paper: null
-    revised: null
+    # Written reason (session 5; H6 'Revision'): the +/-0.75 % budget had no term for mismatch
+    # whose error does not scale with the PTAT trim current. The unit cells (the fingerprint's
+    # source, sigma 20 % by design, H15) and the DAC's reference diode run in weak inversion:
+    # a V_T offset there is an error current constant over temperature, which the 27 C trim
+    # cancels with a PTAT current, leaving e*(1 - T/T0), -0.33 e at 125 C. Hand terms, 1 sigma at
+    # 125 C: cells 0.30 %, DAC reference 0.12 %, comparator mirror 0.09 %, RSS 0.33 %; limit =
+    # the systematic linear sum 0.52 % + 3 sigma 1.00 % = 1.51 %, rounded up to the next 0.05 %. A per-family
+    # mismatch experiment (analysis/drift_families.py) confirmed the mechanism before the limit
+    # was set. Keeping +/-0.75 % would need unit cells of a few % sigma, i.e. a different PUF.
+    revised: "session 5: +/-0.75 -> +/-1.55 %: weak-inversion mismatch (unit cells, DAC reference) is constant over T while the trim is PTAT; residual e*(1 - T/T0) added to the H6 budget (3 sigma 1.00 % + systematic 0.52 % = 1.51 %)"
 
   trip_fall_untrimmed:
     brief: "falling trip voltage at the mid trim code (spread the trim must cover)"

@@ -15,16 +15,6 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 DC_ROWS = ["trip_fall", "trip_rise", "trip_accuracy", "hysteresis", "trip_fall_untrimmed", "trip_fall_untrimmed_process",
            "trim_span", "vce_max"]
 TRAN_ROWS = ["iq_3v3", "iq_3v6", "vdd_rst_hold"]
-# Known open (issue 3): after the single 27 C trim, the trip of Monte Carlo dies drifts over
-# temperature by more than the +/-0.75 % limit (base seed 1, 20 dies, session 4: -1.05 ..
-# +1.39 % at -40/125 C; every die is within -0.47 .. -0.00 % at 27 C). Dies with kit MOS
-# mismatch only reproduce the drift, dies with HBT or resistor mismatch only do not: the
-# weak-inversion unit cells' error current is constant over temperature while the trim
-# correction is PTAT. These three rows at corner mc_die are held in their own xfail(strict)
-# test: it fails as soon as they pass, so the marker cannot outlive the defect.
-MC_OPEN = {"trip_fall", "trip_rise", "trip_accuracy"}
-
-
 @pytest.fixture(scope="module")
 def results():
     path, failed = campaign.run(full=False)
@@ -39,20 +29,14 @@ def spec():
 
 def test_short_benches_pass_spec(results, spec):
     """Every DC and transient row at mos_tt, mos_ss, mos_ff, and every Monte Carlo row
-    except the known-open ones, against the spec (every die, every temperature)."""
+    (trip after each die's own 27 C trim at -40, 27 and 125 C among them), against the
+    spec: every die, every temperature."""
     rows = DC_ROWS + TRAN_ROWS
     recs = check.evaluate(spec, results, rows)
     print(check.table(recs))
-    bad = [f"{r['row']}@{r['corner']}" for r in recs if r["status"] != "PASS"
-           and not (r["corner"] == "mc_die" and r["row"] in MC_OPEN)]
+    bad = [f"{r['row']}@{r['corner']}" for r in recs if r["status"] != "PASS"]
     assert not bad, "spec rows fail: " + ", ".join(bad)
-
-
-@pytest.mark.xfail(strict=True, reason="issue 3 open: Monte Carlo trip drift over temperature after the 27 C trim")
-def test_mc_trip_over_temperature_after_trim(results, spec):
-    recs = [r for r in check.evaluate(spec, results, sorted(MC_OPEN)) if r["corner"] == "mc_die"]
-    print(check.table(recs))
-    assert recs and all(r["status"] == "PASS" for r in recs)
+    assert {r["row"] for r in recs if r["corner"] == "mc_die"} >= {"trip_fall", "trip_rise", "trip_accuracy"}
 
 
 def test_trim_covers_every_die_at_27c(results, spec):

@@ -64,7 +64,7 @@ def test_stretch_8000_periods(smoke):
 def test_id_matches_reference(smoke):
     want, margin = ctrl_smoke.ref_enrol(ctrl_smoke.cell_currents(), ctrl_smoke.ISTAR)
     assert margin > 1e-4
-    assert smoke["id_valid_bit"] == 1 and smoke["trim"] == 288
+    assert smoke["id_valid_bit"] == 1 and smoke["trim"] == 64 * 8 + 32
     assert smoke["id"] == want, "cosim %020x, reference %020x" % (smoke["id"], want)
 
 

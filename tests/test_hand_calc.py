@@ -47,7 +47,8 @@ def test_hand_calc_gives_the_spec_numbers():
     assert v["hysteresis nominal"] == pytest.approx(r["hysteresis"]["typ"], abs=0.5)
     assert v["trim span (0..18 units)"] == pytest.approx(r["trim_span"]["typ"], abs=0.1)
     assert v["needed trim half-range 4.5 sigma + process"] < v["half-range at -4 sigma step"]
-    assert r["trip_accuracy"]["max"] >= v["linear sum"]
+    assert r["trip_accuracy"]["max"] >= v["trip accuracy budget: linear sum + 3 sigma"] > v["linear sum"]
+    assert r["trip_accuracy"]["max"] - v["trip accuracy budget: linear sum + 3 sigma"] < 0.05   # rounded up, no more
     assert v["static total"] <= r["iq_3v3"]["max"]
     assert v["stretch 8000 periods"] == pytest.approx(r["reset_stretch"]["typ"])
     assert v["time at 17 periods/decision"] <= r["enrol_time"]["max"]

@@ -59,7 +59,12 @@ CASES = sorted(os.path.basename(p) for p in glob.glob(os.path.join(CASES_DIR, "*
 TEST_STRETCH = 4
 TEST_ENROL = 2
 TOL_REF_NS = 1000.0
-TRIM_MAX = 575
+TRIM_CLAMPED = 64 * 16 + (2000 & 63)   # write {31, 16}: T clamped to 16
+
+
+def lin(v):
+    """Trim store {T, F} -> DAC current in fine LSBs (the model's lin())."""
+    return 32 * min(v >> 6, 16) + (v & 63)
 EPS_NS = 1e-3          # 1 ps: search strictly after a crossing
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
@@ -190,7 +195,7 @@ def expected(pts, p, stretch, enrol, trim=None):
     """Expected (good edges, rst_n edges) from the spec behaviour (model header)."""
     w = Pwl(pts)
     tend = pts[-1][0]
-    shift = ((p["TRIM_INIT"] if trim is None else trim) - p["TRIM_CAL"]) * p["TRIM_LSB_V"]
+    shift = (lin(p["TRIM_INIT"] if trim is None else trim) - lin(p["TRIM_CAL"])) * p["TRIM_LSB_V"]
     tf, tr, tg, vpor = p["TRIP_FALL_V"] + shift, p["TRIP_RISE_V"] + shift, p["T_GLITCH_NS"], p["V_POR_V"]
     tclk = p["T_CLK_NS"]
     # power-good intervals
@@ -462,16 +467,16 @@ def test_serial_frame_seeds(gen):
     vb, tb_, idb = fields(f1b)
     assert (vb, tb_, idb) == (1, 300, id1)
     # trim search at 3.000 V finds the calibrated code; rst_n held during it
-    assert trim1 == p["TRIM_CAL"] and rst1 == "0"
+    assert lin(trim1) == lin(p["TRIM_CAL"]) and rst1 == "0"     # same DAC current ({9, 0} = {8, 32})
 
 
 def test_trim_search_and_clamp(gen):
     p = gen["params"]
-    _, code, _ = run_serial(gen, 1, trim=700, vsearch_mv=3030)
-    # the search resolves one LSB: +30 mV is 30 mV / LSB codes, to within one code
-    assert abs(code - (p["TRIM_CAL"] + 0.030 / p["TRIM_LSB_V"])) <= 1, code
-    (_, fw), _, _ = run_serial(gen, 1, trim=700)
-    assert fields(fw)[1] == TRIM_MAX                       # write clamped to 575
+    _, code, _ = run_serial(gen, 1, trim=2000, vsearch_mv=3030)
+    # the search resolves one LSB: +30 mV is 30 mV / LSB fine LSBs, to within one
+    assert abs(lin(code) - (lin(p["TRIM_CAL"]) + 0.030 / p["TRIM_LSB_V"])) <= 1, code
+    (_, fw), _, _ = run_serial(gen, 1, trim=2000)
+    assert fields(fw)[1] == TRIM_CLAMPED                   # write {31, 16} clamped to {16, 16}
 
 
 # ------------------------------------------------------- parameter source

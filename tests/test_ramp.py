@@ -60,7 +60,7 @@ def test_bad_profiles(case, word, tmp_path):
 @pytest.mark.parametrize("extra,word", [
     (["--corner", "xx"], "unknown corner"),
     (["--corner", "mc_die"], "unknown corner"),
-    (["--trim", "576"], "out of range"),
+    (["--trim", "1088"], "out of range"),
     (["--trim", "-1"], "out of range"),
     (["--trim", "abc"], "invalid int"),
     (["--stretch-cycles", "1"], "out of range"),
@@ -105,8 +105,8 @@ def test_profile_reader_accepts_header_comments(tmp_path):
 
 def test_corner_aliases_and_trim_decode():
     assert ramp.load_corner("ss")[0] == "mos_ss" and ramp.load_corner("mos_fs")[0] == "mos_fs"
-    assert ramp.trim_decode(288) == (9, 0) and ramp.trim_decode(575) == (16, 63)
-    assert ramp.trim_decode(33) == (1, 1)
+    assert ramp.trim_decode(544) == (8, 32) and ramp.trim_decode(1087) == (16, 63) and ramp.trim_decode(575) == (8, 63)
+    assert ramp.trim_decode(65) == (1, 1) and ramp.trim_decode(33) == (0, 33)
 
 
 def test_rst_n_schmitt_and_dip_judge():

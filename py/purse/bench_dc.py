@@ -6,10 +6,12 @@ The trip is measured in closed loop (see O1 below): a bench VCVS servoes VDD so
 that the comparator sits on its threshold, and v(vdd) of that operating point is
 the trip. Two ngspice sessions per corner (or Monte Carlo die):
 
-  1. at 27 C: the trim search as the controller does it (rtl: 10-bit SAR for the
-     largest code in 0..575 with cmp = 1 at VDD = 3.000 V, hyst_dis = 1), one
-     closed-loop op per decision; the falling trip at the mid code 288
-     (untrimmed) and at codes 0 and 575 (trim span);
+  1. at 27 C: the trim search as the controller does it (rtl: 5-bit SAR for the
+     largest cell count T <= 16 with cmp = 1 at fine 0 and VDD = 3.000 V, then a
+     6-bit SAR for the largest fine code F at T; hyst_dis = 1), one closed-loop
+     op per decision; the falling trip at the mid code {8, 32} (untrimmed) and
+     at codes {0, 0} and {16, 63} (trim span). A code is the trim store's
+     11-bit value 64*T + F;
   2. falling and rising trip at the trimmed code over temperature: `dc temp`
      sweeps from 27 C to each other temperature (trip vs T curve, ~7 K steps);
   3. V_CE of every npn13G2 in every analysis, and over an open-loop sweep
@@ -29,7 +31,7 @@ NETDIR = os.path.join(ROOT, "blocks", BLOCK, "netlist")
 SPEC = os.path.join(ROOT, "spec", BLOCK + ".yaml")
 BENCHES = os.path.join(ROOT, "build", BLOCK, "benches")
 V_TARGET = 3.000      # trim target, tester VDD (spec trip_fall typ)
-CODE_MID, CODE_MAX = 288, 575
+CODE_MID, CODE_MAX = 64 * 8 + 32, 64 * 16 + 63     # trim store {T, F}: 8 cells + fine 32; full scale
 VL = 1.2              # controller logic level on the DAC switches and hyst_on
 V_TOP = 3.6           # top of the V_CE sweeps (3.6 -> 0 V)
 T_TRIM = 27
@@ -60,10 +62,15 @@ def netlists(netdir=NETDIR):
     return sorted(glob.glob(os.path.join(netdir, BLOCK + "_*.spice")))
 
 
+def decode(code):
+    """(cell count T, fine F) of a trim code 64*T + F (T clamped to 16, as the rtl)."""
+    return min(code // 64, 16), code % 64
+
+
 def set_code(var):
-    """Control lines driving the DAC sources from code variable `var` (rtl decode)."""
-    lines = [f"let tc = floor({var} / 32)", "if tc > 16", "let tc = 16", "end",
-             f"let ff = {var} - 32 * tc"]
+    """Control lines driving the DAC sources from code variable `var` = 64*T + F
+    (rtl decode: cells 0..T-1 on, T clamped to 16; fine = F)."""
+    lines = [f"let tc = floor({var} / 64)", f"let ff = {var} - 64 * tc", "if tc > 16", "let tc = 16", "end"]
     for k in range(16):
         lines += [f"if tc > {k}", f"alter Vce{k} dc = {VL}", "else", f"alter Vce{k} dc = 0", "end"]
     for b in range(6):
@@ -144,8 +151,7 @@ def noise_deck(code, v_trip, temp=T_TRIM, loop_gain=0.01):
     `noise v(xbg.n1) Vac` gives the noise of divider, trim DAC, bias and
     comparator referred to VDD; `ac` gives the open-loop gain VDD -> n1 and
     its bandwidth. The E element, L and C are bench parts, not block parts."""
-    tc = min(code // 32, 16)
-    ff = code - 32 * tc
+    tc, ff = decode(code)
     src = "\n".join([f"Vce{k} cell_en{k} 0 {VL if k < tc else 0}" for k in range(16)]
                     + [f"Vf{b} fine{b} 0 {VL * ((ff >> b) & 1)}" for b in range(6)])
     return f"""* {BLOCK} noise at the trip (core, loop closed at DC only)
@@ -180,13 +186,14 @@ echo "MEAS noise_done=1"
 """
 
 
-def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2), loop=True):
+def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2), loop=True, supply=None):
     """One short ngspice session (fresh state): code/hysteresis set in lines.
-    loop: VDD servoed to the trip (bench VCVS on o1), else a plain VDD source."""
-    supply = (f"Vb vb 0 {VB_OP}\nEloop vdd vb {O1} 0 -1" if loop else f"VDD vdd 0 {V_TOP}")
+    loop: VDD servoed to the trip (bench VCVS on o1), else a plain VDD source
+    (`supply`: its element line instead, e.g. a PWL ramp)."""
+    supply = supply or (f"Vb vb 0 {VB_OP}\nEloop vdd vb {O1} 0 -1" if loop else f"VDD vdd 0 {V_TOP}")
     sources = "\n".join([f"Vce{k} cell_en{k} 0 0" for k in range(16)]
                         + [f"Vf{b} fine{b} 0 0" for b in range(6)])
-    init = "\n".join(f"let {v} = 0" for v in "c tc ff fb fv mm vcemax code bit good".split())
+    init = "\n".join(f"let {v} = 0" for v in "c tc ff fb fv mm vcemax code bit good tsel fsel tr".split())
     return f"""* {BLOCK} DC trip bench, one sweep (core, hysteresis switch forced)
 {{MODELS}}
 {{NETLIST}}
@@ -207,30 +214,57 @@ echo "MEAS vcemax=$&vcemax"
 """
 
 
+# Quasi-static V_CE sweep, used where the open-loop DC sweep cannot find its 3.6 V operating
+# point (-40 C at mos_tt/ff/sf/fs, session 4): VDD ramps 0 -> 3.6 V in QS_T from the all-zero
+# state (uic: at VDD = 0 every node is at 0 V), with the options of bench_full's quasi-static
+# ramp. The HBT collectors sit on cascodes whose gates follow vs, so V_CE follows VDD slowly
+# and a 1.8 V/ms ramp reads it close to DC; the record names the method in its conditions.
+# tmax is halved when the run aborts (mos_ff -40 C: VBIC "timestep too small" at VDD 1.22 V
+# with 2 and 1 us, completes with 0.5 us).
+QS_T = 2e-3
+QS_TMAX = (2e-6, 1e-6, 0.5e-6, 0.25e-6)
+
+
+def qs_ramp(tmax):
+    return f"option method=gear reltol=1e-4 trtol=1 pivrel=1e-2\ntran 2u {QS_T:g} 0 {tmax:g} uic"
+
+
 def _tn(t):
     """Temperature as it appears in measurement names (-40 -> m40)."""
     return str(t).replace("-", "m")
 
 
 def sar_lines(vl, n):
-    """The controller's trim search (rtl: 10-bit SAR for the largest code in 0..CODE_MAX
-    whose falling trip is below V_TARGET, i.e. cmp = 1 at VDD = V_TARGET, hyst_dis = 1),
-    one closed-loop op per decision, in ngspice's control language."""
-    return f"""let code = 0
-let bit = 512
-while bit gt 0.5
-let c = code + bit
-if c lt {CODE_MAX + 0.5}
+    """The controller's trim search (rtl, hyst_dis = 1; cmp = 1 at VDD = V_TARGET means
+    the falling trip is below V_TARGET): a 5-bit SAR for the largest cell count
+    T <= 16 at fine 0, then a 6-bit SAR for the largest fine code F at T; one
+    closed-loop op per decision, in ngspice's control language."""
+    def decide(code_expr, var, trial):
+        return f"""let c = {code_expr}
 {set_code('c')}
 {loop_op('sar_trip', vl, n)}
 if mt0 gt 0.5
 if mt0 lt {V_TARGET}
-let code = c
+let {var} = {trial}
 end
-end
+end"""
+    return f"""let tsel = 0
+let bit = 16
+while bit gt 0.5
+let tr = tsel + bit
+if tr lt 16.5
+{decide('64 * tr', 'tsel', 'tr')}
 end
 let bit = floor(bit / 2)
 end
+let fsel = 0
+let bit = 32
+while bit gt 0.5
+let tr = fsel + bit
+{decide('64 * tsel + tr', 'fsel', 'tr')}
+let bit = floor(bit / 2)
+end
+let code = 64 * tsel + fsel
 echo "MEAS code_trim=$&code"
 """
 
@@ -247,9 +281,9 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False):
     m = {"vce_max": 0.0}
     k = [0]
 
-    def run(lines, temp, loop=True):
+    def run(lines, temp, loop=True, supply=None):
         k[0] += 1
-        text = ngspice.render(_sub_deck(hbts, lines, temp, loop=loop), corner, temp=temp,
+        text = ngspice.render(_sub_deck(hbts, lines, temp, loop=loop, supply=supply), corner, temp=temp,
                               includes=files)
         try:
             r = ngspice.run(text, workdir, f"{name}_{k[0]:02d}", timeout=900)
@@ -302,7 +336,13 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False):
     if not light:
         for t in temps:
             r = run(code_lines(v, VL) + f"\ndc VDD {V_TOP} 0 -50m\n{vl}\n{vce_update(n)}", t, loop=False)
-            m[f"vce_sweep_T{_tn(t)}"] = r.get("vcemax", float("nan"))
+            for tmax in QS_TMAX:                # the sweep failed (its 3.6 V op, or at the trip)
+                if r.get("vcemax", 0.0) > 0.0:
+                    break
+                r = run(code_lines(v, VL) + "\n" + qs_ramp(tmax) + f"\n{vl}\n{vce_update(n)}", t,
+                        supply=f"VDD vdd 0 PWL(0 0 {QS_T:g} {V_TOP})")
+                m[f"vce_qs_T{_tn(t)}"] = tmax
+            m[f"vce_sweep_T{_tn(t)}"] = r.get("vcemax", 0.0) or float("nan")
     return m
 
 
@@ -392,7 +432,11 @@ def rows(corner_name, m, temps, bench="dc_trip"):
         out += [rec("trip_fall", f, "V", cond), rec("trip_rise", r, "V", cond),
                 rec("trip_accuracy", 100 * (f - V_TARGET) / V_TARGET, "%", cond),
                 rec("hysteresis", 1000 * (r - f), "mV", cond)]
-        if f"vce_sweep_T{tn}" in m:
+        if f"vce_qs_T{tn}" in m:
+            out.append(rec("vce_max", m[f"vce_sweep_T{tn}"], "V", f"quasi-static ramp VDD 0..3.6 V in "
+                           f"{QS_T * 1e3:g} ms, tmax {m[f'vce_qs_T{tn}']:g} s (the DC sweep failed), "
+                           f"{t} C, every npn13G2"))
+        elif f"vce_sweep_T{tn}" in m:
             out.append(rec("vce_max", m[f"vce_sweep_T{tn}"], "V", f"DC sweep VDD 3.6..0 V, {t} C, every npn13G2"))
     out.append(rec("vce_max", m["vce_max"], "V", "every DC sweep of this bench, every npn13G2"))
     return out

@@ -1,5 +1,5 @@
 """Full-block benches of purse_sup3v3_ana at one spec corner (nominal temperature,
-trim code mid = 288: cell_en0..7 and fine5 at 1.2 V, the rest 0; controller pins
+trim code mid {8, 32} (544): cell_en0..7 and fine5 at 1.2 V, the rest 0; controller pins
 are ideal bench sources; vddl is made by the block).
 
 Rows written: iq_3v3, iq_3v6 (uA), vdd_rst_hold (V), vce_max (V, one per bench)
@@ -181,7 +181,7 @@ def measure(corner_name, out_dir, short=False, workers=4):
     i33b = avg(t, idd, 1.3e-3, 1.4e-3)
     i36 = avg(t, idd, 2.9e-3, 3.0e-3)
     i36b = avg(t, idd, 2.8e-3, 2.9e-3)
-    cond = (f"T={T} C, trim mid 288, rst_rel=1.2 V, osc_en=0, hyst_dis=0, rst_n open; quasi-DC: "
+    cond = (f"T={T} C, trim mid {{8, 32}}, rst_rel=1.2 V, osc_en=0, hyst_dis=0, rst_n open; quasi-DC: "
             f"VDD ramp 0->3.3 V in 100 us, average 1.4-1.5 ms (3.6 V: step at 1.5 ms, average 2.9-3.0 ms); {d['_options']}"
             + (" (rshunt adds <= nodes*VDD/rshunt, about 1-3 nA)" if "rshunt" in d["_options"] else ""))
     meas.append(dict(base, row="iq_3v3", value=round(i33 * 1e6, 5), unit="uA", bench="full/tran.cir:iq",

@@ -255,7 +255,7 @@ def measure(corner, short=True, workers=4, out_dir=None):
         judged[k] = (ok, notes)
         info["runs"][k]["correct"] = ok
         info["runs"][k]["notes"] = notes
-    cond_ramp = (f"T={T} C, trim 288, linear 0 -> 3.3 V, real controller (STRETCH_CYCLES 8000, DEC_CYCLES 16), "
+    cond_ramp = (f"T={T} C, trim {ramp.DEFAULTS['TRIM_INIT']}, linear 0 -> 3.3 V, real controller (STRETCH_CYCLES 8000, DEC_CYCLES 16), "
                  f"rst_n 1 pF; correct = rst_n <= 0.3 V until release (no release below trip_rise min "
                  f"{trip_rise_min} V), por_n and good rise (good high below trip_rise min: a WARNING); release not reached in {'300 us' if short else 'these'} runs "
                  "(ID valid only after ~45 ms of enrolment)")
@@ -297,7 +297,7 @@ def measure(corner, short=True, workers=4, out_dir=None):
         delays += stretch_delay(r["_wave"], dips, rd)
     ign = sorted(w for w, c in allres if not c)
     cau = sorted(w for w, c in allres if c)
-    gl_cond = (f"T={T} C, trim 288, dips 3.3 -> {DIP_V} V with {EDGE * 1e9:g} ns edges (width = flat bottom), "
+    gl_cond = (f"T={T} C, trim {ramp.DEFAULTS['TRIM_INIT']}, dips 3.3 -> {DIP_V} V with {EDGE * 1e9:g} ns edges (width = flat bottom), "
                f"50 us apart; caught = analog `good` falls (rst_rel = good & ... drops combinationally); the "
                f"controller's good input tied low at bench level (no enrolment: DAC at the trim store, "
                f"hysteresis on); widths 2..170 us in 3 parallel runs"

@@ -60,7 +60,7 @@ def bench_sections(bench_dir):
         acc = [m["value"] for m in ms if m["row"] == "trip_accuracy"]
         if len(un) > 1 and acc:
             out += [f"## Monte Carlo of the trip ({d['dies']} dies, base seed {d['base_seed']})", "",
-                    f"Untrimmed falling trip (code 288, 27 °C): mean {st.mean(un):.4f} V, "
+                    f"Untrimmed falling trip (mid code {{8, 32}}, 27 °C): mean {st.mean(un):.4f} V, "
                     f"σ {st.stdev(un) * 1e3:.1f} mV ({100 * st.stdev(un) / st.mean(un):.2f} %). "
                     f"After each die's own trim, trip accuracy over −40/27/125 °C: "
                     f"{min(acc):+.3f} … {max(acc):+.3f} % (every die, every temperature; none dropped).", ""]

@@ -36,7 +36,8 @@ def require_tools():
 def model_lines(corner):
     """`.lib` lines for one corner of the spec (a dict with mos/hbt/res/cap).
 
-    mos == "purse_die": one Monte Carlo die (purse.die), seeded by corner["seed"].
+    mos == "purse_die": one Monte Carlo die (purse.die), seeded by corner["seed"]
+    (corner["parts"] = ("mismatch",): local variation only, for analyses).
     """
     mos = corner["mos"]
     if mos == "purse_die":
@@ -44,7 +45,7 @@ def model_lines(corner):
         if corner.get("seed") is None:
             raise SimError("corner purse_die (mc_die) needs a 'seed' in the corner dict "
                            "(a copy per die, seed = purse.die.die_seed(base, k))")
-        return die_model_lines(corner["seed"])
+        return die_model_lines(corner["seed"], parts=tuple(corner.get("parts", ("stat", "mismatch"))))
     return "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib {mos}",
         f".lib {MODELS}/cornerMOShv.lib {mos}",

@@ -11,7 +11,7 @@ transient runs from the first to the last time; VDD before the first point is
 the first value (a profile should start at 0 V: the block has no DC operating
 point above ~0.8 V, see bench_full.py).
 
-The trim code (0..575) reaches the DAC as the controller's trim-store reset
+The trim code (0..1087, 64*T + F: T cells, fine F) reaches the DAC as the controller's trim-store reset
 value (RTL parameter TRIM_INIT, a Verilator -G override, one cached build per
 parameter set under build/cosim/ramp_*).  --stretch-cycles (STRETCH_CYCLES,
 default 8000 = ~200 ms) and --dec-cycles (DEC_CYCLES, default 16: the
@@ -65,8 +65,8 @@ ANA_NETS = ("vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid vddl clk por_n good
             + " ".join(f"fine{i}" for i in range(5, -1, -1)) + " sdo_l id_valid_l").split()
 VL = 1.2
 VMAX = 5.0
-TRIM_MAX = 575
-DEFAULTS = {"STRETCH_CYCLES": 8000, "DEC_CYCLES": 16, "TRIM_INIT": 288}
+TRIM_MAX = 64 * 16 + 63          # trim store {T, F}: T <= 16 cells, fine 0..63
+DEFAULTS = {"STRETCH_CYCLES": 8000, "DEC_CYCLES": 16, "TRIM_INIT": 64 * 8 + 32}
 CORNER_ALIASES = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 # Solver options tried in turn until the transient completes.  With the
 # default charge tolerance the full block aborts deterministically ("timestep
@@ -152,13 +152,12 @@ def check_params(trim, stretch, dec):
 
 
 def trim_decode(code):
-    """(cells on, fine) of a trim code, as the RTL decodes it."""
-    t = min(code >> 5, 16)
-    return t, code - 32 * t
+    """(cells on, fine) of a trim code 64*T + F, as the RTL decodes it."""
+    return min(code >> 6, 16), code & 63
 
 
 # ---------------------------------------------------------------- building
-def build(trim=288, stretch=8000, dec=16):
+def build(trim=DEFAULTS["TRIM_INIT"], stretch=8000, dec=16):
     """Controller .so with only the non-default parameters overridden."""
     params = {k: v for k, v in (("STRETCH_CYCLES", stretch), ("DEC_CYCLES", dec), ("TRIM_INIT", trim))
               if v != DEFAULTS[k]}
@@ -376,7 +375,7 @@ def analyse(d, t_offset=0.0):
                 "vdd_max_V": round(float(np.max(vdd)), 5)}
 
 
-def simulate(profile, corner_name="mos_tt", temp=None, trim=288, stretch=8000, dec=16,
+def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"], stretch=8000, dec=16,
              workdir=None, name="ramp", progress=True, timeout=None, tmax=None, ctrl_good="good",
              options=OPTION_SETS):
     """Run one profile; returns the result dict (the JSON of ./purse ramp)."""
@@ -454,7 +453,7 @@ def parser():
     p.add_argument("--pwl", required=True, help="supply profile CSV: time_s,vdd_v")
     p.add_argument("--corner", default="tt", help="tt|ss|ff|sf|fs (or mos_tt ...), default tt")
     p.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
-    p.add_argument("--trim", type=int, default=DEFAULTS["TRIM_INIT"], help="trim code 0..575 (default 288)")
+    p.add_argument("--trim", type=int, default=DEFAULTS["TRIM_INIT"], help=f"trim code 64*T + F, 0..{TRIM_MAX} (default {DEFAULTS['TRIM_INIT']}: 8 cells, fine 32)")
     p.add_argument("--stretch-cycles", type=int, default=DEFAULTS["STRETCH_CYCLES"],
                    help="reset stretch in clock periods (default 8000)")
     p.add_argument("--dec-cycles", type=int, default=DEFAULTS["DEC_CYCLES"],

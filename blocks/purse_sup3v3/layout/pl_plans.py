@@ -64,18 +64,21 @@ def _dummy(name, model, params):
 
 
 def bgcomp(insts):
-    """5x5 HBT array: Q1 in the centre, the 8 Q2 around it, 16 dummies outside;
+    """5x5 HBT array: Q1 in the centre, the 8 Q2 around it, 16 outside: the off
+    leakage-matching HBTs QL* (collector on Q1's, sides first) and dummies;
     R1/R2 segments interleaved in one row (R1 centroid = R2 centroid), one dummy
     segment at each end; then NMOS, PMOS and cap rows (default packing)."""
     by = {i.name: i for i in insts}
     q2 = [f"Q2{c}" for c in "abcdefgh"]
-    dq = [_dummy(f"DQ{k}", "npn13G2", {"nx": 1}) for k in range(1, 17)]
-    dn = iter(d.name for d in dq)
+    # the off leakage-matching HBTs on Q1's collector (QL*) take ring slots, sides first
+    ql = sorted(i.name for i in insts if i.kind == "npn" and i.name.startswith("QL"))
+    dq = [_dummy(f"DQ{k}", "npn13G2", {"nx": 1}) for k in range(1, 17 - len(ql))]
     core = [q2[0:3], [q2[3], "Q1", q2[4]], q2[5:8]]
-    hbt = [[next(dn) for _ in range(5)]]
-    for r in core:
-        hbt.append([next(dn)] + r + [next(dn)])
-    hbt.append([next(dn) for _ in range(5)])
+    hbt = [[None] * 5] + [[None] + r + [None] for r in core] + [[None] * 5]
+    ring = ([(r, c) for r in (1, 2, 3) for c in (0, 4)] + [(0, 2), (4, 2), (0, 1), (4, 3), (0, 3), (4, 1)]
+            + [(0, 0), (4, 4), (0, 4), (4, 0)])
+    for (r, c), name in zip(ring, ql + [d.name for d in dq]):
+        hbt[r][c] = name
     r1 = [f"R1{c}" for c in "abcd"]
     r2 = [f"R2{c}" for c in "abcdefghijklmnop"]
     seq, i1, i2 = [], iter(r1), iter(r2)

@@ -54,7 +54,9 @@ if __name__ == "__main__":
     p = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("--nt", type=int, default=187)
     p.add_argument("--nh", type=int, default=8)
-    p.add_argument("--nb", type=int, default=100)
+    # nb 99 (a = 2.889, was 100: 2.870): tilts the trimmed trip by -0.0022 %/K against the
+    # measured first-order TC of the trimmed dies (hand_analysis H3, "drawn values")
+    p.add_argument("--nb", type=int, default=99)
     p.add_argument("--lseg", default="21.6u")
     a = p.parse_args()
     print(netlist(a.nt, a.nh, a.nb, a.lseg), end="")

@@ -9,6 +9,18 @@
 * 10 ms supply ramp ("timestep too small" in Q1 at VDD ~ 1 V) in every solver setting tried.
 * Q1: 1x, emitter to e
 XQ1 c1 vs e vss npn13G2 Nx=1 selft=0
+* Leakage match: 7 off HBTs (base = emitter = e) with their collectors on c1. Each npn13G2 leaks
+* ~90 pA from its collector at 125 C (0.1 nA at 105 C, 3 pA at 27 C; kit, V_C 0.9 V): with 8 collectors
+* on c2 and one on c1 the mirror's equal currents left Q2 short of 7 leakages, dVBE rose ~0.6 % above
+* V_T ln 8 and the trimmed trip bent up above 100 C. Now c1 and c2 both carry 8 collector leakages.
+* V_CE of each equals Q1's.
+XQL1 c1 e e vss npn13G2 Nx=1 selft=0
+XQL2 c1 e e vss npn13G2 Nx=1 selft=0
+XQL3 c1 e e vss npn13G2 Nx=1 selft=0
+XQL4 c1 e e vss npn13G2 Nx=1 selft=0
+XQL5 c1 e e vss npn13G2 Nx=1 selft=0
+XQL6 c1 e e vss npn13G2 Nx=1 selft=0
+XQL7 c1 e e vss npn13G2 Nx=1 selft=0
 * Q2: 8 x Nx=1 in parallel, emitter to e2
 XQ2a c2 vs e2 vss npn13G2 Nx=1 selft=0
 XQ2b c2 vs e2 vss npn13G2 Nx=1 selft=0

@@ -29,6 +29,16 @@ XQ2e c2 c1 e2 vss npn13G2 Nx=1 selft=0
 XQ2f c2 c1 e2 vss npn13G2 Nx=1 selft=0
 XQ2g c2 c1 e2 vss npn13G2 Nx=1 selft=0
 XQ2h c2 c1 e2 vss npn13G2 Nx=1 selft=0
+* Leakage match (as in bgcomp): 7 off HBTs with their collectors on c1 (base = emitter = vss),
+* so the Q1 and Q2 sides each carry 8 collector leakages (~90 pA each at 125 C) and the PTAT
+* current stays PTAT above 100 C. V_CE = V_BE(Q1).
+XQL1 c1 vss vss vss npn13G2 Nx=1 selft=0
+XQL2 c1 vss vss vss npn13G2 Nx=1 selft=0
+XQL3 c1 vss vss vss npn13G2 Nx=1 selft=0
+XQL4 c1 vss vss vss npn13G2 Nx=1 selft=0
+XQL5 c1 vss vss vss npn13G2 Nx=1 selft=0
+XQL6 c1 vss vss vss npn13G2 Nx=1 selft=0
+XQL7 c1 vss vss vss npn13G2 Nx=1 selft=0
 * R_gen = 4 x rhigh 0.5u x lg (e2 -> vss)
 XRG1 e2  rg1 vss rhigh w=0.5e-6 l={lg} m=1 b=0
 XRG2 rg1 rg2 vss rhigh w=0.5e-6 l={lg} m=1 b=0

@@ -12,8 +12,9 @@
 + fine5 fine4 fine3 fine2 fine1 fine0
 Xbias vdd vss pbias vddl por_n purse_sup3v3_bias
 Xdiv vdd vss vs hyst_on vddl purse_sup3v3_divider
-* R2 = 16 x 30.5 um rhigh: 2R2/R1 = 5.2 for a zero-TC trip with the PTAT trim term (H2, H3)
-Xbg vdd vss vs cmp_hv purse_sup3v3_bgcomp lr2=30.5u
+* R2 = 16 x 29.1 um rhigh: G = 2R2/R1 = 5.01 (H2, H3: 5.24 for a first-order zero-TC trip; drawn
+* lower with RB 99 units to tilt the trimmed trip by the measured TC and keep the mid code centred)
+Xbg vdd vss vs cmp_hv purse_sup3v3_bgcomp lr2=29.1u
 Xlcmp vdd vss vddl cmp_hv cmp purse_sup3v3_lsdn
 Xdac vdd vss vs pbias vddl
 + cell_en15 cell_en14 cell_en13 cell_en12 cell_en11 cell_en10 cell_en9 cell_en8

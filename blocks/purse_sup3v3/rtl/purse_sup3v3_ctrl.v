@@ -5,12 +5,14 @@
 // Clocks/resets
 //   clk    40 kHz RC timebase, enabled by osc_en (may stop while idle).
 //   por_n  async active-low reset (vddl power-good): all state reset, trim
-//          store = TRIM_INIT (default mid code 288), id_valid = 0, rst_rel = 0.
+//          store = TRIM_INIT (default mid code {8, 32}), id_valid = 0, rst_rel = 0.
 //   sclk   serial-port clock, asynchronous to clk (see "Serial port").
 //
-// Trim store: 11-bit v in 0..575; tcount = min(v>>5, 16) thermometer cells
-//   (cells 0..tcount-1) and fine = v - 32*tcount.  Outside a sequence the DAC
-//   outputs are decode(trim) (combinational from the store).
+// Trim store: 11 bits v = {T[4:0], F[5:0]}: tcount = min(T, 16) thermometer cells
+//   (cells 0..tcount-1) and fine = F (0..63, two units of range at every T, so
+//   the fine DAC bridges a thermometer step of up to 2 units whatever the unit
+//   cell's mismatch).  Outside a sequence the DAC outputs are decode(trim)
+//   (combinational from the store).
 //
 // Reset stretch: `good` is synchronised by one flop cleared asynchronously by
 //   good = 0 (g_s1); the stretch counter, also cleared asynchronously by
@@ -34,7 +36,7 @@
 //   e0+DEC_CYCLES+1, the same edge that applies the next state: DEC_CYCLES+1
 //   periods per decision.  A trial above the search limit is rejected in one
 //   period without a comparator decision (pedestal trials 9..15 after j = 8;
-//   trim trials > 575).
+//   trim count trials 17..31).
 //   Enrolment (IDLE, id_valid = 0, good synchronised, tm_trim = 0):
 //   hyst_dis = 1.  For group g = 0 (cells 0..7, pedestal from cells 8..15)
 //   then g = 1 (cells 8..15, pedestal from cells 0..7):
@@ -51,8 +53,12 @@
 //   (2 x (4 + 8 x 6)), 1768 + 33 periods at DEC_CYCLES = 16
 //   (45 ms at 40 kHz; spec enrol_time max 100 ms).
 //   Trim search (tm_trim = 1, synchronised; aborts an enrolment; ignores
-//   good): 10-bit SAR for the largest v in 0..575 with cmp = 1 (tester holds
-//   VDD = 3.000 V), stored in the trim store; then waits for tm_trim = 0.
+//   good; tester holds VDD = 3.000 V): (a) 5-bit SAR for the largest T in
+//   0..16 with cmp = 1 at fine = 0, then (b) 6-bit SAR for the largest F in
+//   0..63 with cmp = 1 at T cells; {T, F} is stored in the trim store; then
+//   waits for tm_trim = 0.  (A single SAR over a linear code T*32 + F with
+//   F < 32 missed the target whenever cell T was larger than one unit: the
+//   step from (T-1, 31) to (T, 0) jumped over it.)
 //   rst_rel = 0 while tm_trim = 1.  hyst_dis = 1 during the search, so the
 //   hysteresis switch stays in its rail-good state: the trim sets the falling trip.
 //
@@ -64,7 +70,7 @@
 //   shows frame bit 91-n.  The host samples sdo before each rising edge
 //   (e.g. on the falling edge) and changes sdi after it.  sdo = 0 while
 //   scs_n = 1.  Read: 92 clocks.  Write: exactly 12 clocks with bits
-//   1, v[10], ..., v[0]; on scs_n rising the 11-bit v (clamped to 575) is
+//   1, v[10], ..., v[0]; on scs_n rising the 11-bit v (T clamped to 16) is
 //   handed to the clk domain (toggle + 2-flop synchroniser; osc_en = 1 while
 //   pending) and written to the trim store a few clk periods later.  Any
 //   other count, or a first bit 0, writes nothing.  The frame is read from
@@ -76,7 +82,7 @@
 module purse_sup3v3_ctrl #(
     parameter        STRETCH_CYCLES = 8000,    // 2 .. 65535
     parameter        DEC_CYCLES     = 16,      // 1 .. 255
-    parameter [10:0] TRIM_INIT      = 11'd288, // trim store after por_n, 0 .. 575
+    parameter [10:0] TRIM_INIT      = 11'd544, // trim store {T, F} after por_n (544 = {8, 32}), T <= 16
     parameter [63:0] ENCODING       = "MGRAY"  // "MGRAY" | "GRAY" | "BINARY"
 ) (
     input  wire        clk,
@@ -95,8 +101,7 @@ module purse_sup3v3_ctrl #(
     output wire        sdo,
     output reg         id_valid
 );
-  localparam [10:0] TRIM_MID = TRIM_INIT;  // reset value of the trim store (default mid code 288)
-  localparam [10:0] TRIM_MAX = 11'd575;
+  localparam [10:0] TRIM_MID = TRIM_INIT;  // reset value of the trim store (default mid code {8, 32})
   localparam [15:0] STRETCH_M2 = STRETCH_CYCLES - 2;
   localparam [7:0]  DEC_N = DEC_CYCLES;
 
@@ -120,20 +125,17 @@ module purse_sup3v3_ctrl #(
     end
   endfunction
 
-  function [4:0] tcount;  // min(v >> 5, 16), argument v[10:5]
-    input [5:0] vh;
+  function [10:0] clamp_t;  // {min(T, 16), F}
+    input [10:0] v;
     begin
-      tcount = (vh > 6'd16) ? 5'd16 : vh[4:0];
+      clamp_t = (v[10:6] > 5'd16) ? {5'd16, v[5:0]} : v;
     end
   endfunction
 
-  function [21:0] decode;  // {cells, fine} of trim value v (v <= 575)
+  function [21:0] decode;  // {cells, fine} of trim value v = {T, F}, T <= 16
     input [10:0] v;
-    reg [4:0] t;
     begin
-      t = tcount(v[10:5]);
-      // fine = v - 32*t, exact modulo 64 since it lies in 0..63
-      decode = {therm16(t), v[5:0] - {t[0], 5'd0}};
+      decode = {therm16(v[10:6]), v[5:0]};
     end
   endfunction
 
@@ -179,7 +181,7 @@ module purse_sup3v3_ctrl #(
   reg         grp;
   reg  [2:0]  k;
   reg  [3:0]  j;
-  reg  [9:0]  acc;
+  reg  [5:0]  acc;
   reg  [3:0]  bitn;
   reg  [7:0]  wcnt;
   reg         skip;
@@ -210,24 +212,25 @@ module purse_sup3v3_ctrl #(
     input       g;
     input [2:0] kk;
     input [3:0] jj;
-    input [9:0] t;
+    input [5:0] t;
+    input [4:0] tt;   // trim search, fine phase: the count T found
     reg   [15:0] ped;
     begin
       ped = g ? {8'h00, therm8(jj)} : {therm8(jj), 8'h00};
-      if (st == S_TRIM) dac_of = decode({1'b0, t});
+      if (st == S_TRIM) dac_of = (p == PH_PED) ? {therm16(t[4:0]), 6'd0} : {therm16(tt), t[5:0]};
       else if (p == PH_PED)
         dac_of = {(g ? {8'h00, therm8(t[3:0])} : {therm8(t[3:0]), 8'h00}), 6'd48};
       else dac_of = {ped | (16'd1 << {g, kk}), t[5:0]};
     end
   endfunction
 
-  function [9:0] limit_of;
+  function [5:0] limit_of;
     input [1:0] st;
     input [1:0] p;
     begin
-      if (st == S_TRIM) limit_of = TRIM_MAX[9:0];
-      else if (p == PH_PED) limit_of = 10'd8;
-      else limit_of = 10'd63;
+      if (st == S_TRIM) limit_of = (p == PH_PED) ? 6'd16 : 6'd63;
+      else if (p == PH_PED) limit_of = 6'd8;
+      else limit_of = 6'd63;
     end
   endfunction
 
@@ -238,7 +241,7 @@ module purse_sup3v3_ctrl #(
   reg        n_grp, n_skip, n_cmp_q, n_id_valid, n_wr_ack;
   reg [2:0]  n_k;
   reg [3:0]  n_j, n_bitn;
-  reg [9:0]  n_acc, trial, n_trial, res_acc;
+  reg [5:0]  n_acc, trial, n_trial, res_acc;
   reg [7:0]  n_wcnt;
   reg [47:0] n_fs;
   reg [8:0]  n_sum_f;
@@ -270,29 +273,32 @@ module purse_sup3v3_ctrl #(
     n_id_valid = id_valid;
     n_wr_ack = wr_ack;
     apply = 1'b0;
-    trial = acc | (10'd1 << bitn);
+    trial = acc | (6'd1 << bitn);
     res_acc = (cmp_q && !skip) ? trial : acc;
 
     // serial trim write (clk side of the handshake)
     if (w_s2 != wr_ack) begin
       n_wr_ack = w_s2;
-      n_trim = (wr_data > TRIM_MAX) ? TRIM_MAX : wr_data;
+      n_trim = clamp_t(wr_data);
     end
 
     case (state)
       S_IDLE: begin
         if (t_s2) begin
-          n_st = S_TRIM; n_acc = 10'd0; n_bitn = 4'd9; apply = 1'b1;
+          n_st = S_TRIM; n_ph = PH_PED; n_acc = 6'd0; n_bitn = 4'd4; apply = 1'b1;
         end else if (g_s1 && !id_valid) begin
           n_st = S_ENROL; n_ph = PH_PED; n_grp = 1'b0;
-          n_acc = 10'd0; n_bitn = 4'd3; apply = 1'b1;
+          n_acc = 6'd0; n_bitn = 4'd3; apply = 1'b1;
           n_sum_f = 9'd0;
         end
       end
       S_TDONE: if (!t_s2) n_st = S_IDLE;
       S_TRIM: if (wcnt == 8'd0) begin
-        if (bitn == 4'd0) begin
-          n_trim = {1'b0, res_acc};
+        if (bitn == 4'd0 && ph == PH_PED) begin     // count T found: fine search at T
+          n_trim = {res_acc[4:0], 6'd0};
+          n_ph = PH_CELL; n_acc = 6'd0; n_bitn = 4'd5; apply = 1'b1;
+        end else if (bitn == 4'd0) begin
+          n_trim = {trim[10:6], res_acc[5:0]};
           n_st = S_TDONE;
         end else begin
           n_acc = res_acc; n_bitn = bitn - 4'd1; apply = 1'b1;
@@ -300,7 +306,7 @@ module purse_sup3v3_ctrl #(
       end
       default: begin  // S_ENROL
         if (t_s2) begin
-          n_st = S_TRIM; n_acc = 10'd0; n_bitn = 4'd9; apply = 1'b1;
+          n_st = S_TRIM; n_ph = PH_PED; n_acc = 6'd0; n_bitn = 4'd4; apply = 1'b1;
         end else if (ph == PH_POST) begin
           n_id = {word, id[79:5]};
           n_fs = {fs[5:0], fs[47:6]};
@@ -308,7 +314,7 @@ module purse_sup3v3_ctrl #(
           if (k == 3'd7) begin
             if (!grp) begin
               n_grp = 1'b1; n_ph = PH_PED;
-              n_acc = 10'd0; n_bitn = 4'd3; apply = 1'b1;
+              n_acc = 6'd0; n_bitn = 4'd3; apply = 1'b1;
               n_sum_f = 9'd0;
             end else begin
               n_ph = PH_END; n_wcnt = DEC_N;
@@ -324,22 +330,22 @@ module purse_sup3v3_ctrl #(
             n_acc = res_acc; n_bitn = bitn - 4'd1; apply = 1'b1;
           end else if (ph == PH_PED) begin
             n_j = res_acc[3:0]; n_ph = PH_CELL; n_k = 3'd0;
-            n_acc = 10'd0; n_bitn = 4'd5; apply = 1'b1;
+            n_acc = 6'd0; n_bitn = 4'd5; apply = 1'b1;
           end else begin  // PH_CELL: f_k found
             n_fs = {res_acc[5:0], fs[47:6]};
             n_sum_f = sum_f + {3'b000, res_acc[5:0]};
             if (k == 3'd7) begin
               n_ph = PH_POST; n_k = 3'd0;
             end else begin
-              n_k = k + 3'd1; n_acc = 10'd0; n_bitn = 4'd5; apply = 1'b1;
+              n_k = k + 3'd1; n_acc = 6'd0; n_bitn = 4'd5; apply = 1'b1;
             end
           end
         end
       end
     endcase
 
-    n_trial = n_acc | (10'd1 << n_bitn);
-    dac_n = dac_of(n_st, n_ph, n_grp, n_k, n_j, n_trial);
+    n_trial = n_acc | (6'd1 << n_bitn);
+    dac_n = dac_of(n_st, n_ph, n_grp, n_k, n_j, n_trial, n_trim[10:6]);
     if (apply) begin
       if (n_trial > limit_of(n_st, n_ph)) begin
         n_skip = 1'b1;
@@ -360,7 +366,7 @@ module purse_sup3v3_ctrl #(
       grp <= 1'b0;
       k <= 3'd0;
       j <= 4'd0;
-      acc <= 10'd0;
+      acc <= 6'd0;
       bitn <= 4'd0;
       wcnt <= 8'd0;
       skip <= 1'b0;

@@ -36,7 +36,7 @@ SCALE = {("V", "V"): 1.0, ("mV", "V"): 1e-3, ("us", "ns"): 1e3, ("ms", "ns"): 1e
          ("us", "us"): 1.0, ("%", "%"): 1.0}
 # model assumptions (no spec row, no results row) -- stated as such in the header
 V_POR_ASSUMED = (1.7, "ASSUMED: controller power-good (vddl detector, architecture item 8) has no spec row; "
-                      "a co-simulation waveform (build/purse_sup3v3/ramp, trim 288) showed por_n rising at "
+                      "a co-simulation waveform (build/purse_sup3v3/ramp, trim 288, the old mid code = 9 cells) showed por_n rising at "
                       "VDD ~1.71 V")
 T_RISE_ASSUMED = (1000.0, "ASSUMED: netlist/purse_sup3v3_filt.spice header, good rises ~1 us after the "
                           "comparator (no spec row)")
@@ -111,7 +111,7 @@ def params(spec_path=SPEC, dirs=RESULTS_DIRS):
     p["STRETCH_CYCLES"] = (stretch, "rtl STRETCH_CYCLES default")
     en_ns, en_src = get("enrol_time", "ns")
     p["ENROL_CYCLES"] = (int(round(en_ns / p["T_CLK_NS"][0])), f"{en_src} / T_CLK_NS")
-    p["TRIM_SEARCH_CYCLES"] = (10 * (dec + 1), f"rtl: 10 SAR decisions x (DEC_CYCLES {dec} + 1)")
+    p["TRIM_SEARCH_CYCLES"] = (11 * (dec + 1), f"rtl: 5 + 6 SAR decisions x (DEC_CYCLES {dec} + 1)")
     p["VDD_RST_HOLD_V"] = get("vdd_rst_hold", "V")
     p["V_POR_V"] = V_POR_ASSUMED
     p["TRIM_INIT"] = (trim_init, "rtl TRIM_INIT default (mid code)")
@@ -122,7 +122,7 @@ def params(spec_path=SPEC, dirs=RESULTS_DIRS):
                                     "at the mid code TRIM_INIT")
     span, span_src = get("trim_span", "%")
     p["TRIM_LSB_V"] = (span / 100.0 * spec["trip_fall"]["typ"] / 575.0,
-                       f"{span_src} x trip_fall typ / 575 codes")
+                       f"{span_src} x trip_fall typ / 575 fine LSBs (code {{0, 0}} to {{16, 63}})")
     p["SIGMA_CELL"] = SIGMA_CELL_ASSUMED
     return p, bool([k for k in meas if not k.startswith("_")])
 

@@ -17,7 +17,8 @@
 // Brown-out comparator with hysteresis: raw = vdd_v > threshold, threshold =
 //   trip_fall while the filtered output `good` is 1 (rail good, hysteresis
 //   switch closed), trip_rise while it is 0.  Both move with the trim store:
-//   + (trim - TRIM_CAL) * TRIM_LSB_V (trim store = TRIM_CAL: trimmed trips).
+//   + (lin(trim) - lin(TRIM_CAL)) * TRIM_LSB_V (trim store = TRIM_CAL: trimmed
+//   trips), lin({T, F}) = 32*min(T, 16) + F the DAC current in fine LSBs.
 // Glitch filter (as netlist/purse_sup3v3_filt.spice): `good` falls once raw
 //   has been 0 for T_GLITCH_NS without interruption (a restarting timer: a
 //   dip below the falling trip shorter than T_GLITCH_NS is ignored, dips do
@@ -86,7 +87,26 @@ module purse_sup3v3 #(
     output reg  id_valid
 );
   `include "mgray_table.vh"
-  localparam integer TRIM_MAX = 575;
+  localparam integer LIN_MAX = 575;   // 18 units of 32 fine LSBs, minus one
+
+  // trim store {T[4:0], F[5:0]} (rtl): the DAC current in fine LSBs, and back
+  function integer lin(input integer v);
+    integer t;
+    begin
+      t = (v >> 6) & 31;
+      if (t > 16) t = 16;
+      lin = 32 * t + (v & 63);
+    end
+  endfunction
+
+  function integer to_store(input integer c);   // c in 0..LIN_MAX
+    integer t;
+    begin
+      t = c >> 5;
+      if (t > 16) t = 16;
+      to_store = 64 * t + (c - 32 * t);
+    end
+  endfunction
 
   real vdd_v;                     // the rail (V), see header
   initial vdd_v = 0.0;
@@ -105,7 +125,7 @@ module purse_sup3v3 #(
   initial begin por = 1'b0; good = 1'b0; raw = 1'b0; ftok = 0; end
   always @(vdd_v) por = (vdd_v >= V_POR_V);
   always @(vdd_v or good or trim or por) begin
-    shift = (trim - TRIM_CAL) * TRIM_LSB_V;
+    shift = (lin(trim) - lin(TRIM_CAL)) * TRIM_LSB_V;
     raw = por & (vdd_v > (good ? TRIP_FALL_V + shift : TRIP_RISE_V + shift));
   end
   // restarting timer: good takes raw's value once raw has differed from it
@@ -190,8 +210,8 @@ module purse_sup3v3 #(
     integer c;
     begin
       // largest code whose (rail-good) falling trip is <= v
-      c = TRIM_CAL + $rtoi((v - TRIP_FALL_V) / TRIM_LSB_V + 1000.0) - 1000;
-      search_code = (c < 0) ? 0 : (c > TRIM_MAX) ? TRIM_MAX : c;
+      c = lin(TRIM_CAL) + $rtoi((v - TRIP_FALL_V) / TRIM_LSB_V + 1000.0) - 1000;
+      search_code = to_store((c < 0) ? 0 : (c > LIN_MAX) ? LIN_MAX : c);
     end
   endfunction
 
@@ -253,7 +273,7 @@ module purse_sup3v3 #(
   initial wr_req = 1'b0;
   always @(posedge scs_n)
     if (por && bcnt == 7'd12 && sr[11]) begin
-      wr_val = (sr[10:0] > TRIM_MAX) ? TRIM_MAX[10:0] : sr[10:0];
+      wr_val = (sr[10:6] > 5'd16) ? {5'd16, sr[5:0]} : sr[10:0];   // T clamped to 16
       wr_req = 1'b1;
       #0.001 wr_req = 1'b0;
     end

@@ -10,11 +10,11 @@
 `define PURSE_T_CLK_NS             25000.0      // spec typ of reset_stretch / STRETCH_CYCLES 8000
 `define PURSE_STRETCH_CYCLES       8000         // rtl STRETCH_CYCLES default
 `define PURSE_ENROL_CYCLES         1760         // spec typ of enrol_time / T_CLK_NS
-`define PURSE_TRIM_SEARCH_CYCLES   170          // rtl: 10 SAR decisions x (DEC_CYCLES 16 + 1)
+`define PURSE_TRIM_SEARCH_CYCLES   187          // rtl: 5 + 6 SAR decisions x (DEC_CYCLES 16 + 1)
 `define PURSE_VDD_RST_HOLD_V       0.6          // spec typ of vdd_rst_hold
-`define PURSE_V_POR_V              1.7          // ASSUMED: controller power-good (vddl detector, architecture item 8) has no spec row; a co-simulation waveform (build/purse_sup3v3/ramp, trim 288) showed por_n rising at VDD ~1.71 V
-`define PURSE_TRIM_INIT            288          // rtl TRIM_INIT default (mid code)
-`define PURSE_TRIM_CAL             288          // spec: trip_fall_untrimmed typ = trip_fall typ, so the typical die trims at the mid code TRIM_INIT
-`define PURSE_TRIM_LSB_V           0.00150261   // spec typ of trim_span x trip_fall typ / 575 codes
+`define PURSE_V_POR_V              1.7          // ASSUMED: controller power-good (vddl detector, architecture item 8) has no spec row; a co-simulation waveform (build/purse_sup3v3/ramp, trim 288, the old mid code = 9 cells) showed por_n rising at VDD ~1.71 V
+`define PURSE_TRIM_INIT            544          // rtl TRIM_INIT default (mid code)
+`define PURSE_TRIM_CAL             544          // spec: trip_fall_untrimmed typ = trip_fall typ, so the typical die trims at the mid code TRIM_INIT
+`define PURSE_TRIM_LSB_V           0.00150261   // spec typ of trim_span x trip_fall typ / 575 fine LSBs (code {0, 0} to {16, 63})
 `define PURSE_SIGMA_CELL           0.2          // ASSUMED: unit-cell sigma(I)/I from docs/hand_analysis.md H15 (no spec row)
 `endif

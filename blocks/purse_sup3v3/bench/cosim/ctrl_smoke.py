@@ -175,7 +175,7 @@ def main():
     print(f"stretch {r['stretch_s'] * 1e3:.3f} ms = {r['stretch_periods']:.2f} periods (expect 8000)")
     print(f"frame: id_valid={r['id_valid_bit']} trim={r['trim']} id={r['id']:020x}")
     print(f"reference id          {want:020x}  (min decision margin {margin:.4f} Iu)")
-    ok = (r["id"] == want and abs(r["stretch_periods"] - 8000) < 80 and r["trim"] == 288
+    ok = (r["id"] == want and abs(r["stretch_periods"] - 8000) < 80 and r["trim"] == 64 * 8 + 32
           and r["id_valid_bit"] == 1)
     print("PASS" if ok else "FAIL")
     return 0 if ok else 1

@@ -99,12 +99,12 @@ function [15:0] ped_cells(input integer g, input integer jj);
   ped_cells = g ? therm(jj) : (therm(jj) << 8);
 endfunction
 
-function [21:0] trim_decode(input integer v);
+function [21:0] trim_decode(input integer v);  // v = {T, F}: T cells (<= 16), fine F
   integer t;
   begin
-    t = v >> 5;
+    t = (v >> 6) & 31;
     if (t > 16) t = 16;
-    trim_decode = {therm(t), 6'(v - 32 * t)};
+    trim_decode = {therm(t), 6'(v & 63)};
   end
 endfunction
 
@@ -172,19 +172,21 @@ task ref_enrol;
   end
 endtask
 
-// expected trim search result (same SAR, ideal comparator)
+// expected trim search result (same two SARs, ideal comparator): the largest
+// count T <= 16 with the balance below istar at fine 0, then the largest F at T
 function integer ref_trim;
-  integer v, b, t;
-  reg [21:0] d;
+  integer v, b, t, f;
   begin
     v = 0;
-    for (b = 9; b >= 0; b = b - 1) begin
+    for (b = 4; b >= 0; b = b - 1) begin
       t = v | (1 << b);
-      if (t <= 575) begin
-        d = trim_decode(t);
-        if (isink(d[21:6], d[5:0]) < istar) v = t;
-      end
+      if (t <= 16 && isink(therm(t), 6'd0) < istar) v = t;
     end
-    ref_trim = v;
+    f = 0;
+    for (b = 5; b >= 0; b = b - 1) begin
+      t = f | (1 << b);
+      if (isink(therm(v), 6'(t)) < istar) f = t;
+    end
+    ref_trim = 64 * v + f;
   end
 endfunction

@@ -6,7 +6,7 @@
 // the decision spacing (DEC_CYCLES + 1 periods), the count (104 without
 // rejected trials), hyst_dis/rst_rel/osc_en during the run, the final ID
 // against the reference codes encoded with mgray_table.memb, and the DAC back
-// at the trim store (mid code 288: 9 cells, fine 0).  Prints "CUR"/"ID" lines
+// at the trim store (mid code {8, 32}: 8 cells, fine 32).  Prints "CUR"/"ID" lines
 // that tests/test_rtl.py recomputes with an independent Python reference.
 // Compile with -Ptb_enrol.ENC=\"BINARY\" to plant the encoding fault.
 `timescale 1ns/1ps
@@ -75,7 +75,7 @@ module tb_enrol;
       check(nside_bad == 0, "hyst_dis=1 (until the final settle), rst_rel=0, osc_en=1 throughout enrolment");
       check(dut.id === exp_id, "ID equals reference codes, encoded with the table");
       @(negedge clk);
-      check(cell_en === 16'h01ff && fine === 6'd0 && !hyst_dis, "DAC restored to trim store (288), hysteresis on");
+      check(cell_en === 16'h00ff && fine === 6'd32 && !hyst_dis, "DAC restored to trim store {8, 32}, hysteresis on");
     end
     finish_tb;
   end

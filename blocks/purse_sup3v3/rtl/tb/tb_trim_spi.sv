@@ -1,11 +1,13 @@
 // tb_trim_spi -- trim search and serial port of purse_sup3v3_ctrl.
 // Trim search (tm_trim = 1, rail below trip so good = 0): ideal cells with
-// the balance at 9.40 / 17.9 / 20 / 0.01 units (expected v = 300 / 572 / 575
-// clamp / 0) and a mismatched die (reference SAR of tb_common.svh); checks the
+// the balance at 9.40 / 17.9 / 20 / 0.01 units (expected v = {T, F} = {9, 12} /
+// {16, 60} / {16, 63} clamp / 0), a mismatched die (reference SAR of
+// tb_common.svh) and a die whose 9th cell is 1.6 units, where the old single SAR
+// over T*32 + F (F < 32) stopped 0.33 unit short; checks the
 // stored value (serial readout), the DAC state and rst_rel = 0 throughout.
 // Serial port: full 92-bit read {id_valid, trim, id} after enrolment (id
 // against the reference), writes (12 bits, first 1) with the clock stopped,
-// a clamped write (1000 -> 575), ignored writes (13 bits; first bit 0),
+// a clamped write (T 31 -> 16), ignored writes (13 bits; first bit 0),
 // sdo = 0 while deselected, and tm_trim dropping rst_rel at once.
 `timescale 1ns/1ps
 module tb_trim_spi;
@@ -54,7 +56,7 @@ module tb_trim_spi;
     integer expv;
     reg [21:0] d;
     begin
-      set_cells(sd, sig);
+      if (sd >= 0) set_cells(sd, sig);  // sd < 0: keep the cells set by the caller
       istar = ist;
       model_upd = model_upd + 1;
       expv = ref_trim();
@@ -81,14 +83,21 @@ module tb_trim_spi;
     #100000 por_n = 1;
     #50000;
     spi(92, 0);
-    check(rx[91:0] === {1'b0, 11'd288, 80'd0}, "readout after por: id_valid=0, trim=288, id=0");
+    check(rx[91:0] === {1'b0, 5'd8, 6'd32, 80'd0}, "readout after por: id_valid=0, trim={8, 32}, id=0");
     check(sdo === 1'b0, "sdo=0 while scs_n=1");
 
-    trim_case(9.40, 1, 0.0, 300);
-    trim_case(17.9, 1, 0.0, 572);
-    trim_case(20.0, 1, 0.0, 575);
+    trim_case(9.40, 1, 0.0, 64 * 9 + 12);
+    trim_case(17.9, 1, 0.0, 64 * 16 + 60);
+    trim_case(20.0, 1, 0.0, 64 * 16 + 63);
     trim_case(0.01, 1, 0.0, 0);
     trim_case(9.37, 42, 0.2, -1);
+    // cell 8 (the 9th) at 1.6 units, balance 9.3 units: the old single SAR stopped at
+    // (8 cells, fine 31) = 8.97 units; now T = 8 (9 cells = 9.6 > 9.3) and F = 41
+    // (8 + 41/32 = 9.281 < 9.3 < 9.313)
+    set_cells(1, 0.0);
+    icell[8] = 1.6;
+    model_upd = model_upd + 1;
+    trim_case(9.3, -1, 0.0, 64 * 8 + 41);
     check(rel_in_tm == 0, "rst_rel never 1 while tm_trim=1");
     check(hyst_off_in_search == 0, "hyst_dis=1 throughout the trim search (falling-trip divider)");
 
@@ -111,20 +120,20 @@ module tb_trim_spi;
     check(osc_en || dut.trim == 11'd421, "serial write restarts the clock");
     #400000;
     d = trim_decode(421);
-    check({cell_en, fine} === d && nedge > n0, "write 421 applied to the DAC (13 cells, fine 5)");
+    check({cell_en, fine} === d && nedge > n0, "write 421 applied to the DAC (6 cells, fine 37)");
     check(!osc_en, "clock stops again after the write");
     spi(92, 0);
     check(rd_trim(rx) == 421, "readout shows written trim 421");
-    spi(12, {1'b1, 11'd1000});
+    spi(12, {1'b1, 11'd2000});
     #400000;
     spi(92, 0);
-    check(rd_trim(rx) == 575, "write 1000 clamped to 575");
+    check(rd_trim(rx) == 64 * 16 + 16, "write {31, 16} clamped to {16, 16}");
     spi(13, {1'b1, 11'd100, 1'b0});
     #400000;
     spi(12, {1'b0, 11'd100});
     #400000;
     spi(92, 0);
-    check(rd_trim(rx) == 575, "13-bit write and write with first bit 0 ignored");
+    check(rd_trim(rx) == 64 * 16 + 16, "13-bit write and write with first bit 0 ignored");
     check(rst_rel, "rst_rel still released");
     tm_trim = 1;
     #1;

@@ -77,11 +77,11 @@ make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) 
 `make test` runs the controller's hardening (ORFS) and `make benches-short`
 side by side, then the test suite, which holds every short-bench row at
 mos_tt/ss/ff and the 20-die Monte Carlo against the spec and runs the circuit
-faults. On this 8-core machine the short benches take about 13 min. The
-Monte Carlo trip over temperature after the 27 °C trim is a known open
-defect (issue 3): those three rows at corner `mc_die` sit in a strict-xfail
-test (`tests/test_benches.py`, with the measured figures), which fails as
-soon as they pass.
+faults. On this 8-core machine the short benches take about 15 min. Every
+Monte Carlo die is held at −40, 27 and 125 °C after its own 27 °C trim.
+`make drift-families` (`analysis/drift_families.py`, not part of `make test`)
+trims mismatch-only dies with one device family's mismatch at a time:
+the evidence behind the trip-accuracy budget (`docs/hand_analysis.md`, H6).
 
 What each bench measures, and how the comparator noise that sizes the
 repeat-read `trnoise` is obtained: `docs/benches.md`. Layout floorplan:

@@ -58,7 +58,10 @@ and writes it after power-up (or the block runs on the code found by
 2. **Trip reference: a bandgap comparator** (Brokaw cell): npn13G2 Q1 (one
    unit) and Q2 (eight separate unit HBTs in parallel, the classic 3×3 centroid
    with Q1 in the middle and dummies around), bases on `vs`, R1 = 550 kΩ in Q2's
-   emitter, R2 = 1.44 MΩ from the joined emitters to ground. An sg13_hv PMOS
+   emitter, R2 = 1.38 MΩ from the joined emitters to ground. Seven off HBTs
+   (base = emitter) in the array's ring share Q1's collector, so both sides carry
+   eight collector leakages (≈ 90 pA each at 125 °C); the PTAT generator's pair
+   has the same match (H3). An sg13_hv PMOS
    mirror compares the collector currents; they are equal exactly when
    `vs` = V_S(trip) = V_BE1 + (2R2/R1)·ΔV_BE ≈ 0.89 V (H2): the ΔV_BE/R2 loop
    supplies part of the PTAT voltage and the trim DAC's PTAT current in RT the
@@ -140,12 +143,14 @@ and writes it after power-up (or the block runs on the code found by
 | choice | rejected alternative | why |
 |---|---|---|
 | bandgap comparator (Brokaw) on the divided rail | bandgap reference + separate comparator | a reference needs an amplifier and a buffer, each with its own offset and current; the comparator cell is one branch pair at 100 nA each and has a single offset (ΔV_BE) to trim |
+| 7 off HBTs on the single side's collector of each 1:8 pair | leakage left unmatched | the 8-unit side lost 7 collector leakages: ΔV_BE rose above PTAT above 100 °C and the trimmed trip by 0.25 % at 125 °C (H3) |
 | 1:8 ratio, 8 separate unit HBTs in a 3×3 centroid | one Nx=8 device; ratio 24 | 3×3 gives the centroid; separate units average gradients; the kit's npn13G2 mismatch is a fixed 10 % area σ *per instance, independent of Nx*, so 8 instances (σ/√8) model better than Nx=8 (H4) |
 | sg13_hv NMOS cascodes with gate at vs + V_GS | collectors straight to the mirror | without them V_CE ≈ VDD − V_SG ≈ 2.8 V at 3.6 V, above BV_CEO = 1.6 V |
 | rhigh everywhere | rppd | 1360 Ω/sq keeps 15 MΩ of resistors in ~0.02 mm²; ratios cancel its TC |
 | current-sink trim DAC at vs (PTAT units) | tapped divider with a resistor mux | the brief fixes unit current cells; a PTAT unit current corrects the PTAT error over temperature, which a constant step would not |
 | 16 unit thermometer + 6-bit binary fine | 8-bit binary | equal units are the PUF cells; thermometer is monotonic whatever the mismatch |
-| unit cell hv NMOS 0.5/1.5 µm in weak inversion (σ ≈ 20 %) | large, well-matched cells | the units must differ measurably (PUF); the trim is closed-loop, so unit mismatch only adds DNL (≤ 0.3 % of trip per unit, covered by the fine DAC) |
+| unit cell hv NMOS 0.5/1.5 µm in weak inversion (σ ≈ 20 %) | large, well-matched cells | the units must differ measurably (PUF); the trim is closed-loop, so at 27 °C unit mismatch only adds DNL (covered by the fine DAC's two-unit range). The price is over temperature: a weak-inversion offset is a constant error current that the PTAT trim cancels only at 27 °C, which sets the ±1.55 % trip accuracy (H6) |
+| trim search: cell count T by SAR at fine 0, then fine F (0…63) by SAR at T; store {T, F} | one SAR over a linear code 32·T + F, F < 32 | with a unit larger than one unit the linear code has a gap at the thermometer step; the two-phase search lands within one fine LSB below the target on every die |
 | reuse of the trip comparator and the fine DAC for calibration | a separate current comparator and reference | no added offset or area; the pedestal makes the measurement differential, so VDD and the threshold cancel |
 | two groups of eight, codes relative to the group mean | codes relative to one reference cell | a reference cell's own error would bias all 16 codes alike (correlated bits); a group mean averages it |
 | analog glitch filter (current-starved integrator, ≈8 µs) | digital filter in the controller | the 40 kHz clock (25 µs) cannot resolve a 2…20 µs window; a fast clock costs current |

@@ -52,15 +52,28 @@ therefore retried, when it did not converge, with the loop's base moved
 the trip (< 10 µV). `.option rshunt=1e12` (≤ 3.6 pA per node, below
 0.1 % of a unit cell), `itl1 = itl2 = 500`.
 
-Trim is found as the controller finds it (RTL: 10-bit SAR for the largest
-code with `cmp` = 1 at VDD = 3.000 V, `hyst_dis` = 1, 27 °C): each decision
-is one closed-loop op at that code (cmp = 1 at 3.000 V ⇔ falling trip below
-3.000 V), run as a `while` loop in ngspice's control language. The trimmed
+Trim is found as the controller finds it (RTL, `hyst_dis` = 1, 27 °C,
+VDD = 3.000 V: a 5-bit SAR for the largest cell count T ≤ 16 with `cmp` = 1 at
+fine 0, then a 6-bit SAR for the largest fine code F at T; the code is the
+trim store's 64·T + F): each decision is one closed-loop op at that code
+(cmp = 1 at 3.000 V ⇔ falling trip below 3.000 V), run as `while` loops in
+ngspice's control language. Until session 5 the RTL ran one 10-bit SAR over
+a linear code 32·T + F with F < 32; a die whose next cell was larger than one
+unit was left up to that excess below 3.000 V (20-die run: −0.91 % and −0.75 %
+at 27 °C), since the step from (T − 1, 31) to (T, 0) jumped over the target. The trimmed
 code is then held at every temperature (the trim store does not change with
 temperature). Cost: one corner or die is two ngspice sessions, about 3 min
 on one core. The short campaign (20 dies, 3 corners DC and transient, the
 circuit faults' DC runs, one pool) takes about 15 min on this 8-core machine;
 one die in 20 takes about twice as long when some of its SAR ops need retries.
+
+V_CE over VDD 0…3.6 V (full form, every temperature): an open-loop DC sweep
+3.6 → 0 V. Where it fails (its 3.6 V operating point at −40 °C at mos_tt/ff/
+sf/fs, or a Newton failure at the comparator's switching point, which comes
+and goes with any change of the netlist), the same range is covered by a
+quasi-static transient, VDD 0 → 3.6 V in 2 ms from the all-zero state (`uic`),
+tmax 2 µs halved down to 0.25 µs until it completes (mos_ff −40 °C needs
+0.5 µs); the record's conditions name the method.
 
 ## Full-block transients: solver options
 

@@ -65,6 +65,29 @@ changes the PTAT content of the trip — which is the shape of the errors it
 corrects (H6). Brokaw base currents 2·100 nA/588 = 0.34 nA give 0.71 mV at `vs`
 (0.08 %), trimmed out. At 3.3 V, V_S = 0.997 V.
 
+**Drawn values (session 5).** The first-order solution above (G = 5.24,
+RB = 3.20 MΩ) gave, measured on the trimmed mos_tt die, a trip that rose
+linearly by ≈ 0.0035 %/K from −40 to 100 °C and bent up above 100 °C (−0.22 /
++0.75 % at −40 / 125 °C). The bend was HBT collector leakage (next paragraph);
+the slope is the curvature the first-order condition leaves. The trimmed
+trip's slope depends on a alone: with every PTAT term truly PTAT, V_fall =
+a·V_BE + (3.000 V − a·V_BE)·T/T0, so dV_fall/dT = a·(dV_BE/dT − V_BE/T0) =
+−3.56 mV/K per unit of a, whatever G and the code. RB is drawn with 99
+segments instead of 100 (a = 2.889, +0.019: −0.067 mV/K, −0.0022 %/K), the
+tilt that centres the 20-die Monte Carlo's mean drift (+0.31 % at 125 °C,
+−0.03 % at −40 °C with the leakage match), and R2 with 29.1 µm segments
+(G = 5.01) so that the mid code stays centred (mos_tt untrimmed 3.0225 V
+before, 3.00 V after).
+
+**Leakage match (session 5).** An off npn13G2 leaks ≈ 90 pA from its collector
+at 125 °C (17 pA at 105 °C, 3 pA at 27 °C; kit, V_C 0.9 V). With 8 collectors
+on one side of each 1:8 pair and one on the other, the mirror's equal currents
+left the 8-unit side 7 leakages short: ΔV_BE rose by V_T·7·I_L/I (0.6 % in the
+comparator at 100 nA, 1.3 % in the generator at 50 nA) and the trimmed trip
+by ≈ 0.25 % at 125 °C. Seven off HBTs (base = emitter) now sit on the single
+side's collector in both pairs, in the comparator's 5×5 array ring: both sides
+carry eight leakages. Measured: mos_tt trimmed 125 °C +0.75 → +0.50 %.
+
 <a id="H4"></a>
 ## H4 Spread of the trip point before trim
 
@@ -120,42 +143,61 @@ worst case over −40…125 °C:
 
 | term | % |
 |---|---|
-| quantisation, LSB/2 | 0.025 |
+| quantisation: the search stops one fine LSB or less below 3.000 V | 0.05 |
 | bandgap curvature (first-order compensation over 165 K) | 0.25 |
 | trim correction vs non-ideal ΔV_BE(T): up to 11 % correction × 1.7 % TC mismatch (kit ΔV_BE is 2.3 % above V_T ln 8 at 27 °C, 4 % at 125 °C) | 0.19 |
 | base current drift (β 505…678) | 0.03 |
-| **linear sum** | **0.49** |
-| root-sum-square | 0.31 |
+| **linear sum** | **0.52** |
+| root-sum-square | 0.32 |
 
-Spec `trip_accuracy`: **±0.75 %** — the linear sum 0.49 % plus 0.25 % for
+Until session 5 the spec was `trip_accuracy` **±0.75 %** — the linear sum plus 0.25 % for
 second-order terms the hand analysis does not model (cascode Early effect,
 second-stage offset, hysteresis-switch resistance, divider voltage coefficient).
 The brief's aim ±0.5 % is expected at typical corners; commercial parts reach
-±1 %. `trip_fall` = 3.000 V ± 0.75 % = 2.9775…3.0225 V.
+±1 %. `trip_fall` was 3.000 V ± 0.75 % = 2.9775…3.0225 V. The revision below
+adds the mismatch terms this table lacks.
 
-**Open (issue 3, measured in session 4; the limit is not changed).** The
-premise "the dominant errors are PTAT, so the trim tracks" holds for the
-HBT and resistor mismatch but not for the MOS mismatch. The 20-die Monte
-Carlo (base seed 1, closed-loop DC bench) gives after trim −1.05 … +1.39 %
-at −40/125 °C (every die within −0.47 … 0 % at 27 °C); the residual at 125 °C
-has mean +0.52 % and σ 0.62 %. The same die (seed 1006: −1.05 % at 125 °C,
-+1.16 % at −40 °C) re-run with one family's mismatch at a time: MOS only
-+0.06 / +0.32 %, HBT only +0.70 / −0.29 %, resistors only +0.69 / −0.28 %
-(125 / −40 °C), so the HBT and resistor errors (the latter moving the
-untrimmed trip by +4.8 %) are trimmed out over temperature and the drift
-comes from MOS mismatch. The term this budget lacks: the unit cells run in
-weak inversion, where a V_T offset gives a current error ε = ΔV_T/(n·V_T) ∝
-1/T on a PTAT current, i.e. an error current that is constant over
-temperature, while the trim corrects it with a PTAT current. A constant error
-e trimmed at T0 leaves e·(1 − T/T0): −0.33·e at 125 °C, +0.22·e at −40 °C; with
-H4's 0.91 % σ of the mid-code cells, that is 0.30 % σ at 125 °C. The cells'
-σ 20 % is what the fingerprint needs (H15), so this is a trade between the
-PUF and the trip accuracy, for the planners: a larger limit with this term
-in the budget, or unit cells whose error tracks the trim. Second, the
-residual grows with the trim code (+0.0073 %/code at 125 °C, correlation
-0.61): the trim current I_u·RT rises faster than the errors it corrects;
-mos_tt trimmed reads −0.22 / +0.75 % at −40 / 125 °C (the +0.75 % mostly
-above 105 °C, where the PTAT generator's I·R rises 1.3 % above PTAT).
+**Revision (session 5, the spec limit changed: ±0.75 → ±1.55 %).** The
+premise above, "the dominant errors are PTAT, so the trim tracks", holds for
+the HBT and resistor mismatch but not for mismatch in weak-inversion MOS
+devices. There a V_T offset gives ε = ΔV_T·(g_m/I) on a PTAT current, with
+g_m/I = 1/(n·V_T) ∝ 1/T: an error *current* constant over temperature. The
+27 °C trim cancels it with PTAT current, which leaves e·(1 − T/T0): −0.33·e at
+125 °C, +0.22·e at −40 °C. The unit cells are in weak inversion by design
+(σ 20 %, the fingerprint's source, H15), and so is the DAC's reference
+diode. Terms (σ at 27 °C → σ of the residual at 125 °C):
+
+| term | σ e at 27 °C | σ at 125 °C |
+|---|---|---|
+| 8 unit cells on at mid code: √8 × 20 % × 1.6 % | 0.91 % | 0.30 % |
+| DAC reference diode, 64 unit devices: A_VT/√(64·WL)·g_m/I = 1.0 mV × 25/V = 2.5 % of the 9 units on (14.4 %) | 0.36 % | 0.12 % |
+| comparator PMOS mirror (H4, 0.26 % of the trip), taken as wholly constant-type | 0.26 % | 0.085 % |
+| **rss** | | **0.33 %** |
+
+Spec `trip_accuracy`: the systematic linear sum 0.52 % (table above) plus
+3σ = 1.00 % = 1.51 %, rounded up to the next 0.05 %: **±1.55 %**;
+`trip_fall` 2.9535…3.0465 V, `trip_rise` 3.0335…3.1465 V (H7). The brief's
+aim, ±0.5 %, is what a die without weak-inversion mismatch reaches: the
+process corners measure −0.11…+0.36 %. Keeping ±0.75 % would need unit cells
+of a few % σ, i.e. a different fingerprint (H15), or a trim at two
+temperatures.
+
+Evidence, measured before the limit was set. `analysis/drift_families.py`
+trims mismatch-only dies in which one device family at a time keeps its
+mismatch (the kit's per-instance `mm_ok` switch turns the others off). On
+session 4's design (mid code, 4 seeds), the families' drift at 125 °C after
+the trim: unit cells σ ≈ 0.35 %, the rest of the DAC ≈ 0.2 %, comparator MOS
+≈ 0.12 %, bias MOS ≈ 0, HBTs and resistors ≈ 0.05 % (they move the untrimmed
+trip by up to +8 % and are trimmed out over temperature, as designed). The
+20-die Monte Carlo (base seed 1) gave, after the leakage match, a drift
+of −0.03 ± 0.37 % at −40 °C and +0.31 ± 0.53 % at 125 °C; the residual
+correlates with the trim code (r = 0.57): a die trimmed by constant-type
+error needs a code away from the mid, and the trim's PTAT step is
+0.016 %/fine code at 125 °C. Two defects found on the way were fixed, not
+budgeted: the HBT leakage (H3) and the trim search's DNL gap (a die whose
+next unit cell exceeded one unit was left up to 0.9 % low at 27 °C; the
+controller now searches the cell count, then the fine code over its full
+two-unit range).
 
 <a id="H7"></a>
 ## H7 Hysteresis
@@ -166,7 +208,7 @@ For 3 % (90 mV): **RH = 256 kΩ**. A die whose V_S is off by δ is trimmed back 
 3.000 V, so V_hyst moves by δ/(V_fall − V_S): σ = 0.73 %, 4.5σ = 3.0 mV; RH/RT
 matching (same material, RH 200 µm²) ≈ 0.5 %; switch on-resistance
 (< 5 kΩ vs 256 kΩ) < 2 %. Spec `hysteresis`: **80…100 mV** (±11 %), `trip_rise` =
-trip_fall + hysteresis: 3.0575…3.1225 V.
+trip_fall + hysteresis: 3.0335…3.1465 V (with the session-5 `trip_fall`, H6).
 
 <a id="H8"></a>
 ## H8 Current budget (3.3 V, 27 °C)
