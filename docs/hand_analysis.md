@@ -193,7 +193,12 @@ trip by up to +8 % and are trimmed out over temperature, as designed). The
 of −0.03 ± 0.37 % at −40 °C and +0.31 ± 0.53 % at 125 °C; the residual
 correlates with the trim code (r = 0.57): a die trimmed by constant-type
 error needs a code away from the mid, and the trim's PTAT step is
-0.016 %/fine code at 125 °C. Two defects found on the way were fixed, not
+0.016 %/fine code at 125 °C. With all three session-5 changes (leakage
+match, tilt, trim search) the same 20 dies (new draws: the netlist changed)
+read −0.49…+0.63 % at −40 °C (mean +0.11, σ 0.31 %), −0.05…0 % at 27 °C and
+−0.72…+1.00 % at 125 °C (mean +0.09, σ 0.46 %): inside ±1.55 %, but the
+measured σ at 125 °C is 40 % above the hand estimate 0.33 %, so a large
+Monte Carlo may find dies near the limit. Two defects found on the way were fixed, not
 budgeted: the HBT leakage (H3) and the trim search's DNL gap (a die whose
 next unit cell exceeded one unit was left up to 0.9 % low at 27 °C; the
 controller now searches the cell count, then the fine code over its full
