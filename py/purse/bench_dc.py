@@ -214,8 +214,9 @@ echo "MEAS vcemax=$&vcemax"
 """
 
 
-# Quasi-static V_CE sweep, used where the open-loop DC sweep cannot find its 3.6 V operating
-# point (-40 C at mos_tt/ff/sf/fs, session 4): VDD ramps 0 -> 3.6 V in QS_T from the all-zero
+# Quasi-static V_CE sweep, used where the open-loop DC sweep fails: its 3.6 V operating point at
+# -40 C (mos_tt/ff/sf/fs, session 4), or a Newton failure at the comparator's switching point
+# (27 C, session 5; it comes and goes with any netlist change): VDD ramps 0 -> 3.6 V in QS_T from the all-zero
 # state (uic: at VDD = 0 every node is at 0 V), with the options of bench_full's quasi-static
 # ramp. The HBT collectors sit on cascodes whose gates follow vs, so V_CE follows VDD slowly
 # and a 1.8 V/ms ramp reads it close to DC; the record names the method in its conditions.
@@ -346,6 +347,26 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False):
     return m
 
 
+def measure_mid(corner, workdir, name, netdir=NETDIR):
+    """Only the untrimmed falling trip at CODE_MID, 27 C: one closed-loop op (no trim
+    search). What a fault of the design's centring needs (purse.faults)."""
+    files = netlists(netdir)
+    hbts = hier.hbts(hier.parse_subckts([open(p).read() for p in files]), BLOCK + "_core", "xcore", PORTS)
+    lets, _ = hier.vce_lets(hbts)
+    lines = f"let c = {CODE_MID}\n{set_code('c')}\n" + loop_op("mid_fall", "\n".join(lets), len(hbts))
+    text = ngspice.render(_sub_deck(hbts, lines, T_TRIM), corner, temp=T_TRIM, includes=files)
+    r = ngspice.run(text, workdir, name + "_mid", timeout=900)
+    return {"mid_fall": r.get("mid_fall", 0.0), "vce_max": r.get("vcemax", 0.0)}
+
+
+def mid_rows(corner_name, m, bench="dc_trip"):
+    """trip_fall_untrimmed (and, at a process corner, _process) from m["mid_fall"]."""
+    x = m["mid_fall"] if m["mid_fall"] > 0.5 else float("nan")
+    rows_ = ["trip_fall_untrimmed"] + ([] if corner_name == "mc_die" else ["trip_fall_untrimmed_process"])
+    return [{"row": row, "corner": corner_name, "value": x, "unit": "V", "bench": bench,
+             "conditions": f"code {CODE_MID} (T, F = {decode(CODE_MID)}), {T_TRIM} C"} for row in rows_]
+
+
 def core_netlists(override=None, netdir=NETDIR):
     """The schematic netlist files, with the core's file replaced by `override`
     (e.g. the extracted build/pex/purse_sup3v3_core_pex.spice) when given."""
@@ -419,9 +440,7 @@ def rows(corner_name, m, temps, bench="dc_trip"):
         return {"row": row, "corner": corner_name, "value": value, "unit": unit,
                 "bench": bench, "conditions": cond}
     code = int(m["code_trim"])
-    out = [rec("trip_fall_untrimmed", val("mid_fall"), "V", f"code {CODE_MID}, {T_TRIM} C")]
-    if corner_name != "mc_die":         # corner models only: the design's centring (H4)
-        out.append(rec("trip_fall_untrimmed_process", val("mid_fall"), "V", f"code {CODE_MID}, {T_TRIM} C"))
+    out = mid_rows(corner_name, m, bench)    # _process: corner models only, the design's centring (H4)
     if "c0_fall" in m:
         out.append(rec("trim_span", 100 * (val("cmax_fall") - val("c0_fall")) / V_TARGET, "%",
                        f"code {CODE_MAX} vs 0, {T_TRIM} C"))

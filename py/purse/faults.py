@@ -52,11 +52,14 @@ def dac_short_cell(text):
 
 
 CIRCUIT = {
-    # name: (file edited, edit, rows that must fail)
+    # name: (file edited, edit, rows that must fail, bench: "mid" = the mid-code trip only,
+    # "trim" = trim search + trips)
     # the trim corrects a wrong bandgap ratio on every die (PTAT error: trip rows pass after trim,
-    # session 4); the design-centring row (untrimmed trip at the process corner) catches it
-    "bg_ratio": ("purse_sup3v3_bgcomp.spice", bg_ratio, ["trip_fall_untrimmed_process"]),
-    "dac_short_cell": ("purse_sup3v3_trimdac.spice", dac_short_cell, ["trip_fall", "trip_accuracy"]),
+    # session 4); the design-centring row (untrimmed trip at the process corner) catches it. Its
+    # trim search is not run: with the ratio wrong, ops at some codes fail every convergence aid
+    # (session 5: each ~2 min, the search over the 900 s limit), and the row needs one op.
+    "bg_ratio": ("purse_sup3v3_bgcomp.spice", bg_ratio, ["trip_fall_untrimmed_process"], "mid"),
+    "dac_short_cell": ("purse_sup3v3_trimdac.spice", dac_short_cell, ["trip_fall", "trip_accuracy"], "trim"),
 }
 LAYOUT = {
     # name: (cell, fault kind of layout_checks.make_fault, check)
@@ -68,7 +71,7 @@ LAYOUT = {
 
 
 def faulted_netdir(name):
-    fname, edit, _ = CIRCUIT[name]
+    fname, edit = CIRCUIT[name][:2]
     d = os.path.join(OUT, name, "netlist")
     if os.path.isdir(d):
         shutil.rmtree(d)
@@ -81,9 +84,10 @@ def faulted_netdir(name):
     return d
 
 
-def dc_rows(netdir, tag):
-    """The trip rows of one circuit (clean or faulted) at mos_tt; a result newer than every
-    input is reused (the short campaign runs the faults beside its benches)."""
+def dc_rows(netdir, tag, scope="trim"):
+    """The trip rows of one circuit (clean or faulted) at mos_tt (scope "mid": the mid-code
+    trip rows only); a result newer than every input is reused (the short campaign runs the
+    faults beside its benches)."""
     spec = specmod.load(bench_dc.SPEC)
     path = os.path.join(OUT, tag, "results.json")
     from .campaign import fresh          # campaign imports this module lazily
@@ -91,8 +95,13 @@ def dc_rows(netdir, tag):
         data = json.load(open(path))
     else:
         corner = spec["corners"]["mos_tt"]
-        m = bench_dc.measure(corner, TEMPS, os.path.join(OUT, tag, "work"), "dc", netdir=netdir, light=True)
-        data = {"block": bench_dc.BLOCK, "measurements": bench_dc.rows("mos_tt", m, TEMPS, bench=tag)}
+        work = os.path.join(OUT, tag, "work")
+        if scope == "mid":
+            m = bench_dc.measure_mid(corner, work, "dc", netdir=netdir)
+            data = {"block": bench_dc.BLOCK, "measurements": bench_dc.mid_rows("mos_tt", m, bench=tag)}
+        else:
+            m = bench_dc.measure(corner, TEMPS, work, "dc", netdir=netdir, light=True)
+            data = {"block": bench_dc.BLOCK, "measurements": bench_dc.rows("mos_tt", m, TEMPS, bench=tag)}
         os.makedirs(os.path.dirname(path), exist_ok=True)
         with open(path + ".tmp", "w") as f:
             json.dump(data, f, indent=1)
@@ -104,8 +113,8 @@ def dc_rows(netdir, tag):
 def run_circuit(name):
     """(caught, text) for one circuit fault; the clean design's result is
     computed once (tag 'clean')."""
-    _, _, must = CIRCUIT[name]
-    recs = dc_rows(faulted_netdir(name), name)
+    _, _, must, scope = CIRCUIT[name]
+    recs = dc_rows(faulted_netdir(name), name, scope)
     failing = [r for r in must if recs[r]["status"] != "PASS"]
     detail = ", ".join(f"{r} {recs[r]['status']} (worst margin {recs[r]['margin']:.4g} {recs[r]['unit']},"
                        f" {recs[r]['lo_val']:.5g}..{recs[r]['hi_val']:.5g})" for r in must)
