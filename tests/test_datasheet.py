@@ -1,0 +1,49 @@
+"""The datasheet writer: names the results file it was generated from, marks a
+row PASS / FAIL / MISSING from the same checker as ./purse check, and reads the
+bench folder beside that file (benches/ for the full campaign, short/ for CI's)."""
+import json
+import os
+
+from conftest import ROOT
+from purse import datasheet, spec as specmod
+from test_check import inside
+
+SPEC = os.path.join(ROOT, "spec", "purse_sup3v3.yaml")
+
+
+def write_results(tmp_path, name, fail_row=None, skip_row=None):
+    spec = specmod.load(SPEC)
+    meas = []
+    for n, r in spec["rows"].items():
+        for c in r["corners"]:
+            if n == skip_row:
+                continue
+            v = inside(r, c) if n != fail_row else (r["max"] + 1.0)
+            meas.append({"row": n, "corner": c, "value": v, "unit": r["unit"]})
+    d = tmp_path / "build" / "purse_sup3v3"
+    (d / ("short" if name == "results_short.json" else "benches")).mkdir(parents=True)
+    (d / name).write_text(json.dumps({"block": "purse_sup3v3", "measurements": meas}))
+    return str(d / name)
+
+
+def row_line(text, row):
+    return next(line for line in text.splitlines() if f"(`{row}`)" in line)
+
+
+def test_names_its_results_and_marks_rows(tmp_path):
+    res = write_results(tmp_path, "results_short.json", fail_row="trip_accuracy", skip_row="hd_inter")
+    out = tmp_path / "ds.md"
+    assert datasheet.main(["--spec", SPEC, "--results", res, "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "`build/purse_sup3v3/results_short.json`" in text
+    assert "| FAIL |" in row_line(text, "trip_accuracy")
+    assert "| MISSING |" in row_line(text, "hd_inter")
+    assert "| PASS |" in row_line(text, "hysteresis")
+    assert "Not generated in this build" in text        # no layout facts beside this build
+
+
+def test_full_results_name(tmp_path):
+    res = write_results(tmp_path, "results.json")
+    out = tmp_path / "ds.md"
+    datasheet.main(["--spec", SPEC, "--results", res, "--out", str(out)])
+    assert "`build/purse_sup3v3/results.json`" in out.read_text()
