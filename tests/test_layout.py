@@ -20,11 +20,11 @@ need_tools = pytest.mark.skipif(not lc.tools_present(), reason="klayout / IHP ki
 def test_cdl_follows_netlist():
     sub = cdl.load(NETDIR, BG)
     lines = [cdl.cdl_line(i) for i in cdl.expand_m(sub.insts)]
-    assert sum(ln.startswith("Q") for ln in lines) == 9
+    assert sum(ln.startswith("Q") for ln in lines) == 16      # Q1, 8 x Q2, 7 leakage-matching QL
     assert any(ln.startswith("MMC1 ") and "W=2u L=1u" in ln for ln in lines)
     r2 = [ln for ln in lines if ln.startswith("RR2")]
     assert len(r2) == 16 and all(f"l={sub.params['lr2'] * 1e6:g}u" in ln for ln in r2)
-    # instance overrides (core uses bgcomp with lr2=30.5u) change the sizes
+    # instance overrides (core uses bgcomp with lr2=29.1u; 30.5u here) change the sizes
     sub2 = cdl.load(NETDIR, BG, {"lr2": "30.5u"})
     assert any("l=30.5u" in cdl.cdl_line(i) for i in sub2.insts)
     assert cdl.variant_name(BG, {"lr2": "3.05e-05"}) == "purse_sup3v3_bgcomp_lr230p5u"
