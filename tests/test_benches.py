@@ -77,14 +77,6 @@ def test_noise_figure_for_repeat_reads(results):
         assert raw["noise_f3db_Hz"] > 0
 
 
-# Known open (session 5): at mos_ss, -40 C, the full-block 10 ms quasi-static ramp aborts with
-# VBIC "timestep too small" in xbias.xq1 (VDD 1.2 .. 2.1 V) with every solver option set and tmax
-# down to 0.5 us, since the leakage-matching HBTs were added on the generator's c1 (it completed
-# at tmax 1 us in session 4). The other ramps at mos_ss and the core's own 2 ms quasi-static ramp
-# (bench_dc V_CE) complete. Held in its own strict xfail: it fails as soon as the run completes.
-OPEN_STARTUP = {("mos_ss", "qs")}
-
-
 def _startup(c, name):
     info = json.load(open(f"{campaign.out_dir(False)}/full_{c}.json"))["info"]
     assert set(info["startup"]) == {"ramp10u", "ramp1m", "qs", "dip"}, c
@@ -97,14 +89,8 @@ def _startup(c, name):
 def test_reference_starts_on_every_ramp(results):
     """No zero-current state: on every ramp (10 us, 1 ms, quasi-static 10 ms,
     and after a dip to 0 V) at every short corner the bias settles and the
-    comparator ends in the rail-good state (but the known-open case below)."""
+    comparator ends in the rail-good state. (At mos_ss, -40 C, the 10 ms quasi-static
+    ramp completes only with the KLU solver since session 5: bench_full.run_tran.)"""
     for c in campaign.SHORT_CORNERS:
         for name in ("ramp10u", "ramp1m", "qs", "dip"):
-            if (c, name) not in OPEN_STARTUP:
-                _startup(c, name)
-
-
-@pytest.mark.xfail(strict=True, reason="session 5: mos_ss -40 C quasi-static ramp aborts in VBIC (see OPEN_STARTUP)")
-@pytest.mark.parametrize("c,name", sorted(OPEN_STARTUP))
-def test_reference_starts_known_open(results, c, name):
-    _startup(c, name)
+            _startup(c, name)

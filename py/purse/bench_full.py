@@ -116,7 +116,11 @@ def run_tran(name, sc, corner, work, hb):
     # the first set at the scenario's tmax, then at tmax/2 and tmax/4 (at mos_ss -40 C the
     # 10 ms quasi-static ramp aborted at tmax 2 us with every set and completes at 1 us), then
     # the other sets
+    # then the first set with the KLU solver at the same three tmax (session 5: at mos_ss -40 C
+    # the quasi-static ramp aborted with every set after a netlist change and completes with
+    # KLU at 0.5 us)
     tries = ([(OPTION_SETS[0], sc["tmax"] / d) for d in (1, 2, 4)]
+             + [(OPTION_SETS[0].replace(".option", ".option klu"), sc["tmax"] / d) for d in (1, 2, 4)]
              + [(o, sc["tmax"]) for o in OPTION_SETS[1:]])
     for opts, tmax in tries:
         uic = opts.endswith(" uic")

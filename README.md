@@ -82,9 +82,6 @@ Monte Carlo die is held at −40, 27 and 125 °C after its own 27 °C trim.
 `make drift-families` (`analysis/drift_families.py`, not part of `make test`)
 trims mismatch-only dies with one device family's mismatch at a time:
 the evidence behind the trip-accuracy budget (`docs/hand_analysis.md`, H6).
-Known open: at mos_ss, −40 °C, the full-block 10 ms quasi-static start-up ramp
-aborts in the simulator (VBIC "timestep too small"); that one case sits in a
-strict-xfail test in `tests/test_benches.py`, which fails as soon as it runs.
 
 What each bench measures, and how the comparator noise that sizes the
 repeat-read `trnoise` is obtained: `docs/benches.md`. Layout floorplan:
