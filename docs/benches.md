@@ -77,12 +77,12 @@ tmax 2 µs halved down to 0.25 µs until it completes (mos_ff −40 °C needs
 
 ## Full-block transients: solver options
 
-
 Session 5: after the netlist changes of that session the mos_ss −40 °C 10 ms
 quasi-static ramp aborted with every set below (VBIC "timestep too small" in
 the generator's Q1 at VDD 1.2–2.1 V). The first set with the KLU solver
 (`.option klu …`) completes it at tmax 0.5 µs, so `run_tran` tries that set at
 the three tmax values right after the plain first set.
+
 The first option set is `.option method=gear reltol=1e-4 trtol=1
 pivrel=1e-2` with `tran … uic` (every node at 0 V at t = 0, which is the
 operating point at VDD = 0). At mos_ss, −40 °C the t = 0 op failed (gmin and
