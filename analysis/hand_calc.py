@@ -65,6 +65,11 @@ def bits_per_flip(sigma):
 RESULTS = {}   # every printed figure by name, for tests
 
 
+def unit_cell_sigma():
+    """sigma(I)/I of a unit cell: hv nmos 0.5/1.5 um in weak inversion (H15)."""
+    return AVT_HVN / math.sqrt(0.5e-6 * 1.5e-6) * GMID_WEAK
+
+
 def out(name, val, unit="", fmt="{:.4g}"):
     RESULTS[name] = val
     print(f"{name:36s} {fmt.format(val)} {unit}")
@@ -175,7 +180,7 @@ def main():
     resid = abs(1 - (125 + 273.15) / T0)
     out("residual factor |1 - T/T0| at 125 C", resid)
     n_on = NU / 2                                     # cells on at the mid code
-    sig_u = AVT_HVN / math.sqrt(0.5e-6 * 1.5e-6) * GMID_WEAK
+    sig_u = unit_cell_sigma()
     rand = {
         # the 8 unit cells on at mid code, sigma 20 % each, 1.6 % of the trip per unit
         "unit cells on at mid code": math.sqrt(n_on) * sig_u * 1.6,
@@ -232,7 +237,7 @@ def main():
     out("time at 17 periods/decision", dec * 17 / f * 1e3, "ms")   # 16 settle + 1 synchroniser
 
     print("# H15/H16 fingerprint")
-    sig_u = AVT_HVN / math.sqrt(0.5e-6 * 1.5e-6) * GMID_WEAK
+    sig_u = unit_cell_sigma()
     out("unit cell sigma (hv nmos 0.5/1.5 um, weak inv.)", sig_u * 100, "%")
     lsb_code = 1 / 16
     out("sigma code in LSB (Iu/16)", sig_u / lsb_code)

@@ -347,11 +347,16 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False):
     return m
 
 
+def core_hbts(files):
+    """(path, collector, emitter) of every npn13G2 in the core as the bench instantiates it."""
+    return hier.hbts(hier.parse_subckts([open(p).read() for p in files]), BLOCK + "_core", "xcore", PORTS)
+
+
 def measure_mid(corner, workdir, name, netdir=NETDIR):
     """Only the untrimmed falling trip at CODE_MID, 27 C: one closed-loop op (no trim
     search). What a fault of the design's centring needs (purse.faults)."""
     files = netlists(netdir)
-    hbts = hier.hbts(hier.parse_subckts([open(p).read() for p in files]), BLOCK + "_core", "xcore", PORTS)
+    hbts = core_hbts(files)
     lets, _ = hier.vce_lets(hbts)
     lines = f"let c = {CODE_MID}\n{set_code('c')}\n" + loop_op("mid_fall", "\n".join(lets), len(hbts))
     text = ngspice.render(_sub_deck(hbts, lines, T_TRIM), corner, temp=T_TRIM, includes=files)
@@ -384,8 +389,7 @@ def measure(corner, temps, workdir, name, noise=False, netlist_override=None, ne
     """netdir: the folder of the block's netlists (a faulted copy in build/
     for the fault campaign); netlist_override: a replacement core file."""
     files = core_netlists(netlist_override, netdir)
-    subs = hier.parse_subckts([open(p).read() for p in files])
-    hbts = hier.hbts(subs, BLOCK + "_core", "xcore", PORTS)
+    hbts = core_hbts(files)
     m = measure_split(corner, temps, workdir, name, files, hbts, light)
     if noise and m.get("fall_T27", -1) > 0.5:
         text = ngspice.render(noise_deck(int(m["code_trim"]), m["fall_T27"]), corner,

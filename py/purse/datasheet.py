@@ -37,7 +37,6 @@ def bench_sections(bench_dir):
     trnoise), trim codes, Monte Carlo spread of the trip."""
     import glob
     import json
-    import os
     import statistics as st
     out = []
     rows = []
@@ -72,7 +71,6 @@ def layout_section(facts_path):
     """Area, aspect ratio and pin positions of the generated top cell
     (build/layout/purse_sup3v3_facts.json, written by the layout generator)."""
     import json
-    import os
     if not os.path.isfile(facts_path):
         return "## Layout\n\nNot generated in this build (`make top-layout`).\n"
     f = json.load(open(facts_path))
@@ -127,7 +125,6 @@ def main(argv=None):
     a = p.parse_args(argv)
     spec = specmod.load(a.spec)
     results = check.load_results(a.results, spec)
-    import os
     # the full campaign's results.json sits beside benches/, the short one's beside short/
     sub = "short" if os.path.basename(a.results) == "results_short.json" else "benches"
     rel = os.path.relpath(a.results, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(a.results)))))

@@ -51,7 +51,7 @@ import time
 import numpy as np
 import yaml
 
-from . import cosim, hier
+from . import bench_dc, cosim, hier
 from . import ngspice as ng
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -65,8 +65,8 @@ ANA_NETS = ("vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid vddl clk por_n good
             + " ".join(f"fine{i}" for i in range(5, -1, -1)) + " sdo_l id_valid_l").split()
 VL = 1.2
 VMAX = 5.0
-TRIM_MAX = 64 * 16 + 63          # trim store {T, F}: T <= 16 cells, fine 0..63
-DEFAULTS = {"STRETCH_CYCLES": 8000, "DEC_CYCLES": 16, "TRIM_INIT": 64 * 8 + 32}
+TRIM_MAX = bench_dc.CODE_MAX     # trim store {T, F}: T <= 16 cells, fine 0..63
+DEFAULTS = {"STRETCH_CYCLES": 8000, "DEC_CYCLES": 16, "TRIM_INIT": bench_dc.CODE_MID}
 CORNER_ALIASES = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 # Solver options tried in turn until the transient completes.  With the
 # default charge tolerance the full block aborts deterministically ("timestep
@@ -151,9 +151,7 @@ def check_params(trim, stretch, dec):
         raise InputError(f"--dec-cycles {dec} out of range 1..255")
 
 
-def trim_decode(code):
-    """(cells on, fine) of a trim code 64*T + F, as the RTL decodes it."""
-    return min(code >> 6, 16), code & 63
+trim_decode = bench_dc.decode     # (cells on, fine) of a trim code 64*T + F, as the RTL decodes it
 
 
 # ---------------------------------------------------------------- building
