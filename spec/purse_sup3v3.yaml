@@ -77,8 +77,8 @@ rows:
     # cancels with a PTAT current, leaving e*(1 - T/T0), -0.33 e at 125 C. Hand terms, 1 sigma at
     # 125 C: cells 0.30 %, DAC reference 0.12 %, comparator mirror 0.09 %, RSS 0.33 %; limit =
     # the systematic linear sum 0.52 % + 3 sigma 1.00 % = 1.51 %, rounded up to the next 0.05 %. A per-family
-    # mismatch experiment (analysis/drift_families.py) confirmed the mechanism before the limit
-    # was set. Keeping +/-0.75 % would need unit cells of a few % sigma, i.e. a different PUF.
+    # mismatch experiment (mid-code trips, trimmed drift estimated; H6) confirmed the mechanism
+    # before the limit was set. Keeping +/-0.75 % would need unit cells of a few % sigma, i.e. a different PUF.
     revised: "session 5: +/-0.75 -> +/-1.55 %: weak-inversion mismatch (unit cells, DAC reference) is constant over T while the trim is PTAT; residual e*(1 - T/T0) added to the H6 budget (3 sigma 1.00 % + systematic 0.52 % = 1.51 %)"
 
   trip_fall_untrimmed:

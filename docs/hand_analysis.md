@@ -182,13 +182,18 @@ process corners measure −0.11…+0.36 %. Keeping ±0.75 % would need unit cell
 of a few % σ, i.e. a different fingerprint (H15), or a trim at two
 temperatures.
 
-Evidence, measured before the limit was set. `analysis/drift_families.py`
-trims mismatch-only dies in which one device family at a time keeps its
-mismatch (the kit's per-instance `mm_ok` switch turns the others off). On
-session 4's design (mid code, 4 seeds), the families' drift at 125 °C after
-the trim: unit cells σ ≈ 0.35 %, the rest of the DAC ≈ 0.2 %, comparator MOS
-≈ 0.12 %, bias MOS ≈ 0, HBTs and resistors ≈ 0.05 % (they move the untrimmed
-trip by up to +8 % and are trimmed out over temperature, as designed). The
+Evidence, measured before the limit was set: mismatch-only dies in which one
+device family at a time keeps its mismatch (the kit's per-instance `mm_ok`
+switch turns the others off). The session-5 run was a first version of the
+experiment (not committed): session 4's design, 4 seeds, the trip at the mid
+code at −40/27/125 °C, and the drift after a trim estimated by removing the
+trim's own PTAT step (0.52 %/unit at 125 °C) for the code each die would
+need. Estimated drift at 125 °C: unit cells σ ≈ 0.35 %, the rest of the DAC
+≈ 0.2 %, comparator MOS ≈ 0.12 %, bias MOS ≈ 0, HBTs and resistors ≈ 0.05 %
+(they move the untrimmed trip by up to +8 % and are trimmed out over
+temperature, as designed). `analysis/drift_families.py` (`make
+drift-families`) is the committed form: it trims each die with the
+controller's search instead of estimating; it has not been run yet. The
 20-die Monte Carlo (base seed 1) gave, after the leakage match, a drift
 of −0.03 ± 0.37 % at −40 °C and +0.31 ± 0.53 % at 125 °C; the residual
 correlates with the trim code (r = 0.57): a die trimmed by constant-type
