@@ -81,7 +81,8 @@ faults. On this 8-core machine the short benches take about 15 min. Every
 Monte Carlo die is held at −40, 27 and 125 °C after its own 27 °C trim.
 `make drift-families` (`analysis/drift_families.py`, not part of `make test`)
 trims mismatch-only dies with one device family's mismatch at a time:
-the evidence behind the trip-accuracy budget (`docs/hand_analysis.md`, H6).
+the committed form of the experiment behind the trip-accuracy budget
+(`docs/hand_analysis.md`, H6; not yet run in this form).
 
 What each bench measures, and how the comparator noise that sizes the
 repeat-read `trnoise` is obtained: `docs/benches.md`. Layout floorplan:
