@@ -9,7 +9,13 @@ SPEC   := spec/$(BLOCK).yaml
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/py
 
-.PHONY: all help venv refs test bench-test benches-short-quiet check-spec datasheet tools clean kit-facts hand drift-families benches-short faults
+.PHONY: all help venv refs test bench-test check-spec datasheet tools clean kit-facts hand drift-families benches-short faults unmet release
+
+# Cores of this machine, shared in `make test`: the controller's ORFS run gets 2 (1 on a
+# machine of fewer than 4), the extraction 1, the short benches the rest (at least 1).
+NPROC      := $(shell nproc 2>/dev/null || echo 2)
+ORFS_CORES := $(shell [ $(NPROC) -ge 4 ] && echo 2 || echo 1)
+TEST_JOBS  := $(shell j=$$(( $(NPROC) - $(ORFS_CORES) - 1 )); [ $$j -ge 1 ] && echo $$j || echo 1)
 
 all: datasheet ## characterise the block and write its datasheet (main job)
 
@@ -28,7 +34,7 @@ $(VENV)/.stamp: requirements.txt
 	touch $@
 
 tools: ## fail with a clear message if an EDA tool is missing from PATH
-	@for t in ngspice verilator iverilog klayout magic; do \
+	@for t in ngspice verilator iverilog vvp g++ klayout magic openroad yosys; do \
 	  command -v $$t >/dev/null || { echo "error: $$t not on PATH (see README)" >&2; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/nonexistent}/ihp-sg13g2" || { echo "error: PDK_ROOT/ihp-sg13g2 not found (see README)" >&2; exit 1; }
 
@@ -61,22 +67,39 @@ faults: venv ## planted-fault campaign: every fault must be caught, the clean de
 	$(PY) -m purse.faults
 
 benches-short: venv ## run the short benches (3 corners, 20 dies) into build/purse_sup3v3/short
-	$(PY) -m purse.campaign
+	$(PY) -m purse.campaign $(if $(BENCH_JOBS),--jobs $(BENCH_JOBS))
 
-benches-short-quiet: venv
-	-$(PY) -m purse.campaign
+unmet: venv ## print the list of figures not yet met (spec/purse_sup3v3_unmet.yaml)
+	@$(PY) -m purse.unmet show
+
+release: venv ## tag release VERSION=x.y (refused while the unmet list holds a row)
+	@$(PY) -m purse.unmet release-check
+	@test -n "$(VERSION)" || { echo "error: give the version: make release VERSION=x.y" >&2; exit 1; }
+	@git diff --quiet HEAD || { echo "error: the work tree has uncommitted changes" >&2; exit 1; }
+	$(PY) -m purse.datasheet --spec $(SPEC) --results $(BUILD)/$(BLOCK)/results.json \
+	  --out docs/$(BLOCK)_datasheet.md --release $(VERSION)
+	git commit -q -m "Release $(VERSION): datasheet stamped" docs/$(BLOCK)_datasheet.md
+	git tag -a v$(VERSION) -m "$(BLOCK) $(VERSION)"
 
 datasheet: docs/$(BLOCK)_datasheet.md ## write the datasheet from the spec and the results
 
 docs/$(BLOCK)_datasheet.md: $(BUILD)/$(BLOCK)/results.json $(SPEC) py/purse/datasheet.py
 	$(PY) -m purse.datasheet --spec $(SPEC) --results $< --out $@
 
-# The controller's ORFS run (mostly one core) and the short analog benches (a process pool)
-# run side by side; tests/test_benches.py then reuses the fresh bench results (a bench that
-# failed here is run again there, and its failure is reported by the test).
-test: venv tools refs ## run the test suite (what CI runs; hardens the controller and runs the short benches first)
-	$(MAKE) -j2 $(BUILD)/ctrl_flow/out/purse_sup3v3_ctrl.gds benches-short-quiet
-	PURSE_SLOW_TESTS=1 $(PY) -m pytest -q tests
+# The unmet list is printed first and last. The controller's ORFS run, the short analog
+# benches and the core's extraction run side by side on the machine's cores; the tests then
+# hold their products (a bench that failed is reported, never run again) and skip nothing.
+# A failed build step still lets the tests run, and fails the target at the end.
+test: venv tools refs venv312 ## run the test suite (what CI runs; hardens the controller, runs the short benches, extracts the core)
+	@$(PY) -m purse.unmet show
+	@echo "make test: $(NPROC) cores: ORFS $(ORFS_CORES), extraction 1, benches $(TEST_JOBS)"
+	@set +e; \
+	$(MAKE) -k -j3 --no-print-directory $(BUILD)/ctrl_flow/out/purse_sup3v3_ctrl.gds benches-short pex \
+	  NUM_CORES=$(ORFS_CORES) BENCH_JOBS=$(TEST_JOBS); pre=$$?; \
+	$(PY) -m pytest -q -ra --durations=25 tests; rc=$$?; \
+	$(PY) -m purse.unmet show; \
+	[ $$pre = 0 ] || echo "make test: a build step failed (controller ORFS run, short benches or extraction; see above)" >&2; \
+	[ $$pre = 0 ] && [ $$rc = 0 ]
 
 bench-test: venv ## only the short benches, 20-die Monte Carlo and circuit faults (part of make test)
 	$(PY) -m pytest -q tests/test_benches.py tests/test_faults.py
@@ -145,7 +168,9 @@ $(LEFVIEW): $(TOPGDS) py/purse/lef_view.py
 PEXDIR    := $(BUILD)/pex
 PEX_CELLS ?= core
 VENV312   := $(BUILD)/venv312
-PY312     ?= $(shell command -v python3.12 2>/dev/null || echo /root/.pyenv/versions/3.12.1/bin/python)
+# Python 3.12 by running it (a pyenv shim named python3.12 exists and exits 127)
+PY312     ?= $(shell for p in python3.12 $${PYENV_ROOT:-/root/.pyenv}/versions/3.12*/bin/python /usr/bin/python3.12; do \
+               "$$p" -c 'import sys; assert sys.version_info[:2] == (3, 12)' 2>/dev/null && { echo "$$p"; break; }; done)
 KPEX_VER  := 0.6.12
 
 .PHONY: pex venv312
@@ -153,7 +178,7 @@ pex: $(PEX_CELLS:%=$(PEXDIR)/$(BLOCK)_%_pex.spice) ## parasitic-C extraction (kp
 venv312: $(VENV312)/.stamp ## create build/venv312 (Python 3.12) with klayout-pex
 
 $(VENV312)/.stamp:
-	@test -x "$(PY312)" || { echo "error: Python 3.12 not found (set PY312=/path/to/python3.12)" >&2; exit 1; }
+	@test -n "$(PY312)" || { echo "error: Python 3.12 not found (klayout-pex needs it; set PY312=/path/to/python3.12)" >&2; exit 1; }
 	$(PY312) -m venv $(VENV312)
 	$(VENV312)/bin/pip install -q --disable-pip-version-check klayout-pex==$(KPEX_VER)
 	touch $@

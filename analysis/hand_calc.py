@@ -173,7 +173,8 @@ def main():
         out("  " + n, v, "%")
     lin = out("linear sum", sum(terms.values()), "%")
     out("rss", math.sqrt(sum(v * v for v in terms.values())), "%")
-    # Revision (session 5): mismatch whose error does not scale with the PTAT trim.
+    out("trip accuracy budget: linear sum + 0.25 % second order", lin + 0.25, "%")
+    # Open (not in the limit): mismatch whose error does not scale with the PTAT trim.
     # In weak inversion a V_T offset gives eps = dVT/(n V_T) on a PTAT current: an error
     # current constant over T. The 27 C trim cancels it with PTAT current, leaving
     # e*(1 - T/T0); worst at 125 C.
@@ -193,7 +194,7 @@ def main():
     for n, v in rand.items():
         out("  sigma at 27 C, " + n, v, "%")
     sig_t = out("sigma of e(1 - T/T0) at 125 C (rss)", resid * math.sqrt(sum(v * v for v in rand.values())), "%")
-    out("trip accuracy budget: linear sum + 3 sigma", lin + 3 * sig_t, "%")
+    out("trip accuracy over mismatch, predicted: linear sum + 3 sigma", lin + 3 * sig_t, "%")
 
     print("# H7 hysteresis")
     out("hysteresis nominal", RH * (V_FALL - VBG) / RT * 1e3, "mV")
@@ -220,7 +221,7 @@ def main():
     out("Q2 V_CE = VBE + I0*R1 (collector at base) at -40 C", VBE_100n[-40] + 0.043, "V")
 
     print("# H11 glitch filter")
-    C_F, I_F, DV_F = 0.45e-12, 60e-9, 0.5          # cmim 13 x 23 um (revised, session 3)
+    C_F, I_F, DV_F = 0.45e-12, 60e-9, 0.5          # cmim 13 x 23 um (revised)
     t_f = out("t = C dV / I", C_F * DV_F / I_F * 1e6, "us")
     # brown-out delay of the comparator: n1 slewed by the Brokaw imbalance (~40 nA at 45 mV
     # below the trip at vs) into ~0.1 pF through ~1.2 V, then the 2nd stage (~4 us measured)

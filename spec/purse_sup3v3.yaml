@@ -29,57 +29,56 @@ corners:
   # local (mismatch) variation together; die k seeded from a base seed and k.
   mc_die: {mos: purse_die, hbt: purse_die, res: purse_die, cap: purse_die, temp_C: 27, role: montecarlo}
 
+# Views the rows are held in (purse.unmet): the schematic netlists at every corner of a
+# row, and the extracted netlist at the row's required corners among these.
+views:
+  extracted: [mos_tt, mos_ss, mos_ff]
+
 rows:
   trip_fall:
     brief: "falling trip voltage (brown-out threshold) after trim"
     unit: V
-    min: 2.9535
+    min: 2.9775
     typ: 3.000
-    max: 3.0465
+    max: 3.0225
     conditions: "trimmed at 27 C, 3.000 V on each corner/die; VDD falling 1 mV/us-equivalent DC sweep; T = -40, 27, 125 C"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs, mc_die]
     derivation: H3, H6
     aim: "3.000 V +/-0.5 %"
     paper: null
-    revised: "session 5: 3.000 V +/-1.55 % (was +/-0.75 %), follows trip_accuracy (H6)"
+    revised: null
 
   trip_rise:
     brief: "rising trip voltage after trim (falling trip + hysteresis)"
     unit: V
-    min: 3.0335
+    min: 3.0575
     typ: 3.090
-    max: 3.1465
+    max: 3.1225
     conditions: "as trip_fall, VDD rising"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs, mc_die]
     derivation: H3, H7
     aim: null
     paper: null
-    revised: "session 5: trip_fall limits + hysteresis limits (trip_fall revised with trip_accuracy, H6)"
+    revised: null
 
   trip_accuracy:
     brief: "trip accuracy after trim over process, VDD, temperature (-40..125 C) and mismatch"
     unit: "%"
-    min: -1.55
+    min: -0.75
     typ: 0.0
-    max: 1.55
+    max: 0.75
     conditions: "100*(V_trip_fall - 3.000 V)/3.000 V; trim found at 27 C; every temperature -40, 27, 125 C; every die of the Monte Carlo"
     corners: [mos_tt, mos_ss, mos_ff, mc_die]
     optional_corners: [mos_sf, mos_fs]
     derivation: H6
     aim: "+/-0.5 % (commercial supervisors +/-1 % max)"
     paper: null
-    # Written reason (session 5; H6 'Revision'): the +/-0.75 % budget had no term for mismatch
-    # whose error does not scale with the PTAT trim current. The unit cells (the fingerprint's
-    # source, sigma 20 % by design, H15) and the DAC's reference diode run in weak inversion:
-    # a V_T offset there is an error current constant over temperature, which the 27 C trim
-    # cancels with a PTAT current, leaving e*(1 - T/T0), -0.33 e at 125 C. Hand terms, 1 sigma at
-    # 125 C: cells 0.30 %, DAC reference 0.12 %, comparator mirror 0.09 %, RSS 0.33 %; limit =
-    # the systematic linear sum 0.52 % + 3 sigma 1.00 % = 1.51 %, rounded up to the next 0.05 %. A per-family
-    # mismatch experiment (mid-code trips, trimmed drift estimated; H6) confirmed the mechanism
-    # before the limit was set. Keeping +/-0.75 % would need unit cells of a few % sigma, i.e. a different PUF.
-    revised: "session 5: +/-0.75 -> +/-1.55 %: weak-inversion mismatch (unit cells, DAC reference) is constant over T while the trim is PTAT; residual e*(1 - T/T0) added to the H6 budget (3 sigma 1.00 % + systematic 0.52 % = 1.51 %)"
+    # The milestone-1 limit. Over mismatch it is not met today (unmet list): weak-inversion
+    # mismatch in the unit cells and the DAC reference is an error current constant over T,
+    # which the single 27 C trim cancels with a PTAT current (H6, "Open").
+    revised: null
 
   trip_fall_untrimmed:
     brief: "falling trip voltage at the mid trim code (spread the trim must cover)"
@@ -137,6 +136,20 @@ rows:
     paper: null
     revised: null
 
+  good_rise_vdd:
+    brief: "VDD at every rising edge of the power-good output (no false 'good' below the rising trip)"
+    unit: V
+    min: 3.02
+    typ: 3.090
+    max: null
+    conditions: "full-block transients at the mid trim code (T=8, F=32): VDD 0 -> 3.6 V in 10 us, 1 ms and 10 ms, 0 -> 3.3 V in 100 us with a dip to 0 V, 0 -> 2.5 V in 1 ms; every rising edge of good through vddl/2; min = lowest rising trip of a mid-code die at a process corner (trip_fall_untrimmed_process min + hysteresis min)"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H4, H7
+    aim: null
+    paper: null
+    revised: null
+
   iq_3v3:
     brief: "quiescent current at 3.3 V, static (oscillator stopped, reset released)"
     unit: uA
@@ -144,7 +157,7 @@ rows:
     typ: 1.0
     max: 1.5
     corner_limits:
-      mos_ff: {max: 4.0, reason: "at 125 C the controller's standard-cell leakage grows about 14x (liberty: dfrbp_1 0.47 nA at 25 C, 2.4 nA slow/125 C); H8 estimates 1.4 uA of logic leakage plus 1.3 uA analog"}
+      mos_ff: {max: 3.0, reason: "at 125 C the controller's standard-cell leakage grows about 14x (liberty: dfrbp_1 0.47 nA at 25 C, 2.4 nA slow/125 C); H8 estimates 1.4 uA of logic leakage plus 1.3 uA analog; capped at 2x the row limit"}
     conditions: "VDD = 3.3 V DC, rst_n released, ID valid, nominal temperature of the corner"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
@@ -160,7 +173,7 @@ rows:
     typ: 1.1
     max: 1.7
     corner_limits:
-      mos_ff: {max: 4.3, reason: "standard-cell leakage at 125 C, as iq_3v3 (H8)"}
+      mos_ff: {max: 3.4, reason: "standard-cell leakage at 125 C, as iq_3v3 (H8); capped at 2x the row limit"}
     conditions: "VDD = 3.6 V DC, rst_n released"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
@@ -176,7 +189,7 @@ rows:
     typ: 1.4
     max: 2.0
     corner_limits:
-      mos_ff: {max: 5.0, reason: "standard-cell leakage at 125 C, as iq_3v3 (H8)"}
+      mos_ff: {max: 4.0, reason: "standard-cell leakage at 125 C, as iq_3v3 (H8); capped at 2x the row limit"}
     conditions: "VDD = 3.3 V, averaged over >= 100 oscillator periods during the stretch"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
@@ -281,7 +294,7 @@ rows:
     derivation: H14
     aim: null
     paper: null
-    revised: null
+    revised: "typ 42 -> 44 ms (limit unchanged): each decision takes 17 clock periods, 16 to settle plus 1 for the synchroniser on cmp, so 104 x 17 / 40 kHz = 44.2 ms (H14)"
 
   fingerprint_bits:
     brief: "fingerprint length"

@@ -4,22 +4,26 @@ Monte Carlo of the trip, held against the spec by the same checker as
 `./purse check`. Slow (minutes): needs ngspice and the IHP kit."""
 import json
 import math
-import shutil
+import os
 
+import numpy as np
 import pytest
 
-from purse import campaign, check, spec as specmod
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+from purse import bench_full, campaign, spec as specmod, unmet
 
 DC_ROWS = ["trip_fall", "trip_rise", "trip_accuracy", "hysteresis", "trip_fall_untrimmed", "trip_fall_untrimmed_process",
            "trim_span", "vce_max"]
-TRAN_ROWS = ["iq_3v3", "iq_3v6", "vdd_rst_hold"]
+TRAN_ROWS = ["iq_3v3", "iq_3v6", "vdd_rst_hold", "good_rise_vdd"]
+
+
 @pytest.fixture(scope="module")
 def results():
-    path, failed = campaign.run(full=False)
-    assert not failed, f"benches failed to run: {failed}"
-    return json.load(open(path))
+    """The short campaign's merged results (make benches-short, run by make test first):
+    absent, stale or with a failed bench is a failure here, never a re-run."""
+    try:
+        return campaign.results(full=False)
+    except RuntimeError as e:
+        pytest.fail(str(e))
 
 
 @pytest.fixture(scope="module")
@@ -30,12 +34,14 @@ def spec():
 def test_short_benches_pass_spec(results, spec):
     """Every DC and transient row at mos_tt, mos_ss, mos_ff, and every Monte Carlo row
     (trip after each die's own 27 C trim at -40, 27 and 125 C among them), against the
-    spec: every die, every temperature."""
+    spec: every die, every temperature. A figure that misses must be on the unmet list
+    (with its value), and a listed one must still miss."""
     rows = DC_ROWS + TRAN_ROWS
-    recs = check.evaluate(spec, results, rows)
-    print(check.table(recs))
-    bad = [f"{r['row']}@{r['corner']}" for r in recs if r["status"] != "PASS"]
-    assert not bad, "spec rows fail: " + ", ".join(bad)
+    entries = [e for e in unmet.load(spec) if e["row"] in rows and e["view"] == "schematic"]
+    recs = [r for r in unmet.records(spec, results) if r["row"] in rows and r["view"] == "schematic"]
+    print(unmet.table(spec, entries, recs))
+    probs = unmet.reconcile(recs, entries)
+    assert not probs, "\n".join(probs)
     assert {r["row"] for r in recs if r["corner"] == "mc_die"} >= {"trip_fall", "trip_rise", "trip_accuracy"}
 
 
@@ -77,20 +83,77 @@ def test_noise_figure_for_repeat_reads(results):
         assert raw["noise_f3db_Hz"] > 0
 
 
-def _startup(c, name):
+SCENARIOS = ("ramp10u", "ramp1m", "qs", "dip")
+DIP = (400e-6, 430e-6)            # bench_full's dip: 3.3 V -> 0 V from 400 us, back at 3.3 V at 430 us
+
+
+def rst_n_violations(d, spec):
+    """Samples where rst_n is not held low (reset asserted, rst_rel = 0 in these scenarios)
+    although VDD is at or above vdd_rst_hold's max: rst_n must be <= 0.3 V or <= 0.2 VDD
+    (the row's conditions)."""
+    v, r = d["v(vdd)"], d["v(rst_n)"]
+    bad = (v >= spec["rows"]["vdd_rst_hold"]["max"]) & (r > np.maximum(0.3, 0.2 * v))
+    return [(float(d["time"][i]), float(v[i]), float(r[i])) for i in np.nonzero(bad)[0][:3]]
+
+
+def dip_caught(d, spec):
+    """The dip is wider than glitch_filter_time's max below trip_fall's min: good must go
+    low (below vddl/2) between VDD falling through trip_fall min and that max after it."""
+    t, v = d["time"], d["v(vdd)"]
+    down = np.nonzero((t >= DIP[0]) & (v < spec["rows"]["trip_fall"]["min"]))[0]
+    t0 = t[down[0]]
+    w = (t >= t0) & (t <= t0 + spec["rows"]["glitch_filter_time"]["max"] * 1e-6)
+    return bool(np.any(d["v(good)"][w] < 0.5 * d["v(vddl)"][w]))
+
+
+def _startup(c, name, spec):
     info = json.load(open(f"{campaign.out_dir(False)}/full_{c}.json"))["info"]
-    assert set(info["startup"]) == {"ramp10u", "ramp1m", "qs", "dip"}, c
+    assert set(info["startup"]) == set(SCENARIOS), c
     s = info["startup"][name]
     assert "aborted" not in s or not s["aborted"], (c, name, s.get("aborted"))
     assert s["t_pbias_settle_s"] is not None, (c, name)
     assert s["cmp_final"] == 1 and s["good_final_V"] > 0.6, (c, name, s)
+    d = bench_full.read_dat(os.path.join(campaign.ROOT, "build", "purse_sup3v3", "benches", f"full_{c}_work",
+                                         f"{name}.dat"))
+    assert not rst_n_violations(d, spec), (c, name, rst_n_violations(d, spec))
+    if name == "dip":
+        assert dip_caught(d, spec), (c, "the dip to 0 V was not caught")
 
 
-def test_reference_starts_on_every_ramp(results):
-    """No zero-current state: on every ramp (10 us, 1 ms, quasi-static 10 ms,
-    and after a dip to 0 V) at every short corner the bias settles and the
-    comparator ends in the rail-good state. (At mos_ss, -40 C, the 10 ms quasi-static
-    ramp completes only with the KLU solver since session 5: bench_full.run_tran.)"""
+def test_reference_starts_on_every_ramp(results, spec):
+    """No zero-current state: on every ramp (10 us, 1 ms, quasi-static 10 ms, and after a
+    dip to 0 V) at every short corner the bias settles and the comparator ends in the
+    rail-good state; throughout, rst_n is held low above vdd_rst_hold's max, and the dip
+    (wider than glitch_filter_time's max) is caught. (At mos_ss, -40 C, the 10 ms
+    quasi-static ramp completes only with the KLU solver: bench_full.run_tran.) Where the
+    power-good rises on the way up is the row good_rise_vdd (held with the others)."""
     for c in campaign.SHORT_CORNERS:
-        for name in ("ramp10u", "ramp1m", "qs", "dip"):
-            _startup(c, name)
+        for name in SCENARIOS:
+            _startup(c, name, spec)
+
+
+def _wave(vdd, rst_n, good, t=None):
+    n = len(vdd)
+    t = np.arange(n) * 1e-6 if t is None else np.asarray(t)
+    return {"time": t, "v(vdd)": np.asarray(vdd, float), "v(rst_n)": np.asarray(rst_n, float),
+            "v(good)": np.asarray(good, float), "v(vddl)": np.full(n, 1.2)}
+
+
+def test_startup_judges_fail_just_past_their_limits(spec):
+    hold = spec["rows"]["vdd_rst_hold"]["max"]
+    # rst_n: 0.3 V (or 0.2 VDD) allowed at VDD >= hold; 1 mV more fails, as does the same
+    # level at VDD 1 mV above the hold limit
+    assert not rst_n_violations(_wave([hold, 3.3], [0.3, 0.66], [0, 0]), spec)
+    assert rst_n_violations(_wave([hold, 3.3], [0.301, 0.0], [0, 0]), spec)
+    assert rst_n_violations(_wave([hold, 3.3], [0.0, 0.661], [0, 0]), spec)
+    assert not rst_n_violations(_wave([hold - 0.001], [1.0], [0]), spec)
+    # dip: good low 20 us after VDD fell through trip_fall min is caught, 20 us + 1 sample not
+    tf = spec["rows"]["trip_fall"]["min"]
+    gmax = spec["rows"]["glitch_filter_time"]["max"]
+    t = np.array([0, DIP[0], DIP[0] + 1e-6, DIP[0] + 1e-6 + gmax * 1e-6, DIP[0] + 2e-6 + gmax * 1e-6])
+    vdd = [3.3, 3.3, tf - 0.001, 0.0, 0.0]
+    assert dip_caught(_wave(vdd, [0] * 5, [1.2, 1.2, 1.2, 0.59, 0.59], t), spec)
+    assert not dip_caught(_wave(vdd, [0] * 5, [1.2, 1.2, 1.2, 0.61, 0.0], t), spec)
+    # good_rise_vdd's edge finder: through vddl/2 upward only, once per crossing
+    g = np.array([0.0, 0.6, 0.61, 0.0, 0.7, 1.2])
+    assert bench_full.rising_edges(None, g, np.full(6, 1.2)) == [2, 4]

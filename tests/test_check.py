@@ -55,7 +55,7 @@ def test_out_of_limit_value_fails(tmp_path, full):
     bad = copy.deepcopy(full)
     for m in bad["measurements"]:
         if m["row"] == "trip_accuracy" and m["corner"] == "mos_ss":
-            m["value"] = 1.70                    # limit is +/-1.55 %
+            m["value"] = 0.90                    # limit is +/-0.75 %
     p = purse("check", write(tmp_path, bad))
     assert p.returncode == 1
     line = [l for l in p.stdout.splitlines() if l.startswith("trip_accuracy") and "mos_ss" in l][0]

@@ -19,9 +19,6 @@ import ctrl_smoke  # noqa: E402
 
 BUILD = os.path.join(ROOT, "build", "cosim")
 
-pytestmark = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("ngspice", "verilator", "g++")),
-    reason="ngspice/verilator/g++ not on PATH")
 
 
 @pytest.fixture(scope="session")

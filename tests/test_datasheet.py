@@ -40,6 +40,14 @@ def test_names_its_results_and_marks_rows(tmp_path):
     assert "| MISSING |" in row_line(text, "hd_inter")
     assert "| PASS |" in row_line(text, "hysteresis")
     assert "Not generated in this build" in text        # no layout facts beside this build
+    assert "## Figures not yet met" in text and "| `trip_accuracy` | mc_die | schematic |" in text
+
+
+def test_no_release_stamp_while_unmet(tmp_path):
+    res = write_results(tmp_path, "results.json")
+    assert datasheet.main(["--spec", SPEC, "--results", res, "--out", str(tmp_path / "ds.md"),
+                           "--release", "1.0"]) == 1
+    assert not (tmp_path / "ds.md").exists()
 
 
 def test_full_results_name(tmp_path):

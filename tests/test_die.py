@@ -20,7 +20,6 @@ import pytest
 from purse import ngspice
 from purse.die import FILES, die_model_lines, die_seed
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 N = 20
 BASE = 7

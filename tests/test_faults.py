@@ -1,17 +1,19 @@
 """Planted-fault campaign (purse.faults), short form: the circuit faults
 (bandgap ratio device mis-sized, shorted trim-DAC unit cell) must fail the
 trip rows of the DC bench while the clean design passes them; the layout
-faults are run by tests/test_layout.py on the same functions. Slow (minutes)."""
-import shutil
-
+faults are run by tests/test_layout.py on the same functions. The DC runs are the
+short campaign's (make benches-short): held here, never run again."""
 import pytest
 
-from purse import faults
+from purse import campaign, faults
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 
 def test_circuit_faults_caught(capsys):
+    try:
+        campaign.results(full=False)       # the fault runs are there, fresh, none failed
+    except RuntimeError as e:
+        pytest.fail(str(e))
     rc = faults.main(["--only", ",".join(faults.CIRCUIT)])
     out = capsys.readouterr().out
     print(out)

@@ -23,7 +23,7 @@ def measured(tmp_path_factory):
     out = tmp_path_factory.mktemp("kit_facts")
     env = dict(os.environ, KIT_FACTS_OUT=str(out), PDK="ihp-sg13g2")
     p = subprocess.run([sys.executable, os.path.join(ROOT, "analysis", "kit_facts", "kit_facts.py"), "40"],
-                       env=env, capture_output=True, text=True, timeout=600)
+                       env=env, capture_output=True, text=True)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     return json.load(open(out / "kit_facts.json"))
 
@@ -47,8 +47,10 @@ def test_hand_calc_gives_the_spec_numbers():
     assert v["hysteresis nominal"] == pytest.approx(r["hysteresis"]["typ"], abs=0.5)
     assert v["trim span (0..18 units)"] == pytest.approx(r["trim_span"]["typ"], abs=0.1)
     assert v["needed trim half-range 4.5 sigma + process"] < v["half-range at -4 sigma step"]
-    assert r["trip_accuracy"]["max"] >= v["trip accuracy budget: linear sum + 3 sigma"] > v["linear sum"]
-    assert r["trip_accuracy"]["max"] - v["trip accuracy budget: linear sum + 3 sigma"] < 0.05   # rounded up, no more
+    # the milestone-1 limit; the mismatch prediction lies outside it (H6 "Open": the unmet list)
+    assert r["trip_accuracy"]["max"] == pytest.approx(v["trip accuracy budget: linear sum + 0.25 % second order"],
+                                                      abs=0.025)
+    assert v["trip accuracy over mismatch, predicted: linear sum + 3 sigma"] > r["trip_accuracy"]["max"]
     assert v["static total"] <= r["iq_3v3"]["max"]
     assert v["stretch 8000 periods"] == pytest.approx(r["reset_stretch"]["typ"])
     assert v["time at 17 periods/decision"] <= r["enrol_time"]["max"]

@@ -2,7 +2,7 @@
 
 Clean cells must pass DRC and LVS; each planted layout fault must be caught by
 the check named for it.  Needs klayout, /usr/bin/python3 with the klayout
-module and the IHP kit; skipped otherwise.  Runtime ~3 min (DRC dominates).
+module and the IHP kit (a missing one fails the test).  Runtime ~3 min (DRC dominates).
 """
 from pathlib import Path
 
@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 NETDIR = ROOT / "blocks" / "purse_sup3v3" / "netlist"
 BG = "purse_sup3v3_bgcomp"
 
-need_tools = pytest.mark.skipif(not lc.tools_present(), reason="klayout / IHP kit not available")
 
 
 def test_cdl_follows_netlist():
@@ -50,19 +49,16 @@ def bg_clean(tmp_path_factory):
     return gds, out / f"{BG}.cdl"
 
 
-@need_tools
 def test_bgcomp_drc_clean(bg_clean):
     r = lc.run_drc(bg_clean[0], BG)
     assert r.ok, r.summary()
 
 
-@need_tools
 def test_bgcomp_lvs_clean(bg_clean):
     r = lc.run_lvs(bg_clean[0], BG, bg_clean[1])
     assert r.ok, r.summary()
 
 
-@need_tools
 @pytest.mark.parametrize("kind", ["size:MC1", "open:Q1:1", "short:vdd:vss"])
 def test_lvs_catches_fault(kind, bg_clean, tmp_path):
     gds = lc.make_fault(BG, kind, base=tmp_path)
@@ -72,10 +68,9 @@ def test_lvs_catches_fault(kind, bg_clean, tmp_path):
         assert any(e.startswith("LVS device") and "MC1" in e for e in r.errors), r.summary()
 
 
-@need_tools
 def test_drc_catches_spacing_fault(tmp_path):
     cell = "purse_sup3v3_lsdn"                  # small cell: keeps the DRC run short
     gds = lc.make_fault(cell, "spacing", base=tmp_path)
-    r = lc.run_drc(gds, cell, threads=1)        # one thread: 26 s (a threaded run once spun 21 min)
+    r = lc.run_drc(gds, cell)
     assert not r.ok
     assert any(e.startswith("DRC M2.b") for e in r.errors), r.summary()

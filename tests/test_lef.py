@@ -4,7 +4,8 @@ OpenROAD reads the committed LEF with the kit's tech LEF; macro size, pins
 (layer, rectangle, USE) and obstruction layers must match the GDS of the top
 cell, regenerated here from the netlists + the hardened controller (~5 s).
 Planted wrong LEFs (missing pin, wrong size, wrong USE) must fail.
-Needs klayout, openroad, the IHP kit and build/ctrl_flow/out (`make ctrl-flow`).
+Needs klayout, openroad, the IHP kit and build/ctrl_flow/out (`make ctrl-flow`; `make
+test` builds it first): without them the tests fail, naming what is missing.
 """
 import re
 import shutil
@@ -18,11 +19,6 @@ ROOT = Path(__file__).resolve().parents[1]
 LEF = ROOT / "blocks" / "purse_sup3v3" / "views" / "purse_sup3v3.lef"
 TOP = "purse_sup3v3"
 
-pytestmark = [
-    pytest.mark.skipif(not (lc.tools_present() and shutil.which("openroad")),
-                       reason="klayout / openroad / IHP kit not available"),
-    pytest.mark.skipif(not lc.ctrl_present(), reason="hardened controller missing (make ctrl-flow)"),
-]
 
 
 @pytest.fixture(scope="module")

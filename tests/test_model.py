@@ -22,8 +22,8 @@
       difference between the DC bench and the transient.  The glitch term: the model's filter is a
       restarting timer of exactly T_GLITCH, the silicon's an integrator
       whose delay depends on the overdrive (H11: 4..16 us) plus ~1 us of
-      comparator delay.  Running ./purse ramp here is opt-in
-      (PURSE_MODEL_COSIM=1): ~40 s for the 10 us ramp, minutes for the others.
+      comparator delay.  The 10 us ramp is co-simulated here on every
+      run (~1 min); JSONs of other profiles are compared when present.
 
 The stretch and the enrolment are shortened for (a) (STRETCH_CYCLES = 4,
 ENROL_CYCLES = 2, as `./purse ramp --stretch-cycles`), so that reset releases
@@ -67,8 +67,6 @@ def lin(v):
     return 32 * min(v >> 6, 16) + (v & 63)
 EPS_NS = 1e-3          # 1 ps: search strictly after a crossing
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                reason="iverilog/vvp not installed")
 
 
 # ------------------------------------------------------------------ helpers
@@ -122,7 +120,7 @@ def run_profile(gen, pts, **over):
     exe = compile_tb(gen, **over)
     prof = gen["dir"] / f"prof_{abs(hash(tuple(pts)))}.txt"
     prof.write_text("".join(f"{t:.6f} {v:.6f}\n" for t, v in pts))
-    r = subprocess.run(["vvp", "-n", exe, f"+profile={prof}"], capture_output=True, text=True, timeout=60)
+    r = subprocess.run(["vvp", "-n", exe, f"+profile={prof}"], capture_output=True, text=True)
     assert r.returncode == 0 and "END" in r.stdout, r.stdout + r.stderr
     ev = {"rst_n": [], "good": [], "id_valid": [], "por_n": []}
     for line in r.stdout.splitlines():
@@ -389,18 +387,16 @@ def check_vs_cosim(gen, path, d):
 
 
 def test_model_vs_cosim(gen):
-    """Against every ./purse ramp JSON found under build/ (mos_tt)."""
+    """Against a fresh ./purse ramp of ramp_fast_10us.csv at mos_tt (~1 min) and every
+    other ./purse ramp JSON of a tests/cases profile found under build/."""
+    out = os.path.join(ROOT, "build", "purse_sup3v3", "ramp", "model_ramp_fast_10us.json")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    r = subprocess.run([os.path.join(ROOT, "purse"), "ramp", "--pwl",
+                        os.path.join(CASES_DIR, "ramp_fast_10us.csv"), "--json", out, "--quiet"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
     found = cosim_jsons()
-    if os.environ.get("PURSE_MODEL_COSIM") == "1" and not found and shutil.which("ngspice"):
-        out = os.path.join(ROOT, "build", "purse_sup3v3", "ramp", "model_ramp_fast_10us.json")
-        r = subprocess.run([os.path.join(ROOT, "purse"), "ramp", "--pwl",
-                            os.path.join(CASES_DIR, "ramp_fast_10us.csv"), "--json", out, "--quiet"],
-                           capture_output=True, text=True, timeout=900)
-        assert r.returncode == 0, r.stderr
-        found = cosim_jsons()
-    if not found:
-        pytest.skip("no ./purse ramp JSON of a tests/cases profile under build/ "
-                    "(set PURSE_MODEL_COSIM=1 to run one, ~40 s)")
+    assert any(path == out for path, _ in found), found
     probs = []
     for path, d in found:
         probs += check_vs_cosim(gen, path, d)
@@ -431,7 +427,7 @@ def test_cosim_compare_catches_disagreement(gen):
 def run_serial(gen, seed, trim=300, vsearch_mv=3000):
     exe = compile_tb(gen, SEED=seed, STRETCH_CYCLES=TEST_STRETCH, ENROL_CYCLES=TEST_ENROL)
     r = subprocess.run(["vvp", "-n", exe, "+serial", f"+trim={trim}", f"+vsearch={vsearch_mv}"],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     frames = [int(l.split()[1], 16) for l in r.stdout.splitlines() if l.startswith("FRAME")]
     m = re.search(r"TRIM (\d+) RST_N (\S)", r.stdout)

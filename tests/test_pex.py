@@ -2,12 +2,13 @@
 
 Fast tests (no tools): CDL flattening, kpex-netlist conversion and the device
 comparison, which must fail on a planted size or count mismatch.
-Tool test (skipped without build/venv312/bin/kpex, klayout or the kit): the
-full flow on the small level-shifter cell purse_sup3v3_lsdn (~1 min), which
-must give the kit devices of its CDL, named schematic pins and nonzero caps.
-The core itself (`make pex`, ~8 min) is checked against its CDL by
-`purse.pex extract` on every run; if build/pex/purse_sup3v3_core_pex.spice
-exists, its device set is compared here too.
+Tool test (needs build/venv312/bin/kpex, klayout and the kit; `make test` builds
+the venv): the full flow on the small level-shifter cell purse_sup3v3_lsdn (~1 min),
+which must give the kit devices of its CDL, named schematic pins and nonzero caps.
+The core itself (`make pex`, which `make test` runs before the tests) is checked
+against its CDL by `purse.pex extract`, and its device set is compared here again.
+Figures measured on the extracted netlist are not in CI yet: they are on the unmet
+list as `not measured` (view extracted).
 """
 from pathlib import Path
 
@@ -95,11 +96,10 @@ def test_device_compare_passes_and_catches_plants():
     assert pex.compare_devices(nx, ref, "top")
 
 
-def test_core_pex_netlist_if_built():
+def test_core_pex_netlist():
     net = ROOT / "build" / "pex" / "purse_sup3v3_core_pex.spice"
     ref = ROOT / "build" / "pex" / "purse_sup3v3_core" / "flat_lvs.cdl"
-    if not (net.is_file() and ref.is_file()):
-        pytest.skip("build/pex/purse_sup3v3_core_pex.spice not built (make pex)")
+    assert net.is_file() and ref.is_file(), "build/pex/purse_sup3v3_core_pex.spice not built: run `make pex`"
     text = net.read_text()
     assert pex.compare_devices(text, ref.read_text(), "purse_sup3v3_core") == []
     pins = pex.schematic_pins("purse_sup3v3_core")
@@ -109,15 +109,14 @@ def test_core_pex_netlist_if_built():
         assert f" {node} " in text
 
 
-@pytest.mark.skipif(not pex.tools_present(), reason="kpex (build/venv312), klayout or the IHP kit absent")
 def test_extract_small_cell(tmp_path):
+    assert pex.tools_present(), "kpex (build/venv312: make venv312), klayout or the IHP kit absent"
     cell = "purse_sup3v3_lsdn"
     from purse import layout_checks
     lay = tmp_path / "layout"
     gds = layout_checks.generate(cell, lay)
     cdl = lay / f"{cell}.cdl"
-    if not cdl.is_file():
-        pytest.skip(f"{cell} layout generator wrote no CDL")
+    assert cdl.is_file(), f"{cell} layout generator wrote no CDL"
     out = pex.extract(cell, tmp_path / "pex", gds, cdl, log=lambda *a: None)
     text = out.read_text()
     assert f".subckt {cell} {' '.join(pex.schematic_pins(cell))}" in text
@@ -132,3 +131,14 @@ def test_device_compare_fingers():
     ext = "\n".join(f"XM{i} a a vss vss sg13_hv_nmos w=1e-05 l=5e-07 ng=1 m=1" for i in range(4))
     assert pex.compare_devices(ext, cdl, None) == []
     assert pex.compare_devices(ext.replace("w=1e-05", "w=1.2e-05", 1), cdl, None)
+
+
+def test_extracted_figures_listed_not_measured():
+    """No bench runs on the extracted netlist in CI yet: every row at each of its required
+    corners of the extracted view is on the unmet list as `not measured`."""
+    from purse import spec as specmod, unmet
+    spec = specmod.load(str(ROOT / "spec" / "purse_sup3v3.yaml"))
+    listed = {(e["row"], e["corner"]): e["measured"] for e in unmet.load(spec) if e["view"] == "extracted"}
+    want = [(r, c) for r in spec["rows"] for c in unmet.view_corners(spec, r, "extracted")]
+    assert want and all(listed.get(k) == unmet.NOT_MEASURED for k in want), \
+        [k for k in want if listed.get(k) != unmet.NOT_MEASURED]

@@ -123,8 +123,8 @@ def test_encoding_fault_check():
 
 # ---- cross-check with pypuf (installed with --no-deps; see report) ----------
 def test_pypuf_agreement():
-    pytest.importorskip("scipy")
-    metrics = pytest.importorskip("pypuf.metrics")
+    import scipy  # noqa: F401  (pypuf.metrics needs it; make venv installs both)
+    from pypuf import metrics
     rng = np.random.default_rng(7)
     refs = rng.integers(0, 2, (20, 80)).astype(np.uint8)
     reads = [np.where(rng.random((15, 80)) < 0.03, 1 - r, r) for r in refs]

@@ -5,9 +5,10 @@ Bad input: one-line error on stderr, exit 2, no traceback (no simulation).
 One real short co-simulation (purse_sup3v3_ana + controller .so) of
 tests/cases/ramp_fast_10us.csv at mos_tt: rst_n held low through the ramp,
 por_n / good rise above the right VDD, vce_max below BV_CEO.
-The bench rows (build/purse_sup3v3/benches/ramp_mos_tt.json, written by
-`python -m purse.bench_ramp --ci`, ~10+ min) are held against the spec with
-`./purse check` when present (set PURSE_RAMP_BENCH=1 to run the bench here).
+The rows of the co-simulation ramp bench (purse.bench_ramp: ramps, glitch window,
+stretch, enrolment, running current) are not measured in CI yet (its speed): they
+must be on the unmet list as `not measured`, so that the day the bench lands the
+list shrinks.
 Run: build/venv/bin/python -m pytest tests/test_ramp.py
 """
 import json
@@ -30,8 +31,8 @@ SPEC = yaml.safe_load(open(os.path.join(ROOT, "spec", "purse_sup3v3.yaml")))
 TOOLS = all(shutil.which(t) for t in ("ngspice", "verilator", "g++"))
 
 
-def purse(*args, env=None, timeout=1800):
-    return subprocess.run([PURSE, *args], capture_output=True, text=True, timeout=timeout,
+def purse(*args, env=None):
+    return subprocess.run([PURSE, *args], capture_output=True, text=True,
                           env=env or os.environ.copy())
 
 
@@ -83,11 +84,13 @@ def test_missing_file_and_json(tmp_path):
 
 
 def test_missing_tools(tmp_path):
-    # a PATH with python's folder but no ngspice / verilator
-    env = dict(os.environ, PATH=os.path.dirname(shutil.which("python3")) + ":/bin")
-    if shutil.which("ngspice", path=env["PATH"]):
-        pytest.skip("ngspice in the minimal PATH")
+    # a PATH holding only python: no ngspice / verilator
+    bin_ = tmp_path / "bin"
+    bin_.mkdir()
     py = os.path.join(ROOT, "build", "venv", "bin", "python")
+    os.symlink(py, bin_ / "python3")
+    env = dict(os.environ, PATH=str(bin_))
+    assert shutil.which("ngspice", path=env["PATH"]) is None
     p = subprocess.run([py, "-m", "purse.cli", "ramp", "--pwl", os.path.join(CASES, "ramp_fast_10us.csv"),
                         "--json", str(tmp_path / "o.json")], capture_output=True, text=True,
                        env=dict(env, PYTHONPATH=os.path.join(ROOT, "py")))
@@ -123,8 +126,7 @@ def test_rst_n_schmitt_and_dip_judge():
 # ------------------------------------------------------------ simulation
 @pytest.fixture(scope="module")
 def fast_run(tmp_path_factory):
-    if not TOOLS:
-        pytest.skip("ngspice/verilator/g++ not on PATH")
+    assert TOOLS, "ngspice, verilator and g++ must be on PATH (make tools)"
     d = tmp_path_factory.mktemp("ramp")
     out = d / "fast.json"
     png = d / "fast.png"
@@ -151,30 +153,22 @@ def test_fast_ramp_events(fast_run):
     assert gr, "good never rises"
     assert gr[0]["vdd"] >= SPEC["rows"]["trip_rise"]["min"]
     assert all(e["value"] == 0 for e in by("rst_rel"))
-    assert 0.3 < res["vce_max"] < SPEC["rows"]["vce_max"]["max"] + 0.4
+    assert 0.3 < res["vce_max"] <= SPEC["rows"]["vce_max"]["max"]
     assert res["hbts"] >= 10
 
 
 # ------------------------------------------------------------ bench rows
-BENCH_JSON = os.path.join(ROOT, "build", "purse_sup3v3", "benches", "ramp_mos_tt.json")
+BENCH_ROWS = ["ramp_rise_fast", "ramp_rise_slow", "glitch_filter_time", "reset_stretch", "enrol_time",
+              "iq_run_3v3"]
 
 
-@pytest.fixture(scope="module")
-def bench_json():
-    if os.environ.get("PURSE_RAMP_BENCH") == "1" and TOOLS:
-        subprocess.run([os.path.join(ROOT, "build", "venv", "bin", "python"), "-m", "purse.bench_ramp",
-                        "--corner", "mos_tt", "--short"], check=False, timeout=7200,
-                       env=dict(os.environ, PYTHONPATH=os.path.join(ROOT, "py")))
-    if not os.path.isfile(BENCH_JSON):
-        pytest.skip(f"{BENCH_JSON} not there (python -m purse.bench_ramp --ci)")
-    return BENCH_JSON
-
-
-def test_bench_rows_check(bench_json):
-    data = json.load(open(bench_json))
-    rows = {m["row"] for m in data["measurements"]}
-    assert {"glitch_filter_time", "reset_stretch", "vce_max", "ramp_rise_fast"} <= rows, rows
-    for m in data["measurements"]:
-        assert m["unit"] == SPEC["rows"][m["row"]]["unit"] and m["conditions"]
-    p = purse("check", bench_json, "--rows", "glitch_filter_time,reset_stretch,vce_max,ramp_rise_fast")
-    assert p.returncode == 0, p.stdout + p.stderr
+def test_bench_rows_listed_not_measured():
+    """The co-simulation bench's rows are held nowhere yet: each is on the unmet list as
+    `not measured` at every required corner (tests/test_unmet.py then fails the day a run
+    measures one, until the list says what was measured)."""
+    from purse import spec as specmod, unmet
+    spec = specmod.load(os.path.join(ROOT, "spec", "purse_sup3v3.yaml"))
+    listed = {(e["row"], e["corner"]): e["measured"] for e in unmet.load(spec) if e["view"] == "schematic"}
+    for row in BENCH_ROWS:
+        for c in spec["rows"][row]["corners"]:
+            assert listed.get((row, c)) == unmet.NOT_MEASURED, (row, c, listed.get((row, c)))

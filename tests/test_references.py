@@ -10,8 +10,8 @@ SRC = os.path.join(os.path.dirname(ROOT), "shared", "references")
 DST = os.path.join(ROOT, "docs", "references")
 
 
-@pytest.mark.skipif(not os.path.isdir(SRC), reason="no ../shared/references beside the checkout")
 def test_references_identical():
+    assert os.path.isdir(SRC), f"{SRC} not found: the shared folder sits beside the checkout"
     src = sorted(os.listdir(SRC))
     assert src == sorted(os.listdir(DST))
     match, mismatch, errors = filecmp.cmpfiles(SRC, DST, src, shallow=False)

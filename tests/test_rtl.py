@@ -24,8 +24,7 @@ GEN = ["mgray_table.vh", "mgray_table.json", "mgray_table.memb"]
 
 
 def need(tool):
-    if shutil.which(tool) is None:
-        pytest.skip(tool + " not on PATH")
+    assert shutil.which(tool), f"{tool} not on PATH (make tools)"
 
 
 @pytest.fixture(scope="module")
@@ -48,7 +47,7 @@ def bit_probs(words, p):
 
 def test_table_regenerates_identically(tmp_path):
     r = subprocess.run([sys.executable, os.path.join(RTL, "gen_mgray.py"), "--outdir", str(tmp_path)],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     for f in GEN:
         assert (tmp_path / f).read_bytes() == open(os.path.join(RTL, f), "rb").read(), f + " differs"
@@ -75,7 +74,7 @@ def test_table_properties(table):
 def test_verilator_lint():
     need("verilator")
     r = subprocess.run(["verilator", "--lint-only", "-Wall", "-I" + RTL, "--top-module", "purse_sup3v3_ctrl"] + SRC,
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     assert r.returncode == 0 and "%Warning" not in r.stderr, r.stderr
 
 
@@ -85,9 +84,9 @@ def run_tb(tmp_path, top, params=()):
     cmd = ["iverilog", "-g2012", "-o", exe, "-I" + RTL, "-I" + TB, "-s", top]
     cmd += ["-P%s.%s" % (top, p) for p in params]
     cmd += [os.path.join(TB, top + ".sv")] + SRC
-    c = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+    c = subprocess.run(cmd, capture_output=True, text=True)
     assert c.returncode == 0, c.stdout + c.stderr
-    r = subprocess.run(["vvp", "-n", exe], cwd=RTL, capture_output=True, text=True, timeout=60)
+    r = subprocess.run(["vvp", "-n", exe], cwd=RTL, capture_output=True, text=True)
     return r
 
 

@@ -3,8 +3,9 @@
 LVS (kit deck, ~1 min each) of the generated top against the composed reference
 (ana CDL + controller gate-level CDL + kit std-cell CDL) must pass, and must fail
 when one controller connection is left open.  The full-deck DRC of the top takes
-~10 min on a loaded machine: run with PURSE_SLOW_TESTS=1 (or `make top-drc`).
-Needs klayout, the IHP kit and build/ctrl_flow/out (`make ctrl-flow`).
+a few minutes in one-thread processes, one per core.
+Needs klayout, the IHP kit and build/ctrl_flow/out (`make ctrl-flow`; `make test`
+builds it first): without them the tests fail, naming what is missing.
 """
 import json
 import os
@@ -15,10 +16,6 @@ import pytest
 from purse import layout_checks as lc
 
 TOP = "purse_sup3v3"
-pytestmark = [
-    pytest.mark.skipif(not lc.tools_present(), reason="klayout / IHP kit not available"),
-    pytest.mark.skipif(not lc.ctrl_present(), reason="hardened controller missing (make ctrl-flow)"),
-]
 
 
 @pytest.fixture(scope="module")
@@ -48,7 +45,6 @@ def test_top_lvs_catches_open_controller_pin(top, tmp_path):
     assert not r.ok
 
 
-@pytest.mark.skipif(not os.environ.get("PURSE_SLOW_TESTS"), reason="slow (set PURSE_SLOW_TESTS=1)")
 def test_top_drc_clean(top):
-    r = lc.run_drc(top[0], TOP)
+    r = lc.run_drc(top[0], TOP, procs=os.cpu_count() or 1)
     assert r.ok, r.summary()

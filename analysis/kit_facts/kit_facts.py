@@ -21,7 +21,7 @@ def inst(tmpl, out, **kw):
 
 def run(deck):
     env = dict(os.environ, PDK='ihp-sg13g2', PDK_ROOT=PDK_ROOT)
-    p = subprocess.run(['ngspice', '-b', deck], cwd=RUN, env=env, capture_output=True, text=True, timeout=600)
+    p = subprocess.run(['ngspice', '-b', deck], cwd=RUN, env=env, capture_output=True, text=True)
     open(os.path.join(RUN, deck + '.log'), 'w').write(p.stdout + p.stderr)
     rows = []
     for ln in p.stdout.splitlines():

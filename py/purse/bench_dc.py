@@ -215,8 +215,8 @@ echo "MEAS vcemax=$&vcemax"
 
 
 # Quasi-static V_CE sweep, used where the open-loop DC sweep fails: its 3.6 V operating point at
-# -40 C (mos_tt/ff/sf/fs, session 4), or a Newton failure at the comparator's switching point
-# (27 C, session 5; it comes and goes with any netlist change): VDD ramps 0 -> 3.6 V in QS_T from the all-zero
+# -40 C (mos_tt/ff/sf/fs), or a Newton failure at the comparator's switching point
+# (27 C; it comes and goes with any netlist change): VDD ramps 0 -> 3.6 V in QS_T from the all-zero
 # state (uic: at VDD = 0 every node is at 0 V), with the options of bench_full's quasi-static
 # ramp. The HBT collectors sit on cascodes whose gates follow vs, so V_CE follows VDD slowly
 # and a 1.8 V/ms ramp reads it close to DC; the record names the method in its conditions.
@@ -271,8 +271,8 @@ echo "MEAS code_trim=$&code"
 
 
 def measure_split(corner, temps, workdir, name, files, hbts, light=False):
-    """Session 1 (27 C): SAR trim, untrimmed trip at CODE_MID, trim span (not light).
-    Session 2: falling and rising trip at the trimmed code, `dc temp` from 27 C to
+    """First ngspice run (27 C): SAR trim, untrimmed trip at CODE_MID, trim span (not light).
+    Second run: falling and rising trip at the trimmed code, `dc temp` from 27 C to
     each other temperature; a temperature the sweep did not reach is retried with a
     closed-loop op started at that temperature. Not light: V_CE over an open-loop
     sweep 3.6 -> 0 V at each temperature. light: Monte Carlo dies and faults."""
@@ -287,7 +287,7 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False):
         text = ngspice.render(_sub_deck(hbts, lines, temp, loop=loop, supply=supply), corner, temp=temp,
                               includes=files)
         try:
-            r = ngspice.run(text, workdir, f"{name}_{k[0]:02d}", timeout=900)
+            r = ngspice.run(text, workdir, f"{name}_{k[0]:02d}")
         except ngspice.SimError:
             return {}
         m["vce_max"] = max(m["vce_max"], r.get("vcemax", 0.0))
@@ -360,7 +360,7 @@ def measure_mid(corner, workdir, name, netdir=NETDIR):
     lets, _ = hier.vce_lets(hbts)
     lines = f"let c = {CODE_MID}\n{set_code('c')}\n" + loop_op("mid_fall", "\n".join(lets), len(hbts))
     text = ngspice.render(_sub_deck(hbts, lines, T_TRIM), corner, temp=T_TRIM, includes=files)
-    r = ngspice.run(text, workdir, name + "_mid", timeout=900)
+    r = ngspice.run(text, workdir, name + "_mid")
     return {"mid_fall": r.get("mid_fall", 0.0), "vce_max": r.get("vcemax", 0.0)}
 
 
@@ -394,7 +394,7 @@ def measure(corner, temps, workdir, name, noise=False, netlist_override=None, ne
     if noise and m.get("fall_T27", -1) > 0.5:
         text = ngspice.render(noise_deck(int(m["code_trim"]), m["fall_T27"]), corner,
                               temp=T_TRIM, includes=files)
-        m.update(ngspice.run(text, workdir, name + "_noise", timeout=1800))
+        m.update(ngspice.run(text, workdir, name + "_noise"))
         m.update(noise_figures(workdir))
     return m
 

@@ -2,8 +2,9 @@
 trim code mid {8, 32} (544): cell_en0..7 and fine5 at 1.2 V, the rest 0; controller pins
 are ideal bench sources; vddl is made by the block).
 
-Rows written: iq_3v3, iq_3v6 (uA), vdd_rst_hold (V), vce_max (V, one per bench)
-and an "info" record (start-up per ramp). Comparator noise: bench_dc.
+Rows written: iq_3v3, iq_3v6 (uA), vdd_rst_hold (V), vce_max (V, one per bench),
+good_rise_vdd (V, one per rising edge of the power-good in every scenario) and an
+"info" record (start-up per ramp). Comparator noise: bench_dc.
 
 DC-analysis note: `op` / `dc` of the full purse_sup3v3_ana do not converge from
 scratch here (gmin and source stepping fail; VBIC self-heating NaN in
@@ -76,7 +77,7 @@ def scenarios(short=False):
                      tmax=1e-6, rel=0, load="Rpu rst_n vdd 1e6")
     # tmax 2 us (was 10 us): with 10 us every option set aborted at mos_tt and mos_ss ("timestep
     # too small" in the bias HBTs at VDD ~0.97 V, or at the trip); 2 us completes at mos_tt and
-    # mos_ff, 1 us at mos_ss (run_tran halves tmax before it changes the options; session 4)
+    # mos_ff, 1 us at mos_ss (run_tran halves tmax before it changes the options)
     s["qs"] = dict(pwl=[(0, 0), (10e-3, 3.6)], tstop=10e-3, tstep=5e-6, tmax=2e-6, rel=0, load="")
     s["ramp10u"] = dict(pwl=[(0, 0), (10e-6, 3.6), (60e-6, 3.6)], tstop=60e-6, tstep=20e-9,
                         tmax=50e-9, rel=0, load="")
@@ -116,8 +117,8 @@ def run_tran(name, sc, corner, work, hb):
     # the first set at the scenario's tmax, then at tmax/2 and tmax/4 (at mos_ss -40 C the
     # 10 ms quasi-static ramp aborted at tmax 2 us with every set and completes at 1 us), then
     # the other sets
-    # then the first set with the KLU solver at the same three tmax (session 5: at mos_ss -40 C
-    # the quasi-static ramp aborted with every set after a netlist change and completes with
+    # then the first set with the KLU solver at the same three tmax (at mos_ss -40 C the
+    # quasi-static ramp aborted with every set after a netlist change and completes with
     # KLU at 0.5 us)
     tries = ([(OPTION_SETS[0], sc["tmax"] / d) for d in (1, 2, 4)]
              + [(OPTION_SETS[0].replace(".option", ".option klu"), sc["tmax"] / d) for d in (1, 2, 4)]
@@ -130,7 +131,7 @@ def run_tran(name, sc, corner, work, hb):
                                 "TSTOP": sc["tstop"], "TMAX": tmax, "VCE_LETS": "\n".join(lets),
                                 "VCE_VECS": vecs, "NAME": name})
         try:
-            ng.run(deck, work, name=name, timeout=600)
+            ng.run(deck, work, name=name)
         except ng.SimError as e:
             log = open(os.path.join(work, name + ".log")).read()
             why = [l for l in log.splitlines() if "too small" in l]
@@ -142,6 +143,13 @@ def run_tran(name, sc, corner, work, hb):
         d["_failed_options"] = errs
         return d
     return {"_error": errs, "_runtime": time.time() - t0}
+
+
+def rising_edges(t, v, ref):
+    """[(index)] of the samples where v first exceeds ref/2 after being below it
+    (ref: the waveform's own logic supply, e.g. vddl)."""
+    hi = v > 0.5 * ref
+    return [int(i) for i in np.nonzero(hi[1:] & ~hi[:-1])[0] + 1]
 
 
 def settle_time(t, v, final, tol=0.05):
@@ -230,6 +238,18 @@ def measure(corner_name, out_dir, short=False, workers=4):
                          conditions=f"T={T} C, {vce_desc[n]}; every npn13G2 ({len(hb)}); worst "
                                     f"{hb[k[0]][0]} at t={d['time'][k[1]]*1e6:.2f} us, "
                                     f"VDD={d['v(vdd)'][k[1]]:.3f} V; {d['_options']}"))
+
+    # ---- good_rise_vdd: VDD at every rising edge of the power-good (through vddl/2), every
+    # scenario: a rise below the rising trip of a mid-code die is a false 'good'
+    for n in ["ramp10u", "ramp1m", "qs", "dip", "hold", "iq"]:
+        d = res[n]
+        if "_error" in d:
+            continue
+        for i in rising_edges(d["time"], d["v(good)"], d["v(vddl)"]):
+            meas.append(dict(base, row="good_rise_vdd", value=round(float(d["v(vdd)"][i]), 4), unit="V",
+                             bench=f"full/tran.cir:{n}",
+                             conditions=f"T={T} C, trim mid {{8, 32}}, {vce_desc[n]}; good crosses vddl/2 upward at "
+                                        f"t={d['time'][i] * 1e6:.2f} us; {d['_options']}"))
 
     # ---- start-up info per ramp
     pb_dc = float(res["iq"]["v(xdut.pbias)"][np.argmin(np.abs(res["iq"]["time"] - 3.0e-3))])  # 3.6 V settled

@@ -7,10 +7,12 @@ DC runs (purse.faults; tests/test_faults.py reuses them). Full form (`make`):
 all five MOS corners at -40, 27 and 125 C and 60 dies.
 
 A bench whose result file is newer than every input it depends on (netlists,
-Python modules, spec) is not run again, so reruns are incremental; every
-result file is complete or absent (written by rename).
+Python modules) and whose corners are the spec's present corners is not run
+again, so reruns are incremental; every result file is complete or absent
+(written by rename). A bench that fails makes the campaign exit 1 and is named
+in the merged results ("failed"); nothing downstream runs it again.
 
-    python -m purse.campaign [--full] [--jobs N] [--out DIR]
+    python -m purse.campaign [--full] [--jobs N]
 """
 import argparse
 import glob
@@ -41,10 +43,28 @@ DEPS = {"dc": ["bench_dc.py"], "full": ["bench_full.py"], "die": ["bench_dc.py",
 
 def inputs_mtime(kind):
     files = (glob.glob(os.path.join(bench_dc.NETDIR, "*.spice"))
-             + [os.path.join(ROOT, "py", "purse", f) for f in COMMON + DEPS[kind]] + [bench_dc.SPEC])
+             + [os.path.join(ROOT, "py", "purse", f) for f in COMMON + DEPS[kind]])
     if kind == "full":
         files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "full", "*"))
     return max(os.path.getmtime(f) for f in files)
+
+
+CORNERS_STAMP = os.path.join(ROOT, "build", BLOCK, "corners.json")
+
+
+def corners_current():
+    """The spec's corners (sections, temperatures) are what the cached results were made
+    with: the stamp is rewritten when they change, which makes every result stale. (Limit
+    edits in the spec do not make a result stale.)"""
+    now = json.dumps(specmod.load(bench_dc.SPEC)["corners"], sort_keys=True)
+    old = open(CORNERS_STAMP).read() if os.path.isfile(CORNERS_STAMP) else None
+    if old != now:
+        os.makedirs(os.path.dirname(CORNERS_STAMP), exist_ok=True)
+        with open(CORNERS_STAMP, "w") as f:
+            f.write(now)
+        if old is None:                    # first record: nothing cached was made otherwise
+            os.utime(CORNERS_STAMP, (0, 0))
+    return os.path.getmtime(CORNERS_STAMP)
 
 
 def fresh(path):
@@ -52,7 +72,8 @@ def fresh(path):
     b = os.path.basename(path)
     kind = ("fault" if b == "results.json"          # a circuit fault's (faults.dc_rows)
             else "die" if b.startswith("die") else "mc" if b.startswith("mc") else b.split("_")[0])
-    return os.path.isfile(path) and os.path.getmtime(path) > inputs_mtime(kind)
+    return (os.path.isfile(path) and os.path.getmtime(path) > inputs_mtime(kind)
+            and os.path.getmtime(path) > corners_current())
 
 
 def _dc(corner, full, od):
@@ -105,6 +126,7 @@ def run(full=False, jobs=None, log=print):
     od = out_dir(full)
     os.makedirs(od, exist_ok=True)
     jobs = jobs or os.cpu_count() or 2
+    log(f"campaign: results in {od}")
     todo = [(p, fn, a) for p, fn, a in tasks(full) if not fresh(p)]
     failed = []
     t0 = time.time()
@@ -120,16 +142,42 @@ def run(full=False, jobs=None, log=print):
                 except (ngspice.SimError, ValueError, OSError, RuntimeError) as e:
                     failed.append(_label(p))
                     log(f"campaign: {_label(p)} FAILED: {str(e).splitlines()[0]}")
+            log(f"campaign: {len(todo) - len(failed)} of {len(todo)} benches done, {len(failed)} failed")
     mc = os.path.join(od, "mc_trip.json")
     if not fresh(mc):            # every die is done (or failed): collect them
         _, _, err = bench_mc.run(MC_DIES["full" if full else "short"], MC_SEED, 1, od, log=lambda s: None)
         failed += [f"die {k}" for k in err]
     spec = specmod.load(bench_dc.SPEC)
     res = characterise.merge(spec, od)
+    res["failed"] = failed
     path = os.path.join(os.path.dirname(od), "results_short.json" if not full else "results.json")
     with open(path, "w") as f:
         json.dump(res, f, indent=1)
     return path, failed
+
+
+def results(full=False):
+    """The merged results of the last campaign, for the tests: an error (one line) when
+    it is absent, when a bench failed in it, or when a bench's result is stale (an input
+    changed after it ran). Nothing is run again here."""
+    od = out_dir(full)
+    path = os.path.join(os.path.dirname(od), "results.json" if full else "results_short.json")
+    form = "make" if full else "make benches-short"
+    if not os.path.isfile(path):
+        raise RuntimeError(f"{path} not found: run `{form}` first")
+    data = json.load(open(path))
+    if data.get("failed"):
+        raise RuntimeError(f"benches failed in the campaign: {', '.join(data['failed'])}")
+    corners = FULL_CORNERS if full else SHORT_CORNERS
+    files = ([os.path.join(od, f"{k}_{c}.json") for c in corners for k in ("dc", "full")]
+             + [os.path.join(od, "mc_trip.json")])
+    if not full:
+        from . import faults
+        files += [os.path.join(faults.OUT, n, "results.json") for n in ["clean"] + list(faults.CIRCUIT)]
+    stale = [_label(p) for p in files if not fresh(p)]
+    if stale:
+        raise RuntimeError(f"campaign results absent or stale ({', '.join(stale)}): run `{form}` again")
+    return data
 
 
 def main(argv=None):

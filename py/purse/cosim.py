@@ -72,7 +72,7 @@ def require_tools():
 
 def _tool_version(cmd):
     try:
-        return subprocess.run(cmd, capture_output=True, text=True, timeout=30).stdout.strip()
+        return subprocess.run(cmd, capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.SubprocessError):
         return "?"
 
@@ -111,7 +111,7 @@ def _read_ports(hfile):
     return ports
 
 
-def build_ctrl(out_dir, params=None, rtl_dir=RTL, force=False, timeout=600):
+def build_ctrl(out_dir, params=None, rtl_dir=RTL, force=False):
     """Build the controller into out_dir/purse_sup3v3_ctrl.so; return its path.
 
     params: Verilog parameter overrides, e.g. {"ENCODING": "BINARY"} or
@@ -143,10 +143,7 @@ def build_ctrl(out_dir, params=None, rtl_dir=RTL, force=False, timeout=600):
     cmd = ["ngspice", "-b", vlnggen_path(), "--", "-f", vc, "-I" + rtl_dir,
            "--top-module", TOP] + [os.path.join(rtl_dir, v) for v in VERILOG]
     log = os.path.join(out_dir, TOP + ".build.log")
-    try:
-        p = subprocess.run(cmd, cwd=out_dir, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise CosimError(f"vlnggen timed out after {timeout} s") from None
+    p = subprocess.run(cmd, cwd=out_dir, capture_output=True, text=True)
     with open(log, "w") as f:
         f.write(" ".join(cmd) + "\n" + p.stdout + p.stderr)
     if not os.path.isfile(so):

@@ -54,10 +54,10 @@ def dac_short_cell(text):
 CIRCUIT = {
     # name: (file edited, edit, rows that must fail, bench: "mid" = the mid-code trip only,
     # "trim" = trim search + trips)
-    # the trim corrects a wrong bandgap ratio on every die (PTAT error: trip rows pass after trim,
-    # session 4); the design-centring row (untrimmed trip at the process corner) catches it. Its
-    # trim search is not run: with the ratio wrong, ops at some codes fail every convergence aid
-    # (session 5: each ~2 min, the search over the 900 s limit), and the row needs one op.
+    # the trim corrects a wrong bandgap ratio on every die (PTAT error: trip rows pass after trim);
+    # the design-centring row (untrimmed trip at the process corner) catches it. Its trim search
+    # is not run: with the ratio wrong, ops at some codes fail every convergence aid (each
+    # ~2 min, the search some 15 min), and the row needs one op.
     "bg_ratio": ("purse_sup3v3_bgcomp.spice", bg_ratio, ["trip_fall_untrimmed_process"], "mid"),
     "dac_short_cell": ("purse_sup3v3_trimdac.spice", dac_short_cell, ["trip_fall", "trip_accuracy"], "trim"),
 }
@@ -133,7 +133,7 @@ def run_layout(name):
     from pathlib import Path
     gds = lc.make_fault(cell, kind, base=Path(OUT) / name)
     if chk == "drc":
-        r = lc.run_drc(gds, cell, threads=1)        # small cell: one thread (see layout_checks.run_drc)
+        r = lc.run_drc(gds, cell)        # small cell: one process (see layout_checks.run_drc)
     else:
         ref = lc.generate(cell, Path(OUT) / name / "clean")
         r = lc.run_lvs(gds, cell, ref.with_suffix(".cdl"))

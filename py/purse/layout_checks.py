@@ -128,10 +128,12 @@ def _drc_items(lyrdb: Path):
         yield cat, f"{where} in {cell}" 
 
 
-DRC_TIMEOUT = 900      # s; far above the largest cell's run (the top)
-
-
-def run_drc(gds, cell: str, run_dir=None, threads: int = 4) -> Result:
+def run_drc(gds, cell: str, run_dir=None, procs: int = 1) -> Result:
+    """Kit DRC, full deck without density, in `procs` one-thread KLayout processes (the
+    kit's --mp runs one rule table per process). The kit also passes --density_thr
+    (default: the CPU count) to every KLayout run as its thread count, so --mp=1 alone
+    still ran 8 threads: a small cell run that way on a loaded machine spun for over
+    15 min where one thread takes 26 s. So --density_thr=1 always."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ToolError(f"GDS not found: {gds}")
@@ -141,15 +143,8 @@ def run_drc(gds, cell: str, run_dir=None, threads: int = 4) -> Result:
     run_dir.mkdir(parents=True)
     t0 = time.time()
     cmd = [KPY, str(script), f"--path={gds}", f"--topcell={cell}", f"--run_dir={run_dir}",
-           f"--mp={threads}", "--no_density"]
-    try:
-        p = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir, timeout=DRC_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        if threads == 1:
-            raise ToolError(f"kit DRC of {cell} did not finish in {DRC_TIMEOUT} s") from None
-        # session 4: the multi-threaded deep-mode run of the 30 um lsdn cell spun for 21 min at
-        # 400 % CPU (no rule finished) where --mp=1 takes 26 s; run it again on one thread
-        return run_drc(gds, cell, run_dir, threads=1)
+           f"--mp={procs}", "--density_thr=1", "--no_density"]
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
     dt = time.time() - t0
     dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     if not dbs:

@@ -79,8 +79,9 @@ def render(template, corner, temp=None, includes=(), extra=None):
     return f"{title}\n{osdi_control()}{body}"
 
 
-def run(deck_text, workdir, name="bench", timeout=1800):
-    """Run one deck in workdir; return {name: float} of its MEAS lines."""
+def run(deck_text, workdir, name="bench"):
+    """Run one deck in workdir; return {name: float} of its MEAS lines. The work is
+    bounded by the deck's own counts (itl1/itl2/itl4, steps), never by seconds."""
     require_tools()
     os.makedirs(workdir, exist_ok=True)
     workdir = os.path.abspath(workdir)
@@ -90,11 +91,7 @@ def run(deck_text, workdir, name="bench", timeout=1800):
         f.write(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     env.setdefault("OMP_NUM_THREADS", "1")     # parallel over processes, not threads
-    try:
-        p = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env,
-                           capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{deck}: ngspice timed out after {timeout} s") from None
+    p = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env, capture_output=True, text=True)
     with open(log, "w") as f:
         f.write(p.stdout + p.stderr)
     meas = parse(p.stdout)

@@ -261,7 +261,7 @@ def deck_text(so, profile, corner, temp, hb, name="ramp", tmax=None, cload="1p",
 _REF = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 
 
-def run_deck(text, workdir, name, tstop, progress=True, timeout=None, every=10.0):
+def run_deck(text, workdir, name, tstop, progress=True, every=10.0):
     """Run ngspice on a deck, printing a progress line every `every` s."""
     ng.require_tools()
     os.makedirs(workdir, exist_ok=True)
@@ -304,9 +304,6 @@ def run_deck(text, workdir, name, tstop, progress=True, timeout=None, every=10.0
                 last = now
                 print(f"ramp: {name}: simulated {simt * 1e3:.4g} of {tstop * 1e3:.4g} ms "
                       f"({100 * simt / tstop:.0f} %), {now - t0:.0f} s", file=sys.stderr, flush=True)
-            if timeout and now - t0 > timeout:
-                p.kill()
-                raise RunError(f"{deck}: ngspice timed out after {timeout:.0f} s")
         rc = p.wait()
     stdout, stderr = "\n".join(out), "\n".join(err)
     open(log, "w").write(stdout + "\n" + stderr)
@@ -374,7 +371,7 @@ def analyse(d, t_offset=0.0):
 
 
 def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"], stretch=8000, dec=16,
-             workdir=None, name="ramp", progress=True, timeout=None, tmax=None, ctrl_good="good",
+             workdir=None, name="ramp", progress=True, tmax=None, ctrl_good="good",
              options=OPTION_SETS):
     """Run one profile; returns the result dict (the JSON of ./purse ramp)."""
     full, corner = load_corner(corner_name)
@@ -391,7 +388,7 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
         text = deck_text(so, profile, corner, temp, hb, name=name, tmax=tmax, options=opts,
                          ctrl_good=ctrl_good)
         try:
-            meas, rt = run_deck(text, workdir, name, span, progress=progress, timeout=timeout)
+            meas, rt = run_deck(text, workdir, name, span, progress=progress)
             runtime += rt
             break
         except RunError as e:
@@ -458,7 +455,6 @@ def parser():
                    help="comparator wait per enrolment decision (default 16)")
     p.add_argument("--json", required=True, help="output JSON")
     p.add_argument("--plot", help="output PNG of VDD and rst_n")
-    p.add_argument("--timeout", type=float, help="abort ngspice after this many seconds")
     p.add_argument("--quiet", action="store_true", help="no progress lines")
     return p
 
@@ -480,7 +476,7 @@ def main(argv=None):
                 raise RunError(f"{tool} not found on PATH")
         res = simulate(profile, full, a.temp, a.trim, a.stretch_cycles, a.dec_cycles,
                        name="ramp_" + re.sub(r"\W", "_", os.path.splitext(os.path.basename(a.pwl))[0]),
-                       progress=not a.quiet, timeout=a.timeout)
+                       progress=not a.quiet)
         if a.plot:
             plot(res, a.plot)
         res.pop("_wave")

@@ -19,10 +19,21 @@ KITCDL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 mkdir -p "$WORK"
 ORFS=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$HERE/config.mk"
       WORK_HOME="$WORK" FLOW_VARIANT=base NUM_CORES="$NUM_CORES")
-"${ORFS[@]}" "${@:-finish}" 2>&1 | tee "$WORK/flow.log" | grep -E "^(Error|\[ERROR|Elapsed|Log)" || true
-[ "${PIPESTATUS[0]}" = 0 ] || { echo "error: ORFS failed, see $WORK/flow.log" >&2; exit 1; }
+# ORFS is its own make: it must not inherit a parent make's jobserver (make -jN test), whose
+# pipe it cannot use and which makes its first stage fail at once.
+set +e
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL "${ORFS[@]}" "${@:-finish}" 2>&1 | tee "$WORK/flow.log" \
+  | grep --line-buffered -E "^(Error|\[ERROR|Elapsed|Log)"
+st=("${PIPESTATUS[@]}")
+set -e
+[ "${st[0]}" = 0 ] || { echo "error: ORFS exited ${st[0]}, see $WORK/flow.log" >&2; exit 1; }
 RES=$WORK/results/ihp-sg13g2/purse_sup3v3_ctrl/base
-[ -f "$RES/6_final.odb" ] || exit 0
+if [ ! -f "$RES/6_final.odb" ]; then
+  case " ${*:-finish} " in
+    *" finish "*) echo "error: ORFS wrote no $RES/6_final.odb, see $WORK/flow.log" >&2; exit 1 ;;
+    *) exit 0 ;;                       # an earlier target than finish was asked for
+  esac
+fi
 mkdir -p "$WORK/out"
 cp "$RES/6_final.gds" "$WORK/out/purse_sup3v3_ctrl.gds"
 RES=$RES OUT=$WORK/out KITCDL=$KITCDL openroad -exit -no_init -no_splash "$HERE/export.tcl" \

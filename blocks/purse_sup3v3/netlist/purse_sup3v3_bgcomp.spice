@@ -67,7 +67,7 @@ XMPD pd pd vdd vdd sg13_hv_pmos w=1u l=20u ng=1 m=1
 XMP2 n2 n2 vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
 XMP1 n1 n2 vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
 * n1 hold-up cap to vdd: absorbs the charge drawn when the Q1 collector/cascode wakes up
-* during a VDD ramp (otherwise n1 dips -> false 'good' glitch). Speed (session 3): n1 is
+* during a VDD ramp (otherwise n1 dips -> false 'good' glitch). Speed: n1 is
 * slewed by the ~20-100 nA imbalance of the Brokaw pair, so its capacitance sets the
 * brown-out delay: CN1 9 um2 (was 25), M4 1u/2u (was 2u/20u, 40 um2 of gate on n1 plus its
 * Miller capacitance), MNS l=ls=25u (4x the o1 sink, +70 nA), XCO1 25 um2, XMI1p l=2u:

@@ -133,15 +133,14 @@ def deck(so, tstop=250e-3, t_read=48e-3, cells=None, istar=ISTAR, stretch=True, 
     return text
 
 
-def run(so, workdir, name="ctrl_smoke", timeout=600, **kw):
+def run(so, workdir, name="ctrl_smoke", **kw):
     """Run the bench; return dict: meas, frame bits, id, trim, id_valid bit, runtime."""
     os.makedirs(workdir, exist_ok=True)
     path = os.path.join(workdir, name + ".cir")
     with open(path, "w") as f:
         f.write(deck(so, **kw))
     t0 = time.time()
-    p = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True,
-                       timeout=timeout)
+    p = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
     runtime = time.time() - t0
     with open(os.path.join(workdir, name + ".log"), "w") as f:
         f.write(p.stdout + p.stderr)

@@ -37,7 +37,7 @@ def job(kind, corner, T, corners):
     deck = ng.render(tpl, corners[corner], temp=T, includes=[os.path.join(NET, f) for f in inc],
                      extra={'VEN': 1, 'IB': ib(T)})
     name = f'{kind}_{corner}_T{T:+d}'
-    return (kind, corner, T), ng.run(deck, WORK, name=name, timeout=120)
+    return (kind, corner, T), ng.run(deck, WORK, name=name)
 
 
 def main():

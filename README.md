@@ -50,6 +50,7 @@ only NumPy and SciPy, so `make venv` installs `pypuf` and `scipy` with
 | path | what |
 |---|---|
 | `spec/purse_sup3v3.yaml` | the specification table: every check reads it |
+| `spec/purse_sup3v3_unmet.yaml` | the one list of figures not yet met (`make unmet`) |
 | `docs/architecture.md` | block diagram, signal flow, choices and rejected alternatives |
 | `docs/hand_analysis.md` | hand analysis; sections H1…H16 are the derivations the spec rows cite |
 | `analysis/hand_calc.py` | computes every number in the hand analysis (`make hand`) |
@@ -74,15 +75,31 @@ make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) 
 ./purse puf RESPONSES.json --out DIR
 ```
 
-`make test` runs the controller's hardening (ORFS) and `make benches-short`
-side by side, then the test suite, which holds every short-bench row at
-mos_tt/ss/ff and the 20-die Monte Carlo against the spec and runs the circuit
-faults. On this 8-core machine the short benches take about 15 min. Every
+`make test` prints the unmet list, then runs the controller's hardening (ORFS),
+`make benches-short` and the core's extraction (`make pex`, in `build/venv312`,
+Python 3.12) side by side on the machine's cores (`nproc`: ORFS 2, extraction
+1, the benches the rest), then the test suite, then prints the unmet list
+again. The tests hold every short-bench row at mos_tt/ss/ff and the 20-die
+Monte Carlo against the spec and the unmet list, run the circuit faults on the
+campaign's results (a bench that failed is reported, never run again), the
+layout, top-cell DRC/LVS, LEF, extraction and co-simulation checks. Nothing is
+skipped: a missing tool or build product fails its test with the reason, and a
+skipped test fails the run. No tool run has a time limit in seconds: the work
+is bounded by counts (ngspice `itl1`/`itl2`, retries, steps, samples). Every
 Monte Carlo die is held at −40, 27 and 125 °C after its own 27 °C trim.
 `make drift-families` (`analysis/drift_families.py`, not part of `make test`)
 trims mismatch-only dies with one device family's mismatch at a time:
 the committed form of the experiment behind the trip-accuracy budget
 (`docs/hand_analysis.md`, H6; not yet run in this form).
+
+## Figures not yet met
+
+`spec/purse_sup3v3_unmet.yaml` is the one list of figures not yet met: one entry
+per (row, corner, view) with the value last measured (or `not measured`) and
+the issue or reason. `make unmet` prints it; CI prints it at the start and the
+end of every run and fails on a figure that misses and is not listed, and on a
+listed one that now passes (take it off the list). `make release VERSION=x.y`
+(datasheet stamp and tag) refuses while the list holds a row.
 
 What each bench measures, and how the comparator noise that sizes the
 repeat-read `trnoise` is obtained: `docs/benches.md`. Layout floorplan:

@@ -149,7 +149,7 @@ and writes it after power-up (or the block runs on the code found by
 | rhigh everywhere | rppd | 1360 Ω/sq keeps 15 MΩ of resistors in ~0.02 mm²; ratios cancel its TC |
 | current-sink trim DAC at vs (PTAT units) | tapped divider with a resistor mux | the brief fixes unit current cells; a PTAT unit current corrects the PTAT error over temperature, which a constant step would not |
 | 16 unit thermometer + 6-bit binary fine | 8-bit binary | equal units are the PUF cells; thermometer is monotonic whatever the mismatch |
-| unit cell hv NMOS 0.5/1.5 µm in weak inversion (σ ≈ 20 %) | large, well-matched cells | the units must differ measurably (PUF); the trim is closed-loop, so at 27 °C unit mismatch only adds DNL (covered by the fine DAC's two-unit range). The price is over temperature: a weak-inversion offset is a constant error current that the PTAT trim cancels only at 27 °C, which sets the ±1.55 % trip accuracy (H6) |
+| unit cell hv NMOS 0.5/1.5 µm in weak inversion (σ ≈ 20 %) | large, well-matched cells | the units must differ measurably (PUF); the trim is closed-loop, so at 27 °C unit mismatch only adds DNL (covered by the fine DAC's two-unit range). The price is over temperature: a weak-inversion offset is a constant error current that the PTAT trim cancels only at 27 °C, which keeps the Monte Carlo outside the ±0.75 % trip accuracy (H6, "Open"; on the unmet list) |
 | trim search: cell count T by SAR at fine 0, then fine F (0…63) by SAR at T; store {T, F} | one SAR over a linear code 32·T + F, F < 32 | with a unit larger than one unit the linear code has a gap at the thermometer step; the two-phase search lands within one fine LSB below the target on every die |
 | reuse of the trip comparator and the fine DAC for calibration | a separate current comparator and reference | no added offset or area; the pedestal makes the measurement differential, so VDD and the threshold cancel |
 | two groups of eight, codes relative to the group mean | codes relative to one reference cell | a reference cell's own error would bias all 16 codes alike (correlated bits); a group mean averages it |

@@ -20,7 +20,7 @@ are not rerun.
 
 The hysteresis switch is driven by a bench source (`hyst_on` = 1: RH shorted,
 falling-trip divider; 0: rising-trip divider), so the comparator is
-monostable. The trip is measured in **closed loop** (session 4): a bench VCVS
+monostable. The trip is measured in **closed loop**: a bench VCVS
 sets VDD = V_B − v(o1), where o1 is the comparator's second-stage output
 (gain VDD → o1 about 10^5, rising with VDD). The operating point then sits on
 the comparator's threshold and v(vdd) there is the trip; o1 anywhere in its
@@ -34,7 +34,7 @@ converges in seconds; with o1 at 0.9 V, though, the temperature continuation
 ran ten times slower. The E element is a bench part only.
 
 Why: in open loop an operating point near the trip does not converge (the
-comparator's gain), so session 1–3 swept VDD down from 3.6 V, and at −40 °C
+comparator's gain), so an earlier bench swept VDD down from 3.6 V, and at −40 °C
 the 3.6 V operating point of several Monte Carlo dies failed every stepping
 method; at mos_ff two sweeps aborted at the switching point. The closed loop
 converges from scratch at 27 °C, and other temperatures are reached by
@@ -57,7 +57,7 @@ VDD = 3.000 V: a 5-bit SAR for the largest cell count T ≤ 16 with `cmp` = 1 at
 fine 0, then a 6-bit SAR for the largest fine code F at T; the code is the
 trim store's 64·T + F): each decision is one closed-loop op at that code
 (cmp = 1 at 3.000 V ⇔ falling trip below 3.000 V), run as `while` loops in
-ngspice's control language. Until session 5 the RTL ran one 10-bit SAR over
+ngspice's control language. An earlier RTL ran one 10-bit SAR over
 a linear code 32·T + F with F < 32; a die whose next cell was larger than one
 unit was left up to that excess below 3.000 V (20-die run: −0.91 % and −0.75 %
 at 27 °C), since the step from (T − 1, 31) to (T, 0) jumped over the target. The trimmed
@@ -77,7 +77,7 @@ tmax 2 µs halved down to 0.25 µs until it completes (mos_ff −40 °C needs
 
 ## Full-block transients: solver options
 
-Session 5: after the netlist changes of that session the mos_ss −40 °C 10 ms
+After a netlist change the mos_ss −40 °C 10 ms
 quasi-static ramp aborted with every set below (VBIC "timestep too small" in
 the generator's Q1 at VDD 1.2–2.1 V). The first set with the KLU solver
 (`.option klu …`) completes it at tmax 0.5 µs, so `run_tran` tries that set at
@@ -127,7 +127,7 @@ step set by the noise bandwidth (trnoise NT = 1/(2·π/2·f3)).
   while the controller gives each enrolment decision DEC_CYCLES = 16 clocks
   ≈ 400 µs: a decision close to balance did not settle. Its brown-out delay
   (45 mV step below the trip at `vs`) was 68 µs tt and 111 µs mos_ss −40 °C,
-  so `glitch_filter_time` read 35–115 µs against 2–20 µs. Session 3 cut the
+  so `glitch_filter_time` read 35–115 µs against 2–20 µs. A redesign cut the
   capacitance on n1 and sped up the second stage (hand analysis H11): 6.5 µs
   tt, 10.8 µs mos_ss −40 °C; the glitch filter's C_F went from 1 pF to
   0.45 pF.

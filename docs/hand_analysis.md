@@ -65,7 +65,7 @@ changes the PTAT content of the trip — which is the shape of the errors it
 corrects (H6). Brokaw base currents 2·100 nA/588 = 0.34 nA give 0.71 mV at `vs`
 (0.08 %), trimmed out. At 3.3 V, V_S = 0.997 V.
 
-**Drawn values (session 5).** The first-order solution above (G = 5.24,
+**Drawn values.** The first-order solution above (G = 5.24,
 RB = 3.20 MΩ) gave, measured on the trimmed mos_tt die, a trip that rose
 linearly by ≈ 0.0035 %/K from −40 to 100 °C and bent up above 100 °C (−0.22 /
 +0.75 % at −40 / 125 °C). The bend was HBT collector leakage (next paragraph);
@@ -79,7 +79,7 @@ tilt that centres the 20-die Monte Carlo's mean drift (+0.31 % at 125 °C,
 (G = 5.01) so that the mid code stays centred (mos_tt untrimmed 3.0225 V
 before, 3.00 V after).
 
-**Leakage match (session 5).** An off npn13G2 leaks ≈ 90 pA from its collector
+**Leakage match.** An off npn13G2 leaks ≈ 90 pA from its collector
 at 125 °C (17 pA at 105 °C, 3 pA at 27 °C; kit, V_C 0.9 V). With 8 collectors
 on one side of each 1:8 pair and one on the other, the mirror's equal currents
 left the 8-unit side 7 leakages short: ΔV_BE rose by V_T·7·I_L/I (0.6 % in the
@@ -150,22 +150,22 @@ worst case over −40…125 °C:
 | **linear sum** | **0.52** |
 | root-sum-square | 0.32 |
 
-Until session 5 the spec was `trip_accuracy` **±0.75 %** — the linear sum plus 0.25 % for
+Spec `trip_accuracy`: **±0.75 %** — the linear sum plus 0.25 % for
 second-order terms the hand analysis does not model (cascode Early effect,
 second-stage offset, hysteresis-switch resistance, divider voltage coefficient).
 The brief's aim ±0.5 % is expected at typical corners; commercial parts reach
-±1 %. `trip_fall` was 3.000 V ± 0.75 % = 2.9775…3.0225 V. The revision below
-adds the mismatch terms this table lacks.
+±1 %. `trip_fall` = 3.000 V ± 0.75 % = 2.9775…3.0225 V.
 
-**Revision (session 5, the spec limit changed: ±0.75 → ±1.55 %).** The
-premise above, "the dominant errors are PTAT, so the trim tracks", holds for
-the HBT and resistor mismatch but not for mismatch in weak-inversion MOS
-devices. There a V_T offset gives ε = ΔV_T·(g_m/I) on a PTAT current, with
-g_m/I = 1/(n·V_T) ∝ 1/T: an error *current* constant over temperature. The
-27 °C trim cancels it with PTAT current, which leaves e·(1 − T/T0): −0.33·e at
-125 °C, +0.22·e at −40 °C. The unit cells are in weak inversion by design
-(σ 20 %, the fingerprint's source, H15), and so is the DAC's reference
-diode. Terms (σ at 27 °C → σ of the residual at 125 °C):
+**Open: mismatch that the trim does not track (the Monte Carlo misses this
+limit; it is on the unmet list).** The premise above, "the dominant errors are
+PTAT, so the trim tracks", holds for the HBT and resistor mismatch but not for
+mismatch in weak-inversion MOS devices. There a V_T offset gives
+ε = ΔV_T·(g_m/I) on a PTAT current, with g_m/I = 1/(n·V_T) ∝ 1/T: an error
+*current* constant over temperature. The 27 °C trim cancels it with PTAT
+current, which leaves e·(1 − T/T0): −0.33·e at 125 °C, +0.22·e at −40 °C. The
+unit cells are in weak inversion by design (σ 20 %, the fingerprint's source,
+H15), and so is the DAC's reference diode. Terms (σ at 27 °C → σ of the
+residual at 125 °C):
 
 | term | σ e at 27 °C | σ at 125 °C |
 |---|---|---|
@@ -174,40 +174,35 @@ diode. Terms (σ at 27 °C → σ of the residual at 125 °C):
 | comparator PMOS mirror (H4, 0.26 % of the trip), taken as wholly constant-type | 0.26 % | 0.085 % |
 | **rss** | | **0.33 %** |
 
-Spec `trip_accuracy`: the systematic linear sum 0.52 % (table above) plus
-3σ = 1.00 % = 1.51 %, rounded up to the next 0.05 %: **±1.55 %**;
-`trip_fall` 2.9535…3.0465 V, `trip_rise` 3.0335…3.1465 V (H7). The brief's
-aim, ±0.5 %, is what a die without weak-inversion mismatch reaches: the
-process corners measure −0.11…+0.36 %. Keeping ±0.75 % would need unit cells
-of a few % σ, i.e. a different fingerprint (H15), or a trim at two
-temperatures.
+Predicted over mismatch: the systematic linear sum 0.52 % plus 3σ = 1.00 % =
+**1.51 %**, twice the limit. The process corners alone (no mismatch) measure
+−0.11…+0.36 %. Meeting ±0.75 % over mismatch needs unit cells whose error
+tracks the trim (a few % σ in the trimming path while the fingerprint keeps
+its 20 %), or a trim at two temperatures: the subject of a design issue, not of
+a wider limit.
 
-Evidence, measured before the limit was set: mismatch-only dies in which one
-device family at a time keeps its mismatch (the kit's per-instance `mm_ok`
-switch turns the others off). The session-5 run was a first version of the
-experiment (not committed): session 4's design, 4 seeds, the trip at the mid
-code at −40/27/125 °C, and the drift after a trim estimated by removing the
-trim's own PTAT step (0.52 %/unit at 125 °C) for the code each die would
-need. Estimated drift at 125 °C: unit cells σ ≈ 0.35 %, the rest of the DAC
-≈ 0.2 %, comparator MOS ≈ 0.12 %, bias MOS ≈ 0, HBTs and resistors ≈ 0.05 %
-(they move the untrimmed trip by up to +8 % and are trimmed out over
+Evidence: mismatch-only dies in which one device family at a time keeps its
+mismatch (the kit's per-instance `mm_ok` switch turns the others off), from a
+first, uncommitted version of the experiment on an earlier design (before the
+leakage match, the tilt and the two-phase trim search): 4 seeds, the trip at
+the mid code at −40/27/125 °C, and the drift after a trim estimated by
+removing the trim's own PTAT step (0.52 %/unit at 125 °C) for the code each die
+would need. Estimated drift at 125 °C: unit cells σ ≈ 0.35 %, the rest of the
+DAC ≈ 0.2 %, comparator MOS ≈ 0.12 %, bias MOS ≈ 0, HBTs and resistors ≈
+0.05 % (they move the untrimmed trip by up to +8 % and are trimmed out over
 temperature, as designed). `analysis/drift_families.py` (`make
 drift-families`) is the committed form: it trims each die with the
 controller's search instead of estimating; it has not been run yet. The
-20-die Monte Carlo (base seed 1) gave, after the leakage match, a drift
-of −0.03 ± 0.37 % at −40 °C and +0.31 ± 0.53 % at 125 °C; the residual
-correlates with the trim code (r = 0.57): a die trimmed by constant-type
-error needs a code away from the mid, and the trim's PTAT step is
-0.016 %/fine code at 125 °C. With all three session-5 changes (leakage
-match, tilt, trim search) the same 20 dies (new draws: the netlist changed)
-read −0.49…+0.63 % at −40 °C (mean +0.11, σ 0.31 %), −0.05…0 % at 27 °C and
-−0.72…+1.00 % at 125 °C (mean +0.09, σ 0.46 %): inside ±1.55 %, but the
-measured σ at 125 °C is 40 % above the hand estimate 0.33 %, so a large
-Monte Carlo may find dies near the limit. Two defects found on the way were fixed, not
-budgeted: the HBT leakage (H3) and the trim search's DNL gap (a die whose
-next unit cell exceeded one unit was left up to 0.9 % low at 27 °C; the
-controller now searches the cell count, then the fine code over its full
-two-unit range).
+residual correlates with the trim code (r = 0.57): a die trimmed by
+constant-type error needs a code away from the mid, and the trim's PTAT step
+is 0.016 %/fine code at 125 °C. On today's design the 20-die Monte Carlo
+(base seed 1) reads −0.49…+0.63 % at −40 °C (mean +0.11, σ 0.31 %), −0.05…0 %
+at 27 °C and −0.72…+1.00 % at 125 °C (mean +0.09, σ 0.46 %): the measured σ at
+125 °C is 40 % above the hand estimate 0.33 %. Two defects found on the way
+were fixed, not budgeted: the HBT leakage (H3) and the trim search's DNL gap
+(a die whose next unit cell exceeded one unit was left up to 0.9 % low at
+27 °C; the controller now searches the cell count, then the fine code over
+its full two-unit range).
 
 <a id="H7"></a>
 ## H7 Hysteresis
@@ -218,7 +213,7 @@ For 3 % (90 mV): **RH = 256 kΩ**. A die whose V_S is off by δ is trimmed back 
 3.000 V, so V_hyst moves by δ/(V_fall − V_S): σ = 0.73 %, 4.5σ = 3.0 mV; RH/RT
 matching (same material, RH 200 µm²) ≈ 0.5 %; switch on-resistance
 (< 5 kΩ vs 256 kΩ) < 2 %. Spec `hysteresis`: **80…100 mV** (±11 %), `trip_rise` =
-trip_fall + hysteresis: 3.0335…3.1465 V (with the session-5 `trip_fall`, H6).
+trip_fall + hysteresis: 3.0575…3.1225 V.
 
 <a id="H8"></a>
 ## H8 Current budget (3.3 V, 27 °C)
@@ -289,7 +284,7 @@ Spread: PTAT/rhigh current ±30 % over temperature and corners, cmim ±10 %,
 threshold ±15 %, comparator delay ×1.6 at mos_ss −40 °C → 6…20 µs. Spec
 `glitch_filter_time`: **2…20 µs** (the brief's window), typ 8 µs.
 
-Revision (session 3, design, not a spec change): the first design assumed the
+Revision (design, not a spec change): the first design assumed the
 comparator answers in ≈ 1 µs; the benches measured a brown-out delay of 68 µs
 (tt) and 111 µs (mos_ss, −40 °C) for a 45 mV step at `vs`, because M4 was a
 2/20 µm PMOS (40 µm² of gate plus its Miller capacitance on n1), CN1 was
