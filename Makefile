@@ -11,11 +11,13 @@ export PYTHONPATH := $(CURDIR)/py
 
 .PHONY: all help venv refs test bench-test check-spec datasheet tools clean kit-facts hand drift-families benches-short faults unmet release
 
-# Cores of this machine, shared in `make test`: the controller's ORFS run gets 2 (1 on a
-# machine of fewer than 4), the extraction 1, the short benches the rest (at least 1).
+# Cores of this machine, shared in `make test`: the short benches (the longest part, ~200
+# CPU-minutes) get all but one; the controller's ORFS run (2 threads at most, one most of the
+# time; 1 on a machine of fewer than 4 cores) then the top cell's DRC, and the core's
+# extraction (one thread, the first ~15 min) share the rest.
 NPROC      := $(shell nproc 2>/dev/null || echo 2)
 ORFS_CORES := $(shell [ $(NPROC) -ge 4 ] && echo 2 || echo 1)
-TEST_JOBS  := $(shell j=$$(( $(NPROC) - $(ORFS_CORES) - 1 )); [ $$j -ge 1 ] && echo $$j || echo 1)
+TEST_JOBS  := $(shell j=$$(( $(NPROC) - 1 )); [ $$j -ge 1 ] && echo $$j || echo 1)
 
 all: datasheet ## characterise the block and write its datasheet (main job)
 
@@ -86,20 +88,34 @@ datasheet: docs/$(BLOCK)_datasheet.md ## write the datasheet from the spec and t
 docs/$(BLOCK)_datasheet.md: $(BUILD)/$(BLOCK)/results.json $(SPEC) py/purse/datasheet.py
 	$(PY) -m purse.datasheet --spec $(SPEC) --results $< --out $@
 
-# The unmet list is printed first and last. The controller's ORFS run, the short analog
-# benches and the core's extraction run side by side on the machine's cores; the tests then
-# hold their products (a bench that failed is reported, never run again) and skip nothing.
+# The unmet list is printed first and last. The controller's ORFS run (then the top cell's
+# kit DRC on the same cores), the short analog benches and the core's extraction run side by
+# side on the machine's cores; the tests then hold their products (a bench that failed is
+# reported, never run again) and skip nothing.
 # A failed build step still lets the tests run, and fails the target at the end.
 test: venv tools refs venv312 ## run the test suite (what CI runs; hardens the controller, runs the short benches, extracts the core)
 	@$(PY) -m purse.unmet show
-	@echo "make test: $(NPROC) cores: ORFS $(ORFS_CORES), extraction 1, benches $(TEST_JOBS)"
+	@echo "make test: $(NPROC) cores: benches $(TEST_JOBS) jobs, ORFS $(ORFS_CORES) then top DRC $(ORFS_CORES), extraction 1"
 	@set +e; \
-	$(MAKE) -k -j3 --no-print-directory $(BUILD)/ctrl_flow/out/purse_sup3v3_ctrl.gds benches-short pex \
-	  NUM_CORES=$(ORFS_CORES) BENCH_JOBS=$(TEST_JOBS); pre=$$?; \
-	$(PY) -m pytest -q -ra --durations=25 tests; rc=$$?; \
+	$(MAKE) -k -j3 --no-print-directory top-drc benches-short pex \
+	  NUM_CORES=$(ORFS_CORES) DRC_PROCS=$(ORFS_CORES) BENCH_JOBS=$(TEST_JOBS); pre=$$?; \
+	$(MAKE) --no-print-directory -k -j3 $(PYTEST_GROUPS:%=pytest-%); rc=$$?; \
 	$(PY) -m purse.unmet show; \
 	[ $$pre = 0 ] || echo "make test: a build step failed (controller ORFS run, short benches or extraction; see above)" >&2; \
 	[ $$pre = 0 ] && [ $$rc = 0 ]
+
+# The test suite in three pytest processes side by side (each one's output is printed
+# when it ends): kit layout checks, co-simulations, and the rest.
+TESTS_ALL    := $(sort $(wildcard tests/test_*.py))
+TESTS_layout := tests/test_layout.py tests/test_top_layout.py tests/test_lef.py tests/test_pex.py
+TESTS_cosim  := tests/test_cosim.py tests/test_ramp.py tests/test_die.py tests/test_hand_calc.py
+TESTS_rest   := $(filter-out $(TESTS_layout) $(TESTS_cosim),$(TESTS_ALL))
+PYTEST_GROUPS := layout cosim rest
+.PHONY: $(PYTEST_GROUPS:%=pytest-%)
+$(PYTEST_GROUPS:%=pytest-%): pytest-%: venv
+	@echo "pytest $*: $(words $(TESTS_$*)) files running"
+	@$(PY) -m pytest -q -ra --durations=8 $(TESTS_$*) > $(BUILD)/pytest_$*.log 2>&1; rc=$$?; \
+	  echo "==== pytest $* (exit $$rc) ===="; cat $(BUILD)/pytest_$*.log; exit $$rc
 
 bench-test: venv ## only the short benches, 20-die Monte Carlo and circuit faults (part of make test)
 	$(PY) -m pytest -q tests/test_benches.py tests/test_faults.py
@@ -116,6 +132,7 @@ LAYDIR  := $(BUILD)/layout
 LAYSRC  := $(wildcard blocks/$(BLOCK)/layout/*.py) py/purse/cdl.py py/purse/layout_checks.py \
            $(wildcard blocks/$(BLOCK)/netlist/*.spice)
 LAYGDS  := $(LAYOUT_CELLS:%=$(LAYDIR)/$(BLOCK)_%.gds)
+DRC_PROCS ?= 2
 
 .PHONY: layout drc lvs
 .PRECIOUS: $(LAYDIR)/%.gds $(LAYDIR)/%.cdl
@@ -127,7 +144,7 @@ $(LAYDIR)/%.gds $(LAYDIR)/%.cdl: $(LAYSRC) | venv
 	$(PY) -m purse.layout_checks gen $* --out $(LAYDIR)
 
 $(LAYDIR)/%.drc.ok: $(LAYDIR)/%.gds
-	$(PY) -m purse.layout_checks drc $< $* && touch $@
+	$(PY) -m purse.layout_checks drc $< $* --procs $(DRC_PROCS) --json $(LAYDIR)/$*.drc.json && touch $@
 
 $(LAYDIR)/%.lvs.ok: $(LAYDIR)/%.gds $(LAYDIR)/%.cdl
 	$(PY) -m purse.layout_checks lvs $< $* $(LAYDIR)/$*.cdl && touch $@

@@ -142,10 +142,24 @@ rows:
     min: 3.02
     typ: 3.090
     max: null
-    conditions: "full-block transients at the mid trim code (T=8, F=32): VDD 0 -> 3.6 V in 10 us, 1 ms and 10 ms, 0 -> 3.3 V in 100 us with a dip to 0 V, 0 -> 2.5 V in 1 ms; every rising edge of good through vddl/2; min = lowest rising trip of a mid-code die at a process corner (trip_fall_untrimmed_process min + hysteresis min)"
+    conditions: "full-block transients at the mid trim code (T=8, F=32): VDD 0 -> 3.6 V in 10 us, 1 ms and 10 ms, 0 -> 3.3 V in 100 us with a dip to 0 V, 0 -> 2.5 V in 1 ms, 3.3 -> 3.6 V step; and the co-simulation with the controller of tests/cases/ramp_fast_10us.csv at mos_tt; every rising edge of good through VL/2 = 0.6 V; min = lowest rising trip of a mid-code die at a process corner (trip_fall_untrimmed_process min + hysteresis min)"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H4, H7
+    aim: null
+    paper: null
+    revised: null
+
+  good_fall_vdd:
+    brief: "VDD at every falling edge of the power-good output (no false brown-out above the falling trip)"
+    unit: V
+    min: null
+    typ: 3.000
+    max: 3.06
+    conditions: "the transients of good_rise_vdd; every falling edge of good through VL/2 = 0.6 V; max = highest falling trip of a mid-code die at a process corner (trip_fall_untrimmed_process max); a dip falls later, at a lower VDD"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H4, H11
     aim: null
     paper: null
     revised: null

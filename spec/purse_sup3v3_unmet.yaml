@@ -12,6 +12,7 @@ unmet:
   - {row: good_rise_vdd, corner: mos_tt, measured: "1.194..3.6", why: "issue 17: the power-good rises at VDD 1.2-1.3 V while the bias starts on a 1 ms or 10 ms ramp, and falls again near 1.8-2.1 V"}
   - {row: good_rise_vdd, corner: mos_ss, measured: "1.2..3.6", why: "issue 17: the power-good rises at VDD 1.2-1.3 V while the bias starts on a 1 ms or 10 ms ramp, and falls again near 1.8-2.1 V"}
   - {row: good_rise_vdd, corner: mos_ff, measured: "1.2..3.6", why: "issue 17: the power-good rises at VDD 1.2-1.3 V while the bias starts on a 1 ms or 10 ms ramp, and falls again near 1.8-2.1 V"}
+  - {row: good_fall_vdd, corner: mos_tt, measured: "0.344..3.3", why: "issue 17: in the co-simulated 10 us start-up the comparator flags a brown-out at VDD 3.3 V 10 us after power-good (bias still settling), and good recovers 8 us later"}
   - {row: ramp_rise_fast, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
   - {row: ramp_rise_fast, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
   - {row: ramp_rise_fast, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
@@ -58,6 +59,9 @@ unmet:
   - {row: good_rise_vdd, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: good_rise_vdd, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: good_rise_vdd, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: good_fall_vdd, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: good_fall_vdd, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: good_fall_vdd, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: iq_3v3, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: iq_3v3, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: iq_3v3, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}

@@ -13,7 +13,7 @@ from purse import bench_full, campaign, spec as specmod, unmet
 
 DC_ROWS = ["trip_fall", "trip_rise", "trip_accuracy", "hysteresis", "trip_fall_untrimmed", "trip_fall_untrimmed_process",
            "trim_span", "vce_max"]
-TRAN_ROWS = ["iq_3v3", "iq_3v6", "vdd_rst_hold", "good_rise_vdd"]
+TRAN_ROWS = ["iq_3v3", "iq_3v6", "vdd_rst_hold", "good_rise_vdd", "good_fall_vdd"]
 
 
 @pytest.fixture(scope="module")
@@ -154,6 +154,8 @@ def test_startup_judges_fail_just_past_their_limits(spec):
     vdd = [3.3, 3.3, tf - 0.001, 0.0, 0.0]
     assert dip_caught(_wave(vdd, [0] * 5, [1.2, 1.2, 1.2, 0.59, 0.59], t), spec)
     assert not dip_caught(_wave(vdd, [0] * 5, [1.2, 1.2, 1.2, 0.61, 0.0], t), spec)
-    # good_rise_vdd's edge finder: through vddl/2 upward only, once per crossing
-    g = np.array([0.0, 0.6, 0.61, 0.0, 0.7, 1.2])
-    assert bench_full.rising_edges(None, g, np.full(6, 1.2)) == [2, 4]
+    # good_rise_vdd / good_fall_vdd's edge finder: through VL/2 = 0.6 V, once per crossing
+    g = np.array([0.0, 0.6, 0.601, 0.0, 0.7, 1.2, 0.599])
+    assert bench_full.logic_edges(g) == ([2, 4], [3, 6])
+    rows = bench_full.good_edge_rows({"corner": "mos_tt"}, np.arange(7) * 1e-6, np.full(7, 3.3), g, "b", "w")
+    assert [(r["row"], r["value"]) for r in rows] == [("good_rise_vdd", 3.3)] * 2 + [("good_fall_vdd", 3.3)] * 2

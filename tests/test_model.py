@@ -22,8 +22,11 @@
       difference between the DC bench and the transient.  The glitch term: the model's filter is a
       restarting timer of exactly T_GLITCH, the silicon's an integrator
       whose delay depends on the overdrive (H11: 4..16 us) plus ~1 us of
-      comparator delay.  The 10 us ramp is co-simulated here on every
-      run (~1 min); JSONs of other profiles are compared when present.
+      comparator delay.  The 10 us ramp is the short campaign's
+      co-simulated start-up (build/purse_sup3v3/short/startup_mos_tt.json);
+      JSONs of other profiles are compared when present.  Circuit edges of
+      `good` that miss a figure on the unmet list (a false brown-out or a
+      false good) are left out of the comparison while listed.
 
 The stretch and the enrolment are shortened for (a) (STRETCH_CYCLES = 4,
 ENROL_CYCLES = 2, as `./purse ramp --stretch-cycles`), so that reset releases
@@ -47,6 +50,7 @@ import sys
 import pytest
 
 from conftest import ROOT
+from purse import campaign, spec as specmod, unmet
 
 VIEWS = os.path.join(ROOT, "blocks", "purse_sup3v3", "views")
 RTL = os.path.join(ROOT, "blocks", "purse_sup3v3", "rtl")
@@ -355,7 +359,34 @@ def unmask(es, windows):
     return [(t, v) for t, v in es if not any(a < t < b for a, b in windows)]
 
 
+def listed_false_edges(d):
+    """Indices (into d["events"]) of the circuit's good edges that miss a figure on the unmet
+    list, each with the edge that undoes it: a fall above good_fall_vdd's max (a false
+    brown-out) and the rise after it, a rise below good_rise_vdd's min (a false good) and the
+    fall after it. The model meets the spec, so it is not expected to follow these while
+    they are listed; unlisted, they are compared (and fail)."""
+    spec = specmod.load(os.path.join(ROOT, "spec", "purse_sup3v3.yaml"))
+    corner = d.get("corner", "mos_tt")
+    listed = {(e["row"], e["corner"]) for e in unmet.load(spec) if e["view"] == "schematic"}
+    fall_max = spec["rows"]["good_fall_vdd"]["max"]
+    rise_min = spec["rows"]["good_rise_vdd"]["min"]
+    good = [i for i, e in enumerate(d["events"]) if e["signal"] == "good"][1:]
+    out, k = set(), 0
+    while k < len(good):
+        e = d["events"][good[k]]
+        false = ((e["value"] == 0 and e["vdd"] > fall_max and ("good_fall_vdd", corner) in listed)
+                 or (e["value"] == 1 and e["vdd"] < rise_min and ("good_rise_vdd", corner) in listed))
+        if false:
+            out |= set(good[k:k + 2])
+            k += 2
+        else:
+            k += 1
+    return out
+
+
 def check_vs_cosim(gen, path, d):
+    drop = listed_false_edges(d)
+    d = dict(d, events=[e for i, e in enumerate(d["events"]) if i not in drop])
     case = os.path.basename(d["profile"])
     pts = read_csv(os.path.join(CASES_DIR, case))
     p = gen["params"]
@@ -387,14 +418,14 @@ def check_vs_cosim(gen, path, d):
 
 
 def test_model_vs_cosim(gen):
-    """Against a fresh ./purse ramp of ramp_fast_10us.csv at mos_tt (~1 min) and every
-    other ./purse ramp JSON of a tests/cases profile found under build/."""
-    out = os.path.join(ROOT, "build", "purse_sup3v3", "ramp", "model_ramp_fast_10us.json")
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    r = subprocess.run([os.path.join(ROOT, "purse"), "ramp", "--pwl",
-                        os.path.join(CASES_DIR, "ramp_fast_10us.csv"), "--json", out, "--quiet"],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
+    """Against the short campaign's co-simulated start-up at mos_tt (purse.bench_startup:
+    ramp_fast_10us.csv with the controller; make benches-short, run by make test first)
+    and every other ./purse ramp JSON of a tests/cases profile found under build/."""
+    try:
+        campaign.results(full=False)          # present, fresh, no bench failed
+    except RuntimeError as e:
+        pytest.fail(str(e))
+    out = os.path.join(campaign.out_dir(False), "startup_mos_tt.json")
     found = cosim_jsons()
     assert any(path == out for path, _ in found), found
     probs = []
@@ -498,3 +529,19 @@ def test_params_sources(tmp_path):
     assert q["TRIP_FALL_V"] == 3.004 and abs(q["TRIP_RISE_V"] - 3.092) < 1e-9
     assert q["T_GLITCH_NS"] == 9500.0 and q["TRIM_CAL"] == 290
     assert re.search(r"PURSE_T_CLK_NS .*spec typ of reset_stretch", text)
+
+
+def test_listed_false_edges_only_while_listed():
+    """The co-simulation's false brown-out (a good fall above good_fall_vdd's max) is left out
+    of the comparison only while (good_fall_vdd, corner) is on the unmet list; an edge 1 mV
+    inside the limit is compared."""
+    spec = specmod.load(os.path.join(ROOT, "spec", "purse_sup3v3.yaml"))
+    fmax = spec["rows"]["good_fall_vdd"]["max"]
+    ev = lambda vf, corner: {"corner": corner, "events": [
+        {"t": 0.0, "signal": "good", "value": 0, "vdd": 0.0}, {"t": 1e-5, "signal": "good", "value": 1, "vdd": 3.3},
+        {"t": 2e-5, "signal": "good", "value": 0, "vdd": vf}, {"t": 3e-5, "signal": "good", "value": 1, "vdd": 3.3}]}
+    listed = {e["corner"] for e in unmet.load(spec) if e["row"] == "good_fall_vdd" and e["view"] == "schematic"}
+    assert "mos_tt" in listed
+    assert listed_false_edges(ev(fmax + 0.001, "mos_tt")) == {2, 3}
+    assert listed_false_edges(ev(fmax - 0.001, "mos_tt")) == set()
+    assert listed_false_edges(ev(fmax + 0.001, "mos_sf")) == set()        # not listed there

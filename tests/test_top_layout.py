@@ -2,8 +2,9 @@
 
 LVS (kit deck, ~1 min each) of the generated top against the composed reference
 (ana CDL + controller gate-level CDL + kit std-cell CDL) must pass, and must fail
-when one controller connection is left open.  The full-deck DRC of the top takes
-a few minutes in one-thread processes, one per core.
+when one controller connection is left open.  The full-deck DRC of the top
+(~7 min) is `make top-drc`, which `make test` runs beside the benches; its result
+is held here.
 Needs klayout, the IHP kit and build/ctrl_flow/out (`make ctrl-flow`; `make test`
 builds it first): without them the tests fail, naming what is missing.
 """
@@ -45,6 +46,13 @@ def test_top_lvs_catches_open_controller_pin(top, tmp_path):
     assert not r.ok
 
 
-def test_top_drc_clean(top):
-    r = lc.run_drc(top[0], TOP, procs=os.cpu_count() or 1)
-    assert r.ok, r.summary()
+def test_top_drc_clean():
+    """The kit DRC (full deck, no density) of build/layout/purse_sup3v3.gds, run by `make
+    top-drc` (make test runs it beside the benches): present, newer than the GDS, clean."""
+    gds = lc.ROOT / "build" / "layout" / f"{TOP}.gds"
+    res = gds.with_suffix(".drc.json")
+    assert gds.is_file() and res.is_file(), f"{res} not there: run `make top-drc`"
+    assert res.stat().st_mtime > gds.stat().st_mtime, f"{res} older than the GDS: run `make top-drc`"
+    r = json.loads(res.read_text())
+    assert r["gds"] == str(gds.resolve())
+    assert r["ok"] and not r["errors"], "\n".join(r["errors"][:40])

@@ -165,7 +165,9 @@ def test_release_refused_while_listed(tmp_path):
     p.write_text("block: purse_sup3v3\nunmet: []\n")
     r = subprocess.run(PY + ["--list", str(p), "release-check"], capture_output=True, text=True, env=ENV)
     assert r.returncode == 0, r.stderr
-    r = subprocess.run(["make", "-s", "-C", ROOT, "release", "VERSION=0.0"], capture_output=True, text=True)
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    r = subprocess.run(["make", "-s", "-C", ROOT, "release", "VERSION=0.0"], capture_output=True, text=True,
+                       env=env)
     assert r.returncode != 0 and "release refused" in r.stderr
 
 

@@ -3,8 +3,8 @@ trim code mid {8, 32} (544): cell_en0..7 and fine5 at 1.2 V, the rest 0; control
 are ideal bench sources; vddl is made by the block).
 
 Rows written: iq_3v3, iq_3v6 (uA), vdd_rst_hold (V), vce_max (V, one per bench),
-good_rise_vdd (V, one per rising edge of the power-good in every scenario) and an
-"info" record (start-up per ramp). Comparator noise: bench_dc.
+good_rise_vdd and good_fall_vdd (V, one per rising or falling edge of the power-good
+through VL/2 in every scenario) and an "info" record (start-up per ramp). Comparator noise: bench_dc.
 
 DC-analysis note: `op` / `dc` of the full purse_sup3v3_ana do not converge from
 scratch here (gmin and source stepping fail; VBIC self-heating NaN in
@@ -145,11 +145,22 @@ def run_tran(name, sc, corner, work, hb):
     return {"_error": errs, "_runtime": time.time() - t0}
 
 
-def rising_edges(t, v, ref):
-    """[(index)] of the samples where v first exceeds ref/2 after being below it
-    (ref: the waveform's own logic supply, e.g. vddl)."""
-    hi = v > 0.5 * ref
-    return [int(i) for i in np.nonzero(hi[1:] & ~hi[:-1])[0] + 1]
+def logic_edges(v, thr=VL / 2):
+    """(rising, falling): indices of the samples where v crosses thr (the logic threshold
+    of ramp.py's events) upward or downward."""
+    hi = v > thr
+    return ([int(i) for i in np.nonzero(hi[1:] & ~hi[:-1])[0] + 1],
+            [int(i) for i in np.nonzero(~hi[1:] & hi[:-1])[0] + 1])
+
+
+def good_edge_rows(base, t, vdd, good, bench, what):
+    """good_rise_vdd / good_fall_vdd measurements: VDD at every edge of good."""
+    out = []
+    for row, idx in zip(("good_rise_vdd", "good_fall_vdd"), logic_edges(good)):
+        for i in idx:
+            out.append(dict(base, row=row, value=round(float(vdd[i]), 4), unit="V", bench=bench,
+                            conditions=f"{what}; good crosses {VL / 2:g} V at t={t[i] * 1e6:.2f} us"))
+    return out
 
 
 def settle_time(t, v, final, tol=0.05):
@@ -239,17 +250,14 @@ def measure(corner_name, out_dir, short=False, workers=4):
                                     f"{hb[k[0]][0]} at t={d['time'][k[1]]*1e6:.2f} us, "
                                     f"VDD={d['v(vdd)'][k[1]]:.3f} V; {d['_options']}"))
 
-    # ---- good_rise_vdd: VDD at every rising edge of the power-good (through vddl/2), every
-    # scenario: a rise below the rising trip of a mid-code die is a false 'good'
+    # ---- good_rise_vdd / good_fall_vdd: VDD at every edge of the power-good, every scenario: a
+    # rise below the rising trip of a mid-code die is a false 'good', a fall above the falling
+    # trip a false brown-out
     for n in ["ramp10u", "ramp1m", "qs", "dip", "hold", "iq"]:
         d = res[n]
-        if "_error" in d:
-            continue
-        for i in rising_edges(d["time"], d["v(good)"], d["v(vddl)"]):
-            meas.append(dict(base, row="good_rise_vdd", value=round(float(d["v(vdd)"][i]), 4), unit="V",
-                             bench=f"full/tran.cir:{n}",
-                             conditions=f"T={T} C, trim mid {{8, 32}}, {vce_desc[n]}; good crosses vddl/2 upward at "
-                                        f"t={d['time'][i] * 1e6:.2f} us; {d['_options']}"))
+        if "_error" not in d:
+            meas += good_edge_rows(base, d["time"], d["v(vdd)"], d["v(good)"], f"full/tran.cir:{n}",
+                                   f"T={T} C, trim mid {{8, 32}}, {vce_desc[n]}; {d['_options']}")
 
     # ---- start-up info per ramp
     pb_dc = float(res["iq"]["v(xdut.pbias)"][np.argmin(np.abs(res["iq"]["time"] - 3.0e-3))])  # 3.6 V settled

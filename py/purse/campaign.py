@@ -1,10 +1,11 @@
 """Run the benches of purse_sup3v3 in one process pool and merge their results.
 
-Short form (CI, `make test`): DC trip and noise bench and the full-block
-transient bench at mos_tt, mos_ss, mos_ff (each at its spec temperature and
-27 C), a 20-die fixed-seed Monte Carlo of the trip, and the circuit faults'
-DC runs (purse.faults; tests/test_faults.py reuses them). Full form (`make`):
-all five MOS corners at -40, 27 and 125 C and 60 dies.
+Short form (CI, `make test`): DC trip and noise bench, the full-block transient
+bench and the co-simulated start-up with the controller (purse.bench_startup) at
+mos_tt, mos_ss, mos_ff (each at its spec temperature and 27 C), a 20-die
+fixed-seed Monte Carlo of the trip, and the circuit faults' DC runs
+(purse.faults; tests/test_faults.py reuses them). Full form (`make`): all five
+MOS corners at -40, 27 and 125 C and 60 dies.
 
 A bench whose result file is newer than every input it depends on (netlists,
 Python modules) and whose corners are the spec's present corners is not run
@@ -22,7 +23,8 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-from . import bench_dc, bench_full, bench_mc, characterise, check, ngspice, spec as specmod
+from . import bench_dc, bench_full, bench_mc, bench_startup, characterise, check, cosim, ngspice, ramp
+from . import spec as specmod
 
 ROOT = bench_dc.ROOT
 BLOCK = bench_dc.BLOCK
@@ -38,7 +40,8 @@ def out_dir(full):
 
 COMMON = ["ngspice.py", "hier.py", "die.py", "spec.py"]
 DEPS = {"dc": ["bench_dc.py"], "full": ["bench_full.py"], "die": ["bench_dc.py", "bench_mc.py"],
-        "mc": ["bench_dc.py", "bench_mc.py"], "fault": ["bench_dc.py", "faults.py"]}
+        "mc": ["bench_dc.py", "bench_mc.py"], "fault": ["bench_dc.py", "faults.py"],
+        "startup": ["bench_startup.py", "ramp.py", "cosim.py"]}
 
 
 def inputs_mtime(kind):
@@ -46,6 +49,8 @@ def inputs_mtime(kind):
              + [os.path.join(ROOT, "py", "purse", f) for f in COMMON + DEPS[kind]])
     if kind == "full":
         files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "full", "*"))
+    if kind == "startup":
+        files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "rtl", "*.v*")) + [bench_startup.CASE]
     return max(os.path.getmtime(f) for f in files)
 
 
@@ -84,6 +89,10 @@ def _tran(corner, od):
     return bench_full.measure(corner, od, short=True, workers=2)[0]
 
 
+def _startup(corner, od):
+    return bench_startup.run(corner, od)
+
+
 def _die(k):
     return bench_mc.run_die(MC_SEED, k)
 
@@ -104,6 +113,7 @@ def tasks(full):
     for c in corners:
         t.append((os.path.join(od, f"dc_{c}.json"), _dc, (c, full, od)))
         t.append((os.path.join(od, f"full_{c}.json"), _tran, (c, od)))
+        t.append((os.path.join(od, f"startup_{c}.json"), _startup, (c, od)))
     mc = os.path.join(od, "mc_trip.json")
     if not fresh(mc):
         dd = bench_mc.die_dir(MC_SEED)
@@ -113,6 +123,20 @@ def tasks(full):
                 os.remove(p)               # simulated with older inputs
             t.append((p, _die, (k,)))
     return t
+
+
+# Longest first, so that the pool's tail is short: a corner's DC trip bench (trim search,
+# temperature sweeps, V_CE, noise: ~10-15 min of one core), the full-block transients (up to
+# ~18 min at mos_ss), the clean fault run (a trim search), the dies (2-12 min each), then the
+# co-simulated start-ups and the mid-code faults (2-4 min).
+_ORDER = {"dc": 0, "full": 1, "clean": 2, "die": 3, "startup": 4}
+
+
+def _rank(path):
+    b = os.path.basename(path)
+    if b == "results.json":
+        return _ORDER["clean"] if os.path.basename(os.path.dirname(path)) == "clean" else 5
+    return _ORDER.get("die" if b.startswith("die") else b.split("_")[0], 5)
 
 
 def _label(path):
@@ -127,11 +151,16 @@ def run(full=False, jobs=None, log=print):
     os.makedirs(od, exist_ok=True)
     jobs = jobs or os.cpu_count() or 2
     log(f"campaign: results in {od}")
-    todo = [(p, fn, a) for p, fn, a in tasks(full) if not fresh(p)]
+    todo = sorted([(p, fn, a) for p, fn, a in tasks(full) if not fresh(p)], key=lambda x: _rank(x[0]))
     failed = []
     t0 = time.time()
     if todo:
         log(f"campaign: {len(todo)} benches to run ({'full' if full else 'short'} form, {jobs} jobs)")
+        if any(fn is _startup for _, fn, _ in todo):
+            try:
+                ramp.build()               # the controller .so, once, before the parallel runs use it
+            except ramp.RunError as e:
+                log(f"campaign: controller build for the start-up co-simulation FAILED: {e}")
         with ProcessPoolExecutor(max_workers=jobs) as ex:
             futs = {ex.submit(fn, *a): p for p, fn, a in todo}
             for f in as_completed(futs):
@@ -139,7 +168,8 @@ def run(full=False, jobs=None, log=print):
                 try:
                     f.result()
                     log(f"campaign: {_label(p)} done at {time.time() - t0:.0f} s")
-                except (ngspice.SimError, ValueError, OSError, RuntimeError) as e:
+                except (ngspice.SimError, ValueError, OSError, RuntimeError, ramp.RunError,
+                        cosim.CosimError) as e:
                     failed.append(_label(p))
                     log(f"campaign: {_label(p)} FAILED: {str(e).splitlines()[0]}")
             log(f"campaign: {len(todo) - len(failed)} of {len(todo)} benches done, {len(failed)} failed")
@@ -169,7 +199,7 @@ def results(full=False):
     if data.get("failed"):
         raise RuntimeError(f"benches failed in the campaign: {', '.join(data['failed'])}")
     corners = FULL_CORNERS if full else SHORT_CORNERS
-    files = ([os.path.join(od, f"{k}_{c}.json") for c in corners for k in ("dc", "full")]
+    files = ([os.path.join(od, f"{k}_{c}.json") for c in corners for k in ("dc", "full", "startup")]
              + [os.path.join(od, "mc_trip.json")])
     if not full:
         from . import faults

@@ -13,13 +13,17 @@ The kit scripts need /usr/bin/python3 (it has the klayout module).
 from __future__ import annotations
 
 import argparse
+import fcntl
+import json
 import os
+import tempfile
 import re
 import shutil
 import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -63,6 +67,18 @@ class Result:
         return "\n".join([f"{head} ({self.seconds:.1f} s, {self.run_dir})"] + self.errors[:40])
 
 
+@contextmanager
+def pcell_lock():
+    """One KLayout PCell generation at a time on this machine: the kit's PCell code writes
+    a fixed file in /tmp (via_stack_code_pre.py), and two runs at once raced on it."""
+    with open(os.path.join(tempfile.gettempdir(), "purse_klayout_pcells.lock"), "w") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(f, fcntl.LOCK_UN)
+
+
 def generate(cell: str, out: Path, fault: str | None = None) -> Path:
     if not shutil.which("klayout"):
         raise ToolError("klayout not on PATH")
@@ -71,7 +87,8 @@ def generate(cell: str, out: Path, fault: str | None = None) -> Path:
     if fault:
         cmd += ["-rd", f"fault={fault}"]
     env = dict(os.environ, KLAYOUT_PATH=str(kit_dir()))
-    p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=ROOT)
+    with pcell_lock():
+        p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=ROOT)
     gds = out / f"{cell}.gds"
     if p.returncode != 0 or "error:" in p.stderr or not gds.is_file():
         raise ToolError(f"layout generation of {cell} failed: {p.stderr.strip()[-400:]}")
@@ -105,7 +122,8 @@ def generate_top(out: Path, ctrl_dir: Path | None = None, fault: str | None = No
     if fault:
         cmd += ["-rd", f"fault={fault}"]
     env = dict(os.environ, KLAYOUT_PATH=str(kit_dir()))
-    p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=ROOT)
+    with pcell_lock():
+        p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=ROOT)
     gds = out / f"{TOP}.gds"
     if p.returncode != 0 or "error:" in p.stderr or not gds.is_file():
         raise ToolError(f"layout generation of {TOP} failed: {p.stderr.strip()[-400:]}")
@@ -232,6 +250,8 @@ def main(argv=None) -> int:
     d = sp.add_parser("drc")
     d.add_argument("gds")
     d.add_argument("cell")
+    d.add_argument("--procs", type=int, default=1, help="one-thread KLayout processes (rule tables)")
+    d.add_argument("--json", help="write the result here too (ok, errors, seconds, gds)")
     v = sp.add_parser("lvs")
     v.add_argument("gds")
     v.add_argument("cell")
@@ -244,7 +264,11 @@ def main(argv=None) -> int:
         if a.cmd == "gen-top":
             print(generate_top(Path(a.out), Path(a.ctrl), a.fault))
             return 0
-        r = run_drc(a.gds, a.cell) if a.cmd == "drc" else run_lvs(a.gds, a.cell, a.cdl)
+        r = run_drc(a.gds, a.cell, procs=a.procs) if a.cmd == "drc" else run_lvs(a.gds, a.cell, a.cdl)
+        if a.cmd == "drc" and a.json:
+            with open(a.json, "w") as f:
+                json.dump({"ok": r.ok, "errors": r.errors, "seconds": round(r.seconds, 1),
+                           "gds": str(Path(a.gds).resolve()), "procs": a.procs}, f, indent=1)
     except ToolError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

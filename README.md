@@ -18,7 +18,8 @@ make test     # run the test suite (what CI runs: .ci/run calls `make test`)
 
 Both set themselves up on a fresh machine: the Python packages the project
 imports (`requirements.txt`: PyYAML, NumPy, Matplotlib, pytest) go into a
-virtual environment under `build/venv`, created on first use from PyPI. `make
+virtual environment under `build/venv`, created on first use from PyPI
+(`make test` also builds `build/venv312` with klayout-pex). `make
 help` lists every documented target. Everything generated lands in `build/`
 (the datasheet, a committed view, in `docs/`).
 
@@ -31,11 +32,16 @@ help` lists every documented target. Everything generated lands in `build/`
 | `iverilog` / `vvp` | stand-alone RTL tests |
 | `klayout` (and `/usr/bin/python3` with the `klayout` module) | layout generators, kit DRC/LVS |
 | `magic` | extraction and LEF |
+| `openroad`, `yosys`, OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) | hardening the controller, LEF check |
+| `g++` | the controller's Verilator model for `d_cosim` |
 | `python3` (≥ 3.10) | orchestration; creates `build/venv` |
+| Python 3.12 (found by running it: `python3.12`, `$PYENV_ROOT/versions/3.12*`) | `build/venv312` with klayout-pex (extraction) |
 | `$PDK_ROOT/ihp-sg13g2` | the IHP SG13G2 kit (models, PCells, DRC/LVS decks) |
 
 `make tools` fails with a one-line message naming whatever is missing. The
-Makefile exports `PDK=ihp-sg13g2` (the machine presets `sky130A`).
+Makefile exports `PDK=ihp-sg13g2` (the machine presets `sky130A`). `.ci/run`
+installs GNU `time` with apt when the machine lacks it and reports the run's
+wall and CPU time with it.
 
 ## Packages not served
 

@@ -12,9 +12,24 @@ are not rerun.
 |---|---|---|---|---|---|
 | DC trip | `bench_dc.py` | `purse_sup3v3_core` | mos_tt, mos_ss, mos_ff at 27 °C and the corner's temperature | five MOS corners at −40, 27, 125 °C | trip_fall, trip_rise, trip_accuracy, hysteresis, trip_fall_untrimmed, trim_span, vce_max |
 | noise | `bench_dc.py` (`noise_deck`) | `purse_sup3v3_core` | same corners, 27 °C | same | — (feeds the repeat reads) |
-| full-block transients | `bench_full.py` + `bench/full/tran.cir` | `purse_sup3v3_ana` (controller pins driven by bench sources) | mos_tt, mos_ss, mos_ff | five MOS corners | iq_3v3, iq_3v6, vdd_rst_hold, vce_max; start-up record |
+| full-block transients | `bench_full.py` + `bench/full/tran.cir` | `purse_sup3v3_ana` (controller pins driven by bench sources) | mos_tt, mos_ss, mos_ff | five MOS corners | iq_3v3, iq_3v6, vdd_rst_hold, vce_max, good_rise_vdd, good_fall_vdd; start-up record |
+| co-simulated start-up | `bench_startup.py` (`./purse ramp` on `tests/cases/ramp_fast_10us.csv`) | `purse_sup3v3_ana` + controller RTL (d_cosim) | mos_tt, mos_ss, mos_ff | five MOS corners | good_rise_vdd, good_fall_vdd, vce_max; the model test's reference |
 | Monte Carlo trip | `bench_mc.py` | `purse_sup3v3_core`, die = `purse_die` (kit global + local variation) | 20 dies, base seed 1, −40/27/125 °C | 60 dies | trip_* rows at corner `mc_die` |
-| supply profiles (co-simulation) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | see issue 4 | | ramp_rise_*, glitch_filter_time, reset_stretch, vce_max |
+| supply profiles (co-simulation) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | not in CI (its speed; the rows are on the unmet list) | | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time, iq_run_3v3 |
+
+A bench that fails in the campaign makes it exit 1 and is named in the merged
+results (`"failed"`); the tests report it and never run it again. Figures that
+miss are held by the unmet list (`spec/purse_sup3v3_unmet.yaml`, README).
+
+The power-good's edges (`good_rise_vdd`, `good_fall_vdd`): every crossing of
+`good` through VL/2 = 0.6 V (the controller's input threshold, as in
+`./purse ramp`'s events) in every full-block transient and in the co-simulated
+start-up, with VDD at that instant. The benches run at the mid trim code, so
+the limits are the extreme trips of a mid-code die at a process corner: a rise
+at VDD ≥ 3.02 V (`trip_fall_untrimmed_process` min + `hysteresis` min), a fall
+at VDD ≤ 3.06 V (`trip_fall_untrimmed_process` max; a fast dip is caught later,
+at a lower VDD). A rise below is a false "good", a fall above a false
+brown-out.
 
 ## DC trip bench
 
