@@ -9,10 +9,11 @@ unmet:
   - {row: trip_fall, corner: mc_die, measured: "2.97832..3.02997", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
   - {row: trip_rise, corner: mc_die, measured: "3.07046..3.12367", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
   - {row: trip_accuracy, corner: mc_die, measured: "-0.722667..0.999", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
-  - {row: good_rise_vdd, corner: mos_tt, measured: "1.194..3.6", why: "issue 17: the power-good rises at VDD 1.2-1.3 V while the bias starts on a 1 ms or 10 ms ramp, and falls again near 1.8-2.1 V"}
-  - {row: good_rise_vdd, corner: mos_ss, measured: "1.2..3.6", why: "issue 17: the power-good rises at VDD 1.2-1.3 V while the bias starts on a 1 ms or 10 ms ramp, and falls again near 1.8-2.1 V"}
-  - {row: good_rise_vdd, corner: mos_ff, measured: "1.2..3.6", why: "issue 17: the power-good rises at VDD 1.2-1.3 V while the bias starts on a 1 ms or 10 ms ramp, and falls again near 1.8-2.1 V"}
-  - {row: good_fall_vdd, corner: mos_tt, measured: "0.344..3.3", why: "issue 17: in the co-simulated 10 us start-up the comparator flags a brown-out at VDD 3.3 V 10 us after power-good (bias still settling), and good recovers 8 us later"}
+  - {row: good_rise_vdd, corner: mos_tt, measured: "1.1938..3.6", why: "issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
+  - {row: good_rise_vdd, corner: mos_ss, measured: "1.2659..3.6", why: "issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
+  - {row: good_rise_vdd, corner: mos_ff, measured: "2.0552..3.6", why: "issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
+  - {row: good_fall_vdd, corner: mos_tt, measured: "0.3438..3.3", why: "issue 17: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later"}
+  - {row: good_fall_vdd, corner: mos_ff, measured: "0.297..3.3", why: "issue 17: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later"}
   - {row: ramp_rise_fast, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
   - {row: ramp_rise_fast, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
   - {row: ramp_rise_fast, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}

@@ -72,7 +72,8 @@ only NumPy and SciPy, so `make venv` installs `pypuf` and `scipy` with
 ## Benches, faults, layout
 
 ```sh
-make benches-short   # DC trip + noise, full-block transients at mos_tt/ss/ff, 20-die Monte Carlo
+make benches-short   # DC trip + noise, full-block transients, co-simulated start-up at mos_tt/ss/ff, 20-die Monte Carlo
+make unmet           # the list of figures not yet met
 make                 # the same at all five MOS corners, -40/27/125 C, 60 dies; then the datasheet
 make faults          # planted faults: each must be caught, the clean design must pass
 make bench-test      # only the short benches + 20-die Monte Carlo + circuit faults (part of make test)
@@ -81,11 +82,13 @@ make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) 
 ./purse puf RESPONSES.json --out DIR
 ```
 
-`make test` prints the unmet list, then runs the controller's hardening (ORFS),
-`make benches-short` and the core's extraction (`make pex`, in `build/venv312`,
-Python 3.12) side by side on the machine's cores (`nproc`: ORFS 2, extraction
-1, the benches the rest), then the test suite, then prints the unmet list
-again. The tests hold every short-bench row at mos_tt/ss/ff and the 20-die
+`make test` prints the unmet list, then runs the controller's hardening (ORFS)
+followed by the top cell's kit DRC (`make top-drc`), `make benches-short` and
+the core's extraction (`make pex`, in `build/venv312`, Python 3.12) side by side
+on the machine's cores (`nproc`: the benches get all but one, ORFS 2 threads
+at most, the extraction 1), then the test suite in three pytest processes
+(layout, co-simulation, the rest; `build/pytest_*.log`), then prints the unmet
+list again. The tests hold every short-bench row at mos_tt/ss/ff and the 20-die
 Monte Carlo against the spec and the unmet list, run the circuit faults on the
 campaign's results (a bench that failed is reported, never run again), the
 layout, top-cell DRC/LVS, LEF, extraction and co-simulation checks. Nothing is

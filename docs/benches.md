@@ -77,10 +77,13 @@ a linear code 32·T + F with F < 32; a die whose next cell was larger than one
 unit was left up to that excess below 3.000 V (20-die run: −0.91 % and −0.75 %
 at 27 °C), since the step from (T − 1, 31) to (T, 0) jumped over the target. The trimmed
 code is then held at every temperature (the trim store does not change with
-temperature). Cost: one corner or die is two ngspice sessions, about 3 min
-on one core. The short campaign (20 dies, 3 corners DC and transient, the
-circuit faults' DC runs, one pool) takes about 15 min on this 8-core machine;
-one die in 20 takes about twice as long when some of its SAR ops need retries.
+temperature). Cost: one die is two ngspice runs, the trim search 2–10 min
+and the temperature sweeps 1–2 min of one core; a corner's DC bench (with
+V_CE sweeps and noise) 10–15 min. Measured on this 8-core machine beside the
+controller's ORFS run and the extraction: the short campaign's 29 benches took
+202 CPU-minutes, 41 min of wall time at 6 jobs; its longest die took 21 min
+(ops of its trim search failed and were retried). The campaign starts the
+longest benches first.
 
 V_CE over VDD 0…3.6 V (full form, every temperature): an open-loop DC sweep
 3.6 → 0 V. Where it fails (its 3.6 V operating point at −40 °C at mos_tt/ff/
