@@ -274,7 +274,7 @@ rows:
     min: null
     typ: 0.6
     max: 0.8
-    conditions: "VDD slow ramp 0 -> 2.5 V, rst_n with 1 MOhm to VDD (open-load worst case for a pull-down); value = lowest VDD above which rst_n <= 0.3 V or <= 0.2*VDD up to the trip"
+    conditions: "VDD slow ramp 0 -> 2.5 V, rst_n with 1 MOhm to VDD (open-load worst case for a pull-down); value = lowest VDD above which rst_n <= 0.3 V or <= 0.2*VDD up to the trip; also every full-block transient with reset asserted (10 us, 1 ms, 10 ms ramps, the dip to 0 V), no load"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H12

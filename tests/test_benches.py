@@ -87,15 +87,6 @@ SCENARIOS = ("ramp10u", "ramp1m", "qs", "dip")
 DIP = (400e-6, 430e-6)            # bench_full's dip: 3.3 V -> 0 V from 400 us, back at 3.3 V at 430 us
 
 
-def rst_n_violations(d, spec):
-    """Samples where rst_n is not held low (reset asserted, rst_rel = 0 in these scenarios)
-    although VDD is at or above vdd_rst_hold's max: rst_n must be <= 0.3 V or <= 0.2 VDD
-    (the row's conditions)."""
-    v, r = d["v(vdd)"], d["v(rst_n)"]
-    bad = (v >= spec["rows"]["vdd_rst_hold"]["max"]) & (r > np.maximum(0.3, 0.2 * v))
-    return [(float(d["time"][i]), float(v[i]), float(r[i])) for i in np.nonzero(bad)[0][:3]]
-
-
 def dip_caught(d, spec):
     """The dip is wider than glitch_filter_time's max below trip_fall's min: good must go
     low (below vddl/2) between VDD falling through trip_fall min and that max after it."""
@@ -113,10 +104,9 @@ def _startup(c, name, spec):
     assert "aborted" not in s or not s["aborted"], (c, name, s.get("aborted"))
     assert s["t_pbias_settle_s"] is not None, (c, name)
     assert s["cmp_final"] == 1 and s["good_final_V"] > 0.6, (c, name, s)
-    d = bench_full.read_dat(os.path.join(campaign.ROOT, "build", "purse_sup3v3", "benches", f"full_{c}_work",
-                                         f"{name}.dat"))
-    assert not rst_n_violations(d, spec), (c, name, rst_n_violations(d, spec))
     if name == "dip":
+        d = bench_full.read_dat(os.path.join(campaign.ROOT, "build", "purse_sup3v3", "benches", f"full_{c}_work",
+                                             f"{name}.dat"))
         assert dip_caught(d, spec), (c, "the dip to 0 V was not caught")
 
 
@@ -140,13 +130,11 @@ def _wave(vdd, rst_n, good, t=None):
 
 
 def test_startup_judges_fail_just_past_their_limits(spec):
-    hold = spec["rows"]["vdd_rst_hold"]["max"]
-    # rst_n: 0.3 V (or 0.2 VDD) allowed at VDD >= hold; 1 mV more fails, as does the same
-    # level at VDD 1 mV above the hold limit
-    assert not rst_n_violations(_wave([hold, 3.3], [0.3, 0.66], [0, 0]), spec)
-    assert rst_n_violations(_wave([hold, 3.3], [0.301, 0.0], [0, 0]), spec)
-    assert rst_n_violations(_wave([hold, 3.3], [0.0, 0.661], [0, 0]), spec)
-    assert not rst_n_violations(_wave([hold - 0.001], [1.0], [0]), spec)
+    # vdd_rst_hold on a transient: rst_n <= 0.3 V (or 0.2 VDD) from the hold VDD to the end
+    v = np.array([0.7, 0.8, 0.9, 3.3])
+    assert bench_full.lowest(v, (np.array([0.5, 0.3, 0.1, 0.0]) <= 0.3)) == 0.8
+    assert bench_full.lowest(v, (np.array([0.5, 0.301, 0.1, 0.0]) <= 0.3)) == 0.9
+    assert np.isnan(bench_full.lowest(v, (np.array([0.5, 0.3, 0.1, 0.301]) <= 0.3)))
     # dip: good low 20 us after VDD fell through trip_fall min is caught, 20 us + 1 sample not
     tf = spec["rows"]["trip_fall"]["min"]
     gmax = spec["rows"]["glitch_filter_time"]["max"]

@@ -145,6 +145,14 @@ def run_tran(name, sc, corner, work, hb):
     return {"_error": errs, "_runtime": time.time() - t0}
 
 
+def lowest(v, okv):
+    """VDD from which okv holds to the end of the run (NaN if it fails at the end)."""
+    if not okv[-1]:
+        return float("nan")
+    bad = np.nonzero(~okv)[0]
+    return float(v[bad[-1] + 1]) if len(bad) else float(v[0])
+
+
 def logic_edges(v, thr=VL / 2):
     """(rising, falling): indices of the samples where v crosses thr (the logic threshold
     of ramp.py's events) upward or downward."""
@@ -212,6 +220,12 @@ def measure(corner_name, out_dir, short=False, workers=4):
     meas.append(dict(base, row="iq_3v6", value=round(i36 * 1e6, 5), unit="uA", bench="full/tran.cir:iq",
                      conditions=cond + f"; previous 100 us avg {i36b*1e6:.4f} uA"))
 
+    vce_desc = {"qs": "quasi-static VDD 0->3.6 V in 10 ms (stands for the DC sweep)",
+                "ramp10u": "VDD 0->3.6 V in 10 us, hold 50 us", "ramp1m": "VDD 0->3.6 V in 1 ms, hold 50 us",
+                "dip": "VDD 0->3.3 V in 100 us, hold, dip 3.3->0->3.3 V (10 us edges, 10 us at 0), hold 170 us",
+                "iq": "VDD 0->3.3 V in 100 us, hold, step to 3.6 V (rst_rel=1.2)",
+                "hold": "VDD 0->2.5 V in 1 ms (rst_rel=0, 1 MOhm pull-up)"}
+
     # ---- vdd_rst_hold
     d = res["hold"]
     if "_error" in d:
@@ -219,25 +233,26 @@ def measure(corner_name, out_dir, short=False, workers=4):
     v, r = d["v(vdd)"], d["v(rst_n)"]
     ok = r <= 0.2 * v
     ok03 = (r <= 0.3) | ok
-    def lowest(okv):
-        if not okv[-1]:
-            return float("nan")
-        bad = np.nonzero(~okv)[0]
-        return float(v[bad[-1] + 1]) if len(bad) else float(v[0])
-    vh = lowest(ok)
-    vh03 = lowest(ok03)
+    vh = lowest(v, ok)
+    vh03 = lowest(v, ok03)
     meas.append(dict(base, row="vdd_rst_hold", value=round(vh, 4), unit="V", bench="full/tran.cir:hold",
                      conditions=f"T={T} C, rst_rel=0, 1 MOhm rst_n->vdd, VDD 0->2.5 V in 1 ms (gear); "
                                 f"lowest VDD above which rst_n <= 0.2*VDD up to 2.5 V "
                                 f"(with 'or rst_n <= 0.3 V' of the spec text: {vh03:.4f} V); {d['_options']}"))
+    # the same on every other transient with reset asserted (rst_rel = 0; no pull-up), by the
+    # spec text's rule: rst_n <= 0.3 V or <= 0.2*VDD from that VDD to the end
+    for n in ["ramp10u", "ramp1m", "qs", "dip"]:
+        d = res[n]
+        if "_error" in d:
+            continue
+        v, r = d["v(vdd)"], d["v(rst_n)"]
+        meas.append(dict(base, row="vdd_rst_hold", value=round(lowest(v, (r <= 0.3) | (r <= 0.2 * v)), 4),
+                         unit="V", bench=f"full/tran.cir:{n}",
+                         conditions=f"T={T} C, rst_rel=0, no load on rst_n, {vce_desc[n]}; lowest VDD above "
+                                    f"which rst_n <= 0.3 V or <= 0.2*VDD to the end; {d['_options']}"))
 
     # ---- vce_max per bench
     info_ramps = {}
-    vce_desc = {"qs": "quasi-static VDD 0->3.6 V in 10 ms (stands for the DC sweep)",
-                "ramp10u": "VDD 0->3.6 V in 10 us, hold 50 us", "ramp1m": "VDD 0->3.6 V in 1 ms, hold 50 us",
-                "dip": "VDD 0->3.3 V in 100 us, hold, dip 3.3->0->3.3 V (10 us edges, 10 us at 0), hold 170 us",
-                "iq": "VDD 0->3.3 V in 100 us, hold, step to 3.6 V (rst_rel=1.2)",
-                "hold": "VDD 0->2.5 V in 1 ms (rst_rel=0, 1 MOhm pull-up)"}
     for n in ["qs", "ramp10u", "ramp1m", "dip", "iq", "hold"]:
         d = res[n]
         if "_error" in d:
