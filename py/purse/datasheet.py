@@ -108,8 +108,9 @@ def render(spec, results, bench_dir=None, results_path=None, release=None):
 {', '.join(results.get('benches', [])) or 'none yet'}). Do not edit by hand.
 
 Status: {passed} of {len(recs)} row/corner entries measured and passing. A row
-marked MISSING has no bench yet: its limit comes from the hand analysis
-(`docs/hand_analysis.md`) and is not a measured figure.
+marked MISSING has no bench in this campaign yet: its limit comes from the hand
+analysis (`docs/hand_analysis.md`) and is not a measured figure. CI holds the
+short campaign against the list of figures not yet met (below).
 
 Architecture: `docs/architecture.md`.
 
