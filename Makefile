@@ -12,12 +12,13 @@ export PYTHONPATH := $(CURDIR)/py
 .PHONY: all help venv refs test bench-test check-spec datasheet tools clean kit-facts hand drift-families benches-short faults unmet release
 
 # Cores of this machine, shared in `make test`: the short benches (the longest part, ~200
-# CPU-minutes) get all but one; the controller's ORFS run (2 threads at most, one most of the
-# time; 1 on a machine of fewer than 4 cores) then the top cell's DRC, and the core's
-# extraction (one thread, the first ~15 min) share the rest.
+# CPU-minutes) get one job per core; the controller's ORFS run (2 threads at most, one most
+# of the time; 1 on a machine of fewer than 4 cores) then the top cell's DRC, the core's
+# extraction (one thread, the first ~15 min) and the co-simulation tests share them (with
+# one job fewer for the benches, a clean run used 6.1 of 8 cores on average).
 NPROC      := $(shell nproc 2>/dev/null || echo 2)
 ORFS_CORES := $(shell [ $(NPROC) -ge 4 ] && echo 2 || echo 1)
-TEST_JOBS  := $(shell j=$$(( $(NPROC) - 1 )); [ $$j -ge 1 ] && echo $$j || echo 1)
+TEST_JOBS  := $(NPROC)
 
 all: datasheet ## characterise the block and write its datasheet (main job)
 
@@ -89,19 +90,19 @@ docs/$(BLOCK)_datasheet.md: $(BUILD)/$(BLOCK)/results.json $(SPEC) py/purse/data
 	$(PY) -m purse.datasheet --spec $(SPEC) --results $< --out $@
 
 # The unmet list is printed first and last. The controller's ORFS run (then the top cell's
-# kit DRC on the same cores), the short analog benches and the core's extraction run side by
-# side on the machine's cores; the tests then hold their products (a bench that failed is
-# reported, never run again) and skip nothing.
-# A failed build step still lets the tests run, and fails the target at the end.
+# kit DRC on the same cores), the short analog benches, the core's extraction and the
+# co-simulation tests (which need none of them) run side by side on the machine's cores;
+# then the other tests hold their products (a bench that failed is reported, never run
+# again) and skip nothing. A failed step still lets the tests run, and fails the target.
 test: venv tools refs venv312 ## run the test suite (what CI runs; hardens the controller, runs the short benches, extracts the core)
 	@$(PY) -m purse.unmet show
-	@echo "make test: $(NPROC) cores: benches $(TEST_JOBS) jobs, ORFS $(ORFS_CORES) then top DRC $(ORFS_CORES), extraction 1"
+	@echo "make test: $(NPROC) cores: benches $(TEST_JOBS) jobs, ORFS $(ORFS_CORES) then top DRC $(ORFS_CORES), extraction 1, co-simulation tests"
 	@set +e; \
-	$(MAKE) -k -j3 --no-print-directory top-drc benches-short pex \
+	$(MAKE) -k -j4 --no-print-directory top-drc benches-short pex pytest-cosim \
 	  NUM_CORES=$(ORFS_CORES) DRC_PROCS=$(ORFS_CORES) BENCH_JOBS=$(TEST_JOBS); pre=$$?; \
-	$(MAKE) --no-print-directory -k -j3 $(PYTEST_GROUPS:%=pytest-%); rc=$$?; \
+	$(MAKE) --no-print-directory -k -j2 pytest-layout pytest-rest; rc=$$?; \
 	$(PY) -m purse.unmet show; \
-	[ $$pre = 0 ] || echo "make test: a build step failed (controller ORFS run, short benches or extraction; see above)" >&2; \
+	[ $$pre = 0 ] || echo "make test: a step failed (ORFS run, top DRC, short benches, extraction or the co-simulation tests; see above)" >&2; \
 	[ $$pre = 0 ] && [ $$rc = 0 ]
 
 # The test suite in three pytest processes side by side (each one's output is printed

@@ -83,12 +83,13 @@ make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) 
 ```
 
 `make test` prints the unmet list, then runs the controller's hardening (ORFS)
-followed by the top cell's kit DRC (`make top-drc`), `make benches-short` and
-the core's extraction (`make pex`, in `build/venv312`, Python 3.12) side by side
-on the machine's cores (`nproc`: the benches get all but one, ORFS 2 threads
-at most, the extraction 1), then the test suite in three pytest processes
-(layout, co-simulation, the rest; `build/pytest_*.log`), then prints the unmet
-list again. The tests hold every short-bench row at mos_tt/ss/ff and the 20-die
+followed by the top cell's kit DRC (`make top-drc`), `make benches-short`, the
+core's extraction (`make pex`, in `build/venv312`, Python 3.12) and the
+co-simulation tests side by side on the machine's cores (`nproc`: one bench job
+per core, ORFS 2 threads at most, the extraction 1), then the layout tests and
+the rest of the suite in two more pytest processes (`build/pytest_*.log`), then
+prints the unmet list again. On this 8-core machine a clean clone's `.ci/run`
+takes about 45 min of wall time and 290 CPU-minutes (so about 2.5 h on 2 cores). The tests hold every short-bench row at mos_tt/ss/ff and the 20-die
 Monte Carlo against the spec and the unmet list, run the circuit faults on the
 campaign's results (a bench that failed is reported, never run again), the
 layout, top-cell DRC/LVS, LEF, extraction and co-simulation checks. Nothing is
