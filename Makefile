@@ -12,13 +12,13 @@ export PYTHONPATH := $(CURDIR)/py
 .PHONY: all help venv refs test bench-test check-spec datasheet tools clean kit-facts hand drift-families benches-short faults unmet release
 
 # Cores of this machine, shared in `make test`: the short benches (the longest part, ~200
-# CPU-minutes) get one job per core; the controller's ORFS run (2 threads at most, one most
-# of the time; 1 on a machine of fewer than 4 cores) then the top cell's DRC, the core's
-# extraction (one thread, the first ~15 min) and the co-simulation tests share them (with
-# one job fewer for the benches, a clean run used 6.1 of 8 cores on average).
+# CPU-minutes) get all but one; the controller's ORFS run (2 threads at most, one most of
+# the time; 1 on a machine of fewer than 4 cores) then the top cell's DRC, the core's
+# extraction (one thread, the first ~15 min) and the tests share the rest (a clean run
+# used 6.1 of 8 cores on average; one bench job per core was no faster).
 NPROC      := $(shell nproc 2>/dev/null || echo 2)
 ORFS_CORES := $(shell [ $(NPROC) -ge 4 ] && echo 2 || echo 1)
-TEST_JOBS  := $(NPROC)
+TEST_JOBS  := $(shell j=$$(( $(NPROC) - 1 )); [ $$j -ge 1 ] && echo $$j || echo 1)
 
 all: datasheet ## characterise the block and write its datasheet (main job)
 
@@ -89,21 +89,35 @@ datasheet: docs/$(BLOCK)_datasheet.md ## write the datasheet from the spec and t
 docs/$(BLOCK)_datasheet.md: $(BUILD)/$(BLOCK)/results.json $(SPEC) py/purse/datasheet.py
 	$(PY) -m purse.datasheet --spec $(SPEC) --results $< --out $@
 
-# The unmet list is printed first and last. The controller's ORFS run (then the top cell's
-# kit DRC on the same cores), the short analog benches, the core's extraction and the
-# co-simulation tests (which need none of them) run side by side on the machine's cores;
-# then the other tests hold their products (a bench that failed is reported, never run
-# again) and skip nothing. A failed step still lets the tests run, and fails the target.
+# The unmet list is printed first and last. Three lines run side by side on the machine's
+# cores: the controller's ORFS run, the top cell's kit DRC and the core's extraction, then
+# the layout tests; the short analog benches, then the tests that hold them (a bench that
+# failed is reported, never run again); the co-simulation tests, which need neither. A
+# failed build step still lets its tests run (they fail on what is missing), and fails the
+# target. Nothing is skipped.
 test: venv tools refs venv312 ## run the test suite (what CI runs; hardens the controller, runs the short benches, extracts the core)
 	@$(PY) -m purse.unmet show
-	@echo "make test: $(NPROC) cores: benches $(TEST_JOBS) jobs, ORFS $(ORFS_CORES) then top DRC $(ORFS_CORES), extraction 1, co-simulation tests"
+	@echo "make test: $(NPROC) cores: benches $(TEST_JOBS) jobs, ORFS $(ORFS_CORES) then top DRC $(ORFS_CORES), extraction 1, tests"
+	@rm -f $(BUILD)/test-step-failed.*
 	@set +e; \
-	$(MAKE) -k -j4 --no-print-directory top-drc benches-short pex pytest-cosim \
-	  NUM_CORES=$(ORFS_CORES) DRC_PROCS=$(ORFS_CORES) BENCH_JOBS=$(TEST_JOBS); pre=$$?; \
-	$(MAKE) --no-print-directory -k -j2 pytest-layout pytest-rest; rc=$$?; \
+	$(MAKE) -k -j6 --no-print-directory test-line-layout test-line-benches test-line-cosim \
+	  NUM_CORES=$(ORFS_CORES) DRC_PROCS=$(ORFS_CORES) BENCH_JOBS=$(TEST_JOBS); rc=$$?; \
 	$(PY) -m purse.unmet show; \
-	[ $$pre = 0 ] || echo "make test: a step failed (ORFS run, top DRC, short benches, extraction or the co-simulation tests; see above)" >&2; \
-	[ $$pre = 0 ] && [ $$rc = 0 ]
+	steps=$$(ls $(BUILD)/test-step-failed.* 2>/dev/null | sed 's/.*failed\.//' | tr '\n' ' '); \
+	[ -z "$$steps" ] || echo "make test: build steps failed: $$steps(see above)" >&2; \
+	[ -z "$$steps" ] && [ $$rc = 0 ]
+
+.PHONY: test-line-layout test-line-benches test-line-cosim test-build-layout test-build-benches
+test-build-layout:
+	@$(MAKE) --no-print-directory top-drc pex || touch $(BUILD)/test-step-failed.layout
+test-build-benches:
+	@$(MAKE) --no-print-directory benches-short || touch $(BUILD)/test-step-failed.benches
+test-line-layout: test-build-layout
+	@$(MAKE) --no-print-directory pytest-layout
+test-line-benches: test-build-benches
+	@$(MAKE) --no-print-directory pytest-rest
+test-line-cosim:
+	@$(MAKE) --no-print-directory pytest-cosim
 
 # The test suite in three pytest processes side by side (each one's output is printed
 # when it ends): kit layout checks, co-simulations, and the rest.

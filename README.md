@@ -82,13 +82,13 @@ make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) 
 ./purse puf RESPONSES.json --out DIR
 ```
 
-`make test` prints the unmet list, then runs the controller's hardening (ORFS)
-followed by the top cell's kit DRC (`make top-drc`), `make benches-short`, the
-core's extraction (`make pex`, in `build/venv312`, Python 3.12) and the
-co-simulation tests side by side on the machine's cores (`nproc`: one bench job
-per core, ORFS 2 threads at most, the extraction 1), then the layout tests and
-the rest of the suite in two more pytest processes (`build/pytest_*.log`), then
-prints the unmet list again. On this 8-core machine a clean clone's `.ci/run`
+`make test` prints the unmet list, then runs three lines side by side on the
+machine's cores (`nproc`: the benches get all but one job, ORFS 2 threads at
+most, the extraction 1): the controller's hardening (ORFS), the top cell's kit
+DRC (`make top-drc`) and the core's extraction (`make pex`, in `build/venv312`,
+Python 3.12), then the layout tests; `make benches-short`, then the tests that
+hold its results; the co-simulation tests. Each pytest process writes
+`build/pytest_*.log`, printed when it ends. Then the unmet list again. On this 8-core machine a clean clone's `.ci/run`
 takes about 45 min of wall time and 290 CPU-minutes (so about 2.5 h on 2 cores). The tests hold every short-bench row at mos_tt/ss/ff and the 20-die
 Monte Carlo against the spec and the unmet list, run the circuit faults on the
 campaign's results (a bench that failed is reported, never run again), the
