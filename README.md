@@ -88,9 +88,11 @@ most, the extraction 1): the controller's hardening (ORFS), the top cell's kit
 DRC (`make top-drc`) and the core's extraction (`make pex`, in `build/venv312`,
 Python 3.12), then the layout tests; `make benches-short`, then the tests that
 hold its results; the co-simulation tests. Each pytest process writes
-`build/pytest_*.log`, printed when it ends. Then the unmet list again. On this 8-core machine a clean clone's `.ci/run`
-takes about 45 min of wall time and 290 CPU-minutes (so about 2.5 h on 2 cores). The tests hold every short-bench row at mos_tt/ss/ff and the 20-die
-Monte Carlo against the spec and the unmet list, run the circuit faults on the
+`build/pytest_*.log`, printed when it ends. Then the unmet list again. On this
+8-core machine a clean clone's `.ci/run` took 42.5 min of wall time and 288
+CPU-minutes (about 2.5 h on 2 cores). The tests hold every short-bench row at
+mos_tt/ss/ff and the 20-die Monte Carlo against the spec and the unmet list,
+run the circuit faults on the
 campaign's results (a bench that failed is reported, never run again), the
 layout, top-cell DRC/LVS, LEF, extraction and co-simulation checks. Nothing is
 skipped: a missing tool or build product fails its test with the reason, and a
