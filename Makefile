@@ -9,7 +9,7 @@ SPEC   := spec/$(BLOCK).yaml
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/py
 
-.PHONY: all help venv refs test bench-test check-spec datasheet tools clean kit-facts hand drift-families benches-short faults unmet release
+.PHONY: all help venv refs test bench-test cosim-equiv cosim-reference check-spec datasheet tools clean kit-facts hand drift-families benches-short faults unmet release
 
 # Cores of this machine, shared in `make test`: the short benches (the longest part, ~200
 # CPU-minutes) get all but one; the controller's ORFS run (2 threads at most, one most of
@@ -131,6 +131,12 @@ $(PYTEST_GROUPS:%=pytest-%): pytest-%: venv
 	@echo "pytest $*: $(words $(TESTS_$*)) files running"
 	@$(PY) -m pytest -q -ra --durations=8 $(TESTS_$*) > $(BUILD)/pytest_$*.log 2>&1; rc=$$?; \
 	  echo "==== pytest $* (exit $$rc) ===="; cat $(BUILD)/pytest_$*.log; exit $$rc
+
+cosim-equiv: venv tools ## co-simulate every tests/cases profile with ./purse ramp's settings and compare with the tight-settings fixtures
+	$(PY) -m purse.cosim_equiv --jobs $(TEST_JOBS)
+
+cosim-reference: venv tools ## rewrite tests/fixtures/cosim_tight from runs at the tight settings (hours of CPU)
+	$(PY) -m purse.cosim_equiv --reference --jobs $(TEST_JOBS)
 
 bench-test: venv ## only the short benches, 20-die Monte Carlo and circuit faults (part of make test)
 	$(PY) -m pytest -q tests/test_benches.py tests/test_faults.py

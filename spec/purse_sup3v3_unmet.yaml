@@ -15,21 +15,21 @@ unmet:
   - {row: good_fall_vdd, corner: mos_tt, measured: "0.3438..3.3", why: "issue 17: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later"}
   - {row: good_fall_vdd, corner: mos_ff, measured: "0.297..3.3", why: "issue 17: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later"}
   - {row: vdd_rst_hold, corner: mos_ss, measured: "0..0.8961", why: "no issue yet (nearest: issue 17): on the 10 us ramp at mos_ss -40 C rst_n rises to 0.355 V at VDD 0.78-0.89 V before its pull-down holds it; the 1 MOhm slow-ramp bench reads 0.719 V"}
-  - {row: ramp_rise_fast, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: ramp_rise_fast, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: ramp_rise_fast, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: ramp_rise_slow, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: ramp_rise_slow, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: ramp_rise_slow, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: glitch_filter_time, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: glitch_filter_time, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: glitch_filter_time, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: reset_stretch, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: reset_stretch, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: reset_stretch, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: enrol_time, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: enrol_time, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
-  - {row: enrol_time, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms)"}
+  - {row: ramp_rise_fast, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: ramp_rise_fast, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: ramp_rise_fast, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: ramp_rise_slow, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: ramp_rise_slow, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: ramp_rise_slow, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: glitch_filter_time, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: glitch_filter_time, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: glitch_filter_time, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: reset_stretch, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: reset_stretch, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: reset_stretch, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: enrol_time, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: enrol_time, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
+  - {row: enrol_time, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
   - {row: iq_run_3v3, corner: mos_tt, measured: not measured, why: "issues 16 and 23: the running current needs the controller in the transistor-level co-simulation"}
   - {row: iq_run_3v3, corner: mos_ss, measured: not measured, why: "issues 16 and 23: the running current needs the controller in the transistor-level co-simulation"}
   - {row: iq_run_3v3, corner: mos_ff, measured: not measured, why: "issues 16 and 23: the running current needs the controller in the transistor-level co-simulation"}

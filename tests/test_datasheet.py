@@ -55,3 +55,17 @@ def test_full_results_name(tmp_path):
     out = tmp_path / "ds.md"
     datasheet.main(["--spec", SPEC, "--results", res, "--out", str(out)])
     assert "`build/purse_sup3v3/results.json`" in out.read_text()
+
+
+def test_cosim_speed_section(tmp_path):
+    """The co-simulation speed table: one line per start-up JSON, simulated time per
+    CPU-second from the ngspice process's own CPU time."""
+    d = {"profile": "/x/ramp_fast_10us.csv", "corner": "mos_ss", "t_start": 0.0, "t_stop": 3e-4, "npts": 7000,
+         "cpu_s": 260.0, "cpu_s_last_set": 150.0, "sim_ms_per_cpu_s": 0.002, "options": ".option reltol=1e-4"}
+    (tmp_path / "startup_mos_ss.json").write_text(json.dumps(d))
+    text = "\n".join(datasheet.cosim_speed(str(tmp_path)))
+    line = next(l for l in text.splitlines() if l.startswith("| startup"))
+    cells = [c.strip() for c in line.split("|")]
+    assert cells[2] == "mos_ss" and cells[3] == "0.3" and cells[5] == "150" and cells[6] == "260"
+    assert cells[7] == "0.002" and cells[8] == "500"
+    assert datasheet.cosim_speed(str(tmp_path / "none")) == []

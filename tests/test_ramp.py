@@ -51,6 +51,7 @@ def one_line_error(p, code=2):
     ("ramp_bad_negative.csv", "outside"),
     ("ramp_bad_over5v.csv", "outside"),
     ("ramp_bad_empty.csv", "at least 2"),
+    ("ramp_bad_start.csv", "must start at 0 V"),
 ])
 def test_bad_profiles(case, word, tmp_path):
     p = purse("ramp", "--pwl", os.path.join(CASES, case), "--json", str(tmp_path / "o.json"))

@@ -157,7 +157,7 @@ def noise_deck(code, v_trip, temp=T_TRIM, loop_gain=0.01):
     return f"""* {BLOCK} noise at the trip (core, loop closed at DC only)
 {{MODELS}}
 {{NETLIST}}
-.option rshunt=1e12
+.option rshunt={RSHUNT}
 Vbase vb 0 {v_trip - 1.5 * loop_gain:.6f}
 Eloop vx vb xcore.xbg.n1 0 {loop_gain}
 Lbrk vx vdd 1e9
@@ -186,6 +186,15 @@ echo "MEAS noise_done=1"
 """
 
 
+# Convergence aid, measured (untrimmed falling trip, code 544, 27 C, closed-loop op): a shunt
+# 1/rshunt from every node to ground moves the trip by +3.55 / +4.40 / +2.69 mV at mos_tt / ss / ff
+# with rshunt = 1e12, +0.35 / +0.44 / +0.27 mV with 1e13 and +0.03 / +0.04 / +0.03 mV with 1e14,
+# against none. 1e13 is kept: under a tenth of the trip's margin (+-22.5 mV limits, 2.25 mV), and
+# without it the mos_ss op needed 200-300 s of stepping instead of 20 s. The trim search centres
+# every trimmed trip on 3.000 V, which takes the shift out of the trimmed rows.
+RSHUNT = "1e13"
+
+
 def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2), loop=True, supply=None):
     """One short ngspice session (fresh state): code/hysteresis set in lines.
     loop: VDD servoed to the trip (bench VCVS on o1), else a plain VDD source
@@ -197,7 +206,7 @@ def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2), loop=True, supply=None):
     return f"""* {BLOCK} DC trip bench, one sweep (core, hysteresis switch forced)
 {{MODELS}}
 {{NETLIST}}
-.option rshunt=1e12 itl1={itl[0]} itl2={itl[1]}
+.option rshunt={RSHUNT} itl1={itl[0]} itl2={itl[1]}
 {supply}
 Vhy hyst_on 0 {VL}
 {sources}

@@ -5,9 +5,8 @@ Rows written to build/purse_sup3v3/benches/ramp_<corner>.json:
   ramp_rise_fast (us), ramp_rise_slow (ms), glitch_filter_time (us),
   reset_stretch (ms), vce_max (V, one record per run), and an "info" record.
 
-Cost: with the solver options that complete (ramp.OPTION_SETS, chgtol=1e-16)
-the full block takes ~25-30 time points per us of a settled run and ~20k points
-per ms of a slow ramp, at ~5-10 ms of CPU each (single-threaded ngspice): the
+Cost: 250-770 CPU-seconds per simulated ms at the settings that complete
+(docs/benches.md, "Co-simulation: speed and robustness, measured"): the
 8000-period stretch (200 ms) and the 45 ms enrolment cannot be simulated in CI.
 The two forms:
 

@@ -64,7 +64,34 @@ def bench_sections(bench_dir):
                     f"σ {st.stdev(un) * 1e3:.1f} mV ({100 * st.stdev(un) / st.mean(un):.2f} %). "
                     f"After each die's own trim, trip accuracy over −40/27/125 °C: "
                     f"{min(acc):+.3f} … {max(acc):+.3f} % (every die, every temperature; none dropped).", ""]
+    out += cosim_speed(bench_dir)
     return "\n".join(out)
+
+
+def cosim_speed(bench_dir):
+    """Simulated time per CPU-second of each co-simulation (the analog top at transistor
+    level with the controller RTL in d_cosim) of the campaign: the ngspice child's own CPU
+    time (purse.ramp), of the option set that completed and of every attempt."""
+    import glob
+    import json
+    rows = []
+    for p in sorted(glob.glob(os.path.join(bench_dir, "startup_*.json"))):
+        d = json.load(open(p))
+        if "sim_ms_per_cpu_s" not in d:
+            continue
+        span = (d["t_stop"] - d["t_start"]) * 1e3
+        rows.append(f"| startup ({os.path.basename(d['profile'])}) | {d['corner']} | {span:.3g} | {d['npts']} | "
+                    f"{d['cpu_s_last_set']:.0f} | {d['cpu_s']:.0f} | {d['sim_ms_per_cpu_s']:.4g} | "
+                    f"{d['cpu_s_last_set'] / span:.0f} | `{d['options']}` |")
+    if not rows:
+        return []
+    return ["## Co-simulation speed", "",
+            "`purse_sup3v3_ana` at transistor level with the controller RTL in d_cosim (`./purse ramp`), "
+            "one ngspice thread; CPU time of the ngspice process (all attempts: with the option sets that "
+            "aborted before it). See `docs/benches.md`.", "",
+            "| bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | "
+            "simulated ms per CPU-s | CPU-s per simulated ms | option set |",
+            "|---|---|---|---|---|---|---|---|---|"] + rows + [""]
 
 
 def layout_section(facts_path):

@@ -6,10 +6,8 @@
                  --json OUT.json [--plot OUT.png]
 
 FILE.csv: lines `time_s,vdd_v` (an optional header line, `#` comments and blank
-lines allowed); time strictly increasing from >= 0, 0 <= vdd <= 5 V.  The
-transient runs from the first to the last time; VDD before the first point is
-the first value (a profile should start at 0 V: the block has no DC operating
-point above ~0.8 V, see bench_full.py).
+lines allowed); time strictly increasing from >= 0, 0 <= vdd <= 5 V, starting at
+0 V: the transient starts from the unpowered block, every node at 0 V (`uic`).
 
 The trim code (0..1087, 64*T + F: T cells, fine F) reaches the DAC as the controller's trim-store reset
 value (RTL parameter TRIM_INIT, a Verilator -G override, one cached build per
@@ -21,8 +19,11 @@ shorten the controller's timing for short demos; both are stated in the JSON.
 JSON: {"events": [{"t", "signal", "value", "vdd"}...] for rst_n, rst_rel,
 good, cmp, por_n, id_valid (in time order), "vce_max" (V, every npn13G2 of
 the hierarchy over the whole run, with the worst instance), the corner,
-temperature, parameters, runtime and the peak of rst_n before its first
-release ("rst_n_max_before_release_V").
+temperature, parameters, runtime, the ngspice process's CPU time ("cpu_s" over
+every attempt, "cpu_s_last_set" of the option set that completed) with
+"sim_ms_per_cpu_s", and the peak of rst_n before its first release
+("rst_n_max_before_release_V"). Progress lines (stderr) give the simulated time,
+ms per second and the time to go.
 
 Signals are read from the waveforms: the vddl-domain ones (good, cmp, rst_rel,
 por_n, id_valid) with the controller's adc_bridge threshold (0.6 V), rst_n as
@@ -68,18 +69,27 @@ VMAX = 5.0
 TRIM_MAX = bench_dc.CODE_MAX     # trim store {T, F}: T <= 16 cells, fine 0..63
 DEFAULTS = {"STRETCH_CYCLES": 8000, "DEC_CYCLES": 16, "TRIM_INIT": bench_dc.CODE_MID}
 CORNER_ALIASES = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-# Solver options tried in turn until the transient completes.  With the
-# default charge tolerance the full block aborts deterministically ("timestep
-# too small", 1.25e-18 s, in a VBIC instance: xbg.xq1, xbg.xq2h, xbias.xq1,
-# xbias.xq2a) while VDD passes ~1.3 .. 1.7 V on a 1 ms ramp, and sometimes at
-# a controller clock edge; no gmin / abstol / rshunt / trap variant helped,
-# chgtol=1e-15 / 1e-16 (default 1e-14) did (~10x more time points, but it completes).
+# Solver options tried in turn until the transient completes (docs/benches.md, "Co-simulation:
+# speed and robustness, measured"). The full block aborts ("timestep too small", a VBIC instance
+# of the bias or the bandgap comparator named) at regenerative events: the bias start-up near
+# VDD = 2 V, a level-shifter latch flipping, an oscillator pulse. Which event aborts changes with
+# any perturbation of the Newton path (10 pF more on vddl, a VCVS buffer, an NMOS-only stage:
+# each removes the abort of one reduced deck; zeroing every VBIC charge or its quasi-saturation leaves
+# it at the same time point): no single setting is safe, so the sets are a ladder. chgtol=1e-15 /
+# 1e-16 (default 1e-14) keep the time step small on nodes of a few fF. A faster first set
+# (reltol=1e-3) completed 2 of the 7 tests/cases profiles (1.8x faster on the 10 us ramp) and
+# aborted on the other 5, which then ran the tight set anyway: not in the ladder.
 OPTION_SETS = [".option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15",
                ".option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16",
                ".option method=gear reltol=1e-4 chgtol=1e-16",
                ".option method=gear reltol=1e-4 rshunt=1e11 chgtol=1e-17",
                ".option method=gear reltol=1e-4 rshunt=1e12"]
-OPTIONS = OPTION_SETS[0]
+# the settings every earlier co-simulation used (tests/fixtures/cosim_tight, purse.cosim_equiv)
+TIGHT = OPTION_SETS[0]
+# maximum time step: 1 us (tmax 5 us aborted with every set on the 10 us ramp and the 2.85 V
+# dips; 2 us and 1 us gave the same CPU time on the dips)
+TMAX = 1e-6
+OPTIONS = TIGHT
 LOGIC = ["por_n", "good", "cmp", "rst_rel", "id_valid_l", "hyst_dis", "osc_en"]
 EVENT_SIGNALS = ["rst_n", "rst_rel", "good", "cmp", "por_n", "id_valid"]
 
@@ -130,6 +140,9 @@ def read_profile(path):
         pts.append((t, v))
     if len(pts) < 2:
         raise InputError(f"{path}: needs at least 2 points, has {len(pts)}")
+    if pts[0][1] != 0:
+        raise InputError(f"{path}: the profile must start at 0 V, starts at {pts[0][1]:g} V (the "
+                         "transient starts from the all-zero state of an unpowered block)")
     return pts
 
 
@@ -205,10 +218,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save {SAVES}
-tran {TSTEP} {TSTOP} 0 {TMAX}
+tran {TSTEP} {TSTOP} 0 {TMAX} uic
 {VCE_LETS}
 {VCE_MEAS}
-wrdata {NAME}.dat v(vdd) v(rst_n) {LOGIC_VECS} v(vddl) v(clk)
+wrdata {NAME}.dat v(vdd) v(rst_n) {LOGIC_VECS} v(vddl) v(clk) i(VDD)
 let npts = length(time)
 echo "MEAS npts=$&npts"
 .endc
@@ -228,16 +241,18 @@ def deck_text(so, profile, corner, temp, hb, name="ramp", tmax=None, cload="1p",
     t0, t1 = profile[0][0], profile[-1][0]
     span = t1 - t0
     if tmax is None:
-        # resolve the clock pulse (~1-2 us) and the profile's own edges
-        seg = min(b[0] - a[0] for a, b in zip(profile, profile[1:]))
-        tmax = min(1e-6, max(20e-9, seg / 4), span / 200)
+        # The profile's corners are breakpoints of its PWL source (the solver lands on each
+        # and restarts with a small step), so a 100 ns dip edge needs no small tmax for the
+        # whole run (it set 25 ns before: 37,000 time points for a 0.63 ms profile). tmax only
+        # bounds the step between events: TMAX (docs/benches.md), or span/200 on a short run.
+        tmax = min(TMAX, span / 200)
     lets, _ = hier.vce_lets(hb)
     meas = []
     for i in range(len(hb)):
         meas.append(f"let vm{i} = vecmax(vce{i})")
         meas.append(f'echo "MEAS vce{i}=$&vm{i}"')
     node = lambda n: None if n in ("0", "vss") else f"v({n})"
-    saves = {"v(vdd)", "v(rst_n)", "v(vddl)", "v(clk)"} | {f"v({s})" for s in LOGIC}
+    saves = {"v(vdd)", "v(rst_n)", "v(vddl)", "v(clk)", "i(VDD)"} | {f"v({s})" for s in LOGIC}
     for _, c, e in hb:
         saves |= {x for x in (node(c), node(e)) if x}
     pwl = " ".join(f"{t - t0:.9g} {v:.6g}" for t, v in profile)
@@ -302,21 +317,33 @@ def run_deck(text, workdir, name, tstop, progress=True, every=10.0):
             now = time.time()
             if progress and now - last >= every:
                 last = now
+                rate = simt * 1e3 / max(now - t0, 1e-9)
+                eta = f", about {(tstop - simt) * 1e3 / rate:.0f} s to go" if rate > 0 else ""
                 print(f"ramp: {name}: simulated {simt * 1e3:.4g} of {tstop * 1e3:.4g} ms "
-                      f"({100 * simt / tstop:.0f} %), {now - t0:.0f} s", file=sys.stderr, flush=True)
-        rc = p.wait()
+                      f"({100 * simt / tstop:.0f} %) in {now - t0:.0f} s, {rate:.3g} ms/s{eta}",
+                      file=sys.stderr, flush=True)
+        # the child's own CPU time (os.wait4): what a run costs on one core
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = rc = os.waitstatus_to_exitcode(status)
+        cpu = ru.ru_utime + ru.ru_stime
     stdout, stderr = "\n".join(out), "\n".join(err)
     open(log, "w").write(stdout + "\n" + stderr)
+
+    def fail(msg):
+        e = RunError(msg)
+        e.cpu = cpu
+        return e
     try:
         meas = ng.parse(stdout)
     except ng.SimError as e:
-        raise RunError(f"{deck}: {e}") from None
-    if rc != 0 or "npts" not in meas:
+        raise fail(f"{deck}: {e}") from None
+    aborted = "aborted" in stdout + stderr
+    if rc != 0 or "npts" not in meas or aborted:
         why = ([l for l in (stdout + "\n" + stderr).splitlines() if "too small" in l]
                or [l for l in (stdout + "\n" + stderr).splitlines() if "rror" in l])
-        raise RunError(f"{deck}: ngspice exit {rc}, simulation incomplete"
-                       + (f": {why[-1].strip()}" if why else "") + f" (log {log})")
-    return meas, time.time() - t0
+        raise fail(f"{deck}: ngspice exit {rc}, simulation incomplete"
+                   + (f": {why[-1].strip()}" if why else "") + f" (log {log})")
+    return meas, time.time() - t0, cpu
 
 
 def read_dat(path):
@@ -383,15 +410,17 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
     span = profile[-1][0] - profile[0][0]
     sets = [options] if isinstance(options, str) else list(options)
     failed = []
-    runtime = 0.0
+    runtime = cpu = 0.0
     for k, opts in enumerate(sets):
         text = deck_text(so, profile, corner, temp, hb, name=name, tmax=tmax, options=opts,
                          ctrl_good=ctrl_good)
         try:
-            meas, rt = run_deck(text, workdir, name, span, progress=progress)
+            meas, rt, c = run_deck(text, workdir, name, span, progress=progress)
             runtime += rt
+            cpu += c
             break
         except RunError as e:
+            cpu += getattr(e, "cpu", 0.0)
             msg = str(e)
             failed.append(f"{opts}: {msg.split('incomplete: ')[-1].split(' (log')[0]}")
             if progress and k + 1 < len(sets):
@@ -409,7 +438,9 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
             "stretch_cycles": stretch, "dec_cycles": dec,
             "t_start": profile[0][0], "t_stop": profile[-1][0], **fig,
             "npts": int(meas["npts"]), "hbts": len(hb), "options": opts, "options_failed": failed,
-            "runtime_s": round(runtime, 1), "log": os.path.join(workdir, name + ".log"),
+            "runtime_s": round(runtime, 1), "cpu_s": round(cpu, 1),
+            "cpu_s_last_set": round(c, 1), "sim_ms_per_cpu_s": round(span * 1e3 / max(c, 1e-9), 5),
+            "log": os.path.join(workdir, name + ".log"),
             "_wave": d}
 
 

@@ -1,0 +1,128 @@
+"""Equivalence of the co-simulation's solver ladder with its tight settings.
+
+./purse ramp (purse.ramp) tries ramp.OPTION_SETS in turn, fastest first. Each
+tests/cases profile was run once with ramp.TIGHT alone (reltol 1e-4, chgtol
+1e-15, tmax <= 1 us: the settings every earlier co-simulation used) and its
+events and V_CE max are kept in tests/fixtures/cosim_tight/<profile>_<corner>.json.
+A run with the ladder is equivalent when it has the same rst_n / good / cmp /
+por_n / rst_rel / id_valid event sequence, each edge within 1 us or 0.5 % of its
+time (the larger), and V_CE max within 5 mV.
+
+    python -m purse.cosim_equiv --reference [--jobs N] [PROFILE.csv ...]   # rewrite the fixtures
+    python -m purse.cosim_equiv [--jobs N] [PROFILE.csv ...]               # ladder vs fixtures
+
+The 100 ms slow ramp is not in the set: at the tight settings it would take
+hours of one core (docs/benches.md).
+"""
+import argparse
+import glob
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from . import ramp
+
+ROOT = ramp.ROOT
+CASES = os.path.join(ROOT, "tests", "cases")
+FIXTURES = os.path.join(ROOT, "tests", "fixtures", "cosim_tight")
+CORNER = "mos_tt"
+EDGE_ABS = 1e-6      # s
+EDGE_REL = 0.005
+VCE_TOL = 5e-3       # V
+LONG = {"ramp_slow_100ms.csv"}
+
+
+def profiles():
+    """The valid tests/cases profiles of the equivalence set (bad-input cases excluded)."""
+    out = []
+    for p in sorted(glob.glob(os.path.join(CASES, "*.csv"))):
+        b = os.path.basename(p)
+        if b.startswith("ramp_bad_") or b in LONG:
+            continue
+        out.append(p)
+    return out
+
+
+def fixture_path(profile, corner=CORNER):
+    return os.path.join(FIXTURES, f"{os.path.splitext(os.path.basename(profile))[0]}_{corner}.json")
+
+
+def summary(res):
+    keep = ("events", "vce_max", "vce_max_device", "corner", "temp", "trim", "options", "npts", "cpu_s_last_set",
+            "sim_ms_per_cpu_s", "t_start", "t_stop")
+    return {k: res[k] for k in keep if k in res}
+
+
+def compare(ref, res):
+    """Problems (strings) of res against ref; empty when equivalent."""
+    a = [(e["signal"], e["value"]) for e in ref["events"]]
+    b = [(e["signal"], e["value"]) for e in res["events"]]
+    out = []
+    if a != b:
+        return [f"event sequence differs: tight {len(a)} events, run {len(b)}; first difference at "
+                f"#{next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))}"]
+    for e, f in zip(ref["events"], res["events"]):
+        tol = max(EDGE_ABS, EDGE_REL * abs(e["t"]))
+        if abs(f["t"] - e["t"]) > tol:
+            out.append(f"{e['signal']} -> {e['value']}: {f['t'] * 1e6:.3f} us vs tight {e['t'] * 1e6:.3f} us "
+                       f"(tolerance {tol * 1e6:.3f} us)")
+    if abs(res["vce_max"] - ref["vce_max"]) > VCE_TOL:
+        out.append(f"vce_max {res['vce_max']:.4f} V vs tight {ref['vce_max']:.4f} V (tolerance {VCE_TOL * 1e3:g} mV)")
+    return out
+
+
+def run(profile, options, tag, corner=CORNER, tmax=None):
+    name = f"{tag}_{os.path.splitext(os.path.basename(profile))[0]}"
+    res = ramp.simulate(ramp.read_profile(profile), corner, progress=False, name=name, options=options, tmax=tmax,
+                        workdir=os.path.join(ROOT, "build", ramp.BLOCK, "work", "cosim_equiv", f"{name}_{corner}"))
+    return summary(res)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("profiles", nargs="*")
+    ap.add_argument("--reference", action="store_true", help="run the tight settings and rewrite the fixtures")
+    ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    ap.add_argument("--tmax", type=float, help="maximum time step in s (default: ramp.TMAX rule)")
+    ap.add_argument("--tag", default=None, help="work-folder tag")
+    a = ap.parse_args(argv)
+    profs = [os.path.abspath(p) for p in a.profiles] or profiles()
+    ramp.build()
+    opts, tag = (ramp.TIGHT, "tight") if a.reference else (ramp.OPTION_SETS, "ladder")
+    tag = a.tag or tag
+
+    def one(p):
+        try:
+            return p, run(p, opts, tag, tmax=a.tmax), None
+        except (ramp.RunError, ramp.InputError) as e:
+            return p, None, str(e).splitlines()[0]
+    bad = 0
+    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
+        for p, res, err in ex.map(one, profs):
+            b = os.path.basename(p)
+            if err:
+                bad += 1
+                print(f"{b}: FAILED {err}")
+                continue
+            rate = f"{res['sim_ms_per_cpu_s']:.4g} ms per CPU-s"
+            if a.reference:
+                os.makedirs(FIXTURES, exist_ok=True)
+                with open(fixture_path(p), "w") as f:
+                    json.dump(dict(res, profile=os.path.relpath(p, ROOT)), f, indent=1)
+                print(f"{b}: {len(res['events'])} events, vce_max {res['vce_max']:.4f} V, {rate} -> {fixture_path(p)}")
+                continue
+            fx = fixture_path(p)
+            if not os.path.isfile(fx):
+                bad += 1
+                print(f"{b}: no tight fixture {fx}")
+                continue
+            probs = compare(json.load(open(fx)), res)
+            bad += bool(probs)
+            print(f"{b}: {'equivalent' if not probs else 'NOT equivalent'} ({res['options']}; {rate})"
+                  + "".join(f"\n  {x}" for x in probs))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,7 +15,8 @@ are not rerun.
 | full-block transients | `bench_full.py` + `bench/full/tran.cir` | `purse_sup3v3_ana` (controller pins driven by bench sources) | mos_tt, mos_ss, mos_ff | five MOS corners | iq_3v3, iq_3v6, vdd_rst_hold, vce_max, good_rise_vdd, good_fall_vdd; start-up record |
 | co-simulated start-up | `bench_startup.py` (`./purse ramp` on `tests/cases/ramp_fast_10us.csv`) | `purse_sup3v3_ana` + controller RTL (d_cosim) | mos_tt, mos_ss, mos_ff | five MOS corners | good_rise_vdd, good_fall_vdd, vce_max; the model test's reference |
 | Monte Carlo trip | `bench_mc.py` | `purse_sup3v3_core`, die = `purse_die` (kit global + local variation) | 20 dies, base seed 1, −40/27/125 °C | 60 dies | trip_* rows at corner `mc_die` |
-| supply profiles (co-simulation) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | not in CI (its speed; the rows are on the unmet list) | | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time, iq_run_3v3 |
+| supply profiles (co-simulation) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | not in CI (250–770 CPU-s per simulated ms; the rows are on the unmet list) | | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time, iq_run_3v3 |
+| co-simulation equivalence | `cosim_equiv.py` | as `./purse ramp` | the start-up at mos_tt against its tight fixture | `make cosim-equiv`: every `tests/cases` profile | — |
 
 A bench that fails in the campaign makes it exit 1 and is named in the merged
 results (`"failed"`); the tests report it and never run it again. Figures that
@@ -64,8 +65,13 @@ converges is chaotic (an `alter` of a source to the value it already has
 turned a converging op into a failing one). Every closed-loop analysis is
 therefore retried, when it did not converge, with the loop's base moved
 (ops: 4.5 V, then 4.2 V; sweeps: 4.35 V, then 4.65 V), which shifts o1, not
-the trip (< 10 µV). `.option rshunt=1e12` (≤ 3.6 pA per node, below
-0.1 % of a unit cell), `itl1 = itl2 = 500`.
+the trip (< 10 µV). `.option rshunt=1e13`, `itl1 = itl2 = 500`. The shunt
+(1/rshunt from every node to ground) is a measured aid: on the untrimmed falling
+trip (code 544, 27 °C) it moves the trip by +3.55 / +4.40 / +2.69 mV at
+mos_tt / ss / ff with rshunt = 1e12 (the earlier setting), +0.35 / +0.44 /
++0.27 mV with 1e13 and +0.03 / +0.04 / +0.03 mV with 1e14, against none. 1e13
+stays under a tenth of the trip's margin (±22.5 mV limits: 2.25 mV); without a
+shunt (or with 1e14) the mos_ss op took 200–300 s of stepping instead of 20 s.
 
 Trim is found as the controller finds it (RTL, `hyst_dis` = 1, 27 °C,
 VDD = 3.000 V: a 5-bit SAR for the largest cell count T ≤ 16 with `cmp` = 1 at
@@ -108,6 +114,89 @@ source stepping) and every earlier set aborted with VBIC "timestep too small"
 in the bias HBTs at the start-up kick (VDD ≈ 1.14 V) or when the comparator
 switched; this set completes every scenario at mos_ss, −40 °C. The older sets
 remain as fall-backs; the set used is in each record's conditions.
+
+## Co-simulation: speed and robustness, measured
+
+`./purse ramp` (`py/purse/ramp.py`) runs `purse_sup3v3_ana` at transistor level
+with the controller RTL in d_cosim. All figures below: mos_tt, 27 °C, trim 544,
+one ngspice thread (`set num_threads=1`), CPU time of the ngspice process
+(`os.wait4`), on the 8-core machine with other runs beside it.
+
+**Today's cost.** The tight settings every earlier co-simulation used
+(`ramp.TIGHT` = `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15`,
+tmax = min(1 µs, shortest profile segment / 4, span / 200), operating point at
+t = 0) on each `tests/cases` profile (`tests/fixtures/cosim_tight`):
+
+| profile | simulated (ms) | time points | CPU (s) | CPU-s per simulated ms |
+|---|---|---|---|---|
+| ramp_fast_10us | 0.3 | 7,189 | 173 | 576 |
+| ramp_noise | 0.4 | 13,829 | 259 | 648 |
+| ramp_nonmono | 0.5 | 9,831 | 215 | 430 |
+| dips_2v85 | 0.627 | 37,009 | 484 | 772 |
+| dips_depths | 0.705 | 43,285 | 518 | 735 |
+| ramp_plateau_2v95 | 1.3 | 19,862 | 400 | 308 |
+| ramp_slow_1ms | 1.3 | 15,516 | 323 | 248 |
+
+**Where the time goes** (ramp_fast_10us, tight, `rusage all`): 10,126 time
+points tried (2,947 rejected), 31,853 Newton iterations (3.1 per point); device
+load 122.6 s (3.8 ms per iteration), factor 18.6 s, solve 6.2 s. The load is the
+~280 PSP transistors: 300 r3_cmc resistor segments alone load in 0.24 ms per
+iteration (0.79 µs each), so lumping the divider's 298 segments would save < 10 %.
+In steady operation each oscillator pulse (about 330 ns high, edges of about
+0.1 ns from a comparator biased at nA) takes about 200 accepted points, the 24 µs
+between pulses about 25 (tmax 1 µs): 236 points per 25 µs period with the default
+chgtol, 379 with chgtol = 1e-15. With the default chgtol and no `rshunt`, the
+operating point at VDD = 0 took dynamic gmin stepping and 88 s of a 178 s run.
+
+**What changed, and what it saved** (same events as the tight fixtures, below):
+- `tran … uic`: every node starts at 0 V, which is the unpowered block at
+  VDD = 0 (a profile must now start at 0 V). The t = 0 operating point is gone:
+  146 s instead of 162 s on ramp_fast_10us at the tight set, events within 0.5 ns.
+- tmax no longer follows the profile's shortest segment: a PWL corner is a
+  breakpoint, where the solver lands and restarts with a small step anyway. The
+  2.85 V dips (100 ns edges) ran at tmax 25 ns for the whole run; at 1 µs:
+  16,453 points instead of 37,009, 385 s of CPU instead of 484 s. tmax 5 µs
+  aborted with every option set on ramp_fast_10us and dips_2v85; 2 µs cost the
+  same as 1 µs, so `ramp.TMAX` = 1 µs.
+- `./purse ramp` prints simulated ms per second and the time to go; its JSON
+  holds `cpu_s` (all attempts), `cpu_s_last_set` and `sim_ms_per_cpu_s`; the
+  datasheet lists them for each co-simulation of the campaign.
+
+Tried and not kept: `reltol=1e-3` (with chgtol 1e-15, rshunt 1e12) completed
+2 of the 7 profiles (ramp_fast_10us 1.8× faster, dips_depths 1.07×) and aborted
+on the other 5, which then ran the tight set anyway; KLU (6 % in an earlier
+measurement, aborted where the default solver completed); `trtol=20`; `maxord=1`;
+`itl4=100`; `pivrel` 1e-2 and 0.5; `gmin=1e-15`; `abstol=1e-15`; `newtrunc`.
+
+**Equivalence.** `make cosim-equiv` (`purse.cosim_equiv`) runs every
+`tests/cases` profile with `./purse ramp`'s settings and holds it against the
+tight fixture: the same rst_n / good / cmp / por_n / rst_rel / id_valid
+sequence, each edge within 1 µs or 0.5 % of its time, V_CE max within 5 mV
+(`make cosim-reference` rewrites the fixtures). CI holds the campaign's
+start-up (ramp_fast_10us) against its fixture (`tests/test_cosim_equiv.py`).
+The 100 ms ramp has no fixture: at these settings it would take days of one core.
+
+**The aborts.** With looser settings the full block aborts with VBIC "timestep
+too small" (a bias or comparator npn13G2 named) at regenerative events: the bias
+start-up near VDD = 2 V on a 10 µs ramp, a level-shifter latch flipping when
+`cmp` falls, an oscillator pulse. Found on a reduced deck (the core's parts with
+a 10 µs ramp, reltol 1e-3, uic): the bias alone, bias + divider + comparator,
+bias + divider + DAC all complete; adding the comparator's level shifter (one hv
+inverter on vddl) aborts at 6.05 µs (VDD 2.0 V, the bias start-up). The abort is
+chaotic, not a defect of one device: a VCVS buffer in front of that inverter,
+10 pF more on vddl, or an NMOS-only stage each make the same deck complete, and
+with every VBIC charge, the quasi-saturation (rci), the substrate currents or
+rth set to zero in a local copy of the model the abort stays at the same time
+point to 5 digits. Before it, long devices inject channel charge into nodes of a
+few fF while VDD ramps: the bias node `msw` between the two 100 µm start-up PMOS
+reaches −6.8 V (reltol 1e-3; −1.3 V and later VDD + 0.63 V at reltol 1e-4), the
+comparator's `vcas` −0.70 V (held by its n-well diode), the start-up node `y`
+−0.32 V. No solver setting tried makes these decks robust (the list above); the
+ladder `ramp.OPTION_SETS` (tight first) completes every `tests/cases` profile.
+A circuit that keeps these nodes defined (no floating node between series
+devices, a defined start-up state for `vcas` and `y`) is the lead for the next
+step; until then the co-simulation costs 250–770 CPU-seconds per simulated ms
+and the supply-profile rows stay on the unmet list.
 
 ## Noise at the comparison point (for the repeat reads)
 
