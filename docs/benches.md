@@ -150,14 +150,30 @@ operating point at VDD = 0 took dynamic gmin stepping and 88 s of a 178 s run.
 
 **What changed, and what it saved** (same events as the tight fixtures, below):
 - `tran … uic`: every node starts at 0 V, which is the unpowered block at
-  VDD = 0 (a profile must now start at 0 V). The t = 0 operating point is gone:
-  146 s instead of 162 s on ramp_fast_10us at the tight set, events within 0.5 ns.
+  VDD = 0 (a profile must now start at 0 V). The t = 0 operating point is gone;
+  at the tight set (with its shunt) that op was cheap: the same time points,
+  events within 0.5 ns.
 - tmax no longer follows the profile's shortest segment: a PWL corner is a
   breakpoint, where the solver lands and restarts with a small step anyway. The
-  2.85 V dips (100 ns edges) ran at tmax 25 ns for the whole run; at 1 µs:
-  16,453 points instead of 37,009, 385 s of CPU instead of 484 s. tmax 5 µs
+  2.85 V dips (100 ns edges) ran at tmax 25 ns for the whole run. tmax 5 µs
   aborted with every option set on ramp_fast_10us and dips_2v85; 2 µs cost the
   same as 1 µs, so `ramp.TMAX` = 1 µs.
+
+  Both together, every profile at once (7 runs side by side, `make cosim-equiv`):
+
+  | profile | time points (tight → now) | CPU-s per simulated ms (tight → now) |
+  |---|---|---|
+  | dips_2v85 | 37,009 → 16,558 | 772 → 565 |
+  | dips_depths | 43,285 → 20,494 | 735 → 599 |
+  | ramp_noise | 13,829 → 13,785 | 648 → 680 |
+  | ramp_fast_10us | 7,189 → 7,189 | 576 → 613 |
+  | ramp_nonmono | 9,831 → 9,831 | 430 → 463 |
+  | ramp_plateau_2v95 | 19,862 → 19,862 | 308 → 327 |
+  | ramp_slow_1ms | 15,516 → 15,516 | 248 → 273 |
+
+  Where the time points are the same, the CPU time moved by up to 10 % with the
+  machine's load between the two batches: the gain is on the dip profiles only
+  (1.2–1.4×), far from the 20× the supply-profile rows need.
 - `./purse ramp` prints simulated ms per second and the time to go; its JSON
   holds `cpu_s` (all attempts), `cpu_s_last_set` and `sim_ms_per_cpu_s`; the
   datasheet lists them for each co-simulation of the campaign.
