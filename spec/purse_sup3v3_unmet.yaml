@@ -6,9 +6,9 @@
 # issue that brings the figure, or the reason it misses.
 block: purse_sup3v3
 unmet:
-  - {row: trip_fall, corner: mc_die, measured: "2.97832..3.02997", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
-  - {row: trip_rise, corner: mc_die, measured: "3.07046..3.12367", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
-  - {row: trip_accuracy, corner: mc_die, measured: "-0.722667..0.999", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
+  - {row: trip_fall, corner: mc_die, measured: "2.97485..3.03139", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
+  - {row: trip_rise, corner: mc_die, measured: "3.0668..3.12511", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
+  - {row: trip_accuracy, corner: mc_die, measured: "-0.838333..1.04633", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
   - {row: good_rise_vdd, corner: mos_tt, measured: "1.1938..3.6", why: "issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
   - {row: good_rise_vdd, corner: mos_ss, measured: "1.2659..3.6", why: "issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
   - {row: good_rise_vdd, corner: mos_ff, measured: "2.0552..3.6", why: "issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}

@@ -79,6 +79,7 @@ make faults          # planted faults: each must be caught, the clean design mus
 make bench-test      # only the short benches + 20-die Monte Carlo + circuit faults (part of make test)
 make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) and LVS
 ./purse ramp --pwl tests/cases/ramp_fast_10us.csv --json out.json [--plot out.png]
+make cosim-equiv     # every tests/cases profile co-simulated and held against its tight-settings fixture
 ./purse puf RESPONSES.json --out DIR
 ```
 

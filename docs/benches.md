@@ -71,7 +71,10 @@ trip (code 544, 27 °C) it moves the trip by +3.55 / +4.40 / +2.69 mV at
 mos_tt / ss / ff with rshunt = 1e12 (the earlier setting), +0.35 / +0.44 /
 +0.27 mV with 1e13 and +0.03 / +0.04 / +0.03 mV with 1e14, against none. 1e13
 stays under a tenth of the trip's margin (±22.5 mV limits: 2.25 mV); without a
-shunt (or with 1e14) the mos_ss op took 200–300 s of stepping instead of 20 s.
+shunt (or with 1e14) the mos_ss op took 200–300 s of stepping instead of 20 s. The
+same move, 1e12 → 1e13, widened the 20-die Monte Carlo's trip accuracy (base
+seed 1, −40/27/125 °C) from −0.723…+0.999 % to −0.838…+1.046 %: the 1e12 shunt
+had flattered that figure by about 0.1 %, more than a tenth of its margin.
 
 Trim is found as the controller finds it (RTL, `hyst_dis` = 1, 27 °C,
 VDD = 3.000 V: a 5-bit SAR for the largest cell count T ≤ 16 with `cmp` = 1 at

@@ -198,7 +198,9 @@ constant-type error needs a code away from the mid, and the trim's PTAT step
 is 0.016 %/fine code at 125 °C. On today's design the 20-die Monte Carlo
 (base seed 1) reads −0.49…+0.63 % at −40 °C (mean +0.11, σ 0.31 %), −0.05…0 %
 at 27 °C and −0.72…+1.00 % at 125 °C (mean +0.09, σ 0.46 %): the measured σ at
-125 °C is 40 % above the hand estimate 0.33 %. Two defects found on the way
+125 °C is 40 % above the hand estimate 0.33 %. (Those figures were read with the DC
+benches' node shunt at 1e12; at 1e13, which moves the trip by under 0.5 mV, the
+same Monte Carlo reads −0.84…+1.05 % over −40/27/125 °C: docs/benches.md.) Two defects found on the way
 were fixed, not budgeted: the HBT leakage (H3) and the trim search's DNL gap
 (a die whose next unit cell exceeded one unit was left up to 0.9 % low at
 27 °C; the controller now searches the cell count, then the fine code over

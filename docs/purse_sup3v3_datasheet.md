@@ -26,13 +26,13 @@ Architecture: `docs/architecture.md`.
 
 | parameter | unit | min | typ | max | conditions | corner: measured (margin) | result | aim / paper |
 |---|---|---|---|---|---|---|---|---|
-| falling trip voltage (brown-out threshold) after trim (`trip_fall`) | V | 2.9775 | 3 | 3.0225 | trimmed at 27 C, 3.000 V on each corner/die; VDD falling 1 mV/us-equivalent DC sweep; T = -40, 27, 125 C | mos_tt: 2.9997 (0.0222)<br>mos_ss: 2.99679…2.99952 (0.01929)<br>mos_ff: 2.9999…3.00707 (0.01543)<br>mc_die: 2.97832…3.02997 (-0.00747) | FAIL | 3.000 V +/-0.5 % |
-| rising trip voltage after trim (falling trip + hysteresis) (`trip_rise`) | V | 3.0575 | 3.09 | 3.1225 | as trip_fall, VDD rising | mos_tt: 3.09035 (0.03215)<br>mos_ss: 3.08592…3.09013 (0.02842)<br>mos_ff: 3.09043…3.09984 (0.02266)<br>mc_die: 3.07046…3.12367 (-0.00117) | FAIL |  |
-| trip accuracy after trim over process, VDD, temperature (-40..125 C) and mismatch (`trip_accuracy`) | % | -0.75 | 0 | 0.75 | 100*(V_trip_fall - 3.000 V)/3.000 V; trim found at 27 C; every temperature -40, 27, 125 C; every die of the Monte Carlo | mos_tt: -0.01 (0.74)<br>mos_ss: -0.107…-0.016 (0.643)<br>mos_ff: -0.00333333…0.235667 (0.514333)<br>mc_die: -0.722667…0.999 (-0.249) | FAIL | +/-0.5 % (commercial supervisors +/-1 % max) |
-| falling trip voltage at the mid trim code (spread the trim must cover) (`trip_fall_untrimmed`) | V | 2.64 | 3 | 3.36 | trim code mid (T=8, F=32), 27 C | mos_tt: 2.99673 (0.35673)<br>mos_ss: 3.00097 (0.35903)<br>mos_ff: 3.00433 (0.35567)<br>mc_die: 2.88335…3.1082 (0.24335) | PASS |  |
-| falling trip at the mid trim code at the process corners (no mismatch): design centring (`trip_fall_untrimmed_process`) | V | 2.94 | 3 | 3.06 | trim code mid (T=8, F=32), 27 C, corner models only (no mismatch) | mos_tt: 2.99673 (0.05673)<br>mos_ss: 3.00097 (0.05903)<br>mos_ff: 3.00433 (0.05567) | PASS |  |
-| trip span from trim code 0 to the full-scale code, relative to 3.000 V (`trim_span`) | % | 22 | 28.8 | 36 | 100*(V_trip(code max) - V_trip(code 0))/3.000 V, 27 C | mos_tt: 30.373 (5.627)<br>mos_ss: 30.1287 (5.87133)<br>mos_ff: 30.6797 (5.32033) | PASS |  |
-| hysteresis, rising minus falling trip (`hysteresis`) | mV | 80 | 90 | 100 | after trim; T = -40, 27, 125 C | mos_tt: 90.65 (9.35)<br>mos_ss: 89.13…90.61 (9.13)<br>mos_ff: 90.53…92.77 (7.23)<br>mc_die: 87.66…95.45 (4.55) | PASS | about 3 % of the trip (90 mV) |
+| falling trip voltage (brown-out threshold) after trim (`trip_fall`) | V | 2.9775 | 3 | 3.0225 | trimmed at 27 C, 3.000 V on each corner/die; VDD falling 1 mV/us-equivalent DC sweep; T = -40, 27, 125 C | mos_tt: 2.99993 (0.02243)<br>mos_ss: 2.9955…2.99997 (0.018)<br>mos_ff: 2.99897…3.00723 (0.01527)<br>mc_die: 2.97485…3.03139 (-0.00889) | FAIL | 3.000 V +/-0.5 % |
+| rising trip voltage after trim (falling trip + hysteresis) (`trip_rise`) | V | 3.0575 | 3.09 | 3.1225 | as trip_fall, VDD rising | mos_tt: 3.09055 (0.03195)<br>mos_ss: 3.0845…3.09053 (0.027)<br>mos_ff: 3.08943…3.09998 (0.02252)<br>mc_die: 3.0668…3.12511 (-0.00261) | FAIL |  |
+| trip accuracy after trim over process, VDD, temperature (-40..125 C) and mismatch (`trip_accuracy`) | % | -0.75 | 0 | 0.75 | 100*(V_trip_fall - 3.000 V)/3.000 V; trim found at 27 C; every temperature -40, 27, 125 C; every die of the Monte Carlo | mos_tt: -0.00233333 (0.747667)<br>mos_ss: -0.15…-0.001 (0.6)<br>mos_ff: -0.0343333…0.241 (0.509)<br>mc_die: -0.838333…1.04633 (-0.296333) | FAIL | +/-0.5 % (commercial supervisors +/-1 % max) |
+| falling trip voltage at the mid trim code (spread the trim must cover) (`trip_fall_untrimmed`) | V | 2.64 | 3 | 3.36 | trim code mid (T=8, F=32), 27 C | mos_tt: 2.99353 (0.35353)<br>mos_ss: 2.99701 (0.35701)<br>mos_ff: 3.00191 (0.35809)<br>mc_die: 2.88016…3.10476 (0.24016) | PASS |  |
+| falling trip at the mid trim code at the process corners (no mismatch): design centring (`trip_fall_untrimmed_process`) | V | 2.94 | 3 | 3.06 | trim code mid (T=8, F=32), 27 C, corner models only (no mismatch) | mos_tt: 2.99353 (0.05353)<br>mos_ss: 2.99701 (0.05701)<br>mos_ff: 3.00191 (0.05809) | PASS |  |
+| trip span from trim code 0 to the full-scale code, relative to 3.000 V (`trim_span`) | % | 22 | 28.8 | 36 | 100*(V_trip(code max) - V_trip(code 0))/3.000 V, 27 C | mos_tt: 30.3467 (5.65333)<br>mos_ss: 30.098 (5.902)<br>mos_ff: 30.658 (5.342) | PASS |  |
+| hysteresis, rising minus falling trip (`hysteresis`) | mV | 80 | 90 | 100 | after trim; T = -40, 27, 125 C | mos_tt: 90.62 (9.38)<br>mos_ss: 89…90.56 (9)<br>mos_ff: 90.46…92.75 (7.25)<br>mc_die: 87.57…95.47 (4.53) | PASS | about 3 % of the trip (90 mV) |
 | VDD at every rising edge of the power-good output (no false 'good' below the rising trip) (`good_rise_vdd`) | V | 3.02 | 3.09 | – | full-block transients at the mid trim code (T=8, F=32): VDD 0 -> 3.6 V in 10 us, 1 ms and 10 ms, 0 -> 3.3 V in 100 us with a dip to 0 V, 0 -> 2.5 V in 1 ms, 3.3 -> 3.6 V step; and the co-simulation with the controller of tests/cases/ramp_fast_10us.csv at mos_tt; every rising edge of good through VL/2 = 0.6 V; min = lowest rising trip of a mid-code die at a process corner (trip_fall_untrimmed_process min + hysteresis min) | mos_tt: 1.1938…3.6 (-1.8262)<br>mos_ss: 1.2659…3.6 (-1.7541)<br>mos_ff: 2.0552…3.6 (-0.9648) | FAIL |  |
 | VDD at every falling edge of the power-good output (no false brown-out above the falling trip) (`good_fall_vdd`) | V | – | 3 | 3.06 | the transients of good_rise_vdd; every falling edge of good through VL/2 = 0.6 V; max = highest falling trip of a mid-code die at a process corner (trip_fall_untrimmed_process max); a dip falls later, at a lower VDD | mos_tt: 0.3438…3.3 (-0.24)<br>mos_ss: 0.3704…2.4137 (0.6463)<br>mos_ff: 0.297…3.3 (-0.24) | FAIL |  |
 | quiescent current at 3.3 V, static (oscillator stopped, reset released) (`iq_3v3`) | uA | – | 1 | 1.5 | VDD = 3.3 V DC, rst_n released, ID valid, nominal temperature of the corner | mos_tt: 1.26283 (0.23717)<br>mos_ss: 0.90729 (0.59271)<br>mos_ff: 2.23919 (0.76081) | PASS | <= 2 uA (open sky130 bandgap POR 4.7 uA; best commercial 0.15-0.35 uA) |
@@ -41,7 +41,7 @@ Architecture: `docs/architecture.md`.
 | fastest VDD rise time (0 -> 3.3 V) with correct reset behaviour (`ramp_rise_fast`) | us | – | 3 | 10 | linear ramp 0 -> 3.3 V; correct = rst_n low until VDD > trip_rise min, one release after the stretch, no glitch > 0.3 V on rst_n before it; value = fastest tested rise time that is correct | mos_tt: not measured<br>mos_ss: not measured<br>mos_ff: not measured | MISSING | 10 us to 100 ms rise times |
 | slowest VDD rise time (0 -> 3.3 V) with correct reset behaviour (`ramp_rise_slow`) | ms | 100 | – | – | as ramp_rise_fast; value = slowest tested rise time that is correct | mos_tt: not measured<br>mos_ss: not measured<br>mos_ff: not measured | MISSING | 10 us to 100 ms rise times |
 | glitch immunity: dip width at which a brown-out is first caught (`glitch_filter_time`) | us | 2 | 8 | 20 | rectangular dip from 3.3 V to 5 % below trip_fall (2.85 V), 100 ns edges; bisection on width; dips narrower than the value are ignored, wider ones assert rst_n | mos_tt: not measured<br>mos_ss: not measured<br>mos_ff: not measured | MISSING | < ~2 us ignored, > ~20 us always caught |
-| largest HBT collector-emitter voltage in any bench (BV_CEO 1.6 V) (`vce_max`) | V | – | 0.8 | 1.2 | every npn13G2 instance, every DC sweep 0..3.6 V and every transient including 10 us ramps and dips | mos_tt: 0.60936…0.7024 (0.4976)<br>mos_ss: 0.612336…0.831 (0.369)<br>mos_ff: 0.4363…0.635048 (0.564952)<br>mc_die: 0.696142…0.749702 (0.450298) | PASS | every HBT V_CE <= 1.2 V |
+| largest HBT collector-emitter voltage in any bench (BV_CEO 1.6 V) (`vce_max`) | V | – | 0.8 | 1.2 | every npn13G2 instance, every DC sweep 0..3.6 V and every transient including 10 us ramps and dips | mos_tt: 0.609381…0.7024 (0.4976)<br>mos_ss: 0.612378…0.831 (0.369)<br>mos_ff: 0.4363…0.634889 (0.565111)<br>mc_die: 0.696026…0.749617 (0.450383) | PASS | every HBT V_CE <= 1.2 V |
 | lowest VDD from which rst_n is held asserted (`vdd_rst_hold`) | V | – | 0.6 | 0.8 | VDD slow ramp 0 -> 2.5 V, rst_n with 1 MOhm to VDD (open-load worst case for a pull-down); value = lowest VDD above which rst_n <= 0.3 V or <= 0.2*VDD up to the trip; also every full-block transient with reset asserted (10 us, 1 ms, 10 ms ramps, the dip to 0 V), no load | mos_tt: 0…0.54 (0.26)<br>mos_ss: 0…0.8961 (-0.0961)<br>mos_ff: 0…0.3175 (0.4825) | FAIL | <= 0.8 V |
 | reset stretch: VDD crossing trip_rise to rst_n release (ID already valid) (`reset_stretch`) | ms | 140 | 200 | 280 | after a brown-out; 8000 clock periods of the timebase | mos_tt: not measured<br>mos_ss: not measured<br>mos_ff: not measured | MISSING |  |
 | calibration (enrolment) time: measure all 16 unit cells, encode, store (`enrol_time`) | ms | – | 44 | 100 | runs inside the first reset stretch after power-up; 104 comparator decisions, 17 clock periods each | mos_tt: not measured<br>mos_ss: not measured<br>mos_ff: not measured | MISSING |  |
@@ -56,30 +56,30 @@ Architecture: `docs/architecture.md`.
 
 | row | corner | view | measured | why |
 |---|---|---|---|---|
-| `trip_fall` | mc_die | schematic | 2.97832..3.02997 | issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6) |
-| `trip_rise` | mc_die | schematic | 3.07046..3.12367 | issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6) |
-| `trip_accuracy` | mc_die | schematic | -0.722667..0.999 | issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6) |
+| `trip_fall` | mc_die | schematic | 2.97485..3.03139 | issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6) |
+| `trip_rise` | mc_die | schematic | 3.0668..3.12511 | issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6) |
+| `trip_accuracy` | mc_die | schematic | -0.838333..1.04633 | issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6) |
 | `good_rise_vdd` | mos_tt | schematic | 1.1938..3.6 | issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V |
 | `good_rise_vdd` | mos_ss | schematic | 1.2659..3.6 | issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V |
 | `good_rise_vdd` | mos_ff | schematic | 2.0552..3.6 | issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V |
 | `good_fall_vdd` | mos_tt | schematic | 0.3438..3.3 | issue 17: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later |
 | `good_fall_vdd` | mos_ff | schematic | 0.297..3.3 | issue 17: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later |
 | `vdd_rst_hold` | mos_ss | schematic | 0..0.8961 | no issue yet (nearest: issue 17): on the 10 us ramp at mos_ss -40 C rst_n rises to 0.355 V at VDD 0.78-0.89 V before its pull-down holds it; the 1 MOhm slow-ramp bench reads 0.719 V |
-| `ramp_rise_fast` | mos_tt | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `ramp_rise_fast` | mos_ss | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `ramp_rise_fast` | mos_ff | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `ramp_rise_slow` | mos_tt | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `ramp_rise_slow` | mos_ss | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `ramp_rise_slow` | mos_ff | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `glitch_filter_time` | mos_tt | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `glitch_filter_time` | mos_ss | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `glitch_filter_time` | mos_ff | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `reset_stretch` | mos_tt | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `reset_stretch` | mos_ss | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `reset_stretch` | mos_ff | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `enrol_time` | mos_tt | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `enrol_time` | mos_ss | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
-| `enrol_time` | mos_ff | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (about 155 s per simulated ms) |
+| `ramp_rise_fast` | mos_tt | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `ramp_rise_fast` | mos_ss | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `ramp_rise_fast` | mos_ff | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `ramp_rise_slow` | mos_tt | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `ramp_rise_slow` | mos_ss | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `ramp_rise_slow` | mos_ff | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `glitch_filter_time` | mos_tt | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `glitch_filter_time` | mos_ss | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `glitch_filter_time` | mos_ff | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `reset_stretch` | mos_tt | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `reset_stretch` | mos_ss | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `reset_stretch` | mos_ff | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `enrol_time` | mos_tt | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `enrol_time` | mos_ss | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
+| `enrol_time` | mos_ff | schematic | not measured | issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md) |
 | `iq_run_3v3` | mos_tt | schematic | not measured | issues 16 and 23: the running current needs the controller in the transistor-level co-simulation |
 | `iq_run_3v3` | mos_ss | schematic | not measured | issues 16 and 23: the running current needs the controller in the transistor-level co-simulation |
 | `iq_run_3v3` | mos_ff | schematic | not measured | issues 16 and 23: the running current needs the controller in the transistor-level co-simulation |
@@ -151,13 +151,23 @@ Measured by the noise deck of `bench_dc` (see `docs/benches.md`); the rms is the
 
 | corner | trim code | gain VDD→n1 (V/V) | f3dB (Hz) | 10 Hz (µV/√Hz) | 1 kHz (µV/√Hz) | rms 1 Hz…π/2·f3dB (µV) |
 |---|---|---|---|---|---|---|
-| mos_ff | 541 | 953 | 893.2 | 34.9 | 4.61 | 316 |
-| mos_ss | 543 | 977 | 481.2 | 38.4 | 5.56 | 329 |
-| mos_tt | 546 | 969 | 633.2 | 36.8 | 5.12 | 323 |
+| mos_ff | 542 | 968 | 880.1 | 34.9 | 4.61 | 316 |
+| mos_ss | 546 | 1004 | 468.8 | 38.3 | 5.56 | 328 |
+| mos_tt | 578 | 988 | 620.2 | 38.9 | 5.32 | 340 |
 
 ## Monte Carlo of the trip (20 dies, base seed 1)
 
-Untrimmed falling trip (mid code {8, 32}, 27 °C): mean 2.9881 V, σ 56.4 mV (1.89 %). After each die's own trim, trip accuracy over −40/27/125 °C: -0.723 … +0.999 % (every die, every temperature; none dropped).
+Untrimmed falling trip (mid code {8, 32}, 27 °C): mean 2.9849 V, σ 56.4 mV (1.89 %). After each die's own trim, trip accuracy over −40/27/125 °C: -0.838 … +1.046 % (every die, every temperature; none dropped).
+
+## Co-simulation speed
+
+`purse_sup3v3_ana` at transistor level with the controller RTL in d_cosim (`./purse ramp`), one ngspice thread; CPU time of the ngspice process (all attempts: with the option sets that aborted before it). See `docs/benches.md`.
+
+| bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | simulated ms per CPU-s | CPU-s per simulated ms | option set |
+|---|---|---|---|---|---|---|---|---|
+| startup (ramp_fast_10us.csv) | mos_ff | 0.3 | 7574 | 172 | 172 | 0.00175 | 572 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us.csv) | mos_ss | 0.3 | 5558 | 126 | 126 | 0.00238 | 420 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us.csv) | mos_tt | 0.3 | 7189 | 175 | 175 | 0.00172 | 582 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
 
 
 ## Layout
