@@ -14,7 +14,6 @@ import os
 
 import pytest
 
-from conftest import ROOT
 from purse import campaign, cosim_equiv as ce, ramp
 
 

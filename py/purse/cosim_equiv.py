@@ -1,15 +1,15 @@
-"""Equivalence of the co-simulation's solver ladder with its tight settings.
+"""Equivalence of ./purse ramp's settings with the tight settings earlier runs used.
 
-./purse ramp (purse.ramp) tries ramp.OPTION_SETS in turn, fastest first. Each
-tests/cases profile was run once with ramp.TIGHT alone (reltol 1e-4, chgtol
-1e-15, tmax <= 1 us: the settings every earlier co-simulation used) and its
-events and V_CE max are kept in tests/fixtures/cosim_tight/<profile>_<corner>.json.
-A run with the ladder is equivalent when it has the same rst_n / good / cmp /
-por_n / rst_rel / id_valid event sequence, each edge within 1 us or 0.5 % of its
-time (the larger), and V_CE max within 5 mV.
+./purse ramp (purse.ramp) starts from the unpowered block (uic), bounds the time
+step by ramp.TMAX and tries ramp.OPTION_SETS in turn, ramp.TIGHT first. Each
+tests/cases profile was run once with ramp.TIGHT alone, uic and the earlier
+tmax rule (min(1 us, shortest profile segment / 4, span / 200)); its events and V_CE max are kept in
+tests/fixtures/cosim_tight/<profile>_<corner>.json. A run is equivalent when it
+has the same rst_n / good / cmp / por_n / rst_rel / id_valid event sequence,
+each edge within 1 us or 0.5 % of its time (the larger), and V_CE max within 5 mV.
 
     python -m purse.cosim_equiv --reference [--jobs N] [PROFILE.csv ...]   # rewrite the fixtures
-    python -m purse.cosim_equiv [--jobs N] [PROFILE.csv ...]               # ladder vs fixtures
+    python -m purse.cosim_equiv [--jobs N] [PROFILE.csv ...]               # today's settings vs fixtures
 
 The 100 ms slow ramp is not in the set: at the tight settings it would take
 hours of one core (docs/benches.md).

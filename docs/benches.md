@@ -127,8 +127,8 @@ one ngspice thread (`set num_threads=1`), CPU time of the ngspice process
 
 **Today's cost.** The tight settings every earlier co-simulation used
 (`ramp.TIGHT` = `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15`,
-tmax = min(1 µs, shortest profile segment / 4, span / 200), operating point at
-t = 0) on each `tests/cases` profile (`tests/fixtures/cosim_tight`):
+tmax = min(1 µs, shortest profile segment / 4, span / 200); these runs already
+start with `uic`, below) on each `tests/cases` profile (`tests/fixtures/cosim_tight`):
 
 | profile | simulated (ms) | time points | CPU (s) | CPU-s per simulated ms |
 |---|---|---|---|---|
@@ -154,15 +154,17 @@ operating point at VDD = 0 took dynamic gmin stepping and 88 s of a 178 s run.
 **What changed, and what it saved** (same events as the tight fixtures, below):
 - `tran … uic`: every node starts at 0 V, which is the unpowered block at
   VDD = 0 (a profile must now start at 0 V). The t = 0 operating point is gone;
-  at the tight set (with its shunt) that op was cheap: the same time points,
-  events within 0.5 ns.
+  at the tight set (with its shunt) that op was cheap: on ramp_fast_10us the
+  same time points with and without it, events within 0.5 ns (one pair of runs
+  before the fixtures were made; the fixtures and the table below use `uic` on
+  both sides).
 - tmax no longer follows the profile's shortest segment: a PWL corner is a
   breakpoint, where the solver lands and restarts with a small step anyway. The
   2.85 V dips (100 ns edges) ran at tmax 25 ns for the whole run. tmax 5 µs
   aborted with every option set on ramp_fast_10us and dips_2v85; 2 µs cost the
   same as 1 µs, so `ramp.TMAX` = 1 µs.
 
-  Both together, every profile at once (7 runs side by side, `make cosim-equiv`):
+  The tmax rule, every profile at once (7 runs side by side, `make cosim-equiv`):
 
   | profile | time points (tight → now) | CPU-s per simulated ms (tight → now) |
   |---|---|---|
