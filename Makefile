@@ -41,13 +41,16 @@ tools: ## fail with a clear message if an EDA tool is missing from PATH
 	  command -v $$t >/dev/null || { echo "error: $$t not on PATH (see README)" >&2; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/nonexistent}/ihp-sg13g2" || { echo "error: PDK_ROOT/ihp-sg13g2 not found (see README)" >&2; exit 1; }
 
-refs: ## copy ../shared/references into docs/references and index them (always re-copied)
-	@test -d $(REFSRC) || { echo "error: $(REFSRC) not found (the shared folder beside the repo)" >&2; exit 1; }
-	@mkdir -p docs/references
-	@for f in $(REFSRC)/*.txt $(REFSRC)/make_index.sh; do rm -f docs/references/$$(basename $$f); cp $$f docs/references/; chmod u+w docs/references/$$(basename $$f); done
-	@sh docs/references/make_index.sh
-
 REFSRC := ../shared/references
+REFDST := docs/references
+
+refs: ## mirror ../shared/references into docs/references: every file copied unchanged, stale ones removed
+	$(if $(strip $(REFDST)),,$(error refs: REFDST is empty))
+	$(if $(shell test -d '$(REFSRC)' && echo y),,$(error refs: source folder $(REFSRC) not found (the shared references folder beside the repo)))
+	@shopt -s dotglob nullglob; mkdir -p '$(REFDST)' || exit 1; \
+	  for d in '$(REFDST)'/*; do [ -e '$(REFSRC)'/"$${d##*/}" ] || rm -rf -- "$$d" || exit 1; done; \
+	  for f in '$(REFSRC)'/*; do d='$(REFDST)'/"$${f##*/}"; \
+	    rm -rf -- "$$d" && cp -R -- "$$f" "$$d" && chmod -R u+w -- "$$d" || exit 1; done
 
 kit-facts: $(BUILD)/kit_facts/kit_facts.json ## measure the kit device facts the hand analysis quotes
 

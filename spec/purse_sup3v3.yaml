@@ -1,11 +1,15 @@
 # Specification table of purse_sup3v3 — the one file every check reads.
 #
-# Each row: unit, min/typ/max (null = no limit on that side), conditions,
-# required corners (must be measured), optional corners (accepted when measured),
-# the hand-analysis section it comes from (docs/hand_analysis.md, anchor Hn),
-# the brief's aim and the paper's figure where one exists (for comparison, not
-# pass marks), and `revised:` (null, or the written engineering reason of the one
-# revision allowed at milestone 1).
+# Each row: description, unit, resolution (the smallest change of a measured value the
+# benches resolve: a listed unmet figure that gets worse by more than this fails CI),
+# min/typ/max (null = no limit on that side), conditions, required corners (must be
+# measured), optional corners (accepted when measured), the hand-analysis section it
+# comes from (docs/hand_analysis.md, anchor Hn), the row's target and the figure of
+# Herkle, Becker, Ortmanns, "Exploiting Weak PUFs from Data Converter Non-Linearity"
+# where one exists (for comparison, not pass marks), and `revised:` (null, or the
+# written engineering reason of a change that eases no limit: a typ moved, a limit
+# tightened). No limit is ever eased: tests/cases/spec_limits_held.yaml holds every
+# limit as first committed or since tightened.
 #
 # corner_limits overrides a limit at one corner only, with its reason beside it.
 
@@ -36,8 +40,9 @@ views:
 
 rows:
   trip_fall:
-    brief: "falling trip voltage (brown-out threshold) after trim"
+    description: "falling trip voltage (brown-out threshold) after trim"
     unit: V
+    resolution: 0.0005
     min: 2.9775
     typ: 3.000
     max: 3.0225
@@ -45,13 +50,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs, mc_die]
     derivation: H3, H6
-    aim: "3.000 V +/-0.5 %"
+    target: "3.000 V +/-0.5 %"
     paper: null
     revised: null
 
   trip_rise:
-    brief: "rising trip voltage after trim (falling trip + hysteresis)"
+    description: "rising trip voltage after trim (falling trip + hysteresis)"
     unit: V
+    resolution: 0.0005
     min: 3.0575
     typ: 3.090
     max: 3.1225
@@ -59,13 +65,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs, mc_die]
     derivation: H3, H7
-    aim: null
+    target: null
     paper: null
     revised: null
 
   trip_accuracy:
-    brief: "trip accuracy after trim over process, VDD, temperature (-40..125 C) and mismatch"
+    description: "trip accuracy after trim over process, VDD, temperature (-40..125 C) and mismatch"
     unit: "%"
+    resolution: 0.02
     min: -0.75
     typ: 0.0
     max: 0.75
@@ -73,7 +80,7 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff, mc_die]
     optional_corners: [mos_sf, mos_fs]
     derivation: H6
-    aim: "+/-0.5 % (commercial supervisors +/-1 % max)"
+    target: "+/-0.5 % (commercial supervisors +/-1 % max)"
     paper: null
     # The milestone-1 limit. Over mismatch it is not met today (unmet list): weak-inversion
     # mismatch in the unit cells and the DAC reference is an error current constant over T,
@@ -81,8 +88,9 @@ rows:
     revised: null
 
   trip_fall_untrimmed:
-    brief: "falling trip voltage at the mid trim code (spread the trim must cover)"
+    description: "falling trip voltage at the mid trim code (spread the trim must cover)"
     unit: V
+    resolution: 0.0005
     min: 2.64
     typ: 3.000
     max: 3.36
@@ -90,13 +98,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff, mc_die]
     optional_corners: [mos_sf, mos_fs]
     derivation: H4
-    aim: null
+    target: null
     paper: null
     revised: null
 
   trip_fall_untrimmed_process:
-    brief: "falling trip at the mid trim code at the process corners (no mismatch): design centring"
+    description: "falling trip at the mid trim code at the process corners (no mismatch): design centring"
     unit: V
+    resolution: 0.0005
     min: 2.94
     typ: 3.000
     max: 3.06
@@ -104,13 +113,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H4
-    aim: null
+    target: null
     paper: null
     revised: null
 
   trim_span:
-    brief: "trip span from trim code 0 to the full-scale code, relative to 3.000 V"
+    description: "trip span from trim code 0 to the full-scale code, relative to 3.000 V"
     unit: "%"
+    resolution: 0.05
     min: 22.0
     typ: 28.8
     max: 36.0
@@ -118,13 +128,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs, mc_die]
     derivation: H5
-    aim: null
+    target: null
     paper: null
     revised: null
 
   hysteresis:
-    brief: "hysteresis, rising minus falling trip"
+    description: "hysteresis, rising minus falling trip"
     unit: mV
+    resolution: 0.5
     min: 80
     typ: 90
     max: 100
@@ -132,13 +143,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs, mc_die]
     derivation: H7
-    aim: "about 3 % of the trip (90 mV)"
+    target: "about 3 % of the trip (90 mV)"
     paper: null
     revised: null
 
   good_rise_vdd:
-    brief: "VDD at every rising edge of the power-good output (no false 'good' below the rising trip)"
+    description: "VDD at every rising edge of the power-good output (no false 'good' below the rising trip)"
     unit: V
+    resolution: 0.01
     min: 3.02
     typ: 3.090
     max: null
@@ -146,13 +158,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H4, H7
-    aim: null
+    target: null
     paper: null
     revised: null
 
   good_fall_vdd:
-    brief: "VDD at every falling edge of the power-good output (no false brown-out above the falling trip)"
+    description: "VDD at every falling edge of the power-good output (no false brown-out above the falling trip)"
     unit: V
+    resolution: 0.01
     min: null
     typ: 3.000
     max: 3.06
@@ -160,13 +173,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H4, H11
-    aim: null
+    target: null
     paper: null
     revised: null
 
   iq_3v3:
-    brief: "quiescent current at 3.3 V, static (oscillator stopped, reset released)"
+    description: "quiescent current at 3.3 V, static (oscillator stopped, reset released)"
     unit: uA
+    resolution: 0.01
     min: null
     typ: 1.0
     max: 1.5
@@ -176,13 +190,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H8
-    aim: "<= 2 uA (open sky130 bandgap POR 4.7 uA; best commercial 0.15-0.35 uA)"
+    target: "<= 2 uA (open sky130 bandgap POR 4.7 uA; best commercial 0.15-0.35 uA)"
     paper: null
     revised: null
 
   iq_3v6:
-    brief: "quiescent current at 3.6 V, static"
+    description: "quiescent current at 3.6 V, static"
     unit: uA
+    resolution: 0.01
     min: null
     typ: 1.1
     max: 1.7
@@ -192,13 +207,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H8
-    aim: null
+    target: null
     paper: null
     revised: null
 
   iq_run_3v3:
-    brief: "supply current averaged over the reset stretch (oscillator and controller running)"
+    description: "supply current averaged over the reset stretch (oscillator and controller running)"
     unit: uA
+    resolution: 0.01
     min: null
     typ: 1.4
     max: 2.0
@@ -208,13 +224,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H8
-    aim: "<= 2 uA"
+    target: "<= 2 uA"
     paper: null
     revised: null
 
   ramp_rise_fast:
-    brief: "fastest VDD rise time (0 -> 3.3 V) with correct reset behaviour"
+    description: "fastest VDD rise time (0 -> 3.3 V) with correct reset behaviour"
     unit: us
+    resolution: 0.5
     min: null
     typ: 3
     max: 10
@@ -222,13 +239,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H10
-    aim: "10 us to 100 ms rise times"
+    target: "10 us to 100 ms rise times"
     paper: null
     revised: null
 
   ramp_rise_slow:
-    brief: "slowest VDD rise time (0 -> 3.3 V) with correct reset behaviour"
+    description: "slowest VDD rise time (0 -> 3.3 V) with correct reset behaviour"
     unit: ms
+    resolution: 1
     min: 100
     typ: null
     max: null
@@ -236,13 +254,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H10
-    aim: "10 us to 100 ms rise times"
+    target: "10 us to 100 ms rise times"
     paper: null
     revised: null
 
   glitch_filter_time:
-    brief: "glitch immunity: dip width at which a brown-out is first caught"
+    description: "glitch immunity: dip width at which a brown-out is first caught"
     unit: us
+    resolution: 0.5
     min: 2
     typ: 8
     max: 20
@@ -250,13 +269,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H11
-    aim: "< ~2 us ignored, > ~20 us always caught"
+    target: "< ~2 us ignored, > ~20 us always caught"
     paper: null
     revised: null
 
   vce_max:
-    brief: "largest HBT collector-emitter voltage in any bench (BV_CEO 1.6 V)"
+    description: "largest HBT collector-emitter voltage in any bench (BV_CEO 1.6 V)"
     unit: V
+    resolution: 0.005
     min: null
     typ: 0.8
     max: 1.2
@@ -264,13 +284,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs, mc_die]
     derivation: H9
-    aim: "every HBT V_CE <= 1.2 V"
+    target: "every HBT V_CE <= 1.2 V"
     paper: null
     revised: null
 
   vdd_rst_hold:
-    brief: "lowest VDD from which rst_n is held asserted"
+    description: "lowest VDD from which rst_n is held asserted"
     unit: V
+    resolution: 0.005
     min: null
     typ: 0.6
     max: 0.8
@@ -278,13 +299,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H12
-    aim: "<= 0.8 V"
+    target: "<= 0.8 V"
     paper: null
     revised: null
 
   reset_stretch:
-    brief: "reset stretch: VDD crossing trip_rise to rst_n release (ID already valid)"
+    description: "reset stretch: VDD crossing trip_rise to rst_n release (ID already valid)"
     unit: ms
+    resolution: 0.5
     min: 140
     typ: 200
     max: 280
@@ -292,13 +314,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H13
-    aim: null
+    target: null
     paper: null
     revised: null
 
   enrol_time:
-    brief: "calibration (enrolment) time: measure all 16 unit cells, encode, store"
+    description: "calibration (enrolment) time: measure all 16 unit cells, encode, store"
     unit: ms
+    resolution: 0.5
     min: null
     typ: 44
     max: 100
@@ -306,13 +329,14 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H14
-    aim: null
+    target: null
     paper: null
     revised: "typ 42 -> 44 ms (limit unchanged): each decision takes 17 clock periods, 16 to settle plus 1 for the synchroniser on cmp, so 104 x 17 / 40 kHz = 44.2 ms (H14)"
 
   fingerprint_bits:
-    brief: "fingerprint length"
+    description: "fingerprint length"
     unit: bit
+    resolution: 1
     min: 80
     typ: 80
     max: null
@@ -320,13 +344,14 @@ rows:
     corners: [mc_die]
     optional_corners: []
     derivation: H15
-    aim: ">= 80 bits"
-    paper: "80 bits"
+    target: ">= 80 bits"
+    paper: "80 bits (modified Gray; Herkle, Becker, Ortmanns, \"Exploiting Weak PUFs from Data Converter Non-Linearity\", Table II)"
     revised: null
 
   hd_inter:
-    brief: "inter-die Hamming distance, mean over all die pairs"
+    description: "inter-die Hamming distance, mean over all die pairs"
     unit: "%"
+    resolution: 0.1
     min: 47.0
     typ: 50.0
     max: 53.0
@@ -334,13 +359,14 @@ rows:
     corners: [mc_die]
     optional_corners: []
     derivation: H16
-    aim: "50 +/- 3 %"
-    paper: "50.42 % (modified Gray, 20 devices)"
+    target: "50 +/- 3 %"
+    paper: "50.42 % (modified Gray, 20 devices; Herkle, Becker, Ortmanns, \"Exploiting Weak PUFs from Data Converter Non-Linearity\", Table II)"
     revised: null
 
   hd_repeat:
-    brief: "repeat-read (intra-die) Hamming distance, mean over dies and reads"
+    description: "repeat-read (intra-die) Hamming distance, mean over dies and reads"
     unit: "%"
+    resolution: 0.05
     min: 0.0
     typ: 1.5
     max: 2.0
@@ -348,13 +374,14 @@ rows:
     corners: [mc_die]
     optional_corners: []
     derivation: H16
-    aim: "<= 2 %"
-    paper: "1.91 % (modified Gray)"
+    target: "<= 2 %"
+    paper: "1.91 % (modified Gray; Herkle, Becker, Ortmanns, \"Exploiting Weak PUFs from Data Converter Non-Linearity\", Table II)"
     revised: null
 
   bit_bias:
-    brief: "per-bit bias: fraction of dies with a one, every bit held"
+    description: "per-bit bias: fraction of dies with a one, every bit held"
     unit: frac
+    resolution: 0.01
     min: 0.05
     typ: 0.50
     max: 0.95
@@ -362,6 +389,6 @@ rows:
     corners: [mc_die]
     optional_corners: []
     derivation: H16
-    aim: null
-    paper: "0.48-0.56 per bit (modified Gray, fitted Gaussian)"
+    target: null
+    paper: "0.48-0.56 per bit (modified Gray; Herkle, Becker, Ortmanns, \"Exploiting Weak PUFs from Data Converter Non-Linearity\", section IV-B)"
     revised: null

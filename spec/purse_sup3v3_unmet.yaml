@@ -1,42 +1,53 @@
-# Figures of purse_sup3v3 not yet met: the one list. CI prints it at the start and the end
-# of every run and fails on a figure that misses and is not here, and on one listed here
-# that now passes (take it off). `make release` refuses while it holds a row.
-# One entry per (row, corner, view); view defaults to schematic. measured: the value the
-# last run printed (a number or lo..hi over every sample), or "not measured"; why: the
-# issue that brings the figure, or the reason it misses.
+# What purse_sup3v3 has not yet met or built: the one list. CI prints it at the start and
+# the end of every run (python -m purse.unmet show).
+#
+# unmet: one entry per (row, corner, view) whose figure misses or is not measured; view
+# defaults to schematic. measured: the best value a run has printed (a number, or lo..hi
+# over every sample), or "not measured"; why: the issue that brings the figure, or the
+# reason it misses. CI fails on a figure that misses and is not here, on one listed here
+# that now passes (take it off), and on a run whose figure is worse or better than the
+# listed one by more than the row's resolution (worse: a regression; better: write the
+# new best here). An entry may carry out_of_reach: {analysis: Hn, attempts: [{commit,
+# run, measured} x 3]} only with the hand analysis and three recorded attempts.
+#
+# not_built: every block, cell, view, bench, fault and row of the mission not yet built,
+# with the file (glob, from the repository's top) or spec row whose existence means it is
+# built: CI fails while a listed item exists (take it off).
+#
+# `make release` refuses while any entry stands other than an out-of-reach figure.
 block: purse_sup3v3
 unmet:
   - {row: trip_fall, corner: mc_die, measured: "2.97485..3.03139", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
   - {row: trip_rise, corner: mc_die, measured: "3.0668..3.12511", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
   - {row: trip_accuracy, corner: mc_die, measured: "-0.838333..1.04633", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
-  - {row: good_rise_vdd, corner: mos_tt, measured: "1.1938..3.6", why: "issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
-  - {row: good_rise_vdd, corner: mos_ss, measured: "1.2659..3.6", why: "issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
-  - {row: good_rise_vdd, corner: mos_ff, measured: "2.0552..3.6", why: "issue 17: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
-  - {row: good_fall_vdd, corner: mos_tt, measured: "0.3438..3.3", why: "issue 17: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later"}
-  - {row: good_fall_vdd, corner: mos_ff, measured: "0.297..3.3", why: "issue 17: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later"}
-  - {row: vdd_rst_hold, corner: mos_ss, measured: "0..0.8961", why: "no issue yet (nearest: issue 17): on the 10 us ramp at mos_ss -40 C rst_n rises to 0.355 V at VDD 0.78-0.89 V before its pull-down holds it; the 1 MOhm slow-ramp bench reads 0.719 V"}
-  - {row: ramp_rise_fast, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: ramp_rise_fast, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: ramp_rise_fast, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: ramp_rise_slow, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: ramp_rise_slow, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: ramp_rise_slow, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: glitch_filter_time, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: glitch_filter_time, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: glitch_filter_time, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: reset_stretch, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: reset_stretch, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: reset_stretch, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: enrol_time, corner: mos_tt, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: enrol_time, corner: mos_ss, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: enrol_time, corner: mos_ff, measured: not measured, why: "issue 16: the co-simulation of the block with its controller is too slow for CI (250-770 CPU-s per simulated ms at the settings that complete, docs/benches.md)"}
-  - {row: iq_run_3v3, corner: mos_tt, measured: not measured, why: "issues 16 and 23: the running current needs the controller in the transistor-level co-simulation"}
-  - {row: iq_run_3v3, corner: mos_ss, measured: not measured, why: "issues 16 and 23: the running current needs the controller in the transistor-level co-simulation"}
-  - {row: iq_run_3v3, corner: mos_ff, measured: not measured, why: "issues 16 and 23: the running current needs the controller in the transistor-level co-simulation"}
-  - {row: fingerprint_bits, corner: mc_die, measured: not measured, why: "issue 18: no Monte Carlo die is enrolled at transistor level yet"}
-  - {row: hd_inter, corner: mc_die, measured: not measured, why: "issue 18: no Monte Carlo die is enrolled at transistor level yet"}
-  - {row: hd_repeat, corner: mc_die, measured: not measured, why: "issue 18: no Monte Carlo die is enrolled at transistor level yet"}
-  - {row: bit_bias, corner: mc_die, measured: not measured, why: "issue 18: no Monte Carlo die is enrolled at transistor level yet"}
+  - {row: good_rise_vdd, corner: mos_tt, measured: "1.1938..3.6", why: "issue 30: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
+  - {row: good_rise_vdd, corner: mos_ss, measured: "1.2659..3.6", why: "issue 30: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
+  - {row: good_rise_vdd, corner: mos_ff, measured: "2.0552..3.6", why: "issue 30: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
+  - {row: good_fall_vdd, corner: mos_tt, measured: "0.3438..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later"}
+  - {row: good_fall_vdd, corner: mos_ff, measured: "0.297..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later"}
+  - {row: vdd_rst_hold, corner: mos_ss, measured: "0..0.8961", why: "issue 30: on the 10 us ramp at mos_ss -40 C rst_n rises to 0.355 V at VDD 0.78-0.89 V before its pull-down holds it; the 1 MOhm slow-ramp bench reads 0.719 V"}
+  - {row: ramp_rise_fast, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: ramp_rise_fast, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: ramp_rise_fast, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: ramp_rise_slow, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: ramp_rise_slow, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: ramp_rise_slow, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: glitch_filter_time, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: glitch_filter_time, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: glitch_filter_time, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: reset_stretch, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: reset_stretch, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: reset_stretch, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: enrol_time, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: enrol_time, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: enrol_time, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: iq_run_3v3, corner: mos_tt, measured: not measured, why: "issues 28 and 23: the running current needs the full block with its oscillator and the controller co-simulated over at least 20 periods"}
+  - {row: iq_run_3v3, corner: mos_ss, measured: not measured, why: "issues 28 and 23: the running current needs the full block with its oscillator and the controller co-simulated over at least 20 periods"}
+  - {row: iq_run_3v3, corner: mos_ff, measured: not measured, why: "issues 28 and 23: the running current needs the full block with its oscillator and the controller co-simulated over at least 20 periods"}
+  - {row: fingerprint_bits, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: the calibration loop cannot null at 3.3 V, so every die would read the same ID)"}
+  - {row: hd_inter, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: the calibration loop cannot null at 3.3 V, so every die would read the same ID)"}
+  - {row: hd_repeat, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: the calibration loop cannot null at 3.3 V, so every die would read the same ID)"}
+  - {row: bit_bias, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: the calibration loop cannot null at 3.3 V, so every die would read the same ID)"}
   - {row: trip_fall, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: trip_fall, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: trip_fall, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
@@ -94,3 +105,21 @@ unmet:
   - {row: enrol_time, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: enrol_time, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: enrol_time, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+not_built:
+  - {item: purse_mon1v2, kind: block, built_when: {file: spec/purse_mon1v2.yaml}, why: "the next release: a 1.2 V core-rail monitor; no spec, netlist, layout or views yet"}
+  - {item: liberty, kind: view, built_when: {file: blocks/purse_sup3v3/views/*.lib}, why: "issue 33: no Liberty view of the block's digital pins (rst_n, good, the serial port), so no entry of one is compared with a simulation"}
+  - {item: repeat_read_trnoise, kind: bench, built_when: {file: blocks/purse_sup3v3/bench/repeat_read/*}, why: "issue 31: the repeat-read bench (trnoise on the comparator input sized from the .noise analysis of the same die) does not exist; only the noise figure that would size it is measured"}
+  - {item: plain_binary, kind: fault, built_when: {file: tests/faults/plain_binary*}, why: "issues 31 and 32: plain binary instead of modified Gray exists only as an ENCODING switch in the RTL, and no fingerprint row is measured that could catch it (hd_inter, bit_bias); it must be a patch on a copy that a fingerprint row fails"}
+  - {item: bg_ratio, kind: fault, built_when: {file: tests/faults/bg_ratio*}, why: "issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/"}
+  - {item: dac_short_cell, kind: fault, built_when: {file: tests/faults/dac_short_cell*}, why: "issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/"}
+  - {item: lay_size, kind: fault, built_when: {file: tests/faults/lay_size*}, why: "issue 32: a key device mis-sized in layout exists only as a switch of the layout generators (fault=), 1.5x wider; it must be a patch on a copy"}
+  - {item: lay_short, kind: fault, built_when: {file: tests/faults/lay_short*}, why: "issue 32: a net shorted in layout exists only as a switch of the layout generators (fault=); it must be a patch on a copy"}
+  - {item: lay_open, kind: fault, built_when: {file: tests/faults/lay_open*}, why: "issue 32: a net opened in layout exists only as a switch of the layout generators (fault=); it must be a patch on a copy"}
+  - {item: lay_spacing, kind: fault, built_when: {file: tests/faults/lay_spacing*}, why: "issue 32: a spacing cut exists only as a switch of the layout generators (fault=), 0.1 um against the rule's 0.21 um; it must be a patch on a copy, just past the rule"}
+  - {item: lvs_wl_past_tolerance, kind: fault, built_when: {file: tests/faults/lvs_wl_past_tolerance*}, why: "issue 32: no fault puts one device's W or L just past the LVS setup's tolerance, which LVS alone must fail"}
+  - {item: lvs_ports_swapped, kind: fault, built_when: {file: tests/faults/lvs_ports_swapped*}, why: "issue 32: no fault swaps two ports in a .subckt line, which LVS alone must fail"}
+  - {item: osc_period, kind: row, built_when: {row: osc_period}, why: "issue 28: the oscillator's period and its spread (H13) have no spec row and no bench of the oscillator alone"}
+  - {item: reset_assert_delay, kind: row, built_when: {row: reset_assert_delay}, why: "issue 30: no row holds the delay from VDD 5 % below the falling trip to rst_n below 0.3 V, and deep dips are missed today"}
+  - {item: sclk_max, kind: row, built_when: {row: sclk_max}, why: "issue 34: the fastest serial clock through the pad level shifters is unknown: no bench drives the serial port at transistor level"}
+  - {item: vddl_min_run, kind: row, built_when: {row: vddl_min_run}, why: "issue 23: the controller's real load on vddl has never been simulated"}
+  - {item: vddl_droop, kind: row, built_when: {row: vddl_droop}, why: "issue 23: the controller's real load on vddl has never been simulated"}

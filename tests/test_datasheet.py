@@ -40,7 +40,8 @@ def test_names_its_results_and_marks_rows(tmp_path):
     assert "| MISSING |" in row_line(text, "hd_inter")
     assert "| PASS |" in row_line(text, "hysteresis")
     assert "Not generated in this build" in text        # no layout facts beside this build
-    assert "## Figures not yet met" in text and "| `trip_accuracy` | mc_die | schematic |" in text
+    assert "## Not yet met or built" in text and "| `trip_accuracy` | mc_die | schematic |" in text
+    assert "| `purse_mon1v2` | block |" in text and "| `plain_binary` | fault |" in text
 
 
 def test_no_release_stamp_while_unmet(tmp_path):

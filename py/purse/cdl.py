@@ -62,7 +62,7 @@ def _eval(text: str, env: dict) -> float:
 
 @dataclass
 class Inst:
-    name: str            # instance name without the leading X
+    name: str            # instance name without its X prefix
     model: str           # kit model or subckt name
     nets: list[str]
     params: dict = field(default_factory=dict)   # numbers in SI units

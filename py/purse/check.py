@@ -70,7 +70,7 @@ def evaluate(spec, data, only=None):
             vals = [m["value"] for m in data["measurements"] if m["row"] == name and m["corner"] == c]
             lo, hi = specmod.limits(r, c)
             rec = {"row": name, "corner": c, "unit": r["unit"], "min": lo, "max": hi,
-                   "aim": r.get("aim") or r.get("paper") or "", "n": len(vals)}
+                   "target": r.get("target") or r.get("paper") or "", "n": len(vals)}
             if not vals:
                 rec.update(status="MISSING", margin=None, lo_val=None, hi_val=None)
             else:
@@ -86,7 +86,7 @@ def fmt(x):
 
 
 def table(records):
-    head = ["row", "brief/paper figure", "limit", "corner", "n", "measured", "margin", "result"]
+    head = ["row", "target/paper", "limit", "corner", "n", "measured", "margin", "result"]
     lines = []
     for r in records:
         lim = f"[{fmt(r['min'])}, {fmt(r['max'])}] {r['unit']}"
@@ -96,7 +96,7 @@ def table(records):
             meas = fmt(r["lo_val"])
         else:
             meas = f"{fmt(r['lo_val'])}..{fmt(r['hi_val'])}"
-        lines.append([r["row"], str(r["aim"])[:34], lim, r["corner"], str(r["n"]), meas,
+        lines.append([r["row"], str(r["target"])[:34], lim, r["corner"], str(r["n"]), meas,
                       fmt(r["margin"]), r["status"]])
     w = [max(len(x[i]) for x in [head] + lines) for i in range(len(head))]
     fmtl = lambda cols: " | ".join(c.ljust(w[i]) for i, c in enumerate(cols))

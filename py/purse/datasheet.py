@@ -14,7 +14,7 @@ def spec_table(spec, recs):
     by = {}
     for r in recs:
         by.setdefault(r["row"], []).append(r)
-    out = ["| parameter | unit | min | typ | max | conditions | corner: measured (margin) | result | aim / paper |",
+    out = ["| parameter | unit | min | typ | max | conditions | corner: measured (margin) | result | target / paper |",
            "|---|---|---|---|---|---|---|---|---|"]
     for name, row in spec["rows"].items():
         cells, status = [], "PASS"
@@ -26,9 +26,9 @@ def spec_table(spec, recs):
                 cells.append(f"{r['corner']}: {v} ({fmt(r['margin'])})")
             if r["status"] != "PASS":
                 status = r["status"] if status == "PASS" else status
-        aim = "; ".join(str(x) for x in (row.get("aim"), row.get("paper")) if x)
-        out.append(f"| {row['brief']} (`{name}`) | {row['unit']} | {fmt(row['min'])} | {fmt(row['typ'])} | "
-                   f"{fmt(row['max'])} | {row['conditions']} | {'<br>'.join(cells)} | {status} | {aim} |")
+        target = "; ".join(str(x) for x in (row.get("target"), row.get("paper")) if x)
+        out.append(f"| {row['description']} (`{name}`) | {row['unit']} | {fmt(row['min'])} | {fmt(row['typ'])} | "
+                   f"{fmt(row['max'])} | {row['conditions']} | {'<br>'.join(cells)} | {status} | {target} |")
     return "\n".join(out)
 
 
@@ -110,15 +110,26 @@ def layout_section(facts_path):
 
 
 def unmet_section(spec):
-    """The committed list of figures not yet met (spec/<block>_unmet.yaml)."""
-    entries = unmet.load(spec)
-    if not entries:
-        return "## Figures not yet met\n\nNone: the unmet list is empty.\n"
-    lines = [f"| `{e['row']}` | {e['corner']} | {e['view']} | {e['measured']} | {e['why']} |" for e in entries]
-    return ("## Figures not yet met\n\n"
-            f"{len(entries)} entries of `spec/{spec['block']}_unmet.yaml` (CI fails on a figure that misses "
-            "and is not listed, and on a listed one that passes). No release is cut while it holds a row.\n\n"
-            "| row | corner | view | measured | why |\n|---|---|---|---|---|\n" + "\n".join(lines) + "\n")
+    """The committed list of what is not yet met or built (spec/<block>_unmet.yaml)."""
+    entries, items = unmet.read(spec)
+    if not entries and not items:
+        return "## Not yet met or built\n\nNone: the unmet list is empty.\n"
+    out = ["## Not yet met or built", "",
+           f"`spec/{spec['block']}_unmet.yaml`: {len(entries)} figures not yet met and {len(items)} items of the "
+           "mission not yet built. CI fails on a figure that misses and is not listed, on a listed one that passes "
+           "or moves from its listed value by more than the row's resolution, and on a listed item that exists. "
+           "No release is cut while an entry stands other than a figure proven out of reach.", ""]
+    if entries:
+        out += ["| row | corner | view | measured | why |", "|---|---|---|---|---|"]
+        out += [f"| `{e['row']}` | {e['corner']} | {e['view']} | {e['measured']} | "
+                f"{'out of reach (' + e['out_of_reach']['analysis'] + '): ' if 'out_of_reach' in e else ''}{e['why']} |"
+                for e in entries]
+        out.append("")
+    if items:
+        out += ["| not yet built | kind | why |", "|---|---|---|"]
+        out += [f"| `{it['item']}` | {it['kind']} | {it['why']} |" for it in items]
+        out.append("")
+    return "\n".join(out)
 
 
 def render(spec, results, bench_dir=None, results_path=None, release=None):
@@ -167,8 +178,9 @@ def main(argv=None):
     a = p.parse_args(argv)
     spec = specmod.load(a.spec)
     results = check.load_results(a.results, spec)
-    if a.release and unmet.load(spec):
-        print("datasheet: error: no release while the unmet list holds a row", file=sys.stderr)
+    if a.release and unmet.release_blockers(*unmet.read(spec)):
+        print("datasheet: error: no release while the unmet list holds an entry not proven out of reach",
+              file=sys.stderr)
         return 1
     # the full campaign's results.json sits beside benches/, the short one's beside short/
     sub = "short" if os.path.basename(a.results) == "results_short.json" else "benches"

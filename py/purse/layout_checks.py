@@ -6,7 +6,7 @@
   python -m purse.layout_checks gen-top [--out build/layout] [--ctrl build/ctrl_flow/out] [--fault KIND]
 Each exits 1 (with a one-line reason per violation/mismatch) unless clean.
 DRC: kit run_drc.py, full deck, --no_density; any lyrdb item fails.
-LVS: kit run_lvs.py (exits 0 even on mismatch): we require "Netlists match" in
+LVS: kit run_lvs.py (exits 0 even on mismatch): a pass needs "Netlists match" in
 its log and no mismatch/property error in the lvsdb cross-reference.
 The kit scripts need /usr/bin/python3 (it has the klayout module).
 """

@@ -1,7 +1,8 @@
 """Weak-PUF metrics of the purse_sup3v3 fingerprint (pure numpy).
 
-Definitions follow docs/references/000_1f00ab4cb188a3a9.txt, section III-C:
-fractional HD eq. (5)/(7), intra-HD eq. (6), inter-HD eq. (8), Shannon
+Definitions follow Herkle, Becker, Ortmanns, "Exploiting Weak PUFs from Data
+Converter Non-Linearity - E.g. A multibit CT Delta-Sigma Modulator", section
+III-C: fractional HD eq. (5)/(7), intra-HD eq. (6), inter-HD eq. (8), Shannon
 entropy eq. (9), Ĥd,c eq. (11), Ĥp,c eq. (12).
 
 Bit strings: the 80-bit ID id[79:0] written MSB first (as Verilog %b and the

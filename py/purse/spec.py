@@ -4,8 +4,8 @@ import re
 
 import yaml
 
-ROW_KEYS = {"brief", "unit", "min", "typ", "max", "conditions", "corners",
-            "optional_corners", "derivation", "aim", "paper", "revised", "corner_limits"}
+ROW_KEYS = {"description", "unit", "resolution", "min", "typ", "max", "conditions", "corners",
+            "optional_corners", "derivation", "target", "paper", "revised", "corner_limits"}
 REQUIRED_ROW_KEYS = ROW_KEYS - {"corner_limits"}
 CORNER_KEYS = {"mos", "hbt", "res", "cap", "temp_C", "role"}
 KIT_SECTIONS = {
@@ -79,6 +79,9 @@ def consistency_errors(spec, root="."):
             errs.append(f"row {name}: unknown keys {sorted(extra)}")
         if r["unit"] not in units:
             errs.append(f"row {name}: unit {r['unit']!r} not in units")
+        res = r["resolution"]
+        if not isinstance(res, (int, float)) or isinstance(res, bool) or not res > 0:
+            errs.append(f"row {name}: resolution must be a positive number, got {res!r}")
         lo, typ, hi = r["min"], r["typ"], r["max"]
         if lo is None and hi is None:
             errs.append(f"row {name}: no limit on either side")

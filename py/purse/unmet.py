@@ -1,22 +1,36 @@
-"""The one list of figures not yet met (spec/<block>_unmet.yaml), held against a run.
+"""The one list of what is not yet met or built (spec/<block>_unmet.yaml), held against a run.
 
-Every (row, corner, view) that a run leaves failing or unmeasured must be on the
-list, and every listed one must still be failing or unmeasured: a figure that
-misses unlisted fails, and so does a listed figure that now passes (take it off).
-An entry that says `not measured` must have no measurement in the run (the day
-its bench lands, the entry must change); an entry with a measured value must be
-measured by the run. Views: `schematic` (the block's netlists, every row at its
-required corners and any optional corner measured) and `extracted` (the extracted
-netlist, at the rows' required corners among the spec's `views.extracted`).
+Two kinds of entry. A figure entry is a (row, corner, view) that a run leaves failing
+or unmeasured: a figure that misses unlisted fails, and so does a listed figure that
+now passes (take it off). An entry that says `not measured` must have no measurement
+in the run (the day its bench lands, the entry must change); an entry with a measured
+value must be measured by the run, and that value is the best figure reached: a run
+whose figure is worse by more than the row's `resolution` fails with both values, and
+one that is better by more than that fails too, asking for the entry to be updated (so
+the listed best can never drift back). Views: `schematic` (the block's netlists, every
+row at its required corners and any optional corner measured) and `extracted` (the
+extracted netlist, at the rows' required corners among the spec's `views.extracted`).
+
+An item entry is a block, cell, view, bench, fault or row of the mission not yet
+built, with the file (or spec row) whose existence means it is built: CI fails while
+a listed item's file exists (take it off the list).
+
+A figure entry may be marked `out_of_reach` only with its analysis (a hand-analysis
+section) and three recorded attempts (each naming the commit and the run that
+measured it); its `measured` must be the best of them. `make release` refuses while
+any entry stands other than an out-of-reach figure.
 
     python -m purse.unmet show [--list FILE]          print the list
     python -m purse.unmet reconcile RESULTS.json...   hold a run against it (exit 1 on a problem)
-    python -m purse.unmet release-check               exit 1 while the list holds a row
+    python -m purse.unmet release-check               exit 1 while an entry blocks a release
 """
 import argparse
 import copy
+import glob
 import json
+import math
 import os
+import re
 import sys
 
 import yaml
@@ -28,6 +42,9 @@ SPEC = os.path.join(ROOT, "spec", "purse_sup3v3.yaml")
 VIEWS = ("schematic", "extracted")
 NOT_MEASURED = "not measured"
 ENTRY_KEYS = {"row", "corner", "view", "measured", "why"}
+ITEM_KEYS = {"item", "kind", "why", "built_when"}
+ITEM_KINDS = ("block", "cell", "view", "bench", "fault", "row")
+ATTEMPTS = 3
 
 
 class UnmetError(ValueError):
@@ -38,8 +55,23 @@ def default_path(spec):
     return os.path.join(os.path.dirname(os.path.abspath(spec["_path"])), f"{spec['block']}_unmet.yaml")
 
 
+def spec_root(spec):
+    """The repository the spec belongs to (spec/ sits at its top)."""
+    return os.path.dirname(os.path.dirname(os.path.abspath(spec["_path"])))
+
+
 def load(spec, path=None):
-    """Entries [{row, corner, view, measured, why}], checked against the spec."""
+    """Figure entries [{row, corner, view, measured, why[, out_of_reach]}], checked against the spec."""
+    return read(spec, path)[0]
+
+
+def load_items(spec, path=None):
+    """Item entries [{item, kind, why, built_when}] (things of the mission not yet built)."""
+    return read(spec, path)[1]
+
+
+def read(spec, path=None):
+    """(figure entries, item entries) of the list, each checked; UnmetError on anything malformed."""
     path = path or default_path(spec)
     ext = (spec.get("views") or {}).get("extracted") or []
     bad = [c for c in ext if c not in spec["corners"]]
@@ -51,17 +83,18 @@ def load(spec, path=None):
         data = yaml.safe_load(open(path))
     except yaml.YAMLError as e:
         raise UnmetError(f"{path}: not valid YAML: {e}") from None
-    if not isinstance(data, dict) or data.get("block") != spec["block"] or not isinstance(data.get("unmet"), list):
-        raise UnmetError(f"{path}: needs 'block: {spec['block']}' and an 'unmet' list")
+    if not isinstance(data, dict) or data.get("block") != spec["block"] or not isinstance(data.get("unmet"), list) \
+            or not isinstance(data.get("not_built", []), list):
+        raise UnmetError(f"{path}: needs 'block: {spec['block']}', an 'unmet' list and a 'not_built' list")
     out, seen = [], set()
     for i, e in enumerate(data["unmet"]):
-        where = f"{path}: entry {i + 1}"
+        where = f"{path}: unmet entry {i + 1}"
         if not isinstance(e, dict):
             raise UnmetError(f"{where}: not a mapping")
         e = dict(e)
         e.setdefault("view", "schematic")
-        if set(e) != ENTRY_KEYS:
-            raise UnmetError(f"{where}: keys {sorted(e)}, expected {sorted(ENTRY_KEYS)}")
+        if set(e) - {"out_of_reach"} != ENTRY_KEYS:
+            raise UnmetError(f"{where}: keys {sorted(e)}, expected {sorted(ENTRY_KEYS)} (and out_of_reach)")
         row = spec["rows"].get(e["row"])
         if row is None:
             raise UnmetError(f"{where}: unknown row {e['row']!r}")
@@ -71,26 +104,90 @@ def load(spec, path=None):
             raise UnmetError(f"{where}: corner {e['corner']!r} is not a corner of row {e['row']} "
                              f"in the {e['view']} view")
         m = e["measured"]
-        if not (m == NOT_MEASURED or isinstance(m, (int, float)) or _is_range(m)):
+        if not (m == NOT_MEASURED or _value(m) is not None):
             raise UnmetError(f"{where}: measured must be a number, 'lo..hi' or '{NOT_MEASURED}', got {m!r}")
         if not isinstance(e["why"], str) or len(e["why"].split()) < 3:
             raise UnmetError(f"{where}: 'why' must say the issue or the reason")
+        if "out_of_reach" in e:
+            _check_out_of_reach(spec, e, where)
         key = (e["row"], e["corner"], e["view"])
         if key in seen:
             raise UnmetError(f"{where}: {'/'.join(key)} listed twice")
         seen.add(key)
         out.append(e)
-    return out
+    items, names = [], set()
+    for i, it in enumerate(data.get("not_built", [])):
+        where = f"{path}: not_built entry {i + 1}"
+        if not isinstance(it, dict) or set(it) != ITEM_KEYS:
+            raise UnmetError(f"{where}: keys {sorted(it) if isinstance(it, dict) else it!r}, "
+                             f"expected {sorted(ITEM_KEYS)}")
+        if it["kind"] not in ITEM_KINDS:
+            raise UnmetError(f"{where}: unknown kind {it['kind']!r} (kinds: {', '.join(ITEM_KINDS)})")
+        if not isinstance(it["item"], str) or not it["item"].strip():
+            raise UnmetError(f"{where}: 'item' must name it")
+        if not isinstance(it["why"], str) or len(it["why"].split()) < 3:
+            raise UnmetError(f"{where}: 'why' must say the issue or the reason")
+        bw = it["built_when"]
+        if not (isinstance(bw, dict) and len(bw) == 1 and set(bw) <= {"file", "row"}
+                and isinstance(next(iter(bw.values())), str) and next(iter(bw.values())).strip()):
+            raise UnmetError(f"{where}: built_when must be {{file: GLOB}} (relative to the repository) "
+                             f"or {{row: NAME}} (a spec row), got {bw!r}")
+        if it["item"] in names:
+            raise UnmetError(f"{where}: {it['item']} listed twice")
+        names.add(it["item"])
+        items.append(dict(it))
+    return out, items
 
 
-def _is_range(m):
+def _check_out_of_reach(spec, e, where):
+    """An out-of-reach figure: its analysis names a hand-analysis section that exists, it
+    has three recorded attempts (commit, run, measured) and lists the best of them."""
+    o = e["out_of_reach"]
+    if not isinstance(o, dict) or set(o) != {"analysis", "attempts"}:
+        raise UnmetError(f"{where}: out_of_reach needs 'analysis' (a hand-analysis section) and 'attempts'")
+    ha = os.path.join(spec_root(spec), spec.get("hand_analysis", ""))
+    anchors = set(re.findall(r'<a id="(H\d+)"', open(ha).read())) if os.path.isfile(ha) else set()
+    if not isinstance(o["analysis"], str) or not re.fullmatch(r"H\d+", o["analysis"]) or o["analysis"] not in anchors:
+        raise UnmetError(f"{where}: out_of_reach analysis {o['analysis']!r} is not a section of "
+                         f"{spec.get('hand_analysis')}")
+    at = o["attempts"]
+    if not isinstance(at, list) or len(at) < ATTEMPTS:
+        raise UnmetError(f"{where}: out_of_reach needs {ATTEMPTS} recorded attempts, has "
+                         f"{len(at) if isinstance(at, list) else 0}")
+    for j, a in enumerate(at):
+        if not (isinstance(a, dict) and set(a) == {"commit", "run", "measured"}
+                and isinstance(a["commit"], str) and re.fullmatch(r"[0-9a-f]{7,40}", a["commit"])
+                and isinstance(a["run"], str) and len(a["run"].split()) >= 2 and _value(a["measured"]) is not None):
+            raise UnmetError(f"{where}: out_of_reach attempt {j + 1} needs commit (hex), run (the command) "
+                             f"and measured (a number or lo..hi), got {a!r}")
+    if _value(e["measured"]) is None:
+        raise UnmetError(f"{where}: an out-of-reach figure lists its best measured value, not '{NOT_MEASURED}'")
+    row = spec["rows"][e["row"]]
+    lim = specmod.limits(row, e["corner"])
+    best = min(sum(_excess(_value(a["measured"]), *lim)) for a in at)
+    if sum(_excess(_value(e["measured"]), *lim)) > best + row["resolution"]:
+        raise UnmetError(f"{where}: measured {e['measured']} is not the best of its attempts")
+
+
+def _value(m):
+    """(lo, hi) of a listed value: a number, or 'lo..hi' with lo <= hi; None if neither."""
+    if isinstance(m, (int, float)) and not isinstance(m, bool):
+        return float(m), float(m)
     if not isinstance(m, str) or ".." not in m:
-        return False
+        return None
     try:
         lo, hi = (float(x) for x in m.split(".."))
     except ValueError:
-        return False
-    return lo <= hi
+        return None
+    return (lo, hi) if lo <= hi else None
+
+
+def _excess(value, lo_lim, hi_lim):
+    """How far each end of (lo, hi) lies outside its limit: (below min, above max), 0 inside
+    or where that side has no limit."""
+    lo, hi = value
+    return (max(0.0, lo_lim - lo) if lo_lim is not None else 0.0,
+            max(0.0, hi - hi_lim) if hi_lim is not None else 0.0)
 
 
 def view_corners(spec, row, view, optional=False):
@@ -124,7 +221,7 @@ def records(spec, data):
     for view in VIEWS:
         ms = [m for m in data["measurements"] if m.get("view", "schematic") == view]
         for r in check.evaluate(_view_spec(spec, view), {"measurements": ms}):
-            r["view"] = view
+            r["view"], r["resolution"] = view, spec["rows"][r["row"]]["resolution"]
             out.append(r)
     return out
 
@@ -151,10 +248,57 @@ def reconcile(recs, entries):
         elif r["status"] == "FAIL" and e["measured"] == NOT_MEASURED:
             probs.append(f"{name}: listed as '{NOT_MEASURED}' but this run measures {_meas(r)} {r['unit']}: "
                          f"write the value")
+        elif r["status"] == "FAIL":
+            probs += [f"{name}: {p}" for p in drift(r, e)]
     for key, e in listed.items():
         if key not in held:
             probs.append(f"{'/'.join(key)}: listed, but no run holds it there (an optional corner not measured)")
     return probs
+
+
+def drift(r, e):
+    """A failing figure against its listed best value: each end that faces a limit is
+    compared by how far it lies outside that limit. Worse by more than the row's
+    resolution, or not a number, is a problem; better by more than that is one too (the
+    entry must be updated to the new best)."""
+    if not math.isfinite(r["margin"]):
+        return [f"a sample is not a number (could not be measured): worse than the listed {e['measured']}"]
+    res, unit = r["resolution"], r["unit"]
+    listed = _excess(_value(e["measured"]), r["min"], r["max"])
+    now = _excess((r["lo_val"], r["hi_val"]), r["min"], r["max"])
+    out = []
+    for side, end, lim, a, b in (("low", r["lo_val"], r["min"], listed[0], now[0]),
+                                 ("high", r["hi_val"], r["max"], listed[1], now[1])):
+        if b > a + res:
+            out.append(f"worse than listed: {side} end {check.fmt(end)} {unit}, {check.fmt(b)} past the limit "
+                       f"{check.fmt(lim)}, against the listed {e['measured']} ({check.fmt(a)} past; "
+                       f"resolution {check.fmt(res)})")
+        elif b < a - res:
+            out.append(f"better than listed: {side} end {check.fmt(end)} {unit}, {check.fmt(b)} past the limit "
+                       f"{check.fmt(lim)}, against the listed {e['measured']} ({check.fmt(a)} past): "
+                       f"update the entry to measured: \"{_meas(r)}\"")
+    return out
+
+
+def item_problems(spec, items):
+    """A listed item that is built now (its file exists, or its spec row does): take it off."""
+    root, out = spec_root(spec), []
+    for it in items:
+        (how, what), = it["built_when"].items()
+        if how == "file":
+            hits = sorted(os.path.relpath(h, root) for h in glob.glob(os.path.join(root, what)))
+            if hits:
+                out.append(f"{it['item']} ({it['kind']}): listed as not built, but {', '.join(hits[:3])} "
+                           f"exists: take it off the list")
+        elif what in spec["rows"]:
+            out.append(f"{it['item']} ({it['kind']}): listed as not built, but the spec has row {what}: "
+                       f"take it off the list")
+    return out
+
+
+def release_blockers(entries, items):
+    """Entries that refuse a release: every item, every figure not proven out of reach."""
+    return [e for e in entries if "out_of_reach" not in e] + list(items)
 
 
 def _meas(r):
@@ -173,8 +317,9 @@ def table(spec, entries, recs=None):
     for e in entries:
         lo, hi = specmod.limits(spec["rows"][e["row"]], e["corner"])
         unit = spec["rows"][e["row"]]["unit"]
+        why = ("out of reach (" + e["out_of_reach"]["analysis"] + "): " if "out_of_reach" in e else "") + e["why"]
         line = [e["row"], e["corner"], e["view"], f"[{check.fmt(lo)}, {check.fmt(hi)}] {unit}",
-                str(e["measured"]), e["why"]]
+                str(e["measured"]), why]
         if recs is not None:
             r = now.get((e["row"], e["corner"], e["view"]))
             line.append("-" if r is None else f"{r['status']} {_meas(r)}")
@@ -183,6 +328,26 @@ def table(spec, entries, recs=None):
     w[5] = min(w[5], 70)
     fmtl = lambda cols: " | ".join(c if i == 5 and len(c) > w[i] else c.ljust(w[i]) for i, c in enumerate(cols))
     return "\n".join([fmtl(head), "-+-".join("-" * n for n in w)] + [fmtl(l) for l in lines])
+
+
+def items_table(items):
+    """item | kind | built when | why."""
+    head = ["item", "kind", "built when", "why"]
+    lines = [[it["item"], it["kind"], " ".join(f"{k} {v}" for k, v in it["built_when"].items()), it["why"]]
+             for it in items]
+    w = [max(len(x[i]) for x in [head] + lines) for i in range(len(head))]
+    fmtl = lambda cols: " | ".join(c if i == 3 else c.ljust(w[i]) for i, c in enumerate(cols))
+    return "\n".join([fmtl(head), "-+-".join("-" * n for n in w[:3] + [min(w[3], 70)])] + [fmtl(l) for l in lines])
+
+
+def summary(spec, path, entries, items):
+    """The list as CI prints it: the figures, then the items not yet built."""
+    out = [f"unmet list ({path}): {len(entries)} figure(s) not yet met, {len(items)} item(s) not yet built"]
+    if entries:
+        out.append(table(spec, entries))
+    if items:
+        out += ["", "not yet built:", items_table(items)]
+    return "\n".join(out)
 
 
 def merged(paths, spec):
@@ -205,26 +370,28 @@ def main(argv=None):
     a = p.parse_args(argv)
     try:
         spec = specmod.load(a.spec)
-        entries = load(spec, a.list)
+        entries, items = read(spec, a.list)
+        path = a.list or os.path.relpath(default_path(spec), ROOT)
         if a.cmd == "show":
-            print(f"unmet list ({a.list or os.path.relpath(default_path(spec), ROOT)}): {len(entries)} "
-                  f"figure(s) not yet met")
-            if entries:
-                print(table(spec, entries))
+            print(summary(spec, path, entries, items))
             return 0
         if a.cmd == "release-check":
-            if entries:
-                print(f"release refused: the unmet list holds {len(entries)} row(s) "
-                      f"(python -m purse.unmet show)", file=sys.stderr)
+            block = release_blockers(entries, items)
+            if block:
+                print(f"release refused: the unmet list holds {len(block)} entr{'y' if len(block) == 1 else 'ies'} "
+                      f"not proven out of reach (python -m purse.unmet show)", file=sys.stderr)
                 return 1
-            print("unmet list empty: release allowed")
+            print(f"unmet list: {len(entries)} figure(s), all out of reach with their analysis and attempts: "
+                  f"release allowed" if entries else "unmet list empty: release allowed")
             return 0
         recs = records(spec, merged(a.results, spec))
-        probs = reconcile(recs, entries)
+        probs = reconcile(recs, entries) + item_problems(spec, items)
         print(table(spec, entries, recs))
+        if items:
+            print("\nnot yet built:\n" + items_table(items))
         for pr in probs:
             print(f"unmet: {pr}")
-        print(f"unmet: {len(entries)} listed, {len(probs)} problem(s)")
+        print(f"unmet: {len(entries)} figure(s) and {len(items)} item(s) listed, {len(probs)} problem(s)")
         return 1 if probs else 0
     except (specmod.SpecError, check.ResultsError, UnmetError) as e:
         print(f"purse.unmet: error: {e}", file=sys.stderr)

@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 """gen_mgray.py -- derive the modified Gray code table of purse_sup3v3.
 
-Method: docs/references/000_1f00ab4cb188a3a9.txt, "Customized Gray coding"
-(Table IV).  Each signed 5-bit code c in [-15, 15] (31 values) gets a distinct
-5-bit codeword.  Neighbours (c, c+1) differ in one bit, except at most
-MAX_HD2 (= 4) pairs that differ in two bits (none more); the assignment is
-chosen so that, under a Gaussian distribution of c (sigma = 3.0 LSB by
-default: H15 of docs/hand_analysis.md -- sigma 3.2 LSB per unit, times
-sqrt(7/8) after the group-mean subtraction), the probability of each bit
-being 1 is as close to 0.5 as possible.
+Method: Herkle, Becker, Ortmanns, "Exploiting Weak PUFs from Data Converter
+Non-Linearity - E.g. A multibit CT Delta-Sigma Modulator", section IV-B2
+("Customized Gray coding") and Table IV.  Each signed 5-bit code c in
+[-15, 15] (31 values) gets a distinct 5-bit codeword.  Neighbours (c, c+1)
+differ in one bit, except at most MAX_HD2 (= 4) pairs that differ in two bits
+(none more); the assignment is chosen so that, under a Gaussian distribution
+of c (sigma = 3.0 LSB by default: H15 of docs/hand_analysis.md -- sigma
+3.2 LSB per unit, times sqrt(7/8) after the group-mean subtraction), the
+probability of each bit being 1 is as close to 0.5 as possible.
 
 Search: simulated annealing over assignments (a permutation of the 32
 codewords, position 31 unused; swap and segment-reversal moves), a few
