@@ -75,10 +75,10 @@ faults: venv ## planted-fault campaign: every fault must be caught, the clean de
 benches-short: venv ## run the short benches (3 corners, 20 dies) into build/purse_sup3v3/short
 	$(PY) -m purse.campaign $(if $(BENCH_JOBS),--jobs $(BENCH_JOBS))
 
-unmet: venv ## print the list of figures not yet met (spec/purse_sup3v3_unmet.yaml)
+unmet: venv ## print the list of what is not yet met or built (spec/purse_sup3v3_unmet.yaml)
 	@$(PY) -m purse.unmet show
 
-release: venv ## tag release VERSION=x.y (refused while the unmet list holds a row)
+release: venv ## tag release VERSION=x.y (refused while the unmet list holds an entry not proven out of reach)
 	@$(PY) -m purse.unmet release-check
 	@test -n "$(VERSION)" || { echo "error: give the version: make release VERSION=x.y" >&2; exit 1; }
 	@git diff --quiet HEAD || { echo "error: the work tree has uncommitted changes" >&2; exit 1; }

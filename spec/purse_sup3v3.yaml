@@ -46,7 +46,7 @@ rows:
     min: 2.9775
     typ: 3.000
     max: 3.0225
-    conditions: "trimmed at 27 C, 3.000 V on each corner/die; VDD falling 1 mV/us-equivalent DC sweep; T = -40, 27, 125 C"
+    conditions: "trimmed at 27 C, 3.000 V on each corner/die; DC trip of the core by a closed-loop operating point (a bench source servoes VDD onto the comparator threshold, hysteresis switch in its falling-trip state); T = -40, 27, 125 C"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs, mc_die]
     derivation: H3, H6
@@ -61,7 +61,7 @@ rows:
     min: 3.0575
     typ: 3.090
     max: 3.1225
-    conditions: "as trip_fall, VDD rising"
+    conditions: "as trip_fall, hysteresis switch in its rising-trip state"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs, mc_die]
     derivation: H3, H7
@@ -154,7 +154,7 @@ rows:
     min: 3.02
     typ: 3.090
     max: null
-    conditions: "full-block transients at the mid trim code (T=8, F=32): VDD 0 -> 3.6 V in 10 us, 1 ms and 10 ms, 0 -> 3.3 V in 100 us with a dip to 0 V, 0 -> 2.5 V in 1 ms, 3.3 -> 3.6 V step; and the co-simulation with the controller of tests/cases/ramp_fast_10us.csv at mos_tt; every rising edge of good through VL/2 = 0.6 V; min = lowest rising trip of a mid-code die at a process corner (trip_fall_untrimmed_process min + hysteresis min)"
+    conditions: "full-block transients at the mid trim code (T=8, F=32): VDD 0 -> 3.6 V in 10 us, 1 ms and 10 ms, 0 -> 3.3 V in 100 us with a dip to 0 V, 0 -> 2.5 V in 1 ms, 3.3 -> 3.6 V step; and the co-simulation with the controller of tests/cases/ramp_fast_10us.csv at each corner of the row; every rising edge of good through VL/2 = 0.6 V; min = lowest rising trip of a mid-code die at a process corner (trip_fall_untrimmed_process min + hysteresis min)"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H4, H7
@@ -190,7 +190,7 @@ rows:
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H8
-    target: "<= 2 uA (open sky130 bandgap POR 4.7 uA; best commercial 0.15-0.35 uA)"
+    target: "<= 2 uA"
     paper: null
     revised: null
 

@@ -20,27 +20,27 @@ unmet:
   - {row: trip_fall, corner: mc_die, measured: "2.97485..3.03139", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
   - {row: trip_rise, corner: mc_die, measured: "3.0668..3.12511", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
   - {row: trip_accuracy, corner: mc_die, measured: "-0.838333..1.04633", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
-  - {row: good_rise_vdd, corner: mos_tt, measured: "1.1938..3.6", why: "issue 30: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
-  - {row: good_rise_vdd, corner: mos_ss, measured: "1.2659..3.6", why: "issue 30: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
-  - {row: good_rise_vdd, corner: mos_ff, measured: "2.0552..3.6", why: "issue 30: a false power-good on the way up: good rises at VDD 1.19-2.06 V (1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again near 1.8-2.4 V"}
-  - {row: good_fall_vdd, corner: mos_tt, measured: "0.3438..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later"}
-  - {row: good_fall_vdd, corner: mos_ff, measured: "0.297..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp good falls at VDD 3.3 V 8-13 us after power-good (bias still settling) and rises again 8 us later"}
-  - {row: vdd_rst_hold, corner: mos_ss, measured: "0..0.8961", why: "issue 30: on the 10 us ramp at mos_ss -40 C rst_n rises to 0.355 V at VDD 0.78-0.89 V before its pull-down holds it; the 1 MOhm slow-ramp bench reads 0.719 V"}
-  - {row: ramp_rise_fast, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: ramp_rise_fast, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: ramp_rise_fast, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: ramp_rise_slow, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: ramp_rise_slow, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: ramp_rise_slow, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: glitch_filter_time, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: glitch_filter_time, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: glitch_filter_time, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: reset_stretch, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: reset_stretch, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: reset_stretch, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: enrol_time, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: enrol_time, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
-  - {row: enrol_time, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (120-135 CPU-s per simulated ms with its oscillator running); the bench clock for long windows is not built yet"}
+  - {row: good_rise_vdd, corner: mos_tt, measured: "1.1938..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
+  - {row: good_rise_vdd, corner: mos_ss, measured: "1.2659..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
+  - {row: good_rise_vdd, corner: mos_ff, measured: "2.0552..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
+  - {row: good_fall_vdd, corner: mos_tt, measured: "0.3438..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp (short campaign bench startup_<corner>) good falls at VDD 3.3 V a few us after power-good, the bias still settling, and rises again"}
+  - {row: good_fall_vdd, corner: mos_ff, measured: "0.297..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp (short campaign bench startup_<corner>) good falls at VDD 3.3 V a few us after power-good, the bias still settling, and rises again"}
+  - {row: vdd_rst_hold, corner: mos_ss, measured: "0..0.8961", why: "issue 30: on the 10 us ramp at mos_ss -40 C (short campaign bench full_mos_ss) rst_n is not held low until VDD reaches the listed value, above the 0.8 V limit"}
+  - {row: ramp_rise_fast, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: ramp_rise_fast, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: ramp_rise_fast, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: ramp_rise_slow, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: ramp_rise_slow, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: ramp_rise_slow, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: glitch_filter_time, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: glitch_filter_time, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: glitch_filter_time, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: reset_stretch, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: reset_stretch, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: reset_stretch, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: enrol_time, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: enrol_time, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
+  - {row: enrol_time, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
   - {row: iq_run_3v3, corner: mos_tt, measured: not measured, why: "issues 28 and 23: the running current needs the full block with its oscillator and the controller co-simulated over at least 20 periods"}
   - {row: iq_run_3v3, corner: mos_ss, measured: not measured, why: "issues 28 and 23: the running current needs the full block with its oscillator and the controller co-simulated over at least 20 periods"}
   - {row: iq_run_3v3, corner: mos_ff, measured: not measured, why: "issues 28 and 23: the running current needs the full block with its oscillator and the controller co-simulated over at least 20 periods"}

@@ -74,8 +74,8 @@ def test_every_corner_and_die_is_present(results):
 
 
 def test_noise_figure_for_repeat_reads(results):
-    """The comparator's VDD-referred rms noise (the trnoise amplitude of the
-    repeat reads) is measured at every short corner."""
+    """The comparator's VDD-referred rms noise (to size the trnoise of the repeat
+    reads) is measured at every short corner."""
     od = campaign.out_dir(False)
     for c in campaign.SHORT_CORNERS:
         raw = json.load(open(f"{od}/dc_{c}.json"))["raw"]

@@ -70,3 +70,18 @@ def test_cosim_speed_section(tmp_path):
     assert cells[2] == "mos_ss" and cells[3] == "0.3" and cells[5] == "150" and cells[6] == "260"
     assert cells[7] == "0.002" and cells[8] == "500"
     assert datasheet.cosim_speed(str(tmp_path / "none")) == []
+
+
+def test_limits_show_corner_overrides_and_campaign(tmp_path):
+    """The min/max columns show a row's corner overrides beside its limit (the check holds
+    mos_ff Iq to its override), and the header names the campaign that wrote the results."""
+    res = write_results(tmp_path, "results_short.json")
+    out = tmp_path / "ds.md"
+    datasheet.main(["--spec", SPEC, "--results", res, "--out", str(out)])
+    text = out.read_text()
+    cells = [c.strip() for c in row_line(text, "iq_3v3").split("|")]
+    assert cells[5] == "1.5<br>mos_ff: 3", cells
+    assert "the short campaign (`make benches-short`" in text
+    res = write_results(tmp_path / "full", "results.json")
+    datasheet.main(["--spec", SPEC, "--results", res, "--out", str(out)])
+    assert "the full campaign (`make`" in out.read_text()

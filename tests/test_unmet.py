@@ -222,11 +222,13 @@ OOR = {"analysis": "H6", "attempts": [
     {"commit": "45f430e", "run": "make benches-short (20 dies, base seed 1)", "measured": "-0.838333..1.04633"}]}
 
 
-def _oor(u, **kw):
+def _oor(u, measured=None, **kw):
+    """Mark the trip_accuracy/mc_die entry of list u out of reach (OOR, with kw replacing
+    its fields; measured replacing the entry's value)."""
     e = next(x for x in u if x["row"] == "trip_accuracy" and x["corner"] == "mc_die")
-    e["out_of_reach"] = copy.deepcopy(OOR)
-    for k, v in kw.items():
-        k == "measured" and e.update(measured=v) or k != "measured" and e["out_of_reach"].update({k: v})
+    e["out_of_reach"] = dict(copy.deepcopy(OOR), **kw)
+    if measured is not None:
+        e["measured"] = measured
 
 
 @pytest.mark.parametrize("edit,word", [

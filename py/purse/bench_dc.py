@@ -419,7 +419,8 @@ def noise_figures(workdir, f_low=1.0):
     """Comparator bandwidth and VDD-referred rms noise integrated from f_low
     (1 Hz: repeat reads about a second apart see the 1/f noise above it) to
     the noise bandwidth f3dB * pi/2 (single pole), from the files of
-    noise_deck(). This rms is the trnoise amplitude on VDD for repeat reads."""
+    noise_deck(). This rms is to size the trnoise on VDD of the repeat-read bench
+    (not built yet: unmet list)."""
     import math
     import numpy as np
     f, g = _wrdata(os.path.join(workdir, "noise_ac.dat"))

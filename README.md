@@ -5,9 +5,11 @@ supervisor for a 3.3 V rail — power-on reset, brown-out detection with
 hysteresis, and a trim DAC that sets the trip point — which also gives each chip
 its own identity. A calibration loop measures the mismatch of every unit cell of
 the trim DAC; the digitised mismatch, encoded with a modified Gray code, is the
-chip's 80-bit fingerprint (the weak-PUF method of
-`docs/references/000_1f00ab4cb188a3a9.txt`). Next release: `purse_mon1v2`, a
-1.2 V core-rail monitor.
+chip's 80-bit fingerprint: the weak-PUF method of Herkle, Becker, Ortmanns,
+"Exploiting Weak PUFs from Data Converter Non-Linearity — E.g. A multibit CT ΔΣ
+Modulator" (mismatch of the unit elements measured by the converter's own
+correction loop, section III-B; the customized Gray code, section IV-B-2).
+Next release: `purse_mon1v2`, a 1.2 V core-rail monitor.
 
 ## The two commands
 
@@ -19,8 +21,9 @@ make test     # run the test suite (what CI runs: .ci/run calls `make test`)
 Both set themselves up on a fresh machine: the Python packages the project
 imports (`requirements.txt`: PyYAML, NumPy, Matplotlib, pytest) go into a
 virtual environment under `build/venv`, created on first use from PyPI
-(`make test` also builds `build/venv312` with klayout-pex). `make
-help` lists every documented target. Everything generated lands in `build/`
+(`make test` also builds `build/venv312` with klayout-pex, and mirrors the
+reference documents with `make refs` from `../shared/references`, which must
+exist beside the repository). `make help` lists every documented target. Everything generated lands in `build/`
 (the datasheet, a committed view, in `docs/`).
 
 ## What must be on PATH (from the machine, not installed by the project)
@@ -31,7 +34,7 @@ help` lists every documented target. Everything generated lands in `build/`
 | `verilator` | controller co-simulation through `d_cosim` (`vlnggen`) |
 | `iverilog` / `vvp` | stand-alone RTL tests |
 | `klayout` (and `/usr/bin/python3` with the `klayout` module) | layout generators, kit DRC/LVS |
-| `magic` | extraction and LEF |
+| `magic` | required by `make tools`; no target uses it today (extraction is klayout-pex, the LEF is written with KLayout) |
 | `openroad`, `yosys`, OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) | hardening the controller, LEF check |
 | `g++` | the controller's Verilator model for `d_cosim` |
 | `python3` (≥ 3.10) | orchestration; creates `build/venv` |
@@ -56,27 +59,29 @@ only NumPy and SciPy, so `make venv` installs `pypuf` and `scipy` with
 | path | what |
 |---|---|
 | `spec/purse_sup3v3.yaml` | the specification table: every check reads it |
-| `spec/purse_sup3v3_unmet.yaml` | the one list of figures not yet met (`make unmet`) |
+| `spec/purse_sup3v3_unmet.yaml` | the one list of what is not yet met or built (`make unmet`) |
 | `docs/architecture.md` | block diagram, signal flow, choices and rejected alternatives |
 | `docs/hand_analysis.md` | hand analysis; sections H1…H16 are the derivations the spec rows cite |
-| `analysis/hand_calc.py` | computes every number in the hand analysis (`make hand`) |
+| `analysis/hand_calc.py` | computes the hand-analysis figures (`make hand`); `docs/hand_analysis.md` marks which of its numbers these are and which are simulation results |
 | `analysis/kit_facts/` | ngspice decks that measure the kit facts the analysis quotes (`make kit-facts`) |
-| `docs/references/` | the reference documents, copied by `make refs` from `../shared/references` |
+| `docs/references/` | the reference documents under readable file names, mirrored by `make refs` from `../shared/references` (copied unchanged, stale ones removed); `INDEX.md` gives each one's title. The docs cite them by title and section |
 | `blocks/purse_sup3v3/netlist/` | the block's subcircuits (kit devices only; `purse_sup3v3_ana` is the analog top, `purse_sup3v3_core` its trip-setting core); `gen_*.py` write the generated ones |
 | `blocks/purse_sup3v3/rtl/` | the controller (`purse_sup3v3_ctrl.v`), the modified Gray table generator, Icarus testbenches (`make rtl-test`) |
-| `blocks/purse_sup3v3/bench/` | benches: `unit/` per-subcircuit drivers, `cosim/` controller in ngspice (d_cosim), `proto/` the comparator prototype |
+| `blocks/purse_sup3v3/bench/` | benches: `unit/` per-subcircuit drivers, `full/` the full-block transient deck, `cosim/` controller in ngspice (d_cosim), `proto/` the comparator prototype |
+| `blocks/purse_sup3v3/layout/`, `ctrl_flow/`, `views/` | layout generators (`docs/layout.md`), the controller's ORFS set-up and the LEF view (`docs/hard_block.md`), the behavioural Verilog model |
 | `py/purse/` | Python: spec loader and checker, results merge, datasheet writer, ngspice runner, Monte Carlo die models (`die.py`), co-simulation build (`cosim.py`), netlist rules |
-| `purse` | command line: `./purse check RESULTS.json`, `./purse spec` |
-| `tests/` | pytest suite; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `purse` | command line: `./purse check RESULTS.json`, `./purse spec`, `./purse ramp`, `./purse puf` |
+| `tests/` | pytest suite; inputs written for the project in `tests/cases/`, files from elsewhere and recorded reference runs in `tests/fixtures/` |
 
 ## Benches, faults, layout
 
 ```sh
-make benches-short   # DC trip + noise, full-block transients, co-simulated start-up at mos_tt/ss/ff, 20-die Monte Carlo
-make unmet           # the list of figures not yet met
-make                 # the same at all five MOS corners, -40/27/125 C, 60 dies; then the datasheet
+make benches-short   # DC trip + noise, full-block transients, co-simulated start-up at mos_tt/ss/ff,
+                     # 20-die Monte Carlo (base seed 1), the circuit faults' DC runs -> build/purse_sup3v3/short
+make unmet           # the list of what is not yet met or built
+make                 # DC, transients, start-up at all five MOS corners, -40/27/125 C, 60 dies; then the datasheet
 make faults          # planted faults: each must be caught, the clean design must pass
-make bench-test      # only the short benches + 20-die Monte Carlo + circuit faults (part of make test)
+make bench-test      # the tests that hold the short campaign's results (benches, Monte Carlo, circuit faults)
 make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) and LVS
 ./purse ramp --pwl tests/cases/ramp_fast_10us.csv --json out.json [--plot out.png]
 make cosim-equiv     # every tests/cases profile co-simulated and held against its tight-settings fixture
@@ -89,13 +94,14 @@ most, the extraction 1): the controller's hardening (ORFS), the top cell's kit
 DRC (`make top-drc`) and the core's extraction (`make pex`, in `build/venv312`,
 Python 3.12), then the layout tests; `make benches-short`, then the tests that
 hold its results; the co-simulation tests. Each pytest process writes
-`build/pytest_*.log`, printed when it ends. Then the unmet list again. On this
-8-core machine a clean clone's `.ci/run` took 42.5 min of wall time and 288
-CPU-minutes (about 2.5 h on 2 cores). The tests hold every short-bench row at
-mos_tt/ss/ff and the 20-die Monte Carlo against the spec and the unmet list,
-run the circuit faults on the
-campaign's results (a bench that failed is reported, never run again), the
-layout, top-cell DRC/LVS, LEF, extraction and co-simulation checks. Nothing is
+`build/pytest_*.log`, printed when it ends. Then the unmet list again. The
+clean-clone `.ci/run` of commit e644ce6 on an 8-core machine took 42.5 min of
+wall time and 288 CPU-minutes (GNU time's report at the end of its log; on 2
+cores that CPU time would take about 2.4 h, an estimate, not a run). The tests
+hold every short-bench row at mos_tt/ss/ff and the 20-die Monte Carlo against
+the spec and the unmet list, run the circuit faults on the campaign's results
+(a bench that failed is reported, never run again), the layout, top-cell
+DRC/LVS, LEF, extraction and co-simulation checks. Nothing is
 skipped: a missing tool or build product fails its test with the reason, and a
 skipped test fails the run. No tool run has a time limit in seconds: the work
 is bounded by counts (ngspice `itl1`/`itl2`, retries, steps, samples). Every
@@ -105,16 +111,35 @@ trims mismatch-only dies with one device family's mismatch at a time:
 the committed form of the experiment behind the trip-accuracy budget
 (`docs/hand_analysis.md`, H6; not yet run in this form).
 
-## Figures not yet met
+## Not yet met or built
 
-`spec/purse_sup3v3_unmet.yaml` is the one list of figures not yet met: one entry
-per (row, corner, view) with the value last measured (or `not measured`) and
-the issue or reason. `make unmet` prints it; CI prints it at the start and the
-end of every run and fails on a figure that misses and is not listed, and on a
-listed one that now passes (take it off the list). `make release VERSION=x.y`
-(datasheet stamp and tag) refuses while the list holds a row.
+`spec/purse_sup3v3_unmet.yaml` is the one list of what is not yet met or built.
+`make unmet` prints it; CI prints it at the start and the end of every run.
 
-What each bench measures, and how the comparator noise that sizes the
+- **Figures** (`unmet:`): one entry per (row, corner, view) that misses or is
+  not measured, with the best value a run has printed (or `not measured`) and
+  the issue or reason. CI fails on a figure that misses and is not listed, on a
+  listed one that now passes (take it off), and on a listed one whose value
+  moves by more than the row's `resolution` (a spec field): worse is a
+  regression and prints both values; better asks for the entry to be updated,
+  so the listed best never drifts back.
+- **Items** (`not_built:`): every block, cell, view, bench, fault and row of
+  the mission not yet built (today among them `purse_mon1v2`, the Liberty view,
+  the repeat-read `trnoise` bench and the plain-binary fault caught by a
+  fingerprint row), each with the file or spec row whose existence means it is
+  built: CI fails while a listed item exists.
+
+The list is empty only when everything is built and met. `make release
+VERSION=x.y` (datasheet stamp and tag) refuses while any entry stands, except a
+figure marked `out_of_reach`, which needs its analysis (a section of
+`docs/hand_analysis.md`), three recorded attempts (each naming the commit and
+the run that measured it) and the best of them as its value.
+
+No limit of the spec is ever eased: `tests/cases/spec_limits_held.yaml` holds
+every limit of every row, corner overrides included, as first committed or
+since tightened, and `tests/test_spec.py` fails on any looser one.
+
+What each bench measures, and how the comparator noise that is to size the
 repeat-read `trnoise` is obtained: `docs/benches.md`. Layout floorplan:
 `docs/layout.md`.
 
@@ -124,8 +149,9 @@ repeat-read `trnoise` is obtained: `docs/benches.md`. Layout floorplan:
 ./purse check build/purse_sup3v3/results.json [--rows trip_fall,hysteresis]
 ```
 
-prints one table — row | brief or paper figure | limit | corner | n | measured
-(min..max over every sample) | margin | result — and exits 0 only if every row
+prints one table — row | target/paper (the row's `target`, or the paper's
+figure where it has none) | limit | corner | n | measured (min..max over every
+sample) | margin | result — and exits 0 only if every row
 is measured at every required corner and every sample is inside its limit; 1
 if any fails or is missing; 2 with a one-line message for an unknown row, unit
 or corner or a malformed file. Results format: `{"block": "purse_sup3v3",

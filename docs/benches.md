@@ -3,19 +3,22 @@
 Every bench is an ngspice deck whose `.control` block prints named
 measurements (`echo "MEAS name=value"`); Python collects them by name
 (`py/purse/ngspice.py`). `python -m purse.campaign` runs them all in one
-process pool (short form: `make test`; full form `--full`: `make`) and merges
-them into one results file that `./purse check` holds against
+process pool (short form: `make benches-short`, which `make test` runs, into
+`build/purse_sup3v3/short/` and `results_short.json`; full form `--full`:
+`make`, into `build/purse_sup3v3/benches/` and `results.json`) and merges them
+into one results file that `./purse check` holds against
 `spec/purse_sup3v3.yaml`. Benches whose result file is newer than every input
 are not rerun.
 
 | bench | module | circuit | short form (CI) | full form (`make`) | spec rows |
 |---|---|---|---|---|---|
-| DC trip | `bench_dc.py` | `purse_sup3v3_core` | mos_tt, mos_ss, mos_ff at 27 °C and the corner's temperature | five MOS corners at −40, 27, 125 °C | trip_fall, trip_rise, trip_accuracy, hysteresis, trip_fall_untrimmed, trim_span, vce_max |
-| noise | `bench_dc.py` (`noise_deck`) | `purse_sup3v3_core` | same corners, 27 °C | same | — (feeds the repeat reads) |
+| DC trip | `bench_dc.py` | `purse_sup3v3_core` | mos_tt, mos_ss, mos_ff at 27 °C and the corner's temperature | five MOS corners at −40, 27, 125 °C | trip_fall, trip_rise, trip_accuracy, hysteresis, trip_fall_untrimmed, trip_fall_untrimmed_process, trim_span, vce_max |
+| noise | `bench_dc.py` (`noise_deck`) | `purse_sup3v3_core` | same corners, 27 °C | same | — (to size the repeat-read bench's `trnoise`; that bench is not built yet) |
 | full-block transients | `bench_full.py` + `bench/full/tran.cir` | `purse_sup3v3_ana` (controller pins driven by bench sources) | mos_tt, mos_ss, mos_ff | five MOS corners | iq_3v3, iq_3v6, vdd_rst_hold, vce_max, good_rise_vdd, good_fall_vdd; start-up record |
 | co-simulated start-up | `bench_startup.py` (`./purse ramp` on `tests/cases/ramp_fast_10us.csv`) | `purse_sup3v3_ana` + controller RTL (d_cosim) | mos_tt, mos_ss, mos_ff | five MOS corners | good_rise_vdd, good_fall_vdd, vce_max; the model test's reference |
 | Monte Carlo trip | `bench_mc.py` | `purse_sup3v3_core`, die = `purse_die` (kit global + local variation) | 20 dies, base seed 1, −40/27/125 °C | 60 dies | trip_* rows at corner `mc_die` |
-| supply profiles (co-simulation) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | not in CI (250–770 CPU-s per simulated ms; the rows are on the unmet list) | | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time, iq_run_3v3 |
+| circuit faults | `faults.py` (`make faults`; `tests/test_faults.py`) | `purse_sup3v3_core` with one planted fault each | the clean core and each circuit fault at mos_tt, 27 °C (their DC runs share the pool) | — | the rows each fault must fail |
+| supply profiles (co-simulation) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | not in CI (248–772 CPU-s per simulated ms at the tight settings, table below; the rows are on the unmet list) | | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time, iq_run_3v3 |
 | co-simulation equivalence | `cosim_equiv.py` | as `./purse ramp` | the start-up at mos_tt against its tight fixture | `make cosim-equiv`: every `tests/cases` profile | — |
 
 A bench that fails in the campaign makes it exit 1 and is named in the merged
@@ -38,7 +41,8 @@ The hysteresis switch is driven by a bench source (`hyst_on` = 1: RH shorted,
 falling-trip divider; 0: rising-trip divider), so the comparator is
 monostable. The trip is measured in **closed loop**: a bench VCVS
 sets VDD = V_B − v(o1), where o1 is the comparator's second-stage output
-(gain VDD → o1 about 10^5, rising with VDD). The operating point then sits on
+(gain VDD → o1 about 10^5, rising with VDD, as read in one-off runs on an
+earlier design; the bounds below follow from it). The operating point then sits on
 the comparator's threshold and v(vdd) there is the trip; o1 anywhere in its
 linear range (0.1 V … VDD − 0.1 V, checked, else the trip reads NaN) moves the
 servoed VDD by less than 40 µV. V_B = 3.9 V for single operating points (the
@@ -46,8 +50,8 @@ SAR decisions, untrimmed and span trips: o1 at 0.9 V for a 3.0 V trip) and
 4.5 V for the temperature sweeps (o1 at 1.5 V). A circuit whose comparator
 never switches in the window (a fault, or a SAR trial far off) sits at VDD =
 V_B: at 4.5 V such an op took minutes of stepping and failed, at 3.9 V it
-converges in seconds; with o1 at 0.9 V, though, the temperature continuation
-ran ten times slower. The E element is a bench part only.
+converged in seconds; with o1 at 0.9 V, though, the temperature continuation
+ran far slower (one-off runs on an earlier design, not re-measured). The E element is a bench part only.
 
 Why: in open loop an operating point near the trip does not converge (the
 comparator's gain), so an earlier bench swept VDD down from 3.6 V, and at −40 °C
@@ -56,25 +60,32 @@ method; at mos_ff two sweeps aborted at the switching point. The closed loop
 converges from scratch at 27 °C, and other temperatures are reached by
 continuation: `dc temp` from 27 °C to −40 °C and to 125 °C in ~7 K steps,
 which also gives the trip-vs-temperature curve (`fall_curve_*`, `rise_curve_*`
-in each result's `raw`). On the same deck (mos_tt, code 275) the closed loop
-gives 2.99996 / 3.09005 V where the old 2 mV sweep gave 2.999 / 3.091 V.
+in each result's `raw`). On the same deck the closed loop agreed with the old
+2 mV sweep within that sweep's resolution (a one-off comparison on an earlier
+design, not reproduced by a committed run; its figures are not quoted).
 
-A fresh op of this 3600-equation deck needs 2000–8000 Newton iterations
-(direct Newton fails, dynamic gmin stepping succeeds; ~10–20 s) and whether it
-converges is chaotic (an `alter` of a source to the value it already has
-turned a converging op into a failing one). Every closed-loop analysis is
+A fresh op of this deck needs thousands of Newton iterations
+(direct Newton fails, dynamic gmin stepping succeeds; seen in one-off runs on
+an earlier design) and whether it converges is chaotic (an `alter` of a source
+to the value it already has turned a converging op into a failing one). Every closed-loop analysis is
 therefore retried, when it did not converge, with the loop's base moved
 (ops: 4.5 V, then 4.2 V; sweeps: 4.35 V, then 4.65 V), which shifts o1, not
 the trip (< 10 µV). `.option rshunt=1e13`, `itl1 = itl2 = 500`. The shunt
 (1/rshunt from every node to ground) is a measured aid: on the untrimmed falling
-trip (code 544, 27 °C) it moves the trip by +3.55 / +4.40 / +2.69 mV at
-mos_tt / ss / ff with rshunt = 1e12 (the earlier setting), +0.35 / +0.44 /
-+0.27 mV with 1e13 and +0.03 / +0.04 / +0.03 mV with 1e14, against none. 1e13
-stays under a tenth of the trip's margin (±22.5 mV limits: 2.25 mV); without a
-shunt (or with 1e14) the mos_ss op took 200–300 s of stepping instead of 20 s. The
-same move, 1e12 → 1e13, widened the 20-die Monte Carlo's trip accuracy (base
-seed 1, −40/27/125 °C) from −0.723…+0.999 % to −0.838…+1.046 %: the 1e12 shunt
-had flattered that figure by about 0.1 %, more than a tenth of its margin.
+trip (code 544, 27 °C, one closed-loop op at mos_tt / ss / ff with `RSHUNT` of
+`bench_dc.py` set in turn to each value; one-off runs on the current netlists,
+commit 3ece5a8, not a committed command) it moves the trip by +3.55 / +4.40 /
++2.69 mV with rshunt = 1e12 (the earlier setting), +0.35 / +0.44 / +0.27 mV
+with 1e13 and +0.03 / +0.04 / +0.03 mV with 1e14, against none. 1e13 stays
+under a tenth of the trip's margin (±22.5 mV limits: 2.25 mV); without a shunt
+(or with 1e14) the mos_ss op took minutes of stepping instead of seconds. The
+same move, 1e12 → 1e13, widened the trip accuracy of the short campaign's
+20-die Monte Carlo (`make benches-short`, `mc_die`, base seed 1,
+−40/27/125 °C) from −0.723…+0.999 % (the results the datasheet of commit
+c510217 was written from) to −0.838…+1.046 % (commit 45f430e's datasheet, and
+again in the short campaign of 17 Dec 2026 on the design of commit 77845b4,
+below): the 1e12 shunt had flattered that figure by about 0.1 %, more than a
+tenth of its margin.
 
 Trim is found as the controller finds it (RTL, `hyst_dis` = 1, 27 °C,
 VDD = 3.000 V: a 5-bit SAR for the largest cell count T ≤ 16 with `cmp` = 1 at
@@ -83,40 +94,62 @@ trim store's 64·T + F): each decision is one closed-loop op at that code
 (cmp = 1 at 3.000 V ⇔ falling trip below 3.000 V), run as `while` loops in
 ngspice's control language. An earlier RTL ran one 10-bit SAR over
 a linear code 32·T + F with F < 32; a die whose next cell was larger than one
-unit was left up to that excess below 3.000 V (20-die run: −0.91 % and −0.75 %
-at 27 °C), since the step from (T − 1, 31) to (T, 0) jumped over the target. The trimmed
-code is then held at every temperature (the trim store does not change with
-temperature). Cost: one die is two ngspice runs, the trim search 2–10 min
-and the temperature sweeps 1–2 min of one core; a corner's DC bench (with
-V_CE sweeps and noise) 10–15 min. Measured on this 8-core machine beside the
-controller's ORFS run and the extraction: the short campaign's 29 benches took
-202 CPU-minutes, 41 min of wall time at 6 jobs; its longest die took 21 min
-(ops of its trim search failed and were retried). The campaign starts the
-longest benches first.
+unit was left up to that excess below 3.000 V (two dies of a 20-die run at
+about −0.9 and −0.75 % at 27 °C, on that RTL; not reproduced by a committed
+run), since the step from (T − 1, 31) to (T, 0) jumped over the target. The
+trimmed code is then held at every temperature (the trim store does not change with
+temperature). One die is two ngspice runs (the trim search, then the
+temperature sweeps). The campaign starts the longest benches first.
 
-V_CE over VDD 0…3.6 V (full form, every temperature): an open-loop DC sweep
-3.6 → 0 V. Where it fails (its 3.6 V operating point at −40 °C at mos_tt/ff/
-sf/fs, or a Newton failure at the comparator's switching point, which comes
-and goes with any change of the netlist), the same range is covered by a
-quasi-static transient, VDD 0 → 3.6 V in 2 ms from the all-zero state (`uic`),
-tmax 2 µs halved down to 0.25 µs until it completes (mos_ff −40 °C needs
-0.5 µs); the record's conditions name the method.
+**The short campaign named in these docs** is one run of `make benches-short`
+(`python -m purse.campaign --jobs 5`) on 17 Dec 2026, on the design of commit
+77845b4 (netlists and RTL as in 914617c), on an 8-core machine beside one
+`make pex` (its first 15 min): 32 benches (DC, full-block transients and
+co-simulated start-up at mos_tt, mos_ss, mos_ff; the 20 Monte Carlo dies,
+base seed 1; the clean and two faulted cores), none failed, results in
+`build/purse_sup3v3/results_short.json` and `build/purse_sup3v3/short/`. It
+reproduced every measured figure of the datasheet of commit 45f430e (written
+from an earlier run of the same campaign) except the co-simulations' CPU
+times, which move with the machine's load: 172 / 135 / 166 s at mos_tt / ss /
+ff against 175 / 126 / 172 s then, with the same time points.
+Its cost: 2600 s (43 min) of wall time to the last bench; about 185
+CPU-minutes (summed over its process tree from `/proc` every 10 s, so a little
+low); a corner's DC bench (trim search, temperature sweeps, V_CE, noise)
+ended 387 s (mos_tt), 649 s (mos_ss) and 656 s (mos_ff) after the pool
+started; die 18 ended last, 416 s after every other bench.
+
+V_CE over VDD 0…3.6 V (every temperature of the bench): an open-loop DC sweep
+3.6 → 0 V. Where it fails (its 3.6 V operating point, or a Newton failure at
+the comparator's switching point, which comes and goes with any change of the
+netlist), the same range is covered by a quasi-static transient, VDD 0 → 3.6 V
+in 2 ms from the all-zero state (`uic`), tmax 2 µs halved down to 0.25 µs
+until it completes; the record's conditions name the method. In the short
+campaign the sweep failed at 27 °C at all three corners and at −40 °C at
+mos_ss, and the transient completed each at tmax 2 µs; mos_ff at 125 °C kept
+the sweep (`vce_qs_T*` and `vce_sweep_T*` in each `dc_<corner>.json`'s
+`raw`).
 
 ## Full-block transients: solver options
 
-After a netlist change the mos_ss −40 °C 10 ms
-quasi-static ramp aborted with every set below (VBIC "timestep too small" in
-the generator's Q1 at VDD 1.2–2.1 V). The first set with the KLU solver
-(`.option klu …`) completes it at tmax 0.5 µs, so `run_tran` tries that set at
-the three tmax values right after the plain first set.
-
 The first option set is `.option method=gear reltol=1e-4 trtol=1
 pivrel=1e-2` with `tran … uic` (every node at 0 V at t = 0, which is the
-operating point at VDD = 0). At mos_ss, −40 °C the t = 0 op failed (gmin and
-source stepping) and every earlier set aborted with VBIC "timestep too small"
-in the bias HBTs at the start-up kick (VDD ≈ 1.14 V) or when the comparator
-switched; this set completes every scenario at mos_ss, −40 °C. The older sets
-remain as fall-backs; the set used is in each record's conditions.
+operating point at VDD = 0). It replaced sets under which, at mos_ss, −40 °C,
+the t = 0 op failed (gmin and source stepping) and VBIC aborted with
+"timestep too small" in the bias HBTs at the start-up kick or when the
+comparator switched (runs on the design of commit 90db021, not reproduced by a
+committed run). `run_tran` tries the first set at the scenario's tmax, /2 and
+/4, then the same with the KLU solver (`.option klu …`) at the three tmax,
+then the older sets as fall-backs; the set used is in each record's
+conditions, and the sets that aborted before it in the bench's
+`info.options_failed_first`.
+
+In the short campaign (`full_<corner>.json`): at mos_ss, −40 °C the 10 ms
+quasi-static ramp aborted with the plain first set at tmax 2, 1 and 0.5 µs and
+with the KLU set at 2 and 1 µs, each time VBIC "timestep too small" in the
+generator's Q1 (`xbias.xq1`) at t = 3.2–8.6 ms (VDD 1.2–3.1 V), and completed
+with the KLU set at 0.5 µs; the 1 ms ramp needed tmax 0.5 µs. At mos_tt the
+quasi-static ramp needed tmax 1 µs and the dip bench 0.1 µs; at mos_ff every
+scenario completed with the first set at its own tmax.
 
 ## Co-simulation: speed and robustness, measured
 
@@ -125,10 +158,13 @@ with the controller RTL in d_cosim. All figures below: mos_tt, 27 °C, trim 544,
 one ngspice thread (`set num_threads=1`), CPU time of the ngspice process
 (`os.wait4`), on the 8-core machine with other runs beside it.
 
-**Today's cost.** The tight settings every earlier co-simulation used
+**Cost at the tight settings.** The tight settings every earlier co-simulation used
 (`ramp.TIGHT` = `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15`,
 tmax = min(1 µs, shortest profile segment / 4, span / 200); these runs already
-start with `uic`, below) on each `tests/cases` profile (`tests/fixtures/cosim_tight`):
+start with `uic`, below) on each `tests/cases` profile; the figures are the
+fixtures' own records (`tests/fixtures/cosim_tight/<profile>_mos_tt.json`:
+`npts`, `cpu_s_last_set`, `sim_ms_per_cpu_s`), written by `make
+cosim-reference` on the current netlists:
 
 | profile | simulated (ms) | time points | CPU (s) | CPU-s per simulated ms |
 |---|---|---|---|---|
@@ -140,10 +176,12 @@ start with `uic`, below) on each `tests/cases` profile (`tests/fixtures/cosim_ti
 | ramp_plateau_2v95 | 1.3 | 19,862 | 400 | 308 |
 | ramp_slow_1ms | 1.3 | 15,516 | 323 | 248 |
 
-**Where the time goes** (ramp_fast_10us, tight, `rusage all`): 10,126 time
-points tried (2,947 rejected), 31,853 Newton iterations (3.1 per point); device
-load 122.6 s (3.8 ms per iteration), factor 18.6 s, solve 6.2 s. The load is the
-~280 PSP transistors: 300 r3_cmc resistor segments alone load in 0.24 ms per
+**Where the time goes** (ramp_fast_10us, tight, with ngspice's `rusage all`
+added to the deck: one-off runs on the current netlists, commit 3ece5a8, not
+reproduced by a committed command): 10,126 time points tried (2,947
+rejected), 31,853 Newton iterations (3.1 per point); device load 122.6 s
+(3.8 ms per iteration), factor 18.6 s, solve 6.2 s. The load is the ~280 PSP
+transistors: 300 r3_cmc resistor segments alone load in 0.24 ms per
 iteration (0.79 µs each), so lumping the divider's 298 segments would save < 10 %.
 In steady operation each oscillator pulse (about 330 ns high, edges of about
 0.1 ns from a comparator biased at nA) takes about 200 accepted points, the 24 µs
@@ -155,16 +193,20 @@ operating point at VDD = 0 took dynamic gmin stepping and 88 s of a 178 s run.
 - `tran … uic`: every node starts at 0 V, which is the unpowered block at
   VDD = 0 (a profile must now start at 0 V). The t = 0 operating point is gone;
   at the tight set (with its shunt) that op was cheap: on ramp_fast_10us the
-  same time points with and without it, events within 0.5 ns (one pair of runs
-  before the fixtures were made; the fixtures and the table below use `uic` on
-  both sides).
+  same time points with and without it, events within 0.5 ns (one pair of
+  one-off runs before the fixtures were made, not reproduced by a committed
+  run; the fixtures and the table below use `uic` on both sides).
 - tmax no longer follows the profile's shortest segment: a PWL corner is a
   breakpoint, where the solver lands and restarts with a small step anyway. The
-  2.85 V dips (100 ns edges) ran at tmax 25 ns for the whole run. tmax 5 µs
-  aborted with every option set on ramp_fast_10us and dips_2v85; 2 µs cost the
-  same as 1 µs, so `ramp.TMAX` = 1 µs.
+  2.85 V dips (100 ns edges) ran at tmax 25 ns for the whole run. In one-off
+  runs (commit 3ece5a8, not reproduced by a committed command) tmax 5 µs
+  aborted with every option set on ramp_fast_10us and dips_2v85, and 2 µs cost
+  the same as 1 µs, so `ramp.TMAX` = 1 µs.
 
-  The tmax rule, every profile at once (7 runs side by side, `make cosim-equiv`):
+  The tmax rule, every profile at once: one run of `make cosim-equiv` (7
+  profiles side by side, mos_tt, 27 °C, trim 544) on commit 3ece5a8's code and
+  the current netlists; its output is not stored, the left-hand figures are the
+  fixtures':
 
   | profile | time points (tight → now) | CPU-s per simulated ms (tight → now) |
   |---|---|---|
@@ -183,8 +225,9 @@ operating point at VDD = 0 took dynamic gmin stepping and 88 s of a 178 s run.
   holds `cpu_s` (all attempts), `cpu_s_last_set` and `sim_ms_per_cpu_s`; the
   datasheet lists them for each co-simulation of the campaign.
 
-Tried and not kept: `reltol=1e-3` (with chgtol 1e-15, rshunt 1e12) completed
-2 of the 7 profiles (ramp_fast_10us 1.8× faster, dips_depths 1.07×) and aborted
+Tried and not kept (one-off runs on the current netlists, commit 3ece5a8, not
+reproduced by a committed command): `reltol=1e-3` (with chgtol 1e-15, rshunt
+1e12) completed 2 of the 7 profiles (ramp_fast_10us 1.8× faster, dips_depths 1.07×) and aborted
 on the other 5, which then ran the tight set anyway; KLU (6 % in an earlier
 measurement, aborted where the default solver completed); `trtol=20`; `maxord=1`;
 `itl4=100`; `pivrel` 1e-2 and 0.5; `gmin=1e-15`; `abstol=1e-15`; `newtrunc`.
@@ -195,13 +238,16 @@ tight fixture: the same rst_n / good / cmp / por_n / rst_rel / id_valid
 sequence, each edge within 1 µs or 0.5 % of its time, V_CE max within 5 mV
 (`make cosim-reference` rewrites the fixtures). CI holds the campaign's
 start-up (ramp_fast_10us) against its fixture (`tests/test_cosim_equiv.py`).
-The 100 ms ramp has no fixture: at these settings it would take days of one core.
+The 100 ms ramp has no fixture: at the slow ramps' rate above (about
+250 CPU-s per simulated ms) it would take some 7 hours of one core, an
+estimate.
 
 **The aborts.** With looser settings the full block aborts with VBIC "timestep
 too small" (a bias or comparator npn13G2 named) at regenerative events: the bias
 start-up near VDD = 2 V on a 10 µs ramp, a level-shifter latch flipping when
 `cmp` falls, an oscillator pulse. Found on a reduced deck (the core's parts with
-a 10 µs ramp, reltol 1e-3, uic): the bias alone, bias + divider + comparator,
+a 10 µs ramp, reltol 1e-3, uic; one-off decks on the current netlists, commit
+3ece5a8, not committed): the bias alone, bias + divider + comparator,
 bias + divider + DAC all complete; adding the comparator's level shifter (one hv
 inverter on vddl) aborts at 6.05 µs (VDD 2.0 V, the bias start-up). The abort is
 chaotic, not a defect of one device: a VCVS buffer in front of that inverter,
@@ -214,10 +260,11 @@ reaches −6.8 V (reltol 1e-3; −1.3 V and later VDD + 0.63 V at reltol 1e-4), 
 comparator's `vcas` −0.70 V (held by its n-well diode), the start-up node `y`
 −0.32 V. No solver setting tried makes these decks robust (the list above); the
 ladder `ramp.OPTION_SETS` (tight first) completes every `tests/cases` profile.
-A circuit that keeps these nodes defined (no floating node between series
-devices, a defined start-up state for `vcas` and `y`) is the lead for the next
-step; until then the co-simulation costs 250–770 CPU-seconds per simulated ms
-and the supply-profile rows stay on the unmet list.
+The next design step is a circuit that keeps these nodes defined (no floating
+node between series devices, a defined start-up state for `vcas` and `y`);
+until then the co-simulation costs 248–772 CPU-seconds per simulated ms at the
+tight settings (table above) and the supply-profile rows stay on the unmet
+list.
 
 ## Noise at the comparison point (for the repeat reads)
 
@@ -236,26 +283,36 @@ density. The ideal E, L and C are bench parts only.
 Which bandwidth: from f_low = 1 Hz (repeat reads about a second apart see the
 1/f noise above that) to the single-pole noise bandwidth π/2·f3.
 
-Result at mos_tt, 27 °C, trimmed code: open-loop gain 971 V/V, f3 = 72 Hz,
-noise bandwidth 113 Hz, density 37 µV/√Hz at 10 Hz (1/f dominated) and
-5.1 µV/√Hz at 1 kHz; **255 µV rms VDD-referred** (1 Hz … 113 Hz). The hand
-analysis (H16) estimated 43 µV rms at vs, i.e. 144 µV at VDD (vs/VDD = 0.298):
-the simulation is 1.8× higher, because the 1/f noise of the long hv PMOS
-mirror and bias devices dominates below ~100 Hz and H16 took white noise
-only.
+Result (the short campaign named above; `raw` of
+`build/purse_sup3v3/short/dc_<corner>.json`, 27 °C, each corner's trimmed
+code; the same figures as the datasheet's noise table of commit 45f430e). At
+mos_tt (trim code 578): open-loop gain 988 V/V, f3 = 620 Hz, noise bandwidth
+974 Hz, density 38.9 µV/√Hz at 10 Hz and 5.32 µV/√Hz at 1 kHz;
+**340 µV rms VDD-referred** (1 Hz … 974 Hz). mos_ss and mos_ff: 328 and
+316 µV rms, f3 469 and 880 Hz (datasheet). The hand analysis (H16) estimated
+43 µV rms at vs over π/2 × 2 kHz, i.e. 144 µV at VDD (vs/VDD = 0.298): the
+simulation is 2.4× higher. The density at 10 Hz is 7.3× that at 1 kHz (1/f
+noise, which H16 leaves out), and even at 1 kHz the VDD-referred density
+(1.59 µV/√Hz at vs) is twice H16's white 0.76 µV/√Hz.
 
-Where it goes: `noise_vin_rms` in `build/purse_sup3v3/*/dc_<corner>.json`
-(`raw`) is the rms of the `trnoise` source placed in series with VDD in the
-repeat-read benches of the fingerprint campaign (issue 5), with its time
-step set by the noise bandwidth (trnoise NT = 1/(2·π/2·f3)).
+Where it goes: `noise_vin_rms` in `dc_<corner>.json` (`raw`) is to size the
+`trnoise` source of the repeat-read bench, with its time step set by the
+noise bandwidth (trnoise NT = 1/(2·π/2·f3)); that bench is not built yet
+(unmet list, `repeat_read_trnoise`, issue 31). The figure is VDD-referred: a
+source at `vs` takes it × vs/VDD.
 
 ## Findings the benches exposed (see the issue notes)
 
-- The comparator's open-loop bandwidth was ~72 Hz (time constant ≈ 2.2 ms),
-  while the controller gives each enrolment decision DEC_CYCLES = 16 clocks
-  ≈ 400 µs: a decision close to balance did not settle. Its brown-out delay
-  (45 mV step below the trip at `vs`) was 68 µs tt and 111 µs mos_ss −40 °C,
-  so `glitch_filter_time` read 35–115 µs against 2–20 µs. A redesign cut the
-  capacitance on n1 and sped up the second stage (hand analysis H11): 6.5 µs
-  tt, 10.8 µs mos_ss −40 °C; the glitch filter's C_F went from 1 pF to
-  0.45 pF.
+- On the first comparator (before commit a045f62) the noise bench's open-loop
+  pole was about 72 Hz (time constant ≈ 2.2 ms), while the controller gives
+  each enrolment decision DEC_CYCLES = 16 clocks ≈ 400 µs: a decision close
+  to balance did not settle. Its brown-out delay (45 mV step below the trip at
+  `vs`) was 68 µs tt and 111 µs mos_ss −40 °C, so `glitch_filter_time` read
+  35–115 µs against 2–20 µs. A redesign cut the capacitance on n1 and sped up
+  the second stage (hand analysis H11): 6.5 µs tt, 10.8 µs mos_ss −40 °C; the
+  glitch filter's C_F went from 1 pF to 0.45 pF. These delays and the first
+  design's pole come from runs on those earlier designs, not re-measured; no
+  bench of the current code measures the brown-out delay. On the
+  current design the pole is 469–880 Hz (short campaign, noise above), a time
+  constant of 180–340 µs against the 400 µs decision: whether a decision near
+  balance settles is not yet measured.

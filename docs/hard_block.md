@@ -7,11 +7,11 @@
 25 µs = 40 kHz, sclk 1 µs, asynchronous groups), `pdn.tcl` (Metal1 follow-pins,
 Metal4 straps every 30 µm, Metal4/Metal5 core ring exported as VDD/VSS pins; no
 TopMetal), `io.tcl` (all signal pins on the south edge, Metal2), `run_flow.sh`
-(runs `make -C $FLOW_HOME` with `WORK_HOME=build/ctrl_flow`, `NUM_CORES=2`,
-no metal fill) and `export.tcl` (from `6_final.odb`).
+(runs `make -C $FLOW_HOME` with `WORK_HOME=build/ctrl_flow`, `NUM_CORES`
+threads — 2 by default; `make test` gives it 2 on a machine of 4 or more cores,
+else 1 — no metal fill) and `export.tcl` (from `6_final.odb`).
 
-`make ctrl-flow` (≈ 9 min with 2 threads on a loaded machine) writes
-`build/ctrl_flow/out/`:
+`make ctrl-flow` writes `build/ctrl_flow/out/`:
 
 | file | content |
 |---|---|
@@ -20,10 +20,15 @@ no metal fill) and `export.tcl` (from `6_final.odb`).
 | `purse_sup3v3_ctrl.cdl` | gate-level CDL (masters: the kit's `sg13g2_stdcell.cdl`, referenced) |
 | `purse_sup3v3_ctrl.pins.json` | die box, pin boxes/layers, instance count |
 
-Result: 1701 cells after synthesis (346 `dfrbpq_1`), 31 982 µm² of cells, die
-360.17 × 222.5 µm, 0 routing DRC, timing met (worst slack 799 ns at 40 kHz).
-Kit DRC (full deck, no density) of the controller alone: clean (275 s); kit LVS
-against the CDL + kit std-cell CDL: clean (79 s).
+The run's own figures are in its output: the die box and the instance count in
+`purse_sup3v3_ctrl.pins.json`, cell area, routing DRC and timing in ORFS's
+reports and logs under `build/ctrl_flow/` (`flow.log`). None is quoted here:
+the figures recorded for the first controller (commit 271de25) were not
+re-measured after the RTL changed (the two-phase trim search, commit 4cb9429).
+`run_flow.sh` fails when ORFS exits with an error or writes no
+`6_final.odb`; no test reads the slack. The controller has no DRC or LVS target of
+its own: the top cell's kit DRC (`make top-drc`) and LVS (`make top-lvs`,
+`tests/test_top_layout.py`) cover it, its gates through the kit std-cell CDL.
 
 ## Top cell purse_sup3v3
 
@@ -58,9 +63,16 @@ USE) and OBS layers with the GDS.
 
 ## Tests
 
-* `tests/test_lef.py` (~15 s): committed LEF vs freshly generated GDS; planted
-  wrong LEFs (pin removed, size +2 µm, vdd USE SIGNAL) fail.
-* `tests/test_top_layout.py` (~2 min): facts, top LVS clean, top LVS with the
-  `clk` drop left open fails; full-deck DRC of the top only with
-  `PURSE_SLOW_TESTS=1` (≈ 6 min).
-Both skip when klayout/openroad/the kit or `build/ctrl_flow/out` are missing.
+* `tests/test_lef.py`: committed LEF vs freshly generated GDS; planted
+  wrong LEFs (pin removed, size +2 µm, vdd USE SIGNAL) fail; a LEF written
+  from the GDS passes the check.
+* `tests/test_top_layout.py`: facts, top LVS clean, top LVS with the
+  `clk` drop left open fails; the full-deck DRC of the top is run by
+  `make top-drc` (`make test` runs it beside the benches) and its result
+  (`build/layout/purse_sup3v3.drc.json`, newer than the GDS, no error) is held
+  here.
+
+Both need klayout, openroad, the IHP kit and `build/ctrl_flow/out` (`make
+test` builds the controller first). Nothing is skipped: without one of them
+the tests fail with the reason, and a skipped test fails the run
+(`tests/conftest.py`).

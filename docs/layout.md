@@ -2,10 +2,10 @@
 
 ![purse_sup3v3_ana](purse_sup3v3_layout.png)
 
-`purse_sup3v3_ana` as generated (637 × 1066 µm, first cut, not area-optimised).
-Everything is generated from the netlists in `blocks/purse_sup3v3/netlist/`:
-sizes, device counts and instance parameter overrides (e.g. `Xbg ... lr2=30.5u`
-in the core) are read, never hard-coded. GDS and CDL go to `build/layout/`.
+`purse_sup3v3_ana` as generated (not area-optimised). Everything is generated
+from the netlists in `blocks/purse_sup3v3/netlist/`: sizes, device counts and
+instance parameter overrides (e.g. `Xbg ... lr2=29.1u` in the core) are read,
+never hard-coded. GDS and CDL go to `build/layout/`.
 
 ## How it is built
 
@@ -21,23 +21,36 @@ in the core) are read, never hard-coded. GDS and CDL go to `build/layout/`.
 
 ## Floorplans
 
-* **bgcomp** (218 × 177 µm): 5 × 5 npn13G2 array — Q1 in the centre, the eight
-  Q2 units around it, 16 dummy HBTs (C = B = E = vss) outside. One row of
-  rhigh segments: R2 R2 R1 R2 … with the four R1 segments at positions 2, 7,
-  12, 17 of 20 (same centroid as R2), one dummy segment (vss) at each end.
-  Then NMOS, PMOS and the two MIM caps.
-* **trimdac** (246 × 325 µm): the 16 unit sinks XU0…XU15 in a 4 × 4 array, cell
+Cell sizes (width × height) as generated from the current netlists by
+`python -m purse.layout_checks gen <cell> --out DIR` (the step `make layout` and
+`make pex` run; each cell writes them to `<cell>.layout.json`), rounded to
+0.1 µm: bgcomp 217.8 × 166.9 µm, trimdac 246.4 × 325.3 µm, core
+599.3 × 525.2 µm, ana 637.2 × 1055.6 µm (generated on 17 Dec 2026 from the
+netlists of commit 77845b4). The whole block with the controller: the `SIZE`
+of the committed LEF view `blocks/purse_sup3v3/views/purse_sup3v3.lef`
+(`tests/test_lef.py` holds it to the generated GDS), and the datasheet's
+layout section when `make top-layout` has run.
+
+* **bgcomp**: 5 × 5 npn13G2 array — Q1 in the centre, the eight Q2 units
+  around it; in the ring of 16 outside, the seven off HBTs of the leakage match
+  (`QL*`, base = emitter, collector on Q1's; netlist devices, sides first) and
+  nine layout dummies (C = B = E = vss). One row of rhigh segments: R2 R2 R1
+  R2 … with the four R1 segments at positions 2, 7, 12, 17 (counted from 0) of
+  20 (same centroid as R2), one dummy segment (vss) at each end. Then NMOS,
+  PMOS and the MIM caps (default packing).
+* **trimdac**: the 16 unit sinks XU0…XU15 in a 4 × 4 array, cell
   k and cell 15−k point-symmetric about the centre (nearest pairs first); a
   ring of 20 dummy sinks (the netlist's 4 XUD at the corners + 16 layout
   dummies). All 16 drains share one `vs` track per channel. Switches, pull-ups,
   reference diodes and the fine DAC follow in rows.
 * **divider, bias, osc, filt, out, lsup, lsdn, or2**: default packing (HBTs,
   resistors, NMOS, PMOS, caps; rows ≤ 160 µm).
-* **core** (599 × 536 µm) and **ana** (637 × 1066 µm): child cells in rows (tallest first).
+* **core** and **ana**: child cells in rows (tallest first).
 
 Layout-only dummies are declared by the plan and listed at the end of the CDL
-under "layout dummies". The bgcomp netlist has no HBT/resistor dummies; if the
-lead adds them to the netlist the plan should take them from there instead.
+under "layout dummies". The bgcomp netlist holds no dummy HBTs or resistors
+(its `QL*` HBTs are circuit devices: they carry leakage), so the plan adds them;
+dummies that enter the netlist should be taken from there instead.
 
 ## Checks
 
