@@ -43,6 +43,15 @@ def limits(row, corner):
     return over.get("min", lo), over.get("max", hi)
 
 
+def hand_anchors(spec, root="."):
+    """The section anchors (H1, H2, ...) of the spec's hand analysis; None if it is missing."""
+    ha = os.path.join(root, spec.get("hand_analysis", ""))
+    if not os.path.isfile(ha):
+        return None
+    with open(ha) as f:
+        return set(re.findall(r'<a id="(H\d+)"', f.read()))
+
+
 def consistency_errors(spec, root="."):
     """Return a list of self-consistency problems (empty when the spec is sound)."""
     errs = []
@@ -62,13 +71,10 @@ def consistency_errors(spec, root="."):
     roles = [c.get("role") for c in corners.values()]
     if roles.count("typical") != 1 or roles.count("extreme") < 2:
         errs.append("need one typical corner and at least two extreme corners")
-    ha_text = ""
-    ha = os.path.join(root, spec.get("hand_analysis", ""))
-    if os.path.isfile(ha):
-        ha_text = open(ha).read()
-    else:
-        errs.append(f"hand analysis {ha} not found")
-    anchors = set(re.findall(r'<a id="(H\d+)"', ha_text))
+    anchors = hand_anchors(spec, root)
+    if anchors is None:
+        errs.append(f"hand analysis {os.path.join(root, spec.get('hand_analysis', ''))} not found")
+        anchors = set()
     for name, r in spec["rows"].items():
         missing = REQUIRED_ROW_KEYS - set(r)
         extra = set(r) - ROW_KEYS

@@ -145,9 +145,7 @@ def _check_out_of_reach(spec, e, where):
     o = e["out_of_reach"]
     if not isinstance(o, dict) or set(o) != {"analysis", "attempts"}:
         raise UnmetError(f"{where}: out_of_reach needs 'analysis' (a hand-analysis section) and 'attempts'")
-    ha = os.path.join(spec_root(spec), spec.get("hand_analysis", ""))
-    anchors = set(re.findall(r'<a id="(H\d+)"', open(ha).read())) if os.path.isfile(ha) else set()
-    if not isinstance(o["analysis"], str) or not re.fullmatch(r"H\d+", o["analysis"]) or o["analysis"] not in anchors:
+    if not isinstance(o["analysis"], str) or o["analysis"] not in (specmod.hand_anchors(spec, spec_root(spec)) or set()):
         raise UnmetError(f"{where}: out_of_reach analysis {o['analysis']!r} is not a section of "
                          f"{spec.get('hand_analysis')}")
     at = o["attempts"]
@@ -324,9 +322,15 @@ def table(spec, entries, recs=None):
             r = now.get((e["row"], e["corner"], e["view"]))
             line.append("-" if r is None else f"{r['status']} {_meas(r)}")
         lines.append(line)
+    return _grid(head, lines, 5)
+
+
+def _grid(head, lines, free):
+    """A plain-text table; column `free` (a long reason) is padded only up to 70 characters
+    and left unbroken beyond that."""
     w = [max(len(x[i]) for x in [head] + lines) for i in range(len(head))]
-    w[5] = min(w[5], 70)
-    fmtl = lambda cols: " | ".join(c if i == 5 and len(c) > w[i] else c.ljust(w[i]) for i, c in enumerate(cols))
+    w[free] = min(w[free], 70)
+    fmtl = lambda cols: " | ".join(c if i == free and len(c) > w[i] else c.ljust(w[i]) for i, c in enumerate(cols))
     return "\n".join([fmtl(head), "-+-".join("-" * n for n in w)] + [fmtl(l) for l in lines])
 
 
@@ -335,16 +339,15 @@ def items_table(items):
     head = ["item", "kind", "built when", "why"]
     lines = [[it["item"], it["kind"], " ".join(f"{k} {v}" for k, v in it["built_when"].items()), it["why"]]
              for it in items]
-    w = [max(len(x[i]) for x in [head] + lines) for i in range(len(head))]
-    fmtl = lambda cols: " | ".join(c if i == 3 else c.ljust(w[i]) for i, c in enumerate(cols))
-    return "\n".join([fmtl(head), "-+-".join("-" * n for n in w[:3] + [min(w[3], 70)])] + [fmtl(l) for l in lines])
+    return _grid(head, lines, 3)
 
 
-def summary(spec, path, entries, items):
-    """The list as CI prints it: the figures, then the items not yet built."""
+def summary(spec, path, entries, items, recs=None):
+    """The list as CI prints it: the figures (with a run's records beside them, if given),
+    then the items not yet built."""
     out = [f"unmet list ({path}): {len(entries)} figure(s) not yet met, {len(items)} item(s) not yet built"]
     if entries:
-        out.append(table(spec, entries))
+        out.append(table(spec, entries, recs))
     if items:
         out += ["", "not yet built:", items_table(items)]
     return "\n".join(out)
@@ -386,9 +389,7 @@ def main(argv=None):
             return 0
         recs = records(spec, merged(a.results, spec))
         probs = reconcile(recs, entries) + item_problems(spec, items)
-        print(table(spec, entries, recs))
-        if items:
-            print("\nnot yet built:\n" + items_table(items))
+        print(summary(spec, path, entries, items, recs))
         for pr in probs:
             print(f"unmet: {pr}")
         print(f"unmet: {len(entries)} figure(s) and {len(items)} item(s) listed, {len(probs)} problem(s)")
