@@ -230,7 +230,15 @@ def main():
 
     print("# H13 timebase")
     f = out("f_osc", 40e3, "Hz")
+    out("period", 1 / f * 1e6, "us")
     out("stretch 8000 periods", 8000 / f * 1e3, "ms")
+    # the period limits are what keeps 8000 periods inside reset_stretch 140 .. 280 ms
+    out("period min (140 ms / 8000)", 140e-3 / 8000 * 1e6, "us")
+    out("period max (280 ms / 8000)", 280e-3 / 8000 * 1e6, "us")
+    # VDD enters only through the comparator and reset delays (~5 % of the period), which
+    # scale with 1/I_bias; I_bias moves ~3 %/V with VDD (output conductance of the 20 um
+    # mirrors): 0.05 x 3 %/V x 0.3 V
+    out("period change over VDD 3.1 .. 3.6 V", 0.05 * 0.03 * 0.3 * 100, "%")
 
     print("# H14 enrolment")
     dec = 2 * (4 + 8 * 6)

@@ -220,7 +220,7 @@ rows:
     max: 2.0
     corner_limits:
       mos_ff: {max: 4.0, reason: "standard-cell leakage at 125 C, as iq_3v3 (H8); capped at 2x the row limit"}
-    conditions: "VDD = 3.3 V, averaged over >= 100 oscillator periods during the stretch"
+    conditions: "VDD = 3.3 V, averaged over >= 20 whole periods of the block's own oscillator during the stretch"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H8
@@ -235,7 +235,7 @@ rows:
     min: null
     typ: 3
     max: 10
-    conditions: "linear ramp 0 -> 3.3 V; correct = rst_n low until VDD > trip_rise min, one release after the stretch, no glitch > 0.3 V on rst_n before it; value = fastest tested rise time that is correct"
+    conditions: "linear ramp 0 -> 3.3 V, the controller on the bench clock; correct = rst_n <= 0.3 V until one release at VDD > trip_rise min, one stretch (+-1 period) after good rises (CI: STRETCH_CYCLES 300, DEC_CYCLES 1); value = fastest tested rise time that is correct with no failing one slower (CI tests 10 us; make bisects to 1 us)"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H10
@@ -250,7 +250,7 @@ rows:
     min: 100
     typ: null
     max: null
-    conditions: "as ramp_rise_fast; value = slowest tested rise time that is correct"
+    conditions: "as ramp_rise_fast; value = slowest tested rise time that is correct with no failing one faster (CI tests 10 us and 10 ms; make 100 ms)"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H10
@@ -265,7 +265,7 @@ rows:
     min: 2
     typ: 8
     max: 20
-    conditions: "rectangular dip from 3.3 V to 5 % below trip_fall (2.85 V), 100 ns edges; bisection on width; dips narrower than the value are ignored, wider ones assert rst_n"
+    conditions: "rectangular dip from 3.3 V to 5 % below trip_fall (2.85 V), 100 ns edges; a train of widths, then a finer one inside the bracket; caught = the power-good falls (rst_rel drops with it and rst_n follows through the output stage); value = middle of the last bracket: narrower dips are ignored, wider ones caught"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H11
@@ -310,7 +310,37 @@ rows:
     min: 140
     typ: 200
     max: 280
-    conditions: "after a brown-out; 8000 clock periods of the timebase"
+    conditions: "after a brown-out (300 us at 2.85 V), the controller on the bench clock; 8000 clock periods of the timebase (CI: a 300-period stretch measured + 7700 periods of the oscillator bench's period; make: 8000 directly)"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H13
+    target: null
+    paper: null
+    revised: null
+
+  osc_period:
+    description: "period of the timebase purse_sup3v3_osc"
+    unit: us
+    resolution: 0.05
+    min: 17.5
+    typ: 25
+    max: 35
+    conditions: "purse_sup3v3_osc on the block's own bias and vddl (purse_sup3v3_bias), en 0 -> 1.2 V; mean of 20 periods after the first; VDD 3.1, 3.3, 3.6 V; the limits are the periods that keep 8000 of them inside reset_stretch 140 .. 280 ms"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H13
+    target: null
+    paper: null
+    revised: null
+
+  osc_period_vdd:
+    description: "supply sensitivity of the timebase: largest change of its period over VDD 3.1 .. 3.6 V"
+    unit: "%"
+    resolution: 0.01
+    min: null
+    typ: 0.1
+    max: 0.5
+    conditions: "as osc_period; value = largest |T(VDD) / T(3.3 V) - 1| over VDD 3.1, 3.3, 3.6 V"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H13
@@ -325,7 +355,7 @@ rows:
     min: null
     typ: 44
     max: 100
-    conditions: "runs inside the first reset stretch after power-up; 104 comparator decisions, 17 clock periods each"
+    conditions: "runs inside the first reset stretch after power-up; 104 comparator decisions, 17 clock periods each; good rising above trip_rise min to id_valid (CI: the controller's 1801 periods x the oscillator bench's period, after a DEC_CYCLES 1 run counted its own enrolment; make: DEC_CYCLES 16 directly)"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H14

@@ -10,6 +10,9 @@
 # new best here). An entry may carry out_of_reach: {analysis: Hn, attempts: [{commit,
 # run, measured} x 3]} only with the hand analysis and three recorded attempts.
 #
+# cases: an input of a check (check/input) that fails it today, with what the check found: the
+# check fails on a failing input not listed here and on a listed one that passes.
+#
 # not_built: every block, cell, view, bench, fault and row of the mission not yet built,
 # with the file (glob, from the repository's top) or spec row whose existence means it is
 # built: CI fails while a listed item exists (take it off).
@@ -26,24 +29,10 @@ unmet:
   - {row: good_fall_vdd, corner: mos_tt, measured: "0.3438..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp (short campaign bench startup_<corner>) good falls at VDD 3.3 V a few us after power-good, the bias still settling, and rises again"}
   - {row: good_fall_vdd, corner: mos_ff, measured: "0.297..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp (short campaign bench startup_<corner>) good falls at VDD 3.3 V a few us after power-good, the bias still settling, and rises again"}
   - {row: vdd_rst_hold, corner: mos_ss, measured: "0..0.8961", why: "issue 30: on the 10 us ramp at mos_ss -40 C (short campaign bench full_mos_ss) rst_n is not held low until VDD reaches the listed value, above the 0.8 V limit"}
-  - {row: ramp_rise_fast, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: ramp_rise_fast, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: ramp_rise_fast, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: ramp_rise_slow, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: ramp_rise_slow, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: ramp_rise_slow, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: glitch_filter_time, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: glitch_filter_time, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: glitch_filter_time, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: reset_stretch, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: reset_stretch, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: reset_stretch, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: enrol_time, corner: mos_tt, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: enrol_time, corner: mos_ss, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: enrol_time, corner: mos_ff, measured: not measured, why: "issue 28: the co-simulation of the block with its controller is too slow for CI (450-570 CPU-s per simulated ms in the short campaign's start-up runs: datasheet, co-simulation speed); the bench clock for long windows is not built yet"}
-  - {row: iq_run_3v3, corner: mos_tt, measured: not measured, why: "issues 28 and 23: the running current needs the full block with its oscillator and the controller co-simulated over at least 20 periods"}
-  - {row: iq_run_3v3, corner: mos_ss, measured: not measured, why: "issues 28 and 23: the running current needs the full block with its oscillator and the controller co-simulated over at least 20 periods"}
-  - {row: iq_run_3v3, corner: mos_ff, measured: not measured, why: "issues 28 and 23: the running current needs the full block with its oscillator and the controller co-simulated over at least 20 periods"}
+  - {row: ramp_rise_slow, corner: mos_tt, measured: 0.01, why: "issue 30: on the 10 ms ramp (the CI form) good rises at VDD 1.19 V (a false power-good while the bias starts); the enrolment it starts (until VDD 3.08 V) masks the stretch counter's clear, so rst_n is released 300 periods after that false rise, 1.3 ms after VDD reaches 3.3 V, not one stretch after the trip (short campaign, supply_rise_mos_tt); the slowest correct ramp tested is the 10 us one"}
+  - {row: ramp_rise_slow, corner: mos_ss, measured: 0.01, why: "issue 30: on the 10 ms ramp (the CI form) a false power-good far below the trip starts the enrolment and the stretch count, and rst_n is released 163 periods after good's last rise (at VDD 2.71 V, inside the enrolment) instead of 300 (short campaign, supply_rise_mos_ss); the slowest correct ramp tested is the 10 us one"}
+  - {row: ramp_rise_slow, corner: mos_ff, measured: 10, why: "the CI form tests a 10 ms ramp (correct here); the 100 ms ramp the row asks for runs in the full form (make) only: at the 10 ms ramp's cost (about 28,000 time points) it would take some ten times that"}
+  - {row: glitch_filter_time, corner: mos_ss, measured: 21.6667, why: "issue 30: at mos_ss -40 C a 20 us dip to 2.85 V is ignored and a 23.3 us one caught (short campaign, supply_glitch_mos_ss): the bandgap comparator's fall after the step is slower than the row allows"}
   - {row: fingerprint_bits, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: the calibration loop cannot null at 3.3 V, so every die would read the same ID)"}
   - {row: hd_inter, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: the calibration loop cannot null at 3.3 V, so every die would read the same ID)"}
   - {row: hd_repeat, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: the calibration loop cannot null at 3.3 V, so every die would read the same ID)"}
@@ -105,6 +94,12 @@ unmet:
   - {row: enrol_time, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: enrol_time, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: enrol_time, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period_vdd, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period_vdd, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period_vdd, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
 not_built:
   - {item: purse_mon1v2, kind: block, built_when: {file: spec/purse_mon1v2.yaml}, why: "the next release: a 1.2 V core-rail monitor; no spec, netlist, layout or views yet"}
   - {item: liberty, kind: view, built_when: {file: blocks/purse_sup3v3/views/*.lib}, why: "issue 33: no Liberty view of the block's digital pins (rst_n, good, the serial port), so no entry of one is compared with a simulation"}
@@ -118,8 +113,16 @@ not_built:
   - {item: lay_spacing, kind: fault, built_when: {file: tests/faults/lay_spacing*}, why: "issue 32: a spacing cut exists only as a switch of the layout generators (fault=), 0.1 um against the rule's 0.21 um; it must be a patch on a copy, just past the rule"}
   - {item: lvs_wl_past_tolerance, kind: fault, built_when: {file: tests/faults/lvs_wl_past_tolerance*}, why: "issue 32: no fault puts one device's W or L just past the LVS setup's tolerance, which LVS alone must fail"}
   - {item: lvs_ports_swapped, kind: fault, built_when: {file: tests/faults/lvs_ports_swapped*}, why: "issue 32: no fault swaps two ports in a .subckt line, which LVS alone must fail"}
-  - {item: osc_period, kind: row, built_when: {row: osc_period}, why: "issue 28: the oscillator's period and its spread (H13) have no spec row and no bench of the oscillator alone"}
   - {item: reset_assert_delay, kind: row, built_when: {row: reset_assert_delay}, why: "issue 30: no row holds the delay from VDD 5 % below the falling trip to rst_n below 0.3 V, and deep dips are missed today"}
   - {item: sclk_max, kind: row, built_when: {row: sclk_max}, why: "issue 34: the fastest serial clock through the pad level shifters is unknown: no bench drives the serial port at transistor level"}
   - {item: vddl_min_run, kind: row, built_when: {row: vddl_min_run}, why: "issue 23: the controller's real load on vddl has never been simulated"}
   - {item: vddl_droop, kind: row, built_when: {row: vddl_droop}, why: "issue 23: the controller's real load on vddl has never been simulated"}
+cases:
+  - {case: bench_clock_equivalence/dips_depths.csv, measured: "31 events against the full block's 29: an extra cmp pulse at 487.5 us (an enrolment decision at 3.3 V); the first difference at event 20", why: "issue 28: the bench-clock run differs from the full block where the comparator sits near balance (an enrolment decision, VDD below the bias start-up); the oscillator's pulses, absent with the bench clock, are the likely cause, not yet shown (its period alone moves by 0.4 % from VDD 3.3 to 1.6 V)"}
+  - {case: bench_clock_equivalence/ramp_noise.csv, measured: "good rises at 40.93 us against 39.89 us (1.04 us)", why: "issue 28: the bench-clock run differs from the full block where the comparator sits near balance (an enrolment decision, VDD below the bias start-up); the oscillator's pulses, absent with the bench clock, are the likely cause, not yet shown (its period alone moves by 0.4 % from VDD 3.3 to 1.6 V)"}
+  - {case: bench_clock_equivalence/ramp_nonmono.csv, measured: "19 events against 15: an extra good pulse at VDD 1.44 V (78 us)", why: "issue 28: the bench-clock run differs from the full block where the comparator sits near balance (an enrolment decision, VDD below the bias start-up); the oscillator's pulses, absent with the bench clock, are the likely cause, not yet shown (its period alone moves by 0.4 % from VDD 3.3 to 1.6 V)"}
+  - {case: bench_clock_equivalence/ramp_plateau_2v95.csv, measured: "cmp and good rise 1.57 us and 1.61 us late (593.6 us)", why: "issue 28: the bench-clock run differs from the full block where the comparator sits near balance (an enrolment decision, VDD below the bias start-up); the oscillator's pulses, absent with the bench clock, are the likely cause, not yet shown (its period alone moves by 0.4 % from VDD 3.3 to 1.6 V)"}
+  - {case: bench_clock_equivalence/ramp_slow_1ms.csv, measured: "cmp and good 1.7 us late at 634 us and 12.8 us late at 878 us (enrolment decisions at VDD 2.9 V)", why: "issue 28: the bench-clock run differs from the full block where the comparator sits near balance (an enrolment decision, VDD below the bias start-up); the oscillator's pulses, absent with the bench clock, are the likely cause, not yet shown (its period alone moves by 0.4 % from VDD 3.3 to 1.6 V)"}
+  - {case: model_vs_cosim/dips_depths.csv, measured: "model good edges 19.72 us up, 480.07 us down, 486.19 us up, 585.05 us down, 606.19 us up; the block (full and bench clock) 20.3 us up, 609.7 us up", why: "issue 30: the behavioural model (blocks/purse_sup3v3/views/purse_sup3v3.v) follows the trip, and the block does not: below the trip and in its enrolment the block's power-good differs (its states below the trip are undefined); the model is held against the block once issue 30 defines them"}
+  - {case: model_vs_cosim/ramp_plateau_2v95.csv, measured: "model good rises at 1040.3 us; the block's good does not rise outside its enrolment", why: "issue 30: the behavioural model (blocks/purse_sup3v3/views/purse_sup3v3.v) follows the trip, and the block does not: below the trip and in its enrolment the block's power-good differs (its states below the trip are undefined); the model is held against the block once issue 30 defines them"}
+  - {case: model_vs_cosim/ramp_slow_1ms.csv, measured: "model good rises at 937.0 us; the block's good does not rise outside its enrolment", why: "issue 30: the behavioural model (blocks/purse_sup3v3/views/purse_sup3v3.v) follows the trip, and the block does not: below the trip and in its enrolment the block's power-good differs (its states below the trip are undefined); the model is held against the block once issue 30 defines them"}

@@ -4,9 +4,15 @@
 - every tests/cases profile of the set has a tight fixture made with ramp.TIGHT;
 - the comparison fails just past each of its limits (an edge 1 us or 0.5 % off,
   V_CE 5 mV off, an event missing or swapped) and passes just inside;
-- the short campaign's co-simulated start-up at mos_tt (ramp_fast_10us.csv with
-  today's ./purse ramp settings) is equivalent to its tight fixture.
-The other profiles are compared by `make cosim-equiv` (tens of CPU-minutes).
+- the short campaign's co-simulated start-up at mos_tt (ramp_fast_10us_800us.csv with
+  today's ./purse ramp settings) is equivalent to its tight fixture;
+- the bench clock (./purse ramp --clock bench: the oscillator disabled, a digital clock
+  copying it) on every profile of the set, run by the short campaign, has the full
+  block's event sequence with each edge within 1 us (no relative allowance), and that
+  comparison fails just past 1 us on each side; a profile that fails it is a listed
+  miss (the unmet list's `cases`), and a listed one that passes fails the test.
+The other profiles with the block's own oscillator are compared by `make cosim-equiv`
+(tens of CPU-minutes).
 """
 import copy
 import json
@@ -14,7 +20,10 @@ import os
 
 import pytest
 
-from purse import campaign, cosim_equiv as ce, ramp
+from purse import campaign, cosim_equiv as ce, ramp, spec as specmod, unmet
+
+SPEC = specmod.load(os.path.join(ce.ROOT, "spec", "purse_sup3v3.yaml"))
+CHECK = "bench_clock_equivalence"
 
 
 def fixture(profile):
@@ -80,7 +89,50 @@ def test_startup_equivalent_to_tight():
     except RuntimeError as e:
         pytest.fail(str(e))
     res = json.load(open(os.path.join(campaign.out_dir(False), "startup_mos_tt.json")))
-    ref = fixture(os.path.join(ce.CASES, "ramp_fast_10us.csv"))
-    assert os.path.basename(res["profile"]) == "ramp_fast_10us.csv" and res["trim"] == ref["trim"]
+    ref = fixture(os.path.join(ce.CASES, "ramp_fast_10us_800us.csv"))
+    assert os.path.basename(res["profile"]) == "ramp_fast_10us_800us.csv" and res["trim"] == ref["trim"]
     assert ce.compare(ref, res) == []
     assert res["sim_ms_per_cpu_s"] > 0 and res["cpu_s"] >= res["cpu_s_last_set"] > 0
+
+
+def test_bench_clock_equivalent_to_full_block():
+    """Every profile of the set co-simulated with the bench clock (the short campaign's
+    equiv_<profile>_mos_tt.json) against the full block's tight fixture: the same
+    rst_n / good / cmp / por_n / rst_rel / id_valid sequence, each edge within 1 us."""
+    try:
+        campaign.results(full=False)
+    except RuntimeError as e:
+        pytest.fail(str(e))
+    od = campaign.out_dir(False)
+    results = {}
+    for p in ce.profiles():
+        res = json.load(open(ce.bench_path(p, od)))
+        assert res["bench_clock"]["period"] > 0 and res["options"], p
+        results[os.path.basename(p)] = "; ".join(ce.compare_bench(fixture(p), res))
+    print("\n".join(f"{k}: {v or 'equivalent'}" for k, v in results.items()))
+    probs = unmet.case_problems(CHECK, results, unmet.load_cases(SPEC))
+    assert not probs, "\n".join(probs)
+
+
+def test_listed_cases_are_held():
+    """A profile that fails unlisted, and a listed one that passes, are each one problem."""
+    cases = [{"case": f"{CHECK}/a.csv", "measured": "x", "why": "a b c"}]
+    assert unmet.case_problems(CHECK, {"a.csv": "off by 2 us", "b.csv": ""}, cases) == []
+    assert len(unmet.case_problems(CHECK, {"a.csv": "", "b.csv": ""}, cases)) == 1
+    assert len(unmet.case_problems(CHECK, {"a.csv": "x", "b.csv": "off"}, cases)) == 1
+    assert len(unmet.case_problems(CHECK, {"b.csv": ""}, cases)) == 1          # a listed input gone
+
+
+def test_bench_edge_limit_just_past():
+    """1 us on each side, whatever the edge's time (no 0.5 % allowance)."""
+    ref = fixture(os.path.join(ce.CASES, "ramp_slow_1ms.csv"))
+    i = next(k for k, e in enumerate(ref["events"]) if e["signal"] == "cmp" and e["value"] == 0 and e["t"] > 100e-6)
+    t = ref["events"][i]["t"]                   # 633 us: 0.5 % would allow 3.2 us
+    for sign in (1, -1):
+        run = copy.deepcopy(ref)
+        run["events"][i]["t"] = t + sign * (ce.BENCH_EDGE - 1e-9)
+        assert ce.compare_bench(ref, run) == []
+        run["events"][i]["t"] = t + sign * (ce.BENCH_EDGE + 1e-9)
+        probs = ce.compare_bench(ref, run)
+        assert len(probs) == 1 and "cmp" in probs[0], probs
+    assert ce.compare(ref, run) == []          # inside the full ladder's 0.5 % there

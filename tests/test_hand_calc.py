@@ -53,6 +53,10 @@ def test_hand_calc_gives_the_spec_numbers():
     assert v["trip accuracy over mismatch, predicted: linear sum + 3 sigma"] > r["trip_accuracy"]["max"]
     assert v["static total"] <= r["iq_3v3"]["max"]
     assert v["stretch 8000 periods"] == pytest.approx(r["reset_stretch"]["typ"])
+    assert v["period"] == pytest.approx(r["osc_period"]["typ"])
+    assert v["period min (140 ms / 8000)"] == pytest.approx(r["osc_period"]["min"])
+    assert v["period max (280 ms / 8000)"] == pytest.approx(r["osc_period"]["max"])
+    assert v["period change over VDD 3.1 .. 3.6 V"] <= r["osc_period_vdd"]["typ"]
     assert v["time at 17 periods/decision"] <= r["enrol_time"]["max"]
     assert r["glitch_filter_time"]["min"] < v["t = C dV / I"] < r["glitch_filter_time"]["max"]
     assert v["repeat-read HD = P/5 * bits per step"] <= r["hd_repeat"]["max"]

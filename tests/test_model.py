@@ -418,19 +418,29 @@ def check_vs_cosim(gen, path, d):
 
 
 def test_model_vs_cosim(gen):
-    """Against the short campaign's co-simulated start-up at mos_tt (purse.bench_startup:
-    ramp_fast_10us.csv with the controller; make benches-short, run by make test first)
-    and every other ./purse ramp JSON of a tests/cases profile found under build/."""
+    """Against every co-simulation of a tests/cases profile at mos_tt the short campaign made
+    (make benches-short, run by make test first: the start-up with the block's own oscillator,
+    ramp_fast_10us_800us.csv, and every profile of the equivalence set on the bench clock)
+    and against the full block's tight fixtures (tests/fixtures/cosim_tight). A profile on
+    which the model disagrees is a listed miss (the unmet list's `cases`, check
+    model_vs_cosim); a listed profile that agrees now fails."""
+    from purse import spec as specmod, unmet
     try:
         campaign.results(full=False)          # present, fresh, no bench failed
     except RuntimeError as e:
         pytest.fail(str(e))
     out = os.path.join(campaign.out_dir(False), "startup_mos_tt.json")
-    found = cosim_jsons()
+    found = [(p, d) for p, d in cosim_jsons() if os.path.dirname(p) == campaign.out_dir(False)]
     assert any(path == out for path, _ in found), found
-    probs = []
+    for p in sorted(glob.glob(os.path.join(ROOT, "tests", "fixtures", "cosim_tight", "*.json"))):
+        found.append((p, json.load(open(p))))
+    results = {}
     for path, d in found:
-        probs += check_vs_cosim(gen, path, d)
+        case = os.path.basename(d["profile"])
+        results[case] = "; ".join(filter(None, [results.get(case, "")] + check_vs_cosim(gen, path, d)))
+    print("\n".join(f"{k}: {v or 'agrees'}" for k, v in sorted(results.items())))
+    spec = specmod.load(os.path.join(ROOT, "spec", "purse_sup3v3.yaml"))
+    probs = unmet.case_problems("model_vs_cosim", results, unmet.load_cases(spec))
     assert not probs, "\n".join(probs)
 
 

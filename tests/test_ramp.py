@@ -5,10 +5,7 @@ Bad input: one-line error on stderr, exit 2, no traceback (no simulation).
 One real short co-simulation (purse_sup3v3_ana + controller .so) of
 tests/cases/ramp_fast_10us.csv at mos_tt: rst_n held low through the ramp,
 por_n / good rise above the right VDD, vce_max below BV_CEO.
-The rows of the co-simulation ramp bench (purse.bench_ramp: ramps, glitch window,
-stretch, enrolment, running current) are not measured in CI yet (its speed): they
-must be on the unmet list as `not measured`, so that the day the bench lands the
-list shrinks.
+The supply-profile rows (purse.bench_ramp) are held by tests/test_supply.py.
 Run: build/venv/bin/python -m pytest tests/test_ramp.py
 """
 import json
@@ -156,20 +153,3 @@ def test_fast_ramp_events(fast_run):
     assert all(e["value"] == 0 for e in by("rst_rel"))
     assert 0.3 < res["vce_max"] <= SPEC["rows"]["vce_max"]["max"]
     assert res["hbts"] >= 10
-
-
-# ------------------------------------------------------------ bench rows
-BENCH_ROWS = ["ramp_rise_fast", "ramp_rise_slow", "glitch_filter_time", "reset_stretch", "enrol_time",
-              "iq_run_3v3"]
-
-
-def test_bench_rows_listed_not_measured():
-    """The co-simulation bench's rows are held nowhere yet: each is on the unmet list as
-    `not measured` at every required corner (tests/test_unmet.py then fails the day a run
-    measures one, until the list says what was measured)."""
-    from purse import spec as specmod, unmet
-    spec = specmod.load(os.path.join(ROOT, "spec", "purse_sup3v3.yaml"))
-    listed = {(e["row"], e["corner"]): e["measured"] for e in unmet.load(spec) if e["view"] == "schematic"}
-    for row in BENCH_ROWS:
-        for c in spec["rows"][row]["corners"]:
-            assert listed.get((row, c)) == unmet.NOT_MEASURED, (row, c, listed.get((row, c)))

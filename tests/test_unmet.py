@@ -93,9 +93,9 @@ def test_built_item_fails(spec, tmp_path):
     probs = unmet.item_problems(s, items)
     assert len(probs) == 1 and probs[0].startswith("liberty (view)") and "purse_sup3v3_typ.lib" in probs[0], probs
     lib.unlink()
-    s["rows"]["osc_period"] = dict(s["rows"]["hysteresis"])
+    s["rows"]["sclk_max"] = dict(s["rows"]["hysteresis"])
     probs = unmet.item_problems(s, items)
-    assert len(probs) == 1 and probs[0].startswith("osc_period (row)"), probs
+    assert len(probs) == 1 and probs[0].startswith("sclk_max (row)"), probs
 
 
 def test_synthetic_run_agrees(spec, entries):
@@ -186,10 +186,10 @@ def test_listed_figure_not_a_number_fails(spec, entries):
 
 def test_not_measured_entry_that_is_measured_fails(spec, entries):
     data = synthetic(spec, entries)
-    data["measurements"].append(_m("glitch_filter_time", "mos_tt", 25.0, "us"))      # a miss, now measured
+    data["measurements"].append(_m("hd_inter", "mc_die", 60.0, "%"))                 # a miss, now measured
     probs = unmet.reconcile(unmet.records(spec, data), entries)
     assert len(probs) == 1 and "write the value" in probs[0], probs
-    data["measurements"][-1]["value"] = 8.0                                            # a pass
+    data["measurements"][-1]["value"] = 50.0                                           # a pass
     probs = unmet.reconcile(unmet.records(spec, data), entries)
     assert len(probs) == 1 and "passes now" in probs[0], probs
 
@@ -245,6 +245,11 @@ def _oor(u, measured=None, **kw):
      "attempt 3 needs commit"),
     (lambda d: _oor(d["unmet"], measured="-0.9..1.1"), "not the best of its attempts"),
     (lambda d: _oor(d["unmet"], measured="not measured"), "best measured value"),
+    (lambda d: d["cases"][0].update(case="no_slash"), "check/input"),
+    (lambda d: d["cases"][0].pop("why"), "keys"),
+    (lambda d: d["cases"][0].update(measured=""), "measured"),
+    (lambda d: d["cases"].append(dict(d["cases"][0])), "listed twice"),
+    (lambda d: d.update(cases="none"), "'cases', a list"),
 ])
 def test_malformed_items_and_out_of_reach(spec, tmp_path, edit, word):
     _malformed(spec, tmp_path, edit, word)
@@ -288,12 +293,14 @@ def test_release_only_with_out_of_reach_figures(spec, tmp_path):
     data["unmet"] = [e for e in data["unmet"] if e["row"] == "trip_accuracy" and e["corner"] == "mc_die"]
     _oor(data["unmet"])
     data["not_built"] = []
+    data["cases"] = []
     p = tmp_path / "oor.yaml"
     p.write_text(yaml.safe_dump(data))
     r = subprocess.run(PY + ["--list", str(p), "release-check"], capture_output=True, text=True, env=ENV)
     assert r.returncode == 0 and "release allowed" in r.stdout, r.stdout + r.stderr
     assert "out of reach (H6)" in unmet.table(spec, unmet.load(spec, str(p)))
     for edit in (lambda d: d["not_built"].append(yaml.safe_load(open(LIST))["not_built"][0]),
+                 lambda d: d["cases"].append(yaml.safe_load(open(LIST))["cases"][0]),
                  lambda d: d["unmet"][0].pop("out_of_reach")):
         bad = copy.deepcopy(data)
         edit(bad)

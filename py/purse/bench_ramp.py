@@ -1,44 +1,51 @@
-"""Co-simulation ramp bench of purse_sup3v3 (purse_sup3v3_ana at transistor level +
-the controller RTL in XSPICE d_cosim, py/purse/ramp.py) at one spec corner.
+"""Supply-profile benches of purse_sup3v3: the transistor-level analog top with the
+controller RTL in d_cosim (purse.ramp), clocked by the bench clock (the block's
+oscillator disabled, a digital clock copying it: purse.bench_osc), at one spec corner.
 
-Rows written to build/purse_sup3v3/benches/ramp_<corner>.json:
-  ramp_rise_fast (us), ramp_rise_slow (ms), glitch_filter_time (us),
-  reset_stretch (ms), vce_max (V, one record per run), and an "info" record.
+Two benches, one result file each (supply_<bench>_<corner>.json), so that a campaign
+runs them side by side:
 
-Cost: 250-770 CPU-seconds per simulated ms at the settings that complete
-(docs/benches.md, "Co-simulation: speed and robustness, measured"): the
-8000-period stretch (200 ms) and the 45 ms enrolment cannot be simulated in CI.
-The two forms:
+  rise    a 10 us linear ramp 0 -> 3.3 V, judged (judge_release): rst_n <= 0.3 V until
+          its release, exactly one release, VDD above trip_rise min there, and the
+          release one stretch (N periods, +-1) after `good` rises; then a brown-out
+          (300 us at 2.85 V, 100 ns edges) and VDD back through trip_rise -> rst_n's
+          release, N periods later. Rows: ramp_rise_fast (the fastest correct ramp
+          with no failing ramp slower than it: in CI the 10 us ramp; the full form
+          bisects to 3, 1 or 5 us, or to 30 and 100 us when 10 us fails),
+          reset_stretch (the measured stretch + the remaining 8000 - N periods of the
+          oscillator bench's period; the full form also runs the 8000 periods
+          directly), enrol_time (good rising above trip_rise min -> id_valid, counted
+          in periods and held against the controller's count enrol_periods(); in CI
+          at DEC_CYCLES 1, composed to the 1801 periods of DEC_CYCLES 16; the full
+          form measures DEC_CYCLES 16 directly).
+  slow    one linear ramp of SLOW_CI (CI, named so) or 100 ms (full form), judged as
+          above: ramp_rise_slow.
+  glitch  rectangular dips 3.3 V -> 2.85 V (5 % below trip_fall typ), 100 ns edges, in
+          two rounds: a train of GLITCH_COARSE widths, then FINE_N widths inside the
+          bracket the first found. Caught = the analog `good` falls (the controller's
+          rst_rel = good & ... drops with it combinationally, and rst_n follows through
+          the output stage: its delay is the reset_assert_delay row's). The
+          controller's `good` input is tied low at bench level, so it holds the
+          stretch state: no enrolment, DAC at the trim store, hysteresis on.
+          glitch_filter_time = the middle of the last bracket.
 
-  --short (CI): a 300 us run of the 10 us ramp and a 1.3 ms run of a 1 ms
-    ramp with the real controller (timing as built: the ID is not valid
-    before ~45 ms, so rst_n is not released in these runs: "correct" here =
-    rst_n <= 0.3 V all the way, por_n and `good` rise; `good` high below
-    trip_rise min is reported as a WARNING in the conditions); three dip
-    trains in parallel (widths 2..170 us, 3.3 -> 2.85 V, 100 ns edges) with
-    the controller's `good` input tied low at bench level so that the
-    controller stays out of its enrolment and the DAC / hysteresis are in
-    their normal (trim-store) state; reset_stretch composed from measured
-    parts: dip end (VDD back at 3.3 V) -> `good` rise delay + the
-    STRETCH_CYCLES-th clock edge with the clock period measured in the same
-    runs (cnt_done rises on the N-th clk edge after good: N - 1 .. N
-    periods), value = delay + (N - 0.5) T +- T/2.
-  full (make): in addition the 3 us ramp, the 100 ms ramp (many hours), a
-    bisection run of the dip width, and a power-up + brown-out run with the
-    controller built with DEC_CYCLES = 1 and STRETCH_CYCLES = 300 that
-    releases rst_n, is pulled down by a 40 us dip and released again: its
-    measured dip-end -> release time is extrapolated to 8000 periods with the
-    measured clock period (replaces the composed short-form value).
+Shortened timing (RTL parameters of the controller build, stated in each row's
+conditions): STRETCH_CYCLES N = 300 and DEC_CYCLES 1 (the enrolment, 226 periods,
+ends inside the stretch, so the release comes one stretch after `good`).
 
-    python -m purse.bench_ramp --corner mos_tt [--short] [--workers N] [--out DIR]
-    python -m purse.bench_ramp --ci            # short form at mos_tt, mos_ss, mos_ff in parallel
+Rows that count clock periods may use the bench clock (all of these); anything that
+depends on the oscillator's own supply current or start-up may not: iq_run_3v3 and the
+oscillator rows come from purse.bench_startup (the block's own oscillator) and
+purse.bench_osc.
+
+    python -m purse.bench_ramp --corner mos_tt --bench rise [--full] [--out DIR]
 """
 import argparse
 import json
+import math
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import yaml
@@ -53,6 +60,24 @@ EDGE = 0.1e-6
 DIP_V = 2.85
 V_HI = 3.3
 STRETCH = ramp.DEFAULTS["STRETCH_CYCLES"]
+N_SHORT = 300                 # STRETCH_CYCLES of the shortened runs
+DEC_SHORT = 1
+N_ENROL = 2000                # STRETCH_CYCLES of the 10 us run: the enrolment as built (1801 periods) fits
+DEC_ENROL = ramp.DEFAULTS["DEC_CYCLES"]
+SLOW_CI, SLOW_FULL = 10e-3, 100e-3
+FAST_MAX = 1e-3               # the ramps ramp_rise_fast is judged over (its bisection set)
+BROWNOUT_W = 300e-6           # the brown-out before the stretch measurement (caught at every corner)
+SETTLE = 200e-6               # after a ramp's end before `good` is expected high
+# tmax: the profile's corners are breakpoints of its PWL source (the solver lands on each and
+# restarts with a small step), so 5 us bounds only the quiet spans; a run that aborts with every
+# option set there is run again at 1 us (ramp.TMAX_BENCH_LADDER)
+TMAX_LADDER = ramp.TMAX_BENCH_LADDER
+# a dip train has no quiet span: 1 us from the start (at mos_ss a 5 us try ran long and aborted)
+TMAX_ACTIVE = ramp.TMAX
+GLITCH_COARSE = [2e-6, 5e-6, 10e-6, 20e-6, 40e-6, 80e-6]
+FINE_N = 5
+GAP = 100e-6                  # VDD at 3.3 V after each dip before the next
+BENCHES = ("rise", "glitch")
 
 
 def spec_rows():
@@ -71,8 +96,20 @@ def ramp_profile(trise, hold):
     return [(0.0, 0.0), (trise, V_HI), (trise + hold, V_HI)]
 
 
-def dip_train(widths, t_first=150e-6, gap=50e-6, depth=DIP_V):
-    """Profile and [(start, end of the flat bottom, width)] of rectangular dips."""
+def with_brownout(profile, t0, width=BROWNOUT_W, hold=0.0, depth=DIP_V):
+    """profile (ending at V_HI) + a rectangular dip at t0, then V_HI for `hold`; and the
+    time VDD passes the dip's return-edge midpoint."""
+    pts = list(profile)
+    assert pts[-1][0] <= t0 and pts[-1][1] == V_HI
+    if pts[-1][0] < t0:
+        pts.append((t0, V_HI))
+    t1 = t0 + EDGE + width
+    pts += [(t0 + EDGE, depth), (t1, depth), (t1 + EDGE, V_HI), (t1 + EDGE + hold, V_HI)]
+    return pts, t1 + EDGE / 2
+
+
+def dip_train(widths, t_first=150e-6, gap=GAP, depth=DIP_V):
+    """Profile and [(start, end, width)] of rectangular dips (width = flat bottom)."""
     pts = [(0.0, 0.0), (20e-6, V_HI)]
     t = t_first
     dips = []
@@ -85,52 +122,49 @@ def dip_train(widths, t_first=150e-6, gap=50e-6, depth=DIP_V):
 
 
 # ----------------------------------------------------------- judgements
-def judge_ramp(res, d, trip_rise_min, need_release):
-    """(correct, notes) of a power-up run."""
+def judge_release(d, trip_rise_min, n, period, t_from=0.0, t_to=None):
+    """(correct, notes, t_release, t_good) of a power-up in the window [t_from, t_to):
+    rst_n <= 0.3 V until its release, exactly one release, VDD above trip_rise min there,
+    and the release (N - 1 .. N + 1) periods + 20 us after `good`'s last rise before it."""
     t, vdd, rn = d["time"], d["v(vdd)"], d["v(rst_n)"]
+    m = (t >= t_from) & (t < (t_to if t_to is not None else np.inf))
+    t, vdd, rn, good = t[m], vdd[m], rn[m], d["v(good)"][m] > VL / 2
     st = ramp.rst_n_state(rn, vdd)
-    rel = np.nonzero(st)[0]
+    ups = np.nonzero(st[1:] & ~st[:-1])[0] + 1
+    downs = np.nonzero(~st[1:] & st[:-1])[0] + 1
     notes = []
+    if st[0]:
+        return False, ["rst_n high at the start of the window"], None, None
+    if not len(ups):
+        return False, ["rst_n never released"], None, None
+    i = ups[0]
+    # the release edge itself starts where rst_n last left 0.3 V before the Schmitt decision
+    low = np.nonzero(rn[:i] <= 0.3)[0]
+    j = int(low[-1]) + 1 if len(low) else 0
+    peak = float(np.max(rn[:j])) if j else float(rn[0])
     ok = True
-    upto = rel[0] if len(rel) else len(t)
-    peak = float(np.max(rn[:max(upto, 1)]))
     if peak > 0.3:
         ok = False
-        notes.append(f"rst_n glitch {peak:.3f} V before release")
-    # `good` is not the spec criterion (rst_n is), but a `good` pulse below the
-    # trip would start the stretch count: reported as a warning
-    good = d["v(good)"] > VL / 2
-    ed = np.nonzero(good[1:] != good[:-1])[0] + 1
-    if not good.any():
+        notes.append(f"rst_n reaches {peak:.3f} V before its release")
+    if len(ups) > 1 or len(downs):
         ok = False
-        notes.append("good never rises")
-    for i in ed:
-        if good[i] and vdd[i] < trip_rise_min:
-            j = next((k for k in ed if k > i), None)
-            notes.append(f"WARNING: good high at VDD {vdd[i]:.3f} V (below trip_rise min {trip_rise_min} V, "
-                         f"vddl {d['v(vddl)'][i]:.3f} V) for "
-                         + (f"{(t[j] - t[i]) * 1e6:.2f} us, until VDD {vdd[j]:.3f} V" if j else "the rest of the run"))
-    if good.any():
-        last_rise = max([i for i in ed if good[i]] or [0])
-        notes.append(f"good finally rises at {t[last_rise] * 1e6:.2f} us, VDD {vdd[last_rise]:.4f} V")
-    if not np.any(d["v(por_n)"] > VL / 2):
+        notes.append(f"{len(ups)} releases and {len(downs)} re-assertions with no dip")
+    if vdd[i] < trip_rise_min:
         ok = False
-        notes.append("por_n never rises")
-    if len(rel):
-        vr = float(vdd[rel[0]])
-        notes.append(f"rst_n released at {t[rel[0]] * 1e3:.4f} ms, VDD {vr:.4f} V")
-        if vr < trip_rise_min:
-            ok = False
-            notes.append("released below trip_rise min")
-        if np.any(~st[rel[0]:]):
-            ok = False
-            notes.append("rst_n falls again after release with no dip")
-    elif need_release:
+        notes.append(f"released at VDD {vdd[i]:.4f} V, below trip_rise min {trip_rise_min} V")
+    g_up = [k for k in np.nonzero(good[1:] & ~good[:-1])[0] + 1 if k < i]
+    if not g_up:
+        return False, notes + ["good never rises before the release"], float(t[i]), None
+    tg = float(t[g_up[-1]])
+    dt = float(t[i]) - tg
+    lo, hi = (n - 1) * period, (n + 1) * period + 20e-6
+    notes.append(f"released at {t[i] * 1e3:.4f} ms, VDD {vdd[i]:.4f} V, {dt / period:.2f} periods after good "
+                 f"rose at {tg * 1e3:.4f} ms (VDD {vdd[g_up[-1]]:.4f} V)")
+    if not lo <= dt <= hi:
         ok = False
-        notes.append("rst_n never released")
-    else:
-        notes.append("no release in the run (ID not valid yet: release not judged)")
-    return ok, notes
+        notes.append(f"release {dt * 1e3:.4f} ms after good, outside {lo * 1e3:.4f} .. {hi * 1e3:.4f} ms "
+                     f"(N = {n} periods of {period * 1e6:.4f} us)")
+    return ok, notes, float(t[i]), tg
 
 
 def judge_dips(d, dips):
@@ -144,254 +178,305 @@ def judge_dips(d, dips):
     return out
 
 
-def clock_period(d, t_from):
-    ed = [x for x in cross_times(d["time"], d["v(clk)"], VL / 2) if x >= t_from]
-    if len(ed) < 3:
-        return float("nan"), len(ed)
-    return float(np.mean(np.diff(ed))), len(ed)
+def bracket(results):
+    """(longest ignored, shortest caught, monotonic) of [(width, caught)]."""
+    ign = [w for w, c in results if not c]
+    cau = [w for w, c in results if c]
+    if not ign or not cau:
+        return (max(ign) if ign else None), (min(cau) if cau else None), True
+    return max(ign), min(cau), max(ign) < min(cau)
 
 
-def stretch_delay(d, dips, res_dips):
-    """Times from the end of a caught dip (VDD back at 3.3 V) to `good` rising."""
-    rises = cross_times(d["time"], d["v(good)"], VL / 2)
-    out = []
-    for (t0, t1, w), (_, caught) in zip(dips, res_dips):
-        if caught:
-            r = [x for x in rises if x > t1 - EDGE]
-            if r:
-                out.append(r[0] - (t1 - EDGE / 2))
-    return out
+def fastest_correct(tested):
+    """Fastest rise time of {trise: correct} with no failing ramp slower than it (None if none)."""
+    best = None
+    for tr in sorted(tested, reverse=True):          # slowest first
+        if not tested[tr]:
+            break
+        best = tr
+    return best
+
+
+def slowest_correct(tested):
+    """Slowest rise time of {trise: correct} with no failing ramp faster than it (None if none)."""
+    best = None
+    for tr in sorted(tested):                        # fastest first
+        if not tested[tr]:
+            break
+        best = tr
+    return best
+
+
+def compose_stretch(t_direct, n, period, total=STRETCH):
+    """The 8000-period stretch from a run of N periods: the measured time + (8000 - N) periods."""
+    return t_direct + (total - n) * period
 
 
 # ----------------------------------------------------------------- runs
-def run_one(tag, profile, corner, work, **kw):
-    name = f"{tag}"
+def co_run(tag, profile, corner, work, tmax=TMAX_LADDER, **kw):
+    """ramp.simulate with the bench clock and a tmax ladder; the result, or {"_error"}."""
     t0 = time.time()
     try:
-        res = ramp.simulate(profile, corner, workdir=work, name=name, progress=False, **kw)
-        res["wall_s"] = round(time.time() - t0, 1)
-        print(f"bench_ramp: {corner} {tag}: done in {res['wall_s']} s ({res['npts']} points)",
-              file=sys.stderr, flush=True)
-        return res
-    except (ramp.RunError, ramp.InputError) as e:
+        res = ramp.simulate(profile, corner, workdir=work, name=tag, progress=False, clock="bench",
+                            tmax=tmax, **kw)
+    except ramp.RunError as e:
         print(f"bench_ramp: {corner} {tag}: FAILED {str(e).splitlines()[0]}", file=sys.stderr, flush=True)
         return {"_error": str(e).splitlines()[0], "wall_s": round(time.time() - t0, 1)}
+    res["wall_s"] = round(time.time() - t0, 1)
+    print(f"bench_ramp: {corner} {tag}: done, {res['cpu_s']} CPU-s, {res['npts']} points",
+          file=sys.stderr, flush=True)
+    return res
 
 
-# dip widths (flat bottom) in 3 parallel runs.  The bandgap comparator takes
-# ~60 us (tt) to fall after a 3.3 -> 2.85 V step, so the caught widths lie far
-# above the filter's own ~8 us: the widths reach 170 us.
-DIP_GROUPS = [[2e-6, 20e-6, 50e-6, 80e-6, 170e-6], [5e-6, 30e-6, 60e-6, 100e-6],
-              [10e-6, 40e-6, 70e-6, 130e-6]]
+def _info(r):
+    keep = ("wall_s", "cpu_s", "npts", "tmax", "windows", "options", "options_failed", "t_stop", "vce_max",
+            "vce_max_device", "rst_n_max_before_release_V", "stretch_cycles", "dec_cycles", "bench_clock", "_error")
+    out = {k: r.get(k) for k in keep if k in r}
+    if "t_stop" in r and r.get("cpu_s"):
+        out["cpu_s_per_sim_ms"] = round(r["cpu_s"] / (r["t_stop"] * 1e3), 3)
+    return out
 
 
-def glitch_search(corner, work, ex, groups, fine_n):
-    """Dip trains (one run per width group, in parallel), then, in the full form
-    (fine_n > 0), one bisection run inside the bracket found."""
-    futs = []
-    for k, ws in enumerate(groups):
-        prof, dips = dip_train(ws)
-        futs.append((ex.submit(run_one, f"dips{k + 1}", prof, corner, work, ctrl_good="0"), dips))
-    runs = []
-    for f, dips in futs:
-        r = f.result()
-        runs.append((r, dips, None if "_error" in r else judge_dips(r["_wave"], dips)))
-    allres = [x for _, _, rd in runs if rd for x in rd]
-    ign = [w for w, c in allres if not c]
-    cau = [w for w, c in allres if c]
-    if fine_n and ign and cau and max(ign) < min(cau):
-        lo, hi = max(ign), min(cau)
-        fine = [lo + (hi - lo) * (k + 1) / (fine_n + 1) for k in range(fine_n)]
+def _vce(r, base, tag, T):
+    return dict(base, row="vce_max", value=round(r["vce_max"], 4), unit="V", bench=f"supply:{tag}",
+                conditions=f"T={T} C, co-simulation {tag} ({r['t_stop'] * 1e3:.4g} ms, bench clock), every "
+                           f"npn13G2 ({r['hbts']}), worst {r['vce_max_device']}")
+
+
+def enrol_periods(dec):
+    """Clock periods from `good` rising to id_valid, as the controller counts them (its header):
+    one start period, 104 decisions of DEC_CYCLES + 1, 2 x 8 encode periods, DEC_CYCLES settle."""
+    return 1 + 104 * (dec + 1) + 16 + dec
+
+
+def enrol_time(d, trip_rise_min):
+    """(good's first rise above trip_rise min, id_valid's first rise after it) of a power-up."""
+    t, vdd = d["time"], d["v(vdd)"]
+    gr = [x for x in cross_times(t, d["v(good)"], VL / 2) if np.interp(x, t, vdd) >= trip_rise_min]
+    iv = [x for x in cross_times(t, d["v(id_valid_l)"], VL / 2) if gr and x > gr[0]]
+    return (gr[0] if gr else None), (iv[0] if iv else None)
+
+
+def bench_rise(corner, clk, work, rows, full=False):
+    T, per = clk["temp_C"], clk["period"]
+    trmin = rows["trip_rise"]["min"]
+    base = {"corner": corner}
+    runs, judged, meas = {}, {}, []
+    info = {"stretch": {}}
+
+    def one(tr, n=N_SHORT, dec=DEC_SHORT, brownout=False):
+        hold = SETTLE + (n + 3) * per
+        prof = ramp_profile(tr, hold)
+        # the clock is landed on from the start to the enrolment's end and around each release
+        # (and the brown-out): the spans between are quiet (bench_clock_text)
+        win = [(0.0, tr + SETTLE + (enrol_periods(dec) + 10) * per),
+               (tr + (n - 20) * per, tr + hold)]
+        t_back = None
+        if brownout:
+            prof, t_back = with_brownout(prof, prof[-1][0], hold=hold)
+            win += [(t_back - BROWNOUT_W - 20e-6, t_back + SETTLE + 10 * per),
+                    (t_back + (n - 20) * per, t_back + hold)]
+        tag = f"rise_{tr * 1e6:g}us" if tr < 1e-3 else f"rise_{tr * 1e3:g}ms"
+        r = co_run(tag, prof, corner, work, stretch=n, dec=dec, windows=win)
+        runs[tag] = r
+        if "_error" in r:
+            judged[tr] = (False, [f"aborted: {r['_error'][-160:]}"])
+            return r, t_back
+        t_to = prof[-1][0] if not brownout else t_back - EDGE / 2 - BROWNOUT_W - EDGE     # the dip's start
+        ok, notes, _, _ = judge_release(r["_wave"], trmin, n, per, t_to=t_to)
+        judged[tr] = (ok, notes)
+        return r, t_back
+
+    # 10 us, then a brown-out and the stretch after it: in CI with the shortened controller (its
+    # enrolment at DEC_CYCLES 1 ends inside a stretch of N_SHORT periods); in the full form with
+    # the enrolment as built (DEC_CYCLES 16) inside a stretch of N_ENROL periods
+    n10, dec10 = (N_ENROL, DEC_ENROL) if full else (N_SHORT, DEC_SHORT)
+    r10, t_back = one(10e-6, n=n10, dec=dec10, brownout=True)
+    if full:                                    # bisection towards faster ramps (make)
+        order = [3e-6, 1e-6] if judged[10e-6][0] else [30e-6, 100e-6]
+        for tr in order:
+            one(tr)
+            if judged[10e-6][0] and not judged[tr][0]:
+                if tr == 3e-6:
+                    one(5e-6)
+                break
+            if not judged[10e-6][0] and judged[tr][0]:
+                break
+    # the slow ramp (SLOW_CI in CI, 100 ms in the full form)
+    ts = SLOW_FULL if full else SLOW_CI
+    one(ts)
+    # ramp_rise_fast over the fast ramps (its bisection set, below 1 ms); ramp_rise_slow over every
+    # tested ramp (a correct fast ramp is the slowest correct one when the slow ramp fails)
+    best = fastest_correct({tr: j[0] for tr, j in judged.items() if tr < FAST_MAX})
+    slow = slowest_correct({tr: j[0] for tr, j in judged.items()})
+    tested = "; ".join((f"{tr * 1e6:g} us: " if tr < 1e-3 else f"{tr * 1e3:g} ms: ") + ("correct" if ok else "NOT correct (" + "; ".join(
+        n for n in notes if not n.startswith("released at")) + ")") for tr, (ok, notes) in sorted(judged.items()))
+    cond = (f"T={T} C, trim {ramp.DEFAULTS['TRIM_INIT']}, linear 0 -> {V_HI} V; bench clock {per * 1e6:.4f} us "
+            f"(purse.bench_osc); 10 us with the controller built with STRETCH_CYCLES {n10}, DEC_CYCLES {dec10} "
+            f"(its enrolment ends inside the stretch), faster ones with STRETCH_CYCLES {N_SHORT}, DEC_CYCLES "
+            f"{DEC_SHORT}; correct = rst_n <= 0.3 V until one release at VDD > trip_rise min {trmin} V, one "
+            f"stretch (+-1 period) after good; tested {tested}"
+            + ("" if full else "; CI form: the 10 us ramp only, the bisection to faster ramps runs in make"))
+    meas.append(dict(base, row="ramp_rise_fast", value=best * 1e6 if best else float("nan"), unit="us",
+                     bench="supply:rise", conditions=cond))
+    meas.append(dict(base, row="ramp_rise_slow", value=slow * 1e3 if slow else float("nan"), unit="ms",
+                     bench="supply:rise", conditions=cond.replace("correct = ", f"slowest ramp {ts * 1e3:g} ms"
+                     + (" (CI form; the full form runs 100 ms)" if not full else "") + " with STRETCH_CYCLES "
+                     f"{N_SHORT}, DEC_CYCLES {DEC_SHORT}; value = the slowest correct ramp with no failing one "
+                     "faster; correct = ", 1)))
+    # enrolment time of the 10 us run: direct at DEC_CYCLES 16 (full form); in CI the periods counted
+    # at DEC_CYCLES 1, held against the controller's count for it, composed to DEC_CYCLES 16
+    val, econd = float("nan"), "the 10 us run aborted"
+    if "_error" not in r10:
+        tg, tv = enrol_time(r10["_wave"], trmin)
+        if tg is not None and tv is not None:
+            n_meas = (tv - tg) / per
+            n_rtl = enrol_periods(dec10)
+            econd = (f"T={T} C, 10 us ramp to {V_HI} V, bench clock {per * 1e6:.4f} us: good rises above trip_rise "
+                     f"min at {tg * 1e3:.4f} ms -> id_valid at {tv * 1e3:.4f} ms = {n_meas:.1f} periods at "
+                     f"DEC_CYCLES {dec10} (the controller's most: {n_rtl}; a pedestal trial above the search "
+                     f"limit takes one period instead of DEC_CYCLES + 1)")
+            if not n_rtl - 16 * dec10 - 1 <= n_meas <= n_rtl + 1:
+                econd += ": NOT the controller's count"
+            elif full:
+                val = (tv - tg) * 1e3
+            else:
+                val = enrol_periods(DEC_ENROL) * per * 1e3
+                econd += (f"; value for DEC_CYCLES {DEC_ENROL} (as built): the controller's most, "
+                          f"{enrol_periods(DEC_ENROL)} periods x {per * 1e6:.4f} us")
+        else:
+            econd = f"no id_valid after good ({tg}, {tv})"
+    meas.append(dict(base, row="enrol_time", value=round(val, 4) if val == val else val, unit="ms",
+                     bench="supply:rise_10us", conditions=econd))
+    # reset stretch after the brown-out of the 10 us run
+    st_val, st_cond = float("nan"), "the 10 us run aborted"
+    if "_error" not in r10:
+        ok2, notes2, t_rel2, t_g2 = judge_release(r10["_wave"], trmin, n10, per, t_from=t_back)
+        if t_rel2 is not None and ok2:
+            direct = t_rel2 - t_back
+            st_val = compose_stretch(direct, n10, per) * 1e3
+            info["stretch"] = {"direct_s": direct, "good_delay_s": t_g2 - t_back, "n": n10, "period_s": per,
+                               "composed_n_s": (t_g2 - t_back) + n10 * per}
+            st_cond = (f"T={T} C, after a brown-out ({BROWNOUT_W * 1e6:g} us at {DIP_V} V, ID valid): VDD back "
+                       f"through trip_rise -> rst_n release {direct * 1e3:.4f} ms with STRETCH_CYCLES {n10} "
+                       f"(bench clock), + (8000 - {n10}) x {per * 1e6:.4f} us (the oscillator bench's period)")
+        else:
+            st_cond = "after the brown-out: " + "; ".join(notes2)
+    meas.append(dict(base, row="reset_stretch", value=round(st_val, 4) if st_val == st_val else st_val, unit="ms",
+                     bench="supply:rise_10us", conditions=st_cond))
+    if full and info["stretch"]:
+        # the direct 8000-period stretch (make): power-up, release, brown-out, release
+        hold8 = SETTLE + (STRETCH + 3) * per
+        prof, tb = with_brownout(ramp_profile(10e-6, hold8), 10e-6 + hold8, hold=hold8)
+        win = [(0.0, 10e-6 + SETTLE + (enrol_periods(DEC_ENROL) + 10) * per),
+               (10e-6 + (STRETCH - 20) * per, 10e-6 + hold8), (tb - BROWNOUT_W - 20e-6, tb + SETTLE + 10 * per),
+               (tb + (STRETCH - 20) * per, tb + hold8)]
+        r8 = co_run("stretch8000", prof, corner, work, stretch=STRETCH, dec=DEC_ENROL, windows=win)
+        runs["stretch8000"] = r8
+        if "_error" not in r8:
+            ok8, n8, t8, _ = judge_release(r8["_wave"], trmin, STRETCH, per, t_from=tb)
+            info["stretch"]["direct_8000_s"] = (t8 - tb) if t8 is not None else None
+            info["stretch"]["direct_8000_notes"] = n8
+            if ok8:
+                meas[-1] = dict(meas[-1], value=round((t8 - tb) * 1e3, 4), bench="supply:stretch8000",
+                                conditions=f"T={T} C, after a brown-out ({BROWNOUT_W * 1e6:g} us at {DIP_V} V, ID "
+                                           f"valid): VDD back through trip_rise -> rst_n release, STRETCH_CYCLES "
+                                           f"8000 (bench clock {per * 1e6:.4f} us); composed from {n10} "
+                                           f"periods: {st_val:.4f} ms")
+    info["runs"] = {k: _info(v) for k, v in runs.items()}
+    info["judged"] = {f"{tr * 1e6:g}us": {"correct": ok, "notes": n} for tr, (ok, n) in judged.items()}
+    meas += [_vce(r, base, k, T) for k, r in runs.items() if "_error" not in r]
+    return meas, info
+
+
+def bench_glitch(corner, clk, work, rows, full=False):
+    T = clk["temp_C"]
+    base = {"corner": corner}
+    allres, runs, meas = [], {}, []
+    prof, dips = dip_train(GLITCH_COARSE)
+    r = co_run("dips1", prof, corner, work, tmax=TMAX_ACTIVE, ctrl_good="0")
+    runs["dips1"] = (r, dips)
+    if "_error" not in r:
+        allres += judge_dips(r["_wave"], dips)
+    lo, hi, mono = bracket(allres)
+    if lo is not None and hi is not None and mono:
+        fine = [lo + (hi - lo) * (k + 1) / (FINE_N + 1) for k in range(FINE_N)]
         prof2, dips2 = dip_train(fine)
-        r2 = run_one(f"dips{len(groups) + 1}", prof2, corner, work, ctrl_good="0")
-        runs.append((r2, dips2, None if "_error" in r2 else judge_dips(r2["_wave"], dips2)))
-    return runs, True
-
-
-def measure(corner, short=True, workers=4, out_dir=None):
-    rows = spec_rows()
-    trip_rise_min = rows["trip_rise"]["min"]
-    full, cdict = ramp.load_corner(corner)
-    T = cdict["temp_C"]
-    work = os.path.join(ROOT, "build", BLOCK, "benches", f"ramp_{full}_work")
-    out_dir = out_dir or os.path.join(ROOT, "build", BLOCK, "benches")
-    t_start = time.time()
-    ramp.build()                     # build once before the parallel runs
-    fast_set = [10e-6] if short else [3e-6, 10e-6]
-    slow_set = [1e-3] if short else [1e-3, 100e-3]
-    jobs = {}
-    with ThreadPoolExecutor(max_workers=workers) as ex, ThreadPoolExecutor(max_workers=workers) as exg:
-        for tr in fast_set:
-            jobs[f"rise_{tr * 1e6:g}us"] = ex.submit(run_one, f"rise_{tr * 1e6:g}us",
-                                                    ramp_profile(tr, 300e-6 - tr), full, work)
-        for tr in slow_set:
-            jobs[f"rise_{tr * 1e3:g}ms"] = ex.submit(run_one, f"rise_{tr * 1e3:g}ms",
-                                                    ramp_profile(tr, 0.1e-3 + 0.1 * tr), full, work)
-        fg = ex.submit(glitch_search, full, work, exg, DIP_GROUPS, 0 if short else 3)
-        if not short:
-            ramp.build(stretch=300, dec=1)
-            prof = [(0, 0), (20e-6, V_HI), (9e-3, V_HI), (9e-3 + EDGE, DIP_V), (9.04e-3, DIP_V),
-                    (9.04e-3 + EDGE, V_HI), (17.5e-3, V_HI)]
-            jobs["stretch300"] = ex.submit(run_one, "stretch300", prof, full, work, stretch=300, dec=1)
-        res = {k: f.result() for k, f in jobs.items()}
-        gl_runs, _ = fg.result()
-    meas = []
-    info = {"runs": {}, "form": "short (CI)" if short else "full"}
-    base = {"corner": full}
-
-    def runinfo(k, r):
-        info["runs"][k] = {x: r.get(x) for x in ("wall_s", "npts", "runtime_s", "vce_max", "vce_max_device",
-                                                 "rst_n_max_before_release_V", "_error")
-                           if x in r}
-
-    # ---- ramps
-    judged = {}
-    for k, r in res.items():
-        runinfo(k, r)
-        if "_error" in r or k == "stretch300":
-            continue
-        ok, notes = judge_ramp(r, r["_wave"], trip_rise_min, need_release=False)
-        judged[k] = (ok, notes)
-        info["runs"][k]["correct"] = ok
-        info["runs"][k]["notes"] = notes
-    cond_ramp = (f"T={T} C, trim {ramp.DEFAULTS['TRIM_INIT']}, linear 0 -> 3.3 V, real controller (STRETCH_CYCLES 8000, DEC_CYCLES 16), "
-                 f"rst_n 1 pF; correct = rst_n <= 0.3 V until release (no release below trip_rise min "
-                 f"{trip_rise_min} V), por_n and good rise (good high below trip_rise min: a WARNING); release not reached in {'300 us' if short else 'these'} runs "
-                 "(ID valid only after ~45 ms of enrolment)")
-    def tested(keys):
-        out = []
-        for label, k in keys:
-            if k not in judged:
-                out.append(f"{label}: aborted ({info['runs'].get(k, {}).get('_error', '?')[-120:]})")
-                continue
-            ok, notes = judged[k]
-            warn = [n for n in notes if n.startswith("WARNING")]
-            out.append(f"{label}: " + ("correct" if ok else "NOT correct: " + "; ".join(
-                n for n in notes if not n.startswith("good finally"))) + ("; " + "; ".join(warn) if ok and warn else ""))
-        return ", ".join(out)
-
-    fk = [(f"{tr * 1e6:g} us", f"rise_{tr * 1e6:g}us") for tr in fast_set]
-    ok_fast = [tr for tr, (_, k) in zip(fast_set, fk) if judged.get(k, (False,))[0]]
-    meas.append(dict(base, row="ramp_rise_fast", value=(min(ok_fast) * 1e6 if ok_fast else float("nan")),
-                     unit="us", bench="ramp:rise_*us", conditions=cond_ramp + f"; tested {tested(fk)}"))
-    sk = [(f"{tr * 1e3:g} ms", f"rise_{tr * 1e3:g}ms") for tr in slow_set]
-    ok_slow = [tr for tr, (_, k) in zip(slow_set, sk) if judged.get(k, (False,))[0]]
-    meas.append(dict(base, row="ramp_rise_slow", value=(max(ok_slow) * 1e3 if ok_slow else float("nan")),
-                     unit="ms", bench="ramp:rise_*ms",
-                     conditions=cond_ramp + f"; tested {tested(sk)}"
-                     + ("; SHORT FORM: the 100 ms ramp is run by the full form only" if short else "")))
-
-    # ---- glitch filter
-    allres, tclk, delays = [], [], []
-    for k, (r, dips, rd) in enumerate(gl_runs):
-        tag = f"dips{k + 1}"
-        runinfo(tag, r)
-        if "_error" in r or rd is None:
-            continue
-        allres += rd
-        info["runs"][tag]["dips_us_caught"] = [(round(w * 1e6, 3), c) for w, c in rd]
-        tp, n = clock_period(r["_wave"], 100e-6)
-        if n >= 3:
-            tclk.append(tp)
-        delays += stretch_delay(r["_wave"], dips, rd)
-    ign = sorted(w for w, c in allres if not c)
-    cau = sorted(w for w, c in allres if c)
-    gl_cond = (f"T={T} C, trim {ramp.DEFAULTS['TRIM_INIT']}, dips 3.3 -> {DIP_V} V with {EDGE * 1e9:g} ns edges (width = flat bottom), "
-               f"50 us apart; caught = analog `good` falls (rst_rel = good & ... drops combinationally); the "
-               f"controller's good input tied low at bench level (no enrolment: DAC at the trim store, "
-               f"hysteresis on); widths 2..170 us in 3 parallel runs"
-               + ("; " if short else " then a bisection round; "))
-    if ign and cau:
-        lo, hi = max(ign), min(cau)
-        mono = lo < hi
-        val = (lo + hi) / 2 * 1e6 if mono else float("nan")
-        gl_cond += (f"longest ignored {lo * 1e6:.3f} us, shortest caught {hi * 1e6:.3f} us, value = midpoint"
-                    + ("" if mono else " (NOT monotonic: a shorter dip is caught than a longer ignored one)"))
+        r2 = co_run("dips2", prof2, corner, work, tmax=TMAX_ACTIVE, ctrl_good="0")
+        runs["dips2"] = (r2, dips2)
+        if "_error" not in r2:
+            allres += judge_dips(r2["_wave"], dips2)
+    lo, hi, mono = bracket(allres)
+    cond = (f"T={T} C, trim {ramp.DEFAULTS['TRIM_INIT']}, dips 3.3 -> {DIP_V} V, {EDGE * 1e9:g} ns edges, "
+            f"width = flat bottom, {GAP * 1e6:g} us apart; a train of {len(GLITCH_COARSE)} widths "
+            f"{GLITCH_COARSE[0] * 1e6:g} .. {GLITCH_COARSE[-1] * 1e6:g} us, then "
+            f"{FINE_N} inside the bracket; caught = the analog `good` falls; controller's good input tied low "
+            f"(stretch state: DAC at the trim store, hysteresis on), bench clock; ")
+    if lo is not None and hi is not None and mono:
+        val = (lo + hi) / 2 * 1e6
+        cond += f"longest ignored {lo * 1e6:.3f} us, shortest caught {hi * 1e6:.3f} us, value = midpoint"
     else:
         val = float("nan")
-        gl_cond += f"no bracket: ignored {[round(w * 1e6, 2) for w in ign]}, caught {[round(w * 1e6, 2) for w in cau]} us"
+        cond += (f"no monotonic bracket: ignored {sorted(round(w * 1e6, 3) for w, c in allres if not c)}, caught "
+                 f"{sorted(round(w * 1e6, 3) for w, c in allres if c)} us, runs aborted: "
+                 f"{[k for k, (x, _) in runs.items() if '_error' in x]}")
     meas.append(dict(base, row="glitch_filter_time", value=round(val, 4) if val == val else val, unit="us",
-                     bench="ramp:dips", conditions=gl_cond))
+                     bench="supply:glitch", conditions=cond))
+    meas += [_vce(x, base, k, T) for k, (x, _) in runs.items() if "_error" not in x]
+    info = {"runs": {k: dict(_info(x), dips_us_caught=[(round(w * 1e6, 3), c) for w, c in
+                                                       (judge_dips(x["_wave"], dp) if "_error" not in x else [])])
+                     for k, (x, dp) in runs.items()}}
+    return meas, info
 
-    # ---- reset stretch
-    st_val = float("nan")
-    st_cond = ""
-    if tclk and delays:
-        tp = float(np.mean(tclk))
-        dl = float(np.mean(delays))
-        st_val = (dl + (STRETCH - 0.5) * tp) * 1e3
-        st_cond = (f"T={T} C, after a brown-out (dip to {DIP_V} V); composed from measured parts: dip end -> "
-                   f"good rise {dl * 1e6:.3f} us (mean of {len(delays)}), clock period {tp * 1e6:.4f} us "
-                   f"(steady 3.3 V, controller clock running), cnt_done on the {STRETCH}-th clk edge after good: "
-                   f"value = delay + ({STRETCH} - 0.5) T +- T/2; the rst_rel -> rst_n level-shifter delay "
-                   "(< 1 us) is not included")
-        info["clock_period_us"] = tp * 1e6
-        info["good_rise_delay_us"] = [x * 1e6 for x in delays]
-    r = res.get("stretch300")
-    if r is not None and "_error" not in r:
-        d = r["_wave"]
-        st = ramp.rst_n_state(d["v(rst_n)"], d["v(vdd)"])
-        t = d["time"]
-        ups = np.nonzero(st[1:] & ~st[:-1])[0] + 1
-        t_end_dip = 9.04e-3 + EDGE / 2
-        rel2 = [t[i] for i in ups if t[i] > t_end_dip]
-        tp2, n2 = clock_period(d, 9.1e-3)
-        if rel2 and n2 >= 3:
-            meas_300 = rel2[0] - t_end_dip
-            st_val = (meas_300 + (STRETCH - 300) * tp2) * 1e3
-            st_cond = (f"T={T} C, after a brown-out (40 us dip to {DIP_V} V) with the ID valid; controller built "
-                       f"with STRETCH_CYCLES 300, DEC_CYCLES 1; measured dip end -> rst_n release "
-                       f"{meas_300 * 1e3:.4f} ms, extrapolated by (8000 - 300) x measured clock period "
-                       f"{tp2 * 1e6:.4f} us")
-        info["stretch300"] = {"releases_ms": [t[i] * 1e3 for i in ups], "clock_period_us": tp2 * 1e6}
-    meas.append(dict(base, row="reset_stretch", value=round(st_val, 4) if st_val == st_val else st_val,
-                     unit="ms", bench="ramp:dips" if short else "ramp:stretch300", conditions=st_cond or
-                     "not measured (runs aborted)"))
 
-    # ---- vce_max per run
-    allruns = dict(res)
-    for i, (r, _, _) in enumerate(gl_runs):
-        allruns[f"dips{i + 1}"] = r
-    for k, r in allruns.items():
-        if "_error" in r:
-            continue
-        meas.append(dict(base, row="vce_max", value=round(r["vce_max"], 4), unit="V", bench=f"ramp:{k}",
-                         conditions=f"T={T} C, co-sim run {k} ({r['t_stop'] * 1e3:.4g} ms), every npn13G2 "
-                                    f"({r['hbts']}), worst {r['vce_max_device']}"))
-    info["total_wall_s"] = round(time.time() - t_start, 1)
-    info["aborted"] = {k: r["_error"] for k, r in allruns.items() if "_error" in r}
-    out = {"block": BLOCK, "measurements": [m for m in meas if m["value"] == m["value"]], "info": info,
-           "not_measured": [m for m in meas if m["value"] != m["value"]]}
+FUNCS = {"rise": bench_rise, "glitch": bench_glitch}
+
+
+def out_path(bench, corner, out_dir):
+    return os.path.join(out_dir, f"supply_{bench}_{corner}.json")
+
+
+def run(bench, corner, out_dir, full=False):
+    """Run one bench at one corner; write supply_<bench>_<corner>.json (complete or absent)."""
+    from . import bench_osc
+    if bench not in FUNCS:
+        raise ValueError(f"bench_ramp: unknown bench {bench!r} (one of {', '.join(BENCHES)})")
+    full_name, _ = ramp.load_corner(corner)
+    clk = bench_osc.clock(full_name, out_dir=out_dir)
+    work = os.path.join(ROOT, "build", BLOCK, "work", f"supply_{bench}_{full_name}")
+    t0 = time.time()
+    meas, info = FUNCS[bench](full_name, clk, work, spec_rows(), full=full)
+    info.update(bench=bench, form="full" if full else "short", bench_clock=clk,
+                total_wall_s=round(time.time() - t0, 1))
+    out = {"block": BLOCK, "corner": full_name, "measurements": [m for m in meas if m["value"] == m["value"]],
+           "not_measured": [m for m in meas if m["value"] != m["value"]], "info": info}
     os.makedirs(out_dir, exist_ok=True)
-    path = os.path.join(out_dir, f"ramp_{full}.json")
-    with open(path, "w") as f:
+    path = out_path(bench, full_name, out_dir)
+    with open(path + ".tmp", "w") as f:
         json.dump(out, f, indent=1)
-    return path, out
+    os.replace(path + ".tmp", path)
+    return path
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="mos_tt")
-    ap.add_argument("--short", action="store_true", help="CI form (no 100 ms ramp, composed stretch)")
-    ap.add_argument("--ci", action="store_true", help="short form at mos_tt, mos_ss, mos_ff in parallel")
-    ap.add_argument("--workers", type=int, default=4, help="parallel ngspice runs per corner")
-    ap.add_argument("--out", default=None)
+    ap.add_argument("--bench", choices=BENCHES, required=True)
+    ap.add_argument("--full", action="store_true", help="the full form (100 ms ramp, direct 8000-period stretch)")
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", BLOCK, "short"))
     a = ap.parse_args(argv)
-    corners = ["mos_tt", "mos_ss", "mos_ff"] if a.ci else [a.corner]
-    t0 = time.time()
-    ramp.build()
-    with ThreadPoolExecutor(max_workers=len(corners)) as ex:
-        outs = list(ex.map(lambda c: measure(c, a.short or a.ci, a.workers, a.out), corners))
-    bad = 0
-    for path, out in outs:
-        for m in out["measurements"]:
-            print(f"{m['row']:19} {m['corner']:7} {m['value']:10.4f} {m['unit']:3} {m['bench']}")
-        for m in out["not_measured"]:
-            bad += 1
-            print(f"{m['row']:19} {m['corner']:7}  NOT MEASURED: {m['conditions'][-160:]}")
-        print("wrote", path, f"({out['info']['total_wall_s']} s)")
-    print(f"bench_ramp: total {time.time() - t0:.0f} s", file=sys.stderr)
-    return 1 if bad else 0
+    try:
+        path = run(a.bench, a.corner, a.out, a.full)
+    except (ramp.RunError, ramp.InputError, ValueError) as e:
+        print(f"bench_ramp: error: {str(e).splitlines()[0]}", file=sys.stderr)
+        return 1
+    out = json.load(open(path))
+    for m in out["measurements"]:
+        print(f"{m['row']:19} {m['corner']:7} {m['value']:10.4f} {m['unit']:3} {m['bench']}")
+    for m in out["not_measured"]:
+        print(f"{m['row']:19} {m['corner']:7}  NOT MEASURED: {m['conditions'][-200:]}")
+    print(path)
+    return 1 if out["not_measured"] else 0
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Run the benches of purse_sup3v3 in one process pool and merge their results.
 
 Short form (CI, `make test`): DC trip and noise bench, the full-block transient
-bench and the co-simulated start-up with the controller (purse.bench_startup) at
+bench, the co-simulated start-up with the controller (purse.bench_startup), the
+oscillator bench (purse.bench_osc) and the supply-profile benches on its bench clock
+(purse.bench_ramp: rise, slow, enrol, glitch) at
 mos_tt, mos_ss, mos_ff (each at its spec temperature and 27 C), a 20-die
 fixed-seed Monte Carlo of the trip, and the circuit faults' DC runs
 (purse.faults; tests/test_faults.py reuses them). Full form (`make`): all five
@@ -19,11 +21,13 @@ import argparse
 import glob
 import json
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-from . import bench_dc, bench_full, bench_mc, bench_startup, characterise, check, cosim, ngspice, ramp
+from . import bench_dc, bench_full, bench_mc, bench_osc, bench_ramp, bench_startup, characterise, check, cosim
+from . import cosim_equiv, ngspice, ramp
 from . import spec as specmod
 
 ROOT = bench_dc.ROOT
@@ -41,7 +45,9 @@ def out_dir(full):
 COMMON = ["ngspice.py", "hier.py", "die.py", "spec.py"]
 DEPS = {"dc": ["bench_dc.py"], "full": ["bench_full.py"], "die": ["bench_dc.py", "bench_mc.py"],
         "mc": ["bench_dc.py", "bench_mc.py"], "fault": ["bench_dc.py", "faults.py"],
-        "startup": ["bench_startup.py", "ramp.py", "cosim.py"]}
+        "startup": ["bench_startup.py", "ramp.py", "cosim.py"], "osc": ["bench_osc.py"],
+        "supply": ["bench_ramp.py", "ramp.py", "cosim.py", "bench_osc.py"],
+        "equiv": ["cosim_equiv.py", "ramp.py", "cosim.py", "bench_osc.py"]}
 
 
 def inputs_mtime(kind):
@@ -49,8 +55,14 @@ def inputs_mtime(kind):
              + [os.path.join(ROOT, "py", "purse", f) for f in COMMON + DEPS[kind]])
     if kind == "full":
         files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "full", "*"))
+    if kind in ("osc", "supply", "equiv"):          # the bench clock copies the oscillator bench
+        files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "osc", "*"))
+    if kind == "equiv":
+        files += glob.glob(os.path.join(ROOT, "tests", "cases", "*.csv"))
+    if kind in ("startup", "supply", "equiv"):
+        files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "rtl", "*.v*"))
     if kind == "startup":
-        files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "rtl", "*.v*")) + [bench_startup.CASE]
+        files.append(bench_startup.CASE)
     return max(os.path.getmtime(f) for f in files)
 
 
@@ -93,6 +105,18 @@ def _startup(corner, od):
     return bench_startup.run(corner, od)
 
 
+def _osc(corner, od):
+    return bench_osc.run(corner, od)
+
+
+def _supply(bench, corner, od, full):
+    return bench_ramp.run(bench, corner, od, full)
+
+
+def _equiv(profile, od):
+    return cosim_equiv.run_bench(profile, od)
+
+
 def _die(k):
     return bench_mc.run_die(MC_SEED, k)
 
@@ -114,6 +138,12 @@ def tasks(full):
         t.append((os.path.join(od, f"dc_{c}.json"), _dc, (c, full, od)))
         t.append((os.path.join(od, f"full_{c}.json"), _tran, (c, od)))
         t.append((os.path.join(od, f"startup_{c}.json"), _startup, (c, od)))
+        t.append((bench_osc.out_path(c, od), _osc, (c, od)))
+        for b in bench_ramp.BENCHES:
+            t.append((bench_ramp.out_path(b, c, od), _supply, (b, c, od, full)))
+    if not full:                 # the bench clock held against the full block (tests/test_cosim_equiv.py)
+        for prof in cosim_equiv.profiles():
+            t.append((cosim_equiv.bench_path(prof, od), _equiv, (prof, od)))
     mc = os.path.join(od, "mc_trip.json")
     if not fresh(mc):
         dd = bench_mc.die_dir(MC_SEED)
@@ -129,7 +159,7 @@ def tasks(full):
 # temperature sweeps, V_CE, noise: ~10-15 min of one core), the full-block transients (up to
 # ~18 min at mos_ss), the clean fault run (a trim search), the dies (2-12 min each), then the
 # co-simulated start-ups and the mid-code faults (2-4 min).
-_ORDER = {"dc": 0, "full": 1, "clean": 2, "die": 3, "startup": 4}
+_ORDER = {"osc": -1, "supply": 0, "dc": 0, "full": 1, "equiv": 1, "clean": 2, "die": 3, "startup": 4}
 
 
 def _rank(path):
@@ -137,6 +167,22 @@ def _rank(path):
     if b == "results.json":
         return _ORDER["clean"] if os.path.basename(os.path.dirname(path)) == "clean" else 5
     return _ORDER.get("die" if b.startswith("die") else b.split("_")[0], 5)
+
+
+def _cpu():
+    """CPU seconds (user + sys) of this process and its waited-for children (ngspice)."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+def _timed(fn, *a):
+    """Run one bench in a pool worker; its CPU time (the worker and the ngspice runs it waited for)."""
+    c0 = _cpu()
+    fn(*a)
+    return _cpu() - c0
+
+
+CPU_FILE = "cpu.json"
 
 
 def _label(path):
@@ -156,22 +202,41 @@ def run(full=False, jobs=None, log=print):
     t0 = time.time()
     if todo:
         log(f"campaign: {len(todo)} benches to run ({'full' if full else 'short'} form, {jobs} jobs)")
-        if any(fn is _startup for _, fn, _ in todo):
+        if any(fn in (_startup, _supply, _equiv) for _, fn, _ in todo):
             try:
                 ramp.build()               # the controller .so, once, before the parallel runs use it
             except ramp.RunError as e:
                 log(f"campaign: controller build for the start-up co-simulation FAILED: {e}")
+        # the bench clock of the supply and equivalence benches copies the oscillator bench: the
+        # oscillator benches run first (a minute or two), then the rest, longest first
+        cpu_path = os.path.join(od, CPU_FILE)
+        cpu = json.load(open(cpu_path)) if os.path.isfile(cpu_path) else {}
+        phases = [[x for x in todo if x[1] is _osc], [x for x in todo if x[1] is not _osc]]
+        osc_failed = set()
         with ProcessPoolExecutor(max_workers=jobs) as ex:
-            futs = {ex.submit(fn, *a): p for p, fn, a in todo}
-            for f in as_completed(futs):
-                p = futs[f]
-                try:
-                    f.result()
-                    log(f"campaign: {_label(p)} done at {time.time() - t0:.0f} s")
-                except (ngspice.SimError, ValueError, OSError, RuntimeError, ramp.RunError,
-                        cosim.CosimError) as e:
-                    failed.append(_label(p))
-                    log(f"campaign: {_label(p)} FAILED: {str(e).splitlines()[0]}")
+            for phase in phases:
+                futs = {}
+                for p, fn, a in phase:
+                    corner = a[1] if fn is _supply else cosim_equiv.CORNER if fn is _equiv else None
+                    if corner in osc_failed:
+                        failed.append(_label(p))
+                        log(f"campaign: {_label(p)} not run: the oscillator bench of {corner} failed")
+                        continue
+                    futs[ex.submit(_timed, fn, *a)] = (p, fn, a)
+                for f in as_completed(futs):
+                    p, fn, a = futs[f]
+                    try:
+                        c = f.result()
+                        cpu[_label(p)] = round(c, 1)
+                        with open(cpu_path, "w") as fc:
+                            json.dump(cpu, fc, indent=1, sort_keys=True)
+                        log(f"campaign: {_label(p)} done at {time.time() - t0:.0f} s, {c:.0f} CPU-s")
+                    except (ngspice.SimError, ValueError, OSError, RuntimeError, ramp.RunError,
+                            cosim.CosimError) as e:
+                        failed.append(_label(p))
+                        if fn is _osc:
+                            osc_failed.add(a[0])
+                        log(f"campaign: {_label(p)} FAILED: {str(e).splitlines()[0]}")
             log(f"campaign: {len(todo) - len(failed)} of {len(todo)} benches done, {len(failed)} failed")
     mc = os.path.join(od, "mc_trip.json")
     if not fresh(mc):            # every die is done (or failed): collect them
@@ -199,7 +264,9 @@ def results(full=False):
     if data.get("failed"):
         raise RuntimeError(f"benches failed in the campaign: {', '.join(data['failed'])}")
     corners = FULL_CORNERS if full else SHORT_CORNERS
-    files = ([os.path.join(od, f"{k}_{c}.json") for c in corners for k in ("dc", "full", "startup")]
+    files = ([os.path.join(od, f"{k}_{c}.json") for c in corners for k in ("dc", "full", "startup", "osc")]
+             + [bench_ramp.out_path(b, c, od) for c in corners for b in bench_ramp.BENCHES]
+             + ([cosim_equiv.bench_path(p, od) for p in cosim_equiv.profiles()] if not full else [])
              + [os.path.join(od, "mc_trip.json")])
     if not full:
         from . import faults

@@ -23,6 +23,7 @@ What vlnggen needs (found out on ngspice-45 + Verilator 5.046):
     order (Verilator groups ports by C type: 1-bit, then wider).  It is read
     back from those headers and stored in <so>.ports.json; buses MSB first.
 """
+import fcntl
 import hashlib
 import json
 import os
@@ -121,6 +122,14 @@ def build_ctrl(out_dir, params=None, rtl_dir=RTL, force=False):
     require_tools()
     out_dir = os.path.abspath(out_dir)
     os.makedirs(out_dir, exist_ok=True)
+    # benches in parallel processes may ask for the same build: one builds, the others wait
+    # for it and find it fresh
+    with open(os.path.join(out_dir, TOP + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _build_locked(out_dir, params, rtl_dir, force)
+
+
+def _build_locked(out_dir, params, rtl_dir, force):
     so = os.path.join(out_dir, TOP + ".so")
     stamp_file = os.path.join(out_dir, TOP + ".stamp")
     ports_file = so + ".ports.json"
@@ -178,27 +187,38 @@ def port_bits(so_path):
     return bits(d["inputs"]), bits(d["outputs"])
 
 
-def ctrl_instance(so_path, nets, vddl_level=1.2, name="ctrl", t_edge=1e-9):
+def digital_node(port, name="ctrl"):
+    """The digital (event) node of a controller port bit inside ctrl_instance()."""
+    return f"{name}_d_{port}"
+
+
+def ctrl_instance(so_path, nets, vddl_level=1.2, name="ctrl", t_edge=1e-9, digital=()):
     """SPICE text of one controller instance (bench level).
 
     nets maps port bit names to circuit nets: 'clk', 'por_n', ..., 'cell_en15'
     ... 'cell_en0', 'fine5' ... 'fine0', 'sdo', ...  Every input needs a net;
     outputs without a net are left as unconnected digital nodes.  Inputs go
     through adc_bridge (threshold vddl/2), outputs through dac_bridge
-    (0 / vddl_level, edges t_edge).
+    (0 / vddl_level, edges t_edge).  An input named in `digital` takes its
+    net as a digital node instead (no bridge), e.g. a bench clock made of
+    XSPICE digital gates.
     """
     ins, outs = port_bits(so_path)
-    unknown = set(nets) - set(ins) - set(outs)
+    unknown = (set(nets) | set(digital)) - set(ins) - set(outs)
     if unknown:
         raise CosimError(f"unknown controller ports {sorted(unknown)}")
+    if set(digital) - set(ins):
+        raise CosimError(f"only inputs can be digital nets: {sorted(set(digital) - set(ins))}")
     miss = [p for p in ins if p not in nets]
     if miss:
         raise CosimError(f"controller inputs without a net: {miss}")
     vt = vddl_level / 2
-    d = lambda p: f"{name}_d_{p}"
+    d = lambda p: nets[p] if p in digital else digital_node(p, name)
     lines = [f"* controller {name}: XSPICE d_cosim of {os.path.basename(so_path)} "
              f"(ports: inputs {' '.join(ins)}; outputs {' '.join(outs)})"]
     for p in ins:
+        if p in digital:
+            continue
         lines.append(f"a{name}_i_{p} [{nets[p]}] [{d(p)}] {name}_adc")
     lines.append(f"a{name} [{' '.join(d(p) for p in ins)}] [{' '.join(d(p) for p in outs)}] null {name}_dut")
     for p in outs:

@@ -11,8 +11,10 @@ each edge within 1 us or 0.5 % of its time (the larger), and V_CE max within 5 m
     python -m purse.cosim_equiv --reference [--jobs N] [PROFILE.csv ...]   # rewrite the fixtures
     python -m purse.cosim_equiv [--jobs N] [PROFILE.csv ...]               # today's settings vs fixtures
 
-The 100 ms slow ramp is not in the set: at the tight settings it would take
-hours of one core (docs/benches.md).
+The 100 ms slow ramp and the 45 ms hold are not in the set: at the tight settings
+each would take hours of one core (docs/benches.md). The short campaign runs every
+profile of the set with the bench clock (run_bench; ./purse ramp --clock bench), held
+against the same fixtures with each edge within 1 us (compare_bench).
 """
 import argparse
 import glob
@@ -30,7 +32,7 @@ CORNER = "mos_tt"
 EDGE_ABS = 1e-6      # s
 EDGE_REL = 0.005
 VCE_TOL = 5e-3       # V
-LONG = {"ramp_slow_100ms.csv"}
+LONG = {"ramp_slow_100ms.csv", "ramp_fast_10us_45ms.csv"}
 
 
 def profiles():
@@ -49,12 +51,12 @@ def fixture_path(profile, corner=CORNER):
 
 
 def summary(res):
-    keep = ("events", "vce_max", "vce_max_device", "corner", "temp", "trim", "options", "npts", "cpu_s_last_set",
-            "sim_ms_per_cpu_s", "t_start", "t_stop")
+    keep = ("events", "vce_max", "vce_max_device", "corner", "temp", "trim", "options", "options_failed", "tmax",
+            "npts", "cpu_s_last_set", "cpu_s", "sim_ms_per_cpu_s", "t_start", "t_stop", "bench_clock")
     return {k: res[k] for k in keep if k in res}
 
 
-def compare(ref, res):
+def compare(ref, res, edge_abs=EDGE_ABS, edge_rel=EDGE_REL):
     """Problems (strings) of res against ref; empty when equivalent."""
     a = [(e["signal"], e["value"]) for e in ref["events"]]
     b = [(e["signal"], e["value"]) for e in res["events"]]
@@ -63,7 +65,7 @@ def compare(ref, res):
         return [f"event sequence differs: tight {len(a)} events, run {len(b)}; first difference at "
                 f"#{next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))}"]
     for e, f in zip(ref["events"], res["events"]):
-        tol = max(EDGE_ABS, EDGE_REL * abs(e["t"]))
+        tol = max(edge_abs, edge_rel * abs(e["t"]))
         if abs(f["t"] - e["t"]) > tol:
             out.append(f"{e['signal']} -> {e['value']}: {f['t'] * 1e6:.3f} us vs tight {e['t'] * 1e6:.3f} us "
                        f"(tolerance {tol * 1e6:.3f} us)")
@@ -72,11 +74,37 @@ def compare(ref, res):
     return out
 
 
-def run(profile, options, tag, corner=CORNER, tmax=None):
+def run(profile, options, tag, corner=CORNER, tmax=None, clock="osc"):
     name = f"{tag}_{os.path.splitext(os.path.basename(profile))[0]}"
     res = ramp.simulate(ramp.read_profile(profile), corner, progress=False, name=name, options=options, tmax=tmax,
-                        workdir=os.path.join(ROOT, "build", ramp.BLOCK, "work", "cosim_equiv", f"{name}_{corner}"))
+                        clock=clock, workdir=os.path.join(ROOT, "build", ramp.BLOCK, "work", "cosim_equiv", f"{name}_{corner}"))
     return summary(res)
+
+
+BENCH_EDGE = 1e-6    # s: every edge of a bench-clock run within this of the full block's
+
+
+def compare_bench(ref, res):
+    """Problems of a bench-clock run against the full block's fixture: the same event
+    sequence, each edge within BENCH_EDGE (no relative allowance), V_CE max within VCE_TOL."""
+    return compare(ref, res, BENCH_EDGE, 0.0)
+
+
+def bench_path(profile, out_dir, corner=CORNER):
+    return os.path.join(out_dir, f"equiv_{os.path.splitext(os.path.basename(profile))[0]}_{corner}.json")
+
+
+def run_bench(profile, out_dir, corner=CORNER):
+    """One tests/cases profile with the bench clock (the campaign's bench-clock equivalence):
+    writes equiv_<profile>_<corner>.json (./purse ramp's summary; complete or absent)."""
+    res = run(profile, None, "bench", corner=corner, tmax=ramp.TMAX, clock="bench")
+    res.update(profile=os.path.relpath(profile, ROOT), clock="bench")
+    path = bench_path(profile, out_dir, corner)
+    os.makedirs(out_dir, exist_ok=True)
+    with open(path + ".tmp", "w") as f:
+        json.dump(res, f, indent=1)
+    os.replace(path + ".tmp", path)
+    return path
 
 
 def main(argv=None):
@@ -86,15 +114,17 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     ap.add_argument("--tmax", type=float, help="maximum time step in s (default: ramp.TMAX rule)")
     ap.add_argument("--tag", default=None, help="work-folder tag")
+    ap.add_argument("--clock", default="osc", choices=ramp.CLOCKS,
+                    help="the controller's clock: the block's oscillator, or the bench clock (purse.bench_osc)")
     a = ap.parse_args(argv)
     profs = [os.path.abspath(p) for p in a.profiles] or profiles()
     ramp.build()
-    opts, tag = (ramp.TIGHT, "tight") if a.reference else (ramp.OPTION_SETS, "ladder")
-    tag = a.tag or tag
+    opts, tag = (ramp.TIGHT, "tight") if a.reference else (None, "ladder")
+    tag = a.tag or (tag + ("_bench" if a.clock == "bench" else ""))
 
     def one(p):
         try:
-            return p, run(p, opts, tag, tmax=a.tmax), None
+            return p, run(p, opts, tag, tmax=a.tmax, clock=a.clock), None
         except (ramp.RunError, ramp.InputError) as e:
             return p, None, str(e).splitlines()[0]
     bad = 0

@@ -90,8 +90,24 @@ def cosim_speed(bench_dir):
         rows.append(f"| startup ({os.path.basename(d['profile'])}) | {d['corner']} | {span:.3g} | {d['npts']} | "
                     f"{d['cpu_s_last_set']:.0f} | {d['cpu_s']:.0f} | {d['sim_ms_per_cpu_s']:.4g} | "
                     f"{d['cpu_s_last_set'] / span:.0f} | `{d['options']}` |")
+    for p in sorted(glob.glob(os.path.join(bench_dir, "supply_*.json"))):
+        d = json.load(open(p))
+        for tag, r in d.get("info", {}).get("runs", {}).items():
+            if "_error" in r or not r.get("t_stop"):
+                continue
+            span = r["t_stop"] * 1e3
+            rows.append(f"| {os.path.basename(p)[:-5].split('_')[1]}: {tag} (bench clock) | {d['corner']} | "
+                        f"{span:.3g} | {r['npts']} | – | {r['cpu_s']:.0f} | {span / r['cpu_s']:.4g} | "
+                        f"{r['cpu_s_per_sim_ms']:.3g} | `{r['options']}`, tmax {r['tmax']:g} s |")
     if not rows:
         return []
+    cpu = os.path.join(bench_dir, "cpu.json")
+    camp = []
+    if os.path.isfile(cpu):
+        c = json.load(open(cpu))
+        camp = ["", f"CPU time of every bench of this campaign (`{os.path.basename(cpu)}`: the bench's worker and "
+                    f"the ngspice runs it waited for), {sum(c.values()) / 60:.0f} CPU-minutes in all:", "",
+                "| bench | CPU (s) |", "|---|---|"] + [f"| {k} | {v:.0f} |" for k, v in sorted(c.items())]
     return ["## Co-simulation speed", "",
             "`purse_sup3v3_ana` at transistor level with the controller RTL in d_cosim (`./purse ramp`), "
             "one ngspice thread; CPU time of the ngspice process (all attempts: with the option sets that "
@@ -99,7 +115,7 @@ def cosim_speed(bench_dir):
             "machine's load (the campaign's other jobs run beside them). See `docs/benches.md`.", "",
             "| bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | "
             "simulated ms per CPU-s | CPU-s per simulated ms | option set |",
-            "|---|---|---|---|---|---|---|---|---|"] + rows + [""]
+            "|---|---|---|---|---|---|---|---|---|"] + rows + camp + [""]
 
 
 def layout_section(facts_path):
@@ -119,12 +135,12 @@ def layout_section(facts_path):
 
 def unmet_section(spec):
     """The committed list of what is not yet met or built (spec/<block>_unmet.yaml)."""
-    entries, items = unmet.read(spec)
-    if not entries and not items:
+    entries, items, cases = unmet.read(spec)
+    if not entries and not items and not cases:
         return "## Not yet met or built\n\nNone: the unmet list is empty.\n"
     out = ["## Not yet met or built", "",
-           f"`spec/{spec['block']}_unmet.yaml`: {len(entries)} figures not yet met and {len(items)} items of the "
-           "mission not yet built. CI fails on a figure that misses and is not listed, on a listed one that passes "
+           f"`spec/{spec['block']}_unmet.yaml`: {len(entries)} figures not yet met, {len(items)} items of the "
+           f"mission not yet built and {len(cases)} inputs of a check that fail it. CI fails on a figure that misses and is not listed, on a listed one that passes "
            "or moves from its listed value by more than the row's resolution, and on a listed item that exists. "
            "No release is cut while an entry stands other than a figure proven out of reach.", ""]
     if entries:
@@ -136,6 +152,10 @@ def unmet_section(spec):
     if items:
         out += ["| not yet built | kind | why |", "|---|---|---|"]
         out += [f"| `{it['item']}` | {it['kind']} | {it['why']} |" for it in items]
+        out.append("")
+    if cases:
+        out += ["| check input that fails | found | why |", "|---|---|---|"]
+        out += [f"| `{c['case']}` | {c['measured']} | {c['why']} |" for c in cases]
         out.append("")
     return "\n".join(out)
 

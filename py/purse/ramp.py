@@ -3,7 +3,17 @@
 
     ./purse ramp --pwl FILE.csv [--corner tt|ss|ff|sf|fs|mos_tt...] [--temp C]
                  [--trim CODE] [--stretch-cycles N] [--dec-cycles N]
-                 --json OUT.json [--plot OUT.png]
+                 [--clock osc|bench] [--tmax S] --json OUT.json [--plot OUT.png]
+
+--clock bench keeps the block's oscillator in the deck but disabled (its osc_en pin at
+0 V) and clocks the controller from XSPICE digital gates gated by the controller's
+osc_en, copying the oscillator bench (purse.bench_osc) at the corner and temperature:
+the first edge after osc_en, the first period, the period and the pulse width (the
+bench runs when its result is absent or stale). For windows that count periods (the
+stretch, the enrolment, ramps, dips); never for the oscillator's own supply current
+or start-up. The bench clock's edges are landed on (an analog breakpoint each) near
+the profile's corners in the first try and everywhere in the later ones (see
+BENCH_CLOCK); --tmax 5 us for the first try, 1 us for the others.
 
 FILE.csv: lines `time_s,vdd_v` (an optional header line, `#` comments and blank
 lines allowed); time strictly increasing from >= 0, 0 <= vdd <= 5 V, starting at
@@ -86,11 +96,26 @@ OPTION_SETS = [".option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15",
                ".option method=gear reltol=1e-4 rshunt=1e12"]
 # the settings every earlier co-simulation used (tests/fixtures/cosim_tight, purse.cosim_equiv)
 TIGHT = OPTION_SETS[0]
+# With the bench clock the ladder starts with cshunt=1e-15 (1 fF from every node to ground: no DC
+# effect, docs/benches.md): on the 10 us ramp with the enrolment at DEC_CYCLES 1 the tight set
+# aborted at 5.72 ms ("timestep too small" at a clock edge in the stretch, node xbias.pb) and
+# chgtol=1e-16 aborted there too, while the tight set with cshunt ran the 16 ms through.
+# reltol 3e-4 (the first set) takes about 25 % fewer time points on the dip trains than 1e-4, with
+# every event of the tests/cases profiles within 1 us of the full block (tests/test_cosim_equiv.py);
+# reltol 1e-3 aborted at the power-up.
+OPTION_SETS_BENCH = [".option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15",
+                     TIGHT + " cshunt=1e-15", ".option method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15"]
 # maximum time step: 1 us (tmax 5 us aborted with every set on the 10 us ramp and the 2.85 V
 # dips; 2 us and 1 us gave the same CPU time on the dips)
 TMAX = 1e-6
+# with the bench clock (no oscillator pulses) the quiet spans between events take 5 us steps; the
+# profile's corners, and the clock's edges inside the landing windows (bench_clock_text), are
+# still landed on (docs/benches.md); a run that aborts with every option set is run again at 1 us
+TMAX_BENCH = 5e-6
+TMAX_BENCH_LADDER = (TMAX_BENCH, 1e-6)     # the first option set at 5 us, then every one at 1 us
 OPTIONS = TIGHT
 LOGIC = ["por_n", "good", "cmp", "rst_rel", "id_valid_l", "hyst_dis", "osc_en"]
+CLOCKS = ("osc", "bench")
 EVENT_SIGNALS = ["rst_n", "rst_rel", "good", "cmp", "por_n", "id_valid"]
 
 
@@ -206,12 +231,13 @@ Cload rst_n 0 {CLOAD}
 Vpinit pinit 0 PWL(0 {VL} 1n {VL} 2n 0)
 Bpor por_ctl 0 V = max(v(por_n), v(pinit))
 XDUT vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid
-+ vddl clk por_n good cmp tm_trim_l scs_n_l sclk_l sdi_l
-+ rst_rel osc_en hyst_dis
++ vddl {CLK_PIN} por_n good cmp tm_trim_l scs_n_l sclk_l sdi_l
++ rst_rel {OSC_EN_PIN} hyst_dis
 + cell_en15 cell_en14 cell_en13 cell_en12 cell_en11 cell_en10 cell_en9 cell_en8
 + cell_en7 cell_en6 cell_en5 cell_en4 cell_en3 cell_en2 cell_en1 cell_en0
 + fine5 fine4 fine3 fine2 fine1 fine0 sdo_l id_valid_l purse_sup3v3_ana
 {CTRL}
+{BENCH_CLOCK}
 .control
 set noaskquit
 set wr_singlescale
@@ -221,7 +247,7 @@ save {SAVES}
 tran {TSTEP} {TSTOP} 0 {TMAX} uic
 {VCE_LETS}
 {VCE_MEAS}
-wrdata {NAME}.dat v(vdd) v(rst_n) {LOGIC_VECS} v(vddl) v(clk) i(VDD)
+wrdata {NAME}.dat v(vdd) v(rst_n) {LOGIC_VECS} v(vddl) {CLK_VEC} i(VDD)
 let npts = length(time)
 echo "MEAS npts=$&npts"
 .endc
@@ -229,12 +255,76 @@ echo "MEAS npts=$&npts"
 """
 
 
+BENCH_CLOCK = """* bench clock (bench level, XSPICE digital gates): the oscillator stays in purse_sup3v3_ana,
+* disabled (its osc_en pin on Vbck_off at 0 V, its clk pin on clk_osc); the controller's clk is a
+* digital ring gated by the controller's own osc_en, copying purse_sup3v3_osc at this corner and
+* temperature (purse.bench_osc at {VDD} V): first edge {STARTUP} after osc_en rises, first
+* period {FIRST}, then {PERIOD}, high for {WIDTH}.
+* Landing: d_cosim cannot step back, so a clock edge the analog solver passes in a step it then
+* rejects desynchronises it ("XSPICE time is behind vtime", then an abort). Inside the windows
+* where Vbck_win is high, a toggle of each rising edge drives an analog node through a
+* dac_bridge, whose edge is a breakpoint the solver lands on; outside them (the quiet spans a
+* bench knows of) the clock stays digital and costs no time points.
+Vbck_off osc_off 0 0
+Vbck_win bck_win 0 {WIN}
+abck_w [bck_win] [bck_wd] bck_adc
+abck_s {EN} bck_en_s bck_s
+abck_d bck_en_s bck_en_d bck_d
+abck_z [bck_en_d bck_z] bck_z bck_nand
+abck_c [bck_en_s bck_z] bck_clk bck_and
+abck_g [bck_clk bck_wd] bck_clkw bck_and
+abck_1 bck_one bck_pu
+abck_0 bck_zero bck_pd
+abck_t bck_one bck_clkw bck_zero bck_zero bck_tog bck_togn bck_tff
+abck_o [bck_tog] [bck_land] bck_dac
+.model bck_s d_buffer(rise_delay={STARTUP_D} fall_delay=1e-9)
+.model bck_d d_buffer(rise_delay={FIRST_D} fall_delay=1e-9)
+.model bck_nand d_nand(rise_delay={LOW} fall_delay={WIDTH})
+.model bck_and d_and(rise_delay=1e-9 fall_delay=1e-9)
+.model bck_adc adc_bridge(in_low=0.5 in_high=0.5)
+.model bck_pu d_pullup(load=0)
+.model bck_pd d_pulldown(load=0)
+.model bck_tff d_tff(clk_delay=1e-9 set_delay=1e-9 reset_delay=1e-9 ic=0)
+.model bck_dac dac_bridge(out_low=0 out_high=1 t_rise=1e-9 t_fall=1e-9)
+"""
+
+
+def bench_clock_text(clk, name="ctrl", windows=None):
+    """The bench clock's elements for clock parameters clk (purse.bench_osc.clock(): seconds);
+    windows: [(t0, t1)] of deck time where its edges are landed on, None = the whole run."""
+    T, w = clk["period"], clk["width"]
+    if not 0 < w < T:
+        raise RunError(f"bench clock: pulse width {w:g} s not inside the period {T:g} s")
+    if windows is None:
+        win = "1"
+    else:
+        pts = [(0.0, 0.0)]
+        for a, b in sorted(windows):
+            a = max(a, pts[-1][0] + 2e-9)
+            if b <= a:
+                continue
+            pts += [(a, 0.0), (a + 1e-9, 1.0), (b, 1.0), (b + 1e-9, 0.0)]
+        win = "PWL(" + " ".join(f"{t:.9g} {v:g}" for t, v in pts) + ")"
+    fill = {"VDD": f"{clk['vdd']:g}", "STARTUP": f"{clk['startup']:.6g}", "FIRST": f"{clk['first_period']:.6g}",
+            "PERIOD": f"{T:.6g}", "WIDTH": f"{w:.6g}", "LOW": f"{T - w:.6g}",
+            "STARTUP_D": f"{max(clk['startup'], 1e-9):.6g}",
+            "FIRST_D": f"{max(clk['first_period'] - T, 1e-9):.6g}",
+            "EN": cosim.digital_node("osc_en", name), "WIN": win}
+    text = BENCH_CLOCK
+    for k, v in fill.items():
+        text = text.replace("{" + k + "}", str(v))
+    return text
+
+
 def deck_text(so, profile, corner, temp, hb, name="ramp", tmax=None, cload="1p", options=OPTIONS,
-               ctrl_good="good"):
+               ctrl_good="good", clock=None, windows=None):
     """Deck text.  ctrl_good: the net on the controller's `good` input (a bench
-    may tie it to `0` to keep the controller out of its enrolment)."""
-    nets = {"clk": "clk", "por_n": "por_ctl", "good": ctrl_good, "cmp": "cmp", "tm_trim": "tm_trim_l",
-            "scs_n": "scs_n_l", "sclk": "sclk_l", "sdi": "sdi_l", "rst_rel": "rst_rel",
+    may tie it to `0` to keep the controller out of its enrolment).  clock: None
+    (the block's own oscillator clocks the controller) or the bench clock's
+    parameters (bench_clock_text)."""
+    bench = clock is not None
+    nets = {"clk": "bck_clk" if bench else "clk", "por_n": "por_ctl", "good": ctrl_good, "cmp": "cmp",
+            "tm_trim": "tm_trim_l", "scs_n": "scs_n_l", "sclk": "sclk_l", "sdi": "sdi_l", "rst_rel": "rst_rel",
             "osc_en": "osc_en", "hyst_dis": "hyst_dis", "sdo": "sdo_l", "id_valid": "id_valid_l"}
     nets.update({f"cell_en{i}": f"cell_en{i}" for i in range(16)})
     nets.update({f"fine{i}": f"fine{i}" for i in range(6)})
@@ -252,13 +342,16 @@ def deck_text(so, profile, corner, temp, hb, name="ramp", tmax=None, cload="1p",
         meas.append(f"let vm{i} = vecmax(vce{i})")
         meas.append(f'echo "MEAS vce{i}=$&vm{i}"')
     node = lambda n: None if n in ("0", "vss") else f"v({n})"
-    saves = {"v(vdd)", "v(rst_n)", "v(vddl)", "v(clk)", "i(VDD)"} | {f"v({s})" for s in LOGIC}
+    saves = {"v(vdd)", "v(rst_n)", "v(vddl)", "i(VDD)"} | {f"v({s})" for s in LOGIC} | (set() if bench else {"v(clk)"})
     for _, c, e in hb:
         saves |= {x for x in (node(c), node(e)) if x}
     pwl = " ".join(f"{t - t0:.9g} {v:.6g}" for t, v in profile)
     text = DECK
     fill = {"VL": VL, "OPTIONS": options, "VDD_PWL": pwl, "CLOAD": cload,
-            "CTRL": cosim.ctrl_instance(so, nets, VL), "SAVES": " ".join(sorted(saves)),
+            "CTRL": cosim.ctrl_instance(so, nets, VL, digital=("clk",) if bench else ()),
+            "BENCH_CLOCK": bench_clock_text(clock, windows=windows) if bench else "",
+            "CLK_PIN": "clk_osc" if bench else "clk", "CLK_VEC": "" if bench else "v(clk)", "OSC_EN_PIN": "osc_off" if bench else "osc_en",
+            "SAVES": " ".join(sorted(saves)),
             "TSTEP": f"{min(tmax, span / 1000):.6g}", "TSTOP": f"{span:.9g}", "TMAX": f"{tmax:.6g}",
             "VCE_LETS": "\n".join(lets), "VCE_MEAS": "\n".join(meas),
             "LOGIC_VECS": " ".join(f"v({s})" for s in LOGIC), "NAME": name}
@@ -397,23 +490,67 @@ def analyse(d, t_offset=0.0):
                 "vdd_max_V": round(float(np.max(vdd)), 5)}
 
 
+PROFILE_WINDOW = (50e-6, 2e-3)     # s before and after each corner of a profile
+
+
+def profile_windows(profile, before=PROFILE_WINDOW[0], after=PROFILE_WINDOW[1]):
+    """Landing windows of the bench clock around every corner of a profile (the corners where its
+    slope changes), merged: where the analog part moves and the solver is likeliest to reject a
+    step. The enrolment, whose DAC steps the bench cannot foresee, is not covered."""
+    out = []
+    for t, _ in profile:
+        a, b = max(profile[0][0], t - before), t + after
+        if out and a <= out[-1][1]:
+            out[-1] = (out[-1][0], max(out[-1][1], b))
+        else:
+            out.append((a, b))
+    return out
+
+
 def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"], stretch=8000, dec=16,
              workdir=None, name="ramp", progress=True, tmax=None, ctrl_good="good",
-             options=OPTION_SETS):
-    """Run one profile; returns the result dict (the JSON of ./purse ramp)."""
+             options=None, clock="osc", windows=None):
+    """Run one profile; returns the result dict (the JSON of ./purse ramp).
+    clock: "osc" (the block's own oscillator clocks the controller) or "bench" (the
+    bench clock: the oscillator disabled, a digital clock copying it, purse.bench_osc)."""
     full, corner = load_corner(corner_name)
     check_params(trim, stretch, dec)
+    if clock not in CLOCKS:
+        raise InputError(f"clock {clock!r}: one of {', '.join(CLOCKS)}")
+    clk = None
+    if clock == "bench":
+        from . import bench_osc
+        try:
+            clk = bench_osc.clock(full, temp)
+        except (ng.SimError, ValueError) as e:
+            raise RunError(f"bench clock: {str(e).splitlines()[0]}") from None
     temp = corner["temp_C"] if temp is None else temp
+    if options is None:
+        options = OPTION_SETS_BENCH if clock == "bench" else OPTION_SETS
     so = build(trim, stretch, dec)
     hb = hbt_list()
     workdir = workdir or os.path.join(ROOT, "build", BLOCK, "ramp")
     span = profile[-1][0] - profile[0][0]
     sets = [options] if isinstance(options, str) else list(options)
+    # a tmax ladder: the first set at the first tmax, then every set at each smaller one (an abort
+    # at 5 us was a step too long for the next option set as well, on the dip and ramp profiles)
+    tmaxes = list(tmax) if isinstance(tmax, (list, tuple)) else [tmax]
+    tries = [(tmaxes[0], sets[0])] + [(tm, o) for tm in tmaxes[1:] for o in sets] if len(tmaxes) > 1 \
+        else [(tmaxes[0], o) for o in sets]
+    # windows "profile": the bench clock is landed on near the profile's corners only in the first
+    # try; the later tries land on every edge (a run desynchronised outside the windows aborts)
+    wins = [None] * len(tries)
+    if windows == "profile":
+        wins = [profile_windows(profile)] + [None] * (len(tries) - 1)
+    elif windows is not None:
+        wins = [list(windows)] * len(tries)
     failed = []
     runtime = cpu = 0.0
-    for k, opts in enumerate(sets):
-        text = deck_text(so, profile, corner, temp, hb, name=name, tmax=tmax, options=opts,
-                         ctrl_good=ctrl_good)
+    for k, (tm, opts) in enumerate(tries):
+        win = wins[k]
+        text = deck_text(so, profile, corner, temp, hb, name=name, tmax=tm, options=opts,
+                         ctrl_good=ctrl_good, clock=clk,
+                         windows=None if win is None else [(a - profile[0][0], b - profile[0][0]) for a, b in win])
         try:
             meas, rt, c = run_deck(text, workdir, name, span, progress=progress)
             runtime += rt
@@ -422,10 +559,11 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
         except RunError as e:
             cpu += getattr(e, "cpu", 0.0)
             msg = str(e)
-            failed.append(f"{opts}: {msg.split('incomplete: ')[-1].split(' (log')[0]}")
-            if progress and k + 1 < len(sets):
-                print(f"ramp: {name}: aborted ({failed[-1][-150:]}); retrying with {sets[k + 1]}",
-                      file=sys.stderr, flush=True)
+            failed.append(f"{opts}" + (f", tmax {tm:g}" if tm else "")
+                          + f": {msg.split('incomplete: ')[-1].split(' (log')[0]}")
+            if progress and k + 1 < len(tries):
+                print(f"ramp: {name}: aborted ({failed[-1][-150:]}); retrying with {tries[k + 1][1]}"
+                      + (f", tmax {tries[k + 1][0]:g}" if tries[k + 1][0] else ""), file=sys.stderr, flush=True)
     else:
         raise RunError(f"every solver option set aborted; last: {failed[-1]}")
     d = read_dat(os.path.join(workdir, name + ".dat"))
@@ -435,9 +573,10 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
     cells, fine = trim_decode(trim)
     return {"events": ev, "vce_max": round(float(vces[k]), 5), "vce_max_device": hb[k][0],
             "corner": full, "temp": temp, "trim": trim, "trim_cells": cells, "trim_fine": fine,
-            "stretch_cycles": stretch, "dec_cycles": dec,
+            "stretch_cycles": stretch, "dec_cycles": dec, "clock": clock, "bench_clock": clk,
             "t_start": profile[0][0], "t_stop": profile[-1][0], **fig,
-            "npts": int(meas["npts"]), "hbts": len(hb), "options": opts, "options_failed": failed,
+            "npts": int(meas["npts"]), "hbts": len(hb), "options": opts, "options_failed": failed, "tmax": tm,
+            "windows": win,
             "runtime_s": round(runtime, 1), "cpu_s": round(cpu, 1),
             "cpu_s_last_set": round(c, 1), "sim_ms_per_cpu_s": round(span * 1e3 / max(c, 1e-9), 5),
             "log": os.path.join(workdir, name + ".log"),
@@ -484,6 +623,12 @@ def parser():
                    help="reset stretch in clock periods (default 8000)")
     p.add_argument("--dec-cycles", type=int, default=DEFAULTS["DEC_CYCLES"],
                    help="comparator wait per enrolment decision (default 16)")
+    p.add_argument("--clock", default="osc", choices=CLOCKS,
+                   help="the controller's clock: osc (the block's own oscillator, default) or bench (the "
+                        "oscillator disabled, a digital clock copying it at this corner and temperature: "
+                        "purse.bench_osc; for windows that count periods)")
+    p.add_argument("--tmax", type=float, help="maximum time step in s (default: 1 us with --clock osc, "
+                                             "5 us with --clock bench, or span/200 on a short profile)")
     p.add_argument("--json", required=True, help="output JSON")
     p.add_argument("--plot", help="output PNG of VDD and rst_n")
     p.add_argument("--quiet", action="store_true", help="no progress lines")
@@ -505,9 +650,13 @@ def main(argv=None):
             import shutil
             if shutil.which(tool) is None:
                 raise RunError(f"{tool} not found on PATH")
+        if a.tmax is not None and not 1e-9 <= a.tmax <= 100e-6:
+            raise InputError(f"--tmax {a.tmax:g} s out of range 1e-9 .. 1e-4")
         res = simulate(profile, full, a.temp, a.trim, a.stretch_cycles, a.dec_cycles,
                        name="ramp_" + re.sub(r"\W", "_", os.path.splitext(os.path.basename(a.pwl))[0]),
-                       progress=not a.quiet)
+                       progress=not a.quiet, clock=a.clock,
+                       tmax=a.tmax if a.tmax is not None else (TMAX_BENCH_LADDER if a.clock == "bench" else None),
+                       windows="profile" if a.clock == "bench" else None)
         if a.plot:
             plot(res, a.plot)
         res.pop("_wave")

@@ -44,6 +44,7 @@ NOT_MEASURED = "not measured"
 ENTRY_KEYS = {"row", "corner", "view", "measured", "why"}
 ITEM_KEYS = {"item", "kind", "why", "built_when"}
 ITEM_KINDS = ("block", "cell", "view", "bench", "fault", "row")
+CASE_KEYS = {"case", "measured", "why"}
 ATTEMPTS = 3
 
 
@@ -71,7 +72,8 @@ def load_items(spec, path=None):
 
 
 def read(spec, path=None):
-    """(figure entries, item entries) of the list, each checked; UnmetError on anything malformed."""
+    """(figure entries, item entries, case entries) of the list, each checked; UnmetError on anything
+    malformed."""
     path = path or default_path(spec)
     ext = (spec.get("views") or {}).get("extracted") or []
     bad = [c for c in ext if c not in spec["corners"]]
@@ -84,8 +86,9 @@ def read(spec, path=None):
     except yaml.YAMLError as e:
         raise UnmetError(f"{path}: not valid YAML: {e}") from None
     if not isinstance(data, dict) or data.get("block") != spec["block"] or not isinstance(data.get("unmet"), list) \
-            or not isinstance(data.get("not_built", []), list):
-        raise UnmetError(f"{path}: needs 'block: {spec['block']}', an 'unmet' list and a 'not_built' list")
+            or not isinstance(data.get("not_built", []), list) or not isinstance(data.get("cases", []), list):
+        raise UnmetError(f"{path}: needs 'block: {spec['block']}', an 'unmet' list and a 'not_built' list "
+                         f"(and 'cases', a list, where any)")
     out, seen = [], set()
     for i, e in enumerate(data["unmet"]):
         where = f"{path}: unmet entry {i + 1}"
@@ -136,7 +139,43 @@ def read(spec, path=None):
             raise UnmetError(f"{where}: {it['item']} listed twice")
         names.add(it["item"])
         items.append(dict(it))
-    return out, items
+    cases, cnames = [], set()
+    for i, c in enumerate(data.get("cases", [])):
+        where = f"{path}: cases entry {i + 1}"
+        if not isinstance(c, dict) or set(c) != CASE_KEYS:
+            raise UnmetError(f"{where}: keys {sorted(c) if isinstance(c, dict) else c!r}, expected {sorted(CASE_KEYS)}")
+        if not (isinstance(c["case"], str) and re.fullmatch(r"[\w.-]+/[\w.-]+", c["case"])):
+            raise UnmetError(f"{where}: case must be 'check/input', got {c['case']!r}")
+        if not isinstance(c["why"], str) or len(c["why"].split()) < 3:
+            raise UnmetError(f"{where}: 'why' must say the issue or the reason")
+        if not isinstance(c["measured"], str) or not c["measured"].strip():
+            raise UnmetError(f"{where}: 'measured' must say what the check found")
+        if c["case"] in cnames:
+            raise UnmetError(f"{where}: {c['case']} listed twice")
+        cnames.add(c["case"])
+        cases.append(dict(c))
+    return out, items, cases
+
+
+def load_cases(spec, path=None):
+    """Case entries [{case, measured, why}]: a check's input ('check/input') that fails it today,
+    as a listed miss; the check fails on an unlisted failing input and on a listed one that passes
+    (case_problems)."""
+    return read(spec, path)[2]
+
+
+def case_problems(check_name, results, cases):
+    """results: {input: problem text or ''} of one check; the problems against the listed cases."""
+    listed = {c["case"].split("/", 1)[1]: c for c in cases if c["case"].split("/", 1)[0] == check_name}
+    out = []
+    for inp, prob in sorted(results.items()):
+        if prob and inp not in listed:
+            out.append(f"{check_name}/{inp}: fails and is not on the unmet list: {prob}")
+        elif not prob and inp in listed:
+            out.append(f"{check_name}/{inp}: listed as failing but passes now: take it off the list")
+    for inp in sorted(set(listed) - set(results)):
+        out.append(f"{check_name}/{inp}: listed, but the check has no such input")
+    return out
 
 
 def _check_out_of_reach(spec, e, where):
@@ -294,9 +333,9 @@ def item_problems(spec, items):
     return out
 
 
-def release_blockers(entries, items):
-    """Entries that refuse a release: every item, every figure not proven out of reach."""
-    return [e for e in entries if "out_of_reach" not in e] + list(items)
+def release_blockers(entries, items, cases=()):
+    """Entries that refuse a release: every item and case, every figure not proven out of reach."""
+    return [e for e in entries if "out_of_reach" not in e] + list(items) + list(cases)
 
 
 def _meas(r):
@@ -342,14 +381,18 @@ def items_table(items):
     return _grid(head, lines, 3)
 
 
-def summary(spec, path, entries, items, recs=None):
+def summary(spec, path, entries, items, recs=None, cases=()):
     """The list as CI prints it: the figures (with a run's records beside them, if given),
-    then the items not yet built."""
-    out = [f"unmet list ({path}): {len(entries)} figure(s) not yet met, {len(items)} item(s) not yet built"]
+    then the items not yet built, then the check inputs that fail."""
+    out = [f"unmet list ({path}): {len(entries)} figure(s) not yet met, {len(items)} item(s) not yet built, "
+           f"{len(cases)} check input(s) failing"]
     if entries:
         out.append(table(spec, entries, recs))
     if items:
         out += ["", "not yet built:", items_table(items)]
+    if cases:
+        out += ["", "check inputs that fail:",
+                _grid(["case", "measured", "why"], [[c["case"], c["measured"], c["why"]] for c in cases], 2)]
     return "\n".join(out)
 
 
@@ -373,13 +416,13 @@ def main(argv=None):
     a = p.parse_args(argv)
     try:
         spec = specmod.load(a.spec)
-        entries, items = read(spec, a.list)
+        entries, items, cases = read(spec, a.list)
         path = a.list or os.path.relpath(default_path(spec), ROOT)
         if a.cmd == "show":
-            print(summary(spec, path, entries, items))
+            print(summary(spec, path, entries, items, cases=cases))
             return 0
         if a.cmd == "release-check":
-            block = release_blockers(entries, items)
+            block = release_blockers(entries, items, cases)
             if block:
                 print(f"release refused: the unmet list holds {len(block)} entr{'y' if len(block) == 1 else 'ies'} "
                       f"not proven out of reach (python -m purse.unmet show)", file=sys.stderr)
@@ -389,7 +432,7 @@ def main(argv=None):
             return 0
         recs = records(spec, merged(a.results, spec))
         probs = reconcile(recs, entries) + item_problems(spec, items)
-        print(summary(spec, path, entries, items, recs))
+        print(summary(spec, path, entries, items, recs, cases))
         for pr in probs:
             print(f"unmet: {pr}")
         print(f"unmet: {len(entries)} figure(s) and {len(items)} item(s) listed, {len(probs)} problem(s)")

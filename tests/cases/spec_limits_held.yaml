@@ -24,6 +24,8 @@ rows:
   vce_max: {min: null, max: 1.2}
   vdd_rst_hold: {min: null, max: 0.8}
   reset_stretch: {min: 140, max: 280}
+  osc_period: {min: 17.5, max: 35}   # added with the oscillator bench
+  osc_period_vdd: {min: null, max: 0.5}   # added with the oscillator bench
   enrol_time: {min: null, max: 100}
   fingerprint_bits: {min: 80, max: null}
   hd_inter: {min: 47.0, max: 53.0}

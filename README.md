@@ -76,20 +76,24 @@ only NumPy and SciPy, so `make venv` installs `pypuf` and `scipy` with
 ## Benches, faults, layout
 
 ```sh
-make benches-short   # DC trip + noise, full-block transients, co-simulated start-up at mos_tt/ss/ff,
-                     # 20-die Monte Carlo (base seed 1), the circuit faults' DC runs -> build/purse_sup3v3/short
+make benches-short   # DC trip + noise, full-block transients, co-simulated start-up, the oscillator
+                     # alone, the supply-profile benches on the bench clock (ramps, brown-out
+                     # stretch, enrolment, dips) at mos_tt/ss/ff, every tests/cases profile on
+                     # the bench clock, 20-die Monte Carlo (base seed 1), the circuit faults' DC
+                     # runs -> build/purse_sup3v3/short
 make unmet           # the list of what is not yet met or built
 make                 # DC, transients, start-up at all five MOS corners, -40/27/125 C, 60 dies; then the datasheet
 make faults          # planted faults: each must be caught, the clean design must pass
 make bench-test      # the tests that hold the short campaign's results (benches, Monte Carlo, circuit faults)
 make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) and LVS
 ./purse ramp --pwl tests/cases/ramp_fast_10us.csv --json out.json [--plot out.png]
+./purse ramp --clock bench --pwl tests/cases/ramp_slow_1ms.csv --json out.json   # long windows
 make cosim-equiv     # every tests/cases profile co-simulated and held against its tight-settings fixture
 ./purse puf RESPONSES.json --out DIR
 ```
 
 `make test` prints the unmet list, then runs three lines side by side on the
-machine's cores (`nproc`: the benches get all but one job, ORFS 2 threads at
+machine's cores (`nproc`: the benches get all but two jobs, ORFS 2 threads at
 most, the extraction 1): the controller's hardening (ORFS), the top cell's kit
 DRC (`make top-drc`) and the core's extraction (`make pex`, in `build/venv312`,
 Python 3.12), then the layout tests; `make benches-short`, then the tests that
@@ -128,6 +132,10 @@ the committed form of the experiment behind the trip-accuracy budget
   the repeat-read `trnoise` bench and the plain-binary fault caught by a
   fingerprint row), each with the file or spec row whose existence means it is
   built: CI fails while a listed item exists.
+- **Check inputs** (`cases:`): an input of a check that fails it today (`check/input`,
+  e.g. a `tests/cases` profile on which the bench clock is not equivalent to the
+  full block), with what the check found: the check fails on a failing input not
+  listed and on a listed one that passes.
 
 The list is empty only when everything is built and met. `make release
 VERSION=x.y` (datasheet stamp and tag) refuses while any entry stands, except a

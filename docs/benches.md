@@ -266,6 +266,77 @@ until then the co-simulation costs 248–772 CPU-seconds per simulated ms at the
 tight settings (table above) and the supply-profile rows stay on the unmet
 list.
 
+## Oscillator bench, bench clock and the supply-profile benches
+
+**Oscillator alone** (`purse.bench_osc`, deck `blocks/purse_sup3v3/bench/osc/osc.cir`,
+run by `make benches-short`): `purse_sup3v3_osc` on the block's own bias and vddl
+(`purse_sup3v3_bias`), its enable stepped 0 → 1.2 V at 400 µs as the controller's
+`osc_en` bridge drives it, VDD 3.1 / 3.3 / 3.6 V at each corner's temperature. It
+writes `osc_period` (mean of 20 periods after the first) and `osc_period_vdd`, and,
+at 3.3 V, what the bench clock copies: the first edge after `en` (within 10 ns at
+mos_tt and mos_ss: `vx` floats to VDD while disabled, so the comparator fires at
+once; 22 µs at mos_ff 3.1 and 3.3 V), the first period (longer by ~1.5 µs while `vx`
+settles), the period and the pulse width (~0.33 µs at mos_tt). The co-simulated
+start-up (`purse.bench_startup`, the block's own oscillator) times the first 20
+periods after 100 µs; `tests/test_supply.py` holds them within 1 % of this bench.
+
+**The bench clock** (`./purse ramp --clock bench`, `ramp.BENCH_CLOCK`): the
+oscillator stays in the deck, disabled (its `osc_en` pin at 0 V, its `clk` pin
+loose), and the controller's clock is a ring of XSPICE digital gates gated by the
+controller's own `osc_en` (a NAND whose output feeds back, an AND with the delayed
+enable), copying that corner's oscillator bench: first edge, first period, period,
+pulse width. Why not a plain bridge of that clock to an analog node: each bridge
+edge is a breakpoint after which ngspice restarts with a step of a tenth of the
+last one, and a quiet stretch took 2,147 time points per ms with it against 201
+without (2 ms at 3.3 V, mos_tt, the controller's `good` tied low; one-off runs of
+this change, not reproduced by a committed command). Why not no bridge at all:
+d_cosim cannot step back, so when the analog solver rejects a step in which it
+has already passed a clock edge, the controller is ahead of it ("XSPICE time is
+behind vtime", then "timestep too small"): a 10 ms ramp aborted so with two
+option sets in turn (one-off runs). The bench clock therefore lands on its rising edges
+(a toggle flip-flop through a dac_bridge to a dummy node) only inside windows
+the bench gives: the ramp and the enrolment, each brown-out, each release; the
+spans between run at tmax 5 µs. `./purse ramp --clock bench` lands near the
+profile's corners (50 µs before to 2 ms after each) in its first try and on every
+edge in the tries after an abort.
+
+Rows that count periods may use the bench clock: `ramp_rise_fast`,
+`ramp_rise_slow`, `reset_stretch`, `enrol_time`, `glitch_filter_time` (the
+controller only gates `good` there). Rows that depend on the oscillator's own
+current or start-up may not: `iq_run_3v3` (the start-up bench with the block's
+own oscillator) and the oscillator rows.
+
+**Equivalence** (`tests/test_cosim_equiv.py`): the short campaign runs every
+`tests/cases` profile of the equivalence set with the bench clock
+(`equiv_<profile>_mos_tt.json`) and the test holds each against the full
+block's tight fixture: the same rst_n / good / cmp / por_n / rst_rel / id_valid
+sequence, each edge within 1 µs, with no relative allowance.
+
+**Solver ladder with the bench clock** (`ramp.OPTION_SETS_BENCH`, tmax ladder
+`ramp.TMAX_BENCH_LADDER`): `reltol=3e-4` first (on the 2.85 V dips 6,255 time
+points against 8,487 at 1e-4, the same events; one-off runs), then the tight set
+with `cshunt=1e-15`, then `chgtol=1e-16` with it; the first set at tmax 5 µs,
+then every set at 1 µs (ramp_slow_1ms and dips_depths aborted with all three
+sets at 5 µs in the campaign of this change). `cshunt=1e-15` adds 1 fF from every
+node to ground: no DC effect — the mos_tt trim deck of the short campaign
+(`dc_mos_tt_02.cir`: falling and rising trip at the trimmed code, V_CE max) gave
+2.99993 V, 3.09055 V and 0.612216 V with and without it (a one-off run of that
+deck); on the 10 µs ramp with the enrolment at DEC_CYCLES 1 the tight set
+aborted at 5.72 ms and ran through with it (one-off runs). A run that exhausts
+the ladder fails its rows with the reason (`not_measured` in the bench's file,
+the campaign names the bench as failed); nothing is skipped.
+
+**The supply-profile benches** (`purse.bench_ramp`, `supply_rise_<corner>.json`
+and `supply_glitch_<corner>.json`; what each row's conditions say is in the
+module's docstring). CI runs the controller built with STRETCH_CYCLES 300 and
+DEC_CYCLES 1 (its enrolment of at most 226 periods ends inside the stretch),
+the 10 µs and 10 ms ramps only, and composes `reset_stretch` (the 300-period
+stretch measured, + 7700 periods of the oscillator bench's period) and
+`enrol_time` (the controller's 1801 periods at DEC_CYCLES 16 × that period,
+after the DEC_CYCLES 1 run counted its own enrolment within the controller's
+count); `make` runs the bisection of the fast ramp, the 100 ms ramp, the direct
+8000-period stretch and the enrolment at DEC_CYCLES 16.
+
 ## Noise at the comparison point (for the repeat reads)
 
 Which node: the comparator's first-stage output `xcore.xbg.n1` (the

@@ -429,8 +429,24 @@ and cmim (≈ ±5 % cap_bcs/wcs), comparator delays ~5 % of the period: ±20 %
 worst case. 40 kHz nominal; 8000 periods → **200 ms**. Spec `reset_stretch`:
 140…280 ms (±30 %, the usual 140/200/280 ms supervisor window; covers ±20 %).
 
-*Computed by hand_calc.py:* f_osc 40 kHz, the 200 ms stretch. Worked in the
-text: the ±20 % spread.
+Spec `osc_period` holds the period itself between the values that keep 8000
+periods inside that window: 140 ms / 8000 = **17.5 µs** and 280 ms / 8000 =
+**35 µs** (typ 25 µs). Supply: I cancels in R·C and vddl does not enter; VDD
+reaches the period only through the comparator and reset delays (~5 % of it),
+which scale with 1/I_bias, and I_bias moves ~3 %/V with VDD through the
+output conductance of the 20 µm mirrors: 0.05 × 3 %/V × 0.3 V ≈ **0.05 %**
+from 3.3 V to 3.6 V. Spec `osc_period_vdd`: typ 0.1 %, max 0.5 %.
+
+*Computed by hand_calc.py:* f_osc 40 kHz, the period 25 µs, the 200 ms
+stretch, the period limits 17.5 / 35 µs and the 0.045 % supply shift. Worked
+in the text: the ±20 % spread. *Simulated:* the oscillator bench (`python -m
+purse.bench_osc`, run by `make benches-short`: `osc_<corner>.json`) reads
+25.63 µs at mos_tt 27 °C, 32.05 µs at mos_ss −40 °C (+25 %) and 20.28 µs at
+mos_ff 125 °C (−21 %), each within 0.03 % over VDD 3.1…3.6 V: the corners
+spread the period by more than the ±20 % above (the comparator and reset
+delays, ~2 % of the period at mos_tt, grow at mos_ss −40 °C with the lower
+PTAT bias), and every corner stays inside the stretch window (8000 periods:
+162…256 ms).
 
 <a id="H14"></a>
 ## H14 Calibration (enrolment) time
