@@ -337,6 +337,34 @@ after the DEC_CYCLES 1 run counted its own enrolment within the controller's
 count); `make` runs the bisection of the fast ramp, the 100 ms ramp, the direct
 8000-period stretch and the enrolment at DEC_CYCLES 16.
 
+**What they cost** (the clean-clone `.ci/run` of commit 89fbb67 on the 8-core machine:
+the campaign's `cpu.json`, the bench's worker and the ngspice runs it waited for,
+with 6 bench jobs and the layout line beside them; CPU time moves with the load):
+
+| bench | mos_tt | mos_ss | mos_ff |
+|---|---|---|---|
+| oscillator alone (`osc_<corner>`, 3 VDD) | 81 s | 77 s | 95 s |
+| start-up, own oscillator, 800 µs (`startup_<corner>`) | 153 s | 113 s | 175 s |
+| rise: 10 µs ramp + brown-out, 10 ms ramp (`supply_rise_<corner>`) | 505 s | 1,049 s | 530 s |
+| glitch: two dip trains (`supply_glitch_<corner>`) | 193 s | 174 s | 233 s |
+
+At mos_ss the first option set aborted in both runs of the rise bench (the 10 µs
+run at 5 µs and at 1 µs, there at 12 µs in the power-up; the 10 ms run at 5 µs),
+so both ran at 1 µs (the 10 µs run with the tight set and `cshunt`): that doubles
+its cost.
+The bench-clock equivalence (`equiv_<profile>_mos_tt`, 8 profiles, tmax 1 µs):
+29–133 s each, 501 s in all. The whole campaign: 162 CPU-minutes of the run's
+205; the 20 Monte Carlo dies are 55 of them, the supply-profile benches 45, the
+full-block transients 22, the DC trip benches 15.
+
+`./purse ramp --clock bench` on its own (one-off runs on the same code, with a
+campaign of 6 jobs beside them, not reproduced by a committed command):
+`tests/cases/ramp_slow_1ms.csv` 81 CPU-s (its first try aborted at 631 µs, the
+second, at 1 µs, ran through); `tests/cases/ramp_fast_10us_45ms.csv` (the
+enrolment as built, id_valid at 43.78 ms) 331 CPU-s with the landing windows
+near the profile's corners (22,841 time points) and 575 CPU-s landing on every
+edge (52,525 points), the same events within 1 µs.
+
 ## Noise at the comparison point (for the repeat reads)
 
 Which node: the comparator's first-stage output `xcore.xbg.n1` (the

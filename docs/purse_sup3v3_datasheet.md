@@ -189,74 +189,75 @@ Untrimmed falling trip (mid code {8, 32}, 27 °C): mean 2.9849 V, σ 56.4 mV (1.
 
 | bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | simulated ms per CPU-s | CPU-s per simulated ms | option set |
 |---|---|---|---|---|---|---|---|---|
-| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 16455 | 286 | 286 | 0.0028 | 357 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 11924 | 219 | 219 | 0.00366 | 273 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 14872 | 287 | 287 | 0.00279 | 358 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8885 | – | 155 | 0.005852 | 171 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ff | 0.689 | 8496 | – | 162 | 0.004255 | 235 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6786 | – | 115 | 0.007891 | 127 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ss | 0.801 | 8823 | – | 173 | 0.00463 | 216 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_tt | 0.908 | 8398 | – | 150 | 0.006075 | 165 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8747 | – | 157 | 0.00463 | 216 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10us (bench clock) | mos_ff | 13 | 22226 | – | 393 | 0.03305 | 30.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 27954 | – | 379 | 0.04311 | 23.2 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_ss | 20.1 | 42726 | – | 738 | 0.02727 | 36.7 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 37302 | – | 500 | 0.03986 | 25.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10us (bench clock) | mos_tt | 16.2 | 22236 | – | 360 | 0.0451 | 22.2 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10ms (bench clock) | mos_tt | 18 | 24342 | – | 431 | 0.04171 | 24 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 16455 | 174 | 174 | 0.00459 | 218 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 11924 | 113 | 113 | 0.00709 | 141 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 14872 | 153 | 153 | 0.00524 | 191 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8885 | – | 106 | 0.008576 | 117 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ff | 0.689 | 8496 | – | 126 | 0.005443 | 184 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6786 | – | 81 | 0.01117 | 89.5 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ss | 0.801 | 8823 | – | 92 | 0.008725 | 115 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_tt | 0.908 | 8398 | – | 99 | 0.009183 | 109 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8747 | – | 93 | 0.007781 | 129 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10us (bench clock) | mos_ff | 13 | 22226 | – | 237 | 0.05491 | 18.2 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 27954 | – | 292 | 0.056 | 17.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_ss | 20.1 | 42726 | – | 592 | 0.03401 | 29.4 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 37302 | – | 456 | 0.04369 | 22.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10us (bench clock) | mos_tt | 16.2 | 22236 | – | 223 | 0.07284 | 13.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10ms (bench clock) | mos_tt | 18 | 24342 | – | 270 | 0.06642 | 15.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
 
-CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 190 CPU-minutes in all:
+CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 162 CPU-minutes in all:
 
 | bench | CPU (s) |
 |---|---|
-| dc_mos_ff.json | 356 |
-| dc_mos_ss.json | 347 |
-| dc_mos_tt.json | 203 |
-| die000.json | 116 |
-| die001.json | 207 |
-| die002.json | 201 |
-| die003.json | 240 |
-| die004.json | 197 |
-| die005.json | 115 |
-| die006.json | 140 |
-| die007.json | 116 |
-| die008.json | 224 |
-| die009.json | 203 |
-| die010.json | 182 |
-| die011.json | 167 |
-| die012.json | 94 |
-| die013.json | 128 |
-| die014.json | 202 |
-| die015.json | 112 |
-| die016.json | 122 |
-| die017.json | 90 |
-| die018.json | 533 |
-| die019.json | 143 |
-| equiv_dips_2v85_mos_tt.json | 112 |
-| equiv_dips_depths_mos_tt.json | 176 |
-| equiv_ramp_fast_10us_800us_mos_tt.json | 60 |
-| equiv_ramp_fast_10us_mos_tt.json | 53 |
-| equiv_ramp_noise_mos_tt.json | 111 |
-| equiv_ramp_nonmono_mos_tt.json | 106 |
-| equiv_ramp_plateau_2v95_mos_tt.json | 54 |
-| equiv_ramp_slow_1ms_mos_tt.json | 43 |
-| fault bg_ratio | 246 |
-| fault clean | 66 |
-| fault dac_short_cell | 66 |
-| full_mos_ff.json | 203 |
-| full_mos_ss.json | 625 |
-| full_mos_tt.json | 348 |
-| osc_mos_ff.json | 102 |
-| osc_mos_ss.json | 83 |
-| startup_mos_ff.json | 286 |
-| startup_mos_ss.json | 219 |
-| startup_mos_tt.json | 287 |
-| supply_glitch_mos_ff.json | 318 |
-| supply_glitch_mos_ss.json | 289 |
-| supply_glitch_mos_tt.json | 307 |
-| supply_rise_mos_ff.json | 774 |
-| supply_rise_mos_ss.json | 1240 |
-| supply_rise_mos_tt.json | 793 |
+| dc_mos_ff.json | 378 |
+| dc_mos_ss.json | 331 |
+| dc_mos_tt.json | 175 |
+| die000.json | 136 |
+| die001.json | 248 |
+| die002.json | 220 |
+| die003.json | 242 |
+| die004.json | 182 |
+| die005.json | 116 |
+| die006.json | 120 |
+| die007.json | 107 |
+| die008.json | 192 |
+| die009.json | 174 |
+| die010.json | 176 |
+| die011.json | 145 |
+| die012.json | 82 |
+| die013.json | 104 |
+| die014.json | 186 |
+| die015.json | 94 |
+| die016.json | 115 |
+| die017.json | 74 |
+| die018.json | 480 |
+| die019.json | 116 |
+| equiv_dips_2v85_mos_tt.json | 90 |
+| equiv_dips_depths_mos_tt.json | 133 |
+| equiv_ramp_fast_10us_800us_mos_tt.json | 39 |
+| equiv_ramp_fast_10us_mos_tt.json | 29 |
+| equiv_ramp_noise_mos_tt.json | 64 |
+| equiv_ramp_nonmono_mos_tt.json | 74 |
+| equiv_ramp_plateau_2v95_mos_tt.json | 34 |
+| equiv_ramp_slow_1ms_mos_tt.json | 36 |
+| fault bg_ratio | 197 |
+| fault clean | 72 |
+| fault dac_short_cell | 60 |
+| full_mos_ff.json | 214 |
+| full_mos_ss.json | 689 |
+| full_mos_tt.json | 388 |
+| osc_mos_ff.json | 95 |
+| osc_mos_ss.json | 77 |
+| osc_mos_tt.json | 81 |
+| startup_mos_ff.json | 175 |
+| startup_mos_ss.json | 113 |
+| startup_mos_tt.json | 153 |
+| supply_glitch_mos_ff.json | 233 |
+| supply_glitch_mos_ss.json | 174 |
+| supply_glitch_mos_tt.json | 193 |
+| supply_rise_mos_ff.json | 530 |
+| supply_rise_mos_ss.json | 1049 |
+| supply_rise_mos_tt.json | 505 |
 
 
 ## Layout
