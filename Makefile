@@ -12,15 +12,14 @@ export PYTHONPATH := $(CURDIR)/py
 .PHONY: all help venv refs test bench-test cosim-equiv cosim-reference check-spec datasheet tools clean kit-facts hand drift-families benches-short faults unmet release
 
 # Cores of this machine, shared in `make test`: the short benches (the longest part) get all
-# but four; the controller's ORFS run (2 threads at most, one most of the time; 1 on a machine
+# but two; the controller's ORFS run (2 threads at most, one most of the time; 1 on a machine
 # of fewer than 4 cores) then the top cell's DRC, the core's extraction (one thread) and the
 # tests share the rest. CPU time per time point grows with the machine's load: one dip train
 # of the glitch bench took 189 CPU-s (15,556 points) beside ~6 busy processes and 283 CPU-s
-# (15,079 points) beside ~9 on this 8-core machine. With 6 bench jobs the clean-clone run of
-# f788bb7 took 189.5 CPU-minutes in 30.9 min of wall time.
+# (15,079 points) beside ~9 on this 8-core machine.
 NPROC      := $(shell nproc 2>/dev/null || echo 2)
 ORFS_CORES := $(shell [ $(NPROC) -ge 4 ] && echo 2 || echo 1)
-TEST_JOBS  := $(shell j=$$(( $(NPROC) - 4 )); [ $$j -ge 1 ] && echo $$j || echo 1)
+TEST_JOBS  := $(shell j=$$(( $(NPROC) - 2 )); [ $$j -ge 1 ] && echo $$j || echo 1)
 
 all: datasheet ## characterise the block and write its datasheet (main job)
 

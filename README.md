@@ -93,7 +93,7 @@ make cosim-equiv     # every tests/cases profile co-simulated and held against i
 ```
 
 `make test` prints the unmet list, then runs three lines side by side on the
-machine's cores (`nproc`: the benches get all but four jobs, ORFS 2 threads at
+machine's cores (`nproc`: the benches get all but two jobs, ORFS 2 threads at
 most, the extraction 1): the controller's hardening (ORFS), the top cell's kit
 DRC (`make top-drc`) and the core's extraction (`make pex`, in `build/venv312`,
 Python 3.12), then the layout tests; `make benches-short`, then the tests that
