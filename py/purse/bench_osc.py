@@ -19,6 +19,7 @@ import sys
 import yaml
 
 from . import ngspice as ng
+from .characterise import write_json
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 BLOCK = "purse_sup3v3"
@@ -89,12 +90,7 @@ def run(corner_name, out_dir, temp=None):
              "width": c["osc_width"], "vdd": V_CLOCK, "temp_C": T, "corner": corner_name}
     out = {"block": BLOCK, "corner": corner_name, "temp": T, "measurements": meas, "clock": clock,
            "points": pts}
-    os.makedirs(out_dir, exist_ok=True)
-    path = out_path(corner_name, out_dir, temp)
-    with open(path + ".tmp", "w") as f:
-        json.dump(out, f, indent=1)
-    os.replace(path + ".tmp", path)
-    return path
+    return write_json(out_path(corner_name, out_dir, temp), out)
 
 
 def clock(corner_name, temp=None, out_dir=None):

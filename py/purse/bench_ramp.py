@@ -51,6 +51,7 @@ import numpy as np
 import yaml
 
 from . import ramp
+from .characterise import write_json
 
 ROOT = ramp.ROOT
 BLOCK = ramp.BLOCK
@@ -393,19 +394,18 @@ def bench_glitch(corner, clk, work, rows, full=False):
     T = clk["temp_C"]
     base = {"corner": corner}
     allres, runs, meas = [], {}, []
-    prof, dips = dip_train(GLITCH_COARSE)
-    r = co_run("dips1", prof, corner, work, tmax=TMAX_ACTIVE, ctrl_good="0")
-    runs["dips1"] = (r, dips)
-    if "_error" not in r:
-        allres += judge_dips(r["_wave"], dips)
+
+    def train(tag, widths):
+        prof, dips = dip_train(widths)
+        r = co_run(tag, prof, corner, work, tmax=TMAX_ACTIVE, ctrl_good="0")
+        runs[tag] = (r, dips)
+        if "_error" not in r:
+            allres.extend(judge_dips(r["_wave"], dips))
+
+    train("dips1", GLITCH_COARSE)
     lo, hi, mono = bracket(allres)
     if lo is not None and hi is not None and mono:
-        fine = [lo + (hi - lo) * (k + 1) / (FINE_N + 1) for k in range(FINE_N)]
-        prof2, dips2 = dip_train(fine)
-        r2 = co_run("dips2", prof2, corner, work, tmax=TMAX_ACTIVE, ctrl_good="0")
-        runs["dips2"] = (r2, dips2)
-        if "_error" not in r2:
-            allres += judge_dips(r2["_wave"], dips2)
+        train("dips2", [lo + (hi - lo) * (k + 1) / (FINE_N + 1) for k in range(FINE_N)])
     lo, hi, mono = bracket(allres)
     cond = (f"T={T} C, trim {ramp.DEFAULTS['TRIM_INIT']}, dips 3.3 -> {DIP_V} V, {EDGE * 1e9:g} ns edges, "
             f"width = flat bottom, {GAP * 1e6:g} us apart; a train of {len(GLITCH_COARSE)} widths "
@@ -450,12 +450,7 @@ def run(bench, corner, out_dir, full=False):
                 total_wall_s=round(time.time() - t0, 1))
     out = {"block": BLOCK, "corner": full_name, "measurements": [m for m in meas if m["value"] == m["value"]],
            "not_measured": [m for m in meas if m["value"] != m["value"]], "info": info}
-    os.makedirs(out_dir, exist_ok=True)
-    path = out_path(bench, full_name, out_dir)
-    with open(path + ".tmp", "w") as f:
-        json.dump(out, f, indent=1)
-    os.replace(path + ".tmp", path)
-    return path
+    return write_json(out_path(bench, full_name, out_dir), out)
 
 
 def main(argv=None):

@@ -15,13 +15,13 @@ parameters), which tests/test_model.py holds the behavioural model against.
     python -m purse.bench_startup --corner mos_tt [--out DIR]
 """
 import argparse
-import json
 import os
 import sys
 
 import numpy as np
 
 from . import ramp
+from .characterise import write_json
 
 ROOT = ramp.ROOT
 BLOCK = ramp.BLOCK
@@ -83,12 +83,7 @@ def run(corner, out_dir):
                       f"clock periods, {t0 * 1e6:.1f} .. {t1 * 1e6:.1f} us (the first stretch, enrolment running; "
                       f"the controller's own switching current is not in it: d_cosim draws none)"}]
     out = dict(res, block=BLOCK, measurements=meas)
-    os.makedirs(out_dir, exist_ok=True)
-    path = os.path.join(out_dir, f"startup_{corner}.json")
-    with open(path + ".tmp", "w") as f:
-        json.dump(out, f, indent=1)
-    os.replace(path + ".tmp", path)           # complete or absent
-    return path
+    return write_json(os.path.join(out_dir, f"startup_{corner}.json"), out)
 
 
 def main(argv=None):

@@ -12,6 +12,15 @@ import sys
 from . import spec as specmod
 
 
+def write_json(path, data):
+    """Write a bench's result file complete or not at all (a temporary file, then a rename)."""
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    with open(path + ".tmp", "w") as f:
+        json.dump(data, f, indent=1)
+    os.replace(path + ".tmp", path)
+    return path
+
+
 def merge(spec, bench_dir):
     meas, benches = [], []
     for path in sorted(glob.glob(os.path.join(bench_dir, "*.json"))):

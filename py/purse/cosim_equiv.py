@@ -24,6 +24,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from . import ramp
+from .characterise import write_json
 
 ROOT = ramp.ROOT
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -99,12 +100,7 @@ def run_bench(profile, out_dir, corner=CORNER):
     writes equiv_<profile>_<corner>.json (./purse ramp's summary; complete or absent)."""
     res = run(profile, None, "bench", corner=corner, tmax=ramp.TMAX, clock="bench")
     res.update(profile=os.path.relpath(profile, ROOT), clock="bench")
-    path = bench_path(profile, out_dir, corner)
-    os.makedirs(out_dir, exist_ok=True)
-    with open(path + ".tmp", "w") as f:
-        json.dump(res, f, indent=1)
-    os.replace(path + ".tmp", path)
-    return path
+    return write_json(bench_path(profile, out_dir, corner), res)
 
 
 def main(argv=None):
