@@ -193,6 +193,15 @@ echo "MEAS noise_done=1"
 # without it the mos_ss op needed 200-300 s of stepping instead of 20 s. The trim search centres
 # every trimmed trip on 3.000 V, which takes the shift out of the trimmed rows.
 RSHUNT = "1e13"
+# How an operating point is sought (ngspice `optran`): the first Newton iteration, then dynamic gmin
+# stepping, which ngspice follows with true gmin stepping; no source stepping and no transient op.
+# Measured on the 20-die short campaign (die logs of build/purse_sup3v3/work/mc_seed1, 17 Dec): every
+# op that converged did so in dynamic gmin stepping (385 of them); source stepping and the transient
+# op never rescued one (19 failed ops, each then retried at another loop base, RETRY), and they took
+# about 70 of the 84 CPU-s a failed op cost (one failed SAR op of die 18 re-run alone: 84 s with
+# them, 38 s without). A transient op that "succeeds" stops after a fixed time, not at equilibrium,
+# so a trip read from one would not be a DC figure.
+OP_METHODS = "optran 1 1 0 0 0 0"
 
 
 def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2), loop=True, supply=None):
@@ -213,6 +222,7 @@ Vhy hyst_on 0 {VL}
 XCORE {' '.join(PORTS)} {BLOCK}_core
 .control
 set noaskquit
+{OP_METHODS}
 setplot const
 {init}
 option temp={temp}

@@ -70,7 +70,16 @@ an earlier design) and whether it converges is chaotic (an `alter` of a source
 to the value it already has turned a converging op into a failing one). Every closed-loop analysis is
 therefore retried, when it did not converge, with the loop's base moved
 (ops: 4.5 V, then 4.2 V; sweeps: 4.35 V, then 4.65 V), which shifts o1, not
-the trip (< 10 µV). `.option rshunt=1e13`, `itl1 = itl2 = 500`. The shunt
+the trip (< 10 µV). An op is sought by the first Newton iteration and gmin
+stepping only (`optran 1 1 0 0 0 0`: no source stepping, no transient op). In
+the die logs of the 20-die short campaign (17 Dec, design of 89fbb67) all 385
+ops that converged did so in dynamic gmin stepping, and source stepping and the
+transient op rescued none of the 19 that failed, while taking about 70 of the
+84 CPU-s a failed op cost. A transient op stops after a set time, not at an
+equilibrium, so a trip read from one would not be a DC figure. The same two
+dies (3 and 18) re-run with the change gave every figure of their die files
+unchanged, in 144 and 283 CPU-s (242 and 480 in that campaign; one-off runs,
+`bench_dc.measure` at seeds 1004 and 1019, with the CI run of 27ff349 beside them). `.option rshunt=1e13`, `itl1 = itl2 = 500`. The shunt
 (1/rshunt from every node to ground) is a measured aid: on the untrimmed falling
 trip (code 544, 27 °C, one closed-loop op at mos_tt / ss / ff with `RSHUNT` of
 `bench_dc.py` set in turn to each value; one-off runs on the current netlists,
