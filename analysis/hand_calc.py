@@ -65,6 +65,21 @@ def bits_per_flip(sigma):
 RESULTS = {}   # every printed figure by name, for tests
 
 
+def table_bit_probs(sigma):
+    """P(bit = 1) of each bit of the generated modified Gray table (rtl/mgray_table.json) for
+    codes ~ round(N(0, sigma)), saturated to +-15."""
+    import json
+    import os
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "blocks", "purse_sup3v3", "rtl",
+                        "mgray_table.json")
+    table = json.load(open(path))["table"]
+    cdf = lambda x: 0.5 * (1.0 + math.erf(x / (sigma * math.sqrt(2.0))))
+    p = {c: cdf(c + 0.5) - cdf(c - 0.5) for c in range(-15, 16)}
+    p[-15] += cdf(-15.5)
+    p[15] += 1.0 - cdf(15.5)
+    return [sum(p[c] for c in p if int(table[str(c)], 2) >> b & 1) for b in range(5)]
+
+
 def unit_cell_sigma():
     """sigma(I)/I of a unit cell: hv nmos 0.5/1.5 um in weak inversion (H15)."""
     return AVT_HVN / math.sqrt(0.5e-6 * 1.5e-6) * GMID_WEAK
@@ -241,15 +256,47 @@ def main():
     out("period change over VDD 3.1 .. 3.6 V", 0.05 * 0.03 * 0.3 * 100, "%")
 
     print("# H14 enrolment")
-    dec = 2 * (4 + 8 * 6)
+    dec = 4 * (4 + 4 * 6)
     out("decisions", dec)
     out("time at 17 periods/decision", dec * 17 / f * 1e3, "ms")   # 16 settle + 1 synchroniser
+    # Reach of the calibration loop (H3 with the hysteresis switch in its rail-good state, as in
+    # enrolment): a state of N units trips at V(N) = V_FALL + (N - N_mid)*step, step = one unit's
+    # 48 mV. Units at balance N*(VDD, T) = N_mid + (VDD - V_FALL)/(step*T/T0) (every unit is PTAT;
+    # the trimmed trip has zero TC at mid code), with the die spread of the balance (the untrimmed
+    # sigma of H4, in units).
+    sig_units = 0.019 * V_FALL / UNIT_STEP
+    out("die sigma of the balance, units (H4 1.90 %)", sig_units)
+    n_lo = out("units at balance, 3.0575 V, 125 C, -3 sigma",
+               mid + (3.0575 - V_FALL) / (UNIT_STEP * 398.15 / T0) - 3 * sig_units)
+    n_hi = out("units at balance, 3.6 V, -40 C, +3 sigma",
+               mid + (3.6 - V_FALL) / (UNIT_STEP * 233.15 / T0) + 3 * sig_units)
+    # The search tries j pedestal cells at fine 48 (1.5 units); one unit of margin at each end is
+    # 1 <= j <= j_max - 1, so the balance is bracketed between the states j = 1 and j = j_max.
+    # Two groups of eight (pedestal 0..8, the first design): 2.5 .. 9.5 units.
+    out("first design: reach low end V(2.5 units)", V_FALL + (2.5 - mid) * UNIT_STEP, "V")
+    out("first design: reach high end V(9.5 units)", V_FALL + (9.5 - mid) * UNIT_STEP, "V")
+    # Four groups of four (pedestal 0..12 of the other twelve) with every current scaled by
+    # K = 16/7 during enrolment (the reference diodes on 7 of their 16 strings): K*(2.5 .. 12.5)
+    # units; the scale window that brackets n_lo .. n_hi is n_hi/12.5 .. n_lo/2.5.
+    K = 16 / 7
+    out("enrolment current scale K = 16/7", K)
+    out("scale window, low (n_hi / 12.5)", n_hi / 12.5)
+    out("scale window, high (n_lo / 2.5)", n_lo / 2.5)
+    out("enrolment reach, low end V(K * 2.5 units)", V_FALL + (K * 2.5 - mid) * UNIT_STEP, "V")
+    out("enrolment reach, high end V(K * 13.5 units)", V_FALL + (K * 13.5 - mid) * UNIT_STEP, "V")
+    out("enrolment reach, high end at -40 C", V_FALL + (K * 13.5 - mid) * UNIT_STEP * 233.15 / T0, "V")
+    out("enrolment reach, low end at 125 C", V_FALL + (K * 2.5 - mid) * UNIT_STEP * 398.15 / T0, "V")
 
     print("# H15/H16 fingerprint")
     sig_u = unit_cell_sigma()
     out("unit cell sigma (hv nmos 0.5/1.5 um, weak inv.)", sig_u * 100, "%")
     lsb_code = 1 / 16
     out("sigma code in LSB (Iu/16)", sig_u / lsb_code)
+    s4 = out("sigma code after a group-of-4 mean", sig_u / lsb_code * math.sqrt(3 / 4))
+    out("sigma code after a group-of-8 mean (the table's design)", sig_u / lsb_code * math.sqrt(7 / 8))
+    bp4 = table_bit_probs(s4)
+    out("table bit P(1) at the group-of-4 sigma, lowest", min(bp4))
+    out("table bit P(1) at the group-of-4 sigma, highest", max(bp4))
     # noise density at vs (white): divider Rth thermal; HBT shot noise and R1
     # thermal referred through the comparator gain G; R2 thermal; mirror noise
     kT4 = 4 * k * T0

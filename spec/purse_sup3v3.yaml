@@ -353,15 +353,45 @@ rows:
     unit: ms
     resolution: 0.5
     min: null
-    typ: 44
+    typ: 48
     max: 100
-    conditions: "runs inside the first reset stretch after power-up; 104 comparator decisions, 17 clock periods each; good rising above trip_rise min to id_valid (CI: the controller's 1801 periods x the oscillator bench's period, after a DEC_CYCLES 1 run counted its own enrolment; make: DEC_CYCLES 16 directly)"
+    conditions: "runs inside the first reset stretch after power-up; 112 comparator decisions, 17 clock periods each; good rising above trip_rise min to id_valid (CI: the controller's 1937 periods x the oscillator bench's period, after a DEC_CYCLES 1 run counted its own enrolment; make: DEC_CYCLES 16 directly)"
     corners: [mos_tt, mos_ss, mos_ff]
     optional_corners: [mos_sf, mos_fs]
     derivation: H14
     target: null
     paper: null
-    revised: "typ 42 -> 44 ms (limit unchanged): each decision takes 17 clock periods, 16 to settle plus 1 for the synchroniser on cmp, so 104 x 17 / 40 kHz = 44.2 ms (H14)"
+    revised: "typ 42 -> 44 ms (limit unchanged): each decision takes 17 clock periods, 16 to settle plus 1 for the synchroniser on cmp, so 104 x 17 / 40 kHz = 44.2 ms (H14); typ 44 -> 48 ms (limit unchanged): the calibration loop measures four groups of four cells, each on a pedestal of the other twelve, 112 decisions, 112 x 17 / 40 kHz = 47.6 ms (H14)"
+
+  enrol_vdd_range_lo:
+    description: "low end of the supply range over which the enrolment's pedestal search brackets the comparator's balance with one unit of margin (pedestal j >= 1), the largest over the four groups"
+    unit: V
+    resolution: 0.0005
+    min: null
+    typ: null
+    max: 3.0575
+    conditions: "falling trip (closed-loop op) of the enrolment state with one pedestal cell at fine 48, cal_n = 0 (unit and fine currents 16/7 times their trim value) and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature; limit = trip_rise min, the lowest supply an enrolment starts at"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H14
+    target: null
+    paper: null
+    revised: null
+
+  enrol_vdd_range_hi:
+    description: "high end of the supply range over which the enrolment's pedestal search brackets the comparator's balance with one unit of margin (pedestal j <= 11), the smallest over the four groups"
+    unit: V
+    resolution: 0.0005
+    min: 3.6
+    typ: null
+    max: null
+    conditions: "falling trip (closed-loop op) of the enrolment state with the full pedestal (the 12 cells of the other groups) at fine 48, cal_n = 0 and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature; limit = the highest operating supply"
+    corners: [mos_tt, mos_ss, mos_ff]
+    optional_corners: [mos_sf, mos_fs]
+    derivation: H14
+    target: null
+    paper: null
+    revised: null
 
   fingerprint_bits:
     description: "fingerprint length"

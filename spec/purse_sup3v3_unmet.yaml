@@ -20,9 +20,9 @@
 # `make release` refuses while any entry stands other than an out-of-reach figure.
 block: purse_sup3v3
 unmet:
-  - {row: trip_fall, corner: mc_die, measured: "2.97485..3.03139", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
-  - {row: trip_rise, corner: mc_die, measured: "3.0668..3.12511", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
-  - {row: trip_accuracy, corner: mc_die, measured: "-0.838333..1.04633", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6)"}
+  - {row: trip_fall, corner: mc_die, measured: "2.96983..3.03462", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the measured range is of the dies of base seed 1 drawn on the netlist with the split reference diodes (issue 29), whose added instances change ngspice's per-instance draws: other dies than the earlier list's -0.838..+1.046 % (trip_accuracy)"}
+  - {row: trip_rise, corner: mc_die, measured: "3.06253..3.12726", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the measured range is of the dies of base seed 1 drawn on the netlist with the split reference diodes (issue 29), whose added instances change ngspice's per-instance draws: other dies than the earlier list's -0.838..+1.046 % (trip_accuracy)"}
+  - {row: trip_accuracy, corner: mc_die, measured: "-1.00567..1.154", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the measured range is of the dies of base seed 1 drawn on the netlist with the split reference diodes (issue 29), whose added instances change ngspice's per-instance draws: other dies than the earlier list's -0.838..+1.046 % (trip_accuracy)"}
   - {row: good_rise_vdd, corner: mos_tt, measured: "1.1938..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
   - {row: good_rise_vdd, corner: mos_ss, measured: "1.2659..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
   - {row: good_rise_vdd, corner: mos_ff, measured: "2.0552..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
@@ -33,10 +33,10 @@ unmet:
   - {row: ramp_rise_slow, corner: mos_ss, measured: 0.01, why: "issue 30: on the 10 ms ramp (the CI form) a false power-good far below the trip starts the enrolment and the stretch count, and rst_n is released 163 periods after good's last rise (at VDD 2.71 V, inside the enrolment) instead of 300 (short campaign, supply_rise_mos_ss); the slowest correct ramp tested is the 10 us one"}
   - {row: ramp_rise_slow, corner: mos_ff, measured: 10, why: "the CI form tests a 10 ms ramp (correct here); the 100 ms ramp the row asks for runs in the full form (make) only: at the 10 ms ramp's cost (about 28,000 time points) it would take some ten times that"}
   - {row: glitch_filter_time, corner: mos_ss, measured: 21.6667, why: "issue 30: at mos_ss -40 C a 20 us dip to 2.85 V is ignored and a 23.3 us one caught (short campaign, supply_glitch_mos_ss): the bandgap comparator's fall after the step is slower than the row allows"}
-  - {row: fingerprint_bits, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: the calibration loop cannot null at 3.3 V, so every die would read the same ID)"}
-  - {row: hd_inter, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: the calibration loop cannot null at 3.3 V, so every die would read the same ID)"}
-  - {row: hd_repeat, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: the calibration loop cannot null at 3.3 V, so every die would read the same ID)"}
-  - {row: bit_bias, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: the calibration loop cannot null at 3.3 V, so every die would read the same ID)"}
+  - {row: fingerprint_bits, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: not enrolled at transistor level yet; its reach is now measured in DC, the full enrolment of two dies through the RTL and its comparison with a DC method are still to come)"}
+  - {row: hd_inter, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: not enrolled at transistor level yet; its reach is now measured in DC, the full enrolment of two dies through the RTL and its comparison with a DC method are still to come)"}
+  - {row: hd_repeat, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: not enrolled at transistor level yet; its reach is now measured in DC, the full enrolment of two dies through the RTL and its comparison with a DC method are still to come)"}
+  - {row: bit_bias, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: not enrolled at transistor level yet; its reach is now measured in DC, the full enrolment of two dies through the RTL and its comparison with a DC method are still to come)"}
   - {row: trip_fall, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: trip_fall, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: trip_fall, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
@@ -94,6 +94,12 @@ unmet:
   - {row: enrol_time, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: enrol_time, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: enrol_time, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_lo, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_lo, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_lo, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_hi, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_hi, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_hi, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: osc_period, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: osc_period, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: osc_period, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
@@ -104,6 +110,7 @@ not_built:
   - {item: purse_mon1v2, kind: block, built_when: {file: spec/purse_mon1v2.yaml}, why: "the next release: a 1.2 V core-rail monitor; no spec, netlist, layout or views yet"}
   - {item: liberty, kind: view, built_when: {file: blocks/purse_sup3v3/views/*.lib}, why: "issue 33: no Liberty view of the block's digital pins (rst_n, good, the serial port), so no entry of one is compared with a simulation"}
   - {item: repeat_read_trnoise, kind: bench, built_when: {file: blocks/purse_sup3v3/bench/repeat_read/*}, why: "issue 31: the repeat-read bench (trnoise on the comparator input sized from the .noise analysis of the same die) does not exist; only the noise figure that would size it is measured"}
+  - {item: enrol_two_dies, kind: bench, built_when: {file: blocks/purse_sup3v3/bench/enrol/*}, why: "issue 29: no bench enrols a Monte Carlo die through the RTL in d_cosim on the transistor-level analog top and reads its ID through the serial port; the codes are not compared with a DC method, and no die is enrolled at 3.15 and 3.6 V"}
   - {item: plain_binary, kind: fault, built_when: {file: tests/faults/plain_binary*}, why: "issues 31 and 32: plain binary instead of modified Gray exists only as an ENCODING switch in the RTL, and no fingerprint row is measured that could catch it (hd_inter, bit_bias); it must be a patch on a copy that a fingerprint row fails"}
   - {item: bg_ratio, kind: fault, built_when: {file: tests/faults/bg_ratio*}, why: "issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/"}
   - {item: dac_short_cell, kind: fault, built_when: {file: tests/faults/dac_short_cell*}, why: "issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/"}
@@ -118,11 +125,13 @@ not_built:
   - {item: vddl_min_run, kind: row, built_when: {row: vddl_min_run}, why: "issue 23: the controller's real load on vddl has never been simulated"}
   - {item: vddl_droop, kind: row, built_when: {row: vddl_droop}, why: "issue 23: the controller's real load on vddl has never been simulated"}
 cases:
-  - {case: bench_clock_equivalence/dips_depths.csv, measured: "31 events against the full block's 29: an extra cmp pulse at 487.5 us (an enrolment decision at 3.3 V); the first difference at event 20", why: "issue 28: the bench-clock run differs from the full block where the comparator sits near balance (an enrolment decision, VDD below the bias start-up); the oscillator's pulses, absent with the bench clock, are the likely cause, not yet shown (its period alone moves by 0.4 % from VDD 3.3 to 1.6 V)"}
-  - {case: bench_clock_equivalence/ramp_noise.csv, measured: "good rises at 40.93 us against 39.89 us (1.04 us)", why: "issue 28: the bench-clock run differs from the full block where the comparator sits near balance (an enrolment decision, VDD below the bias start-up); the oscillator's pulses, absent with the bench clock, are the likely cause, not yet shown (its period alone moves by 0.4 % from VDD 3.3 to 1.6 V)"}
-  - {case: bench_clock_equivalence/ramp_nonmono.csv, measured: "19 events against 15: an extra good pulse at VDD 1.44 V (78 us)", why: "issue 28: the bench-clock run differs from the full block where the comparator sits near balance (an enrolment decision, VDD below the bias start-up); the oscillator's pulses, absent with the bench clock, are the likely cause, not yet shown (its period alone moves by 0.4 % from VDD 3.3 to 1.6 V)"}
-  - {case: bench_clock_equivalence/ramp_plateau_2v95.csv, measured: "cmp and good rise 1.57 us and 1.61 us late (593.6 us)", why: "issue 28: the bench-clock run differs from the full block where the comparator sits near balance (an enrolment decision, VDD below the bias start-up); the oscillator's pulses, absent with the bench clock, are the likely cause, not yet shown (its period alone moves by 0.4 % from VDD 3.3 to 1.6 V)"}
-  - {case: bench_clock_equivalence/ramp_slow_1ms.csv, measured: "cmp and good 1.7 us late at 634 us and 12.8 us late at 878 us (enrolment decisions at VDD 2.9 V)", why: "issue 28: the bench-clock run differs from the full block where the comparator sits near balance (an enrolment decision, VDD below the bias start-up); the oscillator's pulses, absent with the bench clock, are the likely cause, not yet shown (its period alone moves by 0.4 % from VDD 3.3 to 1.6 V)"}
-  - {case: model_vs_cosim/dips_depths.csv, measured: "model good edges 19.72 us up, 480.07 us down, 486.19 us up, 585.05 us down, 606.19 us up; the block (full and bench clock) 20.3 us up, 609.7 us up", why: "issue 30: the behavioural model (blocks/purse_sup3v3/views/purse_sup3v3.v) follows the trip, and the block does not: below the trip and in its enrolment the block's power-good differs (its states below the trip are undefined); the model is held against the block once issue 30 defines them"}
-  - {case: model_vs_cosim/ramp_plateau_2v95.csv, measured: "model good rises at 1040.3 us; the block's good does not rise outside its enrolment", why: "issue 30: the behavioural model (blocks/purse_sup3v3/views/purse_sup3v3.v) follows the trip, and the block does not: below the trip and in its enrolment the block's power-good differs (its states below the trip are undefined); the model is held against the block once issue 30 defines them"}
-  - {case: model_vs_cosim/ramp_slow_1ms.csv, measured: "model good rises at 937.0 us; the block's good does not rise outside its enrolment", why: "issue 30: the behavioural model (blocks/purse_sup3v3/views/purse_sup3v3.v) follows the trip, and the block does not: below the trip and in its enrolment the block's power-good differs (its states below the trip are undefined); the model is held against the block once issue 30 defines them"}
+  - {case: tight_fixture/dips_depths.csv, measured: "no tight fixture: the full block with its own oscillator aborts at 485.1 us (timestep too small at xbias.xq1 / pbias, on the 100 ns step from 1.0 to 3.3 V) with ramp.TIGHT, with tmax 0.5 us and with cshunt 1e-15 added", why: "issue 29 (this change) then issue 30: with the enrolment's scale (cal_n low, 7 of 16 reference strings) the tight run of the full block aborts where the dip to 1 V ends; the first design's run completed (43,285 points), and the bench-clock run completes. The fixture of the first design is removed: it is not a record of this design"}
+  - {case: bench_clock_equivalence/dips_2v85.csv, measured: "cmp falls at 88.498 us against 90.458 us, good at 92.628 us against 94.571 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: bench_clock_equivalence/dips_depths.csv, measured: "no tight fixture (the full block's tight run aborts at 485.1 us: tight_fixture/dips_depths.csv)", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: bench_clock_equivalence/ramp_fast_10us.csv, measured: "cmp falls at 88.511 us against 83.348 us, good at 92.643 us against 87.462 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: bench_clock_equivalence/ramp_fast_10us_800us.csv, measured: "cmp falls at 88.511 us against 83.348 us, good at 92.643 us against 87.461 us; cmp rises at 518.448 us against 513.167 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: bench_clock_equivalence/ramp_noise.csv, measured: "good rises at 40.952 us against 39.915 us; cmp falls at 88.168 us against 90.453 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: bench_clock_equivalence/ramp_nonmono.csv, measured: "17 events against the full block's 13; the first difference at event 13", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: bench_clock_equivalence/ramp_plateau_2v95.csv, measured: "cmp and good rise at 1030.422 / 1030.716 us against 1028.326 / 1028.579 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: bench_clock_equivalence/ramp_slow_1ms.csv, measured: "cmp and good fall at 832.539 / 836.659 us against 830.815 / 834.904 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: model_vs_cosim/dips_depths.csv, measured: "model good edges 19.72 us up, 480.07 us down, 486.19 us up, 585.05 us down, 606.19 us up; the block (bench clock) 20.40 us up, 609.81 us up", why: "issue 30: the behavioural model (blocks/purse_sup3v3/views/purse_sup3v3.v) follows the trip, and the block does not: below the trip the block's power-good differs (its states below the trip are undefined); the model is held against the block once issue 30 defines them"}

@@ -12,7 +12,7 @@ import pytest
 from purse import bench_full, campaign, spec as specmod, unmet
 
 DC_ROWS = ["trip_fall", "trip_rise", "trip_accuracy", "hysteresis", "trip_fall_untrimmed", "trip_fall_untrimmed_process",
-           "trim_span", "vce_max"]
+           "trim_span", "vce_max", "enrol_vdd_range_lo", "enrol_vdd_range_hi"]
 TRAN_ROWS = ["iq_3v3", "iq_3v6", "vdd_rst_hold", "good_rise_vdd", "good_fall_vdd"]
 
 
@@ -147,3 +147,20 @@ def test_startup_judges_fail_just_past_their_limits(spec):
     assert bench_full.logic_edges(g) == ([2, 4], [3, 6])
     rows = bench_full.good_edge_rows({"corner": "mos_tt"}, np.arange(7) * 1e-6, np.full(7, 3.3), g, "b", "w")
     assert [(r["row"], r["value"]) for r in rows] == [("good_rise_vdd", 3.3)] * 2 + [("good_fall_vdd", 3.3)] * 2
+
+
+def test_enrol_reach_takes_the_narrower_range():
+    """enrol_vdd_range: the largest of the groups' j = 1 trips and the smallest of their
+    full-pedestal trips, whichever group holds which (both orders), NaN when a state has no
+    trip, and the state names checked."""
+    from purse import bench_dc
+    lo, hi = [2.80, 2.81, 2.82, 2.83], [4.10, 4.09, 4.08, 4.07]
+    a = {**{f"g{g}_lo": lo[g] for g in range(4)}, **{f"g{g}_hi": hi[g] for g in range(4)}}
+    b = {**{f"g{g}_lo": lo[3 - g] for g in range(4)}, **{f"g{g}_hi": hi[3 - g] for g in range(4)}}
+    assert bench_dc.enrol_reach(a) == (2.83, 4.07)
+    assert bench_dc.enrol_reach(b) == (2.83, 4.07)
+    for g in a:
+        lo, hi = bench_dc.enrol_reach(dict(a, **{g: float("nan")}))
+        assert math.isnan(lo) and math.isnan(hi)
+    with pytest.raises(ValueError):
+        bench_dc.enrol_reach({k: v for k, v in a.items() if k != "g3_hi"})

@@ -45,7 +45,7 @@ def test_build_is_incremental(so_default):
 def test_port_order_and_instance(so_default):
     ins, outs = cosim.port_bits(so_default)
     assert sorted(ins) == sorted(cosim.INPUTS)
-    assert len(outs) == 5 + 16 + 6 and outs.index("cell_en15") < outs.index("cell_en0")
+    assert len(outs) == 6 + 16 + 6 and outs.index("cell_en15") < outs.index("cell_en0")
     nets = {p: p for p in ins}
     text = cosim.ctrl_instance(so_default, nets)
     assert "d_cosim" in text and text.count("adc_bridge") == 1 and "out_high=1.2" in text
@@ -55,19 +55,20 @@ def test_port_order_and_instance(so_default):
 
 def test_stretch_8000_periods(smoke):
     assert abs(smoke["stretch_periods"] - 8000) <= 80, smoke["stretch_periods"]
-    assert 44e-3 < smoke["t_id_valid"] < 46e-3, smoke["t_id_valid"]
+    # 1937 periods (1 + 112 x 17 + 16 + 16) of 25 us
+    assert 48e-3 < smoke["t_id_valid"] < 49.5e-3, smoke["t_id_valid"]
 
 
 def test_id_matches_reference(smoke):
-    want, margin = ctrl_smoke.ref_enrol(ctrl_smoke.cell_currents(), ctrl_smoke.ISTAR)
-    assert margin > 1e-4
-    assert smoke["id_valid_bit"] == 1 and smoke["trim"] == 64 * 8 + 32
+    want, margin, ok = ctrl_smoke.ref_enrol(ctrl_smoke.cell_currents(), ctrl_smoke.ISTAR)
+    assert margin > 1e-4 and ok
+    assert smoke["id_valid_bit"] == 1 and smoke["id_ok_bit"] == 1 and smoke["trim"] == 64 * 8 + 32
     assert smoke["id"] == want, "cosim %020x, reference %020x" % (smoke["id"], want)
 
 
 def test_planted_fault_binary_encoding_caught(so_binary):
-    r = ctrl_smoke.run(so_binary, os.path.join(BUILD, "smoke_binary"), tstop=50e-3, stretch=False)
-    want, _ = ctrl_smoke.ref_enrol(ctrl_smoke.cell_currents(), ctrl_smoke.ISTAR)
+    r = ctrl_smoke.run(so_binary, os.path.join(BUILD, "smoke_binary"), tstop=55e-3, stretch=False)
+    want, _, _ = ctrl_smoke.ref_enrol(ctrl_smoke.cell_currents(), ctrl_smoke.ISTAR)
     assert r["id"] != want
     # and the fault is what it claims to be: the BINARY reference
     assert r["id"] == ctrl_smoke.ref_enrol(ctrl_smoke.cell_currents(), ctrl_smoke.ISTAR, "BINARY")[0]

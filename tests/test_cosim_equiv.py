@@ -1,7 +1,9 @@
 """The co-simulation's settings against the tight settings every earlier run used
 (purse.cosim_equiv, tests/fixtures/cosim_tight).
 
-- every tests/cases profile of the set has a tight fixture made with ramp.TIGHT;
+- every tests/cases profile of the set has a tight fixture made with ramp.TIGHT of the
+  current design; a profile whose tight run could not be made is a listed miss (the unmet
+  list's `cases`, check tight_fixture), and so is its bench-clock comparison;
 - the comparison fails just past each of its limits (an edge 1 us or 0.5 % off,
   V_CE 5 mV off, an event missing or swapped) and passes just inside;
 - the short campaign's co-simulated start-up at mos_tt (ramp_fast_10us_800us.csv with
@@ -30,18 +32,50 @@ def fixture(profile):
     return json.load(open(ce.fixture_path(profile)))
 
 
+def fixture_problem(profile):
+    """'' when the profile's tight fixture exists and is well formed, else what is wrong."""
+    path = ce.fixture_path(profile)
+    if not os.path.isfile(path):
+        return f"no tight fixture {os.path.relpath(path, ce.ROOT)}"
+    d = json.load(open(path))
+    probs = []
+    if d["options"] != ramp.TIGHT or d["corner"] != ce.CORNER:
+        probs.append(f"made with {d['options']!r} at {d['corner']}, not ramp.TIGHT at {ce.CORNER}")
+    if os.path.basename(d["profile"]) != os.path.basename(profile):
+        probs.append(f"made from {d['profile']}")
+    sig = {e["signal"] for e in d["events"]}
+    if sig != set(ramp.EVENT_SIGNALS):
+        probs.append(f"signals {sorted(sig)}")
+    if not 0.3 < d["vce_max"] < 1.2:
+        probs.append(f"vce_max {d['vce_max']}")
+    return "; ".join(probs)
+
+
 def test_fixture_for_every_profile():
     profs = ce.profiles()
     assert len(profs) >= 7 and not any("ramp_bad_" in p for p in profs)
-    for p in profs:
-        path = ce.fixture_path(p)
-        assert os.path.isfile(path), f"{path} missing: python -m purse.cosim_equiv --reference"
-        d = json.load(open(path))
-        assert d["options"] == ramp.TIGHT and d["corner"] == ce.CORNER, path
-        assert os.path.basename(d["profile"]) == os.path.basename(p)
-        sig = {e["signal"] for e in d["events"]}
-        assert sig == set(ramp.EVENT_SIGNALS), (path, sig)
-        assert 0.3 < d["vce_max"] < 1.2, path
+    results = {os.path.basename(p): fixture_problem(p) for p in profs}
+    print("\n".join(f"{k}: {v or 'fixture ok'}" for k, v in results.items()))
+    probs = unmet.case_problems("tight_fixture", results, unmet.load_cases(SPEC))
+    assert not probs, "\n".join(probs)
+
+
+def test_fixture_check_fails_on_a_bad_fixture(tmp_path, monkeypatch):
+    """fixture_problem finds a missing fixture, one made with other options, and one without
+    an event signal (each planted on a copy)."""
+    src = ce.fixture_path(os.path.join(ce.CASES, "ramp_fast_10us.csv"))
+    d = json.load(open(src))
+    monkeypatch.setattr(ce, "FIXTURES", str(tmp_path))
+    p = os.path.join(ce.CASES, "ramp_fast_10us.csv")
+    assert "no tight fixture" in fixture_problem(p)
+    for bad in (dict(d, options=ramp.TIGHT + " cshunt=1e-15"),
+                dict(d, events=[e for e in d["events"] if e["signal"] != "por_n"])):
+        with open(ce.fixture_path(p), "w") as f:
+            json.dump(bad, f)
+        assert fixture_problem(p), bad.get("options")
+    with open(ce.fixture_path(p), "w") as f:
+        json.dump(d, f)
+    assert fixture_problem(p) == ""
 
 
 def _edge(d, signal, value):
@@ -108,7 +142,8 @@ def test_bench_clock_equivalent_to_full_block():
     for p in ce.profiles():
         res = json.load(open(ce.bench_path(p, od)))
         assert res["bench_clock"]["period"] > 0 and res["options"], p
-        results[os.path.basename(p)] = "; ".join(ce.compare_bench(fixture(p), res))
+        why = fixture_problem(p)
+        results[os.path.basename(p)] = why or "; ".join(ce.compare_bench(fixture(p), res))
     print("\n".join(f"{k}: {v or 'equivalent'}" for k, v in results.items()))
     probs = unmet.case_problems(CHECK, results, unmet.load_cases(SPEC))
     assert not probs, "\n".join(probs)

@@ -58,6 +58,15 @@ def test_hand_calc_gives_the_spec_numbers():
     assert v["period max (280 ms / 8000)"] == pytest.approx(r["osc_period"]["max"])
     assert v["period change over VDD 3.1 .. 3.6 V"] <= r["osc_period_vdd"]["typ"]
     assert v["time at 17 periods/decision"] <= r["enrol_time"]["max"]
+    # the enrolment's reach (H14): the low limit is the lowest supply an enrolment starts at; the
+    # first design's search missed the high end, the scaled four-group search reaches both
+    assert r["enrol_vdd_range_lo"]["max"] == r["trip_rise"]["min"]
+    assert v["first design: reach high end V(9.5 units)"] < r["enrol_vdd_range_hi"]["min"]
+    for t in ("", " at 125 C"):
+        assert v["enrolment reach, low end" + (t or " V(K * 2.5 units)")] <= r["enrol_vdd_range_lo"]["max"]
+    for t in ("", " at -40 C"):
+        assert v["enrolment reach, high end" + (t or " V(K * 13.5 units)")] >= r["enrol_vdd_range_hi"]["min"]
+    assert v["scale window, high (n_lo / 2.5)"] > v["enrolment current scale K = 16/7"]
     assert r["glitch_filter_time"]["min"] < v["t = C dV / I"] < r["glitch_filter_time"]["max"]
     assert v["repeat-read HD = P/5 * bits per step"] <= r["hd_repeat"]["max"]
     assert 16 * 5 >= r["fingerprint_bits"]["min"]

@@ -34,7 +34,7 @@ inside the sub-ms profiles; everything else is the generated defaults.
 
 The comparison can fail: a planted trip_fall 100 mV low misses the 20 us dip
 to 2.97 V of dips_depths.csv (test_planted_trip_fall_caught).  Also: the
-serial frame (id_valid, trim, ID) for two seeds differs and one seed is
+serial frame (id_valid, id_ok, trim, ID) for two seeds differs and one seed is
 reproducible; a serial trim write and a trim search land in the frame / store.
 Run: build/venv/bin/python -m pytest tests/test_model.py   (~5 s)
 """
@@ -331,9 +331,9 @@ def cosim_jsons():
 
 
 def rtl_enrol_cycles(dec):
-    """Upper bound of the RTL enrolment (ctrl header): 104 decisions x (DEC+1),
+    """Upper bound of the RTL enrolment (ctrl header): 112 decisions x (DEC+1),
     2 x 8 encode cycles, DEC settle cycles, one start cycle."""
-    return 104 * (dec + 1) + 16 + dec + 1
+    return 112 * (dec + 1) + 16 + dec + 1
 
 
 def enrol_windows(events, tclk):
@@ -477,7 +477,8 @@ def run_serial(gen, seed, trim=300, vsearch_mv=3000):
 
 
 def fields(frame):
-    return frame >> 91, (frame >> 80) & 0x7FF, frame & ((1 << 80) - 1)
+    assert (frame >> 92) == ((frame >> 91) & 1), "id_ok differs from id_valid in the model"
+    return frame >> 92, (frame >> 80) & 0x7FF, frame & ((1 << 80) - 1)
 
 
 def mgray_words():

@@ -78,16 +78,28 @@ def test_verilator_lint():
     assert r.returncode == 0 and "%Warning" not in r.stderr, r.stderr
 
 
-def run_tb(tmp_path, top, params=()):
+def run_tb(tmp_path, top, params=(), rtl=RTL):
+    """Compile and run testbench `top` on the RTL in folder `rtl` (a patched copy for a planted bug)."""
     need("iverilog")
     exe = str(tmp_path / (top + "".join(p.split("=")[-1].strip('"') for p in params) + ".vvp"))
-    cmd = ["iverilog", "-g2012", "-o", exe, "-I" + RTL, "-I" + TB, "-s", top]
+    cmd = ["iverilog", "-g2012", "-o", exe, "-I" + rtl, "-I" + TB, "-s", top]
     cmd += ["-P%s.%s" % (top, p) for p in params]
-    cmd += [os.path.join(TB, top + ".sv")] + SRC
+    cmd += [os.path.join(TB, top + ".sv")] + [os.path.join(rtl, os.path.basename(f)) for f in SRC]
     c = subprocess.run(cmd, capture_output=True, text=True)
     assert c.returncode == 0, c.stdout + c.stderr
-    r = subprocess.run(["vvp", "-n", exe], cwd=RTL, capture_output=True, text=True)
+    r = subprocess.run(["vvp", "-n", exe], cwd=rtl, capture_output=True, text=True)
     return r
+
+
+def patched_rtl(tmp_path, name):
+    """A copy of the RTL folder with tests/faults/<name>.patch applied (a deliberate test bug)."""
+    need("patch")
+    dst = tmp_path / ("rtl_" + name)
+    shutil.copytree(RTL, dst)
+    with open(os.path.join(ROOT, "tests", "faults", name + ".patch")) as f:
+        p = subprocess.run(["patch", "-p1", "-d", str(dst)], stdin=f, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return str(dst)
 
 
 def assert_pass(r):
@@ -107,41 +119,54 @@ def test_tb_trim_spi(tmp_path):
     assert_pass(run_tb(tmp_path, "tb_trim_spi"))
 
 
+CAL_SCALE = 16 / 7     # unit and fine currents during enrolment (reference diodes on 7 of 16 strings)
+
+
 def py_enrol(cells, istar, table):
-    """Independent reference of the enrolment algorithm (ideal comparator)."""
-    cmp = lambda on, f: sum(cells[i] for i in on) + f / 32.0 < istar
-    ids = 0
-    for g in range(2):
-        other = range(8, 16) if g == 0 else range(0, 8)
-        ped = lambda n: list(other)[:n]
+    """Independent reference of the enrolment algorithm (ideal comparator): four groups of four
+    cells, each on a pedestal of the other twelve (from cell 4g + 4 on, modulo 16) at fine 48,
+    every current scaled by CAL_SCALE; returns (id, id_ok)."""
+    cmp = lambda on, f: (sum(cells[i] for i in on) + f / 32.0) * CAL_SCALE < istar
+    ids, ok, nsat = 0, True, 0
+    for g in range(4):
+        other = [(4 * g + 4 + i) % 16 for i in range(12)]
+        ped = lambda n: other[:n]
         j = 0
         for b in (3, 2, 1, 0):
             t = j | (1 << b)
-            if t <= 8 and cmp(ped(t), 48):
+            if t <= 12 and cmp(ped(t), 48):
                 j = t
+        ok = ok and 0 < j < 12
         fk = []
-        for k in range(8):
+        for k in range(4):
             f = 0
             for b in range(5, -1, -1):
-                if cmp(ped(j) + [8 * g + k], f | (1 << b)):
+                if cmp(ped(j) + [4 * g + k], f | (1 << b)):
                     f |= 1 << b
             fk.append(f)
         s = sum(fk)
-        for k in range(8):
-            code = max(-15, min(15, math.floor((s - 8 * fk[k]) / 16 + 0.5)))
-            ids |= int(table["table"][str(code)], 2) << (5 * (8 * g + k))
-    return ids
+        for k in range(4):
+            raw = math.floor((s - 4 * fk[k]) / 8 + 0.5)
+            nsat += abs(raw) > 15 or fk[k] in (0, 63)
+            code = max(-15, min(15, raw))
+            ids |= int(table["table"][str(code)], 2) << (5 * (4 * g + k))
+    return ids, ok and nsat <= 1
 
 
 def test_tb_enrol_and_python_reference(tmp_path, table):
     r = run_tb(tmp_path, "tb_enrol")
     assert_pass(r)
     cur = re.findall(r"CUR die (\d+) istar (\S+) cells((?: \S+){16})", r.stdout)
-    ids = dict(re.findall(r"ID die (\d+) ([0-9a-f]{20})", r.stdout))
+    ids = {d: (i, int(ok)) for d, i, ok in re.findall(r"ID die (\d+) ([0-9a-f]{20}) \(expected \S+\) id_ok (\d)",
+                                                      r.stdout)}
     assert len(cur) == 4 and len(ids) == 4
     for die, istar, cells in cur:
-        want = py_enrol([float(x) for x in cells.split()], float(istar), table)
-        assert int(ids[die], 16) == want, "die %s: RTL %s, Python %020x" % (die, ids[die], want)
+        want, ok = py_enrol([float(x) for x in cells.split()], float(istar), table)
+        assert int(ids[die][0], 16) == want, "die %s: RTL %s, Python %020x" % (die, ids[die][0], want)
+        assert ids[die][1] == int(ok), "die %s: RTL id_ok %d, Python %d" % (die, ids[die][1], ok)
+    # the supply sets the balance (tb_common.svh): the dies in the search's reach are measured, the
+    # one at 4.3 V is flagged
+    assert [ids[d][1] for d in "0123"] == [1, 1, 0, 1]
 
 
 def test_planted_fault_binary_encoding_caught(tmp_path):
@@ -149,3 +174,26 @@ def test_planted_fault_binary_encoding_caught(tmp_path):
     assert r.returncode != 0 and "FAIL encoder MGRAY" in r.stdout
     r = run_tb(tmp_path, "tb_enrol", ['ENC="BINARY"', "NDIE=1"])
     assert r.returncode != 0 and "FAIL ID equals reference" in r.stdout
+
+
+def test_planted_first_design_reach_fails_at_3v3(tmp_path):
+    """The first design's reach (pedestal of at most 8 cells, no enrolment scale), planted back on
+    a copy: tb_enrol's stand-in sets the balance from the supply, so at 3.3 V every decision
+    reads 1 and the two dies there are neither measured nor told apart."""
+    r = run_tb(tmp_path, "tb_enrol", ["NDIE=2"], rtl=patched_rtl(tmp_path, "enrol_first_reach"))
+    assert r.returncode != 0, r.stdout[-2000:]
+    for what in ("FAIL ID equals reference", "FAIL id_ok equals the reference flag",
+                 "FAIL die in reach (3.0575 .. 3.3 V) measured: id_ok = 1"):
+        assert what in r.stdout, what + "\n" + r.stdout[-2000:]
+
+
+def test_patch_garbled_fails(tmp_path):
+    """A garbled planted-bug patch does not apply: the check fails, it is never skipped."""
+    bad = tmp_path / "faults"
+    bad.mkdir()
+    text = open(os.path.join(ROOT, "tests", "faults", "enrol_first_reach.patch")).read()
+    dst = tmp_path / "rtl_copy"
+    shutil.copytree(RTL, dst)
+    p = subprocess.run(["patch", "-p1", "-d", str(dst)], input=text.replace("limit_of = 6'd12", "limit_of = 6'd99"),
+                       capture_output=True, text=True)
+    assert p.returncode != 0

@@ -48,6 +48,46 @@ def power_up(t_good=100e-6, periods=N, rst_peak=0.0, extra_release=False, vdd_re
     return {"time": t, "v(vdd)": vdd, "v(rst_n)": rn, "v(good)": good}
 
 
+def with_enrolment(d, t_start, t_end, toggles):
+    """The planted power-up with an enrolment window [t_start, t_end] (hyst_dis high over it,
+    id_valid rising at t_end) and `good` low over each (a, b) of toggles."""
+    t = d["time"]
+    d = dict(d, **{"v(hyst_dis)": np.where((t >= t_start) & (t < t_end), 1.2, 0.0),
+                   "v(id_valid_l)": np.where(t >= t_end, 1.2, 0.0)})
+    g = d["v(good)"].copy()
+    for a, b in toggles:
+        g[(t >= a) & (t < b)] = 0.0
+    d["v(good)"] = g
+    return d
+
+
+def test_release_judge_ignores_good_inside_the_enrolment():
+    """`good` follows the comparator during an enrolment and the stretch counter ignores it:
+    the release is judged from good's last rise outside the window; a rise inside it is not
+    taken (both when the window's last toggle ends before and after the pre-window rise's
+    stretch would have ended), and without the signals the old rule holds."""
+    d = with_enrolment(power_up(), 150e-6, 600e-6, [(200e-6, 250e-6), (400e-6, 550e-6)])
+    ok, notes, t_rel, tg = bench_ramp.judge_release(d, 3.0575, N, PERIOD)
+    assert ok and tg == pytest.approx(100e-6, abs=1e-7), notes
+    # the same toggles with the window missing: the judge takes the rise at 550 us and fails
+    bare = {k: v for k, v in d.items() if k not in ("v(hyst_dis)", "v(id_valid_l)")}
+    ok, notes, _, tg = bench_ramp.judge_release(bare, 3.0575, N, PERIOD)
+    assert not ok and tg == pytest.approx(550e-6, abs=1e-6), notes
+    # a good fall outside the window (after it) restarts the stretch: judged from its rise
+    d2 = with_enrolment(power_up(t_good=100e-6, periods=N), 150e-6, 300e-6, [(320e-6, 330e-6)])
+    ok, notes, _, tg = bench_ramp.judge_release(d2, 3.0575, N, PERIOD)
+    assert not ok and tg == pytest.approx(330e-6, abs=1e-6), notes
+    # the reference rise must lie above trip_rise min: good rising at 50 us (VDD 3.3 V) passes,
+    # the same power-up judged against a trip_rise min just above 3.3 V fails (a false power-good)
+    assert bench_ramp.judge_release(power_up(t_good=50e-6), 3.3, N, PERIOD)[0]
+    ok, notes, _, _ = bench_ramp.judge_release(power_up(t_good=50e-6), 3.3001, N, PERIOD)
+    assert not ok and any("false power-good" in x for x in notes), notes
+    # enrol_time starts at the rise that began the enrolment, not the first one
+    d3 = with_enrolment(power_up(), 150e-6, 600e-6, [(110e-6, 120e-6), (200e-6, 250e-6)])
+    tg, tv = bench_ramp.enrol_time(d3, 3.0575)
+    assert tg == pytest.approx(120e-6, abs=1e-6) and tv == pytest.approx(600e-6, abs=1e-6)
+
+
 def test_release_judge_correct_and_just_past_each_limit():
     ok, notes, t_rel, tg = bench_ramp.judge_release(power_up(), 3.0575, N, PERIOD)
     assert ok, notes
@@ -114,9 +154,9 @@ def test_slowest_correct_both_orders():
 
 
 def test_enrol_periods_is_the_controllers_count():
-    """The controller's header: 104 decisions of DEC_CYCLES + 1 periods, 2 x 8 encode periods,
-    DEC_CYCLES settle periods and one start period: 1768 + 33 at DEC_CYCLES 16."""
-    assert bench_ramp.enrol_periods(16) == 1801 and bench_ramp.enrol_periods(1) == 226
+    """The controller's header: 112 decisions of DEC_CYCLES + 1 periods, 4 x 4 encode periods,
+    DEC_CYCLES settle periods and one start period: 1904 + 33 at DEC_CYCLES 16."""
+    assert bench_ramp.enrol_periods(16) == 1937 and bench_ramp.enrol_periods(1) == 242
 
 
 def test_compose_stretch():

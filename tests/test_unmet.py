@@ -279,10 +279,10 @@ def test_cli_reconcile_fails_on_a_planted_miss(spec, entries, tmp_path):
     assert r.returncode == 1 and "vce_max" in r.stdout and "not on the unmet list" in r.stdout, r.stdout
     # a listed figure set far worse (trip accuracy +10 %): both values printed, exit 1
     worse = copy.deepcopy(data)
-    _set(worse, "trip_accuracy", "mc_die", -0.838333, 10.0)
+    _set(worse, "trip_accuracy", "mc_die", -1.00567, 10.0)
     (tmp_path / "worse.json").write_text(json.dumps(worse))
     r = subprocess.run(PY + ["reconcile", str(tmp_path / "worse.json")], capture_output=True, text=True, env=ENV)
-    assert r.returncode == 1 and "worse than listed: high end 10 %" in r.stdout and "1.04633" in r.stdout, r.stdout
+    assert r.returncode == 1 and "worse than listed: high end 10 %" in r.stdout and "1.154" in r.stdout, r.stdout
 
 
 def test_release_only_with_out_of_reach_figures(spec, tmp_path):
@@ -291,7 +291,7 @@ def test_release_only_with_out_of_reach_figures(spec, tmp_path):
     evidence, refuses it."""
     data = yaml.safe_load(open(LIST))
     data["unmet"] = [e for e in data["unmet"] if e["row"] == "trip_accuracy" and e["corner"] == "mc_die"]
-    _oor(data["unmet"])
+    _oor(data["unmet"], measured=OOR["attempts"][-1]["measured"])
     data["not_built"] = []
     data["cases"] = []
     p = tmp_path / "oor.yaml"

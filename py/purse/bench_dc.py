@@ -20,6 +20,7 @@ the trip. Two ngspice sessions per corner (or Monte Carlo die):
 import argparse
 import glob
 import json
+import math
 import os
 import sys
 
@@ -54,7 +55,7 @@ O1_MIN = 0.1          # o1 closer than this to a rail: the loop ran out of range
 # Newton iterations per DC-sweep point and of the first op (ngspice defaults 50/100).
 ITL1 = ITL2 = 500
 
-PORTS = (["vdd", "0", "vddl", "pbias", "por_n", "cmp", "hyst_on"]
+PORTS = (["vdd", "0", "vddl", "pbias", "por_n", "cmp", "hyst_on", "cal_n"]
          + [f"cell_en{k}" for k in range(15, -1, -1)] + [f"fine{b}" for b in range(5, -1, -1)])
 
 
@@ -93,7 +94,7 @@ RESET = "setplot const\n" + "\n".join(f"let {v} = 0" for v in ("tv", "ov", "ok",
 # all give up; which ones fail changes with any perturbation of the Newton path, even an
 # `alter` to the same value): an analysis that did not converge is retried with VB moved,
 # which shifts o1 by the same amount and the trip by < 10 uV.
-RETRY = {VB_OP: (4.5, 4.2), VB_SWEEP: (4.35, 4.65)}
+RETRY = {VB_OP: (4.5, 4.2), VB_SWEEP: (4.35, 4.65), 5.0: (4.85, 5.15)}
 
 
 def _with_retries(analysis, vce_lines, n_hbt, vb0):
@@ -113,11 +114,14 @@ def _trips():
                       f"let ok = (ov gt {O1_MIN}) and (ov lt tv - {O1_MIN})", "let tt = tv * ok"])
 
 
-def loop_op(name, vce_lines, n_hbt):
+def loop_op(name, vce_lines, n_hbt, vb=VB_OP):
     """Closed-loop op: MEAS name = the servoed VDD, or 0 (read as NaN) when no attempt
     converged or o1 is outside its linear range (the loop's VDD window misses the trip)."""
-    return "\n".join([_with_retries("op\n" + _trips(), vce_lines, n_hbt, VB_OP),
-                      "let mt0 = vecmax(tt)", f'echo "MEAS {name}=$&mt0"', "setplot const", "destroy all"])
+    pre = [] if vb == VB_OP else [f"alter Vb dc = {vb}"]
+    post = [] if vb == VB_OP else [f"alter Vb dc = {VB_OP}"]
+    return "\n".join(pre + [_with_retries("op\n" + _trips(), vce_lines, n_hbt, vb),
+                             "let mt0 = vecmax(tt)", f'echo "MEAS {name}=$&mt0"', "setplot const", "destroy all"]
+                      + post)
 
 
 def temp_points(t_end):
@@ -127,13 +131,13 @@ def temp_points(t_end):
     return [T_TRIM + (t_end - T_TRIM) * i / n for i in range(n + 1)]
 
 
-def temp_sweep(pre, t_end, vce_lines, n_hbt):
+def temp_sweep(pre, t_end, vce_lines, n_hbt, vb=VB_SWEEP):
     """Closed-loop `dc temp` T_TRIM -> t_end: MEAS <pre>_<i> = trip at temp_points()[i]
     (points the sweep did not reach, or where o1 left its range, are absent/0)."""
     pts = temp_points(t_end)
     step = (t_end - T_TRIM) / (len(pts) - 1)
-    out = [f"alter Vb dc = {VB_SWEEP}",
-           _with_retries(f"dc temp {T_TRIM} {t_end} {step:.6g}\n" + _trips(), vce_lines, n_hbt, VB_SWEEP),
+    out = [f"alter Vb dc = {vb}",
+           _with_retries(f"dc temp {T_TRIM} {t_end} {step:.6g}\n" + _trips(), vce_lines, n_hbt, vb),
            "let np = length(tt)"]
     for i in range(len(pts)):
         out += [f"if np gt {i}", f"let mt0 = tt[{i}]", f'echo "MEAS {pre}_{i}=$&mt0"', "end"]
@@ -164,6 +168,7 @@ Lbrk vx vdd 1e9
 Cin vdd vac 1
 Vac vac 0 dc 0 ac 1
 Vhy hyst_on 0 {VL}
+Vcal cal_n 0 {VL}
 {src}
 XCORE {' '.join(PORTS)} {BLOCK}_core
 .control
@@ -204,11 +209,47 @@ RSHUNT = "1e13"
 OP_METHODS = "optran 1 1 0 0 0 0"
 
 
+# Reach of the enrolment's pedestal search (rtl header: 4 groups of 4 cells, group g measured on a
+# pedestal of j = 0..12 of the other cells in the order 4g+4, 4g+5, ... (mod 16) at fine 48, with
+# cal_n = 0 (every unit and fine current 16/7 times its trim value); hyst_dis = 1 holds the
+# hysteresis switch in its rail-good state). One unit of margin at each end of the search is
+# 1 <= j <= 11, so the balance is bracketed for VDD between the trips of j = 1 and j = 12
+# (hand_analysis H14). name -> (cells on, fine); the rows take the largest low end and the
+# smallest high end over the groups.
+ENROL_FINE = 48
+ENROL_GROUPS = 4
+ENROL_PED = 12
+ENROL_STATES = {}
+for _g in range(ENROL_GROUPS):
+    _ped = [(4 * _g + 4 + _i) % 16 for _i in range(ENROL_PED)]
+    ENROL_STATES[f"g{_g}_lo"] = (_ped[:1], ENROL_FINE)
+    ENROL_STATES[f"g{_g}_hi"] = (_ped, ENROL_FINE)
+# loop base of the reach analyses: the full-pedestal state trips at 4.14 V (mos_tt, 27 C) and above
+# 4.41 V (mos_ff, 125 C: j = 11 at 4.41 V), above the window of VB_OP / VB_SWEEP (VDD up to VB);
+# at 5.0 V the window is 1.4 .. 5.0 V (one-off runs of the reach states, 17 Dec)
+VB_REACH = 5.0
+
+
+def state_lines(cells, fine, hy, cal=VL):
+    """Control lines setting the DAC sources to the cells in `cells` and fine code `fine`,
+    the hysteresis source to hy and cal_n to cal (0: the enrolment's scaled currents)."""
+    lines = [f"alter Vce{k} dc = {VL if k in cells else 0}" for k in range(16)]
+    lines += [f"alter Vf{b} dc = {VL * ((fine >> b) & 1)}" for b in range(6)]
+    return "\n".join(lines + [f"alter Vhy dc = {hy}", f"alter Vcal dc = {cal}"])
+
+
 def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2), loop=True, supply=None):
     """One short ngspice session (fresh state): code/hysteresis set in lines.
     loop: VDD servoed to the trip (bench VCVS on o1), else a plain VDD source
     (`supply`: its element line instead, e.g. a PWL ramp)."""
+    closed = loop and supply is None
     supply = supply or (f"Vb vb 0 {VB_OP}\nEloop vdd vb {O1} 0 -1" if loop else f"VDD vdd 0 {V_TOP}")
+    # cal_n: a source at the logic level in the closed-loop analyses (vddl sits near 1.2 V there;
+    # state_lines moves it); in the open-loop sweeps and ramps it follows the block's own vddl, as
+    # the controller's output does (a 1.2 V source from t = 0 with vddl still at 0 made the 2 ms
+    # ramp from 0 V abort at 2.5 ns at mos_ss, -40 C, with every tmax; tied to vddl it completed:
+    # one-off runs of that deck, 17 Dec)
+    cal = f"Vcal cal_n 0 {VL}" if closed else "Vcal cal_n vddl 0"
     sources = "\n".join([f"Vce{k} cell_en{k} 0 0" for k in range(16)]
                         + [f"Vf{b} fine{b} 0 0" for b in range(6)])
     init = "\n".join(f"let {v} = 0" for v in "c tc ff fb fv mm vcemax code bit good tsel fsel tr".split())
@@ -218,6 +259,7 @@ def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2), loop=True, supply=None):
 .option rshunt={RSHUNT} itl1={itl[0]} itl2={itl[1]}
 {supply}
 Vhy hyst_on 0 {VL}
+{cal}
 {sources}
 XCORE {' '.join(PORTS)} {BLOCK}_core
 .control
@@ -338,21 +380,32 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False):
         lines += [temp_sweep(f"{kind}_to{_tn(t)}", t, vl, n) for t in others]
         if not others:
             lines.append(loop_op(f"{kind}_T{T_TRIM}", vl, n))
+    reach = [] if light else list(ENROL_STATES)
+    for st in reach:
+        lines.append(state_lines(*ENROL_STATES[st], VL, cal=0))
+        lines += [temp_sweep(f"{st}_to{_tn(t)}", t, vl, n, vb=VB_REACH) for t in others]
+        if not others:
+            lines.append(loop_op(f"{st}_T{T_TRIM}", vl, n, vb=VB_REACH))
+    if reach:
+        lines.append(f"alter Vcal dc = {VL}")
     r = run("\n".join(lines), T_TRIM)
-    for hy, kind in ((VL, "fall"), (0, "rise")):
+    kinds = [(kind, code_lines(v, hy)) for hy, kind in ((VL, "fall"), (0, "rise"))]
+    kinds += [(st, state_lines(*ENROL_STATES[st], VL, cal=0)) for st in reach]
+    for kind, setup in kinds:
         if not others:
             m[f"{kind}_T{T_TRIM}"] = trip(r, f"{kind}_T{T_TRIM}")
         for t in others:
             pre, pts = f"{kind}_to{_tn(t)}", temp_points(t)
             for i, tp in enumerate(pts):
                 x = trip(r, f"{pre}_{i}")
-                if x > 0:
+                if x > 0 and kind in ("fall", "rise"):
                     m[f"{kind}_curve_{tp:g}"] = x
             m[f"{kind}_T{T_TRIM}"] = max(m.get(f"{kind}_T{T_TRIM}", -1.0), trip(r, f"{pre}_0"))
             if f"{pre}_{len(pts) - 1}" in r:
                 m[f"{kind}_T{_tn(t)}"] = trip(r, f"{pre}_{len(pts) - 1}")
             else:                          # sweep stopped short: a fresh op at that temperature
-                m[f"{kind}_T{_tn(t)}"] = trip(run(code_lines(v, hy) + "\n" + loop_op("x", vl, n), t), "x")
+                vb = VB_REACH if kind in ENROL_STATES else VB_OP
+                m[f"{kind}_T{_tn(t)}"] = trip(run(setup + "\n" + loop_op("x", vl, n, vb=vb), t), "x")
     if not light:
         for t in temps:
             r = run(code_lines(v, VL) + f"\ndc VDD {V_TOP} 0 -50m\n{vl}\n{vce_update(n)}", t, loop=False)
@@ -453,6 +506,18 @@ def noise_figures(workdir, f_low=1.0):
             "noise_vin_10Hz": at(10.0), "noise_vin_1kHz": at(1e3), "noise_vin_rms": rms}
 
 
+def enrol_reach(trips):
+    """(low, high) end of the supply range over which every group's pedestal search brackets the
+    balance with one unit of margin, from the trips of ENROL_STATES: the largest j = 1 trip and
+    the smallest full-pedestal trip over the groups; NaN for both when any state has no trip."""
+    if set(trips) != set(ENROL_STATES):
+        raise ValueError(f"enrolment states {sorted(trips)}, expected {sorted(ENROL_STATES)}")
+    if any(math.isnan(x) for x in trips.values()):
+        return float("nan"), float("nan")
+    return (max(v for k, v in trips.items() if k.endswith("_lo")),
+            min(v for k, v in trips.items() if k.endswith("_hi")))
+
+
 def rows(corner_name, m, temps, bench="dc_trip"):
     """Spec measurements from the named results of one run (a missing trip,
     -1, is reported as NaN and fails the check)."""
@@ -481,6 +546,19 @@ def rows(corner_name, m, temps, bench="dc_trip"):
                            f"{t} C, every npn13G2"))
         elif f"vce_sweep_T{tn}" in m:
             out.append(rec("vce_max", m[f"vce_sweep_T{tn}"], "V", f"DC sweep VDD 3.6..0 V, {t} C, every npn13G2"))
+    for t in temps:
+        tn = _tn(t)
+        if f"g0_lo_T{tn}" not in m:
+            continue
+        lo, hi = enrol_reach({g: val(f"{g}_T{tn}") for g in ENROL_STATES})
+        cond = (f"{t} C, closed-loop op; enrolment states as the rtl applies them (cal_n = 0, hysteresis "
+                f"switch in its rail-good state): pedestal of j of the other {ENROL_PED} cells at fine "
+                f"{ENROL_FINE}; one unit of margin at each end of the search is 1 <= j <= {ENROL_PED - 1}")
+        each = lambda e: " / ".join(f"{val(f'g{g}_{e}_T{tn}'):.4f}" for g in range(ENROL_GROUPS))
+        out += [rec("enrol_vdd_range_lo", lo, "V", cond + f"; value = falling trip of j = 1, the largest of the "
+                    f"{ENROL_GROUPS} groups ({each('lo')} V)"),
+                rec("enrol_vdd_range_hi", hi, "V", cond + f"; value = falling trip of j = {ENROL_PED}, the "
+                    f"smallest of the {ENROL_GROUPS} groups ({each('hi')} V)")]
     out.append(rec("vce_max", m["vce_max"], "V", "every DC sweep of this bench, every npn13G2"))
     return out
 

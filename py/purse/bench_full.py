@@ -41,7 +41,7 @@ SPEC = os.path.join(ROOT, "spec", BLOCK + ".yaml")
 PARTS = ["core", "bias", "divider", "bgcomp", "io", "filt", "logic", "trimdac", "osc", "out", "ana"]
 CORE_PARTS = ["core", "bias", "divider", "bgcomp", "io", "trimdac"]
 ANA_NETS = ("vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid vddl clk por_n good cmp tm_trim_l "
-            "scs_n_l sclk_l sdi_l rst_rel osc_en hyst_dis "
+            "scs_n_l sclk_l sdi_l rst_rel osc_en hyst_dis cal_n "
             + " ".join(f"cell_en{i}" for i in range(15, -1, -1)) + " "
             + " ".join(f"fine{i}" for i in range(5, -1, -1)) + " sdo_l id_valid_l").split()
 VL = 1.2

@@ -16,7 +16,7 @@ runs them side by side:
           oscillator bench's period; the full form also runs the 8000 periods
           directly), enrol_time (good rising above trip_rise min -> id_valid, counted
           in periods and held against the controller's count enrol_periods(); in CI
-          at DEC_CYCLES 1, composed to the 1801 periods of DEC_CYCLES 16; the full
+          at DEC_CYCLES 1, composed to the 1937 periods of DEC_CYCLES 16; the full
           form measures DEC_CYCLES 16 directly).
   slow    one linear ramp of SLOW_CI (CI, named so) or 100 ms (full form), judged as
           above: ramp_rise_slow.
@@ -30,7 +30,7 @@ runs them side by side:
           glitch_filter_time = the middle of the last bracket.
 
 Shortened timing (RTL parameters of the controller build, stated in each row's
-conditions): STRETCH_CYCLES N = 300 and DEC_CYCLES 1 (the enrolment, 226 periods,
+conditions): STRETCH_CYCLES N = 300 and DEC_CYCLES 1 (the enrolment, 242 periods,
 ends inside the stretch, so the release comes one stretch after `good`).
 
 Rows that count clock periods may use the bench clock (all of these); anything that
@@ -63,7 +63,7 @@ V_HI = 3.3
 STRETCH = ramp.DEFAULTS["STRETCH_CYCLES"]
 N_SHORT = 300                 # STRETCH_CYCLES of the shortened runs
 DEC_SHORT = 1
-N_ENROL = 2000                # STRETCH_CYCLES of the 10 us run: the enrolment as built (1801 periods) fits
+N_ENROL = 2000                # STRETCH_CYCLES of the 10 us run: the enrolment as built (1937 periods) fits
 DEC_ENROL = ramp.DEFAULTS["DEC_CYCLES"]
 SLOW_CI, SLOW_FULL = 10e-3, 100e-3
 FAST_MAX = 1e-3               # the ramps ramp_rise_fast is judged over (its bisection set)
@@ -123,10 +123,30 @@ def dip_train(widths, t_first=150e-6, gap=GAP, depth=DIP_V):
 
 
 # ----------------------------------------------------------- judgements
+def enrol_windows(d):
+    """[(start, end)] of the controller's enrolments in a waveform: from each rise of hyst_dis to
+    the next rise of id_valid (the rtl masks the stretch counter's clear by `good` over exactly
+    that span: `good` follows the comparator while it measures). [] when the waveform does not
+    hold both signals (a bench that does not save them)."""
+    if "v(hyst_dis)" not in d or "v(id_valid_l)" not in d:
+        return []
+    t = d["time"]
+    ivs = cross_times(t, d["v(id_valid_l)"], VL / 2)
+    out = []
+    for a in cross_times(t, d["v(hyst_dis)"], VL / 2):
+        b = [x for x in ivs if x > a]
+        out.append((a, b[0] if b else float(t[-1])))
+    return out
+
+
 def judge_release(d, trip_rise_min, n, period, t_from=0.0, t_to=None):
     """(correct, notes, t_release, t_good) of a power-up in the window [t_from, t_to):
     rst_n <= 0.3 V until its release, exactly one release, VDD above trip_rise min there,
-    and the release (N - 1 .. N + 1) periods + 20 us after `good`'s last rise before it."""
+    and the release (N - 1 .. N + 1) periods + 20 us after `good`'s last rise before it that
+    lies outside the controller's enrolments (enrol_windows: inside them `good` follows the
+    measurement and the stretch counter ignores it), that rise at VDD above trip_rise min (a
+    rise below it is a false power-good: the stretch then does not count from the crossing)."""
+    wins = enrol_windows(d)
     t, vdd, rn = d["time"], d["v(vdd)"], d["v(rst_n)"]
     m = (t >= t_from) & (t < (t_to if t_to is not None else np.inf))
     t, vdd, rn, good = t[m], vdd[m], rn[m], d["v(good)"][m] > VL / 2
@@ -153,7 +173,8 @@ def judge_release(d, trip_rise_min, n, period, t_from=0.0, t_to=None):
     if vdd[i] < trip_rise_min:
         ok = False
         notes.append(f"released at VDD {vdd[i]:.4f} V, below trip_rise min {trip_rise_min} V")
-    g_up = [k for k in np.nonzero(good[1:] & ~good[:-1])[0] + 1 if k < i]
+    g_up = [k for k in np.nonzero(good[1:] & ~good[:-1])[0] + 1
+            if k < i and not any(a <= t[k] <= b for a, b in wins)]
     if not g_up:
         return False, notes + ["good never rises before the release"], float(t[i]), None
     tg = float(t[g_up[-1]])
@@ -165,6 +186,10 @@ def judge_release(d, trip_rise_min, n, period, t_from=0.0, t_to=None):
         ok = False
         notes.append(f"release {dt * 1e3:.4f} ms after good, outside {lo * 1e3:.4f} .. {hi * 1e3:.4f} ms "
                      f"(N = {n} periods of {period * 1e6:.4f} us)")
+    if vdd[g_up[-1]] < trip_rise_min:
+        ok = False
+        notes.append(f"the stretch counts from good's rise at VDD {vdd[g_up[-1]]:.4f} V, below trip_rise min "
+                     f"{trip_rise_min} V (a false power-good), not from the crossing")
     return ok, notes, float(t[i]), tg
 
 
@@ -246,14 +271,20 @@ def _vce(r, base, tag, T):
 
 def enrol_periods(dec):
     """Clock periods from `good` rising to id_valid, as the controller counts them (its header):
-    one start period, 104 decisions of DEC_CYCLES + 1, 2 x 8 encode periods, DEC_CYCLES settle."""
-    return 1 + 104 * (dec + 1) + 16 + dec
+    one start period, 112 decisions of DEC_CYCLES + 1, 4 x 4 encode periods, DEC_CYCLES settle."""
+    return 1 + 112 * (dec + 1) + 16 + dec
 
 
 def enrol_time(d, trip_rise_min):
-    """(good's first rise above trip_rise min, id_valid's first rise after it) of a power-up."""
+    """(the rise of good above trip_rise min that started the enrolment, id_valid's first rise
+    after it) of a power-up: the last such rise before the first enrolment window
+    (enrol_windows), or the first rise when the waveform holds no window."""
     t, vdd = d["time"], d["v(vdd)"]
     gr = [x for x in cross_times(t, d["v(good)"], VL / 2) if np.interp(x, t, vdd) >= trip_rise_min]
+    wins = enrol_windows(d)
+    if wins and gr:
+        before = [x for x in gr if x <= wins[0][0]]
+        gr = before[-1:] or gr
     iv = [x for x in cross_times(t, d["v(id_valid_l)"], VL / 2) if gr and x > gr[0]]
     return (gr[0] if gr else None), (iv[0] if iv else None)
 
@@ -337,7 +368,9 @@ def bench_rise(corner, clk, work, rows, full=False):
                      f"min at {tg * 1e3:.4f} ms -> id_valid at {tv * 1e3:.4f} ms = {n_meas:.1f} periods at "
                      f"DEC_CYCLES {dec10} (the controller's most: {n_rtl}; a pedestal trial above the search "
                      f"limit takes one period instead of DEC_CYCLES + 1)")
-            if not n_rtl - 16 * dec10 - 1 <= n_meas <= n_rtl + 1:
+            # from good's rise: the synchroniser's edge (within one period), the edge that starts the
+            # enrolment (hyst_dis rises; the rtl testbench counts enrol_periods() from there to id_valid)
+            if not n_rtl - 16 * dec10 - 1 <= n_meas <= n_rtl + 2:
                 econd += ": NOT the controller's count"
             elif full:
                 val = (tv - tg) * 1e3

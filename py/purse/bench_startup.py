@@ -5,7 +5,8 @@ tests/cases/ramp_fast_10us_800us.csv (0 -> 3.3 V in 10 us, held to 800 us; the d
 runs from about 20 periods on).
 
 Rows: good_rise_vdd and good_fall_vdd (VDD at every edge of the power-good after the
-initial state), vce_max (every npn13G2 over the run), iq_run_3v3 (the supply current
+initial state, outside the controller's enrolment: inside it `good` follows the
+comparator's measurement, which the controller masks; bench_ramp.enrol_windows), vce_max (every npn13G2 over the run), iq_run_3v3 (the supply current
 averaged over whole periods of the block's own clock from T_SETTLE on: at least 20 at
 every corner). "clock" holds the mean period of the block's oscillator over its first
 N_CLOCK periods after T_SETTLE, which tests/test_osc.py holds against the oscillator
@@ -20,7 +21,7 @@ import sys
 
 import numpy as np
 
-from . import ramp
+from . import bench_ramp, ramp
 from .characterise import write_json
 
 ROOT = ramp.ROOT
@@ -31,11 +32,14 @@ N_CLOCK = 20           # periods timed for the comparison with the oscillator be
 N_IQ_MIN = 20          # whole periods the running current is averaged over, at least
 
 
-def edge_rows(res, bench):
+def edge_rows(res, bench, windows=()):
     """good_rise_vdd / good_fall_vdd from the events of a ./purse ramp result (the first
-    event of a signal is its initial state, not an edge)."""
+    event of a signal is its initial state, not an edge); edges inside an enrolment window
+    [(start, end)] of deck time are the measurement's, not the power-good's, and are left out."""
     out = []
     good = [e for e in res["events"] if e["signal"] == "good"][1:]
+    t0 = res.get("t_start", 0.0)
+    good = [e for e in good if not any(a <= e["t"] - t0 <= b for a, b in windows)]
     for e in good:
         out.append({"row": "good_rise_vdd" if e["value"] else "good_fall_vdd", "corner": res["corner"],
                     "value": e["vdd"], "unit": "V", "bench": bench,
@@ -68,12 +72,14 @@ def run(corner, out_dir):
     res = ramp.simulate(ramp.read_profile(CASE), corner, progress=False, name=f"startup_{corner}",
                         workdir=os.path.join(ROOT, "build", BLOCK, "work", f"startup_{corner}"))
     period, iq, nper, (t0, t1) = clock_and_iq(res["_wave"])
+    wins = bench_ramp.enrol_windows(res["_wave"])
+    res["enrol_windows"] = wins
     res["clock_period"] = period
     res["clock_periods_timed"] = N_CLOCK
     res.pop("_wave")
     res["profile"] = CASE
     bench = f"startup:{os.path.basename(CASE)}"
-    meas = edge_rows(res, bench) + [{
+    meas = edge_rows(res, bench, wins) + [{
         "row": "vce_max", "corner": res["corner"], "value": res["vce_max"], "unit": "V", "bench": bench,
         "conditions": f"co-simulation with the controller, {os.path.basename(CASE)}, {res['temp']} C; every "
                       f"npn13G2 ({res['hbts']}); worst {res['vce_max_device']}"}, {

@@ -45,7 +45,7 @@ def out_dir(full):
 COMMON = ["ngspice.py", "hier.py", "die.py", "spec.py"]
 DEPS = {"dc": ["bench_dc.py"], "full": ["bench_full.py"], "die": ["bench_dc.py", "bench_mc.py"],
         "mc": ["bench_dc.py", "bench_mc.py"], "fault": ["bench_dc.py", "faults.py"],
-        "startup": ["bench_startup.py", "ramp.py", "cosim.py"], "osc": ["bench_osc.py"],
+        "startup": ["bench_startup.py", "bench_ramp.py", "ramp.py", "cosim.py"], "osc": ["bench_osc.py"],
         "supply": ["bench_ramp.py", "ramp.py", "cosim.py", "bench_osc.py"],
         "equiv": ["cosim_equiv.py", "ramp.py", "cosim.py", "bench_osc.py"]}
 

@@ -38,7 +38,7 @@ SOURCES = ["purse_sup3v3_ctrl.v", "purse_sup3v3_enc.v", "mgray_table.vh"]
 VERILOG = ["purse_sup3v3_ctrl.v", "purse_sup3v3_enc.v"]   # first one names the .so
 
 INPUTS = ["clk", "por_n", "good", "cmp", "tm_trim", "scs_n", "sclk", "sdi"]
-OUTPUTS = ["rst_rel", "osc_en", "hyst_dis", "cell_en", "fine", "sdo", "id_valid"]
+OUTPUTS = ["rst_rel", "osc_en", "hyst_dis", "cal_n", "cell_en", "fine", "sdo", "id_valid"]
 
 _VL_DATA = re.compile(r"VL_DATA\(\s*(\d+)\s*,\s*(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*\)")
 

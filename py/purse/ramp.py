@@ -71,7 +71,7 @@ NET = os.path.join(ROOT, "blocks", BLOCK, "netlist")
 SPEC = os.path.join(ROOT, "spec", BLOCK + ".yaml")
 PARTS = ["core", "bias", "divider", "bgcomp", "io", "filt", "logic", "trimdac", "osc", "out", "ana"]
 ANA_NETS = ("vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid vddl clk por_n good cmp tm_trim_l "
-            "scs_n_l sclk_l sdi_l rst_rel osc_en hyst_dis "
+            "scs_n_l sclk_l sdi_l rst_rel osc_en hyst_dis cal_n "
             + " ".join(f"cell_en{i}" for i in range(15, -1, -1)) + " "
             + " ".join(f"fine{i}" for i in range(5, -1, -1)) + " sdo_l id_valid_l").split()
 VL = 1.2
@@ -232,7 +232,7 @@ Vpinit pinit 0 PWL(0 {VL} 1n {VL} 2n 0)
 Bpor por_ctl 0 V = max(v(por_n), v(pinit))
 XDUT vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid
 + vddl {CLK_PIN} por_n good cmp tm_trim_l scs_n_l sclk_l sdi_l
-+ rst_rel {OSC_EN_PIN} hyst_dis
++ rst_rel {OSC_EN_PIN} hyst_dis cal_n
 + cell_en15 cell_en14 cell_en13 cell_en12 cell_en11 cell_en10 cell_en9 cell_en8
 + cell_en7 cell_en6 cell_en5 cell_en4 cell_en3 cell_en2 cell_en1 cell_en0
 + fine5 fine4 fine3 fine2 fine1 fine0 sdo_l id_valid_l purse_sup3v3_ana
@@ -325,7 +325,8 @@ def deck_text(so, profile, corner, temp, hb, name="ramp", tmax=None, cload="1p",
     bench = clock is not None
     nets = {"clk": "bck_clk" if bench else "clk", "por_n": "por_ctl", "good": ctrl_good, "cmp": "cmp",
             "tm_trim": "tm_trim_l", "scs_n": "scs_n_l", "sclk": "sclk_l", "sdi": "sdi_l", "rst_rel": "rst_rel",
-            "osc_en": "osc_en", "hyst_dis": "hyst_dis", "sdo": "sdo_l", "id_valid": "id_valid_l"}
+            "osc_en": "osc_en", "hyst_dis": "hyst_dis", "cal_n": "cal_n", "sdo": "sdo_l",
+            "id_valid": "id_valid_l"}
     nets.update({f"cell_en{i}": f"cell_en{i}" for i in range(16)})
     nets.update({f"fine{i}": f"fine{i}" for i in range(6)})
     t0, t1 = profile[0][0], profile[-1][0]

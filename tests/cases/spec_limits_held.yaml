@@ -27,6 +27,8 @@ rows:
   osc_period: {min: 17.5, max: 35}   # added with the oscillator bench
   osc_period_vdd: {min: null, max: 0.5}   # added with the oscillator bench
   enrol_time: {min: null, max: 100}
+  enrol_vdd_range_lo: {min: null, max: 3.0575}   # added with the enrolment reach check
+  enrol_vdd_range_hi: {min: 3.6, max: null}   # added with the enrolment reach check
   fingerprint_bits: {min: 80, max: null}
   hd_inter: {min: 47.0, max: 53.0}
   hd_repeat: {min: 0.0, max: 2.0}

@@ -6,16 +6,16 @@
 * Pins, pad side (vdd domain): vdd vss rst_n tm_trim scs_n sclk sdi sdo id_valid
 * Pins, controller side (vddl domain):
 *   to the controller:   vddl clk por_n good cmp tm_trim_l scs_n_l sclk_l sdi_l
-*   from the controller: rst_rel osc_en hyst_dis cell_en15..cell_en0 fine5..fine0 sdo_l id_valid_l
+*   from the controller: rst_rel osc_en hyst_dis cal_n cell_en15..cell_en0 fine5..fine0 sdo_l id_valid_l
 * Needs: purse_sup3v3_{core,bias,divider,bgcomp,io,filt,logic,trimdac,osc,out}.spice
 .subckt purse_sup3v3_ana vdd vss rst_n tm_trim scs_n sclk sdi sdo id_valid
 + vddl clk por_n good cmp tm_trim_l scs_n_l sclk_l sdi_l
-+ rst_rel osc_en hyst_dis
++ rst_rel osc_en hyst_dis cal_n
 + cell_en15 cell_en14 cell_en13 cell_en12 cell_en11 cell_en10 cell_en9 cell_en8
 + cell_en7 cell_en6 cell_en5 cell_en4 cell_en3 cell_en2 cell_en1 cell_en0
 + fine5 fine4 fine3 fine2 fine1 fine0 sdo_l id_valid_l
 * trip-setting core: bias, vddl, divider, bandgap comparator, trim DAC
-Xcore vdd vss vddl pbias por_n cmp hyst_on
+Xcore vdd vss vddl pbias por_n cmp hyst_on cal_n
 + cell_en15 cell_en14 cell_en13 cell_en12 cell_en11 cell_en10 cell_en9 cell_en8
 + cell_en7 cell_en6 cell_en5 cell_en4 cell_en3 cell_en2 cell_en1 cell_en0
 + fine5 fine4 fine3 fine2 fine1 fine0 purse_sup3v3_core

@@ -38,20 +38,30 @@
 //   period without a comparator decision (pedestal trials 9..15 after j = 8;
 //   trim count trials 17..31).
 //   Enrolment (IDLE, id_valid = 0, good synchronised, tm_trim = 0):
-//   hyst_dis = 1.  For group g = 0 (cells 0..7, pedestal from cells 8..15)
-//   then g = 1 (cells 8..15, pedestal from cells 0..7):
-//     (a) pedestal: 4-bit SAR, largest j in 0..8 with cmp = 1 for j pedestal
-//         cells (thermometer inside the other group), fine = 48;
-//     (b) per cell k = 0..7: 6-bit SAR, largest f in 0..63 with cmp = 1 for
-//         the j pedestal cells + cell k, fine = f -> f_k;
-//     (c) 8 cycles: code_k = sat15(floor((sum_f - 8*f_k + 8) / 16)) (round
-//         half up), encoded (purse_sup3v3_enc, ENCODING) and shifted into
-//         id from the top: id[5k+4:5k] = enc(code of cell k).
-//   Then the DAC goes back to the trim store and hyst_dis to 0, `good` stays
-//   masked for DEC_CYCLES more periods (comparator and glitch filter settle
-//   from the last measurement state), then id_valid = 1.  104 decisions
-//   (2 x (4 + 8 x 6)), 1768 + 33 periods at DEC_CYCLES = 16
-//   (45 ms at 40 kHz; spec enrol_time max 100 ms).
+//   hyst_dis = 1 and cal_n = 0: the trim DAC's reference diodes run on 7 of
+//   their 16 strings, so every unit and fine current is 16/7 times its trim
+//   value and the pedestal search reaches the balance at every operating
+//   supply (docs/hand_analysis.md H14).  For group g = 0..3 (cells 4g..4g+3,
+//   pedestal from the other 12 cells, thermometer in the order 4g+4, 4g+5,
+//   ... modulo 16):
+//     (a) pedestal: 4-bit SAR, largest j in 0..12 with cmp = 1 for j pedestal
+//         cells, fine = 48;
+//     (b) per cell k = 0..3: 6-bit SAR, largest f in 0..63 with cmp = 1 for
+//         the j pedestal cells + cell 4g+k, fine = f -> f_k;
+//     (c) 4 cycles: code_k = sat15(floor((sum_f - 4*f_k + 4) / 8)) (half the
+//         difference to the group mean, round half up), encoded
+//         (purse_sup3v3_enc, ENCODING) and shifted into id from the top:
+//         id[5c+4:5c] = enc(code of cell c).
+//   Then the DAC goes back to the trim store, hyst_dis to 0 and cal_n to 1,
+//   `good` stays masked for DEC_CYCLES more periods (comparator and glitch
+//   filter settle from the last measurement state), then id_valid = 1.
+//   112 decisions (4 x (4 + 4 x 6)), 1904 + 33 periods at DEC_CYCLES = 16
+//   (50 ms at 40 kHz; spec enrol_time max 100 ms).
+//   id_ok (serial frame): 1 when the ID is a measurement; 0 when a pedestal
+//   search ended at either limit (j = 0 or 12: the balance outside the
+//   search's reach) or more than SAT_MAX cells saturated (f_k at 0 or 63, or
+//   a code clipped to +-15).  id_valid rises either way (the supervisor runs
+//   on); an ID read with id_ok = 0 is not a fingerprint.
 //   Trim search (tm_trim = 1, synchronised; aborts an enrolment; ignores
 //   good; tester holds VDD = 3.000 V): (a) 5-bit SAR for the largest T in
 //   0..16 with cmp = 1 at fine = 0, then (b) 6-bit SAR for the largest F in
@@ -63,13 +73,14 @@
 //   hysteresis switch stays in its rail-good state: the trim sets the falling trip.
 //
 // Serial port (SPI-like, mode 0 framing, MSB first, no clk needed to read):
-//   frame[91:0] = {id_valid, trim[10:0], id[79:0]} (id bit 0 = cell 0 bit 0).
-//   scs_n low selects.  Before the first sclk rising edge sdo = frame[91];
+//   frame[92:0] = {id_valid, id_ok, trim[10:0], id[79:0]} (id bit 0 = cell 0
+//   bit 0).
+//   scs_n low selects.  Before the first sclk rising edge sdo = frame[92];
 //   each sclk rising edge shifts the frame (the first edge loads
-//   frame[90:0] and sdi) and shifts sdi in at the bottom, so after edge n sdo
-//   shows frame bit 91-n.  The host samples sdo before each rising edge
+//   frame[91:0] and sdi) and shifts sdi in at the bottom, so after edge n sdo
+//   shows frame bit 92-n.  The host samples sdo before each rising edge
 //   (e.g. on the falling edge) and changes sdi after it.  sdo = 0 while
-//   scs_n = 1.  Read: 92 clocks.  Write: exactly 12 clocks with bits
+//   scs_n = 1.  Read: 93 clocks.  Write: exactly 12 clocks with bits
 //   1, v[10], ..., v[0]; on scs_n rising the 11-bit v (T clamped to 16) is
 //   handed to the clk domain (toggle + 2-flop synchroniser; osc_en = 1 while
 //   pending) and written to the trim store a few clk periods later.  Any
@@ -83,7 +94,8 @@ module purse_sup3v3_ctrl #(
     parameter        STRETCH_CYCLES = 8000,    // 2 .. 65535
     parameter        DEC_CYCLES     = 16,      // 1 .. 255
     parameter [10:0] TRIM_INIT      = 11'd544, // trim store {T, F} after por_n (544 = {8, 32}), T <= 16
-    parameter [63:0] ENCODING       = "MGRAY"  // "MGRAY" | "GRAY" | "BINARY"
+    parameter [63:0] ENCODING       = "MGRAY", // "MGRAY" | "GRAY" | "BINARY"
+    parameter        SAT_MAX        = 1        // saturated cells an ID may hold and keep id_ok
 ) (
     input  wire        clk,
     input  wire        por_n,
@@ -96,6 +108,7 @@ module purse_sup3v3_ctrl #(
     output wire        rst_rel,
     output wire        osc_en,
     output wire        hyst_dis,
+    output wire        cal_n,
     output wire [15:0] cell_en,
     output wire [5:0]  fine,
     output wire        sdo,
@@ -117,11 +130,16 @@ module purse_sup3v3_ctrl #(
     end
   endfunction
 
-  function [7:0] therm8;  // n = 0..8
-    input [3:0] n;
+  function [15:0] ped16;  // pedestal of group g: j cells in the order 4g+4, 4g+5, ... (mod 16)
+    input [1:0] g;
+    input [3:0] jj;
+    reg   [31:0] t;
     integer i;
     begin
-      for (i = 0; i < 8; i = i + 1) therm8[i] = (i < n);
+      t = 32'd0;
+      for (i = 0; i < 12; i = i + 1) t[i + 4] = (i < jj);
+      t = {t[15:0], t[15:0]} << (4 * g);
+      ped16 = t[31:16];
     end
   endfunction
 
@@ -178,16 +196,18 @@ module purse_sup3v3_ctrl #(
   reg  [10:0] trim;
   reg  [79:0] id;
   reg  [1:0]  ph;
-  reg         grp;
-  reg  [2:0]  k;
+  reg  [1:0]  grp;
+  reg  [1:0]  k;
   reg  [3:0]  j;
   reg  [5:0]  acc;
   reg  [3:0]  bitn;
   reg  [7:0]  wcnt;
   reg         skip;
   reg         cmp_q;
-  reg  [47:0] fs;      // f_k of the group, k = 0 at [5:0] after the 8th
-  reg  [8:0]  sum_f;
+  reg  [23:0] fs;      // f_k of the group, k = 0 at [5:0] after the 4th
+  reg  [7:0]  sum_f;
+  reg         id_ok;
+  reg  [4:0]  nsat;
   reg  [15:0] dac_cells;
   reg  [5:0]  dac_fine;
 
@@ -198,9 +218,11 @@ module purse_sup3v3_ctrl #(
   wire dec_smp = (wcnt == 8'd1) && !settling;
 
   // code of the cell at fs[5:0]
-  wire signed [10:0] cx = $signed({2'b00, sum_f}) - $signed({2'b00, fs[5:0], 3'b000});
-  wire signed [10:0] cy = (cx + 11'sd8) >>> 4;
+  wire signed [10:0] cx = $signed({3'b000, sum_f}) - $signed({3'b000, fs[5:0], 2'b00});
+  wire signed [10:0] cy = (cx + 11'sd4) >>> 3;
   wire        [4:0]  code5 = (cy > 11'sd15) ? 5'd15 : (cy < -11'sd15) ? 5'b10001 : cy[4:0];
+  // the cell at fs[5:0] saturated: its SAR at a rail, or its code clipped
+  wire        sat_now = (cy > 11'sd15) || (cy < -11'sd15) || (fs[5:0] == 6'd0) || (fs[5:0] == 6'd63);
   wire        [4:0]  word;
 
   purse_sup3v3_enc #(.ENCODING(ENCODING)) u_enc (.code(code5), .word(word));
@@ -209,18 +231,15 @@ module purse_sup3v3_ctrl #(
   function [21:0] dac_of;
     input [1:0] st;
     input [1:0] p;
-    input       g;
-    input [2:0] kk;
+    input [1:0] g;
+    input [1:0] kk;
     input [3:0] jj;
     input [5:0] t;
     input [4:0] tt;   // trim search, fine phase: the count T found
-    reg   [15:0] ped;
     begin
-      ped = g ? {8'h00, therm8(jj)} : {therm8(jj), 8'h00};
       if (st == S_TRIM) dac_of = (p == PH_PED) ? {therm16(t[4:0]), 6'd0} : {therm16(tt), t[5:0]};
-      else if (p == PH_PED)
-        dac_of = {(g ? {8'h00, therm8(t[3:0])} : {therm8(t[3:0]), 8'h00}), 6'd48};
-      else dac_of = {ped | (16'd1 << {g, kk}), t[5:0]};
+      else if (p == PH_PED) dac_of = {ped16(g, t[3:0]), 6'd48};
+      else dac_of = {ped16(g, jj) | (16'd1 << {g, kk}), t[5:0]};
     end
   endfunction
 
@@ -229,7 +248,7 @@ module purse_sup3v3_ctrl #(
     input [1:0] p;
     begin
       if (st == S_TRIM) limit_of = (p == PH_PED) ? 6'd16 : 6'd63;
-      else if (p == PH_PED) limit_of = 6'd8;
+      else if (p == PH_PED) limit_of = 6'd12;
       else limit_of = 6'd63;
     end
   endfunction
@@ -238,19 +257,22 @@ module purse_sup3v3_ctrl #(
 
   // next-state logic (combinational) + register bank
   reg [1:0]  n_st, n_ph;
-  reg        n_grp, n_skip, n_cmp_q, n_id_valid, n_wr_ack;
-  reg [2:0]  n_k;
+  reg [1:0]  n_grp;
+  reg        n_skip, n_cmp_q, n_id_valid, n_wr_ack, n_id_ok;
+  reg [1:0]  n_k;
+  reg [4:0]  n_nsat;
   reg [3:0]  n_j, n_bitn;
   reg [5:0]  n_acc, trial, n_trial, res_acc;
   reg [7:0]  n_wcnt;
-  reg [47:0] n_fs;
-  reg [8:0]  n_sum_f;
+  reg [23:0] n_fs;
+  reg [7:0]  n_sum_f;
   reg [15:0] n_dac_cells;
   reg [5:0]  n_dac_fine;
   reg [10:0] n_trim;
   reg [79:0] n_id;
   reg        apply;
   reg        hyst_q;  // registered hyst_dis (glitch-free)
+  reg        cal_q;   // registered enrolment scale (cal_n = ~cal_q, glitch-free)
   reg [21:0] dac_n;
 
   always @(*) begin
@@ -271,6 +293,8 @@ module purse_sup3v3_ctrl #(
     n_trim = trim;
     n_id = id;
     n_id_valid = id_valid;
+    n_id_ok = id_ok;
+    n_nsat = nsat;
     n_wr_ack = wr_ack;
     apply = 1'b0;
     trial = acc | (6'd1 << bitn);
@@ -287,9 +311,9 @@ module purse_sup3v3_ctrl #(
         if (t_s2) begin
           n_st = S_TRIM; n_ph = PH_PED; n_acc = 6'd0; n_bitn = 4'd4; apply = 1'b1;
         end else if (g_s1 && !id_valid) begin
-          n_st = S_ENROL; n_ph = PH_PED; n_grp = 1'b0;
+          n_st = S_ENROL; n_ph = PH_PED; n_grp = 2'd0;
           n_acc = 6'd0; n_bitn = 4'd3; apply = 1'b1;
-          n_sum_f = 9'd0;
+          n_sum_f = 8'd0; n_id_ok = 1'b1; n_nsat = 5'd0;
         end
       end
       S_TDONE: if (!t_s2) n_st = S_IDLE;
@@ -309,16 +333,18 @@ module purse_sup3v3_ctrl #(
           n_st = S_TRIM; n_ph = PH_PED; n_acc = 6'd0; n_bitn = 4'd4; apply = 1'b1;
         end else if (ph == PH_POST) begin
           n_id = {word, id[79:5]};
-          n_fs = {fs[5:0], fs[47:6]};
-          n_k = k + 3'd1;
-          if (k == 3'd7) begin
-            if (!grp) begin
-              n_grp = 1'b1; n_ph = PH_PED;
+          n_fs = {fs[5:0], fs[23:6]};
+          n_k = k + 2'd1;
+          n_nsat = nsat + {4'd0, sat_now};
+          if (k == 2'd3) begin
+            if (grp != 2'd3) begin
+              n_grp = grp + 2'd1; n_ph = PH_PED;
               n_acc = 6'd0; n_bitn = 4'd3; apply = 1'b1;
-              n_sum_f = 9'd0;
+              n_sum_f = 8'd0;
             end else begin
               n_ph = PH_END; n_wcnt = DEC_N;
               n_dac_cells = dac_trim[21:6]; n_dac_fine = dac_trim[5:0];
+              if (n_nsat > SAT_MAX) n_id_ok = 1'b0;
             end
           end
         end else if (ph == PH_END) begin
@@ -329,15 +355,16 @@ module purse_sup3v3_ctrl #(
           if (bitn != 4'd0) begin
             n_acc = res_acc; n_bitn = bitn - 4'd1; apply = 1'b1;
           end else if (ph == PH_PED) begin
-            n_j = res_acc[3:0]; n_ph = PH_CELL; n_k = 3'd0;
+            n_j = res_acc[3:0]; n_ph = PH_CELL; n_k = 2'd0;
             n_acc = 6'd0; n_bitn = 4'd5; apply = 1'b1;
+            if (res_acc[3:0] == 4'd0 || res_acc[3:0] == 4'd12) n_id_ok = 1'b0;  // at a limit
           end else begin  // PH_CELL: f_k found
-            n_fs = {res_acc[5:0], fs[47:6]};
-            n_sum_f = sum_f + {3'b000, res_acc[5:0]};
-            if (k == 3'd7) begin
-              n_ph = PH_POST; n_k = 3'd0;
+            n_fs = {res_acc[5:0], fs[23:6]};
+            n_sum_f = sum_f + {2'b00, res_acc[5:0]};
+            if (k == 2'd3) begin
+              n_ph = PH_POST; n_k = 2'd0;
             end else begin
-              n_k = k + 3'd1; n_acc = 6'd0; n_bitn = 4'd5; apply = 1'b1;
+              n_k = k + 2'd1; n_acc = 6'd0; n_bitn = 4'd5; apply = 1'b1;
             end
           end
         end
@@ -363,16 +390,18 @@ module purse_sup3v3_ctrl #(
     if (!por_n) begin
       state <= S_IDLE;
       ph <= PH_PED;
-      grp <= 1'b0;
-      k <= 3'd0;
+      grp <= 2'd0;
+      k <= 2'd0;
       j <= 4'd0;
       acc <= 6'd0;
       bitn <= 4'd0;
       wcnt <= 8'd0;
       skip <= 1'b0;
       cmp_q <= 1'b0;
-      fs <= 48'd0;
-      sum_f <= 9'd0;
+      fs <= 24'd0;
+      sum_f <= 8'd0;
+      id_ok <= 1'b0;
+      nsat <= 5'd0;
       dac_cells <= 16'd0;
       dac_fine <= 6'd0;
       trim <= TRIM_MID;
@@ -380,6 +409,7 @@ module purse_sup3v3_ctrl #(
       id_valid <= 1'b0;
       wr_ack <= 1'b0;
       hyst_q <= 1'b0;
+      cal_q <= 1'b0;
     end else begin
       state <= n_st;
       ph <= n_ph;
@@ -398,8 +428,11 @@ module purse_sup3v3_ctrl #(
       trim <= n_trim;
       id <= n_id;
       id_valid <= n_id_valid;
+      id_ok <= n_id_ok;
+      nsat <= n_nsat;
       wr_ack <= n_wr_ack;
       hyst_q <= ((n_st == S_ENROL) && (n_ph != PH_END)) || (n_st == S_TRIM);
+      cal_q <= (n_st == S_ENROL) && (n_ph != PH_END);
     end
   end
 
@@ -408,22 +441,23 @@ module purse_sup3v3_ctrl #(
   assign cell_en  = seq ? dac_cells : dac_trim[21:6];
   assign fine     = seq ? dac_fine : dac_trim[5:0];
   assign hyst_dis = hyst_q;
+  assign cal_n    = ~cal_q;
   assign rst_rel  = good & por_n & cnt_done & id_valid & ~tm_trim;
   assign osc_en   = ~(good & por_n & ~tm_trim & (state == S_IDLE) & id_valid & cnt_done
                       & (wr_tgl == wr_ack));
 
   // -------------------------------------------------------- serial port
   wire        sp_rst = scs_n | ~por_n;
-  wire [91:0] frame = {id_valid, trim, id};
+  wire [92:0] frame = {id_valid, id_ok, trim, id};
   reg  [6:0]  bcnt;
-  reg  [91:0] sr;
+  reg  [92:0] sr;
 
   always @(posedge sclk or posedge sp_rst)
     if (sp_rst) bcnt <= 7'd0;
     else if (bcnt != 7'd127) bcnt <= bcnt + 7'd1;
 
   always @(posedge sclk)
-    sr <= (bcnt == 7'd0) ? {frame[90:0], sdi} : {sr[90:0], sdi};
+    sr <= (bcnt == 7'd0) ? {frame[91:0], sdi} : {sr[91:0], sdi};
 
   always @(posedge scs_n or negedge por_n)
     if (!por_n) begin
@@ -434,5 +468,5 @@ module purse_sup3v3_ctrl #(
       wr_data <= sr[10:0];
     end
 
-  assign sdo = ~scs_n & ((bcnt == 7'd0) ? frame[91] : sr[91]);
+  assign sdo = ~scs_n & ((bcnt == 7'd0) ? frame[92] : sr[92]);
 endmodule

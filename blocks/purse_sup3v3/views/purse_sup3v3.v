@@ -38,16 +38,18 @@
 //   released (spec row vdd_rst_hold: the lowest VDD at which it is held).
 // Fingerprint: per-instance SEED -> 16 unit-cell currents I_k = 1 +
 //   SIGMA_CELL*N(0,1) ($dist_normal, reproducible); code_k = round(16*(I_k -
-//   mean of its group of 8)), saturated to +-15, encoded with the generated
+//   mean of its group of 4)), saturated to +-15, encoded with the generated
 //   modified Gray table (rtl/mgray_table.vh, the same table as the RTL):
 //   id[5k+4:5k] = mgray(code_k).  It appears (id_valid = 1) at the end of
-//   the enrolment; before that id = 0, as in the RTL.
+//   the enrolment; before that id = 0, as in the RTL.  id_ok (serial frame)
+//   is 1 at the end of every enrolment: the model's cells are always in the
+//   calibration loop's reach (the RTL flags a search that ends at a limit).
 // Trim: store reset to TRIM_INIT; serial write as the RTL (applied at scs_n
 //   rising, no clock-domain delay); trim search (tm_trim = 1, after
 //   TRIM_SEARCH_CYCLES clock periods) stores the largest code whose falling
 //   trip is <= vdd_v (the tester holds 3.000 V), as the RTL's SAR does.
-// Serial port: exactly the RTL's frame and protocol (frame[91:0] =
-//   {id_valid, trim[10:0], id[79:0]}, MSB first, mode 0, 92 clocks read,
+// Serial port: exactly the RTL's frame and protocol (frame[92:0] =
+//   {id_valid, id_ok, trim[10:0], id[79:0]}, MSB first, mode 0, 93 clocks read,
 //   12 clocks write {1, v[10:0]}, v clamped to 575, sdo = 0 while scs_n = 1).
 //
 // --------------------------------------------------------- parameters
@@ -188,16 +190,17 @@ module purse_sup3v3 #(
   function [79:0] make_id(input integer sd);
     integer k, s, c;
     real    ic[0:15];
-    real    m0, m1, x;
+    real    mg[0:3];
+    real    x;
     begin
       s = sd;
-      m0 = 0.0; m1 = 0.0;
+      for (k = 0; k < 4; k = k + 1) mg[k] = 0.0;
       for (k = 0; k < 16; k = k + 1) begin
         ic[k] = 1.0 + SIGMA_CELL * ($dist_normal(s, 0, 1000000) / 1000000.0);
-        if (k < 8) m0 = m0 + ic[k] / 8.0; else m1 = m1 + ic[k] / 8.0;
+        mg[k / 4] = mg[k / 4] + ic[k] / 4.0;
       end
       for (k = 0; k < 16; k = k + 1) begin
-        x = 16.0 * (ic[k] - ((k < 8) ? m0 : m1));
+        x = 16.0 * (ic[k] - mg[k / 4]);
         c = $rtoi(x + 1000.5) - 1000;                 // round half up
         if (c > 15) c = 15;
         if (c < -15) c = -15;
@@ -258,17 +261,17 @@ module purse_sup3v3 #(
 
   // ---------------------------------------------------------- serial port
   wire        sp_rst = scs_n | ~por;
-  wire [91:0] frame = {id_valid, trim, id};
+  wire [92:0] frame = {id_valid, id_valid, trim, id};   // id_ok = id_valid in the model
   reg  [6:0]  bcnt;
-  reg  [91:0] sr;
-  initial begin bcnt = 7'd0; sr = 92'd0; end
+  reg  [92:0] sr;
+  initial begin bcnt = 7'd0; sr = 93'd0; end
 
   always @(posedge sclk or posedge sp_rst)
     if (sp_rst) bcnt <= 7'd0;
     else if (bcnt != 7'd127) bcnt <= bcnt + 7'd1;
 
   always @(posedge sclk)
-    sr <= (bcnt == 7'd0) ? {frame[90:0], sdi} : {sr[90:0], sdi};
+    sr <= (bcnt == 7'd0) ? {frame[91:0], sdi} : {sr[91:0], sdi};
 
   initial wr_req = 1'b0;
   always @(posedge scs_n)
@@ -278,5 +281,5 @@ module purse_sup3v3 #(
       #0.001 wr_req = 1'b0;
     end
 
-  assign sdo = ~scs_n & ((bcnt == 7'd0) ? frame[91] : sr[91]);
+  assign sdo = ~scs_n & ((bcnt == 7'd0) ? frame[92] : sr[92]);
 endmodule

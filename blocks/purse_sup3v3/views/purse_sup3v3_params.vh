@@ -9,7 +9,7 @@
 `define PURSE_T_RISE_NS            1000.0       // ASSUMED: netlist/purse_sup3v3_filt.spice header, good rises ~1 us after the comparator (no spec row)
 `define PURSE_T_CLK_NS             25000.0      // spec typ of reset_stretch / STRETCH_CYCLES 8000
 `define PURSE_STRETCH_CYCLES       8000         // rtl STRETCH_CYCLES default
-`define PURSE_ENROL_CYCLES         1760         // spec typ of enrol_time / T_CLK_NS
+`define PURSE_ENROL_CYCLES         1920         // spec typ of enrol_time / T_CLK_NS
 `define PURSE_TRIM_SEARCH_CYCLES   187          // rtl: 5 + 6 SAR decisions x (DEC_CYCLES 16 + 1)
 `define PURSE_VDD_RST_HOLD_V       0.6          // spec typ of vdd_rst_hold
 `define PURSE_V_POR_V              1.7          // ASSUMED: controller power-good (vddl detector, architecture item 8) has no spec row; a co-simulation waveform (build/purse_sup3v3/ramp, trim 288, the old mid code = 9 cells) showed por_n rising at VDD ~1.71 V

@@ -8,8 +8,10 @@ VDD vdd 0 PWL({VDD_PWL})
 Brok rok 0 V = v(vdd) > 3.09 ? {vl} : (v(vdd) < 3.0 ? 0 : (v(rokd) > {vt} ? {vl} : 0))
 Rrok rok rokd 1k
 Crok rokd 0 1p
-* ideal trim DAC (16 unit cells, seeded mismatch, fine LSB Iu/32) and comparator: cmp = I < I*
-Bcmp cmp 0 V = ({ISUM}) < {ISTAR} ? {vl} : 0
+* ideal trim DAC (16 unit cells, seeded mismatch, fine LSB Iu/32; every current 16/7 times larger
+* while cal_n is low) and comparator: cmp = I < I*, the balance I* set by the supply as in the core
+* (H3: 9 units at the 3.000 V trip, 48 mV per unit) plus the die's offset
+Bcmp cmp 0 V = (({ISUM}) * (v(cal_n) > {vt} ? 1 : {CAL_SCALE})) < (9 + (v(vdd) - 3.0) / 0.048 + {OFS}) ? {vl} : 0
 * filtered comparator: follows cmp while the controller disables the hysteresis (enrolment)
 Bgood good 0 V = (v(rok) > {vt} && (v(hyst_dis) < {vt} || v(cmp) > {vt})) ? {vl} : 0
 * 40 kHz RC timebase, gated by osc_en
@@ -17,7 +19,7 @@ Vclkf clkf 0 PULSE(0 {vl} 0 10n 10n 12.49u 25u)
 Bclk clk 0 V = v(osc_en) > {vt} ? v(clkf) : 0
 Vtm tm_trim 0 0
 Vsdi sdi 0 0
-* serial-port read (host): scs_n low, 92 sclk pulses
+* serial-port read (host): scs_n low, 93 sclk pulses
 Vscs scs_n 0 PWL({SCS_PWL})
 Vsclk sclk 0 PWL({SCLK_PWL})
 {CTRL}

@@ -3,11 +3,13 @@
 XSPICE d_cosim) in an ngspice transient, with an ideal analog stand-in
 (ctrl_smoke.cir): gated 40 kHz clock, por_n at 10 us, a PWL rail with a
 3.0 V / 3.09 V hysteresis comparator for `good`, and an ideal model of the 16
-unit cells + fine DAC against I* for `cmp` (seeded per-cell currents).
+unit cells + fine DAC (seeded per-cell currents, 16/7 times larger while the
+controller holds cal_n low) against the balance I* that the supply sets, as
+in the core (9 units at 3.000 V, 48 mV per unit), for `cmp`.
 
 Measures the reset stretch (good rising -> rst_rel rising, expect 8000 periods
-= 200 ms), the id_valid time (~45 ms), and reads the 92-bit serial frame
-{id_valid, trim[10:0], id[79:0]} with PWL host sources after id_valid (sdo
+= 200 ms), the id_valid time (~50 ms), and reads the 93-bit serial frame
+{id_valid, id_ok, trim[10:0], id[79:0]} with PWL host sources after id_valid (sdo
 sampled before each sclk rising edge); the ID is compared with a Python
 reference of the enrolment algorithm.
 
@@ -33,10 +35,19 @@ MGRAY = os.path.join(ROOT, "blocks", "purse_sup3v3", "rtl", "mgray_table.json")
 T_CLK = 25e-6
 VL = 1.2
 SIGMA = 0.2          # unit-cell mismatch (H15), as in tb_enrol
-ISTAR = 6.9          # balance current in units of Iu
+VDD_HI = 3.3         # the rail the enrolment runs at
+CAL_SCALE = 16 / 7   # unit and fine currents during enrolment (cal_n = 0)
+
+
+def balance(vdd, ofs=0.0):
+    """Balance current I* in units of Iu at supply vdd (H3), plus a die offset."""
+    return 9.0 + (vdd - 3.0) / 0.048 + ofs
+
+
+ISTAR = balance(VDD_HI)   # 15.25 units at 3.3 V
 SEED = 6
 T_SCLK = 10e-6       # serial-port clock period
-NFRAME = 92
+NFRAME = 93
 
 
 def cell_currents(seed=SEED, sigma=SIGMA):
@@ -45,14 +56,16 @@ def cell_currents(seed=SEED, sigma=SIGMA):
 
 
 def ref_enrol(cells, istar, encoding="MGRAY"):
-    """Python reference of the controller's enrolment (ideal comparator).
+    """Python reference of the controller's enrolment (ideal comparator): four groups of four
+    cells, each on a pedestal of the other twelve (cell 4g + 4 on, modulo 16) at fine 48, every
+    current scaled by CAL_SCALE; istar is the balance at the enrolment's supply.
 
-    Returns (id, min |I - I*| over the decisions taken)."""
+    Returns (id, min |I - I*| over the decisions taken, id_ok)."""
     table = json.load(open(MGRAY))["table"]
     margin = [float("inf")]
 
     def cmp(on, f):
-        i = sum(cells[k] for k in on) + f / 32.0
+        i = (sum(cells[k] for k in on) + f / 32.0) * CAL_SCALE
         margin[0] = min(margin[0], abs(i - istar))
         return i < istar
 
@@ -64,26 +77,29 @@ def ref_enrol(cells, istar, encoding="MGRAY"):
             return o ^ (o >> 1)
         return int(table[str(c)], 2)
 
-    ident = 0
-    for g in range(2):
-        other = list(range(8, 16)) if g == 0 else list(range(0, 8))
+    ident, ok, nsat = 0, True, 0
+    for g in range(4):
+        other = [(4 * g + 4 + i) % 16 for i in range(12)]
         j = 0
         for b in (3, 2, 1, 0):
             t = j | (1 << b)
-            if t <= 8 and cmp(other[:t], 48):
+            if t <= 12 and cmp(other[:t], 48):
                 j = t
+        ok = ok and 0 < j < 12
         fk = []
-        for k in range(8):
+        for k in range(4):
             f = 0
             for b in range(5, -1, -1):
-                if cmp(other[:j] + [8 * g + k], f | (1 << b)):
+                if cmp(other[:j] + [4 * g + k], f | (1 << b)):
                     f |= 1 << b
             fk.append(f)
         s = sum(fk)
-        for k in range(8):
-            code = max(-15, min(15, math.floor((s - 8 * fk[k] + 8) / 16)))
-            ident |= enc(code) << (5 * (8 * g + k))
-    return ident, margin[0]
+        for k in range(4):
+            raw = math.floor((s - 4 * fk[k] + 4) / 8)
+            nsat += abs(raw) > 15 or fk[k] in (0, 63)
+            code = max(-15, min(15, raw))
+            ident |= enc(code) << (5 * (4 * g + k))
+    return ident, margin[0], ok and nsat <= 1
 
 
 def _pwl(points):
@@ -91,7 +107,7 @@ def _pwl(points):
 
 
 def serial_read(t0):
-    """PWL text of scs_n and sclk for a 92-clock read from t0, and the sample times."""
+    """PWL text of scs_n and sclk for a 93-clock read from t0, and the sample times."""
     e = 20e-9
     scs = [(0, VL), (t0, VL), (t0 + e, 0)]
     t_end = t0 + (NFRAME + 1.5) * T_SCLK
@@ -101,16 +117,16 @@ def serial_read(t0):
     for i in range(NFRAME):
         tr = t0 + (i + 1) * T_SCLK               # rising edge n = i + 1
         sclk += [(tr, 0), (tr + e, VL), (tr + T_SCLK / 2, VL), (tr + T_SCLK / 2 + e, 0)]
-        samples.append(tr - T_SCLK / 4)          # sdo shows frame[91 - i] before edge i + 1
+        samples.append(tr - T_SCLK / 4)          # sdo shows frame[92 - i] before edge i + 1
     return _pwl(scs), _pwl(sclk), samples, t_end
 
 
-def deck(so, tstop=250e-3, t_read=48e-3, cells=None, istar=ISTAR, stretch=True, tmax=None):
+def deck(so, tstop=250e-3, t_read=53e-3, cells=None, istar=ISTAR, stretch=True, tmax=None):
     cells = cells or cell_currents()
     isum = " + ".join([f"(v(cen{k}) > {VL / 2:g})*{cells[k]:.6f}" for k in range(16)]
                       + [f"(v(fin{b}) > {VL / 2:g})*{2 ** b / 32:g}" for b in range(6)])
     nets = {p: p for p in cosim.INPUTS}
-    nets.update({p: p for p in ("rst_rel", "osc_en", "hyst_dis", "sdo", "id_valid")})
+    nets.update({p: p for p in ("rst_rel", "osc_en", "hyst_dis", "cal_n", "sdo", "id_valid")})
     nets.update({f"cell_en{k}": f"cen{k}" for k in range(16)})
     nets.update({f"fine{b}": f"fin{b}" for b in range(6)})
     scs, sclk, samples, t_end = serial_read(t_read)
@@ -124,7 +140,8 @@ def deck(so, tstop=250e-3, t_read=48e-3, cells=None, istar=ISTAR, stretch=True, 
         meas.append(f"meas tran t_rst when v(rst_rel)={VL / 2:g} rise=1")
         meas.append('echo "MEAS t_rst_rel=$&t_rst"')
     vdd = _pwl([(0, 0), (20e-6, 0), (2e-3, 3.3), (tstop, 3.3)])
-    fill = {"VL": VL, "VT": VL / 2, "VDD_PWL": vdd, "ISUM": isum, "ISTAR": istar,
+    fill = {"VL": VL, "VT": VL / 2, "VDD_PWL": vdd, "ISUM": isum, "CAL_SCALE": f"{CAL_SCALE:.9g}",
+            "OFS": f"{istar - balance(VDD_HI):.9g}",
             "SCS_PWL": scs, "SCLK_PWL": sclk, "CTRL": cosim.ctrl_instance(so, nets, VL),
             "TSTEP": "1u", "TSTOP": f"{tstop:.9g}", "TMAX": tmax or "20u", "MEAS": "\n".join(meas)}
     text = open(TEMPLATE).read()
@@ -153,7 +170,8 @@ def run(so, workdir, name="ctrl_smoke", **kw):
     for i in range(NFRAME):
         frame |= (1 if m[f"sdo_{i:02d}"] > VL / 2 else 0) << (NFRAME - 1 - i)
     res = {"meas": m, "runtime_s": runtime, "frame": frame,
-           "id": frame & ((1 << 80) - 1), "trim": (frame >> 80) & 0x7FF, "id_valid_bit": frame >> 91,
+           "id": frame & ((1 << 80) - 1), "trim": (frame >> 80) & 0x7FF, "id_valid_bit": frame >> 92,
+           "id_ok_bit": (frame >> 91) & 1,
            "t_id_valid": m["t_id_valid"] - m["t_good"]}
     if "t_rst_rel" in m:
         res["stretch_s"] = m["t_rst_rel"] - m["t_good"]
@@ -167,15 +185,15 @@ def main():
     print(f"controller .so: {so}  ({time.time() - t0:.1f} s incl. build check)")
     print("d_cosim ports: inputs %s | outputs %s" % tuple(" ".join(x) for x in cosim.port_bits(so)))
     r = run(so, os.path.join(ROOT, "build", "cosim", "smoke"))
-    want, margin = ref_enrol(cell_currents(), ISTAR)
+    want, margin, want_ok = ref_enrol(cell_currents(), ISTAR)
     print(f"ngspice runtime for 250 ms: {r['runtime_s']:.1f} s")
     print(f"good rises at {r['meas']['t_good'] * 1e3:.3f} ms")
     print(f"id_valid {r['t_id_valid'] * 1e3:.3f} ms after good")
     print(f"stretch {r['stretch_s'] * 1e3:.3f} ms = {r['stretch_periods']:.2f} periods (expect 8000)")
-    print(f"frame: id_valid={r['id_valid_bit']} trim={r['trim']} id={r['id']:020x}")
+    print(f"frame: id_valid={r['id_valid_bit']} id_ok={r['id_ok_bit']} trim={r['trim']} id={r['id']:020x}")
     print(f"reference id          {want:020x}  (min decision margin {margin:.4f} Iu)")
     ok = (r["id"] == want and abs(r["stretch_periods"] - 8000) < 80 and r["trim"] == 64 * 8 + 32
-          and r["id_valid_bit"] == 1)
+          and r["id_valid_bit"] == 1 and r["id_ok_bit"] == int(want_ok) == 1)
     print("PASS" if ok else "FAIL")
     return 0 if ok else 1
 

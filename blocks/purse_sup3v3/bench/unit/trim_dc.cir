@@ -11,7 +11,7 @@ Vvs vs 0 0.95
 Vddl vddl 0 1.2
 Veu enu 0 1.2
 Vef enf 0 1.2
-XDAC vdd 0 vs pbias vddl enu enu enu enu enu enu enu enu enu enu enu enu enu enu enu enu enf enf enf enf enf enf purse_sup3v3_trimdac
+XDAC vdd 0 vs pbias vddl vddl enu enu enu enu enu enu enu enu enu enu enu enu enu enu enu enu enf enf enf enf enf enf purse_sup3v3_trimdac
 .control
 * on-state sweep: vddl (= enable high level) x vs
 foreach vl 1.05 1.2 1.35

@@ -8,7 +8,7 @@ XPB pbias pbias vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
 Vvs vs 0 0.9
 Veu enu 0 1.2
 Vef enf 0 1.2
-XDAC vdd 0 vs pbias vddl enu enu enu enu enu enu enu enu enu enu enu enu enu enu enu enu enf enf enf enf enf enf purse_sup3v3_trimdac
+XDAC vdd 0 vs pbias vddl vddl enu enu enu enu enu enu enu enu enu enu enu enu enu enu enu enu enf enf enf enf enf enf purse_sup3v3_trimdac
 * (Vddl below also supplies the DAC vddl pin, 1.2 V)
 * divider alone, hysteresis switch open: ratio RB/(RT+RH+RB) = v(vsd)/3.0
 Vdd3 vdd3 0 3.0

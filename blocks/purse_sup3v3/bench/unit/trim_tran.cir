@@ -12,7 +12,7 @@ Vddl vddl 0 1.2
 Veu enu 0 1.2
 Vef enf 0 0
 Vst enst 0 pulse(0 1.2 5u 10n 10n 1 2)
-XDAC vdd 0 vs pbias vddl 0 0 0 0 0 0 0 enst enu enu enu enu enu enu enu enu enf enf enf enf enf enf purse_sup3v3_trimdac
+XDAC vdd 0 vs pbias vddl vddl 0 0 0 0 0 0 0 enst enu enu enu enu enu enu enu enu enf enf enf enf enf enf purse_sup3v3_trimdac
 .control
 tran 10n 45u 0 50n
 let ivs = -i(vvs)

@@ -2,14 +2,22 @@
 // (included inside a TB module after the DUT wires are declared).
 //
 // Analog side: 16 unit cells with currents icell[k] (unit I_u = 1.0, seeded
-// Gaussian mismatch), fine DAC LSB = 1/32 unit; the comparator trips at the
-// balance current istar: cmp = (sink current < istar).  The filtered
+// Gaussian mismatch), fine DAC LSB = 1/32 unit; while cal_n = 0 (enrolment)
+// every unit and fine current is CAL_SCALE = 16/7 times larger (the reference
+// diodes on 7 of their 16 strings).  The comparator compares the sink current
+// with the balance current istar, which the supply sets as the core does
+// (H3: the trimmed trip 3.000 V at 9 units, 48 mV per unit):
+// istar = 9 + (vdd - 3.000 V) / 48 mV + bal_ofs (bal_ofs: the die's own
+// offset, in units); cmp = (sink current < istar).  set_vdd() moves vdd.  The filtered
 // comparator `good` = rail_ok while the hysteresis is on, and follows the
 // comparator (cmp) while the controller disables it for enrolment -- the
 // controller must tolerate that.  The clock is an RC oscillator gated by
 // osc_en (25 us period, 40 kHz).
 real    icell[16];
 real    istar;
+real    vdd;
+real    bal_ofs;
+localparam real CAL_SCALE = 16.0 / 7.0;
 reg     rail_ok;
 integer model_upd;   // bump after changing icell/istar
 integer nfail;
@@ -19,7 +27,9 @@ initial begin
   nfail = 0;
   nedge = 0;
   model_upd = 0;
-  istar = 6.5;
+  bal_ofs = 0.0;
+  vdd = 3.3;
+  istar = 9.0 + (vdd - 3.0) / 0.048;
   rail_ok = 0;
 end
 
@@ -33,7 +43,23 @@ function real isink(input [15:0] c, input [5:0] f);
   end
 endfunction
 
-always @(cell_en or fine or model_upd) cmp = (isink(cell_en, fine) < istar);
+function real balance(input real v);  // balance current (units) at supply v
+  balance = 9.0 + (v - 3.0) / 0.048 + bal_ofs;
+endfunction
+
+task set_vdd(input real v);
+  begin
+    vdd = v;
+    istar = balance(v);
+    model_upd = model_upd + 1;
+  end
+endtask
+
+function real scale_of(input logic c);  // sink scale for a cal_n level
+  scale_of = (c === 1'b0) ? CAL_SCALE : 1.0;
+endfunction
+
+always @(cell_en or fine or model_upd or cal_n) cmp = (isink(cell_en, fine) * scale_of(cal_n) < istar);
 always @(*) good = rail_ok & (~hyst_dis | cmp);
 
 // gated oscillator
@@ -95,8 +121,12 @@ function [15:0] therm(input integer n);
   end
 endfunction
 
-function [15:0] ped_cells(input integer g, input integer jj);
-  ped_cells = g ? therm(jj) : (therm(jj) << 8);
+function [15:0] ped_cells(input integer g, input integer jj);  // cells 4g+4, 4g+5, ... mod 16
+  integer i;
+  begin
+    ped_cells = 0;
+    for (i = 0; i < jj; i = i + 1) ped_cells[(4 * g + 4 + i) % 16] = 1'b1;
+  end
 endfunction
 
 function [21:0] trim_decode(input integer v);  // v = {T, F}: T cells (<= 16), fine F
@@ -126,49 +156,57 @@ integer    exp_extra [0:255];   // extra periods before decision n beyond DEC_CY
 integer    exp_n;
 reg [79:0] exp_id;
 integer    exp_code [0:15];
+reg        exp_ok;      // expected id_ok
+integer    exp_nsat;
 
 task ref_enrol;
-  integer g, b, t, jj, kk, f, sum, x, y, fk[0:7], extra;
+  integer g, b, t, jj, kk, f, sum, x, y, fk[0:3], extra, nsat;
   begin
     exp_n = 0;
     extra = 0;
-    for (g = 0; g < 2; g = g + 1) begin
+    exp_ok = 1;
+    nsat = 0;
+    for (g = 0; g < 4; g = g + 1) begin
       jj = 0;
       for (b = 3; b >= 0; b = b - 1) begin
         t = jj | (1 << b);
-        if (t <= 8) begin
+        if (t <= 12) begin
           exp_log[exp_n] = {ped_cells(g, t), 6'd48};
           exp_extra[exp_n] = extra;
           extra = 0;
           exp_n = exp_n + 1;
-          if (isink(ped_cells(g, t), 6'd48) < istar) jj = t;
+          if (isink(ped_cells(g, t), 6'd48) * CAL_SCALE < istar) jj = t;
         end else
           extra = extra + 1;   // rejected trial: one period, no decision
       end
+      if (jj == 0 || jj == 12) exp_ok = 0;   // the pedestal search ended at a limit
       sum = 0;
-      for (kk = 0; kk < 8; kk = kk + 1) begin
+      for (kk = 0; kk < 4; kk = kk + 1) begin
         f = 0;
         for (b = 5; b >= 0; b = b - 1) begin
           t = f | (1 << b);
-          exp_log[exp_n] = {ped_cells(g, jj) | (16'd1 << (8 * g + kk)), 6'(t)};
+          exp_log[exp_n] = {ped_cells(g, jj) | (16'd1 << (4 * g + kk)), 6'(t)};
           exp_extra[exp_n] = extra;
           extra = 0;
           exp_n = exp_n + 1;
-          if (isink(ped_cells(g, jj) | (16'd1 << (8 * g + kk)), 6'(t)) < istar) f = t;
+          if (isink(ped_cells(g, jj) | (16'd1 << (4 * g + kk)), 6'(t)) * CAL_SCALE < istar) f = t;
         end
         fk[kk] = f;
         sum = sum + f;
       end
-      for (kk = 0; kk < 8; kk = kk + 1) begin
-        x = sum - 8 * fk[kk];
-        y = (x + 8) >>> 4;
+      for (kk = 0; kk < 4; kk = kk + 1) begin
+        x = sum - 4 * fk[kk];
+        y = (x + 4) >>> 3;
+        if (y > 15 || y < -15 || fk[kk] == 0 || fk[kk] == 63) nsat = nsat + 1;
         if (y > 15) y = 15;
         if (y < -15) y = -15;
-        exp_code[8 * g + kk] = y;
-        exp_id[5 * (8 * g + kk) +: 5] = enc_ref(y, 0);
+        exp_code[4 * g + kk] = y;
+        exp_id[5 * (4 * g + kk) +: 5] = enc_ref(y, 0);
       end
-      extra = 8;   // 8 encoding periods before the next group's pedestal
+      extra = 4;   // 4 encoding periods before the next group's pedestal
     end
+    if (nsat > 1) exp_ok = 0;   // more than SAT_MAX saturated cells
+    exp_nsat = nsat;
   end
 endtask
 

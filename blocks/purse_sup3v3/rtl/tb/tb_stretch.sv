@@ -11,14 +11,14 @@ module tb_stretch;
   parameter integer STRETCH = 8000;
   parameter integer DEC = 16;
   reg clk, por_n, good, cmp, tm_trim, scs_n, sclk, sdi;
-  wire rst_rel, osc_en, hyst_dis, sdo, id_valid;
+  wire rst_rel, osc_en, hyst_dis, cal_n, sdo, id_valid;
   wire [15:0] cell_en;
   wire [5:0] fine;
 
   purse_sup3v3_ctrl #(.STRETCH_CYCLES(STRETCH), .DEC_CYCLES(DEC)) dut (
       .clk(clk), .por_n(por_n), .good(good), .cmp(cmp), .tm_trim(tm_trim),
       .scs_n(scs_n), .sclk(sclk), .sdi(sdi), .rst_rel(rst_rel), .osc_en(osc_en),
-      .hyst_dis(hyst_dis), .cell_en(cell_en), .fine(fine), .sdo(sdo), .id_valid(id_valid));
+      .hyst_dis(hyst_dis), .cal_n(cal_n), .cell_en(cell_en), .fine(fine), .sdo(sdo), .id_valid(id_valid));
 
   `include "tb_common.svh"
 
@@ -45,8 +45,7 @@ module tb_stretch;
   initial begin
     tm_trim = 0; scs_n = 1; sclk = 0; sdi = 0; por_n = 0; early = 0; cnt = 0; rel_at = -1;
     set_cells(7, 0.2);
-    istar = 6.4;
-    model_upd = model_upd + 1;
+    set_vdd(3.3);
     #100000 por_n = 1;
     #40000;
     check(!rst_rel && osc_en && !id_valid, "after por: rst_rel=0, osc_en=1, id_valid=0");

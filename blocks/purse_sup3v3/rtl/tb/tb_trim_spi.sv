@@ -1,26 +1,26 @@
 // tb_trim_spi -- trim search and serial port of purse_sup3v3_ctrl.
 // Trim search (tm_trim = 1, rail below trip so good = 0): ideal cells with
-// the balance at 9.40 / 17.9 / 20 / 0.01 units (expected v = {T, F} = {9, 12} /
+// the balance at the tester's 3.000 V at 9.40 / 17.9 / 20 / 0.01 units (expected v = {T, F} = {9, 12} /
 // {16, 60} / {16, 63} clamp / 0), a mismatched die (reference SAR of
 // tb_common.svh) and a die whose 9th cell is 1.6 units, where the old single SAR
 // over T*32 + F (F < 32) stopped 0.33 unit short; checks the
 // stored value (serial readout), the DAC state and rst_rel = 0 throughout.
-// Serial port: full 92-bit read {id_valid, trim, id} after enrolment (id
-// against the reference), writes (12 bits, first 1) with the clock stopped,
+// Serial port: full 93-bit read {id_valid, id_ok, trim, id} after enrolment
+// at 3.3 V (id and id_ok against the reference), writes (12 bits, first 1) with the clock stopped,
 // a clamped write (T 31 -> 16), ignored writes (13 bits; first bit 0),
 // sdo = 0 while deselected, and tm_trim dropping rst_rel at once.
 `timescale 1ns/1ps
 module tb_trim_spi;
   parameter integer DEC = 16;
   reg clk, por_n, good, cmp, tm_trim, scs_n, sclk, sdi;
-  wire rst_rel, osc_en, hyst_dis, sdo, id_valid;
+  wire rst_rel, osc_en, hyst_dis, cal_n, sdo, id_valid;
   wire [15:0] cell_en;
   wire [5:0] fine;
 
   purse_sup3v3_ctrl #(.STRETCH_CYCLES(2500), .DEC_CYCLES(DEC)) dut (
       .clk(clk), .por_n(por_n), .good(good), .cmp(cmp), .tm_trim(tm_trim),
       .scs_n(scs_n), .sclk(sclk), .sdi(sdi), .rst_rel(rst_rel), .osc_en(osc_en),
-      .hyst_dis(hyst_dis), .cell_en(cell_en), .fine(fine), .sdo(sdo), .id_valid(id_valid));
+      .hyst_dis(hyst_dis), .cal_n(cal_n), .cell_en(cell_en), .fine(fine), .sdo(sdo), .id_valid(id_valid));
 
   `include "tb_common.svh"
 
@@ -57,15 +57,15 @@ module tb_trim_spi;
     reg [21:0] d;
     begin
       if (sd >= 0) set_cells(sd, sig);  // sd < 0: keep the cells set by the caller
-      istar = ist;
-      model_upd = model_upd + 1;
+      bal_ofs = ist - 9.0;      // the balance at the tester's 3.000 V is ist units
+      set_vdd(3.0);
       expv = ref_trim();
       if (want >= 0 && want != expv) $display("  reference %0d differs from the stated %0d", expv, want);
       tm_trim = 1;
       #100000;
       wait (dut.state === 2'd3);  // S_TDONE
       #100000;
-      spi(92, 0);
+      spi(93, 0);
       d = trim_decode(expv);
       $display("  trim search istar=%.2f: stored %0d, expected %0d", ist, rd_trim(rx), expv);
       check(rd_trim(rx) == expv && (want < 0 || expv == want), "trim search result (serial readout)");
@@ -82,8 +82,8 @@ module tb_trim_spi;
     tm_trim = 0; scs_n = 1; sclk = 0; sdi = 0; por_n = 0; rel_in_tm = 0;
     #100000 por_n = 1;
     #50000;
-    spi(92, 0);
-    check(rx[91:0] === {1'b0, 5'd8, 6'd32, 80'd0}, "readout after por: id_valid=0, trim={8, 32}, id=0");
+    spi(93, 0);
+    check(rx[92:0] === {1'b0, 1'b0, 5'd8, 6'd32, 80'd0}, "readout after por: id_valid=0, id_ok=0, trim={8, 32}, id=0");
     check(sdo === 1'b0, "sdo=0 while scs_n=1");
 
     trim_case(9.40, 1, 0.0, 64 * 9 + 12);
@@ -103,16 +103,16 @@ module tb_trim_spi;
 
     // enrolment and release, then full readout
     set_cells(99, 0.2);
-    istar = 6.6;
-    model_upd = model_upd + 1;
+    bal_ofs = 0.0;
+    set_vdd(3.3);
     ref_enrol;
     rail_ok = 1;
     wait (rst_rel === 1'b1);
     #300000;
     check(!osc_en, "idle, clock stopped");
-    spi(92, 0);
-    check(rx[91:0] === {1'b1, dut.trim, exp_id}, "92-bit readout {id_valid, trim, id} = reference");
-    $display("  readout %h", rx[91:0]);
+    spi(93, 0);
+    check(rx[92:0] === {1'b1, exp_ok, dut.trim, exp_id} && exp_ok, "93-bit readout {id_valid, id_ok, trim, id} = reference");
+    $display("  readout %h", rx[92:0]);
 
     // write with the clock stopped
     n0 = nedge;
@@ -122,17 +122,17 @@ module tb_trim_spi;
     d = trim_decode(421);
     check({cell_en, fine} === d && nedge > n0, "write 421 applied to the DAC (6 cells, fine 37)");
     check(!osc_en, "clock stops again after the write");
-    spi(92, 0);
+    spi(93, 0);
     check(rd_trim(rx) == 421, "readout shows written trim 421");
     spi(12, {1'b1, 11'd2000});
     #400000;
-    spi(92, 0);
+    spi(93, 0);
     check(rd_trim(rx) == 64 * 16 + 16, "write {31, 16} clamped to {16, 16}");
     spi(13, {1'b1, 11'd100, 1'b0});
     #400000;
     spi(12, {1'b0, 11'd100});
     #400000;
-    spi(92, 0);
+    spi(93, 0);
     check(rd_trim(rx) == 64 * 16 + 16, "13-bit write and write with first bit 0 ignored");
     check(rst_rel, "rst_rel still released");
     tm_trim = 1;

@@ -8,7 +8,7 @@
 //                (2 mV) and TSTEP_NS (0.5 us), and at least 1 ps.  Prints "EV <t_ns> <signal> <value> <vdd>" for
 //                every change of rst_n, good (the filtered brown-out),
 //                id_valid and por_n (the controller's power-good), then "END <t_ns>".
-// +serial        power up to 3.3 V, wait for the ID, read the 92-bit frame,
+// +serial        power up to 3.3 V, wait for the ID, read the 93-bit frame,
 //                write trim code +trim=N (default 300), read again, run a trim
 //                search at +vsearch=V (mV, default 3000); prints "FRAME <hex>"
 //                after each read and "TRIM <code>" after the search.
@@ -47,18 +47,18 @@ module tb_model;
 
   // ---------------------------------------------------------- serial host
   localparam real TSCK = 1000.0;  // 1 MHz
-  reg [91:0] frame;
+  reg [92:0] frame;
   task read_frame;
     integer i;
     begin
       scs_n = 1'b0; #(TSCK);
-      for (i = 91; i >= 0; i = i - 1) begin
+      for (i = 92; i >= 0; i = i - 1) begin
         frame[i] = sdo;
         #(TSCK / 2) sclk = 1'b1;
         #(TSCK / 2) sclk = 1'b0;
       end
       #(TSCK) scs_n = 1'b1; #(TSCK);
-      $display("FRAME %023h", frame);
+      $display("FRAME %024h", frame);
     end
   endtask
   task write_trim(input [10:0] v);

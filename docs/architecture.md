@@ -97,20 +97,34 @@ and writes it after power-up (or the block runs on the code found by
    drops well under 1 mV, so the unit current does not depend on vddl (a
    switch in the drain path would set the unit's drain voltage from vddl, and
    with it the PTAT trim term). The reference diodes carry an always-on copy
-   of the switch.
+   of the switch. Each reference diode (the units' and the fine DAC's) is 16
+   parallel strings of four units; 9 of the 16 have their own source switch on
+   the controller's `cal_n`, on except during enrolment, so that while the
+   calibration loop runs every unit and fine current is 16/7 times its trim
+   value (item 5).
 5. **Calibration loop (fingerprint).** It reuses the trip comparator as the null
    detector and the fine trim DAC as the fine reference, at whatever VDD the
-   chip runs (> rising trip). The 16 units form two groups of eight. To measure
-   group A, the sequencer first finds a pedestal of j units *from group B*
-   (binary search, 4 decisions) that brings `vs` near its trip value with the fine DAC at
-   mid-scale; then, for each unit k of group A, it switches on pedestal + unit k
-   and finds by 6-bit SAR the fine code f_k at which the comparator flips. The
-   pedestal, VDD and the comparator's threshold are common to the eight measurements, so
-   c_k = f̄_A − f_k (halved and rounded to the LSB I_u/16, saturated to ±15)
-   is unit k's current error relative to its group mean, independent of VDD to
-   first order. Group B is measured against a pedestal from group A. 104
-   decisions in all; 16 clock periods each (400 µs, plus one synchroniser
-   period) → 44 ms (H14). Whether a decision near balance settles in 400 µs
+   chip runs (from the rising trip to 3.6 V). The balance then needs between
+   about 6 and 29 units (H14: 3.0575 V at 125 °C to 3.6 V at −40 °C, ±3σ of
+   the die spread); the first design (two groups of eight, a pedestal of at
+   most 8 units) bracketed it only between 2.69 and 3.02 V, so every die read
+   the same ID. Now the controller holds `cal_n` low while it measures: the
+   reference diodes run on 7 of their 16 strings and every unit and fine
+   current is 16/7 times larger; and the 16 units form four groups of four,
+   each measured on a pedestal of up to 12 units of the other groups. To
+   measure group g, the sequencer first finds a pedestal of j units (binary
+   search over 0…12, 4 decisions) that brings `vs` near its trip value with
+   the fine DAC at 48; then, for each unit k of group g, it switches on
+   pedestal + unit k and finds by 6-bit SAR the fine code f_k at which the
+   comparator flips. The pedestal, VDD, the scale and the comparator's
+   threshold are common to the four measurements, so c_k = f̄_g − f_k (halved
+   and rounded to the LSB I_u/16, saturated to ±15) is unit k's current error
+   relative to its group mean, independent of VDD to first order. The search
+   brackets the balance from 2.82 to 4.14 V at mos_tt, 27 °C (rows
+   `enrol_vdd_range_lo`/`_hi`). A search that ends at j = 0 or 12, or more
+   than one saturated cell, clears `id_ok` in the serial frame: the ID is then
+   not a fingerprint. 112 decisions in all; 16 clock periods each (400 µs,
+   plus one synchroniser period) → 48 ms (H14). Whether a decision near balance settles in 400 µs
    is not yet measured: the comparator's open-loop time constant is of the
    same order (H14). The glitch filter and hysteresis are bypassed during the
    measurement, and reset is held asserted throughout, so the block
@@ -139,11 +153,13 @@ and writes it after power-up (or the block runs on the code found by
    on the filtered brown-out, the 8000-period reset stretch (200 ms), the
    calibration sequencer, the trim store (serial load or trim search), the
    modified Gray encoder and the serial ID readout. Clock-less when idle.
-10. **Readout.** `scs_n`/`sclk`/`sdi`/`sdo`: a 92-bit frame {id_valid, 11 trim
-    bits, 80 ID bits} shifted out MSB first, clocked by the host; a 12-bit write
-    (command bit 1 + 11 trim bits) stores a trim code. The protocol is in the
-    header of `blocks/purse_sup3v3/rtl/purse_sup3v3_ctrl.v`; `id_valid` tells
-    when the ID is enrolled.
+10. **Readout.** `scs_n`/`sclk`/`sdi`/`sdo`: a 93-bit frame {id_valid, id_ok,
+    11 trim bits, 80 ID bits} shifted out MSB first, clocked by the host; a
+    12-bit write (command bit 1 + 11 trim bits) stores a trim code. The protocol
+    is in the header of `blocks/purse_sup3v3/rtl/purse_sup3v3_ctrl.v`;
+    `id_valid` tells when the enrolment has ended, `id_ok` whether its ID is a
+    measurement (0: a pedestal search at a limit or more than one saturated
+    cell; the ID is then not a fingerprint).
 
 ## Choices and the alternatives rejected
 
@@ -159,7 +175,7 @@ and writes it after power-up (or the block runs on the code found by
 | unit cell hv NMOS 0.5/1.5 µm in weak inversion (σ ≈ 20 %) | large, well-matched cells | the units must differ measurably (PUF); the trim is closed-loop, so at 27 °C unit mismatch only adds DNL (covered by the fine DAC's two-unit range). The price is over temperature: a weak-inversion offset is a constant error current that the PTAT trim cancels only at 27 °C, which keeps the Monte Carlo outside the ±0.75 % trip accuracy (H6, "Open"; on the unmet list) |
 | trim search: cell count T by SAR at fine 0, then fine F (0…63) by SAR at T; store {T, F} | one SAR over a linear code 32·T + F, F < 32 | with a unit larger than one unit the linear code has a gap at the thermometer step; the two-phase search lands about one fine LSB or less below the target on every die (the short campaign's 20-die Monte Carlo, base seed 1: −0.055…−0.001 % at 27 °C, `docs/benches.md`) |
 | reuse of the trip comparator and the fine DAC for calibration | a separate current comparator and reference | no added offset or area; the pedestal makes the measurement differential, so VDD and the threshold cancel |
-| two groups of eight, codes relative to the group mean | codes relative to one reference cell | a reference cell's own error would bias all 16 codes alike (correlated bits); a group mean averages it |
+| four groups of four, codes relative to the group mean, each group on a pedestal of up to 12 other units with every current 16/7 times larger while measuring | two groups of eight on a pedestal of up to 8 units at the trim scale (the first design); codes relative to one reference cell | the first design's search reached the balance only between 2.69 and 3.02 V, below every supply it runs at; a smaller group leaves a larger pedestal, and the scale stretches the search to 2.82…4.14 V (H14). A reference cell's own error would bias all 16 codes alike (correlated bits); a group mean averages it (over 4 cells the codes shrink by √(3/4) and each group's four codes sum to zero) |
 | analog glitch filter (current-starved integrator, ≈8 µs) | digital filter in the controller | the 40 kHz clock (25 µs) cannot resolve a 2…20 µs window; a fast clock costs current |
 | controller on internal vddl from standard cells | hand-drawn 3.3 V hv logic; a second 1.2 V supply pin | a few hundred flip-flops (the ID alone holds 80 bits) are impractical by hand; a second supply would make the reset depend on another rail; vddl costs ~50 nA |
 | calibration at every power-up, inside the first stretch | once at test, stored | a weak PUF regenerates its key from the silicon; storing it would make it a stored secret |

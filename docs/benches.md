@@ -127,6 +127,24 @@ low); a corner's DC bench (trim search, temperature sweeps, V_CE, noise)
 ended 387 s (mos_tt), 649 s (mos_ss) and 656 s (mos_ff) after the pool
 started; die 18 ended last, 416 s after every other bench.
 
+**Reach of the calibration loop** (rows `enrol_vdd_range_lo` / `_hi`, corner
+benches only): the same closed-loop trip of the enrolment states at the ends
+of the pedestal search, as the controller applies them: `cal_n` = 0 (every
+unit and fine current 16/7 times its trim value), hysteresis switch in its
+rail-good state, fine 48, and for each of the four groups the pedestal of
+j = 1 and of j = 12 cells of the other groups; at 27 °C by closed-loop op and
+at the corner's temperature by `dc temp` continuation, with the loop's base
+at 5.0 V (the full pedestal trips above 4.4 V at mos_ff, 125 °C). The row
+takes the largest j = 1 trip and the smallest j = 12 trip over the groups:
+the supply range in which every group's search ends with one unit of margin.
+The first design (two groups of eight, no scale) measured 2.660 … 3.017 V at
+mos_tt, 27 °C (one-off run of the bench on that design, 17 Dec); with the
+scale and the four groups, one-off closed-loop ops of the two states at each
+corner's temperature gave 2.820 … 4.140 V (mos_tt, 27 °C), 2.856 … 3.880 V
+(mos_ss, −40 °C) and 2.781 V … above 4.41 V (mos_ff, 125 °C: j = 11 at
+4.409 V; j = 12 lay above that run's 4.6 V window); the committed figures are
+the campaign's.
+
 V_CE over VDD 0…3.6 V (every temperature of the bench): an open-loop DC sweep
 3.6 → 0 V. Where it fails (its 3.6 V operating point, or a Newton failure at
 the comparator's switching point, which comes and goes with any change of the
@@ -169,21 +187,34 @@ one ngspice thread (`set num_threads=1`), CPU time of the ngspice process
 
 **Cost at the tight settings.** The tight settings every earlier co-simulation used
 (`ramp.TIGHT` = `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15`,
-tmax = min(1 µs, shortest profile segment / 4, span / 200); these runs already
-start with `uic`, below) on each `tests/cases` profile; the figures are the
-fixtures' own records (`tests/fixtures/cosim_tight/<profile>_mos_tt.json`:
-`npts`, `cpu_s_last_set`, `sim_ms_per_cpu_s`), written by `make
-cosim-reference` on the current netlists:
+`uic`, tmax = min(1 µs, span / 200)) on each `tests/cases` profile; the figures
+are the fixtures' own records (`tests/fixtures/cosim_tight/<profile>_mos_tt.json`:
+`npts`, `cpu_s_last_set`), written by `python -m purse.cosim_equiv --reference
+--jobs 8` (what `make cosim-reference` runs) on 17 Dec 2026 on the netlists and
+RTL with the enrolment's scale and four groups (issue 29), eight runs side by
+side beside a short campaign and an ORFS run, so the CPU figures are high:
 
 | profile | simulated (ms) | time points | CPU (s) | CPU-s per simulated ms |
 |---|---|---|---|---|
-| ramp_fast_10us | 0.3 | 7,189 | 173 | 576 |
-| ramp_noise | 0.4 | 13,829 | 259 | 648 |
-| ramp_nonmono | 0.5 | 9,831 | 215 | 430 |
-| dips_2v85 | 0.627 | 37,009 | 484 | 772 |
-| dips_depths | 0.705 | 43,285 | 518 | 735 |
-| ramp_plateau_2v95 | 1.3 | 19,862 | 400 | 308 |
-| ramp_slow_1ms | 1.3 | 15,516 | 323 | 248 |
+| ramp_fast_10us | 0.3 | 7,799 | 135 | 450 |
+| ramp_fast_10us_800us | 0.8 | 16,004 | 242 | 302 |
+| ramp_noise | 0.4 | 15,292 | 206 | 515 |
+| ramp_nonmono | 0.5 | 9,322 | 161 | 323 |
+| dips_2v85 | 0.627 | 14,880 | 219 | 349 |
+| dips_depths | 0.705 | — | — | — (the run aborts at 485.1 µs: no fixture, below) |
+| ramp_plateau_2v95 | 1.3 | 19,865 | 288 | 222 |
+| ramp_slow_1ms | 1.3 | 15,436 | 236 | 181 |
+
+dips_depths has no fixture of this design: its tight run aborts at 485.1 µs
+("timestep too small" at xbias.xq1, then at pbias with `cshunt=1e-15`), on the
+100 ns step from 1.0 V back to 3.3 V, with `ramp.TIGHT`, with tmax 0.5 µs and
+with `cshunt=1e-15` added (one-off runs). The first design's fixture (43,285
+points, its run completed) is removed, since it does not record this design;
+the missing fixture is a listed failing input of the checks that need it
+(the unmet list's `cases`). The earlier fixtures (commit 3ece5a8, the first
+design) were made with the older tmax rule, min(1 µs, shortest profile
+segment / 4, span / 200), which put 37,009 and 43,285 points on the dip
+trains.
 
 **Where the time goes** (ramp_fast_10us, tight, with ngspice's `rusage all`
 added to the deck: one-off runs on the current netlists, commit 3ece5a8, not
@@ -338,13 +369,25 @@ the campaign names the bench as failed); nothing is skipped.
 **The supply-profile benches** (`purse.bench_ramp`, `supply_rise_<corner>.json`
 and `supply_glitch_<corner>.json`; what each row's conditions say is in the
 module's docstring). CI runs the controller built with STRETCH_CYCLES 300 and
-DEC_CYCLES 1 (its enrolment of at most 226 periods ends inside the stretch),
+DEC_CYCLES 1 (its enrolment, at most 242 periods, ends inside the stretch),
 the 10 µs and 10 ms ramps only, and composes `reset_stretch` (the 300-period
 stretch measured, + 7700 periods of the oscillator bench's period) and
-`enrol_time` (the controller's 1801 periods at DEC_CYCLES 16 × that period,
+`enrol_time` (the controller's 1937 periods (1801 with two groups of eight) at DEC_CYCLES 16 × that period,
 after the DEC_CYCLES 1 run counted its own enrolment within the controller's
 count); `make` runs the bisection of the fast ramp, the 100 ms ramp, the direct
 8000-period stretch and the enrolment at DEC_CYCLES 16.
+
+With a calibration loop that reaches the balance (issue 29), `good` follows the
+comparator while the controller measures, as the controller's header says, and
+the controller ignores it over that span. The release is therefore judged from
+`good`'s last rise outside the enrolment (from the rise of `hyst_dis` to the
+rise of `id_valid`, `bench_ramp.enrol_windows`), `enrol_time` from the rise that
+started the enrolment (after the start-up glitch of issue 30 it is the second
+rise), and the co-simulated start-up leaves the measurement's edges of `good`
+out of `good_rise_vdd` / `good_fall_vdd`. In the first short campaign of this
+design the judge without the windows took the rise of `good` at the end of the
+enrolment, 6.23 ms at mos_tt, and found the (correct) release 57.9 periods
+after it (tests/test_supply.py holds both cases).
 
 **What they cost** (the clean-clone `.ci/run` of commit 89fbb67 on the 8-core machine:
 the campaign's `cpu.json`, the bench's worker and the ngspice runs it waited for,

@@ -451,22 +451,58 @@ PTAT bias), and every corner stays inside the stretch window (8000 periods:
 <a id="H14"></a>
 ## H14 Calibration (enrolment) time
 
-Two groups × (4 pedestal decisions + 8 units × 6 SAR decisions) = 104
-decisions. Each decision waits 16 clock periods (400 µs) plus one period for
+Four groups × (4 pedestal decisions + 4 units × 6 SAR decisions) = 112
+decisions (two groups of eight in the first design: 104). Each decision waits 16 clock periods (400 µs) plus one period for
 the synchroniser that samples the comparator: `vs` settles with
 R_th·C_vs = 1.2 µs, and the comparator's high-impedance node resolves a half-LSB
 (0.3 mV at `vs`, ≈ 0.06 nA of differential current) into 100 fF in ≈ 0.5 V·100 fF /
 0.06 nA... ≈ 0.8 ms in the worst case at the first stage alone; the second stage's
-gain (×20) brings it to ≈ 40 µs. 104 × 17 × 25 µs = **44.2 ms**; with the slow
-clock (−30 %) 63 ms. Spec `enrol_time`: typ 44, **max 100 ms** (must fit the
+gain (×20) brings it to ≈ 40 µs. 112 × 17 × 25 µs = **47.6 ms**; with the slow
+clock (−30 %) 68 ms. Spec `enrol_time`: typ 44, **max 100 ms** (must fit the
 140 ms minimum stretch it runs inside).
 
-*Computed by hand_calc.py:* 104 decisions, 44.2 ms. Worked in the text: the
-settling estimates (0.8 ms, 40 µs) and 63 ms. The settling of a decision near
+*Computed by hand_calc.py:* 112 decisions, 47.6 ms. Worked in the text: the
+settling estimates (0.8 ms, 40 µs) and 68 ms. The settling of a decision near
 balance is not yet measured on the current comparator. *Simulated:* the noise
 bench's open-loop pole VDD → n1 is 469–880 Hz over mos_ss/tt/ff (short
 campaign, 27 °C, trimmed code; `noise_f3db_Hz` in `dc_<corner>.json`), a time
 constant of 180–340 µs, of the order of the 400 µs a decision is given.
+
+**Reach of the calibration loop.** A DAC state of N units trips at
+V(N) = V_fall + (N − 9)·48 mV·T/T0 (H3, hysteresis switch in its rail-good
+state as during enrolment; every unit is PTAT and the trimmed trip has zero
+TC at mid code). The balance at a supply VDD therefore needs
+N* = 9 + (VDD − 3.000 V)/(48 mV·T/T0) units, and the die spread of the
+balance is the untrimmed σ of H4 (1.90 % = 1.19 units): from **6.3 units**
+at 3.0575 V (`trip_rise` min), 125 °C, −3σ to **28.7 units** at 3.6 V,
+−40 °C, +3σ, a ratio of 4.5. A pedestal search over j = 0…j_max cells at
+fine 48 (1.5 units) with one unit of margin at each end (1 ≤ j ≤ j_max − 1)
+brackets 2.5 … j_max + 0.5 units. The first design (two groups of eight,
+j_max = 8, trim scale) bracketed 2.5 … 9.5 units, **2.688 … 3.024 V**:
+entirely below the supplies an enrolment runs at, so every trial read
+cmp = 1, every die the same ID. Its ratio (3.8) is also below the 4.5 the
+range needs, so no scale alone would have done.
+
+The design: four groups of four, each on a pedestal of up to 12 units of the
+other groups (2.5 … 12.5 units, ratio 5), and every unit and fine current
+scaled by K during enrolment, by switching 9 of the 16 strings of each
+reference diode off (`cal_n`): K = 16/7 = 2.29. The window of K that
+brackets 6.3 … 28.7 units is 28.7/12.5 … 6.3/2.5 = 2.29 … 2.54; 16/7 sits
+at its low edge, so the one corner that meets both extremes (3.6 V, −40 °C
+and +3σ together) has no unit to spare, every other case at least a part of
+one. The reach is then V(2.5 K) … V(13.5 K) = **2.842 … 4.049 V** at 27 °C
+(3.815 V high end at −40 °C, 2.791 V low end at 125 °C). The
+differential measurement is kept: pedestal, VDD, K and the comparator's
+threshold are common to the four cells of a group, and the codes are
+relative to the group mean. Spec rows `enrol_vdd_range_lo` (max 3.0575 V) and
+`enrol_vdd_range_hi` (min 3.6 V) hold the two ends, measured by the DC trip
+bench at each corner. Decisions: 4 × (4 + 4 × 6) = 112, 112 × 17 × 25 µs =
+**47.6 ms**.
+
+*Computed by hand_calc.py:* the balance's die σ 1.19 units, 6.3 and 28.7
+units, the first design's ends 2.688 / 3.024 V, K, its window 2.29 … 2.54,
+the reach 2.842 / 4.049 V and its ends at −40 and 125 °C, 112 decisions and
+47.6 ms. Worked in the text: the ratios 4.5, 3.8 and 5.
 
 <a id="H15"></a>
 ## H15 Fingerprint length and code distribution
@@ -475,12 +511,18 @@ constant of 180–340 µs, of the order of the 400 µs a decision is given.
 its Table II). Unit cell: sg13_hv NMOS 0.5/1.5 µm in weak inversion:
 σ(I)/I = A_VT/√(WL)·gm/I = 7 mV·µm/0.87 µm × 25 = **20 %**. Code LSB = I_u/16 →
 σ_code = **3.2 LSB** (the paper's codes: P(0) = 10.8 % in its Table IV →
-σ ≈ 3.7 LSB). ±15 saturation = ±4.6σ. The modified Gray table is
-designed for this Gaussian (σ = 3.2 LSB, after the group-mean subtraction
-σ·√(7/8) = 3.0 LSB).
+σ ≈ 3.7 LSB); the enrolment's scale K (H14) leaves it unchanged (the LSB is
+I_u/16 of the scaled unit, and a weak-inversion current's relative mismatch
+does not depend on its level). ±15 saturation = ±4.6σ. The modified Gray
+table is designed for this Gaussian after the subtraction of a group mean of
+eight, σ·√(7/8) = 3.0 LSB; with groups of four (H14) it is σ·√(3/4) =
+2.8 LSB, where the table's bits are one with probability 0.47 … 0.52
+(0.50 … 0.52 at 3.0 LSB), so the table is kept.
 
-*Computed by hand_calc.py:* the unit-cell σ 20 %, σ_code 3.2 LSB. Worked in the
-text: 3.7 LSB from the paper's P(0), ±4.6σ, 3.0 LSB.
+*Computed by hand_calc.py:* the unit-cell σ 20 %, σ_code 3.2 LSB, 3.0 and
+2.8 LSB after a group mean of eight and of four, the table's bit
+probabilities 0.47 … 0.52 at 2.8 LSB. Worked in the
+text: 3.7 LSB from the paper's P(0), ±4.6σ.
 
 <a id="H16"></a>
 ## H16 Noise, repeat-read error and Hamming distances

@@ -24,9 +24,11 @@ never hard-coded. GDS and CDL go to `build/layout/`.
 Cell sizes (width × height) as generated from the current netlists by
 `python -m purse.layout_checks gen <cell> --out DIR` (the step `make layout` and
 `make pex` run; each cell writes them to `<cell>.layout.json`), rounded to
-0.1 µm: bgcomp 217.8 × 166.9 µm, trimdac 246.4 × 325.3 µm, core
-599.3 × 525.2 µm, ana 637.2 × 1055.6 µm (generated on 17 Dec 2026 from the
-netlists of commit 77845b4). The whole block with the controller: the `SIZE`
+0.1 µm: bgcomp 217.8 × 166.9 µm (commit 77845b4), trimdac 250.5 × 332.0 µm,
+core 604.1 × 532.6 µm, ana 642.7 × 1063.7 µm (generated on 17 Dec 2026 from the
+netlists with the reference diodes split for the enrolment scale, issue 29;
+the default row packing of the split diodes and their wider switches made the
+trimdac 4.1 × 6.7 µm larger). The whole block with the controller: the `SIZE`
 of the committed LEF view `blocks/purse_sup3v3/views/purse_sup3v3.lef`
 (`tests/test_lef.py` holds it to the generated GDS), and the datasheet's
 layout section when `make top-layout` has run.
