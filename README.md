@@ -99,10 +99,13 @@ DRC (`make top-drc`) and the core's extraction (`make pex`, in `build/venv312`,
 Python 3.12), then the layout tests; `make benches-short`, then the tests that
 hold its results; the co-simulation tests. Each pytest process writes
 `build/pytest_*.log`, printed when it ends. Then the unmet list again. The
-clean-clone `.ci/run` of commit 89fbb67 on the 8-core machine took 33.4 min of
-wall time and 205 CPU-minutes (GNU time's report at the end of its log:
-12,181 s user + 119 s system), over the 180 CPU-minutes CI may use: the short
-campaign is 162 of them (`docs/benches.md`, what the benches cost). The tests
+clean-clone `.ci/run` of commit 1d153c1 on the 8-core machine, with nothing else
+running, took 20.2 min of wall time and 134.3 CPU-minutes (GNU time's report at
+the end of its log: 7,983 s user + 78 s system), inside the 180 CPU-minutes CI
+may use: the short campaign is 104.5 of them (`docs/benches.md`, what the
+benches cost). The same machine's CPU time for one tree has moved by 38 %
+between runs under other load (the runs of f788bb7 and 82222f8), so one run
+inside the limit is not a margin. The tests
 hold every short-bench row at mos_tt/ss/ff and the 20-die Monte Carlo against
 the spec and the unmet list, run the circuit faults on the campaign's results
 (a bench that failed is reported, never run again), the layout, top-cell

@@ -409,6 +409,16 @@ The bench-clock equivalence (`equiv_<profile>_mos_tt`, 8 profiles, tmax 1 µs):
 205; the 20 Monte Carlo dies are 55 of them, the supply-profile benches 45, the
 full-block transients 22, the DC trip benches 15.
 
+The clean-clone `.ci/run` of commit 1d153c1 (the calibration loop of issue 29;
+nothing else running on the machine; 8 bench jobs): 20.2 min wall, 134.3
+CPU-minutes, the campaign 104.5 of them: the supply-profile benches 39.5 (rise
+473 / 669 / 821 s at mos_tt / ss / ff: the enrolment now moves the comparator, and
+the 10 µs run took 41,461 / 47,469 / 60,109 time points against 22,236 /
+42,726 / 22,226 before), the 20 dies 29.1 (DC ops without source stepping and
+the transient op), the full-block transients 9.9, the DC trip benches 9.2 (with
+the reach of the calibration loop), start-up 6.1, equivalence 5.4, oscillator 2.9,
+faults 2.6 (the campaign's `cpu.json`).
+
 `./purse ramp --clock bench` on its own (one-off runs on the same code, with a
 campaign of 6 jobs beside them, not reproduced by a committed command):
 `tests/cases/ramp_slow_1ms.csv` 81 CPU-s (its first try aborted at 631 µs, the

@@ -200,75 +200,75 @@ Untrimmed falling trip (mid code {8, 32}, 27 °C): mean 2.9832 V, σ 50.9 mV (1.
 
 | bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | simulated ms per CPU-s | CPU-s per simulated ms | option set |
 |---|---|---|---|---|---|---|---|---|
-| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 152 | 152 | 0.00527 | 190 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 116 | 116 | 0.00691 | 145 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 146 | 146 | 0.00546 | 183 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8920 | – | 70 | 0.01307 | 76.5 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ff | 0.689 | 8503 | – | 70 | 0.00978 | 102 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6785 | – | 53 | 0.01714 | 58.4 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ss | 0.801 | 8826 | – | 70 | 0.01141 | 87.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_tt | 0.908 | 8395 | – | 66 | 0.01382 | 72.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8767 | – | 68 | 0.01076 | 93 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10us (bench clock) | mos_ff | 13 | 60109 | – | 457 | 0.02844 | 35.2 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 52542 | – | 388 | 0.04207 | 23.8 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_ss | 20.1 | 47469 | – | 508 | 0.03964 | 25.2 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 23053 | – | 153 | 0.1302 | 7.68 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41461 | – | 316 | 0.05148 | 19.4 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10ms (bench clock) | mos_tt | 18 | 23243 | – | 145 | 0.1239 | 8.07 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 139 | 139 | 0.00576 | 174 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 100 | 100 | 0.008 | 125 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 124 | 124 | 0.00646 | 155 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8920 | – | 73 | 0.01249 | 80 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ff | 0.689 | 8503 | – | 70 | 0.009808 | 102 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6785 | – | 52 | 0.01753 | 57 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ss | 0.801 | 8826 | – | 71 | 0.01127 | 88.8 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_tt | 0.908 | 8395 | – | 68 | 0.0133 | 75.2 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8767 | – | 70 | 0.01033 | 96.8 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10us (bench clock) | mos_ff | 13 | 60109 | – | 460 | 0.02827 | 35.4 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 52542 | – | 360 | 0.04543 | 22 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_ss | 20.1 | 47469 | – | 518 | 0.03887 | 25.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 23053 | – | 142 | 0.1407 | 7.11 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41461 | – | 327 | 0.04964 | 20.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10ms (bench clock) | mos_tt | 18 | 23243 | – | 144 | 0.1243 | 8.04 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
 
-CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 110 CPU-minutes in all:
+CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 105 CPU-minutes in all:
 
 | bench | CPU (s) |
 |---|---|
-| dc_mos_ff.json | 161 |
-| dc_mos_ss.json | 221 |
-| dc_mos_tt.json | 139 |
-| die000.json | 94 |
+| dc_mos_ff.json | 172 |
+| dc_mos_ss.json | 232 |
+| dc_mos_tt.json | 148 |
+| die000.json | 92 |
 | die001.json | 92 |
-| die002.json | 108 |
-| die003.json | 122 |
-| die004.json | 91 |
-| die005.json | 92 |
-| die006.json | 95 |
-| die007.json | 93 |
-| die008.json | 107 |
-| die009.json | 90 |
-| die010.json | 71 |
-| die011.json | 81 |
-| die012.json | 53 |
+| die002.json | 102 |
+| die003.json | 114 |
+| die004.json | 85 |
+| die005.json | 86 |
+| die006.json | 89 |
+| die007.json | 92 |
+| die008.json | 106 |
+| die009.json | 91 |
+| die010.json | 72 |
+| die011.json | 80 |
+| die012.json | 48 |
 | die013.json | 114 |
-| die014.json | 82 |
-| die015.json | 64 |
-| die016.json | 76 |
+| die014.json | 79 |
+| die015.json | 63 |
+| die016.json | 74 |
 | die017.json | 74 |
-| die018.json | 82 |
-| die019.json | 115 |
-| equiv_dips_2v85_mos_tt.json | 54 |
-| equiv_dips_depths_mos_tt.json | 82 |
-| equiv_ramp_fast_10us_800us_mos_tt.json | 36 |
-| equiv_ramp_fast_10us_mos_tt.json | 38 |
-| equiv_ramp_noise_mos_tt.json | 61 |
-| equiv_ramp_nonmono_mos_tt.json | 51 |
-| equiv_ramp_plateau_2v95_mos_tt.json | 40 |
-| equiv_ramp_slow_1ms_mos_tt.json | 27 |
-| fault bg_ratio | 35 |
-| fault clean | 66 |
-| fault dac_short_cell | 54 |
-| full_mos_ff.json | 192 |
-| full_mos_ss.json | 342 |
-| full_mos_tt.json | 191 |
-| osc_mos_ff.json | 87 |
-| osc_mos_ss.json | 71 |
-| osc_mos_tt.json | 82 |
-| startup_mos_ff.json | 152 |
-| startup_mos_ss.json | 116 |
-| startup_mos_tt.json | 147 |
-| supply_glitch_mos_ff.json | 140 |
+| die018.json | 81 |
+| die019.json | 113 |
+| equiv_dips_2v85_mos_tt.json | 41 |
+| equiv_dips_depths_mos_tt.json | 68 |
+| equiv_ramp_fast_10us_800us_mos_tt.json | 33 |
+| equiv_ramp_fast_10us_mos_tt.json | 24 |
+| equiv_ramp_noise_mos_tt.json | 51 |
+| equiv_ramp_nonmono_mos_tt.json | 43 |
+| equiv_ramp_plateau_2v95_mos_tt.json | 37 |
+| equiv_ramp_slow_1ms_mos_tt.json | 24 |
+| fault bg_ratio | 34 |
+| fault clean | 65 |
+| fault dac_short_cell | 53 |
+| full_mos_ff.json | 157 |
+| full_mos_ss.json | 284 |
+| full_mos_tt.json | 150 |
+| osc_mos_ff.json | 66 |
+| osc_mos_ss.json | 52 |
+| osc_mos_tt.json | 59 |
+| startup_mos_ff.json | 139 |
+| startup_mos_ss.json | 100 |
+| startup_mos_tt.json | 124 |
+| supply_glitch_mos_ff.json | 144 |
 | supply_glitch_mos_ss.json | 124 |
-| supply_glitch_mos_tt.json | 134 |
-| supply_rise_mos_ff.json | 847 |
-| supply_rise_mos_ss.json | 662 |
-| supply_rise_mos_tt.json | 461 |
+| supply_glitch_mos_tt.json | 139 |
+| supply_rise_mos_ff.json | 821 |
+| supply_rise_mos_ss.json | 668 |
+| supply_rise_mos_tt.json | 472 |
 
 
 ## Layout
