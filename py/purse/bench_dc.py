@@ -94,7 +94,11 @@ RESET = "setplot const\n" + "\n".join(f"let {v} = 0" for v in ("tv", "ov", "ok",
 # all give up; which ones fail changes with any perturbation of the Newton path, even an
 # `alter` to the same value): an analysis that did not converge is retried with VB moved,
 # which shifts o1 by the same amount and the trip by < 10 uV.
-RETRY = {VB_OP: (4.5, 4.2), VB_SWEEP: (4.35, 4.65), 5.0: (4.85, 5.15)}
+# loop base of the reach analyses (ENROL_STATES): the full-pedestal state trips at 4.14 V (mos_tt,
+# 27 C) and above 4.41 V (mos_ff, 125 C: j = 11 at 4.41 V), above the window of VB_OP / VB_SWEEP
+# (VDD up to VB); at 5.0 V the window is 1.4 .. 5.0 V (one-off runs of the reach states, 17 Dec)
+VB_REACH = 5.0
+RETRY = {VB_OP: (4.5, 4.2), VB_SWEEP: (4.35, 4.65), VB_REACH: (4.85, 5.15)}
 
 
 def _with_retries(analysis, vce_lines, n_hbt, vb0):
@@ -224,10 +228,6 @@ for _g in range(ENROL_GROUPS):
     _ped = [(4 * _g + 4 + _i) % 16 for _i in range(ENROL_PED)]
     ENROL_STATES[f"g{_g}_lo"] = (_ped[:1], ENROL_FINE)
     ENROL_STATES[f"g{_g}_hi"] = (_ped, ENROL_FINE)
-# loop base of the reach analyses: the full-pedestal state trips at 4.14 V (mos_tt, 27 C) and above
-# 4.41 V (mos_ff, 125 C: j = 11 at 4.41 V), above the window of VB_OP / VB_SWEEP (VDD up to VB);
-# at 5.0 V the window is 1.4 .. 5.0 V (one-off runs of the reach states, 17 Dec)
-VB_REACH = 5.0
 
 
 def state_lines(cells, fine, hy, cal=VL):
