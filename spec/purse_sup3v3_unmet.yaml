@@ -114,10 +114,6 @@ not_built:
   - {item: plain_binary, kind: fault, built_when: {file: tests/faults/plain_binary*}, why: "issues 31 and 32: plain binary instead of modified Gray exists only as an ENCODING switch in the RTL, and no fingerprint row is measured that could catch it (hd_inter, bit_bias); it must be a patch on a copy that a fingerprint row fails"}
   - {item: bg_ratio, kind: fault, built_when: {file: tests/faults/bg_ratio*}, why: "issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/"}
   - {item: dac_short_cell, kind: fault, built_when: {file: tests/faults/dac_short_cell*}, why: "issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/"}
-  - {item: lay_size, kind: fault, built_when: {file: tests/faults/lay_size*}, why: "issue 32: a key device mis-sized in layout exists only as a switch of the layout generators (fault=), 1.5x wider; it must be a patch on a copy"}
-  - {item: lay_short, kind: fault, built_when: {file: tests/faults/lay_short*}, why: "issue 32: a net shorted in layout exists only as a switch of the layout generators (fault=); it must be a patch on a copy"}
-  - {item: lay_open, kind: fault, built_when: {file: tests/faults/lay_open*}, why: "issue 32: a net opened in layout exists only as a switch of the layout generators (fault=); it must be a patch on a copy"}
-  - {item: lay_spacing, kind: fault, built_when: {file: tests/faults/lay_spacing*}, why: "issue 32: a spacing cut exists only as a switch of the layout generators (fault=), 0.1 um against the rule's 0.21 um; it must be a patch on a copy, just past the rule"}
   - {item: lvs_wl_past_tolerance, kind: fault, built_when: {file: tests/faults/lvs_wl_past_tolerance*}, why: "issue 32: no fault puts one device's W or L just past the LVS setup's tolerance, which LVS alone must fail"}
   - {item: lvs_ports_swapped, kind: fault, built_when: {file: tests/faults/lvs_ports_swapped*}, why: "issue 32: no fault swaps two ports in a .subckt line, which LVS alone must fail"}
   - {item: reset_assert_delay, kind: row, built_when: {row: reset_assert_delay}, why: "issue 30: no row holds the delay from VDD 5 % below the falling trip to rst_n below 0.3 V, and deep dips are missed today"}

@@ -17,6 +17,7 @@ import pytest
 from purse import layout_checks as lc
 
 TOP = "purse_sup3v3"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +42,10 @@ def test_top_lvs_clean(top):
 
 
 def test_top_lvs_catches_open_controller_pin(top, tmp_path):
-    gds = lc.generate_top(tmp_path, fault="open:clk")
+    """tests/faults/lay_top_open.patch (a deliberate test bug) on a copy of the generators
+    leaves the controller's clk connection out."""
+    gen = lc.patched_generators(ROOT / "tests" / "faults" / "lay_top_open.patch", tmp_path / "layout")
+    gds = lc.generate_top(tmp_path / "faulted", gen_dir=gen)
     r = lc.run_lvs(gds, TOP, top[1])
     assert not r.ok
 

@@ -62,12 +62,14 @@ CIRCUIT = {
     "dac_short_cell": ("purse_sup3v3_trimdac.spice", dac_short_cell, ["trip_fall", "trip_accuracy"], "trim"),
 }
 LAYOUT = {
-    # name: (cell, fault kind of layout_checks.make_fault, check)
-    "lay_size": ("purse_sup3v3_bgcomp", "size:MC1", "lvs"),
-    "lay_open": ("purse_sup3v3_bgcomp", "open:Q1:1", "lvs"),
-    "lay_short": ("purse_sup3v3_bgcomp", "short:vdd:vss", "lvs"),
-    "lay_spacing": ("purse_sup3v3_lsdn", "spacing", "drc"),
+    # name: (cell, what tests/faults/<name>.patch plants in a copy of the layout generators, check)
+    "lay_size": ("purse_sup3v3_bgcomp", "MC1 drawn 1.5 x wider", "lvs"),
+    "lay_open": ("purse_sup3v3_bgcomp", "pin 1 of Q1 left open", "lvs"),
+    "lay_short": ("purse_sup3v3_bgcomp", "vdd bridged to vss", "lvs"),
+    "lay_spacing": ("purse_sup3v3_lsdn", "Metal2 0.20 um from the vss spine", "drc"),
 }
+PATCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
+                       "tests", "faults")
 
 
 def faulted_netdir(name):
@@ -131,7 +133,11 @@ def run_layout(name):
     from . import layout_checks as lc
     cell, kind, chk = LAYOUT[name]
     from pathlib import Path
-    gds = lc.make_fault(cell, kind, base=Path(OUT) / name)
+    base = Path(OUT) / name
+    if base.is_dir():
+        shutil.rmtree(base)
+    gen = lc.patched_generators(Path(PATCHES) / f"{name}.patch", base / "layout")
+    gds = lc.generate(cell, base / "faulted", gen_dir=gen)
     if chk == "drc":
         r = lc.run_drc(gds, cell)        # small cell: one process (see layout_checks.run_drc)
     else:

@@ -1,9 +1,9 @@
 """Layout generation, DRC and LVS of the Purse analog cells with the IHP kit decks.
 
-  python -m purse.layout_checks gen  CELL [--out build/layout] [--fault KIND]
+  python -m purse.layout_checks gen  CELL [--out build/layout]
   python -m purse.layout_checks drc  GDS CELL
   python -m purse.layout_checks lvs  GDS CELL CDL
-  python -m purse.layout_checks gen-top [--out build/layout] [--ctrl build/ctrl_flow/out] [--fault KIND]
+  python -m purse.layout_checks gen-top [--out build/layout] [--ctrl build/ctrl_flow/out]
 Each exits 1 (with a one-line reason per violation/mismatch) unless clean.
 DRC: kit run_drc.py, full deck, --no_density; any lyrdb item fails.
 LVS: kit run_lvs.py (exits 0 even on mismatch): a pass needs "Netlists match" in
@@ -79,13 +79,14 @@ def pcell_lock():
             fcntl.flock(f, fcntl.LOCK_UN)
 
 
-def generate(cell: str, out: Path, fault: str | None = None) -> Path:
+def generate(cell: str, out: Path, gen_dir: Path | None = None) -> Path:
+    """OUT/CELL.gds and .cdl by the layout generator in gen_dir (default: the block's own;
+    a patched copy for a planted layout fault, patched_generators)."""
     if not shutil.which("klayout"):
         raise ToolError("klayout not on PATH")
     out = Path(out)
-    cmd = ["klayout", "-zz", "-r", str(GEN), "-rd", f"cell={cell}", "-rd", f"out={out}"]
-    if fault:
-        cmd += ["-rd", f"fault={fault}"]
+    gen = Path(gen_dir) / GEN.name if gen_dir else GEN
+    cmd = ["klayout", "-zz", "-r", str(gen), "-rd", f"cell={cell}", "-rd", f"out={out}", "-rd", f"root={ROOT}"]
     env = dict(os.environ, KLAYOUT_PATH=str(kit_dir()))
     with pcell_lock():
         p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=ROOT)
@@ -95,12 +96,19 @@ def generate(cell: str, out: Path, fault: str | None = None) -> Path:
     return gds
 
 
-def make_fault(cell: str, kind: str, base: Path | None = None) -> Path:
-    """Faulted COPY of `cell` under build/layout/faults/<tag>/ (sources untouched).
-    kind: 'size:INST' | 'open:INST:PIN' | 'short:NETA:NETB' | 'spacing'."""
-    tag = re.sub(r"[^A-Za-z0-9]+", "_", kind)
-    out = Path(base or ROOT / "build" / "layout" / "faults") / tag
-    return generate(cell, out, kind)
+def patched_generators(patch: Path, dst: Path) -> Path:
+    """A copy of the block's layout generators in dst with `patch` (a deliberate test bug,
+    tests/faults/*.patch) applied; returns the copy's folder. A patch that does not apply
+    raises ToolError."""
+    if not shutil.which("patch"):
+        raise ToolError("patch not on PATH")
+    dst = Path(dst)
+    shutil.copytree(GEN.parent, dst, ignore=shutil.ignore_patterns("__pycache__"))
+    with open(patch) as f:
+        p = subprocess.run(["patch", "-p1", "-d", str(dst)], stdin=f, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise ToolError(f"{patch} does not apply to the layout generators: {(p.stdout + p.stderr).strip()[-300:]}")
+    return dst
 
 
 def ctrl_present(ctrl_dir: Path | None = None) -> bool:
@@ -109,18 +117,17 @@ def ctrl_present(ctrl_dir: Path | None = None) -> bool:
     return all((d / f"purse_sup3v3_ctrl.{e}").is_file() for e in ("gds", "cdl", "pins.json"))
 
 
-def generate_top(out: Path, ctrl_dir: Path | None = None, fault: str | None = None) -> Path:
+def generate_top(out: Path, ctrl_dir: Path | None = None, gen_dir: Path | None = None) -> Path:
     """Top cell purse_sup3v3 (ana + hardened controller): OUT/purse_sup3v3.{gds,cdl}
-    and OUT/purse_sup3v3_facts.json.  fault: 'open:NET' | 'short:NETA:NETB'."""
+    and OUT/purse_sup3v3_facts.json, by the generator in gen_dir (default: the block's own)."""
     if not shutil.which("klayout"):
         raise ToolError("klayout not on PATH")
     ctrl_dir = Path(ctrl_dir or CTRL_OUT)
     if not ctrl_present(ctrl_dir):
         raise ToolError(f"hardened controller not found in {ctrl_dir} (run `make ctrl-flow`)")
     out = Path(out)
-    cmd = ["klayout", "-zz", "-r", str(GEN_TOP), "-rd", f"out={out}", "-rd", f"ctrl={ctrl_dir}"]
-    if fault:
-        cmd += ["-rd", f"fault={fault}"]
+    gen = Path(gen_dir) / GEN_TOP.name if gen_dir else GEN_TOP
+    cmd = ["klayout", "-zz", "-r", str(gen), "-rd", f"out={out}", "-rd", f"ctrl={ctrl_dir}", "-rd", f"root={ROOT}"]
     env = dict(os.environ, KLAYOUT_PATH=str(kit_dir()))
     with pcell_lock():
         p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=ROOT)
@@ -242,11 +249,9 @@ def main(argv=None) -> int:
     g = sp.add_parser("gen")
     g.add_argument("cell")
     g.add_argument("--out", default=str(ROOT / "build" / "layout"))
-    g.add_argument("--fault")
     t = sp.add_parser("gen-top")
     t.add_argument("--out", default=str(ROOT / "build" / "layout"))
     t.add_argument("--ctrl", default=str(CTRL_OUT))
-    t.add_argument("--fault")
     d = sp.add_parser("drc")
     d.add_argument("gds")
     d.add_argument("cell")
@@ -259,10 +264,10 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         if a.cmd == "gen":
-            print(generate(a.cell, Path(a.out), a.fault))
+            print(generate(a.cell, Path(a.out)))
             return 0
         if a.cmd == "gen-top":
-            print(generate_top(Path(a.out), Path(a.ctrl), a.fault))
+            print(generate_top(Path(a.out), Path(a.ctrl)))
             return 0
         r = run_drc(a.gds, a.cell, procs=a.procs) if a.cmd == "drc" else run_lvs(a.gds, a.cell, a.cdl)
         if a.cmd == "drc" and a.json:

@@ -3,10 +3,10 @@
 Run inside KLayout (kit PCells need the kit's KLayout path):
   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
   klayout -zz -r blocks/purse_sup3v3/layout/gen_layout.py \\
-      -rd cell=purse_sup3v3_bgcomp -rd out=build/layout [-rd fault=KIND]
+      -rd cell=purse_sup3v3_bgcomp -rd out=build/layout [-rd root=REPO]
 Writes OUT/CELL.gds and OUT/CELL.cdl (from blocks/purse_sup3v3/netlist).
-fault (layout only, CDL stays the true netlist): size:INST | open:INST:PIN |
-short:NETA:NETB | spacing  -> OUT/CELL.gds is the faulted copy.
+root: the repository (default: three folders up); a copy of this folder run from
+elsewhere (the planted layout faults of tests/faults, patched copies) passes it.
 """
 import json
 import os
@@ -15,7 +15,7 @@ import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-ROOT = HERE.parents[2]
+ROOT = Path(globals().get("root") or HERE.parents[2])
 sys.path[:0] = [str(HERE), str(ROOT / "py")]
 
 import pya  # noqa: E402
@@ -31,22 +31,7 @@ def _arg(name, default=None):
     return v if v is not None else default
 
 
-def parse_fault(text):
-    if not text:
-        return None
-    kind, *args = text.split(":")
-    if kind == "size":
-        return {"size": args[0]}
-    if kind == "open":
-        return {"open": (args[0], int(args[1]))}
-    if kind == "short":
-        return {"short": (args[0], args[1])}
-    if kind == "spacing":
-        return {"spacing": True}
-    raise SystemExit(f"error: unknown fault {text!r}")
-
-
-def build_cell(ly, netdir, model, overrides, memo, order, fault=None):
+def build_cell(ly, netdir, model, overrides, memo, order):
     """Build (once) the cell of subckt `model` with parameter `overrides`, children
     first.  memo: variant name -> (cell, pins, ports); order: [(Subckt, dummies)]."""
     name = cdl.variant_name(model, overrides)
@@ -64,7 +49,7 @@ def build_cell(ly, netdir, model, overrides, memo, order, fault=None):
             pl_plans.WIDTHS[i.name], pl_plans.HEIGHTS[i.name] = bb.width(), bb.height()
     rows, dummies = pl_plans.plan(model, lay)
     top = ly.create_cell(name)
-    facts = pl_route.build(ly, top, lay + dummies, rows, sub.pins, fault=fault, subcells=memo)
+    facts = pl_route.build(ly, top, lay + dummies, rows, sub.pins, subcells=memo)
     memo[name] = (top, sub.pins, facts["ports"])
     order.append((sub, dummies))
     facts.pop("ports")
@@ -79,14 +64,13 @@ def main():
         raise SystemExit("error: pass -rd cell=<subckt name>")
     out = Path(_arg("out", str(ROOT / "build" / "layout")))
     netdir = Path(_arg("netdir", str(ROOT / "blocks" / "purse_sup3v3" / "netlist")))
-    fault = parse_fault(_arg("fault"))
     t0 = time.time()
     ly = pya.Layout()
     ly.technology_name = "sg13g2"
     ly.dbu = 0.001
     pl_geom.L.bind(ly)
     memo, order = {}, []
-    build_cell(ly, netdir, name, {}, memo, order, fault)
+    build_cell(ly, netdir, name, {}, memo, order)
     out.mkdir(parents=True, exist_ok=True)
     gds = out / f"{name}.gds"
     opts = pya.SaveLayoutOptions()

@@ -3,7 +3,7 @@
 Run inside KLayout (kit PCells need the kit's KLayout path):
   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
   klayout -zz -r blocks/purse_sup3v3/layout/gen_top.py \\
-      -rd out=build/layout -rd ctrl=build/ctrl_flow/out [-rd fault=KIND]
+      -rd out=build/layout -rd ctrl=build/ctrl_flow/out [-rd root=REPO]
 Inputs: the netlists (ana is regenerated in-process, so its port positions are
 known) and ctrl/purse_sup3v3_ctrl.{gds,cdl,pins.json} from ctrl_flow/run_flow.sh.
 Writes OUT/purse_sup3v3.gds, OUT/purse_sup3v3.cdl (LVS reference: kit std-cell
@@ -16,8 +16,8 @@ the controller (pins on its south edge, Metal2) sits above the channel, right
 aligned.  vddl/vss reach the controller's Metal4 core ring by Metal4 drops.
 The block pins (pad side) are the ana spines extended on Metal2 to the block's
 top edge, with pin shapes (10/2) and labels (10/25).
-fault (layout only): open:NET (controller-side drop of NET left out) |
-short:NETA:NETB (Metal3 bridge between the two tracks).
+root: the repository (default: three folders up); a patched copy of this folder
+(a planted layout fault of tests/faults) passes it.
 """
 import json
 import os
@@ -27,7 +27,7 @@ import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-ROOT = HERE.parents[2]
+ROOT = Path(globals().get("root") or HERE.parents[2])
 sys.path[:0] = [str(HERE), str(ROOT / "py")]
 
 import pya  # noqa: E402
@@ -102,22 +102,10 @@ def ctrl_ports(cdl_path):
     return m.group(1).split()
 
 
-def parse_fault(text):
-    if not text:
-        return {}
-    kind, *args = text.split(":")
-    if kind == "open" and len(args) == 1:
-        return {"open": args[0]}
-    if kind == "short" and len(args) == 2:
-        return {"short": tuple(args)}
-    raise SystemExit(f"error: unknown fault {text!r}")
-
-
 def main():
     out = Path(_arg("out", str(ROOT / "build" / "layout")))
     ctrl_dir = Path(_arg("ctrl", str(ROOT / "build" / "ctrl_flow" / "out")))
     netdir = Path(_arg("netdir", str(ROOT / "blocks" / "purse_sup3v3" / "netlist")))
-    fault = parse_fault(_arg("fault"))
     t0 = time.time()
     ly = pya.Layout()
     ly.technology_name = "sg13g2"
@@ -163,8 +151,6 @@ def main():
 
     for n in nets:
         a = n if n in ("vss", "vddl") else ana_net(n)
-        if fault.get("open") == a:
-            continue
         sx, ty = ports[a][0], track[n]
         if a != "vss":                                  # vss: its spine goes to the top anyway
             vwire(top, L.m2, sx, ytop, ty)
@@ -184,15 +170,6 @@ def main():
             via(top, 2, px, ty)
             vwire(top, L.m2, px, ty, cy - WIRE / 2)
             box(top, L.m2, cx + b[0], cy - WIRE / 2, cx + b[2], cy + b[3])
-    if fault.get("short"):
-        a, b = fault["short"]
-        ka = {ana_net(n) if n not in ("vss", "vddl") else n: n for n in nets}
-        ya, yb = track[ka[a]], track[ka[b]]
-        x = xspine + 2.0                              # both tracks pass here
-        vwire(top, L.m2, x, ya, yb)
-        via(top, 2, x, ya)
-        via(top, 2, x, yb)
-
     # block pins: pad-side ana spines extended to the top edge
     pins = []
     for n in PAD_PINS:
@@ -241,7 +218,7 @@ def main():
                      "origin": [0.0, 0.0]},
              "ctrl": {"width_um": round(cw, 3), "height_um": round(chh, 3),
                       "origin": [round(cx, 3), round(cy, 3)], "instances_incl_fill": cj.get("cells")},
-             "pins": pins, "fault": _arg("fault") or None,
+             "pins": pins,
              "seconds": round(time.time() - t0, 2)}
     (out / f"{TOP}_facts.json").write_text(json.dumps(facts, indent=1))
     print(json.dumps({k: facts[k] for k in ("width_um", "height_um", "area_mm2", "seconds")}))

@@ -35,7 +35,7 @@ class Placed:
         self.pins = [(n, x + px, y + py) for n, px, py in pins]
 
 
-def build(ly, top, insts, rows, ports, fault=None, vss="vss", subcells=None):
+def build(ly, top, insts, rows, ports, vss="vss", subcells=None):
     """Place `rows` (lists of instance names) of `insts` into `top` and route them.
     Returns a dict of facts (size, tracks) for the report."""
     by_name = {i.name: i for i in insts}
@@ -53,8 +53,6 @@ def build(ly, top, insts, rows, ports, fault=None, vss="vss", subcells=None):
         x, prev, items = 0.0, None, []
         for name in row:
             inst = by_name[name]
-            if fault and fault.get("size") == name:
-                inst = _resized(inst)
             cell, pins = pl_devices.wrap(ly, inst, subcells)
             bb = cell.dbbox()
             x += _gap(prev, inst)
@@ -116,8 +114,6 @@ def build(ly, top, insts, rows, ports, fault=None, vss="vss", subcells=None):
             dy = y - bb.bottom
             top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, dy))))
             for k, (n, px, py) in enumerate(pins):
-                if fault and fault.get("open") == (inst.name, k):
-                    continue
                 ty = base + assign[n] * PITCH
                 vwire(top, L.m2, x + px, dy + py, ty)
                 via(top, 2, x + px, ty)
@@ -148,23 +144,8 @@ def build(ly, top, insts, rows, ports, fault=None, vss="vss", subcells=None):
     for n, (lx, ly_) in labelled.items():
         label(top, L.m3_txt, n, lx, ly_)
 
-    if fault and fault.get("short"):
-        a, b = fault["short"]
-        ty = track_y[a][0]
-        hwire(top, L.m3, spine_x[a], spine_x[b], ty)
-        via(top, 2, spine_x[b], ty)
-    if fault and fault.get("spacing"):
-        sx = spine_x[vss]
-        box(top, L.m2, sx + WIRE / 2 + 0.1, 2.0, sx + WIRE / 2 + 0.4, 4.0)
     return {"width": xmax + RING - x0, "height": y + 2 * RING - MARGIN,
             "tracks": sum(c[2] for c in chans), "missing_labels": sorted(set(ports) - set(labelled)), "ports": port_pins}
-
-
-def _resized(inst):
-    from copy import deepcopy
-    j = deepcopy(inst)
-    j.params["w"] = j.params["w"] * 1.5
-    return j
 
 
 def _ring(cell, x0, y0, x1, y1, w=0.5):

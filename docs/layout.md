@@ -17,7 +17,7 @@ never hard-coded. GDS and CDL go to `build/layout/`.
 | `…/pl_plans.py` | floorplans (below) and the default row packing |
 | `…/gen_layout.py` | builds children first (hierarchical cells named after the subckt, `_<param><value>` for overridden variants), writes GDS + CDL (+ a small json of facts) |
 | `…/png_layout.py` | PNG rendering |
-| `py/purse/layout_checks.py` | `generate`, `make_fault`, `run_drc`, `run_lvs` (structured `Result`) and a CLI |
+| `py/purse/layout_checks.py` | `generate`, `patched_generators`, `run_drc`, `run_lvs` (structured `Result`) and a CLI |
 
 ## Floorplans
 
@@ -62,7 +62,13 @@ as `DRC <rule> at (x, y) in <cell>`. LVS = kit `run_lvs.py --run_mode=deep`,
 requires "Netlists match" and no non-`Match` pair in the lvsdb cross reference
 (read with KLayout's own reader), so a `MatchWithWarning` (size mismatch) fails.
 
-Faults (`make_fault(cell, kind)`, written to `build/layout/faults/<kind>/`, the
-CDL stays the true netlist): `size:INST` (W × 1.5), `open:INST:PIN` (one pin
-stub left out), `short:NETA:NETB` (Metal3 bridge between spines), `spacing`
-(Metal2 shape 0.1 µm from the vss spine, M2.b).
+Faults: the generators hold none. Each planted layout fault is a patch in
+`tests/faults/` (its first lines say it is a deliberate test bug) that
+`patched_generators(patch, dst)` applies to a copy of
+`blocks/purse_sup3v3/layout/`; `generate(cell, out, gen_dir=copy)` runs the copy,
+and the CDL stays the true netlist: `lay_size` (MC1 of bgcomp drawn W × 1.5),
+`lay_open` (pin 1 of Q1 left open), `lay_short` (vdd bridged to vss on Metal3),
+`lay_spacing` (a Metal2 shape 0.20 µm from the vss spine, just under M2.b's
+0.21 µm), `lay_top_open` (the top cell's clk connection to the controller left
+out). `tests/test_layout.py` and `tests/test_top_layout.py` must see LVS or DRC
+fail on each; a patch that does not apply fails its test.

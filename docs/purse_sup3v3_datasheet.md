@@ -56,7 +56,7 @@ Architecture: `docs/architecture.md`.
 
 ## Not yet met or built
 
-`spec/purse_sup3v3_unmet.yaml`: 86 figures not yet met, 17 items of the mission not yet built and 10 inputs of a check that fail it. CI fails on a figure that misses and is not listed, on a listed one that passes or moves from its listed value by more than the row's resolution, and on a listed item that exists. No release is cut while an entry stands other than a figure proven out of reach.
+`spec/purse_sup3v3_unmet.yaml`: 86 figures not yet met, 13 items of the mission not yet built and 10 inputs of a check that fail it. CI fails on a figure that misses and is not listed, on a listed one that passes or moves from its listed value by more than the row's resolution, and on a listed item that exists. No release is cut while an entry stands other than a figure proven out of reach.
 
 | row | corner | view | measured | why |
 |---|---|---|---|---|
@@ -156,10 +156,6 @@ Architecture: `docs/architecture.md`.
 | `plain_binary` | fault | issues 31 and 32: plain binary instead of modified Gray exists only as an ENCODING switch in the RTL, and no fingerprint row is measured that could catch it (hd_inter, bit_bias); it must be a patch on a copy that a fingerprint row fails |
 | `bg_ratio` | fault | issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/ |
 | `dac_short_cell` | fault | issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/ |
-| `lay_size` | fault | issue 32: a key device mis-sized in layout exists only as a switch of the layout generators (fault=), 1.5x wider; it must be a patch on a copy |
-| `lay_short` | fault | issue 32: a net shorted in layout exists only as a switch of the layout generators (fault=); it must be a patch on a copy |
-| `lay_open` | fault | issue 32: a net opened in layout exists only as a switch of the layout generators (fault=); it must be a patch on a copy |
-| `lay_spacing` | fault | issue 32: a spacing cut exists only as a switch of the layout generators (fault=), 0.1 um against the rule's 0.21 um; it must be a patch on a copy, just past the rule |
 | `lvs_wl_past_tolerance` | fault | issue 32: no fault puts one device's W or L just past the LVS setup's tolerance, which LVS alone must fail |
 | `lvs_ports_swapped` | fault | issue 32: no fault swaps two ports in a .subckt line, which LVS alone must fail |
 | `reset_assert_delay` | row | issue 30: no row holds the delay from VDD 5 % below the falling trip to rst_n below 0.3 V, and deep dips are missed today |
