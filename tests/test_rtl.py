@@ -5,6 +5,7 @@ pass (stretch with STRETCH_CYCLES 100 and 8000, encoder, enrolment, trim
 search + serial port); the enrolment IDs agree with an independent Python
 reference; and a planted fault (ENCODING = "BINARY") is caught.
 Run: build/venv/bin/python -m pytest tests/test_rtl.py  (about 10 s)."""
+import glob
 import json
 import math
 import os
@@ -12,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -42,15 +44,75 @@ def code_probs(sigma):
 
 
 def bit_probs(words, p):
-    return [sum(pi for pi, w in zip(p, words) if (w >> b) & 1) for b in range(4, -1, -1)]
+    return [math.fsum(pi for pi, w in zip(p, words) if (w >> b) & 1) for b in range(4, -1, -1)]
 
 
-def test_table_regenerates_identically(tmp_path):
-    r = subprocess.run([sys.executable, os.path.join(RTL, "gen_mgray.py"), "--outdir", str(tmp_path)],
-                       capture_output=True, text=True)
+def listed_interpreters():
+    """The interpreters the README asks for, each of which must regenerate the table: the
+    project venv's (this process), the distribution's python3 and the extraction venv's
+    Python 3.12."""
+    return {"venv": sys.executable,
+            "distribution python3": "/usr/bin/python3",
+            "venv312": os.path.join(ROOT, "build", "venv312", "bin", "python")}
+
+
+def found_interpreters():
+    """Every other Python >= 3.10 (the README's least) on this machine: $PYTHON_EXE (the kit
+    runners') and pyenv's versions (where the Makefile looks for Python 3.12 too)."""
+    out = {}
+    if os.environ.get("PYTHON_EXE"):
+        out["PYTHON_EXE"] = os.environ["PYTHON_EXE"]
+    root = os.environ.get("PYENV_ROOT") or "/root/.pyenv"
+    for d in sorted(glob.glob(os.path.join(root, "versions", "3.*"))):
+        m = re.fullmatch(r"3\.(\d+)\.\d+", os.path.basename(d))
+        if m and int(m.group(1)) >= 10:
+            out["pyenv " + os.path.basename(d)] = os.path.join(d, "bin", "python")
+    return {k: v for k, v in out.items() if os.access(v, os.X_OK)}
+
+
+def regenerate(py, outdir):
+    return subprocess.run([py, os.path.join(RTL, "gen_mgray.py"), "--outdir", str(outdir)],
+                          capture_output=True, text=True)
+
+
+def differing(outdir):
+    return [f for f in GEN if (outdir / f).read_bytes() != open(os.path.join(RTL, f), "rb").read()]
+
+
+def test_table_regenerates_identically_on_every_interpreter(tmp_path):
+    """The committed table is the product: every interpreter must write it byte for byte
+    (float sums once steered the search to another table under Python 3.12)."""
+    listed = listed_interpreters()
+    missing = [f"{name} ({py or 'unset'})" for name, py in listed.items()
+               if not (py and os.access(py, os.X_OK))]
+    assert not missing, "interpreter missing: " + ", ".join(missing)
+    distinct = {}                                     # one run per distinct interpreter
+    for name, py in {**listed, **found_interpreters()}.items():
+        distinct.setdefault(os.path.realpath(py), (name, py))
+    assert len(distinct) >= 2, distinct               # at least the venv's and the distribution's
+    bad = []
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        runs = []
+        for name, py in distinct.values():
+            out = tmp_path / re.sub(r"\W", "_", name)
+            out.mkdir()
+            runs.append((name, py, out, pool.submit(regenerate, py, out)))
+        for name, py, out, fut in runs:
+            r = fut.result()
+            ver = subprocess.run([py, "--version"], capture_output=True, text=True).stdout.strip()
+            if r.returncode != 0:
+                bad.append(f"{name} ({ver}): exit {r.returncode}: {r.stderr.strip()[-300:]}")
+            elif differing(out):
+                bad.append(f"{name} ({ver}): {', '.join(differing(out))} differ")
+    assert not bad, "; ".join(bad)
+
+
+def test_table_check_fails_on_a_different_table(tmp_path):
+    """The comparison above fails when the generator writes another table (another seed)."""
+    r = subprocess.run([sys.executable, os.path.join(RTL, "gen_mgray.py"), "--outdir", str(tmp_path),
+                        "--seed", "4"], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    for f in GEN:
-        assert (tmp_path / f).read_bytes() == open(os.path.join(RTL, f), "rb").read(), f + " differs"
+    assert differing(tmp_path) == GEN
 
 
 def test_table_properties(table):

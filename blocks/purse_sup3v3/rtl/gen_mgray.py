@@ -11,11 +11,15 @@ of c (sigma = 3.0 LSB by default: H15 of docs/hand_analysis.md -- sigma
 3.2 LSB per unit, times sqrt(7/8) after the group-mean subtraction), the
 probability of each bit being 1 is as close to 0.5 as possible.
 
-Search: simulated annealing over assignments (a permutation of the 32
-codewords, position 31 unused; swap and segment-reversal moves), a few
-restarts with fixed seeds, pure Python, deterministic;
-the result is reproduced byte for byte by re-running with the same
-arguments (about 5 s).
+Search: simulated annealing over valid assignments (a permutation of the 32
+codewords, position 31 unused; swap and segment-reversal moves), restarts
+with fixed seeds, pure Python, deterministic.  The cost the search
+compares is an exact integer: code probabilities are rounded to multiples
+of 1/QP before the search, and every term is a sum or product of integers.
+Float sums (whose rounding changed with Python 3.12's compensated sum())
+would let the interpreter steer the search to another table; with integer
+costs every interpreter takes the same path, and the result is reproduced
+byte for byte by re-running with the same arguments (about 10 s).
 
 Regenerate (from the repo root; tests/test_rtl.py checks it is byte-identical):
   python3 blocks/purse_sup3v3/rtl/gen_mgray.py
@@ -39,6 +43,12 @@ import random
 NCODE = 31
 MAX_HD2 = 4
 W_FLIP2 = 0.01   # cost of an HD-2 step per unit probability of crossing it
+QP = 10 ** 9     # code probabilities are integers in units of 1/QP
+# The cost in integer units of 1/SCALE: dev = bit_prob - 0.5 is held as
+# 2*QP*dev (an integer), so its squares are in units of 1/(2*QP)**2.
+SCALE = (2 * QP) ** 2
+assert (W_FLIP2 * SCALE / QP).is_integer()
+K_FLIP2 = int(W_FLIP2 * SCALE) // QP      # per unit of an integer probability
 
 
 def code_probs(sigma):
@@ -54,8 +64,14 @@ def code_probs(sigma):
 
 
 def bit_probs(words, p):
-    """words[i] = codeword of c = i - 15; returns [P(bit4), ..., P(bit0)]."""
-    return [sum(pi for pi, w in zip(p, words) if (w >> b) & 1) for b in range(4, -1, -1)]
+    """words[i] = codeword of c = i - 15; returns [P(bit4), ..., P(bit0)].
+    math.fsum: correctly rounded, so the same on every interpreter."""
+    return [math.fsum(pi for pi, w in zip(p, words) if (w >> b) & 1) for b in range(4, -1, -1)]
+
+
+def quantise(p):
+    """Code probabilities as integers in units of 1/QP (the search's inputs)."""
+    return [round(x * QP) for x in p]
 
 
 def hd(a, b):
@@ -71,20 +87,15 @@ def cost_terms(words, p):
     return hds, bit_probs(words, p)
 
 
-def cost(words, p, w_pen=0.01):
-    """Soft-constrained cost: path violations (HD > 2, more than MAX_HD2 HD-2
-    steps) are penalised by w_pen per excess so the annealer can cross them;
-    only valid assignments are kept as results.  Bit balance: sum of squared
-    deviations from 0.5 plus the worst one squared; each HD-2 step costs in
-    proportion to how often noise moves a read across it (the probability of
-    its two codes), since that is what it adds to the repeat-read HD."""
-    hds, bp = cost_terms(words, p)
-    nbad = sum(h - 2 for h in hds if h > 2)
-    n2 = sum(1 for h in hds if h == 2)
-    flip2 = sum(p[i] + p[i + 1] for i, h in enumerate(hds) if h == 2)
-    dev = [x - 0.5 for x in bp]
-    return (w_pen * (nbad + max(0, n2 - MAX_HD2)) + W_FLIP2 * flip2
-            + sum(d * d for d in dev) + max(abs(d) for d in dev) ** 2)
+def cost(words, q):
+    """Cost of a valid assignment in units of 1/SCALE (an exact integer; q from
+    quantise()).  Bit balance: sum of squared deviations from 0.5 plus the
+    worst one squared; each HD-2 step costs in proportion to how often noise
+    moves a read across it (the probability of its two codes), since that is
+    what it adds to the repeat-read HD."""
+    flip2 = sum(q[i] + q[i + 1] for i in range(NCODE - 1) if hd(words[i], words[i + 1]) == 2)
+    dev = [2 * sum(qi for qi, w in zip(q, words) if (w >> b) & 1) - QP for b in range(5)]
+    return K_FLIP2 * flip2 + sum(d * d for d in dev) + max(abs(d) for d in dev) ** 2
 
 
 def valid(words):
@@ -92,15 +103,18 @@ def valid(words):
     return max(hds) <= 2 and hds.count(2) <= MAX_HD2
 
 
-def anneal(p, seed, iters):
+def anneal(q, seed, iters):
     """Moves: swap two entries of the 32-permutation (position 31 is the unused
-    codeword) or reverse a segment of the path (2-opt: changes only two steps)."""
+    codeword) or reverse a segment of the path (2-opt: changes only two steps).
+    A move that leaves the valid paths is undone at once, so the walk stays on
+    valid assignments (most moves are, and cost nothing but the check).
+    Costs are integers; the temperature t is in the cost's real units."""
     rng = random.Random(seed)
     # start: the standard reflected Gray code (a valid path), position 31 = gray(0)
     perm = [gray(i + 1) for i in range(NCODE)] + [gray(0)]
-    cur = cost(perm[:NCODE], p)
+    cur = cost(perm[:NCODE], q)
     best, best_perm = cur, perm[:NCODE]
-    t0, t1 = 0.01, 1e-6
+    t0, t1 = 1e-2, 1e-7
     for it in range(iters):
         t = t0 * (t1 / t0) ** (it / iters)
         a = int(rng.random() * 32)
@@ -114,12 +128,14 @@ def anneal(p, seed, iters):
             perm[a:b + 1] = perm[a:b + 1][::-1]
         else:
             perm[a], perm[b] = perm[b], perm[a]
-        new = cost(perm[:NCODE], p)
-        if new <= cur or rng.random() < math.exp((cur - new) / t):
-            cur = new
-            if new < best - 1e-15 and valid(perm[:NCODE]):
-                best, best_perm = new, perm[:NCODE]
-        elif rev:
+        if valid(perm[:NCODE]):
+            new = cost(perm[:NCODE], q)
+            if new <= cur or rng.random() < math.exp((cur - new) / (SCALE * t)):
+                cur = new
+                if new < best:
+                    best, best_perm = new, perm[:NCODE]
+                continue
+        if rev:
             perm[a:b + 1] = perm[a:b + 1][::-1]
         else:
             perm[a], perm[b] = perm[b], perm[a]
@@ -128,10 +144,11 @@ def anneal(p, seed, iters):
 
 def search(sigma, seed, iters, restarts):
     p = code_probs(sigma)
+    q = quantise(p)
     best = None
     for r in range(restarts):
-        c, words = anneal(p, seed + r, iters)
-        if best is None or c < best[0] - 1e-15:
+        c, words = anneal(q, seed + r, iters)
+        if best is None or c < best[0]:
             best = (c, words)
     return best[1], p
 
@@ -144,9 +161,11 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--sigma", type=float, default=3.0,
                     help="code sigma in LSB (H15: 3.2*sqrt(7/8) = 3.0)")
-    ap.add_argument("--seed", type=int, default=1)
-    ap.add_argument("--iters", type=int, default=25000)
-    ap.add_argument("--restarts", type=int, default=6)
+    # Seed 3 gave the least cost of seeds 1..8 (--seed 1 --restarts 8 reproduces
+    # the choice in about 90 s); one restart of it regenerates the table.
+    ap.add_argument("--seed", type=int, default=3)
+    ap.add_argument("--iters", type=int, default=1000000)
+    ap.add_argument("--restarts", type=int, default=1)
     ap.add_argument("--outdir", default=os.path.dirname(os.path.abspath(__file__)))
     a = ap.parse_args()
 

@@ -516,12 +516,12 @@ I_u/16 of the scaled unit, and a weak-inversion current's relative mismatch
 does not depend on its level). ±15 saturation = ±4.6σ. The modified Gray
 table is designed for this Gaussian after the subtraction of a group mean of
 eight, σ·√(7/8) = 3.0 LSB; with groups of four (H14) it is σ·√(3/4) =
-2.8 LSB, where the table's bits are one with probability 0.47 … 0.52
-(0.50 … 0.52 at 3.0 LSB), so the table is kept.
+2.8 LSB, where the table's bits are one with probability 0.47 … 0.53
+(0.49 … 0.51 at 3.0 LSB), so the table is kept.
 
 *Computed by hand_calc.py:* the unit-cell σ 20 %, σ_code 3.2 LSB, 3.0 and
 2.8 LSB after a group mean of eight and of four, the table's bit
-probabilities 0.47 … 0.52 at 2.8 LSB. Worked in the
+probabilities 0.47 … 0.53 at 2.8 LSB. Worked in the
 text: 3.7 LSB from the paper's P(0), ±4.6σ.
 
 <a id="H16"></a>
@@ -545,9 +545,9 @@ Code LSB at `vs` = I_u/16 · R_th = 1.04 mV → σ_n/LSB = 0.041. For a quantise
 whose thresholds fall uniformly relative to the true value, the probability
 that two reads differ is ≈ 4·(σ_n/LSB)·∫Q(1−Q) = 1.13·σ_n/LSB = **4.6 %** per
 code; a step of the generated modified Gray table (`blocks/purse_sup3v3/rtl/mgray_table.json`)
-flips 1.25 bits on average, weighted by how often noise crosses each step (its
-two HD-2 steps, (−1,0) and (1,2), sit where the codes are densest; the generator
-trades them against bit balance) → **repeat-read HD ≈ 4.6 % × 1.25 / 5 = 1.15 %** (1/f noise, which this
+flips 1.25 bits on average, weighted by how often noise crosses each step (of
+its four HD-2 steps, (−1,0) and (1,2) sit where the codes are densest, (10,11)
+and (13,14) in the tails; the generator trades them against bit balance) → **repeat-read HD ≈ 4.6 % × 1.25 / 5 = 1.15 %** (1/f noise, which this
 white-noise figure leaves out, is what the `.noise` bench adds). Spec `hd_repeat`: typ 1.5, **max 2.0 %**
 (the paper's Table II, modified Gray: 1.91 %). Plain binary flips up to 5 bits across 0 ↔ −1, ≈ 3× worse: it
 must fail this row.
