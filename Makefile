@@ -37,10 +37,10 @@ $(VENV)/.stamp: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check --no-deps pypuf==3.2.1 scipy
 	touch $@
 
-tools: ## fail with a clear message if an EDA tool is missing from PATH
+tools: ## fail with a clear message if the kit or an EDA tool is missing
+	@python3 -m purse.kit >/dev/null
 	@for t in ngspice verilator iverilog vvp g++ klayout magic openroad yosys; do \
 	  command -v $$t >/dev/null || { echo "error: $$t not on PATH (see README)" >&2; exit 1; }; done
-	@test -d "$${PDK_ROOT:-/nonexistent}/ihp-sg13g2" || { echo "error: PDK_ROOT/ihp-sg13g2 not found (see README)" >&2; exit 1; }
 
 REFSRC := ../shared/references
 REFDST := docs/references

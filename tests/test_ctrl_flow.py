@@ -31,6 +31,6 @@ def test_no_final_database_fails_the_wrapper(tmp_path):
 def test_parent_make_flags_not_inherited(tmp_path):
     mk = ("finish:\n\t@echo \"flags [$(MAKEFLAGS)]\"\n"
           "\t@case \"$(MAKEFLAGS)\" in *--jobserver-auth*) echo 'Error: jobserver inherited'; exit 4;; esac\n")
-    p = run(tmp_path, mk, {"MAKEFLAGS": " -j2 --jobserver-auth=fifo:/tmp/nonexistent", "MAKELEVEL": "1"})
+    p = run(tmp_path, mk, {"MAKEFLAGS": f" -j2 --jobserver-auth=fifo:{tmp_path / 'nonexistent'}", "MAKELEVEL": "1"})
     assert "jobserver inherited" not in p.stdout + p.stderr
     assert p.returncode == 1 and "6_final.odb" in p.stderr, (p.returncode, p.stdout, p.stderr)

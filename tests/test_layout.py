@@ -4,6 +4,7 @@ Clean cells must pass DRC and LVS; each planted layout fault must be caught by
 the check named for it.  Needs klayout, /usr/bin/python3 with the klayout
 module and the IHP kit (a missing one fails the test).  Runtime ~3 min (DRC dominates).
 """
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -87,11 +88,42 @@ def test_drc_catches_spacing_fault(tmp_path):
 
 
 def test_fault_patches_are_marked_and_garbled_one_fails(tmp_path):
-    """Every layout fault patch says first that it is a deliberate test bug, and a garbled
-    patch does not apply: a check that cannot plant its fault fails, never passes."""
-    for p in sorted(FAULTS.glob("lay_*.patch")):
+    """Every layout and DRC-runner fault patch says first that it is a deliberate test bug,
+    and a garbled patch does not apply: a check that cannot plant its fault fails, never
+    passes."""
+    patches = sorted(FAULTS.glob("lay_*.patch")) + sorted(FAULTS.glob("drc_*.patch"))
+    assert len(patches) >= 6
+    for p in patches:
         assert p.read_text().startswith("DELIBERATE TEST BUG"), p
     bad = tmp_path / "bad.patch"
     bad.write_text((FAULTS / "lay_open.patch").read_text().replace("enumerate(pins)", "enumerate(pinz)"))
     with pytest.raises(lc.ToolError, match="does not apply"):
         lc.patched_generators(bad, tmp_path / "layout")
+    bad.write_text((FAULTS / "drc_table_crash.patch").read_text().replace("check_call(run_cmd", "check_calls(run_cmd"))
+    with pytest.raises(lc.ToolError, match="does not apply"):
+        lc.patched_kit_drc(bad, tmp_path / "klayout")
+
+
+def tiny_gds(tmp_path):
+    """A cell of one 1 um Metal1 square: DRC-clean, the cheapest input for a full-deck run."""
+    gds = tmp_path / "tiny.gds"
+    code = ("import sys, klayout.db as db\nly = db.Layout(); ly.dbu = 0.001\n"
+            "ly.create_cell('tiny').shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))\n"
+            "ly.write(sys.argv[1])\n")
+    subprocess.run([lc.KPY, "-c", code, str(gds)], check=True)
+    return gds
+
+
+def test_drc_planted_table_crash_fails(tmp_path):
+    """tests/faults/drc_table_crash.patch on a copy of the kit's DRC folder: the run of one
+    rule table (metal1) raises while every other table runs. In --mp mode (make test runs
+    the top cell's DRC with --procs 2) the kit runner logs the exception, merges what the
+    other tables wrote and reports a pass; the check must fail and name the table."""
+    drc = lc.patched_kit_drc(FAULTS / "drc_table_crash.patch", tmp_path / "klayout")
+    r = lc.run_drc(tiny_gds(tmp_path), "tiny", procs=2, drc_dir=drc)
+    assert not r.ok
+    assert "DRC run: rule table 'metal1' did not complete (tiny_tiny_metal1.log)" in r.errors, r.summary()
+    assert any(e.startswith("DRC run: runner error: metal1 generated an exception") for e in r.errors), r.summary()
+    # every other table completed: the crash of one table alone fails the run
+    assert [e for e in r.errors if "did not complete" in e] == [
+        "DRC run: rule table 'metal1' did not complete (tiny_tiny_metal1.log)"], r.summary()

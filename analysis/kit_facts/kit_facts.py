@@ -7,8 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 HERE = os.path.dirname(os.path.abspath(__file__))
 OUT = os.environ.get('KIT_FACTS_OUT', os.path.join(HERE, '..', '..', 'build', 'kit_facts'))
 DECKS, RUN = os.path.join(HERE, 'decks'), os.path.join(OUT, 'run')
-PDK_ROOT = os.environ.get('PDK_ROOT', '/opt/pdk')
-NG = os.path.join(PDK_ROOT, 'ihp-sg13g2/libs.tech/ngspice')
+sys.path.insert(0, os.path.join(HERE, '..', '..', 'py'))
+from purse import kit  # noqa: E402
+NG = None   # the kit's ngspice folder, set by main() from $PDK_ROOT
 NMC = int(sys.argv[1]) if len(sys.argv) > 1 else 40
 KB, Q = 1.380649e-23, 1.602176634e-19
 
@@ -20,7 +21,7 @@ def inst(tmpl, out, **kw):
     return out
 
 def run(deck):
-    env = dict(os.environ, PDK='ihp-sg13g2', PDK_ROOT=PDK_ROOT)
+    env = kit.env()
     p = subprocess.run(['ngspice', '-b', deck], cwd=RUN, env=env, capture_output=True, text=True)
     open(os.path.join(RUN, deck + '.log'), 'w').write(p.stdout + p.stderr)
     rows = []
@@ -41,6 +42,11 @@ def one(rows, name, **kw):
     return v[0]
 
 def main():
+    global NG
+    try:
+        NG = str(kit.path('libs.tech', 'ngspice'))
+    except kit.KitError as e:
+        sys.exit(f'error: {e}')
     t0 = time.time()
     os.makedirs(RUN, exist_ok=True)
     shutil.copy(os.path.join(NG, '.spiceinit'), RUN)   # loads psp103/r3_cmc osdi

@@ -30,7 +30,7 @@ that no name is defined by both the stat side and the mismatch side.
 import os
 import re
 
-from purse.ngspice import MODELS
+from purse import ngspice
 
 # corner file -> (stat section, mismatch section); typical centre for both.
 FILES = [
@@ -131,7 +131,7 @@ def _check(path, params, stat_lib, mm_libs):
             raise ValueError(f"{path}: {sorted(both)} defined by both {stat_lib} and {f}")
 
 
-def die_model_lines(seed, models=MODELS, parts=("stat", "mismatch")):
+def die_model_lines(seed, models=None, parts=("stat", "mismatch")):
     """Model text of one Monte Carlo die (global + local variation), seeded.
 
     parts=("mismatch",) builds the mismatch-only die (kit `*_mismatch` sections,
@@ -139,6 +139,7 @@ def die_model_lines(seed, models=MODELS, parts=("stat", "mismatch")):
     """
     if not isinstance(seed, int) or seed < 1:
         raise ValueError(f"die seed must be an integer >= 1 (ngspice ignores 0), got {seed!r}")
+    models = models or ngspice.models_dir()
     out = [f"* purse_die: one Monte Carlo die, seed {seed}, parts {'+'.join(parts)}",
            f".option seed={seed}"]
     for cfile, stat, mism in FILES:

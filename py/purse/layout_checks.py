@@ -5,7 +5,8 @@
   python -m purse.layout_checks lvs  GDS CELL CDL
   python -m purse.layout_checks gen-top [--out build/layout] [--ctrl build/ctrl_flow/out]
 Each exits 1 (with a one-line reason per violation/mismatch) unless clean.
-DRC: kit run_drc.py, full deck, --no_density; any lyrdb item fails.
+DRC: kit run_drc.py, full deck, --no_density; any lyrdb item fails, and so does a run
+that did not finish (drc_verdict).
 LVS: kit run_lvs.py (exits 0 even on mismatch): a pass needs "Netlists match" in
 its log and no mismatch/property error in the lvsdb cross-reference.
 The kit scripts need /usr/bin/python3 (it has the klayout module).
@@ -13,6 +14,7 @@ The kit scripts need /usr/bin/python3 (it has the klayout module).
 from __future__ import annotations
 
 import argparse
+import ast
 import fcntl
 import json
 import os
@@ -27,6 +29,8 @@ from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from purse import kit
+
 ROOT = Path(__file__).resolve().parents[2]
 GEN = ROOT / "blocks" / "purse_sup3v3" / "layout" / "gen_layout.py"
 GEN_TOP = ROOT / "blocks" / "purse_sup3v3" / "layout" / "gen_top.py"
@@ -40,11 +44,11 @@ class ToolError(RuntimeError):
 
 
 def kit_dir() -> Path:
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    kd = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
-    if not kd.is_dir():
-        raise ToolError(f"IHP kit not found at {kd} (set PDK_ROOT)")
-    return kd
+    """The kit's KLayout folder (PCells, DRC and LVS decks)."""
+    try:
+        return kit.path("libs.tech", "klayout")
+    except kit.KitError as e:
+        raise ToolError(str(e)) from None
 
 
 def tools_present() -> bool:
@@ -70,7 +74,7 @@ class Result:
 @contextmanager
 def pcell_lock():
     """One KLayout PCell generation at a time on this machine: the kit's PCell code writes
-    a fixed file in /tmp (via_stack_code_pre.py), and two runs at once raced on it."""
+    a fixed file in the system temporary folder (via_stack_code_pre.py), and two runs at once raced on it."""
     with open(os.path.join(tempfile.gettempdir(), "purse_klayout_pcells.lock"), "w") as f:
         fcntl.flock(f, fcntl.LOCK_EX)
         try:
@@ -96,19 +100,34 @@ def generate(cell: str, out: Path, gen_dir: Path | None = None) -> Path:
     return gds
 
 
-def patched_generators(patch: Path, dst: Path) -> Path:
-    """A copy of the block's layout generators in dst with `patch` (a deliberate test bug,
-    tests/faults/*.patch) applied; returns the copy's folder. A patch that does not apply
-    raises ToolError."""
+def _patched_copy(src: Path, dst: Path, patch: Path, what: str) -> Path:
+    """A copy of folder src in dst with `patch` (a deliberate test bug, tests/faults/*.patch)
+    applied; a patch that does not apply raises ToolError."""
     if not shutil.which("patch"):
         raise ToolError("patch not on PATH")
     dst = Path(dst)
-    shutil.copytree(GEN.parent, dst, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(src, dst, ignore=shutil.ignore_patterns("__pycache__"))
     with open(patch) as f:
         p = subprocess.run(["patch", "-p1", "-d", str(dst)], stdin=f, capture_output=True, text=True)
     if p.returncode != 0:
-        raise ToolError(f"{patch} does not apply to the layout generators: {(p.stdout + p.stderr).strip()[-300:]}")
+        raise ToolError(f"{patch} does not apply to {what}: {(p.stdout + p.stderr).strip()[-300:]}")
     return dst
+
+
+def patched_generators(patch: Path, dst: Path) -> Path:
+    """A copy of the block's layout generators in dst with `patch` applied; returns the
+    copy's folder."""
+    return _patched_copy(GEN.parent, dst, patch, "the layout generators")
+
+
+def patched_kit_drc(patch: Path, dst: Path) -> Path:
+    """A copy of the kit's DRC folder (runner and decks) as dst/tech/drc with `patch`
+    applied, for a planted runner fault; dst/python links to the kit's python folder, where
+    the runner looks for its rule values. Returns the copy's DRC folder (run_drc's drc_dir)."""
+    dst = Path(dst)
+    drc = _patched_copy(kit_dir() / "tech" / "drc", dst / "tech" / "drc", patch, "the kit DRC runner")
+    (dst / "python").symlink_to(kit_dir() / "python")
+    return drc
 
 
 def ctrl_present(ctrl_dir: Path | None = None) -> bool:
@@ -137,10 +156,53 @@ def generate_top(out: Path, ctrl_dir: Path | None = None, gen_dir: Path | None =
     return gds
 
 
+# The kit runner's output, line by line: its own log lines, KLayout's deck log lines, the
+# maximal rule set's counts, and blank lines (one follows "Violated rules are : {...}").
+_RUNNER_LINE = re.compile(
+    r"\d{2}-[A-Z][a-z]{2}-\d{4} [\d:]{8} \| (?P<level>[A-Z]+) +\| (?P<msg>.*)"
+    r"|\d{4}-\d{2}-\d{2} [\d:]{8} [+-]\d{4}: Memory Usage \(\d+K\) : .*"
+    r"|Rule (?P<rule>\S+): (?P<n>\d+) error\(s\)"
+    r"|Number of DRC errors for maximum rule set: \d+"
+    r"|")
+# The runner's ERROR lines that only report violations (a failed check, not a failed run).
+_VIOLATION_REPORT = re.compile(r"=+|❌ --- KLayout DRC Check Failed: Violations were detected in the layout\. --- ❌"
+                               r"|Violated rules are : (?P<rules>.*)")
+_DRC_END = {0: "KLayout DRC Check Passed", 1: "KLayout DRC Check Failed: Violations were detected"}
+
+
+def drc_tables(drc_dir: Path, procs: int) -> list:
+    """The rule tables the kit runner runs with our options (full deck, no density, no
+    antenna): one KLayout run of the whole deck ("main") with --mp=1, else one run per table
+    file under rule_decks/ (named as the runner names them); sg13g2_maximal either way."""
+    if procs == 1:
+        return ["main", "sg13g2_maximal"]
+    tables = []
+    for sub in ("feol", "beol", "forbidden", "geometry", "pin"):
+        for f in sorted((Path(drc_dir) / "rule_decks" / sub).glob("*.drc")):
+            parts = f.stem.split("_")
+            tables.append("_".join(parts[2:]) if len(parts) >= 3 else f.stem)
+    if len(tables) < 2:
+        raise ToolError(f"no rule tables found under {drc_dir}/rule_decks")
+    return tables + ["sg13g2_maximal"]
+
+
 def _drc_items(lyrdb: Path):
-    tree = ET.parse(lyrdb)
-    for item in tree.getroot().iter("item"):
+    """(category, where) of every item of a KLayout report database. Raises ValueError on a
+    file that is not a complete report (empty, truncated, no categories, an item whose
+    category is missing or not declared)."""
+    try:
+        root = ET.parse(lyrdb).getroot()
+    except ET.ParseError as e:
+        raise ValueError(f"{lyrdb.name} is not a report database: {e}") from None
+    cats = root.find("categories")
+    declared = {(c.findtext("name") or "").strip("'") for c in cats.iter("category")} if cats is not None else set()
+    if root.tag != "report-database" or not declared or root.find("items") is None:
+        raise ValueError(f"{lyrdb.name} holds no rule categories or no item list: an incomplete report")
+    out = []
+    for item in root.find("items").iter("item"):
         cat = (item.findtext("category") or "").strip("'")
+        if cat not in declared:
+            raise ValueError(f"{lyrdb.name}: an item of category '{cat}', not a declared rule")
         cell = (item.findtext("cell") or "").strip("'")
         values = item.find("values")
         where = ""
@@ -150,19 +212,88 @@ def _drc_items(lyrdb: Path):
                 where = v.text.strip()
                 m = re.search(r"\(([-\d.]+),([-\d.]+)", where)
                 where = f"at ({m.group(1)}, {m.group(2)})" if m else where[:60]
-        yield cat, f"{where} in {cell}" 
+        out.append((cat, f"{where} in {cell}"))
+    return out
 
 
-def run_drc(gds, cell: str, run_dir=None, procs: int = 1) -> Result:
+def drc_verdict(rc: int, output: str, run_dir: Path, gds_stem: str, cell: str, tables: list):
+    """(violations, problems) of one kit DRC run. A run counts only when it ended normally:
+    exit 0 with its pass line or exit 1 with its violation line, then its closing run-time
+    line; every rule table asked for logged its completion; every output line parsed, no
+    exception or other error reported; one merged report database, complete; and the report
+    agrees with what the runner said (no items on a pass; on a fail, the violated rules it
+    named). Any other outcome is a problem with its reason, never a clean result."""
+    problems, named, counted = [], None, set()
+    for n, line in enumerate(output.splitlines(), 1):
+        m = _RUNNER_LINE.fullmatch(line.rstrip())
+        if not m:
+            problems.append(f"DRC run: unparsed runner line {n}: {line.strip()[:120]}")
+            continue
+        if m.group("rule") and int(m.group("n")):
+            counted.add(m.group("rule"))
+        if m.group("level") in ("ERROR", "CRITICAL"):
+            v = _VIOLATION_REPORT.fullmatch(m.group("msg").strip())
+            if not v:
+                problems.append(f"DRC run: runner error: {m.group('msg').strip()[:160]}")
+            elif v.group("rules"):
+                try:
+                    named = set(ast.literal_eval(v.group("rules")))
+                except (ValueError, SyntaxError):
+                    problems.append(f"DRC run: unparsed violated-rule list: {v.group('rules')[:120]}")
+    if rc not in _DRC_END:
+        problems.append(f"DRC run: run_drc.py exit {rc}")
+    elif _DRC_END[rc] not in output:
+        problems.append(f"DRC run: exit {rc} without the runner's '{_DRC_END[rc]}' line")
+    if "Total DRC Run time:" not in output:
+        problems.append("DRC run: the runner did not reach its end (no 'Total DRC Run time' line)")
+    for t in tables:
+        log = Path(run_dir) / f"{gds_stem}_{cell}_{t}.log"
+        done = ("KLayout DRC run for maximum ruleSet completed" if t == "sg13g2_maximal"
+                else f"KLayout DRC run for tables '{t}' completed")
+        if not log.is_file() or done not in log.read_text(errors="replace"):
+            problems.append(f"DRC run: rule table '{t}' did not complete ({log.name})")
+    dbs = sorted(Path(run_dir).glob("*.lyrdb"))
+    full = Path(run_dir) / f"{gds_stem}_{cell}_full.lyrdb"
+    if dbs != [full]:
+        problems.append(f"DRC run: expected the one merged report {full.name}, found "
+                        f"{[d.name for d in dbs] or 'none'}")
+    violations = []
+    if full.is_file():
+        try:
+            items = _drc_items(full)
+        except ValueError as e:
+            problems.append(f"DRC run: {e}")
+            items = []
+        violations = [f"DRC {cat} {where}" for cat, where in items]
+        cats = {cat for cat, _ in items}
+        if rc == 0 and items:
+            problems.append(f"DRC run: exit 0 (pass) but the report holds {len(items)} item(s)")
+        if rc == 1 and named is None:
+            problems.append("DRC run: exit 1 without the runner's list of violated rules")
+        if named is not None and named != cats:
+            problems.append(f"DRC run: the runner named {sorted(named)}, the report holds {sorted(cats)}")
+        if not counted <= cats:
+            problems.append(f"DRC run: rules counted in the output but not in the report: {sorted(counted - cats)}")
+    return violations, problems
+
+
+def run_drc(gds, cell: str, run_dir=None, procs: int = 1, drc_dir: Path | None = None) -> Result:
     """Kit DRC, full deck without density, in `procs` one-thread KLayout processes (the
     kit's --mp runs one rule table per process). The kit also passes --density_thr
     (default: the CPU count) to every KLayout run as its thread count, so --mp=1 alone
     still ran 8 threads: a small cell run that way on a loaded machine spun for over
-    15 min where one thread takes 26 s. So --density_thr=1 always."""
+    15 min where one thread takes 26 s. So --density_thr=1 always.
+    drc_dir: the folder of the runner and its decks (default: the kit's; a patched copy
+    for a planted runner fault). The verdict is drc_verdict's: a run that did not finish
+    is never clean."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ToolError(f"GDS not found: {gds}")
-    script = kit_dir() / "tech" / "drc" / "run_drc.py"
+    drc_dir = Path(drc_dir) if drc_dir else kit_dir() / "tech" / "drc"
+    script = drc_dir / "run_drc.py"
+    if not script.is_file():
+        raise ToolError(f"kit DRC runner not found: {script}")
+    tables = drc_tables(drc_dir, procs)
     run_dir = Path(run_dir or gds.parent / f"drc_{cell}").resolve()
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
@@ -171,16 +302,8 @@ def run_drc(gds, cell: str, run_dir=None, procs: int = 1) -> Result:
            f"--mp={procs}", "--density_thr=1", "--no_density"]
     p = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
     dt = time.time() - t0
-    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
-    if not dbs:
-        tail = (p.stdout + p.stderr).strip().splitlines()[-3:]
-        return Result(False, dt, [f"DRC did not produce a lyrdb: {' | '.join(tail)}"], str(run_dir))
-    errors = []
-    for db in dbs:
-        errors += [f"DRC {cat} {where}" for cat, where in _drc_items(db)]
-    if p.returncode not in (0, 1) and not errors:
-        errors.append(f"run_drc.py exit {p.returncode}")
-    return Result(not errors, dt, errors, str(run_dir))
+    violations, problems = drc_verdict(p.returncode, p.stdout + p.stderr, run_dir, gds.stem, cell, tables)
+    return Result(not (violations or problems), dt, problems + violations, str(run_dir))
 
 
 def run_lvs(gds, cell: str, cdl, run_dir=None) -> Result:

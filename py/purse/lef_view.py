@@ -22,6 +22,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from purse import kit
+
 ROOT = Path(__file__).resolve().parents[2]
 KPY = "/usr/bin/python3"
 METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67),
@@ -38,11 +40,10 @@ class ToolError(RuntimeError):
 
 
 def tech_lef() -> Path:
-    p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
-        "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
-    if not p.is_file():
-        raise ToolError(f"kit tech LEF not found: {p} (set PDK_ROOT)")
-    return p
+    try:
+        return kit.path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+    except kit.KitError as e:
+        raise ToolError(str(e)) from None
 
 
 # ----------------------------------------------------------------- GDS side (klayout)

@@ -13,9 +13,8 @@ import re
 import shutil
 import subprocess
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
-MODELS = os.path.join(KIT, "models")
+from purse import kit
+
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 _MEAS = re.compile(r"^MEAS\s+([A-Za-z_][\w.]*)\s*=\s*(\S+)")
@@ -25,12 +24,26 @@ class SimError(Exception):
     """ngspice failed, or a bench printed no (or a malformed) measurement."""
 
 
+def kit_dir():
+    """The kit's ngspice folder (models/, osdi/); SimError with the reason if the kit is
+    not the one the blocks are drawn in or is not installed."""
+    try:
+        return str(kit.path("libs.tech", "ngspice"))
+    except kit.KitError as e:
+        raise SimError(str(e)) from None
+
+
+def models_dir():
+    return os.path.join(kit_dir(), "models")
+
+
 def require_tools():
     if shutil.which("ngspice") is None:
         raise SimError("ngspice not found on PATH (see README: tools from the machine)")
+    osdi = os.path.join(kit_dir(), "osdi")
     for f in OSDI:
-        if not os.path.isfile(os.path.join(KIT, "osdi", f)):
-            raise SimError(f"kit model {f} not found under {KIT}/osdi: is PDK_ROOT set to the kit folder?")
+        if not os.path.isfile(os.path.join(osdi, f)):
+            raise SimError(f"kit model {f} not found under {osdi}")
 
 
 def model_lines(corner):
@@ -46,18 +59,19 @@ def model_lines(corner):
             raise SimError("corner purse_die (mc_die) needs a 'seed' in the corner dict "
                            "(a copy per die, seed = purse.die.die_seed(base, k))")
         return die_model_lines(corner["seed"], parts=tuple(corner.get("parts", ("stat", "mismatch"))))
+    models = models_dir()
     return "\n".join([
-        f".lib {MODELS}/cornerMOSlv.lib {mos}",
-        f".lib {MODELS}/cornerMOShv.lib {mos}",
-        f".lib {MODELS}/cornerHBT.lib {corner['hbt']}",
-        f".lib {MODELS}/cornerRES.lib {corner['res']}",
-        f".lib {MODELS}/cornerCAP.lib {corner['cap']}",
+        f".lib {models}/cornerMOSlv.lib {mos}",
+        f".lib {models}/cornerMOShv.lib {mos}",
+        f".lib {models}/cornerHBT.lib {corner['hbt']}",
+        f".lib {models}/cornerRES.lib {corner['res']}",
+        f".lib {models}/cornerCAP.lib {corner['cap']}",
     ])
 
 
 def osdi_control():
     """A .control block that loads the kit's compiled models before parsing."""
-    lines = "\n".join(f"pre_osdi {os.path.join(KIT, 'osdi', f)}" for f in OSDI)
+    lines = "\n".join(f"pre_osdi {os.path.join(kit_dir(), 'osdi', f)}" for f in OSDI)
     # one thread per ngspice (benches run in parallel processes): OMP_NUM_THREADS
     # alone does not stop the OSDI models from running two threads that spin
     return f".control\nset num_threads=1\n{lines}\n.endc\n"
@@ -89,7 +103,7 @@ def run(deck_text, workdir, name="bench"):
     log = os.path.join(workdir, name + ".log")
     with open(deck, "w") as f:
         f.write(deck_text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    env = kit.env()
     env.setdefault("OMP_NUM_THREADS", "1")     # parallel over processes, not threads
     p = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env, capture_output=True, text=True)
     with open(log, "w") as f:

@@ -32,7 +32,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import layout_checks
+from . import kit, layout_checks
 
 ROOT = Path(__file__).resolve().parents[2]
 NETDIR = ROOT / "blocks" / "purse_sup3v3" / "netlist"
@@ -277,7 +277,7 @@ def extract(cell: str, out: Path = PEXDIR, gds: Path | None = None, cdl: Path | 
     if not r.ok:
         raise PexError(f"LVS of the net-labelled {cell} does not match: {r.errors[:3]}")
     log(f"{cell}: flattened, LVS match, {p.stdout.strip()} ({time.time() - t0:.0f} s)")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    env = kit.env()
     t1 = time.time()
     kout = work / "kpex"
     cmd = [KPEX, "extract", "--pdk", "ihp-sg13g2", "--gds", lab, "--schematic", fcdl,

@@ -377,7 +377,7 @@ def run_deck(text, workdir, name, tstop, progress=True, every=10.0):
     deck = os.path.join(workdir, name + ".cir")
     log = os.path.join(workdir, name + ".log")
     open(deck, "w").write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=ng.PDK_ROOT)
+    env = ng.kit.env()
     env.setdefault("OMP_NUM_THREADS", "1")
     t0 = time.time()
     out, err = [], []

@@ -7,7 +7,7 @@ set -euo pipefail
 HERE=$(cd "$(dirname "$0")" && pwd)
 ROOT=$(cd "$HERE/../../.." && pwd)
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+[ -n "${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2" >&2; exit 2; }
 WORK=${CTRL_WORK:-$ROOT/build/ctrl_flow}
 NUM_CORES=${NUM_CORES:-2}
 for t in openroad yosys klayout make; do

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Bench driver for purse_sup3v3_bgcomp prototype. Usage: run.py <what> [lr2]"""
 import subprocess, sys, re, os, tempfile
-M='/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/'
-OSDI='/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/'
+KIT=os.path.join(os.environ.get('PDK_ROOT') or sys.exit('error: PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2'),
+                 'ihp-sg13g2','libs.tech','ngspice')
+M=os.path.join(KIT,'models')+os.sep
+OSDI=os.path.join(KIT,'osdi')+os.sep
 NET=os.path.abspath(os.path.join(os.path.dirname(__file__),'../../netlist/purse_sup3v3_bgcomp.spice'))
 CORN={'tt':('mos_tt','hbt_typ','res_typ','cap_typ'),'ss':('mos_ss','hbt_wcs','res_wcs','cap_wcs'),'ff':('mos_ff','hbt_bcs','res_bcs','cap_bcs'),
       'mc':('mos_tt_mismatch','hbt_typ_mismatch','res_typ_mismatch','cap_typ_mismatch')}
@@ -25,7 +27,7 @@ pre_osdi {OSDI}r3_cmc.osdi
 .end
 """
 def run(txt):
-    with tempfile.NamedTemporaryFile('w',suffix='.cir',delete=False,dir='/tmp') as f: f.write(txt)
+    with tempfile.NamedTemporaryFile('w',suffix='.cir',delete=False) as f: f.write(txt)
     o=subprocess.run(['ngspice','-b',f.name],capture_output=True,text=True).stdout
     os.unlink(f.name)
     return o

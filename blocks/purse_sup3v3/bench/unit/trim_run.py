@@ -51,7 +51,7 @@ def mc_decks(corner):
     path = os.path.join(WORK, "mc_circuit.cir")
     with open(path, "w") as f:
         f.write(title + "\n" + body)
-    osdi = "\n".join(f"pre_osdi {os.path.join(ng.KIT, 'osdi', f)}" for f in ng.OSDI)
+    osdi = "\n".join(f"pre_osdi {os.path.join(ng.kit_dir(), 'osdi', f)}" for f in ng.OSDI)
     seeds = list(SEEDS)
     chunks = [seeds[: len(seeds) // 2], seeds[len(seeds) // 2:]]
     return [deck("trim_mc_loop.cir").replace("{OSDI}", osdi).replace("{CIRCUIT}", path)

@@ -42,7 +42,10 @@ exist beside the repository). `make help` lists every documented target. Everyth
 | `$PDK_ROOT/ihp-sg13g2` | the IHP SG13G2 kit (models, PCells, DRC/LVS decks) |
 
 `make tools` fails with a one-line message naming whatever is missing. The
-Makefile exports `PDK=ihp-sg13g2` (the machine presets `sky130A`). `.ci/run`
+Makefile exports `PDK=ihp-sg13g2` (the machine presets `sky130A`); no install
+folder of the kit is assumed: `PDK_ROOT` must be set, and every kit lookup
+(`py/purse/kit.py`) fails at once with one line when it is not, when it holds no
+`ihp-sg13g2`, or when `PDK` names another kit (`make tools PDK=nokit`). `.ci/run`
 installs GNU `time` with apt when the machine lacks it and reports the run's
 wall and CPU time with it.
 
