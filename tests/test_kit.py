@@ -72,9 +72,14 @@ def test_make_tools_with_nokit_fails_with_the_line():
         "error: PDK=nokit: the blocks are drawn in ihp-sg13g2 only (export PDK=ihp-sg13g2)", p.stderr
 
 
+# Spelled in two parts so that this file does not hold what it looks for.
+KIT_INSTALL = "/opt" + "/pdk"
+TMP = "/" + "tmp"
+
+
 def literal_paths(text, pdk_root):
     """Install folders of the kit and fixed temporary folders written literally in text."""
-    pats = [r"/opt/pdk\b", r"(?<![\w$.{}-])/tmp(?![\w-])"]
+    pats = [re.escape(KIT_INSTALL) + r"\b", r"(?<![\w$.{}-])" + TMP + r"(?![\w-])"]
     if pdk_root and pdk_root.strip("/"):
         pats.append(re.escape(pdk_root.rstrip("/")) + r"(?![\w-])")
     return sorted({m.group(0) for p in pats for m in re.finditer(p, text)})
@@ -95,9 +100,9 @@ def test_no_literal_kit_or_temp_path():
 
 
 def test_literal_path_check_catches_planted():
-    planted = {".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ": "/opt/pdk",
-               "open('/tmp/bgmc_circ.cir','w')": "/tmp",
-               "tempfile.mkstemp(dir='/tmp')": "/tmp",
+    planted = {f".lib {KIT_INSTALL}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ": KIT_INSTALL,
+               f"open('{TMP}/bgmc_circ.cir','w')": TMP,
+               f"tempfile.mkstemp(dir='{TMP}')": TMP,
                "KIT=/somewhere/pdks/ihp-sg13g2": "/somewhere/pdks"}
     for text, hit in planted.items():
         assert literal_paths(text, "/somewhere/pdks") == [hit], text

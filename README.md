@@ -57,6 +57,24 @@ Every package the project imports is served by PyPI. One caveat: `pypuf`
 only NumPy and SciPy, so `make venv` installs `pypuf` and `scipy` with
 `--no-deps`.
 
+## Generated files and the interpreter
+
+A committed file that a generator writes must not depend on which Python ran it.
+`tests/test_rtl.py` regenerates the modified Gray table (`gen_mgray.py`, exact
+integer costs) with the venv's Python, the distribution's `python3` and
+`build/venv312`'s 3.12 (each required; a missing one fails with its name) and
+every other Python ≥ 3.10 it finds (`$PYTHON_EXE`, pyenv's versions). The other
+generators of committed files were run by hand under 3.11 and 3.13 (18 Dec 2026)
+and gave identical files: `netlist/gen_divider.py` and `netlist/gen_trimdac.py -`
+(also 3.10.13 and 3.12.1; equal to the committed netlists),
+`analysis/hand_calc.py` (printed figures; also 3.10.13 and 3.12.1),
+`views/gen_model_params.py` (with `--spec-only`, equal to the committed
+`purse_sup3v3_params.vh`, and with a short campaign's results; 3.11.7 and
+3.13.5), and the LEF writer (`python -m purse.lef_view write`, under the
+distribution's 3.13.5 with klayout 0.30.8 and `$PYTHON_EXE`'s 3.11.7 with klayout
+0.30.12, from one top-cell GDS). The layout generators run inside KLayout, whose
+Python (3.13.5 here) is the only one they run under; their GDS is not committed.
+
 ## Layout of the repository
 
 | path | what |
