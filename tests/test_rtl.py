@@ -108,9 +108,10 @@ def test_table_regenerates_identically_on_every_interpreter(tmp_path):
 
 
 def test_table_check_fails_on_a_different_table(tmp_path):
-    """The comparison above fails when the generator writes another table (another seed)."""
+    """The comparison above fails when the generator writes another table (another seed and
+    a shorter search)."""
     r = subprocess.run([sys.executable, os.path.join(RTL, "gen_mgray.py"), "--outdir", str(tmp_path),
-                        "--seed", "4"], capture_output=True, text=True)
+                        "--seed", "4", "--iters", "100000"], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     assert differing(tmp_path) == GEN
 

@@ -126,7 +126,14 @@ the end of its log: 7,983 s user + 78 s system), inside the 180 CPU-minutes CI
 may use: the short campaign is 104.5 of them (`docs/benches.md`, what the
 benches cost). The same machine's CPU time for one tree has moved by 38 %
 between runs under other load (the runs of f788bb7 and 82222f8), so one run
-inside the limit is not a margin. The tests
+inside the limit is not a margin. The clean-clone `.ci/run` of commit 7f55135 as a
+fresh machine starts it (`env -i`, an empty HOME, the PATH without pyenv's
+entries, so `build/venv` is the distribution's Python 3.13.5 and `build/venv312`
+pyenv's 3.12.1), nothing else running: green, 27.4 min wall, 186.0 CPU-minutes
+(11,053 s user + 110 s system), over the 180 CI may use; its campaign ran the same
+time points as 1d153c1's and took 144 CPU-minutes against 104.5 (each bench 1.08
+to 1.9 times the CPU of that run). The CPU budget is not met on this machine today
+(`docs/benches.md`). The tests
 hold every short-bench row at mos_tt/ss/ff and the 20-die Monte Carlo against
 the spec and the unmet list, run the circuit faults on the campaign's results
 (a bench that failed is reported, never run again), the layout, top-cell

@@ -419,6 +419,23 @@ the transient op), the full-block transients 9.9, the DC trip benches 9.2 (with
 the reach of the calibration loop), start-up 6.1, equivalence 5.4, oscillator 2.9,
 faults 2.6 (the campaign's `cpu.json`).
 
+The clean-clone `.ci/run` of commit 7f55135 (the interpreter-independent modified
+Gray table, the DRC verdict, kit lookups through `PDK_ROOT`; run as a fresh machine
+starts it: `env -i`, an empty HOME, the PATH without pyenv's entries; nothing else
+running; 6 bench jobs): 27.4 min wall, 186.0 CPU-minutes, the campaign 144 of them:
+the supply-profile benches 52.4, the 20 dies 42.6, the full-block transients 13.0,
+start-up 10.7, the DC trip benches 10.5, equivalence 8.1, oscillator 3.5 (the
+campaign's `cpu.json`). Every co-simulation in the datasheet's table ran the same
+number of time points as in the run of 1d153c1 above (for example the 10 µs rise
+at mos_ff 60,109, start-up at mos_tt 16,004) and every measured figure of the
+datasheet came out the same; the CPU time of each of the 49 benches was 1.08 to
+1.9 times that run's (start-up at mos_tt 230 CPU-s against 124). The run of
+3b69356 an hour earlier (two tests failing; a few small one-off runs beside it)
+took 190 CPU-minutes. One `ramp10u.cir` deck of the full-block bench run alone
+took 21.5 CPU-s with the machine's environment and 21.0 with `env -i`, so the environment
+is not the cause; the machine's CPU time per time point is. The budget of 180
+CPU-minutes is not met in these runs.
+
 `./purse ramp --clock bench` on its own (one-off runs on the same code, with a
 campaign of 6 jobs beside them, not reproduced by a committed command):
 `tests/cases/ramp_slow_1ms.csv` 81 CPU-s (its first try aborted at 631 µs, the

@@ -196,90 +196,90 @@ Untrimmed falling trip (mid code {8, 32}, 27 °C): mean 2.9832 V, σ 50.9 mV (1.
 
 | bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | simulated ms per CPU-s | CPU-s per simulated ms | option set |
 |---|---|---|---|---|---|---|---|---|
-| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 139 | 139 | 0.00576 | 174 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 100 | 100 | 0.008 | 125 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 124 | 124 | 0.00646 | 155 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8920 | – | 73 | 0.01249 | 80 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ff | 0.689 | 8503 | – | 70 | 0.009808 | 102 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6785 | – | 52 | 0.01753 | 57 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ss | 0.801 | 8826 | – | 71 | 0.01127 | 88.8 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_tt | 0.908 | 8395 | – | 68 | 0.0133 | 75.2 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8767 | – | 70 | 0.01033 | 96.8 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10us (bench clock) | mos_ff | 13 | 60109 | – | 460 | 0.02827 | 35.4 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 52542 | – | 360 | 0.04543 | 22 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_ss | 20.1 | 47469 | – | 518 | 0.03887 | 25.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 23053 | – | 142 | 0.1407 | 7.11 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41461 | – | 327 | 0.04964 | 20.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10ms (bench clock) | mos_tt | 18 | 23243 | – | 144 | 0.1243 | 8.04 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 221 | 221 | 0.00361 | 277 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 189 | 189 | 0.00423 | 237 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 230 | 230 | 0.00348 | 287 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8920 | – | 78 | 0.01158 | 86.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ff | 0.689 | 8503 | – | 76 | 0.009095 | 110 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6785 | – | 69 | 0.01311 | 76.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ss | 0.801 | 8826 | – | 84 | 0.00957 | 104 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_tt | 0.908 | 8395 | – | 86 | 0.01061 | 94.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8767 | – | 83 | 0.008789 | 114 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10us (bench clock) | mos_ff | 13 | 60109 | – | 609 | 0.02135 | 46.8 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 52542 | – | 604 | 0.02708 | 36.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_ss | 20.1 | 47469 | – | 650 | 0.03095 | 32.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 23053 | – | 194 | 0.1024 | 9.77 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41461 | – | 379 | 0.04284 | 23.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10ms (bench clock) | mos_tt | 18 | 23243 | – | 214 | 0.08411 | 11.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
 
-CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 105 CPU-minutes in all:
+CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 144 CPU-minutes in all:
 
 | bench | CPU (s) |
 |---|---|
-| dc_mos_ff.json | 172 |
-| dc_mos_ss.json | 232 |
-| dc_mos_tt.json | 148 |
-| die000.json | 92 |
-| die001.json | 92 |
-| die002.json | 102 |
-| die003.json | 114 |
-| die004.json | 85 |
-| die005.json | 86 |
-| die006.json | 89 |
-| die007.json | 92 |
-| die008.json | 106 |
-| die009.json | 91 |
-| die010.json | 72 |
-| die011.json | 80 |
-| die012.json | 48 |
-| die013.json | 114 |
-| die014.json | 79 |
-| die015.json | 63 |
-| die016.json | 74 |
-| die017.json | 74 |
-| die018.json | 81 |
-| die019.json | 113 |
-| equiv_dips_2v85_mos_tt.json | 41 |
-| equiv_dips_depths_mos_tt.json | 68 |
-| equiv_ramp_fast_10us_800us_mos_tt.json | 33 |
-| equiv_ramp_fast_10us_mos_tt.json | 24 |
-| equiv_ramp_noise_mos_tt.json | 51 |
-| equiv_ramp_nonmono_mos_tt.json | 43 |
-| equiv_ramp_plateau_2v95_mos_tt.json | 37 |
-| equiv_ramp_slow_1ms_mos_tt.json | 24 |
-| fault bg_ratio | 34 |
-| fault clean | 65 |
-| fault dac_short_cell | 53 |
-| full_mos_ff.json | 157 |
-| full_mos_ss.json | 284 |
-| full_mos_tt.json | 150 |
-| osc_mos_ff.json | 66 |
-| osc_mos_ss.json | 52 |
-| osc_mos_tt.json | 59 |
-| startup_mos_ff.json | 139 |
-| startup_mos_ss.json | 100 |
-| startup_mos_tt.json | 124 |
-| supply_glitch_mos_ff.json | 144 |
-| supply_glitch_mos_ss.json | 124 |
-| supply_glitch_mos_tt.json | 139 |
-| supply_rise_mos_ff.json | 821 |
-| supply_rise_mos_ss.json | 668 |
-| supply_rise_mos_tt.json | 472 |
+| dc_mos_ff.json | 186 |
+| dc_mos_ss.json | 269 |
+| dc_mos_tt.json | 174 |
+| die000.json | 108 |
+| die001.json | 108 |
+| die002.json | 129 |
+| die003.json | 153 |
+| die004.json | 120 |
+| die005.json | 126 |
+| die006.json | 131 |
+| die007.json | 130 |
+| die008.json | 158 |
+| die009.json | 125 |
+| die010.json | 98 |
+| die011.json | 115 |
+| die012.json | 63 |
+| die013.json | 181 |
+| die014.json | 109 |
+| die015.json | 100 |
+| die016.json | 115 |
+| die017.json | 134 |
+| die018.json | 152 |
+| die019.json | 199 |
+| equiv_dips_2v85_mos_tt.json | 53 |
+| equiv_dips_depths_mos_tt.json | 96 |
+| equiv_ramp_fast_10us_800us_mos_tt.json | 52 |
+| equiv_ramp_fast_10us_mos_tt.json | 41 |
+| equiv_ramp_noise_mos_tt.json | 85 |
+| equiv_ramp_nonmono_mos_tt.json | 66 |
+| equiv_ramp_plateau_2v95_mos_tt.json | 55 |
+| equiv_ramp_slow_1ms_mos_tt.json | 38 |
+| fault bg_ratio | 54 |
+| fault clean | 82 |
+| fault dac_short_cell | 64 |
+| full_mos_ff.json | 212 |
+| full_mos_ss.json | 390 |
+| full_mos_tt.json | 175 |
+| osc_mos_ff.json | 80 |
+| osc_mos_ss.json | 61 |
+| osc_mos_tt.json | 71 |
+| startup_mos_ff.json | 222 |
+| startup_mos_ss.json | 190 |
+| startup_mos_tt.json | 230 |
+| supply_glitch_mos_ff.json | 155 |
+| supply_glitch_mos_ss.json | 154 |
+| supply_glitch_mos_tt.json | 169 |
+| supply_rise_mos_ff.json | 1214 |
+| supply_rise_mos_ss.json | 858 |
+| supply_rise_mos_tt.json | 594 |
 
 
 ## Layout
 
-purse_sup3v3: 642.90 x 1316.95 um = 0.8467 mm2, aspect (w/h) 0.488. Floorplan: `docs/layout.md`, `docs/hard_block.md`.
+purse_sup3v3: 642.90 x 1319.50 um = 0.8483 mm2, aspect (w/h) 0.487. Floorplan: `docs/layout.md`, `docs/hard_block.md`.
 
 | pin | layer | x (um, from lower left) | y (um) |
 |---|---|---|---|
-| vss | Metal2 | 1.955 | 1315.950 |
-| vdd | Metal2 | 3.355 | 1315.950 |
-| tm_trim | Metal2 | 4.755 | 1315.950 |
-| sdo | Metal2 | 6.155 | 1315.950 |
-| sdi | Metal2 | 7.555 | 1315.950 |
-| scs_n | Metal2 | 8.955 | 1315.950 |
-| sclk | Metal2 | 10.355 | 1315.950 |
-| rst_n | Metal2 | 11.755 | 1315.950 |
-| id_valid | Metal2 | 15.255 | 1315.950 |
+| vss | Metal2 | 1.955 | 1318.500 |
+| vdd | Metal2 | 3.355 | 1318.500 |
+| tm_trim | Metal2 | 4.755 | 1318.500 |
+| sdo | Metal2 | 6.155 | 1318.500 |
+| sdi | Metal2 | 7.555 | 1318.500 |
+| scs_n | Metal2 | 8.955 | 1318.500 |
+| sclk | Metal2 | 10.355 | 1318.500 |
+| rst_n | Metal2 | 11.755 | 1318.500 |
+| id_valid | Metal2 | 15.255 | 1318.500 |
 
