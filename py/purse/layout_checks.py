@@ -74,7 +74,8 @@ class Result:
 @contextmanager
 def pcell_lock():
     """One KLayout PCell generation at a time on this machine: the kit's PCell code writes
-    a fixed file in the system temporary folder (via_stack_code_pre.py), and two runs at once raced on it."""
+    a fixed file in the system temporary folder (via_stack_code_pre.py), and two runs at
+    once raced on it."""
     with open(os.path.join(tempfile.gettempdir(), "purse_klayout_pcells.lock"), "w") as f:
         fcntl.flock(f, fcntl.LOCK_EX)
         try:
