@@ -433,8 +433,12 @@ datasheet came out the same; the CPU time of each of the 49 benches was 1.08 to
 3b69356 an hour earlier (two tests failing; a few small one-off runs beside it)
 took 190 CPU-minutes. One `ramp10u.cir` deck of the full-block bench run alone
 took 21.5 CPU-s with the machine's environment and 21.0 with `env -i`, so the environment
-is not the cause; the machine's CPU time per time point is. The budget of 180
-CPU-minutes is not met in these runs.
+is not the cause; the machine's CPU time per time point is. The run of 112a3c4
+(the same tree but for docs and a shorter search in one test), an hour later, again
+with nothing else running: green, 30.7 min wall, 204.7 CPU-minutes (12,162 s user +
+123 s system), the campaign 155 of them with the same time points again (the 10 µs
+rise at mos_tt 41,461 points in 500 CPU-s). The budget of 180 CPU-minutes is not met
+in these runs.
 
 `./purse ramp --clock bench` on its own (one-off runs on the same code, with a
 campaign of 6 jobs beside them, not reproduced by a committed command):
