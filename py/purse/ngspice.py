@@ -71,7 +71,8 @@ def model_lines(corner):
 
 def osdi_control():
     """A .control block that loads the kit's compiled models before parsing."""
-    lines = "\n".join(f"pre_osdi {os.path.join(kit_dir(), 'osdi', f)}" for f in OSDI)
+    osdi = os.path.join(kit_dir(), "osdi")
+    lines = "\n".join(f"pre_osdi {os.path.join(osdi, f)}" for f in OSDI)
     # one thread per ngspice (benches run in parallel processes): OMP_NUM_THREADS
     # alone does not stop the OSDI models from running two threads that spin
     return f".control\nset num_threads=1\n{lines}\n.endc\n"

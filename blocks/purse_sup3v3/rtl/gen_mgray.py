@@ -19,7 +19,7 @@ of 1/QP before the search, and every term is a sum or product of integers.
 Float sums (whose rounding changed with Python 3.12's compensated sum())
 would let the interpreter steer the search to another table; with integer
 costs every interpreter takes the same path, and the result is reproduced
-byte for byte by re-running with the same arguments (about 10 s).
+byte for byte by re-running with the same arguments (about 5 s).
 
 Regenerate (from the repo root; tests/test_rtl.py checks it is byte-identical):
   python3 blocks/purse_sup3v3/rtl/gen_mgray.py
@@ -78,13 +78,20 @@ def hd(a, b):
     return bin(a ^ b).count("1")
 
 
+HD = [[hd(a, b) for b in range(32)] for a in range(32)]   # the annealer's hot path looks these up
+
+
+def step_hds(words):
+    """Hamming distance of each neighbour step (c, c+1) of the path."""
+    return [HD[a][b] for a, b in zip(words, words[1:])]
+
+
 def gray(n):
     return n ^ (n >> 1)
 
 
 def cost_terms(words, p):
-    hds = [hd(words[i], words[i + 1]) for i in range(NCODE - 1)]
-    return hds, bit_probs(words, p)
+    return step_hds(words), bit_probs(words, p)
 
 
 def cost(words, q):
@@ -93,13 +100,13 @@ def cost(words, q):
     worst one squared; each HD-2 step costs in proportion to how often noise
     moves a read across it (the probability of its two codes), since that is
     what it adds to the repeat-read HD."""
-    flip2 = sum(q[i] + q[i + 1] for i in range(NCODE - 1) if hd(words[i], words[i + 1]) == 2)
+    flip2 = sum(q[i] + q[i + 1] for i, h in enumerate(step_hds(words)) if h == 2)
     dev = [2 * sum(qi for qi, w in zip(q, words) if (w >> b) & 1) - QP for b in range(5)]
     return K_FLIP2 * flip2 + sum(d * d for d in dev) + max(abs(d) for d in dev) ** 2
 
 
 def valid(words):
-    hds = [hd(words[i], words[i + 1]) for i in range(NCODE - 1)]
+    hds = step_hds(words)
     return max(hds) <= 2 and hds.count(2) <= MAX_HD2
 
 
