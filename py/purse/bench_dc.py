@@ -52,8 +52,17 @@ O1 = "xcore.xbg.o1"
 VB_OP = 3.9
 VB_SWEEP = 4.5
 O1_MIN = 0.1          # o1 closer than this to a rail: the loop ran out of range (no trip)
-# Newton iterations per DC-sweep point and of the first op (ngspice defaults 50/100).
+# Newton iterations per DC-sweep point and per gmin step (itl2), and of the op's last Newton
+# solve (itl1). The open-loop runs (V_CE sweeps through the comparator's switching point) keep
+# 500 / 500 (ngspice defaults 100 / 50). The closed-loop runs use itl2 = 100 (ITL2_LOOP): ngspice's
+# dynamic gmin stepping gives up a step only after itl2 iterations and then tries a smaller one,
+# and a sweep point that misses itl2 is solved again by a fresh op, so with 500 a hard step or point
+# burned 500 iterations before either. Measured on Monte Carlo die 0 (seed 1001), 17 Dec: the four
+# SAR trials T = 16, 8, 12, 10 took 15,878 Newton iterations with itl2 = 500 and 3,881 with 100
+# (17.6 -> 5.1 CPU-s), the four `dc temp` sweeps 22,566 and 3,354 (28.5 -> 6.0 CPU-s), every
+# trip the same to the 6 digits printed (one-off runs of those decks).
 ITL1 = ITL2 = 500
+ITL2_LOOP = 100
 
 PORTS = (["vdd", "0", "vddl", "pbias", "por_n", "cmp", "hyst_on", "cal_n"]
          + [f"cell_en{k}" for k in range(15, -1, -1)] + [f"fine{b}" for b in range(5, -1, -1)])
@@ -211,6 +220,10 @@ RSHUNT = "1e13"
 # them, 38 s without). A transient op that "succeeds" stops after a fixed time, not at equilibrium,
 # so a trip read from one would not be a DC figure.
 OP_METHODS = "optran 1 1 0 0 0 0"
+# The closed-loop runs skip the first plain Newton solve: it never converged there (every op in
+# the die logs needed gmin stepping) and cost itl1 = 500 iterations each time (one-off runs of
+# die 0's SAR trials: 500 iterations per op saved, the same trips).
+OP_METHODS_LOOP = "optran 0 1 0 0 0 0"
 
 
 # Reach of the enrolment's pedestal search (rtl header: 4 groups of 4 cells, group g measured on a
@@ -238,11 +251,14 @@ def state_lines(cells, fine, hy, cal=VL):
     return "\n".join(lines + [f"alter Vhy dc = {hy}", f"alter Vcal dc = {cal}"])
 
 
-def _sub_deck(hbts, lines, temp, itl=(ITL1, ITL2), loop=True, supply=None):
+def _sub_deck(hbts, lines, temp, itl=None, loop=True, supply=None):
     """One short ngspice session (fresh state): code/hysteresis set in lines.
     loop: VDD servoed to the trip (bench VCVS on o1), else a plain VDD source
     (`supply`: its element line instead, e.g. a PWL ramp)."""
     closed = loop and supply is None
+    if itl is None:
+        itl = (ITL1, ITL2_LOOP) if closed else (ITL1, ITL2)
+    methods = OP_METHODS_LOOP if closed else OP_METHODS
     supply = supply or (f"Vb vb 0 {VB_OP}\nEloop vdd vb {O1} 0 -1" if loop else f"VDD vdd 0 {V_TOP}")
     # cal_n: a source at the logic level in the closed-loop analyses (vddl sits near 1.2 V there;
     # state_lines moves it); in the open-loop sweeps and ramps it follows the block's own vddl, as
@@ -264,7 +280,7 @@ Vhy hyst_on 0 {VL}
 XCORE {' '.join(PORTS)} {BLOCK}_core
 .control
 set noaskquit
-{OP_METHODS}
+{methods}
 setplot const
 {init}
 option temp={temp}

@@ -79,7 +79,22 @@ transient op rescued none of the 19 that failed, while taking about 70 of the
 equilibrium, so a trip read from one would not be a DC figure. The same two
 dies (3 and 18) re-run with the change gave every figure of their die files
 unchanged, in 144 and 283 CPU-s (242 and 480 in that campaign; one-off runs,
-`bench_dc.measure` at seeds 1004 and 1019, with the CI run of 27ff349 beside them). `.option rshunt=1e13`, `itl1 = itl2 = 500`. The shunt
+`bench_dc.measure` at seeds 1004 and 1019, with the CI run of 27ff349 beside them). The closed-loop
+runs now skip that first Newton iteration (`optran 0 1 0 0 0 0`), which never
+converged there and cost `itl1` = 500 iterations per op, and give each gmin step
+and sweep point `itl2 = 100` iterations instead of 500: dynamic gmin stepping
+gives a step up, and a `dc` sweep solves a point again by a fresh op, only after
+`itl2` iterations. On Monte Carlo die 0 (seed 1001) the four SAR trials T = 16,
+8, 12, 10 took 15,878 Newton iterations with 500 and 3,881 with 100, and the four
+`dc temp` sweeps 22,566 and 3,354, every trip the same to the 6 digits printed
+(one-off runs of those decks, 18 Dec). The 20 dies, the three corners' DC benches
+and the circuit faults of `make benches-short` (base seed 1, 18 Dec, design of
+894f606 with this change) then gave every code and trip of the run before it
+within 10 µV, except one point of the enrolment reach at mos_ff, 125 °C (group 0's
+full pedestal, 4.60265 → 4.60231 V, inside ngspice's default Newton tolerance
+of 0.1 % there; groups 1–3 still read 4.60265 V), in 15.3 CPU-minutes instead of
+47 (dies 35.2, DC 9.2, faults 2.8). The open-loop V_CE sweeps keep `itl1 = itl2 =
+500` and the first Newton iteration. `.option rshunt=1e13`. The shunt
 (1/rshunt from every node to ground) is a measured aid: on the untrimmed falling
 trip (code 544, 27 °C, one closed-loop op at mos_tt / ss / ff with `RSHUNT` of
 `bench_dc.py` set in turn to each value; one-off runs on the current netlists,
