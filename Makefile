@@ -13,8 +13,10 @@ export PYTHONPATH := $(CURDIR)/py
 
 # Cores of this machine, shared in `make test`: the short benches (the longest part) get all
 # but two; the controller's ORFS run (2 threads at most, one most of the time; 1 on a machine
-# of fewer than 4 cores) then the top cell's DRC, the core's extraction (one thread) and the
-# tests share the rest. CPU time per time point grows with the machine's load: one dip train
+# of fewer than 4 cores) then the top cell's DRC (one KLayout process: the kit runner's rule
+# tables in 2 processes took 379 + 13 s of CPU and 213 s wall against 255 + 2 s and 257 s in
+# one, on the same top cell, 18 Dec), the core's extraction (one thread) and the tests share
+# the rest. CPU time per time point grows with the machine's load: one dip train
 # of the glitch bench took 189 CPU-s (15,556 points) beside ~6 busy processes and 283 CPU-s
 # (15,079 points) beside ~9 on this 8-core machine.
 NPROC      := $(shell nproc 2>/dev/null || echo 2)
@@ -101,11 +103,11 @@ docs/$(BLOCK)_datasheet.md: $(BUILD)/$(BLOCK)/results.json $(SPEC) py/purse/data
 # target. Nothing is skipped.
 test: venv tools refs venv312 ## run the test suite (what CI runs; hardens the controller, runs the short benches, extracts the core)
 	@$(PY) -m purse.unmet show
-	@echo "make test: $(NPROC) cores: benches $(TEST_JOBS) jobs, ORFS $(ORFS_CORES) then top DRC $(ORFS_CORES), extraction 1, tests"
+	@echo "make test: $(NPROC) cores: benches $(TEST_JOBS) jobs, ORFS $(ORFS_CORES) then top DRC 1, extraction 1, tests"
 	@rm -f $(BUILD)/test-step-failed.*
 	@set +e; \
 	$(MAKE) -k -j6 --no-print-directory test-line-layout test-line-benches test-line-cosim \
-	  NUM_CORES=$(ORFS_CORES) DRC_PROCS=$(ORFS_CORES) BENCH_JOBS=$(TEST_JOBS); rc=$$?; \
+	  NUM_CORES=$(ORFS_CORES) DRC_PROCS=1 BENCH_JOBS=$(TEST_JOBS); rc=$$?; \
 	$(PY) -m purse.unmet show; \
 	steps=$$(ls $(BUILD)/test-step-failed.* 2>/dev/null | sed 's/.*failed\.//' | tr '\n' ' '); \
 	[ -z "$$steps" ] || echo "make test: build steps failed: $$steps(see above)" >&2; \
