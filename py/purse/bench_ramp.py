@@ -73,6 +73,11 @@ SETTLE = 200e-6               # after a ramp's end before `good` is expected hig
 # restarts with a small step), so 5 us bounds only the quiet spans; a run that aborts with every
 # option set there is run again at 1 us (ramp.TMAX_BENCH_LADDER)
 TMAX_LADDER = ramp.TMAX_BENCH_LADDER
+# the run with the brown-out (a 10 us power-up, then 100 ns dip edges) starts at 2 us: at 5 us the
+# first option set aborted in the dip at mos_ss (9.95 ms) and in the power-up at mos_ff (0.11 ms) in
+# the campaigns of 18 Dec, and the ladder's next try, 1 us, took 47,469 / 60,109 time points; at
+# 2 us the same set ran through, 37,837 / 53,691 points (one-off runs of that deck, 18 Dec)
+TMAX_BROWNOUT = (2e-6, 1e-6)
 # a dip train has no quiet span: 1 us from the start (at mos_ss a 5 us try ran long and aborted)
 TMAX_ACTIVE = ramp.TMAX
 GLITCH_COARSE = [2e-6, 5e-6, 10e-6, 20e-6, 40e-6, 80e-6]
@@ -309,7 +314,8 @@ def bench_rise(corner, clk, work, rows, full=False):
             win += [(t_back - BROWNOUT_W - 20e-6, t_back + SETTLE + 10 * per),
                     (t_back + (n - 20) * per, t_back + hold)]
         tag = f"rise_{tr * 1e6:g}us" if tr < 1e-3 else f"rise_{tr * 1e3:g}ms"
-        r = co_run(tag, prof, corner, work, stretch=n, dec=dec, windows=win)
+        r = co_run(tag, prof, corner, work, tmax=TMAX_BROWNOUT if brownout else TMAX_LADDER, stretch=n, dec=dec,
+                   windows=win)
         runs[tag] = r
         if "_error" in r:
             judged[tr] = (False, [f"aborted: {r['_error'][-160:]}"])
