@@ -115,7 +115,7 @@ make cosim-equiv     # every tests/cases profile co-simulated and held against i
 
 `make test` prints the unmet list, then runs three lines side by side on the
 machine's cores (`nproc`: the benches get all but two jobs, ORFS 2 threads at
-most, the extraction 1): the controller's hardening (ORFS), the top cell's kit
+most, the top cell's DRC and the extraction 1 each): the controller's hardening (ORFS), the top cell's kit
 DRC (`make top-drc`) and the core's extraction (`make pex`, in `build/venv312`,
 Python 3.12), then the layout tests; `make benches-short`, then the tests that
 hold its results; the co-simulation tests. Each pytest process writes
@@ -132,8 +132,14 @@ entries, so `build/venv` is the distribution's Python 3.13.5 and `build/venv312`
 pyenv's 3.12.1), nothing else running: green, 27.4 min wall, 186.0 CPU-minutes
 (11,053 s user + 110 s system), over the 180 CI may use; its campaign ran the same
 time points as 1d153c1's and took 144 CPU-minutes against 104.5 (each bench 1.08
-to 1.9 times the CPU of that run). The CPU budget is not met on this machine today
-(`docs/benches.md`). The tests
+to 1.9 times the CPU of that run). The clean-clone `.ci/run` of commit b45debf,
+started the same way (the DC benches' Newton limits, the rise bench's first time
+step, the top cell's DRC in one process: `docs/benches.md`, what the benches
+cost): green, 21.6 min wall, 123.6 CPU-minutes (7,328 s user + 89 s system),
+inside the 180 CI may use, the campaign 86.5 of them. The same time points have
+taken up to 1.77 times a run's CPU time on this machine on other days (134.3
+CPU-minutes for 1d153c1, 238.1 for 894f606): at that, this run would take about
+219, over the budget. The tests
 hold every short-bench row at mos_tt/ss/ff and the 20-die Monte Carlo against
 the spec and the unmet list, run the circuit faults on the campaign's results
 (a bench that failed is reported, never run again), the layout, top-cell

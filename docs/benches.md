@@ -372,7 +372,14 @@ sequence, each edge within 1 µs, with no relative allowance.
 points against 8,487 at 1e-4, the same events; one-off runs), then the tight set
 with `cshunt=1e-15`, then `chgtol=1e-16` with it; the first set at tmax 5 µs,
 then every set at 1 µs (ramp_slow_1ms and dips_depths aborted with all three
-sets at 5 µs in the campaign of this change). `cshunt=1e-15` adds 1 fF from every
+sets at 5 µs in the campaign of this change). The rise bench's run with the
+brown-out (`bench_ramp.TMAX_BROWNOUT`) starts at 2 µs instead: at 5 µs the first
+set aborted in the brown-out's dip at mos_ss (9.95 ms) and in the power-up at
+mos_ff (0.11 ms) in the campaigns of 18 Dec, and the 1 µs reruns took 47,469 and
+60,109 time points; at 2 µs the first set ran through with 37,837 and 53,691
+(45,912 at mos_tt against 41,461 at 5 µs), every row of the three corners the same
+to the digits written (`make benches-short`, 18 Dec, design of bb662ba with this
+change, against the campaign before it). `cshunt=1e-15` adds 1 fF from every
 node to ground: no DC effect — the mos_tt trim deck of the short campaign
 (`dc_mos_tt_02.cir`: falling and rising trip at the trimmed code, V_CE max) gave
 2.99993 V, 3.09055 V and 0.612216 V with and without it (a one-off run of that
@@ -455,13 +462,66 @@ with nothing else running: green, 30.7 min wall, 204.7 CPU-minutes (12,162 s use
 rise at mos_tt 41,461 points in 500 CPU-s). The budget of 180 CPU-minutes is not met
 in these runs.
 
-`./purse ramp --clock bench` on its own (one-off runs on the same code, with a
-campaign of 6 jobs beside them, not reproduced by a committed command):
-`tests/cases/ramp_slow_1ms.csv` 81 CPU-s (its first try aborted at 631 µs, the
-second, at 1 µs, ran through); `tests/cases/ramp_fast_10us_45ms.csv` (the
-enrolment as built, id_valid at 43.78 ms) 331 CPU-s with the landing windows
-near the profile's corners (22,841 time points) and 575 CPU-s landing on every
-edge (52,525 points), the same events within 1 µs.
+What the work cost, counted (18 Dec, a campaign of the same design, 115 CPU-minutes
+with 6 jobs): the 20 dies 35.2, the supply-profile benches 42.1 (the three rise benches
+35 of them), the full-block transients 10.4, the DC trip benches 9.2, start-up 6.8,
+equivalence 5.8, oscillator 3.0, faults 2.8. Three changes cut it, each measured
+with every figure unchanged (the DC bench section and the solver ladder above): the
+closed-loop DC runs skip the first Newton iteration and take 100 Newton iterations
+per gmin step and sweep point instead of 500 (dies, DC benches and faults 47 → 15.3
+CPU-minutes in one campaign); the rise bench's run with the brown-out starts at tmax
+2 µs (no abort and rerun at 1 µs at mos_ss and mos_ff); the top cell's DRC runs its
+rule tables in one KLayout process (257 CPU-s against 391 in two, 43 s more wall;
+one-off runs of `layout_checks drc --procs 1 / 2` on the same top cell). The
+clean-clone `.ci/run` of commit d3ea6d5 (the first and third change; run as a fresh
+machine starts it, nothing else running, 6 bench jobs): green, 26.5 min wall, 149.9
+CPU-minutes (8,899 s user + 96 s system), the campaign 108.6 of them: supply-profile
+benches 54.5, full-block transients 14.4, dies 14.3, start-up 8.4, equivalence 7.9, DC
+5.1, oscillator 3.2, faults 0.8; the rest of the run 41.3 (the controller's ORFS run
+about 13 of them: pin access 3.6 and detailed routing 9.4 CPU-minutes by its log).
+The clean-clone `.ci/run` of commit b45debf (all three; the same way): green, 21.6 min
+wall, **123.6 CPU-minutes** (7,328 s user + 89 s system), inside the 180 CI may use;
+297 tests passed (co-simulation 34, layout 29, the rest 234), none skipped; the
+campaign 86.5 CPU-minutes: supply-profile benches 41.1 (rise 582 / 492 / 920 CPU-s at
+mos_tt / ss / ff, glitch 154 / 139 / 176), full-block transients 12.1, dies 9.9,
+start-up 7.9, equivalence 6.4, DC 5.3, oscillator 3.2, faults 0.6. The same machine
+has taken up to 1.77 times a run's CPU time for the same time points on other days
+(134.3 CPU-minutes for the run of 1d153c1, 238.1 for that of 894f606): at that, this
+run would take about 219 CPU-minutes, over the budget; it is met on the day measured,
+not with a margin for such days.
+
+Where a co-simulated enrolment's time goes (one-off runs, mos_tt, the controller
+at DEC_CYCLES 1, reltol 3e-4 with `cshunt`, the first 6.5 ms of the 10 µs ramp: 36,377
+time points accepted and 13,863 rejected, about 3 Newton iterations per point tried): a
+period in which the comparator's decision flips costs 430–520 points (the output
+inverter's 0.5 ns edge at 10 ps steps, and vddl's dip, up to 50 mV in the 45 ms run
+below, and recovery), a period in which
+the DAC code changes 120–145, a landed quiet period 21, an unlanded one 5 (tmax 5
+µs). None of these moved the count: the controller's output bridges' edges at 1,
+10 or 100 ns (36,377 / 36,598 / 36,572 points); the landing bridge's edge at 1 ns
+or 1 µs (41,461 / 41,141 points on the whole 10 µs rise run); `trtol=20` (the same
+36,377 points); `itl4=40` (the same points and Newton iterations). `reltol=1e-3`,
+`chgtol=1e-14` (with either reltol) and `method=trap` aborted in the bias (`xbias.xq1`,
+"timestep too small") within the first 88 µs;
+`reltol=1e-4` took 49,564 points. Each supply-profile run holds one enrolment, and
+its cost is that of the comparator's decisions.
+
+`./purse ramp --clock bench` on its own, mos_tt (one-off runs, 18 Dec, not reproduced
+by a committed command; the CLI's code is the same from 894f606 to b45debf):
+`tests/cases/ramp_slow_1ms.csv` **26.8 CPU-s** (b45debf, one other run beside it on
+the 8-core machine; its first try, at 5 µs, aborted at 264 µs; the second, at 1 µs,
+ran 3,787 points). `tests/cases/ramp_fast_10us_45ms.csv` (the enrolment as built,
+DEC_CYCLES 16; 894f606, a layout run and two other one-off runs beside it)
+**1,093 CPU-s**, over the 300 CPU-s aimed at:
+the first try (landing near the profile's corners, 5 µs) aborted at 4.0 ms, the
+second (every edge landed, 1 µs) ran 150,767 points: 1,756 periods, 41 points in a
+quiet one, and 231 periods with a comparator flip or a DAC step holding 81,892 of
+them (161 flips of `cmp`). Landing on every edge from the start at 5 µs (`ramp.simulate` with
+`windows=None`, alone on the idle machine, b45debf) ran through in its first try:
+116,531 points, 920 CPU-s, still three times the aim; the CLI's ladder is left as it is. Before the calibration loop reached the balance
+(issue 29) the same profile took 331 CPU-s and 22,841 points (commit 89fbb67, a
+campaign beside it): every trial then read the same decision, so the comparator
+never flipped.
 
 ## Noise at the comparison point (for the repeat reads)
 

@@ -41,14 +41,14 @@ Architecture: `docs/architecture.md`.
 | fastest VDD rise time (0 -> 3.3 V) with correct reset behaviour (`ramp_rise_fast`) | us | – | 3 | 10 | linear ramp 0 -> 3.3 V, the controller on the bench clock; correct = rst_n <= 0.3 V until one release at VDD > trip_rise min, one stretch (+-1 period) after good rises (CI: STRETCH_CYCLES 300, DEC_CYCLES 1); value = fastest tested rise time that is correct with no failing one slower (CI tests 10 us; make bisects to 1 us) | mos_tt: 10 (0)<br>mos_ss: 10 (0)<br>mos_ff: 10 (0) | PASS | 10 us to 100 ms rise times |
 | slowest VDD rise time (0 -> 3.3 V) with correct reset behaviour (`ramp_rise_slow`) | ms | 100 | – | – | as ramp_rise_fast; value = slowest tested rise time that is correct with no failing one faster (CI tests 10 us and 10 ms; make 100 ms) | mos_tt: 0.01 (-99.99)<br>mos_ss: 0.01 (-99.99)<br>mos_ff: 10 (-90) | FAIL | 10 us to 100 ms rise times |
 | glitch immunity: dip width at which a brown-out is first caught (`glitch_filter_time`) | us | 2 | 8 | 20 | rectangular dip from 3.3 V to 5 % below trip_fall (2.85 V), 100 ns edges; a train of widths, then a finer one inside the bracket; caught = the power-good falls (rst_rel drops with it and rst_n follows through the output stage); value = middle of the last bracket: narrower dips are ignored, wider ones caught | mos_tt: 12.5 (7.5)<br>mos_ss: 21.6667 (-1.6667)<br>mos_ff: 5.4167 (3.4167) | FAIL | < ~2 us ignored, > ~20 us always caught |
-| largest HBT collector-emitter voltage in any bench (BV_CEO 1.6 V) (`vce_max`) | V | – | 0.8 | 1.2 | every npn13G2 instance, every DC sweep 0..3.6 V and every transient including 10 us ramps and dips | mos_tt: 0.609378…0.7023 (0.4977)<br>mos_ss: 0.612376…0.8311 (0.3689)<br>mos_ff: 0.4363…0.674497 (0.525503)<br>mc_die: 0.698238…0.749248 (0.450752) | PASS | every HBT V_CE <= 1.2 V |
+| largest HBT collector-emitter voltage in any bench (BV_CEO 1.6 V) (`vce_max`) | V | – | 0.8 | 1.2 | every npn13G2 instance, every DC sweep 0..3.6 V and every transient including 10 us ramps and dips | mos_tt: 0.609378…0.7023 (0.4977)<br>mos_ss: 0.612376…0.8311 (0.3689)<br>mos_ff: 0.4363…0.674498 (0.525502)<br>mc_die: 0.698238…0.749248 (0.450752) | PASS | every HBT V_CE <= 1.2 V |
 | lowest VDD from which rst_n is held asserted (`vdd_rst_hold`) | V | – | 0.6 | 0.8 | VDD slow ramp 0 -> 2.5 V, rst_n with 1 MOhm to VDD (open-load worst case for a pull-down); value = lowest VDD above which rst_n <= 0.3 V or <= 0.2*VDD up to the trip; also every full-block transient with reset asserted (10 us, 1 ms, 10 ms ramps, the dip to 0 V), no load | mos_tt: 0…0.54 (0.26)<br>mos_ss: 0…0.8963 (-0.0963)<br>mos_ff: 0…0.3176 (0.4824) | FAIL | <= 0.8 V |
 | reset stretch: VDD crossing trip_rise to rst_n release (ID already valid) (`reset_stretch`) | ms | 140 | 200 | 280 | after a brown-out (300 us at 2.85 V), the controller on the bench clock; 8000 clock periods of the timebase (CI: a 300-period stretch measured + 7700 periods of the oscillator bench's period; make: 8000 directly) | mos_tt: 205.058 (65.0582)<br>mos_ss: 256.391 (23.6091)<br>mos_ff: 162.257 (22.2566) | PASS |  |
 | period of the timebase purse_sup3v3_osc (`osc_period`) | us | 17.5 | 25 | 35 | purse_sup3v3_osc on the block's own bias and vddl (purse_sup3v3_bias), en 0 -> 1.2 V; mean of 20 periods after the first; VDD 3.1, 3.3, 3.6 V; the limits are the periods that keep 8000 of them inside reset_stretch 140 .. 280 ms | mos_tt: 25.6248…25.6374 (8.1248)<br>mos_ss: 32.0427…32.0564 (2.9436)<br>mos_ff: 20.2773…20.2861 (2.7773) | PASS |  |
 | supply sensitivity of the timebase: largest change of its period over VDD 3.1 .. 3.6 V (`osc_period_vdd`) | % | – | 0.1 | 0.5 | as osc_period; value = largest |T(VDD) / T(3.3 V) - 1| over VDD 3.1, 3.3, 3.6 V | mos_tt: 0.03 (0.47)<br>mos_ss: 0.025 (0.475)<br>mos_ff: 0.0281 (0.4719) | PASS |  |
 | calibration (enrolment) time: measure all 16 unit cells, encode, store (`enrol_time`) | ms | – | 48 | 100 | runs inside the first reset stretch after power-up; 112 comparator decisions, 17 clock periods each; good rising above trip_rise min to id_valid (CI: the controller's 1937 periods x the oscillator bench's period, after a DEC_CYCLES 1 run counted its own enrolment; make: DEC_CYCLES 16 directly) | mos_tt: 49.6502 (50.3498)<br>mos_ss: 62.0822 (37.9178)<br>mos_ff: 39.2882 (60.7118) | PASS |  |
 | low end of the supply range over which the enrolment's pedestal search brackets the comparator's balance with one unit of margin (pedestal j >= 1), the largest over the four groups (`enrol_vdd_range_lo`) | V | – | – | 3.0575 | falling trip (closed-loop op) of the enrolment state with one pedestal cell at fine 48, cal_n = 0 (unit and fine currents 16/7 times their trim value) and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature; limit = trip_rise min, the lowest supply an enrolment starts at | mos_tt: 2.81989 (0.23761)<br>mos_ss: 2.82509…2.8562 (0.2013)<br>mos_ff: 2.78054…2.82589 (0.23161) | PASS |  |
-| high end of the supply range over which the enrolment's pedestal search brackets the comparator's balance with one unit of margin (pedestal j <= 11), the smallest over the four groups (`enrol_vdd_range_hi`) | V | 3.6 | – | – | falling trip (closed-loop op) of the enrolment state with the full pedestal (the 12 cells of the other groups) at fine 48, cal_n = 0 and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature; limit = the highest operating supply | mos_tt: 4.14019 (0.54019)<br>mos_ss: 3.87978…4.13045 (0.27978)<br>mos_ff: 4.16495…4.60265 (0.56495) | PASS |  |
+| high end of the supply range over which the enrolment's pedestal search brackets the comparator's balance with one unit of margin (pedestal j <= 11), the smallest over the four groups (`enrol_vdd_range_hi`) | V | 3.6 | – | – | falling trip (closed-loop op) of the enrolment state with the full pedestal (the 12 cells of the other groups) at fine 48, cal_n = 0 and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature; limit = the highest operating supply | mos_tt: 4.14019 (0.54019)<br>mos_ss: 3.87978…4.13045 (0.27978)<br>mos_ff: 4.16495…4.60231 (0.56495) | PASS |  |
 | fingerprint length (`fingerprint_bits`) | bit | 80 | 80 | – | 16 unit cells x 5-bit modified Gray code | mc_die: not measured | MISSING | >= 80 bits; 80 bits (modified Gray; Herkle, Becker, Ortmanns, "Exploiting Weak PUFs from Data Converter Non-Linearity", Table II) |
 | inter-die Hamming distance, mean over all die pairs (`hd_inter`) | % | 47 | 50 | 53 | >= 20 Monte Carlo dies, reference reads at 27 C, 3.3 V | mc_die: not measured | MISSING | 50 +/- 3 %; 50.42 % (modified Gray, 20 devices; Herkle, Becker, Ortmanns, "Exploiting Weak PUFs from Data Converter Non-Linearity", Table II) |
 | repeat-read (intra-die) Hamming distance, mean over dies and reads (`hd_repeat`) | % | 0 | 1.5 | 2 | same die, M reads with trnoise sized from .noise, 27 C, 3.3 V | mc_die: not measured | MISSING | <= 2 %; 1.91 % (modified Gray; Herkle, Becker, Ortmanns, "Exploiting Weak PUFs from Data Converter Non-Linearity", Table II) |
@@ -196,75 +196,75 @@ Untrimmed falling trip (mid code {8, 32}, 27 °C): mean 2.9832 V, σ 50.9 mV (1.
 
 | bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | simulated ms per CPU-s | CPU-s per simulated ms | option set |
 |---|---|---|---|---|---|---|---|---|
-| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 221 | 221 | 0.00361 | 277 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 189 | 189 | 0.00423 | 237 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 230 | 230 | 0.00348 | 287 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8920 | – | 78 | 0.01158 | 86.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ff | 0.689 | 8503 | – | 76 | 0.009095 | 110 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6785 | – | 69 | 0.01311 | 76.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ss | 0.801 | 8826 | – | 84 | 0.00957 | 104 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_tt | 0.908 | 8395 | – | 86 | 0.01061 | 94.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8767 | – | 83 | 0.008789 | 114 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10us (bench clock) | mos_ff | 13 | 60109 | – | 609 | 0.02135 | 46.8 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 52542 | – | 604 | 0.02708 | 36.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_ss | 20.1 | 47469 | – | 650 | 0.03095 | 32.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 23053 | – | 194 | 0.1024 | 9.77 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41461 | – | 379 | 0.04284 | 23.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10ms (bench clock) | mos_tt | 18 | 23243 | – | 214 | 0.08411 | 11.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 174 | 174 | 0.00459 | 218 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 124 | 124 | 0.00644 | 155 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 176 | 176 | 0.00456 | 219 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8920 | – | 92 | 0.009904 | 101 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ff | 0.689 | 8503 | – | 84 | 0.008226 | 122 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6785 | – | 61 | 0.01479 | 67.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ss | 0.801 | 8826 | – | 77 | 0.01039 | 96.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_tt | 0.908 | 8395 | – | 76 | 0.01195 | 83.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8767 | – | 77 | 0.00938 | 107 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10us (bench clock) | mos_ff | 13 | 53691 | – | 463 | 0.02809 | 35.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 52542 | – | 456 | 0.03585 | 27.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_ss | 20.1 | 37837 | – | 314 | 0.06412 | 15.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 23053 | – | 177 | 0.1122 | 8.91 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_tt | 16.2 | 45912 | – | 412 | 0.03943 | 25.4 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_tt | 18 | 23243 | – | 160 | 0.1123 | 8.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
 
-CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 144 CPU-minutes in all:
+CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 87 CPU-minutes in all:
 
 | bench | CPU (s) |
 |---|---|
-| dc_mos_ff.json | 186 |
-| dc_mos_ss.json | 269 |
-| dc_mos_tt.json | 174 |
-| die000.json | 108 |
-| die001.json | 108 |
-| die002.json | 129 |
-| die003.json | 153 |
-| die004.json | 120 |
-| die005.json | 126 |
-| die006.json | 131 |
-| die007.json | 130 |
-| die008.json | 158 |
-| die009.json | 125 |
-| die010.json | 98 |
-| die011.json | 115 |
-| die012.json | 63 |
-| die013.json | 181 |
-| die014.json | 109 |
-| die015.json | 100 |
-| die016.json | 115 |
-| die017.json | 134 |
-| die018.json | 152 |
-| die019.json | 199 |
-| equiv_dips_2v85_mos_tt.json | 53 |
-| equiv_dips_depths_mos_tt.json | 96 |
-| equiv_ramp_fast_10us_800us_mos_tt.json | 52 |
-| equiv_ramp_fast_10us_mos_tt.json | 41 |
-| equiv_ramp_noise_mos_tt.json | 85 |
-| equiv_ramp_nonmono_mos_tt.json | 66 |
-| equiv_ramp_plateau_2v95_mos_tt.json | 55 |
-| equiv_ramp_slow_1ms_mos_tt.json | 38 |
-| fault bg_ratio | 54 |
-| fault clean | 82 |
-| fault dac_short_cell | 64 |
-| full_mos_ff.json | 212 |
-| full_mos_ss.json | 390 |
-| full_mos_tt.json | 175 |
-| osc_mos_ff.json | 80 |
-| osc_mos_ss.json | 61 |
-| osc_mos_tt.json | 71 |
-| startup_mos_ff.json | 222 |
-| startup_mos_ss.json | 190 |
-| startup_mos_tt.json | 230 |
-| supply_glitch_mos_ff.json | 155 |
-| supply_glitch_mos_ss.json | 154 |
-| supply_glitch_mos_tt.json | 169 |
-| supply_rise_mos_ff.json | 1214 |
-| supply_rise_mos_ss.json | 858 |
-| supply_rise_mos_tt.json | 594 |
+| dc_mos_ff.json | 97 |
+| dc_mos_ss.json | 136 |
+| dc_mos_tt.json | 84 |
+| die000.json | 31 |
+| die001.json | 34 |
+| die002.json | 43 |
+| die003.json | 41 |
+| die004.json | 42 |
+| die005.json | 33 |
+| die006.json | 26 |
+| die007.json | 24 |
+| die008.json | 28 |
+| die009.json | 29 |
+| die010.json | 22 |
+| die011.json | 22 |
+| die012.json | 16 |
+| die013.json | 27 |
+| die014.json | 39 |
+| die015.json | 30 |
+| die016.json | 25 |
+| die017.json | 20 |
+| die018.json | 33 |
+| die019.json | 30 |
+| equiv_dips_2v85_mos_tt.json | 52 |
+| equiv_dips_depths_mos_tt.json | 75 |
+| equiv_ramp_fast_10us_800us_mos_tt.json | 35 |
+| equiv_ramp_fast_10us_mos_tt.json | 27 |
+| equiv_ramp_noise_mos_tt.json | 61 |
+| equiv_ramp_nonmono_mos_tt.json | 54 |
+| equiv_ramp_plateau_2v95_mos_tt.json | 54 |
+| equiv_ramp_slow_1ms_mos_tt.json | 31 |
+| fault bg_ratio | 3 |
+| fault clean | 20 |
+| fault dac_short_cell | 12 |
+| full_mos_ff.json | 190 |
+| full_mos_ss.json | 357 |
+| full_mos_tt.json | 182 |
+| osc_mos_ff.json | 73 |
+| osc_mos_ss.json | 55 |
+| osc_mos_tt.json | 65 |
+| startup_mos_ff.json | 174 |
+| startup_mos_ss.json | 124 |
+| startup_mos_tt.json | 176 |
+| supply_glitch_mos_ff.json | 176 |
+| supply_glitch_mos_ss.json | 139 |
+| supply_glitch_mos_tt.json | 154 |
+| supply_rise_mos_ff.json | 920 |
+| supply_rise_mos_ss.json | 492 |
+| supply_rise_mos_tt.json | 582 |
 
 
 ## Layout
