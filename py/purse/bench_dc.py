@@ -57,7 +57,7 @@ O1_MIN = 0.1          # o1 closer than this to a rail: the loop ran out of range
 # 500 / 500 (ngspice defaults 100 / 50). The closed-loop runs use itl2 = 100 (ITL2_LOOP): ngspice's
 # dynamic gmin stepping gives up a step only after itl2 iterations and then tries a smaller one,
 # and a sweep point that misses itl2 is solved again by a fresh op, so with 500 a hard step or point
-# burned 500 iterations before either. Measured on Monte Carlo die 0 (seed 1001), 17 Dec: the four
+# burned 500 iterations before either. Measured on Monte Carlo die 0 (seed 1001), 18 Dec: the four
 # SAR trials T = 16, 8, 12, 10 took 15,878 Newton iterations with itl2 = 500 and 3,881 with 100
 # (17.6 -> 5.1 CPU-s), the four `dc temp` sweeps 22,566 and 3,354 (28.5 -> 6.0 CPU-s), every
 # trip the same to the 6 digits printed (one-off runs of those decks).
@@ -251,13 +251,12 @@ def state_lines(cells, fine, hy, cal=VL):
     return "\n".join(lines + [f"alter Vhy dc = {hy}", f"alter Vcal dc = {cal}"])
 
 
-def _sub_deck(hbts, lines, temp, itl=None, loop=True, supply=None):
+def _sub_deck(hbts, lines, temp, loop=True, supply=None):
     """One short ngspice session (fresh state): code/hysteresis set in lines.
     loop: VDD servoed to the trip (bench VCVS on o1), else a plain VDD source
     (`supply`: its element line instead, e.g. a PWL ramp)."""
     closed = loop and supply is None
-    if itl is None:
-        itl = (ITL1, ITL2_LOOP) if closed else (ITL1, ITL2)
+    itl2 = ITL2_LOOP if closed else ITL2
     methods = OP_METHODS_LOOP if closed else OP_METHODS
     supply = supply or (f"Vb vb 0 {VB_OP}\nEloop vdd vb {O1} 0 -1" if loop else f"VDD vdd 0 {V_TOP}")
     # cal_n: a source at the logic level in the closed-loop analyses (vddl sits near 1.2 V there;
@@ -272,7 +271,7 @@ def _sub_deck(hbts, lines, temp, itl=None, loop=True, supply=None):
     return f"""* {BLOCK} DC trip bench, one sweep (core, hysteresis switch forced)
 {{MODELS}}
 {{NETLIST}}
-.option rshunt={RSHUNT} itl1={itl[0]} itl2={itl[1]}
+.option rshunt={RSHUNT} itl1={ITL1} itl2={itl2}
 {supply}
 Vhy hyst_on 0 {VL}
 {cal}
