@@ -125,9 +125,9 @@ cases:
   - {case: bench_clock_equivalence/dips_2v85.csv, measured: "cmp falls at 88.498 us against 90.458 us, good at 92.628 us against 94.571 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
   - {case: bench_clock_equivalence/dips_depths.csv, measured: "no tight fixture (the full block's tight run aborts at 485.1 us: tight_fixture/dips_depths.csv)", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
   - {case: bench_clock_equivalence/ramp_fast_10us.csv, measured: "cmp falls at 88.511 us against 83.348 us, good at 92.643 us against 87.462 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
-  - {case: bench_clock_equivalence/ramp_fast_10us_800us.csv, measured: "cmp falls at 88.511 us against 83.348 us, good at 92.643 us against 87.461 us; cmp rises at 518.448 us against 513.167 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
-  - {case: bench_clock_equivalence/ramp_noise.csv, measured: "good rises at 40.952 us against 39.915 us; cmp falls at 88.168 us against 90.453 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: bench_clock_equivalence/ramp_fast_10us_800us.csv, measured: "cmp falls at 88.511 us against 83.348 us, good at 92.643 us against 87.461 us; cmp rises at 518.445 us against 513.167 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: bench_clock_equivalence/ramp_noise.csv, measured: "good rises at 40.954 us against 39.915 us; cmp falls at 88.168 us against 90.453 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
   - {case: bench_clock_equivalence/ramp_nonmono.csv, measured: "17 events against the full block's 13; the first difference at event 13", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
-  - {case: bench_clock_equivalence/ramp_plateau_2v95.csv, measured: "cmp and good rise at 1030.422 / 1030.716 us against 1028.326 / 1028.579 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
-  - {case: bench_clock_equivalence/ramp_slow_1ms.csv, measured: "cmp and good fall at 832.539 / 836.659 us against 830.815 / 834.904 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: bench_clock_equivalence/ramp_plateau_2v95.csv, measured: "cmp and good rise at 1030.425 / 1030.720 us against 1028.326 / 1028.579 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
+  - {case: bench_clock_equivalence/ramp_slow_1ms.csv, measured: "cmp and good fall at 832.539 / 836.658 us against 830.815 / 834.904 us", why: "issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it"}
   - {case: model_vs_cosim/dips_depths.csv, measured: "model good edges 19.72 us up, 480.07 us down, 486.19 us up, 585.05 us down, 606.19 us up; the block (bench clock) 20.40 us up, 609.81 us up", why: "issue 30: the behavioural model (blocks/purse_sup3v3/views/purse_sup3v3.v) follows the trip, and the block does not: below the trip the block's power-good differs (its states below the trip are undefined); the model is held against the block once issue 30 defines them"}

@@ -11,9 +11,9 @@ osc_en, copying the oscillator bench (purse.bench_osc) at the corner and tempera
 the first edge after osc_en, the first period, the period and the pulse width (the
 bench runs when its result is absent or stale). For windows that count periods (the
 stretch, the enrolment, ramps, dips); never for the oscillator's own supply current
-or start-up. The bench clock's edges are landed on (an analog breakpoint each) near
-the profile's corners in the first try and everywhere in the later ones (see
-BENCH_CLOCK); --tmax 5 us for the first try, 1 us for the others.
+or start-up. Every edge of the bench clock is landed on (an analog breakpoint each,
+about 3 time points; see BENCH_CLOCK); --tmax 5 us for the first try, 1 us for the
+others.
 
 FILE.csv: lines `time_s,vdd_v` (an optional header line, `#` comments and blank
 lines allowed); time strictly increasing from >= 0, 0 <= vdd <= 5 V, starting at
@@ -264,7 +264,11 @@ BENCH_CLOCK = """* bench clock (bench level, XSPICE digital gates): the oscillat
 * rejects desynchronises it ("XSPICE time is behind vtime", then an abort). Inside the windows
 * where Vbck_win is high, a toggle of each rising edge drives an analog node through a
 * dac_bridge, whose edge is a breakpoint the solver lands on; outside them (the quiet spans a
-* bench knows of) the clock stays digital and costs no time points.
+* bench knows of) the clock stays digital and costs no time points. The landing node bck_land
+* drives nothing and swings 1 uV: the breakpoint is all it is for. A 1 V swing in 1 ns (as
+* before) put its corners into the time-step control through the node's cshunt capacitor, and
+* the solver climbed back from 0.02 ns steps to tmax by doubling: about 18 time points per
+* landed edge against 3 with the 1 uV marker (docs/benches.md, "Landing on the bench clock").
 Vbck_off osc_off 0 0
 Vbck_win bck_win 0 {WIN}
 abck_w [bck_win] [bck_wd] bck_adc
@@ -285,7 +289,7 @@ abck_o [bck_tog] [bck_land] bck_dac
 .model bck_pu d_pullup(load=0)
 .model bck_pd d_pulldown(load=0)
 .model bck_tff d_tff(clk_delay=1e-9 set_delay=1e-9 reset_delay=1e-9 ic=0)
-.model bck_dac dac_bridge(out_low=0 out_high=1 t_rise=1e-9 t_fall=1e-9)
+.model bck_dac dac_bridge(out_low=0 out_high=1e-6 t_rise=1e-9 t_fall=1e-9)
 """
 
 
@@ -491,23 +495,6 @@ def analyse(d, t_offset=0.0):
                 "vdd_max_V": round(float(np.max(vdd)), 5)}
 
 
-PROFILE_WINDOW = (50e-6, 2e-3)     # s before and after each corner of a profile
-
-
-def profile_windows(profile, before=PROFILE_WINDOW[0], after=PROFILE_WINDOW[1]):
-    """Landing windows of the bench clock around every corner of a profile (the corners where its
-    slope changes), merged: where the analog part moves and the solver is likeliest to reject a
-    step. The enrolment, whose DAC steps the bench cannot foresee, is not covered."""
-    out = []
-    for t, _ in profile:
-        a, b = max(profile[0][0], t - before), t + after
-        if out and a <= out[-1][1]:
-            out[-1] = (out[-1][0], max(out[-1][1], b))
-        else:
-            out.append((a, b))
-    return out
-
-
 def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"], stretch=8000, dec=16,
              workdir=None, name="ramp", progress=True, tmax=None, ctrl_good="good",
              options=None, clock="osc", windows=None):
@@ -538,13 +525,8 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
     tmaxes = list(tmax) if isinstance(tmax, (list, tuple)) else [tmax]
     tries = [(tmaxes[0], sets[0])] + [(tm, o) for tm in tmaxes[1:] for o in sets] if len(tmaxes) > 1 \
         else [(tmaxes[0], o) for o in sets]
-    # windows "profile": the bench clock is landed on near the profile's corners only in the first
-    # try; the later tries land on every edge (a run desynchronised outside the windows aborts)
-    wins = [None] * len(tries)
-    if windows == "profile":
-        wins = [profile_windows(profile)] + [None] * (len(tries) - 1)
-    elif windows is not None:
-        wins = [list(windows)] * len(tries)
+    # windows: where the bench clock is landed on, in every try (None: every edge)
+    wins = [None if windows is None else list(windows)] * len(tries)
     failed = []
     runtime = cpu = 0.0
     for k, (tm, opts) in enumerate(tries):
@@ -656,8 +638,7 @@ def main(argv=None):
         res = simulate(profile, full, a.temp, a.trim, a.stretch_cycles, a.dec_cycles,
                        name="ramp_" + re.sub(r"\W", "_", os.path.splitext(os.path.basename(a.pwl))[0]),
                        progress=not a.quiet, clock=a.clock,
-                       tmax=a.tmax if a.tmax is not None else (TMAX_BENCH_LADDER if a.clock == "bench" else None),
-                       windows="profile" if a.clock == "bench" else None)
+                       tmax=a.tmax if a.tmax is not None else (TMAX_BENCH_LADDER if a.clock == "bench" else None))
         if a.plot:
             plot(res, a.plot)
         res.pop("_wave")

@@ -349,11 +349,30 @@ d_cosim cannot step back, so when the analog solver rejects a step in which it
 has already passed a clock edge, the controller is ahead of it ("XSPICE time is
 behind vtime", then "timestep too small"): a 10 ms ramp aborted so with two
 option sets in turn (one-off runs). The bench clock therefore lands on its rising edges
-(a toggle flip-flop through a dac_bridge to a dummy node) only inside windows
-the bench gives: the ramp and the enrolment, each brown-out, each release; the
-spans between run at tmax 5 µs. `./purse ramp --clock bench` lands near the
-profile's corners (50 µs before to 2 ms after each) in its first try and on every
-edge in the tries after an abort.
+(a toggle flip-flop through a dac_bridge to a dummy node that drives nothing) inside
+windows the bench gives: the ramp and the enrolment, each brown-out, each release; the
+spans between run at tmax 5 µs. `./purse ramp --clock bench` lands on every edge in
+every try: landing only near the profile's corners (its first try before 18 Dec) left
+the enrolment's edges unlanded, and on `tests/cases/ramp_fast_10us_45ms.csv` that try
+aborted at 11.8 ms ("XSPICE time is behind vtime", then "timestep too small"; one-off
+run of 18 Dec).
+
+**Landing on the bench clock** costs about 3 time points per edge since 18 Dec,
+about 18 before. The dummy node used to swing 1 V in 1 ns; `cshunt` gives every node
+1 fF, so the swing's two corners entered the time-step control, and after each edge
+ngspice climbed back from 0.02 ns steps to tmax by doubling. The node now swings 1 µV
+(`out_high=1e-6`): the dac_bridge still posts its breakpoint at the edge, which is all
+the landing needs, and the next step starts at a tenth of the last one. Measured on a
+bench of the clock alone (an RC load, tmax 5 µs, 104 periods, one-off runs): 2,401
+time points with the 1 V swing (2,523 / 1,958 with 1 µs / 5 µs ramps), 891 with 1 mV,
+1 µV or 1 nV, 591 with no landing at all. On the block (mos_tt, the 10 µs ramp held to
+10 ms, every edge landed, tmax 5 µs, the first option set; both decks at once on the
+8-core machine, one-off runs): 21,796 points and 229 CPU-s against 27,606 and 260 CPU-s,
+the same 78 `cmp`/`good`/`hyst_dis`/`osc_en` edges, each within 0.6 µs: the
+comparator's edges near the balance, which come tens of µs after their DAC step, moved
+by up to 0.6 µs (the controller samples `cmp` 16 periods, about 400 µs, after the
+step), the others by 0.01 µs or less. CPU falls less than the points, 12 % against 21 %: the
+points saved were cheap ones (the block quiet, 1 to 2 Newton iterations each).
 
 Rows that count periods may use the bench clock: `ramp_rise_fast`,
 `ramp_rise_slow`, `reset_stretch`, `enrol_time`, `glitch_filter_time` (the
@@ -496,32 +515,53 @@ time points accepted and 13,863 rejected, about 3 Newton iterations per point tr
 period in which the comparator's decision flips costs 430–520 points (the output
 inverter's 0.5 ns edge at 10 ps steps, and vddl's dip, up to 50 mV in the 45 ms run
 below, and recovery), a period in which
-the DAC code changes 120–145, a landed quiet period 21, an unlanded one 5 (tmax 5
+the DAC code changes 120–145, a landed quiet period 21 (8–10 with the 1 µV landing
+marker above), an unlanded one 5 (tmax 5
 µs). None of these moved the count: the controller's output bridges' edges at 1,
 10 or 100 ns (36,377 / 36,598 / 36,572 points); the landing bridge's edge at 1 ns
 or 1 µs (41,461 / 41,141 points on the whole 10 µs rise run); `trtol=20` (the same
-36,377 points); `itl4=40` (the same points and Newton iterations). `reltol=1e-3`,
+36,377 points: ngspice sets trtol to 1 in any deck with an XSPICE device, whatever
+`.option trtol` says; only `set xtrtol` changes it); `itl4=40` (the same points and
+Newton iterations). `reltol=1e-3`,
 `chgtol=1e-14` (with either reltol) and `method=trap` aborted in the bias (`xbias.xq1`,
 "timestep too small") within the first 88 µs;
 `reltol=1e-4` took 49,564 points. Each supply-profile run holds one enrolment, and
 its cost is that of the comparator's decisions.
 
-`./purse ramp --clock bench` on its own, mos_tt (one-off runs, 18 Dec, not reproduced
-by a committed command; the CLI's code is the same from 894f606 to b45debf):
-`tests/cases/ramp_slow_1ms.csv` **26.8 CPU-s** (b45debf, one other run beside it on
-the 8-core machine; its first try, at 5 µs, aborted at 264 µs; the second, at 1 µs,
-ran 3,787 points). `tests/cases/ramp_fast_10us_45ms.csv` (the enrolment as built,
-DEC_CYCLES 16; 894f606, a layout run and two other one-off runs beside it)
-**1,093 CPU-s**, over the 300 CPU-s aimed at:
-the first try (landing near the profile's corners, 5 µs) aborted at 4.0 ms, the
-second (every edge landed, 1 µs) ran 150,767 points: 1,756 periods, 41 points in a
-quiet one, and 231 periods with a comparator flip or a DAC step holding 81,892 of
-them (161 flips of `cmp`). Landing on every edge from the start at 5 µs (`ramp.simulate` with
-`windows=None`, alone on the idle machine, b45debf) ran through in its first try:
-116,531 points, 920 CPU-s, still three times the aim; the CLI's ladder is left as it is. Before the calibration loop reached the balance
-(issue 29) the same profile took 331 CPU-s and 22,841 points (commit 89fbb67, a
-campaign beside it): every trial then read the same decision, so the comparator
-never flipped.
+`./purse ramp --clock bench` on its own, mos_tt, every edge landed (18 Dec, the
+committed CLI after the landing change, run by
+`./purse ramp --clock bench --pwl tests/cases/<profile> --json <out> --quiet`, one
+other ngspice run beside it on the 8-core machine):
+`tests/cases/ramp_slow_1ms.csv` **47.2 CPU-s** (its first try, at 5 µs, aborted at
+829 µs in `xbias.xq1`; the second, at 1 µs, ran 3,007 points; 26.8 CPU-s before the
+change with 3,787 points, a first try that aborted at 264 µs, and another day's
+machine). `tests/cases/ramp_fast_10us_45ms.csv` (inside the enrolment as built,
+DEC_CYCLES 16) **975 CPU-s** in its first try, 90,767 points, more than three times
+the 300 CPU-s aimed at. The same profile before the change: 1,093 CPU-s (first try,
+landing only near the profile's corners, aborted at 4.0 ms; the second, every edge
+landed at 1 µs, 150,767 points), or 920 CPU-s and 116,531 points landing on every
+edge at 5 µs from the start (`ramp.simulate` with `windows=None`, alone on the idle
+machine of 17 Dec). Before the calibration loop reached the balance (issue 29) it took
+331 CPU-s and 22,841 points (commit 89fbb67): every trial then read the same decision,
+so the comparator never flipped.
+
+**Why 300 CPU-s for a 45 ms enrolment window is out of reach** with this block in
+ngspice: the run of 975 CPU-s above holds 161 flips of `cmp`, and the 12 µs after each
+(`cmp`'s edge, the glitch filter's level shifter, `good`'s edge 4 µs later, vddl's
+recovery) hold 48,546 of its 90,767 time points, 301 a flip. In the 10 ms A/B run of
+the landing section each accepted point cost 4.3 Newton iterations and each iteration
+2.45 ms, so the flips alone come to about 510 CPU-s. Their step is set by the
+truncation error at ngspice's trtol of 1 for XSPICE decks and reltol 3e-4, and every
+looser setting tried aborted at the first flip (88 µs, "timestep too small" in
+`xbias.xq1`, one-off runs of the first 3 ms, 18 Dec): `xtrtol` 2, 4 or 7 with the first
+option set; `xtrtol=7` with `chgtol=1e-16`, with `reltol=1e-4`, with `gmin=1e-11` or
+with `rshunt=1e9`; `xtrtol=3` with `reltol=1e-4 chgtol=1e-16`; `reltol=1e-3`;
+`chgtol=1e-14`; `abstol=1e-10 vntol=1e-5`. Two ran through the 3 ms and do not help:
+`xtrtol=2` with `cshunt=1e-14` (an edge 38.5 µs away: 10 fF on every node slows the
+comparator) and `xtrtol=2` with `reltol=1e-4 chgtol=1e-16` (9,413 points against
+6,202). `maxord=1` took 27,507. `method=trap` (with the 1 V landing swing) ran the 3 ms
+through with 6,061 points against 7,853 (18 % fewer Newton iterations) but aborted in
+the enrolment of earlier runs. Fewer flips would take a different enrolment sequence, not a bench setting.
 
 ## Noise at the comparison point (for the repeat reads)
 

@@ -169,11 +169,11 @@ Architecture: `docs/architecture.md`.
 | `bench_clock_equivalence/dips_2v85.csv` | cmp falls at 88.498 us against 90.458 us, good at 92.628 us against 94.571 us | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
 | `bench_clock_equivalence/dips_depths.csv` | no tight fixture (the full block's tight run aborts at 485.1 us: tight_fixture/dips_depths.csv) | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
 | `bench_clock_equivalence/ramp_fast_10us.csv` | cmp falls at 88.511 us against 83.348 us, good at 92.643 us against 87.462 us | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
-| `bench_clock_equivalence/ramp_fast_10us_800us.csv` | cmp falls at 88.511 us against 83.348 us, good at 92.643 us against 87.461 us; cmp rises at 518.448 us against 513.167 us | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
-| `bench_clock_equivalence/ramp_noise.csv` | good rises at 40.952 us against 39.915 us; cmp falls at 88.168 us against 90.453 us | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
+| `bench_clock_equivalence/ramp_fast_10us_800us.csv` | cmp falls at 88.511 us against 83.348 us, good at 92.643 us against 87.461 us; cmp rises at 518.445 us against 513.167 us | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
+| `bench_clock_equivalence/ramp_noise.csv` | good rises at 40.954 us against 39.915 us; cmp falls at 88.168 us against 90.453 us | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
 | `bench_clock_equivalence/ramp_nonmono.csv` | 17 events against the full block's 13; the first difference at event 13 | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
-| `bench_clock_equivalence/ramp_plateau_2v95.csv` | cmp and good rise at 1030.422 / 1030.716 us against 1028.326 / 1028.579 us | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
-| `bench_clock_equivalence/ramp_slow_1ms.csv` | cmp and good fall at 832.539 / 836.659 us against 830.815 / 834.904 us | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
+| `bench_clock_equivalence/ramp_plateau_2v95.csv` | cmp and good rise at 1030.425 / 1030.720 us against 1028.326 / 1028.579 us | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
+| `bench_clock_equivalence/ramp_slow_1ms.csv` | cmp and good fall at 832.539 / 836.658 us against 830.815 / 834.904 us | issue 28: with the calibration loop that reaches the balance (issue 29) the enrolment's first trial (applied on a clock edge) turns cmp and good low at about 85 us, so the event sequence now holds the clock's phase there: the bench clock's edges differ from the block's oscillator's by up to 5 us at the start of the enrolment (its first edge and first period are copied from the oscillator bench, the block's oscillator starts with its own bias and vddl settling); with the first design every trial read cmp = 1 at 3.3 V and hid it |
 | `model_vs_cosim/dips_depths.csv` | model good edges 19.72 us up, 480.07 us down, 486.19 us up, 585.05 us down, 606.19 us up; the block (bench clock) 20.40 us up, 609.81 us up | issue 30: the behavioural model (blocks/purse_sup3v3/views/purse_sup3v3.v) follows the trip, and the block does not: below the trip the block's power-good differs (its states below the trip are undefined); the model is held against the block once issue 30 defines them |
 
 ## Comparator noise (VDD-referred, 27 °C, trimmed code)
@@ -196,75 +196,75 @@ Untrimmed falling trip (mid code {8, 32}, 27 °C): mean 2.9832 V, σ 50.9 mV (1.
 
 | bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | simulated ms per CPU-s | CPU-s per simulated ms | option set |
 |---|---|---|---|---|---|---|---|---|
-| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 174 | 174 | 0.00459 | 218 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 124 | 124 | 0.00644 | 155 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 176 | 176 | 0.00456 | 219 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8920 | – | 92 | 0.009904 | 101 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ff | 0.689 | 8503 | – | 84 | 0.008226 | 122 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6785 | – | 61 | 0.01479 | 67.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ss | 0.801 | 8826 | – | 77 | 0.01039 | 96.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_tt | 0.908 | 8395 | – | 76 | 0.01195 | 83.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8767 | – | 77 | 0.00938 | 107 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10us (bench clock) | mos_ff | 13 | 53691 | – | 463 | 0.02809 | 35.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 52542 | – | 456 | 0.03585 | 27.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_ss | 20.1 | 37837 | – | 314 | 0.06412 | 15.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 23053 | – | 177 | 0.1122 | 8.91 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_tt | 16.2 | 45912 | – | 412 | 0.03943 | 25.4 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_tt | 18 | 23243 | – | 160 | 0.1123 | 8.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 207 | 207 | 0.00386 | 259 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 150 | 150 | 0.00535 | 187 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 183 | 183 | 0.00438 | 228 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8209 | – | 87 | 0.01048 | 95.5 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ff | 0.689 | 7949 | – | 89 | 0.007771 | 129 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6366 | – | 65 | 0.01406 | 71.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ss | 0.801 | 11475 | – | 162 | 0.004957 | 202 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_tt | 0.908 | 7830 | – | 84 | 0.01076 | 92.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8318 | – | 99 | 0.007319 | 137 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10us (bench clock) | mos_ff | 13 | 49135 | – | 496 | 0.02623 | 38.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 42111 | – | 473 | 0.03459 | 28.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_ss | 20.1 | 33764 | – | 317 | 0.06359 | 15.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 16767 | – | 155 | 0.1283 | 7.79 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41682 | – | 412 | 0.03947 | 25.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_tt | 18 | 16856 | – | 157 | 0.1145 | 8.73 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
 
-CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 87 CPU-minutes in all:
+CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 90 CPU-minutes in all:
 
 | bench | CPU (s) |
 |---|---|
-| dc_mos_ff.json | 97 |
-| dc_mos_ss.json | 136 |
-| dc_mos_tt.json | 84 |
-| die000.json | 31 |
-| die001.json | 34 |
-| die002.json | 43 |
-| die003.json | 41 |
-| die004.json | 42 |
-| die005.json | 33 |
-| die006.json | 26 |
-| die007.json | 24 |
-| die008.json | 28 |
-| die009.json | 29 |
-| die010.json | 22 |
-| die011.json | 22 |
-| die012.json | 16 |
-| die013.json | 27 |
-| die014.json | 39 |
-| die015.json | 30 |
-| die016.json | 25 |
-| die017.json | 20 |
-| die018.json | 33 |
+| dc_mos_ff.json | 90 |
+| dc_mos_ss.json | 126 |
+| dc_mos_tt.json | 75 |
+| die000.json | 28 |
+| die001.json | 32 |
+| die002.json | 40 |
+| die003.json | 37 |
+| die004.json | 44 |
+| die005.json | 39 |
+| die006.json | 31 |
+| die007.json | 28 |
+| die008.json | 33 |
+| die009.json | 34 |
+| die010.json | 24 |
+| die011.json | 26 |
+| die012.json | 18 |
+| die013.json | 32 |
+| die014.json | 47 |
+| die015.json | 36 |
+| die016.json | 33 |
+| die017.json | 23 |
+| die018.json | 38 |
 | die019.json | 30 |
-| equiv_dips_2v85_mos_tt.json | 52 |
-| equiv_dips_depths_mos_tt.json | 75 |
-| equiv_ramp_fast_10us_800us_mos_tt.json | 35 |
-| equiv_ramp_fast_10us_mos_tt.json | 27 |
-| equiv_ramp_noise_mos_tt.json | 61 |
-| equiv_ramp_nonmono_mos_tt.json | 54 |
-| equiv_ramp_plateau_2v95_mos_tt.json | 54 |
-| equiv_ramp_slow_1ms_mos_tt.json | 31 |
-| fault bg_ratio | 3 |
+| equiv_dips_2v85_mos_tt.json | 48 |
+| equiv_dips_depths_mos_tt.json | 83 |
+| equiv_ramp_fast_10us_800us_mos_tt.json | 39 |
+| equiv_ramp_fast_10us_mos_tt.json | 30 |
+| equiv_ramp_noise_mos_tt.json | 67 |
+| equiv_ramp_nonmono_mos_tt.json | 52 |
+| equiv_ramp_plateau_2v95_mos_tt.json | 26 |
+| equiv_ramp_slow_1ms_mos_tt.json | 26 |
+| fault bg_ratio | 2 |
 | fault clean | 20 |
-| fault dac_short_cell | 12 |
+| fault dac_short_cell | 11 |
 | full_mos_ff.json | 190 |
 | full_mos_ss.json | 357 |
 | full_mos_tt.json | 182 |
 | osc_mos_ff.json | 73 |
 | osc_mos_ss.json | 55 |
 | osc_mos_tt.json | 65 |
-| startup_mos_ff.json | 174 |
-| startup_mos_ss.json | 124 |
-| startup_mos_tt.json | 176 |
+| startup_mos_ff.json | 208 |
+| startup_mos_ss.json | 150 |
+| startup_mos_tt.json | 183 |
 | supply_glitch_mos_ff.json | 176 |
-| supply_glitch_mos_ss.json | 139 |
-| supply_glitch_mos_tt.json | 154 |
-| supply_rise_mos_ff.json | 920 |
-| supply_rise_mos_ss.json | 492 |
-| supply_rise_mos_tt.json | 582 |
+| supply_glitch_mos_ss.json | 227 |
+| supply_glitch_mos_tt.json | 185 |
+| supply_rise_mos_ff.json | 970 |
+| supply_rise_mos_ss.json | 473 |
+| supply_rise_mos_tt.json | 570 |
 
 
 ## Layout
