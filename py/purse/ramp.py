@@ -525,15 +525,15 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
     tmaxes = list(tmax) if isinstance(tmax, (list, tuple)) else [tmax]
     tries = [(tmaxes[0], sets[0])] + [(tm, o) for tm in tmaxes[1:] for o in sets] if len(tmaxes) > 1 \
         else [(tmaxes[0], o) for o in sets]
-    # windows: where the bench clock is landed on, in every try (None: every edge)
-    wins = [None if windows is None else list(windows)] * len(tries)
+    # windows: where the bench clock is landed on, the same in every try (None: every edge)
+    win = None if windows is None else list(windows)
+    win_deck = None if win is None else [(a - profile[0][0], b - profile[0][0]) for a, b in win]
     failed = []
     runtime = cpu = 0.0
     for k, (tm, opts) in enumerate(tries):
-        win = wins[k]
         text = deck_text(so, profile, corner, temp, hb, name=name, tmax=tm, options=opts,
                          ctrl_good=ctrl_good, clock=clk,
-                         windows=None if win is None else [(a - profile[0][0], b - profile[0][0]) for a, b in win])
+                         windows=win_deck)
         try:
             meas, rt, c = run_deck(text, workdir, name, span, progress=progress)
             runtime += rt
