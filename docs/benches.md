@@ -507,7 +507,18 @@ start-up 7.9, equivalence 6.4, DC 5.3, oscillator 3.2, faults 0.6. The same mach
 has taken up to 1.77 times a run's CPU time for the same time points on other days
 (134.3 CPU-minutes for the run of 1d153c1, 238.1 for that of 894f606): at that, this
 run would take about 219 CPU-minutes, over the budget; it is met on the day measured,
-not with a margin for such days.
+not with a margin for such days. The clean-clone `.ci/run` of commit 8a03047 (the
+bench clock's 1 µV landing marker; the same way): green, 21.4 min wall, **128.0
+CPU-minutes** (7,589 s user + 94 s system); the same 297 tests, none skipped; the
+campaign 87.1: supply-profile benches 39.8 (rise 549 / 447 / 839 CPU-s at mos_tt / ss /
+ff with 41,682 / 33,764 / 49,135 points in the 10 µs rise and 16,856 / 16,767 /
+42,111 in the 10 ms one, glitch 180 / 215 / 157), full-block transients 11.6, dies
+10.2, start-up 8.2, equivalence 6.2, DC 6.1, oscillator 4.6, faults 0.6. Start-up, whose
+deck did not change, took 162 / 151 / 177 CPU-s against 176 / 124 / 174 in the run of
+b45debf: the day's factor, not the change. The glitch bench at mos_ss took more: its
+second dip train's first option set now aborts at 177 µs ("timestep too small" in
+`xbg.xq1`) and the train runs again at `reltol=1e-4` (11,475 points against 8,826),
+every row the same. The datasheet is written from this run's campaign.
 
 Where a co-simulated enrolment's time goes (one-off runs, mos_tt, the controller
 at DEC_CYCLES 1, reltol 3e-4 with `cshunt`, the first 6.5 ms of the 10 µs ramp: 36,377
@@ -559,9 +570,10 @@ with `rshunt=1e9`; `xtrtol=3` with `reltol=1e-4 chgtol=1e-16`; `reltol=1e-3`;
 `chgtol=1e-14`; `abstol=1e-10 vntol=1e-5`. Two ran through the 3 ms and do not help:
 `xtrtol=2` with `cshunt=1e-14` (an edge 38.5 µs away: 10 fF on every node slows the
 comparator) and `xtrtol=2` with `reltol=1e-4 chgtol=1e-16` (9,413 points against
-6,202). `maxord=1` took 27,507. `method=trap` (with the 1 V landing swing) ran the 3 ms
-through with 6,061 points against 7,853 (18 % fewer Newton iterations) but aborted in
-the enrolment of earlier runs. Fewer flips would take a different enrolment sequence, not a bench setting.
+6,202). `maxord=1` took 27,507. `method=trap` with the 1 V landing swing ran the 3 ms
+through with 6,061 points against 7,853 (18 % fewer Newton iterations); with the 1 µV
+marker it aborted at the first flip (88 µs, in `xbg.xq1`), as it had in the enrolment
+of earlier runs. Fewer flips would take a different enrolment sequence, not a bench setting.
 
 ## Noise at the comparison point (for the repeat reads)
 

@@ -196,75 +196,75 @@ Untrimmed falling trip (mid code {8, 32}, 27 °C): mean 2.9832 V, σ 50.9 mV (1.
 
 | bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | simulated ms per CPU-s | CPU-s per simulated ms | option set |
 |---|---|---|---|---|---|---|---|---|
-| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 207 | 207 | 0.00386 | 259 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 150 | 150 | 0.00535 | 187 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 183 | 183 | 0.00438 | 228 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8209 | – | 87 | 0.01048 | 95.5 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ff | 0.689 | 7949 | – | 89 | 0.007771 | 129 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6366 | – | 65 | 0.01406 | 71.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ss | 0.801 | 11475 | – | 162 | 0.004957 | 202 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_tt | 0.908 | 7830 | – | 84 | 0.01076 | 92.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8318 | – | 99 | 0.007319 | 137 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10us (bench clock) | mos_ff | 13 | 49135 | – | 496 | 0.02623 | 38.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 42111 | – | 473 | 0.03459 | 28.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_ss | 20.1 | 33764 | – | 317 | 0.06359 | 15.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 16767 | – | 155 | 0.1283 | 7.79 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41682 | – | 412 | 0.03947 | 25.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_tt | 18 | 16856 | – | 157 | 0.1145 | 8.73 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 176 | 176 | 0.00453 | 221 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 151 | 151 | 0.00529 | 189 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 162 | 162 | 0.00493 | 203 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8209 | – | 74 | 0.01226 | 81.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ff | 0.689 | 7949 | – | 82 | 0.008386 | 119 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6366 | – | 72 | 0.01263 | 79.2 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ss | 0.801 | 11475 | – | 143 | 0.005617 | 178 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_tt | 0.908 | 7830 | – | 90 | 0.01006 | 99.4 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8318 | – | 89 | 0.008185 | 122 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10us (bench clock) | mos_ff | 13 | 49135 | – | 449 | 0.02898 | 34.5 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 42111 | – | 389 | 0.04203 | 23.8 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_ss | 20.1 | 33764 | – | 308 | 0.06532 | 15.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 16767 | – | 138 | 0.1441 | 6.94 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41682 | – | 402 | 0.04038 | 24.8 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_tt | 18 | 16856 | – | 135 | 0.133 | 7.52 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
 
-CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 90 CPU-minutes in all:
+CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 87 CPU-minutes in all:
 
 | bench | CPU (s) |
 |---|---|
-| dc_mos_ff.json | 90 |
-| dc_mos_ss.json | 126 |
-| dc_mos_tt.json | 75 |
-| die000.json | 28 |
-| die001.json | 32 |
-| die002.json | 40 |
-| die003.json | 37 |
+| dc_mos_ff.json | 105 |
+| dc_mos_ss.json | 158 |
+| dc_mos_tt.json | 102 |
+| die000.json | 29 |
+| die001.json | 34 |
+| die002.json | 45 |
+| die003.json | 38 |
 | die004.json | 44 |
-| die005.json | 39 |
-| die006.json | 31 |
-| die007.json | 28 |
-| die008.json | 33 |
-| die009.json | 34 |
-| die010.json | 24 |
-| die011.json | 26 |
-| die012.json | 18 |
-| die013.json | 32 |
-| die014.json | 47 |
-| die015.json | 36 |
-| die016.json | 33 |
-| die017.json | 23 |
-| die018.json | 38 |
-| die019.json | 30 |
-| equiv_dips_2v85_mos_tt.json | 48 |
-| equiv_dips_depths_mos_tt.json | 83 |
-| equiv_ramp_fast_10us_800us_mos_tt.json | 39 |
-| equiv_ramp_fast_10us_mos_tt.json | 30 |
-| equiv_ramp_noise_mos_tt.json | 67 |
-| equiv_ramp_nonmono_mos_tt.json | 52 |
+| die005.json | 34 |
+| die006.json | 28 |
+| die007.json | 24 |
+| die008.json | 29 |
+| die009.json | 29 |
+| die010.json | 22 |
+| die011.json | 23 |
+| die012.json | 16 |
+| die013.json | 29 |
+| die014.json | 42 |
+| die015.json | 33 |
+| die016.json | 26 |
+| die017.json | 21 |
+| die018.json | 35 |
+| die019.json | 31 |
+| equiv_dips_2v85_mos_tt.json | 45 |
+| equiv_dips_depths_mos_tt.json | 97 |
+| equiv_ramp_fast_10us_800us_mos_tt.json | 38 |
+| equiv_ramp_fast_10us_mos_tt.json | 37 |
+| equiv_ramp_noise_mos_tt.json | 60 |
+| equiv_ramp_nonmono_mos_tt.json | 47 |
 | equiv_ramp_plateau_2v95_mos_tt.json | 26 |
-| equiv_ramp_slow_1ms_mos_tt.json | 26 |
-| fault bg_ratio | 2 |
-| fault clean | 20 |
-| fault dac_short_cell | 11 |
-| full_mos_ff.json | 190 |
-| full_mos_ss.json | 357 |
-| full_mos_tt.json | 182 |
-| osc_mos_ff.json | 73 |
-| osc_mos_ss.json | 55 |
-| osc_mos_tt.json | 65 |
-| startup_mos_ff.json | 208 |
-| startup_mos_ss.json | 150 |
-| startup_mos_tt.json | 183 |
-| supply_glitch_mos_ff.json | 176 |
-| supply_glitch_mos_ss.json | 227 |
-| supply_glitch_mos_tt.json | 185 |
-| supply_rise_mos_ff.json | 970 |
-| supply_rise_mos_ss.json | 473 |
-| supply_rise_mos_tt.json | 570 |
+| equiv_ramp_slow_1ms_mos_tt.json | 22 |
+| fault bg_ratio | 3 |
+| fault clean | 19 |
+| fault dac_short_cell | 12 |
+| full_mos_ff.json | 184 |
+| full_mos_ss.json | 341 |
+| full_mos_tt.json | 170 |
+| osc_mos_ff.json | 104 |
+| osc_mos_ss.json | 76 |
+| osc_mos_tt.json | 93 |
+| startup_mos_ff.json | 177 |
+| startup_mos_ss.json | 151 |
+| startup_mos_tt.json | 162 |
+| supply_glitch_mos_ff.json | 157 |
+| supply_glitch_mos_ss.json | 215 |
+| supply_glitch_mos_tt.json | 180 |
+| supply_rise_mos_ff.json | 839 |
+| supply_rise_mos_ss.json | 447 |
+| supply_rise_mos_tt.json | 549 |
 
 
 ## Layout
