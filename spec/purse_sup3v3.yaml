@@ -17,7 +17,7 @@ block: purse_sup3v3
 version: 1
 hand_analysis: docs/hand_analysis.md
 
-units: [V, mV, uA, us, ms, "%", bit, frac]
+units: [V, mV, uA, us, ms, "%", bit, frac, LSB]
 
 # Corners are named exactly as the kit names the MOS section; each binds the
 # HBT, resistor and capacitor sections and the nominal temperature. Rows that
@@ -371,7 +371,7 @@ rows:
     typ: null
     max: 3.0575
     conditions: "falling trip (closed-loop op) of the enrolment state with one pedestal cell at fine 48, cal_n = 0 (unit and fine currents 16/7 times their trim value) and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature; limit = trip_rise min, the lowest supply an enrolment starts at"
-    corners: [mos_tt, mos_ss, mos_ff]
+    corners: [mos_tt, mos_ss, mos_ff, mc_die]
     optional_corners: [mos_sf, mos_fs]
     derivation: H14
     target: null
@@ -386,8 +386,38 @@ rows:
     typ: null
     max: null
     conditions: "falling trip (closed-loop op) of the enrolment state with the full pedestal (the 12 cells of the other groups) at fine 48, cal_n = 0 and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature; limit = the highest operating supply"
-    corners: [mos_tt, mos_ss, mos_ff]
+    corners: [mos_tt, mos_ss, mos_ff, mc_die]
     optional_corners: [mos_sf, mos_fs]
+    derivation: H14
+    target: null
+    paper: null
+    revised: null
+
+  enrol_code_diff:
+    description: "agreement of a die's enrolment, run through the controller at transistor level, with the same die's codes found by operating points: the largest |code (co-simulation) - code (DC method)| over the 16 cells"
+    unit: LSB
+    resolution: 1
+    min: null
+    typ: 0
+    max: 1
+    conditions: "per Monte Carlo die (base seed 1: dies 0 and 1 in CI), VDD 3.3 V, 27 C; co-simulation: the analog top at transistor level with the controller RTL in d_cosim (DEC_CYCLES 16), bench clock of mos_tt, the ID read through the serial port; DC method: closed-loop operating points of the core (VDD servoed to the comparator's threshold), each state's cmp = 1 when its falling trip is below 3.3 V, the controller's searches run on those decisions"
+    corners: [mc_die]
+    optional_corners: []
+    derivation: H14
+    target: null
+    paper: null
+    revised: null
+
+  enrol_code_vdd:
+    description: "supply dependence of a die's codes: the largest |code at VDD - code at 3.3 V| over the 16 cells, at VDD 3.15 V and 3.6 V"
+    unit: LSB
+    resolution: 1
+    min: null
+    typ: 0
+    max: 1
+    conditions: "per Monte Carlo die and supply (base seed 1, die 0), 27 C; the method is named in each record: CI by the DC method of enrol_code_diff at both supplies, make also by the co-simulated enrolment at both supplies"
+    corners: [mc_die]
+    optional_corners: []
     derivation: H14
     target: null
     paper: null

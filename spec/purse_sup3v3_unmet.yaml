@@ -33,10 +33,13 @@ unmet:
   - {row: ramp_rise_slow, corner: mos_ss, measured: 0.01, why: "issue 30: on the 10 ms ramp (the CI form) a false power-good far below the trip starts the enrolment and the stretch count, and rst_n is released 163 periods after good's last rise (at VDD 2.71 V, inside the enrolment) instead of 300 (short campaign, supply_rise_mos_ss); the slowest correct ramp tested is the 10 us one"}
   - {row: ramp_rise_slow, corner: mos_ff, measured: 10, why: "the CI form tests a 10 ms ramp (correct here); the 100 ms ramp the row asks for runs in the full form (make) only: at the 10 ms ramp's cost (about 28,000 time points) it would take some ten times that"}
   - {row: glitch_filter_time, corner: mos_ss, measured: 21.6667, why: "issue 30: at mos_ss -40 C a 20 us dip to 2.85 V is ignored and a 23.3 us one caught (short campaign, supply_glitch_mos_ss): the bandgap comparator's fall after the step is slower than the row allows"}
-  - {row: fingerprint_bits, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: not enrolled at transistor level yet; its reach is now measured in DC, the full enrolment of two dies through the RTL and its comparison with a DC method are still to come)"}
-  - {row: hd_inter, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: not enrolled at transistor level yet; its reach is now measured in DC, the full enrolment of two dies through the RTL and its comparison with a DC method are still to come)"}
-  - {row: hd_repeat, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: not enrolled at transistor level yet; its reach is now measured in DC, the full enrolment of two dies through the RTL and its comparison with a DC method are still to come)"}
-  - {row: bit_bias, corner: mc_die, measured: not measured, why: "issue 31: no Monte Carlo die is enrolled at transistor level yet (and issue 29: not enrolled at transistor level yet; its reach is now measured in DC, the full enrolment of two dies through the RTL and its comparison with a DC method are still to come)"}
+  - {row: fingerprint_bits, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
+  - {row: hd_inter, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
+  - {row: hd_repeat, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
+  - {row: bit_bias, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
+  - {row: enrol_vdd_range_lo, corner: mc_die, measured: not measured, why: "the Monte Carlo campaign (20 dies in CI, 60 in make) trims each die and measures its trip, not the enrolment's reach: the reach states' closed-loop ops (8 a die at 27 C, some 25 CPU-s) are not run on the dies, for the CI CPU budget; measured at the process corners only. The enrolled dies' pedestal searches end inside 1..11 (enrol bench, base seed 1: dies 0 and 1 at 3.3 V j = 3..6; die 0 at 3.15 and 3.6 V j = 3..8, one-off runs of 18 Dec), which brackets the balance there but does not give the range's ends"}
+  - {row: enrol_vdd_range_hi, corner: mc_die, measured: not measured, why: "the Monte Carlo campaign (20 dies in CI, 60 in make) trims each die and measures its trip, not the enrolment's reach: the reach states' closed-loop ops (8 a die at 27 C, some 25 CPU-s) are not run on the dies, for the CI CPU budget; measured at the process corners only. The enrolled dies' pedestal searches end inside 1..11 (enrol bench, base seed 1: dies 0 and 1 at 3.3 V j = 3..6; die 0 at 3.15 and 3.6 V j = 3..8, one-off runs of 18 Dec), which brackets the balance there but does not give the range's ends"}
+  - {row: enrol_code_vdd, corner: mc_die, measured: not measured, why: "the short campaign (CI) does not enrol at 3.15 and 3.6 V: a DC run is about 290 CPU-s and a co-simulated enrolment 870-1,550, over the CPU budget with the rest; make (the full form) runs both methods on die 0 of base seed 1. One-off runs of enrol.py (18 Dec, docs/benches.md): 2 LSB at 3.15 V by both methods, in cell 10 alone, whose search ends at f = 0 at every supply (the cell's current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, whose code follows the three other cells of its group as the pedestal moves with VDD); every other cell within 1 LSB at 3.15 and 3.6 V"}
   - {row: trip_fall, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: trip_fall, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: trip_fall, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
@@ -110,7 +113,6 @@ not_built:
   - {item: purse_mon1v2, kind: block, built_when: {file: spec/purse_mon1v2.yaml}, why: "the next release: a 1.2 V core-rail monitor; no spec, netlist, layout or views yet"}
   - {item: liberty, kind: view, built_when: {file: blocks/purse_sup3v3/views/*.lib}, why: "issue 33: no Liberty view of the block's digital pins (rst_n, good, the serial port), so no entry of one is compared with a simulation"}
   - {item: repeat_read_trnoise, kind: bench, built_when: {file: blocks/purse_sup3v3/bench/repeat_read/*}, why: "issue 31: the repeat-read bench (trnoise on the comparator input sized from the .noise analysis of the same die) does not exist; only the noise figure that would size it is measured"}
-  - {item: enrol_two_dies, kind: bench, built_when: {file: blocks/purse_sup3v3/bench/enrol/*}, why: "issue 29: no bench enrols a Monte Carlo die through the RTL in d_cosim on the transistor-level analog top and reads its ID through the serial port; the codes are not compared with a DC method, and no die is enrolled at 3.15 and 3.6 V"}
   - {item: plain_binary, kind: fault, built_when: {file: tests/faults/plain_binary*}, why: "issues 31 and 32: plain binary instead of modified Gray exists only as an ENCODING switch in the RTL, and no fingerprint row is measured that could catch it (hd_inter, bit_bias); it must be a patch on a copy that a fingerprint row fails"}
   - {item: bg_ratio, kind: fault, built_when: {file: tests/faults/bg_ratio*}, why: "issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/"}
   - {item: dac_short_cell, kind: fault, built_when: {file: tests/faults/dac_short_cell*}, why: "issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/"}

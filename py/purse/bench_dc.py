@@ -121,9 +121,10 @@ def _with_retries(analysis, vce_lines, n_hbt, vb0):
     return "\n".join(out + [vce_lines, vce_update(n_hbt)])
 
 
-def _trips():
-    """tt = v(vdd) where o1 is inside its linear range, else 0 (no trip)."""
-    return "\n".join(["let tv = v(vdd)", f"let ov = v({O1})",
+def _trips(o1=O1):
+    """tt = v(vdd) where o1 (the comparator's second stage, node o1) is inside its linear range,
+    else 0 (no trip)."""
+    return "\n".join(["let tv = v(vdd)", f"let ov = v({o1})",
                       f"let ok = (ov gt {O1_MIN}) and (ov lt tv - {O1_MIN})", "let tt = tv * ok"])
 
 

@@ -19,6 +19,7 @@ in the merged results ("failed"); nothing downstream runs it again.
 """
 import argparse
 import glob
+import importlib.util
 import json
 import os
 import resource
@@ -36,6 +37,13 @@ SHORT_CORNERS = ("mos_tt", "mos_ss", "mos_ff")
 FULL_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 MC_SEED = 1
 MC_DIES = {"short": 20, "full": 60}
+# The enrolment of Monte Carlo dies of base seed MC_SEED at transistor level and by the DC method
+# (blocks/purse_sup3v3/bench/enrol): (method, die, VDD). The short form holds the two co-simulated
+# dies at 3.3 V and their DC codes; the full form also enrols die 0 at 3.15 and 3.6 V both ways
+# (each co-simulation is some 870-1,550 CPU-s, a DC run some 290).
+ENROL = os.path.join(ROOT, "blocks", BLOCK, "bench", "enrol", "enrol.py")
+ENROL_SHORT = [("cosim", 0, 3.3), ("cosim", 1, 3.3), ("dc", 0, 3.3), ("dc", 1, 3.3)]
+ENROL_FULL = ENROL_SHORT + [(m, 0, v) for m in ("cosim", "dc") for v in (3.15, 3.6)]
 
 
 def out_dir(full):
@@ -47,7 +55,8 @@ DEPS = {"dc": ["bench_dc.py"], "full": ["bench_full.py"], "die": ["bench_dc.py",
         "mc": ["bench_dc.py", "bench_mc.py"], "fault": ["bench_dc.py", "faults.py"],
         "startup": ["bench_startup.py", "bench_ramp.py", "ramp.py", "cosim.py"], "osc": ["bench_osc.py"],
         "supply": ["bench_ramp.py", "ramp.py", "cosim.py", "bench_osc.py"],
-        "equiv": ["cosim_equiv.py", "ramp.py", "cosim.py", "bench_osc.py"]}
+        "equiv": ["cosim_equiv.py", "ramp.py", "cosim.py", "bench_osc.py"],
+        "enrol": ["ramp.py", "cosim.py", "bench_osc.py", "bench_dc.py", "bench_ramp.py", "characterise.py"]}
 
 
 def inputs_mtime(kind):
@@ -55,11 +64,14 @@ def inputs_mtime(kind):
              + [os.path.join(ROOT, "py", "purse", f) for f in COMMON + DEPS[kind]])
     if kind == "full":
         files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "full", "*"))
-    if kind in ("osc", "supply", "equiv"):          # the bench clock copies the oscillator bench
+    if kind == "enrol":
+        files += glob.glob(os.path.join(os.path.dirname(ENROL), "*")) + [os.path.join(ROOT, "blocks", BLOCK, "rtl",
+                                                                                      "mgray_table.json")]
+    if kind in ("osc", "supply", "equiv", "enrol"):          # the bench clock copies the oscillator bench
         files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "osc", "*"))
     if kind == "equiv":
         files += glob.glob(os.path.join(ROOT, "tests", "cases", "*.csv"))
-    if kind in ("startup", "supply", "equiv"):
+    if kind in ("startup", "supply", "equiv", "enrol"):
         files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "rtl", "*.v*"))
     if kind == "startup":
         files.append(bench_startup.CASE)
@@ -117,6 +129,39 @@ def _equiv(profile, od):
     return cosim_equiv.run_bench(profile, od)
 
 
+def enrol_module():
+    """The enrolment bench (a file of the block's, not a module of this package)."""
+    spec = importlib.util.spec_from_file_location("purse_sup3v3_enrol", ENROL)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def enrol_path(od, method, k, vdd):
+    return os.path.join(od, f"enrol_{method}_s{MC_SEED}_d{k:03d}_{vdd:g}V".replace(".", "v") + ".json")
+
+
+def _enrol(method, k, vdd, od):
+    mod = enrol_module()
+    # one process per bench in the pool: the DC method's four groups run one after the other
+    return mod.cosim(MC_SEED, k, vdd, od) if method == "cosim" else mod.dc(MC_SEED, k, vdd, od, jobs=1)
+
+
+def _enrol_same(od):
+    return enrol_module().same_die(MC_SEED, 0, od)
+
+
+def enrol_report(full, log=print):
+    """enrol_report.json: the enrolment rows and the code-by-code comparison, from the bench results."""
+    od = out_dir(full)
+    runs = ENROL_FULL if full else ENROL_SHORT
+    res = {(m, k, v): json.load(open(enrol_path(od, m, k, v))) for m, k, v in runs}
+    meas, text = enrol_module().report(res)
+    for line in text:
+        log("enrol: " + line)
+    return characterise.write_json(os.path.join(od, "enrol_report.json"), {"measurements": meas, "table": text})
+
+
 def _die(k):
     return bench_mc.run_die(MC_SEED, k)
 
@@ -141,6 +186,9 @@ def tasks(full):
         t.append((bench_osc.out_path(c, od), _osc, (c, od)))
         for b in bench_ramp.BENCHES:
             t.append((bench_ramp.out_path(b, c, od), _supply, (b, c, od, full)))
+    for m, k, v in ENROL_FULL if full else ENROL_SHORT:
+        t.append((enrol_path(od, m, k, v), _enrol, (m, k, v, od)))
+    t.append((os.path.join(od, f"enrol_same_s{MC_SEED}_d000.json"), _enrol_same, (od,)))
     if not full:                 # the bench clock held against the full block (tests/test_cosim_equiv.py)
         for prof in cosim_equiv.profiles():
             t.append((cosim_equiv.bench_path(prof, od), _equiv, (prof, od)))
@@ -159,7 +207,7 @@ def tasks(full):
 # temperature sweeps, V_CE, noise: ~10-15 min of one core), the full-block transients (up to
 # ~18 min at mos_ss), the clean fault run (a trim search), the dies (2-12 min each), then the
 # co-simulated start-ups and the mid-code faults (2-4 min).
-_ORDER = {"osc": -1, "supply": 0, "dc": 0, "full": 1, "equiv": 1, "clean": 2, "die": 3, "startup": 4}
+_ORDER = {"osc": -1, "enrol": -0.5, "supply": 0, "dc": 0, "full": 1, "equiv": 1, "clean": 2, "die": 3, "startup": 4}
 
 
 def _rank(path):
@@ -217,7 +265,8 @@ def run(full=False, jobs=None, log=print):
             for phase in phases:
                 futs = {}
                 for p, fn, a in phase:
-                    corner = a[1] if fn is _supply else cosim_equiv.CORNER if fn is _equiv else None
+                    corner = (a[1] if fn is _supply else cosim_equiv.CORNER if fn is _equiv
+                              else enrol_module().CORNER if fn is _enrol and a[0] == "cosim" else None)
                     if corner in osc_failed:
                         failed.append(_label(p))
                         log(f"campaign: {_label(p)} not run: the oscillator bench of {corner} failed")
@@ -242,6 +291,13 @@ def run(full=False, jobs=None, log=print):
     if not fresh(mc):            # every die is done (or failed): collect them
         _, _, err = bench_mc.run(MC_DIES["full" if full else "short"], MC_SEED, 1, od, log=lambda s: None)
         failed += [f"die {k}" for k in err]
+    runs = ENROL_FULL if full else ENROL_SHORT
+    if all(os.path.isfile(enrol_path(od, m, k, v)) for m, k, v in runs):
+        try:
+            enrol_report(full, log)
+        except (ValueError, KeyError) as e:
+            failed.append("enrol report")
+            log(f"campaign: enrol report FAILED: {e}")
     spec = specmod.load(bench_dc.SPEC)
     res = characterise.merge(spec, od)
     res["failed"] = failed
@@ -267,7 +323,9 @@ def results(full=False):
     files = ([os.path.join(od, f"{k}_{c}.json") for c in corners for k in ("dc", "full", "startup", "osc")]
              + [bench_ramp.out_path(b, c, od) for c in corners for b in bench_ramp.BENCHES]
              + ([cosim_equiv.bench_path(p, od) for p in cosim_equiv.profiles()] if not full else [])
-             + [os.path.join(od, "mc_trip.json")])
+             + [os.path.join(od, "mc_trip.json"), os.path.join(od, "enrol_report.json"),
+                os.path.join(od, f"enrol_same_s{MC_SEED}_d000.json")]
+             + [enrol_path(od, m, k, v) for m, k, v in (ENROL_FULL if full else ENROL_SHORT)])
     if not full:
         from . import faults
         files += [os.path.join(faults.OUT, n, "results.json") for n in ["clean"] + list(faults.CIRCUIT)]

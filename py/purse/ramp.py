@@ -117,6 +117,8 @@ OPTIONS = TIGHT
 LOGIC = ["por_n", "good", "cmp", "rst_rel", "id_valid_l", "hyst_dis", "osc_en"]
 CLOCKS = ("osc", "bench")
 EVENT_SIGNALS = ["rst_n", "rst_rel", "good", "cmp", "por_n", "id_valid"]
+# the pad-side inputs held at 0 V; a bench that drives one (a serial read) gives its own line
+PADS = {"tm_trim": "Vtm tm_trim 0 0", "scs_n": "Vcs scs_n 0 0", "sclk": "Vck sclk 0 0", "sdi": "Vdi sdi 0 0"}
 
 
 class InputError(Exception):
@@ -218,10 +220,7 @@ DECK = """* purse ramp: purse_sup3v3_ana + controller (d_cosim) on a supply prof
 {OPTIONS}
 * bench-only: ideal supply and pad-side sources
 VDD vdd 0 PWL({VDD_PWL})
-Vtm tm_trim 0 0
-Vcs scs_n 0 0
-Vck sclk 0 0
-Vdi sdi 0 0
+{PADS}
 Cload rst_n 0 {CLOAD}
 * bench-only: the controller's async reset is edge-triggered in simulation
 * (always @(negedge por_n)); por_n is low from t = 0, so without a falling edge
@@ -247,7 +246,7 @@ save {SAVES}
 tran {TSTEP} {TSTOP} 0 {TMAX} uic
 {VCE_LETS}
 {VCE_MEAS}
-wrdata {NAME}.dat v(vdd) v(rst_n) {LOGIC_VECS} v(vddl) {CLK_VEC} i(VDD)
+wrdata {NAME}.dat v(vdd) v(rst_n) {LOGIC_VECS} v(vddl) {CLK_VEC} {EXTRA_VECS} i(VDD)
 let npts = length(time)
 echo "MEAS npts=$&npts"
 .endc
@@ -321,12 +320,16 @@ def bench_clock_text(clk, name="ctrl", windows=None):
 
 
 def deck_text(so, profile, corner, temp, hb, name="ramp", tmax=None, cload="1p", options=OPTIONS,
-               ctrl_good="good", clock=None, windows=None):
+               ctrl_good="good", clock=None, windows=None, pads=None, vecs=()):
     """Deck text.  ctrl_good: the net on the controller's `good` input (a bench
     may tie it to `0` to keep the controller out of its enrolment).  clock: None
     (the block's own oscillator clocks the controller) or the bench clock's
-    parameters (bench_clock_text)."""
+    parameters (bench_clock_text). pads: element lines replacing those of PADS by pad name
+    (e.g. a serial read's PWL sources); vecs: further vectors written to the waveform file."""
     bench = clock is not None
+    pad_lines = dict(PADS, **(pads or {}))
+    if set(pad_lines) != set(PADS):
+        raise InputError(f"pads {sorted(set(pad_lines) - set(PADS))}: not pad-side inputs ({', '.join(PADS)})")
     nets = {"clk": "bck_clk" if bench else "clk", "por_n": "por_ctl", "good": ctrl_good, "cmp": "cmp",
             "tm_trim": "tm_trim_l", "scs_n": "scs_n_l", "sclk": "sclk_l", "sdi": "sdi_l", "rst_rel": "rst_rel",
             "osc_en": "osc_en", "hyst_dis": "hyst_dis", "cal_n": "cal_n", "sdo": "sdo_l",
@@ -347,12 +350,14 @@ def deck_text(so, profile, corner, temp, hb, name="ramp", tmax=None, cload="1p",
         meas.append(f"let vm{i} = vecmax(vce{i})")
         meas.append(f'echo "MEAS vce{i}=$&vm{i}"')
     node = lambda n: None if n in ("0", "vss") else f"v({n})"
-    saves = {"v(vdd)", "v(rst_n)", "v(vddl)", "i(VDD)"} | {f"v({s})" for s in LOGIC} | (set() if bench else {"v(clk)"})
+    saves = ({"v(vdd)", "v(rst_n)", "v(vddl)", "i(VDD)"} | {f"v({s})" for s in LOGIC} | set(vecs)
+             | (set() if bench else {"v(clk)"}))
     for _, c, e in hb:
         saves |= {x for x in (node(c), node(e)) if x}
     pwl = " ".join(f"{t - t0:.9g} {v:.6g}" for t, v in profile)
     text = DECK
     fill = {"VL": VL, "OPTIONS": options, "VDD_PWL": pwl, "CLOAD": cload,
+            "PADS": "\n".join(pad_lines[p] for p in PADS), "EXTRA_VECS": " ".join(vecs),
             "CTRL": cosim.ctrl_instance(so, nets, VL, digital=("clk",) if bench else ()),
             "BENCH_CLOCK": bench_clock_text(clock, windows=windows) if bench else "",
             "CLK_PIN": "clk_osc" if bench else "clk", "CLK_VEC": "" if bench else "v(clk)", "OSC_EN_PIN": "osc_off" if bench else "osc_en",
@@ -497,10 +502,12 @@ def analyse(d, t_offset=0.0):
 
 def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"], stretch=8000, dec=16,
              workdir=None, name="ramp", progress=True, tmax=None, ctrl_good="good",
-             options=None, clock="osc", windows=None):
+             options=None, clock="osc", windows=None, die=None, pads=None, vecs=()):
     """Run one profile; returns the result dict (the JSON of ./purse ramp).
     clock: "osc" (the block's own oscillator clocks the controller) or "bench" (the
-    bench clock: the oscillator disabled, a digital clock copying it, purse.bench_osc)."""
+    bench clock: the oscillator disabled, a digital clock copying it, purse.bench_osc).
+    die: a Monte Carlo die's seed (purse.die): the models are that die's, and the bench clock is
+    corner_name's (the die's own oscillator is not simulated). pads, vecs: see deck_text."""
     full, corner = load_corner(corner_name)
     check_params(trim, stretch, dec)
     if clock not in CLOCKS:
@@ -512,6 +519,11 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
             clk = bench_osc.clock(full, temp)
         except (ng.SimError, ValueError) as e:
             raise RunError(f"bench clock: {str(e).splitlines()[0]}") from None
+    if die is not None:
+        if clock != "bench":
+            raise InputError("a Monte Carlo die runs on the bench clock (its oscillator is not characterised)")
+        mc = yaml.safe_load(open(SPEC))["corners"]["mc_die"]
+        corner = dict(mc, seed=die, temp_C=corner["temp_C"])
     temp = corner["temp_C"] if temp is None else temp
     if options is None:
         options = OPTION_SETS_BENCH if clock == "bench" else OPTION_SETS
@@ -533,7 +545,7 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
     for k, (tm, opts) in enumerate(tries):
         text = deck_text(so, profile, corner, temp, hb, name=name, tmax=tm, options=opts,
                          ctrl_good=ctrl_good, clock=clk,
-                         windows=win_deck)
+                         windows=win_deck, pads=pads, vecs=vecs)
         try:
             meas, rt, c = run_deck(text, workdir, name, span, progress=progress)
             runtime += rt
@@ -555,7 +567,7 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
     k = int(np.nanargmax(vces))
     cells, fine = trim_decode(trim)
     return {"events": ev, "vce_max": round(float(vces[k]), 5), "vce_max_device": hb[k][0],
-            "corner": full, "temp": temp, "trim": trim, "trim_cells": cells, "trim_fine": fine,
+            "corner": full, "die_seed": die, "temp": temp, "trim": trim, "trim_cells": cells, "trim_fine": fine,
             "stretch_cycles": stretch, "dec_cycles": dec, "clock": clock, "bench_clock": clk,
             "t_start": profile[0][0], "t_stop": profile[-1][0], **fig,
             "npts": int(meas["npts"]), "hbts": len(hb), "options": opts, "options_failed": failed, "tmax": tm,

@@ -29,6 +29,8 @@ rows:
   enrol_time: {min: null, max: 100}
   enrol_vdd_range_lo: {min: null, max: 3.0575}   # added with the enrolment reach check
   enrol_vdd_range_hi: {min: 3.6, max: null}   # added with the enrolment reach check
+  enrol_code_diff: {min: null, max: 1}   # added with the two-die enrolment at transistor level
+  enrol_code_vdd: {min: null, max: 1}   # added with the two-die enrolment at transistor level
   fingerprint_bits: {min: 80, max: null}
   hd_inter: {min: 47.0, max: 53.0}
   hd_repeat: {min: 0.0, max: 2.0}

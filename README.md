@@ -88,7 +88,7 @@ Python (3.13.5 here) is the only one they run under; their GDS is not committed.
 | `docs/references/` | the reference documents under readable file names, mirrored by `make refs` from `../shared/references` (copied unchanged, stale ones removed); `INDEX.md` gives each one's title. The docs cite them by title and section |
 | `blocks/purse_sup3v3/netlist/` | the block's subcircuits (kit devices only; `purse_sup3v3_ana` is the analog top, `purse_sup3v3_core` its trip-setting core); `gen_*.py` write the generated ones |
 | `blocks/purse_sup3v3/rtl/` | the controller (`purse_sup3v3_ctrl.v`), the modified Gray table generator, Icarus testbenches (`make rtl-test`) |
-| `blocks/purse_sup3v3/bench/` | benches: `unit/` per-subcircuit drivers, `full/` the full-block transient deck, `cosim/` controller in ngspice (d_cosim), `proto/` the comparator prototype |
+| `blocks/purse_sup3v3/bench/` | benches: `unit/` per-subcircuit drivers, `full/` the full-block transient deck, `cosim/` controller in ngspice (d_cosim), `enrol/` a Monte Carlo die's enrolment at transistor level and by the DC method, `proto/` the comparator prototype |
 | `blocks/purse_sup3v3/layout/`, `ctrl_flow/`, `views/` | layout generators (`docs/layout.md`), the controller's ORFS set-up and the LEF view (`docs/hard_block.md`), the behavioural Verilog model |
 | `py/purse/` | Python: spec loader and checker, results merge, datasheet writer, ngspice runner, Monte Carlo die models (`die.py`), co-simulation build (`cosim.py`), netlist rules |
 | `purse` | command line: `./purse check RESULTS.json`, `./purse spec`, `./purse ramp`, `./purse puf` |
@@ -100,16 +100,23 @@ Python (3.13.5 here) is the only one they run under; their GDS is not committed.
 make benches-short   # DC trip + noise, full-block transients, co-simulated start-up, the oscillator
                      # alone, the supply-profile benches on the bench clock (ramps, brown-out
                      # stretch, enrolment, dips) at mos_tt/ss/ff, every tests/cases profile on
-                     # the bench clock, 20-die Monte Carlo (base seed 1), the circuit faults' DC
+                     # the bench clock, 20-die Monte Carlo (base seed 1), dies 0 and 1 of it
+                     # enrolled at transistor level and by the DC method, the circuit faults' DC
                      # runs -> build/purse_sup3v3/short
 make unmet           # the list of what is not yet met or built
-make                 # DC, transients, start-up at all five MOS corners, -40/27/125 C, 60 dies; then the datasheet
+make                 # DC, transients, start-up at all five MOS corners, -40/27/125 C, 60 dies, die 0 also
+                     # enrolled at 3.15 and 3.6 V; then the datasheet
 make faults          # planted faults: each must be caught, the clean design must pass
 make bench-test      # the tests that hold the short campaign's results (benches, Monte Carlo, circuit faults)
 make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) and LVS
 ./purse ramp --pwl tests/cases/ramp_fast_10us.csv --json out.json [--plot out.png]
 ./purse ramp --clock bench --pwl tests/cases/ramp_slow_1ms.csv --json out.json   # long windows
 make cosim-equiv     # every tests/cases profile co-simulated and held against its tight-settings fixture
+# one die's enrolment: the analog top with the controller RTL (d_cosim), the ID read through the
+# serial port; and the same die's codes by operating points (docs/benches.md, "Enrolment at
+# transistor level")
+PDK=ihp-sg13g2 build/venv/bin/python blocks/purse_sup3v3/bench/enrol/enrol.py cosim --seed 1 --die 0 [--vdd 3.3]
+PDK=ihp-sg13g2 build/venv/bin/python blocks/purse_sup3v3/bench/enrol/enrol.py dc --seed 1 --die 0 [--vdd 3.3]
 ./purse puf RESPONSES.json --out DIR
 ```
 

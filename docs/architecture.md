@@ -124,9 +124,14 @@ and writes it after power-up (or the block runs on the code found by
    `enrol_vdd_range_lo`/`_hi`). A search that ends at j = 0 or 12, or more
    than one saturated cell, clears `id_ok` in the serial frame: the ID is then
    not a fingerprint. 112 decisions in all; 16 clock periods each (400 µs,
-   plus one synchroniser period) → 48 ms (H14). Whether a decision near balance settles in 400 µs
-   is not yet measured: the comparator's open-loop time constant is of the
-   same order (H14). The glitch filter and hysteresis are bypassed during the
+   plus one synchroniser period) → 48 ms (H14). A decision within a fraction
+   of an LSB of the balance does not always settle in 400 µs (the
+   comparator's open-loop time constant is of the same order, H14): in the
+   enrolments of two Monte Carlo dies at transistor level 1 and 4 of their
+   112 decisions saw `cmp` change in the period after it was sampled, and
+   their codes agree with the same dies' codes found by operating points
+   (settled decisions) to within one LSB (rows `enrol_code_diff`,
+   `enrol_code_vdd`; docs/benches.md, "Enrolment at transistor level"). The glitch filter and hysteresis are bypassed during the
    measurement, and reset is held asserted throughout, so the block
    never runs unsupervised.
 6. **Encoding and ID.** Each 5-bit signed code c_k ∈ [−15, 15] is mapped by a

@@ -19,6 +19,7 @@ are not rerun.
 | Monte Carlo trip | `bench_mc.py` | `purse_sup3v3_core`, die = `purse_die` (kit global + local variation) | 20 dies, base seed 1, −40/27/125 °C | 60 dies | trip_* rows at corner `mc_die` |
 | circuit faults | `faults.py` (`make faults`; `tests/test_faults.py`) | `purse_sup3v3_core` with one planted fault each | the clean core and each circuit fault at mos_tt, 27 °C (their DC runs share the pool) | — | the rows each fault must fail |
 | supply profiles (co-simulation) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | not in CI (248–772 CPU-s per simulated ms at the tight settings, table below; the rows are on the unmet list) | | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time, iq_run_3v3 |
+| enrolment at transistor level | `blocks/purse_sup3v3/bench/enrol/enrol.py` | `purse_sup3v3_ana` + controller RTL (d_cosim, DEC_CYCLES 16, bench clock of mos_tt), die = `purse_die`; DC method: `purse_sup3v3_core` | dies 0 and 1 of base seed 1 at 3.3 V, 27 °C, both methods; the same-die check | also die 0 at 3.15 and 3.6 V, both methods | enrol_code_diff, enrol_code_vdd |
 | co-simulation equivalence | `cosim_equiv.py` | as `./purse ramp` | the start-up at mos_tt against its tight fixture | `make cosim-equiv`: every `tests/cases` profile | — |
 
 A bench that fails in the campaign makes it exit 1 and is named in the merged
@@ -575,6 +576,77 @@ through with 6,061 points against 7,853 (18 % fewer Newton iterations); with the
 marker it aborted at the first flip (88 µs, in `xbg.xq1`), as it had in the enrolment
 of earlier runs. Fewer flips would take a different enrolment sequence, not a bench setting.
 
+## Enrolment at transistor level
+
+`blocks/purse_sup3v3/bench/enrol/enrol.py` enrols one Monte Carlo die (die k of base seed S,
+the project's `purse_die` models) in two independent ways and compares them code by code.
+
+**Co-simulation.** The analog top `purse_sup3v3_ana` at transistor level with the controller
+RTL in `d_cosim` at its product parameters (STRETCH_CYCLES 8000, DEC_CYCLES 16, TRIM_INIT
+{8, 32}), the bench clock of mos_tt at 27 °C (`./purse ramp`'s deck, `ramp.simulate(...,
+die=seed, pads=..., vecs=...)`). VDD rises 0 → V in 10 µs and stays; the controller enrols
+(1937 periods); 20 periods after `id_valid` is due, the host reads the 93-bit frame through
+the pads: `scs_n` low, 93 `sclk` pulses of 20 µs at VDD level with 20 ns edges, `sdo`
+sampled a quarter period before each rising edge. The ID's 5-bit words are decoded through
+the modified Gray table into codes. The DAC waveform (`cell_en`, `fine`, `cmp`, `cal_n`,
+`hyst_dis`) gives every decision the controller took: each state held while `cal_n` is low
+and `hyst_dis` high, `cmp` read 0.5 µs before the controller's sampling edge (DEC_CYCLES
+periods after the state's start); the replay of the searches gives each group's pedestal j
+and each cell's f_k, and the test holds the ID's codes equal to the codes of those f_k. A
+decision whose `cmp` changes in the period after its sample is counted (`late_flips`).
+
+**DC method.** The same die's core alone (`purse_sup3v3_core`, the analog top's first
+instance, so ngspice draws the same mismatch for its devices), VDD servoed to the
+comparator's threshold as in the DC trip bench; a state reads cmp = 1 at V when its falling
+trip is below V. j = the largest pedestal count 0..12 at fine 48 below V, f_k the largest
+fine code 0..63 below V on that pedestal, each found from the trips at two codes and a walk
+to the last code below V, with settled decisions only. The same-die check
+(`enrol_same_s1_d000.json`): one state (group 0, 6 pedestal cells, fine 48) trips at
+3.31972 V in the analog top, 3.31931 V in the core alone, and at 3.51568 V in die 1's core.
+An operating point that does not converge is sought again at up to eight other loop bases;
+on die 0 one of 112 ops of the core failed at the first three (15 of 112 with the analog top,
+which is why the method runs on the core).
+
+**Results, short campaign** (`make benches-short`, local run of 18 Dec on the tree before the
+tmax change below; base seed 1, VDD 3.3 V, 27 °C):
+
+| die (seed) | ID read through the serial port | id_valid / id_ok | trim | pedestals j | late `cmp` changes | co-sim vs DC |
+|---|---|---|---|---|---|---|
+| 0 (1001) | `66bf417bb4b862c11b9c` | 1 / 1 | 544 | 5, 4, 6, 5 (both) | 1 of 112 | cell 13: 3 vs 2 (f 36 vs 37); every other code and f equal |
+| 1 (1002) | `532d1f284e56235e07c1` | 1 / 1 | 544 | 3, 4, 5, 5 (both) | 4 of 112 | cell 7: −2 vs −1 (f 44 vs 43); f of cells 4, 9, 12 one higher in the co-simulation, their codes equal |
+
+`enrol_code_diff` = 1 LSB on both dies (limit 1). Where the two methods differ, the
+co-simulation's f is one above the DC method's: a state just above the balance, applied after
+an accepted trial (cmp = 1), leaves the comparator short of its fall when it is sampled 400 µs
+later (H14). Die 0's cell 10 ends its search at f = 0 (saturated, the one the controller
+tolerates: id_ok = 1).
+
+**Over the supply** (one-off runs of `enrol.py cosim|dc --seed 1 --die 0 --vdd V`, 18 Dec; the
+DC runs by the binary search of the first version of the method, which gave the same codes as
+the present one on die 1):
+
+| die 0 at | pedestals | codes against 3.3 V, co-simulation | DC method | co-sim vs DC at that supply |
+|---|---|---|---|---|
+| 3.15 V | 4, 3, 4, 4 | cell 10: 8 vs 6 (2 LSB); cells 2, 8, 9, 11, 15 by 1 | cell 10: 8 vs 6 (2 LSB); cells 8, 9, 11, 13, 15 by 1 | cell 2 by 1 |
+| 3.6 V | 7, 7, 8, 8 | cells 9, 10, 12, 15 by 1 | cells 1, 9, 10, 13, 15 by 1 | cells 1, 12 by 1 |
+
+`enrol_code_vdd` = 2 LSB at 3.15 V by both methods, in cell 10 alone: its search ends at f = 0
+on every supply, so its code is set by the three other cells of its group
+(⌊(Σf + 4)/8⌋) as their f move with the pedestal; every measured cell is within 1 LSB. The
+row is on the unmet list (not run in CI: a DC run is about 290 CPU-s and a co-simulated
+enrolment 870–1,550).
+
+**Cost.** Co-simulation, short campaign: die 0 118,740 time points, 867 CPU-s; die 1 168,647
+points, 1,236 CPU-s. The read (2.2 ms, 93 clocks) is about 22,000 of those points, about
+100 at each `sclk` edge (one-off reads of 2.2 ms without the enrolment: 15,218 points with
+20 ns edges, 15,683 with 2 ns, 19,557 with 200 ns, 27,252 with 1 µs). The DC method: 284 and
+296 CPU-s per die (85 operating points on die 1 against 112 by binary search, 265 against
+326 CPU-s). One enrolment's ladder: the first option set at 5 µs aborted inside the
+enrolment in all four enrolments run with it (0.99, 2.3, 4.9, 6.9 ms; `timestep too small`
+in `xbias.xq1` or `xbias.xqr`), so the bench starts at 1 µs; at 1 µs the first set completed
+on die 0 at 3.3 and 3.6 V and aborted on die 1 (at 13 µs) and on die 0 at 3.15 V (at
+31.6 ms), where the tight set with `cshunt` completed.
+
 ## Noise at the comparison point (for the repeat reads)
 
 Which node: the comparator's first-stage output `xcore.xbg.n1` (the
@@ -623,5 +695,6 @@ source at `vs` takes it × vs/VDD.
   design's pole come from runs on those earlier designs, not re-measured; no
   bench of the current code measures the brown-out delay. On the
   current design the pole is 469–880 Hz (short campaign, noise above), a time
-  constant of 180–340 µs against the 400 µs decision: whether a decision near
-  balance settles is not yet measured.
+  constant of 180–340 µs against the 400 µs decision. In the enrolments at
+  transistor level (above) 1 and 4 of 112 decisions saw `cmp` change after
+  its sample, and the codes stay within one LSB of the settled (DC) ones.

@@ -463,7 +463,8 @@ clock (−30 %) 68 ms. Spec `enrol_time`: typ 44, **max 100 ms** (must fit the
 
 *Computed by hand_calc.py:* 112 decisions, 47.6 ms. Worked in the text: the
 settling estimates (0.8 ms, 40 µs) and 68 ms. The settling of a decision near
-balance is not yet measured on the current comparator. *Simulated:* the noise
+balance, measured in the enrolment at transistor level (below): 1 and 4 of the
+112 decisions of two dies saw `cmp` change after its sample. *Simulated:* the noise
 bench's open-loop pole VDD → n1 is 469–880 Hz over mos_ss/tt/ff (short
 campaign, 27 °C, trimmed code; `noise_f3db_Hz` in `dc_<corner>.json`), a time
 constant of 180–340 µs, of the order of the 400 µs a decision is given.
@@ -503,6 +504,36 @@ bench at each corner. Decisions: 4 × (4 + 4 × 6) = 112, 112 × 17 × 25 µs =
 units, the first design's ends 2.688 / 3.024 V, K, its window 2.29 … 2.54,
 the reach 2.842 / 4.049 V and its ends at −40 and 125 °C, 112 decisions and
 47.6 ms. Worked in the text: the ratios 4.5, 3.8 and 5.
+
+**Agreement of a co-simulated enrolment with the DC method, and over the
+supply** (`enrol_code_diff`, `enrol_code_vdd`). The DC method decides each DAC
+state on the settled comparator (an operating point: the state's falling trip
+below VDD reads cmp = 1); the co-simulated enrolment decides on the comparator
+16 periods (400 µs at 40 kHz) after the state was applied, against the
+comparator's open-loop pole of 180–340 µs (above). A state within a fraction
+of a fine LSB of the balance can leave the comparator short of its threshold
+when it is sampled, on the side of the previous decision, so that one decision
+differs and the search's f_k moves by one LSB. A code is
+c_k = ⌊(Σf − 4·f_k + 4)/8⌋ (the controller's header): when every f of a group
+is within ±1 of the DC method's, Σf − 4·f_k moves by at most 3 + 4 = 7 < 8, so
+each code moves by at most one, and **1 LSB** is the limit of
+`enrol_code_diff`. Over the supply, f_k = (I* − I_ped(j) − I_k)/I_LSB, where
+the balance I* and the pedestal j follow VDD (the reach above) while the
+group's other terms are common, so c_k ≈ (I_k − Ī)/(2·I_LSB) holds the cell's
+own mismatch, not VDD: the codes at 3.15 and 3.6 V equal those at 3.3 V to
+within the same **1 LSB** (`enrol_code_vdd`). A cell whose search ends at a
+rail (f_k = 0 or 63) is outside this: its f_k is clipped, so its code follows
+the three other cells of its group as they move with the pedestal. The DC
+method runs on the core alone: ngspice draws each instance's mismatch in the
+order it expands the instances, and the core is the analog top's first
+instance, so the core alone draws the same values for the core's devices
+(held by the enrolment bench on one state of die 0: the analog top and the
+core alone trip 0.41 mV apart, the next die 196 mV away; short campaign,
+`enrol_same_s1_d000.json`).
+
+*Worked in the text:* 7 < 8 and the two 1 LSB limits. *Simulated:* the
+enrolment bench (`blocks/purse_sup3v3/bench/enrol/enrol.py`, short campaign,
+base seed 1; docs/benches.md, "Enrolment at transistor level").
 
 <a id="H15"></a>
 ## H15 Fingerprint length and code distribution
