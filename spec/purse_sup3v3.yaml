@@ -370,7 +370,7 @@ rows:
     min: null
     typ: null
     max: 3.0575
-    conditions: "falling trip (closed-loop op) of the enrolment state with one pedestal cell at fine 48, cal_n = 0 (unit and fine currents 16/7 times their trim value) and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature; limit = trip_rise min, the lowest supply an enrolment starts at"
+    conditions: "falling trip (closed-loop op) of the enrolment state with one pedestal cell at fine 48, cal_n = 0 (unit and fine currents 16/7 times their trim value) and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature (Monte Carlo dies: 27 C); limit = trip_rise min, the lowest supply an enrolment starts at"
     corners: [mos_tt, mos_ss, mos_ff, mc_die]
     optional_corners: [mos_sf, mos_fs]
     derivation: H14
@@ -385,7 +385,7 @@ rows:
     min: 3.6
     typ: null
     max: null
-    conditions: "falling trip (closed-loop op) of the enrolment state with the full pedestal (the 12 cells of the other groups) at fine 48, cal_n = 0 and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature; limit = the highest operating supply"
+    conditions: "falling trip (closed-loop op) of the enrolment state with the full pedestal (the 12 cells of the other groups) at fine 48, cal_n = 0 and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature (Monte Carlo dies: 27 C); limit = the highest operating supply"
     corners: [mos_tt, mos_ss, mos_ff, mc_die]
     optional_corners: [mos_sf, mos_fs]
     derivation: H14

@@ -37,9 +37,7 @@ unmet:
   - {row: hd_inter, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
   - {row: hd_repeat, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
   - {row: bit_bias, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
-  - {row: enrol_vdd_range_lo, corner: mc_die, measured: not measured, why: "the Monte Carlo campaign (20 dies in CI, 60 in make) trims each die and measures its trip, not the enrolment's reach: the reach states' closed-loop ops (8 a die at 27 C, some 25 CPU-s) are not run on the dies, for the CI CPU budget; measured at the process corners only. The enrolled dies' pedestal searches end inside 1..11 (enrol bench, base seed 1: dies 0 and 1 at 3.3 V j = 3..6; die 0 at 3.15 and 3.6 V j = 3..8, one-off runs of 18 Dec), which brackets the balance there but does not give the range's ends"}
-  - {row: enrol_vdd_range_hi, corner: mc_die, measured: not measured, why: "the Monte Carlo campaign (20 dies in CI, 60 in make) trims each die and measures its trip, not the enrolment's reach: the reach states' closed-loop ops (8 a die at 27 C, some 25 CPU-s) are not run on the dies, for the CI CPU budget; measured at the process corners only. The enrolled dies' pedestal searches end inside 1..11 (enrol bench, base seed 1: dies 0 and 1 at 3.3 V j = 3..6; die 0 at 3.15 and 3.6 V j = 3..8, one-off runs of 18 Dec), which brackets the balance there but does not give the range's ends"}
-  - {row: enrol_code_vdd, corner: mc_die, measured: not measured, why: "the short campaign (CI) does not enrol at 3.15 and 3.6 V: a DC run is about 290 CPU-s and a co-simulated enrolment 870-1,550, over the CPU budget with the rest; make (the full form) runs both methods on die 0 of base seed 1. One-off runs of enrol.py (18 Dec, docs/benches.md): 2 LSB at 3.15 V by both methods, in cell 10 alone, whose search ends at f = 0 at every supply (the cell's current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, whose code follows the three other cells of its group as the pedestal moves with VDD); every other cell within 1 LSB at 3.15 and 3.6 V"}
+  - {row: enrol_code_vdd, corner: mc_die, measured: "1..2", why: "die 0 of base seed 1 by the DC method (short campaign, enrol_report.json): 2 LSB at 3.15 V and 1 LSB at 3.6 V against 3.3 V; the 2 LSB are cell 10 alone, whose search ends at f = 0 on every supply (its current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, the one the controller tolerates with id_ok = 1), so its code is set by the three other cells of its group as their f move with the pedestal; every other cell is within 1 LSB. The co-simulated enrolment (make, and one-off runs of enrol.py of 18 Dec) gives the same: 2 LSB at 3.15 V in cell 10, 1 at 3.6 V. The limit is kept; a code of a saturated cell is not a measurement of that cell (issue 40: an ID that holds over temperature and supply)"}
   - {row: trip_fall, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: trip_fall, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
   - {row: trip_fall, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}

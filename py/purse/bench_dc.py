@@ -347,12 +347,13 @@ echo "MEAS code_trim=$&code"
 """
 
 
-def measure_split(corner, temps, workdir, name, files, hbts, light=False):
+def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_trim=False):
     """First ngspice run (27 C): SAR trim, untrimmed trip at CODE_MID, trim span (not light).
     Second run: falling and rising trip at the trimmed code, `dc temp` from 27 C to
     each other temperature; a temperature the sweep did not reach is retried with a
-    closed-loop op started at that temperature. Not light: V_CE over an open-loop
-    sweep 3.6 -> 0 V at each temperature. light: Monte Carlo dies and faults."""
+    closed-loop op started at that temperature; the enrolment's reach states (ENROL_STATES)
+    likewise, or (light and reach_trim) by a closed-loop op at 27 C alone. Not light: V_CE over
+    an open-loop sweep 3.6 -> 0 V at each temperature. light: Monte Carlo dies and faults."""
     lets, _ = hier.vce_lets(hbts)
     vl = "\n".join(lets)
     n = len(hbts)
@@ -396,21 +397,22 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False):
         lines += [temp_sweep(f"{kind}_to{_tn(t)}", t, vl, n) for t in others]
         if not others:
             lines.append(loop_op(f"{kind}_T{T_TRIM}", vl, n))
-    reach = [] if light else list(ENROL_STATES)
+    reach = list(ENROL_STATES) if not light or reach_trim else []
+    r_others = [] if light else others
     for st in reach:
         lines.append(state_lines(*ENROL_STATES[st], VL, cal=0))
-        lines += [temp_sweep(f"{st}_to{_tn(t)}", t, vl, n, vb=VB_REACH) for t in others]
-        if not others:
+        lines += [temp_sweep(f"{st}_to{_tn(t)}", t, vl, n, vb=VB_REACH) for t in r_others]
+        if not r_others:
             lines.append(loop_op(f"{st}_T{T_TRIM}", vl, n, vb=VB_REACH))
     if reach:
         lines.append(f"alter Vcal dc = {VL}")
     r = run("\n".join(lines), T_TRIM)
-    kinds = [(kind, code_lines(v, hy)) for hy, kind in ((VL, "fall"), (0, "rise"))]
-    kinds += [(st, state_lines(*ENROL_STATES[st], VL, cal=0)) for st in reach]
-    for kind, setup in kinds:
-        if not others:
+    kinds = [(kind, code_lines(v, hy), others) for hy, kind in ((VL, "fall"), (0, "rise"))]
+    kinds += [(st, state_lines(*ENROL_STATES[st], VL, cal=0), r_others) for st in reach]
+    for kind, setup, oth in kinds:
+        if not oth:
             m[f"{kind}_T{T_TRIM}"] = trip(r, f"{kind}_T{T_TRIM}")
-        for t in others:
+        for t in oth:
             pre, pts = f"{kind}_to{_tn(t)}", temp_points(t)
             for i, tp in enumerate(pts):
                 x = trip(r, f"{pre}_{i}")
@@ -473,12 +475,12 @@ def core_netlists(override=None, netdir=NETDIR):
 
 
 def measure(corner, temps, workdir, name, noise=False, netlist_override=None, netdir=NETDIR,
-            light=False):
+            light=False, reach_trim=False):
     """netdir: the folder of the block's netlists (a faulted copy in build/
     for the fault campaign); netlist_override: a replacement core file."""
     files = core_netlists(netlist_override, netdir)
     hbts = core_hbts(files)
-    m = measure_split(corner, temps, workdir, name, files, hbts, light)
+    m = measure_split(corner, temps, workdir, name, files, hbts, light, reach_trim)
     if noise and m.get("fall_T27", -1) > 0.5:
         text = ngspice.render(noise_deck(int(m["code_trim"]), m["fall_T27"]), corner,
                               temp=T_TRIM, includes=files)

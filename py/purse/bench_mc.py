@@ -1,7 +1,8 @@
 """Monte Carlo bench of the trip point: N dies of the project's purse_die
 section (kit global + local variation together, py/purse/die.py), each trimmed
 by the controller's SAR and measured by the DC trip bench (bench_dc) at
--40, 27 and 125 C. Seeded: die k uses die_seed(base, k); the same base seed
+-40, 27 and 125 C, and the enrolment's reach at 27 C (enrol_vdd_range_lo/_hi: the trips of the
+reach states, one closed-loop op each). Seeded: die k uses die_seed(base, k); the same base seed
 gives the same dies. Dies run in parallel (one ngspice each); a die whose
 result file exists is not simulated again (an interrupted run resumes).
 Every sample of every die is written; none is dropped.
@@ -32,7 +33,7 @@ def run_die(base, k):
     spec = specmod.load(bench_dc.SPEC)
     corner = dict(spec["corners"]["mc_die"], seed=die_seed(base, k))
     work = os.path.join(die_dir(base), f"die{k:03d}")
-    m = bench_dc.measure(corner, TEMPS, work, "dc", light=True)
+    m = bench_dc.measure(corner, TEMPS, work, "dc", light=True, reach_trim=True)
     rows = bench_dc.rows("mc_die", m, TEMPS, bench="mc_trip")
     for r in rows:
         r["conditions"] = f"die {k} (seed {corner['seed']}); " + r["conditions"]

@@ -18,6 +18,7 @@ in the merged results ("failed"); nothing downstream runs it again.
     python -m purse.campaign [--full] [--jobs N]
 """
 import argparse
+import functools
 import glob
 import importlib.util
 import json
@@ -39,11 +40,13 @@ MC_SEED = 1
 MC_DIES = {"short": 20, "full": 60}
 # The enrolment of Monte Carlo dies of base seed MC_SEED at transistor level and by the DC method
 # (blocks/purse_sup3v3/bench/enrol): (method, die, VDD). The short form holds the two co-simulated
-# dies at 3.3 V and their DC codes; the full form also enrols die 0 at 3.15 and 3.6 V both ways
-# (each co-simulation is some 870-1,550 CPU-s, a DC run some 290).
+# dies at 3.3 V and their DC codes, and die 0's DC codes at 3.15 and 3.6 V; the full form also
+# enrols die 0 at 3.15 and 3.6 V through the controller (a co-simulation is some 730-1,550 CPU-s, a
+# DC run some 180-300).
 ENROL = os.path.join(ROOT, "blocks", BLOCK, "bench", "enrol", "enrol.py")
-ENROL_SHORT = [("cosim", 0, 3.3), ("cosim", 1, 3.3), ("dc", 0, 3.3), ("dc", 1, 3.3)]
-ENROL_FULL = ENROL_SHORT + [(m, 0, v) for m in ("cosim", "dc") for v in (3.15, 3.6)]
+ENROL_SHORT = [("cosim", 0, 3.3), ("cosim", 1, 3.3), ("dc", 0, 3.3), ("dc", 1, 3.3), ("dc", 0, 3.15),
+               ("dc", 0, 3.6)]
+ENROL_FULL = ENROL_SHORT + [("cosim", 0, 3.15), ("cosim", 0, 3.6)]
 
 
 def out_dir(full):
@@ -129,8 +132,10 @@ def _equiv(profile, od):
     return cosim_equiv.run_bench(profile, od)
 
 
+@functools.lru_cache(maxsize=None)
 def enrol_module():
-    """The enrolment bench (a file of the block's, not a module of this package)."""
+    """The enrolment bench (a file of the block's, not a module of this package), loaded once a
+    process."""
     spec = importlib.util.spec_from_file_location("purse_sup3v3_enrol", ENROL)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)

@@ -16,10 +16,10 @@ are not rerun.
 | noise | `bench_dc.py` (`noise_deck`) | `purse_sup3v3_core` | same corners, 27 °C | same | — (to size the repeat-read bench's `trnoise`; that bench is not built yet) |
 | full-block transients | `bench_full.py` + `bench/full/tran.cir` | `purse_sup3v3_ana` (controller pins driven by bench sources) | mos_tt, mos_ss, mos_ff | five MOS corners | iq_3v3, iq_3v6, vdd_rst_hold, vce_max, good_rise_vdd, good_fall_vdd; start-up record |
 | co-simulated start-up | `bench_startup.py` (`./purse ramp` on `tests/cases/ramp_fast_10us.csv`) | `purse_sup3v3_ana` + controller RTL (d_cosim) | mos_tt, mos_ss, mos_ff | five MOS corners | good_rise_vdd, good_fall_vdd, vce_max; the model test's reference |
-| Monte Carlo trip | `bench_mc.py` | `purse_sup3v3_core`, die = `purse_die` (kit global + local variation) | 20 dies, base seed 1, −40/27/125 °C | 60 dies | trip_* rows at corner `mc_die` |
+| Monte Carlo trip | `bench_mc.py` | `purse_sup3v3_core`, die = `purse_die` (kit global + local variation) | 20 dies, base seed 1, −40/27/125 °C; the enrolment's reach states at 27 °C | 60 dies | trip_* rows and enrol_vdd_range_lo/_hi (27 °C) at corner `mc_die` |
 | circuit faults | `faults.py` (`make faults`; `tests/test_faults.py`) | `purse_sup3v3_core` with one planted fault each | the clean core and each circuit fault at mos_tt, 27 °C (their DC runs share the pool) | — | the rows each fault must fail |
 | supply profiles (co-simulation) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | not in CI (248–772 CPU-s per simulated ms at the tight settings, table below; the rows are on the unmet list) | | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time, iq_run_3v3 |
-| enrolment at transistor level | `blocks/purse_sup3v3/bench/enrol/enrol.py` | `purse_sup3v3_ana` + controller RTL (d_cosim, DEC_CYCLES 16, bench clock of mos_tt), die = `purse_die`; DC method: `purse_sup3v3_core` | dies 0 and 1 of base seed 1 at 3.3 V, 27 °C, both methods; the same-die check | also die 0 at 3.15 and 3.6 V, both methods | enrol_code_diff, enrol_code_vdd |
+| enrolment at transistor level | `blocks/purse_sup3v3/bench/enrol/enrol.py` | `purse_sup3v3_ana` + controller RTL (d_cosim, DEC_CYCLES 16, bench clock of mos_tt), die = `purse_die`; DC method: `purse_sup3v3_core` | dies 0 and 1 of base seed 1 at 3.3 V, 27 °C, both methods; die 0 by the DC method at 3.15 and 3.6 V; the same-die check | also die 0 co-simulated at 3.15 and 3.6 V | enrol_code_diff, enrol_code_vdd |
 | co-simulation equivalence | `cosim_equiv.py` | as `./purse ramp` | the start-up at mos_tt against its tight fixture | `make cosim-equiv`: every `tests/cases` profile | — |
 
 A bench that fails in the campaign makes it exit 1 and is named in the merged
@@ -632,9 +632,9 @@ the present one on die 1):
 
 `enrol_code_vdd` = 2 LSB at 3.15 V by both methods, in cell 10 alone: its search ends at f = 0
 on every supply, so its code is set by the three other cells of its group
-(⌊(Σf + 4)/8⌋) as their f move with the pedestal; every measured cell is within 1 LSB. The
-row is on the unmet list (not run in CI: a DC run is about 290 CPU-s and a co-simulated
-enrolment 870–1,550).
+(⌊(Σf + 4)/8⌋) as their f move with the pedestal; every measured cell is within 1 LSB. CI runs the
+DC method at both supplies (`make` also the co-simulation), and the row is on the unmet list
+with 1..2 LSB.
 
 **Cost.** Co-simulation, short campaign: die 0 118,740 time points, 867 CPU-s; die 1 168,647
 points, 1,236 CPU-s. The read (2.2 ms, 93 clocks) is about 22,000 of those points, about
