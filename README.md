@@ -148,7 +148,11 @@ taken up to 1.77 times a run's CPU time on this machine on other days (134.3
 CPU-minutes for 1d153c1, 238.1 for 894f606): at that, this run would take about
 219, over the budget. That of commit 8a03047 (the bench clock's landing marker
 swings 1 µV: about 3 time points per landed edge instead of 18): green, 21.4 min
-wall, 128.0 CPU-minutes (7,589 s user + 94 s system), the campaign 87.1. The tests
+wall, 128.0 CPU-minutes (7,589 s user + 94 s system), the campaign 87.1. That of
+commit 273a2c3, which adds the enrolment of two Monte Carlo dies at transistor level, their DC
+method, die 0's DC codes at 3.15 and 3.6 V and the reach states on every die (313 tests):
+green, 22.4 min wall, 144.6 CPU-minutes (8,601 s user + 76 s system), the campaign 114.4 of
+them (the enrolment benches 42.1). The tests
 hold every short-bench row at mos_tt/ss/ff and the 20-die Monte Carlo against
 the spec and the unmet list, run the circuit faults on the campaign's results
 (a bench that failed is reported, never run again), the layout, top-cell

@@ -120,8 +120,9 @@ and writes it after power-up (or the block runs on the code found by
    threshold are common to the four measurements, so c_k = f̄_g − f_k (halved
    and rounded to the LSB I_u/16, saturated to ±15) is unit k's current error
    relative to its group mean, independent of VDD to first order. The search
-   brackets the balance from 2.82 to 4.14 V at mos_tt, 27 °C (rows
-   `enrol_vdd_range_lo`/`_hi`). A search that ends at j = 0 or 12, or more
+   brackets the balance from 2.82 to 4.14 V at mos_tt, 27 °C, and on each of
+   the 20 Monte Carlo dies of the short campaign at least from 2.934 V to
+   3.872 V at 27 °C (rows `enrol_vdd_range_lo`/`_hi`). A search that ends at j = 0 or 12, or more
    than one saturated cell, clears `id_ok` in the serial frame: the ID is then
    not a fingerprint. 112 decisions in all; 16 clock periods each (400 µs,
    plus one synchroniser period) → 48 ms (H14). A decision within a fraction

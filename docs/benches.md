@@ -607,8 +607,8 @@ An operating point that does not converge is sought again at up to eight other l
 on die 0 one of 112 ops of the core failed at the first three (15 of 112 with the analog top,
 which is why the method runs on the core).
 
-**Results, short campaign** (`make benches-short`, local run of 18 Dec on the tree before the
-tmax change below; base seed 1, VDD 3.3 V, 27 °C):
+**Results, short campaign** (the clean-clone `.ci/run` of commit 273a2c3, 18 Dec; base seed 1,
+VDD 3.3 V, 27 °C; a local campaign of the tree before it gave the same IDs, codes and points):
 
 | die (seed) | ID read through the serial port | id_valid / id_ok | trim | pedestals j | late `cmp` changes | co-sim vs DC |
 |---|---|---|---|---|---|---|
@@ -623,7 +623,7 @@ tolerates: id_ok = 1).
 
 **Over the supply** (one-off runs of `enrol.py cosim|dc --seed 1 --die 0 --vdd V`, 18 Dec; the
 DC runs by the binary search of the first version of the method, which gave the same codes as
-the present one on die 1):
+the present one on die 1; the DC runs of CI's campaign at 3.15 and 3.6 V give the same codes):
 
 | die 0 at | pedestals | codes against 3.3 V, co-simulation | DC method | co-sim vs DC at that supply |
 |---|---|---|---|---|
@@ -636,16 +636,18 @@ on every supply, so its code is set by the three other cells of its group
 DC method at both supplies (`make` also the co-simulation), and the row is on the unmet list
 with 1..2 LSB.
 
-**Cost.** Co-simulation, short campaign: die 0 118,740 time points, 867 CPU-s; die 1 168,647
-points, 1,236 CPU-s. The read (2.2 ms, 93 clocks) is about 22,000 of those points, about
-100 at each `sclk` edge (one-off reads of 2.2 ms without the enrolment: 15,218 points with
-20 ns edges, 15,683 with 2 ns, 19,557 with 200 ns, 27,252 with 1 µs). The DC method: 284 and
-296 CPU-s per die (85 operating points on die 1 against 112 by binary search, 265 against
-326 CPU-s). One enrolment's ladder: the first option set at 5 µs aborted inside the
-enrolment in all four enrolments run with it (0.99, 2.3, 4.9, 6.9 ms; `timestep too small`
-in `xbias.xq1` or `xbias.xqr`), so the bench starts at 1 µs; at 1 µs the first set completed
-on die 0 at 3.3 and 3.6 V and aborted on die 1 (at 13 µs) and on die 0 at 3.15 V (at
-31.6 ms), where the tight set with `cshunt` completed.
+**Cost** (CI run of 273a2c3). Co-simulation: die 0 118,740 time points, 692 CPU-s (the first
+option set at 1 µs); die 1 168,647 points, 1,058 CPU-s (the first set aborted at 13 µs, the
+tight set with `cshunt` completed). The read (2.2 ms, 93 clocks) is about 22,000 of those
+points, about 100 at each `sclk` edge (one-off reads of 2.2 ms without the enrolment: 15,218
+points with 20 ns edges, 15,683 with 2 ns, 19,557 with 200 ns, 27,252 with 1 µs). The DC
+method: 178–201 CPU-s a die and supply, 79–85 operating points (112 by binary search, 265
+against 326 CPU-s on die 1 in one-off runs); the same-die check 7 CPU-s; the enrolment benches
+42.1 of the campaign's 114.4 CPU-minutes. Before the bench started at 1 µs, the first option
+set at 5 µs aborted inside the enrolment in all four enrolments run with it (0.99, 2.3, 4.9,
+6.9 ms; `timestep too small` in `xbias.xq1` or `xbias.xqr`); at 1 µs the first set completed
+on die 0 at 3.3 and 3.6 V and aborted on die 1 (at 13 µs) and on die 0 at 3.15 V (at 31.6 ms),
+where the tight set with `cshunt` completed.
 
 ## Noise at the comparison point (for the repeat reads)
 

@@ -497,7 +497,9 @@ differential measurement is kept: pedestal, VDD, K and the comparator's
 threshold are common to the four cells of a group, and the codes are
 relative to the group mean. Spec rows `enrol_vdd_range_lo` (max 3.0575 V) and
 `enrol_vdd_range_hi` (min 3.6 V) hold the two ends, measured by the DC trip
-bench at each corner. Decisions: 4 × (4 + 4 × 6) = 112, 112 × 17 × 25 µs =
+bench at each corner and, at 27 °C, on each Monte Carlo die (20 dies of base
+seed 1: low ends 2.726 … 2.934 V, high ends 3.872 … 4.451 V, each the worst of
+its die's four groups; short campaign). Decisions: 4 × (4 + 4 × 6) = 112, 112 × 17 × 25 µs =
 **47.6 ms**.
 
 *Computed by hand_calc.py:* the balance's die σ 1.19 units, 6.3 and 28.7
