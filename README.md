@@ -46,7 +46,7 @@ Makefile exports `PDK=ihp-sg13g2` (the machine presets `sky130A`); no install
 folder of the kit is assumed: `PDK_ROOT` must be set, and every kit lookup
 (`py/purse/kit.py`) fails at once with one line when it is not, when it holds no
 `ihp-sg13g2`, or when `PDK` names another kit (`make tools PDK=nokit`). `.ci/run`
-installs GNU `time` with apt when the machine lacks it and reports the run's
+installs GNU `time` and `patch` (the tests plant their faults on copies with it) with apt when the machine lacks them and reports the run's
 wall and CPU time with it.
 
 ## Packages not served
