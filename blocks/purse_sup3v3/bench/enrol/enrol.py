@@ -49,7 +49,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", "..", "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "py"))
-from purse import bench_dc, bench_ramp, ngspice as ng, ramp  # noqa: E402
+from purse import bench_dc, bench_osc, bench_ramp, ngspice as ng, ramp  # noqa: E402
 from purse.characterise import write_json  # noqa: E402
 from purse.die import die_seed  # noqa: E402
 
@@ -218,8 +218,8 @@ def readout(d, samples, vdd, period):
     iv = bench_ramp.cross_times(t, d["v(id_valid_l)"], VL / 2)
     ds = decisions(d, period)
     j_of, f_of = replay(ds)
-    return {"late_flips": sum(x[2] != x[3] for x in ds), "decisions": len(ds),"frame": f"{frame:093b}", "id_valid": frame >> 92, "id_ok": frame >> 91 & 1,
-            "trim": frame >> 80 & 0x7FF, "id": f"{ident:020x}", "codes": codes_from_id(ident),
+    return {"late_flips": sum(x[2] != x[3] for x in ds), "decisions": len(ds), "frame": f"{frame:093b}",
+            "id_valid": frame >> 92, "id_ok": frame >> 91 & 1, "trim": frame >> 80 & 0x7FF, "id": f"{ident:020x}", "codes": codes_from_id(ident),
             "pedestal": j_of, "f": f_of, "t_id_valid": iv[0] if iv else None}
 
 
@@ -228,7 +228,6 @@ def cosim(base, k, vdd=V_ENROL, out=None, progress=False):
     seed = die_seed(base, k)
     name = f"enrol_cosim_s{base}_d{k:03d}_{vdd:g}V".replace(".", "v")
     work = os.path.join(ROOT, "build", BLOCK, "work", "enrol", name)
-    from purse import bench_osc
     clk = bench_osc.clock(CORNER, TEMP)
     n_enrol = bench_ramp.enrol_periods(DEC)
     t_read = T_RISE + 200e-6 + (n_enrol + READ_MARGIN) * clk["period"]
