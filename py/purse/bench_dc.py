@@ -110,10 +110,11 @@ VB_REACH = 5.0
 RETRY = {VB_OP: (4.5, 4.2), VB_SWEEP: (4.35, 4.65), VB_REACH: (4.85, 5.15)}
 
 
-def _with_retries(analysis, vce_lines, n_hbt, vb0):
-    """analysis: lines that run one analysis at loop base vb0 and set tv, tt from it."""
+def _with_retries(analysis, vce_lines, n_hbt, vb0, retries=None):
+    """analysis: lines that run one analysis at loop base vb0 and set tv, tt from it; retried at
+    the loop bases `retries` (default RETRY[vb0])."""
     out = [RESET, analysis]
-    for vb in RETRY[vb0]:
+    for vb in RETRY[vb0] if retries is None else retries:
         # retried only when the analysis did not converge (tv stays 0); a converged op whose o1
         # is out of range (no trip in the window: a fault, or a SAR trial far off) is final
         out += ["let good = vecmax(tv)", "if good lt 0.1", RESET, f"alter Vb dc = {vb}", analysis,

@@ -49,6 +49,10 @@ ENROL_SHORT = [("cosim", 0, 3.3), ("cosim", 1, 3.3), ("dc", 0, 3.3), ("dc", 1, 3
 ENROL_FULL = ENROL_SHORT + [("cosim", 0, 3.15), ("cosim", 0, 3.6)]
 
 
+def enrol_runs(full):
+    return ENROL_FULL if full else ENROL_SHORT
+
+
 def out_dir(full):
     return os.path.join(ROOT, "build", BLOCK, "benches" if full else "short")
 
@@ -159,8 +163,7 @@ def _enrol_same(od):
 def enrol_report(full, log=print):
     """enrol_report.json: the enrolment rows and the code-by-code comparison, from the bench results."""
     od = out_dir(full)
-    runs = ENROL_FULL if full else ENROL_SHORT
-    res = {(m, k, v): json.load(open(enrol_path(od, m, k, v))) for m, k, v in runs}
+    res = {(m, k, v): json.load(open(enrol_path(od, m, k, v))) for m, k, v in enrol_runs(full)}
     meas, text = enrol_module().report(res)
     for line in text:
         log("enrol: " + line)
@@ -191,7 +194,7 @@ def tasks(full):
         t.append((bench_osc.out_path(c, od), _osc, (c, od)))
         for b in bench_ramp.BENCHES:
             t.append((bench_ramp.out_path(b, c, od), _supply, (b, c, od, full)))
-    for m, k, v in ENROL_FULL if full else ENROL_SHORT:
+    for m, k, v in enrol_runs(full):
         t.append((enrol_path(od, m, k, v), _enrol, (m, k, v, od)))
     t.append((os.path.join(od, f"enrol_same_s{MC_SEED}_d000.json"), _enrol_same, (od,)))
     if not full:                 # the bench clock held against the full block (tests/test_cosim_equiv.py)
@@ -296,8 +299,7 @@ def run(full=False, jobs=None, log=print):
     if not fresh(mc):            # every die is done (or failed): collect them
         _, _, err = bench_mc.run(MC_DIES["full" if full else "short"], MC_SEED, 1, od, log=lambda s: None)
         failed += [f"die {k}" for k in err]
-    runs = ENROL_FULL if full else ENROL_SHORT
-    if all(os.path.isfile(enrol_path(od, m, k, v)) for m, k, v in runs):
+    if all(os.path.isfile(enrol_path(od, m, k, v)) for m, k, v in enrol_runs(full)):
         try:
             enrol_report(full, log)
         except (ValueError, KeyError) as e:
@@ -330,7 +332,7 @@ def results(full=False):
              + ([cosim_equiv.bench_path(p, od) for p in cosim_equiv.profiles()] if not full else [])
              + [os.path.join(od, "mc_trip.json"), os.path.join(od, "enrol_report.json"),
                 os.path.join(od, f"enrol_same_s{MC_SEED}_d000.json")]
-             + [enrol_path(od, m, k, v) for m, k, v in (ENROL_FULL if full else ENROL_SHORT)])
+             + [enrol_path(od, m, k, v) for m, k, v in enrol_runs(full)])
     if not full:
         from . import faults
         files += [os.path.join(faults.OUT, n, "results.json") for n in ["clean"] + list(faults.CIRCUIT)]

@@ -338,12 +338,8 @@ def _ped_lines(var, ped):
 def _op(dst, o1):
     """One operating point of the loop (retried at other loop bases); dst = its v(vdd), the trip
     (0 and nf + 1 when no loop base gave an operating point)."""
-    analysis = "op\n" + bench_dc._trips(o1)
-    op = [bench_dc.RESET, analysis]
-    for vb in VB_RETRY:
-        op += ["let good = vecmax(tv)", "if good lt 0.1", bench_dc.RESET, f"alter Vb dc = {vb}", analysis,
-               f"alter Vb dc = {VB}", "end"]
-    return "\n".join(op + ["let nops = nops + 1", "if tv lt 0.5", "let nf = nf + 1", "end", f"let {dst} = tv",
+    op = bench_dc._with_retries("op\n" + bench_dc._trips(o1), "", 0, VB, VB_RETRY)
+    return "\n".join([op, "let nops = nops + 1", "if tv lt 0.5", "let nf = nf + 1", "end", f"let {dst} = tv",
                            "setplot const", "destroy all"])
 
 
