@@ -9,7 +9,7 @@ SPEC   := spec/$(BLOCK).yaml
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/py
 
-.PHONY: all help venv refs test bench-test cosim-equiv cosim-reference check-spec datasheet tools clean kit-facts hand drift-families benches-short faults unmet release
+.PHONY: all help venv refs test bench-test cosim-equiv cosim-reference check-spec datasheet tools clean kit-facts hand drift-families lvs-tolerance benches-short faults unmet release
 
 # Cores of this machine, shared in `make test`: the short benches (the longest part) get all
 # but two; the controller's ORFS run (2 threads at most, one most of the time; 1 on a machine
@@ -65,6 +65,9 @@ hand: ## print the hand-analysis figures (docs/hand_analysis.md)
 
 drift-families: venv ## trim mismatch-only dies, one device family at a time (H6 evidence; ~30 min on 8 cores)
 	$(PY) analysis/drift_families.py
+
+lvs-tolerance: venv ## the kit LVS deck's parameter tolerance per device kind, measured on purse_sup3v3_bgcomp (~40 s)
+	$(PY) analysis/lvs_tolerance.py
 
 check-spec: venv ## check the spec table for self-consistency
 	$(PY) -m purse.cli spec --check $(SPEC)

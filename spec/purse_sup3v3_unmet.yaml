@@ -35,7 +35,7 @@ unmet:
   - {row: glitch_filter_time, corner: mos_ss, measured: 21.6667, why: "issue 30: at mos_ss -40 C a 20 us dip to 2.85 V is ignored and a 23.3 us one caught (short campaign, supply_glitch_mos_ss): the bandgap comparator's fall after the step is slower than the row allows"}
   - {row: fingerprint_bits, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
   - {row: hd_inter, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
-  - {row: hd_repeat, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
+  - {row: hd_repeat, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist; the plain-binary fault (tests/faults/plain_binary.patch) is caught today by the encoder testbench only, and is to fail this row once it is measured"}
   - {row: bit_bias, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
   - {row: enrol_code_vdd, corner: mc_die, measured: "1..2", why: "die 0 of base seed 1 by the DC method (short campaign, enrol_report.json): 2 LSB at 3.15 V and 1 LSB at 3.6 V against 3.3 V; the 2 LSB are cell 10 alone, whose search ends at f = 0 on every supply (its current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, the one the controller tolerates with id_ok = 1), so its code is set by the three other cells of its group as their f move with the pedestal; every other cell is within 1 LSB. The co-simulated enrolment (make, and one-off runs of enrol.py of 18 Dec) gives the same: 2 LSB at 3.15 V in cell 10, 1 at 3.6 V. The limit is kept; a code of a saturated cell is not a measurement of that cell (issue 40: an ID that holds over temperature and supply)"}
   - {row: trip_fall, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
@@ -111,11 +111,6 @@ not_built:
   - {item: purse_mon1v2, kind: block, built_when: {file: spec/purse_mon1v2.yaml}, why: "the next release: a 1.2 V core-rail monitor; no spec, netlist, layout or views yet"}
   - {item: liberty, kind: view, built_when: {file: blocks/purse_sup3v3/views/*.lib}, why: "issue 33: no Liberty view of the block's digital pins (rst_n, good, the serial port), so no entry of one is compared with a simulation"}
   - {item: repeat_read_trnoise, kind: bench, built_when: {file: blocks/purse_sup3v3/bench/repeat_read/*}, why: "issue 31: the repeat-read bench (trnoise on the comparator input sized from the .noise analysis of the same die) does not exist; only the noise figure that would size it is measured"}
-  - {item: plain_binary, kind: fault, built_when: {file: tests/faults/plain_binary*}, why: "issues 31 and 32: plain binary instead of modified Gray exists only as an ENCODING switch in the RTL, and no fingerprint row is measured that could catch it (hd_inter, bit_bias); it must be a patch on a copy that a fingerprint row fails"}
-  - {item: bg_ratio, kind: fault, built_when: {file: tests/faults/bg_ratio*}, why: "issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/"}
-  - {item: dac_short_cell, kind: fault, built_when: {file: tests/faults/dac_short_cell*}, why: "issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/"}
-  - {item: lvs_wl_past_tolerance, kind: fault, built_when: {file: tests/faults/lvs_wl_past_tolerance*}, why: "issue 32: no fault puts one device's W or L just past the LVS setup's tolerance, which LVS alone must fail"}
-  - {item: lvs_ports_swapped, kind: fault, built_when: {file: tests/faults/lvs_ports_swapped*}, why: "issue 32: no fault swaps two ports in a .subckt line, which LVS alone must fail"}
   - {item: reset_assert_delay, kind: row, built_when: {row: reset_assert_delay}, why: "issue 30: no row holds the delay from VDD 5 % below the falling trip to rst_n below 0.3 V, and deep dips are missed today"}
   - {item: sclk_max, kind: row, built_when: {row: sclk_max}, why: "issue 34: the fastest serial clock through the pad level shifters is unknown: no bench drives the serial port at transistor level"}
   - {item: vddl_min_run, kind: row, built_when: {row: vddl_min_run}, why: "issue 23: the controller's real load on vddl has never been simulated"}

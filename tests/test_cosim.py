@@ -2,7 +2,8 @@
 ngspice's vlnggen into build/cosim/, instantiated in an ngspice transient
 through XSPICE d_cosim (blocks/purse_sup3v3/bench/cosim/ctrl_smoke.py), and
 checked: reset stretch 8000 periods, enrolled ID = Python reference, serial
-frame; a planted fault (ENCODING = "BINARY" build) gives a different ID.
+frame; a planted fault (the controller built from a copy of the RTL with
+tests/faults/plain_binary.patch) gives a different ID, the binary reference's.
 Run: build/venv/bin/python -m pytest tests/test_cosim.py  (~40-60 s incl. two builds).
 """
 import os
@@ -27,8 +28,10 @@ def so_default():
 
 
 @pytest.fixture(scope="session")
-def so_binary():
-    return cosim.build_ctrl(os.path.join(BUILD, "ctrl_binary"), {"ENCODING": "BINARY"})
+def so_binary(tmp_path_factory):
+    rtl = cosim.patched_rtl(os.path.join(ROOT, "tests", "faults", "plain_binary.patch"),
+                            tmp_path_factory.mktemp("rtl") / "rtl_plain_binary")
+    return cosim.build_ctrl(os.path.join(BUILD, "ctrl_binary"), rtl_dir=rtl)
 
 
 @pytest.fixture(scope="session")
@@ -66,9 +69,9 @@ def test_id_matches_reference(smoke):
     assert smoke["id"] == want, "cosim %020x, reference %020x" % (smoke["id"], want)
 
 
-def test_planted_fault_binary_encoding_caught(so_binary):
+def test_planted_fault_plain_binary_caught(so_binary):
     r = ctrl_smoke.run(so_binary, os.path.join(BUILD, "smoke_binary"), tstop=55e-3, stretch=False)
     want, _, _ = ctrl_smoke.ref_enrol(ctrl_smoke.cell_currents(), ctrl_smoke.ISTAR)
     assert r["id"] != want
-    # and the fault is what it claims to be: the BINARY reference
+    # and the fault is what it claims to be: the plain binary reference
     assert r["id"] == ctrl_smoke.ref_enrol(ctrl_smoke.cell_currents(), ctrl_smoke.ISTAR, "BINARY")[0]

@@ -106,6 +106,7 @@ def test_vce_and_sequence_limits():
     for dv, n in ((ce.VCE_TOL - 1e-5, 0), (ce.VCE_TOL + 1e-5, 1), (-ce.VCE_TOL - 1e-5, 1)):
         run = dict(ref, vce_max=ref["vce_max"] + dv)
         assert len(ce.compare(ref, run)) == n, dv
+    assert len(ce.compare(ref, dict(ref, vce_max=float("nan")))) == 1     # V_CE not read: never equivalent
     run = copy.deepcopy(ref)
     run["events"].pop(_edge(ref, "good", 0))               # a dip not caught
     assert "sequence" in ce.compare(ref, run)[0]

@@ -556,3 +556,77 @@ def test_listed_false_edges_only_while_listed():
     assert listed_false_edges(ev(fmax + 0.001, "mos_tt")) == {2, 3}
     assert listed_false_edges(ev(fmax - 0.001, "mos_tt")) == set()
     assert listed_false_edges(ev(fmax + 0.001, "mos_sf")) == set()        # not listed there
+
+
+# ---------------------------------------- parameter source: garbled results, order (issue 32)
+def _gen(res_dir, out):
+    return subprocess.run([sys.executable, GEN, "--out", str(out), "--results-dir", str(res_dir)],
+                          capture_output=True, text=True)
+
+
+def _dc_cond(t):
+    """The condition string bench_dc writes on a trip row (py/purse/bench_dc.py rows())."""
+    return f"trim code 290 (SAR at 3.0 V, 27 C), {t} C, closed-loop op (VDD servoed to the threshold)"
+
+
+@pytest.mark.parametrize("temps", [(-40, 27, 125), (27, -40, 125), (125, -40, 27)])
+def test_params_27c_record_in_any_order(tmp_path, temps):
+    """A trip row measured at three temperatures (as the full campaign's DC bench writes
+    them, every condition naming the trim's own 27 C): the model takes the 27 C record,
+    whichever place it has."""
+    val = {-40: 2.990, 27: 3.004, 125: 3.012}
+    res = tmp_path / "res"
+    res.mkdir()
+    (res / "dc_mos_tt.json").write_text(json.dumps({"raw": {"code_trim": 290}, "measurements": [
+        {"row": "trip_fall", "corner": "mos_tt", "value": val[t], "unit": "V", "conditions": _dc_cond(t)}
+        for t in temps]}))
+    vh = tmp_path / "p.vh"
+    r = _gen(res, vh)
+    assert r.returncode == 0, r.stderr
+    assert read_params(str(vh))["TRIP_FALL_V"] == 3.004
+
+
+@pytest.mark.parametrize("name,text,word", [
+    ("full_mos_tt.json", "", "not readable as JSON"),                                  # empty
+    ("full_mos_tt.json", '{"measurements": [{"row": "vdd_rst_hold", "corn', "not readable as JSON"),   # truncated
+    ("full_mos_tt.json", "[1, 2]", "not a results object"),
+    ("full_mos_tt.json", '{"measurements": {"row": "vdd_rst_hold"}}', "'measurements' is not a list"),
+    ("full_mos_tt.json", '{"measurements": [{"row": "vdd_rst_hold", "corner": "mos_tt", "unit": "V"}]}',
+     "needs row, corner, value and unit"),
+    ("full_mos_tt.json", '{"measurements": [{"row": "vdd_rst_hold", "corner": "mos_tt", "value": 0.6}]}',
+     "needs row, corner, value and unit"),
+    ("full_mos_tt.json", '{"measurements": [{"row": "vdd_rst_hold", "corner": "mos_tt", "value": "0.6", "unit": "V"}]}',
+     "is not a number"),
+    ("full_mos_tt.json", '{"measurements": [{"row": "vdd_rst_hold", "corner": "mos_tt", "value": NaN, "unit": "V"}]}',
+     "vdd_rst_hold at mos_tt could not be measured (NaN)"),
+    ("dc_mos_tt.json", '{"measurements": []}', "raw.code_trim"),
+    ("dc_mos_tt.json", '{"measurements": [], "raw": {"code_trim": "290"}}', "raw.code_trim"),
+])
+def test_params_garbled_result_fails(tmp_path, name, text, word):
+    """A results file that cannot be read, or holds a record without its value or unit, a
+    value not a number, a used figure that could not be measured, or a DC result without
+    its trim code: the generator stops with the file's name, never writing the spec's typ
+    in its place. The folder without that file generates."""
+    res = tmp_path / "res"
+    res.mkdir()
+    (res / "cpu.json").write_text('{"dc_mos_tt.json": 600.0}')          # not a results file: no measurements
+    vh = tmp_path / "p.vh"
+    assert _gen(res, vh).returncode == 0
+    (res / name).write_text(text)
+    r = _gen(res, vh)
+    assert r.returncode != 0 and name in r.stderr and word in r.stderr, r.stderr
+
+
+def test_params_nan_not_used_is_no_fault(tmp_path):
+    """NaN at another temperature than the one taken, or on a row the model does not use, is
+    not the model's figure: it generates from the 27 C record."""
+    res = tmp_path / "res"
+    res.mkdir()
+    (res / "dc_mos_tt.json").write_text(json.dumps({"raw": {"code_trim": 290}, "measurements": [
+        {"row": "trip_fall", "corner": "mos_tt", "value": float("nan"), "unit": "V", "conditions": _dc_cond(-40)},
+        {"row": "trip_fall", "corner": "mos_tt", "value": 3.004, "unit": "V", "conditions": _dc_cond(27)},
+        {"row": "vce_max", "corner": "mos_tt", "value": float("nan"), "unit": "V"}]}))
+    vh = tmp_path / "p.vh"
+    r = _gen(res, vh)
+    assert r.returncode == 0, r.stderr
+    assert read_params(str(vh))["TRIP_FALL_V"] == 3.004

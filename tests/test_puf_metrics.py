@@ -1,13 +1,14 @@
 """PUF metrics (py/purse/puf_metrics.py) and report (puf_report.py)."""
 import json
 import os
+import re
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from purse import cli, puf_metrics as pm, spec as specmod
+from purse import cli, puf_metrics as pm, puf_report, spec as specmod
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 B = pm.to_bits
@@ -115,10 +116,11 @@ def test_encoding_fault_check():
     assert rows == ["hd_repeat"]
     lim = specmod.limits(specmod.load(pm.SPEC)["rows"]["hd_repeat"], "mc_die")
     assert pm.encoding_fault_check(ref, "binary", reads)[0]["max"] == lim[1]
-    # a stuck cell (saturated at +15 on every die) fails bit_bias
+    # a stuck cell (saturated at +15 on every die, in its reads too) fails bit_bias
     stuck = ref.copy()
     stuck[:, 3] = 15
-    assert {f["row"] for f in pm.encoding_fault_check(stuck, "mgray")} == {"bit_bias"}
+    stuck_reads = [[c[:3] + [15] + c[4:] for c in r] for r in reads]
+    assert {f["row"] for f in pm.encoding_fault_check(stuck, "mgray", stuck_reads)} == {"bit_bias"}
 
 
 # ---- cross-check with pypuf (installed with --no-deps; see report) ----------
@@ -201,3 +203,82 @@ def test_malformed_exit2(tmp_path, text):
                        capture_output=True, text=True, env=env)
     assert r.returncode == 2
     assert len(r.stderr.strip().splitlines()) == 1 and "Traceback" not in r.stderr
+
+
+# ---- issue 32: the gate's two rows, each side, each item; bias extremes in either order
+
+def _sign_dies(n=20, neg=None, flips=()):
+    """Codes of n dies on the 1-bit sign code: cell j negative on die k when (k + j) is odd
+    (every bit near one half over the dies), or, for the cells in neg {cell: dies}, on
+    exactly those dies; one repeat read per die, equal to its reference but for the cells
+    in flips [(die, cell)]."""
+    ref = [[-1 if (k + j) % 2 else 1 for j in range(16)] for k in range(n)]
+    for j, dies in (neg or {}).items():
+        for k in range(n):
+            ref[k][j] = -1 if k in dies else 1
+    reads = [[list(c)] for c in ref]
+    for k, j in flips:
+        reads[k][0][j] = -reads[k][0][j]
+    return ref, reads
+
+
+@pytest.mark.parametrize("cell", [0, 7, 15])
+@pytest.mark.parametrize("side", ["min", "max"])
+def test_bit_bias_edge_one_bit_among_many(cell, side):
+    """One bit of sixteen at the edge of bit_bias (20 dies: 1/20 = 0.05 at the min, 19/20 =
+    0.95 at the max) passes; one die further (0/20, 20/20) fails bit_bias alone, whichever
+    bit it is; the rest sit at one half."""
+    lo, hi = specmod.limits(specmod.load(pm.SPEC)["rows"]["bit_bias"], "mc_die")
+    assert (lo, hi) == (0.05, 0.95)
+    # the sign bit is 1 on a die whose cell is negative: the bit's bias is the share of such dies
+    at, past = (set(range(1, 20)), set(range(20))) if side == "max" else ({0}, set())
+    for dies, fails in ((at, []), (past, ["bit_bias"])):
+        ref, reads = _sign_dies(neg={cell: dies})
+        f = pm.encoding_fault_check(ref, "sign", reads)
+        assert [x["row"] for x in f] == fails, (dies, f)
+        if fails:
+            assert f[0]["value"] == (1.0 if side == "max" else 0.0) and (f[0]["min"], f[0]["max"]) == (lo, hi)
+
+
+@pytest.mark.parametrize("die", [0, 12, 24])
+def test_hd_repeat_edge_and_one_die(die):
+    """25 dies of 16 bits, one read each (400 bits): 8 flipped bits are 2.0 % (the max)
+    and pass, 9 are 2.25 % and fail hd_repeat alone, whether spread one a die or all on
+    one die (first, middle or last)."""
+    spread = lambda n: [(k, k % 16) for k in range(n)]
+    on_one = lambda n: [(die, j) for j in range(n)]
+    for flips, fails in ((spread(8), []), (spread(9), ["hd_repeat"]), (on_one(8), []), (on_one(9), ["hd_repeat"])):
+        ref, reads = _sign_dies(25, flips=flips)
+        f = pm.encoding_fault_check(ref, "sign", reads)
+        assert [x["row"] for x in f] == fails, (flips, f)
+
+
+@pytest.mark.parametrize("reads", ["none", "empty", "one_die_unread_first", "one_die_unread_last", "fewer_dies"])
+def test_hd_repeat_without_reads_fails(reads):
+    """hd_repeat cannot be measured without a repeat read of every die: no reads at all,
+    an empty list, one die without any (first or last), reads of fewer dies than the
+    references: each fails hd_repeat (NaN, with the reason); bit_bias is still held."""
+    ref, rd = _sign_dies()
+    rd = {"none": None, "empty": [], "one_die_unread_first": [[]] + rd[1:],
+          "one_die_unread_last": rd[:-1] + [[]], "fewer_dies": rd[:-1]}[reads]
+    f = pm.encoding_fault_check(ref, "sign", rd)
+    assert [x["row"] for x in f] == ["hd_repeat"], f
+    assert f[0]["value"] != f[0]["value"] and f[0]["why"], f
+    assert pm.encoding_fault_check(ref, "sign", _sign_dies()[1]) == []
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_bias_extremes_either_order(order):
+    """bias_min is the least per-bit fraction of ones and bias_max the greatest, whether the
+    biased bits come first or last in the string; the report's table prints them so."""
+    n = 20
+    refs = np.zeros((n, 4), dtype=np.uint8)
+    for b, ones in enumerate((2, 8, 12, 18)):          # fractions 0.1, 0.4, 0.6, 0.9
+        refs[:ones, b] = 1
+    if order == "descending":
+        refs = refs[:, ::-1]
+    m = pm.bit_metrics(refs, n_cells=2)
+    assert (m["bias_min"], m["bias_max"]) == (pytest.approx(0.1), pytest.approx(0.9))
+    paper = json.load(open(puf_report.PAPER))
+    text = puf_report.table({"native": m, "encodings": {}}, paper)
+    assert re.search(r"^bias min\s+0\.100$", text, re.M) and re.search(r"^bias max\s+0\.900$", text, re.M), text

@@ -3,7 +3,9 @@ table is reproduced byte for byte by gen_mgray.py and has the required
 properties; the RTL is Verilator -Wall lint clean; the Icarus testbenches
 pass (stretch with STRETCH_CYCLES 100 and 8000, encoder, enrolment, trim
 search + serial port); the enrolment IDs agree with an independent Python
-reference; and a planted fault (ENCODING = "BINARY") is caught.
+reference; and the planted faults (tests/faults/*.patch on a copy of the RTL:
+plain binary instead of the modified Gray code, the first design's reach) are
+caught, and a patch that does not apply fails.
 Run: build/venv/bin/python -m pytest tests/test_rtl.py  (about 10 s)."""
 import glob
 import json
@@ -18,6 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from conftest import ROOT
+from purse import cosim
 
 RTL = os.path.join(ROOT, "blocks", "purse_sup3v3", "rtl")
 TB = os.path.join(RTL, "tb")
@@ -154,15 +157,14 @@ def run_tb(tmp_path, top, params=(), rtl=RTL):
     return r
 
 
+FAULTS = os.path.join(ROOT, "tests", "faults")
+RTL_FAULTS = ["enrol_first_reach", "plain_binary"]     # the deliberate test bugs on the RTL
+
+
 def patched_rtl(tmp_path, name):
-    """A copy of the RTL folder with tests/faults/<name>.patch applied (a deliberate test bug)."""
-    need("patch")
-    dst = tmp_path / ("rtl_" + name)
-    shutil.copytree(RTL, dst)
-    with open(os.path.join(ROOT, "tests", "faults", name + ".patch")) as f:
-        p = subprocess.run(["patch", "-p1", "-d", str(dst)], stdin=f, capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    return str(dst)
+    """A copy of the RTL folder with tests/faults/<name>.patch applied (a deliberate test bug);
+    a patch that does not apply raises cosim.CosimError, failing the test."""
+    return cosim.patched_rtl(os.path.join(FAULTS, name + ".patch"), tmp_path / ("rtl_" + name))
 
 
 def assert_pass(r):
@@ -175,7 +177,12 @@ def test_tb_stretch(tmp_path, stretch):
 
 
 def test_tb_enc(tmp_path):
-    assert_pass(run_tb(tmp_path, "tb_enc"))
+    """The encoder passes tb_enc, and its words are neither the plain Gray nor the binary code
+    on all codes (tb_enc's counts, which the plain_binary fault test reads)."""
+    r = run_tb(tmp_path, "tb_enc")
+    assert_pass(r)
+    m = re.search(r"GRAY\(c\+16\) on (\d+) of 31 codes, BINARY\(c mod 32\) on (\d+) of 31", r.stdout)
+    assert m and int(m.group(1)) < 31 and int(m.group(2)) < 31, r.stdout
 
 
 def test_tb_trim_spi(tmp_path):
@@ -232,11 +239,17 @@ def test_tb_enrol_and_python_reference(tmp_path, table):
     assert [ids[d][1] for d in "0123"] == [1, 1, 0, 1]
 
 
-def test_planted_fault_binary_encoding_caught(tmp_path):
-    r = run_tb(tmp_path, "tb_enc", ['DUT_ENC="BINARY"'])
-    assert r.returncode != 0 and "FAIL encoder MGRAY" in r.stdout
-    r = run_tb(tmp_path, "tb_enrol", ['ENC="BINARY"', "NDIE=1"])
-    assert r.returncode != 0 and "FAIL ID equals reference" in r.stdout
+def test_planted_fault_plain_binary_caught(tmp_path):
+    """tests/faults/plain_binary.patch on a copy: tb_enc and tb_enrol fail on it, and the
+    encoder of the copy is what the patch claims, plain binary c mod 32 on every code."""
+    before = open(os.path.join(RTL, "purse_sup3v3_enc.v")).read()
+    rtl = patched_rtl(tmp_path, "plain_binary")
+    assert open(os.path.join(RTL, "purse_sup3v3_enc.v")).read() == before     # the product is untouched
+    r = run_tb(tmp_path, "tb_enc", rtl=rtl)
+    assert r.returncode != 0 and "FAIL encoder MGRAY" in r.stdout, r.stdout[-2000:]
+    assert "BINARY(c mod 32) on 31 of 31" in r.stdout, r.stdout[-2000:]
+    r = run_tb(tmp_path, "tb_enrol", ["NDIE=1"], rtl=rtl)
+    assert r.returncode != 0 and "FAIL ID equals reference" in r.stdout, r.stdout[-2000:]
 
 
 def test_planted_first_design_reach_fails_at_3v3(tmp_path):
@@ -250,13 +263,36 @@ def test_planted_first_design_reach_fails_at_3v3(tmp_path):
         assert what in r.stdout, what + "\n" + r.stdout[-2000:]
 
 
-def test_patch_garbled_fails(tmp_path):
-    """A garbled planted-bug patch does not apply: the check fails, it is never skipped."""
-    bad = tmp_path / "faults"
-    bad.mkdir()
-    text = open(os.path.join(ROOT, "tests", "faults", "enrol_first_reach.patch")).read()
-    dst = tmp_path / "rtl_copy"
-    shutil.copytree(RTL, dst)
-    p = subprocess.run(["patch", "-p1", "-d", str(dst)], input=text.replace("limit_of = 6'd12", "limit_of = 6'd99"),
-                       capture_output=True, text=True)
-    assert p.returncode != 0
+def garble_context(text):
+    """The patch with its first context line changed, so that it no longer fits the RTL."""
+    lines = text.splitlines(keepends=True)
+    first_hunk = next(i for i, l in enumerate(lines) if l.startswith("@@"))
+    k = next(i for i in range(first_hunk + 1, len(lines)) if lines[i].startswith(" ") and lines[i].strip())
+    lines[k] = lines[k].rstrip("\n") + " // garbled\n"
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("name", RTL_FAULTS)
+def test_patch_garbled_fails(tmp_path, name):
+    """A planted-bug patch whose context no longer fits the RTL does not apply (no fuzz): planting
+    raises, so the check fails, it never passes on an unplanted copy."""
+    bad = tmp_path / (name + "_garbled.patch")
+    bad.write_text(garble_context(open(os.path.join(FAULTS, name + ".patch")).read()))
+    with pytest.raises(cosim.CosimError, match="does not apply"):
+        cosim.patched_rtl(str(bad), tmp_path / "rtl_copy")
+
+
+def test_patch_tool_missing_fails(tmp_path, monkeypatch):
+    """Without `patch` on PATH, planting raises instead of testing an unplanted copy."""
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(cosim.CosimError, match="patch not on PATH"):
+        patched_rtl(tmp_path, "plain_binary")
+
+
+@pytest.mark.parametrize("name", RTL_FAULTS)
+def test_fault_patch_says_it_is_a_test_bug(name):
+    """Every RTL fault patch opens with DELIBERATE TEST BUG and names only RTL files."""
+    text = open(os.path.join(FAULTS, name + ".patch")).read()
+    assert text.startswith("DELIBERATE TEST BUG:"), text[:200]
+    files = re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
+    assert files and all(os.path.isfile(os.path.join(RTL, f)) for f in files), files

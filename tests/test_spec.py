@@ -50,14 +50,23 @@ def load_held(path=HELD):
     if not os.path.isfile(path):
         raise ValueError(f"held limits not found: {path}")
     try:
-        rows = (yaml.safe_load(open(path)) or {}).get("rows")
+        doc = yaml.safe_load(open(path))
     except yaml.YAMLError as e:
         raise ValueError(f"{path}: not valid YAML: {e}") from None
+    rows = doc.get("rows") if isinstance(doc, dict) else None
     if not isinstance(rows, dict) or not rows:
         raise ValueError(f"{path}: needs a 'rows' mapping")
+    if set(doc) != {"rows"}:             # a second, misspelt section would hold limits nobody reads
+        raise ValueError(f"{path}: unknown section(s) {sorted(set(doc) - {'rows'})}")
+    num = lambda x: x is None or (isinstance(x, (int, float)) and not isinstance(x, bool))
     for name, r in rows.items():
         if not isinstance(r, dict) or not {"min", "max"} <= set(r) or set(r) - {"min", "max", "corner_limits"}:
             raise ValueError(f"{path}: row {name}: needs min and max (and corner_limits), got {r!r}")
+        over = r.get("corner_limits") or {}
+        if not isinstance(over, dict) or any(not isinstance(o, dict) or set(o) - {"min", "max"} for o in over.values()):
+            raise ValueError(f"{path}: row {name}: corner_limits must map corners to min/max, got {over!r}")
+        if not all(num(x) for x in [r["min"], r["max"]] + [x for o in over.values() for x in o.values()]):
+            raise ValueError(f"{path}: row {name}: a limit is not a number or null: {r!r}")
     return rows
 
 
@@ -75,9 +84,10 @@ def limit_problems(spec, held):
             | set(h.get("corner_limits") or {})
         for c in sorted(corners):
             (hlo, hhi), (lo, hi) = specmod.limits(h, c), specmod.limits(r, c)
-            if hlo is not None and (lo is None or lo < hlo):
+            # written as "not tighter" so that a NaN limit (which compares false) counts as eased
+            if hlo is not None and (lo is None or not lo >= hlo):
                 out.append(f"{name}@{c}.min: {hlo} -> {lo}: eased (a min may only rise)")
-            if hhi is not None and (hi is None or hi > hhi):
+            if hhi is not None and (hi is None or not hi <= hhi):
                 out.append(f"{name}@{c}.max: {hhi} -> {hi}: eased (a max may only fall)")
     out += [f"{name}: not in {os.path.relpath(HELD, ROOT)} (a row is held from the change that adds it)"
             for name in spec["rows"] if name not in held]
@@ -102,6 +112,8 @@ def test_no_limit_eased(spec):
                                                   "mos_ff": {"max": 3.4, "reason": "as held"}}),
      "iq_3v6@mos_ss.max: 1.7 -> 1.71"),
     (lambda r: r.pop("bit_bias"), "bit_bias: held row removed"),
+    (lambda r: r["hysteresis"].update(max=float("nan")), "hysteresis@mos_ff.max: 100 -> nan: eased"),
+    (lambda r: r["ramp_rise_slow"].update(min=float("nan")), "ramp_rise_slow@mos_ff.min: 100 -> nan: eased"),
     (lambda r: r.update(new_row=dict(r["hysteresis"])), "new_row: not in"),
 ])
 def test_eased_limit_caught(spec, edit, word):
@@ -192,3 +204,120 @@ def test_bad_spec_file_reported(tmp_path):
         specmod.load(str(p))
     with pytest.raises(specmod.SpecError, match="not found"):
         specmod.load(str(tmp_path / "none.yaml"))
+
+
+# ---- issue 32: each side of a held limit at one corner, garbled held limits and spec files
+
+@pytest.mark.parametrize("row,corner,side,past,at", [
+    ("hysteresis", "mos_ss", "min", 79.5, 80), ("hysteresis", "mos_ss", "max", 100.5, 100),
+    ("iq_3v3", "mos_ff", "max", 3.01, 3.0), ("trip_accuracy", "mc_die", "min", -0.77, -0.75),
+    ("good_rise_vdd", "mos_tt", "min", 3.01, 3.02), ("vce_max", "mos_ff", "max", 1.205, 1.2),
+])
+def test_one_corner_eased_among_many(spec, row, corner, side, past, at):
+    """One corner's override eased one resolution step past the held limit, on either side,
+    the row's other corners as held: that corner alone is reported. The override exactly at
+    the held limit passes."""
+    for v, want in ((past, [f"{row}@{corner}.{side}"]), (at, [])):
+        s = copy.deepcopy(spec)
+        r = s["rows"][row]
+        r["corner_limits"] = dict(r.get("corner_limits") or {})
+        r["corner_limits"][corner] = dict(r["corner_limits"].get(corner) or {}, **{side: v, "reason": "planted"})
+        probs = limit_problems(s, load_held())
+        assert [p.split(":")[0] for p in probs] == want, probs
+
+
+@pytest.mark.parametrize("text,word", [
+    ("", "needs a 'rows' mapping"),                                       # empty file
+    ("rows:\n  trip_fall: {min: 2.9775, max: 3.02", "not valid YAML"),    # truncated
+    ("rows:\n  trip_fall: {min: 2.9775, max: 3.0225}\nrowz:\n  hysteresis: {min: 81, max: 99}\n", "unknown section"),
+    ("rows:\n  trip_fall: {min: 2.9775, max: 3.0225, typ: 3.0}\n", "needs min and max"),     # unknown field
+    ("rows:\n  trip_fall: {min: '2.9775', max: 3.0225}\n", "not a number"),
+    ("rows:\n  trip_fall: {min: 2.9775, max: true}\n", "not a number"),
+    ("rows:\n  iq_3v3: {min: null, max: 1.5, corner_limits: {mos_ff: {max: '3.0'}}}\n", "not a number"),
+    ("rows:\n  iq_3v3: {min: null, max: 1.5, corner_limits: {mos_ff: {maks: 3.0}}}\n", "corner_limits must map"),
+    ("- trip_fall\n", "needs a 'rows' mapping"),
+])
+def test_held_limits_file_garbled_more(tmp_path, text, word):
+    p = tmp_path / "held.yaml"
+    p.write_text(text)
+    with pytest.raises(ValueError, match=word):
+        load_held(str(p))
+
+
+def test_held_limits_truncated_anywhere_fails(spec, tmp_path):
+    """The held-limits file cut at any line: it is refused, or a row it no longer holds is
+    reported (a spec row must be held), never a clean pass."""
+    lines = open(HELD).read().splitlines(keepends=True)
+    first = next(i for i, l in enumerate(lines) if l.startswith("rows:"))
+    for n in range(first, len(lines) - 1):
+        p = tmp_path / "held.yaml"
+        p.write_text("".join(lines[:n + 1]))
+        try:
+            probs = limit_problems(spec, load_held(str(p)))
+        except ValueError:
+            continue
+        assert probs, n
+
+
+def spec_problems(path):
+    """Everything the spec gate reports on a spec file: a load error, or the consistency
+    errors and the eased limits."""
+    try:
+        s = specmod.load(path)
+    except specmod.SpecError as e:
+        return [str(e)]
+    try:
+        return specmod.consistency_errors(s, ROOT) + limit_problems(s, load_held())
+    except (KeyError, TypeError, AttributeError) as e:     # a crash is a failure too, never a pass
+        return [f"crash: {e!r}"]
+
+
+def test_spec_file_truncated_anywhere_fails(tmp_path):
+    """The spec file cut at twenty points through it: each cut fails the spec gate (not YAML,
+    a row missing a key, or a row the held limits hold gone); the whole file passes."""
+    text = open(SPEC).read()
+    assert spec_problems(SPEC) == []
+    for k in range(1, 21):
+        p = tmp_path / "s.yaml"
+        p.write_text(text[:len(text) * k // 21])
+        assert spec_problems(str(p)), k
+
+
+@pytest.mark.parametrize("text,msg", [
+    ("", "needs top-level 'rows' and 'corners'"),
+    ("block: purse_sup3v3\ncorners: {}\nrows: [1, 2]\n", "needs top-level 'rows' and 'corners'"),
+    ("corners: {}\nrows: {}\n", "needs a top-level 'block'"),
+    ("block: purse_sup3v3\ncorners: {}\nrows: {trip_fall: 3.0}\n", "rows trip_fall: not a mapping"),
+    ("block: purse_sup3v3\ncorners: {mos_tt: tt}\nrows: {}\n", "corners mos_tt: not a mapping"),
+])
+def test_garbled_spec_file_refused(tmp_path, text, msg):
+    p = tmp_path / "s.yaml"
+    p.write_text(text)
+    with pytest.raises(specmod.SpecError, match=msg):
+        specmod.load(str(p))
+
+
+@pytest.mark.parametrize("mutate,msg", [
+    (lambda s: s.update(row={"hysteresis": {"max": 120}}), "unknown top-level keys ['row']"),
+    (lambda s: s["rows"]["hysteresis"].update(min="80"), "must be numbers or null"),
+    (lambda s: s["rows"]["hysteresis"].update(max=True), "must be numbers or null"),
+    (lambda s: s["rows"]["hysteresis"].update(max=float("nan")), "must be numbers or null"),
+    (lambda s: s["rows"]["iq_3v3"]["corner_limits"]["mos_ff"].update(max="3.0"), "a limit must be a number"),
+    (lambda s: s["rows"]["iq_3v3"]["corner_limits"]["mos_ff"].update(max=float("nan")), "a limit must be a number"),
+    (lambda s: s["rows"]["iq_3v3"]["corner_limits"]["mos_ff"].update(maks=3.0), "must give min and/or max"),
+    (lambda s: s["rows"]["iq_3v3"]["corner_limits"].update(mos_ss={"reason": "no limit given here"}),
+     "must give min and/or max"),
+    (lambda s: s["rows"]["hysteresis"].update(min=100.5), "min <= typ <= max"),
+    (lambda s: s["rows"]["hysteresis"].update(min=None, max=None), "no limit on either side"),
+    (lambda s: s["rows"]["hysteresis"].update(corners=[]), "no required corner"),
+    (lambda s: s["rows"]["hysteresis"].update(optional_corners=["mos_tt"]), "both required and optional"),
+    (lambda s: s["rows"]["iq_3v3"]["corner_limits"].update(mc_die={"max": 2.0, "reason": "x"}),
+     "corner_limits for unused corner"),
+])
+def test_planted_inconsistency_caught_more(spec, mutate, msg):
+    """One planted fault in one row (the others as committed): reported, and the committed
+    spec reports nothing (test_spec_is_consistent)."""
+    bad = copy.deepcopy(spec)
+    mutate(bad)
+    errs = specmod.consistency_errors(bad, ROOT)
+    assert any(msg in e for e in errs), errs

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from purse import layout_checks as lc
+from purse import faults, layout_checks as lc
 
 TOP = "purse_sup3v3"
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,13 +41,13 @@ def test_top_lvs_clean(top):
     assert r.ok, r.summary()
 
 
-def test_top_lvs_catches_open_controller_pin(top, tmp_path):
+def test_top_lvs_catches_open_controller_pin(tmp_path, monkeypatch):
     """tests/faults/lay_top_open.patch (a deliberate test bug) on a copy of the generators
-    leaves the controller's clk connection out."""
-    gen = lc.patched_generators(ROOT / "tests" / "faults" / "lay_top_open.patch", tmp_path / "layout")
-    gds = lc.generate_top(tmp_path / "faulted", gen_dir=gen)
-    r = lc.run_lvs(gds, TOP, top[1])
-    assert not r.ok
+    leaves the controller's clk connection out: the kit LVS of the top cell must name the
+    pin CLK, while the unfaulted top cell matches (purse.faults.run_layout)."""
+    monkeypatch.setattr(faults, "OUT", str(tmp_path))
+    caught, text = faults.run("lay_top_open")
+    assert caught, text
 
 
 def test_top_drc_clean():

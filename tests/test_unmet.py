@@ -73,7 +73,7 @@ def test_list_is_well_formed(spec, entries):
     items = unmet.load_items(spec)
     assert len(unmet.items_table(items).splitlines()) == len(items) + 2
     # what the mission names and is not built yet
-    assert {"purse_mon1v2", "liberty", "repeat_read_trnoise", "plain_binary"} <= {i["item"] for i in items}
+    assert {"purse_mon1v2", "liberty", "repeat_read_trnoise"} <= {i["item"] for i in items}
 
 
 def test_no_listed_item_is_built(spec):
@@ -332,3 +332,244 @@ def test_campaign_results_agree_with_the_list(spec, entries):
     probs = unmet.reconcile(recs, entries)
     print(unmet.table(spec, entries, recs))
     assert not probs, "\n".join(probs)
+
+
+# ---- issue 32: each term of the verdict, each side, in either order; garbled lists and results
+
+def _entry(entries, row, corner, view="schematic"):
+    return next(e for e in entries if (e["row"], e["corner"], e["view"]) == (row, corner, view))
+
+
+def _with_entry(entries, row, corner, measured):
+    """A copy of the list with one entry's measured value replaced."""
+    out = copy.deepcopy(entries)
+    _entry(out, row, corner)["measured"] = measured
+    return out
+
+
+@pytest.mark.parametrize("row,corner,side", [("hysteresis", "mos_tt", "max"), ("hysteresis", "mos_tt", "min"),
+                                             ("vce_max", "mos_ss", "max"), ("ramp_rise_fast", "mos_ff", "max")])
+def test_unlisted_miss_edge(spec, entries, row, corner, side):
+    """An unlisted figure one resolution step past its limit fails; exactly at the limit passes."""
+    r = spec["rows"][row]
+    lim = specmod.limits(r, corner)[0 if side == "min" else 1]
+    for v, n in ((lim + (-1 if side == "min" else 1) * r["resolution"], 1), (lim, 0)):
+        data = synthetic(spec, entries)
+        _set(data, row, corner, v, v)
+        probs = unmet.reconcile(unmet.records(spec, data), entries)
+        assert len(probs) == n, (v, probs)
+        if n:
+            assert probs[0].startswith(f"{row}/{corner}/schematic: misses") and "not on the unmet list" in probs[0]
+
+
+@pytest.mark.parametrize("side", ["min", "max"])
+@pytest.mark.parametrize("where", [0, 9, 19])
+def test_unlisted_miss_one_die_among_twenty(spec, entries, side, where):
+    """Twenty dies of an unlisted Monte Carlo row (trip_fall_untrimmed), one just past either
+    limit in the first, a middle or the last place: that one (row, corner) is the problem;
+    the same die at the limit passes."""
+    r = spec["rows"]["trip_fall_untrimmed"]
+    assert not [e for e in entries if (e["row"], e["corner"]) == ("trip_fall_untrimmed", "mc_die")]
+    lim = r[side]
+    for v, n in ((lim + (-1 if side == "min" else 1) * r["resolution"], 1), (lim, 0)):
+        data = synthetic(spec, entries)
+        data["measurements"] = [m for m in data["measurements"]
+                                if not (m["row"] == "trip_fall_untrimmed" and m["corner"] == "mc_die")]
+        data["measurements"] += [_m("trip_fall_untrimmed", "mc_die", v if k == where else r["typ"], "V")
+                                 for k in range(20)]
+        probs = unmet.reconcile(unmet.records(spec, data), entries)
+        assert len(probs) == n and all(p.startswith("trip_fall_untrimmed/mc_die/schematic: misses") for p in probs), \
+            (v, probs)
+
+
+@pytest.mark.parametrize("row,corner,listed,failing,passing", [
+    ("trip_accuracy", "mc_die", "-0.5..0.77", [-0.5, 0.77], [-0.5, 0.75]),         # high end, at the max
+    ("good_rise_vdd", "mos_tt", "3.01..3.6", [3.01, 3.6], [3.02, 3.6]),            # low end, at the min
+    ("ramp_rise_slow", "mos_tt", 99, [99], [100]),                                 # a min only
+    ("glitch_filter_time", "mos_ss", 20.5, [20.5], [20]),                          # a max
+])
+@pytest.mark.parametrize("order", ["as_given", "reversed"])
+def test_listed_figure_that_passes_edge(spec, entries, row, corner, listed, failing, passing, order):
+    """A listed figure one resolution step past its limit, at its listed value, is no
+    problem; moved to exactly the limit it passes, and the listed entry is the problem
+    (take it off), whichever order the samples come in."""
+    ents = _with_entry(entries, row, corner, listed)
+    for vals, n in ((failing, 0), (passing, 1)):
+        vals = vals if order == "as_given" else vals[::-1]
+        data = synthetic(spec, ents)
+        data["measurements"] = [m for m in data["measurements"]
+                                if not (m["row"] == row and m["corner"] == corner and "view" not in m)]
+        data["measurements"] += [_m(row, corner, v, spec["rows"][row]["unit"]) for v in vals]
+        probs = unmet.reconcile(unmet.records(spec, data), ents)
+        assert len(probs) == n, (vals, probs)
+        if n:
+            assert probs[0].startswith(f"{row}/{corner}/schematic: listed as unmet but passes now"), probs
+
+
+@pytest.mark.parametrize("end,sign,word", [
+    ("hi", +1, "worse than listed: high end"), ("lo", -1, "worse than listed: low end"),
+    ("hi", -1, "better than listed: high end"), ("lo", +1, "better than listed: low end"),
+])
+def test_listed_figure_moves_samples_reversed(spec, entries, end, sign, word):
+    """As test_listed_figure_moves_past_its_resolution, with the run's samples in the other
+    order (the high one first): the low end is still judged against the min and the high
+    end against the max."""
+    e = _entry(entries, "trip_accuracy", "mc_die")
+    lo, hi = unmet._value(e["measured"])
+    res = spec["rows"]["trip_accuracy"]["resolution"]
+    for step, n in ((1.01, 1), (0.99, 0)):
+        data = synthetic(spec, entries)
+        d = sign * step * res
+        a, b = (lo + d if end == "lo" else lo), (hi + d if end == "hi" else hi)
+        data["measurements"] = [m for m in data["measurements"]
+                                if not (m["row"] == "trip_accuracy" and m["corner"] == "mc_die")]
+        data["measurements"] += [_m("trip_accuracy", "mc_die", v, "%") for v in (b, 0.1, a)]
+        probs = unmet.reconcile(unmet.records(spec, data), entries)
+        assert len(probs) == n, (step, probs)
+        if n:
+            assert probs[0].startswith("trip_accuracy/mc_die/schematic: " + word), probs
+            assert f"end {check.fmt(a if end == 'lo' else b)} %" in probs[0], probs
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_listed_figure_nan_either_place(spec, entries, where):
+    """A die that could not be measured among the listed figure's samples is a problem in
+    either place; the samples without it agree with the list."""
+    data = synthetic(spec, entries)
+    nan = _m("trip_accuracy", "mc_die", float("nan"), "%")
+    data["measurements"] = [nan] + data["measurements"] if where == "first" else data["measurements"] + [nan]
+    probs = unmet.reconcile(unmet.records(spec, data), entries)
+    assert len(probs) == 1 and "not a number" in probs[0], probs
+
+
+def test_listed_optional_corner_not_held(spec, entries):
+    """A listed figure at an optional corner that the run does not measure is a problem (no
+    run holds it); measured at its listed value, it is none."""
+    ents = copy.deepcopy(entries) + [{"row": "hysteresis", "corner": "mos_sf", "view": "schematic",
+                                      "measured": 101, "why": "a planted entry at an optional corner"}]
+    data = synthetic(spec, entries)
+    probs = unmet.reconcile(unmet.records(spec, data), ents)
+    assert len(probs) == 1 and probs[0].startswith("hysteresis/mos_sf/schematic: listed, but no run holds it"), probs
+    data["measurements"].append(_m("hysteresis", "mos_sf", 101, "mV"))
+    assert unmet.reconcile(unmet.records(spec, data), ents) == []
+
+
+def test_case_problems_each_term():
+    """The cases of a check: an unlisted failing input, a listed input that passes, a listed
+    input the check no longer has: each one problem; a listed failing and an unlisted
+    passing input, none."""
+    cases = [{"case": "chk/a.csv", "measured": "x", "why": "planted failing input"},
+             {"case": "other/a.csv", "measured": "x", "why": "another check's input"}]
+    assert unmet.case_problems("chk", {"a.csv": "off", "b.csv": ""}, cases) == []
+    p = unmet.case_problems("chk", {"a.csv": "off", "b.csv": "off by 3 us"}, cases)
+    assert len(p) == 1 and p[0].startswith("chk/b.csv: fails and is not on the unmet list"), p
+    p = unmet.case_problems("chk", {"a.csv": "", "b.csv": ""}, cases)
+    assert len(p) == 1 and p[0].startswith("chk/a.csv: listed as failing but passes now"), p
+    p = unmet.case_problems("chk", {"b.csv": ""}, cases)
+    assert len(p) == 1 and p[0].startswith("chk/a.csv: listed, but the check has no such input"), p
+
+
+@pytest.mark.parametrize("order", ["best_last", "best_first"])
+def test_out_of_reach_best_either_order(spec, tmp_path, order):
+    """The listed value of an out-of-reach figure must be the best of its attempts wherever
+    the best stands among them; the worst attempt listed fails in either order."""
+    at = OOR["attempts"] if order == "best_last" else OOR["attempts"][::-1]
+    for measured, ok in ((OOR["attempts"][2]["measured"], True), (OOR["attempts"][0]["measured"], False)):
+        data = yaml.safe_load(open(LIST))
+        _oor(data["unmet"], measured=measured, attempts=copy.deepcopy(at))
+        p = tmp_path / "u.yaml"
+        p.write_text(yaml.safe_dump(data))
+        if ok:
+            unmet.load(spec, str(p))
+        else:
+            with pytest.raises(unmet.UnmetError, match="not the best of its attempts"):
+                unmet.load(spec, str(p))
+
+
+@pytest.mark.parametrize("edit,word", [
+    (lambda d: d.update(not_biult=d.pop("not_built")), "unknown section"),
+    (lambda d: d.update(notes="free text"), "unknown section"),
+    (lambda d: d.pop("block"), "needs 'block"),
+    (lambda d: d.update(block="purse_mon1v2"), "needs 'block"),
+    (lambda d: d.update(unmet={"row": "trip_fall"}), "an 'unmet' list"),
+    (lambda d: d["unmet"][0].update(measured="1.1..-0.9"), "measured must be"),      # a range reversed
+    (lambda d: d["unmet"][0].update(measured=True), "measured must be"),
+    (lambda d: d["unmet"][0].update(extra="field"), "keys"),
+    (lambda d: d["unmet"].append("trip_fall mc_die"), "not a mapping"),
+])
+def test_malformed_list_more(spec, tmp_path, edit, word):
+    _malformed(spec, tmp_path, edit, word)
+
+
+@pytest.mark.parametrize("text,word", [("", "needs 'block"), ("block: purse_sup3v3\nunmet: [{row: trip_fall, corn",
+                                                              "not valid YAML")])
+def test_empty_or_truncated_list(spec, tmp_path, text, word):
+    p = tmp_path / "u.yaml"
+    p.write_text(text)
+    with pytest.raises(unmet.UnmetError, match=word):
+        unmet.load(spec, str(p))
+    r = subprocess.run(PY + ["--list", str(p), "show"], capture_output=True, text=True, env=ENV)
+    assert r.returncode == 2 and len(r.stderr.strip().splitlines()) == 1, r.stderr
+    with pytest.raises(unmet.UnmetError, match="not found"):
+        unmet.load(spec, str(tmp_path / "none.yaml"))
+
+
+@pytest.mark.parametrize("edit,word", [
+    (lambda d: d["measurements"].append(_m("trip_falling", "mos_tt", 3.0, "V")), "unknown row 'trip_falling'"),
+    (lambda d: d["measurements"].append(_m("trip_fall", "mos_tt", 3000.0, "mV")), "got unit 'mV'"),
+    (lambda d: d["measurements"].append(_m("trip_fall", "tt", 3.0, "V")), "unknown corner 'tt'"),
+    (lambda d: d["measurements"].append(_m("hd_inter", "mos_tt", 50.0, "%")), "not a corner of row hd_inter"),
+    (lambda d: d["measurements"].append(_m("trip_fall", "mos_tt", "3.0", "V")), "is not a number"),
+    (lambda d: d["measurements"].append(dict(_m("trip_fall", "mos_tt", 3.0, "V"), temp=27)), "unknown field(s) 'temp'"),
+    (lambda d: d["measurements"].append(_m("trip_fall", "mos_tt", 3.0, "V", view="layout")), "unknown view 'layout'"),
+    (lambda d: d["measurements"].append(_m("trip_fall", "mos_sf", 3.0, "V", view="extracted")),
+     "not a corner of row trip_fall in the extracted view"),
+    (lambda d: d["measurements"].append({"row": "trip_fall", "corner": "mos_tt", "unit": "V"}), "missing 'value'"),
+    (lambda d: d.update(measurement=d.pop("measurements")), "needs a 'measurements' list"),
+    (lambda d: d.update(extra=1), "unknown field(s) 'extra'"),
+    (lambda d: d.pop("block"), "block None"),
+])
+def test_garbled_results_refused(spec, entries, edit, word):
+    """The run held against the list is checked as ./purse check checks a file: a
+    measurement of an unknown row, corner, view or field, in another unit, or not a
+    number, is refused rather than passed over."""
+    data = synthetic(spec, entries)
+    edit(data)
+    with pytest.raises(check.ResultsError, match=word.replace("(", r"\(").replace(")", r"\)")):
+        unmet.records(spec, data)
+
+
+@pytest.mark.parametrize("text", ["", '{"block": "purse_sup3v3", "measurements": [{"row": "trip_fa'])
+def test_cli_reconcile_garbled_file(tmp_path, text):
+    p = tmp_path / "r.json"
+    p.write_text(text)
+    r = subprocess.run(PY + ["reconcile", str(p)], capture_output=True, text=True, env=ENV)
+    assert r.returncode == 2 and "not valid JSON" in r.stderr and len(r.stderr.strip().splitlines()) == 1, r.stderr
+
+
+def test_failed_bench_is_a_problem(spec, entries, tmp_path):
+    """A results file naming a bench that failed to run: a problem of the reconcile (its
+    older result file may stand in for this run's), with every figure as listed."""
+    data = dict(synthetic(spec, entries), failed=["full_mos_ss.json"])
+    p = tmp_path / "r.json"
+    p.write_text(json.dumps(data))
+    r = subprocess.run(PY + ["reconcile", str(p)], capture_output=True, text=True, env=ENV)
+    assert r.returncode == 1 and "unmet: bench failed to run: full_mos_ss.json" in r.stdout, r.stdout + r.stderr
+
+
+def test_unlisted_nan_and_missing_row(spec, entries):
+    """An unlisted figure that could not be measured (NaN) among good samples is a miss in
+    either place; a row that no bench measured is a problem at each required corner."""
+    for first in (True, False):
+        data = synthetic(spec, entries)
+        nan = _m("hysteresis", "mos_ff", float("nan"), "mV")
+        data["measurements"] = [nan] + data["measurements"] if first else data["measurements"] + [nan]
+        probs = unmet.reconcile(unmet.records(spec, data), entries)
+        assert len(probs) == 1 and probs[0].startswith("hysteresis/mos_ff/schematic: misses"), probs
+        assert "NaN" in probs[0], probs
+    data = synthetic(spec, entries)
+    data["measurements"] = [m for m in data["measurements"] if not (m["row"] == "osc_period" and "view" not in m)]
+    probs = unmet.reconcile(unmet.records(spec, data), entries)
+    assert sorted(p.split(":")[0] for p in probs) == sorted(f"osc_period/{c}/schematic"
+                                                            for c in spec["rows"]["osc_period"]["corners"]), probs
+    assert all("not measured" in p for p in probs)

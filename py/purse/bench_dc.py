@@ -89,12 +89,59 @@ def set_code(var):
     return "\n".join(lines)
 
 
+# `mm` before each HBT's vecmax: an HBT whose V_CE vector is missing (the analysis left no plot,
+# or a node name is wrong) leaves it there and is counted in `vcebad` instead of being skipped
+VCE_NONE = -1e9
+
+
 def vce_update(n):
-    """Lines that fold the V_CE maximum of the last analysis into `vcemax`."""
+    """Lines that fold the V_CE maximum of the last analysis into `vcemax`; an HBT whose V_CE
+    could not be read counts in `vcebad` (session_vce then reads the session as missing)."""
     out = []
     for i in range(n):
-        out += [f"let mm = vecmax(vce{i})", "if mm > vcemax", "let vcemax = mm", "end"]
+        out += [f"let mm = {VCE_NONE:g}", f"let mm = vecmax(vce{i})", f"if mm < {VCE_NONE / 2:g}",
+                "let vcebad = vcebad + 1", "end", "if mm > vcemax", "let vcemax = mm", "end"]
     return "\n".join(out)
+
+
+def session_vce(r):
+    """The V_CE maximum of one ngspice session from its MEAS values, NaN when it is missing: the
+    session failed (no MEAS), printed no vcemax or vcebad, left an HBT unread (vcebad > 0), or
+    read nothing (vcemax still 0: no analysis ran). Never 0 for a missing reading."""
+    x, bad = r.get("vcemax"), r.get("vcebad")
+    if x is None or bad is None or bad != 0 or not x > 0:
+        return float("nan")
+    return float(x)
+
+
+def fold_vce(readings):
+    """The largest V_CE over sessions; NaN when there is none or any is missing (NaN): a session
+    without its V_CE fails the vce_max row, it is never skipped."""
+    if not readings or not all(x > 0 for x in readings):
+        return float("nan")
+    return max(readings)
+
+
+def sweep_complete(r, v_top=V_TOP, tol=0.01):
+    """True when a V_CE sweep session (dc sweep or quasi-static ramp) covered VDD 0 .. v_top
+    (MEAS vce_vlo / vce_vhi of v(vdd), SWEEP_SPAN) and read every HBT: an analysis that stopped
+    part-way is retried or fails, it is not read as the sweep (a dc sweep that failed at the
+    trip printed vcemax of 3.6 .. 3.05 V: mos_tt, 27 C). tol: the ramp's first step is at most
+    tmax x 1.8 V/ms = 3.6 mV (its lowest v(vdd) read 4.5 uV there), the dc sweep ends on 0."""
+    lo, hi = r.get("vce_vlo"), r.get("vce_vhi")
+    return (lo is not None and hi is not None and abs(lo) <= tol and hi >= v_top - tol
+            and not math.isnan(session_vce(r)))
+
+
+def first_point(readings, agree=0.5e-3):
+    """The trip at T_TRIM from the first points of the `dc temp` sweeps that start there (trip()
+    values: -1 = none): the largest reached; -1 when none reached it, or when two readings of
+    this one operating point differ by more than `agree` (trip_fall's resolution: the retries'
+    loop bases move it by < 10 uV), since then one of them is wrong."""
+    ok = [x for x in readings if x > 0.5]
+    if not ok or max(ok) - min(ok) > agree:
+        return -1.0
+    return max(ok)
 
 
 # cleared in the const plot before each analysis: a failed analysis leaves no stale value
@@ -129,13 +176,16 @@ def _trips(o1=O1):
                       f"let ok = (ov gt {O1_MIN}) and (ov lt tv - {O1_MIN})", "let tt = tv * ok"])
 
 
-def loop_op(name, vce_lines, n_hbt, vb=VB_OP):
+def loop_op(name, vce_lines, n_hbt, vb=VB_OP, fail_var=None):
     """Closed-loop op: MEAS name = the servoed VDD, or 0 (read as NaN) when no attempt
-    converged or o1 is outside its linear range (the loop's VDD window misses the trip)."""
+    converged or o1 is outside its linear range (the loop's VDD window misses the trip).
+    fail_var: a variable counting the ops where no attempt converged (tv stays 0)."""
     pre = [] if vb == VB_OP else [f"alter Vb dc = {vb}"]
     post = [] if vb == VB_OP else [f"alter Vb dc = {VB_OP}"]
-    return "\n".join(pre + [_with_retries("op\n" + _trips(), vce_lines, n_hbt, vb),
-                             "let mt0 = vecmax(tt)", f'echo "MEAS {name}=$&mt0"', "setplot const", "destroy all"]
+    count = [] if fail_var is None else ["let good = vecmax(tv)", "if good lt 0.1",
+                                         f"let {fail_var} = {fail_var} + 1", "end"]
+    return "\n".join(pre + [_with_retries("op\n" + _trips(), vce_lines, n_hbt, vb)] + count
+                      + ["let mt0 = vecmax(tt)", f'echo "MEAS {name}=$&mt0"', "setplot const", "destroy all"]
                       + post)
 
 
@@ -269,7 +319,8 @@ def _sub_deck(hbts, lines, temp, loop=True, supply=None):
     cal = f"Vcal cal_n 0 {VL}" if closed else "Vcal cal_n vddl 0"
     sources = "\n".join([f"Vce{k} cell_en{k} 0 0" for k in range(16)]
                         + [f"Vf{b} fine{b} 0 0" for b in range(6)])
-    init = "\n".join(f"let {v} = 0" for v in "c tc ff fb fv mm vcemax code bit good tsel fsel tr".split())
+    zeros = "c tc ff fb fv mm vcemax vcebad sarfail code bit good tsel fsel tr".split()
+    init = "\n".join([f"let {v} = 0" for v in zeros] + ["let vlo = -1", "let vhi = -1"])
     return f"""* {BLOCK} DC trip bench, one sweep (core, hysteresis switch forced)
 {{MODELS}}
 {{NETLIST}}
@@ -287,6 +338,7 @@ setplot const
 option temp={temp}
 {lines}
 echo "MEAS vcemax=$&vcemax"
+echo "MEAS vcebad=$&vcebad"
 .endc
 .end
 """
@@ -302,6 +354,11 @@ echo "MEAS vcemax=$&vcemax"
 # with 2 and 1 us, completes with 0.5 us).
 QS_T = 2e-3
 QS_TMAX = (2e-6, 1e-6, 0.5e-6, 0.25e-6)
+
+
+# after a V_CE sweep: the VDD span it covered (sweep_complete)
+SWEEP_SPAN = "\n".join(["let vlo = vecmin(v(vdd))", "let vhi = vecmax(v(vdd))", 'echo "MEAS vce_vlo=$&vlo"',
+                        'echo "MEAS vce_vhi=$&vhi"'])
 
 
 def qs_ramp(tmax):
@@ -321,7 +378,7 @@ def sar_lines(vl, n):
     def decide(code_expr, var, trial):
         return f"""let c = {code_expr}
 {set_code('c')}
-{loop_op('sar_trip', vl, n)}
+{loop_op('sar_trip', vl, n, fail_var='sarfail')}
 if mt0 gt 0.5
 if mt0 lt {V_TARGET}
 let {var} = {trial}
@@ -345,6 +402,7 @@ let bit = floor(bit / 2)
 end
 let code = 64 * tsel + fsel
 echo "MEAS code_trim=$&code"
+echo "MEAS sar_fail=$&sarfail"
 """
 
 
@@ -358,18 +416,33 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
     lets, _ = hier.vce_lets(hbts)
     vl = "\n".join(lets)
     n = len(hbts)
-    m = {"vce_max": 0.0}
+    m = {}
     k = [0]
+    reads, missing = [], []          # V_CE of every session that counts, and where it is missing
 
-    def run(lines, temp, loop=True, supply=None):
+    def fold(r, tag):
+        x = session_vce(r)
+        reads.append(x)
+        if math.isnan(x):
+            missing.append(f"{tag}: {r.get('_sim_error') or 'no V_CE of every npn13G2 (vcemax/vcebad)'}")
+
+    def run(lines, temp, loop=True, supply=None, final=True):
+        """One session; a simulator error gives {"_sim_error": reason} (every reading missing).
+        final: its V_CE counts in vce_max (False: an attempt that may be retried, whose V_CE
+        counts only when read)."""
         k[0] += 1
+        tag = f"{name}_{k[0]:02d}"
         text = ngspice.render(_sub_deck(hbts, lines, temp, loop=loop, supply=supply), corner, temp=temp,
                               includes=files)
         try:
-            r = ngspice.run(text, workdir, f"{name}_{k[0]:02d}")
-        except ngspice.SimError:
-            return {}
-        m["vce_max"] = max(m["vce_max"], r.get("vcemax", 0.0))
+            r = ngspice.run(text, workdir, tag)
+        except ngspice.SimError as e:
+            r = {"_sim_error": f"simulator error: {str(e).splitlines()[0][-200:]}"}
+        r["_tag"] = tag
+        if final:
+            fold(r, tag)
+        elif not math.isnan(session_vce(r)):
+            reads.append(session_vce(r))
         return r
 
     def code_lines(code, hy):
@@ -388,6 +461,9 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
         raise ngspice.SimError(f"{name}: the trim search did not complete (log in {workdir})")
     v = int(r["code_trim"])
     m["code_trim"] = float(v)
+    # trim-search ops with no converged attempt (each read as 'no trip', a decision by default):
+    # the trimmed rows fail (rows()); missing = NaN
+    m["sar_op_failed"] = r.get("sar_fail", float("nan"))
     for nm, _ in [("mid_fall", CODE_MID)] + spans:
         m[nm] = trip(r, nm)
 
@@ -413,13 +489,14 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
     for kind, setup, oth in kinds:
         if not oth:
             m[f"{kind}_T{T_TRIM}"] = trip(r, f"{kind}_T{T_TRIM}")
+        else:           # every sweep starts at T_TRIM: the trip there from their first points
+            m[f"{kind}_T{T_TRIM}"] = first_point([trip(r, f"{kind}_to{_tn(t)}_0") for t in oth])
         for t in oth:
             pre, pts = f"{kind}_to{_tn(t)}", temp_points(t)
             for i, tp in enumerate(pts):
                 x = trip(r, f"{pre}_{i}")
                 if x > 0 and kind in ("fall", "rise"):
                     m[f"{kind}_curve_{tp:g}"] = x
-            m[f"{kind}_T{T_TRIM}"] = max(m.get(f"{kind}_T{T_TRIM}", -1.0), trip(r, f"{pre}_0"))
             if f"{pre}_{len(pts) - 1}" in r:
                 m[f"{kind}_T{_tn(t)}"] = trip(r, f"{pre}_{len(pts) - 1}")
             else:                          # sweep stopped short: a fresh op at that temperature
@@ -427,14 +504,23 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
                 m[f"{kind}_T{_tn(t)}"] = trip(run(setup + "\n" + loop_op("x", vl, n, vb=vb), t), "x")
     if not light:
         for t in temps:
-            r = run(code_lines(v, VL) + f"\ndc VDD {V_TOP} 0 -50m\n{vl}\n{vce_update(n)}", t, loop=False)
+            r = run(code_lines(v, VL) + f"\ndc VDD {V_TOP} 0 -50m\n{vl}\n{vce_update(n)}\n{SWEEP_SPAN}", t,
+                    loop=False, final=False)
             for tmax in QS_TMAX:                # the sweep failed (its 3.6 V op, or at the trip)
-                if r.get("vcemax", 0.0) > 0.0:
+                if sweep_complete(r):
                     break
-                r = run(code_lines(v, VL) + "\n" + qs_ramp(tmax) + f"\n{vl}\n{vce_update(n)}", t,
-                        supply=f"VDD vdd 0 PWL(0 0 {QS_T:g} {V_TOP})")
+                r = run(code_lines(v, VL) + "\n" + qs_ramp(tmax) + f"\n{vl}\n{vce_update(n)}\n{SWEEP_SPAN}", t,
+                        supply=f"VDD vdd 0 PWL(0 0 {QS_T:g} {V_TOP})", final=False)
                 m[f"vce_qs_T{_tn(t)}"] = tmax
-            m[f"vce_sweep_T{_tn(t)}"] = r.get("vcemax", 0.0) or float("nan")
+            x = session_vce(r) if sweep_complete(r) else float("nan")
+            m[f"vce_sweep_T{_tn(t)}"] = x
+            if math.isnan(x):           # the last attempt did not cover 0 .. V_TOP: the row fails
+                reads.append(x)
+                missing.append(f"{r['_tag']}: the V_CE sweep at {t} C did not cover VDD 0..{V_TOP} V "
+                               f"({r.get('_sim_error') or 'stopped part-way or an HBT unread'})")
+    m["vce_max"] = fold_vce(reads)
+    if missing:
+        m["vce_missing"] = "; ".join(missing)
     return m
 
 
@@ -452,7 +538,7 @@ def measure_mid(corner, workdir, name, netdir=NETDIR):
     lines = f"let c = {CODE_MID}\n{set_code('c')}\n" + loop_op("mid_fall", "\n".join(lets), len(hbts))
     text = ngspice.render(_sub_deck(hbts, lines, T_TRIM), corner, temp=T_TRIM, includes=files)
     r = ngspice.run(text, workdir, name + "_mid")
-    return {"mid_fall": r.get("mid_fall", 0.0), "vce_max": r.get("vcemax", 0.0)}
+    return {"mid_fall": r.get("mid_fall", 0.0), "vce_max": session_vce(r)}
 
 
 def mid_rows(corner_name, m, bench="dc_trip"):
@@ -548,6 +634,11 @@ def rows(corner_name, m, temps, bench="dc_trip"):
         return {"row": row, "corner": corner_name, "value": value, "unit": unit,
                 "bench": bench, "conditions": cond}
     code = int(m["code_trim"])
+    # a trim-search op that did not converge was decided as 'no trip': the code is not the
+    # controller's, so the trimmed rows fail with the count (absent in results made before it: 0)
+    sar_bad = m.get("sar_op_failed", 0.0)
+    sar_note = "" if sar_bad == 0 else (f"; NOT measured: {sar_bad:g} op(s) of the trim search had no converged "
+                                        f"attempt (decided as 'no trip'), the trim code is not the controller's")
     out = mid_rows(corner_name, m, bench)    # _process: corner models only, the design's centring (H4)
     if "c0_fall" in m:
         out.append(rec("trim_span", 100 * (val("cmax_fall") - val("c0_fall")) / V_TARGET, "%",
@@ -555,7 +646,10 @@ def rows(corner_name, m, temps, bench="dc_trip"):
     for t in temps:
         tn = _tn(t)
         f, r = val(f"fall_T{tn}"), val(f"rise_T{tn}")
-        cond = f"trim code {code} (SAR at {V_TARGET} V, {T_TRIM} C), {t} C, closed-loop op (VDD servoed to the threshold)"
+        if sar_note:
+            f = r = float("nan")
+        cond = (f"trim code {code} (SAR at {V_TARGET} V, {T_TRIM} C), {t} C, closed-loop op (VDD servoed to the "
+                f"threshold)" + sar_note)
         out += [rec("trip_fall", f, "V", cond), rec("trip_rise", r, "V", cond),
                 rec("trip_accuracy", 100 * (f - V_TARGET) / V_TARGET, "%", cond),
                 rec("hysteresis", 1000 * (r - f), "mV", cond)]
@@ -578,7 +672,8 @@ def rows(corner_name, m, temps, bench="dc_trip"):
                     f"{ENROL_GROUPS} groups ({each('lo')} V)"),
                 rec("enrol_vdd_range_hi", hi, "V", cond + f"; value = falling trip of j = {ENROL_PED}, the "
                     f"smallest of the {ENROL_GROUPS} groups ({each('hi')} V)")]
-    out.append(rec("vce_max", m["vce_max"], "V", "every DC sweep of this bench, every npn13G2"))
+    out.append(rec("vce_max", m["vce_max"], "V", "every DC sweep of this bench, every npn13G2"
+                   + (f"; NOT measured in: {m['vce_missing']}" if m.get("vce_missing") else "")))
     return out
 
 
@@ -626,7 +721,7 @@ def main(argv=None):
         print(f"bench_dc: {e}", file=sys.stderr)
         return 1
     m = json.load(open(path))["raw"]
-    print(f"{path}: " + ", ".join(f"{k}={v:.5g}" for k, v in m.items()))
+    print(f"{path}: " + ", ".join(f"{k}={v:.5g}" if isinstance(v, float) else f"{k}={v}" for k, v in m.items()))
     return 0
 
 

@@ -5,6 +5,8 @@ are ideal bench sources; vddl is made by the block).
 Rows written: iq_3v3, iq_3v6 (uA), vdd_rst_hold (V), vce_max (V, one per bench),
 good_rise_vdd and good_fall_vdd (V, one per rising or falling edge of the power-good
 through VL/2 in every scenario) and an "info" record (start-up per ramp). Comparator noise: bench_dc.
+A scenario whose transient aborts with every option set fails each row it feeds with a NaN
+record naming it and the reason (aborted_rows); it is never dropped.
 
 DC-analysis note: `op` / `dc` of the full purse_sup3v3_ana do not converge from
 scratch here (gmin and source stepping fail; VBIC self-heating NaN in
@@ -146,11 +148,66 @@ def run_tran(name, sc, corner, work, hb):
 
 
 def lowest(v, okv):
-    """VDD from which okv holds to the end of the run (NaN if it fails at the end)."""
-    if not okv[-1]:
+    """The lowest sampled VDD above which okv holds at every sample, whatever VDD does (a ramp,
+    a dip: a failing sample on the way down counts as much as one on the way up): the smallest
+    VDD above the highest failing sample's, or the lowest VDD of the run when none fails; NaN when
+    the run's highest VDD fails or the input is empty, of unequal length or not finite."""
+    v, okv = np.asarray(v, dtype=float), np.asarray(okv)
+    if v.ndim != 1 or not len(v) or okv.shape != v.shape or okv.dtype != bool or not np.all(np.isfinite(v)):
         return float("nan")
-    bad = np.nonzero(~okv)[0]
-    return float(v[bad[-1] + 1]) if len(bad) else float(v[0])
+    if okv.all():
+        return float(v.min())
+    above = v[v > v[~okv].max()]
+    return float(above.min()) if len(above) else float("nan")
+
+
+def worst_vce(d, n_hbt):
+    """(V_CE, HBT index, sample index) of the largest V_CE over every HBT and every sample of a
+    run's waveforms (columns vce0 .. vce<n_hbt-1>). ValueError when there is no HBT, a column is
+    missing, the columns are empty or of unequal length, or a sample is not finite: a V_CE that
+    was not read is never taken as 0 or skipped."""
+    cols = [f"vce{i}" for i in range(n_hbt)]
+    miss = [c for c in cols if c not in d]
+    if not cols or miss:
+        raise ValueError(f"V_CE of {len(miss) if cols else 'no'} npn13G2 not in the waveforms"
+                         + (f" ({', '.join(miss[:4])}{' ...' if len(miss) > 4 else ''})" if miss else ""))
+    arrs = [np.asarray(d[c], dtype=float).ravel() for c in cols]
+    if len({len(a) for a in arrs}) != 1 or not len(arrs[0]):
+        raise ValueError(f"V_CE waveforms empty or of unequal length ({sorted({len(a) for a in arrs})} samples)")
+    allv = np.vstack(arrs)
+    if not np.all(np.isfinite(allv)):
+        raise ValueError("V_CE waveforms hold samples that are not finite")
+    k = np.unravel_index(np.argmax(allv), allv.shape)
+    return float(allv[k]), int(k[0]), int(k[1])
+
+
+def vce_record(base, d, hb, name, what):
+    """The vce_max record of one run: the worst HBT by name, where and at what VDD; value NaN
+    with the reason when the V_CE waveforms are missing or garbled (worst_vce)."""
+    try:
+        vmax, i, j = worst_vce(d, len(hb))
+    except ValueError as e:
+        return dict(base, row="vce_max", value=float("nan"), unit="V", bench=f"full/tran.cir:{name}",
+                    conditions=f"{what}; NOT measured: {e}")
+    return dict(base, row="vce_max", value=round(vmax, 4), unit="V", bench=f"full/tran.cir:{name}",
+                conditions=f"{what}; every npn13G2 ({len(hb)}); worst {hb[i][0]} at t={d['time'][j] * 1e6:.2f} us, "
+                           f"VDD={d['v(vdd)'][j]:.3f} V; {d['_options']}")
+
+
+# the rows each scenario feeds: an aborted scenario fails every one of them (aborted_rows)
+SCENARIO_ROWS = {"iq": [("iq_3v3", "uA"), ("iq_3v6", "uA")], "hold": [("vdd_rst_hold", "V")]}
+EVERY_RUN_ROWS = [("vce_max", "V"), ("good_rise_vdd", "V"), ("good_fall_vdd", "V")]
+
+
+def aborted_rows(base, name, d, what):
+    """NaN records, one for each row the scenario `name` feeds (SCENARIO_ROWS, vdd_rst_hold for the
+    ramps, and vce_max, good_rise_vdd, good_fall_vdd for every scenario), naming the bench and why
+    its transient aborted: an aborted run fails its rows, it is never dropped."""
+    errs = d.get("_error") or ["no reason recorded"]
+    why = f"the transient aborted with every option set ({len(errs)} tries; last: {str(errs[-1])[-200:]})"
+    rows = SCENARIO_ROWS.get(name, [("vdd_rst_hold", "V")]) + EVERY_RUN_ROWS
+    return [dict(base, row=row, value=float("nan"), unit=unit, bench=f"full/tran.cir:{name}",
+                 conditions=f"{what}; NOT measured: {why}") for row, unit in rows]
 
 
 def logic_edges(v, thr=VL / 2):
@@ -200,70 +257,63 @@ def measure(corner_name, out_dir, short=False, workers=4):
     T = corner["temp_C"]
     base = {"corner": corner_name}
     meas = []
-    vce_cols = [f"vce{i}" for i in range(len(hb))]
-
-    # ---- iq: settled transient holds at 3.3 V and 3.6 V
     failed = {n: res[n]["_error"] for n in res if "_error" in res[n]}
-    d = res["iq"]
-    if "_error" in d:
-        raise ng.SimError(f"iq transient aborted with every option set: {d['_error']}")
-    t, idd = d["time"], d["idd"]
-    i33 = avg(t, idd, 1.4e-3, 1.5e-3)
-    i33b = avg(t, idd, 1.3e-3, 1.4e-3)
-    i36 = avg(t, idd, 2.9e-3, 3.0e-3)
-    i36b = avg(t, idd, 2.8e-3, 2.9e-3)
-    cond = (f"T={T} C, trim mid {{8, 32}}, rst_rel=1.2 V, osc_en=0, hyst_dis=0, rst_n open; quasi-DC: "
-            f"VDD ramp 0->3.3 V in 100 us, average 1.4-1.5 ms (3.6 V: step at 1.5 ms, average 2.9-3.0 ms); {d['_options']}"
-            + (" (rshunt adds <= nodes*VDD/rshunt, about 1-3 nA)" if "rshunt" in d["_options"] else ""))
-    meas.append(dict(base, row="iq_3v3", value=round(i33 * 1e6, 5), unit="uA", bench="full/tran.cir:iq",
-                     conditions=cond + f"; previous 100 us avg {i33b*1e6:.4f} uA"))
-    meas.append(dict(base, row="iq_3v6", value=round(i36 * 1e6, 5), unit="uA", bench="full/tran.cir:iq",
-                     conditions=cond + f"; previous 100 us avg {i36b*1e6:.4f} uA"))
-
     vce_desc = {"qs": "quasi-static VDD 0->3.6 V in 10 ms (stands for the DC sweep)",
                 "ramp10u": "VDD 0->3.6 V in 10 us, hold 50 us", "ramp1m": "VDD 0->3.6 V in 1 ms, hold 50 us",
                 "dip": "VDD 0->3.3 V in 100 us, hold, dip 3.3->0->3.3 V (10 us edges, 10 us at 0), hold 170 us",
                 "iq": "VDD 0->3.3 V in 100 us, hold, step to 3.6 V (rst_rel=1.2)",
                 "hold": "VDD 0->2.5 V in 1 ms (rst_rel=0, 1 MOhm pull-up)"}
+    # an aborted scenario fails every row it feeds (one NaN record each, with the reason)
+    for n in failed:
+        meas += aborted_rows(base, n, res[n], f"T={T} C, {vce_desc[n]}")
+
+    # ---- iq: settled transient holds at 3.3 V and 3.6 V
+    d = res["iq"]
+    i33b = i36b = float("nan")
+    if "_error" not in d:
+        t, idd = d["time"], d["idd"]
+        i33 = avg(t, idd, 1.4e-3, 1.5e-3)
+        i33b = avg(t, idd, 1.3e-3, 1.4e-3)
+        i36 = avg(t, idd, 2.9e-3, 3.0e-3)
+        i36b = avg(t, idd, 2.8e-3, 2.9e-3)
+        cond = (f"T={T} C, trim mid {{8, 32}}, rst_rel=1.2 V, osc_en=0, hyst_dis=0, rst_n open; quasi-DC: "
+                f"VDD ramp 0->3.3 V in 100 us, average 1.4-1.5 ms (3.6 V: step at 1.5 ms, average 2.9-3.0 ms); "
+                f"{d['_options']}"
+                + (" (rshunt adds <= nodes*VDD/rshunt, about 1-3 nA)" if "rshunt" in d["_options"] else ""))
+        meas.append(dict(base, row="iq_3v3", value=round(i33 * 1e6, 5), unit="uA", bench="full/tran.cir:iq",
+                         conditions=cond + f"; previous 100 us avg {i33b*1e6:.4f} uA"))
+        meas.append(dict(base, row="iq_3v6", value=round(i36 * 1e6, 5), unit="uA", bench="full/tran.cir:iq",
+                         conditions=cond + f"; previous 100 us avg {i36b*1e6:.4f} uA"))
 
     # ---- vdd_rst_hold
     d = res["hold"]
-    if "_error" in d:
-        raise ng.SimError(f"hold transient aborted with every option set: {d['_error']}")
-    v, r = d["v(vdd)"], d["v(rst_n)"]
-    ok = r <= 0.2 * v
-    ok03 = (r <= 0.3) | ok
-    vh = lowest(v, ok)
-    vh03 = lowest(v, ok03)
-    meas.append(dict(base, row="vdd_rst_hold", value=round(vh, 4), unit="V", bench="full/tran.cir:hold",
-                     conditions=f"T={T} C, rst_rel=0, 1 MOhm rst_n->vdd, VDD 0->2.5 V in 1 ms (gear); "
-                                f"lowest VDD above which rst_n <= 0.2*VDD up to 2.5 V "
-                                f"(with 'or rst_n <= 0.3 V' of the spec text: {vh03:.4f} V); {d['_options']}"))
+    vh03 = float("nan")
+    if "_error" not in d:
+        v, r = d["v(vdd)"], d["v(rst_n)"]
+        ok = r <= 0.2 * v
+        ok03 = (r <= 0.3) | ok
+        vh = lowest(v, ok)
+        vh03 = lowest(v, ok03)
+        meas.append(dict(base, row="vdd_rst_hold", value=round(vh, 4), unit="V", bench="full/tran.cir:hold",
+                         conditions=f"T={T} C, rst_rel=0, 1 MOhm rst_n->vdd, VDD 0->2.5 V in 1 ms (gear); "
+                                    f"lowest VDD above which rst_n <= 0.2*VDD up to 2.5 V "
+                                    f"(with 'or rst_n <= 0.3 V' of the spec text: {vh03:.4f} V); {d['_options']}"))
     # the same on every other transient with reset asserted (rst_rel = 0; no pull-up), by the
-    # spec text's rule: rst_n <= 0.3 V or <= 0.2*VDD from that VDD to the end
+    # spec text's rule: rst_n <= 0.3 V or <= 0.2*VDD at every VDD above the value
     for n in ["ramp10u", "ramp1m", "qs", "dip"]:
         d = res[n]
         if "_error" in d:
-            continue
+            continue                # its NaN record is in meas (aborted_rows)
         v, r = d["v(vdd)"], d["v(rst_n)"]
         meas.append(dict(base, row="vdd_rst_hold", value=round(lowest(v, (r <= 0.3) | (r <= 0.2 * v)), 4),
                          unit="V", bench=f"full/tran.cir:{n}",
                          conditions=f"T={T} C, rst_rel=0, no load on rst_n, {vce_desc[n]}; lowest VDD above "
-                                    f"which rst_n <= 0.3 V or <= 0.2*VDD to the end; {d['_options']}"))
+                                    f"which rst_n <= 0.3 V or <= 0.2*VDD at every sample; {d['_options']}"))
 
-    # ---- vce_max per bench
-    info_ramps = {}
+    # ---- vce_max per bench (an aborted one: its NaN record is in meas)
     for n in ["qs", "ramp10u", "ramp1m", "dip", "iq", "hold"]:
-        d = res[n]
-        if "_error" in d:
-            continue
-        allv = np.vstack([d[c] for c in vce_cols])
-        k = np.unravel_index(np.argmax(allv), allv.shape)
-        vmax = float(allv[k])
-        meas.append(dict(base, row="vce_max", value=round(vmax, 4), unit="V", bench=f"full/tran.cir:{n}",
-                         conditions=f"T={T} C, {vce_desc[n]}; every npn13G2 ({len(hb)}); worst "
-                                    f"{hb[k[0]][0]} at t={d['time'][k[1]]*1e6:.2f} us, "
-                                    f"VDD={d['v(vdd)'][k[1]]:.3f} V; {d['_options']}"))
+        if "_error" not in res[n]:
+            meas.append(vce_record(base, res[n], hb, n, f"T={T} C, {vce_desc[n]}"))
 
     # ---- good_rise_vdd / good_fall_vdd: VDD at every edge of the power-good, every scenario: a
     # rise below the rising trip of a mid-code die is a false 'good', a fall above the falling
@@ -274,8 +324,10 @@ def measure(corner_name, out_dir, short=False, workers=4):
             meas += good_edge_rows(base, d["time"], d["v(vdd)"], d["v(good)"], f"full/tran.cir:{n}",
                                    f"T={T} C, trim mid {{8, 32}}, {vce_desc[n]}; {d['_options']}")
 
-    # ---- start-up info per ramp
-    pb_dc = float(res["iq"]["v(xdut.pbias)"][np.argmin(np.abs(res["iq"]["time"] - 3.0e-3))])  # 3.6 V settled
+    # ---- start-up info per ramp (the settled pbias from the iq run: none when it aborted)
+    info_ramps = {}
+    pb_dc = (None if "_error" in res["iq"] else
+             float(res["iq"]["v(xdut.pbias)"][np.argmin(np.abs(res["iq"]["time"] - 3.0e-3))]))  # 3.6 V settled
     for n in ["ramp10u", "ramp1m", "qs", "dip"]:
         d = res[n]
         if "_error" in d:
@@ -283,11 +335,11 @@ def measure(corner_name, out_dir, short=False, workers=4):
             continue
         t = d["time"]
         vdd_end = float(d["v(vdd)"][-1])
-        ref = pb_dc if abs(vdd_end - 3.6) < 1e-3 else float(_pb33(res))
-        ts = settle_time(t, d["v(xdut.pbias)"], ref)
+        ref = None if pb_dc is None else pb_dc if abs(vdd_end - 3.6) < 1e-3 else float(_pb33(res))
+        ts = None if ref is None else settle_time(t, d["v(xdut.pbias)"], ref)
         vsg = d["v(vdd)"] - d["v(xdut.pbias)"]
-        ts_vsg = settle_time(t, vsg, vdd_end - ref)
-        info_ramps[n] = {"description": vce_desc[n], "pbias_dc_V": round(ref, 4),
+        ts_vsg = None if ref is None else settle_time(t, vsg, vdd_end - ref)
+        info_ramps[n] = {"description": vce_desc[n], "pbias_dc_V": None if ref is None else round(ref, 4),
                          "t_pbias_settle_s": ts, "t_vsg_settle_s": ts_vsg,
                          "cmp_final_V": round(float(d["v(cmp)"][-1]), 4),
                          "cmp_final": int(d["v(cmp)"][-1] > 0.6),

@@ -13,6 +13,7 @@ vdd and vddl pins, en high and low).
 """
 import argparse
 import json
+import math
 import os
 import sys
 
@@ -38,6 +39,20 @@ OPTION_SETS = ["option method=gear reltol=1e-4 chgtol=1e-16",
                "option method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15"]
 
 
+# the readings every point must hold (a .meas that failed leaves its echo empty: no reading)
+CLOCK_KEYS = ("osc_period", "osc_first_period", "osc_startup", "osc_width")
+
+
+def period_shift(periods, ref):
+    """osc_period_vdd (%): the largest |T(VDD) / ref - 1| over {VDD: period}; NaN when there is no
+    period, or a period or ref is missing, not finite or not positive (a max over a NaN would keep
+    or drop it by its position)."""
+    vals = list(periods.values())
+    if not vals or not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in vals + [ref]):
+        return float("nan")
+    return max(abs(x / ref - 1) for x in vals) * 100
+
+
 def corner_of(name):
     c = yaml.safe_load(open(SPEC))["corners"].get(name)
     if c is None or name == "mc_die":
@@ -57,10 +72,15 @@ def run_point(corner, vdd, work, temp=None):
         text = ng.render(tpl, corner, temp=temp, includes=inc, extra=dict(fill, OPTIONS=opts))
         try:
             m = ng.run(text, work, f"osc_{vdd:g}V_{k}")
-            m["options"] = opts
-            return m
         except ng.SimError as e:
             errors.append(f"{opts}: {str(e).splitlines()[-1][:160]}")
+            continue
+        miss = [x for x in CLOCK_KEYS if not (x in m and math.isfinite(m[x]) and m[x] > 0)]
+        if miss:                # the run completed but did not time the clock: not a reading
+            errors.append(f"{opts}: no reading of {', '.join(miss)}")
+            continue
+        m["options"] = opts
+        return m
     raise ng.SimError(f"oscillator bench at VDD {vdd:g} V: every option set failed: " + " | ".join(errors))
 
 
@@ -81,7 +101,7 @@ def run(corner_name, out_dir, temp=None):
     for v, m in pts.items():
         meas.append({"row": "osc_period", "corner": corner_name, "value": round(m["osc_period"] * 1e6, 4),
                      "unit": "us", "bench": f"osc:{v}V", "conditions": f"VDD {v} V; " + cond})
-    shift = max(abs(m["osc_period"] / ref - 1) for m in pts.values()) * 100
+    shift = period_shift({v: m["osc_period"] for v, m in pts.items()}, ref)
     meas.append({"row": "osc_period_vdd", "corner": corner_name, "value": round(shift, 4), "unit": "%",
                  "bench": "osc:vdd", "conditions": f"largest |T(VDD)/T({V_CLOCK:g} V) - 1| over VDD "
                  + ", ".join(pts) + " V; " + cond})

@@ -11,7 +11,8 @@ runs them side by side:
           (300 us at 2.85 V, 100 ns edges) and VDD back through trip_rise -> rst_n's
           release, N periods later. Rows: ramp_rise_fast (the fastest correct ramp
           with no failing ramp slower than it: in CI the 10 us ramp; the full form
-          bisects to 3, 1 or 5 us, or to 30 and 100 us when 10 us fails),
+          bisects to 3, 1 or 5 us, or to 30 and 100 us when 10 us fails; a failing
+          ramp between two correct ones fails it and ramp_rise_slow: ramp_verdict),
           reset_stretch (the measured stretch + the remaining 8000 - N periods of the
           oscillator bench's period; the full form also runs the 8000 periods
           directly), enrol_time (good rising above trip_rise min -> id_valid, counted
@@ -152,9 +153,14 @@ def judge_release(d, trip_rise_min, n, period, t_from=0.0, t_to=None):
     measurement and the stretch counter ignores it), that rise at VDD above trip_rise min (a
     rise below it is a false power-good: the stretch then does not count from the crossing)."""
     wins = enrol_windows(d)
-    t, vdd, rn = d["time"], d["v(vdd)"], d["v(rst_n)"]
+    t, vdd, rn, gv = d["time"], d["v(vdd)"], d["v(rst_n)"], d["v(good)"]
+    if not all(np.all(np.isfinite(x)) for x in (t, vdd, rn, gv)):
+        # a garbled waveform (a NaN compares false: rst_n would read as held) is not a power-up
+        return False, ["waveform not finite"], None, None
     m = (t >= t_from) & (t < (t_to if t_to is not None else np.inf))
-    t, vdd, rn, good = t[m], vdd[m], rn[m], d["v(good)"][m] > VL / 2
+    t, vdd, rn, good = t[m], vdd[m], rn[m], gv[m] > VL / 2
+    if not len(t):
+        return False, [f"no sample in the window {t_from:g} .. {t_to} s"], None, None
     st = ramp.rst_n_state(rn, vdd)
     ups = np.nonzero(st[1:] & ~st[:-1])[0] + 1
     downs = np.nonzero(~st[1:] & st[:-1])[0] + 1
@@ -201,6 +207,8 @@ def judge_release(d, trip_rise_min, n, period, t_from=0.0, t_to=None):
 def judge_dips(d, dips):
     """[(width, caught)] from `good` falling during / right after each dip."""
     t, g = d["time"], d["v(good)"]
+    if not len(t) or not np.all(np.isfinite(t)) or not np.all(np.isfinite(g)):
+        raise ValueError(f"good waveform empty or not finite ({len(t)} samples): no dip can be judged")
     falls = cross_times(t, g, VL / 2, rising=False)
     out = []
     for t0, t1, w in dips:
@@ -238,6 +246,19 @@ def slowest_correct(tested):
     return best
 
 
+def ramp_verdict(tested, fastest):
+    """(value, failing ramps between correct ones) of a ramp row judged over every tested ramp
+    {trise: correct}. value: fastest_correct (fastest=True, ramp_rise_fast) or slowest_correct
+    (ramp_rise_slow), None when a failing ramp lies between the fastest and the slowest correct
+    one (then they are listed): one failing ramp among passing ones fails the row, whichever
+    ramp the row's value would name."""
+    ok = [tr for tr, c in tested.items() if c]
+    between = sorted(tr for tr, c in tested.items() if not c and ok and min(ok) < tr < max(ok))
+    if between:
+        return None, between
+    return (fastest_correct(tested) if fastest else slowest_correct(tested)), []
+
+
 def compose_stretch(t_direct, n, period, total=STRETCH):
     """The 8000-period stretch from a run of N periods: the measured time + (8000 - N) periods."""
     return t_direct + (total - n) * period
@@ -269,9 +290,21 @@ def _info(r):
 
 
 def _vce(r, base, tag, T):
-    return dict(base, row="vce_max", value=round(r["vce_max"], 4), unit="V", bench=f"supply:{tag}",
+    """The vce_max record of one co-simulation; NaN naming the reason when it aborted (co_run's
+    _error) or a V_CE was not read (ramp.worst_hbt): never dropped."""
+    if "_error" in r:
+        return dict(base, row="vce_max", value=float("nan"), unit="V", bench=f"supply:{tag}",
+                    conditions=f"T={T} C, co-simulation {tag}, bench clock; NOT measured: the run aborted "
+                               f"({r['_error'][-200:]})")
+    v = r.get("vce_max", float("nan"))
+    return dict(base, row="vce_max", value=round(v, 4) if v == v else float("nan"), unit="V", bench=f"supply:{tag}",
                 conditions=f"T={T} C, co-simulation {tag} ({r['t_stop'] * 1e3:.4g} ms, bench clock), every "
-                           f"npn13G2 ({r['hbts']}), worst {r['vce_max_device']}")
+                           f"npn13G2 ({r['hbts']}), " + (f"worst {r['vce_max_device']}" if v == v else
+                                                          f"NOT measured: {r.get('vce_max_device')}"))
+
+
+def _ms(tr):
+    return f"{tr * 1e6:g} us" if tr < 1e-3 else f"{tr * 1e3:g} ms"
 
 
 def enrol_periods(dec):
@@ -345,8 +378,10 @@ def bench_rise(corner, clk, work, rows, full=False):
     one(ts)
     # ramp_rise_fast over the fast ramps (its bisection set, below 1 ms); ramp_rise_slow over every
     # tested ramp (a correct fast ramp is the slowest correct one when the slow ramp fails)
-    best = fastest_correct({tr: j[0] for tr, j in judged.items() if tr < FAST_MAX})
-    slow = slowest_correct({tr: j[0] for tr, j in judged.items()})
+    best, gap_fast = ramp_verdict({tr: j[0] for tr, j in judged.items() if tr < FAST_MAX}, fastest=True)
+    slow, gap_slow = ramp_verdict({tr: j[0] for tr, j in judged.items()}, fastest=False)
+    gap = lambda g: ("" if not g else "; NOT correct between correct ramps: " + ", ".join(_ms(tr) for tr in g)
+                     + " (every tested ramp is judged: the row fails)")
     tested = "; ".join((f"{tr * 1e6:g} us: " if tr < 1e-3 else f"{tr * 1e3:g} ms: ") + ("correct" if ok else "NOT correct (" + "; ".join(
         n for n in notes if not n.startswith("released at")) + ")") for tr, (ok, notes) in sorted(judged.items()))
     cond = (f"T={T} C, trim {ramp.DEFAULTS['TRIM_INIT']}, linear 0 -> {V_HI} V; bench clock {per * 1e6:.4f} us "
@@ -356,12 +391,12 @@ def bench_rise(corner, clk, work, rows, full=False):
             f"stretch (+-1 period) after good; tested {tested}"
             + ("" if full else "; CI form: the 10 us ramp only, the bisection to faster ramps runs in make"))
     meas.append(dict(base, row="ramp_rise_fast", value=best * 1e6 if best else float("nan"), unit="us",
-                     bench="supply:rise", conditions=cond))
+                     bench="supply:rise", conditions=cond + gap(gap_fast)))
     meas.append(dict(base, row="ramp_rise_slow", value=slow * 1e3 if slow else float("nan"), unit="ms",
                      bench="supply:rise", conditions=cond.replace("correct = ", f"slowest ramp {ts * 1e3:g} ms"
                      + (" (CI form; the full form runs 100 ms)" if not full else "") + " with STRETCH_CYCLES "
                      f"{N_SHORT}, DEC_CYCLES {DEC_SHORT}; value = the slowest correct ramp with no failing one "
-                     "faster; correct = ", 1)))
+                     "faster; correct = ", 1) + gap(gap_slow)))
     # enrolment time of the 10 us run: direct at DEC_CYCLES 16 (full form); in CI the periods counted
     # at DEC_CYCLES 1, held against the controller's count for it, composed to DEC_CYCLES 16
     val, econd = float("nan"), "the 10 us run aborted"
@@ -417,15 +452,21 @@ def bench_rise(corner, clk, work, rows, full=False):
             ok8, n8, t8, _ = judge_release(r8["_wave"], trmin, STRETCH, per, t_from=tb)
             info["stretch"]["direct_8000_s"] = (t8 - tb) if t8 is not None else None
             info["stretch"]["direct_8000_notes"] = n8
-            if ok8:
-                meas[-1] = dict(meas[-1], value=round((t8 - tb) * 1e3, 4), bench="supply:stretch8000",
-                                conditions=f"T={T} C, after a brown-out ({BROWNOUT_W * 1e6:g} us at {DIP_V} V, ID "
-                                           f"valid): VDD back through trip_rise -> rst_n release, STRETCH_CYCLES "
-                                           f"8000 (bench clock {per * 1e6:.4f} us); composed from {n10} "
-                                           f"periods: {st_val:.4f} ms")
+        else:
+            ok8, n8 = False, [f"the run aborted: {r8['_error'][-160:]}"]
+        if ok8:
+            meas[-1] = dict(meas[-1], value=round((t8 - tb) * 1e3, 4), bench="supply:stretch8000",
+                            conditions=f"T={T} C, after a brown-out ({BROWNOUT_W * 1e6:g} us at {DIP_V} V, ID "
+                                       f"valid): VDD back through trip_rise -> rst_n release, STRETCH_CYCLES "
+                                       f"8000 (bench clock {per * 1e6:.4f} us); composed from {n10} "
+                                       f"periods: {st_val:.4f} ms")
+        else:   # the direct run is the full form's measurement: its failure or abort fails the row
+            meas[-1] = dict(meas[-1], value=float("nan"), bench="supply:stretch8000",
+                            conditions=f"T={T} C, STRETCH_CYCLES 8000 after a brown-out: NOT correct ("
+                                       + "; ".join(n8) + f"); composed from {n10} periods: {st_val:.4f} ms")
     info["runs"] = {k: _info(v) for k, v in runs.items()}
     info["judged"] = {f"{tr * 1e6:g}us": {"correct": ok, "notes": n} for tr, (ok, n) in judged.items()}
-    meas += [_vce(r, base, k, T) for k, r in runs.items() if "_error" not in r]
+    meas += [_vce(r, base, k, T) for k, r in runs.items()]        # an aborted run: a NaN record
     return meas, info
 
 
@@ -437,21 +478,29 @@ def bench_glitch(corner, clk, work, rows, full=False):
     def train(tag, widths):
         prof, dips = dip_train(widths)
         r = co_run(tag, prof, corner, work, tmax=TMAX_ACTIVE, ctrl_good="0")
-        runs[tag] = (r, dips)
         if "_error" not in r:
-            allres.extend(judge_dips(r["_wave"], dips))
+            try:
+                allres.extend(judge_dips(r["_wave"], dips))
+            except ValueError as e:         # a garbled waveform: as an aborted train, the row fails
+                r = dict(r, _error=str(e))
+        runs[tag] = (r, dips)
 
     train("dips1", GLITCH_COARSE)
     lo, hi, mono = bracket(allres)
     if lo is not None and hi is not None and mono:
         train("dips2", [lo + (hi - lo) * (k + 1) / (FINE_N + 1) for k in range(FINE_N)])
     lo, hi, mono = bracket(allres)
+    aborted = [k for k, (x, _) in runs.items() if "_error" in x]
     cond = (f"T={T} C, trim {ramp.DEFAULTS['TRIM_INIT']}, dips 3.3 -> {DIP_V} V, {EDGE * 1e9:g} ns edges, "
             f"width = flat bottom, {GAP * 1e6:g} us apart; a train of {len(GLITCH_COARSE)} widths "
             f"{GLITCH_COARSE[0] * 1e6:g} .. {GLITCH_COARSE[-1] * 1e6:g} us, then "
             f"{FINE_N} inside the bracket; caught = the analog `good` falls; controller's good input tied low "
             f"(stretch state: DAC at the trim store, hysteresis on), bench clock; ")
-    if lo is not None and hi is not None and mono:
+    if aborted:          # a train that aborted leaves its dips unjudged: the row fails (not the coarse bracket)
+        val = float("nan")
+        cond += ("NOT measured: dip train(s) aborted: " + "; ".join(f"{k}: {runs[k][0]['_error'][-160:]}"
+                                                                   for k in aborted))
+    elif lo is not None and hi is not None and mono:
         val = (lo + hi) / 2 * 1e6
         cond += f"longest ignored {lo * 1e6:.3f} us, shortest caught {hi * 1e6:.3f} us, value = midpoint"
     else:
@@ -461,7 +510,7 @@ def bench_glitch(corner, clk, work, rows, full=False):
                  f"{[k for k, (x, _) in runs.items() if '_error' in x]}")
     meas.append(dict(base, row="glitch_filter_time", value=round(val, 4) if val == val else val, unit="us",
                      bench="supply:glitch", conditions=cond))
-    meas += [_vce(x, base, k, T) for k, (x, _) in runs.items() if "_error" not in x]
+    meas += [_vce(x, base, k, T) for k, (x, _) in runs.items()]    # an aborted run: a NaN record
     info = {"runs": {k: dict(_info(x), dips_us_caught=[(round(w * 1e6, 3), c) for w, c in
                                                        (judge_dips(x["_wave"], dp) if "_error" not in x else [])])
                      for k, (x, dp) in runs.items()}}
@@ -487,7 +536,9 @@ def run(bench, corner, out_dir, full=False):
     meas, info = FUNCS[bench](full_name, clk, work, spec_rows(), full=full)
     info.update(bench=bench, form="full" if full else "short", bench_clock=clk,
                 total_wall_s=round(time.time() - t0, 1))
-    out = {"block": BLOCK, "corner": full_name, "measurements": [m for m in meas if m["value"] == m["value"]],
+    # every record stays in measurements (a NaN one fails its row in the merged results: moved
+    # aside it would be dropped there); not_measured repeats the NaN ones for the reader
+    out = {"block": BLOCK, "corner": full_name, "measurements": meas,
            "not_measured": [m for m in meas if m["value"] != m["value"]], "info": info}
     return write_json(out_path(bench, full_name, out_dir), out)
 
@@ -506,7 +557,8 @@ def main(argv=None):
         return 1
     out = json.load(open(path))
     for m in out["measurements"]:
-        print(f"{m['row']:19} {m['corner']:7} {m['value']:10.4f} {m['unit']:3} {m['bench']}")
+        if m["value"] == m["value"]:
+            print(f"{m['row']:19} {m['corner']:7} {m['value']:10.4f} {m['unit']:3} {m['bench']}")
     for m in out["not_measured"]:
         print(f"{m['row']:19} {m['corner']:7}  NOT MEASURED: {m['conditions'][-200:]}")
     print(path)

@@ -82,7 +82,8 @@ def run(corner, out_dir):
     meas = edge_rows(res, bench, wins) + [{
         "row": "vce_max", "corner": res["corner"], "value": res["vce_max"], "unit": "V", "bench": bench,
         "conditions": f"co-simulation with the controller, {os.path.basename(CASE)}, {res['temp']} C; every "
-                      f"npn13G2 ({res['hbts']}); worst {res['vce_max_device']}"}, {
+                      f"npn13G2 ({res['hbts']}); " + ("worst " if res["vce_max"] == res["vce_max"] else
+                                                      "NOT measured: ") + res["vce_max_device"]}, {
         "row": "iq_run_3v3", "corner": res["corner"], "value": round(iq * 1e6, 4), "unit": "uA", "bench": bench,
         "conditions": f"co-simulation with the controller clocked by the block's own oscillator, "
                       f"{os.path.basename(CASE)}, {res['temp']} C, VDD 3.3 V: I(VDD) averaged over {nper} whole "

@@ -82,6 +82,8 @@ def inputs_mtime(kind):
         files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "rtl", "*.v*"))
     if kind == "startup":
         files.append(bench_startup.CASE)
+    if kind == "fault":                                       # the planted faults' patches
+        files += glob.glob(os.path.join(ROOT, "tests", "faults", "*.patch")) + [os.path.join(ROOT, "py", "purse", "patches.py")]
     return max(os.path.getmtime(f) for f in files)
 
 

@@ -3,6 +3,8 @@
 build_ctrl() turns blocks/purse_sup3v3/rtl/*.v into a shared library with
 ngspice's `vlnggen` script (Verilator + g++), incrementally: a stamp file holds a
 hash of the sources, the parameter overrides and the tool versions.
+patched_rtl() copies the RTL folder with a planted test bug (tests/faults/)
+for build_ctrl(rtl_dir=...).
 ctrl_instance() returns the SPICE text of one controller instance: adc_bridge
 per input, the d_cosim element, dac_bridge per output.  The bridges and the
 d_cosim model are ideal interface elements of the co-simulation and belong to
@@ -31,6 +33,8 @@ import re
 import shutil
 import subprocess
 
+from . import patches
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 RTL = os.path.join(ROOT, "blocks", "purse_sup3v3", "rtl")
 TOP = "purse_sup3v3_ctrl"
@@ -45,6 +49,16 @@ _VL_DATA = re.compile(r"VL_DATA\(\s*(\d+)\s*,\s*(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*
 
 class CosimError(Exception):
     """A co-simulation build or instantiation problem."""
+
+
+def patched_rtl(patch, dst):
+    """A copy of the RTL folder in dst with `patch` (a deliberate test bug, tests/faults/*.patch,
+    paths relative to the RTL folder) applied; returns the copy's folder.  Raises CosimError
+    when the fault cannot be planted (purse.patches.patched_copy): it fails its check."""
+    try:
+        return str(patches.patched_copy(RTL, dst, patch, "the RTL"))
+    except patches.PatchError as e:
+        raise CosimError(str(e)) from None
 
 
 def vlnggen_path():
@@ -115,9 +129,11 @@ def _read_ports(hfile):
 def build_ctrl(out_dir, params=None, rtl_dir=RTL, force=False):
     """Build the controller into out_dir/purse_sup3v3_ctrl.so; return its path.
 
-    params: Verilog parameter overrides, e.g. {"ENCODING": "BINARY"} or
-    {"STRETCH_CYCLES": 100}.  Rebuilds only when a source, the parameters or
-    the tool versions changed (stamp file).  Use one out_dir per parameter set.
+    params: Verilog parameter overrides, e.g. {"STRETCH_CYCLES": 100}.
+    rtl_dir: the RTL folder, default the product's; a patched copy
+    (patched_rtl()) builds a controller with a planted test bug.  Rebuilds
+    only when a source, the parameters or the tool versions changed (stamp
+    file).  Use one out_dir per parameter set and RTL folder.
     """
     require_tools()
     out_dir = os.path.abspath(out_dir)

@@ -70,7 +70,7 @@ def compare(ref, res, edge_abs=EDGE_ABS, edge_rel=EDGE_REL):
         if abs(f["t"] - e["t"]) > tol:
             out.append(f"{e['signal']} -> {e['value']}: {f['t'] * 1e6:.3f} us vs tight {e['t'] * 1e6:.3f} us "
                        f"(tolerance {tol * 1e6:.3f} us)")
-    if abs(res["vce_max"] - ref["vce_max"]) > VCE_TOL:
+    if not abs(res["vce_max"] - ref["vce_max"]) <= VCE_TOL:      # NaN (V_CE not read) fails too
         out.append(f"vce_max {res['vce_max']:.4f} V vs tight {ref['vce_max']:.4f} V (tolerance {VCE_TOL * 1e3:g} mV)")
     return out
 

@@ -1,5 +1,6 @@
 """Write a block's datasheet (Markdown) from its spec table and results."""
 import argparse
+import math
 import os
 import sys
 
@@ -8,6 +9,11 @@ from . import check, spec as specmod, unmet
 
 def fmt(x):
     return "–" if x is None else f"{x:.6g}"
+
+
+# a row's result over its corners: any corner that fails makes it FAIL, else any not
+# measured makes it MISSING (the same whatever the order of the corners)
+SEVERITY = {"PASS": 0, "MISSING": 1, "FAIL": 2}
 
 
 def spec_table(spec, recs):
@@ -22,10 +28,8 @@ def spec_table(spec, recs):
             if r["lo_val"] is None:
                 cells.append(f"{r['corner']}: not measured")
             else:
-                v = fmt(r["lo_val"]) if r["lo_val"] == r["hi_val"] else f"{fmt(r['lo_val'])}…{fmt(r['hi_val'])}"
-                cells.append(f"{r['corner']}: {v} ({fmt(r['margin'])})")
-            if r["status"] != "PASS":
-                status = r["status"] if status == "PASS" else status
+                cells.append(f"{r['corner']}: {check.measured(r, '…')} ({fmt(r['margin'])})")
+            status = max(status, r["status"], key=SEVERITY.__getitem__)
         target = "; ".join(str(x) for x in (row.get("target"), row.get("paper")) if x)
         out.append(f"| {row['description']} (`{name}`) | {row['unit']} | {limit_cell(row, 'min')} | {fmt(row['typ'])} | "
                    f"{limit_cell(row, 'max')} | {row['conditions']} | {'<br>'.join(cells)} | {status} | {target} |")
@@ -63,14 +67,24 @@ def bench_sections(bench_dir):
     if os.path.isfile(mc):
         d = json.load(open(mc))
         ms = d["measurements"]
-        un = [m["value"] for m in ms if m["row"] == "trip_fall_untrimmed"]
-        acc = [m["value"] for m in ms if m["row"] == "trip_accuracy"]
+        # the extremes and the spread of the finite samples; a sample that could not be
+        # measured (NaN: a die that failed to simulate, a trip not found) is counted, not
+        # dropped in silence (min/max over a list holding NaN depend on its order)
+        un_all = [m["value"] for m in ms if m["row"] == "trip_fall_untrimmed"]
+        acc_all = [m["value"] for m in ms if m["row"] == "trip_accuracy"]
+        un = [v for v in un_all if math.isfinite(v)]
+        acc = [v for v in acc_all if math.isfinite(v)]
         if len(un) > 1 and acc:
+            lost = ("(every die, every temperature; none dropped)" if len(acc) == len(acc_all) else
+                    f"over the {len(acc)} samples measured; {len(acc_all) - len(acc)} of {len(acc_all)} could "
+                    f"not be measured (NaN), and fail the row")
+            lost_un = "" if len(un) == len(un_all) else \
+                f" ({len(un)} dies; {len(un_all) - len(un)} could not be measured)"
             out += [f"## Monte Carlo of the trip ({d['dies']} dies, base seed {d['base_seed']})", "",
                     f"Untrimmed falling trip (mid code {{8, 32}}, 27 °C): mean {st.mean(un):.4f} V, "
-                    f"σ {st.stdev(un) * 1e3:.1f} mV ({100 * st.stdev(un) / st.mean(un):.2f} %). "
+                    f"σ {st.stdev(un) * 1e3:.1f} mV ({100 * st.stdev(un) / st.mean(un):.2f} %){lost_un}. "
                     f"After each die's own trim, trip accuracy over −40/27/125 °C: "
-                    f"{min(acc):+.3f} … {max(acc):+.3f} % (every die, every temperature; none dropped).", ""]
+                    f"{min(acc):+.3f} … {max(acc):+.3f} % {lost}.", ""]
     out += cosim_speed(bench_dir)
     return "\n".join(out)
 

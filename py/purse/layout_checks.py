@@ -29,7 +29,7 @@ from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from purse import kit
+from purse import kit, patches
 
 ROOT = Path(__file__).resolve().parents[2]
 GEN = ROOT / "blocks" / "purse_sup3v3" / "layout" / "gen_layout.py"
@@ -65,6 +65,7 @@ class Result:
     seconds: float
     errors: list = field(default_factory=list)   # one line each
     run_dir: str = ""
+    ran: bool = True     # the tool ran to its end and wrote a complete report
 
     def summary(self) -> str:
         head = "clean" if self.ok else f"{len(self.errors)} problem(s)"
@@ -103,22 +104,23 @@ def generate(cell: str, out: Path, gen_dir: Path | None = None) -> Path:
 
 def _patched_copy(src: Path, dst: Path, patch: Path, what: str) -> Path:
     """A copy of folder src in dst with `patch` (a deliberate test bug, tests/faults/*.patch)
-    applied; a patch that does not apply raises ToolError."""
-    if not shutil.which("patch"):
-        raise ToolError("patch not on PATH")
-    dst = Path(dst)
-    shutil.copytree(src, dst, ignore=shutil.ignore_patterns("__pycache__"))
-    with open(patch) as f:
-        p = subprocess.run(["patch", "-p1", "-d", str(dst)], stdin=f, capture_output=True, text=True)
-    if p.returncode != 0:
-        raise ToolError(f"{patch} does not apply to {what}: {(p.stdout + p.stderr).strip()[-300:]}")
-    return dst
+    applied; a fault that cannot be planted raises ToolError."""
+    try:
+        return patches.patched_copy(src, dst, patch, what)
+    except patches.PatchError as e:
+        raise ToolError(str(e)) from None
 
 
 def patched_generators(patch: Path, dst: Path) -> Path:
     """A copy of the block's layout generators in dst with `patch` applied; returns the
     copy's folder."""
     return _patched_copy(GEN.parent, dst, patch, "the layout generators")
+
+
+def patched_kit_lvs(patch: Path, dst: Path) -> Path:
+    """A copy of the kit's LVS folder (runner and deck) as dst/lvs with `patch` applied, for
+    a planted runner crash; returns the copy's folder (run_lvs's lvs_dir)."""
+    return _patched_copy(kit_dir() / "tech" / "lvs", Path(dst) / "lvs", patch, "the kit LVS runner")
 
 
 def patched_kit_drc(patch: Path, dst: Path) -> Path:
@@ -304,15 +306,21 @@ def run_drc(gds, cell: str, run_dir=None, procs: int = 1, drc_dir: Path | None =
     p = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
     dt = time.time() - t0
     violations, problems = drc_verdict(p.returncode, p.stdout + p.stderr, run_dir, gds.stem, cell, tables)
-    return Result(not (violations or problems), dt, problems + violations, str(run_dir))
+    return Result(not (violations or problems), dt, problems + violations, str(run_dir), ran=not problems)
 
 
-def run_lvs(gds, cell: str, cdl, run_dir=None) -> Result:
+def run_lvs(gds, cell: str, cdl, run_dir=None, lvs_dir: Path | None = None) -> Result:
+    """Kit LVS (deep mode) of `cell` in `gds` against the reference `cdl`. lvs_dir: the
+    folder of the runner and its deck (default the kit's; a patched copy for a planted
+    runner crash). A run that ended abnormally (runner exit other than 0, no verdict line
+    in its log, no readable lvsdb) is never clean, and its Result says ran=False."""
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     for f in (gds, cdl):
         if not f.is_file():
             raise ToolError(f"input not found: {f}")
-    script = kit_dir() / "tech" / "lvs" / "run_lvs.py"
+    script = (Path(lvs_dir) if lvs_dir else kit_dir() / "tech" / "lvs") / "run_lvs.py"
+    if not script.is_file():
+        raise ToolError(f"kit LVS runner not found: {script}")
     run_dir = Path(run_dir or gds.parent / f"lvs_{cell}").resolve()
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
@@ -322,15 +330,24 @@ def run_lvs(gds, cell: str, cdl, run_dir=None) -> Result:
     p = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
     dt = time.time() - t0
     log = p.stdout + p.stderr + "".join(f.read_text(errors="replace") for f in run_dir.glob("*.log"))
-    errors = []
+    errors, ran = [], True
+    if p.returncode != 0:
+        errors.append(f"LVS run: run_lvs.py exit {p.returncode}: {(p.stdout + p.stderr).strip()[-200:]}")
+        ran = False
+    if "Netlists match" not in log and "Netlists don't match" not in log:
+        errors.append("LVS run: no verdict ('Netlists match' / 'Netlists don't match') in the log")
+        ran = False
     if "Netlists match" not in log or "Netlists don't match" in log:
         errors.append("LVS: netlists don't match")
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
-        errors.append("LVS: no lvsdb written")
+        errors.append("LVS run: no lvsdb written")
+        ran = False
     else:
-        errors += _lvsdb_problems(dbs[0])
-    return Result(not errors, dt, errors, str(run_dir))
+        db_errors = _lvsdb_problems(dbs[0])
+        ran &= not any(e.startswith("LVS: cannot read lvsdb") for e in db_errors)
+        errors += db_errors
+    return Result(not errors, dt, errors, str(run_dir), ran=ran)
 
 
 _XREF = r"""

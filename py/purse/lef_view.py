@@ -12,6 +12,8 @@ Size: the top cell's bounding box (shifted to the origin; FOREIGN carries the
 offset).  OBS: one rectangle over the whole block on every metal the block
 uses, except that pins stay reachable: on a pin's layer the obstruction stops
 PIN_CLEAR um short of the edge that the pin touches.
+The check compares, within TOL_UM: size, pins (presence, USE, DIRECTION, layer and
+rectangle of each port shape) and the OBS rectangle of every used metal.
 """
 from __future__ import annotations
 
@@ -33,6 +35,11 @@ PIN_DIR = {"vdd": "INOUT", "vss": "INOUT", "rst_n": "OUTPUT", "sdo": "OUTPUT",
            "id_valid": "OUTPUT", "tm_trim": "INPUT", "scs_n": "INPUT", "sclk": "INPUT",
            "sdi": "INPUT"}
 PIN_CLEAR = 1.5
+# The LEF and the GDS both sit on a 1 nm database (DATABASE MICRONS 1000 in the kit's
+# tech LEF, GDS dbu 0.001 um) and the writer copies coordinates exactly, so the only
+# honest difference is float noise: half a database unit lets that pass, while one unit
+# (1 nm), and with it one manufacturing-grid step (5 nm), fails.
+TOL_UM = 0.0005
 
 
 class ToolError(RuntimeError):
@@ -109,6 +116,29 @@ def _f(v):
     return "0" if s in ("-0", "") else s
 
 
+def obs_rects(facts):
+    """{metal: [x0, y0, x1, y1]} (macro coordinates) of the one OBS rectangle per used
+    metal: the whole block, stopping PIN_CLEAR short of each edge a pin on that metal
+    touches (so the router can reach the pin)."""
+    x0, y0, x1, y1 = facts["bbox"]
+    w, h = x1 - x0, y1 - y0
+    clear = {}           # layer -> set of edges touched by pins
+    for shapes in facts["pins"].values():
+        for s in shapes:
+            a, b, c, d = s["rect"]
+            edges = clear.setdefault(s["layer"], set())
+            for edge, hit in (("top", abs(d - y1) < 1e-3), ("bottom", abs(b - y0) < 1e-3),
+                              ("left", abs(a - x0) < 1e-3), ("right", abs(c - x1) < 1e-3)):
+                if hit:
+                    edges.add(edge)
+    out = {}
+    for m in facts["metals"]:
+        e = clear.get(m, set())
+        out[m] = [0.0 + (PIN_CLEAR if "left" in e else 0), 0.0 + (PIN_CLEAR if "bottom" in e else 0),
+                  w - (PIN_CLEAR if "right" in e else 0), h - (PIN_CLEAR if "top" in e else 0)]
+    return out
+
+
 def write_lef(facts, path) -> Path:
     cell = facts["cell"]
     x0, y0, x1, y1 = facts["bbox"]
@@ -118,7 +148,6 @@ def write_lef(facts, path) -> Path:
            f"MACRO {cell}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {cell} {_f(-x0)} {_f(-y0)} ;", f"  SIZE {_f(w)} BY {_f(h)} ;",
            "  SYMMETRY X Y ;"]
-    clear = {}           # layer -> set of edges touched by pins
     for name in sorted(facts["pins"]):
         shapes = facts["pins"][name]
         out += [f"  PIN {name}", f"    DIRECTION {PIN_DIR.get(name, 'INOUT')} ;",
@@ -127,17 +156,9 @@ def write_lef(facts, path) -> Path:
             a, b, c, d = s["rect"]
             out += [f"      LAYER {s['layer']} ;",
                     f"        RECT {_f(a - x0)} {_f(b - y0)} {_f(c - x0)} {_f(d - y0)} ;"]
-            edges = clear.setdefault(s["layer"], set())
-            for edge, hit in (("top", abs(d - y1) < 1e-3), ("bottom", abs(b - y0) < 1e-3),
-                              ("left", abs(a - x0) < 1e-3), ("right", abs(c - x1) < 1e-3)):
-                if hit:
-                    edges.add(edge)
         out += ["    END", f"  END {name}"]
     out.append("  OBS")
-    for m in facts["metals"]:
-        e = clear.get(m, set())
-        r = [0.0 + (PIN_CLEAR if "left" in e else 0), 0.0 + (PIN_CLEAR if "bottom" in e else 0),
-             w - (PIN_CLEAR if "right" in e else 0), h - (PIN_CLEAR if "top" in e else 0)]
+    for m, r in obs_rects(facts).items():
         out += [f"    LAYER {m} ;", f"      RECT {' '.join(_f(v) for v in r)} ;"]
     out += ["  END", f"END {cell}", "", "END LIBRARY", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -154,18 +175,45 @@ if {$m eq "NULL"} { puts "NOMASTER"; exit 1 }
 set dbu [[[ord::get_db] getTech] getDbUnitsPerMicron]
 puts "SIZE [expr [$m getWidth]/double($dbu)] [expr [$m getHeight]/double($dbu)]"
 foreach t [$m getMTerms] {
+  puts "TERM [$t getName] [$t getSigType] [$t getIoType]"
   foreach p [$t getMPins] {
     foreach b [$p getGeometry] {
       puts "PIN [$t getName] [$t getSigType] [$t getIoType] [[$b getTechLayer] getName] [expr [$b xMin]/double($dbu)] [expr [$b yMin]/double($dbu)] [expr [$b xMax]/double($dbu)] [expr [$b yMax]/double($dbu)]"
     }
   }
 }
-foreach b [$m getObstructions] { puts "OBS [[$b getTechLayer] getName]" }
+foreach b [$m getObstructions] {
+  puts "OBS [[$b getTechLayer] getName] [expr [$b xMin]/double($dbu)] [expr [$b yMin]/double($dbu)] [expr [$b xMax]/double($dbu)] [expr [$b yMax]/double($dbu)]"
+}
+puts "DONE"
 """
+# field counts of the lines the script prints
+_OR_FIELDS = {"SIZE": 3, "TERM": 4, "PIN": 9, "OBS": 6, "NOMASTER": 1, "DONE": 1}
+
+
+def _lef_text_problems(lef, cell):
+    """What OpenROAD reads without a word: a LEF cut off after `END <cell>` (a
+    truncated copy) or holding no macro of that name."""
+    p = Path(lef)
+    if not p.is_file():
+        return [f"LEF: file not found: {lef}"]
+    words = p.read_text(errors="replace").split()
+    errs = []
+    if words[-2:] != ["END", "LIBRARY"]:
+        errs.append(f"LEF: {lef} does not end with END LIBRARY (truncated?)")
+    pairs = set(zip(words, words[1:]))
+    if ("MACRO", cell) not in pairs or ("END", cell) not in pairs:
+        errs.append(f"LEF: no complete MACRO {cell} ... END {cell} in {lef}")
+    return errs
 
 
 def lef_facts(lef, cell):
-    """Macro size, pins and obstruction layers as OpenROAD reads them."""
+    """Macro size, pins (TERM: every pin; PIN: its port shapes) and obstructions as
+    OpenROAD reads them; `errors` holds every reason the read cannot be trusted."""
+    res = {"size": None, "terms": {}, "pins": {}, "obs": set(), "obs_rects": {},
+           "errors": _lef_text_problems(lef, cell)}
+    if not Path(lef).is_file():
+        return res
     if not shutil.which("openroad"):
         raise ToolError("openroad not on PATH")
     import tempfile
@@ -175,59 +223,94 @@ def lef_facts(lef, cell):
     p = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", f.name],
                        capture_output=True, text=True, env=env)
     os.unlink(f.name)
-    res = {"size": None, "pins": {}, "obs": set(), "errors": []}
+    done = False
     for line in p.stdout.splitlines():
         w = line.split()
-        if not w:
-            continue
-        if w[0] == "SIZE":
+        if not w or w[0] not in _OR_FIELDS:
+            continue                          # banner and log lines
+        if len(w) != _OR_FIELDS[w[0]]:
+            res["errors"].append(f"LEF: unparsed OpenROAD line: {line.strip()}")
+        elif w[0] == "SIZE":
             res["size"] = (float(w[1]), float(w[2]))
+        elif w[0] == "TERM":
+            res["terms"][w[1]] = {"use": w[2], "dir": w[3]}
         elif w[0] == "PIN":
             res["pins"].setdefault(w[1], []).append(
                 {"use": w[2], "dir": w[3], "layer": w[4], "rect": [float(v) for v in w[5:9]]})
         elif w[0] == "OBS":
             res["obs"].add(w[1])
+            res["obs_rects"].setdefault(w[1], []).append([float(v) for v in w[2:6]])
         elif w[0] == "NOMASTER":
             res["errors"].append(f"LEF: no macro {cell} in {lef}")
+        else:
+            done = True
+    # the reader skips what it cannot place with only a warning (a shape on an unknown
+    # layer is dropped), so a warning fails the read as an error does
     res["errors"] += [f"LEF: {ln.strip()}" for ln in (p.stdout + p.stderr).splitlines()
-                      if "[ERROR" in ln]
+                      if "[ERROR" in ln or "[WARNING" in ln]
     if p.returncode != 0 and not res["errors"]:
         res["errors"].append(f"openroad exit {p.returncode}: {p.stderr.strip()[-200:]}")
+    if not done and not res["errors"]:
+        res["errors"].append(f"LEF: OpenROAD stopped before listing the macro: {p.stderr.strip()[-200:]}")
     return res
 
 
-def check(gds, cell, lef, tol=0.006):
-    """List of one-line problems (empty: the LEF matches the GDS)."""
-    g = gds_facts(gds, cell)
-    lf = lef_facts(lef, cell)
+def _off(a, b):
+    return max(abs(u - v) for u, v in zip(a, b))
+
+
+def compare(g, lf, cell, tol=TOL_UM):
+    """One-line problems between GDS facts `g` (gds_facts) and LEF facts `lf`
+    (lef_facts); empty: the LEF matches the GDS."""
     errs = list(lf["errors"])
     if errs:
         return errs
     x0, y0, x1, y1 = g["bbox"]
     if lf["size"] is None:
         return [f"LEF: macro {cell} has no size"]
-    if abs(lf["size"][0] - (x1 - x0)) > tol or abs(lf["size"][1] - (y1 - y0)) > tol:
-        errs.append(f"size: LEF {lf['size'][0]:g} x {lf['size'][1]:g} vs GDS "
-                    f"{x1 - x0:g} x {y1 - y0:g}")
-    for n in sorted(set(g["pins"]) - set(lf["pins"])):
+    for what, lv_, gv in (("width", lf["size"][0], x1 - x0), ("height", lf["size"][1], y1 - y0)):
+        if abs(lv_ - gv) > tol:
+            errs.append(f"size: LEF {what} {_f(lv_)} vs GDS {_f(gv)} (off by {lv_ - gv:+.4f} um)")
+    terms = set(lf["terms"]) | set(lf["pins"])
+    for n in sorted(set(g["pins"]) - terms):
         errs.append(f"pin {n}: in the GDS, missing in the LEF")
-    for n in sorted(set(lf["pins"]) - set(g["pins"])):
+    for n in sorted(terms - set(g["pins"])):
         errs.append(f"pin {n}: in the LEF, not in the GDS")
-    for n in sorted(set(g["pins"]) & set(lf["pins"])):
-        want_use = POWER.get(n, "SIGNAL")
-        for s in lf["pins"][n]:
-            if s["use"] != want_use:
-                errs.append(f"pin {n}: USE {s['use']}, expected {want_use}")
-        gs = sorted((s["layer"], [round(v - o, 3) for v, o in zip(s["rect"], (x0, y0, x0, y0))])
+    for n in sorted(set(g["pins"]) & terms):
+        t = lf["terms"].get(n) or lf["pins"][n][0]
+        want_use, want_dir = POWER.get(n, "SIGNAL"), PIN_DIR.get(n, "INOUT")
+        if t["use"] != want_use:
+            errs.append(f"pin {n}: USE {t['use']}, expected {want_use}")
+        if t["dir"] != want_dir:
+            errs.append(f"pin {n}: DIRECTION {t['dir']}, expected {want_dir}")
+        gs = sorted((s["layer"], [round(v - o, 4) for v, o in zip(s["rect"], (x0, y0, x0, y0))])
                     for s in g["pins"][n])
-        ls = sorted((s["layer"], [round(v, 3) for v in s["rect"]]) for s in lf["pins"][n])
-        if len(gs) != len(ls) or any(a[0] != b[0] or max(abs(u - v) for u, v in zip(a[1], b[1])) > tol
-                                     for a, b in zip(gs, ls)):
-            errs.append(f"pin {n}: LEF shapes {ls} != GDS {gs}")
-    missing_obs = set(g["metals"]) - lf["obs"]
-    if missing_obs:
-        errs.append(f"OBS: no obstruction on used layers {sorted(missing_obs)}")
+        ls = sorted((s["layer"], [round(v, 4) for v in s["rect"]]) for s in lf["pins"].get(n, []))
+        if not ls:
+            errs.append(f"pin {n}: no PORT shape in the LEF")
+        elif len(gs) != len(ls):
+            errs.append(f"pin {n}: {len(ls)} shapes in the LEF, {len(gs)} in the GDS: {ls} vs {gs}")
+        elif [a[0] for a in ls] != [b[0] for b in gs]:
+            errs.append(f"pin {n}: on {[a[0] for a in ls]} in the LEF, {[b[0] for b in gs]} in the GDS")
+        else:
+            off = max(_off(a[1], b[1]) for a, b in zip(ls, gs))
+            if off > tol:
+                errs.append(f"pin {n}: LEF shapes {ls} != GDS {gs} (off by up to {off:.4f} um)")
+    want_obs = obs_rects(g)
+    for m in sorted(set(want_obs) - lf["obs"]):
+        errs.append(f"OBS: no obstruction on used layer {m}")
+    for m in sorted(lf["obs"] - set(want_obs)):
+        errs.append(f"OBS: obstruction on {m}, a layer the block does not use")
+    for m in sorted(set(want_obs) & lf["obs"]):
+        got = lf["obs_rects"].get(m, [])
+        if len(got) != 1 or _off(got[0], want_obs[m]) > tol:
+            errs.append(f"OBS {m}: LEF {got} vs expected {[round(v, 4) for v in want_obs[m]]}")
     return errs
+
+
+def check(gds, cell, lef, tol=TOL_UM):
+    """List of one-line problems (empty: the LEF matches the GDS)."""
+    return compare(gds_facts(gds, cell), lef_facts(lef, cell), cell, tol)
 
 
 def main(argv=None) -> int:

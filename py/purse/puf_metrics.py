@@ -256,18 +256,29 @@ def encoding_fault_check(codes, encoding, read_codes=None, spec_path=SPEC, corne
     """Hold one encoding of the per-cell codes against the spec rows bit_bias
     and hd_repeat (limits from the spec, never here).
     codes: (Nd, 16) reference codes; read_codes: per die a list of (16,) reads.
-    Returns the failing rows: [{"row", "value", "min", "max"}]."""
+    Returns the failing rows: [{"row", "value", "min", "max"}] (and "why" where a
+    figure could not be measured: value NaN).  Both rows are always held: without
+    a repeat read of every die hd_repeat cannot be measured, and fails."""
     spec = specmod.load(spec_path)
     mgray = load_mgray()
     refs = [encode(c, encoding, mgray) for c in codes]
     reads = [np.array([encode(c, encoding, mgray) for c in r]) for r in (read_codes or [])]
     m = bit_metrics(refs, reads or None)
-    checks = [("bit_bias", m["bias_min"]), ("bit_bias", m["bias_max"])]
-    if m["hd_intra_mean"] is not None:
-        checks.append(("hd_repeat", m["hd_intra_mean"]))
+    checks = [("bit_bias", m["bias_min"], None), ("bit_bias", m["bias_max"], None)]
+    unread = [k for k in range(len(refs)) if k >= len(reads) or not len(reads[k])]
+    if unread:
+        checks.append(("hd_repeat", float("nan"), f"no repeat read of die(s) {unread[:8]}"
+                       f"{' ...' if len(unread) > 8 else ''} ({len(unread)} of {len(refs)})"))
+    elif len(reads) != len(refs):
+        checks.append(("hd_repeat", float("nan"), f"repeat reads of {len(reads)} dies against "
+                                                  f"{len(refs)} references"))
+    else:
+        checks.append(("hd_repeat", m["hd_intra_mean"], None))
     fails = []
-    for row, v in checks:
+    for row, v, why in checks:
         lo, hi = specmod.limits(spec["rows"][row], corner)
-        if (lo is not None and v < lo) or (hi is not None and v > hi):
-            fails.append({"row": row, "value": v, "min": lo, "max": hi})
+        if why is None and (v is None or not np.isfinite(v)):
+            why = "not a number (could not be measured)"   # NaN compares false with either limit
+        if why or (lo is not None and v < lo) or (hi is not None and v > hi):
+            fails.append({"row": row, "value": v, "min": lo, "max": hi, **({"why": why} if why else {})})
     return fails

@@ -482,6 +482,21 @@ def _edges(t, hi, vdd, signal):
     return ev
 
 
+def worst_hbt(meas, hb):
+    """(V_CE, instance) of the hottest npn13G2 from a run's MEAS values vce0 .. vce<n-1> (each
+    HBT's maximum over the run). A reading that is missing or not finite, or no HBT at all, gives
+    NaN with the unread instances named: a missing V_CE fails the vce_max row, it is never
+    skipped in favour of a cooler one."""
+    vals = [meas.get(f"vce{i}") for i in range(len(hb))]
+    bad = [hb[i][0] for i, x in enumerate(vals) if x is None or not math.isfinite(x)]
+    if not hb or bad:
+        return float("nan"), ("no npn13G2 in the hierarchy" if not hb else
+                              f"V_CE not read for {len(bad)} of {len(hb)}: {', '.join(bad[:4])}"
+                              + (" ..." if len(bad) > 4 else ""))
+    k = max(range(len(vals)), key=lambda i: vals[i])
+    return round(float(vals[k]), 5), hb[k][0]
+
+
 def analyse(d, t_offset=0.0):
     """Events and figures from the waveforms of one run."""
     t = d["time"] + t_offset
@@ -563,10 +578,9 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
         raise RunError(f"every solver option set aborted; last: {failed[-1]}")
     d = read_dat(os.path.join(workdir, name + ".dat"))
     ev, fig = analyse(d, profile[0][0])
-    vces = [meas.get(f"vce{i}", float("nan")) for i in range(len(hb))]
-    k = int(np.nanargmax(vces))
+    vce, device = worst_hbt(meas, hb)
     cells, fine = trim_decode(trim)
-    return {"events": ev, "vce_max": round(float(vces[k]), 5), "vce_max_device": hb[k][0],
+    return {"events": ev, "vce_max": vce, "vce_max_device": device,
             "corner": full, "die_seed": die, "temp": temp, "trim": trim, "trim_cells": cells, "trim_fine": fine,
             "stretch_cycles": stretch, "dec_cycles": dec, "clock": clock, "bench_clock": clk,
             "t_start": profile[0][0], "t_stop": profile[-1][0], **fig,

@@ -1,4 +1,5 @@
 """Load a block's specification table and check it for self-consistency."""
+import math
 import os
 import re
 
@@ -15,6 +16,7 @@ KIT_SECTIONS = {
     "cap": {"cap_typ", "cap_bcs", "cap_wcs"},
 }
 PROJECT_SECTIONS = {"purse_die"}
+TOP_KEYS = {"block", "version", "hand_analysis", "units", "corners", "views", "rows"}
 
 
 class SpecError(Exception):
@@ -29,11 +31,23 @@ def load(path):
         try:
             spec = yaml.safe_load(f)
         except yaml.YAMLError as e:
-            raise SpecError(f"{path}: not valid YAML: {e}") from None
-    if not isinstance(spec, dict) or "rows" not in spec or "corners" not in spec:
-        raise SpecError(f"{path}: needs top-level 'rows' and 'corners'")
+            raise SpecError(f"{path}: not valid YAML: {' '.join(str(e).split())}") from None
+    if not isinstance(spec, dict) or not isinstance(spec.get("rows"), dict) \
+            or not isinstance(spec.get("corners"), dict):
+        raise SpecError(f"{path}: needs top-level 'rows' and 'corners' (mappings)")
+    if not isinstance(spec.get("block"), str) or not spec["block"]:
+        raise SpecError(f"{path}: needs a top-level 'block' (the block's name)")
+    for kind in ("rows", "corners"):
+        bad = [n for n, x in spec[kind].items() if not isinstance(x, dict)]
+        if bad:
+            raise SpecError(f"{path}: {kind} {', '.join(map(str, bad))}: not a mapping")
     spec["_path"] = path
     return spec
+
+
+def _finite(v):
+    """A limit that can be held: a number, not a bool, NaN or an infinity."""
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
 
 
 def limits(row, corner):
@@ -55,6 +69,9 @@ def hand_anchors(spec, root="."):
 def consistency_errors(spec, root="."):
     """Return a list of self-consistency problems (empty when the spec is sound)."""
     errs = []
+    extra = sorted(set(spec) - TOP_KEYS - {"_path"})
+    if extra:
+        errs.append(f"unknown top-level keys {extra} (keys: {sorted(TOP_KEYS)})")
     units = set(spec.get("units") or [])
     corners = spec["corners"]
     for name, c in corners.items():
@@ -92,7 +109,7 @@ def consistency_errors(spec, root="."):
         if lo is None and hi is None:
             errs.append(f"row {name}: no limit on either side")
         nums = [v for v in (lo, typ, hi) if v is not None]
-        if any(not isinstance(v, (int, float)) for v in nums):
+        if any(not _finite(v) for v in nums):
             errs.append(f"row {name}: min/typ/max must be numbers or null")
         elif nums != sorted(nums):
             errs.append(f"row {name}: min <= typ <= max violated ({lo}, {typ}, {hi})")
@@ -106,8 +123,16 @@ def consistency_errors(spec, root="."):
         for c, o in (r.get("corner_limits") or {}).items():
             if c not in r["corners"] + list(r["optional_corners"] or []):
                 errs.append(f"row {name}: corner_limits for unused corner {c}")
+            if not isinstance(o, dict):
+                errs.append(f"row {name}: corner_limits at {c} is not a mapping")
+                continue
             if not o.get("reason"):
                 errs.append(f"row {name}: corner_limits at {c} without a reason")
+            if set(o) - {"min", "max", "reason"} or not {"min", "max"} & set(o):
+                errs.append(f"row {name}: corner_limits at {c} must give min and/or max (and a reason), "
+                            f"got keys {sorted(o)}")
+            if any(not _finite(o[k]) for k in ("min", "max") if k in o):
+                errs.append(f"row {name}: corner_limits at {c}: a limit must be a number")
         for h in re.findall(r"H\d+", str(r["derivation"])):
             if h not in anchors:
                 errs.append(f"row {name}: derivation {h} has no anchor in {spec.get('hand_analysis')}")

@@ -39,7 +39,8 @@ from . import check, spec as specmod
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SPEC = os.path.join(ROOT, "spec", "purse_sup3v3.yaml")
-VIEWS = ("schematic", "extracted")
+VIEWS = check.VIEWS
+TOP_KEYS = {"block", "unmet", "not_built", "cases"}
 NOT_MEASURED = "not measured"
 ENTRY_KEYS = {"row", "corner", "view", "measured", "why"}
 ITEM_KEYS = {"item", "kind", "why", "built_when"}
@@ -84,11 +85,14 @@ def read(spec, path=None):
     try:
         data = yaml.safe_load(open(path))
     except yaml.YAMLError as e:
-        raise UnmetError(f"{path}: not valid YAML: {e}") from None
+        raise UnmetError(f"{path}: not valid YAML: {' '.join(str(e).split())}") from None
     if not isinstance(data, dict) or data.get("block") != spec["block"] or not isinstance(data.get("unmet"), list) \
             or not isinstance(data.get("not_built", []), list) or not isinstance(data.get("cases", []), list):
         raise UnmetError(f"{path}: needs 'block: {spec['block']}', an 'unmet' list and a 'not_built' list "
                          f"(and 'cases', a list, where any)")
+    extra = sorted(set(data) - TOP_KEYS)
+    if extra:   # a misspelt section would drop its entries without a word
+        raise UnmetError(f"{path}: unknown section(s) {extra} (sections: {sorted(TOP_KEYS)})")
     out, seen = [], set()
     for i, e in enumerate(data["unmet"]):
         where = f"{path}: unmet entry {i + 1}"
@@ -252,12 +256,21 @@ def _view_spec(spec, view):
     return s
 
 
-def records(spec, data):
-    """check.evaluate records of every view, each with its 'view'."""
+def records(spec, data, where="results"):
+    """check.evaluate records of every view, each with its 'view'. The results are checked
+    as ./purse check checks a file (check.validate: ResultsError on an unknown row, corner,
+    field or view, a wrong unit, a value not a number), since a measurement of a row the
+    spec does not name, or in another unit, would otherwise be passed over or misread."""
+    check.validate(data, spec, where)
+    for i, m in enumerate(data["measurements"]):
+        view = m.get("view", "schematic")
+        if m["corner"] not in view_corners(spec, m["row"], view, optional=True):
+            # (the extracted view holds a row at its required corners among views.extracted only)
+            raise check.ResultsError(f"{where}: measurement {i}: corner {m['corner']} is not a corner of row "
+                                     f"{m['row']} in the {view} view")
     out = []
     for view in VIEWS:
-        ms = [m for m in data["measurements"] if m.get("view", "schematic") == view]
-        for r in check.evaluate(_view_spec(spec, view), {"measurements": ms}):
+        for r in check.evaluate(_view_spec(spec, view), data, view=view):
             r["view"], r["resolution"] = view, spec["rows"][r["row"]]["resolution"]
             out.append(r)
     return out
@@ -339,11 +352,7 @@ def release_blockers(entries, items, cases=()):
 
 
 def _meas(r):
-    if r["lo_val"] is None:
-        return "-"
-    if r["lo_val"] == r["hi_val"]:
-        return check.fmt(r["lo_val"])
-    return f"{check.fmt(r['lo_val'])}..{check.fmt(r['hi_val'])}"
+    return check.measured(r)
 
 
 def table(spec, entries, recs=None):
@@ -397,11 +406,14 @@ def summary(spec, path, entries, items, recs=None, cases=()):
 
 
 def merged(paths, spec):
-    """One results dict from several results files (each checked by check.load_results)."""
-    ms = []
+    """One results dict from several results files (each checked by check.load_results),
+    with the benches that failed to run in any of them."""
+    ms, failed = [], []
     for p in paths:
-        ms += check.load_results(p, spec)["measurements"]
-    return {"block": spec["block"], "measurements": ms}
+        d = check.load_results(p, spec)
+        ms += d["measurements"]
+        failed += [f"{b} ({p})" for b in d.get("failed", [])]
+    return {"block": spec["block"], "measurements": ms, "failed": failed}
 
 
 def main(argv=None):
@@ -430,8 +442,11 @@ def main(argv=None):
             print(f"unmet list: {len(entries)} figure(s), all out of reach with their analysis and attempts: "
                   f"release allowed" if entries else "unmet list empty: release allowed")
             return 0
-        recs = records(spec, merged(a.results, spec))
-        probs = reconcile(recs, entries) + item_problems(spec, items)
+        data = merged(a.results, spec)
+        recs = records(spec, data)
+        # a bench that failed may have left an older result behind: its figures are not this run's
+        probs = [f"bench failed to run: {b}" for b in data["failed"]] + reconcile(recs, entries) \
+            + item_problems(spec, items)
         print(summary(spec, path, entries, items, recs, cases))
         for pr in probs:
             print(f"unmet: {pr}")

@@ -49,9 +49,9 @@
 //     (b) per cell k = 0..3: 6-bit SAR, largest f in 0..63 with cmp = 1 for
 //         the j pedestal cells + cell 4g+k, fine = f -> f_k;
 //     (c) 4 cycles: code_k = sat15(floor((sum_f - 4*f_k + 4) / 8)) (half the
-//         difference to the group mean, round half up), encoded
-//         (purse_sup3v3_enc, ENCODING) and shifted into id from the top:
-//         id[5c+4:5c] = enc(code of cell c).
+//         difference to the group mean, round half up), encoded with the
+//         modified Gray table (purse_sup3v3_enc) and shifted into id from
+//         the top: id[5c+4:5c] = enc(code of cell c).
 //   Then the DAC goes back to the trim store, hyst_dis to 0 and cal_n to 1,
 //   `good` stays masked for DEC_CYCLES more periods (comparator and glitch
 //   filter settle from the last measurement state), then id_valid = 1.
@@ -94,7 +94,6 @@ module purse_sup3v3_ctrl #(
     parameter        STRETCH_CYCLES = 8000,    // 2 .. 65535
     parameter        DEC_CYCLES     = 16,      // 1 .. 255
     parameter [10:0] TRIM_INIT      = 11'd544, // trim store {T, F} after por_n (544 = {8, 32}), T <= 16
-    parameter [63:0] ENCODING       = "MGRAY", // "MGRAY" | "GRAY" | "BINARY"
     parameter        SAT_MAX        = 1        // saturated cells an ID may hold and keep id_ok
 ) (
     input  wire        clk,
@@ -225,7 +224,7 @@ module purse_sup3v3_ctrl #(
   wire        sat_now = (cy > 11'sd15) || (cy < -11'sd15) || (fs[5:0] == 6'd0) || (fs[5:0] == 6'd63);
   wire        [4:0]  word;
 
-  purse_sup3v3_enc #(.ENCODING(ENCODING)) u_enc (.code(code5), .word(word));
+  purse_sup3v3_enc u_enc (.code(code5), .word(word));
 
   // DAC state of a search context
   function [21:0] dac_of;

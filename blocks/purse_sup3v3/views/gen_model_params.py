@@ -50,32 +50,54 @@ def rtl_param(name):
     return int(m.group(1))
 
 
+def at_27c(conditions):
+    """A measurement made at 27 C. The trip rows' conditions also name the trim's own
+    temperature in parentheses ("trim code 290 (SAR at 3.0 V, 27 C), -40 C, ..."), which
+    is not the measurement's: parenthesised text is left out."""
+    return re.search(r"(?<![\d.\-])27 C\b", re.sub(r"\([^)]*\)", "", conditions)) is not None
+
+
+def fail(path, what):
+    raise SystemExit(f"gen_model_params: {os.path.relpath(path, ROOT)}: {what}")
+
+
 def measured(dirs):
-    """{row: (value, unit, file)} of the first mos_tt record of each row."""
+    """{row: (value, unit, file, conditions)} of the first mos_tt record of each row (the
+    first at 27 C where a row has several). A file that cannot be read, is not a results
+    object, or holds a record without its row, corner, value (a number) or unit stops the
+    run with the file's name: a result left out would put a spec typ in the model in
+    silence. NaN (a measurement that could not be made) is kept, and fails when used."""
     out = {}
     for d in dirs:
         for path in sorted(glob.glob(os.path.join(d, "*.json"))):
             try:
-                data = json.load(open(path))
-            except (OSError, ValueError):
-                continue
+                with open(path) as f:
+                    data = json.load(f)
+            except (OSError, ValueError) as e:
+                fail(path, f"not readable as JSON: {str(e).splitlines()[0]}")
             if not isinstance(data, dict):
-                continue
-            for m in data.get("measurements") or []:
-                if not isinstance(m, dict) or m.get("corner") != CORNER:
+                fail(path, "not a results object")
+            ms = data.get("measurements", [])     # a file without them (cpu.json, a co-simulation summary)
+            if not isinstance(ms, list):
+                fail(path, "'measurements' is not a list")
+            for i, m in enumerate(ms):
+                if not isinstance(m, dict) or not {"row", "corner", "value", "unit"} <= set(m):
+                    fail(path, f"measurement {i} needs row, corner, value and unit: {m!r}")
+                v = m["value"]
+                if not isinstance(v, (int, float)) or isinstance(v, bool):
+                    fail(path, f"measurement {i} ({m['row']}): value {v!r} is not a number")
+                if m["corner"] != CORNER or m.get("view", "schematic") != "schematic":
                     continue
-                v = m.get("value")
-                if not isinstance(v, (int, float)) or v != v:
-                    continue
-                row = m.get("row")
-                # a trip row measured at several temperatures: keep the 27 C one
-                if row in out and "27 C" not in str(m.get("conditions", "")):
-                    continue
-                if row not in out or "27 C" in str(m.get("conditions", "")) and "27 C" not in out[row][3]:
-                    out[row] = (float(v), m.get("unit"), os.path.relpath(path, ROOT), str(m.get("conditions", "")))
-            raw = data.get("raw") if isinstance(data.get("raw"), dict) else {}
-            if os.path.basename(path).startswith("dc_" + CORNER + ".") and "code_trim" in raw:
-                out.setdefault("_code_trim", (float(raw["code_trim"]), "code", os.path.relpath(path, ROOT), ""))
+                row, cond = m["row"], str(m.get("conditions", ""))
+                # a row measured at several temperatures: keep the first 27 C one
+                if row not in out or at_27c(cond) and not at_27c(out[row][3]):
+                    out[row] = (float(v), m["unit"], os.path.relpath(path, ROOT), cond)
+            if os.path.basename(path) == f"dc_{CORNER}.json":
+                raw = data.get("raw")
+                c = raw.get("code_trim") if isinstance(raw, dict) else None
+                if not isinstance(c, (int, float)) or isinstance(c, bool) or c != c:
+                    fail(path, f"raw.code_trim (the SAR trim code) missing or not a number: {c!r}")
+                out.setdefault("_code_trim", (float(c), "code", os.path.relpath(path, ROOT), ""))
     return out
 
 
@@ -86,6 +108,8 @@ def params(spec_path=SPEC, dirs=RESULTS_DIRS):
     def get(row, unit):
         if row in meas:
             v, u, f, _ = meas[row]
+            if v != v:
+                raise SystemExit(f"gen_model_params: {f}: row {row} at {CORNER} could not be measured (NaN)")
             if (u, unit) not in SCALE:
                 raise SystemExit(f"gen_model_params: {f}: row {row} in {u!r}, cannot convert to {unit}")
             return v * SCALE[(u, unit)], f"measured {row} {CORNER} ({f})"

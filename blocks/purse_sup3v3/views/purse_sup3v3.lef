@@ -8,14 +8,14 @@ MACRO purse_sup3v3
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN purse_sup3v3 35.3 2.1 ;
-  SIZE 642.9 BY 1319.5 ;
+  SIZE 642.9 BY 1316.43 ;
   SYMMETRY X Y ;
   PIN id_valid
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.255 1318.5 15.545 1319.5 ;
+        RECT 15.255 1315.43 15.545 1316.43 ;
     END
   END id_valid
   PIN rst_n
@@ -23,7 +23,7 @@ MACRO purse_sup3v3
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.755 1318.5 12.045 1319.5 ;
+        RECT 11.755 1315.43 12.045 1316.43 ;
     END
   END rst_n
   PIN sclk
@@ -31,7 +31,7 @@ MACRO purse_sup3v3
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.355 1318.5 10.645 1319.5 ;
+        RECT 10.355 1315.43 10.645 1316.43 ;
     END
   END sclk
   PIN scs_n
@@ -39,7 +39,7 @@ MACRO purse_sup3v3
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.955 1318.5 9.245 1319.5 ;
+        RECT 8.955 1315.43 9.245 1316.43 ;
     END
   END scs_n
   PIN sdi
@@ -47,7 +47,7 @@ MACRO purse_sup3v3
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 7.555 1318.5 7.845 1319.5 ;
+        RECT 7.555 1315.43 7.845 1316.43 ;
     END
   END sdi
   PIN sdo
@@ -55,7 +55,7 @@ MACRO purse_sup3v3
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.155 1318.5 6.445 1319.5 ;
+        RECT 6.155 1315.43 6.445 1316.43 ;
     END
   END sdo
   PIN tm_trim
@@ -63,7 +63,7 @@ MACRO purse_sup3v3
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.755 1318.5 5.045 1319.5 ;
+        RECT 4.755 1315.43 5.045 1316.43 ;
     END
   END tm_trim
   PIN vdd
@@ -71,7 +71,7 @@ MACRO purse_sup3v3
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 3.355 1318.5 3.645 1319.5 ;
+        RECT 3.355 1315.43 3.645 1316.43 ;
     END
   END vdd
   PIN vss
@@ -79,22 +79,22 @@ MACRO purse_sup3v3
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 1.955 1318.5 2.245 1319.5 ;
+        RECT 1.955 1315.43 2.245 1316.43 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0 0 642.9 1319.5 ;
+      RECT 0 0 642.9 1316.43 ;
     LAYER Metal2 ;
-      RECT 0 0 642.9 1318 ;
+      RECT 0 0 642.9 1314.93 ;
     LAYER Metal3 ;
-      RECT 0 0 642.9 1319.5 ;
+      RECT 0 0 642.9 1316.43 ;
     LAYER Metal4 ;
-      RECT 0 0 642.9 1319.5 ;
+      RECT 0 0 642.9 1316.43 ;
     LAYER Metal5 ;
-      RECT 0 0 642.9 1319.5 ;
+      RECT 0 0 642.9 1316.43 ;
     LAYER TopMetal1 ;
-      RECT 0 0 642.9 1319.5 ;
+      RECT 0 0 642.9 1316.43 ;
   END
 END purse_sup3v3
 

@@ -58,7 +58,10 @@ def cell_currents(seed=SEED, sigma=SIGMA):
 def ref_enrol(cells, istar, encoding="MGRAY"):
     """Python reference of the controller's enrolment (ideal comparator): four groups of four
     cells, each on a pedestal of the other twelve (cell 4g + 4 on, modulo 16) at fine 48, every
-    current scaled by CAL_SCALE; istar is the balance at the enrolment's supply.
+    current scaled by CAL_SCALE; istar is the balance at the enrolment's supply.  encoding:
+    "MGRAY" the controller's modified Gray table; "BINARY" (c mod 32, the ID of a copy of the
+    RTL with tests/faults/plain_binary.patch) and "GRAY" (reflected Gray of c + 16) are
+    reference codes for planted faults, not modes of the controller.
 
     Returns (id, min |I - I*| over the decisions taken, id_ok)."""
     table = json.load(open(MGRAY))["table"]

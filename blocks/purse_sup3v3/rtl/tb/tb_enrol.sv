@@ -13,10 +13,10 @@
 // 3.3 V different, and the DAC back at the trim store (mid code {8, 32}: 8
 // cells, fine 32) with cal_n = 1.  Prints "CUR"/"ID" lines
 // that tests/test_rtl.py recomputes with an independent Python reference.
-// Compile with -Ptb_enrol.ENC=\"BINARY\" to plant the encoding fault.
+// tests/test_rtl.py compiles it against a copy of the RTL with
+// tests/faults/plain_binary.patch applied to plant an encoding fault.
 `timescale 1ns/1ps
 module tb_enrol;
-  parameter [63:0] ENC = "MGRAY";
   parameter integer DEC = 16;
   parameter integer NDIE = 4;
   reg clk, por_n, good, cmp, tm_trim, scs_n, sclk, sdi;
@@ -24,7 +24,7 @@ module tb_enrol;
   wire [15:0] cell_en;
   wire [5:0] fine;
 
-  purse_sup3v3_ctrl #(.STRETCH_CYCLES(3000), .DEC_CYCLES(DEC), .ENCODING(ENC)) dut (
+  purse_sup3v3_ctrl #(.STRETCH_CYCLES(3000), .DEC_CYCLES(DEC)) dut (
       .clk(clk), .por_n(por_n), .good(good), .cmp(cmp), .tm_trim(tm_trim),
       .scs_n(scs_n), .sclk(sclk), .sdi(sdi), .rst_rel(rst_rel), .osc_en(osc_en),
       .hyst_dis(hyst_dis), .cal_n(cal_n), .cell_en(cell_en), .fine(fine), .sdo(sdo), .id_valid(id_valid));

@@ -106,7 +106,9 @@ make benches-short   # DC trip + noise, full-block transients, co-simulated star
 make unmet           # the list of what is not yet met or built
 make                 # DC, transients, start-up at all five MOS corners, -40/27/125 C, 60 dies, die 0 also
                      # enrolled at 3.15 and 3.6 V; then the datasheet
-make faults          # planted faults: each must be caught, the clean design must pass
+make faults          # the fixed list of planted faults (tests/faults/*.patch, each applied to a
+                     # copy): each must be caught by its check, whose report names what was
+                     # planted, while the clean design passes (docs/layout.md, Faults)
 make bench-test      # the tests that hold the short campaign's results (benches, Monte Carlo, circuit faults)
 make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) and LVS
 ./purse ramp --pwl tests/cases/ramp_fast_10us.csv --json out.json [--plot out.png]
@@ -179,10 +181,9 @@ the committed form of the experiment behind the trip-accuracy budget
   regression and prints both values; better asks for the entry to be updated,
   so the listed best never drifts back.
 - **Items** (`not_built:`): every block, cell, view, bench, fault and row of
-  the mission not yet built (today among them `purse_mon1v2`, the Liberty view,
-  the repeat-read `trnoise` bench and the plain-binary fault caught by a
-  fingerprint row), each with the file or spec row whose existence means it is
-  built: CI fails while a listed item exists.
+  the mission not yet built (today among them `purse_mon1v2`, the Liberty view
+  and the repeat-read `trnoise` bench), each with the file or spec row whose
+  existence means it is built: CI fails while a listed item exists.
 - **Check inputs** (`cases:`): an input of a check that fails it today (`check/input`,
   e.g. a `tests/cases` profile on which the bench clock is not equivalent to the
   full block), with what the check found: the check fails on a failing input not

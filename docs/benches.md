@@ -405,8 +405,9 @@ node to ground: no DC effect — the mos_tt trim deck of the short campaign
 2.99993 V, 3.09055 V and 0.612216 V with and without it (a one-off run of that
 deck); on the 10 µs ramp with the enrolment at DEC_CYCLES 1 the tight set
 aborted at 5.72 ms and ran through with it (one-off runs). A run that exhausts
-the ladder fails its rows with the reason (`not_measured` in the bench's file,
-the campaign names the bench as failed); nothing is skipped.
+the ladder fails its rows with the reason (a NaN record in the bench's
+`measurements`, which fails the row, with a copy under `not_measured`; the campaign
+names the bench as failed); nothing is skipped.
 
 **The supply-profile benches** (`purse.bench_ramp`, `supply_rise_<corner>.json`
 and `supply_glitch_<corner>.json`; what each row's conditions say is in the
@@ -648,6 +649,61 @@ set at 5 µs aborted inside the enrolment in all four enrolments run with it (0.
 6.9 ms; `timestep too small` in `xbias.xq1` or `xbias.xqr`); at 1 µs the first set completed
 on die 0 at 3.3 and 3.6 V and aborted on die 1 (at 13 µs) and on die 0 at 3.15 V (at 31.6 ms),
 where the tight set with `cshunt` completed.
+
+## Planted faults and the gates
+
+`py/purse/faults.py` holds the fixed list of faults that every design must catch; each is a
+deliberate test bug under `tests/faults/` that `purse.patches.patched_copy` applies, exactly
+(no fuzz), to a copy of the product, never a switch in it. A fault counts as caught only when
+its check ran to its end, its report names what was planted, and the unfaulted design passes
+the same check; a crash, a missing report or a failure naming something else is a miss.
+
+| fault | applied to | caught by (the report must name) | run by |
+|---|---|---|---|
+| `bg_ratio` | netlists: Q2 of the bandgap 6 units, not 8 | DC trip bench, `trip_fall_untrimmed_process` a measured miss | short campaign, `tests/test_faults.py` |
+| `dac_short_cell` | netlists: unit cell 0 shorted, s0 merged into vs | DC trip bench, `trip_fall_untrimmed` and `_process` measured misses | short campaign, `tests/test_faults.py` |
+| `plain_binary` | RTL: the encoder writes c mod 32 | Icarus `tb_enc`, its `FAIL encoder MGRAY` line | `tests/test_faults.py`, `tests/test_rtl.py`, `tests/test_cosim.py` |
+| `lay_size`, `lay_open`, `lay_short` | layout generators, bgcomp | kit LVS: device MC1; device Q1; net vdd,vss | `tests/test_layout.py` |
+| `lay_spacing` | layout generators, lsdn: Metal2 0.205 µm from the vss spine | kit DRC: M2.b | `tests/test_layout.py` |
+| `lvs_wl_past_tolerance` | layout generators, filt: MND 5 nm wider | kit LVS alone: device MND; DRC of the same layout clean | `tests/test_layout.py` |
+| `lvs_ports_swapped` | filt's CDL: a and y swapped in purse_sup3v3_lsup's `.SUBCKT` line | kit LVS alone: nets CMPH and CMP; DRC clean | `tests/test_layout.py` |
+| `lay_top_open` | layout generators, top: the controller's clk left out | kit LVS: pin CLK | `tests/test_top_layout.py` |
+
+Measured in the short campaign of this change (`make benches-short BENCH_JOBS=7`, mos_tt,
+27 °C, 18 Dec 2026): the clean design's trip rows all pass (trip_fall 2.9999 V, untrimmed
+2.9935 V); `bg_ratio` reads an untrimmed trip of 2.8695 V (limit 2.94..3.06 V); `dac_short_cell`
+3.5278 V at the mid code (limits 2.64..3.36 and 2.94..3.06 V). The shorted cell's trim search
+is not held: with cell 0 off its pull-up ties vs to vddl, the search ends on code 0 and no
+trip lies in the loop's VDD window there (trip_fall NaN); the fault check of the earlier design
+counted exactly such unmeasurable rows as the catch. The layout and LVS faults
+(`python -m purse.faults --only lay_size,lay_open,lay_short,lay_spacing,lvs_wl_past_tolerance,lvs_ports_swapped`)
+were each caught with the names above in 75 s of wall time on 6 processes (160 CPU-s); `lay_top_open`
+in 78 s.
+
+**A check that cannot run fails.** `tests/faults/lvs_crash.patch` on a copy of the kit's LVS
+folder makes KLayout die by SIGSEGV: `run_lvs` reports exit 139, no verdict and no lvsdb
+(`ran` false), and the fault check counts `lay_size` as missed (`tests/test_layout.py`);
+`tests/faults/drc_table_crash.patch` does the same to one DRC rule table. The DC bench reads a
+missing V_CE (a simulator error, an HBT not read, a sweep that stopped short of 0..3.6 V) as
+NaN, which fails `vce_max`, never as 0; the full-block bench writes a NaN record for every row
+an aborted transient feeds; `hd_repeat` without repeat reads fails; a result file the model
+generator cannot read stops it.
+
+**LVS tolerance** (`make lvs-tolerance`, `analysis/lvs_tolerance.py`: the layout of
+purse_sup3v3_bgcomp as generated, one parameter of its reference scaled by (1 + rel)). The
+kit's deck sets parameter tolerances only for inductors (5 %) and diodes (1 %); MOS, npn13G2,
+rhigh and cmim fall back on KLayout's default for primary parameters. Measured 18 Dec 2026
+(KLayout 0.30.8): MOS W and L of MC1, npn le and we of Q1, rhigh w and the merged length of
+R1, cmim w and l of CN1 each match at × (1 + 5e-7) and × (1 + 1e-6) and fail at × (1 + 2e-6),
+naming the device: a relative tolerance of 1e-6. The smallest layout change, one 5 nm grid
+step, is 0.25–0.5 % of these devices, so no layout change is inside it; `tests/test_layout.py`
+holds the twins on MC1's W (× (1 + 5e-7) matches, × (1 + 2e-6) fails naming MC1).
+
+**DRC one grid step under the rule** (`tests/cases/drc_grid_steps.py`, one run of the full
+deck on a 60 × 12 µm metal-only cell, 12 s): a Metal1 line 0.155 µm wide (M1.a 0.16), two
+Metal1 lines 0.175 µm apart (M1.b 0.18), a Via1 with 0.005 µm of Metal1 on one side (V1.c 0.01)
+are each reported at their place (the last also as V1.c1, whose endcap check holds 0.01 µm on
+every side), and their twins exactly at the rules are not.
 
 ## Noise at the comparison point (for the repeat reads)
 

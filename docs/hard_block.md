@@ -58,14 +58,23 @@ labels (USE POWER vdd, GROUND vss, SIGNAL others; directions from the block's
 pin list), one OBS rectangle per used metal (Metal1–5, TopMetal1), on Metal2
 stopping 1.5 µm short of the top edge so that the pins stay reachable.
 `lef_view check` (`make lef-check`, `tests/test_lef.py`) reads the LEF in
-OpenROAD with the kit's `sg13g2_tech.lef` and compares size, pins (layer, box,
-USE) and OBS layers with the GDS.
+OpenROAD with the kit's `sg13g2_tech.lef` (any warning or error of the read fails) and
+compares with the GDS, within half a database unit (0.0005 µm: both sit on a 1 nm
+database and the writer copies coordinates, so one nm and one 5 nm grid step fail): the
+size, every pin's presence, USE, DIRECTION, layer and rectangles, and the OBS rectangle
+of every used metal; the LEF text must also end with `END LIBRARY`.
 
 ## Tests
 
 * `tests/test_lef.py`: committed LEF vs freshly generated GDS; planted
-  wrong LEFs (pin removed, size +2 µm, vdd USE SIGNAL) fail; a LEF written
-  from the GDS passes the check.
+  wrong LEFs (pin removed, size one 5 nm grid step over, vdd USE SIGNAL) fail; a LEF
+  written from the GDS passes the check. Against a small GDS drawn from the committed
+  LEF's own pins and outline (no controller needed), each error alone: the size or one
+  pin's edge one grid step (and 1 nm) off on either side fails while its twin inside the
+  tolerance passes; a pin on the wrong or an unknown layer, missing, extra, without PORT,
+  with the wrong USE or DIRECTION; an OBS rectangle changed, missing, over the pins or on
+  an unused metal; garbled LEF text (empty, cut short, an unknown statement, a bad number,
+  another macro name, no SIZE) and garbled GDS input.
 * `tests/test_top_layout.py`: facts, top LVS clean, top LVS with the
   `clk` drop left open fails; the full-deck DRC of the top is run by
   `make top-drc` (`make test` runs it beside the benches) and its result

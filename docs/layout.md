@@ -75,13 +75,42 @@ which `tests/test_layout.py` must see fail. LVS = kit `run_lvs.py --run_mode=dee
 requires "Netlists match" and no non-`Match` pair in the lvsdb cross reference
 (read with KLayout's own reader), so a `MatchWithWarning` (size mismatch) fails.
 
-Faults: the generators hold none. Each planted layout fault is a patch in
-`tests/faults/` (its first lines say it is a deliberate test bug) that
-`patched_generators(patch, dst)` applies to a copy of
-`blocks/purse_sup3v3/layout/`; `generate(cell, out, gen_dir=copy)` runs the copy,
-and the CDL stays the true netlist: `lay_size` (MC1 of bgcomp drawn W × 1.5),
-`lay_open` (pin 1 of Q1 left open), `lay_short` (vdd bridged to vss on Metal3),
-`lay_spacing` (a Metal2 shape 0.20 µm from the vss spine, just under M2.b's
-0.21 µm), `lay_top_open` (the top cell's clk connection to the controller left
-out). `tests/test_layout.py` and `tests/test_top_layout.py` must see LVS or DRC
-fail on each; a patch that does not apply fails its test.
+A run that ended abnormally is never clean: `run_lvs` also requires the runner's exit 0,
+a verdict line in its log and a readable lvsdb (`Result.ran`); `tests/faults/lvs_crash.patch`,
+applied by `patched_kit_lvs` to a copy of the kit's LVS folder, replaces the KLayout run by
+one that dies by SIGSEGV, and the fault check must count the fault it was to catch as missed.
+
+LVS tolerance. The kit's LVS deck sets a parameter tolerance only for inductors (5 %) and
+diodes (1 %); MOS, npn13G2, rhigh and cmim use KLayout's default for primary parameters,
+a relative 1e-6. Measured on purse_sup3v3_bgcomp (its reference CDL edited, the layout
+unchanged): MOS W and L, npn le and we, rhigh w and the merged length of R1, cmim w and l
+each match at × (1 + 1e-6) and fail at × (1 + 2e-6). No layout change is inside that
+tolerance: the smallest, one 5 nm grid step, is 0.25–0.5 % of these devices.
+`tests/test_layout.py` holds the twins on MC1's W (× (1 + 5e-7) matches, × (1 + 2e-6) fails
+naming MC1). DRC's twins: `tests/cases/drc_grid_steps.py` draws a Metal1 width (M1.a), a
+Metal1 spacing (M1.b) and a Metal1 enclosure of Via1 (V1.c) each one 5 nm grid step under
+the rule, and each beside its twin exactly at the rule; the kit DRC must report the three
+(and V1.c1, whose endcap check also holds 0.01 µm on every side) and nothing at the twins.
+
+Faults: the generators hold none. Each planted fault is a patch in `tests/faults/` (its
+first lines say it is a deliberate test bug) that `purse.patches.patched_copy` applies,
+exactly (no fuzz), to a copy: of `blocks/purse_sup3v3/layout/` (the LVS reference stays the
+true netlist's CDL) or of the CDL the generator writes. `py/purse/faults.py` holds the fixed
+list and runs each fault's check; a fault counts as caught only when the check ran to its
+end, its report names what was planted, and the unfaulted cell passes the same check:
+
+| fault | cell | what the patch plants | caught by, naming |
+|---|---|---|---|
+| `lay_size` | bgcomp | MC1 drawn W × 1.5 | LVS, device MC1 |
+| `lay_open` | bgcomp | pin 1 of Q1 left unconnected | LVS, device Q1 |
+| `lay_short` | bgcomp | vdd bridged to vss on Metal3 | LVS, the merged net vdd,vss |
+| `lay_spacing` | lsdn | a Metal2 shape 0.205 µm from the vss spine (M2.b: 0.21 µm) | DRC, rule M2.b |
+| `lvs_wl_past_tolerance` | filt | MND drawn one 5 nm grid step wider (W 1.005 µm; L + 5 nm puts the PCell's contacts off grid) | LVS alone, device MND |
+| `lvs_ports_swapped` | filt | ports a and y swapped in the `.SUBCKT` line of purse_sup3v3_lsup in the reference | LVS alone, nets CMPH and CMP |
+| `lay_top_open` | purse_sup3v3 | the controller's clk connection left out | LVS, pin CLK |
+
+The two LVS-alone faults also pass DRC on the same layout, and leave the netlists that the
+spec check simulates untouched. The swap is planted in a child's `.SUBCKT` line because the
+kit LVS pairs the checked cell's own pins by name: the same swap in the top line of the
+reference still matches (toolchain notes). `tests/test_layout.py` and
+`tests/test_top_layout.py` run each; a patch that does not apply fails its test.
