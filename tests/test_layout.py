@@ -58,9 +58,11 @@ def test_bgcomp_drc_clean(bg_clean):
     assert r.ok, r.summary()
 
 
-def test_bgcomp_lvs_clean(bg_clean):
-    r = lc.run_lvs(bg_clean[0], BG, bg_clean[1])
-    assert r.ok, r.summary()
+def test_bgcomp_lvs_clean():
+    """The unfaulted cell (generated and checked once: the layout faults on it are held
+    against the same result, purse.faults.clean_check)."""
+    r = faults.clean_check(BG, "lvs")
+    assert r.ran and r.ok, r.summary()
 
 
 FAULTS = ROOT / "tests" / "faults"

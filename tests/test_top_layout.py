@@ -36,9 +36,11 @@ def test_top_facts(top):
     assert '.INCLUDE "' in top[1].read_text() and "sg13g2_stdcell.cdl" in top[1].read_text()
 
 
-def test_top_lvs_clean(top):
-    r = lc.run_lvs(top[0], TOP, top[1])
-    assert r.ok, r.summary()
+def test_top_lvs_clean():
+    """The unfaulted top cell against its composed reference (run once; the planted fault
+    below is held against the same result, purse.faults.clean_check)."""
+    r = faults.clean_check(TOP, "lvs")
+    assert r.ran and r.ok, r.summary()
 
 
 def test_top_lvs_catches_open_controller_pin(tmp_path, monkeypatch):
