@@ -58,7 +58,7 @@ Architecture: `docs/architecture.md`.
 
 ## Not yet met or built
 
-`spec/purse_sup3v3_unmet.yaml`: 87 figures not yet met, 12 items of the mission not yet built and 10 inputs of a check that fail it. CI fails on a figure that misses and is not listed, on a listed one that passes or moves from its listed value by more than the row's resolution, and on a listed item that exists. No release is cut while an entry stands other than a figure proven out of reach.
+`spec/purse_sup3v3_unmet.yaml`: 87 figures not yet met, 7 items of the mission not yet built and 10 inputs of a check that fail it. CI fails on a figure that misses and is not listed, on a listed one that passes or moves from its listed value by more than the row's resolution, and on a listed item that exists. No release is cut while an entry stands other than a figure proven out of reach.
 
 | row | corner | view | measured | why |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ Architecture: `docs/architecture.md`.
 | `glitch_filter_time` | mos_ss | schematic | 21.6667 | issue 30: at mos_ss -40 C a 20 us dip to 2.85 V is ignored and a 23.3 us one caught (short campaign, supply_glitch_mos_ss): the bandgap comparator's fall after the step is slower than the row allows |
 | `fingerprint_bits` | mc_die | schematic | not measured | issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist |
 | `hd_inter` | mc_die | schematic | not measured | issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist |
-| `hd_repeat` | mc_die | schematic | not measured | issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist |
+| `hd_repeat` | mc_die | schematic | not measured | issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist; the plain-binary fault (tests/faults/plain_binary.patch) is caught today by the encoder testbench only, and is to fail this row once it is measured |
 | `bit_bias` | mc_die | schematic | not measured | issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist |
 | `enrol_code_vdd` | mc_die | schematic | 1..2 | die 0 of base seed 1 by the DC method (short campaign, enrol_report.json): 2 LSB at 3.15 V and 1 LSB at 3.6 V against 3.3 V; the 2 LSB are cell 10 alone, whose search ends at f = 0 on every supply (its current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, the one the controller tolerates with id_ok = 1), so its code is set by the three other cells of its group as their f move with the pedestal; every other cell is within 1 LSB. The co-simulated enrolment (make, and one-off runs of enrol.py of 18 Dec) gives the same: 2 LSB at 3.15 V in cell 10, 1 at 3.6 V. The limit is kept; a code of a saturated cell is not a measurement of that cell (issue 40: an ID that holds over temperature and supply) |
 | `trip_fall` | mos_tt | extracted | not measured | issue 21: no bench runs on the extracted netlist in CI |
@@ -155,11 +155,6 @@ Architecture: `docs/architecture.md`.
 | `purse_mon1v2` | block | the next release: a 1.2 V core-rail monitor; no spec, netlist, layout or views yet |
 | `liberty` | view | issue 33: no Liberty view of the block's digital pins (rst_n, good, the serial port), so no entry of one is compared with a simulation |
 | `repeat_read_trnoise` | bench | issue 31: the repeat-read bench (trnoise on the comparator input sized from the .noise analysis of the same die) does not exist; only the noise figure that would size it is measured |
-| `plain_binary` | fault | issues 31 and 32: plain binary instead of modified Gray exists only as an ENCODING switch in the RTL, and no fingerprint row is measured that could catch it (hd_inter, bit_bias); it must be a patch on a copy that a fingerprint row fails |
-| `bg_ratio` | fault | issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/ |
-| `dac_short_cell` | fault | issue 32: caught today, but as a regex edit inside py/purse/faults.py whose copy does not say it is a deliberate test bug; it must be a patch file under tests/faults/ |
-| `lvs_wl_past_tolerance` | fault | issue 32: no fault puts one device's W or L just past the LVS setup's tolerance, which LVS alone must fail |
-| `lvs_ports_swapped` | fault | issue 32: no fault swaps two ports in a .subckt line, which LVS alone must fail |
 | `reset_assert_delay` | row | issue 30: no row holds the delay from VDD 5 % below the falling trip to rst_n below 0.3 V, and deep dips are missed today |
 | `sclk_max` | row | issue 34: the fastest serial clock through the pad level shifters is unknown: no bench drives the serial port at transistor level |
 | `vddl_min_run` | row | issue 23: the controller's real load on vddl has never been simulated |
@@ -198,85 +193,97 @@ Untrimmed falling trip (mid code {8, 32}, 27 °C): mean 2.9832 V, σ 50.9 mV (1.
 
 | bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | simulated ms per CPU-s | CPU-s per simulated ms | option set |
 |---|---|---|---|---|---|---|---|---|
-| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 138 | 138 | 0.0058 | 172 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 100 | 100 | 0.00798 | 125 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 119 | 119 | 0.00671 | 149 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8209 | – | 59 | 0.0155 | 64.5 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ff | 0.689 | 7949 | – | 59 | 0.01171 | 85.4 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6366 | – | 46 | 0.01983 | 50.4 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ss | 0.801 | 11475 | – | 105 | 0.007607 | 131 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_tt | 0.908 | 7830 | – | 59 | 0.01547 | 64.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8318 | – | 66 | 0.01098 | 91 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10us (bench clock) | mos_ff | 13 | 49135 | – | 346 | 0.0376 | 26.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 42111 | – | 309 | 0.05283 | 18.9 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_ss | 20.1 | 33764 | – | 215 | 0.09347 | 10.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 16767 | – | 103 | 0.1928 | 5.19 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41682 | – | 293 | 0.05538 | 18.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_tt | 18 | 16856 | – | 103 | 0.1748 | 5.72 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 167 | 167 | 0.00478 | 209 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 132 | 132 | 0.00605 | 165 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 158 | 158 | 0.00507 | 197 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8209 | – | 71 | 0.01283 | 78 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ff | 0.689 | 7949 | – | 73 | 0.009406 | 106 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6366 | – | 53 | 0.01707 | 58.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ss | 0.801 | 11475 | – | 130 | 0.006166 | 162 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_tt | 0.908 | 7830 | – | 76 | 0.01187 | 84.2 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8318 | – | 68 | 0.01074 | 93.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10us (bench clock) | mos_ff | 13 | 49135 | – | 469 | 0.02775 | 36 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 42111 | – | 416 | 0.03928 | 25.5 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_ss | 20.1 | 33764 | – | 255 | 0.07892 | 12.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 16767 | – | 123 | 0.1621 | 6.17 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41682 | – | 337 | 0.04824 | 20.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_tt | 18 | 16856 | – | 121 | 0.1487 | 6.72 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
 
-CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 114 CPU-minutes in all:
+CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 143 CPU-minutes in all:
 
 | bench | CPU (s) |
 |---|---|
-| dc_mos_ff.json | 79 |
-| dc_mos_ss.json | 115 |
-| dc_mos_tt.json | 69 |
-| die000.json | 63 |
-| die001.json | 51 |
-| die002.json | 58 |
-| die003.json | 48 |
-| die004.json | 52 |
-| die005.json | 63 |
-| die006.json | 42 |
-| die007.json | 43 |
-| die008.json | 50 |
-| die009.json | 53 |
-| die010.json | 32 |
-| die011.json | 33 |
-| die012.json | 26 |
-| die013.json | 45 |
-| die014.json | 52 |
-| die015.json | 46 |
-| die016.json | 47 |
-| die017.json | 34 |
-| die018.json | 50 |
-| die019.json | 48 |
-| enrol_cosim_s1_d000_3v3V.json | 693 |
-| enrol_cosim_s1_d001_3v3V.json | 1060 |
-| enrol_dc_s1_d000_3v15V.json | 192 |
-| enrol_dc_s1_d000_3v3V.json | 201 |
-| enrol_dc_s1_d000_3v6V.json | 192 |
-| enrol_dc_s1_d001_3v3V.json | 178 |
+| dc_mos_ff.json | 94 |
+| dc_mos_ss.json | 131 |
+| dc_mos_tt.json | 81 |
+| die000.json | 94 |
+| die001.json | 70 |
+| die002.json | 87 |
+| die003.json | 66 |
+| die004.json | 65 |
+| die005.json | 75 |
+| die006.json | 46 |
+| die007.json | 50 |
+| die008.json | 57 |
+| die009.json | 63 |
+| die010.json | 40 |
+| die011.json | 43 |
+| die012.json | 32 |
+| die013.json | 52 |
+| die014.json | 64 |
+| die015.json | 58 |
+| die016.json | 56 |
+| die017.json | 42 |
+| die018.json | 65 |
+| die019.json | 63 |
+| enrol_cosim_s1_d000_3v3V.json | 832 |
+| enrol_cosim_s1_d001_3v3V.json | 1347 |
+| enrol_dc_s1_d000_3v15V.json | 216 |
+| enrol_dc_s1_d000_3v3V.json | 219 |
+| enrol_dc_s1_d000_3v6V.json | 211 |
+| enrol_dc_s1_d001_3v3V.json | 196 |
 | enrol_same_s1_d000.json | 7 |
-| equiv_dips_2v85_mos_tt.json | 36 |
-| equiv_dips_depths_mos_tt.json | 61 |
-| equiv_ramp_fast_10us_800us_mos_tt.json | 28 |
-| equiv_ramp_fast_10us_mos_tt.json | 23 |
-| equiv_ramp_noise_mos_tt.json | 47 |
-| equiv_ramp_nonmono_mos_tt.json | 39 |
-| equiv_ramp_plateau_2v95_mos_tt.json | 21 |
-| equiv_ramp_slow_1ms_mos_tt.json | 20 |
-| fault bg_ratio | 2 |
-| fault clean | 18 |
-| fault dac_short_cell | 10 |
-| full_mos_ff.json | 138 |
-| full_mos_ss.json | 259 |
-| full_mos_tt.json | 132 |
-| osc_mos_ff.json | 65 |
+| equiv_dips_2v85_mos_tt.json | 54 |
+| equiv_dips_depths_mos_tt.json | 91 |
+| equiv_ramp_fast_10us_800us_mos_tt.json | 42 |
+| equiv_ramp_fast_10us_mos_tt.json | 34 |
+| equiv_ramp_noise_mos_tt.json | 79 |
+| equiv_ramp_nonmono_mos_tt.json | 63 |
+| equiv_ramp_plateau_2v95_mos_tt.json | 24 |
+| equiv_ramp_slow_1ms_mos_tt.json | 28 |
+| fault bg_ratio | 3 |
+| fault clean | 22 |
+| fault dac_short_cell | 1 |
+| full_mos_ff.json | 192 |
+| full_mos_ss.json | 376 |
+| full_mos_tt.json | 183 |
+| osc_mos_ff.json | 66 |
 | osc_mos_ss.json | 50 |
 | osc_mos_tt.json | 60 |
-| startup_mos_ff.json | 138 |
-| startup_mos_ss.json | 100 |
-| startup_mos_tt.json | 120 |
-| supply_glitch_mos_ff.json | 118 |
-| supply_glitch_mos_ss.json | 152 |
-| supply_glitch_mos_tt.json | 125 |
-| supply_rise_mos_ff.json | 656 |
-| supply_rise_mos_ss.json | 319 |
-| supply_rise_mos_tt.json | 405 |
+| startup_mos_ff.json | 168 |
+| startup_mos_ss.json | 132 |
+| startup_mos_tt.json | 158 |
+| supply_glitch_mos_ff.json | 145 |
+| supply_glitch_mos_ss.json | 184 |
+| supply_glitch_mos_tt.json | 145 |
+| supply_rise_mos_ff.json | 886 |
+| supply_rise_mos_ss.json | 379 |
+| supply_rise_mos_tt.json | 469 |
 
 
 ## Layout
 
-Not generated in this build (`make top-layout`).
+purse_sup3v3: 642.90 x 1316.43 um = 0.8463 mm2, aspect (w/h) 0.488. Floorplan: `docs/layout.md`, `docs/hard_block.md`.
+
+| pin | layer | x (um, from lower left) | y (um) |
+|---|---|---|---|
+| vss | Metal2 | 1.955 | 1315.430 |
+| vdd | Metal2 | 3.355 | 1315.430 |
+| tm_trim | Metal2 | 4.755 | 1315.430 |
+| sdo | Metal2 | 6.155 | 1315.430 |
+| sdi | Metal2 | 7.555 | 1315.430 |
+| scs_n | Metal2 | 8.955 | 1315.430 |
+| sclk | Metal2 | 10.355 | 1315.430 |
+| rst_n | Metal2 | 11.755 | 1315.430 |
+| id_valid | Metal2 | 15.255 | 1315.430 |
 
