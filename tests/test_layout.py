@@ -100,9 +100,9 @@ def test_lvs_garbled_input_fails(bg_clean, tmp_path):
     cut.write_text(text[:text.rindex("MMI2n")])
     r = lc.run_lvs(gds, BG, cut, run_dir=tmp_path / "lvs_cut")
     assert not r.ok, r.summary()
-    good = lc.run_lvs(gds, BG, cdl_path, run_dir=tmp_path / "lvs_good")
+    good = faults.clean_check(BG, "lvs")          # the clean cell's one run (its lvsdb)
     assert good.ok and good.ran, good.summary()
-    db = next((tmp_path / "lvs_good").glob("*.lvsdb"))
+    db = next(Path(good.run_dir).glob("*.lvsdb"))
     half = tmp_path / "half.lvsdb"
     half.write_text(db.read_text()[: len(db.read_text()) // 2])
     probs = lc._lvsdb_problems(half)
