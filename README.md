@@ -154,13 +154,13 @@ wall, 128.0 CPU-minutes (7,589 s user + 94 s system), the campaign 87.1. That of
 commit 273a2c3, which adds the enrolment of two Monte Carlo dies at transistor level, their DC
 method, die 0's DC codes at 3.15 and 3.6 V and the reach states on every die (313 tests):
 green, 22.4 min wall, 144.6 CPU-minutes (8,601 s user + 76 s system), the campaign 114.4 of
-them (the enrolment benches 42.1). Those of commits 545a6f2 and 59982b1 (planted faults as
-patches, the gates of issue 32; 708 tests): green, 27.6 and 27.4 min wall, **181.9 and 182.1
-CPU-minutes** (10,795 + 118 s and 10,813 + 112 s), over the 180 CI may use; the campaign 139.1
-and 142.6 of them. The same benches with the same time points took 1.25 times the CPU of the
-run of 273a2c3 on the same machine that day (the oscillator benches, which run first and
-nearly alone, 1.0–1.02 times; the co-simulations beside six others 1.2–1.7 times), so the run
-is over the budget on this day's machine; divided by that factor (an estimate, not a run) it would be about 150. The tests
+them (the enrolment benches 42.1). Those of commits 545a6f2, 59982b1 and 84c8d5c (planted faults as patches, the gates of
+issue 32; 708 tests), the same day one after another: green, 27.6, 27.4 and 25.4 min wall,
+**181.9, 182.1 and 168.9 CPU-minutes** (10,795 + 118 s, 10,813 + 112 s, 10,034 + 101 s):
+the first two over the 180 CI may use, the third inside; the campaign 139.1, 142.6 and 131.8
+of them. In the first two the same benches with the same time points took 1.25 times the
+CPU of the run of 273a2c3 (the oscillator benches, which run first, 1.00–1.02 times), so on
+such a day the suite is over the budget. The tests
 hold every short-bench row at mos_tt/ss/ff and the 20-die Monte Carlo against
 the spec and the unmet list, run the circuit faults on the campaign's results
 (a bench that failed is reported, never run again), the layout, top-cell

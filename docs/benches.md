@@ -522,18 +522,22 @@ second dip train's first option set now aborts at 177 µs ("timestep too small" 
 `xbg.xq1`) and the train runs again at `reltol=1e-4` (11,475 points against 8,826),
 every row the same. The datasheet is written from this run's campaign.
 
-The clean-clone `.ci/run` of 545a6f2 and of 59982b1 (issue 32: faults as patches, the gates'
-cases; 708 tests), 18 Dec 2026, nothing else running: green, 27.6 and 27.4 min wall, 181.9
-and 182.1 CPU-minutes (10,795 + 118 s, 10,813 + 112 s), over the 180 CI may use; campaign
-139.1 and 142.6. Per bench against the run of 273a2c3 (its datasheet's CPU table against this
-one's, the same time points): 1.25 times in all; the oscillator benches, which run first with
-little beside them, 1.00–1.02; the co-simulations run beside six others 1.2–1.7 (enrolment of
-die 1 1,347 against 1,060 CPU-s, equivalence benches 1.4–1.7). The change's own work: the DC
-bench's V_CE sweep at 27 °C now reruns as the quasi-static ramp at mos_tt and mos_ss where the
-dc sweep stopped at the trip (3.6 → 3.05 V) and was taken as the sweep before; the layout
-faults' LVS/DRC runs, the LVS and DRC twins and the LEF cases add about 4 CPU-minutes of tests
-(layout tests 416 s of one process). The datasheet is written from the campaign of 59982b1's
-run.
+The clean-clone `.ci/run` of 545a6f2, 59982b1 and 84c8d5c (issue 32: faults as patches, the
+gates' cases; 708 tests), 18–19 Dec 2026, one after another with nothing else running: green,
+27.6, 27.4 and 25.4 min wall, 181.9, 182.1 and 168.9 CPU-minutes (10,795 + 118 s, 10,813 +
+112 s, 10,034 + 101 s): the first two over the 180 CI may use, the third inside; campaign
+139.1, 142.6 and 131.8. Per bench, 59982b1's run against that of 273a2c3 (their datasheets'
+CPU tables, the same time points): 1.25 times in all; the oscillator benches, which run first,
+1.00–1.02; the co-simulations 1.2–1.7 (enrolment of die 1 1,347 against 1,060 CPU-s,
+equivalence benches 1.4–1.7). The change's own work: the DC bench's V_CE sweep at 27 °C now
+reruns as the quasi-static ramp at mos_tt and mos_ss where the dc sweep stopped at the trip
+(3.6 → 3.05 V) and was taken as the sweep before; the layout faults' LVS/DRC runs, the LVS and
+DRC twins and the LEF cases add about 4 CPU-minutes of tests (layout tests 364–416 s of one
+process). Nine copies of one full-block deck (`qs.cir`, mos_tt) side by side on the 8 cores
+took 41.9–46.3 CPU-s each against 38.1–41.8 alone. Two settings that do not save CPU (one-off
+runs, 18 Dec, idle machine): kpex with `--threads 2` runs one thread (the core: 357 CPU-s in
+363 s wall; `--threads 1` 355 in 361), and ORFS at NUM_CORES 1 took 946 CPU-s in 943 s wall
+against 1,015 in 555 s at 2. The datasheet is written from the campaign of 84c8d5c's run.
 
 Where a co-simulated enrolment's time goes (one-off runs, mos_tt, the controller
 at DEC_CYCLES 1, reltol 3e-4 with `cshunt`, the first 6.5 ms of the 10 µs ramp: 36,377

@@ -193,82 +193,82 @@ Untrimmed falling trip (mid code {8, 32}, 27 °C): mean 2.9832 V, σ 50.9 mV (1.
 
 | bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | simulated ms per CPU-s | CPU-s per simulated ms | option set |
 |---|---|---|---|---|---|---|---|---|
-| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 167 | 167 | 0.00478 | 209 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 132 | 132 | 0.00605 | 165 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 158 | 158 | 0.00507 | 197 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8209 | – | 71 | 0.01283 | 78 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ff | 0.689 | 7949 | – | 73 | 0.009406 | 106 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6366 | – | 53 | 0.01707 | 58.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ss | 0.801 | 11475 | – | 130 | 0.006166 | 162 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_tt | 0.908 | 7830 | – | 76 | 0.01187 | 84.2 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8318 | – | 68 | 0.01074 | 93.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10us (bench clock) | mos_ff | 13 | 49135 | – | 469 | 0.02775 | 36 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 42111 | – | 416 | 0.03928 | 25.5 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_ss | 20.1 | 33764 | – | 255 | 0.07892 | 12.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 16767 | – | 123 | 0.1621 | 6.17 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41682 | – | 337 | 0.04824 | 20.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_tt | 18 | 16856 | – | 121 | 0.1487 | 6.72 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 156 | 156 | 0.00513 | 195 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 105 | 105 | 0.00765 | 131 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 135 | 135 | 0.00593 | 168 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8209 | – | 65 | 0.01402 | 71.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ff | 0.689 | 7949 | – | 71 | 0.009684 | 103 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6366 | – | 56 | 0.01631 | 61.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ss | 0.801 | 11475 | – | 115 | 0.00699 | 143 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_tt | 0.908 | 7830 | – | 69 | 0.01322 | 75.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8318 | – | 80 | 0.00903 | 111 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10us (bench clock) | mos_ff | 13 | 49135 | – | 439 | 0.02962 | 33.8 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 42111 | – | 352 | 0.04649 | 21.5 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_ss | 20.1 | 33764 | – | 241 | 0.08368 | 12 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 16767 | – | 120 | 0.1655 | 6.04 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41682 | – | 342 | 0.04752 | 21 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_tt | 18 | 16856 | – | 118 | 0.152 | 6.58 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
 
-CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 143 CPU-minutes in all:
+CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 132 CPU-minutes in all:
 
 | bench | CPU (s) |
 |---|---|
-| dc_mos_ff.json | 94 |
-| dc_mos_ss.json | 131 |
-| dc_mos_tt.json | 81 |
-| die000.json | 94 |
-| die001.json | 70 |
-| die002.json | 87 |
-| die003.json | 66 |
-| die004.json | 65 |
-| die005.json | 75 |
-| die006.json | 46 |
-| die007.json | 50 |
-| die008.json | 57 |
-| die009.json | 63 |
-| die010.json | 40 |
-| die011.json | 43 |
-| die012.json | 32 |
-| die013.json | 52 |
-| die014.json | 64 |
-| die015.json | 58 |
-| die016.json | 56 |
-| die017.json | 42 |
-| die018.json | 65 |
-| die019.json | 63 |
-| enrol_cosim_s1_d000_3v3V.json | 832 |
-| enrol_cosim_s1_d001_3v3V.json | 1347 |
-| enrol_dc_s1_d000_3v15V.json | 216 |
-| enrol_dc_s1_d000_3v3V.json | 219 |
-| enrol_dc_s1_d000_3v6V.json | 211 |
-| enrol_dc_s1_d001_3v3V.json | 196 |
+| dc_mos_ff.json | 93 |
+| dc_mos_ss.json | 127 |
+| dc_mos_tt.json | 77 |
+| die000.json | 68 |
+| die001.json | 57 |
+| die002.json | 63 |
+| die003.json | 49 |
+| die004.json | 53 |
+| die005.json | 64 |
+| die006.json | 43 |
+| die007.json | 45 |
+| die008.json | 55 |
+| die009.json | 57 |
+| die010.json | 37 |
+| die011.json | 38 |
+| die012.json | 29 |
+| die013.json | 47 |
+| die014.json | 55 |
+| die015.json | 48 |
+| die016.json | 51 |
+| die017.json | 38 |
+| die018.json | 54 |
+| die019.json | 51 |
+| enrol_cosim_s1_d000_3v3V.json | 813 |
+| enrol_cosim_s1_d001_3v3V.json | 1276 |
+| enrol_dc_s1_d000_3v15V.json | 195 |
+| enrol_dc_s1_d000_3v3V.json | 203 |
+| enrol_dc_s1_d000_3v6V.json | 197 |
+| enrol_dc_s1_d001_3v3V.json | 179 |
 | enrol_same_s1_d000.json | 7 |
-| equiv_dips_2v85_mos_tt.json | 54 |
-| equiv_dips_depths_mos_tt.json | 91 |
-| equiv_ramp_fast_10us_800us_mos_tt.json | 42 |
+| equiv_dips_2v85_mos_tt.json | 46 |
+| equiv_dips_depths_mos_tt.json | 92 |
+| equiv_ramp_fast_10us_800us_mos_tt.json | 36 |
 | equiv_ramp_fast_10us_mos_tt.json | 34 |
-| equiv_ramp_noise_mos_tt.json | 79 |
-| equiv_ramp_nonmono_mos_tt.json | 63 |
-| equiv_ramp_plateau_2v95_mos_tt.json | 24 |
-| equiv_ramp_slow_1ms_mos_tt.json | 28 |
-| fault bg_ratio | 3 |
-| fault clean | 22 |
+| equiv_ramp_noise_mos_tt.json | 68 |
+| equiv_ramp_nonmono_mos_tt.json | 54 |
+| equiv_ramp_plateau_2v95_mos_tt.json | 26 |
+| equiv_ramp_slow_1ms_mos_tt.json | 29 |
+| fault bg_ratio | 2 |
+| fault clean | 30 |
 | fault dac_short_cell | 1 |
-| full_mos_ff.json | 192 |
-| full_mos_ss.json | 376 |
-| full_mos_tt.json | 183 |
-| osc_mos_ff.json | 66 |
+| full_mos_ff.json | 175 |
+| full_mos_ss.json | 333 |
+| full_mos_tt.json | 159 |
+| osc_mos_ff.json | 65 |
 | osc_mos_ss.json | 50 |
-| osc_mos_tt.json | 60 |
-| startup_mos_ff.json | 168 |
-| startup_mos_ss.json | 132 |
-| startup_mos_tt.json | 158 |
-| supply_glitch_mos_ff.json | 145 |
-| supply_glitch_mos_ss.json | 184 |
-| supply_glitch_mos_tt.json | 145 |
-| supply_rise_mos_ff.json | 886 |
-| supply_rise_mos_ss.json | 379 |
-| supply_rise_mos_tt.json | 469 |
+| osc_mos_tt.json | 59 |
+| startup_mos_ff.json | 156 |
+| startup_mos_ss.json | 105 |
+| startup_mos_tt.json | 135 |
+| supply_glitch_mos_ff.json | 136 |
+| supply_glitch_mos_ss.json | 171 |
+| supply_glitch_mos_tt.json | 150 |
+| supply_rise_mos_ff.json | 792 |
+| supply_rise_mos_ss.json | 362 |
+| supply_rise_mos_tt.json | 470 |
 
 
 ## Layout
