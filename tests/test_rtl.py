@@ -20,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from conftest import ROOT
-from purse import cosim
+from purse import cosim, faults
 
 RTL = os.path.join(ROOT, "blocks", "purse_sup3v3", "rtl")
 TB = os.path.join(RTL, "tb")
@@ -145,16 +145,11 @@ def test_verilator_lint():
 
 
 def run_tb(tmp_path, top, params=(), rtl=RTL):
-    """Compile and run testbench `top` on the RTL in folder `rtl` (a patched copy for a planted bug)."""
-    need("iverilog")
-    exe = str(tmp_path / (top + "".join(p.split("=")[-1].strip('"') for p in params) + ".vvp"))
-    cmd = ["iverilog", "-g2012", "-o", exe, "-I" + rtl, "-I" + TB, "-s", top]
-    cmd += ["-P%s.%s" % (top, p) for p in params]
-    cmd += [os.path.join(TB, top + ".sv")] + [os.path.join(rtl, os.path.basename(f)) for f in SRC]
-    c = subprocess.run(cmd, capture_output=True, text=True)
-    assert c.returncode == 0, c.stdout + c.stderr
-    r = subprocess.run(["vvp", "-n", exe], cwd=rtl, capture_output=True, text=True)
-    return r
+    """Compile and run testbench `top` on the RTL in folder `rtl` (a patched copy for a planted
+    bug) with purse.faults.iverilog_tb, which the fault check runs too (a compile error or a
+    missing tool raises, failing the test)."""
+    work = tmp_path / (top + "".join(p.split("=")[-1].strip('"') for p in params))
+    return faults.iverilog_tb(rtl, top, work, params)
 
 
 FAULTS = os.path.join(ROOT, "tests", "faults")
