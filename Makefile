@@ -23,7 +23,16 @@ NPROC      := $(shell nproc 2>/dev/null || echo 2)
 ORFS_CORES := $(shell [ $(NPROC) -ge 4 ] && echo 2 || echo 1)
 TEST_JOBS  := $(shell j=$$(( $(NPROC) - 2 )); [ $$j -ge 1 ] && echo $$j || echo 1)
 
-all: datasheet ## characterise the block and write its datasheet (main job)
+# The main job: the full campaign (every bench at the five MOS corners, 60 dies), the datasheet, then
+# the full form's results held against the unmet list (printed, with this run's values beside each
+# entry): an unlisted miss or a listed item that now passes fails it, as CI's reconcile of the short
+# form does. A campaign with a bench that failed still ends with the list and the reconcile.
+all: venv ## characterise the block, write its datasheet, reconcile the unmet list (main job; README: its cost)
+	@$(PY) -m purse.unmet show
+	@set +e; $(MAKE) --no-print-directory datasheet; rc=$$?; \
+	$(PY) -m purse.unmet reconcile --form full $(BUILD)/$(BLOCK)/results.json; rc2=$$?; \
+	[ $$rc = 0 ] || echo "make: the campaign or the datasheet failed (see above)" >&2; \
+	[ $$rc = 0 ] && [ $$rc2 = 0 ]
 
 help: ## list the documented targets
 	@grep -hE '^[a-zA-Z_./-]+:.*## ' $(MAKEFILE_LIST) | \

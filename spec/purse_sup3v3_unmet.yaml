@@ -1,8 +1,12 @@
 # What purse_sup3v3 has not yet met or built: the one list. CI prints it at the start and
 # the end of every run (python -m purse.unmet show).
 #
-# unmet: one entry per (row, corner, view) whose figure misses or is not measured; view
-# defaults to schematic. measured: the best value a run has printed (a number, or lo..hi
+# unmet: one entry per (row, corner, view, form) whose figure misses or is not measured; view
+# defaults to schematic. form: the campaign whose results the entry holds: short (CI's,
+# `make test`: transients at mos_tt/ss/ff, 20 dies), full (`make`: five MOS corners at -40, 27
+# and 125 C, 60 dies) or both; `make` reconciles the full form as CI does the short one. run:
+# the run that measured a full-form value (the command, the commit and what it covered).
+# measured: the best value a run has printed (a number, or lo..hi
 # over every sample), or "not measured"; why: the issue that brings the figure, or the
 # reason it misses. CI fails on a figure that misses and is not here, on one listed here
 # that now passes (take it off), and on a run whose figure is worse or better than the
@@ -20,93 +24,93 @@
 # `make release` refuses while any entry stands other than an out-of-reach figure.
 block: purse_sup3v3
 unmet:
-  - {row: trip_fall, corner: mc_die, measured: "2.96983..3.03462", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the measured range is of the dies of base seed 1 drawn on the netlist with the split reference diodes (issue 29), whose added instances change ngspice's per-instance draws: other dies than the earlier list's -0.838..+1.046 % (trip_accuracy)"}
-  - {row: trip_rise, corner: mc_die, measured: "3.06253..3.12726", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the measured range is of the dies of base seed 1 drawn on the netlist with the split reference diodes (issue 29), whose added instances change ngspice's per-instance draws: other dies than the earlier list's -0.838..+1.046 % (trip_accuracy)"}
-  - {row: trip_accuracy, corner: mc_die, measured: "-1.00567..1.154", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the measured range is of the dies of base seed 1 drawn on the netlist with the split reference diodes (issue 29), whose added instances change ngspice's per-instance draws: other dies than the earlier list's -0.838..+1.046 % (trip_accuracy)"}
-  - {row: good_rise_vdd, corner: mos_tt, measured: "1.1938..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
-  - {row: good_rise_vdd, corner: mos_ss, measured: "1.2659..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
-  - {row: good_rise_vdd, corner: mos_ff, measured: "2.0552..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
-  - {row: good_fall_vdd, corner: mos_tt, measured: "0.3438..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp (short campaign bench startup_<corner>) good falls at VDD 3.3 V a few us after power-good, the bias still settling, and rises again"}
-  - {row: good_fall_vdd, corner: mos_ff, measured: "0.297..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp (short campaign bench startup_<corner>) good falls at VDD 3.3 V a few us after power-good, the bias still settling, and rises again"}
-  - {row: vdd_rst_hold, corner: mos_ss, measured: "0..0.8961", why: "issue 30: on the 10 us ramp at mos_ss -40 C (short campaign bench full_mos_ss) rst_n is not held low until VDD reaches the listed value, above the 0.8 V limit"}
-  - {row: ramp_rise_slow, corner: mos_tt, measured: 0.01, why: "issue 30: on the 10 ms ramp (the CI form) good rises at VDD 1.19 V (a false power-good while the bias starts); the enrolment it starts (until VDD 3.08 V) masks the stretch counter's clear, so rst_n is released 300 periods after that false rise, 1.3 ms after VDD reaches 3.3 V, not one stretch after the trip (short campaign, supply_rise_mos_tt); the slowest correct ramp tested is the 10 us one"}
-  - {row: ramp_rise_slow, corner: mos_ss, measured: 0.01, why: "issue 30: on the 10 ms ramp (the CI form) a false power-good far below the trip starts the enrolment and the stretch count, and rst_n is released 163 periods after good's last rise (at VDD 2.71 V, inside the enrolment) instead of 300 (short campaign, supply_rise_mos_ss); the slowest correct ramp tested is the 10 us one"}
-  - {row: ramp_rise_slow, corner: mos_ff, measured: 10, why: "the CI form tests a 10 ms ramp (correct here); the 100 ms ramp the row asks for runs in the full form (make) only: at the 10 ms ramp's cost (about 28,000 time points) it would take some ten times that"}
-  - {row: glitch_filter_time, corner: mos_ss, measured: 21.6667, why: "issue 30: at mos_ss -40 C a 20 us dip to 2.85 V is ignored and a 23.3 us one caught (short campaign, supply_glitch_mos_ss): the bandgap comparator's fall after the step is slower than the row allows"}
-  - {row: fingerprint_bits, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
-  - {row: hd_inter, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
-  - {row: hd_repeat, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist; the plain-binary fault (tests/faults/plain_binary.patch) is caught today by the encoder testbench only, and is to fail this row once it is measured"}
-  - {row: bit_bias, corner: mc_die, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
-  - {row: enrol_code_vdd, corner: mc_die, measured: "1..2", why: "die 0 of base seed 1 by the DC method (short campaign, enrol_report.json): 2 LSB at 3.15 V and 1 LSB at 3.6 V against 3.3 V; the 2 LSB are cell 10 alone, whose search ends at f = 0 on every supply (its current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, the one the controller tolerates with id_ok = 1), so its code is set by the three other cells of its group as their f move with the pedestal; every other cell is within 1 LSB. The co-simulated enrolment (make, and one-off runs of enrol.py of 18 Dec) gives the same: 2 LSB at 3.15 V in cell 10, 1 at 3.6 V. The limit is kept; a code of a saturated cell is not a measurement of that cell (issue 40: an ID that holds over temperature and supply)"}
-  - {row: trip_fall, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_rise, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_rise, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_rise, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_accuracy, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_accuracy, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_accuracy, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed_process, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed_process, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed_process, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trim_span, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trim_span, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trim_span, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: hysteresis, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: hysteresis, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: hysteresis, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_rise_vdd, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_rise_vdd, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_rise_vdd, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_fall_vdd, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_fall_vdd, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_fall_vdd, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v3, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v3, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v3, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v6, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v6, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v6, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_run_3v3, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_run_3v3, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_run_3v3, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_fast, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_fast, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_fast, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_slow, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_slow, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_slow, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: glitch_filter_time, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: glitch_filter_time, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: glitch_filter_time, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vce_max, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vce_max, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vce_max, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vdd_rst_hold, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vdd_rst_hold, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vdd_rst_hold, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: reset_stretch, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: reset_stretch, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: reset_stretch, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_time, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_time, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_time, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_lo, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_lo, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_lo, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_hi, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_hi, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_hi, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period_vdd, corner: mos_tt, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period_vdd, corner: mos_ss, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period_vdd, corner: mos_ff, view: extracted, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_fall, corner: mc_die, form: short, measured: "2.96983..3.03462", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the measured range is of the dies of base seed 1 drawn on the netlist with the split reference diodes (issue 29), whose added instances change ngspice's per-instance draws: other dies than the earlier list's -0.838..+1.046 % (trip_accuracy)"}
+  - {row: trip_rise, corner: mc_die, form: short, measured: "3.06253..3.12726", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the measured range is of the dies of base seed 1 drawn on the netlist with the split reference diodes (issue 29), whose added instances change ngspice's per-instance draws: other dies than the earlier list's -0.838..+1.046 % (trip_accuracy)"}
+  - {row: trip_accuracy, corner: mc_die, form: short, measured: "-1.00567..1.154", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the measured range is of the dies of base seed 1 drawn on the netlist with the split reference diodes (issue 29), whose added instances change ngspice's per-instance draws: other dies than the earlier list's -0.838..+1.046 % (trip_accuracy)"}
+  - {row: good_rise_vdd, corner: mos_tt, form: short, measured: "1.1938..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
+  - {row: good_rise_vdd, corner: mos_ss, form: short, measured: "1.2659..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
+  - {row: good_rise_vdd, corner: mos_ff, form: short, measured: "2.0552..3.6", why: "issue 30: a false power-good on the way up: good rises far below the rising trip (the measured low end, short campaign bench full_<corner>: 1 ms and 10 ms ramps, the start of the dip bench) while the bias starts, and falls again before the trip"}
+  - {row: good_fall_vdd, corner: mos_tt, form: short, measured: "0.3438..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp (short campaign bench startup_<corner>) good falls at VDD 3.3 V a few us after power-good, the bias still settling, and rises again"}
+  - {row: good_fall_vdd, corner: mos_ff, form: short, measured: "0.297..3.3", why: "issue 30: a false brown-out after start-up: in the co-simulated 10 us ramp (short campaign bench startup_<corner>) good falls at VDD 3.3 V a few us after power-good, the bias still settling, and rises again"}
+  - {row: vdd_rst_hold, corner: mos_ss, form: short, measured: "0..0.8961", why: "issue 30: on the 10 us ramp at mos_ss -40 C (short campaign bench full_mos_ss) rst_n is not held low until VDD reaches the listed value, above the 0.8 V limit"}
+  - {row: ramp_rise_slow, corner: mos_tt, form: short, measured: 0.01, why: "issue 30: on the 10 ms ramp (the CI form) good rises at VDD 1.19 V (a false power-good while the bias starts); the enrolment it starts (until VDD 3.08 V) masks the stretch counter's clear, so rst_n is released 300 periods after that false rise, 1.3 ms after VDD reaches 3.3 V, not one stretch after the trip (short campaign, supply_rise_mos_tt); the slowest correct ramp tested is the 10 us one"}
+  - {row: ramp_rise_slow, corner: mos_ss, form: short, measured: 0.01, why: "issue 30: on the 10 ms ramp (the CI form) a false power-good far below the trip starts the enrolment and the stretch count, and rst_n is released 163 periods after good's last rise (at VDD 2.71 V, inside the enrolment) instead of 300 (short campaign, supply_rise_mos_ss); the slowest correct ramp tested is the 10 us one"}
+  - {row: ramp_rise_slow, corner: mos_ff, form: short, measured: 10, why: "the CI form tests a 10 ms ramp (correct here); the 100 ms ramp the row asks for runs in the full form (make) only: at the 10 ms ramp's cost (about 28,000 time points) it would take some ten times that"}
+  - {row: glitch_filter_time, corner: mos_ss, form: short, measured: 21.6667, why: "issue 30: at mos_ss -40 C a 20 us dip to 2.85 V is ignored and a 23.3 us one caught (short campaign, supply_glitch_mos_ss): the bandgap comparator's fall after the step is slower than the row allows"}
+  - {row: fingerprint_bits, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
+  - {row: hd_inter, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
+  - {row: hd_repeat, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist; the plain-binary fault (tests/faults/plain_binary.patch) is caught today by the encoder testbench only, and is to fail this row once it is measured"}
+  - {row: bit_bias, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
+  - {row: enrol_code_vdd, corner: mc_die, form: short, measured: "1..2", why: "die 0 of base seed 1 by the DC method (short campaign, enrol_report.json): 2 LSB at 3.15 V and 1 LSB at 3.6 V against 3.3 V; the 2 LSB are cell 10 alone, whose search ends at f = 0 on every supply (its current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, the one the controller tolerates with id_ok = 1), so its code is set by the three other cells of its group as their f move with the pedestal; every other cell is within 1 LSB. The co-simulated enrolment (make, and one-off runs of enrol.py of 18 Dec) gives the same: 2 LSB at 3.15 V in cell 10, 1 at 3.6 V. The limit is kept; a code of a saturated cell is not a measurement of that cell (issue 40: an ID that holds over temperature and supply)"}
+  - {row: trip_fall, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_fall, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_fall, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_rise, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_rise, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_rise, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_accuracy, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_accuracy, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_accuracy, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_fall_untrimmed, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_fall_untrimmed, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_fall_untrimmed, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_fall_untrimmed_process, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_fall_untrimmed_process, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_fall_untrimmed_process, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trim_span, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trim_span, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trim_span, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: hysteresis, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: hysteresis, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: hysteresis, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: good_rise_vdd, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: good_rise_vdd, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: good_rise_vdd, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: good_fall_vdd, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: good_fall_vdd, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: good_fall_vdd, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: iq_3v3, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: iq_3v3, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: iq_3v3, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: iq_3v6, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: iq_3v6, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: iq_3v6, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: iq_run_3v3, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: iq_run_3v3, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: iq_run_3v3, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: ramp_rise_fast, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: ramp_rise_fast, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: ramp_rise_fast, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: ramp_rise_slow, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: ramp_rise_slow, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: ramp_rise_slow, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: glitch_filter_time, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: glitch_filter_time, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: glitch_filter_time, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: vce_max, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: vce_max, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: vce_max, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: vdd_rst_hold, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: vdd_rst_hold, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: vdd_rst_hold, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: reset_stretch, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: reset_stretch, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: reset_stretch, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_time, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_time, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_time, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_lo, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_lo, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_lo, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_hi, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_hi, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: enrol_vdd_range_hi, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period_vdd, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period_vdd, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: osc_period_vdd, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
 not_built:
   - {item: purse_mon1v2, kind: block, built_when: {file: spec/purse_mon1v2.yaml}, why: "the next release: a 1.2 V core-rail monitor; no spec, netlist, layout or views yet"}
   - {item: liberty, kind: view, built_when: {file: blocks/purse_sup3v3/views/*.lib}, why: "issue 33: no Liberty view of the block's digital pins (rst_n, good, the serial port), so no entry of one is compared with a simulation"}

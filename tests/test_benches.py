@@ -73,6 +73,22 @@ def test_every_corner_and_die_is_present(results):
     assert all(math.isfinite(m["value"]) for m in ms if m["row"] in DC_ROWS)
 
 
+def test_dc_bench_at_every_corner_and_temperature_of_the_full_form(results):
+    """The DC trip bench converges at all fifteen corner-temperatures (five MOS corners x -40,
+    27, 125 C) in CI: each one's falling and rising trip and its V_CE over VDD 0..3.6 V are
+    numbers (a failed sweep or op would be NaN), and the V_CE record names how it was read."""
+    ms = results["measurements"]
+    assert campaign.DC_CORNERS == campaign.FULL_CORNERS
+    for c in campaign.DC_CORNERS:
+        for t in (-40, 27, 125):
+            for row in ("trip_fall", "trip_rise", "vce_max"):
+                got = [m for m in ms if m["corner"] == c and m["row"] == row and m["bench"] == "dc_trip"
+                       and f", {t} C," in m["conditions"]]
+                assert len(got) == 1 and math.isfinite(got[0]["value"]), (c, t, row, got)
+                if row == "vce_max":
+                    assert got[0]["conditions"].startswith(("DC sweep of VDD", "the DC sweep read nothing")), got
+
+
 def test_noise_figure_for_repeat_reads(results):
     """The comparator's VDD-referred rms noise (to size the trnoise of the repeat
     reads) is measured at every short corner."""

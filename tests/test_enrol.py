@@ -193,9 +193,19 @@ def test_report_rows_and_table():
     results = {("cosim", 0, 3.3): res("cosim", 0, 3.3, base), ("dc", 0, 3.3): res("dc", 0, 3.3, far),
                ("dc", 0, 3.6): res("dc", 0, 3.6, base)}
     meas, text = enrol.report(results)
+    vce = [m for m in meas if m["row"] == "vce_max"]
+    meas = [m for m in meas if m["row"] != "vce_max"]
     got = {(m["row"], m["value"]) for m in meas}
     assert got == {("enrol_code_diff", 2.0), ("enrol_code_vdd", 2.0)}
     assert all("cell 4:" in m["conditions"] for m in meas)
+    # one vce_max record per run; these runs hold no V_CE reading: NaN (the row fails), never skipped
+    assert len(vce) == 3 and all(math.isnan(m["value"]) and m["corner"] == "mc_die" for m in vce)
+    results[("cosim", 0, 3.3)]["sim"] = {"vce_max": 0.68, "vce_max_device": "xdut.xcore.xbg.xq1"}
+    for k in (("dc", 0, 3.3), ("dc", 0, 3.6)):
+        results[k]["vce_max"] = 0.64
+    vce = [m for m in enrol.report(results)[0] if m["row"] == "vce_max"]
+    assert sorted(m["value"] for m in vce) == [0.64, 0.64, 0.68]
+    assert any("worst xdut.xcore.xbg.xq1" in m["conditions"] for m in vce)
     assert len(text) == 2 * 18
     with pytest.raises(ValueError):
         enrol.report({("cosim", 1, 3.3): res("cosim", 1, 3.3, base)})

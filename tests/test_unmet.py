@@ -209,8 +209,14 @@ def test_listed_value_without_measurement_fails(spec, entries):
     (lambda u: u[0].update(why=""), "why"),
     (lambda u: u.append(dict(u[0])), "listed twice"),
     (lambda u: u[0].pop("why"), "keys"),
-    (lambda u: u.append({"row": "fingerprint_bits", "corner": "mc_die", "view": "extracted",
+    (lambda u: u.append({"row": "fingerprint_bits", "corner": "mc_die", "view": "extracted", "form": "both",
                          "measured": "not measured", "why": "no extracted Monte Carlo"}), "not a corner"),
+    (lambda u: u[0].pop("form"), "keys"),
+    (lambda u: u[0].update(form="nokit"), "unknown form"),
+    (lambda u: u[0].update(form="full"), "names its run"),                 # a full-form value without its run
+    (lambda u: u[0].update(run="make"), "run must name"),
+    # a 'both' entry and a short one of the same figure: listed twice in the short form
+    (lambda u: u.append(dict(u[0], form="both", run="make at abc1234, five corners")), "listed twice"),
 ])
 def test_malformed_list_is_an_error(spec, tmp_path, edit, word):
     _malformed(spec, tmp_path, lambda d: edit(d["unmet"]), word)
@@ -445,7 +451,7 @@ def test_listed_figure_nan_either_place(spec, entries, where):
 def test_listed_optional_corner_not_held(spec, entries):
     """A listed figure at an optional corner that the run does not measure is a problem (no
     run holds it); measured at its listed value, it is none."""
-    ents = copy.deepcopy(entries) + [{"row": "hysteresis", "corner": "mos_sf", "view": "schematic",
+    ents = copy.deepcopy(entries) + [{"row": "hysteresis", "corner": "mos_sf", "view": "schematic", "form": "short",
                                       "measured": 101, "why": "a planted entry at an optional corner"}]
     data = synthetic(spec, entries)
     probs = unmet.reconcile(unmet.records(spec, data), ents)

@@ -70,6 +70,24 @@ def test_dc_sweep_complete_only_over_the_whole_span():
         assert not bench_dc.sweep_complete({k: v for k, v in ok.items() if k != key}), key
 
 
+def test_dc_vce_cover_of_sweep_and_ramp_both_orders():
+    """The DC sweep from the top that stopped at 1.4 V and the ramp 0..1.5 V cover the span in
+    either order; a gap just wider than the tolerance between them does not (either order), nor
+    a ramp that read no V_CE, nor a set with a session that read nothing, nor none."""
+    def s(lo, hi, **kw):
+        return dict({"vcemax": 0.7, "vcebad": 0.0, "vce_vlo": lo, "vce_vhi": hi}, **kw)
+    top, tol = bench_dc.V_TOP, bench_dc.COVER_TOL
+    sweep, ramp = s(1.4, 3.66), s(0.0, 1.5)
+    assert bench_dc.covers([sweep, ramp]) and bench_dc.covers([ramp, sweep])
+    for gap in (s(0.0, 1.4 - 1.5 * tol),):
+        assert not bench_dc.covers([sweep, gap]) and not bench_dc.covers([gap, sweep])
+    assert bench_dc.covers([sweep, s(0.0, 1.4 - 0.5 * tol)])          # inside the tolerance
+    assert not bench_dc.covers([sweep, s(0.0, 1.5, vcebad=1.0)])
+    assert not bench_dc.covers([s(0.0, 1.5), s(1.4, top - 2 * tol)])  # short of the top
+    assert not bench_dc.covers([sweep, s(0.0, 1.5), {"vcemax": 0.7, "vcebad": 0.0}])
+    assert not bench_dc.covers([])
+
+
 def test_dc_first_point_both_orders():
     """The trip at 27 C from the first points of the sweeps: the largest reached (both orders; a
     min would fail), a sweep that missed it (-1) in either position takes the other, none -> -1,
@@ -141,8 +159,8 @@ def _fake_dc(monkeypatch, vce=lambda k: COOL, fail=(), incomplete=(), bad=()):
                 for t in (-40, 125):
                     for i in range(len(bench_dc.temp_points(t))):
                         r[f"{st}_to{bench_dc._tn(t)}_{i}"] = 2.8 if st.endswith("_lo") else 4.1
-        elif "dc VDD" in text or "tran 2u" in text:
-            if "dc VDD" in text:            # a new temperature's sweep; its ramps follow it
+        elif bench_dc.VCE_SWEEP in text or "tran 2u" in text:
+            if bench_dc.VCE_SWEEP in text:  # a new temperature's sweep; its ramps follow it
                 stuck[0] = k in incomplete
             r.update(vce_vlo=0.0, vce_vhi=3.0 if stuck[0] else bench_dc.V_TOP)
         elif 'MEAS x=' in text:
@@ -201,12 +219,40 @@ def test_dc_incomplete_dc_sweep_retried_by_the_ramp(monkeypatch, tmp_path):
 
     def run(text, workdir, name):
         r = real(text, workdir, name)
-        if "dc VDD" in text and len(calls) == 3:
+        if bench_dc.VCE_SWEEP in text and len(calls) == 3:
             r["vce_vhi"] = 3.0
         return r
     monkeypatch.setattr(bench_dc.ngspice, "run", run)
     m = bench_dc.measure_split({}, TEMPS, str(tmp_path), "t", [], HBTS)
     assert m["vce_qs_Tm40"] == bench_dc.QS_TMAX[0] and m["vce_max"] == COOL and "vce_missing" not in m
+
+
+def test_dc_sweep_stopped_low_is_completed_by_a_short_ramp(monkeypatch, tmp_path):
+    """The DC sweep at -40 C reads VDD 3.66 V down to 1.4 V: a ramp 0..1.5 V covers the rest and the
+    row is measured over both (the record names both); a ramp that stops at 1.2 V at every tmax
+    leaves a gap: the row is NaN, naming the session."""
+    for ramp_hi, ok in ((None, True), (1.2, False)):
+        calls = _fake_dc(monkeypatch)
+        real = bench_dc.ngspice.run
+
+        def run(text, workdir, name):
+            r = real(text, workdir, name)
+            if bench_dc.VCE_SWEEP in text and len(calls) == 3:
+                r.update(vce_vlo=1.4, vce_vhi=3.66)
+            elif "tran 2u" in text:
+                r.update(vce_vlo=0.0, vce_vhi=ramp_hi or 1.5)
+            return r
+        monkeypatch.setattr(bench_dc.ngspice, "run", run)
+        m = bench_dc.measure_split({}, TEMPS, str(tmp_path), "t", [], HBTS)
+        if ok:
+            assert m["vce_qs_to_Tm40"] == 1.5 and m["vce_qs_Tm40"] == bench_dc.QS_TMAX[0]
+            assert "PWL(0 0 " in calls[3] and " 1.5)" in calls[3] and "uic" not in calls[3]
+            assert m["vce_max"] == COOL and "vce_missing" not in m
+            cond = next(r["conditions"] for r in _dc_vce_records(m) if "-40 C" in r["conditions"])
+            assert "3.660..1.400" in cond and "quasi-static ramp VDD 0..1.5 V" in cond, cond
+        else:
+            assert m["vce_qs_Tm40"] == bench_dc.QS_TMAX[-1] and is_nan(m["vce_sweep_Tm40"])
+            assert is_nan(m["vce_max"]) and "did not cover" in m["vce_missing"]
 
 
 def test_dc_trim_search_op_without_convergence_fails_the_trimmed_rows():

@@ -14,8 +14,9 @@ the trip. Two ngspice sessions per corner (or Monte Carlo die):
      11-bit value 64*T + F;
   2. falling and rising trip at the trimmed code over temperature: `dc temp`
      sweeps from 27 C to each other temperature (trip vs T curve, ~7 K steps);
-  3. V_CE of every npn13G2 in every analysis, and over an open-loop sweep
-     VDD 3.6 -> 0 V at each temperature (corners; not for Monte Carlo dies).
+  3. V_CE of every npn13G2 in every analysis, and over VDD 0..3.6 V at each temperature
+     (corners; not for Monte Carlo dies): a DC sweep through a weak bench servo, and where its
+     continuation stops, a quasi-static ramp over the rest (VB_VCE, QS_SLOPE below).
 """
 import argparse
 import glob
@@ -120,17 +121,6 @@ def fold_vce(readings):
     if not readings or not all(x > 0 for x in readings):
         return float("nan")
     return max(readings)
-
-
-def sweep_complete(r, v_top=V_TOP, tol=0.01):
-    """True when a V_CE sweep session (dc sweep or quasi-static ramp) covered VDD 0 .. v_top
-    (MEAS vce_vlo / vce_vhi of v(vdd), SWEEP_SPAN) and read every HBT: an analysis that stopped
-    part-way is retried or fails, it is not read as the sweep (a dc sweep that failed at the
-    trip printed vcemax of 3.6 .. 3.05 V: mos_tt, 27 C). tol: the ramp's first step is at most
-    tmax x 1.8 V/ms = 3.6 mV (its lowest v(vdd) read 4.5 uV there), the dc sweep ends on 0."""
-    lo, hi = r.get("vce_vlo"), r.get("vce_vhi")
-    return (lo is not None and hi is not None and abs(lo) <= tol and hi >= v_top - tol
-            and not math.isnan(session_vce(r)))
 
 
 def first_point(readings, agree=0.5e-3):
@@ -303,12 +293,13 @@ def state_lines(cells, fine, hy, cal=VL):
     return "\n".join(lines + [f"alter Vhy dc = {hy}", f"alter Vcal dc = {cal}"])
 
 
-def _sub_deck(hbts, lines, temp, loop=True, supply=None):
+def _sub_deck(hbts, lines, temp, loop=True, supply=None, itl2=None):
     """One short ngspice session (fresh state): code/hysteresis set in lines.
     loop: VDD servoed to the trip (bench VCVS on o1), else a plain VDD source
-    (`supply`: its element line instead, e.g. a PWL ramp)."""
+    (`supply`: its element lines instead, e.g. a PWL ramp or the V_CE sweep's weak servo).
+    itl2: Newton iterations per DC-sweep point (default: ITL2_LOOP closed, ITL2 open)."""
     closed = loop and supply is None
-    itl2 = ITL2_LOOP if closed else ITL2
+    itl2 = itl2 or (ITL2_LOOP if closed else ITL2)
     methods = OP_METHODS_LOOP if closed else OP_METHODS
     supply = supply or (f"Vb vb 0 {VB_OP}\nEloop vdd vb {O1} 0 -1" if loop else f"VDD vdd 0 {V_TOP}")
     # cal_n: a source at the logic level in the closed-loop analyses (vddl sits near 1.2 V there;
@@ -344,25 +335,90 @@ echo "MEAS vcebad=$&vcebad"
 """
 
 
-# Quasi-static V_CE sweep, used where the open-loop DC sweep fails: its 3.6 V operating point at
-# -40 C (mos_tt/ff/sf/fs), or a Newton failure at the comparator's switching point
-# (27 C; it comes and goes with any netlist change): VDD ramps 0 -> 3.6 V in QS_T from the all-zero
-# state (uic: at VDD = 0 every node is at 0 V), with the options of bench_full's quasi-static
-# ramp. The HBT collectors sit on cascodes whose gates follow vs, so V_CE follows VDD slowly
-# and a 1.8 V/ms ramp reads it close to DC; the record names the method in its conditions.
-# tmax is halved when the run aborts (mos_ff -40 C: VBIC "timestep too small" at VDD 1.22 V
-# with 2 and 1 us, completes with 0.5 us).
-QS_T = 2e-3
+# V_CE over VDD 0 .. V_TOP at each temperature (not for Monte Carlo dies), by a DC sweep. An open-loop
+# sweep of VDD 3.6 -> 0 V failed at 12 of the 15 corner-temperatures of the full form (one-off runs of
+# this bench at 1a40992, 19 Dec): at its 3.6 V operating point (-40 C: mos_tt/ff/fs), at the
+# comparator's switching point (VDD = the trip: a gain of some 1e5 from VDD to o1, so a 50 mV step
+# jumps its whole linear range) or in the bias's start-up region (0.5 .. 1.75 V). So VDD is set by
+# a weak bench servo, VDD = VB - K_VCE * v(o1), and VB is swept from VB_VCE down to 0 V: outside
+# the switching point VDD is VB within K_VCE * v(o1) (< 37 mV), and across it the loop (gain
+# K_VCE x 1e5 = 1e3) turns the comparator's step into a slope that Newton follows, so the sweep
+# passes the trip at every corner-temperature (the same runs). Each point's V_CE and v(vdd) are
+# read as they are; VB_VCE = 3.7 V puts the top at VDD 3.66 V. ITL2_LOOP (100) iterations a point,
+# as the closed-loop runs: with 500 the same sweeps took 3-4 times the CPU, and reached the same
+# VDD (one-off runs, 19 Dec: mos_tt -40 C 54.7 -> 15.5 CPU-s).
+VB_VCE = 3.7
+K_VCE = 0.01
+VCE_SUPPLY = f"Vb vb 0 {VB_VCE}\nEloop vdd vb {O1} 0 -{K_VCE}"
+VCE_SWEEP = f"dc Vb {VB_VCE} 0 -50m"
+# Below the trip the DC continuation can still stop where the bias starts (0.55 .. 1.75 V at 7 of
+# the 15; a fresh operating point at every 50 mV from 0.05 to 2 V failed at 21 to 31 of the 40 in
+# that region at mos_tt/ss 27 C and mos_tt -40 C: the weak-inversion start-up loop, nA currents on
+# 1e13-ohm shunts, one-off runs, 19 Dec). The rest of the span, 0 .. the sweep's lowest VDD +
+# QS_OVERLAP, is then read from a quasi-static ramp at the sweep's slope QS_SLOPE, started from the
+# operating point at VDD = 0 (every node at 0 V), with the options of bench_full's quasi-static
+# ramp; where the sweep read nothing, the ramp runs to V_TOP. The HBT collectors sit on cascodes
+# whose gates follow vs, so V_CE follows VDD slowly and a 1.8 V/ms ramp reads it close to DC; the
+# record names both methods. An earlier form started the ramp with `uic` from the all-zero state:
+# its first step is not a solution of the circuit, and at mos_sf 125 C it read V_CE 1.134 V at
+# t = 2.5 ns, VDD 4.5 uV (the comparator's Q1, xbg.c1 - xbg.e), where the DC sweep reads 0.434 V
+# over the whole span (docs/benches.md, V_CE at mos_sf 125 C); at mos_tt 125 C and mos_ff -40 C
+# that start aborted ("timestep too small" at the first time points) with every tmax. tmax is halved
+# when the ramp aborts: through the trip (a ramp from 0 to V_TOP) at -40 C, 2 us aborted at
+# mos_tt/sf/ff and 0.5 us completed.
+QS_SLOPE = 1.8e3          # V/s (3.6 V in 2 ms)
+QS_OVERLAP = 0.1
 QS_TMAX = (2e-6, 1e-6, 0.5e-6, 0.25e-6)
+COVER_TOL = 0.01
 
 
-# after a V_CE sweep: the VDD span it covered (sweep_complete)
+# after a V_CE sweep: the VDD span it covered (covers)
 SWEEP_SPAN = "\n".join(["let vlo = vecmin(v(vdd))", "let vhi = vecmax(v(vdd))", 'echo "MEAS vce_vlo=$&vlo"',
                         'echo "MEAS vce_vhi=$&vhi"'])
 
 
-def qs_ramp(tmax):
-    return f"option method=gear reltol=1e-4 trtol=1 pivrel=1e-2\ntran 2u {QS_T:g} 0 {tmax:g} uic"
+def qs_time(v_end):
+    return v_end / QS_SLOPE
+
+
+def qs_ramp(tmax, v_end=V_TOP):
+    """The quasi-static ramp's analysis lines: VDD 0 -> v_end (its source: qs_supply) from the
+    operating point at VDD = 0 (no `uic`)."""
+    return f"option method=gear reltol=1e-4 trtol=1 pivrel=1e-2\ntran 2u {qs_time(v_end):.6g} 0 {tmax:g}"
+
+
+def qs_supply(v_end=V_TOP):
+    return f"VDD vdd 0 PWL(0 0 {qs_time(v_end):.6g} {v_end:g})"
+
+
+def _span(r):
+    """(lo, hi) of v(vdd) over one V_CE session (MEAS vce_vlo / vce_vhi), None when it read
+    nothing usable: no span, or an HBT unread (session_vce NaN)."""
+    lo, hi = r.get("vce_vlo"), r.get("vce_vhi")
+    if lo is None or hi is None or lo < -COVER_TOL or hi < lo or math.isnan(session_vce(r)):
+        return None
+    return lo, hi
+
+
+def covers(sessions, v_top=V_TOP, tol=COVER_TOL):
+    """True when the VDD spans of the V_CE sessions, each of which read every HBT, together cover
+    0 .. v_top with no gap wider than tol (the ramp's first step is at most tmax x 1.8 V/ms =
+    3.6 mV; the sweep's last point, VB = 0, read VDD below 1e-14 V). A session that read nothing
+    (no span, or an HBT unread) makes the cover fail: it is never passed over."""
+    spans = sorted(x for x in (_span(r) for r in sessions) if x is not None)
+    if len(spans) != len(sessions) or not spans:
+        return False
+    reach = 0.0
+    for lo, hi in spans:
+        if lo > reach + tol:
+            return False
+        reach = max(reach, hi)
+    return reach >= v_top - tol
+
+
+def sweep_complete(r, v_top=V_TOP, tol=COVER_TOL):
+    """One session alone covers VDD 0 .. v_top (covers)."""
+    return covers([r], v_top, tol)
 
 
 def _tn(t):
@@ -426,18 +482,21 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
         if math.isnan(x):
             missing.append(f"{tag}: {r.get('_sim_error') or 'no V_CE of every npn13G2 (vcemax/vcebad)'}")
 
-    def run(lines, temp, loop=True, supply=None, final=True):
+    def run(lines, temp, loop=True, supply=None, final=True, itl2=None):
         """One session; a simulator error gives {"_sim_error": reason} (every reading missing).
         final: its V_CE counts in vce_max (False: an attempt that may be retried, whose V_CE
         counts only when read)."""
         k[0] += 1
         tag = f"{name}_{k[0]:02d}"
-        text = ngspice.render(_sub_deck(hbts, lines, temp, loop=loop, supply=supply), corner, temp=temp,
+        text = ngspice.render(_sub_deck(hbts, lines, temp, loop=loop, supply=supply, itl2=itl2), corner, temp=temp,
                               includes=files)
         try:
             r = ngspice.run(text, workdir, tag)
         except ngspice.SimError as e:
-            r = {"_sim_error": f"simulator error: {str(e).splitlines()[0][-200:]}"}
+            # a V_CE session (final=False) that stopped part-way keeps what it read: its span and
+            # readings say how far it got (covers); a session whose result counts as it is does not
+            r = {} if final else dict(e.meas)
+            r["_sim_error"] = f"simulator error: {str(e).splitlines()[0][-200:]}"
         r["_tag"] = tag
         if final:
             fold(r, tag)
@@ -504,20 +563,30 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
                 m[f"{kind}_T{_tn(t)}"] = trip(run(setup + "\n" + loop_op("x", vl, n, vb=vb), t), "x")
     if not light:
         for t in temps:
-            r = run(code_lines(v, VL) + f"\ndc VDD {V_TOP} 0 -50m\n{vl}\n{vce_update(n)}\n{SWEEP_SPAN}", t,
-                    loop=False, final=False)
-            for tmax in QS_TMAX:                # the sweep failed (its 3.6 V op, or at the trip)
-                if sweep_complete(r):
-                    break
-                r = run(code_lines(v, VL) + "\n" + qs_ramp(tmax) + f"\n{vl}\n{vce_update(n)}\n{SWEEP_SPAN}", t,
-                        supply=f"VDD vdd 0 PWL(0 0 {QS_T:g} {V_TOP})", final=False)
-                m[f"vce_qs_T{_tn(t)}"] = tmax
-            x = session_vce(r) if sweep_complete(r) else float("nan")
-            m[f"vce_sweep_T{_tn(t)}"] = x
-            if math.isnan(x):           # the last attempt did not cover 0 .. V_TOP: the row fails
+            tn, read = _tn(t), f"\n{vl}\n{vce_update(n)}\n{SWEEP_SPAN}"
+            sw = run(code_lines(v, VL) + "\n" + VCE_SWEEP + read, t, loop=False, supply=VCE_SUPPLY,
+                     itl2=ITL2_LOOP, final=False)
+            parts = [sw]
+            if _span(sw):
+                m[f"vce_dc_lo_T{tn}"], m[f"vce_dc_hi_T{tn}"] = _span(sw)
+            if not covers(parts):       # the continuation stopped: the rest by the quasi-static ramp
+                top = _span(sw) is not None and _span(sw)[1] >= V_TOP - COVER_TOL
+                v_end = min(V_TOP, round(_span(sw)[0] + QS_OVERLAP, 3)) if top else V_TOP
+                parts = [sw] if top else []
+                for tmax in QS_TMAX:
+                    r = run(code_lines(v, VL) + "\n" + qs_ramp(tmax, v_end) + read, t, supply=qs_supply(v_end),
+                            final=False)
+                    m[f"vce_qs_T{tn}"], m[f"vce_qs_to_T{tn}"] = tmax, v_end
+                    if covers(parts + [r]):     # a ramp that stopped part-way may still close the gap
+                        break
+                parts.append(r)
+            ok = covers(parts)
+            x = max(session_vce(p) for p in parts) if ok else float("nan")
+            m[f"vce_sweep_T{tn}"] = x
+            if math.isnan(x):           # the sessions did not cover 0 .. V_TOP: the row fails
                 reads.append(x)
-                missing.append(f"{r['_tag']}: the V_CE sweep at {t} C did not cover VDD 0..{V_TOP} V "
-                               f"({r.get('_sim_error') or 'stopped part-way or an HBT unread'})")
+                missing.append(f"{parts[-1]['_tag']}: the V_CE sweep at {t} C did not cover VDD 0..{V_TOP} V "
+                               f"({parts[-1].get('_sim_error') or 'stopped part-way or an HBT unread'})")
     m["vce_max"] = fold_vce(reads)
     if missing:
         m["vce_missing"] = "; ".join(missing)
@@ -623,6 +692,18 @@ def enrol_reach(trips):
             min(v for k, v in trips.items() if k.endswith("_hi")))
 
 
+def vce_method(m, t):
+    """How the V_CE of one temperature was read (measure_split), for the record's conditions."""
+    tn = _tn(t)
+    dc = (f"DC sweep of VDD {m[f'vce_dc_hi_T{tn}']:.3f}..{m[f'vce_dc_lo_T{tn}']:.3f} V (bench servo VDD = VB - "
+          f"{K_VCE:g} v(o1), VB {VB_VCE:g} -> 0 V)" if f"vce_dc_lo_T{tn}" in m else "the DC sweep read nothing")
+    if f"vce_qs_T{tn}" not in m:
+        return dc
+    v_end = m[f"vce_qs_to_T{tn}"]
+    return (f"{dc}; below it a quasi-static ramp VDD 0..{v_end:g} V at {QS_SLOPE / 1e3:g} V/ms from the "
+            f"operating point at 0 V, tmax {m[f'vce_qs_T{tn}']:g} s (the DC continuation stopped)")
+
+
 def rows(corner_name, m, temps, bench="dc_trip"):
     """Spec measurements from the named results of one run (a missing trip,
     -1, is reported as NaN and fails the check)."""
@@ -653,12 +734,8 @@ def rows(corner_name, m, temps, bench="dc_trip"):
         out += [rec("trip_fall", f, "V", cond), rec("trip_rise", r, "V", cond),
                 rec("trip_accuracy", 100 * (f - V_TARGET) / V_TARGET, "%", cond),
                 rec("hysteresis", 1000 * (r - f), "mV", cond)]
-        if f"vce_qs_T{tn}" in m:
-            out.append(rec("vce_max", m[f"vce_sweep_T{tn}"], "V", f"quasi-static ramp VDD 0..3.6 V in "
-                           f"{QS_T * 1e3:g} ms, tmax {m[f'vce_qs_T{tn}']:g} s (the DC sweep failed), "
-                           f"{t} C, every npn13G2"))
-        elif f"vce_sweep_T{tn}" in m:
-            out.append(rec("vce_max", m[f"vce_sweep_T{tn}"], "V", f"DC sweep VDD 3.6..0 V, {t} C, every npn13G2"))
+        if f"vce_sweep_T{tn}" in m:
+            out.append(rec("vce_max", m[f"vce_sweep_T{tn}"], "V", vce_method(m, t) + f", {t} C, every npn13G2"))
     for t in temps:
         tn = _tn(t)
         if f"g0_lo_T{tn}" not in m:

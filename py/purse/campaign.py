@@ -1,13 +1,15 @@
 """Run the benches of purse_sup3v3 in one process pool and merge their results.
 
-Short form (CI, `make test`): DC trip and noise bench, the full-block transient
+Short form (CI, `make test`): the DC trip and noise bench at all five MOS corners
+and -40, 27 and 125 C (DC_CORNERS, as in the full form); the full-block transient
 bench, the co-simulated start-up with the controller (purse.bench_startup), the
-oscillator bench (purse.bench_osc) and the supply-profile benches on its bench clock
-(purse.bench_ramp: rise, slow, enrol, glitch) at
-mos_tt, mos_ss, mos_ff (each at its spec temperature and 27 C), a 20-die
-fixed-seed Monte Carlo of the trip, and the circuit faults' DC runs
-(purse.faults; tests/test_faults.py reuses them). Full form (`make`): all five
-MOS corners at -40, 27 and 125 C and 60 dies.
+oscillator bench (purse.bench_osc) and the supply-profile benches on its bench
+clock (purse.bench_ramp: rise, slow, enrol, glitch) at mos_tt, mos_ss, mos_ff (each
+at its spec temperature and 27 C); a 20-die fixed-seed Monte Carlo of the trip, and
+the circuit faults' DC runs (purse.faults; tests/test_faults.py reuses them). Full
+form (`make`): every bench at all five MOS corners (the transients at each corner's
+temperature), 60 dies, and die 0 also enrolled through the controller at 3.15 and
+3.6 V.
 
 A bench whose result file is newer than every input it depends on (netlists,
 Python modules) and whose corners are the spec's present corners is not run
@@ -36,6 +38,10 @@ ROOT = bench_dc.ROOT
 BLOCK = bench_dc.BLOCK
 SHORT_CORNERS = ("mos_tt", "mos_ss", "mos_ff")
 FULL_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+# The DC trip bench runs at every corner and temperature of the full form in both forms (-40, 27 and
+# 125 C at each of the five MOS corners: some 100-230 CPU-s a corner), so that a convergence failure
+# at any of them fails CI; the transients of the short form stay at SHORT_CORNERS.
+DC_CORNERS = FULL_CORNERS
 MC_SEED = 1
 MC_DIES = {"short": 20, "full": 60}
 # The enrolment of Monte Carlo dies of base seed MC_SEED at transistor level and by the DC method
@@ -189,8 +195,9 @@ def tasks(full):
         from . import faults
         for n in ["clean"] + list(faults.CIRCUIT):
             t.append((os.path.join(faults.OUT, n, "results.json"), _fault, (n,)))
+    for c in DC_CORNERS:
+        t.append((os.path.join(od, f"dc_{c}.json"), _dc, (c, True, od)))
     for c in corners:
-        t.append((os.path.join(od, f"dc_{c}.json"), _dc, (c, full, od)))
         t.append((os.path.join(od, f"full_{c}.json"), _tran, (c, od)))
         t.append((os.path.join(od, f"startup_{c}.json"), _startup, (c, od)))
         t.append((bench_osc.out_path(c, od), _osc, (c, od)))
@@ -329,7 +336,8 @@ def results(full=False):
     if data.get("failed"):
         raise RuntimeError(f"benches failed in the campaign: {', '.join(data['failed'])}")
     corners = FULL_CORNERS if full else SHORT_CORNERS
-    files = ([os.path.join(od, f"{k}_{c}.json") for c in corners for k in ("dc", "full", "startup", "osc")]
+    files = ([os.path.join(od, f"dc_{c}.json") for c in DC_CORNERS]
+             + [os.path.join(od, f"{k}_{c}.json") for c in corners for k in ("full", "startup", "osc")]
              + [bench_ramp.out_path(b, c, od) for c in corners for b in bench_ramp.BENCHES]
              + ([cosim_equiv.bench_path(p, od) for p in cosim_equiv.profiles()] if not full else [])
              + [os.path.join(od, "mc_trip.json"), os.path.join(od, "enrol_report.json"),

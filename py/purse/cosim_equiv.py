@@ -100,6 +100,15 @@ def run_bench(profile, out_dir, corner=CORNER):
     writes equiv_<profile>_<corner>.json (./purse ramp's summary; complete or absent)."""
     res = run(profile, None, "bench", corner=corner, tmax=ramp.TMAX, clock="bench")
     res.update(profile=os.path.relpath(profile, ROOT), clock="bench")
+    # the run's V_CE of every npn13G2 is a figure of the vce_max row like any bench's (NaN, failing
+    # the row, when the run read none)
+    x = res.get("vce_max", float("nan"))
+    x = float("nan") if x is None else float(x)
+    temp = res.get("temp")
+    res["measurements"] = [{"row": "vce_max", "corner": corner, "value": x, "unit": "V",
+                            "bench": f"equiv:{os.path.basename(profile)}",
+                            "conditions": f"{temp} C, profile {res['profile']} co-simulated on the bench clock, "
+                                          f"every npn13G2 of the analog top, worst {res.get('vce_max_device')}"}]
     return write_json(bench_path(profile, out_dir, corner), res)
 
 

@@ -154,13 +154,16 @@ def unmet_section(spec):
         return "## Not yet met or built\n\nNone: the unmet list is empty.\n"
     out = ["## Not yet met or built", "",
            f"`spec/{spec['block']}_unmet.yaml`: {len(entries)} figures not yet met, {len(items)} items of the "
-           f"mission not yet built and {len(cases)} inputs of a check that fail it. CI fails on a figure that misses and is not listed, on a listed one that passes "
+           f"mission not yet built and {len(cases)} inputs of a check that fail it. Each figure names the campaign "
+           "whose results it holds (form: `short`, CI's; `full`, `make`'s; or both). CI (and `make`, for the full "
+           "form) fails on a figure that misses and is not listed, on a listed one that passes "
            "or moves from its listed value by more than the row's resolution, and on a listed item that exists. "
            "No release is cut while an entry stands other than a figure proven out of reach.", ""]
     if entries:
-        out += ["| row | corner | view | measured | why |", "|---|---|---|---|---|"]
-        out += [f"| `{e['row']}` | {e['corner']} | {e['view']} | {e['measured']} | "
-                f"{'out of reach (' + e['out_of_reach']['analysis'] + '): ' if 'out_of_reach' in e else ''}{e['why']} |"
+        out += ["| row | corner | view | form | measured | why |", "|---|---|---|---|---|---|"]
+        out += [f"| `{e['row']}` | {e['corner']} | {e['view']} | {e['form']} | {e['measured']} | "
+                f"{'out of reach (' + e['out_of_reach']['analysis'] + '): ' if 'out_of_reach' in e else ''}{e['why']}"
+                f"{' (run: ' + e['run'] + ')' if 'run' in e else ''} |"
                 for e in entries]
         out.append("")
     if items:

@@ -21,7 +21,13 @@ _MEAS = re.compile(r"^MEAS\s+([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 
 class SimError(Exception):
-    """ngspice failed, or a bench printed no (or a malformed) measurement."""
+    """ngspice failed, or a bench printed no (or a malformed) measurement. `meas`: the MEAS values
+    the run printed before it failed ({} when none), for a bench that can read a partial analysis
+    (e.g. a DC sweep that stopped part-way, whose points so far are solutions)."""
+
+    def __init__(self, msg, meas=None):
+        super().__init__(msg)
+        self.meas = dict(meas or {})
 
 
 def kit_dir():
@@ -112,7 +118,7 @@ def run(deck_text, workdir, name="bench"):
     meas = parse(p.stdout)
     if p.returncode != 0 or not meas:
         tail = "\n".join((p.stdout + p.stderr).splitlines()[-15:])
-        raise SimError(f"{deck}: ngspice exit {p.returncode}, {len(meas)} measurements; log {log}\n{tail}")
+        raise SimError(f"{deck}: ngspice exit {p.returncode}, {len(meas)} measurements; log {log}\n{tail}", meas)
     return meas
 
 

@@ -1,7 +1,12 @@
 """The one list of what is not yet met or built (spec/<block>_unmet.yaml), held against a run.
 
-Two kinds of entry. A figure entry is a (row, corner, view) that a run leaves failing
-or unmeasured: a figure that misses unlisted fails, and so does a listed figure that
+Two kinds of entry. A figure entry is a (row, corner, view, form) that a run leaves
+failing or unmeasured, where form names the campaign that holds it: `short` (CI's, `make
+test`: the transients at mos_tt/ss/ff, 20 dies), `full` (`make`: five MOS corners at -40,
+27 and 125 C, 60 dies) or `both` (the same entry in each; e.g. a figure no bench of
+either measures). An entry of the full form that lists a value names the run that
+measured it (`run`: the command, the commit and what it covered), since CI does not
+run that form. Each form's results are held against the entries of that form: a figure that misses unlisted fails, and so does a listed figure that
 now passes (take it off). An entry that says `not measured` must have no measurement
 in the run (the day its bench lands, the entry must change); an entry with a measured
 value must be measured by the run, and that value is the best figure reached: a run
@@ -21,7 +26,9 @@ measured it); its `measured` must be the best of them. `make release` refuses wh
 any entry stands other than an out-of-reach figure.
 
     python -m purse.unmet show [--list FILE]          print the list
-    python -m purse.unmet reconcile RESULTS.json...   hold a run against it (exit 1 on a problem)
+    python -m purse.unmet reconcile [--form F] RESULTS.json...
+                                                      hold a run of form F (short, the default,
+                                                      or full) against it (exit 1 on a problem)
     python -m purse.unmet release-check               exit 1 while an entry blocks a release
 """
 import argparse
@@ -42,7 +49,9 @@ SPEC = os.path.join(ROOT, "spec", "purse_sup3v3.yaml")
 VIEWS = check.VIEWS
 TOP_KEYS = {"block", "unmet", "not_built", "cases"}
 NOT_MEASURED = "not measured"
-ENTRY_KEYS = {"row", "corner", "view", "measured", "why"}
+ENTRY_KEYS = {"row", "corner", "view", "form", "measured", "why"}
+FORMS = ("short", "full")            # the campaigns whose results are held against the list
+FORM_VALUES = FORMS + ("both",)
 ITEM_KEYS = {"item", "kind", "why", "built_when"}
 ITEM_KINDS = ("block", "cell", "view", "bench", "fault", "row")
 CASE_KEYS = {"case", "measured", "why"}
@@ -62,9 +71,13 @@ def spec_root(spec):
     return os.path.dirname(os.path.dirname(os.path.abspath(spec["_path"])))
 
 
-def load(spec, path=None):
-    """Figure entries [{row, corner, view, measured, why[, out_of_reach]}], checked against the spec."""
-    return read(spec, path)[0]
+def load(spec, path=None, form="short"):
+    """Figure entries [{row, corner, view, form, measured, why[, run][, out_of_reach]}] that hold
+    the results of one form ('short': CI's campaign, the default; 'full': `make`'s), checked
+    against the spec. form=None: every entry."""
+    if form is not None and form not in FORMS:
+        raise UnmetError(f"unknown form {form!r} (forms: {', '.join(FORMS)})")
+    return [e for e in read(spec, path)[0] if form is None or e["form"] in (form, "both")]
 
 
 def load_items(spec, path=None):
@@ -100,8 +113,10 @@ def read(spec, path=None):
             raise UnmetError(f"{where}: not a mapping")
         e = dict(e)
         e.setdefault("view", "schematic")
-        if set(e) - {"out_of_reach"} != ENTRY_KEYS:
-            raise UnmetError(f"{where}: keys {sorted(e)}, expected {sorted(ENTRY_KEYS)} (and out_of_reach)")
+        if set(e) - {"out_of_reach", "run"} != ENTRY_KEYS:
+            raise UnmetError(f"{where}: keys {sorted(e)}, expected {sorted(ENTRY_KEYS)} (and run, out_of_reach)")
+        if e["form"] not in FORM_VALUES:
+            raise UnmetError(f"{where}: unknown form {e['form']!r} (forms: {', '.join(FORM_VALUES)})")
         row = spec["rows"].get(e["row"])
         if row is None:
             raise UnmetError(f"{where}: unknown row {e['row']!r}")
@@ -115,12 +130,19 @@ def read(spec, path=None):
             raise UnmetError(f"{where}: measured must be a number, 'lo..hi' or '{NOT_MEASURED}', got {m!r}")
         if not isinstance(e["why"], str) or len(e["why"].split()) < 3:
             raise UnmetError(f"{where}: 'why' must say the issue or the reason")
+        if "run" in e and not (isinstance(e["run"], str) and len(e["run"].split()) >= 3):
+            raise UnmetError(f"{where}: run must name the command, the commit and what it covered")
+        if e["form"] != "short" and m != NOT_MEASURED and "run" not in e:
+            # CI re-measures the short form on every run; a full-form value is of one recorded run
+            raise UnmetError(f"{where}: a {e['form']}-form entry with a measured value names its run "
+                             f"(run: the command, the commit and what it covered)")
         if "out_of_reach" in e:
             _check_out_of_reach(spec, e, where)
-        key = (e["row"], e["corner"], e["view"])
-        if key in seen:
-            raise UnmetError(f"{where}: {'/'.join(key)} listed twice")
-        seen.add(key)
+        for f in (FORMS if e["form"] == "both" else (e["form"],)):
+            key = (e["row"], e["corner"], e["view"], f)
+            if key in seen:
+                raise UnmetError(f"{where}: {'/'.join(key)} listed twice")
+            seen.add(key)
         out.append(e)
     items, names = [], set()
     for i, it in enumerate(data.get("not_built", [])):
@@ -277,7 +299,10 @@ def records(spec, data, where="results"):
 
 
 def reconcile(recs, entries):
-    """Problems (one line each) between a run's records and the unmet list."""
+    """Problems (one line each) between a run's records and the unmet list's entries of that
+    run's form (load(spec, form=...))."""
+    if len({e["form"] for e in entries} - {"both"}) > 1:
+        raise UnmetError("reconcile: entries of both forms given; hold a run against the entries of its own form")
     listed = {(e["row"], e["corner"], e["view"]): e for e in entries}
     probs, held = [], set()
     for r in recs:
@@ -356,21 +381,22 @@ def _meas(r):
 
 
 def table(spec, entries, recs=None):
-    """row | corner | view | limit | measured (listed) | this run | why."""
+    """row | corner | view | form | limit | measured (listed) | why | this run."""
     now = {(r["row"], r["corner"], r["view"]): r for r in recs or []}
-    head = ["row", "corner", "view", "limit", "measured", "why"] + (["this run"] if recs is not None else [])
+    head = ["row", "corner", "view", "form", "limit", "measured", "why"] + (["this run"] if recs is not None else [])
     lines = []
     for e in entries:
         lo, hi = specmod.limits(spec["rows"][e["row"]], e["corner"])
         unit = spec["rows"][e["row"]]["unit"]
-        why = ("out of reach (" + e["out_of_reach"]["analysis"] + "): " if "out_of_reach" in e else "") + e["why"]
-        line = [e["row"], e["corner"], e["view"], f"[{check.fmt(lo)}, {check.fmt(hi)}] {unit}",
+        why = (("out of reach (" + e["out_of_reach"]["analysis"] + "): " if "out_of_reach" in e else "") + e["why"]
+               + (f" [run: {e['run']}]" if "run" in e else ""))
+        line = [e["row"], e["corner"], e["view"], e["form"], f"[{check.fmt(lo)}, {check.fmt(hi)}] {unit}",
                 str(e["measured"]), why]
         if recs is not None:
             r = now.get((e["row"], e["corner"], e["view"]))
             line.append("-" if r is None else f"{r['status']} {_meas(r)}")
         lines.append(line)
-    return _grid(head, lines, 5)
+    return _grid(head, lines, 6)
 
 
 def _grid(head, lines, free):
@@ -423,6 +449,8 @@ def main(argv=None):
     sub = p.add_subparsers(dest="cmd", required=True)
     sub.add_parser("show")
     r = sub.add_parser("reconcile")
+    r.add_argument("--form", choices=FORMS, default="short",
+                   help="the campaign that wrote the results: short (CI's, the default) or full (make's)")
     r.add_argument("results", nargs="+")
     sub.add_parser("release-check")
     a = p.parse_args(argv)
@@ -444,13 +472,15 @@ def main(argv=None):
             return 0
         data = merged(a.results, spec)
         recs = records(spec, data)
+        held = [e for e in entries if e["form"] in (a.form, "both")]
         # a bench that failed may have left an older result behind: its figures are not this run's
-        probs = [f"bench failed to run: {b}" for b in data["failed"]] + reconcile(recs, entries) \
+        probs = [f"bench failed to run: {b}" for b in data["failed"]] + reconcile(recs, held) \
             + item_problems(spec, items)
-        print(summary(spec, path, entries, items, recs, cases))
+        print(summary(spec, path, held, items, recs, cases))
         for pr in probs:
             print(f"unmet: {pr}")
-        print(f"unmet: {len(entries)} figure(s) and {len(items)} item(s) listed, {len(probs)} problem(s)")
+        print(f"unmet: the {a.form} form: {len(held)} figure(s) of {len(entries)} and {len(items)} item(s) listed, "
+              f"{len(probs)} problem(s)")
         return 1 if probs else 0
     except (specmod.SpecError, check.ResultsError, UnmetError) as e:
         print(f"purse.unmet: error: {e}", file=sys.stderr)

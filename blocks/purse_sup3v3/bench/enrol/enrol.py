@@ -32,7 +32,7 @@ dc     The same die's balance codes from operating points: the deck holds the di
 
 report Code by code, f_k by f_k and j by j, the two methods at 3.3 V (row enrol_code_diff), and
        each method at another supply against 3.3 V (row enrol_code_vdd); the limit is one LSB
-       (docs/hand_analysis.md H14).
+       (docs/hand_analysis.md H14). Each run's V_CE of every npn13G2 (row vce_max).
 
     python blocks/purse_sup3v3/bench/enrol/enrol.py cosim --seed 1 --die 0 [--vdd 3.3] [--out DIR]
     python blocks/purse_sup3v3/bench/enrol/enrol.py dc --seed 1 --die 0 [--vdd 3.3] [--out DIR]
@@ -49,7 +49,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", "..", "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "py"))
-from purse import bench_dc, bench_osc, bench_ramp, ngspice as ng, ramp  # noqa: E402
+from purse import bench_dc, bench_osc, bench_ramp, hier, ngspice as ng, ramp  # noqa: E402
 from purse.characterise import write_json  # noqa: E402
 from purse.die import die_seed  # noqa: E402
 
@@ -277,7 +277,11 @@ let dn = 0
 let nops = 0
 let nf = 0
 let vcemax = 0
+let vcebad = 0
+let mm = 0
 {LINES}
+echo "MEAS vcemax=$&vcemax"
+echo "MEAS vcebad=$&vcebad"
 echo "MEAS nops=$&nops"
 echo "MEAS nfail=$&nf"
 echo "MEAS done=1"
@@ -335,10 +339,16 @@ def _ped_lines(var, ped):
     return out
 
 
+# where each operating point's V_CE of every npn13G2 is folded into vcemax (the lines are filled in
+# by _dc_run, which knows the device under test's HBTs)
+VCE_FOLD = "{VCEFOLD}"
+
+
 def _op(dst, o1):
     """One operating point of the loop (retried at other loop bases); dst = its v(vdd), the trip
-    (0 and nf + 1 when no loop base gave an operating point)."""
-    op = bench_dc._with_retries("op\n" + bench_dc._trips(o1), "", 0, VB, VB_RETRY)
+    (0 and nf + 1 when no loop base gave an operating point). The V_CE of every HBT of the operating
+    point that stands (the last attempt) is folded into vcemax (an HBT unread counts in vcebad)."""
+    op = bench_dc._with_retries("op\n" + bench_dc._trips(o1), VCE_FOLD, 0, VB, VB_RETRY)
     return "\n".join([op, "let nops = nops + 1", "if tv lt 0.5", "let nf = nf + 1", "end", f"let {dst} = tv",
                            "setplot const", "destroy all"])
 
@@ -379,6 +389,14 @@ def dc_group_lines(g, vdd, o1):
     return "\n".join(lines)
 
 
+def dut_hbts(dut, files):
+    """(path, collector, emitter) of every npn13G2 of a device under test (DUTS) as its deck
+    instantiates it."""
+    text = DUTS[dut][0].replace("\n+", " ")
+    toks = next(l for l in text.splitlines() if l[:1] in "Xx").split()
+    return hier.hbts(hier.parse_subckts([open(f).read() for f in files]), toks[-1], toks[0].lower(), toks[1:-1])
+
+
 def _dc_run(base, k, dut, lines, work, name):
     """Run the DC deck of die k with control lines `lines` (o1 -> lines)."""
     dut_text, o1 = DUTS[dut]
@@ -388,9 +406,11 @@ def _dc_run(base, k, dut, lines, work, name):
     fill = {"BLOCK": BLOCK, "RSHUNT": RSHUNT_DC, "ITL1": bench_dc.ITL1, "ITL2": bench_dc.ITL2_LOOP,
             "VB": VB, "O1": o1, "SOURCES": sources, "DUT": dut_text.replace("{VL}", str(VL)),
             "METHODS": bench_dc.OP_METHODS_LOOP, "LINES": lines(o1)}
+    inc = [os.path.join(ramp.NET, f"{BLOCK}_{p}.spice") for p in ramp.PARTS]
+    hb = dut_hbts(dut, inc)
+    fill["VCEFOLD"] = "\n".join(hier.vce_lets(hb)[0] + [bench_dc.vce_update(len(hb))])
     for key, v in fill.items():
         text = text.replace("{" + key + "}", str(v))
-    inc = [os.path.join(ramp.NET, f"{BLOCK}_{p}.spice") for p in ramp.PARTS]
     return ng.run(ng.render(text, corner, temp=TEMP, includes=inc), work, name)
 
 
@@ -437,6 +457,9 @@ def dc(base, k, vdd=V_ENROL, out=None, jobs=GROUPS, dut="core"):
     else:
         ms = [_dc_group(a) for a in args]
     j_of, f_of, ops = [], [None] * 16, 0
+    # V_CE of every npn13G2 over every operating point of the four decks: NaN when any deck left one
+    # unread (bench_dc.session_vce), never the other decks' maximum
+    vce = bench_dc.fold_vce([bench_dc.session_vce(m) for m in ms])
     for g, m in enumerate(ms):
         need = ["done", "nops", "nfail", f"j{g}"] + [f"f{c}" for c in group_cells(g)]
         if any(x not in m for x in need):
@@ -453,7 +476,7 @@ def dc(base, k, vdd=V_ENROL, out=None, jobs=GROUPS, dut="core"):
         codes += codes_of([f_of[c] for c in group_cells(g)])[0]
     r = {"die": k, "base_seed": base, "seed": die_seed(base, k), "vdd": vdd, "method": "dc",
          "codes": codes, "pedestal": j_of, "f": f_of, "id": f"{id_of(codes):020x}", "operating_points": ops,
-         "dut": dut}
+         "dut": dut, "vce_max": vce}
     if out:
         write_json(os.path.join(out, name + ".json"), r)
     return r
@@ -488,6 +511,22 @@ def _beyond(cells, a, b):
     return "; ".join(f"cell {c}: {x} against {y} (f {a['f'][c]} against {b['f'][c]})" for c, x, y in cells) or "none"
 
 
+def vce_record(m, k, v, r):
+    """The vce_max record of one enrolment run: the co-simulation's every npn13G2 over the run (its
+    worst device named), the DC method's over every operating point; NaN, failing the row, where
+    the run holds no reading."""
+    if m == "cosim":
+        sim = r.get("sim") or {}
+        x, how = sim.get("vce_max", float("nan")), (f"co-simulated enrolment, every npn13G2 of the analog "
+                                                     f"top over the run, worst {sim.get('vce_max_device')}")
+    else:
+        x, how = r.get("vce_max", float("nan")), (f"DC method, every npn13G2 of the {r.get('dut', 'core')} at "
+                                                  f"each of its {r.get('operating_points')} operating points")
+    x = float("nan") if x is None else float(x)
+    return {"row": "vce_max", "corner": "mc_die", "value": round(x, 4) if x == x else x, "unit": "V",
+            "bench": "enrol", "conditions": f"die {k} (seed {r['seed']}); VDD {v:g} V, 27 C: {how}"}
+
+
 def report(results, vdd0=V_ENROL):
     """Rows and the code-by-code text from bench results {(method, die, vdd): result}:
     enrol_code_diff for every co-simulated die with a DC result at vdd0, enrol_code_vdd for every
@@ -495,6 +534,7 @@ def report(results, vdd0=V_ENROL):
     meas, text = [], []
     for (m, k, v), r in sorted(results.items()):
         base = f"die {k} (seed {r['seed']}); "
+        meas.append(vce_record(m, k, v, r))
         if m == "cosim" and v == vdd0:
             d = results.get(("dc", k, vdd0))
             if d is None:
