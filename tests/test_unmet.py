@@ -579,3 +579,95 @@ def test_unlisted_nan_and_missing_row(spec, entries):
     assert sorted(p.split(":")[0] for p in probs) == sorted(f"osc_period/{c}/schematic"
                                                             for c in spec["rows"]["osc_period"]["corners"]), probs
     assert all("not measured" in p for p in probs)
+
+
+# ---- issue 48: the full form (make) on the same list
+
+FULL_RUN = os.path.join(ROOT, "tests", "fixtures", "full_form", "results.json")
+
+
+def _full_run():
+    """The recorded full-form run (tests/fixtures/full_form: its results file as `make` wrote it,
+    each record's conditions cut to 200 characters; README there names the run)."""
+    assert os.path.isfile(FULL_RUN), f"{FULL_RUN} missing: the record of the full form's run"
+    return json.load(open(FULL_RUN))
+
+
+def test_forms_select_their_entries(spec):
+    """load(form=...) gives the entries that hold that form's results: its own and the 'both'
+    ones; every entry is in at least one form; an unknown form is an error."""
+    alls = unmet.load(spec, form=None)
+    short, full = unmet.load(spec, form="short"), unmet.load(spec, form="full")
+    assert {e["form"] for e in short} <= {"short", "both"} and {e["form"] for e in full} <= {"full", "both"}
+    assert len(short) + len(full) - sum(e["form"] == "both" for e in alls) == len(alls)
+    assert any(e["form"] == "full" for e in alls), "the full form's misses stand on the list"
+    assert unmet.load(spec) == short                                  # CI's form by default
+    with pytest.raises(unmet.UnmetError, match="unknown form"):
+        unmet.load(spec, form="nokit")
+    with pytest.raises(unmet.UnmetError, match="both forms"):
+        unmet.reconcile([], [e for e in alls if e["form"] == "short"][:1] + [e for e in alls if e["form"] == "full"][:1])
+
+
+def test_full_form_run_agrees_with_the_list(spec):
+    """The recorded full-form run held against the list's full-form entries: no problem (every miss
+    of the five corners and 60 dies listed, every listed one still missing at its value)."""
+    data = _full_run()
+    recs = unmet.records(spec, data)
+    probs = unmet.reconcile(recs, unmet.load(spec, form="full"))
+    assert not probs, "\n".join(probs)
+    assert {r["corner"] for r in recs if r["status"] != "MISSING"} >= set(campaign.FULL_CORNERS) | {"mc_die"}
+
+
+def _plant(data, row, corner, value):
+    """A copy of a run with the first record of (row, corner) at `value`."""
+    d = copy.deepcopy(data)
+    m = next(m for m in d["measurements"] if m["row"] == row and m["corner"] == corner
+             and m.get("view", "schematic") == "schematic")
+    m["value"] = value
+    return d
+
+
+def test_full_form_planted_unlisted_miss_fails(spec, tmp_path):
+    """A copy of the full-form run with one passing figure of a corner only the full form's
+    transients reach (mos_sf) made to miss, each side of its limit: the reconcile of the full
+    form names it (and passes the run unplanted); so does `python -m purse.unmet reconcile --form
+    full`, which exits 1; an entry of the full form taken off the list: its miss is unlisted."""
+    data = _full_run()
+    full = unmet.load(spec, form="full")
+    listed = {(e["row"], e["corner"]) for e in full}
+    r = spec["rows"]["trip_fall"]
+    assert ("trip_fall", "mos_sf") not in listed
+    for bad in (r["min"] - 0.01, r["max"] + 0.01):
+        probs = unmet.reconcile(unmet.records(spec, _plant(data, "trip_fall", "mos_sf", bad)), full)
+        assert len(probs) == 1 and probs[0].startswith("trip_fall/mos_sf/schematic: misses"), probs
+    p = tmp_path / "full.json"
+    p.write_text(json.dumps(data))
+    ok = subprocess.run(PY + ["reconcile", "--form", "full", str(p)], capture_output=True, text=True, env=ENV)
+    assert ok.returncode == 0, ok.stdout[-2000:] + ok.stderr
+    p.write_text(json.dumps(_plant(data, "trip_fall", "mos_sf", r["max"] + 0.01)))
+    bad = subprocess.run(PY + ["reconcile", "--form", "full", str(p)], capture_output=True, text=True, env=ENV)
+    assert bad.returncode == 1 and "trip_fall/mos_sf/schematic: misses" in bad.stdout, bad.stdout[-2000:]
+    # the same run held as the short form: the full form's entries are not there, so its misses are unlisted
+    short = subprocess.run(PY + ["reconcile", str(FULL_RUN)], capture_output=True, text=True, env=ENV)
+    assert short.returncode == 1 and "not on the unmet list" in short.stdout
+    only_full = [e for e in full if e["form"] == "full"]
+    assert only_full
+    e = only_full[0]
+    probs = unmet.reconcile(unmet.records(spec, data), [x for x in full if x is not e])
+    assert any(pr.startswith(f"{e['row']}/{e['corner']}/{e['view']}:") and "not on the unmet list" in pr
+               for pr in probs), probs
+
+
+def test_full_form_garbled_run_fails(spec, tmp_path):
+    """The full-form reconcile of a run with its measurements cut, or a record garbled, fails
+    (exit 1 or 2), never passes."""
+    data = _full_run()
+    cut = copy.deepcopy(data)
+    cut["measurements"] = cut["measurements"][: len(cut["measurements"]) // 2]
+    garbled = copy.deepcopy(data)
+    garbled["measurements"][0]["value"] = "3 V"
+    for d in (cut, garbled):
+        p = tmp_path / "g.json"
+        p.write_text(json.dumps(d))
+        r = subprocess.run(PY + ["reconcile", "--form", "full", str(p)], capture_output=True, text=True, env=ENV)
+        assert r.returncode != 0, r.stdout[-1500:]

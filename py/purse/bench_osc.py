@@ -3,7 +3,8 @@
 (deck: blocks/purse_sup3v3/bench/osc/osc.cir), at one spec corner and VDD 3.1, 3.3, 3.6 V.
 
 Rows written to osc_<corner>.json: osc_period (us, one record per VDD: the mean of 20
-periods after the first) and osc_period_vdd (%, the largest |T(VDD) / T(3.3 V) - 1|).
+periods after the first), osc_period_vdd (%, the largest |T(VDD) / T(3.3 V) - 1|) and
+vce_max (V, every npn13G2 of the bias over the three runs).
 "clock" holds what the bench clock of the co-simulations (purse.ramp, clock="bench")
 copies at 3.3 V: the first edge after en rises, the first period, the period and the
 pulse width; "points" every measurement at every VDD (currents of the oscillator's own
@@ -60,6 +61,18 @@ def corner_of(name):
     return dict(c)
 
 
+def vce_lines(files):
+    """Control lines that print MEAS vcemax (the largest V_CE of every npn13G2 of the bias, XB in
+    the deck, over the run) and vcebad (HBTs whose V_CE could not be read), as purse.bench_dc."""
+    from . import bench_dc, hier
+    hb = hier.hbts(hier.parse_subckts([open(f).read() for f in files]), BLOCK + "_bias", "xb",
+                   ["vdd", "0", "pbias", "vddl", "por_n"])
+    if not hb:
+        raise ng.SimError("bench_osc: no npn13G2 found in the bias")
+    return "\n".join(["let vcemax = 0", "let vcebad = 0", "let mm = 0"] + hier.vce_lets(hb)[0]
+                     + [bench_dc.vce_update(len(hb)), 'echo "MEAS vcemax=$&vcemax"', 'echo "MEAS vcebad=$&vcebad"'])
+
+
 def run_point(corner, vdd, work, temp=None):
     """One run at one VDD: the deck's MEAS values, with the option set used."""
     tpl = open(DECK).read()
@@ -67,6 +80,7 @@ def run_point(corner, vdd, work, temp=None):
             "NLAST": NPER + 2, "TOFF0": f"{T_EN - 50e-6:g}",
             "TSTOP": f"{T_EN + (NPER + 3) * T_MAX_PERIOD:g}"}
     inc = [os.path.join(NET, f"{BLOCK}_{p}.spice") for p in ("bias", "osc")]
+    fill["VCE"] = vce_lines(inc)
     errors = []
     for k, opts in enumerate(OPTION_SETS):
         text = ng.render(tpl, corner, temp=temp, includes=inc, extra=dict(fill, OPTIONS=opts))
@@ -105,6 +119,12 @@ def run(corner_name, out_dir, temp=None):
     meas.append({"row": "osc_period_vdd", "corner": corner_name, "value": round(shift, 4), "unit": "%",
                  "bench": "osc:vdd", "conditions": f"largest |T(VDD)/T({V_CLOCK:g} V) - 1| over VDD "
                  + ", ".join(pts) + " V; " + cond})
+    # V_CE of the bias's npn13G2s over the three runs (NaN, failing the row, where a run read none)
+    from .bench_dc import fold_vce, session_vce
+    vces = {v: session_vce(m) for v, m in pts.items()}
+    meas.append({"row": "vce_max", "corner": corner_name, "value": fold_vce(list(vces.values())), "unit": "V",
+                 "bench": "osc:vce", "conditions": "every npn13G2 of purse_sup3v3_bias over each run, VDD "
+                 + ", ".join(f"{v} V: {x:.4f}" for v, x in vces.items()) + " V; " + cond})
     c = pts[f"{V_CLOCK:g}"]
     clock = {"period": c["osc_period"], "first_period": c["osc_first_period"], "startup": c["osc_startup"],
              "width": c["osc_width"], "vdd": V_CLOCK, "temp_C": T, "corner": corner_name}

@@ -39,5 +39,7 @@ echo "MEAS osc_i_vddl=$&i_vddl"
 echo "MEAS osc_i_run=$&i_run"
 echo "MEAS osc_i_off=$&i_vdd_off"
 echo "MEAS vddl=$&vddl_avg"
+* V_CE of every npn13G2 of the bias over the run (filled in by purse.bench_osc)
+{VCE}
 .endc
 .end

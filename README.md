@@ -97,15 +97,17 @@ Python (3.13.5 here) is the only one they run under; their GDS is not committed.
 ## Benches, faults, layout
 
 ```sh
-make benches-short   # DC trip + noise, full-block transients, co-simulated start-up, the oscillator
+make benches-short   # the short form: DC trip + noise at all five MOS corners and -40/27/125 C;
+                     # full-block transients, co-simulated start-up, the oscillator
                      # alone, the supply-profile benches on the bench clock (ramps, brown-out
                      # stretch, enrolment, dips) at mos_tt/ss/ff, every tests/cases profile on
                      # the bench clock, 20-die Monte Carlo (base seed 1), dies 0 and 1 of it
                      # enrolled at transistor level and by the DC method, the circuit faults' DC
                      # runs -> build/purse_sup3v3/short
 make unmet           # the list of what is not yet met or built
-make                 # DC, transients, start-up at all five MOS corners, -40/27/125 C, 60 dies, die 0 also
-                     # enrolled at 3.15 and 3.6 V; then the datasheet
+make                 # the full form: every bench at all five MOS corners (DC at -40/27/125 C, the
+                     # transients at each corner's temperature), 60 dies, die 0 also enrolled at
+                     # 3.15 and 3.6 V; then the datasheet and the full form's reconcile (below)
 make faults          # the fixed list of planted faults (tests/faults/*.patch, each applied to a
                      # copy): each must be caught by its check, whose report names what was
                      # planted, while the clean design passes (docs/layout.md, Faults)
@@ -179,9 +181,14 @@ the committed form of the experiment behind the trip-accuracy budget
 `spec/purse_sup3v3_unmet.yaml` is the one list of what is not yet met or built.
 `make unmet` prints it; CI prints it at the start and the end of every run.
 
-- **Figures** (`unmet:`): one entry per (row, corner, view) that misses or is
+- **Figures** (`unmet:`): one entry per (row, corner, view, form) that misses or is
   not measured, with the best value a run has printed (or `not measured`) and
-  the issue or reason. CI fails on a figure that misses and is not listed, on a
+  the issue or reason. The form names the campaign whose results the entry
+  holds: `short` (CI's, `make test`), `full` (`make`'s: five MOS corners, 60
+  dies; such an entry also names the run that measured it) or `both`. CI
+  holds the short form's results against the list, and `make` ends by holding
+  the full form's against it (`python -m purse.unmet reconcile --form full
+  build/purse_sup3v3/results.json`). Either fails on a figure that misses and is not listed, on a
   listed one that now passes (take it off), and on a listed one whose value
   moves by more than the row's `resolution` (a spec field): worse is a
   regression and prints both values; better asks for the entry to be updated,

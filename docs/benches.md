@@ -161,16 +161,55 @@ corner's temperature gave 2.820 … 4.140 V (mos_tt, 27 °C), 2.856 … 3.880 V
 4.409 V; j = 12 lay above that run's 4.6 V window); the committed figures are
 the campaign's.
 
-V_CE over VDD 0…3.6 V (every temperature of the bench): an open-loop DC sweep
-3.6 → 0 V. Where it fails (its 3.6 V operating point, or a Newton failure at
-the comparator's switching point, which comes and goes with any change of the
-netlist), the same range is covered by a quasi-static transient, VDD 0 → 3.6 V
-in 2 ms from the all-zero state (`uic`), tmax 2 µs halved down to 0.25 µs
-until it completes; the record's conditions name the method. In the short
-campaign the sweep failed at 27 °C at all three corners and at −40 °C at
-mos_ss, and the transient completed each at tmax 2 µs; mos_ff at 125 °C kept
-the sweep (`vce_qs_T*` and `vce_sweep_T*` in each `dc_<corner>.json`'s
-`raw`).
+V_CE over VDD 0…3.6 V (every temperature of the bench, every corner, both
+forms): a DC sweep through a weak bench servo, VDD = VB − 0.01·v(o1), VB from
+3.7 V down to 0 V (`bench_dc.VCE_SUPPLY`, `VCE_SWEEP`; 100 Newton iterations a
+point). Away from the trip VDD is VB within 37 mV; at the trip the loop (gain
+0.01 × ~1e5) turns the comparator's step into a slope Newton follows. Where the
+continuation stops below the trip (the bias's start-up region), the rest,
+0 V … its lowest VDD + 0.1 V, is read from a quasi-static ramp at 1.8 V/ms
+started from the operating point at VDD = 0 (no `uic`), tmax 2 µs halved down to
+0.25 µs until the two together cover 0…3.6 V; where the sweep read nothing,
+the ramp runs to 3.6 V. The record names both (`vce_dc_lo/hi_T*`, `vce_qs_T*`,
+`vce_qs_to_T*` in each `dc_<corner>.json`'s `raw`); a span not covered fails
+the row with the session named.
+
+Why (one-off runs of the bench and of its decks at 1a40992, 19 Dec, all five
+MOS corners at −40, 27 and 125 °C, `python -m purse.bench_dc --corner C --full`):
+the earlier open-loop sweep 3.6 → 0 V (500 iterations a point) failed at 12 of
+the 15: its 3.6 V operating point at −40 °C (mos_tt, mos_ff, mos_fs), a Newton
+failure at the trip (VDD ≈ 3.05 V, mos_tt 27 °C) or in the bias's start-up
+region (stops at 0.53–1.05 V). Its fallback, a ramp from the all-zero state with
+`uic`, aborted at the first time points at mos_tt 125 °C and mos_ff −40 °C with
+every tmax ("timestep too small", VBIC of `xbg.xq2a` / `xbias.xq1`), which left
+the full form's `vce_max` at those two corners NaN; at mos_sf 125 °C it read
+1.134 V. That figure is not the circuit's: it is `xbg.xq1` (the comparator's
+Q1, V(xbg.c1) − V(xbg.e)) at t = 2.5 ns, VDD = 4.5 µV, the ramp's first step
+from a state that is not a solution; over the rest of that run V_CE stays below
+0.434 V, the ramp started from the operating point at VDD = 0 reads 0.4343 V,
+and the DC sweep through the servo covers VDD 0…3.663 V at mos_sf 125 °C in one
+sweep and reads 0.4343 V. Tried on the failing decks: an upward sweep 0 → 3.6 V
+(50 and 10 mV steps: stops at 0.0–1.4 V), a 10 mV downward sweep and source
+stepping (the same failures), a fresh operating point every 50 mV from 0.05 to
+2 V (21–31 of 40 fail between 0.3 and 1.7 V at mos_tt/ss 27 °C and mos_tt
+−40 °C), the servo with gain 0.05 (fails more often than 0.01). With the servo
+the sweep passes the trip at 14 of the 15 and covers the whole span at 5;
+mos_ss −40 °C fails at its first point (VB 3.7 V; at 3.65 V it stops at the
+trip, at 3.75 V after one point), so there the ramp covers 0…3.6 V (tmax
+2 µs). The ramp ran at 10 of the 15 and completed at its first tmax (2 µs) at
+each; it crosses the trip only at mos_ss −40 °C. (A whole ramp 0 → 3.6 V
+without `uic` at −40 °C aborted at the trip with tmax 2 µs at mos_tt, mos_sf and
+mos_ff and completed with 0.5 µs; the halving is kept for that.) Results (V_CE worst over 0…3.6 V at −40 / 27 / 125 °C, V): mos_tt
+0.7265 / 0.6091 / 0.4343, mos_ss 0.7286 / 0.6121 / 0.4369, mos_ff 0.7270 /
+0.6090 / 0.4364, mos_sf 0.6876 / 0.5861 / 0.4343, mos_fs 0.7700 / 0.6516 /
+0.4622; the bench's CPU time fell from 165–227 s a corner to 98–130 s.
+
+The bench's `vce_max` also holds every closed-loop operating point, and its
+largest figure is one of them: the enrolment's full-pedestal state (12 cells at
+fine 48, cal_n = 0) at its balance, VDD = 3.89 V, −40 °C, where the comparator's
+Q1 (`xbg.xq1`) reads 0.8186 V at mos_fs (0.7564 V for the one-cell state at
+2.853 V; one-off closed-loop ops of group 0's states, 19 Dec). That supply lies
+above the 3.6 V the block is specified for; the bench counts it all the same.
 
 ## Full-block transients: solver options
 
