@@ -130,6 +130,22 @@ def test_dc_vce_update_running_max_in_ngspice_hot_hbt_each_position(tmp_path):
         assert is_nan(bench_dc.session_vce(r))
 
 
+def test_vce_unique_keeps_one_hbt_per_node_pair_in_either_order(tmp_path):
+    """HBTs on the same collector and emitter share one V_CE: vce_unique keeps the first of each
+    pair in list order, every pair kept (either order of the list), and ngspice's running maximum
+    over the kept ones is the maximum over all, the hot pair first, middle or last."""
+    from purse import hier
+    hb = [("q0", "a", "0"), ("q1", "b", "e"), ("q2", "a", "0"), ("q3", "c", "0"), ("q4", "b", "e")]
+    assert hier.vce_unique(hb) == [hb[0], hb[1], hb[3]]
+    assert hier.vce_unique(hb[::-1]) == [hb[4], hb[3], hb[2]]
+    assert {(c, e) for _, c, e in hier.vce_unique(hb)} == {(c, e) for _, c, e in hb}
+    for pos in POSITIONS:
+        vals = [COOL] * 3
+        vals[hot_at(pos, 3)] = HOT
+        r = _ngspice_vce_fold(tmp_path / "u.cir", vals)
+        assert r["vcemax"] == pytest.approx(HOT), pos
+
+
 HBTS = [(f"xcore.xq{i}", f"c{i}", f"e{i}") for i in range(4)]
 TEMPS = (-40, 27, 125)
 

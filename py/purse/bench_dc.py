@@ -469,9 +469,9 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
     closed-loop op started at that temperature; the enrolment's reach states (ENROL_STATES)
     likewise, or (light and reach_trim) by a closed-loop op at 27 C alone. Not light: V_CE over
     an open-loop sweep 3.6 -> 0 V at each temperature. light: Monte Carlo dies and faults."""
-    lets, _ = hier.vce_lets(hbts)
+    lets, _ = hier.vce_lets(hier.vce_unique(hbts))   # every HBT's V_CE, once per (collector, emitter)
     vl = "\n".join(lets)
-    n = len(hbts)
+    n = len(lets)
     m = {}
     k = [0]
     reads, missing = [], []          # V_CE of every session that counts, and where it is missing
@@ -603,8 +603,8 @@ def measure_mid(corner, workdir, name, netdir=NETDIR):
     search). What a fault of the design's centring needs (purse.faults)."""
     files = netlists(netdir)
     hbts = core_hbts(files)
-    lets, _ = hier.vce_lets(hbts)
-    lines = f"let c = {CODE_MID}\n{set_code('c')}\n" + loop_op("mid_fall", "\n".join(lets), len(hbts))
+    lets, _ = hier.vce_lets(hier.vce_unique(hbts))
+    lines = f"let c = {CODE_MID}\n{set_code('c')}\n" + loop_op("mid_fall", "\n".join(lets), len(lets))
     text = ngspice.render(_sub_deck(hbts, lines, T_TRIM), corner, temp=T_TRIM, includes=files)
     r = ngspice.run(text, workdir, name + "_mid")
     return {"mid_fall": r.get("mid_fall", 0.0), "vce_max": session_vce(r)}

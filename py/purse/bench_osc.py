@@ -65,8 +65,8 @@ def vce_lines(files):
     """Control lines that print MEAS vcemax (the largest V_CE of every npn13G2 of the bias, XB in
     the deck, over the run) and vcebad (HBTs whose V_CE could not be read), as purse.bench_dc."""
     from . import bench_dc, hier
-    hb = hier.hbts(hier.parse_subckts([open(f).read() for f in files]), BLOCK + "_bias", "xb",
-                   ["vdd", "0", "pbias", "vddl", "por_n"])
+    hb = hier.vce_unique(hier.hbts(hier.parse_subckts([open(f).read() for f in files]), BLOCK + "_bias", "xb",
+                                   ["vdd", "0", "pbias", "vddl", "por_n"]))
     if not hb:
         raise ng.SimError("bench_osc: no npn13G2 found in the bias")
     return "\n".join(["let vcemax = 0", "let vcebad = 0", "let mm = 0"] + hier.vce_lets(hb)[0]

@@ -40,6 +40,19 @@ def hbts(subs, top, inst, nets):
     return out
 
 
+def vce_unique(hbt_list):
+    """The HBTs with distinct (collector, emitter) nodes, the first of each in list order: HBTs on
+    the same two nodes have the same V_CE (the bias's mirrors: 33 npn13G2 of the core on 5 pairs),
+    so a running maximum over these is the maximum over all of them at a fraction of the control
+    lines a closed-loop operating point costs."""
+    seen, out = set(), []
+    for h in hbt_list:
+        if (h[1], h[2]) not in seen:
+            seen.add((h[1], h[2]))
+            out.append(h)
+    return out
+
+
 def vce_lets(hbt_list, prefix="vce"):
     """ngspice `let` lines for every V_CE and their maximum vector name."""
     node = lambda n: "0" if n in ("0", "vss", "gnd") else f"v({n})"

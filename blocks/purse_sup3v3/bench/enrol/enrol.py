@@ -407,7 +407,7 @@ def _dc_run(base, k, dut, lines, work, name):
             "VB": VB, "O1": o1, "SOURCES": sources, "DUT": dut_text.replace("{VL}", str(VL)),
             "METHODS": bench_dc.OP_METHODS_LOOP, "LINES": lines(o1)}
     inc = [os.path.join(ramp.NET, f"{BLOCK}_{p}.spice") for p in ramp.PARTS]
-    hb = dut_hbts(dut, inc)
+    hb = hier.vce_unique(dut_hbts(dut, inc))
     fill["VCEFOLD"] = "\n".join(hier.vce_lets(hb)[0] + [bench_dc.vce_update(len(hb))])
     for key, v in fill.items():
         text = text.replace("{" + key + "}", str(v))
