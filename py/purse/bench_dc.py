@@ -336,22 +336,23 @@ echo "MEAS vcebad=$&vcebad"
 
 
 # V_CE over VDD 0 .. V_TOP at each temperature (not for Monte Carlo dies), by a DC sweep. An open-loop
-# sweep of VDD 3.6 -> 0 V failed at 12 of the 15 corner-temperatures of the full form (one-off runs of
-# this bench at 1a40992, 19 Dec): at its 3.6 V operating point (-40 C: mos_tt/ff/fs), at the
-# comparator's switching point (VDD = the trip: a gain of some 1e5 from VDD to o1, so a 50 mV step
-# jumps its whole linear range) or in the bias's start-up region (0.5 .. 1.75 V). So VDD is set by
-# a weak bench servo, VDD = VB - K_VCE * v(o1), and VB is swept from VB_VCE down to 0 V: outside
-# the switching point VDD is VB within K_VCE * v(o1) (< 37 mV), and across it the loop (gain
-# K_VCE x 1e5 = 1e3) turns the comparator's step into a slope that Newton follows, so the sweep
-# passes the trip at every corner-temperature (the same runs). Each point's V_CE and v(vdd) are
-# read as they are; VB_VCE = 3.7 V puts the top at VDD 3.66 V. ITL2_LOOP (100) iterations a point,
-# as the closed-loop runs: with 500 the same sweeps took 3-4 times the CPU, and reached the same
-# VDD (one-off runs, 19 Dec: mos_tt -40 C 54.7 -> 15.5 CPU-s).
+# sweep of VDD 3.6 -> 0 V failed at 11 of the 15 corner-temperatures of the full form (one-off runs of
+# this bench at 1a40992, 19 Dec): at or just below its 3.6 V operating point (-40 C: mos_tt/ff/fs/ss/
+# sf), at the comparator's switching point (VDD = the trip: a gain of some 1e5 from VDD to o1, so a
+# 50 mV step jumps its whole linear range) or in the bias's start-up region (0.5 .. 1.05 V). So VDD
+# is set by a weak bench servo, VDD = VB - K_VCE * v(o1), and VB is swept from VB_VCE down to 0 V:
+# outside the switching point VDD is VB within K_VCE * v(o1) (< 37 mV), and across it the loop (gain
+# K_VCE x 1e5 = 1e3) turns the comparator's step into a slope that Newton follows: the sweep passed
+# the trip at 14 of the 15 (mos_ss -40 C: its first point, VB 3.7 V, did not converge; at 3.65 V it
+# stopped at the trip, at 3.75 V after one point; the ramp below covers it there). Each point's V_CE
+# and v(vdd) are read as they are; VB_VCE = 3.7 V puts the top at VDD 3.66 V. ITL2_LOOP (100)
+# iterations a point, as the closed-loop runs: with 500 the same sweeps took 3-4 times the CPU, and
+# reached the same VDD (one-off runs, 19 Dec: mos_tt -40 C 54.7 -> 15.5 CPU-s).
 VB_VCE = 3.7
 K_VCE = 0.01
 VCE_SUPPLY = f"Vb vb 0 {VB_VCE}\nEloop vdd vb {O1} 0 -{K_VCE}"
 VCE_SWEEP = f"dc Vb {VB_VCE} 0 -50m"
-# Below the trip the DC continuation can still stop where the bias starts (0.55 .. 1.75 V at 7 of
+# Below the trip the DC continuation can still stop where the bias starts (0.15 .. 1.75 V at 9 of
 # the 15; a fresh operating point at every 50 mV from 0.05 to 2 V failed at 21 to 31 of the 40 in
 # that region at mos_tt/ss 27 C and mos_tt -40 C: the weak-inversion start-up loop, nA currents on
 # 1e13-ohm shunts, one-off runs, 19 Dec). The rest of the span, 0 .. the sweep's lowest VDD +
@@ -364,8 +365,8 @@ VCE_SWEEP = f"dc Vb {VB_VCE} 0 -50m"
 # t = 2.5 ns, VDD 4.5 uV (the comparator's Q1, xbg.c1 - xbg.e), where the DC sweep reads 0.434 V
 # over the whole span (docs/benches.md, V_CE at mos_sf 125 C); at mos_tt 125 C and mos_ff -40 C
 # that start aborted ("timestep too small" at the first time points) with every tmax. tmax is halved
-# when the ramp aborts: through the trip (a ramp from 0 to V_TOP) at -40 C, 2 us aborted at
-# mos_tt/sf/ff and 0.5 us completed.
+# when the ramp aborts: a whole ramp 0 -> V_TOP without `uic` at -40 C aborted at the trip with 2 us
+# at mos_tt/sf/ff and completed with 0.5 us (one-off decks, 19 Dec).
 QS_SLOPE = 1.8e3          # V/s (3.6 V in 2 ms)
 QS_OVERLAP = 0.1
 QS_TMAX = (2e-6, 1e-6, 0.5e-6, 0.25e-6)

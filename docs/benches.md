@@ -176,10 +176,11 @@ the row with the session named.
 
 Why (one-off runs of the bench and of its decks at 1a40992, 19 Dec, all five
 MOS corners at −40, 27 and 125 °C, `python -m purse.bench_dc --corner C --full`):
-the earlier open-loop sweep 3.6 → 0 V (500 iterations a point) failed at 12 of
-the 15: its 3.6 V operating point at −40 °C (mos_tt, mos_ff, mos_fs), a Newton
-failure at the trip (VDD ≈ 3.05 V, mos_tt 27 °C) or in the bias's start-up
-region (stops at 0.53–1.05 V). Its fallback, a ramp from the all-zero state with
+the earlier open-loop sweep 3.6 → 0 V (500 iterations a point) failed at 11 of
+the 15: at its 3.6 V operating point or one step below it at −40 °C (mos_tt and
+mos_ff at the first point; mos_ss, mos_sf, mos_fs at 3.55 V), a Newton failure
+at the trip (VDD ≈ 3.05 V, mos_tt 27 °C) or in the bias's start-up region
+(stops at 0.55–1.05 V at 27 and 125 °C). Its fallback, a ramp from the all-zero state with
 `uic`, aborted at the first time points at mos_tt 125 °C and mos_ff −40 °C with
 every tmax ("timestep too small", VBIC of `xbg.xq2a` / `xbias.xq1`), which left
 the full form's `vce_max` at those two corners NaN; at mos_sf 125 °C it read
@@ -193,7 +194,8 @@ sweep and reads 0.4343 V. Tried on the failing decks: an upward sweep 0 → 3.6 
 stepping (the same failures), a fresh operating point every 50 mV from 0.05 to
 2 V (21–31 of 40 fail between 0.3 and 1.7 V at mos_tt/ss 27 °C and mos_tt
 −40 °C), the servo with gain 0.05 (fails more often than 0.01). With the servo
-the sweep passes the trip at 14 of the 15 and covers the whole span at 5;
+the sweep passes the trip at 14 of the 15, stops in the start-up region
+(0.15–1.75 V) at 9 and covers the whole span at 5;
 mos_ss −40 °C fails at its first point (VB 3.7 V; at 3.65 V it stops at the
 trip, at 3.75 V after one point), so there the ramp covers 0…3.6 V (tmax
 2 µs). The ramp ran at 10 of the 15 and completed at its first tmax (2 µs) at
