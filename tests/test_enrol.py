@@ -272,3 +272,21 @@ def test_readout_needs_every_vector():
     d["v(sdo)"] = d["v(cmp)"]
     with pytest.raises(ValueError, match="v\\(sdo\\)"):
         enrol.readout({k: v for k, v in d.items() if k != "v(sdo)"}, [1e-6], 3.3, 25e-6)
+
+
+def test_campaign_kinds_of_the_enrolment_results(tmp_path, monkeypatch):
+    """A co-simulated enrolment's result is held against the supply-profile deck's inputs (not the
+    DC method's, bench_dc.py); the DC method's, the same-die check's and the report's against the
+    enrolment's inputs with bench_dc.py; a die's against bench_dc.py and bench_mc.py."""
+    seen = []
+    monkeypatch.setattr(campaign, "inputs_mtime", lambda kind: seen.append(kind) or 0.0)
+    monkeypatch.setattr(campaign, "corners_current", lambda: 0.0)
+    names = {"enrol_cosim_s1_d000_3v3V.json": "enrol_cosim", "enrol_dc_s1_d000_3v3V.json": "enrol",
+             "enrol_same_s1_d000.json": "enrol", "die007.json": "die", "dc_mos_tt.json": "dc"}
+    for name, kind in names.items():
+        p = tmp_path / name
+        p.write_text("{}")
+        seen.clear()
+        assert campaign.fresh(str(p)) and seen == [kind], (name, seen)
+    assert "bench_dc.py" in campaign.DEPS["enrol"] and "bench_dc.py" not in campaign.DEPS["enrol_cosim"]
+    assert set(campaign.DEPS["enrol_cosim"]) >= set(campaign.DEPS["supply"])

@@ -144,7 +144,10 @@ RESET = "setplot const\n" + "\n".join(f"let {v} = 0" for v in ("tv", "ov", "ok",
 # 27 C) and above 4.41 V (mos_ff, 125 C: j = 11 at 4.41 V), above the window of VB_OP / VB_SWEEP
 # (VDD up to VB); at 5.0 V the window is 1.4 .. 5.0 V (one-off runs of the reach states, 17 Dec)
 VB_REACH = 5.0
-RETRY = {VB_OP: (4.5, 4.2), VB_SWEEP: (4.35, 4.65), VB_REACH: (4.85, 5.15)}
+# the reach states fail more often than the trim search: die 58 of base seed 1 (make at cc3e855)
+# left the state j = 1 of group 1 unconverged at 5.0, 4.85 and 5.15 V; they get the ladder the
+# enrolment's DC method uses (enrol.VB_RETRY): eight loop bases after the first
+RETRY = {VB_OP: (4.5, 4.2), VB_SWEEP: (4.35, 4.65), VB_REACH: (4.85, 5.15, 4.7, 5.3, 4.55, 5.45, 4.4, 5.6)}
 
 
 def _with_retries(analysis, vce_lines, n_hbt, vb0, retries=None):

@@ -69,7 +69,10 @@ DEPS = {"dc": ["bench_dc.py"], "full": ["bench_full.py"], "die": ["bench_dc.py",
         "startup": ["bench_startup.py", "bench_ramp.py", "ramp.py", "cosim.py"], "osc": ["bench_osc.py"],
         "supply": ["bench_ramp.py", "ramp.py", "cosim.py", "bench_osc.py"],
         "equiv": ["cosim_equiv.py", "ramp.py", "cosim.py", "bench_osc.py"],
-        "enrol": ["ramp.py", "cosim.py", "bench_osc.py", "bench_dc.py", "bench_ramp.py", "characterise.py"]}
+        "enrol": ["ramp.py", "cosim.py", "bench_osc.py", "bench_dc.py", "bench_ramp.py", "characterise.py"],
+        # the co-simulated enrolment runs the supply-profile bench's deck (ramp.simulate), not the DC
+        # method's operating points: the supply benches' inputs, with the enrolment's folder and the RTL
+        "enrol_cosim": ["ramp.py", "cosim.py", "bench_osc.py", "bench_ramp.py", "characterise.py"]}
 
 
 def inputs_mtime(kind):
@@ -77,14 +80,14 @@ def inputs_mtime(kind):
              + [os.path.join(ROOT, "py", "purse", f) for f in COMMON + DEPS[kind]])
     if kind == "full":
         files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "full", "*"))
-    if kind == "enrol":
+    if kind in ("enrol", "enrol_cosim"):
         files += glob.glob(os.path.join(os.path.dirname(ENROL), "*")) + [os.path.join(ROOT, "blocks", BLOCK, "rtl",
                                                                                       "mgray_table.json")]
-    if kind in ("osc", "supply", "equiv", "enrol"):          # the bench clock copies the oscillator bench
+    if kind in ("osc", "supply", "equiv", "enrol", "enrol_cosim"):   # the bench clock copies the oscillator bench
         files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "osc", "*"))
     if kind == "equiv":
         files += glob.glob(os.path.join(ROOT, "tests", "cases", "*.csv"))
-    if kind in ("startup", "supply", "equiv", "enrol"):
+    if kind in ("startup", "supply", "equiv", "enrol", "enrol_cosim"):
         files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "rtl", "*.v*"))
     if kind == "startup":
         files.append(bench_startup.CASE)
@@ -115,7 +118,8 @@ def fresh(path):
     """A result newer than every input of its bench (kind from its file name)."""
     b = os.path.basename(path)
     kind = ("fault" if b == "results.json"          # a circuit fault's (faults.dc_rows)
-            else "die" if b.startswith("die") else "mc" if b.startswith("mc") else b.split("_")[0])
+            else "die" if b.startswith("die") else "mc" if b.startswith("mc")
+            else "enrol_cosim" if b.startswith("enrol_cosim") else b.split("_")[0])
     return (os.path.isfile(path) and os.path.getmtime(path) > inputs_mtime(kind)
             and os.path.getmtime(path) > corners_current())
 
