@@ -42,80 +42,81 @@ unmet:
   - {row: hd_repeat, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist; the plain-binary fault (tests/faults/plain_binary.patch) is caught today by the encoder testbench only, and is to fail this row once it is measured"}
   - {row: bit_bias, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
   - {row: enrol_code_vdd, corner: mc_die, form: short, measured: "1..2", why: "die 0 of base seed 1 by the DC method (short campaign, enrol_report.json): 2 LSB at 3.15 V and 1 LSB at 3.6 V against 3.3 V; the 2 LSB are cell 10 alone, whose search ends at f = 0 on every supply (its current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, the one the controller tolerates with id_ok = 1), so its code is set by the three other cells of its group as their f move with the pedestal; every other cell is within 1 LSB. The co-simulated enrolment (make, and one-off runs of enrol.py of 18 Dec) gives the same: 2 LSB at 3.15 V in cell 10, 1 at 3.6 V. The limit is kept; a code of a saturated cell is not a measurement of that cell (issue 40: an ID that holds over temperature and supply)"}
-  - {row: trip_fall, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_rise, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_rise, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_rise, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_accuracy, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_accuracy, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_accuracy, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed_process, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed_process, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trip_fall_untrimmed_process, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trim_span, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trim_span, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: trim_span, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: hysteresis, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: hysteresis, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: hysteresis, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_rise_vdd, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_rise_vdd, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_rise_vdd, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_fall_vdd, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_fall_vdd, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: good_fall_vdd, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v3, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v3, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v3, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v6, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v6, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_3v6, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_run_3v3, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_run_3v3, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: iq_run_3v3, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_fast, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_fast, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_fast, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_slow, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_slow, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: ramp_rise_slow, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: glitch_filter_time, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: glitch_filter_time, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: glitch_filter_time, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vce_max, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vce_max, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vce_max, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vdd_rst_hold, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vdd_rst_hold, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: vdd_rst_hold, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: reset_stretch, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: reset_stretch, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: reset_stretch, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_time, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_time, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_time, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_lo, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_lo, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_lo, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_hi, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_hi, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: enrol_vdd_range_hi, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period_vdd, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period_vdd, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
-  - {row: osc_period_vdd, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench runs on the extracted netlist in CI"}
+  - {row: trip_fall, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_fall, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_fall, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_rise, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_rise, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_rise, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_accuracy, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_accuracy, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_accuracy, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_fall_untrimmed, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_fall_untrimmed, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_fall_untrimmed, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_fall_untrimmed_process, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_fall_untrimmed_process, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trip_fall_untrimmed_process, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trim_span, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trim_span, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: trim_span, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: hysteresis, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: hysteresis, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: hysteresis, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: good_rise_vdd, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: good_rise_vdd, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: good_rise_vdd, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: good_fall_vdd, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: good_fall_vdd, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: good_fall_vdd, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: iq_3v3, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: iq_3v3, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: iq_3v3, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: iq_3v6, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: iq_3v6, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: iq_3v6, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: iq_run_3v3, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: iq_run_3v3, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: iq_run_3v3, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: ramp_rise_fast, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: ramp_rise_fast, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: ramp_rise_fast, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: ramp_rise_slow, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: ramp_rise_slow, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: ramp_rise_slow, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: glitch_filter_time, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: glitch_filter_time, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: glitch_filter_time, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: vce_max, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: vce_max, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: vce_max, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: vdd_rst_hold, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: vdd_rst_hold, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: vdd_rst_hold, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: reset_stretch, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: reset_stretch, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: reset_stretch, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: enrol_time, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: enrol_time, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: enrol_time, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: enrol_vdd_range_lo, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: enrol_vdd_range_lo, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: enrol_vdd_range_lo, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: enrol_vdd_range_hi, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: enrol_vdd_range_hi, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: enrol_vdd_range_hi, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: osc_period, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: osc_period, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: osc_period, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: osc_period_vdd, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: osc_period_vdd, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
+  - {row: osc_period_vdd, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
 not_built:
   - {item: purse_mon1v2, kind: block, built_when: {file: spec/purse_mon1v2.yaml}, why: "the next release: a 1.2 V core-rail monitor; no spec, netlist, layout or views yet"}
   - {item: liberty, kind: view, built_when: {file: blocks/purse_sup3v3/views/*.lib}, why: "issue 33: no Liberty view of the block's digital pins (rst_n, good, the serial port), so no entry of one is compared with a simulation"}
   - {item: repeat_read_trnoise, kind: bench, built_when: {file: blocks/purse_sup3v3/bench/repeat_read/*}, why: "issue 31: the repeat-read bench (trnoise on the comparator input sized from the .noise analysis of the same die) does not exist; only the noise figure that would size it is measured"}
   - {item: reset_assert_delay, kind: row, built_when: {row: reset_assert_delay}, why: "issue 30: no row holds the delay from VDD 5 % below the falling trip to rst_n below 0.3 V, and deep dips are missed today"}
+  - {item: full_form_run, kind: bench, built_when: {file: tests/fixtures/full_form/results.json}, why: "issue 48: no run of the full form (make: five MOS corners, 60 dies) is recorded yet, so its misses are not on this list as full-form entries; the make of cc3e855 (19 Dec) had not finished its 100 ms ramps and 8000-period stretches when the session ended, and its Monte Carlo die 58 left one reach state unconverged (fixed in bench_dc.RETRY after it)"}
   - {item: sclk_max, kind: row, built_when: {row: sclk_max}, why: "issue 34: the fastest serial clock through the pad level shifters is unknown: no bench drives the serial port at transistor level"}
   - {item: vddl_min_run, kind: row, built_when: {row: vddl_min_run}, why: "issue 23: the controller's real load on vddl has never been simulated"}
   - {item: vddl_droop, kind: row, built_when: {row: vddl_droop}, why: "issue 23: the controller's real load on vddl has never been simulated"}

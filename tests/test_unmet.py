@@ -586,11 +586,30 @@ def test_unlisted_nan_and_missing_row(spec, entries):
 FULL_RUN = os.path.join(ROOT, "tests", "fixtures", "full_form", "results.json")
 
 
-def _full_run():
+FULL_ITEM = "full_form_run"
+
+
+def _full_run(spec):
     """The recorded full-form run (tests/fixtures/full_form: its results file as `make` wrote it,
-    each record's conditions cut to 200 characters; README there names the run)."""
-    assert os.path.isfile(FULL_RUN), f"{FULL_RUN} missing: the record of the full form's run"
-    return json.load(open(FULL_RUN))
+    each record's conditions cut to 200 characters; README there names the run), or None while
+    the list holds it as not built (item full_form_run, built when that file exists)."""
+    if os.path.isfile(FULL_RUN):
+        return json.load(open(FULL_RUN))
+    items = {i["item"]: i for i in unmet.load_items(spec)}
+    assert FULL_ITEM in items and items[FULL_ITEM]["built_when"] == \
+        {"file": os.path.relpath(FULL_RUN, ROOT)}, f"{FULL_RUN} missing and not listed as not built"
+    return None
+
+
+def _full_form_run(spec):
+    """A run of the full form to plant on: the recorded one, else one that agrees with the list's
+    full-form entries (synthetic) with a passing trip_fall at mos_sf, a corner only the full form's
+    transients reach."""
+    data = _full_run(spec)
+    if data is None:
+        data = synthetic(spec, unmet.load(spec, form="full"))
+        data["measurements"].append(_m("trip_fall", "mos_sf", spec["rows"]["trip_fall"]["typ"], "V"))
+    return data
 
 
 def test_forms_select_their_entries(spec):
@@ -600,18 +619,21 @@ def test_forms_select_their_entries(spec):
     short, full = unmet.load(spec, form="short"), unmet.load(spec, form="full")
     assert {e["form"] for e in short} <= {"short", "both"} and {e["form"] for e in full} <= {"full", "both"}
     assert len(short) + len(full) - sum(e["form"] == "both" for e in alls) == len(alls)
-    assert any(e["form"] == "full" for e in alls), "the full form's misses stand on the list"
+    if _full_run(spec) is not None:      # the full form's misses stand on the list with its recorded run
+        assert any(e["form"] == "full" for e in alls), "the full form's misses stand on the list"
     assert unmet.load(spec) == short                                  # CI's form by default
     with pytest.raises(unmet.UnmetError, match="unknown form"):
         unmet.load(spec, form="nokit")
     with pytest.raises(unmet.UnmetError, match="both forms"):
-        unmet.reconcile([], [e for e in alls if e["form"] == "short"][:1] + [e for e in alls if e["form"] == "full"][:1])
+        unmet.reconcile([], [dict(alls[0], form="short"), dict(alls[0], form="full")])
 
 
 def test_full_form_run_agrees_with_the_list(spec):
     """The recorded full-form run held against the list's full-form entries: no problem (every miss
     of the five corners and 60 dies listed, every listed one still missing at its value)."""
-    data = _full_run()
+    data = _full_run(spec)
+    if data is None:                     # listed as not built (checked in _full_run)
+        return
     recs = unmet.records(spec, data)
     probs = unmet.reconcile(recs, unmet.load(spec, form="full"))
     assert not probs, "\n".join(probs)
@@ -632,7 +654,7 @@ def test_full_form_planted_unlisted_miss_fails(spec, tmp_path):
     transients reach (mos_sf) made to miss, each side of its limit: the reconcile of the full
     form names it (and passes the run unplanted); so does `python -m purse.unmet reconcile --form
     full`, which exits 1; an entry of the full form taken off the list: its miss is unlisted."""
-    data = _full_run()
+    data = _full_form_run(spec)
     full = unmet.load(spec, form="full")
     listed = {(e["row"], e["corner"]) for e in full}
     r = spec["rows"]["trip_fall"]
@@ -647,21 +669,24 @@ def test_full_form_planted_unlisted_miss_fails(spec, tmp_path):
     p.write_text(json.dumps(_plant(data, "trip_fall", "mos_sf", r["max"] + 0.01)))
     bad = subprocess.run(PY + ["reconcile", "--form", "full", str(p)], capture_output=True, text=True, env=ENV)
     assert bad.returncode == 1 and "trip_fall/mos_sf/schematic: misses" in bad.stdout, bad.stdout[-2000:]
-    # the same run held as the short form: the full form's entries are not there, so its misses are unlisted
-    short = subprocess.run(PY + ["reconcile", str(FULL_RUN)], capture_output=True, text=True, env=ENV)
-    assert short.returncode == 1 and "not on the unmet list" in short.stdout
     only_full = [e for e in full if e["form"] == "full"]
-    assert only_full
-    e = only_full[0]
-    probs = unmet.reconcile(unmet.records(spec, data), [x for x in full if x is not e])
-    assert any(pr.startswith(f"{e['row']}/{e['corner']}/{e['view']}:") and "not on the unmet list" in pr
-               for pr in probs), probs
+    if _full_run(spec) is not None:
+        assert only_full
+    for e in only_full[:1]:
+        # the same run held as the short form: the full form's entries are not there, so its misses
+        # are unlisted; and an entry of the full form taken off the list: its miss is unlisted
+        p.write_text(json.dumps(data))
+        short = subprocess.run(PY + ["reconcile", str(p)], capture_output=True, text=True, env=ENV)
+        assert short.returncode == 1 and "not on the unmet list" in short.stdout
+        probs = unmet.reconcile(unmet.records(spec, data), [x for x in full if x is not e])
+        assert any(pr.startswith(f"{e['row']}/{e['corner']}/{e['view']}:") and "not on the unmet list" in pr
+                   for pr in probs), probs
 
 
 def test_full_form_garbled_run_fails(spec, tmp_path):
     """The full-form reconcile of a run with its measurements cut, or a record garbled, fails
     (exit 1 or 2), never passes."""
-    data = _full_run()
+    data = _full_form_run(spec)
     cut = copy.deepcopy(data)
     cut["measurements"] = cut["measurements"][: len(cut["measurements"]) // 2]
     garbled = copy.deepcopy(data)

@@ -26,6 +26,37 @@ reference documents with `make refs` from `../shared/references`, which must
 exist beside the repository). `make help` lists every documented target. Everything generated lands in `build/`
 (the datasheet, a committed view, in `docs/`).
 
+### What they cost, and running less
+
+`make` runs the full form: 99 benches (the DC trip bench at the five MOS corners
+at −40, 27 and 125 °C; the full-block transients, co-simulated start-up,
+oscillator and supply-profile benches at each corner, the rise bench with a
+100 ms ramp and the whole 8000-period stretch; 60 Monte Carlo dies; dies 0 and 1
+enrolled at transistor level and by operating points, die 0 also at 3.15 and
+3.6 V), then the datasheet and the full form's reconcile. On the 8-core machine
+the run of 34e133e took 80:44 wall and 386 CPU-minutes (23,120 s user + 72 s
+system, GNU time). On 19 Dec the same machine ran each bench about three times slower (the oscillator benches 162–209 CPU-s against 50–65 in CI's run of 84c8d5c the day before, the DC trip benches 350–481 against 98–130 run alone): there the make of cc3e855 had finished 94 of its 99 benches after 2 h 45 min wall and 644 CPU-minutes of benches, the five rise benches still running (`docs/benches.md`). The run's tail is the supply-profile rise benches
+(`supply_rise_<corner>`: the 100 ms ramp and the 8000-period stretch, one deck
+after the other). The benches' results are kept in `build/purse_sup3v3/benches`:
+`make` again runs only the benches whose inputs changed (`purse.campaign`,
+`DEPS`), then the datasheet and the reconcile.
+
+Less than the whole, one bench at one corner (`PYTHONPATH=py PDK=ihp-sg13g2
+build/venv/bin/python -m ...`; each writes one JSON, into `--out`: the DC, full-block and
+Monte Carlo benches default to `build/purse_sup3v3/benches`, the others to
+`build/purse_sup3v3/short`):
+
+```sh
+make benches-short                                   # CI's form (below): 132-143 CPU-min in the CI runs of 18-19 Dec
+python -m purse.bench_dc --corner mos_sf --full      # DC trip, V_CE, noise at -40/27/125 C (98-130 CPU-s alone, 19 Dec)
+python -m purse.bench_full --corner mos_sf           # full-block transients
+python -m purse.bench_startup --corner mos_sf        # co-simulated start-up, own oscillator
+python -m purse.bench_osc --corner mos_sf            # the oscillator alone
+python -m purse.bench_ramp --corner mos_sf --bench rise [--full]   # ramps, stretch (--full: 100 ms, 8000 periods)
+python -m purse.bench_ramp --corner mos_sf --bench glitch          # dips on the bench clock
+python -m purse.bench_mc --dies 20 --seed 1          # Monte Carlo trip over dies
+```
+
 ## What must be on PATH (from the machine, not installed by the project)
 
 | tool | used for |
