@@ -580,6 +580,30 @@ runs, 18 Dec, idle machine): kpex with `--threads 2` runs one thread (the core: 
 363 s wall; `--threads 1` 355 in 361), and ORFS at NUM_CORES 1 took 946 CPU-s in 943 s wall
 against 1,015 in 555 s at 2. The datasheet is written from the campaign of 84c8d5c's run.
 
+The full form, 19 Dec 2026 (issue 48): `make` on a clean clone of cc3e855 as a fresh
+machine starts it (`env -i`, an empty HOME, the PATH without pyenv's entries; 8 cores, 8
+bench jobs), started 18:31:47. This day the machine ran every bench about three times
+slower than on 18 Dec: the oscillator benches 162–209 CPU-s (50–65 in CI's run of 84c8d5c),
+the DC trip benches 350–465 (98–130 run alone on 19 Dec, 114–153 under 8 jobs), the
+co-simulated enrolments 2,843–5,030 (1,060–1,347 in CI). After 2 h 45 min, 94 of its 99
+benches had run, in 644 CPU-minutes of benches (`cpu.json`): the enrolment co-simulations
+253.9 (four), the 60 dies 150.7 (77–269 CPU-s each), the full-block transients 58.4,
+start-up 43.6, glitch 43.8, enrolment by the DC method 43.4, DC trip 33.9, oscillator 15.7.
+The five rise benches (`supply_rise_<corner>`: 10, 3 and 1 µs ramps, the 100 ms ramp, the
+8000-period stretch, one after the other) were its tail: at mos_ss and mos_ff the 100 ms
+ramp's first option set aborted (mos_ss at 48.6 ms, "timestep too small" in
+`xbias.xqr`) and the ramp ran again with the next; each stretch deck took over 40
+CPU-minutes. Every result of the finished benches was a number but three records of
+Monte Carlo die 58 (seed 1059): its 27 °C reach state j = 1 of group 1 did not converge
+at the loop bases 5.0, 4.85 and 5.15 V, so `enrol_vdd_range_lo/hi` and `vce_max` of that
+die were NaN. The reach states now get the enrolment DC method's ladder of loop bases
+(`bench_dc.RETRY`; die 58 alone then reads 2.8867 V and V_CE 0.7076 V, 238 CPU-s), and
+the benches that depend on `bench_dc.py` (DC trip, dies, enrolment by the DC method) ran
+again at a18e76b in a copy of that clone (the co-simulated enrolments, which run the
+supply-profile deck, are no longer held against `bench_dc.py`: campaign kind
+`enrol_cosim`). The full form's recorded run and its entries on the unmet list wait for a
+run that finishes: the list holds it as an item (`full_form_run`).
+
 Where a co-simulated enrolment's time goes (one-off runs, mos_tt, the controller
 at DEC_CYCLES 1, reltol 3e-4 with `cshunt`, the first 6.5 ms of the 10 µs ramp: 36,377
 time points accepted and 13,863 rejected, about 3 Newton iterations per point tried): a
