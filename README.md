@@ -35,7 +35,7 @@ oscillator and supply-profile benches at each corner, the rise bench with a
 enrolled at transistor level and by operating points, die 0 also at 3.15 and
 3.6 V), then the datasheet and the full form's reconcile. On the 8-core machine
 the run of 34e133e took 80:44 wall and 386 CPU-minutes (23,120 s user + 72 s
-system, GNU time). On 19 Dec the same machine ran each bench about three times slower (the oscillator benches 162–209 CPU-s against 50–65 in CI's run of 84c8d5c the day before, the DC trip benches 350–481 against 98–130 run alone): there the make of cc3e855 had finished 94 of its 99 benches after 2 h 45 min wall and 644 CPU-minutes of benches, the five rise benches still running (`docs/benches.md`). The run's tail is the supply-profile rise benches
+system, GNU time). On 19 Dec the same machine ran each bench about three times slower (the oscillator benches 162–209 CPU-s against 50–65 in CI's run of 84c8d5c the day before, the DC trip benches 350–481 against 98–130 run alone): there the make of cc3e855 had finished 94 of its 99 benches after 2 h 45 min wall and 644 CPU-minutes of benches, the five rise benches still running; it was stopped unfinished after 3 h 40 min (`docs/benches.md`). The run's tail is the supply-profile rise benches
 (`supply_rise_<corner>`: the 100 ms ramp and the 8000-period stretch, one deck
 after the other). The benches' results are kept in `build/purse_sup3v3/benches`:
 `make` again runs only the benches whose inputs changed (`purse.campaign`,
@@ -161,39 +161,7 @@ most, the top cell's DRC and the extraction 1 each): the controller's hardening 
 DRC (`make top-drc`) and the core's extraction (`make pex`, in `build/venv312`,
 Python 3.12), then the layout tests; `make benches-short`, then the tests that
 hold its results; the co-simulation tests. Each pytest process writes
-`build/pytest_*.log`, printed when it ends. Then the unmet list again. The
-clean-clone `.ci/run` of commit 1d153c1 on the 8-core machine, with nothing else
-running, took 20.2 min of wall time and 134.3 CPU-minutes (GNU time's report at
-the end of its log: 7,983 s user + 78 s system), inside the 180 CPU-minutes CI
-may use: the short campaign is 104.5 of them (`docs/benches.md`, what the
-benches cost). The same machine's CPU time for one tree has moved by 38 %
-between runs under other load (the runs of f788bb7 and 82222f8), so one run
-inside the limit is not a margin. The clean-clone `.ci/run` of commit 7f55135 as a
-fresh machine starts it (`env -i`, an empty HOME, the PATH without pyenv's
-entries, so `build/venv` is the distribution's Python 3.13.5 and `build/venv312`
-pyenv's 3.12.1), nothing else running: green, 27.4 min wall, 186.0 CPU-minutes
-(11,053 s user + 110 s system), over the 180 CI may use; its campaign ran the same
-time points as 1d153c1's and took 144 CPU-minutes against 104.5 (each bench 1.08
-to 1.9 times the CPU of that run). The clean-clone `.ci/run` of commit b45debf,
-started the same way (the DC benches' Newton limits, the rise bench's first time
-step, the top cell's DRC in one process: `docs/benches.md`, what the benches
-cost): green, 21.6 min wall, 123.6 CPU-minutes (7,328 s user + 89 s system),
-inside the 180 CI may use, the campaign 86.5 of them. The same time points have
-taken up to 1.77 times a run's CPU time on this machine on other days (134.3
-CPU-minutes for 1d153c1, 238.1 for 894f606): at that, this run would take about
-219, over the budget. That of commit 8a03047 (the bench clock's landing marker
-swings 1 µV: about 3 time points per landed edge instead of 18): green, 21.4 min
-wall, 128.0 CPU-minutes (7,589 s user + 94 s system), the campaign 87.1. That of
-commit 273a2c3, which adds the enrolment of two Monte Carlo dies at transistor level, their DC
-method, die 0's DC codes at 3.15 and 3.6 V and the reach states on every die (313 tests):
-green, 22.4 min wall, 144.6 CPU-minutes (8,601 s user + 76 s system), the campaign 114.4 of
-them (the enrolment benches 42.1). Those of commits 545a6f2, 59982b1 and 84c8d5c (planted faults as patches, the gates of
-issue 32; 708 tests), the same day one after another: green, 27.6, 27.4 and 25.4 min wall,
-**181.9, 182.1 and 168.9 CPU-minutes** (10,795 + 118 s, 10,813 + 112 s, 10,034 + 101 s):
-the first two over the 180 CI may use, the third inside; the campaign 139.1, 142.6 and 131.8
-of them. In the first two the same benches with the same time points took 1.25 times the
-CPU of the run of 273a2c3 (the oscillator benches, which run first, 1.00–1.02 times), so on
-such a day the suite is over the budget. The tests
+`build/pytest_*.log`, printed when it ends. Then the unmet list again. What it costs: the clean-clone `.ci/run` of 84c8d5c (19 Dec, 8 cores, nothing else running, started as a fresh machine starts it: `env -i`, an empty HOME, the PATH without pyenv's entries): green, 25.4 min wall, 168.9 CPU-minutes (10,034 s user + 101 s system), inside the 180 CI may use; two runs of the same tree before it took 181.9 and 182.1, over it. The same tree's CPU time has moved by up to three times between days on this 8-core machine, so one run inside the 180 CPU-minutes CI may use is not a margin; every run, with its cost by bench, is logged in `docs/benches.md`. The tests
 hold every short-bench row at mos_tt/ss/ff and the 20-die Monte Carlo against
 the spec and the unmet list, run the circuit faults on the campaign's results
 (a bench that failed is reported, never run again), the layout, top-cell

@@ -585,7 +585,9 @@ machine starts it (`env -i`, an empty HOME, the PATH without pyenv's entries; 8 
 bench jobs), started 18:31:47. This day the machine ran every bench about three times
 slower than on 18 Dec: the oscillator benches 162–209 CPU-s (50–65 in CI's run of 84c8d5c),
 the DC trip benches 350–465 (98–130 run alone on 19 Dec, 114–153 under 8 jobs), the
-co-simulated enrolments 2,843–5,030 (1,060–1,347 in CI). After 2 h 45 min, 94 of its 99
+co-simulated enrolments 2,843–5,030 (1,060–1,347 in CI); between other days the same
+tree's CPU time had moved by 38 % (the CI runs of f788bb7 and 82222f8) and 1.77 times
+(1d153c1 against 894f606). After 2 h 45 min, 94 of its 99
 benches had run, in 644 CPU-minutes of benches (`cpu.json`): the enrolment co-simulations
 253.9 (four), the 60 dies 150.7 (77–269 CPU-s each), the full-block transients 58.4,
 start-up 43.6, glitch 43.8, enrolment by the DC method 43.4, DC trip 33.9, oscillator 15.7.
@@ -601,8 +603,13 @@ die were NaN. The reach states now get the enrolment DC method's ladder of loop 
 the benches that depend on `bench_dc.py` (DC trip, dies, enrolment by the DC method) ran
 again at a18e76b in a copy of that clone (the co-simulated enrolments, which run the
 supply-profile deck, are no longer held against `bench_dc.py`: campaign kind
-`enrol_cosim`). The full form's recorded run and its entries on the unmet list wait for a
-run that finishes: the list holds it as an item (`full_form_run`).
+`enrol_cosim`). Both were stopped at 22:12, 3 h 40 min after the start, to leave the
+machine to CI's run: the first with its last rise bench (mos_ff) in the 100 ms ramp's second
+option set and four in the stretch deck, the second with 2 of the 60 dies and the DC trip and
+enrolment benches done. No full-form run has finished on this tree, so the full form's entries on
+the unmet list, and the recorded run the tests hold them against, wait for one: the list holds
+it as an item (`full_form_run`). At this day's speed the rise benches would have ended about
+4 h 30 min after the start (an estimate from the pace of their decks, not a measurement).
 
 Where a co-simulated enrolment's time goes (one-off runs, mos_tt, the controller
 at DEC_CYCLES 1, reltol 3e-4 with `cshunt`, the first 6.5 ms of the 10 µs ramp: 36,377
