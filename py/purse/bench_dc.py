@@ -145,8 +145,8 @@ RESET = "setplot const\n" + "\n".join(f"let {v} = 0" for v in ("tv", "ov", "ok",
 # (VDD up to VB); at 5.0 V the window is 1.4 .. 5.0 V (one-off runs of the reach states, 17 Dec)
 VB_REACH = 5.0
 # the reach states fail more often than the trim search: die 58 of base seed 1 (make at cc3e855)
-# left the state j = 1 of group 1 unconverged at 5.0, 4.85 and 5.15 V; they get the ladder the
-# enrolment's DC method uses (enrol.VB_RETRY): eight loop bases after the first
+# left the state j = 1 of group 1 unconverged at 5.0, 4.85 and 5.15 V; eight loop bases after the
+# first, the ladder the enrolment's DC method needed first (enrol.VB_RETRY is this one)
 RETRY = {VB_OP: (4.5, 4.2), VB_SWEEP: (4.35, 4.65), VB_REACH: (4.85, 5.15, 4.7, 5.3, 4.55, 5.45, 4.4, 5.6)}
 
 

@@ -296,7 +296,7 @@ echo "MEAS done=1"
 # more of them than the trim search: on die 0 of base seed 1, 1 of 112 closed-loop ops of the core
 # failed at 5.0, 4.85 and 5.15 V (15 of 112 with the analog top)
 VB = bench_dc.VB_REACH
-VB_RETRY = (4.85, 5.15, 4.7, 5.3, 4.55, 5.45, 4.4, 5.6)
+VB_RETRY = bench_dc.RETRY[VB]          # 4.85, 5.15, 4.7, 5.3, 4.55, 5.45, 4.4, 5.6 V
 # first two points of a search (the trips of a and b set the first guess): pedestal counts and fine codes
 SEARCH_START = {"pedestal": (3, 9), "fine": (16, 48)}
 # the device under test of the DC method: the analog top as the co-simulation holds it, or its
