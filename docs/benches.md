@@ -610,6 +610,11 @@ enrolment benches done. No full-form run has finished on this tree, so the full 
 the unmet list, and the recorded run the tests hold them against, wait for one: the list holds
 it as an item (`full_form_run`). At this day's speed the rise benches would have ended about
 4 h 30 min after the start (an estimate from the pace of their decks, not a measurement).
+The clean-clone `.ci/run` of d23f0b3 the same evening (started as a fresh machine starts it,
+8 cores; the two stopped runs above were running, reniced, for its first 20 minutes): green,
+722 tests (pytest cosim 34, layout 140, rest 548), 1:28:55 wall, **553.9 CPU-minutes**
+(32,999.6 s user + 235.9 s system): three times the 180 CI may use, on this day's machine; its
+short campaign 58 of 58 benches, 450.1 CPU-minutes against 131.8 in 84c8d5c's run.
 
 Where a co-simulated enrolment's time goes (one-off runs, mos_tt, the controller
 at DEC_CYCLES 1, reltol 3e-4 with `cshunt`, the first 6.5 ms of the 10 µs ramp: 36,377
