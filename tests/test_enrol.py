@@ -282,7 +282,8 @@ def test_campaign_kinds_of_the_enrolment_results(tmp_path, monkeypatch):
     monkeypatch.setattr(campaign, "inputs_mtime", lambda kind: seen.append(kind) or 0.0)
     monkeypatch.setattr(campaign, "corners_current", lambda: 0.0)
     names = {"enrol_cosim_s1_d000_3v3V.json": "enrol_cosim", "enrol_dc_s1_d000_3v3V.json": "enrol",
-             "enrol_same_s1_d000.json": "enrol", "die007.json": "die", "dc_mos_tt.json": "dc"}
+             "enrol_same_s1_d000.json": "enrol", "enrol_report.json": "enrol", "die007.json": "die",
+             "dc_mos_tt.json": "dc"}
     for name, kind in names.items():
         p = tmp_path / name
         p.write_text("{}")
