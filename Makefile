@@ -11,8 +11,9 @@ export PYTHONPATH := $(CURDIR)/py
 
 .PHONY: all help venv refs test bench-test cosim-equiv cosim-reference check-spec datasheet tools clean kit-facts hand drift-families lvs-tolerance benches-short faults unmet release
 
-# Cores of this machine, shared in `make test`: the short benches (the longest part) get all
-# but two; the controller's ORFS run (2 threads at most, one most of the time; 1 on a machine
+# Cores of this machine, shared in `make test`: the campaign's benches (the longest part) get all
+# but two, and never fewer than two (on a 2-core machine the campaign runs on both, beside the
+# rest); the controller's ORFS run (2 threads at most, one most of the time; 1 on a machine
 # of fewer than 4 cores) then the top cell's DRC (one KLayout process: the kit runner's rule
 # tables in 2 processes took 379 + 13 s of CPU and 213 s wall against 255 + 2 s and 257 s in
 # one, on the same top cell, 18 Dec), the core's extraction (one thread) and the tests share
@@ -21,7 +22,10 @@ export PYTHONPATH := $(CURDIR)/py
 # (15,079 points) beside ~9 on this 8-core machine.
 NPROC      := $(shell nproc 2>/dev/null || echo 2)
 ORFS_CORES := $(shell [ $(NPROC) -ge 4 ] && echo 2 || echo 1)
-TEST_JOBS  := $(shell j=$$(( $(NPROC) - 2 )); [ $$j -ge 1 ] && echo $$j || echo 1)
+TEST_JOBS  := $(shell j=$$(( $(NPROC) - 2 )); [ $$j -ge 2 ] && echo $$j || echo 2)
+# A step whose CPU time (user + system, with every process it waited for) goes into the run's
+# CPU account (build/cpu, purse.speedref): units of the speed reference measured first
+STEP       := $(PY) -m purse.speedref step
 
 # The main job: the full campaign (every bench at the five MOS corners, 60 dies), the datasheet, then
 # the full form's results held against the unmet list (printed, with this run's values beside each
@@ -107,23 +111,28 @@ datasheet: docs/$(BLOCK)_datasheet.md ## write the datasheet from the spec and t
 docs/$(BLOCK)_datasheet.md: $(BUILD)/$(BLOCK)/results.json $(SPEC) py/purse/datasheet.py
 	$(PY) -m purse.datasheet --spec $(SPEC) --results $< --out $@
 
-# The unmet list is printed first and last. Three lines run side by side on the machine's
-# cores: the controller's ORFS run, the top cell's kit DRC and the core's extraction, then
-# the layout tests; the short analog benches, then the tests that hold them (a bench that
-# failed is reported, never run again); the co-simulation tests, which need neither. A
-# failed build step still lets its tests run (they fail on what is missing), and fails the
-# target. Nothing is skipped.
+# The unmet list is printed first and last. First the speed reference runs alone (one fixed
+# deck, purse/speedref.cir: its CPU time is the unit of the run's CPU account). Then three lines
+# run side by side on the machine's cores: the controller's ORFS run, the top cell's kit DRC and
+# the core's extraction, then the layout tests; the short analog benches, then the tests that
+# hold them (a bench that failed is reported, never run again); the co-simulation tests, which
+# need neither. A failed build step still lets its tests run (they fail on what is missing), and
+# fails the target. Nothing is skipped. At the end the CPU account: every bench, build step and
+# test in CPU-s and units, the largest first, and the suite's total (a benchmark: over the
+# budget it says so; a record missing fails the target).
 test: venv tools refs venv312 ## run the test suite (what CI runs; hardens the controller, runs the short benches, extracts the core)
 	@$(PY) -m purse.unmet show
+	@rm -rf $(BUILD)/cpu && $(PY) -m purse.speedref measure
 	@echo "make test: $(NPROC) cores: benches $(TEST_JOBS) jobs, ORFS $(ORFS_CORES) then top DRC 1, extraction 1, tests"
 	@rm -f $(BUILD)/test-step-failed.*
 	@set +e; \
-	$(MAKE) -k -j6 --no-print-directory test-line-layout test-line-benches test-line-cosim \
+	$(STEP) suite -- $(MAKE) -k -j6 --no-print-directory test-line-layout test-line-benches test-line-cosim \
 	  NUM_CORES=$(ORFS_CORES) DRC_PROCS=1 BENCH_JOBS=$(TEST_JOBS); rc=$$?; \
+	$(PY) -m purse.speedref report --campaign $(BUILD)/$(BLOCK)/short; rc3=$$?; \
 	$(PY) -m purse.unmet show; \
 	steps=$$(ls $(BUILD)/test-step-failed.* 2>/dev/null | sed 's/.*failed\.//' | tr '\n' ' '); \
 	[ -z "$$steps" ] || echo "make test: build steps failed: $$steps(see above)" >&2; \
-	[ -z "$$steps" ] && [ $$rc = 0 ]
+	[ -z "$$steps" ] && [ $$rc = 0 ] && [ $$rc3 = 0 ]
 
 .PHONY: test-line-layout test-line-benches test-line-cosim test-build-layout test-build-benches
 test-build-layout:
@@ -147,7 +156,8 @@ PYTEST_GROUPS := layout cosim rest
 .PHONY: $(PYTEST_GROUPS:%=pytest-%)
 $(PYTEST_GROUPS:%=pytest-%): pytest-%: venv
 	@echo "pytest $*: $(words $(TESTS_$*)) files running"
-	@$(PY) -m pytest -q -ra --durations=8 $(TESTS_$*) > $(BUILD)/pytest_$*.log 2>&1; rc=$$?; \
+	@PURSE_CPU_RECORD=$(BUILD)/cpu/pytest_$*.json $(PY) -m pytest -q -ra --durations=8 $(TESTS_$*) \
+	  > $(BUILD)/pytest_$*.log 2>&1; rc=$$?; \
 	  echo "==== pytest $* (exit $$rc) ===="; cat $(BUILD)/pytest_$*.log; exit $$rc
 
 cosim-equiv: venv tools ## co-simulate every tests/cases profile with ./purse ramp's settings and compare with the tight-settings fixtures
@@ -180,13 +190,13 @@ drc: $(LAYGDS:.gds=.drc.ok) ## kit DRC (full deck, no density) on every generate
 lvs: $(LAYGDS:.gds=.lvs.ok) ## kit LVS of every generated cell against the netlist-derived CDL
 
 $(LAYDIR)/%.gds $(LAYDIR)/%.cdl: $(LAYSRC) | venv
-	$(PY) -m purse.layout_checks gen $* --out $(LAYDIR)
+	$(STEP) layout_$* -- $(PY) -m purse.layout_checks gen $* --out $(LAYDIR)
 
 $(LAYDIR)/%.drc.ok: $(LAYDIR)/%.gds
-	$(PY) -m purse.layout_checks drc $< $* --procs $(DRC_PROCS) --json $(LAYDIR)/$*.drc.json && touch $@
+	$(STEP) drc_$* -- $(PY) -m purse.layout_checks drc $< $* --procs $(DRC_PROCS) --json $(LAYDIR)/$*.drc.json && touch $@
 
 $(LAYDIR)/%.lvs.ok: $(LAYDIR)/%.gds $(LAYDIR)/%.cdl
-	$(PY) -m purse.layout_checks lvs $< $* $(LAYDIR)/$*.cdl && touch $@
+	$(STEP) lvs_$* -- $(PY) -m purse.layout_checks lvs $< $* $(LAYDIR)/$*.cdl && touch $@
 # ---- end layout -----------------------------------------------------------------------
 
 # ---- hard block (issue 7, second part): ORFS controller, top cell, LEF view -----------
@@ -208,11 +218,11 @@ lef: $(LEFVIEW) ## write the LEF view of purse_sup3v3 from its GDS
 lef-check: $(LEFVIEW) $(TOPGDS) ## read the LEF in OpenROAD and compare it with the GDS
 	PYTHONPATH=py python3 -m purse.lef_view check $(TOPGDS) $(BLOCK) $(LEFVIEW)
 
-$(CTRLOUT)/purse_sup3v3_ctrl.gds: $(CTRLSRC)
-	NUM_CORES=$${NUM_CORES:-2} $(CTRLFLOW)/run_flow.sh
+$(CTRLOUT)/purse_sup3v3_ctrl.gds: $(CTRLSRC) | venv
+	$(STEP) ctrl_flow -- env NUM_CORES=$${NUM_CORES:-2} $(CTRLFLOW)/run_flow.sh
 
 $(TOPGDS): $(LAYSRC) $(CTRLOUT)/purse_sup3v3_ctrl.gds | venv
-	$(PY) -m purse.layout_checks gen-top --out $(LAYDIR) --ctrl $(CTRLOUT)
+	$(STEP) top_layout -- $(PY) -m purse.layout_checks gen-top --out $(LAYDIR) --ctrl $(CTRLOUT)
 $(LAYDIR)/$(BLOCK).cdl: $(TOPGDS) ;
 
 $(LEFVIEW): $(TOPGDS) py/purse/lef_view.py
@@ -240,5 +250,5 @@ $(VENV312)/.stamp:
 	touch $@
 
 $(PEXDIR)/$(BLOCK)_%_pex.spice: $(LAYDIR)/$(BLOCK)_%.gds $(LAYDIR)/$(BLOCK)_%.cdl py/purse/pex.py | venv $(VENV312)/.stamp
-	$(PY) -m purse.pex extract $(BLOCK)_$* --out $(PEXDIR)
+	$(STEP) pex_$* -- $(PY) -m purse.pex extract $(BLOCK)_$* --out $(PEXDIR)
 # ---- end pex --------------------------------------------------------------------------

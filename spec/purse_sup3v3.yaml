@@ -400,7 +400,7 @@ rows:
     min: null
     typ: 0
     max: 1
-    conditions: "per Monte Carlo die (base seed 1: dies 0 and 1 in CI), VDD 3.3 V, 27 C; co-simulation: the analog top at transistor level with the controller RTL in d_cosim (DEC_CYCLES 16), bench clock of mos_tt, the ID read through the serial port; DC method: closed-loop operating points of the core (VDD servoed to the comparator's threshold), each state's cmp = 1 when its falling trip is below 3.3 V; each pedestal and fine code is the last one whose trip is below 3.3 V (a first guess from two trips, then a walk one code at a time), the codes computed as the controller's header defines them"
+    conditions: "per Monte Carlo die (base seed 1: die 0 in CI, dies 0 and 1 in make), VDD 3.3 V, 27 C; co-simulation: the analog top at transistor level with the controller RTL in d_cosim (DEC_CYCLES 16), bench clock of mos_tt, the ID read through the serial port; DC method: closed-loop operating points of the core (VDD servoed to the comparator's threshold), each state's cmp = 1 when its falling trip is below 3.3 V; each pedestal and fine code is the last one whose trip is below 3.3 V (a first guess from two trips, then a walk one code at a time), the codes computed as the controller's header defines them"
     corners: [mc_die]
     optional_corners: []
     derivation: H14

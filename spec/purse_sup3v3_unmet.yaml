@@ -37,10 +37,10 @@ unmet:
   - {row: ramp_rise_slow, corner: mos_ss, form: short, measured: 0.01, why: "issue 30: on the 10 ms ramp (the CI form) a false power-good far below the trip starts the enrolment and the stretch count, and rst_n is released 163 periods after good's last rise (at VDD 2.71 V, inside the enrolment) instead of 300 (short campaign, supply_rise_mos_ss); the slowest correct ramp tested is the 10 us one"}
   - {row: ramp_rise_slow, corner: mos_ff, form: short, measured: 10, why: "the CI form tests a 10 ms ramp (correct here); the 100 ms ramp the row asks for runs in the full form (make) only: at the 10 ms ramp's cost (about 28,000 time points) it would take some ten times that"}
   - {row: glitch_filter_time, corner: mos_ss, form: short, measured: 21.6667, why: "issue 30: at mos_ss -40 C a 20 us dip to 2.85 V is ignored and a 23.3 us one caught (short campaign, supply_glitch_mos_ss): the bandgap comparator's fall after the step is slower than the row allows"}
-  - {row: fingerprint_bits, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
-  - {row: hd_inter, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
-  - {row: hd_repeat, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist; the plain-binary fault (tests/faults/plain_binary.patch) is caught today by the encoder testbench only, and is to fail this row once it is measured"}
-  - {row: bit_bias, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: two dies of base seed 1 enrolled through the RTL and read through the serial port, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
+  - {row: fingerprint_bits, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: die 0 of base seed 1 enrolled through the RTL and read through the serial port in CI, dies 0 and 1 in make, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
+  - {row: hd_inter, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: die 0 of base seed 1 enrolled through the RTL and read through the serial port in CI, dies 0 and 1 in make, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
+  - {row: hd_repeat, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: die 0 of base seed 1 enrolled through the RTL and read through the serial port in CI, dies 0 and 1 in make, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist; the plain-binary fault (tests/faults/plain_binary.patch) is caught today by the encoder testbench only, and is to fail this row once it is measured"}
+  - {row: bit_bias, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: die 0 of base seed 1 enrolled through the RTL and read through the serial port in CI, dies 0 and 1 in make, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
   - {row: enrol_code_vdd, corner: mc_die, form: short, measured: "1..2", why: "die 0 of base seed 1 by the DC method (short campaign, enrol_report.json): 2 LSB at 3.15 V and 1 LSB at 3.6 V against 3.3 V; the 2 LSB are cell 10 alone, whose search ends at f = 0 on every supply (its current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, the one the controller tolerates with id_ok = 1), so its code is set by the three other cells of its group as their f move with the pedestal; every other cell is within 1 LSB. The co-simulated enrolment (make, and one-off runs of enrol.py of 18 Dec) gives the same: 2 LSB at 3.15 V in cell 10, 1 at 3.6 V. The limit is kept; a code of a saturated cell is not a measurement of that cell (issue 40: an ID that holds over temperature and supply)"}
   - {row: trip_fall, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
   - {row: trip_fall, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}

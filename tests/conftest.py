@@ -1,6 +1,8 @@
 import os
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
@@ -13,3 +15,32 @@ def pytest_sessionfinish(session, exitstatus):
     if skipped and exitstatus == 0:
         tr.write_line(f"conftest: {len(skipped)} test(s) skipped; nothing may be skipped", red=True)
         session.exitstatus = 1
+
+
+# The CPU account (purse.speedref): with PURSE_CPU_RECORD set to a file, each test's CPU time
+# (this process and the processes it waited for: ngspice, KLayout, the controller's build),
+# setup and teardown included, is written there as {test id: CPU-s} when the session ends.
+_CPU = {}
+
+
+def _cpu_now():
+    import resource
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    c0 = _cpu_now()
+    yield
+    _CPU[item.nodeid] = round(_cpu_now() - c0, 2)
+
+
+def pytest_unconfigure(config):
+    path = os.environ.get("PURSE_CPU_RECORD")
+    if path and _CPU:
+        import json
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        with open(path + ".tmp", "w") as f:
+            json.dump(_CPU, f, indent=1, sort_keys=True)
+        os.replace(path + ".tmp", path)

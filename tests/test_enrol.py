@@ -1,5 +1,6 @@
-"""The enrolment of Monte Carlo dies at transistor level (blocks/purse_sup3v3/bench/enrol): two
-dies enrolled through the controller RTL in d_cosim, their IDs read through the serial port,
+"""The enrolment of Monte Carlo dies at transistor level (blocks/purse_sup3v3/bench/enrol): in the
+short form die 0 enrolled through the controller RTL in d_cosim (the full form, `make`, also die 1),
+its ID read through the serial port,
 each code held against the same die's DC method (rows enrol_code_diff, enrol_code_vdd, judged
 with the rest of the campaign in tests/test_unmet.py). The campaign's results are read, never
 made again. The readout (serial frame, the DAC waveform's decisions, the replay of the
@@ -52,23 +53,30 @@ def _flag(r):
     return int(all(0 < j < enrol.PED for j in r["pedestal"]) and sat <= 1)
 
 
-def test_two_dies_enrolled_and_read_through_the_serial_port(runs):
-    """Each co-simulated die: the frame read through the pads says id_valid, holds the trim store's
-    reset value and an ID whose words are codes of the table; the codes are those of the
-    controller's own decisions (the DAC waveform, replayed), 112 of them; id_ok is what the
-    pedestals and saturations say. The two dies' IDs differ."""
-    ids = []
-    for k in (0, 1):
-        r = runs[("cosim", k, 3.3)]
-        assert len(r["frame"]) == enrol.NFRAME and set(r["frame"]) <= {"0", "1"}
-        assert r["id_valid"] == 1 and r["trim"] == enrol.ramp.DEFAULTS["TRIM_INIT"], r
-        assert r["decisions"] == 112
-        assert None not in r["codes"], r["codes"]
-        mine = sum((enrol.codes_of(r["f"][4 * g:4 * g + 4])[0] for g in range(4)), [])
-        assert r["codes"] == mine, (r["codes"], mine)
-        assert r["id_ok"] == _flag(r) == 1, (r["id_ok"], r["pedestal"], r["f"])
-        ids.append(r["id"])
-    assert ids[0] != ids[1], ids
+def test_die_enrolled_and_read_through_the_serial_port(runs):
+    """The co-simulated die (die 0 in the short form): the frame read through the pads says
+    id_valid, holds the trim store's reset value and an ID whose words are codes of the table; the
+    codes are those of the controller's own decisions (the DAC waveform, replayed), 112 of them;
+    id_ok is what the pedestals and saturations say. (The full form co-simulates die 1 too:
+    test_full_form_enrols_two_dies.)"""
+    cos = [k for m, k, v in campaign.ENROL_SHORT if m == "cosim"]
+    assert cos == [0], cos
+    r = runs[("cosim", 0, 3.3)]
+    assert len(r["frame"]) == enrol.NFRAME and set(r["frame"]) <= {"0", "1"}
+    assert r["id_valid"] == 1 and r["trim"] == enrol.ramp.DEFAULTS["TRIM_INIT"], r
+    assert r["decisions"] == 112
+    assert None not in r["codes"], r["codes"]
+    mine = sum((enrol.codes_of(r["f"][4 * g:4 * g + 4])[0] for g in range(4)), [])
+    assert r["codes"] == mine, (r["codes"], mine)
+    assert r["id_ok"] == _flag(r) == 1, (r["id_ok"], r["pedestal"], r["f"])
+
+
+def test_full_form_enrols_two_dies():
+    """The full form (`make`) co-simulates dies 0 and 1 at 3.3 V, each with its DC partner, and
+    holds every run of the short form."""
+    full = campaign.enrol_runs(True)
+    assert {("cosim", 0, 3.3), ("cosim", 1, 3.3), ("dc", 0, 3.3), ("dc", 1, 3.3)} <= set(full)
+    assert set(campaign.enrol_runs(False)) < set(full)
 
 
 def test_dc_method_holds_the_co_simulated_die(runs):
@@ -80,9 +88,8 @@ def test_dc_method_holds_the_co_simulated_die(runs):
     t = json.load(open(os.path.join(od, f"enrol_same_s{campaign.MC_SEED}_d000.json")))["trip_V"]
     assert abs(t["ana"] - t["core"]) < 2e-3, t
     assert abs(t["core_next"] - t["core"]) > 10e-3, t
-    for k in (0, 1):
-        d = runs[("dc", k, 3.3)]
-        assert d["operating_points"] >= 4 * 5 and d["dut"] == "core"
+    d = runs[("dc", 0, 3.3)]
+    assert d["operating_points"] >= 4 * 5 and d["dut"] == "core"
 
 
 # ------------------------------------------------------------------ synthetic inputs

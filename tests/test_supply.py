@@ -222,6 +222,28 @@ def test_supply_benches_use_the_oscillator_period(results):
                 assert "cpu_s_per_sim_ms" in run and run["cpu_s_per_sim_ms"] > 0, (b, c, run)
 
 
+def test_stretch_bench_is_the_full_forms_and_fails_its_row_on_an_abort(monkeypatch):
+    """The direct 8000-period stretch is a bench of its own in the full form only (it runs beside
+    the rise bench's ramps); an aborted run leaves reset_stretch and vce_max NaN, never dropped."""
+    assert bench_ramp.benches(False) == bench_ramp.BENCHES == ("rise", "glitch")
+    assert bench_ramp.benches(True) == ("rise", "glitch", "stretch")
+    clk = {"temp_C": 27, "period": PERIOD}
+    rows = {"trip_rise": {"min": 3.0575}}
+    with pytest.raises(ValueError, match="full form"):
+        bench_ramp.bench_stretch("mos_tt", clk, "/nonexistent", rows, full=False)
+    seen = {}
+
+    def aborted(tag, profile, corner, work, **kw):
+        seen.update(kw, tag=tag)
+        return {"_error": "timestep too small"}
+    monkeypatch.setattr(bench_ramp, "co_run", aborted)
+    meas, info = bench_ramp.bench_stretch("mos_tt", clk, "/nonexistent", rows, full=True)
+    assert seen["tag"] == "stretch8000" and seen["stretch"] == 8000 and seen["dec"] == bench_ramp.DEC_ENROL
+    assert [m["row"] for m in meas] == ["reset_stretch", "vce_max"]
+    assert all(m["value"] != m["value"] for m in meas), meas
+    assert "NOT correct" in meas[0]["conditions"] and "aborted" in meas[0]["conditions"]
+
+
 def test_stretch_composition_consistent(results):
     """The shortened stretch measured directly (N periods after the brown-out) and composed
     from its parts (good's delay + N periods of the bench clock) agree within 1 %."""

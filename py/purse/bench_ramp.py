@@ -2,8 +2,8 @@
 controller RTL in d_cosim (purse.ramp), clocked by the bench clock (the block's
 oscillator disabled, a digital clock copying it: purse.bench_osc), at one spec corner.
 
-Two benches, one result file each (supply_<bench>_<corner>.json), so that a campaign
-runs them side by side:
+Two benches in CI and a third in the full form, one result file each
+(supply_<bench>_<corner>.json), so that a campaign runs them side by side:
 
   rise    a 10 us linear ramp 0 -> 3.3 V, judged (judge_release): rst_n <= 0.3 V until
           its release, exactly one release, VDD above trip_rise min there, and the
@@ -14,13 +14,16 @@ runs them side by side:
           bisects to 3, 1 or 5 us, or to 30 and 100 us when 10 us fails; a failing
           ramp between two correct ones fails it and ramp_rise_slow: ramp_verdict),
           reset_stretch (the measured stretch + the remaining 8000 - N periods of the
-          oscillator bench's period; the full form also runs the 8000 periods
-          directly), enrol_time (good rising above trip_rise min -> id_valid, counted
+          oscillator bench's period; the full form's stretch bench also runs the 8000
+          periods directly), enrol_time (good rising above trip_rise min -> id_valid, counted
           in periods and held against the controller's count enrol_periods(); in CI
           at DEC_CYCLES 1, composed to the 1937 periods of DEC_CYCLES 16; the full
           form measures DEC_CYCLES 16 directly).
-  slow    one linear ramp of SLOW_CI (CI, named so) or 100 ms (full form), judged as
-          above: ramp_rise_slow.
+          The rise bench also runs one linear ramp of SLOW_CI (CI, named so) or 100 ms
+          (full form), judged as above: ramp_rise_slow.
+  stretch (full form only) the controller as built, STRETCH_CYCLES 8000: a 10 us ramp, the
+          release, the brown-out and the release 8000 periods after it: reset_stretch
+          measured directly (beside the rise bench's composed record).
   glitch  rectangular dips 3.3 V -> 2.85 V (5 % below trip_fall typ), 100 ns edges, in
           two rounds: a train of GLITCH_COARSE widths, then FINE_N widths inside the
           bracket the first found. Caught = the analog `good` falls (the controller's
@@ -84,7 +87,7 @@ TMAX_ACTIVE = ramp.TMAX
 GLITCH_COARSE = [2e-6, 5e-6, 10e-6, 20e-6, 40e-6, 80e-6]
 FINE_N = 5
 GAP = 100e-6                  # VDD at 3.3 V after each dip before the next
-BENCHES = ("rise", "glitch")
+BENCHES = ("rise", "glitch")       # the short form's; benches(full) adds the full form's stretch
 
 
 def spec_rows():
@@ -439,34 +442,43 @@ def bench_rise(corner, clk, work, rows, full=False):
             st_cond = "after the brown-out: " + "; ".join(notes2)
     meas.append(dict(base, row="reset_stretch", value=round(st_val, 4) if st_val == st_val else st_val, unit="ms",
                      bench="supply:rise_10us", conditions=st_cond))
-    if full and info["stretch"]:
-        # the direct 8000-period stretch (make): power-up, release, brown-out, release
-        hold8 = SETTLE + (STRETCH + 3) * per
-        prof, tb = with_brownout(ramp_profile(10e-6, hold8), 10e-6 + hold8, hold=hold8)
-        win = [(0.0, 10e-6 + SETTLE + (enrol_periods(DEC_ENROL) + 10) * per),
-               (10e-6 + (STRETCH - 20) * per, 10e-6 + hold8), (tb - BROWNOUT_W - 20e-6, tb + SETTLE + 10 * per),
-               (tb + (STRETCH - 20) * per, tb + hold8)]
-        r8 = co_run("stretch8000", prof, corner, work, stretch=STRETCH, dec=DEC_ENROL, windows=win)
-        runs["stretch8000"] = r8
-        if "_error" not in r8:
-            ok8, n8, t8, _ = judge_release(r8["_wave"], trmin, STRETCH, per, t_from=tb)
-            info["stretch"]["direct_8000_s"] = (t8 - tb) if t8 is not None else None
-            info["stretch"]["direct_8000_notes"] = n8
-        else:
-            ok8, n8 = False, [f"the run aborted: {r8['_error'][-160:]}"]
-        if ok8:
-            meas[-1] = dict(meas[-1], value=round((t8 - tb) * 1e3, 4), bench="supply:stretch8000",
-                            conditions=f"T={T} C, after a brown-out ({BROWNOUT_W * 1e6:g} us at {DIP_V} V, ID "
-                                       f"valid): VDD back through trip_rise -> rst_n release, STRETCH_CYCLES "
-                                       f"8000 (bench clock {per * 1e6:.4f} us); composed from {n10} "
-                                       f"periods: {st_val:.4f} ms")
-        else:   # the direct run is the full form's measurement: its failure or abort fails the row
-            meas[-1] = dict(meas[-1], value=float("nan"), bench="supply:stretch8000",
-                            conditions=f"T={T} C, STRETCH_CYCLES 8000 after a brown-out: NOT correct ("
-                                       + "; ".join(n8) + f"); composed from {n10} periods: {st_val:.4f} ms")
     info["runs"] = {k: _info(v) for k, v in runs.items()}
     info["judged"] = {f"{tr * 1e6:g}us": {"correct": ok, "notes": n} for tr, (ok, n) in judged.items()}
     meas += [_vce(r, base, k, T) for k, r in runs.items()]        # an aborted run: a NaN record
+    return meas, info
+
+
+def bench_stretch(corner, clk, work, rows, full=False):
+    """The full form's direct 8000-period stretch (make; its own bench, so that it runs beside the
+    rise bench's ramps instead of after them): power-up, release, brown-out, release, the
+    controller as built (STRETCH_CYCLES 8000, DEC_CYCLES 16). Row reset_stretch: the release after
+    the brown-out, measured directly; a failure or an abort fails the row (a NaN record)."""
+    if not full:
+        raise ValueError("bench_ramp: the stretch bench is the full form's (make); CI composes the stretch "
+                         "from the rise bench's shortened run")
+    T, per = clk["temp_C"], clk["period"]
+    trmin = rows["trip_rise"]["min"]
+    hold8 = SETTLE + (STRETCH + 3) * per
+    prof, tb = with_brownout(ramp_profile(10e-6, hold8), 10e-6 + hold8, hold=hold8)
+    win = [(0.0, 10e-6 + SETTLE + (enrol_periods(DEC_ENROL) + 10) * per),
+           (10e-6 + (STRETCH - 20) * per, 10e-6 + hold8), (tb - BROWNOUT_W - 20e-6, tb + SETTLE + 10 * per),
+           (tb + (STRETCH - 20) * per, tb + hold8)]
+    r8 = co_run("stretch8000", prof, corner, work, stretch=STRETCH, dec=DEC_ENROL, windows=win)
+    info = {"stretch": {}}
+    if "_error" not in r8:
+        ok8, n8, t8, _ = judge_release(r8["_wave"], trmin, STRETCH, per, t_from=tb)
+        info["stretch"] = {"direct_8000_s": (t8 - tb) if t8 is not None else None, "direct_8000_notes": n8,
+                           "period_s": per}
+    else:
+        ok8, n8 = False, [f"the run aborted: {r8['_error'][-160:]}"]
+    cond = (f"T={T} C, after a brown-out ({BROWNOUT_W * 1e6:g} us at {DIP_V} V, ID valid): VDD back through "
+            f"trip_rise -> rst_n release, STRETCH_CYCLES {STRETCH}, DEC_CYCLES {DEC_ENROL} (bench clock "
+            f"{per * 1e6:.4f} us), measured directly")
+    val = round((t8 - tb) * 1e3, 4) if ok8 else float("nan")
+    meas = [dict(corner=corner, row="reset_stretch", value=val, unit="ms", bench="supply:stretch8000",
+                 conditions=cond if ok8 else cond + ": NOT correct (" + "; ".join(n8) + ")"),
+            _vce(r8, {"corner": corner}, "stretch8000", T)]
+    info["runs"] = {"stretch8000": _info(r8)}
     return meas, info
 
 
@@ -517,7 +529,12 @@ def bench_glitch(corner, clk, work, rows, full=False):
     return meas, info
 
 
-FUNCS = {"rise": bench_rise, "glitch": bench_glitch}
+FUNCS = {"rise": bench_rise, "glitch": bench_glitch, "stretch": bench_stretch}
+
+
+def benches(full):
+    """The supply-profile benches of a form: the full form adds the direct 8000-period stretch."""
+    return BENCHES + (("stretch",) if full else ())
 
 
 def out_path(bench, corner, out_dir):
@@ -528,7 +545,7 @@ def run(bench, corner, out_dir, full=False):
     """Run one bench at one corner; write supply_<bench>_<corner>.json (complete or absent)."""
     from . import bench_osc
     if bench not in FUNCS:
-        raise ValueError(f"bench_ramp: unknown bench {bench!r} (one of {', '.join(BENCHES)})")
+        raise ValueError(f"bench_ramp: unknown bench {bench!r} (one of {', '.join(FUNCS)})")
     full_name, _ = ramp.load_corner(corner)
     clk = bench_osc.clock(full_name, out_dir=out_dir)
     work = os.path.join(ROOT, "build", BLOCK, "work", f"supply_{bench}_{full_name}")
@@ -546,7 +563,7 @@ def run(bench, corner, out_dir, full=False):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="mos_tt")
-    ap.add_argument("--bench", choices=BENCHES, required=True)
+    ap.add_argument("--bench", choices=list(FUNCS), required=True)
     ap.add_argument("--full", action="store_true", help="the full form (100 ms ramp, direct 8000-period stretch)")
     ap.add_argument("--out", default=os.path.join(ROOT, "build", BLOCK, "short"))
     a = ap.parse_args(argv)

@@ -45,14 +45,14 @@ DC_CORNERS = FULL_CORNERS
 MC_SEED = 1
 MC_DIES = {"short": 20, "full": 60}
 # The enrolment of Monte Carlo dies of base seed MC_SEED at transistor level and by the DC method
-# (blocks/purse_sup3v3/bench/enrol): (method, die, VDD). The short form holds the two co-simulated
-# dies at 3.3 V and their DC codes, and die 0's DC codes at 3.15 and 3.6 V; the full form also
-# enrols die 0 at 3.15 and 3.6 V through the controller (a co-simulation is some 730-1,550 CPU-s, a
-# DC run some 180-300).
+# (blocks/purse_sup3v3/bench/enrol): (method, die, VDD). The short form co-simulates die 0 at 3.3 V
+# and holds its DC codes at 3.15, 3.3 and 3.6 V; the full form also enrols die 1 both ways (its
+# co-simulation was the short form's longest bench, 1,058-3,404 CPU-s, and its critical path) and
+# die 0 through the controller at 3.15 and 3.6 V (a co-simulation is some 700-2,300 CPU-s, a DC
+# run some 180-320).
 ENROL = os.path.join(ROOT, "blocks", BLOCK, "bench", "enrol", "enrol.py")
-ENROL_SHORT = [("cosim", 0, 3.3), ("cosim", 1, 3.3), ("dc", 0, 3.3), ("dc", 1, 3.3), ("dc", 0, 3.15),
-               ("dc", 0, 3.6)]
-ENROL_FULL = ENROL_SHORT + [("cosim", 0, 3.15), ("cosim", 0, 3.6)]
+ENROL_SHORT = [("cosim", 0, 3.3), ("dc", 0, 3.3), ("dc", 0, 3.15), ("dc", 0, 3.6)]
+ENROL_FULL = ENROL_SHORT + [("cosim", 1, 3.3), ("dc", 1, 3.3), ("cosim", 0, 3.15), ("cosim", 0, 3.6)]
 
 
 def enrol_runs(full):
@@ -205,7 +205,7 @@ def tasks(full):
         t.append((os.path.join(od, f"full_{c}.json"), _tran, (c, od)))
         t.append((os.path.join(od, f"startup_{c}.json"), _startup, (c, od)))
         t.append((bench_osc.out_path(c, od), _osc, (c, od)))
-        for b in bench_ramp.BENCHES:
+        for b in bench_ramp.benches(full):
             t.append((bench_ramp.out_path(b, c, od), _supply, (b, c, od, full)))
     for m, k, v in enrol_runs(full):
         t.append((enrol_path(od, m, k, v), _enrol, (m, k, v, od)))
@@ -342,7 +342,7 @@ def results(full=False):
     corners = FULL_CORNERS if full else SHORT_CORNERS
     files = ([os.path.join(od, f"dc_{c}.json") for c in DC_CORNERS]
              + [os.path.join(od, f"{k}_{c}.json") for c in corners for k in ("full", "startup", "osc")]
-             + [bench_ramp.out_path(b, c, od) for c in corners for b in bench_ramp.BENCHES]
+             + [bench_ramp.out_path(b, c, od) for c in corners for b in bench_ramp.benches(full)]
              + ([cosim_equiv.bench_path(p, od) for p in cosim_equiv.profiles()] if not full else [])
              + [os.path.join(od, "mc_trip.json"), os.path.join(od, "enrol_report.json"),
                 os.path.join(od, f"enrol_same_s{MC_SEED}_d000.json")]
