@@ -224,18 +224,30 @@ def tasks(full):
     return t
 
 
-# Longest first, so that the pool's tail is short: a corner's DC trip bench (trim search,
-# temperature sweeps, V_CE, noise: ~10-15 min of one core), the full-block transients (up to
-# ~18 min at mos_ss), the clean fault run (a trim search), the dies (2-12 min each), then the
-# co-simulated start-ups and the mid-code faults (2-4 min).
-_ORDER = {"osc": -1, "enrol": -0.5, "supply": 0, "dc": 0, "full": 1, "equiv": 1, "clean": 2, "die": 3, "startup": 4}
+# Longest first, so that the pool's tail is short: each bench's CPU-s in the clean-clone CI run of
+# aeea38b (20 Dec, 6 bench jobs, speed reference 113.3 CPU-s), by the longest start of its label
+# that the table names (a bench of no kind here runs last). In that run the rise bench of mos_ff
+# (1,280 CPU-s, ranked with the DC benches) started 14th and ended the campaign at 2,093 s, 490 s
+# after the longest bench. The full form's rise benches (the bisection and the 100 ms ramp:
+# 2,769-3,328 CPU-s a corner in the fast state with the stretch, which is now its own bench) and
+# its stretch benches (over 40 CPU-minutes each on a slow day) are ranked by COST_FULL.
+COST = {"enrol_cosim": 1340, "supply_rise_mos_ff": 1280, "supply_rise_mos_tt": 780, "supply_rise": 620,
+        "full_mos_ss": 550, "enrol_dc": 350, "full": 290, "supply_glitch": 250, "startup": 230, "dc": 205,
+        "osc": 100, "die": 76, "equiv": 65, "fault clean": 30, "enrol_same": 9, "fault": 1}
+COST_FULL = dict({k: v for k, v in COST.items() if not k.startswith("supply_rise")}, supply_rise=4000,
+                 supply_stretch=1500)
 
 
-def _rank(path):
-    b = os.path.basename(path)
-    if b == "results.json":
-        return _ORDER["clean"] if os.path.basename(os.path.dirname(path)) == "clean" else 5
-    return _ORDER.get("die" if b.startswith("die") else b.split("_")[0], 5)
+def _cost(path, full=False):
+    """The expected CPU-s of a bench, for the order the pool starts them in (COST)."""
+    label = _label(path)
+    table = COST_FULL if full else COST
+    keys = [k for k in table if label.startswith(k)]
+    return table[max(keys, key=len)] if keys else 0
+
+
+def _rank(path, full=False):
+    return -_cost(path, full)
 
 
 def _cpu():
@@ -266,7 +278,7 @@ def run(full=False, jobs=None, log=print):
     os.makedirs(od, exist_ok=True)
     jobs = jobs or os.cpu_count() or 2
     log(f"campaign: results in {od}")
-    todo = sorted([(p, fn, a) for p, fn, a in tasks(full) if not fresh(p)], key=lambda x: _rank(x[0]))
+    todo = sorted([(p, fn, a) for p, fn, a in tasks(full) if not fresh(p)], key=lambda x: _rank(x[0], full))
     failed = []
     t0 = time.time()
     if todo:

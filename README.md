@@ -28,18 +28,46 @@ exist beside the repository). `make help` lists every documented target. Everyth
 
 ### What they cost, and running less
 
-`make` runs the full form: 99 benches (the DC trip bench at the five MOS corners
+Every CPU figure of the project is also given in **units**: the CPU time of one
+fixed deck, `py/purse/speedref.cir` (a frozen copy of the oscillator bench at
+mos_tt, 4 ms, one ngspice thread), run alone. This machine's speed per core
+moves by up to about 3.3 times between days for the same deck and time points,
+so CPU seconds of two days compare only through units. `make test` runs the
+deck first, alone, and ends with the run's CPU account (`python -m
+purse.speedref report`): every bench, build step and test in CPU-s and units,
+the largest first, and the whole suite's total. The one budget of `make test`
+(CI): **at most 100 units in all and 20 units for any single step** (a bench, the
+controller's flow, a DRC, an extraction, one test), and within 60 minutes of
+wall on this 8-core machine whatever its day, and on two cores. It is a
+benchmark, recorded with each run in `docs/benches.md`, not a timed test: the
+account says OVER where a figure is over, and fails only when a record it needs
+is missing. The budget is **not met today**: the clean-clone run of aeea38b
+(20 Dec, 8 cores) took 128 units (14,538 CPU-s against a reference of 113.3 CPU-s; 147
+with the 98.1–98.6 CPU-s the reference took in other runs alone that day) in 39 minutes of
+wall; its largest step, the controller's ORFS run, 12.8 units. `docs/benches.md` ("CI's
+cost in units") has the table, what was cut and what is left.
+
+`make` runs the full form: 104 benches (the DC trip bench at the five MOS corners
 at −40, 27 and 125 °C; the full-block transients, co-simulated start-up,
-oscillator and supply-profile benches at each corner, the rise bench with a
-100 ms ramp and the whole 8000-period stretch; 60 Monte Carlo dies; dies 0 and 1
-enrolled at transistor level and by operating points, die 0 also at 3.15 and
-3.6 V), then the datasheet and the full form's reconcile. On the 8-core machine
-the run of 34e133e took 80:44 wall and 386 CPU-minutes (23,120 s user + 72 s
-system, GNU time). On 19 Dec the same machine ran each bench about three times slower (the oscillator benches 162–209 CPU-s against 50–65 in CI's run of 84c8d5c the day before, the DC trip benches 350–481 against 98–130 run alone): there the make of cc3e855 had finished 94 of its 99 benches after 2 h 45 min wall and 644 CPU-minutes of benches, the five rise benches still running; it was stopped unfinished after 3 h 40 min (`docs/benches.md`). The run's tail is the supply-profile rise benches
-(`supply_rise_<corner>`: the 100 ms ramp and the 8000-period stretch, one deck
-after the other). The benches' results are kept in `build/purse_sup3v3/benches`:
-`make` again runs only the benches whose inputs changed (`purse.campaign`,
-`DEPS`), then the datasheet and the reconcile.
+oscillator and supply-profile benches at each corner, the rise bench with its
+bisection and a 100 ms ramp, the direct 8000-period stretch as a bench of its
+own; 60 Monte Carlo dies; dies 0 and 1 enrolled at transistor level and by
+operating points, die 0 also at 3.15 and 3.6 V), then the datasheet and the full
+form's reconcile. On the 8-core machine the run of 34e133e took 80:44 wall and
+386 CPU-minutes (23,120 s user + 72 s system, GNU time) on a day of the fast
+state; on 19 Dec, a day of the slow state, the make of cc3e855 had finished 94
+of its 99 benches after 2 h 45 min wall and 644 CPU-minutes of benches and was
+stopped unfinished after 3 h 40 min (`docs/benches.md`). The arithmetic: about
+386 units of CPU on 8 cores is at least 48 minutes of wall in the fast state and
+at least 160 in the slow one (3.3 times the CPU), over 150, before any bench
+waits for another; the longest single bench, the rise bench of one corner, is
+2,000–2,600 CPU-s in the fast state (about 35–45 units, estimated from the
+2,769–3,328 of the rise and stretch decks together before the stretch became
+its own bench; not yet measured). So `make` **resumes after a stop**: the
+benches' results are kept in `build/purse_sup3v3/benches`, each written whole or
+not at all, and `make` again runs only the benches whose inputs changed or
+whose results are missing (`purse.campaign`, `DEPS`), then the datasheet and the
+reconcile. No full-form run of this tree has been recorded yet.
 
 Less than the whole, one bench at one corner (`PYTHONPATH=py PDK=ihp-sg13g2
 build/venv/bin/python -m ...`; each writes one JSON, into `--out`: the DC, full-block and
@@ -47,12 +75,13 @@ Monte Carlo benches default to `build/purse_sup3v3/benches`, the others to
 `build/purse_sup3v3/short`):
 
 ```sh
-make benches-short                                   # CI's form (below): 132-143 CPU-min in the CI runs of 18-19 Dec
+make benches-short                                   # CI's form (below): the campaign's account in build/purse_sup3v3/short/cpu.json
 python -m purse.bench_dc --corner mos_sf --full      # DC trip, V_CE, noise at -40/27/125 C (98-130 CPU-s alone, 19 Dec)
 python -m purse.bench_full --corner mos_sf           # full-block transients
 python -m purse.bench_startup --corner mos_sf        # co-simulated start-up, own oscillator
 python -m purse.bench_osc --corner mos_sf            # the oscillator alone
-python -m purse.bench_ramp --corner mos_sf --bench rise [--full]   # ramps, stretch (--full: 100 ms, 8000 periods)
+python -m purse.bench_ramp --corner mos_sf --bench rise [--full]   # ramps, composed stretch (--full: bisection, 100 ms)
+python -m purse.bench_ramp --corner mos_sf --bench stretch --full # the direct 8000-period stretch (make only)
 python -m purse.bench_ramp --corner mos_sf --bench glitch          # dips on the bench clock
 python -m purse.bench_mc --dies 20 --seed 1          # Monte Carlo trip over dies
 ```
@@ -155,13 +184,17 @@ PDK=ihp-sg13g2 build/venv/bin/python blocks/purse_sup3v3/bench/enrol/enrol.py dc
 ./purse puf RESPONSES.json --out DIR
 ```
 
-`make test` prints the unmet list, then runs three lines side by side on the
-machine's cores (`nproc`: the benches get all but two jobs, ORFS 2 threads at
-most, the top cell's DRC and the extraction 1 each): the controller's hardening (ORFS), the top cell's kit
-DRC (`make top-drc`) and the core's extraction (`make pex`, in `build/venv312`,
-Python 3.12), then the layout tests; `make benches-short`, then the tests that
-hold its results; the co-simulation tests. Each pytest process writes
-`build/pytest_*.log`, printed when it ends. Then the unmet list again. What it costs: the clean-clone `.ci/run` of 84c8d5c (19 Dec, 8 cores, nothing else running, started as a fresh machine starts it: `env -i`, an empty HOME, the PATH without pyenv's entries): green, 25.4 min wall, 168.9 CPU-minutes (10,034 s user + 101 s system), inside the 180 CI may use; two runs of the same tree before it took 181.9 and 182.1, over it. The same tree's CPU time has moved by up to three times between days on this 8-core machine, so one run inside the 180 CPU-minutes CI may use is not a margin; every run, with its cost by bench, is logged in `docs/benches.md`. The tests
+`make test` prints the unmet list, runs the speed reference alone, then runs
+three lines side by side on the machine's cores (`nproc`: the benches get all
+but two jobs and never fewer than two, ORFS 2 threads at most (1 on fewer than
+4 cores), the top cell's DRC and the extraction 1 each): the controller's
+hardening (ORFS), the top cell's kit DRC (`make top-drc`) and the core's
+extraction (`make pex`, in `build/venv312`, Python 3.12), then the layout tests;
+`make benches-short`, then the tests that hold its results; the co-simulation
+tests. Each pytest process writes `build/pytest_*.log`, printed when it ends.
+Then the CPU account in units and the unmet list again. Die 1's enrolment
+(co-simulation and DC method) runs in `make` only: CI co-simulates die 0. What
+a run costs is logged, run by run, in `docs/benches.md`. The tests
 hold every short-bench row at mos_tt/ss/ff and the 20-die Monte Carlo against
 the spec and the unmet list, run the circuit faults on the campaign's results
 (a bench that failed is reported, never run again), the layout, top-cell

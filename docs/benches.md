@@ -19,7 +19,7 @@ are not rerun.
 | Monte Carlo trip | `bench_mc.py` | `purse_sup3v3_core`, die = `purse_die` (kit global + local variation) | 20 dies, base seed 1, −40/27/125 °C; the enrolment's reach states at 27 °C | 60 dies | trip_* rows and enrol_vdd_range_lo/_hi (27 °C) at corner `mc_die` |
 | circuit faults | `faults.py` (`make faults`; `tests/test_faults.py`) | `purse_sup3v3_core` with one planted fault each | the clean core and each circuit fault at mos_tt, 27 °C (their DC runs share the pool) | — | the rows each fault must fail |
 | supply profiles (co-simulation) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | not in CI (248–772 CPU-s per simulated ms at the tight settings, table below; the rows are on the unmet list) | | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time, iq_run_3v3 |
-| enrolment at transistor level | `blocks/purse_sup3v3/bench/enrol/enrol.py` | `purse_sup3v3_ana` + controller RTL (d_cosim, DEC_CYCLES 16, bench clock of mos_tt), die = `purse_die`; DC method: `purse_sup3v3_core` | dies 0 and 1 of base seed 1 at 3.3 V, 27 °C, both methods; die 0 by the DC method at 3.15 and 3.6 V; the same-die check | also die 0 co-simulated at 3.15 and 3.6 V | enrol_code_diff, enrol_code_vdd |
+| enrolment at transistor level | `blocks/purse_sup3v3/bench/enrol/enrol.py` | `purse_sup3v3_ana` + controller RTL (d_cosim, DEC_CYCLES 16, bench clock of mos_tt), die = `purse_die`; DC method: `purse_sup3v3_core` | die 0 of base seed 1 at 3.3 V, 27 °C, both methods; die 0 by the DC method at 3.15 and 3.6 V; the same-die check | also die 1 at 3.3 V, both methods, and die 0 co-simulated at 3.15 and 3.6 V | enrol_code_diff, enrol_code_vdd |
 | co-simulation equivalence | `cosim_equiv.py` | as `./purse ramp` | the start-up at mos_tt against its tight fixture | `make cosim-equiv`: every `tests/cases` profile | — |
 
 A bench that fails in the campaign makes it exit 1 and is named in the merged
@@ -458,8 +458,12 @@ the 10 µs and 10 ms ramps only, and composes `reset_stretch` (the 300-period
 stretch measured, + 7700 periods of the oscillator bench's period) and
 `enrol_time` (the controller's 1937 periods (1801 with two groups of eight) at DEC_CYCLES 16 × that period,
 after the DEC_CYCLES 1 run counted its own enrolment within the controller's
-count); `make` runs the bisection of the fast ramp, the 100 ms ramp, the direct
-8000-period stretch and the enrolment at DEC_CYCLES 16.
+count); `make` runs the bisection of the fast ramp, the 100 ms ramp and the enrolment at
+DEC_CYCLES 16 in the rise bench, and the direct 8000-period stretch in a bench of its own
+(`supply_stretch_<corner>.json`, beside the rise bench in the pool instead of after its
+ramps: the two were one process of 2,769–3,328 CPU-s a corner in the fast state; the rise
+bench's `reset_stretch` record composed from its 2,000-period run stays beside the direct
+one, and a direct run that fails or aborts fails the row with a NaN record).
 
 With a calibration loop that reaches the balance (issue 29), `good` follows the
 comparator while the controller measures, as the controller's header says, and
@@ -798,6 +802,84 @@ deck on a 60 × 12 µm metal-only cell, 12 s): a Metal1 line 0.155 µm wide (M1.
 Metal1 lines 0.175 µm apart (M1.b 0.18), a Via1 with 0.005 µm of Metal1 on one side (V1.c 0.01)
 are each reported at their place (the last also as V1.c1, whose endcap check holds 0.01 µm on
 every side), and their twins exactly at the rules are not.
+
+## CI's cost in units of the speed reference (issue 55)
+
+**The unit.** `py/purse/speedref.cir` is a fixed deck, never edited: a frozen copy of the
+oscillator bench at mos_tt, 27 °C, 3.3 V (its bias and oscillator written out in the deck),
+run for 4 ms (53,448 time points, one ngspice thread). `make test` runs it first, alone
+(`python -m purse.speedref measure`, `build/cpu/reference.json`); its CPU time is one unit of
+that run. Every build step (`purse.speedref step`: ORFS, the top layout, DRC, LVS,
+extraction), every bench (the campaign's `cpu.json`) and every test (`tests/conftest.py`,
+`build/cpu/pytest_<group>.json`) is recorded with the CPU of the processes it waited for, and
+`make test` ends with the account (`python -m purse.speedref report`). Run alone on the idle
+8-core machine, 20 Dec, the deck took 98.6, 110.8 and 98.1 CPU-s (and 113.3 at the start of
+the run below): **a unit moves by about ±7 % between runs minutes apart**, so a figure in
+units carries that. On 20 Dec the same benches took about 1.6–1.9 times their CPU of 18 Dec
+(the co-simulated enrolment of die 0 1,266–1,341 against 692 CPU-s, the same time points),
+so a unit that day was some 55–60 CPU-s of the fast state: about the fast state's CPU-minute.
+
+**Before and after** (clean-clone `.ci/run` on the 8-core machine, `env -i`, empty HOME,
+PATH without pyenv, nothing else running; GNU time for the totals; CPU-s / units):
+
+| step | 879b7e5 (before) | aeea38b |
+|---|---|---|
+| **whole run** (GNU time, user + system) | **16,132 / 163.6** | **14,538 / 128.3** |
+| the suite after the reference (`step_suite`) | — (not recorded) | 14,376 / 126.9 |
+| wall | 41:57 | 39:04 |
+| campaign (56 benches; before 58) | 12,916 / 131.0 | 11,024 / 97.3 |
+| ORFS, the controller | 1,285 (stage logs) / 13.0 | 1,453 / 12.8 |
+| extraction of the core (kpex) | not recorded | 614 / 5.4 |
+| top cell's DRC | not recorded | 366 / 3.2 |
+| tests: layout / co-simulation / rest | not recorded | 547 / 212 / 131 (7.9 units) |
+| largest step | 1,994 / **20.2** (`enrol_cosim` die 1, over 20) | 1,453 / 12.8 (ORFS) |
+| reference (alone) | 98.6, measured after the run | 113.3, at the start |
+
+The campaign's benches by kind (CPU-s / units; the before column with 98.6 CPU-s a unit):
+
+| benches | 879b7e5 | aeea38b |
+|---|---|---|
+| co-simulated enrolment (dies 0 and 1 → die 0) | 3,260 / 33.1 | 1,341 / 11.8 |
+| supply-profile rise, 3 corners | 2,702 / 27.4 | 2,685 / 23.7 |
+| Monte Carlo, 20 dies | 1,624 / 16.5 | 1,528 / 13.5 |
+| enrolment by the DC method (4 runs → 3) | 1,197 / 12.1 | 1,050 / 9.3 |
+| full-block transients, 3 corners | 1,023 / 10.4 | 1,092 / 9.6 |
+| DC trip, 15 corner-temperatures | 877 / 8.9 | 1,028 / 9.1 |
+| glitch, 3 corners | 804 / 8.2 | 737 / 6.5 |
+| co-simulated start-up, 3 corners | 613 / 6.2 | 690 / 6.1 |
+| bench-clock equivalence, 8 profiles | 501 / 5.1 | 521 / 4.6 |
+| oscillator, 3 corners | 270 / 2.7 | 303 / 2.7 |
+| circuit faults, same-die check | 45 / 0.5 | 47 / 0.4 |
+
+**What changed, measured.**
+- Die 1's enrolment (co-simulation 1,994 CPU-s and DC method 276 in the run of 879b7e5) runs
+  in `make` only. It was the suite's longest step (20.2 units, over the 20 a step may take)
+  and its critical path (started first, ended the campaign). Every figure of aeea38b's
+  short results is equal to 879b7e5's but those of die 1, which are gone: `enrol_code_diff`
+  keeps die 0's record (1 LSB; die 1's was 1 LSB too), `vce_max` at `mc_die` loses die 1's
+  0.6829 V (co-simulation) and 0.6593 V (DC method); the row's worst is elsewhere. The
+  rows, corners and limits are unchanged.
+- The campaign's jobs: `nproc − 2`, never fewer than two (on two cores it ran on one).
+- The full form's 8000-period stretch is a bench of its own (`supply_stretch_<corner>`), so
+  it runs beside the rise bench in the pool instead of after its ramps (not yet run).
+
+**Tried and dropped.** The DC method at 3.15 and 3.6 V seeded with the 3.3 V run's pedestals
+and fine codes (a state's trip does not depend on the supply it is compared with; the walk
+gives the same result from any first guess): the same codes, f and pedestals on die 0, but
+72 and 81 operating points against 79 and 79 (308 and 362 CPU-s, run beside the CI of
+aeea38b, against 300–340): no saving, because the searches' first guess from two trips was
+already within a code or two.
+
+**What remains over the budget.** The suite is about 127–147 units on this day (by which of
+the four reference runs is taken), against 100; no step is over 20 (ORFS 12.8). The largest
+parts: the supply-profile rise benches 23.7 (each holds two enrolments at DEC_CYCLES 1, whose
+comparator flips cost some 450 time points each), the closed-loop operating points of the DC
+trip bench, the 20 dies and the DC method together about 32 units (each operating point from
+scratch, 3.7–4.6 CPU-s; a DC sweep's continuation step on this core took 0.05–0.11 CPU-s at
+27 and 125 °C in an independent study: a continuation from the previous state is the largest
+lever left), ORFS 12.8 (detailed routing 12 CPU-min
+of it, with 947 violations after its first iteration on Metal2/Metal3), the co-simulated
+enrolment of die 0 11.8, the extraction 5.4.
 
 ## Noise at the comparison point (for the repeat reads)
 
