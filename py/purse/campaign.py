@@ -4,12 +4,13 @@ Short form (CI, `make test`): the DC trip and noise bench at all five MOS corner
 and -40, 27 and 125 C (DC_CORNERS, as in the full form); the full-block transient
 bench, the co-simulated start-up with the controller (purse.bench_startup), the
 oscillator bench (purse.bench_osc) and the supply-profile benches on its bench
-clock (purse.bench_ramp: rise, slow, enrol, glitch) at mos_tt, mos_ss, mos_ff (each
-at its spec temperature and 27 C); a 20-die fixed-seed Monte Carlo of the trip, and
-the circuit faults' DC runs (purse.faults; tests/test_faults.py reuses them). Full
-form (`make`): every bench at all five MOS corners (the transients at each corner's
-temperature), 60 dies, and die 0 also enrolled through the controller at 3.15 and
-3.6 V.
+clock (purse.bench_ramp: rise, glitch) at mos_tt, mos_ss, mos_ff (each at its spec
+temperature and 27 C); a 20-die fixed-seed Monte Carlo of the trip; die 0's enrolment
+at transistor level and by the DC method (ENROL_SHORT), and the circuit faults' DC
+runs (purse.faults; tests/test_faults.py reuses them). Full form (`make`): every bench
+at all five MOS corners (the transients at each corner's temperature), the direct
+8000-period stretch as a bench of its own, 60 dies, die 1 enrolled both ways too, and
+die 0 also enrolled through the controller at 3.15 and 3.6 V (ENROL_FULL).
 
 A bench whose result file is newer than every input it depends on (netlists,
 Python modules) and whose corners are the spec's present corners is not run

@@ -851,6 +851,76 @@ The campaign's benches by kind (CPU-s / units; the before column with 98.6 CPU-s
 | oscillator, 3 corners | 270 / 2.7 | 303 / 2.7 |
 | circuit faults, same-die check | 45 / 0.5 | 47 / 0.4 |
 
+**Every step of the run of aeea38b** (8 cores, reference 113.3 CPU-s; the tests summed by pytest process, each test in `build/cpu/pytest_<group>.json`):
+
+| step | kind | CPU-s | units |
+|---|---|---|---|
+| ctrl_flow | build | 1,453 | 12.83 |
+| enrol_cosim_s1_d000_3v3V | bench | 1,341 | 11.84 |
+| supply_rise_mos_ff | bench | 1,280 | 11.30 |
+| supply_rise_mos_tt | bench | 782 | 6.91 |
+| supply_rise_mos_ss | bench | 623 | 5.50 |
+| pex_core | build | 614 | 5.42 |
+| full_mos_ss | bench | 549 | 4.85 |
+| pytest layout: 140 tests (largest: test_drc_planted_table_crash_fails 117 CPU-s) | tests | 547 | 4.83 |
+| drc_purse_sup3v3 | build | 366 | 3.23 |
+| enrol_dc_s1_d000_3v3V | bench | 360 | 3.17 |
+| enrol_dc_s1_d000_3v6V | bench | 350 | 3.09 |
+| enrol_dc_s1_d000_3v15V | bench | 340 | 3.00 |
+| full_mos_ff | bench | 296 | 2.61 |
+| supply_glitch_mos_ss | bench | 290 | 2.56 |
+| startup_mos_ff | bench | 255 | 2.25 |
+| full_mos_tt | bench | 246 | 2.18 |
+| startup_mos_tt | bench | 242 | 2.13 |
+| dc_mos_tt | bench | 239 | 2.11 |
+| supply_glitch_mos_tt | bench | 234 | 2.07 |
+| dc_mos_sf | bench | 226 | 1.99 |
+| supply_glitch_mos_ff | bench | 213 | 1.88 |
+| pytest cosim: 34 tests (largest: test_fast_ramp_events 134 CPU-s) | tests | 212 | 1.87 |
+| dc_mos_ff | bench | 195 | 1.72 |
+| startup_mos_ss | bench | 194 | 1.71 |
+| dc_mos_fs | bench | 190 | 1.68 |
+| dc_mos_ss | bench | 179 | 1.58 |
+| pytest rest: 564 tests (largest: test_table_regenerates_identically_on_every_interpreter 34 CPU-s) | tests | 131 | 1.16 |
+| osc_mos_ff | bench | 113 | 0.99 |
+| equiv_dips_depths_mos_tt | bench | 110 | 0.97 |
+| die000 | bench | 104 | 0.92 |
+| osc_mos_tt | bench | 102 | 0.90 |
+| die002 | bench | 97 | 0.85 |
+| die005 | bench | 94 | 0.83 |
+| die001 | bench | 94 | 0.83 |
+| die014 | bench | 94 | 0.83 |
+| equiv_ramp_noise_mos_tt | bench | 93 | 0.82 |
+| die018 | bench | 89 | 0.79 |
+| osc_mos_ss | bench | 88 | 0.78 |
+| die019 | bench | 88 | 0.78 |
+| die009 | bench | 83 | 0.73 |
+| die013 | bench | 83 | 0.73 |
+| die016 | bench | 82 | 0.72 |
+| die015 | bench | 80 | 0.71 |
+| die003 | bench | 78 | 0.68 |
+| die008 | bench | 73 | 0.64 |
+| equiv_ramp_nonmono_mos_tt | bench | 73 | 0.64 |
+| equiv_dips_2v85_mos_tt | bench | 71 | 0.63 |
+| die004 | bench | 68 | 0.60 |
+| die017 | bench | 60 | 0.53 |
+| die007 | bench | 58 | 0.51 |
+| die006 | bench | 58 | 0.51 |
+| die011 | bench | 56 | 0.50 |
+| equiv_ramp_fast_10us_800us_mos_tt | bench | 50 | 0.44 |
+| die010 | bench | 46 | 0.40 |
+| equiv_ramp_plateau_2v95_mos_tt | bench | 44 | 0.39 |
+| die012 | bench | 42 | 0.37 |
+| equiv_ramp_fast_10us_mos_tt | bench | 42 | 0.37 |
+| equiv_ramp_slow_1ms_mos_tt | bench | 38 | 0.34 |
+| fault clean | bench | 32 | 0.29 |
+| enrol_same_s1_d000 | bench | 9 | 0.08 |
+| layout_purse_sup3v3_core | build | 5 | 0.04 |
+| fault bg_ratio | bench | 4 | 0.04 |
+| top_layout | build | 3 | 0.03 |
+| fault dac_short_cell | bench | 2 | 0.02 |
+| **the suite** | | **14,376** | **126.9** |
+
 **What changed, measured.**
 - Die 1's enrolment (co-simulation 1,994 CPU-s and DC method 276 in the run of 879b7e5) runs
   in `make` only. It was the suite's longest step (20.2 units, over the 20 a step may take)
@@ -862,6 +932,20 @@ The campaign's benches by kind (CPU-s / units; the before column with 98.6 CPU-s
 - The campaign's jobs: `nproc − 2`, never fewer than two (on two cores it ran on one).
 - The full form's 8000-period stretch is a bench of its own (`supply_stretch_<corner>`), so
   it runs beside the rise bench in the pool instead of after its ramps (not yet run).
+
+**The longest first.** In the run of aeea38b the rise bench of mos_ff (1,280 CPU-s), ranked
+with the DC benches, started 14th and ended the campaign at 2,093 s, 490 s after the longest
+bench. The pool now starts its benches by their CPU in that run, longest first
+(`purse.campaign.COST`; the full form's rise and stretch benches by `COST_FULL`). The
+clean-clone `.ci/run` of 0ba308b ran pinned to 6 of the 8 cores (`taskset -c 2-7`: 4 bench
+jobs) beside the two-core run below: green, 43:18 wall, 12,272 CPU-s (12,138.9 user + 133.0
+system); the suite 12,127 CPU-s = **116.9 units** of a 103.8 CPU-s reference (measured with the
+two-core run's processes beside it, so not alone); largest step ORFS 1,325 CPU-s = 12.8
+units; campaign 9,165 CPU-s, its last bench done at 2,346 s; 743 tests passed (cosim 34,
+layout 140, rest 569). Every bench took 0.69–0.95 of its CPU in the run of aeea38b (the
+enrolment co-simulation 1,036 against 1,341): fewer jobs beside each other, and the machine's
+speed that hour (the reference moved from 113.3 to 103.8). The datasheet is written from this
+run's campaign.
 
 **Tried and dropped.** The DC method at 3.15 and 3.6 V seeded with the 3.3 V run's pedestals
 and fine codes (a state's trip does not depend on the supply it is compared with; the walk
