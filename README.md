@@ -44,8 +44,9 @@ account says OVER where a figure is over, and fails only when a record it needs
 is missing. The budget is **not met today**: the clean-clone run of aeea38b
 (20 Dec, 8 cores) took 128 units (14,538 CPU-s against a reference of 113.3 CPU-s; 147
 with the 98.1–98.6 CPU-s the reference took in other runs alone that day) in 39 minutes of
-wall; its largest step, the controller's ORFS run, 12.8 units. `docs/benches.md` ("CI's
-cost in units") has the table, what was cut and what is left.
+wall; its largest step, the controller's ORFS run, 12.8 units. On two cores (`taskset -c 0,1`)
+the same tree took 132 units and 2:02 of wall, about 64–68 minutes in the fast state.
+`docs/benches.md` ("CI's cost in units") has the table, what was cut and what is left.
 
 `make` runs the full form: 104 benches (the DC trip bench at the five MOS corners
 at −40, 27 and 125 °C; the full-block transients, co-simulated start-up,
@@ -58,9 +59,9 @@ form's reconcile. On the 8-core machine the run of 34e133e took 80:44 wall and
 state; on 19 Dec, a day of the slow state, the make of cc3e855 had finished 94
 of its 99 benches after 2 h 45 min wall and 644 CPU-minutes of benches and was
 stopped unfinished after 3 h 40 min (`docs/benches.md`). The arithmetic: about
-386 units of CPU on 8 cores is at least 48 minutes of wall in the fast state and
-at least 160 in the slow one (3.3 times the CPU), over 150, before any bench
-waits for another; the longest single bench, the rise bench of one corner, is
+386 CPU-minutes of the fast state (about as many units) on 8 cores is at least 48
+minutes of wall in the fast state and at least 160 in the slow one (3.3 times the
+CPU), over 150, before any bench waits for another; the longest single bench, the rise bench of one corner, is
 2,000–2,600 CPU-s in the fast state (about 35–45 units, estimated from the
 2,769–3,328 of the rise and stretch decks together before the stretch became
 its own bench; not yet measured). So `make` **resumes after a stop**: the

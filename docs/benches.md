@@ -947,6 +947,17 @@ enrolment co-simulation 1,036 against 1,341): fewer jobs beside each other, and 
 speed that hour (the reference moved from 113.3 to 103.8). The datasheet is written from this
 run's campaign.
 
+**Two cores.** The clean-clone `.ci/run` of aeea38b under `taskset -c 0,1` (`nproc` 2: the
+campaign on 2 jobs, ORFS on 1 thread, everything else beside them), started at 12:33 with the
+run of 0ba308b on the other six cores for its first hour: green, **2:02:17 wall**, 14,212
+CPU-s (14,075.7 user + 136.8 system); the suite 14,057 CPU-s = **131.9 units** of a 106.6 CPU-s
+reference (alone); largest step ORFS 1,325 CPU-s = 12.4 units (2,392 s of wall on one
+thread); the layout tests ended at 1:13, the campaign at 2:01 (its 56 benches 10,805 CPU-s).
+On two cores the wall is the CPU over two: 7,180 s of suite for 14,057 CPU-s. That day ran at
+about 1.8–1.9 times the fast state's CPU (the die-0 enrolment co-simulation 1,036–1,341
+CPU-s in the three runs against 692), so in the fast state this run would take about 64–68
+minutes: **over the 60**, and within them only when the suite is under about 120 units.
+
 **Tried and dropped.** The DC method at 3.15 and 3.6 V seeded with the 3.3 V run's pedestals
 and fine codes (a state's trip does not depend on the supply it is compared with; the walk
 gives the same result from any first guess): the same codes, f and pedestals on die 0, but
@@ -954,8 +965,11 @@ gives the same result from any first guess): the same codes, f and pedestals on 
 aeea38b, against 300–340): no saving, because the searches' first guess from two trips was
 already within a code or two.
 
-**What remains over the budget.** The suite is about 127–147 units on this day (by which of
-the four reference runs is taken), against 100; no step is over 20 (ORFS 12.8). The largest
+**What remains over the budget.** The suite took 126.9, 116.9 and 131.9 units in the three
+runs of 20 Dec (8, 6 and 2 cores; 147 for the 8-core run with the 98.1–98.6 CPU-s the
+reference took alone in other runs that day), against 100; no step is over 20 (ORFS
+12.4–12.8). At about 1.85 times the fast state that day, the 8-core run's 39 minutes would be
+about 70 in the slow state (3.3 times): over the 60 too. The largest
 parts: the supply-profile rise benches 23.7 (each holds two enrolments at DEC_CYCLES 1, whose
 comparator flips cost some 450 time points each), the closed-loop operating points of the DC
 trip bench, the 20 dies and the DC method together about 32 units (each operating point from
