@@ -44,8 +44,9 @@ account says OVER where a figure is over, and fails only when a record it needs
 is missing. The budget is **not met today**: the clean-clone run of aeea38b
 (20 Dec, 8 cores) took 128 units (14,538 CPU-s against a reference of 113.3 CPU-s; 147
 with the 98.1–98.6 CPU-s the reference took in other runs alone that day) in 39 minutes of
-wall; its largest step, the controller's ORFS run, 12.8 units. On two cores (`taskset -c 0,1`)
-the same tree took 132 units and 2:02 of wall, about 64–68 minutes in the fast state.
+wall; its largest step, the controller's ORFS run, 12.8 units. The final tree's run (7aea4c1, 8
+cores) took 137 units (a reference of 99.1 CPU-s) in 34 minutes. On two cores (`taskset -c
+0,1`) aeea38b took 132 units and 2:02 of wall, about 64–68 minutes in the fast state.
 `docs/benches.md` ("CI's cost in units") has the table, what was cut and what is left.
 
 `make` runs the full form: 104 benches (the DC trip bench at the five MOS corners

@@ -947,6 +947,13 @@ enrolment co-simulation 1,036 against 1,341): fewer jobs beside each other, and 
 speed that hour (the reference moved from 113.3 to 103.8). The datasheet is written from this
 run's campaign.
 
+**The final tree, 8 cores.** The clean-clone `.ci/run` of 7aea4c1 (0ba308b's code and docs; 8
+cores, nothing else running): green, **34:26 wall**, 13,741 CPU-s (13,601.3 user + 140.0
+system); the suite 13,597 CPU-s = **137.2 units** of a 99.1 CPU-s reference (alone); largest
+step ORFS 1,422 CPU-s = 14.4 units; campaign 10,316 CPU-s, its last bench done at 1,831 s
+(2,093 s in the run of aeea38b: the longest-first order); 743 tests passed (cosim 34, layout
+140, rest 569).
+
 **Two cores.** The clean-clone `.ci/run` of aeea38b under `taskset -c 0,1` (`nproc` 2: the
 campaign on 2 jobs, ORFS on 1 thread, everything else beside them), started at 12:33 with the
 run of 0ba308b on the other six cores for its first hour: green, **2:02:17 wall**, 14,212
@@ -965,8 +972,8 @@ gives the same result from any first guess): the same codes, f and pedestals on 
 aeea38b, against 300–340): no saving, because the searches' first guess from two trips was
 already within a code or two.
 
-**What remains over the budget.** The suite took 126.9, 116.9 and 131.9 units in the three
-runs of 20 Dec (8, 6 and 2 cores; 147 for the 8-core run with the 98.1–98.6 CPU-s the
+**What remains over the budget.** The suite took 126.9, 116.9, 131.9 and 137.2 units in the
+four runs of 20 Dec (8, 6, 2 and 8 cores; 147 for the 8-core run with the 98.1–98.6 CPU-s the
 reference took alone in other runs that day), against 100; no step is over 20 (ORFS
 12.4–12.8). At about 1.85 times the fast state that day, the 8-core run's 39 minutes would be
 about 70 in the slow state (3.3 times): over the 60 too. The largest
