@@ -23,17 +23,12 @@ def pytest_sessionfinish(session, exitstatus):
 _CPU = {}
 
 
-def _cpu_now():
-    import resource
-    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
-
-
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_protocol(item, nextitem):
-    c0 = _cpu_now()
+    from purse.speedref import cpu_now
+    c0 = cpu_now()
     yield
-    _CPU[item.nodeid] = round(_cpu_now() - c0, 2)
+    _CPU[item.nodeid] = round(cpu_now() - c0, 2)
 
 
 def pytest_unconfigure(config):

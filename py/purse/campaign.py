@@ -26,13 +26,12 @@ import glob
 import importlib.util
 import json
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
 from . import bench_dc, bench_full, bench_mc, bench_osc, bench_ramp, bench_startup, characterise, check, cosim
-from . import cosim_equiv, ngspice, ramp
+from . import cosim_equiv, ngspice, ramp, speedref
 from . import spec as specmod
 
 ROOT = bench_dc.ROOT
@@ -251,17 +250,11 @@ def _rank(path, full=False):
     return -_cost(path, full)
 
 
-def _cpu():
-    """CPU seconds (user + sys) of this process and its waited-for children (ngspice)."""
-    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
-
-
 def _timed(fn, *a):
     """Run one bench in a pool worker; its CPU time (the worker and the ngspice runs it waited for)."""
-    c0 = _cpu()
+    c0 = speedref.cpu_now()
     fn(*a)
-    return _cpu() - c0
+    return speedref.cpu_now() - c0
 
 
 CPU_FILE = "cpu.json"

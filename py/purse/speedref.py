@@ -24,9 +24,12 @@ import json
 import math
 import os
 import platform
+import resource
 import subprocess
 import sys
 import time
+
+from .characterise import write_json
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "speedref.cir")
@@ -51,12 +54,11 @@ def _run_timed(cmd, cwd=None, env=None, stdout=None):
     return p.returncode, ru.ru_utime + ru.ru_stime, time.time() - t0
 
 
-def _write(path, data):
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    tmp = path + ".tmp"
-    with open(tmp, "w") as f:
-        json.dump(data, f, indent=1, sort_keys=True)
-    os.replace(tmp, path)
+def cpu_now():
+    """CPU seconds (user + system) of this process and of the processes it waited for: the clock of
+    a bench in the campaign's pool (purse.campaign) and of a test (tests/conftest.py)."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 def deck_text():
@@ -85,13 +87,13 @@ def measure(cpu_dir=CPU_DIR):
                           f"{os.path.join(work, 'reference.log')}")
     rec = {"cpu_s": round(cpu, 2), "wall_s": round(wall, 2), "npts": int(meas["npts"]), "period_s": per,
            "host": platform.node(), "nproc": os.cpu_count(), "date": time.strftime("%Y-%m-%d %H:%M:%S")}
-    _write(os.path.join(cpu_dir, REF), rec)
+    write_json(os.path.join(cpu_dir, REF), rec)
     return rec
 
 
 def step(name, cmd, cpu_dir=CPU_DIR):
     rc, cpu, wall = _run_timed(cmd)
-    _write(os.path.join(cpu_dir, f"step_{name}.json"), {"cpu_s": round(cpu, 1), "wall_s": round(wall, 1),
+    write_json(os.path.join(cpu_dir, f"step_{name}.json"), {"cpu_s": round(cpu, 1), "wall_s": round(wall, 1),
                                                          "exit": rc, "cmd": " ".join(cmd)})
     return rc
 

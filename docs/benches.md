@@ -813,9 +813,9 @@ that run. Every build step (`purse.speedref step`: ORFS, the top layout, DRC, LV
 extraction), every bench (the campaign's `cpu.json`) and every test (`tests/conftest.py`,
 `build/cpu/pytest_<group>.json`) is recorded with the CPU of the processes it waited for, and
 `make test` ends with the account (`python -m purse.speedref report`). Run alone on the idle
-8-core machine, 20 Dec, the deck took 98.6, 110.8 and 98.1 CPU-s (and 113.3 at the start of
-the run below): **a unit moves by about ±7 % between runs minutes apart**, so a figure in
-units carries that. On 20 Dec the same benches took about 1.6–1.9 times their CPU of 18 Dec
+8-core machine, 20 Dec, the deck took 98.6, 110.8, 98.1 and (at 15:20) 86.1 CPU-s, and 113.3
+and 99.1 at the start of the 8-core runs below: **a unit moved by up to ±14 % within the day**,
+so a figure in units carries that. On 20 Dec the same benches took about 1.6–1.9 times their CPU of 18 Dec
 (the co-simulated enrolment of die 0 1,266–1,341 against 692 CPU-s, the same time points),
 so a unit that day was some 55–60 CPU-s of the fast state: about the fast state's CPU-minute.
 
