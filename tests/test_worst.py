@@ -9,12 +9,14 @@ Run: build/venv/bin/python -m pytest tests/test_worst.py
 import itertools
 import json
 import math
+import re
 import os
 import shutil
 import subprocess
 
 import numpy as np
 import pytest
+import yaml
 
 from conftest import ROOT
 from purse import (bench_dc, bench_full, bench_osc, bench_ramp, characterise, check, ngspice, ramp,
@@ -368,7 +370,7 @@ def _scenario_wave(sc, n_hbt, pbias=True):
 
 
 def _full_measure(monkeypatch, tmp_path, aborted=(), garble=None):
-    def run_tran(name, sc, corner, work, hb):
+    def run_tran(name, sc, corner, work, hb, corner_name=None):
         if name in aborted:
             return {"_error": [f"{name}: opts, tmax 1e-06: timestep too small; time = 3.2e-05"], "_runtime": 1.0}
         d = _scenario_wave(sc, len(hb))
@@ -403,6 +405,34 @@ def test_full_missing_vce_column_fails_vce_max(monkeypatch, tmp_path):
     rec = next(m for m in meas if m["row"] == "vce_max" and m["bench"] == "full/tran.cir:ramp1m")
     assert is_nan(rec["value"]) and "vce1" in rec["conditions"]
     assert status(meas, "vce_max") == "FAIL"
+
+
+def test_full_ladder_first_rung_by_corner_rest_unchanged(monkeypatch, tmp_path):
+    """FIRST_DIVISOR starts the first set's ladder lower for a named (corner, scenario) and keeps
+    every try after it; any other corner or scenario runs the whole ladder; a ladder that aborts
+    throughout reports every try it made."""
+    tried = []
+
+    def run(deck, work, name):
+        tried.append(float(re.search(r"tran \S+ \S+ \S+ (\S+)", deck).group(1)))
+        open(os.path.join(work, name + ".log"), "w").write("doAnalyses: TRAN: Timestep too small; time = 1e-3\n")
+        raise bench_full.ng.SimError("aborted")
+
+    monkeypatch.setattr(bench_full.ng, "run", run)
+    sc = bench_full.scenarios()["qs"]
+    corner = yaml.safe_load(open(bench_full.SPEC))["corners"]["mos_ss"]
+    ladders = {}
+    for c in ("mos_ss", "mos_tt", None):
+        tried.clear()
+        r = bench_full.run_tran("qs", sc, corner, str(tmp_path), [], corner_name=c)
+        ladders[c] = list(tried)
+        assert len(r["_error"]) == len(tried), c
+    full = ladders["mos_tt"]
+    assert full[:3] == [sc["tmax"], sc["tmax"] / 2, sc["tmax"] / 4] and ladders[None] == full
+    assert ladders["mos_ss"] == full[2:]
+    tried.clear()
+    bench_full.run_tran("dip", bench_full.scenarios()["dip"], corner, str(tmp_path), [], corner_name="mos_ss")
+    assert tried[0] == bench_full.scenarios()["dip"]["tmax"]
 
 
 # ------------------------------------------------------------------ ramp.py

@@ -108,7 +108,15 @@ def read_dat(path):
     return {h: data[:, i] for i, h in enumerate(head)}
 
 
-def run_tran(name, sc, corner, work, hb):
+# Where the ladder's first set starts below the scenario's tmax, by (corner, scenario): the rungs
+# above it aborted with "timestep too small" in a bias HBT at the same time point in each of the
+# five clean-clone CI runs of 20 Dec (879b7e5 to 7aea4c1): at mos_ss the quasi-static ramp at 2 and
+# 1 us (both at 5.962 ms) and the 1 ms ramp at 1 us (0.670 ms), at mos_ff the dip at 0.2 us
+# (0.435 ms). The rung that completed in those runs runs first; the ladder below it is unchanged.
+FIRST_DIVISOR = {("mos_ss", "qs"): 4, ("mos_ss", "ramp1m"): 2, ("mos_ff", "dip"): 2}
+
+
+def run_tran(name, sc, corner, work, hb, corner_name=None):
     """Run one scenario, trying OPTION_SETS in turn; returns the waveforms or
     {"_error": text} when every set aborts."""
     lets, _ = hier.vce_lets(hb)
@@ -122,7 +130,8 @@ def run_tran(name, sc, corner, work, hb):
     # then the first set with the KLU solver at the same three tmax (at mos_ss -40 C the
     # quasi-static ramp aborted with every set after a netlist change and completes with
     # KLU at 0.5 us)
-    tries = ([(OPTION_SETS[0], sc["tmax"] / d) for d in (1, 2, 4)]
+    first = FIRST_DIVISOR.get((corner_name, name), 1)
+    tries = ([(OPTION_SETS[0], sc["tmax"] / d) for d in (1, 2, 4) if d >= first]
              + [(OPTION_SETS[0].replace(".option", ".option klu"), sc["tmax"] / d) for d in (1, 2, 4)]
              + [(o, sc["tmax"]) for o in OPTION_SETS[1:]])
     for opts, tmax in tries:
@@ -252,7 +261,7 @@ def measure(corner_name, out_dir, short=False, workers=4):
     scs = scenarios(short)
     t_start = time.time()
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = {n: ex.submit(run_tran, n, sc, corner, work, hb) for n, sc in scs.items()}
+        futs = {n: ex.submit(run_tran, n, sc, corner, work, hb, corner_name) for n, sc in scs.items()}
         res = {n: f.result() for n, f in futs.items()}
     T = corner["temp_C"]
     base = {"corner": corner_name}

@@ -17,7 +17,12 @@ export SDC_FILE             = $(abspath $(CTRL_FLOW_DIR))/constraint.sdc
 export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 0.6
 export CORE_MARGIN       = 8
-export PLACE_DENSITY     = 0.65
+# Cells spread at 0.50 (0.65 before, on the same 45 % core): in one session of 20 Dec, both runs side
+# by side at NUM_CORES=2, the flow took 932 CPU-s at 0.50 against 1,258 at 0.65 (detailed route
+# 5:42 against 13:14 CPU-minutes: 873 violations after its first pass against 947, none after the
+# fourth instead of a fifth pass and a stubborn-tiles pass); both met timing with 0 route DRC
+# violations and no antenna fault (docs/benches.md, issue 55)
+export PLACE_DENSITY     = 0.50
 export PDN_TCL           = $(abspath $(CTRL_FLOW_DIR))/pdn.tcl
 export IO_CONSTRAINTS    = $(abspath $(CTRL_FLOW_DIR))/io.tcl
 export MAX_ROUTING_LAYER = Metal5

@@ -74,11 +74,14 @@ READ_MARGIN = 20
 # that both methods see the same circuit (rshunt 1e12 moves a trip by about +3.6 mV at mos_tt:
 # purse.bench_dc, RSHUNT)
 RSHUNT_DC = "1e12"
-# tmax 1 us for every option set of the bench clock's ladder, not 5 us first (ramp.TMAX_BENCH_LADDER):
-# in all four enrolments run with it (dies 0 and 1 at 3.3 V, die 0 at 3.15 and 3.6 V; one-off runs and
-# the short campaign of 18 Dec) the 5 us try aborted inside the enrolment ("timestep too small" in
-# xbias.xq1 or xbias.xqr at 0.99, 2.3, 4.9 and 6.9 ms) and was run again at 1 us
-TMAX = (ramp.TMAX,)
+# tmax 2 us for the first option set, then 1 us for every set, not 5 us first (ramp.TMAX_BENCH_LADDER):
+# in all four enrolments run with 5 us first (dies 0 and 1 at 3.3 V, die 0 at 3.15 and 3.6 V; one-off
+# runs and the short campaign of 18 Dec) the 5 us try aborted inside the enrolment ("timestep too
+# small" in xbias.xq1 or xbias.xqr at 0.99, 2.3, 4.9 and 6.9 ms) and was run again at 1 us. At 2 us
+# die 0's enrolment at 3.3 V ran through with 91,446 time points against 118,740 at 1 us, and gave
+# the same frame, codes, pedestals, fine codes, id_valid time and V_CE maximum (one-off runs, 20 Dec;
+# docs/benches.md, issue 55)
+TMAX = (2e-6, ramp.TMAX)
 # saved vectors: the DAC state, the sdo pad, cal_n
 VECS = ([f"v(cell_en{i})" for i in range(15, -1, -1)] + [f"v(fine{b})" for b in range(5, -1, -1)]
         + ["v(sdo)", "v(cal_n)"])

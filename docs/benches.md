@@ -986,6 +986,66 @@ lever left), ORFS 12.8 (detailed routing 12 CPU-min
 of it, with 947 violations after its first iteration on Metal2/Metal3), the co-simulated
 enrolment of die 0 11.8, the extraction 5.4.
 
+### Later on 20 Dec: three cuts, and what did not cut
+
+Each figure below is from runs side by side in one session (the machine's speed moves within a
+day), one ngspice thread each, the same decks but for the change named.
+
+**Cut: the controller's cells spread at 0.50** (`PLACE_DENSITY`, 0.65 before; the core's 45 %
+utilisation, its size and its pins unchanged). Both flows at NUM_CORES=2, started together:
+1,258 CPU-s at 0.65 (1,236.5 user + 21.1 system, 897 s wall) and **932 at 0.50** (913.1 +
+18.9, 700 s). The difference is detailed routing: 873 violations after its first pass against
+947, none after the fourth pass, where 0.65 needed a fifth pass and a stubborn-tiles pass (5:42
+against 13:14 CPU-minutes of `detailed_route`, pin access 3:52 and 4:24 of it). Both met timing
+(worst slack 799.6 ns), with no route DRC violation and no antenna fault.
+
+**Cut: the full-block transients start where they completed.** The ladder of
+`purse.bench_full` tries its first option set at the scenario's tmax, then a half and a
+quarter of it. In each of the five clean-clone CI runs of 20 Dec the same rungs aborted at the
+same time point ("timestep too small" in a bias HBT): at mos_ss the quasi-static ramp at 2 and
+1 us (both at 5.962 ms of 10 ms) and the 1 ms ramp at 1 us (0.670 ms), at mos_ff the dip at
+0.2 us (0.435 ms of 0.6 ms). `FIRST_DIVISOR` starts those three at the rung that completed; the
+rest of the ladder is unchanged, and the run that gives the figures is the same deck as before.
+The full-block bench at mos_ss, short form, both versions side by side: **391.1 CPU-s against
+540.4**, every one of its 26 records the same (values and conditions); the only difference in
+its file is the list of aborted tries, now empty. (mos_ff's dip: not run separately; by its
+tmax-bound time points, about 2,200 of the aborted try against 6,000 of the one that
+completes.)
+
+**Cut: the enrolment co-simulation at tmax 2 us first** (`enrol.TMAX`, then 1 us for every
+option set as before). Die 0 at 3.3 V: **91,446 time points against 118,740**, the same
+93-bit frame, codes, pedestals, fine codes, id_valid time (49.7286 ms) and V_CE maximum
+(0.67919 V, xbias.xq2a). Both run side by side (the two full-block benches above beside them for their first minutes): **1,080.2 CPU-s against 1,256.9** of the simulation.
+
+**Tried and dropped** (no saving beyond the spread of the runs, or none at all):
+- *ngspice's gmin factor* for the closed-loop operating points (`option gminfactor`, 10 by
+  default). The 20 Monte Carlo dies, one batch (7 jobs, the two flows above beside them):
+  1,365.2 CPU-s at 10, 1,225.0 at 5, 1,231.6 at 3; failed-and-retried analyses 48, 23, 36; every
+  code equal and every trip within the 10 uV printed. But in a second batch (8 jobs) factor 5
+  made the DC method of die 0 at 3.3 V slower, 276.3 CPU-s against 256.9 (the same codes; 14
+  against 16 retried analyses), and the DC trip benches at mos_ff and mos_ss slower (121.6 and
+  111.8 against 101.8 and 99.8, together with the loop bases below). Which analyses fail changes
+  with any perturbation of the Newton path, and the CPU follows the failures.
+- *Loop bases of the enrolment's reach states by end* (1 pedestal cell: 3.65 V for an operating
+  point, o1 near 0.9 V; 12 cells: 5.0 V), the 20 dies in one batch of 8 jobs: 1,415.0 against
+  1,410.9 CPU-s, 46 against 47 retried analyses, the same figures. (With 4.25 / 5.6 V for the
+  corners' temperature sweeps: mos_ff's 125 °C trips of the 12-cell state moved by +0.44 mV,
+  4.60231 to 4.60275 V, o1 away from its lower edge, and the benches took the CPU above.)
+- *Node sets*: die 0's trim-search deck with a `.nodeset` of all 861 nodes from its mid-code
+  operating point: 16,179 Newton iterations against 15,878 without; every operating point
+  still started from scratch (ngspice's `op` begins each analysis in its junction-initialising
+  mode).
+- *Continuation between DAC states*: the 17 cell counts as one `dc` sweep of a bench index
+  source (the cell and fine sources as behavioural functions of it): every point fell back to
+  gmin stepping at a step of one state (15,874 iterations, the same trips); moving the sources
+  linearly between states in 10 steps each took 6,590 iterations for the 17 states, about 35 a
+  step; the trim search needs only 5 of the 17 states (about 5,000 iterations from scratch), the
+  fine search 6 of 64.
+- *KLU* on the same deck: no saving (the toolchain notes measured 3 %).
+- *Fewer jobs beside each other*: the reference deck alone took 78.1 CPU-s, four copies at once
+  88.9 each, eight at once 94.2 each: the crowding of a full machine adds about a fifth, and the
+  wall of 60 minutes in the slow state needs the cores.
+
 ## Noise at the comparison point (for the repeat reads)
 
 Which node: the comparator's first-stage output `xcore.xbg.n1` (the
