@@ -112,7 +112,8 @@ docs/$(BLOCK)_datasheet.md: $(BUILD)/$(BLOCK)/results.json $(SPEC) py/purse/data
 	$(PY) -m purse.datasheet --spec $(SPEC) --results $< --out $@
 
 # The unmet list is printed first and last. First the speed reference runs alone (one fixed
-# deck, purse/speedref.cir: its CPU time is the unit of the run's CPU account). Then three lines
+# deck, purse/speedref.cir; it runs alone again after the suite, and the mean of its two CPU times
+# is the unit of the run's CPU account). Then three lines
 # run side by side on the machine's cores: the controller's ORFS run, the top cell's kit DRC and
 # the core's extraction, then the layout tests; the short analog benches, then the tests that
 # hold them (a bench that failed is reported, never run again); the co-simulation tests, which
@@ -128,6 +129,7 @@ test: venv tools refs venv312 ## run the test suite (what CI runs; hardens the c
 	@set +e; \
 	$(STEP) suite -- $(MAKE) -k -j6 --no-print-directory test-line-layout test-line-benches test-line-cosim \
 	  NUM_CORES=$(ORFS_CORES) DRC_PROCS=1 BENCH_JOBS=$(TEST_JOBS); rc=$$?; \
+	$(PY) -m purse.speedref measure --at end; \
 	$(PY) -m purse.speedref report --campaign $(BUILD)/$(BLOCK)/short; rc3=$$?; \
 	$(PY) -m purse.unmet show; \
 	steps=$$(ls $(BUILD)/test-step-failed.* 2>/dev/null | sed 's/.*failed\.//' | tr '\n' ' '); \

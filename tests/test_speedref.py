@@ -13,9 +13,10 @@ def write(d, name, data):
         f.write(data if isinstance(data, str) else json.dumps(data))
 
 
-def records(tmp_path, steps=None, tests=None, benches=None, ref=50.0, suite=None):
+def records(tmp_path, steps=None, tests=None, benches=None, ref=50.0, suite=None, ref_end=None):
     cpu = tmp_path / "cpu"
     write(cpu, "reference.json", {"cpu_s": ref})
+    write(cpu, "reference_end.json", {"cpu_s": ref if ref_end is None else ref_end})
     for n, c in (steps or {}).items():
         write(cpu, f"step_{n}.json", {"cpu_s": c})
     if suite is not None:
@@ -60,7 +61,23 @@ def test_budget_just_past_each_limit_is_reported(tmp_path):
     assert not any("OVER" in l for l in lines)
 
 
-@pytest.mark.parametrize("damage", ["no reference", "garbled reference", "zero reference", "garbled step",
+@pytest.mark.parametrize("order", [(40.0, 60.0), (60.0, 40.0)])
+def test_unit_is_the_mean_of_both_readings_range_either_order(tmp_path, order):
+    """The unit is the mean of the readings before and after the suite; the range of the suite's
+    units takes its least with the larger reading and its greatest with the smaller, whichever
+    reading came first."""
+    cpu, camp = records(tmp_path, benches={"b.json": 100.0}, suite=4800.0, ref=order[0], ref_end=order[1])
+    acc = speedref.account(cpu, camp)
+    assert acc["reference"] == 50.0 and acc["readings"] == list(order)
+    assert speedref.suite_range(4800.0, acc["readings"]) == (80.0, 120.0)
+    text = "\n".join(speedref.report_lines(acc))
+    assert f"the mean of {order[0]:.1f} before the suite and {order[1]:.1f} after it" in text
+    assert "the whole suite 4800 CPU-s = 96.0 units (80.0 .. 120.0 with either reading alone)" in text
+    assert "OVER BUDGET" not in text
+
+
+@pytest.mark.parametrize("damage", ["no reference", "garbled reference", "zero reference", "no end reading",
+                                    "garbled end reading", "zero end reading", "garbled step",
                                     "negative test", "no campaign record", "text figure"])
 def test_a_missing_or_garbled_record_fails(tmp_path, damage):
     cpu, camp = records(tmp_path, steps={"x": 1.0}, tests={"t": 1.0}, benches={"b.json": 1.0})
@@ -70,6 +87,12 @@ def test_a_missing_or_garbled_record_fails(tmp_path, damage):
         write(cpu, "reference.json", "{not json")
     elif damage == "zero reference":
         write(cpu, "reference.json", {"cpu_s": 0})
+    elif damage == "no end reading":
+        os.remove(os.path.join(cpu, "reference_end.json"))
+    elif damage == "garbled end reading":
+        write(cpu, "reference_end.json", "{not json")
+    elif damage == "zero end reading":
+        write(cpu, "reference_end.json", {"cpu_s": 0})
     elif damage == "garbled step":
         write(cpu, "step_x.json", "[1, 2")
     elif damage == "negative test":
@@ -91,13 +114,14 @@ def test_step_records_the_command_and_its_children(tmp_path):
     assert rc == 3 and rec["exit"] == 3 and rec["cpu_s"] > 0
 
 
-def test_a_reference_deck_that_does_not_complete_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("at", ["start", "end"])
+def test_a_reference_deck_that_does_not_complete_fails(tmp_path, monkeypatch, at):
     bad = tmp_path / "bad.cir"
     bad.write_text("* a reference deck garbled: no circuit, no period\n.control\necho \"MEAS npts=5\"\n.endc\n.end\n")
     monkeypatch.setattr(speedref, "DECK", str(bad))
     with pytest.raises(speedref.ReportError, match="did not complete"):
-        speedref.measure(str(tmp_path / "cpu"))
-    assert not os.path.isfile(tmp_path / "cpu" / "reference.json")
+        speedref.measure(str(tmp_path / "cpu"), at)
+    assert not os.listdir(tmp_path / "cpu") or not any(f.endswith(".json") for f in os.listdir(tmp_path / "cpu"))
 
 
 def test_the_reference_deck_is_the_committed_fixed_deck():

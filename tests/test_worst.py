@@ -9,8 +9,8 @@ Run: build/venv/bin/python -m pytest tests/test_worst.py
 import itertools
 import json
 import math
-import re
 import os
+import re
 import shutil
 import subprocess
 

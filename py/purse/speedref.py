@@ -4,19 +4,21 @@ The machine's speed per core moves by up to about 3.3 times from one day to the 
 deck, the same time points), so CPU seconds of two runs compare only through a yardstick run the
 same day: the fixed deck speedref.cir (one ngspice thread), whose CPU time is one unit.
 
-    python -m purse.speedref measure              # run the deck alone; build/cpu/reference.json
+    python -m purse.speedref measure [--at end]   # run the deck alone; build/cpu/reference[_end].json
     python -m purse.speedref step NAME -- CMD...  # run CMD, record its CPU as step NAME
     python -m purse.speedref report [--campaign DIR]   # every step in CPU-s and units, the total
 
-`measure` is run by `make test` before anything else, with nothing beside it. `step` records
+`measure` is run by `make test` before anything else and again after the suite (`--at end`), each
+time with nothing beside it; the unit is the mean of the two readings (one reading alone moved by up
+to a third within a day: 78.1 and 115.2 CPU-s on 20 Dec, an hour apart). `step` records
 the CPU time (user + system) of CMD and of every process it waited for (GNU time's figure) in
 build/cpu/step_NAME.json and exits with CMD's status. The tests record theirs, one test a line,
 through tests/conftest.py (build/cpu/pytest_<group>.json); the campaign its benches in its
 cpu.json. `report` prints each step's CPU-s and units, largest first, the critical figures (the
 total of the suite step and the largest single step) against the budget (BUDGET_TOTAL and
-BUDGET_STEP units); it is a benchmark, not a gate: over the budget it says so and exits 0. It
-exits 1 when the reference or a record it needs is missing or unreadable (a report that cannot
-be made is not a pass).
+BUDGET_STEP units), and the suite's total with either reading alone; it is a benchmark, not a
+gate: over the budget it says so and exits 0. It exits 1 when a reading of the reference or a
+record it needs is missing or unreadable (a report that cannot be made is not a pass).
 """
 import argparse
 import glob
@@ -34,7 +36,9 @@ from .characterise import write_json
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "speedref.cir")
 CPU_DIR = os.path.join(ROOT, "build", "cpu")
-REF = "reference.json"
+REF = "reference.json"                 # the reading before the suite
+REF_END = "reference_end.json"         # the reading after it
+READINGS = {"start": REF, "end": REF_END}
 BUDGET_TOTAL = 100          # units: the whole of `make test`
 BUDGET_STEP = 20            # units: one bench, one build step, one test
 # the reading a complete run of the deck prints (its clock period, about 25.6 us at mos_tt)
@@ -68,11 +72,11 @@ def deck_text():
             .replace("{MODELS_DIR}", os.path.join(kit, "models")))
 
 
-def measure(cpu_dir=CPU_DIR):
-    """Run the reference deck once; its CPU seconds (written to cpu_dir/reference.json)."""
+def measure(cpu_dir=CPU_DIR, at="start"):
+    """Run the reference deck once; its CPU seconds (written to cpu_dir/READINGS[at])."""
     from . import ngspice as ng
     ng.require_tools()
-    work = os.path.join(cpu_dir, "reference_run")
+    work = os.path.join(cpu_dir, f"reference_run_{at}")
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, "reference.cir"), "w") as f:
         f.write(deck_text())
@@ -87,7 +91,7 @@ def measure(cpu_dir=CPU_DIR):
                           f"{os.path.join(work, 'reference.log')}")
     rec = {"cpu_s": round(cpu, 2), "wall_s": round(wall, 2), "npts": int(meas["npts"]), "period_s": per,
            "host": platform.node(), "nproc": os.cpu_count(), "date": time.strftime("%Y-%m-%d %H:%M:%S")}
-    write_json(os.path.join(cpu_dir, REF), rec)
+    write_json(os.path.join(cpu_dir, READINGS[at]), rec)
     return rec
 
 
@@ -116,13 +120,18 @@ def _cpu_of(path, value):
 
 
 def account(cpu_dir=CPU_DIR, campaign=None, suite="suite"):
-    """{"reference": s, "suite": s or None, "steps": [(kind, name, cpu_s)]} from the records."""
-    ref_path = os.path.join(cpu_dir, REF)
-    if not os.path.isfile(ref_path):
-        raise ReportError(f"{ref_path} not found: run `python -m purse.speedref measure` first")
-    ref = _cpu_of(ref_path, _load(ref_path).get("cpu_s"))
-    if ref <= 0:
-        raise ReportError(f"{ref_path}: a reference of 0 CPU-s measures nothing")
+    """{"reference": s (the mean of the readings), "readings": [s before, s after], "suite": s or
+    None, "steps": [(kind, name, cpu_s)]} from the records."""
+    readings = []
+    for at, name in READINGS.items():
+        ref_path = os.path.join(cpu_dir, name)
+        if not os.path.isfile(ref_path):
+            raise ReportError(f"{ref_path} not found: run `python -m purse.speedref measure --at {at}`")
+        r = _cpu_of(ref_path, _load(ref_path).get("cpu_s"))
+        if r <= 0:
+            raise ReportError(f"{ref_path}: a reference of 0 CPU-s measures nothing")
+        readings.append(r)
+    ref = sum(readings) / len(readings)
     steps, total = [], None
     for p in sorted(glob.glob(os.path.join(cpu_dir, "step_*.json"))):
         name = os.path.basename(p)[5:-5]
@@ -141,12 +150,18 @@ def account(cpu_dir=CPU_DIR, campaign=None, suite="suite"):
             raise ReportError(f"{p} not found: the campaign recorded no bench")
         for bench, c in _load(p).items():
             steps.append(("bench", bench, _cpu_of(p, c)))
-    return {"reference": ref, "suite": total, "steps": steps}
+    return {"reference": ref, "readings": readings, "suite": total, "steps": steps}
 
 
 def largest(steps):
     """The step of most CPU, (kind, name, cpu_s); None when there is none."""
     return max(steps, key=lambda s: s[2]) if steps else None
+
+
+def suite_range(total, readings):
+    """(least, greatest) units of a CPU total with either reading of the reference alone: the
+    greatest with the smaller reading."""
+    return total / max(readings), total / min(readings)
 
 
 def report_lines(acc, top=15):
@@ -155,7 +170,9 @@ def report_lines(acc, top=15):
     ref = acc["reference"]
     u = lambda s: s / ref
     steps = sorted(acc["steps"], key=lambda s: -s[2])
-    out = [f"cpu: speed reference {ref:.1f} CPU-s = 1 unit (py/purse/speedref.cir, alone, one thread)"]
+    a, b = acc["readings"]
+    out = [f"cpu: speed reference {ref:.1f} CPU-s = 1 unit: the mean of {a:.1f} before the suite and {b:.1f} "
+           f"after it (py/purse/speedref.cir, alone, one thread)"]
     by_kind = {}
     for kind, _, c in steps:
         by_kind[kind] = by_kind.get(kind, 0.0) + c
@@ -170,8 +187,9 @@ def report_lines(acc, top=15):
         out.append(f"cpu: largest step {u(big[2]):.2f} units ({big[1]}); budget {BUDGET_STEP}")
     if acc["suite"] is not None:
         t = acc["suite"]
-        out.append(f"cpu: the whole suite {t:.0f} CPU-s = {u(t):.1f} units; budget {BUDGET_TOTAL}"
-                   + ("  OVER BUDGET" if u(t) > BUDGET_TOTAL else ""))
+        lo, hi = suite_range(t, acc["readings"])
+        out.append(f"cpu: the whole suite {t:.0f} CPU-s = {u(t):.1f} units ({lo:.1f} .. {hi:.1f} with either "
+                   f"reading alone); budget {BUDGET_TOTAL}" + ("  OVER BUDGET" if u(t) > BUDGET_TOTAL else ""))
     return out
 
 
@@ -187,12 +205,13 @@ def main(argv=None):
     ap.add_argument("--campaign", default=None, help="a campaign's bench folder (its cpu.json)")
     ap.add_argument("--cpu-dir", default=CPU_DIR)
     ap.add_argument("--top", type=int, default=15, help="how many of the largest steps to list (0: all)")
+    ap.add_argument("--at", choices=sorted(READINGS), default="start", help="measure: the reading before or after the suite")
     a = ap.parse_args(argv)
     try:
         if a.what == "measure":
-            r = measure(a.cpu_dir)
-            print(f"speed reference: {r['cpu_s']:.1f} CPU-s ({r['npts']} time points, {r['wall_s']:.1f} s wall) "
-                  f"= 1 unit of this run")
+            r = measure(a.cpu_dir, a.at)
+            print(f"speed reference ({'before' if a.at == 'start' else 'after'} the suite): {r['cpu_s']:.1f} CPU-s "
+                  f"({r['npts']} time points, {r['wall_s']:.1f} s wall); the run's unit is the mean of both readings")
         else:
             for line in report_lines(account(a.cpu_dir, a.campaign), a.top):
                 print(line)

@@ -24,9 +24,11 @@ dc     The same die's balance codes from operating points: the deck holds the di
        below V. Per group, the pedestal j = the largest count 0..12 of the group's pedestal cells
        (in the order 4g + 4, 4g + 5, ... mod 16) at fine 48 whose trip is below V; each cell's
        f_k = the largest fine code 0..63 whose trip with the j pedestal cells and the cell is
-       below V (0 when none is). Each is found from the trips at two codes (a first guess on the
-       line through them), then a walk one code at a time to the last code below V: not the
-       controller's binary search, and with settled decisions only. Codes: half the difference
+       below V (0 when none is). Each is found from a first guess, then a walk one code at a time
+       to the last code below V: not the controller's binary search, and with settled decisions
+       only. The first guess of a pedestal and of a group's first cell is on the line through the
+       trips at two codes; of the group's other three cells, through the trip at fine 32 with the
+       first cell's slope (the same fine DAC on the same pedestal). Codes: half the difference
        to the group mean, as the controller's header defines them
        (sat15(floor((sum_f - 4 f_k + 4) / 8))).
 
@@ -302,6 +304,8 @@ VB = bench_dc.VB_REACH
 VB_RETRY = bench_dc.RETRY[VB]          # 4.85, 5.15, 4.7, 5.3, 4.55, 5.45, 4.4, 5.6 V
 # first two points of a search (the trips of a and b set the first guess): pedestal counts and fine codes
 SEARCH_START = {"pedestal": (3, 9), "fine": (16, 48)}
+# the one point of the fine searches of a group's other three cells (with the first cell's slope)
+FINE_PROBE = 32
 # the device under test of the DC method: the analog top as the co-simulation holds it, or its
 # trip-setting core alone (the core is the analog top's first instance, so ngspice draws the same
 # mismatch for its devices in both decks: checked by tests/test_enrol.py)
@@ -356,17 +360,22 @@ def _op(dst, o1):
                            "setplot const", "destroy all"])
 
 
-def _search(name, setter, lo, hi, a, b, vdd, o1):
+def _search(name, setter, lo, hi, a, b, vdd, o1, slope=None):
     """Control lines that find the largest x in lo..hi whose state (setter(x)) trips below vdd, or
     lo when none does (where a search of the controller ends then): the trips of x = a and b give
-    a first guess on the line through them, then x walks up while x + 1 trips below vdd, or down
-    until x trips below it (trips rise with x; every step an operating point, at most hi - lo).
-    MEAS name = the result, name_a / name_b = the two trips."""
+    a first guess on the line through them (their slope left in `sl`), then x walks up while x + 1
+    trips below vdd, or down until x trips below it (trips rise with x; every step an operating
+    point, at most hi - lo). slope: the name of a variable holding the slope of an earlier search
+    of the same steps (the same fine DAC on the same pedestal): then the trip of x = a alone and
+    that slope give the first guess. MEAS name = the result, name_a / name_b = the trips."""
     st = lambda var: setter(var)
-    L = [f"let tr = {a}"] + st("tr") + [_op("ta", o1), f"let tr = {b}"] + st("tr") + [_op("tb", o1),
-         f'echo "MEAS {name}_a=$&ta"', f'echo "MEAS {name}_b=$&tb"',
-         f"let sl = (tb - ta) / {b - a}", "if sl le 0", "let nf = nf + 1", "let sl = 1", "end",
-         f"let xp = floor({a} + ({vdd} - ta) / sl)", f"if xp lt {lo}", f"let xp = {lo}", "end",
+    if slope is None:
+        L = [f"let tr = {a}"] + st("tr") + [_op("ta", o1), f"let tr = {b}"] + st("tr") + [_op("tb", o1),
+             f'echo "MEAS {name}_a=$&ta"', f'echo "MEAS {name}_b=$&tb"',
+             f"let sl = (tb - ta) / {b - a}", "if sl le 0", "let nf = nf + 1", "let sl = 1", "end"]
+    else:
+        L = [f"let tr = {a}"] + st("tr") + [_op("ta", o1), f'echo "MEAS {name}_a=$&ta"', f"let sl = {slope}"]
+    L += [f"let xp = floor({a} + ({vdd} - ta) / sl)", f"if xp lt {lo}", f"let xp = {lo}", "end",
          f"if xp gt {hi}", f"let xp = {hi}", "end", "let tr = xp"] + st("tr") + [_op("tp", o1)]
     L += [f"if tp lt {vdd}", "let dn = 0", "while dn lt 0.5", f"if xp gt {hi - 0.5}", "let dn = 1", "else",
           "let tr = xp + 1"] + st("tr") + [_op("tq", o1), f"if tq lt {vdd}", "let xp = tr", "else", "let dn = 1",
@@ -387,7 +396,10 @@ def dc_group_lines(g, vdd, o1):
     for k in range(CELLS):
         c = 4 * g + k
         lines += [f"alter Vce{c} dc = {VL}"]
-        lines += _search(f"f{c}", _fine_lines, 0, 63, *SEARCH_START["fine"], vdd, o1)
+        if k == 0:          # the group's first cell: two trips set the fine DAC's slope on this pedestal
+            lines += _search(f"f{c}", _fine_lines, 0, 63, *SEARCH_START["fine"], vdd, o1) + ["let gsl = sl"]
+        else:               # the other three: one trip, mid-scale, and that slope
+            lines += _search(f"f{c}", _fine_lines, 0, 63, FINE_PROBE, None, vdd, o1, slope="gsl")
         lines += [f"alter Vce{c} dc = 0"]
     return "\n".join(lines)
 

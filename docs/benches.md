@@ -808,14 +808,15 @@ every side), and their twins exactly at the rules are not.
 **The unit.** `py/purse/speedref.cir` is a fixed deck, never edited: a frozen copy of the
 oscillator bench at mos_tt, 27 °C, 3.3 V (its bias and oscillator written out in the deck),
 run for 4 ms (53,448 time points, one ngspice thread). `make test` runs it first, alone
-(`python -m purse.speedref measure`, `build/cpu/reference.json`); its CPU time is one unit of
-that run. Every build step (`purse.speedref step`: ORFS, the top layout, DRC, LVS,
+(`python -m purse.speedref measure`, `build/cpu/reference.json`), and since the later runs below
+again after the suite, alone (`measure --at end`, `build/cpu/reference_end.json`): the mean of
+the two CPU times is one unit of that run (before, the first reading alone). Every build step (`purse.speedref step`: ORFS, the top layout, DRC, LVS,
 extraction), every bench (the campaign's `cpu.json`) and every test (`tests/conftest.py`,
 `build/cpu/pytest_<group>.json`) is recorded with the CPU of the processes it waited for, and
 `make test` ends with the account (`python -m purse.speedref report`). Run alone on the idle
 8-core machine, 20 Dec, the deck took 98.6, 110.8, 98.1 and (at 15:20) 86.1 CPU-s, and 113.3
 and 99.1 at the start of the 8-core runs below: **a unit moved by up to ±14 % within the day**,
-so a figure in units carries that. On 20 Dec the same benches took about 1.6–1.9 times their CPU of 18 Dec
+so a figure in units carries that (later that day 78.1 at 16:38 and 115.2 at 17:58: a third). On 20 Dec the same benches took about 1.6–1.9 times their CPU of 18 Dec
 (the co-simulated enrolment of die 0 1,266–1,341 against 692 CPU-s, the same time points),
 so a unit that day was some 55–60 CPU-s of the fast state: about the fast state's CPU-minute.
 
@@ -1016,6 +1017,28 @@ completes.)
 option set as before). Die 0 at 3.3 V: **91,446 time points against 118,740**, the same
 93-bit frame, codes, pedestals, fine codes, id_valid time (49.7286 ms) and V_CE maximum
 (0.67919 V, xbias.xq2a). Both run side by side (the two full-block benches above beside them for their first minutes): **1,080.2 CPU-s against 1,256.9** of the simulation.
+
+**Cut: the DC method's other three cells of a group reuse the first cell's slope.** The fine
+search of a group's first cell starts, as before, from the line through the trips at fine 16
+and 48; the other three cells (the same fine DAC on the same pedestal, so the same slope) start
+from the trip at fine 32 alone and that slope, then walk as before. Die 0 at 3.15, 3.3 and
+3.6 V: the same pedestals, fine codes and codes as 99b5004's CI run, in **67, 68 and 67
+operating points against 79, 80 and 79**. The V_CE maximum over the operating points at 3.6 V
+moved from 0.64718 to 0.64656 V (a different set of states; the row's worst, 0.8186 V at mos_fs,
+is elsewhere).
+
+**The clean-clone `.ci/run` of 99b5004** (the three cuts; 8 cores, nothing else running,
+17:55): green, **30:58 wall**, 11,775 CPU-s (11,640.8 user + 134.3 system); the suite 11,616
+CPU-s = **100.8 units** of a 115.2 CPU-s reference; largest step the rise bench of mos_ff,
+1,077 CPU-s = 9.35 units; ORFS 897 (7.79 units: 1,422 in 7aea4c1's run), the extraction 512, the
+enrolment co-simulation 906 (1,281), the full-block bench of mos_ss 288 (509); campaign 9,002
+CPU-s, its last bench done at 1,601 s; 744 tests passed (cosim 34, layout 140, rest 570). The
+units flatter this run: the reference, read once before the suite, took 115.2 CPU-s against
+78.1 alone an hour earlier, while the benches the cuts left alone took about 0.92 of their CPU
+in 7aea4c1's run (99.1 CPU-s a unit). With that run's speed the suite would be some 108 units.
+One reading of a two-minute deck is a poor yardstick for a half-hour run, so **the reference
+now runs twice, alone, before the suite and after it, and the unit is the mean of the two**;
+the account also prints the suite's units with either reading alone.
 
 **Tried and dropped** (no saving beyond the spread of the runs, or none at all):
 - *ngspice's gmin factor* for the closed-loop operating points (`option gminfactor`, 10 by
