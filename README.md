@@ -33,21 +33,25 @@ fixed deck, `py/purse/speedref.cir` (a frozen copy of the oscillator bench at
 mos_tt, 4 ms, one ngspice thread), run alone. This machine's speed per core
 moves by up to about 3.3 times between days for the same deck and time points,
 so CPU seconds of two days compare only through units. `make test` runs the
-deck first, alone, and ends with the run's CPU account (`python -m
-purse.speedref report`): every bench, build step and test in CPU-s and units,
-the largest first, and the whole suite's total. The one budget of `make test`
+deck alone before the suite and again after it (one reading moved by a third
+within a day), and ends with the run's CPU account (`python -m purse.speedref
+report`): the unit is the mean of the two readings; every bench, build step and
+test in CPU-s and units, the largest first, and the whole suite's total (also
+with either reading alone). The one budget of `make test`
 (CI): **at most 100 units in all and 20 units for any single step** (a bench, the
 controller's flow, a DRC, an extraction, one test), and within 60 minutes of
 wall on this 8-core machine whatever its day, and on two cores. It is a
 benchmark, recorded with each run in `docs/benches.md`, not a timed test: the
 account says OVER where a figure is over, and fails only when a record it needs
-is missing. The budget is **not met today**: the clean-clone run of aeea38b
-(20 Dec, 8 cores) took 128 units (14,538 CPU-s against a reference of 113.3 CPU-s; 147
-with the 98.1–98.6 CPU-s the reference took in other runs alone that day) in 39 minutes of
-wall; its largest step, the controller's ORFS run, 12.8 units. The final tree's run (7aea4c1, 8
-cores) took 137 units (a reference of 99.1 CPU-s) in 34 minutes. On two cores (`taskset -c
-0,1`) aeea38b took 132 units and 2:02 of wall, about 64–68 minutes in the fast state.
-`docs/benches.md` ("CI's cost in units") has the table, what was cut and what is left.
+is missing. The budget is **not met today**: the clean-clone run of 4cdbfc6
+(20 Dec, 8 cores) took 129 units (13,229 CPU-s of suite against a unit of 102.9 CPU-s, the
+mean of 97.5 and 108.2; 122–136 with either reading alone) in 36 minutes of wall; its largest
+step, the rise bench of mos_ff, 12.4 units. Earlier runs that day: 7aea4c1 137 units of one
+99.1 CPU-s reading in 34 minutes; 99b5004 100.8 units of one 115.2 CPU-s reading in 31
+minutes, about 108 at 7aea4c1's speed. On two cores (`taskset -c 0,1`) aeea38b took 132 units
+and 2:02 of wall, about 64–68 minutes in the fast state (not run again since).
+`docs/benches.md` ("CI's cost in units") has the table, what was cut, what was tried and
+dropped, and what is left.
 
 `make` runs the full form: 104 benches (the DC trip bench at the five MOS corners
 at −40, 27 and 125 °C; the full-block transients, co-simulated start-up,

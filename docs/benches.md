@@ -973,7 +973,7 @@ gives the same result from any first guess): the same codes, f and pedestals on 
 aeea38b, against 300–340): no saving, because the searches' first guess from two trips was
 already within a code or two.
 
-**What remains over the budget.** The suite took 126.9, 116.9, 131.9 and 137.2 units in the
+**What remained over the budget after the first runs.** The suite took 126.9, 116.9, 131.9 and 137.2 units in the
 four runs of 20 Dec (8, 6, 2 and 8 cores; 147 for the 8-core run with the 98.1–98.6 CPU-s the
 reference took alone in other runs that day), against 100; no step is over 20 (ORFS
 12.4–12.8). At about 1.85 times the fast state that day, the 8-core run's 39 minutes would be
@@ -987,7 +987,7 @@ lever left), ORFS 12.8 (detailed routing 12 CPU-min
 of it, with 947 violations after its first iteration on Metal2/Metal3), the co-simulated
 enrolment of die 0 11.8, the extraction 5.4.
 
-### Later on 20 Dec: three cuts, and what did not cut
+### Later on 20 Dec: four cuts, and what did not cut
 
 Each figure below is from runs side by side in one session (the machine's speed moves within a
 day), one ngspice thread each, the same decks but for the change named.
@@ -1040,6 +1040,18 @@ One reading of a two-minute deck is a poor yardstick for a half-hour run, so **t
 now runs twice, alone, before the suite and after it, and the unit is the mean of the two**;
 the account also prints the suite's units with either reading alone.
 
+**The clean-clone `.ci/run` of 4cdbfc6** (the four cuts and the two-reading unit; 8 cores,
+nothing else running, 18:33): green, **35:54 wall**, 13,478 CPU-s (13,337.1 user + 140.5
+system); the reference 97.5 CPU-s before the suite and 108.2 after it, a unit of 102.9; the
+suite 13,229 CPU-s = **128.6 units** (122.3–135.7 with either reading alone); largest step the
+rise bench of mos_ff, 1,279 CPU-s = 12.4 units; ORFS 1,095, the extraction 620, the top DRC
+381; campaign 10,238 CPU-s, its last bench done at 1,821 s; 750 tests passed (cosim 34, layout
+140, rest 576). The benches that 4cdbfc6 left as 99b5004 had them took 1.15 times their CPU
+of 99b5004's run (the machine's speed that half hour; ORFS 1,095 against 897 with the same
+config); the DC method's three benches 307, 277 and 277 CPU-s against 309, 291 and 231.
+**Over the budget: 129 units against 100.** Against 7aea4c1's run (137.2 units of one
+99.1 CPU-s reading) the cuts took some 6–15 %, within the spread of the runs.
+
 **Tried and dropped** (no saving beyond the spread of the runs, or none at all):
 - *ngspice's gmin factor* for the closed-loop operating points (`option gminfactor`, 10 by
   default). The 20 Monte Carlo dies, one batch (7 jobs, the two flows above beside them):
@@ -1068,6 +1080,17 @@ the account also prints the suite's units with either reading alone.
 - *Fewer jobs beside each other*: the reference deck alone took 78.1 CPU-s, four copies at once
   88.9 each, eight at once 94.2 each: the crowding of a full machine adds about a fifth, and the
   wall of 60 minutes in the slow state needs the cores.
+
+**What remains over the budget** (4cdbfc6's run, units of 102.9 CPU-s): the rise benches 26.4
+(mos_ff 12.4; each holds two enrolments at DEC_CYCLES 1, where a comparator flip costs some 450
+time points: in the 10 us run of mos_tt in 7aea4c1's CI run, 31,728 of its 41,682 points lie inside the
+enrolment),
+the closed-loop operating points of the DC trip benches, the 20 dies and the DC method 30.7
+(each from scratch, about 1,000 Newton iterations; none of the solver settings tried above
+changes that), ORFS 10.6 (pin access runs twice, in global and in detailed route, about 4
+CPU-minutes each), the enrolment co-simulation 10.7, the extraction 6.0, the layout tests 5.2
+(the planted DRC table crash 1.2: the kit runner's rule tables, one KLayout run each). Not run this
+time: the two-core run and the full form's `make`.
 
 ## Noise at the comparison point (for the repeat reads)
 
