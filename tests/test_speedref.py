@@ -76,24 +76,24 @@ def test_unit_is_the_mean_of_both_readings_range_either_order(tmp_path, order):
     assert "OVER BUDGET" not in text
 
 
-@pytest.mark.parametrize("damage", ["no reference", "garbled reference", "zero reference", "no end reading",
-                                    "garbled end reading", "zero end reading", "garbled step",
-                                    "negative test", "no campaign record", "text figure"])
+@pytest.mark.parametrize("reading", ["reference.json", "reference_end.json"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "zero"])
+def test_a_missing_or_garbled_reading_fails(tmp_path, reading, damage):
+    """Each reading of the reference, before and after the suite: missing, garbled or 0 CPU-s fails."""
+    cpu, camp = records(tmp_path, benches={"b.json": 1.0})
+    if damage == "missing":
+        os.remove(os.path.join(cpu, reading))
+    else:
+        write(cpu, reading, "{not json" if damage == "garbled" else {"cpu_s": 0})
+    with pytest.raises(speedref.ReportError):
+        speedref.account(cpu, camp)
+    assert speedref.main(["report", "--cpu-dir", cpu, "--campaign", camp]) == 1
+
+
+@pytest.mark.parametrize("damage", ["garbled step", "negative test", "no campaign record", "text figure"])
 def test_a_missing_or_garbled_record_fails(tmp_path, damage):
     cpu, camp = records(tmp_path, steps={"x": 1.0}, tests={"t": 1.0}, benches={"b.json": 1.0})
-    if damage == "no reference":
-        os.remove(os.path.join(cpu, "reference.json"))
-    elif damage == "garbled reference":
-        write(cpu, "reference.json", "{not json")
-    elif damage == "zero reference":
-        write(cpu, "reference.json", {"cpu_s": 0})
-    elif damage == "no end reading":
-        os.remove(os.path.join(cpu, "reference_end.json"))
-    elif damage == "garbled end reading":
-        write(cpu, "reference_end.json", "{not json")
-    elif damage == "zero end reading":
-        write(cpu, "reference_end.json", {"cpu_s": 0})
-    elif damage == "garbled step":
+    if damage == "garbled step":
         write(cpu, "step_x.json", "[1, 2")
     elif damage == "negative test":
         write(cpu, "pytest_rest.json", {"t": -1.0})
