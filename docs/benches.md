@@ -1077,6 +1077,9 @@ config); the DC method's three benches 307, 277 and 277 CPU-s against 309, 291 a
   step; the trim search needs only 5 of the 17 states (about 5,000 iterations from scratch), the
   fine search 6 of 64.
 - *KLU* on the same deck: no saving (the toolchain notes measured 3 %).
+- *ORFS on one thread* (`NUM_CORES=1`) against two, both started together after the cuts: 873
+  CPU-s (855.5 user + 17.5 system) in 869 s of wall against 891 (870.3 + 20.4) in 489 s: the
+  second thread costs about 2 % of CPU and saves 380 s on the layout line.
 - *Fewer jobs beside each other*: the reference deck alone took 78.1 CPU-s, four copies at once
   88.9 each, eight at once 94.2 each: the crowding of a full machine adds about a fifth, and the
   wall of 60 minutes in the slow state needs the cores.
