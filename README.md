@@ -43,10 +43,10 @@ controller's flow, a DRC, an extraction, one test), and within 60 minutes of
 wall on this 8-core machine whatever its day, and on two cores. It is a
 benchmark, recorded with each run in `docs/benches.md`, not a timed test: the
 account says OVER where a figure is over, and fails only when a record it needs
-is missing. The budget is **not met today**: the clean-clone run of 4cdbfc6
-(20 Dec, 8 cores) took 129 units (13,229 CPU-s of suite against a unit of 102.9 CPU-s, the
-mean of 97.5 and 108.2; 122–136 with either reading alone) in 36 minutes of wall; its largest
-step, the rise bench of mos_ff, 12.4 units. Earlier runs that day: 7aea4c1 137 units of one
+is missing. The budget is **not met today**: the clean-clone runs of the same code on
+20 Dec (8 cores) took 129 units (4cdbfc6: 13,229 CPU-s of suite against a unit of 102.9 CPU-s,
+the mean of 97.5 and 108.2) in 36 minutes of wall and 104.5 units (a4c06ff: 10,972 CPU-s, a
+unit of 105.0) in 30 minutes; the largest step, the rise bench of mos_ff, 10.0–12.4 units. Earlier runs that day: 7aea4c1 137 units of one
 99.1 CPU-s reading in 34 minutes; 99b5004 100.8 units of one 115.2 CPU-s reading in 31
 minutes, about 108 at 7aea4c1's speed. On two cores (`taskset -c 0,1`) aeea38b took 132 units
 and 2:02 of wall, about 64–68 minutes in the fast state (not run again since).

@@ -1052,6 +1052,16 @@ config); the DC method's three benches 307, 277 and 277 CPU-s against 309, 291 a
 **Over the budget: 129 units against 100.** Against 7aea4c1's run (137.2 units of one
 99.1 CPU-s reading) the cuts took some 6–15 %, within the spread of the runs.
 
+**The clean-clone `.ci/run` of a4c06ff** (4cdbfc6's code, a test mended and docs; 8 cores,
+nothing else running, 19:26): green, **30:25 wall**, 11,230 CPU-s (11,104.9 user + 125.0
+system); the reference 101.4 CPU-s before the suite and 108.7 after it, a unit of 105.0; the
+suite 10,972 CPU-s = **104.5 units** (101.0–108.2 with either reading alone); largest step the
+rise bench of mos_ff, 1,050 CPU-s = 10.0 units; ORFS 936, the extraction 521, the top DRC 317;
+campaign 8,365 CPU-s, its last bench done at 1,488 s; 750 tests passed. The same code took
+128.6 units an hour before: with the unit from two readings the suite still moved by a fifth
+between two runs, the benches' speed against the reference deck's. **Over the budget in both:
+105–129 units against 100.**
+
 **Tried and dropped** (no saving beyond the spread of the runs, or none at all):
 - *ngspice's gmin factor* for the closed-loop operating points (`option gminfactor`, 10 by
   default). The 20 Monte Carlo dies, one batch (7 jobs, the two flows above beside them):
