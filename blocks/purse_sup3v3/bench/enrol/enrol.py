@@ -369,12 +369,12 @@ def _search(name, setter, lo, hi, a, b, vdd, o1, slope=None):
     of the same steps (the same fine DAC on the same pedestal): then the trip of x = a alone and
     that slope give the first guess. MEAS name = the result, name_a / name_b = the trips."""
     st = lambda var: setter(var)
+    L = [f"let tr = {a}"] + st("tr") + [_op("ta", o1), f'echo "MEAS {name}_a=$&ta"']
     if slope is None:
-        L = [f"let tr = {a}"] + st("tr") + [_op("ta", o1), f"let tr = {b}"] + st("tr") + [_op("tb", o1),
-             f'echo "MEAS {name}_a=$&ta"', f'echo "MEAS {name}_b=$&tb"',
-             f"let sl = (tb - ta) / {b - a}", "if sl le 0", "let nf = nf + 1", "let sl = 1", "end"]
+        L += [f"let tr = {b}"] + st("tr") + [_op("tb", o1), f'echo "MEAS {name}_b=$&tb"',
+              f"let sl = (tb - ta) / {b - a}", "if sl le 0", "let nf = nf + 1", "let sl = 1", "end"]
     else:
-        L = [f"let tr = {a}"] + st("tr") + [_op("ta", o1), f'echo "MEAS {name}_a=$&ta"', f"let sl = {slope}"]
+        L += [f"let sl = {slope}"]
     L += [f"let xp = floor({a} + ({vdd} - ta) / sl)", f"if xp lt {lo}", f"let xp = {lo}", "end",
          f"if xp gt {hi}", f"let xp = {hi}", "end", "let tr = xp"] + st("tr") + [_op("tp", o1)]
     L += [f"if tp lt {vdd}", "let dn = 0", "while dn lt 0.5", f"if xp gt {hi - 0.5}", "let dn = 1", "else",
