@@ -1059,8 +1059,12 @@ suite 10,972 CPU-s = **104.5 units** (101.0–108.2 with either reading alone); 
 rise bench of mos_ff, 1,050 CPU-s = 10.0 units; ORFS 936, the extraction 521, the top DRC 317;
 campaign 8,365 CPU-s, its last bench done at 1,488 s; 750 tests passed. The same code took
 128.6 units an hour before: with the unit from two readings the suite still moved by a fifth
-between two runs, the benches' speed against the reference deck's. **Over the budget in both:
-105–129 units against 100.**
+between two runs, the benches' speed against the reference deck's. The run of 5df61f2 (a
+review mend of the DC method's search, the deck's lines unchanged; 20:00): green, **31:50
+wall**, 11,704 CPU-s (11,573.9 user + 130.3 system); the reference 92.2 and 120.9 CPU-s, a unit
+of 106.6; the suite 11,453 CPU-s = **107.5 units** (94.7–124.2 with either reading alone);
+largest step the rise bench of mos_ff, 9.78 units; 750 tests passed. **Over the budget in all
+three: 105–129 units against 100.**
 
 **Tried and dropped** (no saving beyond the spread of the runs, or none at all):
 - *ngspice's gmin factor* for the closed-loop operating points (`option gminfactor`, 10 by
