@@ -89,7 +89,7 @@ def test_dc_method_holds_the_co_simulated_die(runs):
     assert abs(t["ana"] - t["core"]) < 2e-3, t
     assert abs(t["core_next"] - t["core"]) > 10e-3, t
     d = runs[("dc", 0, 3.3)]
-    assert d["operating_points"] >= 4 * 5 and d["dut"] == "core"
+    assert d["operating_points"] >= 1 and d["dut"] == "core" and d["margin_lsb"] > 0, d
 
 
 # ------------------------------------------------------------------ synthetic inputs
@@ -122,6 +122,24 @@ def _enrol_decisions(cells, istar):
                 f = t if c else f
             fs.append(f)
     return out, js, fs
+
+
+@pytest.mark.parametrize("seed", [6, 11, 23])
+def test_dc_method_codes_agree_with_the_reference(seed):
+    """The DC method's arithmetic (enrol.balance_codes: every state weighed by its channels'
+    currents against the balance) gives a synthetic die's pedestals and fine codes as ctrl_smoke's
+    independent reference of the controller's binary searches does, and its margin is the least
+    distance of a weighed state to the balance."""
+    cells = ctrl_smoke.cell_currents(seed)
+    istar = ctrl_smoke.balance(3.3)
+    _, js, fs = _enrol_decisions(cells, istar)
+    units = [c * ctrl_smoke.CAL_SCALE for c in cells]
+    fine = [2 ** b / 32 * ctrl_smoke.CAL_SCALE for b in range(6)]
+    j, f, margin = enrol.balance_codes(units, fine, istar)
+    assert (j, f) == (js, fs)
+    least = min(abs(sum(units[c] for c in on) + enrol.bench_dc.fine_current(fine, x) - istar) / fine[0]
+                for on, x, _, _ in _enrol_decisions(cells, istar)[0])
+    assert 0 < margin <= least + 1e-12
 
 
 @pytest.mark.parametrize("seed", [6, 11, 23])

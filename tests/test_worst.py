@@ -152,6 +152,12 @@ HBTS = [(f"xcore.xq{i}", f"c{i}", f"e{i}") for i in range(4)]
 TEMPS = (-40, 27, 125)
 
 
+# the trim search's channel currents at the threshold: 8 nA units, fine LSB 0.25 nA, the balance
+# 0.1 LSB above 9 units + fine 24 (bench_dc.sar_code: code 600)
+SERVO_READ = dict({f"sp_u{k}": 8e-9 for k in range(16)}, **{f"sp_f{b}": 0.25e-9 * 2 ** b for b in range(6)},
+                  sp_sref=1.65, sp_o1=1.65 + (9 * 8e-9 + 24.1 * 0.25e-9 - 16 * 8e-9 - 63 * 0.25e-9) / 2e-7)
+
+
 def _fake_dc(monkeypatch, vce=lambda k: COOL, fail=(), incomplete=(), bad=()):
     """bench_dc.measure_split with ngspice replaced: session k (1-based, in the bench's order)
     reads V_CE vce(k); sessions in `fail` raise SimError, the sweeps in `incomplete` stop at 3.0 V
@@ -164,8 +170,8 @@ def _fake_dc(monkeypatch, vce=lambda k: COOL, fail=(), incomplete=(), bad=()):
         if k in fail:
             raise ngspice.SimError(f"{name}: ngspice exit 1, 0 measurements")
         r = {"vcemax": vce(k), "vcebad": 1.0 if k in bad else 0.0}
-        if "MEAS code_trim" in text:
-            r.update(code_trim=600.0, sar_fail=0.0, mid_fall=3.01, c0_fall=2.6, cmax_fall=3.5)
+        if "alter Gservo gain" in text:     # the trim search's operating point: code 600 (T 9, F 24)
+            r.update(SERVO_READ, mid_fall=3.01, c0_fall=2.6, cmax_fall=3.5)
             for st in bench_dc.ENROL_STATES:
                 r[f"{st}_T27"] = 2.8 if st.endswith("_lo") else 4.1
         elif "dc temp" in text:
@@ -271,6 +277,61 @@ def test_dc_sweep_stopped_low_is_completed_by_a_short_ramp(monkeypatch, tmp_path
         else:
             assert m["vce_qs_Tm40"] == bench_dc.QS_TMAX[-1] and is_nan(m["vce_sweep_Tm40"])
             assert is_nan(m["vce_max"]) and "did not cover" in m["vce_missing"]
+
+
+def test_dc_trim_search_by_the_channel_currents(monkeypatch, tmp_path):
+    """The trim search's code from the channel currents at the threshold (bench_dc.sar_code, the
+    controller's SAR), in the bench as in the arithmetic; the deck tries the servo references in
+    order; no converged attempt is a simulator error, never a code."""
+    calls = _fake_dc(monkeypatch)
+    m = bench_dc.measure_split({}, TEMPS, str(tmp_path), "t", [], HBTS)
+    assert m["code_trim"] == 600.0 and m["sar_op_failed"] == 0.0, m["code_trim"]
+    assert 0.05 < m["sar_margin_lsb"] < 0.15, m["sar_margin_lsb"]
+    text = calls[0]
+    at = [text.index(f"alter Vsref dc = {v}") for v in bench_dc.SERVO_VREF]
+    assert at == sorted(at) and "alter Eloop gain = 0" in text and f"alter Vb dc = {bench_dc.V_TARGET}" in text
+    assert text.index("alter Eloop gain = -1") > at[-1] and "alter Gservo gain = 0" in text
+
+    def run(text, workdir, name):
+        return {"vcemax": COOL, "vcebad": 0.0}       # no attempt converged: no sp_ readings
+    monkeypatch.setattr(bench_dc.ngspice, "run", run)
+    with pytest.raises(bench_dc.ngspice.SimError, match="did not converge at any servo reference"):
+        bench_dc.measure_split({}, TEMPS, str(tmp_path), "t", [], HBTS)
+
+
+def test_dc_servo_currents_sense_and_missing_readings():
+    """need = the channels' sum + the servo's sink current: o1 above sref adds, below subtracts;
+    a missing or non-numeric reading gives None, never a number."""
+    u, f, need = bench_dc.servo_currents(dict(SERVO_READ, sp_o1=1.65 + 0.5))
+    assert need == pytest.approx(sum(u) + sum(f) + 0.5 * bench_dc.SERVO_G)
+    assert bench_dc.servo_currents(dict(SERVO_READ, sp_o1=1.65 - 0.5))[2] < sum(u) + sum(f) < need
+    for key in ("sp_u3", "sp_f5", "sp_o1", "sp_sref"):
+        r = dict(SERVO_READ)
+        del r[key]
+        assert bench_dc.servo_currents(r) is None, key
+        assert bench_dc.servo_currents(dict(SERVO_READ, **{key: float("nan")})) is None, key
+
+
+def test_dc_sar_code_follows_the_controller_and_its_least_margin_both_orders():
+    """Units of 64 fine LSB: the balance 0.1 LSB above 9 units + fine 24 gives code 600 with its
+    closest decision the last fine trial (24: 0.1 LSB); 0.3 LSB above 8 units gives 512 with its
+    closest the coarse trial T = 8 (0.3 LSB), early: the margin is the least distance either way.
+    With channels of random positive currents (mismatched, the fine DAC not monotonic) the code
+    is the largest whose state's current lies below the balance, as it must be for a SAR over
+    channels that only add current."""
+    units, fine = [64.0] * 16, [float(2 ** b) for b in range(6)]
+    code, margin = bench_dc.sar_code(units, fine, 64 * 9 + 24.1)
+    assert code == 600 and margin == pytest.approx(0.1)
+    code, margin = bench_dc.sar_code(units, fine, 64 * 8 + 0.3)
+    assert code == 512 and margin == pytest.approx(0.3)
+    rng = np.random.default_rng(5)
+    for _ in range(50):
+        u = list(rng.uniform(40, 90, 16))
+        f = [2 ** b * x for b, x in enumerate(rng.uniform(0.7, 1.3, 6))]
+        need = rng.uniform(0, sum(u) + sum(f))
+        cur = lambda c: sum(u[:min(c // 64, 16)]) + bench_dc.fine_current(f, c % 64)
+        best = max([c for c in range(64 * 16 + 64) if cur(c) < need], default=0)
+        assert bench_dc.sar_code(u, f, need)[0] == best
 
 
 def test_dc_trim_search_op_without_convergence_fails_the_trimmed_rows():

@@ -8,10 +8,11 @@ the trip. Two ngspice sessions per corner (or Monte Carlo die):
 
   1. at 27 C: the trim search as the controller does it (rtl: 5-bit SAR for the
      largest cell count T <= 16 with cmp = 1 at fine 0 and VDD = 3.000 V, then a
-     6-bit SAR for the largest fine code F at T; hyst_dis = 1), one closed-loop
-     op per decision; the falling trip at the mid code {8, 32} (untrimmed) and
-     at codes {0, 0} and {16, 63} (trim span). A code is the trim store's
-     11-bit value 64*T + F;
+     6-bit SAR for the largest fine code F at T; hyst_dis = 1), every decision
+     from one operating point at VDD = 3.000 V (the DAC's channel currents at the
+     comparator's threshold: servo_lines below); the falling trip at the mid code
+     {8, 32} (untrimmed) and at codes {0, 0} and {16, 63} (trim span). A code is
+     the trim store's 11-bit value 64*T + F;
   2. falling and rising trip at the trimmed code over temperature: `dc temp`
      sweeps from 27 C to each other temperature (trip vs T curve, ~7 K steps);
   3. V_CE of every npn13G2 in every analysis, and over VDD 0..3.6 V at each temperature
@@ -169,15 +170,12 @@ def _trips(o1=O1):
                       f"let ok = (ov gt {O1_MIN}) and (ov lt tv - {O1_MIN})", "let tt = tv * ok"])
 
 
-def loop_op(name, vce_lines, n_hbt, vb=VB_OP, fail_var=None):
+def loop_op(name, vce_lines, n_hbt, vb=VB_OP):
     """Closed-loop op: MEAS name = the servoed VDD, or 0 (read as NaN) when no attempt
-    converged or o1 is outside its linear range (the loop's VDD window misses the trip).
-    fail_var: a variable counting the ops where no attempt converged (tv stays 0)."""
+    converged or o1 is outside its linear range (the loop's VDD window misses the trip)."""
     pre = [] if vb == VB_OP else [f"alter Vb dc = {vb}"]
     post = [] if vb == VB_OP else [f"alter Vb dc = {VB_OP}"]
-    count = [] if fail_var is None else ["let good = vecmax(tv)", "if good lt 0.1",
-                                         f"let {fail_var} = {fail_var} + 1", "end"]
-    return "\n".join(pre + [_with_retries("op\n" + _trips(), vce_lines, n_hbt, vb)] + count
+    return "\n".join(pre + [_with_retries("op\n" + _trips(), vce_lines, n_hbt, vb)]
                       + ["let mt0 = vecmax(tt)", f'echo "MEAS {name}=$&mt0"', "setplot const", "destroy all"]
                       + post)
 
@@ -304,7 +302,8 @@ def _sub_deck(hbts, lines, temp, loop=True, supply=None, itl2=None):
     closed = loop and supply is None
     itl2 = itl2 or (ITL2_LOOP if closed else ITL2)
     methods = OP_METHODS_LOOP if closed else OP_METHODS
-    supply = supply or (f"Vb vb 0 {VB_OP}\nEloop vdd vb {O1} 0 -1" if loop else f"VDD vdd 0 {V_TOP}")
+    supply = supply or (f"Vb vb 0 {VB_OP}\nEloop vdd vb {O1} 0 -1\n{servo_elements('xcore.vs', O1)}" if loop
+                        else f"VDD vdd 0 {V_TOP}")
     # cal_n: a source at the logic level in the closed-loop analyses (vddl sits near 1.2 V there;
     # state_lines moves it); in the open-loop sweeps and ramps it follows the block's own vddl, as
     # the controller's output does (a 1.2 V source from t = 0 with vddl still at 0 made the 2 ms
@@ -313,7 +312,7 @@ def _sub_deck(hbts, lines, temp, loop=True, supply=None, itl2=None):
     cal = f"Vcal cal_n 0 {VL}" if closed else "Vcal cal_n vddl 0"
     sources = "\n".join([f"Vce{k} cell_en{k} 0 0" for k in range(16)]
                         + [f"Vf{b} fine{b} 0 0" for b in range(6)])
-    zeros = "c tc ff fb fv mm vcemax vcebad sarfail code bit good tsel fsel tr".split()
+    zeros = "c tc ff fb fv mm vcemax vcebad good".split()
     init = "\n".join([f"let {v} = 0" for v in zeros] + ["let vlo = -1", "let vhi = -1"])
     return f"""* {BLOCK} DC trip bench, one sweep (core, hysteresis switch forced)
 {{MODELS}}
@@ -430,40 +429,91 @@ def _tn(t):
     return str(t).replace("-", "m")
 
 
-def sar_lines(vl, n):
-    """The controller's trim search (rtl, hyst_dis = 1; cmp = 1 at VDD = V_TARGET means
-    the falling trip is below V_TARGET): a 5-bit SAR for the largest cell count
-    T <= 16 at fine 0, then a 6-bit SAR for the largest fine code F at T; one
-    closed-loop op per decision, in ngspice's control language."""
-    def decide(code_expr, var, trial):
-        return f"""let c = {code_expr}
-{set_code('c')}
-{loop_op('sar_trip', vl, n, fail_var='sarfail')}
-if mt0 gt 0.5
-if mt0 lt {V_TARGET}
-let {var} = {trial}
-end
-end"""
-    return f"""let tsel = 0
-let bit = 16
-while bit gt 0.5
-let tr = tsel + bit
-if tr lt 16.5
-{decide('64 * tr', 'tsel', 'tr')}
-end
-let bit = floor(bit / 2)
-end
-let fsel = 0
-let bit = 32
-while bit gt 0.5
-let tr = fsel + bit
-{decide('64 * tsel + tr', 'fsel', 'tr')}
-let bit = floor(bit / 2)
-end
-let code = 64 * tsel + fsel
-echo "MEAS code_trim=$&code"
-echo "MEAS sar_fail=$&sarfail"
-"""
+# ------------------------------------------------------------------ DAC currents at the threshold
+# Every decision of the trim search (and of the enrolment's DC method, enrol.py) asks one thing: at
+# a fixed VDD, does the DAC state put vs above or below the comparator's threshold? The DAC's
+# channels (16 unit sinks, 6 fine bits; trimdac netlist) each pull their own current out of vs:
+# a unit's drain is on vs, its gate on the shared line nref (no DC gate current, so nref does not
+# depend on which units are on) and its source on its own switch. With vs held at the threshold,
+# each channel's current is therefore the same whatever the others do, and a state's decision is
+# the sign of (the sum of its channels' currents - the current that holds vs there). One
+# operating point gives every term: VDD fixed at the decision's supply (the loop's VCVS at gain 0,
+# Vb at that supply), every channel on, and a bench current servo Gs from vs to ground driven by
+# o1 (the comparator's second stage: gain SERVO_G per volt of o1 above sref) holding vs at the
+# threshold; the channels' currents are read from their devices (`ids`: a unit's XUk, a fine
+# bit's top device XFb_0). need = the channels' sum + the servo's current. Each state then costs
+# a sum, not an operating point. Measured against the decisions by closed-loop operating points
+# (one per state, before; docs/benches.md, issue 55): the trim codes of the 20 Monte Carlo dies and
+# of the 5 DC corners, and every pedestal and fine code of the enrolment's DC method of die 0 at
+# 3.15, 3.3 and 3.6 V, all equal; moving sref (1.4 .. 1.9 V) or SERVO_G (2e-7 .. 4e-7) moved a
+# decision's distance to the balance by at most 0.006 fine LSB.
+SERVO_G = 2e-7
+# sref of the servo: an operating point that does not converge, or whose o1 leaves its range, is
+# sought again with the next (each moves the servo's current, not the balance)
+SERVO_VREF = (1.65, 1.4, 1.9, 1.15, 2.15)
+
+
+def servo_elements(vs, o1):
+    """The current servo's bench elements, open (gain 0) until servo_lines turns it on."""
+    return f"Vsref sref 0 {SERVO_VREF[0]}\nGservo {vs} 0 {o1} sref 0"
+
+
+def servo_lines(vdd, o1, dac, vce_text, vb_restore, pre="sp"):
+    """Control lines: VDD held at vdd, every DAC channel on, the servo on; one operating point per
+    sref of SERVO_VREF until one converges with o1 inside its range (O1_MIN from either rail);
+    then MEAS {pre}_o1, {pre}_sref, {pre}_u0..15 and {pre}_f0..5 (the channels' currents, A) and the
+    V_CE fold of that operating point (vce_text), and the loop restored (gain -1, Vb = vb_restore,
+    servo open). dac: the trim DAC's instance path (xcore.xdac). A deck whose attempts all fail
+    prints no {pre}_o1 (servo_currents: None)."""
+    on = [f"alter Vce{k} dc = {VL}" for k in range(16)] + [f"alter Vf{b} dc = {VL}" for b in range(6)]
+    out = ["alter Eloop gain = 0", f"alter Vb dc = {vdd}", f"alter Gservo gain = {SERVO_G:g}", *on, "set spok = 0"]
+    for vr in SERVO_VREF:
+        reads = []
+        for k in range(16):
+            reads += [f"let x = @n.{dac}.xu{k}.nsg13_hv_nmos[ids]", f'echo "MEAS {pre}_u{k}=$&x"']
+        for b in range(6):
+            reads += [f"let x = @n.{dac}.xf{b}_0.nsg13_hv_nmos[ids]", f'echo "MEAS {pre}_f{b}=$&x"']
+        out += ["if $spok eq 0", RESET, f"alter Vsref dc = {vr}", "op", _trips(o1), "if ok gt 0.5",
+                "set spok = 1", f'echo "MEAS {pre}_o1=$&ov"', f'echo "MEAS {pre}_sref={vr}"', *reads,
+                vce_text, "end", "setplot const", "destroy all", "end"]
+    return "\n".join(out + ["alter Gservo gain = 0", "alter Eloop gain = -1", f"alter Vb dc = {vb_restore}"])
+
+
+def servo_currents(r, pre="sp"):
+    """(units[16], fine[6], need) in A from a session's MEAS of servo_lines; None when no attempt
+    converged (or a reading is missing)."""
+    keys = [f"{pre}_u{k}" for k in range(16)] + [f"{pre}_f{b}" for b in range(6)] + [f"{pre}_o1", f"{pre}_sref"]
+    if any(k not in r or not math.isfinite(r[k]) for k in keys):
+        return None
+    units = [r[f"{pre}_u{k}"] for k in range(16)]
+    fine = [r[f"{pre}_f{b}"] for b in range(6)]
+    return units, fine, sum(units) + sum(fine) + SERVO_G * (r[f"{pre}_o1"] - r[f"{pre}_sref"])
+
+
+def fine_current(fine, f):
+    return sum(fine[b] for b in range(6) if f >> b & 1)
+
+
+def sar_code(units, fine, need):
+    """The code of the controller's trim search (rtl: a 5-bit SAR for the largest cell count T <= 16
+    whose state at fine 0 reads cmp = 1 at V_TARGET, then a 6-bit SAR for the largest fine code F at
+    T; a state reads cmp = 1, its trip below V_TARGET, when its current is below need), and the
+    smallest distance of a decision to the balance, in fine LSB (fine[0])."""
+    margin = [math.inf]
+
+    def below(t, f):
+        i = sum(units[:t]) + fine_current(fine, f)
+        margin[0] = min(margin[0], abs(i - need) / fine[0])
+        return i < need
+    tsel = 0
+    for bit in (16, 8, 4, 2, 1):
+        if tsel + bit <= 16 and below(tsel + bit, 0):
+            tsel += bit
+    fsel = 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        if below(tsel, fsel + bit):
+            fsel += bit
+    return 64 * tsel + fsel, margin[0]
 
 
 def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_trim=False):
@@ -516,17 +566,21 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
         return x if x > 0.5 else -1.0
 
     spans = [] if light else [("c0_fall", 0), ("cmax_fall", CODE_MAX)]
-    lines = [sar_lines(vl, n)]          # Vhy is VL in the deck (no alter before the first op)
+    # Vhy and Vcal are VL in the deck: the trim search's conditions (hyst_dis = 1, trim scale)
+    lines = [servo_lines(V_TARGET, O1, "xcore.xdac", f"{vl}\n{vce_update(n)}", VB_OP)]
     for nm, code in [("mid_fall", CODE_MID)] + spans:
         lines += [code_lines(code, VL), loop_op(nm, vl, n)]
     r = run("\n".join(lines), T_TRIM)
-    if "code_trim" not in r:
-        raise ngspice.SimError(f"{name}: the trim search did not complete (log in {workdir})")
-    v = int(r["code_trim"])
+    cur = servo_currents(r)
+    if cur is None:
+        raise ngspice.SimError(f"{name}: the trim search's operating point did not converge at any servo "
+                               f"reference (log in {workdir})")
+    v, margin = sar_code(*cur)
     m["code_trim"] = float(v)
-    # trim-search ops with no converged attempt (each read as 'no trip', a decision by default):
-    # the trimmed rows fail (rows()); missing = NaN
-    m["sar_op_failed"] = r.get("sar_fail", float("nan"))
+    m["sar_margin_lsb"] = margin
+    # the trim search is one operating point that converged (else the SimError above); rows() keeps
+    # the count for results whose search took an operating point per decision
+    m["sar_op_failed"] = 0.0
     for nm, _ in [("mid_fall", CODE_MID)] + spans:
         m[nm] = trip(r, nm)
 

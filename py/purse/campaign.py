@@ -164,8 +164,7 @@ def enrol_path(od, method, k, vdd):
 
 def _enrol(method, k, vdd, od):
     mod = enrol_module()
-    # one process per bench in the pool: the DC method's four groups run one after the other
-    return mod.cosim(MC_SEED, k, vdd, od) if method == "cosim" else mod.dc(MC_SEED, k, vdd, od, jobs=1)
+    return mod.cosim(MC_SEED, k, vdd, od) if method == "cosim" else mod.dc(MC_SEED, k, vdd, od)
 
 
 def _enrol_same(od):
@@ -230,10 +229,12 @@ def tasks(full):
 # (1,280 CPU-s, ranked with the DC benches) started 14th and ended the campaign at 2,093 s, 490 s
 # after the longest bench. The full form's rise benches (the bisection and the 100 ms ramp:
 # 2,769-3,328 CPU-s a corner in the fast state with the stretch, which is now its own bench) and
-# its stretch benches (over 40 CPU-minutes each on a slow day) are ranked by COST_FULL.
+# its stretch benches (over 40 CPU-minutes each on a slow day) are ranked by COST_FULL. The DC
+# method (enrol_dc), the dies and the DC trip benches since the trim search and the DC method take
+# one operating point each (bench_dc.servo_lines): their figures from one-off runs, 20 Dec.
 COST = {"enrol_cosim": 1340, "supply_rise_mos_ff": 1280, "supply_rise_mos_tt": 780, "supply_rise": 620,
-        "full_mos_ss": 550, "enrol_dc": 350, "full": 290, "supply_glitch": 250, "startup": 230, "dc": 205,
-        "osc": 100, "die": 76, "equiv": 65, "fault clean": 30, "enrol_same": 9, "fault": 1}
+        "full_mos_ss": 550, "full": 290, "supply_glitch": 250, "startup": 230, "dc": 180,
+        "osc": 100, "die": 50, "equiv": 65, "fault clean": 30, "enrol_same": 9, "enrol_dc": 3, "fault": 1}
 COST_FULL = dict({k: v for k, v in COST.items() if not k.startswith("supply_rise")}, supply_rise=4000,
                  supply_stretch=1500)
 

@@ -14,22 +14,19 @@ cosim  The analog top purse_sup3v3_ana at transistor level (die k of base seed S
        the cell codes. From the DAC waveform (cell_en, fine, cmp) every decision the controller
        took is read back: the pedestal j of each group and the fine code f_k of each cell.
 
-dc     The same die's balance codes from operating points: the deck holds the die's trip-setting
+dc     The same die's balance codes from an operating point: the deck holds the die's trip-setting
        core (purse_sup3v3_core, the analog top's first instance, so ngspice draws the same
        mismatch for its devices as in the co-simulation: same_die() holds one state's trip in
        both) with the controller's outputs as DC sources (cal_n = 0, hysteresis switch in its
-       rail-good state) and VDD servoed to the comparator's threshold by a bench VCVS on the
-       comparator's second stage (as purse.bench_dc): the operating point's v(vdd) is the
-       falling trip of that DAC state, and the state reads cmp = 1 at supply V when its trip is
-       below V. Per group, the pedestal j = the largest count 0..12 of the group's pedestal cells
-       (in the order 4g + 4, 4g + 5, ... mod 16) at fine 48 whose trip is below V; each cell's
-       f_k = the largest fine code 0..63 whose trip with the j pedestal cells and the cell is
-       below V (0 when none is). Each is found from a first guess, then a walk one code at a time
-       to the last code below V: not the controller's binary search, and with settled decisions
-       only. The first guess of a pedestal and of a group's first cell is on the line through the
-       trips at two codes; of the group's other three cells, through the trip at fine 32 with the
-       first cell's slope (the same fine DAC on the same pedestal). Codes: half the difference
-       to the group mean, as the controller's header defines them
+       rail-good state), VDD at the supply V, every DAC channel on and a bench current servo
+       holding the comparator at its threshold (purse.bench_dc.servo_lines): each channel's
+       current there and the current that balances the comparator at V. A state reads cmp = 1 at
+       V (its trip below V) when its channels' current is below that balance. Per group, the
+       pedestal j = the largest count 0..12 of the group's pedestal cells (in the order
+       4g + 4, 4g + 5, ... mod 16) at fine 48 that reads cmp = 1; each cell's f_k = the largest
+       fine code 0..63 that reads cmp = 1 with the j pedestal cells and the cell (0 when none
+       does): not the controller's binary search, and with settled decisions only. Codes: half
+       the difference to the group mean, as the controller's header defines them
        (sat15(floor((sum_f - 4 f_k + 4) / 8))).
 
 report Code by code, f_k by f_k and j by j, the two methods at 3.3 V (row enrol_code_diff), and
@@ -44,7 +41,6 @@ import json
 import math
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -256,6 +252,7 @@ DC_DECK = """* {BLOCK} enrolment codes by operating points (controller outputs a
 .option rshunt={RSHUNT} itl1={ITL1} itl2={ITL2}
 Vb vb 0 {VB}
 Eloop vdd vb {O1} 0 -1
+{SERVO}
 {SOURCES}
 {DUT}
 .control
@@ -270,15 +267,7 @@ let mt0 = 0
 let np = 0
 let fb = 0
 let fv = 0
-let jsel = 0
-let tr = 0
-let ta = 0
-let tb = 0
 let tp = 0
-let tq = 0
-let sl = 0
-let xp = 0
-let dn = 0
 let nops = 0
 let nf = 0
 let vcemax = 0
@@ -295,17 +284,12 @@ echo "MEAS done=1"
 """
 
 
-# loop base of the DC method: the window 1.4 .. 5.0 V holds every enrolment state's trip (purse.bench_dc,
-# VB_REACH). An operating point that does not converge is sought again at other loop bases, which
-# move o1 by the same amount and the trip by < 10 uV (bench_dc.RETRY); the enrolment states need
-# more of them than the trim search: on die 0 of base seed 1, 1 of 112 closed-loop ops of the core
-# failed at 5.0, 4.85 and 5.15 V (15 of 112 with the analog top)
+# loop base of the DC method's closed-loop operating point (same_die): the window 1.4 .. 5.0 V holds
+# every enrolment state's trip (purse.bench_dc, VB_REACH). An operating point that does not converge
+# is sought again at other loop bases, which move o1 by the same amount and the trip by < 10 uV
+# (bench_dc.RETRY)
 VB = bench_dc.VB_REACH
 VB_RETRY = bench_dc.RETRY[VB]          # 4.85, 5.15, 4.7, 5.3, 4.55, 5.45, 4.4, 5.6 V
-# first two points of a search (the trips of a and b set the first guess): pedestal counts and fine codes
-SEARCH_START = {"pedestal": (3, 9), "fine": (16, 48)}
-# the one point of the fine searches of a group's other three cells (with the first cell's slope)
-FINE_PROBE = 32
 # the device under test of the DC method: the analog top as the co-simulation holds it, or its
 # trip-setting core alone (the core is the analog top's first instance, so ngspice draws the same
 # mismatch for its devices in both decks: checked by tests/test_enrol.py)
@@ -360,48 +344,24 @@ def _op(dst, o1):
                            "setplot const", "destroy all"])
 
 
-def _search(name, setter, lo, hi, a, b, vdd, o1, slope=None):
-    """Control lines that find the largest x in lo..hi whose state (setter(x)) trips below vdd, or
-    lo when none does (where a search of the controller ends then): the trips of x = a and b give
-    a first guess on the line through them (their slope left in `sl`), then x walks up while x + 1
-    trips below vdd, or down until x trips below it (trips rise with x; every step an operating
-    point, at most hi - lo). slope: the name of a variable holding the slope of an earlier search
-    of the same steps (the same fine DAC on the same pedestal): then the trip of x = a alone and
-    that slope give the first guess. MEAS name = the result, name_a / name_b = the trips."""
-    st = lambda var: setter(var)
-    L = [f"let tr = {a}"] + st("tr") + [_op("ta", o1), f'echo "MEAS {name}_a=$&ta"']
-    if slope is None:
-        L += [f"let tr = {b}"] + st("tr") + [_op("tb", o1), f'echo "MEAS {name}_b=$&tb"',
-              f"let sl = (tb - ta) / {b - a}", "if sl le 0", "let nf = nf + 1", "let sl = 1", "end"]
-    else:
-        L += [f"let sl = {slope}"]
-    L += [f"let xp = floor({a} + ({vdd} - ta) / sl)", f"if xp lt {lo}", f"let xp = {lo}", "end",
-         f"if xp gt {hi}", f"let xp = {hi}", "end", "let tr = xp"] + st("tr") + [_op("tp", o1)]
-    L += [f"if tp lt {vdd}", "let dn = 0", "while dn lt 0.5", f"if xp gt {hi - 0.5}", "let dn = 1", "else",
-          "let tr = xp + 1"] + st("tr") + [_op("tq", o1), f"if tq lt {vdd}", "let xp = tr", "else", "let dn = 1",
-                                            "end", "end", "end"]
-    L += ["else", "let dn = 0", "while dn lt 0.5", "let xp = xp - 1", f"if xp lt {lo - 0.5}", "let dn = 1", "else",
-          "let tr = xp"] + st("tr") + [_op("tq", o1), f"if tq lt {vdd}", "let dn = 1", "end", "end", "end",
-                                       f"if xp lt {lo}", f"let xp = {lo}", "end", "end"]
-    return L + [f'echo "MEAS {name}=$&xp"']
+def balance_codes(units, fine, need):
+    """Pedestal j per group and f_k per cell (the module's docstring, dc) from the channels' currents
+    at the threshold (bench_dc.servo_currents), and the smallest distance of any state weighed to
+    the balance, in fine LSB (fine[0])."""
+    margin = [math.inf]
 
-
-def dc_group_lines(g, vdd, o1):
-    """Control lines: group g's pedestal j (the largest count of its pedestal cells at fine 48 that
-    trips below vdd) and the four cells' fine codes on that pedestal."""
-    ped = ped_order(g)
-    lines = [f"alter Vce{c} dc = 0" for c in group_cells(g)] + _fine_lines(str(PED_FINE))
-    lines += _search(f"j{g}", lambda v: _ped_lines(v, ped), 0, PED, *SEARCH_START["pedestal"], vdd, o1)
-    lines += ["let jsel = xp"] + _ped_lines("jsel", ped)
-    for k in range(CELLS):
-        c = 4 * g + k
-        lines += [f"alter Vce{c} dc = {VL}"]
-        if k == 0:          # the group's first cell: two trips set the fine DAC's slope on this pedestal
-            lines += _search(f"f{c}", _fine_lines, 0, 63, *SEARCH_START["fine"], vdd, o1) + ["let gsl = sl"]
-        else:               # the other three: one trip, mid-scale, and that slope
-            lines += _search(f"f{c}", _fine_lines, 0, 63, FINE_PROBE, None, vdd, o1, slope="gsl")
-        lines += [f"alter Vce{c} dc = 0"]
-    return "\n".join(lines)
+    def reads_one(cells, f):
+        i = sum(units[c] for c in cells) + bench_dc.fine_current(fine, f)
+        margin[0] = min(margin[0], abs(i - need) / fine[0])
+        return i < need
+    j_of, f_of = [], [None] * 16
+    for g in range(GROUPS):
+        ped = ped_order(g)
+        j = max([n for n in range(PED + 1) if reads_one(ped[:n], PED_FINE)], default=0)
+        j_of.append(j)
+        for c in group_cells(g):
+            f_of[c] = max([f for f in range(64) if reads_one(ped[:j] + [c], f)], default=0)
+    return j_of, f_of, margin[0]
 
 
 def dut_hbts(dut, files):
@@ -419,7 +379,7 @@ def _dc_run(base, k, dut, lines, work, name):
     sources = "\n".join([f"Vce{i} cell_en{i} 0 0" for i in range(16)] + [f"Vf{b} fine{b} 0 0" for b in range(6)])
     text = DC_DECK
     fill = {"BLOCK": BLOCK, "RSHUNT": RSHUNT_DC, "ITL1": bench_dc.ITL1, "ITL2": bench_dc.ITL2_LOOP,
-            "VB": VB, "O1": o1, "SOURCES": sources, "DUT": dut_text.replace("{VL}", str(VL)),
+            "VB": VB, "O1": o1, "SERVO": bench_dc.servo_elements(_inst(o1) + "vs", o1), "SOURCES": sources, "DUT": dut_text.replace("{VL}", str(VL)),
             "METHODS": bench_dc.OP_METHODS_LOOP, "LINES": lines(o1)}
     inc = [os.path.join(ramp.NET, f"{BLOCK}_{p}.spice") for p in ramp.PARTS]
     hb = hier.vce_unique(dut_hbts(dut, inc))
@@ -429,9 +389,9 @@ def _dc_run(base, k, dut, lines, work, name):
     return ng.run(ng.render(text, corner, temp=TEMP, includes=inc), work, name)
 
 
-def _dc_group(args):
-    base, k, g, vdd, work, dut = args
-    return _dc_run(base, k, dut, lambda o1: dc_group_lines(g, vdd, o1), work, f"g{g}")
+def _inst(o1):
+    """The core's instance path ("xcore." or "xdut.xcore.") from its comparator node's."""
+    return o1[:-len("xbg.o1")]
 
 
 # the state the same-die check holds: group 0's pedestal of SAME_J cells at fine 48 (enrolment scale)
@@ -461,37 +421,24 @@ def same_die(base, k, out=None):
     return r
 
 
-def dc(base, k, vdd=V_ENROL, out=None, jobs=GROUPS, dut="core"):
-    """The die's pedestals, fine codes and codes by operating points at supply vdd."""
+def dc(base, k, vdd=V_ENROL, out=None, dut="core"):
+    """The die's pedestals, fine codes and codes from one operating point at supply vdd."""
     name = f"enrol_dc{'' if dut == 'core' else dut}_s{base}_d{k:03d}_{vdd:g}V".replace(".", "v")
     work = os.path.join(ROOT, "build", BLOCK, "work", "enrol", name)
-    args = [(base, k, g, vdd, work, dut) for g in range(GROUPS)]
-    if jobs > 1:
-        with ProcessPoolExecutor(max_workers=min(jobs, GROUPS)) as ex:
-            ms = list(ex.map(_dc_group, args))
-    else:
-        ms = [_dc_group(a) for a in args]
-    j_of, f_of, ops = [], [None] * 16, 0
-    # V_CE of every npn13G2 over every operating point of the four decks: NaN when any deck left one
-    # unread (bench_dc.session_vce), never the other decks' maximum
-    vce = bench_dc.fold_vce([bench_dc.session_vce(m) for m in ms])
-    for g, m in enumerate(ms):
-        need = ["done", "nops", "nfail", f"j{g}"] + [f"f{c}" for c in group_cells(g)]
-        if any(x not in m for x in need):
-            raise ng.SimError(f"{name} group {g}: the deck did not finish (log in {work})")
-        if m["nfail"] != 0:
-            raise ng.SimError(f"{name} group {g}: {int(m['nfail'])} of {int(m['nops'])} operating points "
-                              f"did not converge, or a search's first two trips did not rise (log in {work})")
-        ops += int(m["nops"])
-        j_of.append(int(m[f"j{g}"]))
-        for c in group_cells(g):
-            f_of[c] = int(m[f"f{c}"])
+    m = _dc_run(base, k, dut, lambda o1: bench_dc.servo_lines(vdd, o1, _inst(o1) + "xdac", VCE_FOLD, VB),
+                work, "dc")
+    cur = bench_dc.servo_currents(m)
+    if "done" not in m or cur is None:
+        raise ng.SimError(f"{name}: no operating point at the threshold converged at any servo reference "
+                          f"(log in {work})")
+    j_of, f_of, margin = balance_codes(*cur)
     codes = []
     for g in range(GROUPS):
         codes += codes_of([f_of[c] for c in group_cells(g)])[0]
+    # V_CE of every npn13G2 at that operating point: NaN when one is unread (bench_dc.session_vce)
     r = {"die": k, "base_seed": base, "seed": die_seed(base, k), "vdd": vdd, "method": "dc",
-         "codes": codes, "pedestal": j_of, "f": f_of, "id": f"{id_of(codes):020x}", "operating_points": ops,
-         "dut": dut, "vce_max": vce}
+         "codes": codes, "pedestal": j_of, "f": f_of, "id": f"{id_of(codes):020x}", "operating_points": bench_dc.SERVO_VREF.index(m["sp_sref"]) + 1,
+         "servo_sref": m["sp_sref"], "margin_lsb": margin, "dut": dut, "vce_max": bench_dc.session_vce(m)}
     if out:
         write_json(os.path.join(out, name + ".json"), r)
     return r
@@ -536,7 +483,7 @@ def vce_record(m, k, v, r):
                                                      f"top over the run, worst {sim.get('vce_max_device')}")
     else:
         x, how = r.get("vce_max", float("nan")), (f"DC method, every npn13G2 of the {r.get('dut', 'core')} at "
-                                                  f"each of its {r.get('operating_points')} operating points")
+                                                  f"its operating point at the threshold (VDD {v:g} V)")
     x = float("nan") if x is None else float(x)
     return {"row": "vce_max", "corner": "mc_die", "value": round(x, 4) if x == x else x, "unit": "V",
             "bench": "enrol", "conditions": f"die {k} (seed {r['seed']}); VDD {v:g} V, 27 C: {how}"}
