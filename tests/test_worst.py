@@ -334,6 +334,90 @@ def test_dc_sar_code_follows_the_controller_and_its_least_margin_both_orders():
         assert bench_dc.sar_code(u, f, need)[0] == best
 
 
+def _reach_read(units, fine, a, b):
+    """reach_servo_lines' readings for channel currents `units`, `fine` (the same at every supply)
+    and a balance need(V) = a + b V: each op's o1 makes the servo's share of need."""
+    r = {}
+    for end, vs in bench_dc.REACH_V.items():
+        cells, bits = bench_dc.REACH_CHANNELS[end]
+        on = sum(units[c] for c in cells) + sum(fine[x] for x in bits)
+        for i, v in enumerate(vs):
+            pre = f"r{end}{i}"
+            r.update({f"{pre}_u{k}": units[k] for k in range(16)}, **{f"{pre}_f{x}": fine[x] for x in range(6)})
+            r.update({f"{pre}_sref": 1.65, f"{pre}_o1": 1.65 + (a + b * v - on) / bench_dc.SERVO_G})
+    return r
+
+
+def test_dc_reach_estimates_and_missing_reading():
+    """With a balance linear in VDD the estimate is each state's trip exactly: (I_state - a) / b,
+    at both ends; a missing reading gives None."""
+    rng = np.random.default_rng(3)
+    units, fine = list(rng.uniform(6e-9, 10e-9, 16)), [0.25e-9 * 2 ** x for x in range(6)]
+    a, b = -150e-9, 80e-9
+    est = bench_dc.reach_estimates(_reach_read(units, fine, a, b))
+    for st, (cells, f) in bench_dc.ENROL_STATES.items():
+        want = (sum(units[c] for c in cells) + bench_dc.fine_current(fine, f) - a) / b
+        assert est[st] == pytest.approx(want, abs=1e-9), st
+    r = _reach_read(units, fine, a, b)
+    del r["rhi1_u7"]
+    assert bench_dc.reach_estimates(r) is None
+
+
+def test_dc_reach_candidates_extremes_both_orders_and_window():
+    """lo: the largest estimate and those within REACH_WINDOW below it; hi: the smallest and those
+    within the window above it; either order of the groups; a state just outside the window is
+    not a candidate; a non-numeric estimate makes every state one."""
+    w_lo, w_hi = bench_dc.REACH_WINDOW["lo"], bench_dc.REACH_WINDOW["hi"]
+    for lo, hi in (((2.80, 2.85, 2.70, 2.85 - 0.9 * w_lo), (4.30, 4.10, 4.10 + 0.9 * w_hi, 4.5)),
+                   ((2.85 - 0.9 * w_lo, 2.70, 2.85, 2.80), (4.5, 4.10 + 0.9 * w_hi, 4.10, 4.30))):
+        est = dict({f"g{g}_lo": x for g, x in enumerate(lo)}, **{f"g{g}_hi": x for g, x in enumerate(hi)})
+        got = bench_dc.reach_candidates(est)
+        want = [st for st in bench_dc.ENROL_STATES if st.endswith("_lo") and est[st] >= 2.85 - w_lo
+                or st.endswith("_hi") and est[st] <= 4.10 + w_hi]
+        assert got == want and len(got) == 4, got
+        est2 = dict(est, **{[st for st in est if st.endswith("_lo") and est[st] == 2.80][0]: 2.85 - 1.1 * w_lo})
+        assert len(bench_dc.reach_candidates(est2)) == 4
+    assert bench_dc.reach_candidates(dict(est, g1_hi=float("nan"))) == list(bench_dc.ENROL_STATES)
+
+
+def test_dc_die_reach_measures_the_extremes_and_falls_back(monkeypatch, tmp_path):
+    """A Monte Carlo die (light, reach at 27 C): the states near each end's extreme are measured by
+    closed-loop ops, the others keep their estimates (named in reach_estimated and marked '~' in the
+    rows); a measured state further from its estimate than half the window makes the bench measure
+    every other state by its op too."""
+    est = {"g0_lo": 2.80, "g1_lo": 2.85, "g2_lo": 2.7, "g3_lo": 2.8495,
+           "g0_hi": 4.3, "g1_hi": 4.1, "g2_hi": 4.105, "g3_hi": 4.5}
+    for off, want_ops in ((0.0, {"g1_lo", "g3_lo", "g1_hi", "g2_hi"}), (0.6e-3, set(est))):
+        calls = []
+        monkeypatch.setattr(bench_dc, "reach_estimates", lambda r: dict(est))
+
+        def run(text, workdir, name):
+            calls.append(text)
+            r = {"vcemax": COOL, "vcebad": 0.0}
+            if "alter Gservo gain" in text:
+                r.update(SERVO_READ, mid_fall=3.01)
+            for st in est:
+                if f'echo "MEAS {st}_T27=' in text:
+                    r[f"{st}_T27"] = est[st] + (off if st == "g1_lo" else 0.0)
+            if "MEAS fall_T27" in text:
+                r.update(fall_T27=3.0, rise_T27=3.09)
+            return r
+        monkeypatch.setattr(bench_dc.ngspice, "run", run)
+        monkeypatch.setattr(bench_dc.ngspice, "render", lambda text, *a, **k: text)
+        m = bench_dc.measure_split({}, (27,), str(tmp_path), "t", [], HBTS, light=True, reach_trim=True)
+        ops = {st for st in est if any(f'echo "MEAS {st}_T27=' in c for c in calls)}
+        assert ops == want_ops, ops
+        if not off:
+            assert set(m["reach_estimated"].split()) == set(est) - want_ops and "reach_fallback" not in m
+            rec = {r["row"]: r for r in bench_dc.rows("mc_die", m, (27,), bench="mc_trip")}
+            assert rec["enrol_vdd_range_lo"]["value"] == 2.85 and rec["enrol_vdd_range_hi"]["value"] == 4.1
+            assert "~2.8000" in rec["enrol_vdd_range_lo"]["conditions"]
+            assert "~4.1000" not in rec["enrol_vdd_range_hi"]["conditions"]
+        else:
+            assert "g1_lo" in m["reach_fallback"] and "reach_estimated" not in m
+            assert len(calls) == 3, len(calls)
+
+
 def test_dc_trim_search_op_without_convergence_fails_the_trimmed_rows():
     m = {"code_trim": 600.0, "mid_fall": 3.0, "vce_max": 0.7, "sar_op_failed": 1.0}
     for t in (27,):

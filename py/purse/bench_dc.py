@@ -286,6 +286,60 @@ for _g in range(ENROL_GROUPS):
     ENROL_STATES[f"g{_g}_hi"] = (_ped, ENROL_FINE)
 
 
+# The Monte Carlo dies' reach states (27 C only) are first estimated from the channel currents
+# (servo_lines) at two supplies per end: a state's balance minus its current, linear in VDD between
+# them, gives its trip. Measured against the closed-loop ops of 5df61f2's dies 0, 3, 5 and 18: the
+# j = 1 states (2.74 .. 2.84 V) within 0.012 mV at 2.8 / 3.0 V; the full-pedestal states (3.95 ..
+# 4.15 V) within 0.3 .. 3.6 mV at 4.1 / 4.4 V (more outside the pair: the reference's PMOS mirror
+# moves the unit currents with VDD). Only the states whose estimate lies within REACH_WINDOW of
+# the row's extreme (the largest j = 1 trip, the smallest full-pedestal trip) are then measured by a
+# closed-loop op, as before; the others are further from the extreme than the estimate's error, so
+# the extreme is a closed-loop op. A measured state more than half the window from its estimate
+# makes the bench measure every state by its op (reach_fallback).
+REACH_V = {"lo": (2.8, 3.0), "hi": (4.0, 4.3)}
+REACH_WINDOW = {"lo": 1e-3, "hi": 10e-3}
+REACH_CHANNELS = {end: (sorted({c for st, (cs, _) in ENROL_STATES.items() if st.endswith(end) for c in cs}),
+                        [b for b in range(6) if ENROL_FINE >> b & 1]) for end in ("lo", "hi")}
+
+
+def reach_servo_lines(o1, dac, vce_text, vb_restore):
+    """Control lines: the channel currents of each end's states at its two supplies (enrolment
+    scale, cal_n = 0; the loop and cal_n restored after)."""
+    out = ["alter Vcal dc = 0"]
+    for end, vs in REACH_V.items():
+        cells, bits = REACH_CHANNELS[end]
+        out += [servo_lines(v, o1, dac, vce_text, vb_restore, pre=f"r{end}{i}", cells=cells, bits=bits)
+                for i, v in enumerate(vs)]
+    return "\n".join(out + [f"alter Vcal dc = {VL}"])
+
+
+def reach_estimates(r):
+    """{state: estimated trip} of ENROL_STATES from reach_servo_lines' readings; None when a
+    reading is missing."""
+    est = {}
+    for end, vs in REACH_V.items():
+        cells, bits = REACH_CHANNELS[end]
+        cur = [servo_currents(r, f"r{end}{i}", cells, bits) for i in range(len(vs))]
+        if None in cur:
+            return None
+        for st, (on, fine) in ENROL_STATES.items():
+            if st.endswith(end):
+                d = [need - sum(u[c] for c in on) - fine_current(f, fine) for u, f, need in cur]
+                est[st] = vs[0] + d[0] * (vs[1] - vs[0]) / (d[0] - d[1]) if d[0] != d[1] else float("nan")
+    return est
+
+
+def reach_candidates(est):
+    """The states whose estimate lies within REACH_WINDOW of its end's extreme (lo: the largest,
+    hi: the smallest), in ENROL_STATES order; every state when an estimate is not a number."""
+    if any(not math.isfinite(x) for x in est.values()):
+        return list(ENROL_STATES)
+    lo = max(x for st, x in est.items() if st.endswith("_lo"))
+    hi = min(x for st, x in est.items() if st.endswith("_hi"))
+    return [st for st in ENROL_STATES if (st.endswith("_lo") and est[st] >= lo - REACH_WINDOW["lo"])
+            or (st.endswith("_hi") and est[st] <= hi + REACH_WINDOW["hi"])]
+
+
 def state_lines(cells, fine, hy, cal=VL):
     """Control lines setting the DAC sources to the cells in `cells` and fine code `fine`,
     the hysteresis source to hy and cal_n to cal (0: the enrolment's scaled currents)."""
@@ -458,14 +512,16 @@ def servo_elements(vs, o1):
     return f"Vsref sref 0 {SERVO_VREF[0]}\nGservo {vs} 0 {o1} sref 0"
 
 
-def servo_lines(vdd, o1, dac, vce_text, vb_restore, pre="sp"):
-    """Control lines: VDD held at vdd, every DAC channel on, the servo on; one operating point per
-    sref of SERVO_VREF until one converges with o1 inside its range (O1_MIN from either rail);
-    then MEAS {pre}_o1, {pre}_sref, {pre}_u0..15 and {pre}_f0..5 (the channels' currents, A) and the
-    V_CE fold of that operating point (vce_text), and the loop restored (gain -1, Vb = vb_restore,
-    servo open). dac: the trim DAC's instance path (xcore.xdac). A deck whose attempts all fail
-    prints no {pre}_o1 (servo_currents: None)."""
-    on = [f"alter Vce{k} dc = {VL}" for k in range(16)] + [f"alter Vf{b} dc = {VL}" for b in range(6)]
+def servo_lines(vdd, o1, dac, vce_text, vb_restore, pre="sp", cells=range(16), bits=range(6)):
+    """Control lines: VDD held at vdd, the DAC channels `cells` and fine `bits` on (default every
+    channel; the others off), the servo on; one operating point per sref of SERVO_VREF until one
+    converges with o1 inside its range (O1_MIN from either rail); then MEAS {pre}_o1, {pre}_sref,
+    {pre}_u0..15 and {pre}_f0..5 (the channels' currents, A; an off channel's is its leakage) and
+    the V_CE fold of that operating point (vce_text), and the loop restored (gain -1, Vb =
+    vb_restore, servo open). dac: the trim DAC's instance path (xcore.xdac). A deck whose attempts
+    all fail prints no {pre}_o1 (servo_currents: None)."""
+    on = ([f"alter Vce{k} dc = {VL if k in cells else 0}" for k in range(16)]
+          + [f"alter Vf{b} dc = {VL if b in bits else 0}" for b in range(6)])
     out = ["alter Eloop gain = 0", f"alter Vb dc = {vdd}", f"alter Gservo gain = {SERVO_G:g}", *on, "set spok = 0"]
     for vr in SERVO_VREF:
         reads = []
@@ -479,15 +535,17 @@ def servo_lines(vdd, o1, dac, vce_text, vb_restore, pre="sp"):
     return "\n".join(out + ["alter Gservo gain = 0", "alter Eloop gain = -1", f"alter Vb dc = {vb_restore}"])
 
 
-def servo_currents(r, pre="sp"):
-    """(units[16], fine[6], need) in A from a session's MEAS of servo_lines; None when no attempt
+def servo_currents(r, pre="sp", cells=range(16), bits=range(6)):
+    """(units[16], fine[6], need) in A from a session's MEAS of servo_lines (cells, bits: the
+    channels it had on, whose currents make the balance with the servo's); None when no attempt
     converged (or a reading is missing)."""
     keys = [f"{pre}_u{k}" for k in range(16)] + [f"{pre}_f{b}" for b in range(6)] + [f"{pre}_o1", f"{pre}_sref"]
     if any(k not in r or not math.isfinite(r[k]) for k in keys):
         return None
     units = [r[f"{pre}_u{k}"] for k in range(16)]
     fine = [r[f"{pre}_f{b}"] for b in range(6)]
-    return units, fine, sum(units) + sum(fine) + SERVO_G * (r[f"{pre}_o1"] - r[f"{pre}_sref"])
+    on = sum(units[k] for k in cells) + sum(fine[b] for b in bits)
+    return units, fine, on + SERVO_G * (r[f"{pre}_o1"] - r[f"{pre}_sref"])
 
 
 def fine_current(fine, f):
@@ -521,8 +579,10 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
     Second run: falling and rising trip at the trimmed code, `dc temp` from 27 C to
     each other temperature; a temperature the sweep did not reach is retried with a
     closed-loop op started at that temperature; the enrolment's reach states (ENROL_STATES)
-    likewise, or (light and reach_trim) by a closed-loop op at 27 C alone. Not light: V_CE over
-    an open-loop sweep 3.6 -> 0 V at each temperature. light: Monte Carlo dies and faults."""
+    likewise, or (light and reach_trim) by a closed-loop op at 27 C alone (the states near each
+    end's extreme; the others estimated from the DAC channels' currents: REACH_V). Not light:
+    V_CE over an open-loop sweep 3.6 -> 0 V at each temperature. light: Monte Carlo dies and
+    faults."""
     lets, _ = hier.vce_lets(hier.vce_unique(hbts))   # every HBT's V_CE, once per (collector, emitter)
     vl = "\n".join(lets)
     n = len(lets)
@@ -568,6 +628,9 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
     spans = [] if light else [("c0_fall", 0), ("cmax_fall", CODE_MAX)]
     # Vhy and Vcal are VL in the deck: the trim search's conditions (hyst_dis = 1, trim scale)
     lines = [servo_lines(V_TARGET, O1, "xcore.xdac", f"{vl}\n{vce_update(n)}", VB_OP)]
+    estimate = light and reach_trim             # the Monte Carlo dies' reach: estimates first
+    if estimate:
+        lines.append(reach_servo_lines(O1, "xcore.xdac", f"{vl}\n{vce_update(n)}", VB_OP))
     for nm, code in [("mid_fall", CODE_MID)] + spans:
         lines += [code_lines(code, VL), loop_op(nm, vl, n)]
     r = run("\n".join(lines), T_TRIM)
@@ -581,6 +644,7 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
     # the trim search is one operating point that converged (else the SimError above); rows() keeps
     # the count for results whose search took an operating point per decision
     m["sar_op_failed"] = 0.0
+    est = reach_estimates(r) if estimate else None
     for nm, _ in [("mid_fall", CODE_MID)] + spans:
         m[nm] = trip(r, nm)
 
@@ -592,6 +656,8 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
         if not others:
             lines.append(loop_op(f"{kind}_T{T_TRIM}", vl, n))
     reach = list(ENROL_STATES) if not light or reach_trim else []
+    if est is not None:
+        reach = reach_candidates(est)
     r_others = [] if light else others
     for st in reach:
         lines.append(state_lines(*ENROL_STATES[st], VL, cal=0))
@@ -619,6 +685,24 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
             else:                          # sweep stopped short: a fresh op at that temperature
                 vb = VB_REACH if kind in ENROL_STATES else VB_OP
                 m[f"{kind}_T{_tn(t)}"] = trip(run(setup + "\n" + loop_op("x", vl, n, vb=vb), t), "x")
+    if est is not None:
+        for st in reach:
+            m[f"{st}_est_T{T_TRIM}"] = est[st]
+        off = [st for st in reach if m[f"{st}_T{T_TRIM}"] > 0 and
+               abs(m[f"{st}_T{T_TRIM}"] - est[st]) > REACH_WINDOW[st[-2:]] / 2]
+        rest = [st for st in ENROL_STATES if st not in reach]
+        if off:         # an estimate further off than the window allows: every state by its op
+            m["reach_fallback"] = "; ".join(f"{st} {m[f'{st}_T{T_TRIM}']:.5f} V against the estimate "
+                                            f"{est[st]:.5f} V" for st in off)
+            lines = [f"{state_lines(*ENROL_STATES[st], VL, cal=0)}\n{loop_op(f'{st}_T{T_TRIM}', vl, n, vb=VB_REACH)}"
+                     for st in rest]
+            r = run("\n".join(lines + [f"alter Vcal dc = {VL}"]), T_TRIM) if rest else {}
+            for st in rest:
+                m[f"{st}_T{T_TRIM}"] = trip(r, f"{st}_T{T_TRIM}")
+        else:
+            for st in rest:
+                m[f"{st}_T{T_TRIM}"] = est[st]
+            m["reach_estimated"] = " ".join(rest)
     if not light:
         for t in temps:
             tn, read = _tn(t), f"\n{vl}\n{vce_update(n)}\n{SWEEP_SPAN}"
@@ -802,7 +886,12 @@ def rows(corner_name, m, temps, bench="dc_trip"):
         cond = (f"{t} C, closed-loop op; enrolment states as the rtl applies them (cal_n = 0, hysteresis "
                 f"switch in its rail-good state): pedestal of j of the other {ENROL_PED} cells at fine "
                 f"{ENROL_FINE}; one unit of margin at each end of the search is 1 <= j <= {ENROL_PED - 1}")
-        each = lambda e: " / ".join(f"{val(f'g{g}_{e}_T{tn}'):.4f}" for g in range(ENROL_GROUPS))
+        est = set(m.get("reach_estimated", "").split()) if tn == _tn(T_TRIM) else set()
+        each = lambda e: " / ".join(("~" if f"g{g}_{e}" in est else "") + f"{val(f'g{g}_{e}_T{tn}'):.4f}"
+                                    for g in range(ENROL_GROUPS))
+        if est:
+            cond += ("; ~: a state estimated from the DAC channels' currents at the threshold, further from "
+                     "the extreme than the estimate's error (bench_dc.REACH_WINDOW), not an op")
         out += [rec("enrol_vdd_range_lo", lo, "V", cond + f"; value = falling trip of j = 1, the largest of the "
                     f"{ENROL_GROUPS} groups ({each('lo')} V)"),
                 rec("enrol_vdd_range_hi", hi, "V", cond + f"; value = falling trip of j = {ENROL_PED}, the "

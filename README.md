@@ -58,7 +58,7 @@ at −40, 27 and 125 °C; the full-block transients, co-simulated start-up,
 oscillator and supply-profile benches at each corner, the rise bench with its
 bisection and a 100 ms ramp, the direct 8000-period stretch as a bench of its
 own; 60 Monte Carlo dies; dies 0 and 1 enrolled at transistor level and by
-operating points, die 0 also at 3.15 and 3.6 V), then the datasheet and the full
+the DC method, die 0 also at 3.15 and 3.6 V), then the datasheet and the full
 form's reconcile. On the 8-core machine the run of 34e133e took 80:44 wall and
 386 CPU-minutes (23,120 s user + 72 s system, GNU time) on a day of the fast
 state; on 19 Dec, a day of the slow state, the make of cc3e855 had finished 94
@@ -183,8 +183,8 @@ make layout drc lvs  # generate the layouts (build/layout), kit DRC (full deck) 
 ./purse ramp --clock bench --pwl tests/cases/ramp_slow_1ms.csv --json out.json   # long windows
 make cosim-equiv     # every tests/cases profile co-simulated and held against its tight-settings fixture
 # one die's enrolment: the analog top with the controller RTL (d_cosim), the ID read through the
-# serial port; and the same die's codes by operating points (docs/benches.md, "Enrolment at
-# transistor level")
+# serial port; and the same die's codes from an operating point at the comparator's threshold
+# (docs/benches.md, "Enrolment at transistor level")
 PDK=ihp-sg13g2 build/venv/bin/python blocks/purse_sup3v3/bench/enrol/enrol.py cosim --seed 1 --die 0 [--vdd 3.3]
 PDK=ihp-sg13g2 build/venv/bin/python blocks/purse_sup3v3/bench/enrol/enrol.py dc --seed 1 --die 0 [--vdd 3.3]
 ./purse puf RESPONSES.json --out DIR

@@ -115,9 +115,14 @@ tenth of its margin.
 Trim is found as the controller finds it (RTL, `hyst_dis` = 1, 27 °C,
 VDD = 3.000 V: a 5-bit SAR for the largest cell count T ≤ 16 with `cmp` = 1 at
 fine 0, then a 6-bit SAR for the largest fine code F at T; the code is the
-trim store's 64·T + F): each decision is one closed-loop op at that code
-(cmp = 1 at 3.000 V ⇔ falling trip below 3.000 V), run as `while` loops in
-ngspice's control language. An earlier RTL ran one 10-bit SAR over
+trim store's 64·T + F; cmp = 1 at 3.000 V ⇔ falling trip below 3.000 V). Until 5df61f2 each
+decision was one closed-loop op at that code, run as `while` loops in ngspice's control
+language; since 54d9cee every decision is weighed from one operating point at VDD = 3.000 V
+with every DAC channel on and a bench current servo holding the comparator at its threshold
+(`bench_dc.servo_lines`, `sar_code`): a code reads cmp = 1 when its channels' current is below
+the balance. With channels that only add current the SAR's code is then the largest code
+below the balance. The 20 dies' and 5 corners' codes are those of the closed-loop searches
+(section "CI's cost", "Later on 20 Dec"). An earlier RTL ran one 10-bit SAR over
 a linear code 32·T + F with F < 32; a die whose next cell was larger than one
 unit was left up to that excess below 3.000 V (two dies of a 20-die run at
 about −0.9 and −0.75 % at 27 °C, on that RTL; not reproduced by a committed
@@ -695,11 +700,16 @@ and each cell's f_k, and the test holds the ID's codes equal to the codes of tho
 decision whose `cmp` changes in the period after its sample is counted (`late_flips`).
 
 **DC method.** The same die's core alone (`purse_sup3v3_core`, the analog top's first
-instance, so ngspice draws the same mismatch for its devices), VDD servoed to the
-comparator's threshold as in the DC trip bench; a state reads cmp = 1 at V when its falling
-trip is below V. j = the largest pedestal count 0..12 at fine 48 below V, f_k the largest
-fine code 0..63 below V on that pedestal, each found from the trips at two codes and a walk
-to the last code below V, with settled decisions only. The same-die check
+instance, so ngspice draws the same mismatch for its devices); a state reads cmp = 1 at V when
+its falling trip is below V. j = the largest pedestal count 0..12 at fine 48 below V, f_k the
+largest fine code 0..63 below V on that pedestal, with settled decisions only. Until 5df61f2
+each state was one closed-loop operating point (VDD servoed to the comparator's threshold as in
+the DC trip bench: its v(vdd) the state's trip), found from the trips at two codes and a walk
+to the last code below V (67–68 operating points a supply). Since 54d9cee every state is
+weighed from one operating point at VDD = V (`bench_dc.servo_lines`: every DAC channel on, a
+bench current servo holding the comparator at its threshold; a state is below V when its
+channels' current is below the balance), the same j and f_k on die 0 at 3.15, 3.3 and 3.6 V
+(section "CI's cost", "Later on 20 Dec"). The same-die check
 (`enrol_same_s1_d000.json`): one state (group 0, 6 pedestal cells, fine 48) trips at
 3.31972 V in the analog top, 3.31931 V in the core alone, and at 3.51568 V in die 1's core.
 An operating point that does not converge is sought again at up to eight other loop bases;
