@@ -180,3 +180,8 @@ def test_enrol_reach_takes_the_narrower_range():
         assert math.isnan(lo) and math.isnan(hi)
     with pytest.raises(ValueError):
         bench_dc.enrol_reach({k: v for k, v in a.items() if k != "g3_hi"})
+    # a process corner's bench: group 0's states alone, named as such; a group short of a state fails
+    assert bench_dc.enrol_reach({"g0_lo": 2.8, "g0_hi": 4.1}, (0,)) == (2.8, 4.1)
+    for bad, groups in (({"g0_lo": 2.8, "g0_hi": 4.1}, range(4)), ({"g0_lo": 2.8}, (0,)), ({}, ())):
+        with pytest.raises(ValueError):
+            bench_dc.enrol_reach(bad, groups)

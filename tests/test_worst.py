@@ -418,6 +418,19 @@ def test_dc_die_reach_measures_the_extremes_and_falls_back(monkeypatch, tmp_path
             assert len(calls) == 3, len(calls)
 
 
+def test_dc_reach_of_a_process_corner_is_group_0_and_of_a_die_every_group(monkeypatch, tmp_path):
+    """At a process corner (no mismatch) the bench sweeps group 0's two reach states and says so in
+    the rows; a corner of Monte Carlo role sweeps all eight."""
+    for role, want in (("extreme", {"g0_lo", "g0_hi"}), ("montecarlo", set(bench_dc.ENROL_STATES))):
+        calls = _fake_dc(monkeypatch)
+        m = bench_dc.measure_split({"role": role}, TEMPS, str(tmp_path), "t", [], HBTS)
+        swept = {st for st in bench_dc.ENROL_STATES if any(f"MEAS {st}_to" in c for c in calls)}
+        assert swept == want, (role, swept)
+        rec = [r for r in bench_dc.rows("mos_tt", m, TEMPS) if r["row"] == "enrol_vdd_range_lo"]
+        assert len(rec) == 3 and all(r["value"] == 2.8 for r in rec)
+        assert all(("group 0 alone" in r["conditions"]) == (role == "extreme") for r in rec)
+
+
 def test_dc_trim_search_op_without_convergence_fails_the_trimmed_rows():
     m = {"code_trim": 600.0, "mid_fall": 3.0, "vce_max": 0.7, "sar_op_failed": 1.0}
     for t in (27,):

@@ -297,6 +297,13 @@ for _g in range(ENROL_GROUPS):
 # the extreme is a closed-loop op. A measured state more than half the window from its estimate
 # makes the bench measure every state by its op (reach_fallback).
 REACH_V = {"lo": (2.8, 3.0), "hi": (4.0, 4.3)}
+# At a process corner (the kit's corner models, no mismatch) the four groups' states are the same
+# devices in the same states (one unit cell, or twelve, and fine 48), so they trip at the same VDD:
+# the DC trip benches of 54d9cee's CI run read 2.8527 / 2.8527 / 2.8527 / 2.8527 V at mos_tt 27 C,
+# and the groups differed by at most 0.3 mV at the five corners and their temperatures (125 C: the
+# dc temp continuation's own spread), under the rows' 0.5 mV resolution. There the bench measures
+# group 0's two states; the Monte Carlo dies, whose cells differ, all four groups'.
+REACH_GROUPS_CORNER = (0,)
 REACH_WINDOW = {"lo": 1e-3, "hi": 10e-3}
 REACH_CHANNELS = {end: (sorted({c for st, (cs, _) in ENROL_STATES.items() if st.endswith(end) for c in cs}),
                         [b for b in range(6) if ENROL_FINE >> b & 1]) for end in ("lo", "hi")}
@@ -656,6 +663,8 @@ def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_
         if not others:
             lines.append(loop_op(f"{kind}_T{T_TRIM}", vl, n))
     reach = list(ENROL_STATES) if not light or reach_trim else []
+    if not light and corner.get("role") != "montecarlo":
+        reach = [st for st in reach if int(st[1:st.index("_")]) in REACH_GROUPS_CORNER]
     if est is not None:
         reach = reach_candidates(est)
     r_others = [] if light else others
@@ -822,12 +831,14 @@ def noise_figures(workdir, f_low=1.0):
             "noise_vin_10Hz": at(10.0), "noise_vin_1kHz": at(1e3), "noise_vin_rms": rms}
 
 
-def enrol_reach(trips):
+def enrol_reach(trips, groups=range(ENROL_GROUPS)):
     """(low, high) end of the supply range over which every group's pedestal search brackets the
-    balance with one unit of margin, from the trips of ENROL_STATES: the largest j = 1 trip and
-    the smallest full-pedestal trip over the groups; NaN for both when any state has no trip."""
-    if set(trips) != set(ENROL_STATES):
-        raise ValueError(f"enrolment states {sorted(trips)}, expected {sorted(ENROL_STATES)}")
+    balance with one unit of margin, from the trips of the states of `groups` (ENROL_STATES): the
+    largest j = 1 trip and the smallest full-pedestal trip over the groups; NaN for both when any
+    state has no trip."""
+    want = {f"g{g}_{e}" for g in groups for e in ("lo", "hi")}
+    if not want or set(trips) != want or not want <= set(ENROL_STATES):
+        raise ValueError(f"enrolment states {sorted(trips)}, expected {sorted(want)}")
     if any(math.isnan(x) for x in trips.values()):
         return float("nan"), float("nan")
     return (max(v for k, v in trips.items() if k.endswith("_lo")),
@@ -882,20 +893,24 @@ def rows(corner_name, m, temps, bench="dc_trip"):
         tn = _tn(t)
         if f"g0_lo_T{tn}" not in m:
             continue
-        lo, hi = enrol_reach({g: val(f"{g}_T{tn}") for g in ENROL_STATES})
+        groups = [g for g in range(ENROL_GROUPS) if f"g{g}_lo_T{tn}" in m or f"g{g}_hi_T{tn}" in m]
+        lo, hi = enrol_reach({f"g{g}_{e}": val(f"g{g}_{e}_T{tn}") for g in groups for e in ("lo", "hi")}, groups)
         cond = (f"{t} C, closed-loop op; enrolment states as the rtl applies them (cal_n = 0, hysteresis "
                 f"switch in its rail-good state): pedestal of j of the other {ENROL_PED} cells at fine "
                 f"{ENROL_FINE}; one unit of margin at each end of the search is 1 <= j <= {ENROL_PED - 1}")
+        if len(groups) < ENROL_GROUPS:
+            cond += (f"; group{'s' if len(groups) > 1 else ''} {', '.join(map(str, groups))} alone: at a process "
+                     f"corner (no mismatch) the groups' states are the same devices (bench_dc.REACH_GROUPS_CORNER)")
         est = set(m.get("reach_estimated", "").split()) if tn == _tn(T_TRIM) else set()
         each = lambda e: " / ".join(("~" if f"g{g}_{e}" in est else "") + f"{val(f'g{g}_{e}_T{tn}'):.4f}"
-                                    for g in range(ENROL_GROUPS))
+                                    for g in groups)
         if est:
             cond += ("; ~: a state estimated from the DAC channels' currents at the threshold, further from "
                      "the extreme than the estimate's error (bench_dc.REACH_WINDOW), not an op")
         out += [rec("enrol_vdd_range_lo", lo, "V", cond + f"; value = falling trip of j = 1, the largest of the "
-                    f"{ENROL_GROUPS} groups ({each('lo')} V)"),
+                    f"{len(groups)} group(s) ({each('lo')} V)"),
                 rec("enrol_vdd_range_hi", hi, "V", cond + f"; value = falling trip of j = {ENROL_PED}, the "
-                    f"smallest of the {ENROL_GROUPS} groups ({each('hi')} V)")]
+                    f"smallest of the {len(groups)} group(s) ({each('hi')} V)")]
     out.append(rec("vce_max", m["vce_max"], "V", "every DC sweep of this bench, every npn13G2"
                    + (f"; NOT measured in: {m['vce_missing']}" if m.get("vce_missing") else "")))
     return out
