@@ -231,10 +231,10 @@ def tasks(full):
 # 2,769-3,328 CPU-s a corner in the fast state with the stretch, which is now its own bench) and
 # its stretch benches (over 40 CPU-minutes each on a slow day) are ranked by COST_FULL. The DC
 # method (enrol_dc), the dies and the DC trip benches since the trim search and the DC method take
-# one operating point each (bench_dc.servo_lines): their figures from one-off runs, 20 Dec.
+# one operating point each (bench_dc.servo_lines): their figures from the CI run of d32ed23.
 COST = {"enrol_cosim": 1340, "supply_rise_mos_ff": 1280, "supply_rise_mos_tt": 780, "supply_rise": 620,
-        "full_mos_ss": 550, "full": 290, "supply_glitch": 250, "startup": 230, "dc": 180,
-        "osc": 100, "die": 50, "equiv": 65, "fault clean": 30, "enrol_same": 9, "enrol_dc": 3, "fault": 1}
+        "full_mos_ss": 550, "full": 290, "supply_glitch": 250, "startup": 230, "dc": 110,
+        "osc": 100, "die": 40, "equiv": 65, "fault clean": 30, "enrol_same": 9, "enrol_dc": 3, "fault": 1}
 COST_FULL = dict({k: v for k, v in COST.items() if not k.startswith("supply_rise")}, supply_rise=4000,
                  supply_stretch=1500)
 

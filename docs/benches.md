@@ -1119,6 +1119,96 @@ CPU-minutes each), the enrolment co-simulation 10.7, the extraction 6.0, the lay
 (the planted DRC table crash 1.2: the kit runner's rule tables, one KLayout run each). Not run this
 time: the two-core run and the full form's `make`.
 
+### Evening of 20 Dec: the DAC's channel currents at the comparator's threshold
+
+**The lever.** Every decision of the trim search and of the enrolment's DC method asks one
+question at a fixed VDD: does this DAC state put `vs` above or below the comparator's
+threshold? Until 5df61f2 each state was one closed-loop operating point (VDD servoed to the
+threshold; about 1,000 Newton iterations from scratch, 2–7 CPU-s), 11 for a trim search and
+67–68 for the DC method at one supply. But each DAC channel (16 unit sinks, 6 fine bits) pulls
+its own current out of `vs`: a unit's drain is on `vs`, its gate on the shared line `nref`
+(which draws no DC current from the units) and its source on its own switch. With `vs` held at
+the threshold, each channel's current is the same whatever the others do, and a state's
+decision is the sign of its channels' sum against the current that holds `vs` there. One
+operating point gives every term: VDD fixed at the decision's supply, every channel on, and a
+bench current servo from `vs` to ground driven by the comparator's second stage
+(`bench_dc.servo_lines`; the channels' currents read from their devices' `ids`). Measured,
+one-off decks of 5df61f2's CI run's dies and corners, 20 Dec:
+- the trim search (one op at 3.000 V, `bench_dc.sar_code`): the codes of the 20 Monte Carlo
+  dies and of the 5 DC corners all equal to the closed-loop SAR's; the closest decision to the
+  balance 0.044–0.49 fine LSB from it; the session of die 0's search and untrimmed trip 3.3
+  CPU-s against 28.9 (run side by side);
+- the DC method of die 0 at 3.15, 3.3 and 3.6 V: every pedestal and fine code equal to the
+  walk's; the closest state 0.038–0.051 LSB from the balance; moving the servo's reference
+  (1.4–1.9 V) or gain (2e-7–4e-7 S/V) moved that distance by at most 0.006 LSB (an independent
+  study of 879b7e5 found the same); 2.1–2.4 CPU-s a supply against 231–309.
+With channels that only add current, a SAR's code is the largest code whose current lies below
+the balance (a test holds `sar_code` to that on 50 random mismatched DACs), and the DC method's
+"largest count below V" is read off the same sums (`enrol.balance_codes`, held against
+ctrl_smoke's reference of the controller's searches on synthetic dies). The V_CE of the DC
+method's record is now that of its one operating point at VDD = V (0.6093, 0.6187, 0.6368 V
+at 3.15, 3.3, 3.6 V) instead of the maximum over its 67 states' trips (0.6466 V at 3.6 V, up
+to 4.5 V of VDD); the row's worst, 0.8186 V at mos_fs, is elsewhere.
+
+**The dies' reach, estimated first** (782e021). The Monte Carlo dies measure the enrolment's
+reach at 27 °C from eight states' trips (one closed-loop op each at the loop base 5.0 V, often
+retried: about 56 of a die's 104 CPU-s). Now each state's trip is first estimated from the
+channels' currents at two supplies per end (2.8 / 3.0 V for the one-cell states, 4.0 / 4.3 V
+for the full pedestals; linear in VDD between them), and only the states within a window of the
+row's extreme (1 mV for the largest one-cell trip, 10 mV for the smallest full-pedestal trip)
+are measured by their op; a measured state more than half the window from its estimate brings
+every state's op back (`bench_dc.REACH_WINDOW`, `reach_fallback`). Against 5df61f2's ops on dies
+0, 3, 5 and 18: the one-cell estimates within 0.012 mV, the full-pedestal ones within 0.3–3.6
+mV at 4.1 / 4.4 V and up to 7 mV at 4.48 V, outside the pair (the reference's PMOS mirror moves
+the unit currents with VDD); the rows' values (the extremes) are ops as before, equal to the
+CI run's to the 10 uV printed; the estimated states are marked "~" in the rows' conditions.
+Two ops per die instead of eight: die 0's and die 5's two sessions 53 and 56 CPU-s against 127
+and 119 (side by side, beside a CI run).
+
+**The corners' reach, one group** (d32ed23). At a process corner (no mismatch) the four groups'
+reach states are the same devices in the same states, and the CI run of 54d9cee read them
+within 0.3 mV of each other at every corner and temperature (2.8527 V four times at mos_tt
+27 °C); the DC trip bench now sweeps group 0's two states over temperature (4 `dc temp` sweeps
+instead of 16) and says so in the rows (`REACH_GROUPS_CORNER`); the Monte Carlo dies keep all
+four groups.
+
+**The clean-clone `.ci/run` of 54d9cee** (the trim search and the DC method by the channel
+currents; 8 cores, 21:26, a study's two one-thread ORFS flows beside it from its 9th minute):
+green, **35:01 wall**, 11,230 CPU-s (11,100.6 user + 129.0 system); the reference 117.2 CPU-s
+before the suite and 117.5 after it, a unit of 117.3; the suite 10,945 CPU-s = **93.3 units**
+(benches 68.9, build steps 16.6, tests 7.5); largest step the rise bench of mos_ff, 1,135 CPU-s
+= 9.67 units; ORFS 1,028, the extraction 574, the top DRC 344; campaign: its last bench done
+at 1,690 s; 756 tests passed (cosim 34, layout 140, rest 582). By kind against 5df61f2's run
+(units of 106.6 CPU-s there, 117.3 here): the DC method 7.0 → 0.05, the 20 dies 14.1 → 8.3, the
+DC trip benches 7.9 → 7.1, the rise benches 20.3 → 20.1, the enrolment co-simulation 8.6 → 8.4.
+Every record of its results equals 5df61f2's but eight: the DC method's three V_CE records
+(above), die 18's full-pedestal trip of group 2 (4.27529 → 4.27528 V) and four figures of the
+DC trip benches' temperature sweeps (`enrol_vdd_range_hi` at mos_fs 4.57952 → 4.57967 V, at
+mos_sf 3.88793 → 3.8879 and 4.57952 → 4.57939 V; `vce_max` at mos_fs 0.818602 → 0.818601 V):
+the servo's element, open in those analyses, changes ngspice's Newton path and with it which
+loop bases are retried, within the rows' 0.5 mV.
+
+**The clean-clone `.ci/run` of d32ed23** (the channel currents, the dies' reach estimated first,
+the corners' reach of one group; 8 cores, 22:04, the study's two ORFS flows beside it): green,
+**32:07 wall**; the reference 96.2 CPU-s before the suite and 107.5 after it, a unit of 101.9;
+the suite 10,163 CPU-s = **99.7 units** (94.5–105.6 with either reading alone; benches 73.3,
+build steps 17.9, tests 8.4); largest step the rise bench of mos_ff, 1,116 CPU-s = 10.96 units;
+ORFS 947, the extraction 549, the top DRC 323; 760 tests passed (cosim 34, layout 140, rest
+586). Against 54d9cee's run, in CPU-s: the 20 dies 979 → 772 (20.8–66.3 a die), the DC trip
+benches 832 → 514, the suite 10,945 → 10,163; the co-simulated benches took as much CPU as
+before (the rise benches 2,357 → 2,336, the enrolment co-simulation 984 → 1,005) while the
+reference deck ran 13 % faster, so the units rose from 93.3 to 99.7. **Within the budget in
+both runs, with no margin in the second**: what is left is the co-simulations' CPU (the rise
+benches 22.9 units, the enrolment co-simulation 9.9, glitch 6.6, start-up 5.8, bench-clock
+equivalence 5.5, full-block transients 7.1: 58 of the 73 benches' units), ORFS 9.3, the
+extraction 5.4 and the tests 8.4. Its results: every record equal to 54d9cee's but those of
+the changes: the dies' reach rows the same values, with the estimated states marked; at the
+process corners `enrol_vdd_range_lo/hi` from group 0 (conditions say so), which moved four of
+the fifteen corner-temperatures' figures by the spread the four identical groups had shown:
+`enrol_vdd_range_lo` at mos_tt 125 °C 2.7745 → 2.77423 V (the groups had read 2.7742 / 2.7742 /
+2.7745 / 2.7745 V), `enrol_vdd_range_hi` at mos_ff 125 °C 4.60231 → 4.60265 V, at mos_tt and
+mos_sf 125 °C +0.13 mV, at 27 °C +0.03 mV; all under the rows' 0.5 mV.
+
 ## Noise at the comparison point (for the repeat reads)
 
 Which node: the comparator's first-stage output `xcore.xbg.n1` (the
