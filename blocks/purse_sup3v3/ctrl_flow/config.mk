@@ -24,6 +24,13 @@ export CORE_MARGIN       = 8
 # violations and no antenna fault (docs/benches.md, issue 55)
 export PLACE_DENSITY     = 0.50
 export PDN_TCL           = $(abspath $(CTRL_FLOW_DIR))/pdn.tcl
+# Pin access once: global route's pin_access stores the access points in the odb, and detailed
+# route's first call reuses them (drt_reuse_pa.tcl). In one session of 20 Dec, at NUM_CORES=1 and
+# side by side: 660.6 CPU-s against 920.0 (detailed route 385.8 against 625.4; pin access about
+# 215 s of it), with the DEF, the gate and powered netlists, the CDL and the pins file byte for byte
+# those of the default, the GDS equal under strmcmp, 0 route DRC violations, no antenna fault,
+# timing met (docs/benches.md, issue 55)
+export PRE_DETAIL_ROUTE_TCL = $(abspath $(CTRL_FLOW_DIR))/drt_reuse_pa.tcl
 export IO_CONSTRAINTS    = $(abspath $(CTRL_FLOW_DIR))/io.tcl
 export MAX_ROUTING_LAYER = Metal5
 
