@@ -43,13 +43,17 @@ controller's flow, a DRC, an extraction, one test), and within 60 minutes of
 wall on this 8-core machine whatever its day, and on two cores. It is a
 benchmark, recorded with each run in `docs/benches.md`, not a timed test: the
 account says OVER where a figure is over, and fails only when a record it needs
-is missing. The budget is **not met today**: the clean-clone runs of the same code on
-20 Dec (8 cores) took 129 units (4cdbfc6: 13,229 CPU-s of suite against a unit of 102.9 CPU-s,
-the mean of 97.5 and 108.2) in 36 minutes of wall and 104.5 units (a4c06ff: 10,972 CPU-s, a
-unit of 105.0) in 30 minutes; the largest step, the rise bench of mos_ff, 10.0–12.4 units. Earlier runs that day: 7aea4c1 137 units of one
-99.1 CPU-s reading in 34 minutes; 99b5004 100.8 units of one 115.2 CPU-s reading in 31
-minutes, about 108 at 7aea4c1's speed. On two cores (`taskset -c 0,1`) aeea38b took 132 units
-and 2:02 of wall, about 64–68 minutes in the fast state (not run again since).
+is missing. The clean-clone runs of 20 Dec evening (8 cores) are **within it, with little
+margin**: 54d9cee took 93.3 units (10,945 CPU-s of suite against a unit of 117.3 CPU-s, the
+mean of 117.2 and 117.5) in 35 minutes of wall, d32ed23 99.7 units (10,163 CPU-s against a unit
+of 101.9, the mean of 96.2 and 107.5) in 32 minutes; the largest step, the rise bench of mos_ff,
+9.7–11.0 units. The same benches' CPU moves against the reference deck's by up to a fifth from
+run to run (129 and 104.5 units for the same code the same afternoon), so a run may still land
+over 100. The trim search, the enrolment's DC method and most of the Monte Carlo dies' reach now
+take one operating point each instead of one per DAC state (`bench_dc.servo_lines`); what is
+left is mostly the co-simulations (about 58 of the benches' 73 units). On two cores
+(`taskset -c 0,1`) aeea38b took 132 units and 2:02 of wall, about 64–68 minutes in the fast
+state.
 `docs/benches.md` ("CI's cost in units") has the table, what was cut, what was tried and
 dropped, and what is left.
 

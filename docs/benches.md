@@ -1172,6 +1172,28 @@ within 0.3 mV of each other at every corner and temperature (2.8527 V four times
 instead of 16) and says so in the rows (`REACH_GROUPS_CORNER`); the Monte Carlo dies keep all
 four groups.
 
+**The controller's flow: pin access once** (25acae6). Of the flow's CPU, global route spent
+about 220 CPU-s in pin access (the routing itself under 1 s, no overflow) and detailed route
+about 215 s in pin access again before its four repair passes: 839 of the 1,908 instances are
+"unique" for pin access, because the platform's track pitches do not line up with the site and
+row height. Detailed route's first call now reuses the access points global route stored in the
+odb (`-no_pin_access`, added by `ctrl_flow/drt_reuse_pa.tcl` through ORFS's PRE_DETAIL_ROUTE_TCL
+hook; a second call, after an antenna repair inserts diodes, would run pin access itself). A
+study in clones of 6221fd4, one thread each, runs side by side (20 Dec): 660.6 CPU-s against
+920.0 (detailed route 385.8 against 625.4), the DEF, gate and powered netlists, CDL and pins file
+byte for byte the default's and the GDS equal under `strmcmp`, 0 route DRC violations, no
+antenna fault, worst slack 799.56 ps in both. Tried there and dropped: `DETAILED_ROUTE_ARGS`
+with `-no_pin_access` (the same saving, but it replaces ORFS's whole argument list and applies
+to a post-antenna call too); global route without its pin access (the routing changes and
+detailed route's own pin access costs more); `pin_access -min_access_points 2` (global route
+fails, DRT-0085); PLACE_DENSITY 0.45 and 0.40 (the placer raises them to 0.49: about 10 s, and
+another netlist).
+
+**Job counts follow the cores a process may run on** (b398c0c): the campaign's pool, the
+circuit faults and the Monte Carlo and equivalence CLIs took `os.cpu_count()`, the machine's
+eight cores even under `taskset -c 0,1`; they now take the process's affinity, as the
+Makefile's `nproc` does.
+
 **The clean-clone `.ci/run` of 54d9cee** (the trim search and the DC method by the channel
 currents; 8 cores, 21:26, a study's two one-thread ORFS flows beside it from its 9th minute):
 green, **35:01 wall**, 11,230 CPU-s (11,100.6 user + 129.0 system); the reference 117.2 CPU-s
