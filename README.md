@@ -52,8 +52,9 @@ run to run (129 and 104.5 units for the same code the same afternoon), so a run 
 over 100. The trim search, the enrolment's DC method and most of the Monte Carlo dies' reach now
 take one operating point each instead of one per DAC state (`bench_dc.servo_lines`); what is
 left is mostly the co-simulations (about 58 of the benches' 73 units). On two cores
-(`taskset -c 0,1`) aeea38b took 132 units and 2:02 of wall, about 64–68 minutes in the fast
-state.
+(`taskset -c 0,1`) d32ed23 took 1:39:44 of wall with the full form's `make` on the other six
+cores (119.5 units, its benches slowed by the make), about 59–63 minutes in the fast state: at
+the 60, not clearly within it (aeea38b: 2:02, 132 units).
 `docs/benches.md` ("CI's cost in units") has the table, what was cut, what was tried and
 dropped, and what is left.
 

@@ -1231,6 +1231,52 @@ the fifteen corner-temperatures' figures by the spread the four identical groups
 2.7745 / 2.7745 V), `enrol_vdd_range_hi` at mos_ff 125 °C 4.60231 → 4.60265 V, at mos_tt and
 mos_sf 125 °C +0.13 mV, at 27 °C +0.03 mV; all under the rows' 0.5 mV.
 
+**Two cores, d32ed23** (the clean-clone `.ci/run` under `taskset -c 0,1`: `nproc` 2, the
+campaign on 2 jobs, ORFS on 1 thread; started 22:40, with the full form's `make` on the other
+six cores from its 14th minute to its end, so neither ran alone): green, **1:39:44 wall**,
+11,577 CPU-s (11,445.5 user + 131.4 system); the reference 88.9 CPU-s before the suite (alone)
+and 100.9 after it (the make beside it), a unit of 94.9; the suite 11,344 CPU-s = **119.5
+units**, over the 100 (benches 86.3, build steps 22.0, tests 11.0); largest step the rise bench
+of mos_ff, 13.99 units; ORFS 1,092 CPU-s in 2,143 s of wall, the extraction 633, the top DRC 354;
+the campaign's last bench done at 5,633 s; 760 tests passed. Every bench took 1.0–1.3 times its
+CPU of the 8-core run of the same code an hour earlier (the enrolment co-simulation 1,175
+against 1,005, the rise benches 2,714 against 2,336): the six cores of the make beside it. The
+day's factor: a unit of 94.9–101.9 CPU-s against about 60 in the fast state of 18 Dec, 1.6–1.7,
+so this run's wall is about **59–63 minutes in the fast state**, at the 60 and not clearly
+within it; on two cores the wall is the suite's CPU over two (5,750 s of suite for 11,344 CPU-s).
+
+**The clean-clone `.ci/run` of e403394** (the tree of this section, with ORFS's pin access once;
+8 cores, started 00:20 with the full form's `make` still running on six cores beside it, so not
+alone, and both speed readings taken beside it): green, **50:54 wall**, 12,244 CPU-s (12,107.5
+user + 136.6 system); the reference 111.2 CPU-s before the suite and 148.2 after it, a unit of
+129.7; the suite 11,931 CPU-s = 92.0 units (80.5–107.3 with either reading alone: a unit read
+beside a make is no yardstick, and this run is no record of the budget); largest step the rise
+bench of mos_ff, 10.81 units; ORFS 830 CPU-s (947 in d32ed23's run, alone); 760 tests passed
+(cosim 34, layout 140, rest 586); its results equal d32ed23's.
+
+By kind, CPU-s / units of each run's own unit (5df61f2: 106.6 CPU-s; 54d9cee: 117.3; d32ed23:
+101.9; e403394: 129.7, read beside the make):
+
+| step (CPU-s / units) | 5df61f2 (before) | 54d9cee | d32ed23 | e403394 (make beside it) |
+|---|---|---|---|---|
+| DC trip, 5 corners | 842 / 7.9 | 832 / 7.1 | 514 / 5.0 | 562 / 4.3 |
+| Monte Carlo, 20 dies | 1,506 / 14.1 | 979 / 8.3 | 772 / 7.6 | 766 / 5.9 |
+| enrolment co-simulation (die 0) | 914 / 8.6 | 984 / 8.4 | 1,005 / 9.9 | 1,248 / 9.6 |
+| enrolment by the DC method (3 supplies) | 746 / 7.0 | 6 / 0.0 | 4 / 0.0 | 6 / 0.1 |
+| faults, same-die check | 38 / 0.4 | 26 / 0.2 | 23 / 0.2 | 34 / 0.3 |
+| bench-clock equivalence, 8 profiles | 447 / 4.2 | 438 / 3.7 | 565 / 5.5 | 506 / 3.9 |
+| full-block transients, 3 corners | 646 / 6.1 | 908 / 7.7 | 720 / 7.1 | 971 / 7.5 |
+| oscillator, 3 corners | 289 / 2.7 | 306 / 2.6 | 258 / 2.5 | 301 / 2.3 |
+| co-simulated start-up, 3 corners | 562 / 5.3 | 666 / 5.7 | 595 / 5.8 | 848 / 6.5 |
+| glitch, 3 corners | 593 / 5.6 | 587 / 5.0 | 674 / 6.6 | 873 / 6.7 |
+| supply-profile rise, 3 corners | 2,165 / 20.3 | 2,357 / 20.1 | 2,336 / 22.9 | 3,004 / 23.2 |
+| ORFS (the controller) | 956 / 9.0 | 1,028 / 8.8 | 947 / 9.3 | 830 / 6.4 |
+| extraction (kpex) | 555 / 5.2 | 574 / 4.9 | 549 / 5.4 | 612 / 4.7 |
+| top cell DRC | 322 / 3.0 | 344 / 2.9 | 323 / 3.2 | 401 / 3.1 |
+| tests (three pytest processes) | 845 / 7.9 | 883 / 7.5 | 853 / 8.4 | 941 / 7.3 |
+| the suite | 11,453 / 107.4 | 10,945 / 93.3 | 10,163 / 99.7 | 11,931 / 92.0 |
+
+
 ## Noise at the comparison point (for the repeat reads)
 
 Which node: the comparator's first-stage output `xcore.xbg.n1` (the
