@@ -116,7 +116,7 @@ not_built:
   - {item: liberty, kind: view, built_when: {file: blocks/purse_sup3v3/views/*.lib}, why: "issue 33: no Liberty view of the block's digital pins (rst_n, good, the serial port), so no entry of one is compared with a simulation"}
   - {item: repeat_read_trnoise, kind: bench, built_when: {file: blocks/purse_sup3v3/bench/repeat_read/*}, why: "issue 31: the repeat-read bench (trnoise on the comparator input sized from the .noise analysis of the same die) does not exist; only the noise figure that would size it is measured"}
   - {item: reset_assert_delay, kind: row, built_when: {row: reset_assert_delay}, why: "issue 30: no row holds the delay from VDD 5 % below the falling trip to rst_n below 0.3 V, and deep dips are missed today"}
-  - {item: full_form_run, kind: bench, built_when: {file: tests/fixtures/full_form/results.json}, why: "issue 48: no run of the full form (make: five MOS corners, 60 dies) is recorded yet, so its misses are not on this list as full-form entries; the make of cc3e855 (19 Dec, a day the machine ran each bench about three times slower) was stopped after 3 h 40 min with its five rise benches (the 100 ms ramp, the 8000-period stretch) unfinished, and its Monte Carlo die 58 left one reach state unconverged (bench_dc.RETRY since; docs/benches.md)"}
+  - {item: full_form_run, kind: bench, built_when: {file: tests/fixtures/full_form/results.json}, why: "issue 48: no run of the full form (make: five MOS corners, 60 dies) is kept as a fixture yet, so its misses are not on this list as full-form entries; the make of b398c0c (20 Dec, a clean clone on six cores) ran all 104 benches in 2:27:02 and its reconcile named 15 full-form misses not on this list (docs/benches.md, 'The full form, b398c0c')"}
   - {item: sclk_max, kind: row, built_when: {row: sclk_max}, why: "issue 34: the fastest serial clock through the pad level shifters is unknown: no bench drives the serial port at transistor level"}
   - {item: vddl_min_run, kind: row, built_when: {row: vddl_min_run}, why: "issue 23: the controller's real load on vddl has never been simulated"}
   - {item: vddl_droop, kind: row, built_when: {row: vddl_droop}, why: "issue 23: the controller's real load on vddl has never been simulated"}

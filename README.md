@@ -64,21 +64,23 @@ oscillator and supply-profile benches at each corner, the rise bench with its
 bisection and a 100 ms ramp, the direct 8000-period stretch as a bench of its
 own; 60 Monte Carlo dies; dies 0 and 1 enrolled at transistor level and by
 the DC method, die 0 also at 3.15 and 3.6 V), then the datasheet and the full
-form's reconcile. On the 8-core machine the run of 34e133e took 80:44 wall and
-386 CPU-minutes (23,120 s user + 72 s system, GNU time) on a day of the fast
-state; on 19 Dec, a day of the slow state, the make of cc3e855 had finished 94
-of its 99 benches after 2 h 45 min wall and 644 CPU-minutes of benches and was
-stopped unfinished after 3 h 40 min (`docs/benches.md`). The arithmetic: about
-386 CPU-minutes of the fast state (about as many units) on 8 cores is at least 48
-minutes of wall in the fast state and at least 160 in the slow one (3.3 times the
-CPU), over 150, before any bench waits for another; the longest single bench, the rise bench of one corner, is
-2,000–2,600 CPU-s in the fast state (about 35–45 units, estimated from the
-2,769–3,328 of the rise and stretch decks together before the stretch became
-its own bench; not yet measured). So `make` **resumes after a stop**: the
+form's reconcile. The make of b398c0c (20 Dec, a clean clone run as CI starts it, pinned to six
+of the eight cores, with a two-core CI run and then an 8-core one beside it) ran all 104 benches
+in **2:27:02 of wall** and 44,425 CPU-s (44,277.7 user + 147.1 system, GNU time): within the
+150 minutes, on a day when a unit (the speed reference) took 89–148 CPU-s in the runs beside it,
+about 1.5–2.5 times the fast state's. Its largest step, the rise bench of mos_ff (the bisection
+and the 100 ms ramp), took 5,004 CPU-s, about 34–56 units, under the 60 a step of the full form
+may take; the rise benches
+18,137 CPU-s in all, the 8000-period stretch benches 11,083, the four enrolment co-simulations
+7,216, the 60 dies 2,465; the campaign's last bench, die 1's enrolment co-simulation, ended at
+8,800 s. Its datasheet was written; its reconcile **failed**: 15 full-form misses are not on the
+unmet list (the Monte Carlo trip rows, the power-good and reset-hold rows below the trip at four
+corners, the glitch filter at mos_ss, the code over the supply), which is the main-job issue's
+work. `make` **resumes after a stop**: the
 benches' results are kept in `build/purse_sup3v3/benches`, each written whole or
 not at all, and `make` again runs only the benches whose inputs changed or
 whose results are missing (`purse.campaign`, `DEPS`), then the datasheet and the
-reconcile. No full-form run of this tree has been recorded yet.
+reconcile.
 
 Less than the whole, one bench at one corner (`PYTHONPATH=py PDK=ihp-sg13g2
 build/venv/bin/python -m ...`; each writes one JSON, into `--out`: the DC, full-block and

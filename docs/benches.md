@@ -1277,6 +1277,27 @@ By kind, CPU-s / units of each run's own unit (5df61f2: 106.6 CPU-s; 54d9cee: 11
 | the suite | 11,453 / 107.4 | 10,945 / 93.3 | 10,163 / 99.7 | 11,931 / 92.0 |
 
 
+**The full form, b398c0c.** `make` in a clean clone (env -i, empty HOME, PATH without pyenv),
+pinned to cores 2–7 (`taskset -c 2-7`: the campaign on 6 jobs), started 22:54 with the two-core
+CI run of d32ed23 on cores 0–1 for its first 85 minutes and the 8-core CI run of e403394 beside
+it from 00:20: the campaign ran **all 104 benches, none failed, in 2:27:02 of wall**, 44,425 CPU-s
+(44,277.7 user + 147.1 system). By kind (CPU-s): the rise benches 18,137 (mos_ff 5,004, tt 3,636,
+fs 3,387, ss 3,359, sf 2,751), the 8000-period stretch benches 11,083 (mos_ss 4,150), the
+enrolment co-simulations 7,216 (die 1 2,938, die 0 at 3.6 V 1,966, 3.15 V 1,339, 3.3 V 973), the
+60 dies 2,465, full-block transients 1,811, glitch 1,487, start-up 1,166, DC trip at 5 corners and
+3 temperatures 592, oscillator 416, the DC method 8. The speed reference took 89–148 CPU-s in
+the runs beside it, so the largest step (5,004 CPU-s) is about 34–56 units, under the 60 a step
+of the full form may take. The campaign's tail was die 1's enrolment co-simulation (done at
+8,800 s). Then the datasheet (written) and the reconcile, which **failed** with 15 full-form
+misses not on the unmet list: `trip_fall`, `trip_rise` and `trip_accuracy` at mc_die over 60
+dies (2.9698–3.03462 V, 3.06084–3.12726 V, −1.007..1.154 %), `good_rise_vdd` at all five corners
+and `good_fall_vdd` at four (1.17–2.06 V and 0.27–0.34 V: the power-good below the trip, issue
+30), `glitch_filter_time` at mos_ss (21.67 us against [2, 20]), `vdd_rst_hold` at mos_ss (0.8963 V
+against 0.8) and `enrol_code_vdd` at mc_die (2 LSB); putting them on the list is the main-job
+issue's work (issue 48). Against the make of cc3e855 (19 Dec, stopped unfinished after 3 h 40
+min): the stretch as benches of their own beside the rise benches, the longest started first,
+and the trim search, the DC method and the dies' reach by the channel currents.
+
 ## Noise at the comparison point (for the repeat reads)
 
 Which node: the comparator's first-stage output `xcore.xbg.n1` (the
