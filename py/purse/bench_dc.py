@@ -530,12 +530,12 @@ def servo_lines(vdd, o1, dac, vce_text, vb_restore, pre="sp", cells=range(16), b
     on = ([f"alter Vce{k} dc = {VL if k in cells else 0}" for k in range(16)]
           + [f"alter Vf{b} dc = {VL if b in bits else 0}" for b in range(6)])
     out = ["alter Eloop gain = 0", f"alter Vb dc = {vdd}", f"alter Gservo gain = {SERVO_G:g}", *on, "set spok = 0"]
+    reads = []
+    for k in range(16):
+        reads += [f"let x = @n.{dac}.xu{k}.nsg13_hv_nmos[ids]", f'echo "MEAS {pre}_u{k}=$&x"']
+    for b in range(6):
+        reads += [f"let x = @n.{dac}.xf{b}_0.nsg13_hv_nmos[ids]", f'echo "MEAS {pre}_f{b}=$&x"']
     for vr in SERVO_VREF:
-        reads = []
-        for k in range(16):
-            reads += [f"let x = @n.{dac}.xu{k}.nsg13_hv_nmos[ids]", f'echo "MEAS {pre}_u{k}=$&x"']
-        for b in range(6):
-            reads += [f"let x = @n.{dac}.xf{b}_0.nsg13_hv_nmos[ids]", f'echo "MEAS {pre}_f{b}=$&x"']
         out += ["if $spok eq 0", RESET, f"alter Vsref dc = {vr}", "op", _trips(o1), "if ok gt 0.5",
                 "set spok = 1", f'echo "MEAS {pre}_o1=$&ov"', f'echo "MEAS {pre}_sref={vr}"', *reads,
                 vce_text, "end", "setplot const", "destroy all", "end"]
