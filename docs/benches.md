@@ -1277,6 +1277,12 @@ By kind, CPU-s / units of each run's own unit (5df61f2: 106.6 CPU-s; 54d9cee: 11
 | the suite | 11,453 / 107.4 | 10,945 / 93.3 | 10,163 / 99.7 | 11,931 / 92.0 |
 
 
+**The clean-clone `.ci/run` of 1155620** (the tree this section ends with; 8 cores, started 01:28
+with nothing else running): green, **32:46.62 wall**, 11,680 CPU-s (11,536.2 user + 144.0 system);
+the reference 131.8 CPU-s before the suite and 126.5 after it, a unit of 129.1; the suite
+11,363 CPU-s = **88.0 units** (86.2 .. 89.8 with either reading alone); largest step 10.43 units (supply_rise_mos_ff.json); ORFS
+709 CPU-s; 760 tests passed (34 + 140 + 586).
+
 **The full form, b398c0c.** `make` in a clean clone (env -i, empty HOME, PATH without pyenv),
 pinned to cores 2–7 (`taskset -c 2-7`: the campaign on 6 jobs), started 22:54 with the two-core
 CI run of d32ed23 on cores 0–1 for its first 85 minutes and the 8-core CI run of e403394 beside
