@@ -724,6 +724,28 @@ def test_glitch_aborted_train_fails_the_row(monkeypatch):
     assert status(meas, "glitch_filter_time") == "FAIL" and status(meas, "vce_max") == "FAIL"
 
 
+def test_glitch_ladder_first_set_by_corner_rest_unchanged(monkeypatch):
+    """GLITCH_FIRST_SET starts a named (corner, train)'s option ladder at a later set and keeps every
+    set after it; the other train and every other corner start at the first set."""
+    asked = {}
+
+    def co_run(tag, profile, corner, work, **kw):
+        asked[(corner, tag)] = kw.get("options")
+        t = np.linspace(0, profile[-1][0], 20001)
+        g = np.full_like(t, 1.2)
+        for t0, t1, w in bench_ramp.dip_train(bench_ramp.GLITCH_COARSE)[1]:
+            if w > 15e-6:
+                g[(t >= t0 + 10e-6) & (t <= t1 + 5e-6)] = 0.0
+        return _co_result({"time": t, "v(good)": g})
+    monkeypatch.setattr(bench_ramp, "co_run", co_run)
+    for corner in ("mos_ss", "mos_tt"):
+        bench_ramp.bench_glitch(corner, CLK, "/nonexistent", SPEC["rows"])
+    sets = ramp.OPTION_SETS_BENCH
+    assert bench_ramp.GLITCH_FIRST_SET == {("mos_ss", "dips2"): 1}
+    assert asked[("mos_ss", "dips2")] == sets[1:]
+    assert asked[("mos_ss", "dips1")] == asked[("mos_tt", "dips1")] == asked[("mos_tt", "dips2")] == sets
+
+
 def test_rise_aborted_run_fails_its_rows(monkeypatch):
     """The 10 us run aborts: ramp_rise_fast, enrol_time, reset_stretch and its vce_max are NaN,
     each naming it; the 10 ms run's own rows stay."""

@@ -85,6 +85,12 @@ TMAX_BROWNOUT = (2e-6, 1e-6)
 # a dip train has no quiet span: 1 us from the start (at mos_ss a 5 us try ran long and aborted)
 TMAX_ACTIVE = ramp.TMAX
 GLITCH_COARSE = [2e-6, 5e-6, 10e-6, 20e-6, 40e-6, 80e-6]
+# Where a dip train's ladder starts below its first option set, by (corner, train): at mos_ss the
+# fine train's first set (reltol 3e-4) aborted at 177 us ("timestep too small" in xbg.xq1) in every
+# CI run from that of 8a03047 (18 Dec) to the clean-clone run of 06d54e0 (21 Dec), and the train ran
+# through at the next set (11,475 points). The set that completed runs first; the rest of the ladder
+# is unchanged.
+GLITCH_FIRST_SET = {("mos_ss", "dips2"): 1}
 FINE_N = 5
 GAP = 100e-6                  # VDD at 3.3 V after each dip before the next
 BENCHES = ("rise", "glitch")       # the short form's; benches(full) adds the full form's stretch
@@ -489,7 +495,8 @@ def bench_glitch(corner, clk, work, rows, full=False):
 
     def train(tag, widths):
         prof, dips = dip_train(widths)
-        r = co_run(tag, prof, corner, work, tmax=TMAX_ACTIVE, ctrl_good="0")
+        r = co_run(tag, prof, corner, work, tmax=TMAX_ACTIVE, ctrl_good="0",
+                   options=ramp.OPTION_SETS_BENCH[GLITCH_FIRST_SET.get((corner, tag), 0):])
         if "_error" not in r:
             try:
                 allres.extend(judge_dips(r["_wave"], dips))
