@@ -77,7 +77,7 @@ def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--dies", type=int, default=20)
     p.add_argument("--seed", type=int, default=1, help="base seed (>= 1)")
-    p.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 2)
+    p.add_argument("--jobs", type=int, default=ngspice.cores())
     p.add_argument("--out", default=bench_dc.BENCHES)
     a = p.parse_args(argv)
     if a.dies < 1 or a.seed < 1:

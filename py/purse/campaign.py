@@ -272,7 +272,7 @@ def run(full=False, jobs=None, log=print):
     od = out_dir(full)
     os.makedirs(od, exist_ok=True)
     # the cores this process may run on (taskset, a CI runner's share), not the machine's
-    jobs = jobs or len(os.sched_getaffinity(0)) or 2
+    jobs = jobs or ngspice.cores()
     log(f"campaign: results in {od}")
     todo = sorted([(p, fn, a) for p, fn, a in tasks(full) if not fresh(p)], key=lambda x: _rank(x[0], full))
     failed = []

@@ -23,7 +23,7 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import ramp
+from . import ngspice as ng, ramp
 from .characterise import write_json
 
 ROOT = ramp.ROOT
@@ -116,7 +116,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("profiles", nargs="*")
     ap.add_argument("--reference", action="store_true", help="run the tight settings and rewrite the fixtures")
-    ap.add_argument("--jobs", type=int, default=max(1, len(os.sched_getaffinity(0)) - 1))
+    ap.add_argument("--jobs", type=int, default=max(1, ng.cores() - 1))
     ap.add_argument("--tmax", type=float, help="maximum time step in s (default: ramp.TMAX rule)")
     ap.add_argument("--tag", default=None, help="work-folder tag")
     ap.add_argument("--clock", default="osc", choices=ramp.CLOCKS,

@@ -314,7 +314,7 @@ def main(argv=None):
     jobs = [("clean", run_clean, ())] if any(FAULTS[n].check == "dc" for n in sel) else []
     jobs += [(n, run, (n,)) for n in sel]
     ok = True
-    with ProcessPoolExecutor(max_workers=min(len(jobs), len(os.sched_getaffinity(0)) or 2)) as ex:
+    with ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as ex:
         futs = [(n, ex.submit(fn, *args)) for n, fn, args in jobs]
         for n, fut in futs:
             try:

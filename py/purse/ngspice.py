@@ -20,6 +20,13 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 _MEAS = re.compile(r"^MEAS\s+([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 
+def cores():
+    """The number of cores this process may run on (its affinity: taskset, a CI runner's share),
+    not the machine's (os.cpu_count()); the default job count of the parallel runs. The set is
+    never empty, so no fallback is needed."""
+    return len(os.sched_getaffinity(0))
+
+
 class SimError(Exception):
     """ngspice failed, or a bench printed no (or a malformed) measurement. `meas`: the MEAS values
     the run printed before it failed ({} when none), for a bench that can read a partial analysis

@@ -90,7 +90,7 @@ def measure(cpu_dir=CPU_DIR, at="start"):
         raise ReportError(f"speed reference: the deck did not complete (exit {rc}, period {per!r}); log "
                           f"{os.path.join(work, 'reference.log')}")
     rec = {"cpu_s": round(cpu, 2), "wall_s": round(wall, 2), "npts": int(meas["npts"]), "period_s": per,
-           "host": platform.node(), "nproc": len(os.sched_getaffinity(0)), "date": time.strftime("%Y-%m-%d %H:%M:%S")}
+           "host": platform.node(), "nproc": ng.cores(), "date": time.strftime("%Y-%m-%d %H:%M:%S")}
     write_json(os.path.join(cpu_dir, READINGS[at]), rec)
     return rec
 
