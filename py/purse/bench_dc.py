@@ -559,26 +559,39 @@ def fine_current(fine, f):
     return sum(fine[b] for b in range(6) if f >> b & 1)
 
 
+class Balance:
+    """States weighed against the balance: the channels' currents at the threshold (units[16],
+    fine[6], need: servo_currents) and the smallest distance to the balance of any state weighed
+    so far, in fine LSB (fine[0]; `margin`, inf before the first)."""
+
+    def __init__(self, units, fine, need):
+        self.units, self.fine, self.need = units, fine, need
+        self.margin = math.inf
+
+    def below(self, cells, f):
+        """Weigh the state of unit cells `cells` on and fine code f: True when its current is below
+        need (it reads cmp = 1, its trip below the threshold); its distance to the balance is kept
+        when it is the least so far."""
+        i = sum(self.units[c] for c in cells) + fine_current(self.fine, f)
+        self.margin = min(self.margin, abs(i - self.need) / self.fine[0])
+        return i < self.need
+
+
 def sar_code(units, fine, need):
     """The code of the controller's trim search (rtl: a 5-bit SAR for the largest cell count T <= 16
     whose state at fine 0 reads cmp = 1 at V_TARGET, then a 6-bit SAR for the largest fine code F at
     T; a state reads cmp = 1, its trip below V_TARGET, when its current is below need), and the
     smallest distance of a decision to the balance, in fine LSB (fine[0])."""
-    margin = [math.inf]
-
-    def below(t, f):
-        i = sum(units[:t]) + fine_current(fine, f)
-        margin[0] = min(margin[0], abs(i - need) / fine[0])
-        return i < need
+    bal = Balance(units, fine, need)
     tsel = 0
     for bit in (16, 8, 4, 2, 1):
-        if tsel + bit <= 16 and below(tsel + bit, 0):
+        if tsel + bit <= 16 and bal.below(range(tsel + bit), 0):
             tsel += bit
     fsel = 0
     for bit in (32, 16, 8, 4, 2, 1):
-        if below(tsel, fsel + bit):
+        if bal.below(range(tsel), fsel + bit):
             fsel += bit
-    return 64 * tsel + fsel, margin[0]
+    return 64 * tsel + fsel, bal.margin
 
 
 def measure_split(corner, temps, workdir, name, files, hbts, light=False, reach_trim=False):

@@ -348,20 +348,15 @@ def balance_codes(units, fine, need):
     """Pedestal j per group and f_k per cell (the module's docstring, dc) from the channels' currents
     at the threshold (bench_dc.servo_currents), and the smallest distance of any state weighed to
     the balance, in fine LSB (fine[0])."""
-    margin = [math.inf]
-
-    def reads_one(cells, f):
-        i = sum(units[c] for c in cells) + bench_dc.fine_current(fine, f)
-        margin[0] = min(margin[0], abs(i - need) / fine[0])
-        return i < need
+    bal = bench_dc.Balance(units, fine, need)
     j_of, f_of = [], [None] * 16
     for g in range(GROUPS):
         ped = ped_order(g)
-        j = max([n for n in range(PED + 1) if reads_one(ped[:n], PED_FINE)], default=0)
+        j = max([n for n in range(PED + 1) if bal.below(ped[:n], PED_FINE)], default=0)
         j_of.append(j)
         for c in group_cells(g):
-            f_of[c] = max([f for f in range(64) if reads_one(ped[:j] + [c], f)], default=0)
-    return j_of, f_of, margin[0]
+            f_of[c] = max([f for f in range(64) if bal.below(ped[:j] + [c], f)], default=0)
+    return j_of, f_of, bal.margin
 
 
 def dut_hbts(dut, files):
