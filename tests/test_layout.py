@@ -6,6 +6,7 @@ its parameter tolerance, and DRC fails one grid step under a width, a spacing an
 enclosure rule while their twins at the rule pass.  Needs klayout, /usr/bin/python3 with the klayout
 module and the IHP kit (a missing one fails the test).  Runtime ~3 min (DRC dominates).
 """
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -178,16 +179,58 @@ def tiny_gds(tmp_path):
     return gds
 
 
+RUNNER_TABLES = r"""
+import json, sys
+drc_dir, opts = sys.argv[1], sys.argv[2:]
+sys.path.insert(0, drc_dir)
+sys.argv = ["run_drc.py", "--path=tiny.gds", "--topcell=tiny", "--mp=2"] + opts
+import run_drc
+args = run_drc.parse_args()
+print(json.dumps(run_drc.get_list_of_tables(drc_dir, run_drc.generate_klayout_switches(args, "tiny.gds"))))
+"""
+
+
+def test_drc_full_table_list_is_the_runners():
+    """The rule tables run_drc expects to complete in a full --mp run (drc_tables) are the
+    ones the kit runner itself lists with our options (its get_list_of_tables, read from
+    the kit's run_drc.py), plus sg13g2_maximal: no table is run that the check does not hold
+    to completion, none is expected that the runner never runs. (The planted crash below
+    runs three named tables, not the full deck.)"""
+    drc = lc.kit_dir() / "tech" / "drc"
+    p = subprocess.run([lc.KPY, "-c", RUNNER_TABLES, str(drc), *lc.DRC_OPTIONS],
+                       capture_output=True, text=True, check=True)
+    runner = json.loads(p.stdout.strip().splitlines()[-1])
+    ours = lc.drc_tables(drc, 2)
+    assert len(runner) > 30 and len(ours) == len(set(ours)), (runner, ours)
+    assert sorted(ours) == sorted(runner + ["sg13g2_maximal"]), (sorted(ours), sorted(runner))
+    # a table asked for by name must be one of the deck's, or the runner would run it empty
+    with pytest.raises(lc.ToolError, match="not tables of the deck"):
+        lc.drc_tables(drc, 2, ["metal1", "metall1"])
+    with pytest.raises(lc.ToolError, match="needs procs >= 2"):
+        lc.drc_tables(drc, 1, ["metal1"])
+
+
+# three rule tables from three folders of the deck; the patch crashes metal1's run
+CRASH_TABLES = ["activ", "metal1", "pin"]
+
+
 def test_drc_planted_table_crash_fails(tmp_path):
     """tests/faults/drc_table_crash.patch on a copy of the kit's DRC folder: the run of one
-    rule table (metal1) raises while every other table runs. In --mp mode (make test runs
-    the top cell's DRC with --procs 2) the kit runner logs the exception, merges what the
-    other tables wrote and reports a pass; the check must fail and name the table."""
+    rule table (metal1) raises while every other table runs. In --mp mode (`make drc` runs
+    each cell's DRC with --procs 2) the kit runner logs the exception, merges what the
+    other tables wrote and reports a pass; the check must fail and name the table. The run
+    asks for three tables by name (the runner's --table: one KLayout run per table, as in
+    a full --mp run, without sg13g2_maximal), metal1 and two that must complete; the full
+    deck's table list is held against the runner's own above."""
     drc = lc.patched_kit_drc(FAULTS / "drc_table_crash.patch", tmp_path / "klayout")
-    r = lc.run_drc(tiny_gds(tmp_path), "tiny", procs=2, drc_dir=drc)
+    r = lc.run_drc(tiny_gds(tmp_path), "tiny", procs=2, drc_dir=drc, tables=CRASH_TABLES)
     assert not r.ok
     assert "DRC run: rule table 'metal1' did not complete (tiny_tiny_metal1.log)" in r.errors, r.summary()
     assert any(e.startswith("DRC run: runner error: metal1 generated an exception") for e in r.errors), r.summary()
     # every other table completed: the crash of one table alone fails the run
     assert [e for e in r.errors if "did not complete" in e] == [
         "DRC run: rule table 'metal1' did not complete (tiny_tiny_metal1.log)"], r.summary()
+    for t in CRASH_TABLES:
+        if t != "metal1":
+            log = Path(r.run_dir) / f"tiny_tiny_{t}.log"
+            assert f"KLayout DRC run for tables '{t}' completed" in log.read_text(), log

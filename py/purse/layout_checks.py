@@ -173,11 +173,17 @@ _VIOLATION_REPORT = re.compile(r"=+|❌ --- KLayout DRC Check Failed: Violations
 _DRC_END = {0: "KLayout DRC Check Passed", 1: "KLayout DRC Check Failed: Violations were detected"}
 
 
-def drc_tables(drc_dir: Path, procs: int) -> list:
+def drc_tables(drc_dir: Path, procs: int, only: list | None = None) -> list:
     """The rule tables the kit runner runs with our options (full deck, no density, no
     antenna): one KLayout run of the whole deck ("main") with --mp=1, else one run per table
-    file under rule_decks/ (named as the runner names them); sg13g2_maximal either way."""
+    file under rule_decks/ (named as the runner names them); sg13g2_maximal either way.
+    only: the tables asked for by name (the runner's --table, repeatable; --mp of 2 or more):
+    then the runner runs exactly those, one KLayout run each, and not sg13g2_maximal. Each
+    must be a table of the deck: the runner would run an unknown name as an empty table and
+    call it complete."""
     if procs == 1:
+        if only:
+            raise ToolError("DRC of named tables needs procs >= 2 (one KLayout run per table)")
         return ["main", "sg13g2_maximal"]
     tables = []
     for sub in ("feol", "beol", "forbidden", "geometry", "pin"):
@@ -186,6 +192,12 @@ def drc_tables(drc_dir: Path, procs: int) -> list:
             tables.append("_".join(parts[2:]) if len(parts) >= 3 else f.stem)
     if len(tables) < 2:
         raise ToolError(f"no rule tables found under {drc_dir}/rule_decks")
+    if only:
+        unknown = [t for t in only if t not in tables]
+        if unknown or len(set(only)) != len(only):
+            raise ToolError(f"DRC tables asked for: {list(only)}; not tables of the deck, or "
+                            f"named twice: {unknown or 'a repeat'}")
+        return list(only)
     return tables + ["sg13g2_maximal"]
 
 
@@ -280,15 +292,22 @@ def drc_verdict(rc: int, output: str, run_dir: Path, gds_stem: str, cell: str, t
     return violations, problems
 
 
-def run_drc(gds, cell: str, run_dir=None, procs: int = 1, drc_dir: Path | None = None) -> Result:
+# The runner's options on every run besides path, cell, folder, --mp and --table: one thread
+# per KLayout run (see run_drc), no density deck.
+DRC_OPTIONS = ("--density_thr=1", "--no_density")
+
+
+def run_drc(gds, cell: str, run_dir=None, procs: int = 1, drc_dir: Path | None = None,
+            tables: list | None = None) -> Result:
     """Kit DRC, full deck without density, in `procs` one-thread KLayout processes (the
     kit's --mp runs one rule table per process). The kit also passes --density_thr
     (default: the CPU count) to every KLayout run as its thread count, so --mp=1 alone
     still ran 8 threads: a small cell run that way on a loaded machine spun for over
     15 min where one thread takes 26 s. So --density_thr=1 always.
     drc_dir: the folder of the runner and its decks (default: the kit's; a patched copy
-    for a planted runner fault). The verdict is drc_verdict's: a run that did not finish
-    is never clean."""
+    for a planted runner fault). tables: only these rule tables (the runner's --table; see
+    drc_tables), each of which must then complete; default the full deck. The verdict is
+    drc_verdict's: a run that did not finish is never clean."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ToolError(f"GDS not found: {gds}")
@@ -296,16 +315,16 @@ def run_drc(gds, cell: str, run_dir=None, procs: int = 1, drc_dir: Path | None =
     script = drc_dir / "run_drc.py"
     if not script.is_file():
         raise ToolError(f"kit DRC runner not found: {script}")
-    tables = drc_tables(drc_dir, procs)
+    asked = drc_tables(drc_dir, procs, tables)
     run_dir = Path(run_dir or gds.parent / f"drc_{cell}").resolve()
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     t0 = time.time()
     cmd = [KPY, str(script), f"--path={gds}", f"--topcell={cell}", f"--run_dir={run_dir}",
-           f"--mp={procs}", "--density_thr=1", "--no_density"]
+           f"--mp={procs}", *DRC_OPTIONS] + [f"--table={t}" for t in tables or ()]
     p = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
     dt = time.time() - t0
-    violations, problems = drc_verdict(p.returncode, p.stdout + p.stderr, run_dir, gds.stem, cell, tables)
+    violations, problems = drc_verdict(p.returncode, p.stdout + p.stderr, run_dir, gds.stem, cell, asked)
     return Result(not (violations or problems), dt, problems + violations, str(run_dir), ran=not problems)
 
 

@@ -62,7 +62,9 @@ as `DRC <rule> at (x, y) in <cell>`. A DRC run counts only when it finished
 (`drc_verdict`): exit 0 with the runner's pass line or exit 1 with its violation
 line, then its closing run-time line; every rule table asked for (one per
 `rule_decks/` table file with `--procs` above 1, the whole deck as `main` with 1;
-`sg13g2_maximal` either way) logged its completion; every line of the runner's
+`sg13g2_maximal` either way; or, with `run_drc(tables=...)` and `--procs` above 1, exactly
+the tables named, passed as the runner's `--table`, which then runs no `sg13g2_maximal`;
+a name that is not a table of the deck is refused) logged its completion; every line of the runner's
 output parsed, with no exception or other error reported; one merged report,
 complete, holding exactly the rules the runner named. Anything else fails as
 `DRC run: <reason>`: in `--mp` mode the kit runner logs a rule table's exception,
@@ -70,8 +72,10 @@ merges what the other tables wrote and reports a pass, which the check once took
 as clean. `tests/test_drc_verdict.py` damages a finished run one way at a time
 (and runs a stub runner that exits 1 after an empty report);
 `tests/faults/drc_table_crash.patch`, applied by `patched_kit_drc` to a copy of
-the kit's DRC folder, makes the metal1 table's run raise in an `--mp 2` run,
-which `tests/test_layout.py` must see fail. LVS = kit `run_lvs.py --run_mode=deep`,
+the kit's DRC folder, makes the metal1 table's run raise in an `--mp 2` run of three
+named tables (activ, metal1, pin), which `tests/test_layout.py` must see fail naming
+metal1 alone while the other two complete; `test_drc_full_table_list_is_the_runners`
+holds the full `--mp` table list of the check against the kit runner's own list. LVS = kit `run_lvs.py --run_mode=deep`,
 requires "Netlists match" and no non-`Match` pair in the lvsdb cross reference
 (read with KLayout's own reader), so a `MatchWithWarning` (size mismatch) fails.
 
