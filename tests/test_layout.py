@@ -48,10 +48,11 @@ def test_bad_input_is_one_line_error(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def bg_clean(tmp_path_factory):
-    out = tmp_path_factory.mktemp("lay")
-    gds = lc.generate(BG, out)
-    return gds, out / f"{BG}.cdl"
+def bg_clean():
+    """The unfaulted cell's GDS and CDL: the one generation that the LVS checks and the
+    layout faults on it are held against too (purse.faults.clean_cell)."""
+    gds = faults.clean_cell(BG)
+    return gds, gds.with_suffix(".cdl")
 
 
 def test_bgcomp_drc_clean(bg_clean):

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import pytest
 
-from purse import layout_checks as lc, lef_view as lv
+from purse import faults, lef_view as lv
 
 ROOT = Path(__file__).resolve().parents[1]
 LEF = ROOT / "blocks" / "purse_sup3v3" / "views" / "purse_sup3v3.lef"
@@ -33,8 +33,10 @@ ENV = dict(os.environ, PYTHONPATH=str(ROOT / "py"))
 
 # ----------------------------------------------------------------- against the real GDS
 @pytest.fixture(scope="module")
-def top_gds(tmp_path_factory):
-    return lc.generate_top(tmp_path_factory.mktemp("top"))
+def top_gds():
+    """The unfaulted top cell, generated once a process (purse.faults.clean_cell: the same
+    generation that its LVS is held against)."""
+    return faults.clean_cell(TOP)
 
 
 def test_committed_lef_matches_gds(top_gds):

@@ -112,10 +112,9 @@ def test_core_pex_netlist():
 def test_extract_small_cell(tmp_path):
     assert pex.tools_present(), "kpex (build/venv312: make venv312), klayout or the IHP kit absent"
     cell = "purse_sup3v3_lsdn"
-    from purse import layout_checks
-    lay = tmp_path / "layout"
-    gds = layout_checks.generate(cell, lay)
-    cdl = lay / f"{cell}.cdl"
+    from purse import faults
+    gds = faults.clean_cell(cell)       # the unfaulted cell, generated once a process
+    cdl = gds.with_suffix(".cdl")
     assert cdl.is_file(), f"{cell} layout generator wrote no CDL"
     out = pex.extract(cell, tmp_path / "pex", gds, cdl, log=lambda *a: None)
     text = out.read_text()

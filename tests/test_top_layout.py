@@ -21,10 +21,11 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
-def top(tmp_path_factory):
-    out = tmp_path_factory.mktemp("top")
-    gds = lc.generate_top(out)
-    return gds, out / f"{TOP}.cdl", out
+def top():
+    """The unfaulted top cell (GDS, CDL, folder with its facts): the one generation that its
+    LVS and the planted fault are held against too (purse.faults.clean_cell)."""
+    gds = faults.clean_cell(TOP)
+    return gds, gds.with_suffix(".cdl"), gds.parent
 
 
 def test_top_facts(top):
