@@ -207,6 +207,8 @@ def test_drc_full_table_list_is_the_runners():
     # a table asked for by name must be one of the deck's, or the runner would run it empty
     with pytest.raises(lc.ToolError, match="not tables of the deck"):
         lc.drc_tables(drc, 2, ["metal1", "metall1"])
+    with pytest.raises(lc.ToolError, match="named twice"):
+        lc.drc_tables(drc, 2, ["metal1", "activ", "metal1"])
     with pytest.raises(lc.ToolError, match="needs procs >= 2"):
         lc.drc_tables(drc, 1, ["metal1"])
 
