@@ -43,20 +43,16 @@ controller's flow, a DRC, an extraction, one test), and within 60 minutes of
 wall on this 8-core machine whatever its day, and on two cores. It is a
 benchmark, recorded with each run in `docs/benches.md`, not a timed test: the
 account says OVER where a figure is over, and fails only when a record it needs
-is missing. The clean-clone runs of 20 Dec evening (8 cores) are **within it, with little
-margin**: 54d9cee took 93.3 units (10,945 CPU-s of suite against a unit of 117.3 CPU-s, the
-mean of 117.2 and 117.5) in 35 minutes of wall, d32ed23 99.7 units (10,163 CPU-s against a unit
-of 101.9, the mean of 96.2 and 107.5) in 32 minutes; the largest step, the rise bench of mos_ff,
-9.7–11.0 units. The same benches' CPU moves against the reference deck's by up to a fifth from
-run to run (129 and 104.5 units for the same code the same afternoon), so a run may still land
-over 100. The trim search, the enrolment's DC method and most of the Monte Carlo dies' reach now
-take one operating point each instead of one per DAC state (`bench_dc.servo_lines`); what is
-left is mostly the co-simulations (about 58 of the benches' 73 units). On two cores
-(`taskset -c 0,1`) d32ed23 took 1:39:44 of wall with the full form's `make` on the other six
-cores (119.5 units, its benches slowed by the make), about 59–63 minutes in the fast state: at
-the 60, not clearly within it (aeea38b: 2:02, 132 units).
-`docs/benches.md` ("CI's cost in units") has the table, what was cut, what was tried and
-dropped, and what is left.
+is missing. The suite sits at the budget, not under
+it: the clean-clone runs of the present benches took 88.0 units (1155620, 8 cores, alone,
+32:47 of wall), 101.4 (06d54e0, 8 cores, on a slow day with a unit of 176 CPU-s, 51:01; one-thread
+studies beside it in its last 25 minutes) and 100.0 (fcae267, 6 cores beside the two-core run,
+58:22); a bench's CPU moves against the reference deck's by up to a fifth from run to run. The
+largest step, the rise bench of mos_ff, is 10.4–11.8 units. On two cores (`taskset -c 0,1`)
+06d54e0 took 2:16:46 of wall and 91.7 units on a day of a 167.5 CPU-s unit, about 46–49 minutes
+in the fast state.
+`docs/benches.md` ("CI's cost in units") has every step of the run, what was cut and what
+was tried and dropped.
 
 `make` runs the full form: 104 benches (the DC trip bench at the five MOS corners
 at −40, 27 and 125 °C; the full-block transients, co-simulated start-up,
@@ -207,7 +203,7 @@ extraction (`make pex`, in `build/venv312`, Python 3.12), then the layout tests;
 tests. Each pytest process writes `build/pytest_*.log`, printed when it ends.
 Then the CPU account in units and the unmet list again. Die 1's enrolment
 (co-simulation and DC method) runs in `make` only: CI co-simulates die 0. What
-a run costs is logged, run by run, in `docs/benches.md`. The tests
+a run costs, step by step, is in `docs/benches.md` ("CI's cost in units"). The tests
 hold every short-bench row at mos_tt/ss/ff and the 20-die Monte Carlo against
 the spec and the unmet list, run the circuit faults on the campaign's results
 (a bench that failed is reported, never run again), the layout, top-cell

@@ -12,15 +12,15 @@ are not rerun.
 
 | bench | module | circuit | short form (CI) | full form (`make`) | spec rows |
 |---|---|---|---|---|---|
-| DC trip | `bench_dc.py` | `purse_sup3v3_core` | mos_tt, mos_ss, mos_ff at 27 °C and the corner's temperature | five MOS corners at −40, 27, 125 °C | trip_fall, trip_rise, trip_accuracy, hysteresis, trip_fall_untrimmed, trip_fall_untrimmed_process, trim_span, vce_max |
+| DC trip | `bench_dc.py` | `purse_sup3v3_core` | five MOS corners at −40, 27, 125 °C (as the full form: a convergence failure at any of them fails CI) | five MOS corners at −40, 27, 125 °C | trip_fall, trip_rise, trip_accuracy, hysteresis, trip_fall_untrimmed, trip_fall_untrimmed_process, trim_span, vce_max |
 | noise | `bench_dc.py` (`noise_deck`) | `purse_sup3v3_core` | same corners, 27 °C | same | — (to size the repeat-read bench's `trnoise`; that bench is not built yet) |
 | full-block transients | `bench_full.py` + `bench/full/tran.cir` | `purse_sup3v3_ana` (controller pins driven by bench sources) | mos_tt, mos_ss, mos_ff | five MOS corners | iq_3v3, iq_3v6, vdd_rst_hold, vce_max, good_rise_vdd, good_fall_vdd; start-up record |
 | co-simulated start-up | `bench_startup.py` (`./purse ramp` on `tests/cases/ramp_fast_10us.csv`) | `purse_sup3v3_ana` + controller RTL (d_cosim) | mos_tt, mos_ss, mos_ff | five MOS corners | good_rise_vdd, good_fall_vdd, vce_max; the model test's reference |
 | Monte Carlo trip | `bench_mc.py` | `purse_sup3v3_core`, die = `purse_die` (kit global + local variation) | 20 dies, base seed 1, −40/27/125 °C; the enrolment's reach states at 27 °C | 60 dies | trip_* rows and enrol_vdd_range_lo/_hi (27 °C) at corner `mc_die` |
 | circuit faults | `faults.py` (`make faults`; `tests/test_faults.py`) | `purse_sup3v3_core` with one planted fault each | the clean core and each circuit fault at mos_tt, 27 °C (their DC runs share the pool) | — | the rows each fault must fail |
-| supply profiles (co-simulation) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | not in CI (248–772 CPU-s per simulated ms at the tight settings, table below; the rows are on the unmet list) | | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time, iq_run_3v3 |
+| supply profiles (co-simulation, bench clock) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | mos_tt, mos_ss, mos_ff: the rise bench (a 10 µs ramp with a brown-out, controller at STRETCH_CYCLES 300 and DEC_CYCLES 1; a 10 ms ramp) and the glitch bench (two dip trains) | five MOS corners: the rise bench with its bisection of fast ramps and a 100 ms ramp, the glitch bench, and the direct 8000-period stretch (make only) | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time, iq_run_3v3 |
 | enrolment at transistor level | `blocks/purse_sup3v3/bench/enrol/enrol.py` | `purse_sup3v3_ana` + controller RTL (d_cosim, DEC_CYCLES 16, bench clock of mos_tt), die = `purse_die`; DC method: `purse_sup3v3_core` | die 0 of base seed 1 at 3.3 V, 27 °C, both methods; die 0 by the DC method at 3.15 and 3.6 V; the same-die check | also die 1 at 3.3 V, both methods, and die 0 co-simulated at 3.15 and 3.6 V | enrol_code_diff, enrol_code_vdd |
-| co-simulation equivalence | `cosim_equiv.py` | as `./purse ramp` | the start-up at mos_tt against its tight fixture | `make cosim-equiv`: every `tests/cases` profile | — |
+| co-simulation equivalence | `cosim_equiv.py` | as `./purse ramp` | every valid `tests/cases` profile but the long ones (eight) on the bench clock at mos_tt, held against its tight fixture | `make cosim-equiv`: every `tests/cases` profile | — |
 
 A bench that fails in the campaign makes it exit 1 and is named in the merged
 results (`"failed"`); the tests report it and never run it again. Figures that
@@ -122,7 +122,7 @@ with every DAC channel on and a bench current servo holding the comparator at it
 (`bench_dc.servo_lines`, `sar_code`): a code reads cmp = 1 when its channels' current is below
 the balance. With channels that only add current the SAR's code is then the largest code
 below the balance. The 20 dies' and 5 corners' codes are those of the closed-loop searches
-(section "CI's cost", "Later on 20 Dec"). An earlier RTL ran one 10-bit SAR over
+(section "CI's cost"). An earlier RTL ran one 10-bit SAR over
 a linear code 32·T + F with F < 32; a die whose next cell was larger than one
 unit was left up to that excess below 3.000 V (two dies of a 20-die run at
 about −0.9 and −0.75 % at 27 °C, on that RTL; not reproduced by a committed
@@ -709,7 +709,7 @@ to the last code below V (67–68 operating points a supply). Since 54d9cee ever
 weighed from one operating point at VDD = V (`bench_dc.servo_lines`: every DAC channel on, a
 bench current servo holding the comparator at its threshold; a state is below V when its
 channels' current is below the balance), the same j and f_k on die 0 at 3.15, 3.3 and 3.6 V
-(section "CI's cost", "Later on 20 Dec"). The same-die check
+(section "CI's cost"). The same-die check
 (`enrol_same_s1_d000.json`): one state (group 0, 6 pedestal cells, fine 48) trips at
 3.31972 V in the analog top, 3.31931 V in the core alone, and at 3.51568 V in die 1's core.
 An operating point that does not converge is sought again at up to eight other loop bases;
@@ -813,496 +813,149 @@ Metal1 lines 0.175 µm apart (M1.b 0.18), a Via1 with 0.005 µm of Metal1 on one
 are each reported at their place (the last also as V1.c1, whose endcap check holds 0.01 µm on
 every side), and their twins exactly at the rules are not.
 
-## CI's cost in units of the speed reference (issue 55)
+## CI's cost in units of the speed reference
 
 **The unit.** `py/purse/speedref.cir` is a fixed deck, never edited: a frozen copy of the
-oscillator bench at mos_tt, 27 °C, 3.3 V (its bias and oscillator written out in the deck),
-run for 4 ms (53,448 time points, one ngspice thread). `make test` runs it first, alone
-(`python -m purse.speedref measure`, `build/cpu/reference.json`), and since the later runs below
-again after the suite, alone (`measure --at end`, `build/cpu/reference_end.json`): the mean of
-the two CPU times is one unit of that run (before, the first reading alone). Every build step (`purse.speedref step`: ORFS, the top layout, DRC, LVS,
-extraction), every bench (the campaign's `cpu.json`) and every test (`tests/conftest.py`,
-`build/cpu/pytest_<group>.json`) is recorded with the CPU of the processes it waited for, and
-`make test` ends with the account (`python -m purse.speedref report`). Run alone on the idle
-8-core machine, 20 Dec, the deck took 98.6, 110.8, 98.1 and (at 15:20) 86.1 CPU-s, and 113.3
-and 99.1 at the start of the 8-core runs below: **a unit moved by up to ±14 % within the day**,
-so a figure in units carries that (later that day 78.1 at 16:38 and 115.2 at 17:58: a third). On 20 Dec the same benches took about 1.6–1.9 times their CPU of 18 Dec
-(the co-simulated enrolment of die 0 1,266–1,341 against 692 CPU-s, the same time points),
-so a unit that day was some 55–60 CPU-s of the fast state: about the fast state's CPU-minute.
+oscillator bench at mos_tt, 27 °C, 3.3 V, run for 4 ms (53,448 time points, one ngspice
+thread). `make test` runs it alone before the suite (`python -m purse.speedref measure`,
+`build/cpu/reference.json`) and alone again after it (`measure --at end`,
+`build/cpu/reference_end.json`); the mean of the two CPU times is one unit of that run. Every
+build step (`purse.speedref step`: ORFS, the top layout, DRC, extraction), every bench (the
+campaign's `cpu.json`) and every test (`tests/conftest.py`, `build/cpu/pytest_<group>.json`)
+is recorded with the CPU of the processes it waited for, and `make test` ends with the account
+(`python -m purse.speedref report`; `--top 0` lists every step). This machine's speed per core
+moves between days by up to about 3.3 times for the same deck and time points (the reference
+took 78–192 CPU-s on 20–21 Dec) and within an hour by up to a third (160.8 before and 191.7
+after the run of 06d54e0 below): a unit is about one CPU-minute of the fast state, and CPU
+seconds of two runs compare only through units.
 
-**Before and after** (clean-clone `.ci/run` on the 8-core machine, `env -i`, empty HOME,
-PATH without pyenv, nothing else running; GNU time for the totals; CPU-s / units):
+**The budget** (issue 55): at most 100 units for the whole of `make test` and 20 for any one
+step, ending within 60 minutes of wall on this 8-core machine whatever its day, and on two
+cores. It is a benchmark printed at the end of every run, not a timed test: the account says
+OVER where a figure is over and fails only when a record it needs is missing.
 
-| step | 879b7e5 (before) | aeea38b |
+**The recorded runs of the present benches** (clean clone, `env -i`, empty HOME, PATH without
+pyenv, `bash .ci/run`; GNU time for wall and CPU):
+
+| run | cores | beside it | wall | unit: before / after | suite | units | largest step | result |
+|---|---|---|---|---|---|---|---|---|
+| 1155620 (the code of 06d54e0), 21 Dec 01:28 | 8 | nothing | 32:47 | 131.8 / 126.5 = 129.1 CPU-s | 11,363 CPU-s | **88.0** (86.2–89.8) | rise mos_ff, 10.43 | green, 760 tests |
+| 06d54e0, 21 Dec 09:54 | 8 | up to five one-thread ngspice studies in its last 25 minutes | 51:01 | 160.8 / 191.7 = 176.3 | 17,881 | **101.4** (93.3–111.2) | rise mos_ff, 11.79 | green, 760 tests |
+| fcae267, 21 Dec 12:04 | 6 (`taskset -c 2-7`) | the two-core run below | 58:22 | 148.8 / 149.1 = 148.9 | 14,889 | **100.0** (99.9–100.1) | rise mos_ff, 11.80 | green, 762 tests |
+| 06d54e0, 21 Dec 10:57 | 2 (`taskset -c 0,1`) | one-thread studies, then fcae267's run, on the other six cores | 2:16:46 | 179.9 / 155.1 = 167.5 | 15,360 | **91.7** (85.4–99.0) | rise mos_ff, 10.82 | green, 760 tests |
+
+On two cores the wall is the suite's CPU over two. The two-core run's day: a unit of 167.5
+CPU-s against some 55–60 in the fast state (18 Dec, the same benches' CPU for the same time
+points), a factor of 2.8–3.0, so its 2:16:46 are about 46–49 minutes in the fast state.
+
+**Every step of the run of fcae267 (6 cores)** by kind (CPU-s / units of its 148.9 CPU-s unit):
+
+| step | CPU-s | units |
 |---|---|---|
-| **whole run** (GNU time, user + system) | **16,132 / 163.6** | **14,538 / 128.3** |
-| the suite after the reference (`step_suite`) | — (not recorded) | 14,376 / 126.9 |
-| wall | 41:57 | 39:04 |
-| campaign (56 benches; before 58) | 12,916 / 131.0 | 11,024 / 97.3 |
-| ORFS, the controller | 1,285 (stage logs) / 13.0 | 1,453 / 12.8 |
-| extraction of the core (kpex) | not recorded | 614 / 5.4 |
-| top cell's DRC | not recorded | 366 / 3.2 |
-| tests: layout / co-simulation / rest | not recorded | 547 / 212 / 131 (7.9 units) |
-| largest step | 1,994 / **20.2** (`enrol_cosim` die 1, over 20) | 1,453 / 12.8 (ORFS) |
-| reference (alone) | 98.6, measured after the run | 113.3, at the start |
+| supply-profile rise, 3 corners | 3,679 | 24.7 |
+| enrolment co-simulation, die 0 | 1,542 | 10.4 |
+| Monte Carlo, 20 dies | 1,366 | 9.2 |
+| full-block transients, 3 corners | 1,199 | 8.1 |
+| glitch, 3 corners | 973 | 6.5 |
+| ORFS, the controller | 965 | 6.5 |
+| co-simulated start-up, 3 corners | 875 | 5.9 |
+| DC trip, 5 corners x 3 temperatures | 855 | 5.7 |
+| bench-clock equivalence, 8 profiles | 809 | 5.4 |
+| extraction of the core (kpex) | 656 | 4.4 |
+| top cell's DRC | 501 | 3.4 |
+| tests: layout | 496 | 3.3 |
+| oscillator, 3 corners | 407 | 2.7 |
+| tests: cosim | 253 | 1.7 |
+| tests: rest | 200 | 1.3 |
+| circuit faults | 40 | 0.3 |
+| enrolment DC method and same-die check | 33 | 0.2 |
+| layout generation (core, top) | 11 | 0.1 |
+| **sum of the steps** | **14,860** | **99.8** |
+| **the suite** (`step_suite`: every process it waited for) | **14,889** | **100.0** |
 
-The campaign's benches by kind (CPU-s / units; the before column with 98.6 CPU-s a unit):
-
-| benches | 879b7e5 | aeea38b |
-|---|---|---|
-| co-simulated enrolment (dies 0 and 1 → die 0) | 3,260 / 33.1 | 1,341 / 11.8 |
-| supply-profile rise, 3 corners | 2,702 / 27.4 | 2,685 / 23.7 |
-| Monte Carlo, 20 dies | 1,624 / 16.5 | 1,528 / 13.5 |
-| enrolment by the DC method (4 runs → 3) | 1,197 / 12.1 | 1,050 / 9.3 |
-| full-block transients, 3 corners | 1,023 / 10.4 | 1,092 / 9.6 |
-| DC trip, 15 corner-temperatures | 877 / 8.9 | 1,028 / 9.1 |
-| glitch, 3 corners | 804 / 8.2 | 737 / 6.5 |
-| co-simulated start-up, 3 corners | 613 / 6.2 | 690 / 6.1 |
-| bench-clock equivalence, 8 profiles | 501 / 5.1 | 521 / 4.6 |
-| oscillator, 3 corners | 270 / 2.7 | 303 / 2.7 |
-| circuit faults, same-die check | 45 / 0.5 | 47 / 0.4 |
-
-**Every step of the run of aeea38b** (8 cores, reference 113.3 CPU-s; the tests summed by pytest process, each test in `build/cpu/pytest_<group>.json`):
+The largest steps of that run:
 
 | step | kind | CPU-s | units |
 |---|---|---|---|
-| ctrl_flow | build | 1,453 | 12.83 |
-| enrol_cosim_s1_d000_3v3V | bench | 1,341 | 11.84 |
-| supply_rise_mos_ff | bench | 1,280 | 11.30 |
-| supply_rise_mos_tt | bench | 782 | 6.91 |
-| supply_rise_mos_ss | bench | 623 | 5.50 |
-| pex_core | build | 614 | 5.42 |
-| full_mos_ss | bench | 549 | 4.85 |
-| pytest layout: 140 tests (largest: test_drc_planted_table_crash_fails 117 CPU-s) | tests | 547 | 4.83 |
-| drc_purse_sup3v3 | build | 366 | 3.23 |
-| enrol_dc_s1_d000_3v3V | bench | 360 | 3.17 |
-| enrol_dc_s1_d000_3v6V | bench | 350 | 3.09 |
-| enrol_dc_s1_d000_3v15V | bench | 340 | 3.00 |
-| full_mos_ff | bench | 296 | 2.61 |
-| supply_glitch_mos_ss | bench | 290 | 2.56 |
-| startup_mos_ff | bench | 255 | 2.25 |
-| full_mos_tt | bench | 246 | 2.18 |
-| startup_mos_tt | bench | 242 | 2.13 |
-| dc_mos_tt | bench | 239 | 2.11 |
-| supply_glitch_mos_tt | bench | 234 | 2.07 |
-| dc_mos_sf | bench | 226 | 1.99 |
-| supply_glitch_mos_ff | bench | 213 | 1.88 |
-| pytest cosim: 34 tests (largest: test_fast_ramp_events 134 CPU-s) | tests | 212 | 1.87 |
-| dc_mos_ff | bench | 195 | 1.72 |
-| startup_mos_ss | bench | 194 | 1.71 |
-| dc_mos_fs | bench | 190 | 1.68 |
-| dc_mos_ss | bench | 179 | 1.58 |
-| pytest rest: 564 tests (largest: test_table_regenerates_identically_on_every_interpreter 34 CPU-s) | tests | 131 | 1.16 |
-| osc_mos_ff | bench | 113 | 0.99 |
-| equiv_dips_depths_mos_tt | bench | 110 | 0.97 |
-| die000 | bench | 104 | 0.92 |
-| osc_mos_tt | bench | 102 | 0.90 |
-| die002 | bench | 97 | 0.85 |
-| die005 | bench | 94 | 0.83 |
-| die001 | bench | 94 | 0.83 |
-| die014 | bench | 94 | 0.83 |
-| equiv_ramp_noise_mos_tt | bench | 93 | 0.82 |
-| die018 | bench | 89 | 0.79 |
-| osc_mos_ss | bench | 88 | 0.78 |
-| die019 | bench | 88 | 0.78 |
-| die009 | bench | 83 | 0.73 |
-| die013 | bench | 83 | 0.73 |
-| die016 | bench | 82 | 0.72 |
-| die015 | bench | 80 | 0.71 |
-| die003 | bench | 78 | 0.68 |
-| die008 | bench | 73 | 0.64 |
-| equiv_ramp_nonmono_mos_tt | bench | 73 | 0.64 |
-| equiv_dips_2v85_mos_tt | bench | 71 | 0.63 |
-| die004 | bench | 68 | 0.60 |
-| die017 | bench | 60 | 0.53 |
-| die007 | bench | 58 | 0.51 |
-| die006 | bench | 58 | 0.51 |
-| die011 | bench | 56 | 0.50 |
-| equiv_ramp_fast_10us_800us_mos_tt | bench | 50 | 0.44 |
-| die010 | bench | 46 | 0.40 |
-| equiv_ramp_plateau_2v95_mos_tt | bench | 44 | 0.39 |
-| die012 | bench | 42 | 0.37 |
-| equiv_ramp_fast_10us_mos_tt | bench | 42 | 0.37 |
-| equiv_ramp_slow_1ms_mos_tt | bench | 38 | 0.34 |
-| fault clean | bench | 32 | 0.29 |
-| enrol_same_s1_d000 | bench | 9 | 0.08 |
-| layout_purse_sup3v3_core | build | 5 | 0.04 |
-| fault bg_ratio | bench | 4 | 0.04 |
-| top_layout | build | 3 | 0.03 |
-| fault dac_short_cell | bench | 2 | 0.02 |
-| **the suite** | | **14,376** | **126.9** |
+| supply_rise_mos_ff | bench | 1,758 | 11.80 |
+| enrol_cosim_s1_d000_3v3V | bench | 1,542 | 10.36 |
+| supply_rise_mos_tt | bench | 1,067 | 7.17 |
+| ctrl_flow | build | 965 | 6.48 |
+| supply_rise_mos_ss | bench | 854 | 5.73 |
+| pex_core | build | 656 | 4.41 |
+| full_mos_ss | bench | 512 | 3.44 |
+| drc_purse_sup3v3 | build | 501 | 3.37 |
+| full_mos_tt | bench | 370 | 2.49 |
+| supply_glitch_mos_ss | bench | 349 | 2.34 |
 
-**What changed, measured.**
-- Die 1's enrolment (co-simulation 1,994 CPU-s and DC method 276 in the run of 879b7e5) runs
-  in `make` only. It was the suite's longest step (20.2 units, over the 20 a step may take)
-  and its critical path (started first, ended the campaign). Every figure of aeea38b's
-  short results is equal to 879b7e5's but those of die 1, which are gone: `enrol_code_diff`
-  keeps die 0's record (1 LSB; die 1's was 1 LSB too), `vce_max` at `mc_die` loses die 1's
-  0.6829 V (co-simulation) and 0.6593 V (DC method); the row's worst is elsewhere. The
-  rows, corners and limits are unchanged.
-- The campaign's jobs: `nproc − 2`, never fewer than two (on two cores it ran on one).
-- The full form's 8000-period stretch is a bench of its own (`supply_stretch_<corner>`), so
-  it runs beside the rise bench in the pool instead of after its ramps (not yet run).
+**The critical path** on 8 cores is the campaign: its longest benches start first
+(`purse.campaign.COST`), beside the controller's flow (ORFS, two threads), then the top cell's
+DRC and the core's extraction on the layout line. On two cores the wall is the suite's CPU over
+two.
 
-**The longest first.** In the run of aeea38b the rise bench of mos_ff (1,280 CPU-s), ranked
-with the DC benches, started 14th and ended the campaign at 2,093 s, 490 s after the longest
-bench. The pool now starts its benches by their CPU in that run, longest first
-(`purse.campaign.COST`; the full form's rise and stretch benches by `COST_FULL`). The
-clean-clone `.ci/run` of 0ba308b ran pinned to 6 of the 8 cores (`taskset -c 2-7`: 4 bench
-jobs) beside the two-core run below: green, 43:18 wall, 12,272 CPU-s (12,138.9 user + 133.0
-system); the suite 12,127 CPU-s = **116.9 units** of a 103.8 CPU-s reference (measured with the
-two-core run's processes beside it, so not alone); largest step ORFS 1,325 CPU-s = 12.8
-units; campaign 9,165 CPU-s, its last bench done at 2,346 s; 743 tests passed (cosim 34,
-layout 140, rest 569). Every bench took 0.69–0.95 of its CPU in the run of aeea38b (the
-enrolment co-simulation 1,036 against 1,341): fewer jobs beside each other, and the machine's
-speed that hour (the reference moved from 113.3 to 103.8). The datasheet is written from this
-run's campaign.
+**Since issue 55 began** (879b7e5, clean clone, 8 cores, 20 Dec: 16,132 CPU-s, 163.6 units of
+a 98.6 CPU-s reading, largest step die 1's enrolment co-simulation at 20.2 units) the suite
+lost these, each measured side by side against the code before it, one ngspice thread each:
+- die 1's enrolment (co-simulation and DC method) runs in `make` only (1,994 + 276 CPU-s in
+  879b7e5's run; every short-form record but die 1's unchanged);
+- the campaign's pool starts its longest benches first (`campaign.COST`): the last bench ended
+  at 1,831 s against 2,093;
+- the controller's cells spread at `PLACE_DENSITY` 0.50 (932 against 1,258 CPU-s: detailed
+  route converges a pass earlier) and detailed route reuses global route's pin access
+  (`ctrl_flow/drt_reuse_pa.tcl`: 660.6 against 920.0 CPU-s; DEF, netlists, CDL and pins byte
+  for byte the same, the GDS equal under `strmcmp`);
+- the full-block bench starts the rung of its tmax ladder that completed in every CI run
+  (`bench_full.FIRST_DIVISOR`; mos_ss 391 against 540 CPU-s, its 26 records the same); the
+  glitch bench's fine train at mos_ss starts at the option set that completes
+  (`bench_ramp.GLITCH_FIRST_SET`; the aborted try alone 69.0 CPU-s, 21 Dec);
+- the enrolment co-simulation at tmax 2 µs first (`enrol.TMAX`: 91,446 against 118,740 time
+  points, 1,080 against 1,257 CPU-s; frame, codes and V_CE the same);
+- the trim search, the enrolment's DC method and the dies' reach from the DAC channels'
+  currents at the comparator's threshold (`bench_dc.servo_lines`, `sar_code`,
+  `enrol.balance_codes`): one operating point a decision set instead of one per DAC state (the
+  DC method 231–309 against about 2 CPU-s a supply; every code of the 20 dies, the 5 corners and
+  die 0 at three supplies the same); the dies' reach states estimated first and only those
+  near a row's extreme measured (two operating points a die instead of eight); the corners'
+  reach from one group (identical devices without mismatch);
+- the planted DRC table crash runs three named rule tables, not the whole deck (203.0 against
+  9.5 CPU-s with the test that now holds the checker's table list to the runner's), and the
+  layout tests generate each clean cell once a process.
 
-**The final tree, 8 cores.** The clean-clone `.ci/run` of 7aea4c1 (0ba308b's code and docs; 8
-cores, nothing else running): green, **34:26 wall**, 13,741 CPU-s (13,601.3 user + 140.0
-system); the suite 13,597 CPU-s = **137.2 units** of a 99.1 CPU-s reference (alone); largest
-step ORFS 1,422 CPU-s = 14.4 units; campaign 10,316 CPU-s, its last bench done at 1,831 s
-(2,093 s in the run of aeea38b: the longest-first order); 743 tests passed (cosim 34, layout
-140, rest 569).
+**Tried and dropped** (no saving, or results not identical):
+- ngspice's `gminfactor` 5 or 3: the dies 10 % cheaper in one batch, the DC method and the
+  DC trip benches 7–19 % dearer in another; the CPU follows which analyses fail.
+- Loop bases by reach state, node sets from an operating point, continuation between DAC
+  states by a `dc` sweep of an index source, KLU: no fewer Newton iterations (KLU changed 1–9
+  of 123 printed values of a die's first session).
+- Fewer temperature steps in the corners' reach sweeps: the end points moved by up to 0.27 mV
+  (the sweep's path selects the solution).
+- One ngspice process for a die's two sessions (`reset`): 0.1–0.2 CPU-s a die.
+- ORFS on one thread: 873 against 891 CPU-s, 869 against 489 s of wall.
+- Fewer jobs beside each other: the reference deck alone 78.1 CPU-s, four at once 88.9, eight
+  94.2; the 60 minutes of a slow day need the cores.
+- `set xtrtol` 2, 3 or 4 in the co-simulations (ngspice lowers `trtol` from 7 to 1 when a
+  circuit holds XSPICE devices) and `chgtol=1e-14`: each aborted at 87.8–88.0 µs of the 10 µs
+  rise at mos_tt ("timestep too small" at `xbias.pb` or in `xbias.xq2a`), where the
+  enrolment's first trial pulls `good` low; `xtrtol` 7 aborted at 34.5 µs.
+- Controller output edges (`ctrl_dac`) of 10 or 50 ns instead of 1 ns: 15,421 and 15,361 time
+  points against 15,518 in the first 2.5 ms of that rise.
 
-**Two cores.** The clean-clone `.ci/run` of aeea38b under `taskset -c 0,1` (`nproc` 2: the
-campaign on 2 jobs, ORFS on 1 thread, everything else beside them), started at 12:33 with the
-run of 0ba308b on the other six cores for its first hour: green, **2:02:17 wall**, 14,212
-CPU-s (14,075.7 user + 136.8 system); the suite 14,057 CPU-s = **131.9 units** of a 106.6 CPU-s
-reference (alone); largest step ORFS 1,325 CPU-s = 12.4 units (2,392 s of wall on one
-thread); the layout tests ended at 1:13, the campaign at 2:01 (its 56 benches 10,805 CPU-s).
-On two cores the wall is the CPU over two: 7,180 s of suite for 14,057 CPU-s. That day ran at
-about 1.8–1.9 times the fast state's CPU (the die-0 enrolment co-simulation 1,036–1,341
-CPU-s in the three runs against 692), so in the fast state this run would take about 64–68
-minutes: **over the 60**, and within them only when the suite is under about 120 units.
+**Where it stands.** The suite sits at the budget, not under it: 88.0, 101.4, 100.0 and 91.7
+units in the four runs above of the same benches (fcae267's 579 result records equal to 06d54e0's, values
+and conditions), because a bench's CPU moves against the reference deck's by up to a fifth from
+run to run; the largest step, the rise bench of mos_ff, is 10.4–11.8 units; the wall of an
+8-core run on a slow day (a unit of 176 CPU-s, about three times the fast state's) 51 minutes.
 
-**Tried and dropped.** The DC method at 3.15 and 3.6 V seeded with the 3.3 V run's pedestals
-and fine codes (a state's trip does not depend on the supply it is compared with; the walk
-gives the same result from any first guess): the same codes, f and pedestals on die 0, but
-72 and 81 operating points against 79 and 79 (308 and 362 CPU-s, run beside the CI of
-aeea38b, against 300–340): no saving, because the searches' first guess from two trips was
-already within a code or two.
-
-**What remained over the budget after the first runs.** The suite took 126.9, 116.9, 131.9 and 137.2 units in the
-four runs of 20 Dec (8, 6, 2 and 8 cores; 147 for the 8-core run with the 98.1–98.6 CPU-s the
-reference took alone in other runs that day), against 100; no step is over 20 (ORFS
-12.4–12.8). At about 1.85 times the fast state that day, the 8-core run's 39 minutes would be
-about 70 in the slow state (3.3 times): over the 60 too. The largest
-parts: the supply-profile rise benches 23.7 (each holds two enrolments at DEC_CYCLES 1, whose
-comparator flips cost some 450 time points each), the closed-loop operating points of the DC
-trip bench, the 20 dies and the DC method together about 32 units (each operating point from
-scratch, 3.7–4.6 CPU-s; a DC sweep's continuation step on this core took 0.05–0.11 CPU-s at
-27 and 125 °C in an independent study: a continuation from the previous state is the largest
-lever left), ORFS 12.8 (detailed routing 12 CPU-min
-of it, with 947 violations after its first iteration on Metal2/Metal3), the co-simulated
-enrolment of die 0 11.8, the extraction 5.4.
-
-### Later on 20 Dec: four cuts, and what did not cut
-
-Each figure below is from runs side by side in one session (the machine's speed moves within a
-day), one ngspice thread each, the same decks but for the change named.
-
-**Cut: the controller's cells spread at 0.50** (`PLACE_DENSITY`, 0.65 before; the core's 45 %
-utilisation, its size and its pins unchanged). Both flows at NUM_CORES=2, started together:
-1,258 CPU-s at 0.65 (1,236.5 user + 21.1 system, 897 s wall) and **932 at 0.50** (913.1 +
-18.9, 700 s). The difference is detailed routing: 873 violations after its first pass against
-947, none after the fourth pass, where 0.65 needed a fifth pass and a stubborn-tiles pass (5:42
-against 13:14 CPU-minutes of `detailed_route`, pin access 3:52 and 4:24 of it). Both met timing
-(worst slack 799.6 ns), with no route DRC violation and no antenna fault.
-
-**Cut: the full-block transients start where they completed.** The ladder of
-`purse.bench_full` tries its first option set at the scenario's tmax, then a half and a
-quarter of it. In each of the five clean-clone CI runs of 20 Dec the same rungs aborted at the
-same time point ("timestep too small" in a bias HBT): at mos_ss the quasi-static ramp at 2 and
-1 us (both at 5.962 ms of 10 ms) and the 1 ms ramp at 1 us (0.670 ms), at mos_ff the dip at
-0.2 us (0.435 ms of 0.6 ms). `FIRST_DIVISOR` starts those three at the rung that completed; the
-rest of the ladder is unchanged, and the run that gives the figures is the same deck as before.
-The full-block bench at mos_ss, short form, both versions side by side: **391.1 CPU-s against
-540.4**, every one of its 26 records the same (values and conditions); the only difference in
-its file is the list of aborted tries, now empty. (mos_ff's dip: not run separately; by its
-tmax-bound time points, about 2,200 of the aborted try against 6,000 of the one that
-completes.)
-
-**Cut: the enrolment co-simulation at tmax 2 us first** (`enrol.TMAX`, then 1 us for every
-option set as before). Die 0 at 3.3 V: **91,446 time points against 118,740**, the same
-93-bit frame, codes, pedestals, fine codes, id_valid time (49.7286 ms) and V_CE maximum
-(0.67919 V, xbias.xq2a). Both run side by side (the two full-block benches above beside them for their first minutes): **1,080.2 CPU-s against 1,256.9** of the simulation.
-
-**Cut: the DC method's other three cells of a group reuse the first cell's slope.** The fine
-search of a group's first cell starts, as before, from the line through the trips at fine 16
-and 48; the other three cells (the same fine DAC on the same pedestal, so the same slope) start
-from the trip at fine 32 alone and that slope, then walk as before. Die 0 at 3.15, 3.3 and
-3.6 V: the same pedestals, fine codes and codes as 99b5004's CI run, in **67, 68 and 67
-operating points against 79, 80 and 79**. The V_CE maximum over the operating points at 3.6 V
-moved from 0.64718 to 0.64656 V (a different set of states; the row's worst, 0.8186 V at mos_fs,
-is elsewhere).
-
-**The clean-clone `.ci/run` of 99b5004** (the three cuts; 8 cores, nothing else running,
-17:55): green, **30:58 wall**, 11,775 CPU-s (11,640.8 user + 134.3 system); the suite 11,616
-CPU-s = **100.8 units** of a 115.2 CPU-s reference; largest step the rise bench of mos_ff,
-1,077 CPU-s = 9.35 units; ORFS 897 (7.79 units: 1,422 in 7aea4c1's run), the extraction 512, the
-enrolment co-simulation 906 (1,281), the full-block bench of mos_ss 288 (509); campaign 9,002
-CPU-s, its last bench done at 1,601 s; 744 tests passed (cosim 34, layout 140, rest 570). The
-units flatter this run: the reference, read once before the suite, took 115.2 CPU-s against
-78.1 alone an hour earlier, while the benches the cuts left alone took about 0.92 of their CPU
-in 7aea4c1's run (99.1 CPU-s a unit). With that run's speed the suite would be some 108 units.
-One reading of a two-minute deck is a poor yardstick for a half-hour run, so **the reference
-now runs twice, alone, before the suite and after it, and the unit is the mean of the two**;
-the account also prints the suite's units with either reading alone.
-
-**The clean-clone `.ci/run` of 4cdbfc6** (the four cuts and the two-reading unit; 8 cores,
-nothing else running, 18:33): green, **35:54 wall**, 13,478 CPU-s (13,337.1 user + 140.5
-system); the reference 97.5 CPU-s before the suite and 108.2 after it, a unit of 102.9; the
-suite 13,229 CPU-s = **128.6 units** (122.3–135.7 with either reading alone); largest step the
-rise bench of mos_ff, 1,279 CPU-s = 12.4 units; ORFS 1,095, the extraction 620, the top DRC
-381; campaign 10,238 CPU-s, its last bench done at 1,821 s; 750 tests passed (cosim 34, layout
-140, rest 576). The benches that 4cdbfc6 left as 99b5004 had them took 1.15 times their CPU
-of 99b5004's run (the machine's speed that half hour; ORFS 1,095 against 897 with the same
-config); the DC method's three benches 307, 277 and 277 CPU-s against 309, 291 and 231.
-**Over the budget: 129 units against 100.** Against 7aea4c1's run (137.2 units of one
-99.1 CPU-s reading) the cuts took some 6–15 %, within the spread of the runs.
-
-**The clean-clone `.ci/run` of a4c06ff** (4cdbfc6's code, a test mended and docs; 8 cores,
-nothing else running, 19:26): green, **30:25 wall**, 11,230 CPU-s (11,104.9 user + 125.0
-system); the reference 101.4 CPU-s before the suite and 108.7 after it, a unit of 105.0; the
-suite 10,972 CPU-s = **104.5 units** (101.0–108.2 with either reading alone); largest step the
-rise bench of mos_ff, 1,050 CPU-s = 10.0 units; ORFS 936, the extraction 521, the top DRC 317;
-campaign 8,365 CPU-s, its last bench done at 1,488 s; 750 tests passed. The same code took
-128.6 units an hour before: with the unit from two readings the suite still moved by a fifth
-between two runs, the benches' speed against the reference deck's. The run of 5df61f2 (a
-review mend of the DC method's search, the deck's lines unchanged; 20:00): green, **31:50
-wall**, 11,704 CPU-s (11,573.9 user + 130.3 system); the reference 92.2 and 120.9 CPU-s, a unit
-of 106.6; the suite 11,453 CPU-s = **107.5 units** (94.7–124.2 with either reading alone);
-largest step the rise bench of mos_ff, 9.78 units; 750 tests passed. **Over the budget in all
-three: 105–129 units against 100.**
-
-**Tried and dropped** (no saving beyond the spread of the runs, or none at all):
-- *ngspice's gmin factor* for the closed-loop operating points (`option gminfactor`, 10 by
-  default). The 20 Monte Carlo dies, one batch (7 jobs, the two flows above beside them):
-  1,365.2 CPU-s at 10, 1,225.0 at 5, 1,231.6 at 3; failed-and-retried analyses 48, 23, 36; every
-  code equal and every trip within the 10 uV printed. But in a second batch (8 jobs) factor 5
-  made the DC method of die 0 at 3.3 V slower, 276.3 CPU-s against 256.9 (the same codes; 14
-  against 16 retried analyses), and the DC trip benches at mos_ff and mos_ss slower (121.6 and
-  111.8 against 101.8 and 99.8, together with the loop bases below). Which analyses fail changes
-  with any perturbation of the Newton path, and the CPU follows the failures.
-- *Loop bases of the enrolment's reach states by end* (1 pedestal cell: 3.65 V for an operating
-  point, o1 near 0.9 V; 12 cells: 5.0 V), the 20 dies in one batch of 8 jobs: 1,415.0 against
-  1,410.9 CPU-s, 46 against 47 retried analyses, the same figures. (With 4.25 / 5.6 V for the
-  corners' temperature sweeps: mos_ff's 125 °C trips of the 12-cell state moved by +0.44 mV,
-  4.60231 to 4.60275 V, o1 away from its lower edge, and the benches took the CPU above.)
-- *Node sets*: die 0's trim-search deck with a `.nodeset` of all 861 nodes from its mid-code
-  operating point: 16,179 Newton iterations against 15,878 without; every operating point
-  still started from scratch (ngspice's `op` begins each analysis in its junction-initialising
-  mode).
-- *Continuation between DAC states*: the 17 cell counts as one `dc` sweep of a bench index
-  source (the cell and fine sources as behavioural functions of it): every point fell back to
-  gmin stepping at a step of one state (15,874 iterations, the same trips); moving the sources
-  linearly between states in 10 steps each took 6,590 iterations for the 17 states, about 35 a
-  step; the trim search needs only 5 of the 17 states (about 5,000 iterations from scratch), the
-  fine search 6 of 64.
-- *KLU* on the same deck: no saving (the toolchain notes measured 3 %).
-- *ORFS on one thread* (`NUM_CORES=1`) against two, both started together after the cuts: 873
-  CPU-s (855.5 user + 17.5 system) in 869 s of wall against 891 (870.3 + 20.4) in 489 s: the
-  second thread costs about 2 % of CPU and saves 380 s on the layout line.
-- *Fewer jobs beside each other*: the reference deck alone took 78.1 CPU-s, four copies at once
-  88.9 each, eight at once 94.2 each: the crowding of a full machine adds about a fifth, and the
-  wall of 60 minutes in the slow state needs the cores.
-
-**What remains over the budget** (4cdbfc6's run, units of 102.9 CPU-s): the rise benches 26.4
-(mos_ff 12.4; each holds two enrolments at DEC_CYCLES 1, where a comparator flip costs some 450
-time points: in the 10 us run of mos_tt in 7aea4c1's CI run, 31,728 of its 41,682 points lie inside the
-enrolment),
-the closed-loop operating points of the DC trip benches, the 20 dies and the DC method 30.7
-(each from scratch, about 1,000 Newton iterations; none of the solver settings tried above
-changes that), ORFS 10.6 (pin access runs twice, in global and in detailed route, about 4
-CPU-minutes each), the enrolment co-simulation 10.7, the extraction 6.0, the layout tests 5.2
-(the planted DRC table crash 1.2: the kit runner's rule tables, one KLayout run each). Not run this
-time: the two-core run and the full form's `make`.
-
-### Evening of 20 Dec: the DAC's channel currents at the comparator's threshold
-
-**The lever.** Every decision of the trim search and of the enrolment's DC method asks one
-question at a fixed VDD: does this DAC state put `vs` above or below the comparator's
-threshold? Until 5df61f2 each state was one closed-loop operating point (VDD servoed to the
-threshold; about 1,000 Newton iterations from scratch, 2–7 CPU-s), 11 for a trim search and
-67–68 for the DC method at one supply. But each DAC channel (16 unit sinks, 6 fine bits) pulls
-its own current out of `vs`: a unit's drain is on `vs`, its gate on the shared line `nref`
-(which draws no DC current from the units) and its source on its own switch. With `vs` held at
-the threshold, each channel's current is the same whatever the others do, and a state's
-decision is the sign of its channels' sum against the current that holds `vs` there. One
-operating point gives every term: VDD fixed at the decision's supply, every channel on, and a
-bench current servo from `vs` to ground driven by the comparator's second stage
-(`bench_dc.servo_lines`; the channels' currents read from their devices' `ids`). Measured,
-one-off decks of 5df61f2's CI run's dies and corners, 20 Dec:
-- the trim search (one op at 3.000 V, `bench_dc.sar_code`): the codes of the 20 Monte Carlo
-  dies and of the 5 DC corners all equal to the closed-loop SAR's; the closest decision to the
-  balance 0.044–0.49 fine LSB from it; the session of die 0's search and untrimmed trip 3.3
-  CPU-s against 28.9 (run side by side);
-- the DC method of die 0 at 3.15, 3.3 and 3.6 V: every pedestal and fine code equal to the
-  walk's; the closest state 0.038–0.051 LSB from the balance; moving the servo's reference
-  (1.4–1.9 V) or gain (2e-7–4e-7 S/V) moved that distance by at most 0.006 LSB (an independent
-  study of 879b7e5 found the same); 2.1–2.4 CPU-s a supply against 231–309.
-With channels that only add current, a SAR's code is the largest code whose current lies below
-the balance (a test holds `sar_code` to that on 50 random mismatched DACs), and the DC method's
-"largest count below V" is read off the same sums (`enrol.balance_codes`, held against
-ctrl_smoke's reference of the controller's searches on synthetic dies). The V_CE of the DC
-method's record is now that of its one operating point at VDD = V (0.6093, 0.6187, 0.6368 V
-at 3.15, 3.3, 3.6 V) instead of the maximum over its 67 states' trips (0.6466 V at 3.6 V, up
-to 4.5 V of VDD); the row's worst, 0.8186 V at mos_fs, is elsewhere.
-
-**The dies' reach, estimated first** (782e021). The Monte Carlo dies measure the enrolment's
-reach at 27 °C from eight states' trips (one closed-loop op each at the loop base 5.0 V, often
-retried: about 56 of a die's 104 CPU-s). Now each state's trip is first estimated from the
-channels' currents at two supplies per end (2.8 / 3.0 V for the one-cell states, 4.0 / 4.3 V
-for the full pedestals; linear in VDD between them), and only the states within a window of the
-row's extreme (1 mV for the largest one-cell trip, 10 mV for the smallest full-pedestal trip)
-are measured by their op; a measured state more than half the window from its estimate brings
-every state's op back (`bench_dc.REACH_WINDOW`, `reach_fallback`). Against 5df61f2's ops on dies
-0, 3, 5 and 18: the one-cell estimates within 0.012 mV, the full-pedestal ones within 0.3–3.6
-mV at 4.1 / 4.4 V and up to 7 mV at 4.48 V, outside the pair (the reference's PMOS mirror moves
-the unit currents with VDD); the rows' values (the extremes) are ops as before, equal to the
-CI run's to the 10 uV printed; the estimated states are marked "~" in the rows' conditions.
-Two ops per die instead of eight: die 0's and die 5's two sessions 53 and 56 CPU-s against 127
-and 119 (side by side, beside a CI run).
-
-**The corners' reach, one group** (d32ed23). At a process corner (no mismatch) the four groups'
-reach states are the same devices in the same states, and the CI run of 54d9cee read them
-within 0.3 mV of each other at every corner and temperature (2.8527 V four times at mos_tt
-27 °C); the DC trip bench now sweeps group 0's two states over temperature (4 `dc temp` sweeps
-instead of 16) and says so in the rows (`REACH_GROUPS_CORNER`); the Monte Carlo dies keep all
-four groups.
-
-**The controller's flow: pin access once** (25acae6). Of the flow's CPU, global route spent
-about 220 CPU-s in pin access (the routing itself under 1 s, no overflow) and detailed route
-about 215 s in pin access again before its four repair passes: 839 of the 1,908 instances are
-"unique" for pin access, because the platform's track pitches do not line up with the site and
-row height. Detailed route's first call now reuses the access points global route stored in the
-odb (`-no_pin_access`, added by `ctrl_flow/drt_reuse_pa.tcl` through ORFS's PRE_DETAIL_ROUTE_TCL
-hook; a second call, after an antenna repair inserts diodes, would run pin access itself). A
-study in clones of 6221fd4, one thread each, runs side by side (20 Dec): 660.6 CPU-s against
-920.0 (detailed route 385.8 against 625.4), the DEF, gate and powered netlists, CDL and pins file
-byte for byte the default's and the GDS equal under `strmcmp`, 0 route DRC violations, no
-antenna fault, worst slack 799.56 ps in both. Tried there and dropped: `DETAILED_ROUTE_ARGS`
-with `-no_pin_access` (the same saving, but it replaces ORFS's whole argument list and applies
-to a post-antenna call too); global route without its pin access (the routing changes and
-detailed route's own pin access costs more); `pin_access -min_access_points 2` (global route
-fails, DRT-0085); PLACE_DENSITY 0.45 and 0.40 (the placer raises them to 0.49: about 10 s, and
-another netlist).
-
-**Job counts follow the cores a process may run on** (b398c0c): the campaign's pool, the
-circuit faults and the Monte Carlo and equivalence CLIs took `os.cpu_count()`, the machine's
-eight cores even under `taskset -c 0,1`; they now take the process's affinity, as the
-Makefile's `nproc` does.
-
-**The clean-clone `.ci/run` of 54d9cee** (the trim search and the DC method by the channel
-currents; 8 cores, 21:26, a study's two one-thread ORFS flows beside it from its 9th minute):
-green, **35:01 wall**, 11,230 CPU-s (11,100.6 user + 129.0 system); the reference 117.2 CPU-s
-before the suite and 117.5 after it, a unit of 117.3; the suite 10,945 CPU-s = **93.3 units**
-(benches 68.9, build steps 16.6, tests 7.5); largest step the rise bench of mos_ff, 1,135 CPU-s
-= 9.67 units; ORFS 1,028, the extraction 574, the top DRC 344; campaign: its last bench done
-at 1,690 s; 756 tests passed (cosim 34, layout 140, rest 582). By kind against 5df61f2's run
-(units of 106.6 CPU-s there, 117.3 here): the DC method 7.0 → 0.05, the 20 dies 14.1 → 8.3, the
-DC trip benches 7.9 → 7.1, the rise benches 20.3 → 20.1, the enrolment co-simulation 8.6 → 8.4.
-Every record of its results equals 5df61f2's but eight: the DC method's three V_CE records
-(above), die 18's full-pedestal trip of group 2 (4.27529 → 4.27528 V) and four figures of the
-DC trip benches' temperature sweeps (`enrol_vdd_range_hi` at mos_fs 4.57952 → 4.57967 V, at
-mos_sf 3.88793 → 3.8879 and 4.57952 → 4.57939 V; `vce_max` at mos_fs 0.818602 → 0.818601 V):
-the servo's element, open in those analyses, changes ngspice's Newton path and with it which
-loop bases are retried, within the rows' 0.5 mV.
-
-**The clean-clone `.ci/run` of d32ed23** (the channel currents, the dies' reach estimated first,
-the corners' reach of one group; 8 cores, 22:04, the study's two ORFS flows beside it): green,
-**32:07 wall**; the reference 96.2 CPU-s before the suite and 107.5 after it, a unit of 101.9;
-the suite 10,163 CPU-s = **99.7 units** (94.5–105.6 with either reading alone; benches 73.3,
-build steps 17.9, tests 8.4); largest step the rise bench of mos_ff, 1,116 CPU-s = 10.96 units;
-ORFS 947, the extraction 549, the top DRC 323; 760 tests passed (cosim 34, layout 140, rest
-586). Against 54d9cee's run, in CPU-s: the 20 dies 979 → 772 (20.8–66.3 a die), the DC trip
-benches 832 → 514, the suite 10,945 → 10,163; the co-simulated benches took as much CPU as
-before (the rise benches 2,357 → 2,336, the enrolment co-simulation 984 → 1,005) while the
-reference deck ran 13 % faster, so the units rose from 93.3 to 99.7. **Within the budget in
-both runs, with no margin in the second**: what is left is the co-simulations' CPU (the rise
-benches 22.9 units, the enrolment co-simulation 9.9, glitch 6.6, start-up 5.8, bench-clock
-equivalence 5.5, full-block transients 7.1: 58 of the 73 benches' units), ORFS 9.3, the
-extraction 5.4 and the tests 8.4. Its results: every record equal to 54d9cee's but those of
-the changes: the dies' reach rows the same values, with the estimated states marked; at the
-process corners `enrol_vdd_range_lo/hi` from group 0 (conditions say so), which moved four of
-the fifteen corner-temperatures' figures by the spread the four identical groups had shown:
-`enrol_vdd_range_lo` at mos_tt 125 °C 2.7745 → 2.77423 V (the groups had read 2.7742 / 2.7742 /
-2.7745 / 2.7745 V), `enrol_vdd_range_hi` at mos_ff 125 °C 4.60231 → 4.60265 V, at mos_tt and
-mos_sf 125 °C +0.13 mV, at 27 °C +0.03 mV; all under the rows' 0.5 mV.
-
-**Two cores, d32ed23** (the clean-clone `.ci/run` under `taskset -c 0,1`: `nproc` 2, the
-campaign on 2 jobs, ORFS on 1 thread; started 22:40, with the full form's `make` on the other
-six cores from its 14th minute to its end, so neither ran alone): green, **1:39:44 wall**,
-11,577 CPU-s (11,445.5 user + 131.4 system); the reference 88.9 CPU-s before the suite (alone)
-and 100.9 after it (the make beside it), a unit of 94.9; the suite 11,344 CPU-s = **119.5
-units**, over the 100 (benches 86.3, build steps 22.0, tests 11.0); largest step the rise bench
-of mos_ff, 13.99 units; ORFS 1,092 CPU-s in 2,143 s of wall, the extraction 633, the top DRC 354;
-the campaign's last bench done at 5,633 s; 760 tests passed. Every bench took 1.0–1.3 times its
-CPU of the 8-core run of the same code an hour earlier (the enrolment co-simulation 1,175
-against 1,005, the rise benches 2,714 against 2,336): the six cores of the make beside it. The
-day's factor: a unit of 94.9–101.9 CPU-s against about 60 in the fast state of 18 Dec, 1.6–1.7,
-so this run's wall is about **59–63 minutes in the fast state**, at the 60 and not clearly
-within it; on two cores the wall is the suite's CPU over two (5,750 s of suite for 11,344 CPU-s).
-
-**The clean-clone `.ci/run` of e403394** (the tree of this section, with ORFS's pin access once;
-8 cores, started 00:20 with the full form's `make` still running on six cores beside it, so not
-alone, and both speed readings taken beside it): green, **50:54 wall**, 12,244 CPU-s (12,107.5
-user + 136.6 system); the reference 111.2 CPU-s before the suite and 148.2 after it, a unit of
-129.7; the suite 11,931 CPU-s = 92.0 units (80.5–107.3 with either reading alone: a unit read
-beside a make is no yardstick, and this run is no record of the budget); largest step the rise
-bench of mos_ff, 10.81 units; ORFS 830 CPU-s (947 in d32ed23's run, alone); 760 tests passed
-(cosim 34, layout 140, rest 586); its results equal d32ed23's.
-
-By kind, CPU-s / units of each run's own unit (5df61f2: 106.6 CPU-s; 54d9cee: 117.3; d32ed23:
-101.9; e403394: 129.7, read beside the make):
-
-| step (CPU-s / units) | 5df61f2 (before) | 54d9cee | d32ed23 | e403394 (make beside it) |
-|---|---|---|---|---|
-| DC trip, 5 corners | 842 / 7.9 | 832 / 7.1 | 514 / 5.0 | 562 / 4.3 |
-| Monte Carlo, 20 dies | 1,506 / 14.1 | 979 / 8.3 | 772 / 7.6 | 766 / 5.9 |
-| enrolment co-simulation (die 0) | 914 / 8.6 | 984 / 8.4 | 1,005 / 9.9 | 1,248 / 9.6 |
-| enrolment by the DC method (3 supplies) | 746 / 7.0 | 6 / 0.0 | 4 / 0.0 | 6 / 0.1 |
-| faults, same-die check | 38 / 0.4 | 26 / 0.2 | 23 / 0.2 | 34 / 0.3 |
-| bench-clock equivalence, 8 profiles | 447 / 4.2 | 438 / 3.7 | 565 / 5.5 | 506 / 3.9 |
-| full-block transients, 3 corners | 646 / 6.1 | 908 / 7.7 | 720 / 7.1 | 971 / 7.5 |
-| oscillator, 3 corners | 289 / 2.7 | 306 / 2.6 | 258 / 2.5 | 301 / 2.3 |
-| co-simulated start-up, 3 corners | 562 / 5.3 | 666 / 5.7 | 595 / 5.8 | 848 / 6.5 |
-| glitch, 3 corners | 593 / 5.6 | 587 / 5.0 | 674 / 6.6 | 873 / 6.7 |
-| supply-profile rise, 3 corners | 2,165 / 20.3 | 2,357 / 20.1 | 2,336 / 22.9 | 3,004 / 23.2 |
-| ORFS (the controller) | 956 / 9.0 | 1,028 / 8.8 | 947 / 9.3 | 830 / 6.4 |
-| extraction (kpex) | 555 / 5.2 | 574 / 4.9 | 549 / 5.4 | 612 / 4.7 |
-| top cell DRC | 322 / 3.0 | 344 / 2.9 | 323 / 3.2 | 401 / 3.1 |
-| tests (three pytest processes) | 845 / 7.9 | 883 / 7.5 | 853 / 8.4 | 941 / 7.3 |
-| the suite | 11,453 / 107.4 | 10,945 / 93.3 | 10,163 / 99.7 | 11,931 / 92.0 |
-
-
-**The clean-clone `.ci/run` of 1155620** (the tree this section ends with; 8 cores, started 01:28
-with nothing else running): green, **32:46.62 wall**, 11,680 CPU-s (11,536.2 user + 144.0 system);
-the reference 131.8 CPU-s before the suite and 126.5 after it, a unit of 129.1; the suite
-11,363 CPU-s = **88.0 units** (86.2 .. 89.8 with either reading alone); largest step 10.43 units (supply_rise_mos_ff.json); ORFS
-709 CPU-s; 760 tests passed (34 + 140 + 586).
-
-**The full form, b398c0c.** `make` in a clean clone (env -i, empty HOME, PATH without pyenv),
-pinned to cores 2–7 (`taskset -c 2-7`: the campaign on 6 jobs), started 22:54 with the two-core
-CI run of d32ed23 on cores 0–1 for its first 85 minutes and the 8-core CI run of e403394 beside
-it from 00:20: the campaign ran **all 104 benches, none failed, in 2:27:02 of wall**, 44,425 CPU-s
-(44,277.7 user + 147.1 system). By kind (CPU-s): the rise benches 18,137 (mos_ff 5,004, tt 3,636,
-fs 3,387, ss 3,359, sf 2,751), the 8000-period stretch benches 11,083 (mos_ss 4,150), the
-enrolment co-simulations 7,216 (die 1 2,938, die 0 at 3.6 V 1,966, 3.15 V 1,339, 3.3 V 973), the
-60 dies 2,465, full-block transients 1,811, glitch 1,487, start-up 1,166, DC trip at 5 corners and
-3 temperatures 592, oscillator 416, the DC method 8. The speed reference took 89–148 CPU-s in
-the runs beside it, so the largest step (5,004 CPU-s) is about 34–56 units, under the 60 a step
-of the full form may take. The campaign's tail was die 1's enrolment co-simulation (done at
-8,800 s). Then the datasheet (written) and the reconcile, which **failed** with 15 full-form
-misses not on the unmet list: `trip_fall`, `trip_rise` and `trip_accuracy` at mc_die over 60
-dies (2.9698–3.03462 V, 3.06084–3.12726 V, −1.007..1.154 %), `good_rise_vdd` at all five corners
-and `good_fall_vdd` at four (1.17–2.06 V and 0.27–0.34 V: the power-good below the trip, issue
-30), `glitch_filter_time` at mos_ss (21.67 us against [2, 20]), `vdd_rst_hold` at mos_ss (0.8963 V
-against 0.8) and `enrol_code_vdd` at mc_die (2 LSB); putting them on the list is the main-job
-issue's work (issue 48). Against the make of cc3e855 (19 Dec, stopped unfinished after 3 h 40
-min): the stretch as benches of their own beside the rise benches, the longest started first,
-and the trim search, the DC method and the dies' reach by the channel currents.
+**What is left.** The co-simulations (rise, glitch, start-up, equivalence and the enrolment)
+are 52.9 of the benches' 79.1 units in fcae267's run, the full-block transients 8.1. Their time points
+follow the circuit: in the 10 µs rise of mos_tt (06d54e0's run: 41,682 points over 16.2 ms)
+29,492 lie between 0.3 and 6.2 ms, the enrolment at DEC_CYCLES 1 (181 clusters of steps under
+1 ns, 14,063 such steps, most of the clusters two clock periods apart, each followed by a climb
+back to tmax: 10,986 steps of 1–200 ns), 7,904 in the 10 ms after it (the release, the brown-out and the stretch
+after it, mostly at tmax 2 µs); the enrolment co-simulation of die 0 (91,446 points in fcae267's run) has 72,633 before its
+serial read (20,607 of them steps at tmax, 21,912 under 1 ns) and 18,813 in the read of 93 clocks. The closed-loop
+operating points of the dies and the DC trip benches cost 1.2–4.8 CPU-s each when they converge
+and 10–13 when they fail and are sought again (24–41 % of most dies' CPU).
 
 ## Noise at the comparison point (for the repeat reads)
 
