@@ -86,10 +86,10 @@ TMAX_BROWNOUT = (2e-6, 1e-6)
 TMAX_ACTIVE = ramp.TMAX
 GLITCH_COARSE = [2e-6, 5e-6, 10e-6, 20e-6, 40e-6, 80e-6]
 # Where a dip train's ladder starts below its first option set, by (corner, train): at mos_ss the
-# fine train's first set (reltol 3e-4) aborted at 177 us ("timestep too small" in xbg.xq1) in every
-# CI run from that of 8a03047 (18 Dec) to the clean-clone run of 06d54e0 (21 Dec), and the train ran
-# through at the next set (11,475 points). The set that completed runs first; the rest of the ladder
-# is unchanged.
+# fine train's first set (reltol 3e-4) aborted at 177.237 us ("timestep too small" in xbg.xq1) in
+# the CI run of 8a03047 (18 Dec) and in both clean-clone runs of 06d54e0 (21 Dec, 8 and 2 cores), and
+# the train ran through at the next set (11,475 points). The set that completed runs first; the rest
+# of the ladder is unchanged (fcae267's run: the same 11,475 points, no aborted try).
 GLITCH_FIRST_SET = {("mos_ss", "dips2"): 1}
 FINE_N = 5
 GAP = 100e-6                  # VDD at 3.3 V after each dip before the next
