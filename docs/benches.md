@@ -842,6 +842,7 @@ pyenv, `bash .ci/run`; GNU time for wall and CPU):
 | 1155620 (the code of 06d54e0), 21 Dec 01:28 | 8 | nothing | 32:47 | 131.8 / 126.5 = 129.1 CPU-s | 11,363 CPU-s | **88.0** (86.2–89.8) | rise mos_ff, 10.43 | green, 760 tests |
 | 06d54e0, 21 Dec 09:54 | 8 | up to five one-thread ngspice studies in its last 25 minutes | 51:01 | 160.8 / 191.7 = 176.3 | 17,881 | **101.4** (93.3–111.2) | rise mos_ff, 11.79 | green, 760 tests |
 | fcae267, 21 Dec 12:04 | 6 (`taskset -c 2-7`) | the two-core run below | 58:22 | 148.8 / 149.1 = 148.9 | 14,889 | **100.0** (99.9–100.1) | rise mos_ff, 11.80 | green, 762 tests |
+| 51bac34 (fcae267's code), 21 Dec 13:15 | 8 | nothing | 49:41 | 159.4 / 152.2 = 155.8 | 17,875 | **114.7** (112.1–117.5) | rise mos_ff, 13.31 | green, 762 tests |
 | 06d54e0, 21 Dec 10:57 | 2 (`taskset -c 0,1`) | one-thread studies, then fcae267's run, on the other six cores | 2:16:46 | 179.9 / 155.1 = 167.5 | 15,360 | **91.7** (85.4–99.0) | rise mos_ff, 10.82 | green, 760 tests |
 
 On two cores the wall is the suite's CPU over two. The two-core run's day: a unit of 167.5
@@ -940,11 +941,13 @@ lost these, each measured side by side against the code before it, one ngspice t
 - Controller output edges (`ctrl_dac`) of 10 or 50 ns instead of 1 ns: 15,421 and 15,361 time
   points against 15,518 in the first 2.5 ms of that rise.
 
-**Where it stands.** The suite sits at the budget, not under it: 88.0, 101.4, 100.0 and 91.7
-units in the four runs above of the same benches (fcae267's 579 result records equal to 06d54e0's, values
+**Where it stands.** The suite is at the budget or over it: 88.0 to 114.7 units in the
+five runs above of the same benches (fcae267's 579 result records equal to 06d54e0's, values
 and conditions), because a bench's CPU moves against the reference deck's by up to a fifth from
-run to run; the largest step, the rise bench of mos_ff, is 10.4–11.8 units; the wall of an
-8-core run on a slow day (a unit of 176 CPU-s, about three times the fast state's) 51 minutes.
+run to run, and more on 8 busy cores than on 6 or 2 (51bac34 alone on 8 cores 114.7 units,
+fcae267's same code on 6 cores 100.0, 06d54e0 on 2 cores 91.7, all on the same day); the largest
+step, the rise bench of mos_ff, is 10.4–13.3 units; the wall of an 8-core run on a slow day (a
+unit of 156–176 CPU-s, about three times the fast state's) 50–51 minutes.
 
 **What is left.** The co-simulations (rise, glitch, start-up, equivalence and the enrolment)
 are 52.9 of the benches' 79.1 units in fcae267's run, the full-block transients 8.1. Their time points
