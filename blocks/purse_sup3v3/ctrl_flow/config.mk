@@ -31,6 +31,9 @@ export PDN_TCL           = $(abspath $(CTRL_FLOW_DIR))/pdn.tcl
 # those of the default, the GDS equal under strmcmp, 0 route DRC violations, no antenna fault,
 # timing met (docs/benches.md, issue 55)
 export PRE_DETAIL_ROUTE_TCL = $(abspath $(CTRL_FLOW_DIR))/drt_reuse_pa.tcl
+# Routing tracks on the placement grid (tracks.tcl: one offset of every site to the tracks, so pin
+# access analyses 70 unique instances instead of 839)
+export MAKE_TRACKS       = $(abspath $(CTRL_FLOW_DIR))/tracks.tcl
 export IO_CONSTRAINTS    = $(abspath $(CTRL_FLOW_DIR))/io.tcl
 export MAX_ROUTING_LAYER = Metal5
 

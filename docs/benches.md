@@ -904,7 +904,10 @@ lost these, each measured side by side against the code before it, one ngspice t
 - the controller's cells spread at `PLACE_DENSITY` 0.50 (932 against 1,258 CPU-s: detailed
   route converges a pass earlier) and detailed route reuses global route's pin access
   (`ctrl_flow/drt_reuse_pa.tcl`: 660.6 against 920.0 CPU-s; DEF, netlists, CDL and pins byte
-  for byte the same, the GDS equal under `strmcmp`);
+  for byte the same, the GDS equal under `strmcmp`); its routing tracks lie on the placement
+  grid (`ctrl_flow/tracks.tcl`: pin access analyses 70 unique instances instead of 839; the
+  whole flow 532 against 1,098 CPU-s, both at NUM_CORES 2 side by side, 21 Dec; timing met, 0
+  route DRC violations and no antenna fault in both, the top cell DRC-clean with it);
 - the full-block bench starts the rung of its tmax ladder that completed in every CI run
   (`bench_full.FIRST_DIVISOR`; mos_ss 391 against 540 CPU-s, its 26 records the same); the
   glitch bench's fine train at mos_ss starts at the option set that completes

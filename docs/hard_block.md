@@ -6,7 +6,9 @@
 `rtl/`, 45 % utilisation, aspect 0.6, margin 8 µm), `constraint.sdc` (clk
 25 µs = 40 kHz, sclk 1 µs, asynchronous groups), `pdn.tcl` (Metal1 follow-pins,
 Metal4 straps every 30 µm, Metal4/Metal5 core ring exported as VDD/VSS pins; no
-TopMetal), `io.tcl` (all signal pins on the south edge, Metal2), `run_flow.sh`
+TopMetal), `io.tcl` (all signal pins on the south edge, Metal2), `tracks.tcl` (routing
+tracks on the placement grid: vertical layers at the 0.48 µm site width, horizontal ones at a
+ninth of the 3.78 µm row, so that every cell sits at one offset to the tracks), `run_flow.sh`
 (runs `make -C $FLOW_HOME` with `WORK_HOME=build/ctrl_flow`, `NUM_CORES`
 threads — 2 by default; `make test` gives it 2 on a machine of 4 or more cores,
 else 1 — no metal fill) and `export.tcl` (from `6_final.odb`).
