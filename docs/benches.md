@@ -839,7 +839,8 @@ pyenv, `bash .ci/run`; GNU time for wall and CPU):
 
 | run | cores | beside it | wall | unit: before / after | suite | units | largest step | result |
 |---|---|---|---|---|---|---|---|---|
-| 1155620 (the code of 06d54e0), 21 Dec 01:28 | 8 | nothing | 32:47 | 131.8 / 126.5 = 129.1 CPU-s | 11,363 CPU-s | **88.0** (86.2–89.8) | rise mos_ff, 10.43 | green, 760 tests |
+| e9b53d0, 21 Dec 15:48 | 8 | nothing | 44:19 | 183.3 / 141.6 = 162.5 CPU-s | 14,807 CPU-s | **91.1** (80.8–104.6) | rise mos_ff, 11.25 | green, 762 tests |
+| 1155620 (the code of 06d54e0), 21 Dec 01:28 | 8 | nothing | 32:47 | 131.8 / 126.5 = 129.1 | 11,363 | **88.0** (86.2–89.8) | rise mos_ff, 10.43 | green, 760 tests |
 | 06d54e0, 21 Dec 09:54 | 8 | up to five one-thread ngspice studies in its last 25 minutes | 51:01 | 160.8 / 191.7 = 176.3 | 17,881 | **101.4** (93.3–111.2) | rise mos_ff, 11.79 | green, 760 tests |
 | fcae267, 21 Dec 12:04 | 6 (`taskset -c 2-7`) | the two-core run below | 58:22 | 148.8 / 149.1 = 148.9 | 14,889 | **100.0** (99.9–100.1) | rise mos_ff, 11.80 | green, 762 tests |
 | 51bac34 (fcae267's code), 21 Dec 13:15 | 8 | nothing | 49:41 | 159.4 / 152.2 = 155.8 | 17,875 | **114.7** (112.1–117.5) | rise mos_ff, 13.31 | green, 762 tests |
@@ -849,50 +850,51 @@ On two cores the wall is the suite's CPU over two. The two-core run's day: a uni
 CPU-s against some 55–60 in the fast state (18 Dec, the same benches' CPU for the same time
 points), a factor of 2.8–3.0, so its 2:16:46 are about 46–49 minutes in the fast state.
 
-**Every step of the run of fcae267 (6 cores)** by kind (CPU-s / units of its 148.9 CPU-s unit):
+**Every step of the run of e9b53d0 (8 cores)** by kind (CPU-s / units of its 162.5 CPU-s unit):
 
 | step | CPU-s | units |
 |---|---|---|
-| supply-profile rise, 3 corners | 3,679 | 24.7 |
-| enrolment co-simulation, die 0 | 1,542 | 10.4 |
-| Monte Carlo, 20 dies | 1,366 | 9.2 |
-| full-block transients, 3 corners | 1,199 | 8.1 |
-| glitch, 3 corners | 973 | 6.5 |
-| ORFS, the controller | 965 | 6.5 |
-| co-simulated start-up, 3 corners | 875 | 5.9 |
-| DC trip, 5 corners x 3 temperatures | 855 | 5.7 |
-| bench-clock equivalence, 8 profiles | 809 | 5.4 |
-| extraction of the core (kpex) | 656 | 4.4 |
-| top cell's DRC | 501 | 3.4 |
-| tests: layout | 496 | 3.3 |
-| oscillator, 3 corners | 407 | 2.7 |
-| tests: cosim | 253 | 1.7 |
-| tests: rest | 200 | 1.3 |
-| circuit faults | 40 | 0.3 |
-| enrolment DC method and same-die check | 33 | 0.2 |
-| layout generation (core, top) | 11 | 0.1 |
-| **sum of the steps** | **14,860** | **99.8** |
-| **the suite** (`step_suite`: every process it waited for) | **14,889** | **100.0** |
+| supply-profile rise, 3 corners | 3,852 | 23.7 |
+| enrolment co-simulation, die 0 | 1,607 | 9.9 |
+| Monte Carlo, 20 dies | 1,256 | 7.7 |
+| full-block transients, 3 corners | 1,195 | 7.4 |
+| glitch, 3 corners | 1,038 | 6.4 |
+| co-simulated start-up, 3 corners | 1,023 | 6.3 |
+| DC trip, 5 corners x 3 temperatures | 893 | 5.5 |
+| bench-clock equivalence, 8 profiles | 804 | 4.9 |
+| extraction of the core (kpex) | 729 | 4.5 |
+| tests: layout | 575 | 3.5 |
+| ORFS, the controller | 454 | 2.8 |
+| top cell's DRC | 425 | 2.6 |
+| oscillator, 3 corners | 420 | 2.6 |
+| tests: cosim | 272 | 1.7 |
+| tests: rest | 178 | 1.1 |
+| circuit faults | 28 | 0.2 |
+| enrolment DC method and same-die check | 22 | 0.1 |
+| layout generation (core, top) | 10 | 0.1 |
+| **sum of the steps** | **14,779** | **91.0** |
+| **the suite** (`step_suite`: every process it waited for) | **14,807** | **91.1** |
 
 The largest steps of that run:
 
 | step | kind | CPU-s | units |
 |---|---|---|---|
-| supply_rise_mos_ff | bench | 1,758 | 11.80 |
-| enrol_cosim_s1_d000_3v3V | bench | 1,542 | 10.36 |
-| supply_rise_mos_tt | bench | 1,067 | 7.17 |
-| ctrl_flow | build | 965 | 6.48 |
-| supply_rise_mos_ss | bench | 854 | 5.73 |
-| pex_core | build | 656 | 4.41 |
-| full_mos_ss | bench | 512 | 3.44 |
-| drc_purse_sup3v3 | build | 501 | 3.37 |
-| full_mos_tt | bench | 370 | 2.49 |
-| supply_glitch_mos_ss | bench | 349 | 2.34 |
+| supply_rise_mos_ff | bench | 1,828 | 11.25 |
+| enrol_cosim_s1_d000_3v3V | bench | 1,607 | 9.89 |
+| supply_rise_mos_tt | bench | 1,129 | 6.95 |
+| supply_rise_mos_ss | bench | 895 | 5.51 |
+| pex_core | build | 729 | 4.48 |
+| full_mos_ss | bench | 507 | 3.12 |
+| ctrl_flow | build | 454 | 2.80 |
+| drc_purse_sup3v3 | build | 425 | 2.62 |
+| startup_mos_ff | bench | 396 | 2.44 |
+| supply_glitch_mos_ss | bench | 365 | 2.25 |
 
 **The critical path** on 8 cores is the campaign: its longest benches start first
-(`purse.campaign.COST`), beside the controller's flow (ORFS, two threads), then the top cell's
-DRC and the core's extraction on the layout line. On two cores the wall is the suite's CPU over
-two.
+(`purse.campaign.COST`). In e9b53d0's run the three lines took 37:34 of wall (`step_suite`),
+the layout line beside the campaign: the controller's flow (ORFS, two threads, 353 s of wall),
+then the top cell's DRC (465 s), beside the core's extraction (815 s), then the layout tests
+(9:31). On two cores the wall is the suite's CPU over two.
 
 **Since issue 55 began** (879b7e5, clean clone, 8 cores, 20 Dec: 16,132 CPU-s, 163.6 units of
 a 98.6 CPU-s reading, largest step die 1's enrolment co-simulation at 20.2 units) the suite
@@ -944,16 +946,18 @@ lost these, each measured side by side against the code before it, one ngspice t
 - Controller output edges (`ctrl_dac`) of 10 or 50 ns instead of 1 ns: 15,421 and 15,361 time
   points against 15,518 in the first 2.5 ms of that rise.
 
-**Where it stands.** The suite is at the budget or over it: 88.0 to 114.7 units in the
-five runs above of the same benches (fcae267's 579 result records equal to 06d54e0's, values
-and conditions), because a bench's CPU moves against the reference deck's by up to a fifth from
-run to run, and more on 8 busy cores than on 6 or 2 (51bac34 alone on 8 cores 114.7 units,
-fcae267's same code on 6 cores 100.0, 06d54e0 on 2 cores 91.7, all on the same day); the largest
-step, the rise bench of mos_ff, is 10.4–13.3 units; the wall of an 8-core run on a slow day (a
-unit of 156–176 CPU-s, about three times the fast state's) 50–51 minutes.
+**Where it stands.** The run of e9b53d0 is within the budget: 91.1 units, largest step 11.25,
+44:19 of wall on a slow day (a unit of 162.5 CPU-s, about three times the fast state's), its 599
+result records equal to fcae267's (values and conditions). The margin is smaller than the spread
+between runs: a bench's CPU moves against the reference deck's by up to a fifth from run to run
+(the reference itself moved from 183.3 to 141.6 CPU-s within that run: 80.8–104.6 units with
+either reading alone), and more on 8 busy cores than on 6 or 2 (51bac34 alone on 8 cores 114.7
+units, fcae267's same code on 6 cores 100.0, 06d54e0 on 2 cores 91.7, all on one day, each
+before the controller's routing tracks: 566 CPU-s less in the side-by-side flow runs, about 3.5
+units).
 
 **What is left.** The co-simulations (rise, glitch, start-up, equivalence and the enrolment)
-are 52.9 of the benches' 79.1 units in fcae267's run, the full-block transients 8.1. Their time points
+are 51.2 of the benches' 74.7 units in e9b53d0's run, the full-block transients 7.4. Their time points
 follow the circuit: in the 10 µs rise of mos_tt (06d54e0's run: 41,682 points over 16.2 ms)
 29,492 lie between 0.3 and 6.2 ms, the enrolment at DEC_CYCLES 1 (181 clusters of steps under
 1 ns, 14,063 such steps, most of the clusters two clock periods apart, each followed by a climb
