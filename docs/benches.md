@@ -947,7 +947,8 @@ lost these, each measured side by side against the code before it, one ngspice t
   points against 15,518 in the first 2.5 ms of that rise.
 
 **Where it stands.** The run of e9b53d0 is within the budget: 91.1 units, largest step 11.25,
-44:19 of wall on a slow day (a unit of 162.5 CPU-s, about three times the fast state's), its 599
+44:19 of wall on a slow day (a unit of 162.5 CPU-s against 55–60 in the fast state of 18 Dec, a
+factor of 2.7–3.0, so about 15–16 minutes in the fast state), its 599
 result records equal to fcae267's (values and conditions). The margin is smaller than the spread
 between runs: a bench's CPU moves against the reference deck's by up to a fifth from run to run
 (the reference itself moved from 183.3 to 141.6 CPU-s within that run: 80.8–104.6 units with
