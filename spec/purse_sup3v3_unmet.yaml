@@ -42,6 +42,22 @@ unmet:
   - {row: hd_repeat, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: die 0 of base seed 1 enrolled through the RTL and read through the serial port in CI, dies 0 and 1 in make, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist; the plain-binary fault (tests/faults/plain_binary.patch) is caught today by the encoder testbench only, and is to fail this row once it is measured"}
   - {row: bit_bias, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: die 0 of base seed 1 enrolled through the RTL and read through the serial port in CI, dies 0 and 1 in make, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
   - {row: enrol_code_vdd, corner: mc_die, form: short, measured: "1..2", why: "die 0 of base seed 1 by the DC method (short campaign, enrol_report.json): 2 LSB at 3.15 V and 1 LSB at 3.6 V against 3.3 V; the 2 LSB are cell 10 alone, whose search ends at f = 0 on every supply (its current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, the one the controller tolerates with id_ok = 1), so its code is set by the three other cells of its group as their f move with the pedestal; every other cell is within 1 LSB. The co-simulated enrolment (make, and one-off runs of enrol.py of 18 Dec) gives the same: 2 LSB at 3.15 V in cell 10, 1 at 3.6 V. The limit is kept; a code of a saturated cell is not a measurement of that cell (issue 40: an ID that holds over temperature and supply)"}
+  # the full form's misses (make, five MOS corners, 60 dies), each with the run that measured it (tests/fixtures/full_form)
+  - {row: trip_fall, corner: mc_die, form: full, measured: "2.9698..3.03462", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the range is of the full form's 60 dies of base seed 1 (the short form's 20 among them)"}
+  - {row: trip_rise, corner: mc_die, form: full, measured: "3.06084..3.12726", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the range is of the full form's 60 dies of base seed 1 (the short form's 20 among them)"}
+  - {row: trip_accuracy, corner: mc_die, form: full, measured: "-1.00667..1.154", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the range is of the full form's 60 dies of base seed 1 (the short form's 20 among them)"}
+  - {row: good_rise_vdd, corner: mos_tt, form: full, measured: "1.1937..3.6", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: a false power-good on the way up: good rises far below the rising trip while the bias starts (the measured low end, full-form bench full_mos_tt: the 1 ms and 10 ms ramps, the start of the dip bench) and falls again before the trip"}
+  - {row: good_rise_vdd, corner: mos_ss, form: full, measured: "1.2656..3.6", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: a false power-good on the way up: good rises far below the rising trip while the bias starts (the measured low end, full-form bench full_mos_ss: the 1 ms and 10 ms ramps, the start of the dip bench) and falls again before the trip"}
+  - {row: good_rise_vdd, corner: mos_ff, form: full, measured: "2.0553..3.6", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: a false power-good on the way up: good rises far below the rising trip while the bias starts (the measured low end, full-form bench full_mos_ff: the 1 ms and 10 ms ramps, the start of the dip bench) and falls again before the trip"}
+  - {row: good_rise_vdd, corner: mos_fs, form: full, measured: "1.1685..3.6", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: a false power-good on the way up: good rises far below the rising trip while the bias starts (the measured low end, full-form bench full_mos_fs: the 1 ms and 10 ms ramps, the start of the dip bench) and falls again before the trip"}
+  - {row: good_rise_vdd, corner: mos_sf, form: full, measured: "1.2183..3.6", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: a false power-good on the way up: good rises far below the rising trip while the bias starts (the measured low end, full-form bench full_mos_sf: the 1 ms and 10 ms ramps, the start of the dip bench) and falls again before the trip"}
+  - {row: good_fall_vdd, corner: mos_tt, form: full, measured: "0.3435..3.3", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: a false brown-out after start-up: good falls at a VDD above the limit a few us after power-good, the bias still settling, and rises again (the high end; full-form benches full_mos_tt and startup_mos_tt); the low end is the dip bench's fall, far below the trip"}
+  - {row: good_fall_vdd, corner: mos_ff, form: full, measured: "0.2957..3.3", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: a false brown-out after start-up: good falls at a VDD above the limit a few us after power-good, the bias still settling, and rises again (the high end; full-form benches full_mos_ff and startup_mos_ff); the low end is the dip bench's fall, far below the trip"}
+  - {row: good_fall_vdd, corner: mos_fs, form: full, measured: "0.3268..3.6", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: a false brown-out after start-up: good falls at a VDD above the limit a few us after power-good, the bias still settling, and rises again (the high end; full-form benches full_mos_fs and startup_mos_fs); the low end is the dip bench's fall, far below the trip"}
+  - {row: good_fall_vdd, corner: mos_sf, form: full, measured: "0.273..3.3", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: a false brown-out after start-up: good falls at a VDD above the limit a few us after power-good, the bias still settling, and rises again (the high end; full-form benches full_mos_sf and startup_mos_sf); the low end is the dip bench's fall, far below the trip"}
+  - {row: vdd_rst_hold, corner: mos_ss, form: full, measured: "0..0.8963", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: on the 10 us ramp at mos_ss -40 C (full-form bench full_mos_ss) rst_n is not held low until VDD reaches the listed value, above the 0.8 V limit"}
+  - {row: glitch_filter_time, corner: mos_ss, form: full, measured: 21.6667, run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: at mos_ss -40 C a 20 us dip to 2.85 V is ignored and a 23.3 us one caught (full-form bench supply_glitch_mos_ss): the bandgap comparator's fall after the step is slower than the row allows"}
+  - {row: enrol_code_vdd, corner: mc_die, form: full, measured: "1..2", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "die 0 of base seed 1 (full form, enrol_report.json: co-simulated and by the DC method at 3.15, 3.3 and 3.6 V): 2 LSB at 3.15 V in cell 10 alone, a saturated cell whose search ends at f = 0 on every supply, so its code is set by the other cells of its group; every other cell within 1 LSB. The limit is kept (issue 40: an ID that holds over temperature and supply)"}
   - {row: trip_fall, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
   - {row: trip_fall, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
   - {row: trip_fall, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
@@ -116,7 +132,6 @@ not_built:
   - {item: liberty, kind: view, built_when: {file: blocks/purse_sup3v3/views/*.lib}, why: "issue 33: no Liberty view of the block's digital pins (rst_n, good, the serial port), so no entry of one is compared with a simulation"}
   - {item: repeat_read_trnoise, kind: bench, built_when: {file: blocks/purse_sup3v3/bench/repeat_read/*}, why: "issue 31: the repeat-read bench (trnoise on the comparator input sized from the .noise analysis of the same die) does not exist; only the noise figure that would size it is measured"}
   - {item: reset_assert_delay, kind: row, built_when: {row: reset_assert_delay}, why: "issue 30: no row holds the delay from VDD 5 % below the falling trip to rst_n below 0.3 V, and deep dips are missed today"}
-  - {item: full_form_run, kind: bench, built_when: {file: tests/fixtures/full_form/results.json}, why: "issue 48: no run of the full form (make: five MOS corners, 60 dies) is kept as a fixture yet, so its misses are not on this list as full-form entries; the make of b398c0c (20 Dec, a clean clone on six cores) ran all 104 benches in 2:27:02 and its reconcile named 15 full-form misses not on this list (docs/benches.md, 'The full form, b398c0c')"}
   - {item: sclk_max, kind: row, built_when: {row: sclk_max}, why: "issue 34: the fastest serial clock through the pad level shifters is unknown: no bench drives the serial port at transistor level"}
   - {item: vddl_min_run, kind: row, built_when: {row: vddl_min_run}, why: "issue 23: the controller's real load on vddl has never been simulated"}
   - {item: vddl_droop, kind: row, built_when: {row: vddl_droop}, why: "issue 23: the controller's real load on vddl has never been simulated"}

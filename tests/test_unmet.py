@@ -231,7 +231,7 @@ OOR = {"analysis": "H6", "attempts": [
 def _oor(u, measured=None, **kw):
     """Mark the trip_accuracy/mc_die entry of list u out of reach (OOR, with kw replacing
     its fields; measured replacing the entry's value)."""
-    e = next(x for x in u if x["row"] == "trip_accuracy" and x["corner"] == "mc_die")
+    e = next(x for x in u if x["row"] == "trip_accuracy" and x["corner"] == "mc_die" and x["form"] == "short")
     e["out_of_reach"] = dict(copy.deepcopy(OOR), **kw)
     if measured is not None:
         e["measured"] = measured
@@ -296,7 +296,8 @@ def test_release_only_with_out_of_reach_figures(spec, tmp_path):
     the best of them listed) lets a release through; one item, or one figure without the
     evidence, refuses it."""
     data = yaml.safe_load(open(LIST))
-    data["unmet"] = [e for e in data["unmet"] if e["row"] == "trip_accuracy" and e["corner"] == "mc_die"]
+    data["unmet"] = [e for e in data["unmet"] if e["row"] == "trip_accuracy" and e["corner"] == "mc_die"
+                     and e["form"] == "short"]
     _oor(data["unmet"], measured=OOR["attempts"][-1]["measured"])
     data["not_built"] = []
     data["cases"] = []

@@ -61,19 +61,20 @@ oscillator and supply-profile benches at each corner, the rise bench with its
 bisection and a 100 ms ramp, the direct 8000-period stretch as a bench of its
 own; 60 Monte Carlo dies; dies 0 and 1 enrolled at transistor level and by
 the DC method, die 0 also at 3.15 and 3.6 V), then the datasheet and the full
-form's reconcile. The make of b398c0c (20 Dec, a clean clone run as CI starts it, pinned to six
-of the eight cores, with a two-core CI run and then an 8-core one beside it) ran all 104 benches
-in **2:27:02 of wall** and 44,425 CPU-s (44,277.7 user + 147.1 system, GNU time): within the
-150 minutes, on a day when a unit (the speed reference) took 89–148 CPU-s in the runs beside it,
-about 1.5–2.5 times the fast state's. Its largest step, the rise bench of mos_ff (the bisection
-and the 100 ms ramp), took 5,004 CPU-s, about 34–56 units, under the 60 a step of the full form
-may take; the rise benches
-18,137 CPU-s in all, the 8000-period stretch benches 11,083, the four enrolment co-simulations
-7,216, the 60 dies 2,465; the campaign's last bench, die 1's enrolment co-simulation, ended at
-8,800 s. Its datasheet was written; its reconcile **failed**: 15 full-form misses are not on the
-unmet list (the Monte Carlo trip rows, the power-good and reset-hold rows below the trip at four
-corners, the glitch filter at mos_ss, the code over the supply), which is the main-job issue's
-work. `make` **resumes after a stop**: the
+form's reconcile. The make of 177e921 (21 Dec, a clean clone started as CI starts it, on this
+8-core machine; `tests/fixtures/full_form` holds its results) ran all 104 benches in **71,869
+CPU-s** of benches (the campaign's account, `cpu.json`), none failed and no result NaN. It ran
+in two parts: from 16:39 on six bench jobs until it was stopped at 19:58 with 26 benches
+written, then resumed in the same folder on eight jobs (1:05:59 of wall, 12,149 CPU-s by GNU
+time for the 78 left): about **4 h 25 min of wall** in all, on a day when a unit (the speed
+reference) took 141.6–183.9 CPU-s (the two readings of CI's run of e9b53d0 that afternoon, one
+alone at 21:29), about three times the fast state's.
+Its largest step, the rise bench of mos_ff (the bisection and the 100 ms ramp), took 8,933
+CPU-s (49–63 units); the rise benches 32,874 CPU-s in all, the 8000-period stretch benches
+18,958, the four enrolment co-simulations 9,618, the 60 dies 3,259. An earlier make, of
+b398c0c (20 Dec, on six cores with CI runs beside it, a unit 89–148 CPU-s), ran in one piece in
+2:27:02 of wall and 44,425 CPU-s. The reconcile of 177e921's run passes: its misses are on the
+unmet list as full-form entries. `make` **resumes after a stop**: the
 benches' results are kept in `build/purse_sup3v3/benches`, each written whole or
 not at all, and `make` again runs only the benches whose inputs changed or
 whose results are missing (`purse.campaign`, `DEPS`), then the datasheet and the

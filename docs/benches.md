@@ -589,41 +589,20 @@ runs, 18 Dec, idle machine): kpex with `--threads 2` runs one thread (the core: 
 363 s wall; `--threads 1` 355 in 361), and ORFS at NUM_CORES 1 took 946 CPU-s in 943 s wall
 against 1,015 in 555 s at 2. The datasheet is written from the campaign of 84c8d5c's run.
 
-The full form, 19 Dec 2026 (issue 48): `make` on a clean clone of cc3e855 as a fresh
-machine starts it (`env -i`, an empty HOME, the PATH without pyenv's entries; 8 cores, 8
-bench jobs), started 18:31:47. This day the machine ran every bench about three times
-slower than on 18 Dec: the oscillator benches 162–209 CPU-s (50–65 in CI's run of 84c8d5c),
-the DC trip benches 350–465 (98–130 run alone on 19 Dec, 114–153 under 8 jobs), the
-co-simulated enrolments 2,843–5,030 (1,060–1,347 in CI); between other days the same
-tree's CPU time had moved by 38 % (the CI runs of f788bb7 and 82222f8) and 1.77 times
-(1d153c1 against 894f606). After 2 h 45 min, 94 of its 99
-benches had run, in 644 CPU-minutes of benches (`cpu.json`): the enrolment co-simulations
-253.9 (four), the 60 dies 150.7 (77–269 CPU-s each), the full-block transients 58.4,
-start-up 43.6, glitch 43.8, enrolment by the DC method 43.4, DC trip 33.9, oscillator 15.7.
-The five rise benches (`supply_rise_<corner>`: 10, 3 and 1 µs ramps, the 100 ms ramp, the
-8000-period stretch, one after the other) were its tail: at mos_ss and mos_ff the 100 ms
-ramp's first option set aborted (mos_ss at 48.6 ms, "timestep too small" in
-`xbias.xqr`) and the ramp ran again with the next; each stretch deck took over 40
-CPU-minutes. Every result of the finished benches was a number but three records of
-Monte Carlo die 58 (seed 1059): its 27 °C reach state j = 1 of group 1 did not converge
-at the loop bases 5.0, 4.85 and 5.15 V, so `enrol_vdd_range_lo/hi` and `vce_max` of that
-die were NaN. The reach states now get the enrolment DC method's ladder of loop bases
-(`bench_dc.RETRY`; die 58 alone then reads 2.8867 V and V_CE 0.7076 V, 238 CPU-s), and
-the benches that depend on `bench_dc.py` (DC trip, dies, enrolment by the DC method) ran
-again at a18e76b in a copy of that clone (the co-simulated enrolments, which run the
-supply-profile deck, are no longer held against `bench_dc.py`: campaign kind
-`enrol_cosim`). Both were stopped at 22:12, 3 h 40 min after the start, to leave the
-machine to CI's run: the first with its last rise bench (mos_ff) in the 100 ms ramp's second
-option set and four in the stretch deck, the second with 2 of the 60 dies and the DC trip and
-enrolment benches done. No full-form run has finished on this tree, so the full form's entries on
-the unmet list, and the recorded run the tests hold them against, wait for one: the list holds
-it as an item (`full_form_run`). At this day's speed the rise benches would have ended about
-4 h 30 min after the start (an estimate from the pace of their decks, not a measurement).
-The clean-clone `.ci/run` of d23f0b3 the same evening (started as a fresh machine starts it,
-8 cores; the two stopped runs above were running, reniced, for its first 20 minutes): green,
-722 tests (pytest cosim 34, layout 140, rest 548), 1:28:55 wall, **553.9 CPU-minutes**
-(32,999.6 s user + 235.9 s system): three times the 180 CI may use, on this day's machine; its
-short campaign 58 of 58 benches, 450.1 CPU-minutes against 131.8 in 84c8d5c's run.
+The full form (`make`), recorded: the make of 177e921 (21 Dec 2026, a clean clone started as a
+fresh machine starts it, 8 cores; its cost and how it ran in README, its results in
+`tests/fixtures/full_form`) ran all 104 benches in 71,869 CPU-s of benches (`cpu.json`), none
+failed, none of its 1,362 records NaN. By kind: the rise benches 32,874 CPU-s (mos_ff's 8,933 the
+largest: the bisection of fast ramps and the 100 ms ramp), the 8000-period stretch benches
+18,958, the four enrolment co-simulations 9,618 (die 1 at 3.3 V 3,912, die 0 at 3.6 V 2,220),
+the 60 dies 3,259, the full-block transients 2,425, the start-up co-simulations 1,692, the
+glitch benches 1,606, the oscillator 716, the DC trip benches 699 (five corners, three
+temperatures each), the same-die check 14 and the enrolments by the DC method 9, on a day when
+a unit took 141.6–183.9 CPU-s. Its 15 misses that the short form does not hold (the Monte Carlo
+trip rows over 60 dies, the power-good's edges at the five corners, the reset hold and the
+glitch filter at mos_ss, the code over the supply) are on the unmet list as full-form entries
+naming this run; `make`'s reconcile of it passes, and `tests/test_unmet.py` holds the fixture to
+the list.
 
 Where a co-simulated enrolment's time goes (one-off runs, mos_tt, the controller
 at DEC_CYCLES 1, reltol 3e-4 with `cshunt`, the first 6.5 ms of the 10 µs ramp: 36,377

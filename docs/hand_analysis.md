@@ -347,16 +347,15 @@ ramp lag (1.2 µs, 0.35 V, 1.1 V).
 *Simulated:* the short campaign's `vce_max` reads 0.44…0.83 V over every
 bench, corner and Monte Carlo die; the highest, 0.831 V, is Q2 of the
 comparator at mos_ss −40 °C on the 10 µs ramp (`full_mos_ss.json`).
-Over the full form's corners (all five MOS corners at −40, 27 and 125 °C,
-`make` of cc3e855, 19 Dec; every bench but the five rise benches, which had
-not finished): the DC sweeps over VDD 0…3.6 V read at most 0.7700 V (mos_fs,
-−40 °C; at 125 °C 0.434–0.462 V at every corner), the bench's closed-loop
-operating points at most 0.8186 V (`xbg.xq1`, mos_fs −40 °C, the enrolment's
-full-pedestal state balancing at VDD 3.89 V, above the specified 3.6 V), the
-transients at most 0.8311 V (`xbg.xq2a`, mos_ss −40 °C, the 10 µs ramp, 17.17 µs
-in, VDD 3.6 V), the co-simulations at most 0.8126 V (`xbias.xq2a`, mos_ss, the
-10 µs ramp with the controller), the 60 dies at most 0.7787 V (die 58's run left
-one operating point unconverged and is re-run). The lag estimate (≈ 1.1 V)
+Over the full form's corners (all five MOS corners at −40, 27 and 125 °C, 60 dies,
+the recorded `make` of 177e921, 21 Dec, `tests/fixtures/full_form`; every npn13G2 of every
+bench): the DC trip benches read at most 0.8186 V (mos_fs; one-off operating points of
+19 Dec place it at `xbg.xq1`, −40 °C, in the enrolment's full-pedestal state balancing at
+VDD 3.89 V, above the specified 3.6 V), the full-block transients at most 0.8311 V
+(`xbg.xq2a`, mos_ss −40 °C, the 10 µs ramp, 17.17 µs in, VDD 3.6 V), the co-simulations at
+most 0.8126 V (`xbias.xq2a`, mos_ss −40 °C, the start-up with the controller; the supply
+benches 0.812 V), the oscillator bench 0.7729 V, the 60 dies 0.7787 V (die 52), the
+enrolments 0.6961 V. The lag estimate (≈ 1.1 V)
 bounds them all by 0.27 V; the 1.134 V an earlier full-form run printed at
 mos_sf 125 °C was a ramp's first step from a state that is not a solution
 (`docs/benches.md`, DC trip bench).

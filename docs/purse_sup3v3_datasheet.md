@@ -41,14 +41,14 @@ Architecture: `docs/architecture.md`.
 | fastest VDD rise time (0 -> 3.3 V) with correct reset behaviour (`ramp_rise_fast`) | us | – | 3 | 10 | linear ramp 0 -> 3.3 V, the controller on the bench clock; correct = rst_n <= 0.3 V until one release at VDD > trip_rise min, one stretch (+-1 period) after good rises (CI: STRETCH_CYCLES 300, DEC_CYCLES 1); value = fastest tested rise time that is correct with no failing one slower (CI tests 10 us; make bisects to 1 us) | mos_tt: 10 (0)<br>mos_ss: 10 (0)<br>mos_ff: 10 (0) | PASS | 10 us to 100 ms rise times |
 | slowest VDD rise time (0 -> 3.3 V) with correct reset behaviour (`ramp_rise_slow`) | ms | 100 | – | – | as ramp_rise_fast; value = slowest tested rise time that is correct with no failing one faster (CI tests 10 us and 10 ms; make 100 ms) | mos_tt: 0.01 (-99.99)<br>mos_ss: 0.01 (-99.99)<br>mos_ff: 10 (-90) | FAIL | 10 us to 100 ms rise times |
 | glitch immunity: dip width at which a brown-out is first caught (`glitch_filter_time`) | us | 2 | 8 | 20 | rectangular dip from 3.3 V to 5 % below trip_fall (2.85 V), 100 ns edges; a train of widths, then a finer one inside the bracket; caught = the power-good falls (rst_rel drops with it and rst_n follows through the output stage); value = middle of the last bracket: narrower dips are ignored, wider ones caught | mos_tt: 12.5 (7.5)<br>mos_ss: 21.6667 (-1.6667)<br>mos_ff: 5.4167 (3.4167) | FAIL | < ~2 us ignored, > ~20 us always caught |
-| largest HBT collector-emitter voltage in any bench (BV_CEO 1.6 V) (`vce_max`) | V | – | 0.8 | 1.2 | every npn13G2 instance, every DC sweep 0..3.6 V and every transient including 10 us ramps and dips | mos_tt: 0.434291…0.88497 (0.31503)<br>mos_ss: 0.436917…0.8311 (0.3689)<br>mos_ff: 0.4363…0.775555 (0.424445)<br>mc_die: 0.6466…0.749248 (0.450752)<br>mos_fs: 0.462238…0.818602 (0.381398)<br>mos_sf: 0.434298…0.731858 (0.468142) | PASS | every HBT V_CE <= 1.2 V |
+| largest HBT collector-emitter voltage in any bench (BV_CEO 1.6 V) (`vce_max`) | V | – | 0.8 | 1.2 | every npn13G2 instance, every DC sweep 0..3.6 V and every transient including 10 us ramps and dips | mos_tt: 0.434291…0.88497 (0.31503)<br>mos_ss: 0.436917…0.8311 (0.3689)<br>mos_ff: 0.4363…0.775555 (0.424445)<br>mc_die: 0.6093…0.749248 (0.450752)<br>mos_fs: 0.462238…0.818601 (0.381399)<br>mos_sf: 0.434298…0.731858 (0.468142) | PASS | every HBT V_CE <= 1.2 V |
 | lowest VDD from which rst_n is held asserted (`vdd_rst_hold`) | V | – | 0.6 | 0.8 | VDD slow ramp 0 -> 2.5 V, rst_n with 1 MOhm to VDD (open-load worst case for a pull-down); value = lowest VDD above which rst_n <= 0.3 V or <= 0.2*VDD up to the trip; also every full-block transient with reset asserted (10 us, 1 ms, 10 ms ramps, the dip to 0 V), no load | mos_tt: 0…0.54 (0.26)<br>mos_ss: 0…0.8963 (-0.0963)<br>mos_ff: 0…0.3176 (0.4824) | FAIL | <= 0.8 V |
 | reset stretch: VDD crossing trip_rise to rst_n release (ID already valid) (`reset_stretch`) | ms | 140 | 200 | 280 | after a brown-out (300 us at 2.85 V), the controller on the bench clock; 8000 clock periods of the timebase (CI: a 300-period stretch measured + 7700 periods of the oscillator bench's period; make: 8000 directly) | mos_tt: 205.058 (65.0582)<br>mos_ss: 256.391 (23.6091)<br>mos_ff: 162.257 (22.2566) | PASS |  |
 | period of the timebase purse_sup3v3_osc (`osc_period`) | us | 17.5 | 25 | 35 | purse_sup3v3_osc on the block's own bias and vddl (purse_sup3v3_bias), en 0 -> 1.2 V; mean of 20 periods after the first; VDD 3.1, 3.3, 3.6 V; the limits are the periods that keep 8000 of them inside reset_stretch 140 .. 280 ms | mos_tt: 25.6248…25.6374 (8.1248)<br>mos_ss: 32.0427…32.0564 (2.9436)<br>mos_ff: 20.2773…20.2861 (2.7773) | PASS |  |
 | supply sensitivity of the timebase: largest change of its period over VDD 3.1 .. 3.6 V (`osc_period_vdd`) | % | – | 0.1 | 0.5 | as osc_period; value = largest |T(VDD) / T(3.3 V) - 1| over VDD 3.1, 3.3, 3.6 V | mos_tt: 0.03 (0.47)<br>mos_ss: 0.025 (0.475)<br>mos_ff: 0.0281 (0.4719) | PASS |  |
 | calibration (enrolment) time: measure all 16 unit cells, encode, store (`enrol_time`) | ms | – | 48 | 100 | runs inside the first reset stretch after power-up; 112 comparator decisions, 17 clock periods each; good rising above trip_rise min to id_valid (CI: the controller's 1937 periods x the oscillator bench's period, after a DEC_CYCLES 1 run counted its own enrolment; make: DEC_CYCLES 16 directly) | mos_tt: 49.6502 (50.3498)<br>mos_ss: 62.0822 (37.9178)<br>mos_ff: 39.2882 (60.7118) | PASS |  |
-| low end of the supply range over which the enrolment's pedestal search brackets the comparator's balance with one unit of margin (pedestal j >= 1), the largest over the four groups (`enrol_vdd_range_lo`) | V | – | – | 3.0575 | falling trip (closed-loop op) of the enrolment state with one pedestal cell at fine 48, cal_n = 0 (unit and fine currents 16/7 times their trim value) and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature (Monte Carlo dies: 27 C); limit = trip_rise min, the lowest supply an enrolment starts at | mos_tt: 2.7745…2.85269 (0.20481)<br>mos_ss: 2.78301…2.8562 (0.2013)<br>mos_ff: 2.78054…2.85792 (0.19958)<br>mc_die: 2.72601…2.93389 (0.12361)<br>mos_fs: 2.77445…2.85293 (0.20457)<br>mos_sf: 2.77392…2.85251 (0.20499) | PASS |  |
-| high end of the supply range over which the enrolment's pedestal search brackets the comparator's balance with one unit of margin (pedestal j <= 11), the smallest over the four groups (`enrol_vdd_range_hi`) | V | 3.6 | – | – | falling trip (closed-loop op) of the enrolment state with the full pedestal (the 12 cells of the other groups) at fine 48, cal_n = 0 and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature (Monte Carlo dies: 27 C); limit = the highest operating supply | mos_tt: 3.88885…4.5793 (0.28885)<br>mos_ss: 3.87978…4.57189 (0.27978)<br>mos_ff: 3.91158…4.60231 (0.31158)<br>mc_die: 3.87246…4.45074 (0.27246)<br>mos_fs: 3.89015…4.57952 (0.29015)<br>mos_sf: 3.88793…4.57952 (0.28793) | PASS |  |
+| low end of the supply range over which the enrolment's pedestal search brackets the comparator's balance with one unit of margin (pedestal j >= 1), the largest over the four groups (`enrol_vdd_range_lo`) | V | – | – | 3.0575 | falling trip (closed-loop op) of the enrolment state with one pedestal cell at fine 48, cal_n = 0 (unit and fine currents 16/7 times their trim value) and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature (Monte Carlo dies: 27 C); limit = trip_rise min, the lowest supply an enrolment starts at | mos_tt: 2.77423…2.85269 (0.20481)<br>mos_ss: 2.78301…2.8562 (0.2013)<br>mos_ff: 2.78054…2.85792 (0.19958)<br>mc_die: 2.72601…2.93389 (0.12361)<br>mos_fs: 2.77445…2.85293 (0.20457)<br>mos_sf: 2.77392…2.85251 (0.20499) | PASS |  |
+| high end of the supply range over which the enrolment's pedestal search brackets the comparator's balance with one unit of margin (pedestal j <= 11), the smallest over the four groups (`enrol_vdd_range_hi`) | V | 3.6 | – | – | falling trip (closed-loop op) of the enrolment state with the full pedestal (the 12 cells of the other groups) at fine 48, cal_n = 0 and the hysteresis switch in its rail-good state, as during enrolment; at 27 C and the corner's temperature (Monte Carlo dies: 27 C); limit = the highest operating supply | mos_tt: 3.88888…4.57943 (0.28888)<br>mos_ss: 3.87978…4.57189 (0.27978)<br>mos_ff: 3.91161…4.60265 (0.31161)<br>mc_die: 3.87246…4.45074 (0.27246)<br>mos_fs: 3.89015…4.57967 (0.29015)<br>mos_sf: 3.88793…4.57952 (0.28793) | PASS |  |
 | agreement of a die's enrolment, run through the controller at transistor level, with the same die's codes found by operating points: the largest |code (co-simulation) - code (DC method)| over the 16 cells (`enrol_code_diff`) | LSB | – | 0 | 1 | per Monte Carlo die (base seed 1: die 0 in CI, dies 0 and 1 in make), VDD 3.3 V, 27 C; co-simulation: the analog top at transistor level with the controller RTL in d_cosim (DEC_CYCLES 16), bench clock of mos_tt, the ID read through the serial port; DC method: closed-loop operating points of the core (VDD servoed to the comparator's threshold), each state's cmp = 1 when its falling trip is below 3.3 V; each pedestal and fine code is the last one whose trip is below 3.3 V (a first guess from two trips, then a walk one code at a time), the codes computed as the controller's header defines them | mc_die: 1 (0) | PASS |  |
 | supply dependence of a die's codes: the largest |code at VDD - code at 3.3 V| over the 16 cells, at VDD 3.15 V and 3.6 V (`enrol_code_vdd`) | LSB | – | 0 | 1 | per Monte Carlo die and supply (base seed 1, die 0), 27 C; the method is named in each record: CI by the DC method of enrol_code_diff at both supplies, make also by the co-simulated enrolment at both supplies | mc_die: 1…2 (-1) | FAIL |  |
 | fingerprint length (`fingerprint_bits`) | bit | 80 | 80 | – | 16 unit cells x 5-bit modified Gray code | mc_die: not measured | MISSING | >= 80 bits; 80 bits (modified Gray; Herkle, Becker, Ortmanns, "Exploiting Weak PUFs from Data Converter Non-Linearity", Table II) |
@@ -58,7 +58,7 @@ Architecture: `docs/architecture.md`.
 
 ## Not yet met or built
 
-`spec/purse_sup3v3_unmet.yaml`: 87 figures not yet met, 8 items of the mission not yet built and 10 inputs of a check that fail it. Each figure names the campaign whose results it holds (form: `short`, CI's; `full`, `make`'s; or both). CI (and `make`, for the full form) fails on a figure that misses and is not listed, on a listed one that passes or moves from its listed value by more than the row's resolution, and on a listed item that exists. No release is cut while an entry stands other than a figure proven out of reach.
+`spec/purse_sup3v3_unmet.yaml`: 102 figures not yet met, 7 items of the mission not yet built and 10 inputs of a check that fail it. Each figure names the campaign whose results it holds (form: `short`, CI's; `full`, `make`'s; or both). CI (and `make`, for the full form) fails on a figure that misses and is not listed, on a listed one that passes or moves from its listed value by more than the row's resolution, and on a listed item that exists. No release is cut while an entry stands other than a figure proven out of reach.
 
 | row | corner | view | form | measured | why |
 |---|---|---|---|---|---|
@@ -80,6 +80,21 @@ Architecture: `docs/architecture.md`.
 | `hd_repeat` | mc_die | schematic | both | not measured | issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: die 0 of base seed 1 enrolled through the RTL and read through the serial port in CI, dies 0 and 1 in make, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist; the plain-binary fault (tests/faults/plain_binary.patch) is caught today by the encoder testbench only, and is to fail this row once it is measured |
 | `bit_bias` | mc_die | schematic | both | not measured | issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: die 0 of base seed 1 enrolled through the RTL and read through the serial port in CI, dies 0 and 1 in make, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist |
 | `enrol_code_vdd` | mc_die | schematic | short | 1..2 | die 0 of base seed 1 by the DC method (short campaign, enrol_report.json): 2 LSB at 3.15 V and 1 LSB at 3.6 V against 3.3 V; the 2 LSB are cell 10 alone, whose search ends at f = 0 on every supply (its current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, the one the controller tolerates with id_ok = 1), so its code is set by the three other cells of its group as their f move with the pedestal; every other cell is within 1 LSB. The co-simulated enrolment (make, and one-off runs of enrol.py of 18 Dec) gives the same: 2 LSB at 3.15 V in cell 10, 1 at 3.6 V. The limit is kept; a code of a saturated cell is not a measurement of that cell (issue 40: an ID that holds over temperature and supply) |
+| `trip_fall` | mc_die | schematic | full | 2.9698..3.03462 | issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the range is of the full form's 60 dies of base seed 1 (the short form's 20 among them) (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `trip_rise` | mc_die | schematic | full | 3.06084..3.12726 | issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the range is of the full form's 60 dies of base seed 1 (the short form's 20 among them) (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `trip_accuracy` | mc_die | schematic | full | -1.00667..1.154 | issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the range is of the full form's 60 dies of base seed 1 (the short form's 20 among them) (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `good_rise_vdd` | mos_tt | schematic | full | 1.1937..3.6 | issue 30: a false power-good on the way up: good rises far below the rising trip while the bias starts (the measured low end, full-form bench full_mos_tt: the 1 ms and 10 ms ramps, the start of the dip bench) and falls again before the trip (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `good_rise_vdd` | mos_ss | schematic | full | 1.2656..3.6 | issue 30: a false power-good on the way up: good rises far below the rising trip while the bias starts (the measured low end, full-form bench full_mos_ss: the 1 ms and 10 ms ramps, the start of the dip bench) and falls again before the trip (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `good_rise_vdd` | mos_ff | schematic | full | 2.0553..3.6 | issue 30: a false power-good on the way up: good rises far below the rising trip while the bias starts (the measured low end, full-form bench full_mos_ff: the 1 ms and 10 ms ramps, the start of the dip bench) and falls again before the trip (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `good_rise_vdd` | mos_fs | schematic | full | 1.1685..3.6 | issue 30: a false power-good on the way up: good rises far below the rising trip while the bias starts (the measured low end, full-form bench full_mos_fs: the 1 ms and 10 ms ramps, the start of the dip bench) and falls again before the trip (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `good_rise_vdd` | mos_sf | schematic | full | 1.2183..3.6 | issue 30: a false power-good on the way up: good rises far below the rising trip while the bias starts (the measured low end, full-form bench full_mos_sf: the 1 ms and 10 ms ramps, the start of the dip bench) and falls again before the trip (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `good_fall_vdd` | mos_tt | schematic | full | 0.3435..3.3 | issue 30: a false brown-out after start-up: good falls at a VDD above the limit a few us after power-good, the bias still settling, and rises again (the high end; full-form benches full_mos_tt and startup_mos_tt); the low end is the dip bench's fall, far below the trip (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `good_fall_vdd` | mos_ff | schematic | full | 0.2957..3.3 | issue 30: a false brown-out after start-up: good falls at a VDD above the limit a few us after power-good, the bias still settling, and rises again (the high end; full-form benches full_mos_ff and startup_mos_ff); the low end is the dip bench's fall, far below the trip (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `good_fall_vdd` | mos_fs | schematic | full | 0.3268..3.6 | issue 30: a false brown-out after start-up: good falls at a VDD above the limit a few us after power-good, the bias still settling, and rises again (the high end; full-form benches full_mos_fs and startup_mos_fs); the low end is the dip bench's fall, far below the trip (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `good_fall_vdd` | mos_sf | schematic | full | 0.273..3.3 | issue 30: a false brown-out after start-up: good falls at a VDD above the limit a few us after power-good, the bias still settling, and rises again (the high end; full-form benches full_mos_sf and startup_mos_sf); the low end is the dip bench's fall, far below the trip (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `vdd_rst_hold` | mos_ss | schematic | full | 0..0.8963 | issue 30: on the 10 us ramp at mos_ss -40 C (full-form bench full_mos_ss) rst_n is not held low until VDD reaches the listed value, above the 0.8 V limit (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `glitch_filter_time` | mos_ss | schematic | full | 21.6667 | issue 30: at mos_ss -40 C a 20 us dip to 2.85 V is ignored and a 23.3 us one caught (full-form bench supply_glitch_mos_ss): the bandgap comparator's fall after the step is slower than the row allows (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
+| `enrol_code_vdd` | mc_die | schematic | full | 1..2 | die 0 of base seed 1 (full form, enrol_report.json: co-simulated and by the DC method at 3.15, 3.3 and 3.6 V): 2 LSB at 3.15 V in cell 10 alone, a saturated cell whose search ends at f = 0 on every supply, so its code is set by the other cells of its group; every other cell within 1 LSB. The limit is kept (issue 40: an ID that holds over temperature and supply) (run: make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form) |
 | `trip_fall` | mos_tt | extracted | both | not measured | issue 21: no bench of either form runs on the extracted netlist |
 | `trip_fall` | mos_ss | extracted | both | not measured | issue 21: no bench of either form runs on the extracted netlist |
 | `trip_fall` | mos_ff | extracted | both | not measured | issue 21: no bench of either form runs on the extracted netlist |
@@ -156,7 +171,6 @@ Architecture: `docs/architecture.md`.
 | `liberty` | view | issue 33: no Liberty view of the block's digital pins (rst_n, good, the serial port), so no entry of one is compared with a simulation |
 | `repeat_read_trnoise` | bench | issue 31: the repeat-read bench (trnoise on the comparator input sized from the .noise analysis of the same die) does not exist; only the noise figure that would size it is measured |
 | `reset_assert_delay` | row | issue 30: no row holds the delay from VDD 5 % below the falling trip to rst_n below 0.3 V, and deep dips are missed today |
-| `full_form_run` | bench | issue 48: no run of the full form (make: five MOS corners, 60 dies) is recorded yet, so its misses are not on this list as full-form entries; the make of cc3e855 (19 Dec, a day the machine ran each bench about three times slower) was stopped after 3 h 40 min with its five rise benches (the 100 ms ramp, the 8000-period stretch) unfinished, and its Monte Carlo die 58 left one reach state unconverged (bench_dc.RETRY since; docs/benches.md) |
 | `sclk_max` | row | issue 34: the fastest serial clock through the pad level shifters is unknown: no bench drives the serial port at transistor level |
 | `vddl_min_run` | row | issue 23: the controller's real load on vddl has never been simulated |
 | `vddl_droop` | row | issue 23: the controller's real load on vddl has never been simulated |
@@ -196,85 +210,97 @@ Untrimmed falling trip (mid code {8, 32}, 27 °C): mean 2.9832 V, σ 50.9 mV (1.
 
 | bench | corner | simulated (ms) | time points | CPU (s) | CPU, all attempts (s) | simulated ms per CPU-s | CPU-s per simulated ms | option set |
 |---|---|---|---|---|---|---|---|---|
-| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 241 | 241 | 0.00332 | 301 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 149 | 149 | 0.00538 | 186 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 198 | 198 | 0.00405 | 247 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
-| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8209 | – | 111 | 0.008204 | 122 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ff | 0.689 | 7949 | – | 86 | 0.008034 | 124 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6366 | – | 85 | 0.01067 | 93.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_ss | 0.801 | 11475 | – | 154 | 0.005191 | 193 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips1 (bench clock) | mos_tt | 0.908 | 7830 | – | 81 | 0.01124 | 89 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8318 | – | 108 | 0.006735 | 148 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
-| rise: rise_10us (bench clock) | mos_ff | 13 | 49135 | – | 595 | 0.02186 | 45.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 42111 | – | 434 | 0.03763 | 26.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_ss | 20.1 | 33764 | – | 344 | 0.05851 | 17.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 16767 | – | 199 | 0.1002 | 9.98 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
-| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41682 | – | 482 | 0.03367 | 29.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
-| rise: rise_10ms (bench clock) | mos_tt | 18 | 16856 | – | 200 | 0.08979 | 11.1 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| startup (ramp_fast_10us_800us.csv) | mos_ff | 0.8 | 18092 | 396 | 396 | 0.00202 | 495 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_ss | 0.8 | 13077 | 280 | 280 | 0.00285 | 350 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| startup (ramp_fast_10us_800us.csv) | mos_tt | 0.8 | 16004 | 346 | 346 | 0.00231 | 432 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15` |
+| glitch: dips1 (bench clock) | mos_ff | 0.908 | 8209 | – | 176 | 0.005169 | 193 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ff | 0.689 | 7949 | – | 166 | 0.004153 | 241 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_ss | 0.908 | 6366 | – | 123 | 0.007396 | 135 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_ss | 0.801 | 11475 | – | 241 | 0.003322 | 301 | `.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips1 (bench clock) | mos_tt | 0.908 | 7830 | – | 171 | 0.005314 | 188 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| glitch: dips2 (bench clock) | mos_tt | 0.726 | 8318 | – | 158 | 0.004595 | 218 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 1e-06 s |
+| rise: rise_10us (bench clock) | mos_ff | 13 | 49135 | – | 970 | 0.0134 | 74.6 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ff | 16.3 | 42111 | – | 855 | 0.01912 | 52.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_ss | 20.1 | 33764 | – | 600 | 0.03356 | 29.8 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_ss | 19.9 | 16767 | – | 293 | 0.06791 | 14.7 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
+| rise: rise_10us (bench clock) | mos_tt | 16.2 | 41682 | – | 817 | 0.01987 | 50.3 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 2e-06 s |
+| rise: rise_10ms (bench clock) | mos_tt | 18 | 16856 | – | 294 | 0.06107 | 16.4 | `.option method=gear reltol=3e-4 rshunt=1e12 chgtol=1e-15 cshunt=1e-15`, tmax 5e-06 s |
 
-CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 153 CPU-minutes in all:
+CPU time of every bench of this campaign (`cpu.json`: the bench's worker and the ngspice runs it waited for), 202 CPU-minutes in all:
 
 | bench | CPU (s) |
 |---|---|
-| dc_mos_ff.json | 183 |
-| dc_mos_fs.json | 151 |
-| dc_mos_sf.json | 188 |
-| dc_mos_ss.json | 166 |
-| dc_mos_tt.json | 218 |
-| die000.json | 84 |
-| die001.json | 70 |
-| die002.json | 87 |
-| die003.json | 65 |
-| die004.json | 71 |
-| die005.json | 81 |
-| die006.json | 56 |
-| die007.json | 56 |
-| die008.json | 67 |
-| die009.json | 81 |
-| die010.json | 43 |
-| die011.json | 43 |
-| die012.json | 33 |
-| die013.json | 55 |
-| die014.json | 64 |
-| die015.json | 67 |
-| die016.json | 60 |
-| die017.json | 50 |
-| die018.json | 74 |
-| die019.json | 74 |
-| enrol_cosim_s1_d000_3v3V.json | 1036 |
-| enrol_dc_s1_d000_3v15V.json | 242 |
-| enrol_dc_s1_d000_3v3V.json | 258 |
-| enrol_dc_s1_d000_3v6V.json | 261 |
-| enrol_same_s1_d000.json | 10 |
-| equiv_dips_2v85_mos_tt.json | 60 |
-| equiv_dips_depths_mos_tt.json | 128 |
-| equiv_ramp_fast_10us_800us_mos_tt.json | 53 |
-| equiv_ramp_fast_10us_mos_tt.json | 47 |
-| equiv_ramp_noise_mos_tt.json | 98 |
-| equiv_ramp_nonmono_mos_tt.json | 85 |
-| equiv_ramp_plateau_2v95_mos_tt.json | 41 |
-| equiv_ramp_slow_1ms_mos_tt.json | 40 |
-| fault bg_ratio | 3 |
-| fault clean | 27 |
+| dc_mos_ff.json | 191 |
+| dc_mos_fs.json | 155 |
+| dc_mos_sf.json | 184 |
+| dc_mos_ss.json | 169 |
+| dc_mos_tt.json | 194 |
+| die000.json | 66 |
+| die001.json | 54 |
+| die002.json | 68 |
+| die003.json | 42 |
+| die004.json | 69 |
+| die005.json | 74 |
+| die006.json | 69 |
+| die007.json | 53 |
+| die008.json | 100 |
+| die009.json | 89 |
+| die010.json | 66 |
+| die011.json | 44 |
+| die012.json | 43 |
+| die013.json | 42 |
+| die014.json | 93 |
+| die015.json | 53 |
+| die016.json | 44 |
+| die017.json | 76 |
+| die018.json | 65 |
+| die019.json | 44 |
+| enrol_cosim_s1_d000_3v3V.json | 1607 |
+| enrol_dc_s1_d000_3v15V.json | 2 |
+| enrol_dc_s1_d000_3v3V.json | 3 |
+| enrol_dc_s1_d000_3v6V.json | 2 |
+| enrol_same_s1_d000.json | 15 |
+| equiv_dips_2v85_mos_tt.json | 114 |
+| equiv_dips_depths_mos_tt.json | 178 |
+| equiv_ramp_fast_10us_800us_mos_tt.json | 81 |
+| equiv_ramp_fast_10us_mos_tt.json | 66 |
+| equiv_ramp_noise_mos_tt.json | 134 |
+| equiv_ramp_nonmono_mos_tt.json | 111 |
+| equiv_ramp_plateau_2v95_mos_tt.json | 63 |
+| equiv_ramp_slow_1ms_mos_tt.json | 57 |
+| fault bg_ratio | 4 |
+| fault clean | 22 |
 | fault dac_short_cell | 2 |
-| full_mos_ff.json | 204 |
-| full_mos_ss.json | 436 |
-| full_mos_tt.json | 184 |
-| osc_mos_ff.json | 110 |
-| osc_mos_ss.json | 81 |
-| osc_mos_tt.json | 87 |
-| startup_mos_ff.json | 241 |
-| startup_mos_ss.json | 149 |
-| startup_mos_tt.json | 198 |
-| supply_glitch_mos_ff.json | 197 |
-| supply_glitch_mos_ss.json | 240 |
-| supply_glitch_mos_tt.json | 189 |
-| supply_rise_mos_ff.json | 1031 |
-| supply_rise_mos_ss.json | 554 |
-| supply_rise_mos_tt.json | 684 |
+| full_mos_ff.json | 344 |
+| full_mos_ss.json | 507 |
+| full_mos_tt.json | 344 |
+| osc_mos_ff.json | 155 |
+| osc_mos_ss.json | 123 |
+| osc_mos_tt.json | 142 |
+| startup_mos_ff.json | 396 |
+| startup_mos_ss.json | 281 |
+| startup_mos_tt.json | 346 |
+| supply_glitch_mos_ff.json | 342 |
+| supply_glitch_mos_ss.json | 365 |
+| supply_glitch_mos_tt.json | 330 |
+| supply_rise_mos_ff.json | 1828 |
+| supply_rise_mos_ss.json | 895 |
+| supply_rise_mos_tt.json | 1129 |
 
 
 ## Layout
 
-Not generated in this build (`make top-layout`).
+purse_sup3v3: 642.90 x 1316.43 um = 0.8463 mm2, aspect (w/h) 0.488. Floorplan: `docs/layout.md`, `docs/hard_block.md`.
+
+| pin | layer | x (um, from lower left) | y (um) |
+|---|---|---|---|
+| vss | Metal2 | 1.955 | 1315.430 |
+| vdd | Metal2 | 3.355 | 1315.430 |
+| tm_trim | Metal2 | 4.755 | 1315.430 |
+| sdo | Metal2 | 6.155 | 1315.430 |
+| sdi | Metal2 | 7.555 | 1315.430 |
+| scs_n | Metal2 | 8.955 | 1315.430 |
+| sclk | Metal2 | 10.355 | 1315.430 |
+| rst_n | Metal2 | 11.755 | 1315.430 |
+| id_valid | Metal2 | 15.255 | 1315.430 |
 
