@@ -151,7 +151,7 @@ test-line-cosim:
 # The test suite in three pytest processes side by side (each one's output is printed
 # when it ends): kit layout checks, co-simulations, and the rest.
 TESTS_ALL    := $(sort $(wildcard tests/test_*.py))
-TESTS_layout := tests/test_layout.py tests/test_top_layout.py tests/test_lef.py tests/test_pex.py
+TESTS_layout := tests/test_layout.py tests/test_top_layout.py tests/test_lef.py tests/test_pex.py tests/test_ctrl_leak.py
 TESTS_cosim  := tests/test_cosim.py tests/test_ramp.py tests/test_die.py tests/test_hand_calc.py
 TESTS_rest   := $(filter-out $(TESTS_layout) $(TESTS_cosim),$(TESTS_ALL))
 PYTEST_GROUPS := layout cosim rest

@@ -337,6 +337,8 @@ def test_extracted_view_held_apart(tmp_path, full, capsys):
     ("check_unknown_view.json", "unknown view 'layout'"),
     ("check_failed_not_list.json", "'failed' must be a list"),
     ("check_measurement_not_object.json", "not an object"),
+    ("check_controller_not_numbers.json", "controller must map"),
+    ("check_controller_missing_key.json", "controller must map"),
 ])
 def test_garbled_results_rejected(case, msg):
     """Each garbled input is refused (exit 2, one line naming the fault), never checked as

@@ -124,12 +124,16 @@ def test_rst_n_schmitt_and_dip_judge():
 # ------------------------------------------------------------ simulation
 @pytest.fixture(scope="module")
 def fast_run(tmp_path_factory):
+    """./purse ramp on the 10 us ramp at mos_tt, on the bench clock: the same 15 events as on the
+    block's own oscillator, each within 5 us (one-off runs, 21 Dec), in 58 CPU-s against 154 side
+    by side. The block's own oscillator under the controller is run by the start-up benches
+    (purse.bench_startup: this ramp, held to 800 us) and held to the oscillator bench there."""
     assert TOOLS, "ngspice, verilator and g++ must be on PATH (make tools)"
     d = tmp_path_factory.mktemp("ramp")
     out = d / "fast.json"
     png = d / "fast.png"
     p = purse("ramp", "--pwl", os.path.join(CASES, "ramp_fast_10us.csv"), "--corner", "tt",
-              "--json", str(out), "--plot", str(png), "--stretch-cycles", "20")
+              "--json", str(out), "--plot", str(png), "--stretch-cycles", "20", "--clock", "bench")
     assert p.returncode == 0, p.stderr[-2000:]
     return json.load(open(out)), png, p.stderr
 
@@ -137,7 +141,7 @@ def fast_run(tmp_path_factory):
 def test_fast_ramp_events(fast_run):
     res, png, err = fast_run
     assert png.exists() and png.stat().st_size > 10000
-    assert res["corner"] == "mos_tt" and res["temp"] == 27 and res["stretch_cycles"] == 20
+    assert res["corner"] == "mos_tt" and res["temp"] == 27 and res["stretch_cycles"] == 20 and res["clock"] == "bench"
     ev = res["events"]
     by = lambda s: [e for e in ev if e["signal"] == s]
     # rst_n starts low and is never released: the ID is not valid within 300 us

@@ -524,6 +524,8 @@ def _scenario_wave(sc, n_hbt, pbias=True):
          "v(xdut.pbias)": vdd - 0.6, "_options": "planted", "_runtime": 1.0, "_failed_options": []}
     for i in range(n_hbt):
         d[f"vce{i}"] = COOL * vdd / 3.6
+    if "i(Vctrl_m)" in sc.get("vecs", ""):           # the iq scenario: the controller's load on vddl
+        d["i(Vctrl_m)"] = np.full_like(t, 0.5e-6)
     return d
 
 
@@ -744,6 +746,25 @@ def test_glitch_ladder_first_set_by_corner_rest_unchanged(monkeypatch):
     assert bench_ramp.GLITCH_FIRST_SET == {("mos_ss", "dips2"): 1}
     assert asked[("mos_ss", "dips2")] == sets[1:]
     assert asked[("mos_ss", "dips1")] == asked[("mos_tt", "dips1")] == asked[("mos_tt", "dips2")] == sets
+
+
+def test_equivalence_ladder_first_set_by_profile_rest_unchanged(monkeypatch, tmp_path):
+    """cosim_equiv.BENCH_FIRST_SET starts a named profile's option ladder at a later set and keeps
+    every set after it; every other profile starts at the first set."""
+    from purse import cosim_equiv
+    asked = {}
+
+    def run(profile, options, tag, corner=None, tmax=None, clock="osc"):
+        asked[os.path.basename(profile)] = options
+        return {"events": [], "vce_max": COOL, "vce_max_device": "planted", "temp": 27}
+    monkeypatch.setattr(cosim_equiv, "run", run)
+    monkeypatch.setattr(cosim_equiv, "write_json", lambda path, res: path)
+    cases = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+    for name in ("ramp_nonmono.csv", "ramp_noise.csv"):
+        cosim_equiv.run_bench(os.path.join(cases, name), str(tmp_path))
+    sets = ramp.OPTION_SETS_BENCH
+    assert cosim_equiv.BENCH_FIRST_SET == {"ramp_nonmono": 1}
+    assert asked["ramp_nonmono.csv"] == sets[1:] and asked["ramp_noise.csv"] == sets
 
 
 def test_rise_aborted_run_fails_its_rows(monkeypatch):

@@ -34,12 +34,18 @@ import yaml
 
 from . import hier
 from . import ngspice as ng
+from . import stdcell_leak
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 BLOCK = "purse_sup3v3"
 NET = os.path.join(ROOT, "blocks", BLOCK, "netlist")
 BENCH = os.path.join(ROOT, "blocks", BLOCK, "bench", "full")
 SPEC = os.path.join(ROOT, "spec", BLOCK + ".yaml")
+# the hardened controller as the load it is on vddl (purse.stdcell_leak): its census (the CDL of
+# the controller flow's final netlist, cell types and counts; tests/test_ctrl_leak.py holds it to
+# the CI build's CDL) and the per-corner tables made from the kit's standard-cell SPICE
+CENSUS = os.path.join(ROOT, "blocks", BLOCK, "views", f"{BLOCK}_ctrl_cells.json")
+LEAK_CACHE = os.path.join(ROOT, "build", BLOCK, "stdcell_leak")
 PARTS = ["core", "bias", "divider", "bgcomp", "io", "filt", "logic", "trimdac", "osc", "out", "ana"]
 CORE_PARTS = ["core", "bias", "divider", "bgcomp", "io", "trimdac"]
 ANA_NETS = ("vdd 0 rst_n tm_trim scs_n sclk sdi sdo id_valid vddl clk por_n good cmp tm_trim_l "
@@ -73,8 +79,9 @@ def pwl(points):
 def scenarios(short=False):
     """name -> dict(pwl, tstop, tstep, tmax, rel, load, purpose)."""
     s = {}
+    # iq: the controller's leakage on vddl (its lines are filled in by measure: ctrl_lines)
     s["iq"] = dict(pwl=[(0, 0), (100e-6, 3.3), (1.5e-3, 3.3), (1.51e-3, 3.6), (3e-3, 3.6)],
-                   tstop=3e-3, tstep=1e-6, tmax=5e-6, rel=VL, load="")
+                   tstop=3e-3, tstep=1e-6, tmax=5e-6, rel=VL, load="", vecs="i(Vctrl_m)")
     s["hold"] = dict(pwl=[(0, 0), (1e-3, 2.5), (1.01e-3, 2.5)], tstop=1.01e-3, tstep=0.5e-6,
                      tmax=1e-6, rel=0, load="Rpu rst_n vdd 1e6")
     # tmax 2 us (was 10 us): with 10 us every option set aborted at mos_tt and mos_ss ("timestep
@@ -140,7 +147,7 @@ def run_tran(name, sc, corner, work, hb, corner_name=None):
                          extra={"OPTIONS": opts[:-4] if uic else opts, "UIC": "uic" if uic else "", "VDD_PWL": pwl(sc["pwl"]), "REL": sc["rel"], "HD": 0,
                                 "CODE_SOURCES": code_sources(), "LOAD": sc["load"], "TSTEP": sc["tstep"],
                                 "TSTOP": sc["tstop"], "TMAX": tmax, "VCE_LETS": "\n".join(lets),
-                                "VCE_VECS": vecs, "NAME": name})
+                                "VCE_VECS": vecs, "EXTRA_VECS": sc.get("vecs", ""), "NAME": name})
         try:
             ng.run(deck, work, name=name)
         except ng.SimError as e:
@@ -213,7 +220,7 @@ def aborted_rows(base, name, d, what):
     ramps, and vce_max, good_rise_vdd, good_fall_vdd for every scenario), naming the bench and why
     its transient aborted: an aborted run fails its rows, it is never dropped."""
     errs = d.get("_error") or ["no reason recorded"]
-    why = f"the transient aborted with every option set ({len(errs)} tries; last: {str(errs[-1])[-200:]})"
+    why = d.get("_why") or f"the transient aborted with every option set ({len(errs)} tries; last: {str(errs[-1])[-200:]})"
     rows = SCENARIO_ROWS.get(name, [("vdd_rst_hold", "V")]) + EVERY_RUN_ROWS
     return [dict(base, row=row, value=float("nan"), unit=unit, bench=f"full/tran.cir:{name}",
                  conditions=f"{what}; NOT measured: {why}") for row, unit in rows]
@@ -252,6 +259,93 @@ def avg(t, y, t0, t1):
     return float(np.trapezoid(y[s], t[s]) / (t[s][-1] - t[s][0]))
 
 
+def leak_path(corner_name):
+    """The controller's leakage table of a corner (stdcell_leak.cached_table)."""
+    return stdcell_leak.cache_path(LEAK_CACHE, corner_name)
+
+
+def ctrl_load(corner_name, corner):
+    """The hardened controller's load on vddl at this corner (stdcell_leak.controller_load)."""
+    return stdcell_leak.controller_load(CENSUS, corner_name, corner, LEAK_CACHE)
+
+
+def ctrl_record(ctrl, d, t0, t1):
+    """The controller's part of an Iq figure over [t0, t1] of a run with its load (column
+    i(Vctrl_m)): the load's current as the run drew it, the table's worst-state current at the
+    run's mean vddl, and that vddl. A run without the load's current fails (ValueError)."""
+    if "i(Vctrl_m)" not in d:
+        raise ValueError("the run holds no current of the controller's load (i(Vctrl_m))")
+    vl = avg(d["time"], d["v(vddl)"], t0, t1)
+    return {"uA": round(avg(d["time"], d["i(Vctrl_m)"], t0, t1) * 1e6, 5),
+            "table_uA": round(stdcell_leak.at(ctrl["curve"], vl) * 1e6, 5), "vddl_V": round(vl, 4)}
+
+
+def ctrl_text(ctrl, c):
+    cen = os.path.relpath(ctrl["census"], ROOT)
+    return (f"the controller on vddl: its hardened netlist's leakage, each of its {ctrl['cells']} cells in "
+            f"its worst state (census {cen}, purse.stdcell_leak; {ctrl['at_vl']['min'] * 1e6:.4g} / "
+            f"{ctrl['at_vl']['mean'] * 1e6:.4g} / {ctrl['at_vl']['max'] * 1e6:.4g} uA least / mean / worst "
+            f"at {stdcell_leak.VL:g} V): {c['uA']:.4g} uA drawn at vddl {c['vddl_V']:.4f} V")
+
+
+def controller_counted(m):
+    """Problems (one line each) of an Iq record whose figure may not count the controller: no
+    controller part, a load that drew less than the table gives at the run's vddl (the load
+    not on vddl), or a figure below the controller's own current."""
+    c = m.get("controller")
+    name = f"{m.get('row')}/{m.get('corner')}"
+    if not isinstance(c, dict) or not all(isinstance(c.get(k), (int, float)) for k in ("uA", "table_uA", "vddl_V")):
+        return [f"{name}: no controller part in the record"]
+    out = []
+    if not c["table_uA"] > 0:
+        out.append(f"{name}: the controller's table gives {c['table_uA']} uA at vddl {c['vddl_V']} V")
+    elif not c["uA"] >= 0.99 * c["table_uA"]:
+        out.append(f"{name}: the controller's load drew {c['uA']} uA, the table {c['table_uA']} uA at vddl "
+                   f"{c['vddl_V']} V: the load is not on vddl")
+    if not m.get("value", float("nan")) >= c["uA"]:
+        out.append(f"{name}: {m.get('value')} uA from VDD, below the controller's own {c['uA']} uA")
+    return out
+
+
+def iq_rows(base, T, d, ctrl):
+    """iq_3v3 and iq_3v6 of a completed iq run with the controller's load (ctrl: ctrl_load)."""
+    t, idd = d["time"], d["idd"]
+    i33 = avg(t, idd, 1.4e-3, 1.5e-3)
+    i33b = avg(t, idd, 1.3e-3, 1.4e-3)
+    i36 = avg(t, idd, 2.9e-3, 3.0e-3)
+    i36b = avg(t, idd, 2.8e-3, 2.9e-3)
+    cond = (f"T={T} C, trim mid {{8, 32}}, rst_rel=1.2 V, osc_en=0, hyst_dis=0, rst_n open; quasi-DC: "
+            f"VDD ramp 0->3.3 V in 100 us, average 1.4-1.5 ms (3.6 V: step at 1.5 ms, average 2.9-3.0 ms); "
+            f"{d['_options']}"
+            + (" (rshunt adds <= nodes*VDD/rshunt, about 1-3 nA)" if "rshunt" in d["_options"] else ""))
+    out = []
+    for row, i, ib, (a, b) in (("iq_3v3", i33, i33b, (1.4e-3, 1.5e-3)), ("iq_3v6", i36, i36b, (2.9e-3, 3.0e-3))):
+        c = ctrl_record(ctrl, d, a, b)
+        out.append(dict(base, row=row, value=round(i * 1e6, 5), unit="uA", bench="full/tran.cir:iq",
+                        controller=c, conditions=cond + f"; {ctrl_text(ctrl, c)}; previous 100 us avg "
+                                                        f"{ib * 1e6:.4f} uA"))
+    return out
+
+
+def iq_scenario(corner_name, corner):
+    """(the iq scenario with the controller's load on vddl, the load): scenarios()["iq"]."""
+    ctrl = ctrl_load(corner_name, corner)
+    sc = scenarios()["iq"]
+    sc["load"] = "\n".join(stdcell_leak.load_lines(ctrl["curve"], "vddl"))
+    return sc, ctrl
+
+
+def iq_only(corner_name, work):
+    """The Iq records of the iq scenario alone at one corner (tests/test_ctrl_leak.py: a planted
+    open supply of the controller); SimError when the run aborts with every option set."""
+    corner = yaml.safe_load(open(SPEC))["corners"][corner_name]
+    sc, ctrl = iq_scenario(corner_name, corner)
+    d = run_tran("iq", sc, corner, work, hbt_list(), corner_name)
+    if "_error" in d:
+        raise ng.SimError(f"iq at {corner_name}: aborted with every option set ({d['_error'][-1]})")
+    return iq_rows({"corner": corner_name}, corner["temp_C"], d, ctrl)
+
+
 def measure(corner_name, out_dir, short=False, workers=4):
     spec = yaml.safe_load(open(SPEC))
     corner = spec["corners"][corner_name]
@@ -260,9 +354,17 @@ def measure(corner_name, out_dir, short=False, workers=4):
     hb = hbt_list()
     scs = scenarios(short)
     t_start = time.time()
+    res = {}
+    try:
+        scs["iq"], ctrl = iq_scenario(corner_name, corner)
+    except (stdcell_leak.LeakError, ng.SimError, OSError) as e:
+        ctrl = None                      # the Iq rows fail by name (aborted_rows), never omit it
+        why = f"not run: the controller's load on vddl failed: {str(e).splitlines()[0]}"
+        res["iq"] = {"_error": [why], "_why": why, "_runtime": 0.0}
+        scs.pop("iq")
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {n: ex.submit(run_tran, n, sc, corner, work, hb, corner_name) for n, sc in scs.items()}
-        res = {n: f.result() for n, f in futs.items()}
+        res.update({n: f.result() for n, f in futs.items()})
     T = corner["temp_C"]
     base = {"corner": corner_name}
     meas = []
@@ -276,23 +378,10 @@ def measure(corner_name, out_dir, short=False, workers=4):
     for n in failed:
         meas += aborted_rows(base, n, res[n], f"T={T} C, {vce_desc[n]}")
 
-    # ---- iq: settled transient holds at 3.3 V and 3.6 V
+    # ---- iq: settled transient holds at 3.3 V and 3.6 V, the controller's leakage on vddl
     d = res["iq"]
-    i33b = i36b = float("nan")
     if "_error" not in d:
-        t, idd = d["time"], d["idd"]
-        i33 = avg(t, idd, 1.4e-3, 1.5e-3)
-        i33b = avg(t, idd, 1.3e-3, 1.4e-3)
-        i36 = avg(t, idd, 2.9e-3, 3.0e-3)
-        i36b = avg(t, idd, 2.8e-3, 2.9e-3)
-        cond = (f"T={T} C, trim mid {{8, 32}}, rst_rel=1.2 V, osc_en=0, hyst_dis=0, rst_n open; quasi-DC: "
-                f"VDD ramp 0->3.3 V in 100 us, average 1.4-1.5 ms (3.6 V: step at 1.5 ms, average 2.9-3.0 ms); "
-                f"{d['_options']}"
-                + (" (rshunt adds <= nodes*VDD/rshunt, about 1-3 nA)" if "rshunt" in d["_options"] else ""))
-        meas.append(dict(base, row="iq_3v3", value=round(i33 * 1e6, 5), unit="uA", bench="full/tran.cir:iq",
-                         conditions=cond + f"; previous 100 us avg {i33b*1e6:.4f} uA"))
-        meas.append(dict(base, row="iq_3v6", value=round(i36 * 1e6, 5), unit="uA", bench="full/tran.cir:iq",
-                         conditions=cond + f"; previous 100 us avg {i36b*1e6:.4f} uA"))
+        meas += iq_rows(base, T, d, ctrl)
 
     # ---- vdd_rst_hold
     d = res["hold"]
@@ -362,7 +451,7 @@ def measure(corner_name, out_dir, short=False, workers=4):
                             "settle = v(pbias) stays within 5 % of its settled value at the final VDD "
                             "(t_vsg_settle_s: the same on vdd - v(pbias), a stricter test)",
             "vdd_rst_hold_0v3_or_0v2vdd_V": vh03,
-            "iq_settling_uA": {"3v3_prev": i33b * 1e6, "3v6_prev": i36b * 1e6},
+            "controller_uA_at_1v2": None if ctrl is None else {w: round(v * 1e6, 5) for w, v in ctrl["at_vl"].items()},
             "dc_note": __doc__.split("DC-analysis note:")[1].split("python -m")[0].strip(),
             "runtimes_s": {n: round(res[n]["_runtime"], 1) for n in res},
             "total_runtime_s": round(time.time() - t_start, 1)}

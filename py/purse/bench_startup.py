@@ -21,7 +21,7 @@ import sys
 
 import numpy as np
 
-from . import bench_ramp, ramp
+from . import bench_full, bench_ramp, ramp, stdcell_leak
 from .characterise import write_json
 
 ROOT = ramp.ROOT
@@ -69,9 +69,13 @@ def clock_and_iq(d, t_settle=T_SETTLE, n_clock=N_CLOCK, n_min=N_IQ_MIN):
 
 
 def run(corner, out_dir):
+    # the hardened controller's leakage on vddl (its switching current is not simulated: below)
+    ctrl = bench_full.ctrl_load(*ramp.load_corner(corner))
     res = ramp.simulate(ramp.read_profile(CASE), corner, progress=False, name=f"startup_{corner}",
-                        workdir=os.path.join(ROOT, "build", BLOCK, "work", f"startup_{corner}"))
+                        workdir=os.path.join(ROOT, "build", BLOCK, "work", f"startup_{corner}"),
+                        loads=stdcell_leak.load_lines(ctrl["curve"], "vddl"), vecs=("i(Vctrl_m)",))
     period, iq, nper, (t0, t1) = clock_and_iq(res["_wave"])
+    c = bench_full.ctrl_record(ctrl, res["_wave"], t0, t1)
     wins = bench_ramp.enrol_windows(res["_wave"])
     res["enrol_windows"] = wins
     res["clock_period"] = period
@@ -85,10 +89,12 @@ def run(corner, out_dir):
                       f"npn13G2 ({res['hbts']}); " + ("worst " if res["vce_max"] == res["vce_max"] else
                                                       "NOT measured: ") + res["vce_max_device"]}, {
         "row": "iq_run_3v3", "corner": res["corner"], "value": round(iq * 1e6, 4), "unit": "uA", "bench": bench,
+        "controller": c,
         "conditions": f"co-simulation with the controller clocked by the block's own oscillator, "
                       f"{os.path.basename(CASE)}, {res['temp']} C, VDD 3.3 V: I(VDD) averaged over {nper} whole "
-                      f"clock periods, {t0 * 1e6:.1f} .. {t1 * 1e6:.1f} us (the first stretch, enrolment running; "
-                      f"the controller's own switching current is not in it: d_cosim draws none)"}]
+                      f"clock periods, {t0 * 1e6:.1f} .. {t1 * 1e6:.1f} us (the first stretch, enrolment running); "
+                      f"{bench_full.ctrl_text(ctrl, c)}; the controller's switching current is not in it "
+                      f"(d_cosim draws none)"}]
     out = dict(res, block=BLOCK, measurements=meas)
     return write_json(os.path.join(out_dir, f"startup_{corner}.json"), out)
 

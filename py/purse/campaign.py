@@ -64,9 +64,11 @@ def out_dir(full):
 
 
 COMMON = ["ngspice.py", "hier.py", "die.py", "spec.py"]
-DEPS = {"dc": ["bench_dc.py"], "full": ["bench_full.py"], "die": ["bench_dc.py", "bench_mc.py"],
+DEPS = {"dc": ["bench_dc.py"], "full": ["bench_full.py", "stdcell_leak.py"],
+        "leak": ["bench_full.py", "stdcell_leak.py"], "die": ["bench_dc.py", "bench_mc.py"],
         "mc": ["bench_dc.py", "bench_mc.py"], "fault": ["bench_dc.py", "faults.py"],
-        "startup": ["bench_startup.py", "bench_ramp.py", "ramp.py", "cosim.py"], "osc": ["bench_osc.py"],
+        "startup": ["bench_startup.py", "bench_ramp.py", "ramp.py", "cosim.py", "bench_full.py", "stdcell_leak.py"],
+        "osc": ["bench_osc.py"],
         "supply": ["bench_ramp.py", "ramp.py", "cosim.py", "bench_osc.py"],
         "equiv": ["cosim_equiv.py", "ramp.py", "cosim.py", "bench_osc.py"],
         "enrol": ["ramp.py", "cosim.py", "bench_osc.py", "bench_dc.py", "bench_ramp.py", "characterise.py"],
@@ -80,6 +82,8 @@ def inputs_mtime(kind):
              + [os.path.join(ROOT, "py", "purse", f) for f in COMMON + DEPS[kind]])
     if kind == "full":
         files += glob.glob(os.path.join(ROOT, "blocks", BLOCK, "bench", "full", "*"))
+    if kind in ("full", "startup", "leak"):                  # the controller's census (its load on vddl)
+        files.append(bench_full.CENSUS)
     if kind in ("enrol", "enrol_cosim"):
         files += glob.glob(os.path.join(os.path.dirname(ENROL), "*")) + [os.path.join(ROOT, "blocks", BLOCK, "rtl",
                                                                                       "mgray_table.json")]
@@ -130,6 +134,16 @@ def _dc(corner, full, od):
 
 def _tran(corner, od):
     return bench_full.measure(corner, od, short=True, workers=2)[0]
+
+
+def _leak(corner):
+    """The hardened controller's leakage table at one corner, into bench_full.LEAK_CACHE, read by
+    the full-block and start-up benches of that corner (which run after it)."""
+    return bench_full.ctrl_load(corner, specmod.load(bench_dc.SPEC)["corners"][corner])
+
+
+def leak_path(corner):
+    return bench_full.leak_path(corner)
 
 
 def _startup(corner, od):
@@ -201,6 +215,7 @@ def tasks(full):
     for c in DC_CORNERS:
         t.append((os.path.join(od, f"dc_{c}.json"), _dc, (c, True, od)))
     for c in corners:
+        t.append((leak_path(c), _leak, (c,)))
         t.append((os.path.join(od, f"full_{c}.json"), _tran, (c, od)))
         t.append((os.path.join(od, f"startup_{c}.json"), _startup, (c, od)))
         t.append((bench_osc.out_path(c, od), _osc, (c, od)))
@@ -234,7 +249,7 @@ def tasks(full):
 # one operating point each (bench_dc.servo_lines): their figures from the CI run of d32ed23.
 COST = {"enrol_cosim": 1340, "supply_rise_mos_ff": 1280, "supply_rise_mos_tt": 780, "supply_rise": 620,
         "full_mos_ss": 550, "full": 290, "supply_glitch": 250, "startup": 230, "dc": 110,
-        "osc": 100, "die": 40, "equiv": 65, "fault clean": 30, "enrol_same": 9, "enrol_dc": 3, "fault": 1}
+        "osc": 100, "leak": 45, "die": 40, "equiv": 65, "fault clean": 30, "enrol_same": 9, "enrol_dc": 3, "fault": 1}
 COST_FULL = dict({k: v for k, v in COST.items() if not k.startswith("supply_rise")}, supply_rise=4000,
                  supply_stretch=1500)
 
@@ -284,11 +299,13 @@ def run(full=False, jobs=None, log=print):
                 ramp.build()               # the controller .so, once, before the parallel runs use it
             except ramp.RunError as e:
                 log(f"campaign: controller build for the start-up co-simulation FAILED: {e}")
-        # the bench clock of the supply and equivalence benches copies the oscillator bench: the
-        # oscillator benches run first (a minute or two), then the rest, longest first
+        # the bench clock of the supply and equivalence benches copies the oscillator bench, and the
+        # full-block and start-up benches load vddl with the controller's leakage table: the
+        # oscillator benches and the tables run first (a minute or two), then the rest, longest first
         cpu_path = os.path.join(od, CPU_FILE)
         cpu = json.load(open(cpu_path)) if os.path.isfile(cpu_path) else {}
-        phases = [[x for x in todo if x[1] is _osc], [x for x in todo if x[1] is not _osc]]
+        first = (_osc, _leak)
+        phases = [[x for x in todo if x[1] in first], [x for x in todo if x[1] not in first]]
         osc_failed = set()
         with ProcessPoolExecutor(max_workers=jobs) as ex:
             for phase in phases:

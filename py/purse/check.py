@@ -16,7 +16,9 @@ from . import spec as specmod
 VIEWS = ("schematic", "extracted")
 TOP_KEYS = {"block", "measurements", "benches", "failed"}
 MEAS_KEYS = {"row", "corner", "value", "unit"}
-MEAS_OPTIONAL = {"bench", "conditions", "view"}
+MEAS_OPTIONAL = {"bench", "conditions", "view", "controller"}
+# an Iq record's part of the hardened controller (purse.bench_full.ctrl_record): numbers
+CONTROLLER_KEYS = {"uA", "table_uA", "vddl_V"}
 
 
 class ResultsError(Exception):
@@ -60,6 +62,10 @@ def validate(data, spec, where):
         extra = sorted(set(m) - MEAS_KEYS - MEAS_OPTIONAL)
         if extra:
             raise ResultsError(f"{at}: unknown field(s) {', '.join(map(repr, extra))}")
+        c = m.get("controller")
+        if c is not None and not (isinstance(c, dict) and set(c) == CONTROLLER_KEYS and all(
+                isinstance(x, (int, float)) and not isinstance(x, bool) for x in c.values())):
+            raise ResultsError(f"{at}: controller must map {', '.join(sorted(CONTROLLER_KEYS))} to numbers, got {c!r}")
         r = rows.get(m["row"])
         if r is None:
             raise ResultsError(f"{at}: unknown row {m['row']!r} (spec rows: {', '.join(rows)})")

@@ -95,10 +95,18 @@ def bench_path(profile, out_dir, corner=CORNER):
     return os.path.join(out_dir, f"equiv_{os.path.splitext(os.path.basename(profile))[0]}_{corner}.json")
 
 
+# Where the ladder of the bench clock's option sets starts later, by profile: the first set aborted
+# ("timestep too small" in xbias.xq1 at 32.556 us) on ramp_nonmono in each of the six clean-clone CI
+# runs of 06d54e0 to f9ce357 (20-21 Dec, 10.4-14.2 CPU-s each) and the second completed. The set
+# that completed runs first; the rest of the ladder is unchanged.
+BENCH_FIRST_SET = {"ramp_nonmono": 1}
+
+
 def run_bench(profile, out_dir, corner=CORNER):
     """One tests/cases profile with the bench clock (the campaign's bench-clock equivalence):
     writes equiv_<profile>_<corner>.json (./purse ramp's summary; complete or absent)."""
-    res = run(profile, None, "bench", corner=corner, tmax=ramp.TMAX, clock="bench")
+    first = BENCH_FIRST_SET.get(os.path.splitext(os.path.basename(profile))[0], 0)
+    res = run(profile, ramp.OPTION_SETS_BENCH[first:], "bench", corner=corner, tmax=ramp.TMAX, clock="bench")
     res.update(profile=os.path.relpath(profile, ROOT), clock="bench")
     # the run's V_CE of every npn13G2 is a figure of the vce_max row like any bench's (NaN, failing
     # the row, when the run read none)

@@ -320,12 +320,13 @@ def bench_clock_text(clk, name="ctrl", windows=None):
 
 
 def deck_text(so, profile, corner, temp, hb, name="ramp", tmax=None, cload="1p", options=OPTIONS,
-               ctrl_good="good", clock=None, windows=None, pads=None, vecs=()):
+               ctrl_good="good", clock=None, windows=None, pads=None, vecs=(), loads=()):
     """Deck text.  ctrl_good: the net on the controller's `good` input (a bench
     may tie it to `0` to keep the controller out of its enrolment).  clock: None
     (the block's own oscillator clocks the controller) or the bench clock's
     parameters (bench_clock_text). pads: element lines replacing those of PADS by pad name
-    (e.g. a serial read's PWL sources); vecs: further vectors written to the waveform file."""
+    (e.g. a serial read's PWL sources); vecs: further vectors written to the waveform file; loads:
+    further element lines (a load on a net of the block: the controller's leakage on vddl)."""
     bench = clock is not None
     pad_lines = dict(PADS, **(pads or {}))
     if set(pad_lines) != set(PADS):
@@ -357,7 +358,8 @@ def deck_text(so, profile, corner, temp, hb, name="ramp", tmax=None, cload="1p",
     pwl = " ".join(f"{t - t0:.9g} {v:.6g}" for t, v in profile)
     text = DECK
     fill = {"VL": VL, "OPTIONS": options, "VDD_PWL": pwl, "CLOAD": cload,
-            "PADS": "\n".join(pad_lines[p] for p in PADS), "EXTRA_VECS": " ".join(vecs),
+            # loads follow the pads' lines (a deck without loads is the same text as before them)
+            "PADS": "\n".join([pad_lines[p] for p in PADS] + list(loads)), "EXTRA_VECS": " ".join(vecs),
             "CTRL": cosim.ctrl_instance(so, nets, VL, digital=("clk",) if bench else ()),
             "BENCH_CLOCK": bench_clock_text(clock, windows=windows) if bench else "",
             "CLK_PIN": "clk_osc" if bench else "clk", "CLK_VEC": "" if bench else "v(clk)", "OSC_EN_PIN": "osc_off" if bench else "osc_en",
@@ -517,12 +519,12 @@ def analyse(d, t_offset=0.0):
 
 def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"], stretch=8000, dec=16,
              workdir=None, name="ramp", progress=True, tmax=None, ctrl_good="good",
-             options=None, clock="osc", windows=None, die=None, pads=None, vecs=()):
+             options=None, clock="osc", windows=None, die=None, pads=None, vecs=(), loads=()):
     """Run one profile; returns the result dict (the JSON of ./purse ramp).
     clock: "osc" (the block's own oscillator clocks the controller) or "bench" (the
     bench clock: the oscillator disabled, a digital clock copying it, purse.bench_osc).
     die: a Monte Carlo die's seed (purse.die): the models are that die's, and the bench clock is
-    corner_name's (the die's own oscillator is not simulated). pads, vecs: see deck_text."""
+    corner_name's (the die's own oscillator is not simulated). pads, vecs, loads: see deck_text."""
     full, corner = load_corner(corner_name)
     check_params(trim, stretch, dec)
     if clock not in CLOCKS:
@@ -560,7 +562,7 @@ def simulate(profile, corner_name="mos_tt", temp=None, trim=DEFAULTS["TRIM_INIT"
     for k, (tm, opts) in enumerate(tries):
         text = deck_text(so, profile, corner, temp, hb, name=name, tmax=tm, options=opts,
                          ctrl_good=ctrl_good, clock=clk,
-                         windows=win_deck, pads=pads, vecs=vecs)
+                         windows=win_deck, pads=pads, vecs=vecs, loads=loads)
         try:
             meas, rt, c = run_deck(text, workdir, name, span, progress=progress)
             runtime += rt

@@ -30,7 +30,7 @@ option numdgt=7
 tran {TSTEP} {TSTOP} 0 {TMAX} {UIC}
 let idd = -i(VDD)
 {VCE_LETS}
-wrdata {NAME}.dat v(vdd) idd v(xdut.pbias) v(cmp) v(good) v(vddl) v(rst_n) {VCE_VECS}
+wrdata {NAME}.dat v(vdd) idd v(xdut.pbias) v(cmp) v(good) v(vddl) v(rst_n) {EXTRA_VECS} {VCE_VECS}
 let npts = length(time)
 echo "MEAS npts=$&npts"
 .endc

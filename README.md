@@ -160,8 +160,8 @@ Python (3.13.5 here) is the only one they run under; their GDS is not committed.
 | `blocks/purse_sup3v3/netlist/` | the block's subcircuits (kit devices only; `purse_sup3v3_ana` is the analog top, `purse_sup3v3_core` its trip-setting core); `gen_*.py` write the generated ones |
 | `blocks/purse_sup3v3/rtl/` | the controller (`purse_sup3v3_ctrl.v`), the modified Gray table generator, Icarus testbenches (`make rtl-test`) |
 | `blocks/purse_sup3v3/bench/` | benches: `unit/` per-subcircuit drivers, `full/` the full-block transient deck, `cosim/` controller in ngspice (d_cosim), `enrol/` a Monte Carlo die's enrolment at transistor level and by the DC method, `proto/` the comparator prototype |
-| `blocks/purse_sup3v3/layout/`, `ctrl_flow/`, `views/` | layout generators (`docs/layout.md`), the controller's ORFS set-up and the LEF view (`docs/hard_block.md`), the behavioural Verilog model |
-| `py/purse/` | Python: spec loader and checker, results merge, datasheet writer, ngspice runner, Monte Carlo die models (`die.py`), co-simulation build (`cosim.py`), netlist rules |
+| `blocks/purse_sup3v3/layout/`, `ctrl_flow/`, `views/` | layout generators (`docs/layout.md`), the controller's ORFS set-up and the LEF view (`docs/hard_block.md`), the behavioural Verilog model, the controller's census (`purse_sup3v3_ctrl_cells.json`: the hardened netlist's cell types and counts, whose leakage the Iq benches put on vddl) |
+| `py/purse/` | Python: spec loader and checker, results merge, datasheet writer, ngspice runner, Monte Carlo die models (`die.py`), co-simulation build (`cosim.py`), netlist rules, a hardened netlist's leakage cell by cell (`stdcell_leak.py`) |
 | `purse` | command line: `./purse check RESULTS.json`, `./purse spec`, `./purse ramp`, `./purse puf` |
 | `tests/` | pytest suite; inputs written for the project in `tests/cases/`, files from elsewhere and recorded reference runs in `tests/fixtures/` |
 

@@ -14,11 +14,11 @@ are not rerun.
 |---|---|---|---|---|---|
 | DC trip | `bench_dc.py` | `purse_sup3v3_core` | five MOS corners at −40, 27, 125 °C (as the full form: a convergence failure at any of them fails CI) | five MOS corners at −40, 27, 125 °C | trip_fall, trip_rise, trip_accuracy, hysteresis, trip_fall_untrimmed, trip_fall_untrimmed_process, trim_span, vce_max |
 | noise | `bench_dc.py` (`noise_deck`) | `purse_sup3v3_core` | same corners, 27 °C | same | — (to size the repeat-read bench's `trnoise`; that bench is not built yet) |
-| full-block transients | `bench_full.py` + `bench/full/tran.cir` | `purse_sup3v3_ana` (controller pins driven by bench sources) | mos_tt, mos_ss, mos_ff | five MOS corners | iq_3v3, iq_3v6, vdd_rst_hold, vce_max, good_rise_vdd, good_fall_vdd; start-up record |
-| co-simulated start-up | `bench_startup.py` (`./purse ramp` on `tests/cases/ramp_fast_10us.csv`) | `purse_sup3v3_ana` + controller RTL (d_cosim) | mos_tt, mos_ss, mos_ff | five MOS corners | good_rise_vdd, good_fall_vdd, vce_max; the model test's reference |
+| full-block transients | `bench_full.py` + `bench/full/tran.cir` | `purse_sup3v3_ana` (controller pins driven by bench sources; in the iq scenario the controller's leakage on vddl: "The controller in the Iq rows" below) | mos_tt, mos_ss, mos_ff | five MOS corners | iq_3v3, iq_3v6, vdd_rst_hold, vce_max, good_rise_vdd, good_fall_vdd; start-up record |
+| co-simulated start-up | `bench_startup.py` (`./purse ramp` on `tests/cases/ramp_fast_10us.csv`) | `purse_sup3v3_ana` + controller RTL (d_cosim) + the controller's leakage on vddl | mos_tt, mos_ss, mos_ff | five MOS corners | good_rise_vdd, good_fall_vdd, vce_max, iq_run_3v3; the model test's reference |
 | Monte Carlo trip | `bench_mc.py` | `purse_sup3v3_core`, die = `purse_die` (kit global + local variation) | 20 dies, base seed 1, −40/27/125 °C; the enrolment's reach states at 27 °C | 60 dies | trip_* rows and enrol_vdd_range_lo/_hi (27 °C) at corner `mc_die` |
 | circuit faults | `faults.py` (`make faults`; `tests/test_faults.py`) | `purse_sup3v3_core` with one planted fault each | the clean core and each circuit fault at mos_tt, 27 °C (their DC runs share the pool) | — | the rows each fault must fail |
-| supply profiles (co-simulation, bench clock) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | mos_tt, mos_ss, mos_ff: the rise bench (a 10 µs ramp with a brown-out, controller at STRETCH_CYCLES 300 and DEC_CYCLES 1; a 10 ms ramp) and the glitch bench (two dip trains) | five MOS corners: the rise bench with its bisection of fast ramps and a 100 ms ramp, the glitch bench, and the direct 8000-period stretch (make only) | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time, iq_run_3v3 |
+| supply profiles (co-simulation, bench clock) | `bench_ramp.py`, `./purse ramp` | `purse_sup3v3_ana` + controller (d_cosim) | mos_tt, mos_ss, mos_ff: the rise bench (a 10 µs ramp with a brown-out, controller at STRETCH_CYCLES 300 and DEC_CYCLES 1; a 10 ms ramp) and the glitch bench (two dip trains) | five MOS corners: the rise bench with its bisection of fast ramps and a 100 ms ramp, the glitch bench, and the direct 8000-period stretch (make only) | ramp_rise_*, glitch_filter_time, reset_stretch, enrol_time |
 | enrolment at transistor level | `blocks/purse_sup3v3/bench/enrol/enrol.py` | `purse_sup3v3_ana` + controller RTL (d_cosim, DEC_CYCLES 16, bench clock of mos_tt), die = `purse_die`; DC method: `purse_sup3v3_core` | die 0 of base seed 1 at 3.3 V, 27 °C, both methods; die 0 by the DC method at 3.15 and 3.6 V; the same-die check | also die 1 at 3.3 V, both methods, and die 0 co-simulated at 3.15 and 3.6 V | enrol_code_diff, enrol_code_vdd |
 | co-simulation equivalence | `cosim_equiv.py` | as `./purse ramp` | every valid `tests/cases` profile but the long ones (eight) on the bench clock at mos_tt, held against its tight fixture | `make cosim-equiv`: every `tests/cases` profile | — |
 
@@ -239,6 +239,56 @@ generator's Q1 (`xbias.xq1`) at t = 3.2–8.6 ms (VDD 1.2–3.1 V), and complete
 with the KLU set at 0.5 µs; the 1 ms ramp needed tmax 0.5 µs. At mos_tt the
 quasi-static ramp needed tmax 1 µs and the dip bench 0.1 µs; at mos_ff every
 scenario completed with the first set at its own tmax.
+
+## The controller in the Iq rows
+
+The hardened controller (the controller flow's final CDL: 5,709 cells, 41 types, 325
+`dfrbpq_1`, 2,297 `decap_8`) draws its leakage from vddl, which the block makes from VDD. The
+Iq rows count it: the iq scenario of the full-block bench (`iq_3v3`, `iq_3v6`) and the
+co-simulated start-up (`iq_run_3v3`) put on vddl a load that draws the controller's leakage at
+vddl's voltage (`stdcell_leak.load_lines`: a behavioural current source, in the bench only,
+read through a 0 V source whose current each record carries as its `controller` part).
+
+The load is the census times a table, summed per cell type (`purse.stdcell_leak`). The census
+(`blocks/purse_sup3v3/views/purse_sup3v3_ctrl_cells.json`: cell types and counts) is held to
+each CI build's CDL by `tests/test_ctrl_leak.py`. The table holds every cell type of the census
+in every state of its inputs (a flip-flop also with each value it can store: a clock edge loads
+it, RESET_B = 0 clears it), each on its own supply, with the kit's standard-cell SPICE at the
+bench's corner and temperature, at VDD 0.2 to 1.32 V: the cells without a stored value by one DC
+sweep, the flip-flops by a transient that loads their value and holds each supply step 1 s (the
+internal nodes of stacked off devices settle through leakage alone: a read over 150–200 ns gave
+1.43 times the settled current at mos_tt). A cell's current is its supply's and its inputs' at
+1 (the gate current a driver gives it). The Iq rows take, for each cell type, its worst state:
+every cell in its worst state at once, a bound from above that no one state of the logic
+reaches. Per corner at 1.2 V, least / mean / worst over the states (µA): mos_tt 27 °C 1.98 /
+2.04 / 2.14, mos_ss −40 °C 0.316 / 0.322 / 0.325, mos_ff 125 °C 50.1 / 67.4 / 93.9 (`python -m
+purse.stdcell_leak table --corner C --census <view>`, 21 Dec; 17.6–18.3 CPU-s a corner). At
+mos_ff the flip-flops alone are 19–31 µA, the 35 `buf_16` of the clock trees 5.9–9.6 µA.
+
+Cross-check: a slice of 60 connected logic cells of the hardened netlist (grown from a
+flip-flop through its nets, seed 1; 7 flip-flops and 16 other types), run whole on one supply
+with the nets from outside it held at drawn levels; each cell's state read from that run and
+looked up in the table. The table's sum and the run agree to 0.01 % at mos_tt (7.6358 nA),
+mos_ss (0.6863 nA) and mos_ff (1,185.69 nA); `tests/test_ctrl_leak.py` runs it in CI with a
+10 % limit. (Without the inputs' gate current the sum read 0.79–0.89 of the run at mos_ss and
+mos_tt.) A whole-netlist operating point of the controller did not converge in 10 CPU-minutes
+(shared notes); the slice is the whole-netlist check.
+
+What the load does (the iq scenario, 3.3 V, the mean over 1.4–1.5 ms; one-off runs of
+`python -m purse.bench_full --corner C` at this change, 21 Dec): vddl's regulator gives the
+controller 1.465 µA at mos_tt with vddl at 1.105 V (1.205 V unloaded), 0.223 µA at mos_ss
+(1.113 V against 1.161 V) and 73.3 µA at mos_ff, where vddl falls to 0.949 V (1.244 V unloaded):
+the regulator cannot source the controller's 94 µA at 1.2 V. The block then draws 2.728 µA at
+mos_tt (1.263 without the controller), 1.130 µA at mos_ss and 75.53 µA at mos_ff: `iq_3v3`
+misses at mos_tt and mos_ff, as do `iq_3v6` and `iq_run_3v3` (unmet list). The planted open
+supply (`tests/faults/ctrl_supply_open.patch`: the load on a net of its own) drops `iq_3v3` at
+mos_ff from 75.53 to 2.239 µA, the analog top's alone, by 73.29 µA against the controller's
+73.31 µA; its load drew 0 µA where the table gives 99.2 µA at the unloaded vddl of 1.244 V, and
+`tests/test_iq.py` sees it fail the check that the controller is counted (31 CPU-s, the table
+read from the campaign's). Not in the figures: the controller's switching
+current (d_cosim draws none) and the load in the benches other than these two (the other
+scenarios of the full-block bench, the supply-profile benches, the enrolment), where vddl is
+loaded by nothing (the Iq issue).
 
 ## Co-simulation: speed and robustness, measured
 
@@ -904,7 +954,13 @@ lost these, each measured side by side against the code before it, one ngspice t
   reach from one group (identical devices without mismatch);
 - the planted DRC table crash runs three named rule tables, not the whole deck (203.0 against
   9.5 CPU-s with the test that now holds the checker's table list to the runner's), and the
-  layout tests generate each clean cell once a process.
+  layout tests generate each clean cell once a process;
+- the equivalence bench of `ramp_nonmono` starts at the option set that completed in every CI
+  run (`cosim_equiv.BENCH_FIRST_SET`: the first set's aborted try took 10.4–14.2 CPU-s in six
+  clean-clone runs, 20–21 Dec), and the CLI test of `./purse ramp` runs on the bench clock (58
+  against 154 CPU-s side by side, 21 Dec; the same 15 events): together about 108 CPU-s, which
+  pay for the Iq rows' controller (the three leakage tables, 18 CPU-s each; the three slice
+  checks, about 5 each; the planted open supply, 31).
 
 **Tried and dropped** (no saving, or results not identical):
 - ngspice's `gminfactor` 5 or 3: the dies 10 % cheaper in one batch, the DC method and the

@@ -319,13 +319,18 @@ twice the row limit: 3.0 / 3.4 / 4.0 µA for `iq_3v3` / `iq_3v6` /
 the oscillator and logic-switching currents, V_S at 3.3 V. Worked in the text:
 1.47 µA and the mos_ff estimate.
 
-*Simulated:* the short campaign's `iq_3v3` reads 1.26 µA at mos_tt (27 °C),
-0.91 µA at mos_ss (−40 °C) and 2.24 µA at mos_ff (125 °C)
-(`full_<corner>.json`). That bench runs `purse_sup3v3_ana` with the
-controller's pins driven by bench sources, so it holds none of the
-controller's leakage (the budget's 100 nA at 27 °C, its 1.4 µA at mos_ff).
-The controller's flip-flop count in the budget (~150) is a first estimate; the
-RTL holds more (its ID register alone is 80 bits).
+*Simulated:* the controller's leakage is ten to seventy times this budget's line. Summed cell
+by cell from the hardened netlist with the kit's standard-cell SPICE (`purse.stdcell_leak`,
+`docs/benches.md` "The controller in the Iq rows"), every cell in its worst state, at 1.2 V:
+2.14 µA at mos_tt 27 °C (least state 1.98), 0.325 µA at mos_ss −40 °C and 93.9 µA at mos_ff
+125 °C (least 50.1), against the budget's 100 nA and its 1.4 µA estimate at mos_ff. The budget
+counted ~150 flip-flops at the typical Liberty figure; the netlist holds 325 flip-flops and
+2,297 + 430 decap cells (1.71 µA of MOS-capacitor leakage at mos_tt), and at 125 °C on the
+fast corner a flip-flop leaks 59–95 nA, not 2.4. With that load on vddl the full-block bench
+reads `iq_3v3` 2.73 µA at mos_tt, 1.13 µA at mos_ss and 75.5 µA at mos_ff (one-off runs of
+`python -m purse.bench_full`, 21 Dec); without it, 1.26, 0.91 and 2.24 µA, the analog estimate
+above. The rows miss at mos_tt and mos_ff (unmet list, the Iq issue); vddl's follower
+bias (50 nA here) does not hold vddl under the mos_ff load (0.95 V).
 
 <a id="H9"></a>
 ## H9 Worst-case HBT V_CE
