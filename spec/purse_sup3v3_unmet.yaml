@@ -42,12 +42,12 @@ unmet:
   - {row: hd_repeat, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: die 0 of base seed 1 enrolled through the RTL and read through the serial port in CI, dies 0 and 1 in make, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist; the plain-binary fault (tests/faults/plain_binary.patch) is caught today by the encoder testbench only, and is to fail this row once it is measured"}
   - {row: bit_bias, corner: mc_die, form: both, measured: not measured, why: "issue 31: no fingerprint metric is computed over Monte Carlo dies yet; the enrolment itself works at transistor level (bench enrol: die 0 of base seed 1 enrolled through the RTL and read through the serial port in CI, dies 0 and 1 in make, rows enrol_code_diff and enrol_code_vdd), but no repeat reads, environmental reads or metrics over 20 dies exist"}
   - {row: enrol_code_vdd, corner: mc_die, form: short, measured: "1..2", why: "die 0 of base seed 1 by the DC method (short campaign, enrol_report.json): 2 LSB at 3.15 V and 1 LSB at 3.6 V against 3.3 V; the 2 LSB are cell 10 alone, whose search ends at f = 0 on every supply (its current exceeds the balance on its pedestal at the lowest fine code: a saturated cell, the one the controller tolerates with id_ok = 1), so its code is set by the three other cells of its group as their f move with the pedestal; every other cell is within 1 LSB. The co-simulated enrolment (make, and one-off runs of enrol.py of 18 Dec) gives the same: 2 LSB at 3.15 V in cell 10, 1 at 3.6 V. The limit is kept; a code of a saturated cell is not a measurement of that cell (issue 40: an ID that holds over temperature and supply)"}
-  - {row: iq_3v3, corner: mos_tt, form: short, measured: 2.72787, why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state: 2.14 uA at 1.2 V at mos_tt, 0.1 uA in H8's budget; 325 flip-flops and 2,727 decap cells) is more than the row's limit beside the analog top's 1.26 uA (short campaign bench full_mos_tt)"}
-  - {row: iq_3v3, corner: mos_ff, form: short, measured: 75.5266, why: "issue 47: at mos_ff 125 C the hardened controller leaks 94 uA at 1.2 V (purse.stdcell_leak, worst states; 50 uA in its least state): vddl's regulator gives it 73 uA and vddl falls to 0.95 V (short campaign bench full_mos_ff); the limit is 3.0 uA for the whole block"}
-  - {row: iq_3v6, corner: mos_tt, form: short, measured: 2.97852, why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state: 2.14 uA at 1.2 V at mos_tt, 0.1 uA in H8's budget; 325 flip-flops and 2,727 decap cells) is more than the row's limit beside the analog top's 1.50 uA (short campaign bench full_mos_tt)"}
-  - {row: iq_3v6, corner: mos_ff, form: short, measured: 76.0473, why: "issue 47: at mos_ff 125 C the hardened controller leaks 94 uA at 1.2 V (purse.stdcell_leak, worst states; 50 uA in its least state): vddl's regulator gives it 73 uA and vddl falls to 0.95 V (short campaign bench full_mos_ff); the limit is 3.4 uA for the whole block"}
-  - {row: iq_run_3v3, corner: mos_tt, form: short, measured: 2.6482, why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state: 2.14 uA at 1.2 V at mos_tt, 0.1 uA in H8's budget; 325 flip-flops and 2,727 decap cells) is more than the row's limit beside the analog top's 1.18 uA (short campaign bench startup_mos_tt)"}
-  - {row: iq_run_3v3, corner: mos_ff, form: short, measured: 75.4931, why: "issue 47: at mos_ff 125 C the hardened controller leaks 94 uA at 1.2 V (purse.stdcell_leak, worst states; 50 uA in its least state): vddl's regulator gives it 73 uA and vddl falls to 0.95 V (short campaign bench startup_mos_ff); the limit is 4.0 uA for the whole block"}
+  - {row: iq_3v3, corner: mos_tt, form: both, measured: 2.72787, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state: 2.14 uA at 1.2 V at mos_tt, 0.1 uA in H8's budget; 325 flip-flops and 2,727 decap cells) is more than the row's limit beside the analog top's 1.26 uA (bench full_mos_tt)"}
+  - {row: iq_3v3, corner: mos_ff, form: both, measured: 75.5266, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: at mos_ff 125 C the hardened controller leaks 94 uA at 1.2 V (purse.stdcell_leak, worst states; 50 uA in its least state): vddl's regulator gives it 73 uA and vddl falls to 0.95 V (bench full_mos_ff); the limit is 3.0 uA for the whole block"}
+  - {row: iq_3v6, corner: mos_tt, form: both, measured: 2.97852, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state: 2.14 uA at 1.2 V at mos_tt, 0.1 uA in H8's budget; 325 flip-flops and 2,727 decap cells) is more than the row's limit beside the analog top's 1.50 uA (bench full_mos_tt)"}
+  - {row: iq_3v6, corner: mos_ff, form: both, measured: 76.0473, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: at mos_ff 125 C the hardened controller leaks 94 uA at 1.2 V (purse.stdcell_leak, worst states; 50 uA in its least state): vddl's regulator gives it 73 uA and vddl falls to 0.95 V (bench full_mos_ff); the limit is 3.4 uA for the whole block"}
+  - {row: iq_run_3v3, corner: mos_tt, form: both, measured: 2.6482, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state: 2.14 uA at 1.2 V at mos_tt, 0.1 uA in H8's budget; 325 flip-flops and 2,727 decap cells) is more than the row's limit beside the analog top's 1.18 uA (bench startup_mos_tt)"}
+  - {row: iq_run_3v3, corner: mos_ff, form: both, measured: 75.4931, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: at mos_ff 125 C the hardened controller leaks 94 uA at 1.2 V (purse.stdcell_leak, worst states; 50 uA in its least state): vddl's regulator gives it 73 uA and vddl falls to 0.95 V (bench startup_mos_ff); the limit is 4.0 uA for the whole block"}
   # the full form's misses (make, five MOS corners, 60 dies), each with the run that measured it (tests/fixtures/full_form)
   - {row: trip_fall, corner: mc_die, form: full, measured: "2.9698..3.03462", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the range is of the full form's 60 dies of base seed 1 (the short form's 20 among them)"}
   - {row: trip_rise, corner: mc_die, form: full, measured: "3.06084..3.12726", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the range is of the full form's 60 dies of base seed 1 (the short form's 20 among them)"}
@@ -64,6 +64,12 @@ unmet:
   - {row: vdd_rst_hold, corner: mos_ss, form: full, measured: "0..0.8963", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: on the 10 us ramp at mos_ss -40 C (full-form bench full_mos_ss) rst_n is not held low until VDD reaches the listed value, above the 0.8 V limit"}
   - {row: glitch_filter_time, corner: mos_ss, form: full, measured: 21.6667, run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 30: at mos_ss -40 C a 20 us dip to 2.85 V is ignored and a 23.3 us one caught (full-form bench supply_glitch_mos_ss): the bandgap comparator's fall after the step is slower than the row allows"}
   - {row: enrol_code_vdd, corner: mc_die, form: full, measured: "1..2", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "die 0 of base seed 1 (full form, enrol_report.json: co-simulated and by the DC method at 3.15, 3.3 and 3.6 V): 2 LSB at 3.15 V in cell 10 alone, a saturated cell whose search ends at f = 0 on every supply, so its code is set by the other cells of its group; every other cell within 1 LSB. The limit is kept (issue 40: an ID that holds over temperature and supply)"}
+  - {row: iq_3v3, corner: mos_fs, form: full, measured: 3.31288, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state) added to the analog top's at the cross corner mos_fs (27 C), as at mos_tt: more than the row's limit (full-form bench full_mos_fs)"}
+  - {row: iq_3v3, corner: mos_sf, form: full, measured: 2.93003, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state) added to the analog top's at the cross corner mos_sf (27 C), as at mos_tt: more than the row's limit (full-form bench full_mos_sf)"}
+  - {row: iq_3v6, corner: mos_fs, form: full, measured: 3.57383, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state) added to the analog top's at the cross corner mos_fs (27 C), as at mos_tt: more than the row's limit (full-form bench full_mos_fs)"}
+  - {row: iq_3v6, corner: mos_sf, form: full, measured: 3.17079, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state) added to the analog top's at the cross corner mos_sf (27 C), as at mos_tt: more than the row's limit (full-form bench full_mos_sf)"}
+  - {row: iq_run_3v3, corner: mos_fs, form: full, measured: 3.2173, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state) added to the analog top's at the cross corner mos_fs (27 C), as at mos_tt: more than the row's limit (full-form bench startup_mos_fs)"}
+  - {row: iq_run_3v3, corner: mos_sf, form: full, measured: 2.8637, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state) added to the analog top's at the cross corner mos_sf (27 C), as at mos_tt: more than the row's limit (full-form bench startup_mos_sf)"}
   - {row: trip_fall, corner: mos_tt, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
   - {row: trip_fall, corner: mos_ss, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}
   - {row: trip_fall, corner: mos_ff, view: extracted, form: both, measured: not measured, why: "issue 21: no bench of either form runs on the extracted netlist"}

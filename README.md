@@ -73,8 +73,9 @@ Its largest step, the rise bench of mos_ff (the bisection and the 100 ms ramp), 
 CPU-s (49–63 units); the rise benches 32,874 CPU-s in all, the 8000-period stretch benches
 18,958, the four enrolment co-simulations 9,618, the 60 dies 3,259. An earlier make, of
 b398c0c (20 Dec, on six cores with CI runs beside it, a unit 89–148 CPU-s), ran in one piece in
-2:27:02 of wall and 44,425 CPU-s. The reconcile of 177e921's run passes: its misses are on the
-unmet list as full-form entries. `make` **resumes after a stop**: the
+2:27:02 of wall and 44,425 CPU-s. On 1e668f0 (the Iq rows count the controller) its full-block and start-up benches ran
+again in that folder (5,104 CPU-s; `tests/fixtures/full_form/README.md`); the reconcile of the
+result passes: its misses are on the unmet list as full-form entries. `make` **resumes after a stop**: the
 benches' results are kept in `build/purse_sup3v3/benches`, each written whole or
 not at all, and `make` again runs only the benches whose inputs changed or
 whose results are missing (`purse.campaign`, `DEPS`), then the datasheet and the

@@ -651,8 +651,10 @@ temperatures each), the same-die check 14 and the enrolments by the DC method 9,
 a unit took 141.6–183.9 CPU-s. Its 15 misses that the short form does not hold (the Monte Carlo
 trip rows over 60 dies, the power-good's edges at the five corners, the reset hold and the
 glitch filter at mos_ss, the code over the supply) are on the unmet list as full-form entries
-naming this run; `make`'s reconcile of it passes, and `tests/test_unmet.py` holds the fixture to
-the list.
+naming this run. On 1e668f0 its full-block and start-up benches ran again in the same folder
+with the controller's load on vddl (5,104 CPU-s; the fixture's README), adding the Iq rows'
+misses at the five corners; the reconcile of the result passes, and `tests/test_unmet.py` holds
+the fixture to the list.
 
 Where a co-simulated enrolment's time goes (one-off runs, mos_tt, the controller
 at DEC_CYCLES 1, reltol 3e-4 with `cshunt`, the first 6.5 ms of the 10 µs ramp: 36,377
