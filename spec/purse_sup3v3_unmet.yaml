@@ -47,7 +47,7 @@ unmet:
   - {row: iq_3v6, corner: mos_tt, form: both, measured: 2.97852, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state: 2.14 uA at 1.2 V at mos_tt, 0.1 uA in H8's budget; 325 flip-flops and 2,727 decap cells) is more than the row's limit beside the analog top's 1.50 uA (bench full_mos_tt)"}
   - {row: iq_3v6, corner: mos_ff, form: both, measured: 76.0473, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: at mos_ff 125 C the hardened controller leaks 94 uA at 1.2 V (purse.stdcell_leak, worst states; 50 uA in its least state): vddl's regulator gives it 73 uA and vddl falls to 0.95 V (bench full_mos_ff); the limit is 3.4 uA for the whole block"}
   - {row: iq_run_3v3, corner: mos_tt, form: both, measured: 2.6482, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: the hardened controller's leakage on vddl (purse.stdcell_leak, every cell in its worst state: 2.14 uA at 1.2 V at mos_tt, 0.1 uA in H8's budget; 325 flip-flops and 2,727 decap cells) is more than the row's limit beside the analog top's 1.18 uA (bench startup_mos_tt)"}
-  - {row: iq_run_3v3, corner: mos_ff, form: both, measured: 75.4931, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: at mos_ff 125 C the hardened controller leaks 94 uA at 1.2 V (purse.stdcell_leak, worst states; 50 uA in its least state): vddl's regulator gives it 73 uA and vddl falls to 0.95 V (bench startup_mos_ff); the limit is 4.0 uA for the whole block"}
+  - {row: iq_run_3v3, corner: mos_ff, form: both, measured: 75.4932, run: "make's full form at 1e668f0: the make of 177e921 with its full-block and start-up benches run again at the five corners on 1e668f0 (21 Dec 2026), the benches whose decks that commit changed; tests/fixtures/full_form", why: "issue 47: at mos_ff 125 C the hardened controller leaks 94 uA at 1.2 V (purse.stdcell_leak, worst states; 50 uA in its least state): vddl's regulator gives it 73 uA and vddl falls to 0.95 V (bench startup_mos_ff); the limit is 4.0 uA for the whole block"}
   # the full form's misses (make, five MOS corners, 60 dies), each with the run that measured it (tests/fixtures/full_form)
   - {row: trip_fall, corner: mc_die, form: full, measured: "2.9698..3.03462", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the range is of the full form's 60 dies of base seed 1 (the short form's 20 among them)"}
   - {row: trip_rise, corner: mc_die, form: full, measured: "3.06084..3.12726", run: "make on a clean clone of 177e921 (21 Dec 2026; started 16:39, stopped at 19:58 with 25 of 104 benches and resumed at 20:20): all 104 benches of the full form, tests/fixtures/full_form", why: "issue 19: after the single 27 C trim, weak-inversion mismatch of the unit cells and the DAC reference leaves an error constant over T, trimmed with a PTAT current (H6); the range is of the full form's 60 dies of base seed 1 (the short form's 20 among them)"}

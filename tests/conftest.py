@@ -7,6 +7,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
 
+@pytest.fixture(scope="module")
+def results():
+    """The short campaign's merged results (make benches-short, run by make test first):
+    absent, stale or with a failed bench is a failure here, never a re-run. A test file that
+    defines its own `results` uses that one."""
+    from purse import campaign
+    try:
+        return campaign.results(full=False)
+    except RuntimeError as e:
+        pytest.fail(str(e))
+
+
 def pytest_sessionfinish(session, exitstatus):
     """Nothing is skipped: a skipped test fails the run (a missing tool or build product
     is a failure with its reason, never a skip)."""

@@ -17,16 +17,6 @@ TRAN_ROWS = ["iq_3v3", "iq_3v6", "vdd_rst_hold", "good_rise_vdd", "good_fall_vdd
 
 
 @pytest.fixture(scope="module")
-def results():
-    """The short campaign's merged results (make benches-short, run by make test first):
-    absent, stale or with a failed bench is a failure here, never a re-run."""
-    try:
-        return campaign.results(full=False)
-    except RuntimeError as e:
-        pytest.fail(str(e))
-
-
-@pytest.fixture(scope="module")
 def spec():
     return specmod.load(campaign.bench_dc.SPEC)
 

@@ -19,14 +19,6 @@ FAULT = os.path.join(ROOT, "tests", "faults", "ctrl_supply_open.patch")
 PLANT_CORNER = "mos_ff"
 
 
-@pytest.fixture(scope="module")
-def results():
-    try:
-        return campaign.results(full=False)
-    except RuntimeError as e:
-        pytest.fail(str(e))
-
-
 def test_every_iq_record_counts_the_controller(results):
     """Each Iq row at each corner of the short form has its record, and each record counts the
     controller: a part with the load's current, the table's at the run's vddl, and a figure

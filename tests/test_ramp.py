@@ -122,18 +122,23 @@ def test_rst_n_schmitt_and_dip_judge():
 
 
 # ------------------------------------------------------------ simulation
+FAST_SPAN = 120e-6          # s: the fast ramp's run, cut (fast_run)
+
+
 @pytest.fixture(scope="module")
 def fast_run(tmp_path_factory):
-    """./purse ramp on the 10 us ramp at mos_tt, on the bench clock: the same 15 events as on the
-    block's own oscillator, each within 5 us (one-off runs, 21 Dec), in 58 CPU-s against 154 side
-    by side. The block's own oscillator under the controller is run by the start-up benches
-    (purse.bench_startup: this ramp, held to 800 us) and held to the oscillator bench there."""
+    """./purse ramp on the block's own oscillator at mos_tt: tests/cases/ramp_fast_10us.csv cut at
+    FAST_SPAN (written here), which holds every event of the whole 300 us profile (15, the last
+    good's fall at 87 us: one-off runs, 21 Dec) in 70 CPU-s against 154 side by side."""
     assert TOOLS, "ngspice, verilator and g++ must be on PATH (make tools)"
     d = tmp_path_factory.mktemp("ramp")
+    prof = [(t, v) for t, v in ramp.read_profile(os.path.join(CASES, "ramp_fast_10us.csv")) if t < FAST_SPAN]
+    cut = d / "ramp_fast_10us_cut.csv"
+    cut.write_text("time_s,vdd_v\n" + "".join(f"{t:.9g},{v:.6g}\n" for t, v in prof + [(FAST_SPAN, prof[-1][1])]))
     out = d / "fast.json"
     png = d / "fast.png"
-    p = purse("ramp", "--pwl", os.path.join(CASES, "ramp_fast_10us.csv"), "--corner", "tt",
-              "--json", str(out), "--plot", str(png), "--stretch-cycles", "20", "--clock", "bench")
+    p = purse("ramp", "--pwl", str(cut), "--corner", "tt",
+              "--json", str(out), "--plot", str(png), "--stretch-cycles", "20")
     assert p.returncode == 0, p.stderr[-2000:]
     return json.load(open(out)), png, p.stderr
 
@@ -141,10 +146,10 @@ def fast_run(tmp_path_factory):
 def test_fast_ramp_events(fast_run):
     res, png, err = fast_run
     assert png.exists() and png.stat().st_size > 10000
-    assert res["corner"] == "mos_tt" and res["temp"] == 27 and res["stretch_cycles"] == 20 and res["clock"] == "bench"
+    assert res["corner"] == "mos_tt" and res["temp"] == 27 and res["stretch_cycles"] == 20
     ev = res["events"]
     by = lambda s: [e for e in ev if e["signal"] == s]
-    # rst_n starts low and is never released: the ID is not valid within 300 us
+    # rst_n starts low and is never released: the ID is not valid within the run (120 us)
     rn = by("rst_n")
     assert rn[0]["value"] == 0 and all(e["value"] == 0 for e in rn)
     assert res["rst_n_max_before_release_V"] <= 0.3

@@ -23,14 +23,6 @@ def spec():
     return specmod.load(campaign.bench_dc.SPEC)
 
 
-@pytest.fixture(scope="module")
-def results():
-    try:
-        return campaign.results(full=False)
-    except RuntimeError as e:
-        pytest.fail(str(e))
-
-
 # ------------------------------------------------------------ judges
 def power_up(t_good=100e-6, periods=N, rst_peak=0.0, extra_release=False, vdd_rel=3.3, n_pts=20001,
              t_end=1.2e-3):

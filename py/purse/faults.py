@@ -84,8 +84,10 @@ CIRCUIT = tuple(n for n, f in FAULTS.items() if f.check == "dc")     # run by th
 # Faults of the tools themselves, planted to show that a run that cannot finish fails
 # (tests/test_layout.py and tests/test_faults.py apply them); not design faults.
 TOOL_FAULTS = ("drc_table_crash", "lvs_crash")
-# The first design's enrolment reach, planted back by tests/test_rtl.py (tb_enrol must fail).
-REGRESSIONS = ("enrol_first_reach",)
+# Regressions planted back: the first design's enrolment reach (tests/test_rtl.py: tb_enrol must
+# fail), and the Iq benches without the controller on vddl (tests/test_iq.py: the check that the
+# controller is counted must fail, the figure drop by the controller's share).
+REGRESSIONS = ("enrol_first_reach", "ctrl_supply_open")
 
 
 class FaultSetupError(ValueError):

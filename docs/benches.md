@@ -959,10 +959,13 @@ lost these, each measured side by side against the code before it, one ngspice t
   layout tests generate each clean cell once a process;
 - the equivalence bench of `ramp_nonmono` starts at the option set that completed in every CI
   run (`cosim_equiv.BENCH_FIRST_SET`: the first set's aborted try took 10.4–14.2 CPU-s in six
-  clean-clone runs, 20–21 Dec), and the CLI test of `./purse ramp` runs on the bench clock (58
-  against 154 CPU-s side by side, 21 Dec; the same 15 events): together about 108 CPU-s, which
-  pay for the Iq rows' controller (the three leakage tables, 18 CPU-s each; the three slice
-  checks, about 5 each; the planted open supply, 31).
+  clean-clone runs, 20–21 Dec), and the CLI test of `./purse ramp` runs the fast ramp to 120 µs,
+  not 300 (every one of its 15 events is before 88 µs; 89.6 against 126.5 CPU-s side by side,
+  21 Dec): together about 50 CPU-s. The Iq rows' controller adds about 120 (in the CI run of
+  a6a92ed: the three leakage tables 24.4–25.3 CPU-s each, the planted open supply 29.0, the three
+  slice checks 5–7 each), so it is paid for in part. (Running that CLI test on the bench
+  clock instead took 240 CPU-s in CI against 163: its clock copies the oscillator bench, which the
+  test then ran itself, the campaign's not being written yet.)
 
 **Tried and dropped** (no saving, or results not identical):
 - ngspice's `gminfactor` 5 or 3: the dies 10 % cheaper in one batch, the DC method and the
