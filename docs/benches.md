@@ -870,6 +870,9 @@ pyenv, `bash .ci/run`; GNU time for wall and CPU):
 
 | run | cores | beside it | wall | unit: before / after | suite | units | largest step | result |
 |---|---|---|---|---|---|---|---|---|
+| 086ad48 (the Iq rows with the controller), 21 Dec 23:31 | 8 | nothing | 36:01 | 138.4 / 126.9 = 132.7 CPU-s | 12,243 CPU-s | **92.3** (88.5–96.5) | rise mos_ff, 11.31 | green, 794 tests |
+| a6a92ed, 21 Dec 22:42 | 8 | nothing | 44:16 | 149.1 / 132.4 = 140.8 | 15,292 | **108.6** (102.6–115.5) | rise mos_ff, 13.33 | 1 of 794 tests failed (the fixed fault list, mended in 086ad48) |
+| f9ce357 (the full form on the list), 21 Dec 21:32 | 8 | nothing | 43:18 | 158.8 / 168.3 = 163.6 | 14,370 | **87.9** (85.4–90.5) | rise mos_ff, 10.76 | green, 762 tests |
 | e9b53d0, 21 Dec 15:48 | 8 | nothing | 44:19 | 183.3 / 141.6 = 162.5 CPU-s | 14,807 CPU-s | **91.1** (80.8–104.6) | rise mos_ff, 11.25 | green, 762 tests |
 | 1155620 (the code of 06d54e0), 21 Dec 01:28 | 8 | nothing | 32:47 | 131.8 / 126.5 = 129.1 | 11,363 | **88.0** (86.2–89.8) | rise mos_ff, 10.43 | green, 760 tests |
 | 06d54e0, 21 Dec 09:54 | 8 | up to five one-thread ngspice studies in its last 25 minutes | 51:01 | 160.8 / 191.7 = 176.3 | 17,881 | **101.4** (93.3–111.2) | rise mos_ff, 11.79 | green, 760 tests |
@@ -986,16 +989,14 @@ lost these, each measured side by side against the code before it, one ngspice t
 - Controller output edges (`ctrl_dac`) of 10 or 50 ns instead of 1 ns: 15,421 and 15,361 time
   points against 15,518 in the first 2.5 ms of that rise.
 
-**Where it stands.** The run of e9b53d0 is within the budget: 91.1 units, largest step 11.25,
-44:19 of wall on a slow day (a unit of 162.5 CPU-s against 55–60 in the fast state of 18 Dec, a
-factor of 2.7–3.0, so about 15–16 minutes in the fast state), its 599
-result records equal to fcae267's (values and conditions). The margin is smaller than the spread
-between runs: a bench's CPU moves against the reference deck's by up to a fifth from run to run
-(the reference itself moved from 183.3 to 141.6 CPU-s within that run: 80.8–104.6 units with
-either reading alone), and more on 8 busy cores than on 6 or 2 (51bac34 alone on 8 cores 114.7
-units, fcae267's same code on 6 cores 100.0, 06d54e0 on 2 cores 91.7, all on one day, each
-before the controller's routing tracks: 566 CPU-s less in the side-by-side flow runs, about 3.5
-units).
+**Where it stands.** The run of 086ad48 (the present benches: the Iq rows with the controller's
+load on vddl) is within the budget: 92.3 units (88.5–96.5 with either reading alone), largest
+step 11.31, 36:01 of wall, 794 tests. The margin is smaller than the spread between runs: a
+bench's CPU moves against the reference deck's by up to a fifth from run to run, so runs of
+nearly the same code read 87.9 (f9ce357) and 108.6 units (a6a92ed, whose suite took 922 CPU-s
+more than f9ce357's while the reference read 14 % less; the rise benches alone 390 CPU-s
+more), and more on 8 busy cores than on 6 or 2 (51bac34 alone on 8 cores 114.7 units, fcae267's
+same code on 6 cores 100.0, 06d54e0 on 2 cores 91.7, all on one day).
 
 **What is left.** The co-simulations (rise, glitch, start-up, equivalence and the enrolment)
 are 51.2 of the benches' 74.7 units in e9b53d0's run, the full-block transients 7.4. Their time points
