@@ -45,8 +45,8 @@ benchmark, recorded with each run in `docs/benches.md`, not a timed test: the
 account says OVER where a figure is over, and fails only when a record it needs
 is missing. The clean-clone run of 086ad48 (8 cores, alone, 21 Dec) took 92.3
 units (a unit of 132.7 CPU-s: 88.5–96.5 with either reading alone), largest step
-the rise bench of mos_ff at 11.31 units, 36:01 of wall; runs of nearly the same
-benches took 87.9 to 108.6 units that evening, since a bench's CPU moves against the
+the rise bench of mos_ff at 11.31 units, 36:01 of wall, and 100.6 units in the next
+run of the same code; runs of nearly the same benches took 87.9 to 108.6 units that evening, since a bench's CPU moves against the
 reference deck's by up to a fifth from run to run, so the budget holds without a
 margin for that spread. On two cores
 (`taskset -c 0,1`) 06d54e0 took 2:16:46 of wall and 91.7 units on a day of a 167.5 CPU-s unit,

@@ -870,6 +870,7 @@ pyenv, `bash .ci/run`; GNU time for wall and CPU):
 
 | run | cores | beside it | wall | unit: before / after | suite | units | largest step | result |
 |---|---|---|---|---|---|---|---|---|
+| 17d26d8 (086ad48's code, docs changed), 22 Dec 00:09 | 8 | nothing | 41:36 | 145.9 / 134.6 = 140.2 | 14,112 | **100.6** (96.7–104.8) | rise mos_ff, 12.65 | green, 794 tests |
 | 086ad48 (the Iq rows with the controller), 21 Dec 23:31 | 8 | nothing | 36:01 | 138.4 / 126.9 = 132.7 CPU-s | 12,243 CPU-s | **92.3** (88.5–96.5) | rise mos_ff, 11.31 | green, 794 tests |
 | a6a92ed, 21 Dec 22:42 | 8 | nothing | 44:16 | 149.1 / 132.4 = 140.8 | 15,292 | **108.6** (102.6–115.5) | rise mos_ff, 13.33 | 1 of 794 tests failed (the fixed fault list, mended in 086ad48) |
 | f9ce357 (the full form on the list), 21 Dec 21:32 | 8 | nothing | 43:18 | 158.8 / 168.3 = 163.6 | 14,370 | **87.9** (85.4–90.5) | rise mos_ff, 10.76 | green, 762 tests |
@@ -991,7 +992,8 @@ lost these, each measured side by side against the code before it, one ngspice t
 
 **Where it stands.** The run of 086ad48 (the present benches: the Iq rows with the controller's
 load on vddl) is within the budget: 92.3 units (88.5–96.5 with either reading alone), largest
-step 11.31, 36:01 of wall, 794 tests. The margin is smaller than the spread between runs: a
+step 11.31, 36:01 of wall, 794 tests; the same code read 100.6 units (96.7–104.8) in the
+next run, just over it. The margin is smaller than the spread between runs: a
 bench's CPU moves against the reference deck's by up to a fifth from run to run, so runs of
 nearly the same code read 87.9 (f9ce357) and 108.6 units (a6a92ed, whose suite took 922 CPU-s
 more than f9ce357's while the reference read 14 % less; the rise benches alone 390 CPU-s
