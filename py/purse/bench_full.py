@@ -79,7 +79,7 @@ def pwl(points):
 def scenarios(short=False):
     """name -> dict(pwl, tstop, tstep, tmax, rel, load, purpose)."""
     s = {}
-    # iq: the controller's leakage on vddl (its lines are filled in by measure: ctrl_lines)
+    # iq: the controller's leakage on vddl (its load lines are filled in by iq_scenario)
     s["iq"] = dict(pwl=[(0, 0), (100e-6, 3.3), (1.5e-3, 3.3), (1.51e-3, 3.6), (3e-3, 3.6)],
                    tstop=3e-3, tstep=1e-6, tmax=5e-6, rel=VL, load="", vecs="i(Vctrl_m)")
     s["hold"] = dict(pwl=[(0, 0), (1e-3, 2.5), (1.01e-3, 2.5)], tstop=1.01e-3, tstep=0.5e-6,
@@ -336,7 +336,7 @@ def iq_scenario(corner_name, corner):
 
 
 def iq_only(corner_name, work):
-    """The Iq records of the iq scenario alone at one corner (tests/test_ctrl_leak.py: a planted
+    """The Iq records of the iq scenario alone at one corner (tests/test_iq.py: a planted
     open supply of the controller); SimError when the run aborts with every option set."""
     corner = yaml.safe_load(open(SPEC))["corners"][corner_name]
     sc, ctrl = iq_scenario(corner_name, corner)

@@ -142,10 +142,6 @@ def _leak(corner):
     return bench_full.ctrl_load(corner, specmod.load(bench_dc.SPEC)["corners"][corner])
 
 
-def leak_path(corner):
-    return bench_full.leak_path(corner)
-
-
 def _startup(corner, od):
     return bench_startup.run(corner, od)
 
@@ -215,7 +211,7 @@ def tasks(full):
     for c in DC_CORNERS:
         t.append((os.path.join(od, f"dc_{c}.json"), _dc, (c, True, od)))
     for c in corners:
-        t.append((leak_path(c), _leak, (c,)))
+        t.append((bench_full.leak_path(c), _leak, (c,)))
         t.append((os.path.join(od, f"full_{c}.json"), _tran, (c, od)))
         t.append((os.path.join(od, f"startup_{c}.json"), _startup, (c, od)))
         t.append((bench_osc.out_path(c, od), _osc, (c, od)))
